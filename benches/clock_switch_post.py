@@ -1,0 +1,140 @@
+# ============================================================================
+# clock_switch_post.py - pulse widths and reset recovery of the clock switch
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
+from parterre import measure  # noqa: E402
+
+WAVEFORM = "clock_switch.txt"
+SCHEDULE = "clock_switch_schedule.txt"
+SIGNAL = "v(clk_out)"
+KEYS = ("vdd", "t_ref", "t_dco", "toggle_start", "toggle_end",
+        "reset_a", "reset_a_end", "reset_b", "reset_b_end")
+
+# a full reference pulse lasts half a reference period within this share
+FULL_PULSE_TOLERANCE = 0.1
+
+
+class InputError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+def read_schedule(path):
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: no such file")
+    values = {}
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise InputError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise InputError(f"{path}:{number}: not a number: {fields[1]!r}") from None
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise InputError(f"{path}: missing {', '.join(missing)}")
+    if values["t_ref"] <= 0 or values["t_dco"] <= 0 or values["vdd"] <= 0:
+        raise InputError(f"{path}: t_ref, t_dco and vdd must be positive")
+    for start, end in (("toggle_start", "toggle_end"), ("reset_a", "reset_a_end"),
+                       ("reset_b", "reset_b_end")):
+        if values[end] <= values[start]:
+            raise InputError(f"{path}: {end} is not after {start}")
+    return values
+
+
+def read_waveform(path):
+    try:
+        data = measure.read_wrdata(path)
+    except ValueError as error:
+        raise InputError(str(error)) from None
+    if "time" not in data or SIGNAL not in data:
+        raise InputError(f"{path}: needs the vectors time and {SIGNAL}, has {sorted(data)}")
+    return data["time"], data[SIGNAL]
+
+
+# ----------------------------------------------------------------------------
+# Pulses
+# ----------------------------------------------------------------------------
+def pulses(t, v, level):
+    """(start, width, high) of every pulse bounded by two crossings."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    edges = sorted([(time, True) for time in rises] + [(time, False) for time in falls])
+    return [(start, end - start, rising)
+            for (start, rising), (end, _) in zip(edges[:-1], edges[1:])]
+
+
+def shortest(pulse_list, start, end):
+    widths = [width for begin, width, _ in pulse_list if begin + width >= start and begin <= end]
+    return min(widths) if widths else None
+
+
+def first_full_reference(pulse_list, start, end, t_ref):
+    half = t_ref / 2
+    for begin, width, high in pulse_list:
+        if high and start <= begin <= end and abs(width - half) <= FULL_PULSE_TOLERANCE * half:
+            return begin
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def figures(schedule, t, v):
+    if t[-1] < schedule["reset_b_end"] - schedule["t_ref"]:
+        raise InputError(f"waveform ends at {t[-1]:.3e} s, before the last reset case")
+    pulse_list = pulses(t, v, schedule["vdd"] / 2)
+    t_dco, t_ref = schedule["t_dco"], schedule["t_ref"]
+
+    toggle = shortest(pulse_list, schedule["toggle_start"], schedule["toggle_end"])
+    if toggle is None:
+        raise InputError("no clk_out pulse in the select window")
+
+    periods, ratios = [], []
+    for case in ("reset_a", "reset_b"):
+        start, end = schedule[case], schedule[case + "_end"]
+        first = first_full_reference(pulse_list, start, end, t_ref)
+        # no reference pulse at all counts as the whole window, which fails
+        periods.append(((first if first is not None else end) - start) / t_ref)
+        width = shortest(pulse_list, start, end)
+        if width is not None:
+            ratios.append(width / t_dco)
+
+    result = {
+        "min_pulse_ratio": toggle / t_dco,
+        "reset_ref_periods": max(periods),
+        "reset_a_ref_periods": periods[0],
+        "reset_b_ref_periods": periods[1],
+    }
+    if ratios:
+        result["reset_min_pulse_ratio"] = min(ratios)
+    return result
+
+
+def main(folder):
+    try:
+        schedule = read_schedule(os.path.join(folder, SCHEDULE))
+        t, v = read_waveform(os.path.join(folder, WAVEFORM))
+        values = figures(schedule, t, v)
+    except InputError as error:
+        print(f"clock_switch_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        measure.print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -1,0 +1,104 @@
+# ============================================================================
+# divider_post.py  -  MMD period count against the captured modulus
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.environ.get("ROOT", os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from parterre import measure  # noqa: E402
+
+MODULI = range(8, 32)
+PERIODS_PER_MODULUS = 3
+TOLERANCE = 0.05          # input periods
+GUARD = 50e-12            # mod bits must hold this long either side of the capture edge
+SKIP = 2                  # start-up edges, before the program registers are loaded
+BITS = ["v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)"]
+VECTORS = ["time", "v(clk)", "v(div_out)"] + BITS
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def load(path):
+    data = measure.read_wrdata(path)
+    missing = [name for name in VECTORS if name not in data]
+    if missing:
+        raise ValueError(f"{path}: no vector {', '.join(missing)}")
+    return data
+
+
+def modulus_at(data, level, when):
+    value = 0
+    for name in BITS:
+        value = 2 * value + int(np.interp(when, data["time"], data[name]) > level)
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Period count
+# ----------------------------------------------------------------------------
+
+def count(data):
+    t = data["time"]
+    level = 0.5 * float(np.max(data["v(clk)"]))
+    clock = measure.crossings(t, data["v(clk)"], level)
+    edges = measure.crossings(t, data["v(div_out)"], level)
+    if clock.size < 16:
+        raise ValueError(f"{clock.size} clock edges, the clock did not run")
+    if edges.size < SKIP + 3:
+        raise ValueError(f"{edges.size} div_out edges, too few to count")
+    period = float(np.median(measure.periods(clock)))
+
+    # Each capture edge k sets the period from edge k+1 to edge k+2.
+    wrong, unstable, changes = 0, 0, 0
+    checked = {modulus: 0 for modulus in MODULI}
+    previous = None
+    for k in range(SKIP, edges.size - 2):
+        captured = modulus_at(data, level, edges[k])
+        early = modulus_at(data, level, edges[k] - GUARD)
+        late = modulus_at(data, level, edges[k] + GUARD)
+        if not early == captured == late:
+            unstable += 1
+            previous = None
+            continue
+        ratio = (edges[k + 2] - edges[k + 1]) / period
+        if abs(ratio - captured) > TOLERANCE:
+            wrong += 1
+        if captured in checked:
+            checked[captured] += 1
+        if previous is not None and captured != previous:
+            changes += 1
+        previous = captured
+
+    short = sum(max(0, PERIODS_PER_MODULUS - n) for n in checked.values())
+    after = [edge - clock[clock < edge][-1] for edge in edges[SKIP:] if np.any(clock < edge)]
+    return {
+        "count_errors": wrong + unstable + short,
+        "wrong_periods": wrong,
+        "unstable_captures": unstable,
+        "missing_checks": short,
+        "periods_checked": sum(checked.values()),
+        "moduli_checked": sum(n >= PERIODS_PER_MODULUS for n in checked.values()),
+        "modulus_changes": changes,
+        "clk_to_div_ps": float(np.mean(after)) * 1e12,
+    }
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "divider.txt")
+    try:
+        figures = count(load(path))
+    except ValueError as error:
+        print(f"divider_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        measure.print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+================================================================================
+Parterre design review
+================================================================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any design work, by reading and with small loop
+and quantization models; no circuit was simulated for the review. The table
+below keeps each finding with its failing case, its severity, the fix that the
+plan now carries and the run that covers it. A finding whose run is not built
+yet is marked open, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Codes launched on the rising reference edge move while DTC_R converts
+       it; at N = 8 + 1/64 a 7.8 ps error on 30 % of the pattern, near -32 dBc.
+     - serious
+     - Codes and modulus launch on the falling edge of clk_ref.
+     - ``dtc`` bench, dynamic case (``dtc.dynamic_error_ps``); the tt lock run
+       places the accumulator's wrap inside its last 40 periods.
+   * - R2
+     - An 8-bit fine bank wide enough for 1.3 band steps has an LSB of ten
+       proportional steps; the limit cycle spends the jitter limit.
+     - serious
+     - 10-bit fine bank, LSB at most two proportional steps in the fastest
+       band, band range set from the three-corner DCO run.
+     - ``dco`` bench: ``dco.fine_lsb_steps`` (project row, at most 2) beside
+       fmin, fmax and overlap at each corner. Model jitter is open.
+   * - R3
+     - A static DCO offset above Kp makes every transistor correction look
+       wrong-signed, and 20 % of Kp reads as 46 % mismatch.
+     - serious
+     - Correction taken as the slope of the per-period phase change against
+       the decision; fine code preset from a frequency count on transistors.
+     - ``lock`` bench (``lock.correction_ps``); the rerun one fine LSB apart
+       is open.
+   * - R4
+     - LMS correlating with an uncentred residue wanders, 2.5 % gain error.
+     - moderate
+     - Correlate with sign(e - 1/2) of the residue of the decided edge.
+     - Open: the LMS and the logic bench are not built.
+   * - R5
+     - Proportional step sized on a sigma of 2 ps and on the crossover, not
+       the closed-loop bandwidth.
+     - serious
+     - Kp about 1.2e-4 from the joint solution of sigma and bandwidth, 2-bit
+       strength per band, 9-bit DTC codes with 300 to 450 ps a branch.
+     - Open: the model's bandwidth rows. The DTC span is in the ``dtc``
+       bench.
+   * - R6
+     - No frequency acquisition after band search, and lock detect passes a
+       slipping loop.
+     - serious
+     - Fine code follows a never-cleared count difference; lock needs a
+       constant count difference.
+     - Open: band search, acquisition and the lock detector are not built.
+   * - R7
+     - The clock switch had no reset: no bypass clock at power-up, and a
+       frozen output after a reset on the loop clock.
+     - moderate
+     - rst_n clears both enables and selects the reference.
+     - ``clock_switch`` bench, the two reset cases
+       (``clock_switch.reset_ref_periods``, ``reset_min_pulse_ratio``).
+   * - R8
+     - Hop codes reaching the DCO one period before the new modulus leave
+       half a reference period of phase error.
+     - moderate
+     - Band, fine and gain codes apply in the divider cycle of the new
+       modulus.
+     - Open: the hop table is not built.
+   * - R9
+     - Band search runs the divider above its tested 5.0 GHz.
+     - minor
+     - Divider row counts moduli 8 to 31 at 6.0 GHz.
+     - ``divider`` bench (``divider.count_errors``).
+   * - R10
+     - The CPU budget left out the lock runs at every corner and the fault
+       reruns, about 300 core-minutes.
+     - serious
+     - Measured CPU of a 20 ns slice of every deck, a bounded lock run,
+       longest runs first.
+     - CPU table in doc/cpu.rst.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised four cases about
+long-term tracking and acquisition. Each is entered here with what was run for
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Status
+     - Rule for the part
+     - Covered by
+   * - S1
+     - Locked near the end of the fine range, a slow supply rise from 0.70 to
+       0.735 V speeds the ring past the fine range and the loop drops out.
+     - not built
+     - While locked, a fine code near either end steps the band and moves the
+       fine code by one band step's worth on the same edge.
+     - Pending ``band_tracking``. The supply sensitivity is measured in the
+       ``dco`` notes.
+   * - S2
+     - Hop codes stored on a cool die are 1 % off after warming; the integral
+       path cannot remove that within 3 us.
+     - not built
+     - Before a hop, the stored band and fine codes are corrected by the drift
+       tracked at the current setting since storage.
+     - Pending ``hop_drift``.
+   * - S3
+     - The lock detector's count difference toggles in a correctly locked
+       loop, because the div_out edge wanders about the rising clk_ref edge.
+     - not built
+     - The div_out count is Gray-coded and sampled on the falling edge of
+       clk_ref; the model drives the logic with div_out at its true times.
+     - Pending ``lock_detector``.
+   * - S4
+     - Acquisition hands over at up to 0.39 % error, outside the bang-bang
+       pull-in range of about 0.14 %.
+     - not built
+     - After loop closure every counted slip also steps the fine code against
+       the frequency error, with shrinking steps, until slips stop.
+     - Pending ``acquisition_slips``.

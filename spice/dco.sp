@@ -1,0 +1,21 @@
+* ============================================================================
+* dco.sp  -  three-stage ring DCO
+* ============================================================================
+
+.subckt dco vdd vss vbp_ring band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ prop_up prop_dn prop_str1 prop_str0 en dco_clk
+
+* Only the first stage is gated, so en = 0 stops the ring at a state with
+* unequal nodes and the restart is never the symmetric all-nodes mode.
+xstage1 vdd vss vbp_ring en  dco_clk band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ prop_up prop_dn prop_str1 prop_str0 ring1 dco_stage
+xstage2 vdd vss vbp_ring vdd ring1   band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ prop_up prop_dn prop_str1 prop_str0 ring2 dco_stage
+xstage3 vdd vss vbp_ring vdd ring2   band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ prop_up prop_dn prop_str1 prop_str0 dco_clk dco_stage
+
+.ends dco

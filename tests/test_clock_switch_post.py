@@ -1,0 +1,140 @@
+# ============================================================================
+# test_clock_switch_post.py - known-answer tests of the clock switch post
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "clock_switch_post.py"
+
+# The clock_switch_* cases are synthetic clk_out waveforms with 10 ps linear
+# edges: reference pulses of 2 ns every 4 ns, DCO pulses of 125 ps every 250 ps.
+# Reset a starts at 0 with the reference from 8.3 ns; reset b starts at 70 ns
+# with the reference from 80.3 ns.
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, check=False)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def stage(tmp_path, case, waveform=True, schedule=True):
+    if waveform:
+        shutil.copy(CASES / f"clock_switch_{case}.txt", tmp_path / "clock_switch.txt")
+    if schedule:
+        shutil.copy(CASES / f"clock_switch_{case}_schedule.txt",
+                    tmp_path / "clock_switch_schedule.txt")
+    return tmp_path
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_known_answer(tmp_path):
+    result = run_post(stage(tmp_path, "known"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["min_pulse_ratio"] == pytest.approx(0.5, abs=1e-3)
+    assert values["reset_a_ref_periods"] == pytest.approx(2.075, abs=1e-3)
+    assert values["reset_b_ref_periods"] == pytest.approx(2.575, abs=1e-3)
+    assert values["reset_min_pulse_ratio"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_short_pulse_is_caught(tmp_path):
+    values = figures(run_post(stage(tmp_path, "short")).stdout)
+    assert values["min_pulse_ratio"] == pytest.approx(0.24, abs=1e-3)
+
+
+def test_runt_after_reset_is_caught(tmp_path):
+    values = figures(run_post(stage(tmp_path, "runt_b")).stdout)
+    assert values["reset_min_pulse_ratio"] == pytest.approx(0.16, abs=1e-3)
+    assert values["min_pulse_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Worst of the two reset cases
+# ----------------------------------------------------------------------------
+def test_worst_reset_case_b(tmp_path):
+    values = figures(run_post(stage(tmp_path, "known")).stdout)
+    assert values["reset_ref_periods"] == pytest.approx(2.575, abs=1e-3)
+
+
+def test_worst_reset_case_a(tmp_path):
+    values = figures(run_post(stage(tmp_path, "late_a")).stdout)
+    assert values["reset_a_ref_periods"] == pytest.approx(3.075, abs=1e-3)
+    assert values["reset_ref_periods"] == pytest.approx(3.075, abs=1e-3)
+
+
+def test_missing_reference_fails_the_limit(tmp_path):
+    values = figures(run_post(stage(tmp_path, "no_ref")).stdout)
+    assert values["reset_ref_periods"] > 3.0
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_missing_waveform(tmp_path):
+    result = run_post(stage(tmp_path, "known", waveform=False))
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_schedule(tmp_path):
+    result = run_post(stage(tmp_path, "known", schedule=False))
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_garbled_waveform(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "clock_switch.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = " 1.0e-09  nan-ish"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_truncated_waveform(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "clock_switch.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "before the last reset case" in result.stderr
+
+
+def test_schedule_missing_key(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "clock_switch_schedule.txt"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("t_dco")]
+    path.write_text("\n".join(kept) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing t_dco" in result.stderr
+
+
+def test_empty_waveform(tmp_path):
+    stage(tmp_path, "known")
+    (tmp_path / "clock_switch.txt").write_text("")
+    result = run_post(tmp_path)
+    assert result.returncode != 0

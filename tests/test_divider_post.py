@@ -1,0 +1,150 @@
+# ============================================================================
+# test_divider_post.py  -  known-answer tests of the divider period count
+# ============================================================================
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "divider_post.py"
+
+sys.path.insert(0, str(ROOT))
+spec = importlib.util.spec_from_file_location("divider_post", POST)
+divider_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(divider_post)
+
+PERIOD = 1e-9
+SCHEDULE = [m for m in range(8, 32) for _ in range(3)] + [16, 15] * 4
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------------
+# Every signal sits on one grid of four points a clock period (0, 0.1, 0.5 and
+# 0.6 of it). clk rises on the first segment and falls on the third. div_out
+# moves on the second segment, so it crosses 0.25 periods after clk, and stays
+# high for three periods. The modulus launched after edge k changes on the third
+# segment 3 periods later and is captured at edge k+1.
+
+def waveform(points, events, initial):
+    value = np.full(points, initial, dtype=float)
+    for period, segment, level in events:
+        value[4 * period + segment + 1:] = level
+    return value
+
+
+def synthesize(schedule, extra=None, late_launch=None):
+    intended = [8, 8] + list(schedule) + [8, 8]
+    periods = list(intended)
+    if extra is not None:
+        periods[extra] += 1
+    starts = [int(x) for x in np.cumsum([2] + periods)]
+    total = starts[-1] + 4
+    points = 4 * total
+
+    t = (np.arange(total)[:, None] + np.array([0.0, 0.1, 0.5, 0.6])).ravel() * PERIOD
+    clk = np.tile([0.0, 1.0, 1.0, 0.0], total)
+    div = waveform(points, [(s + d, 1, level) for s in starts for d, level in ((0, 1.0), (3, 0.0))], 0.0)
+
+    launches = []
+    for k, modulus in enumerate(intended[2:]):
+        where = (starts[k + 1], 1) if k == late_launch else (starts[k] + 3, 2)
+        launches.append(where + (modulus,))
+    data = {"time": t, "v(clk)": clk, "v(div_out)": div}
+    for bit, name in zip(range(4, -1, -1), divider_post.BITS):
+        events = [(p, s, float((m >> bit) & 1)) for p, s, m in launches]
+        data[name] = waveform(points, events, float((8 >> bit) & 1))
+    return data
+
+
+def write(path, data):
+    names = divider_post.VECTORS
+    table = np.column_stack([data[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, table, fmt="% .8e")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, check=False)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_every_modulus_counted():
+    result = divider_post.count(synthesize(SCHEDULE))
+    assert result["count_errors"] == 0
+    assert result["wrong_periods"] == 0
+    assert result["moduli_checked"] == 24
+    assert result["periods_checked"] == len(SCHEDULE) + 1
+    assert result["modulus_changes"] == 23 + 9
+    assert result["clk_to_div_ps"] == pytest.approx(250.0, abs=1e-3)
+
+
+def test_one_extra_clock_is_caught():
+    data = synthesize(SCHEDULE, extra=40)
+    result = divider_post.count(data)
+    assert result["wrong_periods"] == 1
+    assert result["count_errors"] == 1
+
+
+def test_launch_at_capture_edge_is_caught():
+    result = divider_post.count(synthesize(SCHEDULE, late_launch=9))
+    assert result["unstable_captures"] == 1
+    assert result["count_errors"] >= 1
+
+
+def test_missing_modulus_is_caught():
+    schedule = [m for m in SCHEDULE if m != 20]
+    result = divider_post.count(synthesize(schedule))
+    assert result["wrong_periods"] == 0
+    assert result["missing_checks"] == 3
+    assert result["count_errors"] == 3
+
+
+# ----------------------------------------------------------------------------
+# Through the files, as signoff runs it
+# ----------------------------------------------------------------------------
+def test_known_answer_from_file(tmp_path):
+    write(tmp_path / "divider.txt", synthesize(SCHEDULE))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["count_errors"] == 0
+    assert values["periods_checked"] == len(SCHEDULE) + 1
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "divider.txt" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["divider_garbled.txt", "divider_no_div.txt",
+                                  "divider_no_edges.txt"])
+def test_bad_input_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "divider.txt")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("divider_post:")
+    assert result.stdout == ""

@@ -1,0 +1,66 @@
+# ============================================================================
+# test_rtl.py  -  behavioural loop bench of the logic in Icarus
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv", "parterre_logic.sv"]
+BENCH = RTL / "tb" / "tb_parterre_loop.sv"
+
+
+def run_bench(folder, **parameters):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    design = folder / "loop.vvp"
+    command = ["iverilog", "-g2012", "-o", str(design)]
+    command += [f"-Ptb_parterre_loop.{name}={value}" for name, value in parameters.items()]
+    command += [str(RTL / source) for source in SOURCES] + [str(BENCH)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(design)], capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result, figures
+
+
+# Fractional words 63/64, 1/64 and 10 + 1/64 and an integer word, from both sides
+@pytest.mark.parametrize("integer, fraction", [(15, 64512), (8, 1024), (10, 1024), (12, 0)])
+@pytest.mark.parametrize("start", [25.0, -25.0])
+def test_loop_settles_and_holds(tmp_path, integer, fraction, start):
+    result, figures = run_bench(tmp_path, FCW_INT=integer, FCW_FRAC=fraction, START_ERROR_PS=start)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["failures"] == "0"
+    assert figures["unknown_outputs"] == "0"
+    assert float(figures["hold_error_peak_ps"]) <= 4.0
+    assert 0.7 * 0.48 < float(figures["correction_ps"]) < 1.3 * 0.48
+
+
+@pytest.mark.parametrize("lead", [1, 3])
+def test_bench_catches_misaligned_residue(tmp_path, lead):
+    result, figures = run_bench(tmp_path, MOD_LEAD=lead)
+    assert result.returncode != 0
+    assert int(figures["failures"]) > 0
+
+
+# A divider that samples its modulus late in the cycle for the next cycle
+# needs one cycle less of residue delay.
+@pytest.mark.parametrize("integer, fraction", [(15, 64512), (8, 1024)])
+def test_loop_with_late_sampling_divider(tmp_path, integer, fraction):
+    result, _ = run_bench(tmp_path, FCW_INT=integer, FCW_FRAC=fraction,
+                          MMD_REGISTERED=0, SAMPLE_LEAD=2, MOD_LEAD=1)
+    assert result.returncode == 0, result.stdout
+
+
+# The same divider sampling four DCO periods before the end of its cycle
+# samples before the falling-edge launch at N = 8 + 1/64.
+@pytest.mark.xfail(strict=True, reason="modulus launch races the divider's sampling point at N = 8")
+def test_low_ratio_with_early_modulus_sampling(tmp_path):
+    result, _ = run_bench(tmp_path, FCW_INT=8, FCW_FRAC=1024,
+                          MMD_REGISTERED=0, SAMPLE_LEAD=4, MOD_LEAD=1)
+    assert result.returncode == 0, result.stdout
