@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock clean
+.PHONY: all deps netlists test lock lock-periods logic-bench clean
 
 all: deps netlists
 
@@ -42,6 +42,18 @@ test: deps netlists
 # closed loop on transistors at the typical corner, with its figures
 lock: deps netlists
 	signoff sim signoff/parterre.toml lock --corner tt
+
+# whole loop from an aligned 32 ps start error over ten periods (hours of CPU)
+lock-periods: deps netlists
+	signoff sim signoff/parterre.toml lock_periods --corner tt
+
+# behavioural loop around the logic, in Icarus
+logic-bench:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_parterre_loop.vvp \
+	    rtl/fcw_accumulator.sv rtl/dtc_control.sv rtl/loop_integrator.sv \
+	    rtl/parterre_logic.sv rtl/tb/tb_parterre_loop.sv
+	vvp -n build/logic/tb_parterre_loop.vvp
 
 clean:
 	rm -rf build

@@ -93,7 +93,7 @@ def first_full_reference(pulse_list, start, end, t_ref):
 # Figures
 # ----------------------------------------------------------------------------
 def figures(schedule, t, v):
-    if t[-1] < schedule["reset_b_end"] - schedule["t_ref"]:
+    if t[-1] < schedule["reset_b_end"] - 0.01 * schedule["t_ref"]:
         raise InputError(f"waveform ends at {t[-1]:.3e} s, before the last reset case")
     pulse_list = pulses(t, v, schedule["vdd"] / 2)
     t_dco, t_ref = schedule["t_dco"], schedule["t_ref"]
@@ -128,7 +128,7 @@ def main(folder):
         schedule = read_schedule(os.path.join(folder, SCHEDULE))
         t, v = read_waveform(os.path.join(folder, WAVEFORM))
         values = figures(schedule, t, v)
-    except InputError as error:
+    except (InputError, ValueError) as error:
         print(f"clock_switch_post: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -62,7 +62,16 @@ xdrv_band3 vss vdd band3_b band3     INVx2_ASAP7_75t_L
 xdrv_band2 vss vdd band2_b band2     INVx1_ASAP7_75t_L
 xdrv_band1 vss vdd band1_b band1     INVx1_ASAP7_75t_L
 xdrv_band0 vss vdd band0_b band0     INVx1_ASAP7_75t_L
-xdrv_fine  vss vdd fine_b  fine      INVx2_ASAP7_75t_L
+xdrv_fine9 vss vdd fine_b  fine9     INVx1_ASAP7_75t_L
+xdrv_fine8 vss vdd fine_b  fine8     INVx1_ASAP7_75t_L
+xdrv_fine7 vss vdd fine_b  fine7     INVx1_ASAP7_75t_L
+xdrv_fine6 vss vdd fine_b  fine6     INVx1_ASAP7_75t_L
+xdrv_fine5 vss vdd fine_b  fine5     INVx1_ASAP7_75t_L
+xdrv_fine4 vss vdd fine_b  fine4     INVx1_ASAP7_75t_L
+xdrv_fine3 vss vdd fine_b  fine3     INVx1_ASAP7_75t_L
+xdrv_fine2 vss vdd fine_b  fine2     INVx1_ASAP7_75t_L
+xdrv_fine1 vss vdd fine_b  fine1     INVx1_ASAP7_75t_L
+xdrv_fine0 vss vdd fine_b  fine0     INVx1_ASAP7_75t_L
 xdrv_up    vss vdd up_b    prop_up   INVx1_ASAP7_75t_L
 xdrv_dn    vss vdd dn_b    prop_dn   INVx1_ASAP7_75t_L
 xdrv_str1  vss vdd str_b   prop_str1 INVx1_ASAP7_75t_L
@@ -71,13 +80,16 @@ xdrv_str0  vss vdd str_b   prop_str0 INVx1_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 * Ring and its buffer
 * ----------------------------------------------------------------------------
-* All ten fine bits move together here, so one driver serves the whole bank.
 xdco vdd vss vbp_ring band4 band3 band2 band1 band0
-+ fine fine fine fine fine fine fine fine fine fine
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + prop_up prop_dn prop_str1 prop_str0 en dco_clk dco
 xbuf vdd vss dco_clk to_mmd to_switch dco_buf
 cmmd    to_mmd    vss 3f
 cswitch to_switch vss 4f
+
+* The ring starts at its metastable point, which the operating point at
+* ff_cold finds only from a mid-rail guess.
+.nodeset v(dco_clk)={vdd/2} v(xdco.ring1)={vdd/2} v(xdco.ring2)={vdd/2}
 
 .options method=trap
 

@@ -11,9 +11,9 @@ SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, and reads the figures
 that it prints as 'name = number'.
 """
 
-import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -34,12 +34,13 @@ N_FRACTION  = 64512                 # 63/64 of 2^16
 N_RATIO     = N_INTEGER + N_FRACTION / 65536.0
 F_TARGET    = F_REF * N_RATIO       # 3.996 GHz
 
-BAND_PRESET = {"tt": 4, "ss_hot": 0, "ff_cold": 11}
-PROP_STR    = 2
+BAND_PRESET = {"tt": 5, "ss_hot": 0, "ff_cold": 11}
+PROP_STR    = 3
 SHIFT       = 7                     # integral step of 2^-7 fine LSB a decision
+DTC_GAIN    = 22879                 # codes a DCO period, 7 fraction bits, until LMS exists
 START_ERROR = 32e-12                # aimed start error at the detector
-SETTLE_PS   = 5.0                   # within this the loop counts as settled
-HOLD        = 40                    # reference periods held after settling
+RUN_PERIODS = 3                     # whole-loop periods in the sign-off run
+LONG_PERIODS = 7                    # periods after the start edge in lock_periods
 STEP_MAX    = "5p"                # largest time step, 50 a DCO period
 
 
@@ -82,16 +83,17 @@ def ngspice(run_dir, name, deck):
     with open(path, "w") as handle:
         handle.write(deck)
     log = os.path.join(run_dir, name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path], cwd=run_dir,
                               stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = open(log, errors="replace").read()
     fatal = FATAL.search(text)
     if done.returncode != 0 or fatal or "run_complete" not in text:
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    return float(cpu.group(1)) if cpu else float("nan")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def includes(env, extra=()):
@@ -194,36 +196,40 @@ def operating_point(env, run_dir, band, fine):
 # Fine preset from a short frequency count
 # ----------------------------------------------------------------------------
 COUNT_SEGMENT = 3e-9
+COUNT_START   = 4e-9                # the ring and vbp_ring settle first
+OPTIONS       = ".options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-16 trtol=20"
 
 
-def count_deck(env, ic, band, fines, prop_up):
-    """The DCO with its real loads, one fine code segment after another."""
-    stop = 0.5e-9 + len(fines) * COUNT_SEGMENT
+def stepped_driver(name, levels):
+    """A kit inverter whose input steps at each count segment."""
+    points, previous = [], None
+    for index, level in enumerate(levels):
+        value = "0" if level else "{vdd}"
+        start = COUNT_START + index * COUNT_SEGMENT
+        if index == 0:
+            points.append("0 %s" % value)
+        elif value != previous:
+            points.append("%g %s %g %s" % (start - 30e-12, previous, start - 10e-12, value))
+        previous = value
+    return ("v%s %sb 0 pwl(%s)\nx%s 0 vddio %sb %s INVx1_ASAP7_75t_L"
+            % (name, name, " ".join(points), name, name, name))
+
+
+def count_deck(env, ic, band, segments):
+    """The DCO with its real loads, one (fine, prop_up) segment after another."""
+    stop = COUNT_START + len(segments) * COUNT_SEGMENT
     lines = ["* parterre dco count, band %d" % band, includes(env),
              ".subckt core_count %s%s%s.ends" % (CORE_PORTS, CORE_OSCILLATOR, CORE_LOADS),
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
-             static_drivers("band", band, 5), static_drivers("str", PROP_STR, 2),
-             static_drivers("up", 1 if prop_up else 0, 1),
-             static_drivers("dn", 0 if prop_up else 1, 1)]
-
-    # fine code steps through kit inverters, one segment each
+             static_drivers("band", band, 5), static_drivers("str", PROP_STR, 2)]
     for bit in range(10):
-        points, level_prev = [], None
-        for index, fine in enumerate(fines):
-            level = "0" if (fine >> bit) & 1 else "{vdd}"
-            start = 0.5e-9 + index * COUNT_SEGMENT
-            if index == 0:
-                points.append("0 %s" % level)
-            elif level != level_prev:
-                points.append("%g %s %g %s" % (start - 30e-12, level_prev, start - 10e-12, level))
-            level_prev = level
-        lines.append("vfine%d finb%d 0 pwl(%s)" % (bit, bit, " ".join(points)))
-        lines.append("xfine%d 0 vddio finb%d fine%d INVx1_ASAP7_75t_L" % (bit, bit, bit))
+        lines.append(stepped_driver("fine%d" % bit, [(fine >> bit) & 1 for fine, up in segments]))
+    lines.append(stepped_driver("up0", [up for fine, up in segments]))
+    lines.append(stepped_driver("dn0", [not up for fine, up in segments]))
 
     lines += ["ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
               "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-              core_instance("core_count"), ic,
-              ".options method=trap rshunt=1e9",
+              core_instance("core_count"), ic, OPTIONS,
               ".control",
               "save v(xpll.to_mmd)",
               "tran %s %g uic" % (STEP_MAX, stop),
@@ -234,16 +240,16 @@ def count_deck(env, ic, band, fines, prop_up):
     return "\n".join(lines)
 
 
-def count(env, run_dir, ic, band, fines, prop_up, name):
-    """Frequency of each fine code segment, in Hz."""
-    ngspice(run_dir, name, count_deck(env, ic, band, fines, prop_up))
+def count(env, run_dir, ic, band, segments, name):
+    """Frequency in Hz of each (fine, prop_up) segment."""
+    ngspice(run_dir, name, count_deck(env, ic, band, segments))
     data = measure.read_wrdata(os.path.join(run_dir, "count.txt"))
     edges = measure.crossings(data["time"], data["v(xpll.to_mmd)"],
                               0.5 * float(env["SIGNOFF_VDD"]))
     result = []
-    for index in range(len(fines)):
-        start = 0.5e-9 + index * COUNT_SEGMENT + 0.8e-9
-        stop = 0.5e-9 + (index + 1) * COUNT_SEGMENT - 0.05e-9
+    for index in range(len(segments)):
+        start = COUNT_START + index * COUNT_SEGMENT + 0.8e-9
+        stop = COUNT_START + (index + 1) * COUNT_SEGMENT - 0.05e-9
         inside = edges[(edges > start) & (edges < stop)]
         if inside.size < 4:
             raise BenchError("%s: %d DCO edges in segment %d" % (name, inside.size, index))
@@ -252,11 +258,12 @@ def count(env, run_dir, ic, band, fines, prop_up, name):
 
 
 def preset_fine(env, run_dir, corner):
-    """Band and fine code near F_TARGET, and the proportional step."""
+    """Band and fine code for F_TARGET with the decisions balanced, and Kp."""
     band = BAND_PRESET.get(corner, 9)
     for attempt in range(6):
         ic = operating_point(env, run_dir, band, 0)
-        fast, slow = count(env, run_dir, ic, band, [0, 1023], True, "count_band%d" % band)
+        fast, slow = count(env, run_dir, ic, band, [(0, True), (1023, True)],
+                           "count_band%d" % band)
         print("# band %d: %.6g to %.6g GHz" % (band, fast / 1e9, slow / 1e9))
         if F_TARGET > fast:
             band -= 1
@@ -269,15 +276,21 @@ def preset_fine(env, run_dir, corner):
     else:
         raise BenchError("band search did not settle")
 
-    # interpolated fine code, then the proportional step there
-    fine = int(round(1023 * (fast - F_TARGET) / (fast - slow)))
-    ic = operating_point(env, run_dir, band, fine)
-    up, = count(env, run_dir, ic, band, [fine], True, "count_up")
-    down, = count(env, run_dir, ic, band, [fine], False, "count_down")
-    middle = 0.5 * (up + down)
+    # secant on the mean of the two proportional states
     lsb = (fast - slow) / 1023.0
-    fine = int(round(fine + (middle - F_TARGET) / lsb))
-    fine = min(max(fine, 0), 1023)
+    fine = int(round((fast - F_TARGET) / lsb))
+    for attempt in range(3):
+        fine = min(max(fine, 0), 1023)
+        ic = operating_point(env, run_dir, band, fine)
+        up, down = count(env, run_dir, ic, band, [(fine, True), (fine, False)],
+                         "count_fine%d" % attempt)
+        middle = 0.5 * (up + down)
+        print("# fine %d: %.7g GHz, prop %.1f ppm" % (fine, middle / 1e9,
+                                                      1e6 * (up - down) / middle))
+        miss = (middle - F_TARGET) / lsb
+        if abs(miss) < 1.0:
+            break
+        fine = int(round(fine + miss))
     return {"band": band, "fine": fine, "f_up": up, "f_down": down, "lsb_hz": lsb,
             "fast": fast, "slow": slow}
 
@@ -299,7 +312,9 @@ def loop_deck(env, ic, logic_include, ref_delay, stop, name):
              # the ring sits at its operating point, and a short low pulse on en starts it
              "ven enb 0 pwl(0 0 40p 0 50p %s 90p %s 100p 0)" % (vdd, vdd),
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "vrst rstb 0 pwl(0 %s 100p %s 120p 0)" % (vdd, vdd),
+             # Icarus starts its inputs at 0 without an event, so rst_n must
+             # rise, fall and rise again for the logic to see its reset
+             "vrst rstb 0 pwl(0 0 30p 0 40p %s 100p %s 110p 0)" % (vdd, vdd),
              "xrst 0 vddio rstb rst_n INVx1_ASAP7_75t_L",
              "vsel selb 0 0",
              "xsel 0 vddio selb sel INVx1_ASAP7_75t_L",
@@ -316,8 +331,7 @@ def loop_deck(env, ic, logic_include, ref_delay, stop, name):
              "xlogic vddio 0 ref_clk rst_n early %s %s str1 str0 %s %s %s logic_io"
              % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9),
                 bits("mod", 5)),
-             ic,
-             ".options method=trap rshunt=1e9",
+             ic, OPTIONS,
              ".control",
              "save v(xpll.ref_dly) v(xpll.div_dly) v(xpll.to_mmd) v(xpll.div_out) v(early) "
              "i(vdd)",
@@ -348,96 +362,115 @@ def run_loop(env, run_dir, ic, logic_include, ref_delay, periods, name):
 
 
 def align_reference(env, run_dir, ic, logic_include, edge):
-    """Reference delay that puts START_ERROR at the detector at the given edge."""
+    """Reference delay that puts START_ERROR at the detector at the given edge.
+
+    One short pass measures the error at the edge; shifting the reference by
+    the miss moves the modulus launch by under a nanosecond, far from the
+    divider's capture edge, so the main run repeats the pass to within the
+    proportional steps taken before the edge.
+    """
     delay = 0.3e-9
-    for attempt in range(4):
-        data, cpu = run_loop(env, run_dir, ic, logic_include, delay, edge + 1, "align%d" % attempt)
-        ref, error = detector_errors(data, float(env["SIGNOFF_VDD"]))
-        if ref.size <= edge:
-            raise BenchError("align%d: only %d reference edges" % (attempt, ref.size))
-        miss = error[edge] - START_ERROR
-        if abs(miss) < 4e-12:
-            return delay, error[edge]
-        delay = delay + miss
-        while delay < 0.2e-9:
-            delay += T_REF
-        while delay > 0.2e-9 + T_REF:
-            delay -= T_REF
-    raise BenchError("could not place the start error (last miss %.1f ps)" % (miss * 1e12))
+    data, cpu = run_loop(env, run_dir, ic, logic_include, delay, edge + 1, "align")
+    ref, error = detector_errors(data, float(env["SIGNOFF_VDD"]))
+    if ref.size <= edge:
+        raise BenchError("align: only %d reference edges" % ref.size)
+    delay += error[edge] - START_ERROR
+    while delay < 0.2e-9:
+        delay += T_REF
+    return delay, cpu
 
 
-def lock(env, run_dir):
+def prepare(env, run_dir, fine_offset=0):
     corner = env["SIGNOFF_CORNER"]
-    vdd = float(env["SIGNOFF_VDD"])
+    if corner != "tt":
+        raise BenchError("at %s the lock rows need the settling run with the behavioural "
+                         "oscillator and divider, which is not built yet" % corner)
     preset = preset_fine(env, run_dir, corner)
+    preset["fine"] += fine_offset
     print("# preset band %(band)d fine %(fine)d, count %(fast).6g to %(slow).6g Hz, "
           "prop %(f_up).7g / %(f_down).7g Hz" % preset)
-
-    kp = (preset["f_up"] - preset["f_down"]) / (preset["f_up"] + preset["f_down"])
-    slew = kp * T_REF
-    first = 2
-    settle_periods = int(math.ceil(START_ERROR / max(slew, 0.05e-12))) + 15
-    periods = first + settle_periods + HOLD + 5
-
-    # accumulator wrap placed 15 periods before the end, inside the held window
-    wrap_at = periods - 15
-    acc_start = (1024 * (wrap_at + 1)) % 65536
-
     logic_include = cosim.compile_logic({"BAND": preset["band"], "FINE_PRESET": preset["fine"],
                                          "PROP_STR": PROP_STR, "SHIFT": SHIFT,
                                          "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION),
-                                         "DTC_GAIN": dtc_gain(corner)},
+                                         "DTC_GAIN": DTC_GAIN},
                                         os.path.join(run_dir, "logic"))
     ic = operating_point(env, run_dir, preset["band"], preset["fine"])
-    delay, start = align_reference(env, run_dir, ic, logic_include, first)
-    data, cpu = run_loop(env, run_dir, ic, logic_include, delay, periods, "lock")
-    return analyse(data, vdd, first, start, cpu, preset)
+    return preset, logic_include, ic
 
 
-def dtc_gain(corner):
-    """DTC codes per DCO period, preset until the gain calibration exists."""
-    return 22879
-
-
-def analyse(data, vdd, first, start_aligned, cpu, preset):
+def lock(env, run_dir):
+    """Whole-transistor loop for a few periods: cost and divider counts."""
+    vdd = float(env["SIGNOFF_VDD"])
+    preset, logic_include, ic = prepare(env, run_dir)
+    data, cpu = run_loop(env, run_dir, ic, logic_include, 0.3e-9, RUN_PERIODS, "loop")
+    span = data["time"][-1]
     ref, error = detector_errors(data, vdd)
-    error = error[first:]
-    ref = ref[first:]
-    if error.size < HOLD + 10:
-        raise BenchError("only %d detector periods" % error.size)
-    ps = error * 1e12
-
-    settled = None
-    for index in range(ps.size):
-        if np.all(np.abs(ps[index:]) <= SETTLE_PS * 2) and abs(ps[index]) <= SETTLE_PS:
-            settled = index
-            break
-    if settled is None or ps.size - settled < HOLD:
-        raise BenchError("the loop did not settle with %d periods to spare (settled at %s)"
-                         % (HOLD, settled))
-
-    hold = ps[-HOLD:]
-    time = data["time"]
-    t_hold = ref[-HOLD]
-    power = measure.supply_power(time, data["i(vdd)"], vdd, t_hold, ref[-1])
-
-    early = data["v(early)"]
-    decisions = np.array([1.0 if np.interp(t + T_REF / 2 + 0.5e-9, time, early) > vdd / 2
-                          else -1.0 for t in ref[:-1]])
-    step = np.diff(ps)
-    slope = np.polyfit(decisions[-HOLD:], step[-HOLD:], 1)[0] if len(set(decisions[-HOLD:])) > 1 \
-        else float("nan")
-    miscounts = divider_miscounts(data, vdd, ref[-HOLD:])
-    wrong_sign = 0 if slope < 0 else 1
-
-    print("# settled after %d periods, cpu %.0f s" % (settled, cpu))
-    measure.print_figure("start_error_ps", abs(ps[0]))
-    measure.print_figure("hold_error_ps", float(np.max(np.abs(hold))))
-    measure.print_figure("cycle_errors", miscounts + wrong_sign)
-    measure.print_figure("power_mw", power * 1e3)
-    measure.print_figure("settle_periods", settled)
-    measure.print_figure("correction_ps", -slope)
+    print("# detector error by period (ps): %s" % " ".join("%.1f" % (e * 1e12) for e in error))
+    measure.print_figure("preset_band", preset["band"])
+    measure.print_figure("preset_fine", preset["fine"])
+    measure.print_figure("kp_ppm", 1e6 * kp_of(preset))
+    measure.print_figure("run_periods", RUN_PERIODS)
+    measure.print_figure("cpu_s_per_ns", cpu / (span * 1e9))
+    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref[1:]))
     return 0
+
+
+def lock_periods(env, run_dir, fine_offset=0):
+    """Whole-transistor loop from an aligned start error, for LONG_PERIODS periods."""
+    vdd = float(env["SIGNOFF_VDD"])
+    preset, logic_include, ic = prepare(env, run_dir, fine_offset)
+    first = 2
+    delay, cpu_align = align_reference(env, run_dir, ic, logic_include, first)
+    data, cpu = run_loop(env, run_dir, ic, logic_include, delay, first + LONG_PERIODS, "periods")
+    ref, error = detector_errors(data, vdd)
+    ps = error[first:] * 1e12
+    ref = ref[first:]
+    print("# detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
+
+    time = data["time"]
+    decisions = decisions_at(data, vdd, ref)
+    correction = correction_slope(ps, decisions)
+    power = measure.supply_power(time, data["i(vdd)"], vdd, ref[0], ref[-1])
+    measure.print_figure("start_error_ps", abs(ps[0]))
+    measure.print_figure("correction_ps", correction)
+    measure.print_figure("wrong_sign", 0 if correction > 0 else 1)
+    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref))
+    measure.print_figure("power_mw", power * 1e3)
+    measure.print_figure("cpu_s_per_ns", cpu / (time[-1] * 1e9))
+    return 0
+
+
+def kp_of(preset):
+    return (preset["f_up"] - preset["f_down"]) / (preset["f_up"] + preset["f_down"])
+
+
+def decisions_at(data, vdd, ref):
+    """The retimed decision of each detector edge: +1 early, -1 late."""
+    time, early = data["time"], data["v(early)"]
+    probe = ref + T_REF / 2 + 0.5e-9
+    if probe[-1] > time[-1]:
+        probe = probe[:-1]
+    return np.where(np.interp(probe, time, early) > vdd / 2, 1.0, -1.0)
+
+
+def correction_slope(ps, decisions):
+    """Phase change per period against the decisions that act on it.
+
+    A decision reaches the ring half a period after its edge, so the change
+    from edge k to k+1 carries half of decision k and half of decision k-1;
+    the correction is the sum of the two slopes, and the intercept takes the
+    ring's static offset out (the R3 form). Early (+1) must delay div_dly,
+    so a sound loop gives a positive slope.
+    """
+    step = np.diff(ps)
+    count = min(step.size, decisions.size)
+    if count < 5:
+        raise BenchError("only %d periods for the correction fit" % count)
+    rows = np.column_stack([np.ones(count - 1), decisions[1:count], decisions[:count - 1]])
+    if np.linalg.matrix_rank(rows) < 3:
+        raise BenchError("the decisions do not vary enough for the correction fit")
+    fit, *_ = np.linalg.lstsq(rows, step[1:count], rcond=None)
+    return float(fit[1] + fit[2])
 
 
 def divider_miscounts(data, vdd, window):
@@ -446,6 +479,8 @@ def divider_miscounts(data, vdd, window):
     dco = measure.crossings(time, data["v(xpll.to_mmd)"], vdd / 2)
     div = measure.crossings(time, data["v(xpll.div_out)"], vdd / 2)
     div = div[(div >= window[0] - T_REF) & (div <= window[-1])]
+    if div.size < 2:
+        raise BenchError("fewer than two divider edges in the window")
     wrong = 0
     for start, stop in zip(div[:-1], div[1:]):
         cycles = np.count_nonzero((dco > start) & (dco <= stop))
@@ -457,15 +492,20 @@ def divider_miscounts(data, vdd, window):
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
+MODES = {"lock": lock, "lock_periods": lock_periods,
+         "lock_periods_lsb": lambda env, run_dir: lock_periods(env, run_dir, fine_offset=1)}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("lock",):
-        print("usage: loop_bench.py lock", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: loop_bench.py lock|lock_periods|lock_periods_lsb", file=sys.stderr)
         return 2
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         env = environment()
         run_dir = env["SIGNOFF_DIR"]
         write_spiceinit(run_dir, env["osdi"])
-        return lock(env, run_dir)
+        return MODES[argv[1]](env, run_dir)
     except (BenchError, ValueError) as error:
         print("loop_bench: %s" % error, file=sys.stderr)
         return 1

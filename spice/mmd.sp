@@ -4,6 +4,11 @@
 
 .subckt mmd vdd vss clk mod4 mod3 mod2 mod1 mod0 div_out
 
+* The word on mod4..mod0 is loaded on each rising edge of div_out and sets the
+* period that starts at the next rising edge. It must not change within 100 ps
+* of a div_out rising edge. A word launched on the falling edge of clk_ref,
+* about 2 ns after div_out edge k, sets the period from edge k+1 to edge k+2.
+
 * 2/3 cell chain
 *     supply  clock  mod_in  p     mod_en  last  load     clk_out  mod_out  div
 x0    vdd vss clk    m1      mod0  vdd     vss   div_out  c1       m0       div_out  tspc23

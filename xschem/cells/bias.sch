@@ -16,12 +16,12 @@ C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=en}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 T {1 fin: static level} 70 -210 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 0 -60 0 0 {name=N2 model=nmos_lvt nfin=1 l=40n}
+C {nmos_lvt.sym} 0 -60 0 0 {name=N2 model=nmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=vbp_ring}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vss}
-T {1 fin: static level} 70 -70 0 0 0.2 0.2 {}
+T {32 fins: holds vbp_ring against the 3 pF header decoupling} 70 -70 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 300 -200 0 0 {name=N3 model=pmos_lvt nfin=2 l=40n}
 C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=ngate}
 C {lab_pin.sym} 320 -230 0 1 {name=l10 lab=vdd}

@@ -52,8 +52,8 @@ The DCO-side enable is cleared only in the low phase of its gated clock, so a ru
 `benches/clock_switch.sp` runs all cases in one transient. The reference comes through a kit inverter and `ref_buf`, the 4 GHz DCO clock through INVx2 and INVx4 kit inverters, and `sel` and `rst_n` through INVx1 kit inverters. `clk_out` drives 100 fF.
 
 1. Power-up (reset case a). `rst_n` is low, the DCO is stopped high and both DCO-side flops are preset high with `.ic`. `rst_n` rises at 13 ns.
-2. Select timings. From 20 ns, `sel` toggles 64 times, 9.0145 ns apart, alternately to the DCO and back. This step places the toggles within 0.9 of an even spacing over the phases of both clocks.
-3. Reset case b. While running on the DCO, `sel` falls, `rst_n` is pulsed low for 2 ns and the DCO stops high, all at 606.57 ns, just after a falling reference edge.
+2. Select timings. From 20 ns, `sel` toggles 64 times, 9.0145 ns apart, alternately to the DCO and back. With this step the smallest gap between toggle phases is 0.9 of an even spacing, against both clocks.
+3. Reset case b. After 6 ns on the DCO, `sel` falls, `rst_n` is pulsed low for 2 ns and the DCO stops high, all at 610.57 ns, just after a falling reference edge.
 
 The DCO source starts and stops only in its high phase, so the source never makes a short pulse itself. The deck writes `clk_out` and the schedule of the cases to the run folder, and `benches/clock_switch_post.py` prints the figures in the following table.
 
@@ -63,10 +63,69 @@ The DCO source starts and stops only in its high phase, so the source never make
 | `reset_ref_periods` | worse of the two reset cases, reference periods from `rst_n` low to the start of the first full reference pulse |
 | `reset_a_ref_periods`, `reset_b_ref_periods` | the same for each case |
 | `reset_min_pulse_ratio` | shortest pulse that overlaps either reset window, over the DCO period |
-| `power_mw` | switch supply over the select window (half the time on each clock) |
+| `power_mw` | switch supply while it passes the 4 GHz DCO clock (604 to 610 ns) |
 
 A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms in `tests/cases/clock_switch_*`.
 
-The deck sets `reltol=1e-3` and a 5 ps maximum step, because at the configuration's `reltol=1e-4` and 1 ps the 620 ns transient costs about four times as much. On a 34 ns slice at tt the pulse widths moved by at most 0.6 ps between 1 ps and 5 ps steps.
+The deck sets `reltol=1e-3` and a 2 ps maximum step. At the configuration's `reltol=1e-4` the same slice costs about 1.2 to 1.4 times as much. On a 34 ns slice of the first switch revision at tt the DCO pulse widths moved by at most 0.6 ps between 1 ps and 5 ps steps, and by less than 0.1 ps between 1 ps and 2 ps.
 
 ## 3. Results
+
+All figures are from the schematic netlists (pre-layout) at the nominal `wire_cap` of 0.15 fF. The CPU times were taken while about six other simulations shared the eight cores, so they may read high.
+
+### 3.1 Reference buffer
+
+The reference buffer was run from two INVx1 kit inverters into 20 fF, with its own supply (run folder `refbuf_CORNER`). Edges are 10 % to 90 % of 0.7 V. The results are listed in the following table.
+
+| Corner | Rise (ps) | Fall (ps) | Delay, rise / fall (ps) | Power at 250 MHz (uW) |
+|---|---|---|---|---|
+| tt | 28.6 | 26.9 | 27.7 / 27.7 | 3.2 |
+| ss_hot | 54.8 | 41.2 | 40.1 / 37.7 | 2.8 |
+| ff_cold | 16.5 | 18.5 | 20.1 / 20.9 | 3.7 |
+
+### 3.2 BBPD
+
+The following table lists the runs of `benches/bbpd.sp` on the final schematic (run folders `bbpd_CORNER`). The decision changes only at the two crossings of the sweep, so `energy_fj` leaves out the switching of the prop lines.
+
+| Corner | offset_ps | sign_errors | prop_errors | energy_fj | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.05 | 0 | 0 | 3.9 | 57 |
+| ss_hot | 0.15 | 0 | 0 | 3.4 | 72 |
+| ff_cold | 0.05 | 0 | 0 | 4.8 | 63 |
+
+The coarse sweep put the 50 % point between 0 and +0.25 ps at every corner. The offset resolution is 0.1 ps.
+
+### 3.3 Clock switch
+
+The following table lists the runs of the final `benches/clock_switch.sp`. The tt row is from `signoff sim signoff/parterre.toml clock_switch --corner tt`, and the ff_cold row from the same deck with the same header in the run folder `clock_switch_2ps_ff_cold_2ps`.
+
+| Corner | min_pulse_ratio | reset_ref_periods (a / b) | reset_min_pulse_ratio | power_mw | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.496 | 2.46 (2.10 / 2.46) | 7.99 | 0.223 | 1308 |
+| ss_hot | 0.480 | 2.46 (2.10 / 2.46) | 0.482 | 0.195 | 629 |
+| ff_cold | 0.498 | 2.45 (2.09 / 2.45) | 7.99 | 0.250 | 1403 |
+
+The ss_hot row is from the same deck with a 5 ps step (run folder `clock_switch_ss_hot`), because the 2 ps run at ss_hot was not completed. An earlier 5 ps run at tt, with an INVx1 reference driver and 20 ps source edges, gave 0.493 against 0.496 at 2 ps. The last DCO pulse ends within a few picoseconds of the fall of `rst_n`. At ss_hot it overlaps the reset window, which gives 0.482 there.
+
+The limit on `min_pulse_ratio` is 0.40 and the reset must bring the reference within three periods. At tt and ff_cold the last DCO pulse ends just before `rst_n` falls, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
+
+### 3.4 CPU of a 20 ns slice
+
+Every deck was also run to 20 ns at each corner. The clock switch slice covers the power-up reset, where the DCO starts at 14 ns, and at ff_cold it costs more per nanosecond than the whole run (2.2 s/ns). The results are listed in the following table.
+
+| Deck | tt (s) | ss_hot (s) | ff_cold (s) |
+|---|---|---|---|
+| bbpd.sp | 46 | 52 | 54 |
+| clock_switch.sp | 34 | 45 | 117 |
+
+The clock switch deck costs about 22 minutes a corner, far above the 4 minutes a corner in the plan's CPU budget. Most of it is the 64 toggles of 9 ns each with a 4 GHz clock at a 2 ps step.
+
+## 4. Design failures
+
+1. The first sampler used `ref_dly` both as its clock and as the reference input, with dummy loads on `div_dly`. Its offset was 0.875 ps at tt and 1.125 ps at ss_hot. Removing a dummy or widening the `div_dly` device moved the offset by 0.25 to 0.5 ps, and that trim depended on the input drivers. The sampler was rebuilt to be symmetric, with a first-arrival clock.
+2. With the first-arrival clock taken straight from the inputs, the sampler fired after both inputs had reached the rail and returned the same decision at every step. Two inverters on each input, matched to the clock path, now delay the inputs so that the sampler fires mid-edge.
+3. The symmetric sampler still showed 0.625 ps of offset at tt. Only one latch output drove the retiming flop, and the unequal load kicked back into the sampler outputs. Two equal inverters now isolate the sampler from the latch, and the offset fell to 0.05 ps.
+4. The first clock switch cleared the DCO-side enable while `dco` was low, which assumes a ring that rests low. `dco_stage` pulls its output high with `en` low, so in reset the enable would never clear and the reference would never appear. The DCO side now runs on the inverted DCO input.
+5. The first bench at 1 ps steps and `reltol=1e-4` cost 145 s for 34 ns at tt, about 45 minutes for the whole deck. A 10 ps maximum step aborted at tt. A 5 ps step passed at tt and ss_hot but aborted at ff_cold with a time step too small, at a different instant in each variant tried (INVx1 or INVx2 reference driver, 20 ps or 50 ps source edges, a 2 kilohm source, `rshunt`, `xmu=0.4`, gear integration). A 2 ps step passed at ff_cold.
+6. Toggles first spaced 9.066 ns apart fell on only 16 distinct reference phases, in groups of four. The step was changed to 9.0145 ns.
+7. In the `.control` blocks, `>` in a `let` is taken as an output redirect, so the comparisons use `gt` and `lt`, and `vdd` names the node vector rather than the parameter, so the decks read `v(vdd)[0]`.

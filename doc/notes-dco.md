@@ -25,11 +25,13 @@ The following table lists the ports of dco_stage in netlist order.
 | prop_str1, prop_str0 | in | proportional strength, 0 is the weakest |
 | out | out | ring output |
 
-The bias level assumed for vbp_ring is 0.20 V at every corner. The runs below used a resistive stand-in for the bias cell in a private run folder, because the bias cell did not exist yet.
+The ring was sized for vbp_ring at 0.20 V. The bias cell now drives vbp_ring to 0 V when enabled, so the header is further on than it was sized for and the ring runs a little faster (section 2).
 
 ## 2. Results
 
-Every figure in this section comes from the schematic (pre-layout), with the netlists of xschem/cells and the bench benches/dco.sp, run by plain ngspice with a header that sets the model card, temperature and parameters of each corner, and with the stand-in bias. These runs used the default reltol of ngspice. The sign-off configuration adds reltol = 1e-4, and the bench has not yet been run through the sign-off tool, because the other leaf cells did not exist yet.
+Every figure in this section comes from the schematic (pre-layout). The table below was made with the netlists of xschem/cells and the bench benches/dco.sp, run by plain ngspice with a header that sets the model card, temperature and parameters of each corner, with a resistive bias in place of the bias cell (vbp_ring at 0.20 V) and the default reltol of ngspice.
+
+The same bench through `signoff sim signoff/parterre.toml dco --corner tt`, with the bias cell and reltol = 1e-4, gave fmax_ghz = 8.301, fmin_ghz = 1.151, overlap_pct = 25.78, fine_lsb_steps = 1.363, 5 as the 4 GHz band, a proportional step of 137 ppm at prop_str 1 and a ring power of 7.02 mW. The other two corners have not been run through the sign-off tool with the bias cell; CI runs them.
 
 The bench steps every band through fine code 0 and 1023 and through prop_up and prop_dn at prop_str 0 and 3. The steps at prop_str 1 and 2 are interpolated between the two, because the strength loads add linearly. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle.
 

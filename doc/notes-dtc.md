@@ -80,33 +80,33 @@ The following figures come from the schematic netlists (pre-layout) with no mism
 
 | Corner | `inl_pp_ps` | `range_ps` | `lsb_ps` | `inl_ratio` | `inl_branch_ps` | `span_ref_ps` | `span_div_ps` | `span_wide_ps` | `dynamic_error_ps` | `power_mw` |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | TT_INL | TT_RANGE | TT_LSB | TT_RATIO | TT_BRANCH | TT_SREF | TT_SDIV | TT_SWIDE | TT_DYN | TT_POWER |
-| ss_hot | SS_INL | SS_RANGE | SS_LSB | SS_RATIO | SS_BRANCH | SS_SREF | SS_SDIV | SS_SWIDE | SS_DYN | SS_POWER |
+| tt | 2.03 | 765.6 | 1.498 | 0.400 | 5.07 | 382.7 | 382.8 | 599.3 | 0.21 | 0.064 |
+| ss_hot | 2.40 | 801.6 | 1.569 | 0.499 | 4.81 | 401.2 | 400.4 | 585.7 | 0.09 | 0.070 |
 | ff_cold | 1.90 | 682.7 | 1.336 | 0.334 | 5.71 | 341.2 | 341.5 | 543.3 | 0.31 | 0.061 |
 
-With the real `bbpd` as the load at tt (same deck otherwise), the run gave `inl_pp_ps` = 2.22, `range_ps` = 765.6, `inl_ratio` = 0.437 and `dynamic_error_ps` = 0.21, so the kit inverter load moves the figures by less than their resolution.
+With the real `bbpd` as the load at tt (same deck otherwise, `signoff sim` at tt), the run gave `inl_pp_ps` = 2.22, `range_ps` = 765.6, `inl_ratio` = 0.437 and `dynamic_error_ps` = 0.21. The kit inverter load therefore lowers `inl_pp_ps` by 0.19 ps and `inl_ratio` by 0.04, and leaves the range unchanged.
 
-Over the full code range the differential INL is 7.3 ps at tt, from the ends of each branch curve. The binary bank also leaves a sawtooth of about 0.3 ps with a period of eight codes, because the 0.15 fF wire load on each bottom plate takes about 0.13 fF from every bit whatever its weight.
+Over the full code range the differential INL is 7.5 ps at tt, from the ends of each branch curve. Inside the window (code_d 82 to 429 at tt) the INL is set by steps of up to 1 ps where several bits change at once. The 0.15 fF wire load on each open bottom plate takes a fixed part of a femtofarad from every bit whatever its weight, and this error is odd in the code, so the pair does not cancel it. Sizing each capacitor for its effective step C²/(C + C_plate) is the next change to the bank.
 
 ## 5. CPU time
 
-The following times are the user CPU of one ngspice process on this machine, shared with other runs, with the time step held at 2 ps.
+The following times are the user CPU of one ngspice process on this machine, shared with other runs, with the time step held at 2 ps. The slice is the first 20 ns of the same deck, which holds the densest edges, so it costs more per nanosecond than the whole run.
 
 | Corner | Whole deck, 292 ns (s) | 20 ns slice (s) |
 |---|---|---|
-| tt | TT_CPU | TT_SLICE |
-| ss_hot | SS_CPU | SS_SLICE |
-| ff_cold | 735 | FF_SLICE |
+| tt | 813 | 61 |
+| ss_hot | 828 | 64 |
+| ff_cold | 735 | 68 |
 
 ## 6. Design failures
 
-1. The first bank used a 1 fF LSB with the first-cut resistor bias, and the span at tt was 450 ps, at the top of the window. The step from code 255 to 256 was 1.73 ps against 0.88 ps per code elsewhere, because every bit loses the wire load of its bottom plate. The current was raised through the new bias (item 2), and the residue of the bit error is the sawtooth of section 4.
+1. The first bank used a 1 fF LSB with the first-cut resistor bias, and the span at tt was 450 ps, at the top of the window. The step from code 255 to 256 was 1.73 ps against 0.88 ps per code elsewhere, because every bit loses the wire load of its bottom plate. The current was raised through the new bias (item 2), and the residue of the bit error is discussed in section 4.
 2. The first-cut bias set its current as (vdd - vgs)/R. The span then follows R·C, and res_scale and cap_scale move together, so a hand estimate put it far outside 300 to 450 ps at the corners. It was replaced by the weak-inversion beta-multiplier before any corner run.
 3. A bench that raised `en` at 1 ns measured a span of 5.3 ns at 52 ns, because the 1 pF on `vbp` in each branch was still charging. The bench now starts with the bias enabled at DC, and the settling from `en` is checked separately (section 2).
 4. Adding the series pmos that stops the ramp (64 fins) raised the ss_hot span to 518 ps, because the two series switches left the source out of saturation near the trip point. The switches were doubled to 128 fins and the source to 192 fins, which gave 378 ps at ss_hot.
 5. The first cut held `x` at vdd while `in` was high, so a code bit closing during that time would have pulled `x` down through its capacitor and could have glitched `out`. The latch that clears `x` once `out` is set removes the hazard, and `dynamic_error_ps` checks it.
 6. With the footer-gated bias, the operating point with `en` low failed at ff_cold, because the core nodes floated. The core is now disabled by pulling its gates to the rails, and the start-up resistor hangs from `en`.
-7. At ff_cold the operating point of the bench failed with NaN on every node while `bbpd` was the load, with or without nodesets on its latches and with the stepping options changed. The same deck converges with a kit INVx2 in its place, and `bbpd` alone converges. The load was changed to INVx2 and the fault is reported to the owner of `bbpd`.
+7. At ff_cold the operating point of the bench failed with NaN on every node while `bbpd` was the load, with or without nodesets on its latches and with the stepping options changed. The same deck converges with a kit INVx2 in its place, and `bbpd` alone converges. The load stays an INVx2 until the detector converges in this bench.
 8. A maximum step of 4 or 5 ps failed with "timestep too small" at the first `bbpd` decision. Without `bbpd`, 5 ps runs but moves the delays by up to 1.3 ps against 2 ps, which is the size of the INL, so the step stays at 2 ps.
 9. KLU stalled in the first nanoseconds of this deck, so the deck runs with the default Sparse solver.
 10. Without the detector and the wide branch, the operating point at ff_cold still failed until `rshunt = 1e12` gave the open bottom plates a DC path. The leak is 0.7 pA, negligible against the charge of the bank.
