@@ -43,7 +43,7 @@ test: deps netlists
 lock: deps netlists
 	signoff sim signoff/parterre.toml lock --corner tt
 
-# whole loop from an aligned 32 ps start error over ten periods (hours of CPU)
+# whole loop for seven periods after an aligned 32 ps start error (about an hour of CPU)
 lock-periods: deps netlists
 	signoff sim signoff/parterre.toml lock_periods --corner tt
 

@@ -39,7 +39,9 @@ PROP_STR    = 3
 SHIFT       = 7                     # integral step of 2^-7 fine LSB a decision
 DTC_GAIN    = 22879                 # codes a DCO period, 7 fraction bits, until LMS exists
 START_ERROR = 32e-12                # aimed start error at the detector
-RUN_PERIODS = 3                     # whole-loop periods in the sign-off run
+RUN_PERIODS = 6                     # whole-loop periods in the sign-off run
+STARTUP     = 4                     # periods until the divider holds a launched word
+FIRST_EDGE  = 5                     # detector edge that carries the aligned start error
 LONG_PERIODS = 7                    # periods after the start edge in lock_periods
 STEP_MAX    = "5p"                # largest time step, 50 a DCO period
 
@@ -399,7 +401,11 @@ def prepare(env, run_dir, fine_offset=0):
 
 
 def lock(env, run_dir):
-    """Whole-transistor loop for a few periods: cost and divider counts."""
+    """Whole-transistor loop for a few periods: cost and divider counts.
+
+    The divider's mode registers start from the uic state, so the counts are
+    checked only after STARTUP periods, once two launched words are in.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     preset, logic_include, ic = prepare(env, run_dir)
     data, cpu = run_loop(env, run_dir, ic, logic_include, 0.3e-9, RUN_PERIODS, "loop")
@@ -411,7 +417,7 @@ def lock(env, run_dir):
     measure.print_figure("kp_ppm", 1e6 * kp_of(preset))
     measure.print_figure("run_periods", RUN_PERIODS)
     measure.print_figure("cpu_s_per_ns", cpu / (span * 1e9))
-    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref[1:]))
+    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref[STARTUP:]))
     return 0
 
 
@@ -419,7 +425,7 @@ def lock_periods(env, run_dir, fine_offset=0):
     """Whole-transistor loop from an aligned start error, for LONG_PERIODS periods."""
     vdd = float(env["SIGNOFF_VDD"])
     preset, logic_include, ic = prepare(env, run_dir, fine_offset)
-    first = 2
+    first = FIRST_EDGE
     delay, cpu_align = align_reference(env, run_dir, ic, logic_include, first)
     data, cpu = run_loop(env, run_dir, ic, logic_include, delay, first + LONG_PERIODS, "periods")
     ref, error = detector_errors(data, vdd)

@@ -55,29 +55,33 @@ by up to a third. The following table gives the CPU seconds.
      - 57
      - 72
      - 63
-   * - whole loop with the logic in d_cosim (per simulated ns)
-     - LOOP_TT
-     - LOOP_SS
-     - LOOP_FF
-     -
-     -
-     -
+   * - whole loop with the logic in d_cosim (per simulated ns, from a 3 ns
+       slice)
+     - 52
+     - 27
+     - 103
+     - see 2.
+     - not run
+     - not run
 
 The divider's whole runs at tt and ss_hot were timed by their file dates. The
-dco whole runs used a resistive bias in place of the bias cell.
+dco whole runs used a resistive bias in place of the bias cell. The whole-loop
+slices at ss_hot and ff_cold kept the typical corner's presets and initial
+conditions, so their ring runs at another frequency than in a real run there; a
+20 ns slice costs twenty times the figure given.
 
 2. Budget
 =========
 
 CI runs every bench of the sign-off configuration at the three corners, and the
 lock bench at the typical corner alone (it stops at once at the other two). The
-sum of the whole decks above is about CI_SUM core-minutes, with the lock bench's
-short whole-loop run and the build and tests on top, against the 180
+whole decks above add up to about 210 core-minutes, and the lock bench's
+presets and short whole-loop run add about 20 more, against the 180
 core-minutes that keep CI within 120 minutes on a two-core machine. The budget
-is not met. On this eight-core machine the runs overlap and CI takes about an
-hour. The largest shares are the divider and the clock switch decks, each over
+is not met. On this eight-core machine the runs overlap, and the longest of
+them, about half an hour each, set the time of CI. The largest shares are the divider and the clock switch decks, each over
 20 minutes a corner against the plan's estimates of 3 and 4.
 
 No corner can run the whole transistor loop within 30 minutes: a settling run
-of about 380 ns costs about LOOP_HOURS hours at the typical corner (see the
+of about 380 ns costs about five and a half hours at the typical corner (see the
 closed-loop notes).

@@ -25,8 +25,10 @@ yet is marked open, and its row stands in ``signoff/pending``.
        it; at N = 8 + 1/64 a 7.8 ps error on 30 % of the pattern, near -32 dBc.
      - serious
      - Codes and modulus launch on the falling edge of clk_ref.
-     - ``dtc`` bench, dynamic case (``dtc.dynamic_error_ps``); the tt lock run
-       places the accumulator's wrap inside its last 40 periods.
+     - ``dtc`` bench, dynamic case (``dtc.dynamic_error_ps``, a project row
+       of at most 1 ps). The tt lock run that holds the accumulator's wrap in
+       its last 40 periods is open, because the whole-transistor settling run
+       is too long to run (doc/loop.md).
    * - R2
      - An 8-bit fine bank wide enough for 1.3 band steps has an LSB of ten
        proportional steps; the limit cycle spends the jitter limit.
@@ -41,8 +43,10 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Correction taken as the slope of the per-period phase change against
        the decision; fine code preset from a frequency count on transistors.
-     - ``lock`` bench (``lock.correction_ps``); the rerun one fine LSB apart
-       is open.
+     - ``lock_periods`` and ``lock_periods_lsb`` benches (``make
+       lock-periods``, outside CI): the correction of a seven-period
+       whole-transistor run and of its rerun one fine LSB up. Open: neither
+       has been run to completion (doc/loop.md).
    * - R4
      - LMS correlating with an uncentred residue wanders, 2.5 % gain error.
      - moderate
@@ -88,7 +92,9 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Measured CPU of a 20 ns slice of every deck, a bounded lock run,
        longest runs first.
-     - CPU table in doc/cpu.rst.
+     - CPU table in doc/cpu.rst. The budget is not met: CI takes about 230
+       core-minutes, and no corner runs the whole transistor loop within 30
+       minutes.
 
 2. Second review of the plan
 ============================

@@ -2,13 +2,13 @@
 # test_clock_switch_post.py - known-answer tests of the clock switch post
 # ============================================================================
 
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import post_script
+from post_script import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -21,17 +21,7 @@ POST = ROOT / "benches" / "clock_switch_post.py"
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, check=False)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+    return post_script.run(POST, folder)
 
 
 def stage(tmp_path, case, waveform=True, schedule=True):

@@ -5,12 +5,14 @@
 import importlib.util
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
+from post_script import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -74,17 +76,7 @@ def write(path, data):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, check=False)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+    return post_script.run(POST, folder)
 
 
 # ----------------------------------------------------------------------------

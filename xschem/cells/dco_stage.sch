@@ -79,7 +79,7 @@ C {lab_pin.sym} 900 -630 0 0 {name=l54 lab=out}
 C {lab_pin.sym} 900 -570 0 0 {name=l55 lab=vss}
 T {fixed load, sets the top band} 920 -610 0 0 0.2 0.2 {}
 T {Band bank, binary. Every open plate bleeds to vdd through its resistor} 0 100 0 0 0.3 0.3 {}
-C {capa.sym} 0 200 0 0 {name=C10 m=1 value="'112f*cap_scale'"}
+C {capa.sym} 0 200 0 0 {name=C10 m=1 value="'125.4f*cap_scale'"}
 C {lab_pin.sym} 0 170 0 0 {name=l56 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l57 lab=xb0}
 T {band 1 units} 20 190 0 0 0.2 0.2 {}
@@ -89,13 +89,13 @@ C {lab_pin.sym} 60 260 0 0 {name=l59 lab=vss}
 C {res.sym} 100 140 0 0 {name=R10 m=1 value="'268k*res_scale'"}
 C {lab_pin.sym} 100 110 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 100 170 0 0 {name=l61 lab=xb0}
-C {nmos_lvt.sym} 160 260 0 0 {name=N10 model=nmos_lvt nfin=147 l=20n}
+C {nmos_lvt.sym} 160 260 0 0 {name=N10 model=nmos_lvt nfin=165 l=20n}
 C {lab_pin.sym} 180 230 0 1 {name=l62 lab=xb0}
 C {lab_pin.sym} 140 260 0 0 {name=l63 lab=band0}
 C {lab_pin.sym} 180 290 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 180 260 0 1 {name=l65 lab=vss}
-T {147 fins: ron*C near 4 ps} 220 250 0 0 0.2 0.2 {}
-C {capa.sym} 500 200 0 0 {name=C11 m=1 value="'224f*cap_scale'"}
+T {165 fins: ron*C near 4 ps} 220 250 0 0 0.2 0.2 {}
+C {capa.sym} 500 200 0 0 {name=C11 m=1 value="'250.9f*cap_scale'"}
 C {lab_pin.sym} 500 170 0 0 {name=l66 lab=out}
 C {lab_pin.sym} 500 230 0 0 {name=l67 lab=xb1}
 T {band 2 units} 520 190 0 0 0.2 0.2 {}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 560 260 0 0 {name=l69 lab=vss}
 C {res.sym} 600 140 0 0 {name=R11 m=1 value="'134k*res_scale'"}
 C {lab_pin.sym} 600 110 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 600 170 0 0 {name=l71 lab=xb1}
-C {nmos_lvt.sym} 660 260 0 0 {name=N11 model=nmos_lvt nfin=293 l=20n}
+C {nmos_lvt.sym} 660 260 0 0 {name=N11 model=nmos_lvt nfin=328 l=20n}
 C {lab_pin.sym} 680 230 0 1 {name=l72 lab=xb1}
 C {lab_pin.sym} 640 260 0 0 {name=l73 lab=band1}
 C {lab_pin.sym} 680 290 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 680 260 0 1 {name=l75 lab=vss}
-T {293 fins: ron*C near 4 ps} 720 250 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=C12 m=1 value="'448f*cap_scale'"}
+T {328 fins: ron*C near 4 ps} 720 250 0 0 0.2 0.2 {}
+C {capa.sym} 1000 200 0 0 {name=C12 m=1 value="'501.8f*cap_scale'"}
 C {lab_pin.sym} 1000 170 0 0 {name=l76 lab=out}
 C {lab_pin.sym} 1000 230 0 0 {name=l77 lab=xb2}
 T {band 4 units} 1020 190 0 0 0.2 0.2 {}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 1060 260 0 0 {name=l79 lab=vss}
 C {res.sym} 1100 140 0 0 {name=R12 m=1 value="'67k*res_scale'"}
 C {lab_pin.sym} 1100 110 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1100 170 0 0 {name=l81 lab=xb2}
-C {nmos_lvt.sym} 1160 260 0 0 {name=N12 model=nmos_lvt nfin=587 l=20n}
+C {nmos_lvt.sym} 1160 260 0 0 {name=N12 model=nmos_lvt nfin=657 l=20n}
 C {lab_pin.sym} 1180 230 0 1 {name=l82 lab=xb2}
 C {lab_pin.sym} 1140 260 0 0 {name=l83 lab=band2}
 C {lab_pin.sym} 1180 290 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1180 260 0 1 {name=l85 lab=vss}
-T {587 fins: ron*C near 4 ps} 1220 250 0 0 0.2 0.2 {}
-C {capa.sym} 1500 200 0 0 {name=C13 m=1 value="'896f*cap_scale'"}
+T {657 fins: ron*C near 4 ps} 1220 250 0 0 0.2 0.2 {}
+C {capa.sym} 1500 200 0 0 {name=C13 m=1 value="'1004f*cap_scale'"}
 C {lab_pin.sym} 1500 170 0 0 {name=l86 lab=out}
 C {lab_pin.sym} 1500 230 0 0 {name=l87 lab=xb3}
 T {band 8 units} 1520 190 0 0 0.2 0.2 {}
@@ -137,13 +137,13 @@ C {lab_pin.sym} 1560 260 0 0 {name=l89 lab=vss}
 C {res.sym} 1600 140 0 0 {name=R13 m=1 value="'33k*res_scale'"}
 C {lab_pin.sym} 1600 110 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1600 170 0 0 {name=l91 lab=xb3}
-C {nmos_lvt.sym} 1660 260 0 0 {name=N13 model=nmos_lvt nfin=1174 l=20n}
+C {nmos_lvt.sym} 1660 260 0 0 {name=N13 model=nmos_lvt nfin=1315 l=20n}
 C {lab_pin.sym} 1680 230 0 1 {name=l92 lab=xb3}
 C {lab_pin.sym} 1640 260 0 0 {name=l93 lab=band3}
 C {lab_pin.sym} 1680 290 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1680 260 0 1 {name=l95 lab=vss}
-T {1174 fins: ron*C near 4 ps} 1720 250 0 0 0.2 0.2 {}
-C {capa.sym} 2000 200 0 0 {name=C14 m=1 value="'1792f*cap_scale'"}
+T {1315 fins: ron*C near 4 ps} 1720 250 0 0 0.2 0.2 {}
+C {capa.sym} 2000 200 0 0 {name=C14 m=1 value="'2007f*cap_scale'"}
 C {lab_pin.sym} 2000 170 0 0 {name=l96 lab=out}
 C {lab_pin.sym} 2000 230 0 0 {name=l97 lab=xb4}
 T {band 16 units} 2020 190 0 0 0.2 0.2 {}
@@ -153,14 +153,14 @@ C {lab_pin.sym} 2060 260 0 0 {name=l99 lab=vss}
 C {res.sym} 2100 140 0 0 {name=R14 m=1 value="'17k*res_scale'"}
 C {lab_pin.sym} 2100 110 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 2100 170 0 0 {name=l101 lab=xb4}
-C {nmos_lvt.sym} 2160 260 0 0 {name=N14 model=nmos_lvt nfin=2348 l=20n}
+C {nmos_lvt.sym} 2160 260 0 0 {name=N14 model=nmos_lvt nfin=2630 l=20n}
 C {lab_pin.sym} 2180 230 0 1 {name=l102 lab=xb4}
 C {lab_pin.sym} 2140 260 0 0 {name=l103 lab=band4}
 C {lab_pin.sym} 2180 290 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 2180 260 0 1 {name=l105 lab=vss}
-T {2348 fins: ron*C near 4 ps} 2220 250 0 0 0.2 0.2 {}
+T {2630 fins: ron*C near 4 ps} 2220 250 0 0 0.2 0.2 {}
 T {Fine bank, binary in effective capacitance} 0 500 0 0 0.3 0.3 {}
-C {capa.sym} 0 600 0 0 {name=C20 m=1 value="'0.2511f*cap_scale'"}
+C {capa.sym} 0 600 0 0 {name=C20 m=1 value="'0.2727f*cap_scale'"}
 C {lab_pin.sym} 0 570 0 0 {name=l106 lab=out}
 C {lab_pin.sym} 0 630 0 0 {name=l107 lab=xf0}
 T {sized for the step, not the value, against the plate load} 20 590 0 0 0.2 0.2 {}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 140 660 0 0 {name=l113 lab=fine0}
 C {lab_pin.sym} 180 690 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 180 660 0 1 {name=l115 lab=vss}
 T {1 fins: ron*C near 4 ps} 220 650 0 0 0.2 0.2 {}
-C {capa.sym} 500 600 0 0 {name=C21 m=1 value="'0.4226f*cap_scale'"}
+C {capa.sym} 500 600 0 0 {name=C21 m=1 value="'0.4624f*cap_scale'"}
 C {lab_pin.sym} 500 570 0 0 {name=l116 lab=out}
 C {lab_pin.sym} 500 630 0 0 {name=l117 lab=xf1}
 T {sized for the step, not the value, against the plate load} 520 590 0 0 0.2 0.2 {}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 640 660 0 0 {name=l123 lab=fine1}
 C {lab_pin.sym} 680 690 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 680 660 0 1 {name=l125 lab=vss}
 T {1 fins: ron*C near 4 ps} 720 650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=C22 m=1 value="'0.7444f*cap_scale'"}
+C {capa.sym} 1000 600 0 0 {name=C22 m=1 value="'0.8204f*cap_scale'"}
 C {lab_pin.sym} 1000 570 0 0 {name=l126 lab=out}
 C {lab_pin.sym} 1000 630 0 0 {name=l127 lab=xf2}
 T {sized for the step, not the value, against the plate load} 1020 590 0 0 0.2 0.2 {}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1140 660 0 0 {name=l133 lab=fine2}
 C {lab_pin.sym} 1180 690 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 1180 660 0 1 {name=l135 lab=vss}
 T {1 fins: ron*C near 4 ps} 1220 650 0 0 0.2 0.2 {}
-C {capa.sym} 1500 600 0 0 {name=C23 m=1 value="'1.377f*cap_scale'"}
+C {capa.sym} 1500 600 0 0 {name=C23 m=1 value="'1.527f*cap_scale'"}
 C {lab_pin.sym} 1500 570 0 0 {name=l136 lab=out}
 C {lab_pin.sym} 1500 630 0 0 {name=l137 lab=xf3}
 T {sized for the step, not the value, against the plate load} 1520 590 0 0 0.2 0.2 {}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1640 660 0 0 {name=l143 lab=fine3}
 C {lab_pin.sym} 1680 690 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 1680 660 0 1 {name=l145 lab=vss}
 T {2 fins: ron*C near 4 ps} 1720 650 0 0 0.2 0.2 {}
-C {capa.sym} 2000 600 0 0 {name=C24 m=1 value="'2.619f*cap_scale'"}
+C {capa.sym} 2000 600 0 0 {name=C24 m=1 value="'2.917f*cap_scale'"}
 C {lab_pin.sym} 2000 570 0 0 {name=l146 lab=out}
 C {lab_pin.sym} 2000 630 0 0 {name=l147 lab=xf4}
 T {sized for the step, not the value, against the plate load} 2020 590 0 0 0.2 0.2 {}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2140 660 0 0 {name=l153 lab=fine4}
 C {lab_pin.sym} 2180 690 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 2180 660 0 1 {name=l155 lab=vss}
 T {3 fins: ron*C near 4 ps} 2220 650 0 0 0.2 0.2 {}
-C {capa.sym} 0 1000 0 0 {name=C25 m=1 value="'5.113f*cap_scale'"}
+C {capa.sym} 0 1000 0 0 {name=C25 m=1 value="'5.709f*cap_scale'"}
 C {lab_pin.sym} 0 970 0 0 {name=l156 lab=out}
 C {lab_pin.sym} 0 1030 0 0 {name=l157 lab=xf5}
 T {fine 32 units} 20 990 0 0 0.2 0.2 {}
@@ -250,13 +250,13 @@ C {lab_pin.sym} 60 1060 0 0 {name=l159 lab=vss}
 C {res.sym} 100 940 0 0 {name=R25 m=1 value="'2000k*res_scale'"}
 C {lab_pin.sym} 100 910 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 100 970 0 0 {name=l161 lab=xf5}
-C {nmos_lvt.sym} 160 1060 0 0 {name=N20 model=nmos_lvt nfin=7 l=20n}
+C {nmos_lvt.sym} 160 1060 0 0 {name=N20 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 180 1030 0 1 {name=l162 lab=xf5}
 C {lab_pin.sym} 140 1060 0 0 {name=l163 lab=fine5}
 C {lab_pin.sym} 180 1090 0 1 {name=l164 lab=vss}
 C {lab_pin.sym} 180 1060 0 1 {name=l165 lab=vss}
-T {7 fins: ron*C near 4 ps} 220 1050 0 0 0.2 0.2 {}
-C {capa.sym} 500 1000 0 0 {name=C26 m=1 value="'10.08f*cap_scale'"}
+T {8 fins: ron*C near 4 ps} 220 1050 0 0 0.2 0.2 {}
+C {capa.sym} 500 1000 0 0 {name=C26 m=1 value="'11.27f*cap_scale'"}
 C {lab_pin.sym} 500 970 0 0 {name=l166 lab=out}
 C {lab_pin.sym} 500 1030 0 0 {name=l167 lab=xf6}
 T {fine 64 units} 520 990 0 0 0.2 0.2 {}
@@ -266,13 +266,13 @@ C {lab_pin.sym} 560 1060 0 0 {name=l169 lab=vss}
 C {res.sym} 600 940 0 0 {name=R26 m=1 value="'2000k*res_scale'"}
 C {lab_pin.sym} 600 910 0 0 {name=l170 lab=vdd}
 C {lab_pin.sym} 600 970 0 0 {name=l171 lab=xf6}
-C {nmos_lvt.sym} 660 1060 0 0 {name=N21 model=nmos_lvt nfin=13 l=20n}
+C {nmos_lvt.sym} 660 1060 0 0 {name=N21 model=nmos_lvt nfin=15 l=20n}
 C {lab_pin.sym} 680 1030 0 1 {name=l172 lab=xf6}
 C {lab_pin.sym} 640 1060 0 0 {name=l173 lab=fine6}
 C {lab_pin.sym} 680 1090 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 680 1060 0 1 {name=l175 lab=vss}
-T {13 fins: ron*C near 4 ps} 720 1050 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1000 0 0 {name=C27 m=1 value="'20.01f*cap_scale'"}
+T {15 fins: ron*C near 4 ps} 720 1050 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1000 0 0 {name=C27 m=1 value="'22.39f*cap_scale'"}
 C {lab_pin.sym} 1000 970 0 0 {name=l176 lab=out}
 C {lab_pin.sym} 1000 1030 0 0 {name=l177 lab=xf7}
 T {fine 128 units} 1020 990 0 0 0.2 0.2 {}
@@ -282,13 +282,13 @@ C {lab_pin.sym} 1060 1060 0 0 {name=l179 lab=vss}
 C {res.sym} 1100 940 0 0 {name=R27 m=1 value="'1499k*res_scale'"}
 C {lab_pin.sym} 1100 910 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 1100 970 0 0 {name=l181 lab=xf7}
-C {nmos_lvt.sym} 1160 1060 0 0 {name=N22 model=nmos_lvt nfin=26 l=20n}
+C {nmos_lvt.sym} 1160 1060 0 0 {name=N22 model=nmos_lvt nfin=29 l=20n}
 C {lab_pin.sym} 1180 1030 0 1 {name=l182 lab=xf7}
 C {lab_pin.sym} 1140 1060 0 0 {name=l183 lab=fine7}
 C {lab_pin.sym} 1180 1090 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 1180 1060 0 1 {name=l185 lab=vss}
-T {26 fins: ron*C near 4 ps} 1220 1050 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1000 0 0 {name=C28 m=1 value="'39.88f*cap_scale'"}
+T {29 fins: ron*C near 4 ps} 1220 1050 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=C28 m=1 value="'44.65f*cap_scale'"}
 C {lab_pin.sym} 1500 970 0 0 {name=l186 lab=out}
 C {lab_pin.sym} 1500 1030 0 0 {name=l187 lab=xf8}
 T {fine 256 units} 1520 990 0 0 0.2 0.2 {}
@@ -298,13 +298,13 @@ C {lab_pin.sym} 1560 1060 0 0 {name=l189 lab=vss}
 C {res.sym} 1600 940 0 0 {name=R28 m=1 value="'752k*res_scale'"}
 C {lab_pin.sym} 1600 910 0 0 {name=l190 lab=vdd}
 C {lab_pin.sym} 1600 970 0 0 {name=l191 lab=xf8}
-C {nmos_lvt.sym} 1660 1060 0 0 {name=N23 model=nmos_lvt nfin=52 l=20n}
+C {nmos_lvt.sym} 1660 1060 0 0 {name=N23 model=nmos_lvt nfin=58 l=20n}
 C {lab_pin.sym} 1680 1030 0 1 {name=l192 lab=xf8}
 C {lab_pin.sym} 1640 1060 0 0 {name=l193 lab=fine8}
 C {lab_pin.sym} 1680 1090 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1680 1060 0 1 {name=l195 lab=vss}
-T {52 fins: ron*C near 4 ps} 1720 1050 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1000 0 0 {name=C29 m=1 value="'79.61f*cap_scale'"}
+T {58 fins: ron*C near 4 ps} 1720 1050 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1000 0 0 {name=C29 m=1 value="'89.14f*cap_scale'"}
 C {lab_pin.sym} 2000 970 0 0 {name=l196 lab=out}
 C {lab_pin.sym} 2000 1030 0 0 {name=l197 lab=xf9}
 T {fine 512 units} 2020 990 0 0 0.2 0.2 {}
@@ -314,12 +314,12 @@ C {lab_pin.sym} 2060 1060 0 0 {name=l199 lab=vss}
 C {res.sym} 2100 940 0 0 {name=R29 m=1 value="'377k*res_scale'"}
 C {lab_pin.sym} 2100 910 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 2100 970 0 0 {name=l201 lab=xf9}
-C {nmos_lvt.sym} 2160 1060 0 0 {name=N24 model=nmos_lvt nfin=104 l=20n}
+C {nmos_lvt.sym} 2160 1060 0 0 {name=N24 model=nmos_lvt nfin=116 l=20n}
 C {lab_pin.sym} 2180 1030 0 1 {name=l202 lab=xf9}
 C {lab_pin.sym} 2140 1060 0 0 {name=l203 lab=fine9}
 C {lab_pin.sym} 2180 1090 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 2180 1060 0 1 {name=l205 lab=vss}
-T {104 fins: ron*C near 4 ps} 2220 1050 0 0 0.2 0.2 {}
+T {116 fins: ron*C near 4 ps} 2220 1050 0 0 0.2 0.2 {}
 T {Proportional pair} 0 1400 0 0 0.3 0.3 {}
 C {capa.sym} 0 1500 0 0 {name=C40 m=1 value="'0.1851f*cap_scale'"}
 C {lab_pin.sym} 0 1470 0 0 {name=l206 lab=out}

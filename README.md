@@ -22,20 +22,21 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| DCO fmin (GHz) | 1.151 | 0.597 | 1.849 | 2.0 or less | dco bench, schematic (tt: `signoff sim`; ss_hot, ff_cold: plain ngspice with a resistive bias) |
-| DCO fmax (GHz) | 8.301 | 4.700 | 11.83 | 4.0 or more | as above |
-| Band overlap (%) | 25.8 | 25.2 | 26.2 | 15 or more | as above |
-| Fine LSB in proportional steps | 1.36 | 1.29 | 1.26 | 2 or less (project row) | as above |
+| DCO fmin (GHz) | 1.040 | 0.599 | 1.853 | 2.0 or less | dco bench, `signoff sim`, schematic |
+| DCO fmax (GHz) | 8.209 | 5.156 | 12.86 | 4.0 or more | as above |
+| Band overlap (%) | 25.3 | 24.9 | 26.0 | 15 or more | as above |
+| Fine LSB in proportional steps | 1.49 | 1.40 | 1.52 | 2 or less (project row) | as above |
 | DTC pair INL, no mismatch (ps p-p) | 2.03 | 2.40 | 1.90 | 4.0 or less | dtc bench, schematic (tt: `signoff sim`; others: plain ngspice) |
 | DTC pair range (ps) | 765.6 | 801.6 | 682.7 | 500 or more | as above |
 | DTC dynamic error, codes every period (ps) | 0.21 | 0.09 | 0.31 | 1.0 or less (project row) | as above |
 | Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, `signoff sim`, schematic |
-| Clock switch shortest pulse (of faster period) | 0.496 | 0.480 | 0.498 | 0.40 or more | clock_switch bench, schematic (ss_hot at a 5 ps step) |
+| Clock switch shortest pulse (of faster period) | 0.496 | 0.480 | 0.498 | 0.40 or more | clock_switch bench, schematic (tt and ss_hot: `signoff sim`; ff_cold: plain ngspice) |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
-| Ring power at 4 GHz (mW) | 7.02 | 3.74 | 10.70 | | dco bench, schematic |
+| Logic outputs unknown after reset | 0 | | | 0 | logic bench in Icarus |
+| Ring power at 4 GHz (mW) | 7.01 | 4.20 | 11.81 | | dco bench, `signoff sim`, schematic |
 | Behavioural loop hold error at 3.996 GHz (ps peak) | 2.33 | | | | logic bench in Icarus, model only, noiseless |
 
-The whole loop on transistors, with the logic in Icarus through d_cosim, runs at the typical corner but costs about 86 CPU seconds per simulated nanosecond, so a run that settles from a 25 ps start error and holds 40 periods (about 380 ns) would take about nine hours. CI therefore runs the whole loop for three reference periods, and the lock rows stay pending with that reason. The figures, the cost and the attempts to bring it down are in `doc/loop.md`; the CPU cost of every deck is in `doc/cpu.rst`.
+The whole loop on transistors, with the logic in Icarus through d_cosim, runs at the typical corner but costs about 52 CPU seconds per simulated nanosecond, so a run that settles from a 25 ps start error and holds 40 periods (about 380 ns) would take about five and a half hours. CI therefore runs the whole loop for six reference periods, which shows that the deck runs and what it costs, and the lock rows stay pending with that reason. The figures, the cost and the attempts to bring it down are in `doc/loop.md`; the CPU cost of every deck is in `doc/cpu.rst`.
 
 ## 2. Setting up and running
 
@@ -56,7 +57,7 @@ The following table lists the other targets.
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells and the kit cells that the benches use |
 | `make logic-bench` | behavioural loop around the logic in Icarus |
-| `make lock-periods` | whole transistor loop over ten periods from an aligned 32 ps start error |
+| `make lock-periods` | whole transistor loop over seven periods after an aligned 32 ps start error |
 | `signoff sim signoff/parterre.toml BENCH --corner tt` | one bench at one corner |
 
 ## 3. Layout of the project

@@ -14,15 +14,29 @@ The following table lists the modes of the bench.
 
 | Mode | Run | Where it runs |
 |---|---|---|
-| lock | presets, then the whole loop for three reference periods; prints the presets, Kp, the divider counts of the run and the cost | `make lock`, CI |
-| lock_periods | presets, an alignment pass that places a 32 ps error at the detector on the third edge, then the whole loop for ten periods; prints the start error, the correction per period, the divider counts and the power | `make lock-periods` |
+| lock | presets, then the whole loop for six reference periods from an unaligned start; prints the presets, Kp, the cost and the divider periods after the first three that are neither N nor N+1 DCO periods | `make lock`, CI |
+| lock_periods | presets, an alignment pass that places a 32 ps error at the detector on the fifth edge, after the divider's start-up, then the whole loop for seven more periods; prints the start error, the correction per period, the divider counts and the power | `make lock-periods` |
 | lock_periods_lsb | the same with the fine code one LSB up, for the agreement of the two corrections | `signoff sim signoff/parterre.toml lock_periods_lsb --corner tt` |
 
 The correction per period is the least-squares slope of the per-period change of the detector error against the decisions that act on it (plan finding R3). A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. An early decision must delay div_dly, so a sound loop gives a positive correction.
 
 ## 2. Results
 
-RESULTS
+All figures in this section come from the schematic netlists at the typical corner, with the ring before the band-bank rescale of the ring notes (the runs were made while the rescale was being checked). They are from `signoff sim signoff/parterre.toml lock --corner tt` and its `lock_periods` counterpart.
+
+The following table gives the presets from the counts on transistors.
+
+| Figure | Value |
+|---|---|
+| band holding 3.996 GHz | 5 (4.376 GHz at fine 0, 3.833 GHz at fine 1023) |
+| fine preset | 685, giving 3.9962 GHz as the mean of the two proportional states |
+| fine LSB | 0.53 MHz (133 ppm) |
+| proportional step, prop_up against prop_dn, prop_str 3 | 90 to 160 ppm over three counts of 2 ns windows, which resolve about 30 ppm |
+| count runs | five, about 1.5 CPU minutes each |
+
+A three-period run of the lock mode, with the reset working, took 54 CPU seconds per simulated nanosecond (CI now runs six periods). It starts unaligned, so its detector error is hundreds of picoseconds and is not a figure of the loop. In the three-period run the divider's first two periods were 16 and 31 DCO periods: its mode registers start from the uic state, and the first launched word applies only to the third period, which that run did not reach. The six-period run counts the periods from the fourth reference period on.
+
+A first pair of lock_periods runs, at the fine preset and one LSB above it, aligned the start error on the third edge. The divider's second period was 31 DCO periods, from its start-up state, and moved the phase by 3.9 ns right after the aligned edge, so both runs were stopped and give no figure. The bench now aligns on the fifth edge; it has not been run to completion since, so the correction per period on transistors and the agreement of the two corrections (plan finding R3) are not measured yet.
 
 ## 3. Design failures
 

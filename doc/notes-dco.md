@@ -31,7 +31,7 @@ The ring was sized for vbp_ring at 0.20 V. The bias cell now drives vbp_ring to 
 
 Every figure in this section comes from the schematic (pre-layout). The table below was made with the netlists of xschem/cells and the bench benches/dco.sp, run by plain ngspice with a header that sets the model card, temperature and parameters of each corner, with a resistive bias in place of the bias cell (vbp_ring at 0.20 V) and the default reltol of ngspice.
 
-The same bench through `signoff sim signoff/parterre.toml dco --corner tt`, with the bias cell and reltol = 1e-4, gave fmax_ghz = 8.301, fmin_ghz = 1.151, overlap_pct = 25.78, fine_lsb_steps = 1.363, 5 as the 4 GHz band, a proportional step of 137 ppm at prop_str 1 and a ring power of 7.02 mW. The other two corners have not been run through the sign-off tool with the bias cell; CI runs them.
+The figures of the ring as it now stands, through the sign-off tool with the bias cell, are in section 5 under the lowest-frequency failure.
 
 The bench steps every band through fine code 0 and 1023 and through prop_up and prop_dn at prop_str 0 and 3. The steps at prop_str 1 and 2 are interpolated between the two, because the strength loads add linearly. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle.
 
@@ -73,6 +73,18 @@ The following table gives the CPU time of each run. The machine was shared with 
 The 20 ns slice takes steps of a sixtieth of a period and contains 78 ring devices, 6 buffer devices and 12 kit inverters.
 
 ## 5. Design failures
+
+**Lowest frequency above 2.0 GHz at ff_cold.** With the bias cell in place of the resistive bias, vbp_ring sits at 0 V instead of 0.20 V, the headers drop less, and the ring runs about 10 % faster in its slowest band. The first bench run through the sign-off tool at ff_cold gave fmin_ghz = 2.048 and missed its limit; tt and ss_hot kept their margins (fmin 1.151 and 0.664 GHz, fmax 8.30 and 5.21 GHz). The band capacitors were scaled by 1.12 and the fine capacitors to 1.12 times their effective step, with their switches scaled alike, so the overlap stays and the fine LSB in proportional steps grows by 12 %. The rescaled ring, through `signoff sim` with the bias cell, gives the figures in the following table.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin_ghz | 1.040 | 0.599 | 1.853 |
+| fmax_ghz | 8.209 | 5.156 | 12.86 |
+| overlap_pct | 25.3 | 24.9 | 26.0 |
+| fine_lsb_steps | 1.49 | 1.40 | 1.52 |
+| 4 GHz band | 5 | 1 | 12 |
+| proportional step at prop_str 1, 4 GHz band (ppm) | 133 | 232 | 68 |
+| ring power, 4 GHz band (mW) | 7.01 | 4.20 | 11.81 | The same run failed to find its operating point at ff_cold until the ring nodes were given a mid-rail guess (.nodeset in the bench).
 
 **Slow frequency drift after start-up.** The first ring, started from en, fell by 1.2 % in frequency over its first 20 ns in band 0. Its open band plates floated, and their mean level moved slowly after start-up, which changes the off-state capacitance of the large switches. Bleed resistors from every plate to vdd (2 MΩ for the small loads, 30 ns over C for the large ones) defined the plate level but did not shorten the settling, whose time constant is set by the large band capacitors. The bench now enables the ring at its operating point, where every node sits near mid-rail and every plate near its running level, and starts the ring with a short low pulse on en. That left a drift of 0.3 %.
 
