@@ -34,7 +34,7 @@ The following table gives the presets from the counts on transistors.
 | proportional step, prop_up against prop_dn, prop_str 3 | 90 to 160 ppm over three counts of 2 ns windows, which resolve about 30 ppm |
 | count runs | five, about 1.5 CPU minutes each |
 
-A three-period run of the lock mode, with the reset working, took 54 CPU seconds per simulated nanosecond (CI now runs six periods). It starts unaligned, so its detector error is hundreds of picoseconds and is not a figure of the loop. In the three-period run the divider's first two periods were 16 and 31 DCO periods: its mode registers start from the uic state, and the first launched word applies only to the third period, which that run did not reach. The six-period run counts the periods from the fourth reference period on.
+A three-period run of the lock mode, with the reset working, took 54 CPU seconds per simulated nanosecond (CI now runs six periods). It starts unaligned, so its detector error is hundreds of picoseconds and is not a figure of the loop. In the three-period run the divider's first two periods were 16 and 31 DCO periods: its mode registers start from the uic state, and the first launched word applies only to the third period, which that run did not reach. The six-period run counts the periods from the fourth reference period on. In the CI run with the rescaled ring (preset band 5, fine 187, 58 CPU s a nanosecond) every divider period from there on was 15 or 16 DCO periods. Its detector error, unaligned and far outside the detector's range, went from -739 to -827 ps over the last four periods, away from zero by 5 to 75 ps a period; whether that is the DTC codes, the pipeline or the loop's sign on transistors has not been analysed, so the whole-transistor loop is not yet shown to correct its phase.
 
 A first pair of lock_periods runs, at the fine preset and one LSB above it, aligned the start error on the third edge. The divider's second period was 31 DCO periods, from its start-up state, and moved the phase by 3.9 ns right after the aligned edge, so both runs were stopped and give no figure. The bench now aligns on the fifth edge; it has not been run to completion since, so the correction per period on transistors and the agreement of the two corrections (plan finding R3) are not measured yet.
 
