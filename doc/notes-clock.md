@@ -45,7 +45,7 @@ The DCO-side enable is cleared only in the low phase of its gated clock, so a ru
 
 ### 2.1 BBPD characterisation
 
-`benches/bbpd.sp` drives `ref_dly` and `div_dly` from pulse sources through INVx1 and INVx2 kit inverters. Each 500 ps cycle gives one decision at a time difference that steps from -5 ps to +5 ps by 0.25 ps and then from -0.5 ps to +0.5 ps by 0.1 ps. `clk_retime` comes from a kit inverter, and each prop line is loaded by the gates of three 8-fin switches and 2 fF. The deck prints `offset_ps` (the lead of `div_dly` at which half the decisions are early, from the fine sweep), `sign_errors` (decisions of the wrong sign beyond 1 ps), `prop_errors` (prop lines that disagree with `early`) and `energy_fj` per decision. The deck is not in the sign-off configuration and was run with a header equal to that of `signoff sim`.
+`benches/bbpd.sp` drives `ref_dly` and `div_dly` from pulse sources through INVx1 and INVx2 kit inverters. Each 500 ps cycle gives one decision at a time difference that steps from -5 ps to +5 ps by 0.25 ps and then from -0.5 ps to +0.5 ps by 0.1 ps. `clk_retime` comes from a kit inverter, and each prop line is loaded by the gates of three 8-fin switches and 2 fF. The deck prints `offset_ps` (the time by which `div_dly` leads when half the decisions are early, from the fine sweep), `sign_errors` (decisions of the wrong sign beyond 1 ps), `prop_errors` (prop lines that disagree with `early`) and `energy_fj` per decision. The deck is not in the sign-off configuration and was run with a header equal to that of `signoff sim`.
 
 ### 2.2 Clock switch
 
