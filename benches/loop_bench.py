@@ -2,9 +2,9 @@
 # ============================================================================
 # loop_bench.py  -  closed-loop benches of the parterre PLL
 # ============================================================================
-"""Closed-loop runs of the whole PLL in ngspice.
+"""Closed-loop runs of the PLL in ngspice.
 
-    python3 benches/loop_bench.py lock
+    python3 benches/loop_bench.py lock|lock_lsb|swap_model|swap_divider
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, and reads the figures
@@ -22,28 +22,35 @@ sys.path.insert(0, ROOT)
 
 import numpy as np                                   # noqa: E402
 
-from parterre import cosim, measure                  # noqa: E402
+from parterre import cosim, dtc_map, measure         # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Frequency plan of the lock run
+# Frequency plan and loop settings
 # ----------------------------------------------------------------------------
-F_REF       = 250e6
-T_REF       = 1.0 / F_REF
-N_INTEGER   = 15
-N_FRACTION  = 64512                 # 63/64 of 2^16
-N_RATIO     = N_INTEGER + N_FRACTION / 65536.0
-F_TARGET    = F_REF * N_RATIO       # 3.996 GHz
+F_REF        = 250e6
+T_REF        = 1.0 / F_REF
+N_INTEGER    = 15
+N_FRACTION   = 64512                # 63/64 of 2^16
+N_RATIO      = N_INTEGER + N_FRACTION / 65536.0
+F_TARGET     = F_REF * N_RATIO      # 3.996 GHz
+T_DCO        = 1.0 / F_TARGET
 
-BAND_PRESET = {"tt": 5, "ss_hot": 0, "ff_cold": 11}
-PROP_STR    = 3
-SHIFT       = 7                     # integral step of 2^-7 fine LSB a decision
-DTC_GAIN    = 22879                 # codes a DCO period, 7 fraction bits, until LMS exists
-START_ERROR = 32e-12                # aimed start error at the detector
-RUN_PERIODS = 6                     # whole-loop periods in the sign-off run
-STARTUP     = 4                     # periods until the divider holds a launched word
-FIRST_EDGE  = 5                     # detector edge that carries the aligned start error
-LONG_PERIODS = 7                    # periods after the start edge in lock_periods
-STEP_MAX    = "5p"                # largest time step, 50 a DCO period
+BAND_PRESET  = {"tt": 5}
+LOCK_STR     = 1                    # the band's strength, about 0.5 ps a period
+ACQ_STR      = 3                    # acquisition gear
+ACQ_PERIODS  = 28                   # reference periods in the gear after reset
+SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
+
+START_ERROR  = 30e-12               # aimed start error at the detector
+FIRST_EDGE   = 5                    # detector edge that carries the start error
+RUN_PERIODS  = 59                   # periods after the first edge
+HOLD_PERIODS = 40                   # hold window at the end of the run
+HOLD_LIMIT   = 10e-12               # settled once inside this for good
+STEP_MAX     = "2.5p"               # largest time step of every loop deck
+
+# DTC gain from the pair's curve: codes of x stepped once a period
+GAIN_RESET_PERIODS = 4
+GAIN_CODES   = (150, 180, 210, 240, 270, 300, 330, 360)
 
 
 # ----------------------------------------------------------------------------
@@ -69,8 +76,10 @@ def environment():
 
 
 def write_spiceinit(run_dir, osdi):
+    # xtrtol keeps trtol at the analog decks' value in the decks with XSPICE
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        handle.write("set xtrtol=100\n")
         handle.write("osdi %s\n" % osdi)
         handle.write("setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
 
@@ -78,8 +87,10 @@ def write_spiceinit(run_dir, osdi):
 FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation interrupted"
                    r"|^error|\berror:|fatal|cannot|could not|no such)", re.I | re.M)
 
+CPU = {}
 
-def ngspice(run_dir, name, deck):
+
+def ngspice(run_dir, name, deck, xspice=False):
     """Run one deck in batch mode; raise BenchError unless it ran to its end."""
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as handle:
@@ -95,17 +106,26 @@ def ngspice(run_dir, name, deck):
     if done.returncode != 0 or fatal or "run_complete" not in text:
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if xspice and "Override trtol to 100" not in text:
+        raise BenchError("%s ran without xtrtol 100 (no 'Override trtol' in %s)" % (name, log))
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    points = {}
+    for key in ("Accepted", "Rejected"):
+        found = re.findall(r"^%s timepoints\s*=\s*(\d+)" % key, text, re.M)
+        points[key.lower()] = int(found[-1]) if found else None
+    CPU[name] = (cpu, points)
+    print("# %s: %.0f CPU s, %s accepted and %s rejected time points"
+          % (name, cpu, points["accepted"], points["rejected"]))
+    return cpu
 
 
 def includes(env, extra=()):
     files = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
              os.path.join(ROOT, "build", "kit_cells.sp")]
     files += [os.path.join(ROOT, "spice", name) for name in
-              ("dco.sp", "mmd.sp", "pddtc.sp", "parterre_pll.sp")]
+              ("loop_options.sp", "fine_drivers.sp", "dco.sp", "mmd.sp", "pddtc.sp",
+               "parterre_pll.sp")]
     files += list(extra)
-    if extra:
-        files.append(os.path.join(ROOT, "spice", "logic_io.sp"))
     for path in files:
         if not os.path.isfile(path):
             raise BenchError("missing input %s" % path)
@@ -126,59 +146,67 @@ def static_drivers(prefix, value, width, supply="vddio"):
     return "\n".join(lines)
 
 
+def stepped_code(prefix, width, times, values, supply="{vdd}"):
+    """Kit inverters whose inputs step the code on prefix<bit> at the given times."""
+    lines = []
+    for bit in range(width):
+        levels = [(value >> bit) & 1 for value in values]
+        points = ["0 %s" % ("0" if levels[0] else supply)]
+        for time, before, after in zip(times, levels[:-1], levels[1:]):
+            if before != after:
+                points.append("%g %s %g %s" % (time, "0" if before else supply,
+                                               time + 10e-12, "0" if after else supply))
+        lines.append("v%s%d_b %s%d_b 0 pwl(%s)" % (prefix, bit, prefix, bit, " ".join(points)))
+        lines.append("x%s%d 0 vddio %s%d_b %s%d INVx1_ASAP7_75t_L"
+                     % (prefix, bit, prefix, bit, prefix, bit))
+    return "\n".join(lines)
+
+
+def fine_code(value):
+    """The fine code through the fine drivers of the loop, held static."""
+    lines = ["vfine_%d fine_n%d 0 %s" % (bit, bit, "0" if (value >> bit) & 1 else "{vdd}")
+             for bit in range(10)]
+    lines.append("xfinedrv vddio 0 %s %s fine_drivers" % (bits("fine_n", 10), bits("fine", 10)))
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
-# Operating point of the oscillator
+# Operating point
 # ----------------------------------------------------------------------------
 # The divider's dynamic nodes leave the whole PLL without a unique operating
 # point, so every transient starts with uic from the operating point of the
-# bias, the ring and its buffer alone, which the wrapper below computes under
-# the same instance names as parterre_pll. The ring sits at its metastable point
-# there, with the plates of its switched loads at their running level, and a
-# short low pulse on en starts it.
-CORE_PORTS = "vdd vss bias_en ring_en dtc_wide %s %s prop_up prop_dn prop_str1 prop_str0" % (
-    " ".join("band%d" % bit for bit in reversed(range(5))),
-    " ".join("fine%d" % bit for bit in reversed(range(10))))
+# bias, ring, buffer, reference path, DTC pair and detector, under the same
+# instance names as parterre_pll. The ring sits at its metastable point, the
+# DTC inputs are low and the codes are the logic's reset codes, so every node
+# that holds charge, the DTC mirror nodes included, starts where it runs.
+RESET_X = 255
 
-CORE_OSCILLATOR = """
+CORE = """
+.subckt core_op vdd vss ref_in bias_en ring_en dtc_wide {band} {fine}
++ prop_str1 prop_str0 {code_r} {code_d} ref_clk early div_out
 xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias
-xdco    vdd vss vbp_ring band4 band3 band2 band1 band0
-+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+xrefbuf vdd vss ref_in ref_clk ref_buf
+xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L
+xdco    vdd vss vbp_ring {band} {fine}
 + prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco
 xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf
-"""
-
-CORE_LOADS = """
-xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
-xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L
-xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch
-cout    clk_out vss 100f
-xmod4 vss vdd vdd mod4 INVx1_ASAP7_75t_L
-xmod3 vss vdd vss mod3 INVx1_ASAP7_75t_L
-xmod2 vss vdd vss mod2 INVx1_ASAP7_75t_L
-xmod1 vss vdd vss mod1 INVx1_ASAP7_75t_L
-xmod0 vss vdd vss mod0 INVx1_ASAP7_75t_L
-"""
+xdtc    vdd vss vbn_dtc ref_clk div_out {code_r} {code_d} ref_dly div_dly pddtc
+xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd
+.ends
+""".format(band=bits("band", 5), fine=bits("fine", 10), code_r=bits("code_r", 9),
+           code_d=bits("code_d", 9))
 
 
-def code_drivers(band, fine, prop_up):
-    return "\n".join([static_drivers("band", band, 5), static_drivers("fine", fine, 10),
-                      static_drivers("str", PROP_STR, 2),
-                      static_drivers("up", 1 if prop_up else 0, 1),
-                      static_drivers("dn", 0 if prop_up else 1, 1)])
-
-
-def core_instance(name):
-    return "xpll vdd 0 vddio en 0 %s %s up0 dn0 str1 str0 %s" % (bits("band", 5), bits("fine", 10),
-                                                                name)
-
-
-def operating_point(env, run_dir, band, fine):
-    """.ic lines for the bias, ring and buffer, at the ring's metastable point."""
-    lines = ["* parterre oscillator operating point", includes(env),
-             ".subckt core_op %s%s.ends" % (CORE_PORTS, CORE_OSCILLATOR),
-             "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}", "ven en 0 {vdd}",
-             code_drivers(band, fine, True), core_instance("core_op"),
-             ".options rshunt=1e9",
+def operating_point(env, run_dir, band, fine, strength):
+    """.ic lines for every block that holds charge, at the logic's reset."""
+    lines = ["* parterre operating point", includes(env), CORE,
+             "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}", "ven en 0 {vdd}", "vrefin ref_in 0 0",
+             "vdivout div_out 0 0",
+             static_drivers("band", band, 5), fine_code(fine),
+             static_drivers("str", strength, 2),
+             static_drivers("code_r", 511 - RESET_X, 9), static_drivers("code_d", RESET_X, 9),
+             "xpll vdd 0 ref_in vdd en 0 %s %s str1 str0 %s %s ref_clk early div_out core_op"
+             % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9)),
              ".control", "op", "print all", "echo run_complete", ".endc", ".end", ""]
     ngspice(run_dir, "operating_point", "\n".join(lines))
     ic = []
@@ -186,87 +214,93 @@ def operating_point(env, run_dir, band, fine):
         match = re.match(r"^(xpll\.[^\s#=]+)\s*=\s*(\S+)\s*$", line)
         if match:
             ic.append(".ic v(%s)=%s" % match.groups())
-    if len(ic) < 10:
+    if len(ic) < 20:
         raise BenchError("operating point gave only %d node voltages" % len(ic))
 
     # with uic a capacitor starts from the .ic values of both its nodes
-    ic.append(".ic v(vdd)=%s v(vddio)=%s v(en)=%s" % ((env["SIGNOFF_VDD"],) * 3))
+    ic.append(".ic v(vdd)=%s v(vddio)=%s" % ((env["SIGNOFF_VDD"],) * 2))
     return "\n".join(ic)
 
 
 # ----------------------------------------------------------------------------
-# Fine preset from a short frequency count
+# Counts on the transistor ring
 # ----------------------------------------------------------------------------
-COUNT_SEGMENT = 3e-9
 COUNT_START   = 4e-9                # the ring and vbp_ring settle first
-OPTIONS       = ".options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-16 trtol=20"
+COUNT_SEGMENT = 12.5e-9             # 43 edges at 3.996 GHz after settling
+BAND_SEGMENT  = 6e-9                # band ends, to 0.1 %
+COUNT_SETTLE  = 1.5e-9
+
+CORE_LOADS = """
+xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
+xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L
+xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch
+cout    clk_out vss 100f
+"""
 
 
-def stepped_driver(name, levels):
-    """A kit inverter whose input steps at each count segment."""
-    points, previous = [], None
-    for index, level in enumerate(levels):
-        value = "0" if level else "{vdd}"
-        start = COUNT_START + index * COUNT_SEGMENT
-        if index == 0:
-            points.append("0 %s" % value)
-        elif value != previous:
-            points.append("%g %s %g %s" % (start - 30e-12, previous, start - 10e-12, value))
-        previous = value
-    return ("v%s %sb 0 pwl(%s)\nx%s 0 vddio %sb %s INVx1_ASAP7_75t_L"
-            % (name, name, " ".join(points), name, name, name))
-
-
-def count_deck(env, ic, band, segments):
-    """The DCO with its real loads, one (fine, prop_up) segment after another."""
-    stop = COUNT_START + len(segments) * COUNT_SEGMENT
+def count_deck(env, ic, band, segments, length):
+    """The ring with its real loads, one (fine, prop_up, strength) segment after another."""
+    stop = COUNT_START + len(segments) * length
+    times = [COUNT_START + index * length - 30e-12 for index in range(1, len(segments))]
     lines = ["* parterre dco count, band %d" % band, includes(env),
-             ".subckt core_count %s%s%s.ends" % (CORE_PORTS, CORE_OSCILLATOR, CORE_LOADS),
+             ".subckt core_count vdd vss vbp_ring ring_en %s %s prop_str1 prop_str0 prop_up "
+             "prop_dn to_mmd\n"
+             "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
+             "xdco vdd vss vbp_ring %s %s prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco\n"
+             "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
+             % (bits("band", 5), bits("fine", 10), bits("band", 5), bits("fine", 10), CORE_LOADS),
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
-             static_drivers("band", band, 5), static_drivers("str", PROP_STR, 2)]
-    for bit in range(10):
-        lines.append(stepped_driver("fine%d" % bit, [(fine >> bit) & 1 for fine, up in segments]))
-    lines.append(stepped_driver("up0", [up for fine, up in segments]))
-    lines.append(stepped_driver("dn0", [not up for fine, up in segments]))
-
-    lines += ["ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
-              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-              core_instance("core_count"), ic, OPTIONS,
-              ".control",
-              "save v(xpll.to_mmd)",
-              "tran %s %g uic" % (STEP_MAX, stop),
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata count.txt v(xpll.to_mmd)",
-              "echo run_complete",
-              ".endc", ".end", ""]
+             static_drivers("band", band, 5), static_drivers("mod", 16, 5),
+             stepped_code("fine_n", 10, times, [1023 - fine for fine, up, strength in segments]),
+             "xfinedrv vddio 0 %s %s fine_drivers" % (bits("fine_n", 10), bits("fine", 10)),
+             stepped_code("up", 1, times, [int(up) for fine, up, strength in segments]),
+             stepped_code("dn", 1, times, [int(not up) for fine, up, strength in segments]),
+             stepped_code("str", 2, times, [strength for fine, up, strength in segments]),
+             "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
+             "xen 0 vddio enb en INVx1_ASAP7_75t_L",
+             "xpll vdd 0 vbp_ring en %s %s str1 str0 up0 dn0 to_mmd core_count"
+             % (bits("band", 5), bits("fine", 10)),
+             ic,
+             ".control",
+             "save v(to_mmd)",
+             "tran %s %g uic" % (STEP_MAX, stop),
+             "set wr_singlescale", "set wr_vecnames",
+             "wrdata count.txt v(to_mmd)",
+             "rusage all",
+             "echo run_complete",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def count(env, run_dir, ic, band, segments, name):
-    """Frequency in Hz of each (fine, prop_up) segment."""
-    ngspice(run_dir, name, count_deck(env, ic, band, segments))
+def count(env, run_dir, ic, band, segments, name, length=COUNT_SEGMENT):
+    """Rising edges of the DCO in each segment after it has settled."""
+    ngspice(run_dir, name, count_deck(env, ic, band, segments, length))
     data = measure.read_wrdata(os.path.join(run_dir, "count.txt"))
-    edges = measure.crossings(data["time"], data["v(xpll.to_mmd)"],
-                              0.5 * float(env["SIGNOFF_VDD"]))
-    result = []
+    edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * float(env["SIGNOFF_VDD"]))
+    windows = []
     for index in range(len(segments)):
-        start = COUNT_START + index * COUNT_SEGMENT + 0.8e-9
-        stop = COUNT_START + (index + 1) * COUNT_SEGMENT - 0.05e-9
-        inside = edges[(edges > start) & (edges < stop)]
-        if inside.size < 4:
-            raise BenchError("%s: %d DCO edges in segment %d" % (name, inside.size, index))
-        result.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return result
+        start = COUNT_START + index * length + COUNT_SETTLE
+        stop = COUNT_START + (index + 1) * length - 50e-12
+        windows.append(edges[(edges > start) & (edges < stop)])
+    return windows
 
 
-def preset_fine(env, run_dir, corner):
-    """Band and fine code for F_TARGET with the decisions balanced, and Kp."""
-    band = BAND_PRESET.get(corner, 9)
+def frequency_of(edges, least=41):
+    if edges.size < least:
+        raise BenchError("%d DCO edges in a count window, %d needed" % (edges.size, least))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def presets(env, run_dir):
+    """Band, fine code and proportional steps from counts on the transistor ring."""
+    corner = env["SIGNOFF_CORNER"]
+    band = BAND_PRESET[corner]
     for attempt in range(6):
-        ic = operating_point(env, run_dir, band, 0)
-        fast, slow = count(env, run_dir, ic, band, [(0, True), (1023, True)],
-                           "count_band%d" % band)
-        print("# band %d: %.6g to %.6g GHz" % (band, fast / 1e9, slow / 1e9))
+        ic = operating_point(env, run_dir, band, 0, LOCK_STR)
+        fast, slow = (frequency_of(edges, 11) for edges in
+                      count(env, run_dir, ic, band, [(0, True, LOCK_STR), (1023, True, LOCK_STR)],
+                            "count_band%d" % band, BAND_SEGMENT))
+        print("# band %d: %.6g to %.6g GHz (prop_up held)" % (band, fast / 1e9, slow / 1e9))
         if F_TARGET > fast:
             band -= 1
         elif F_TARGET < slow:
@@ -278,31 +312,167 @@ def preset_fine(env, run_dir, corner):
     else:
         raise BenchError("band search did not settle")
 
-    # secant on the mean of the two proportional states
-    lsb = (fast - slow) / 1023.0
-    fine = int(round((fast - F_TARGET) / lsb))
+    # period close to linear in the fine code
+    slope = (1.0 / slow - 1.0 / fast) / 1023.0
+    # the acquisition gear's step is counted once, beside the first estimate
+    fine = (1.0 / F_TARGET - 1.0 / fast) / slope
     for attempt in range(3):
-        fine = min(max(fine, 0), 1023)
-        ic = operating_point(env, run_dir, band, fine)
-        up, down = count(env, run_dir, ic, band, [(fine, True), (fine, False)],
-                         "count_fine%d" % attempt)
+        code = int(min(max(round(fine), 0), 1023))
+        ic = operating_point(env, run_dir, band, code, LOCK_STR)
+        segments = [(code, True, LOCK_STR), (code, False, LOCK_STR)]
+        if attempt == 0:
+            segments += [(code, True, ACQ_STR), (code, False, ACQ_STR)]
+        windows = count(env, run_dir, ic, band, segments, "count_fine%d" % attempt)
+        kp_lock, up, down = measure.proportional_step(windows[0], windows[1])
         middle = 0.5 * (up + down)
-        print("# fine %d: %.7g GHz, prop %.1f ppm" % (fine, middle / 1e9,
-                                                      1e6 * (up - down) / middle))
-        miss = (middle - F_TARGET) / lsb
-        if abs(miss) < 1.0:
+        if attempt == 0:
+            kp_acq, up_acq, down_acq = measure.proportional_step(windows[2], windows[3])
+            print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
+                  % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
+                     LOCK_STR))
+        fine = code + (1.0 / F_TARGET - 1.0 / middle) / slope
+        print("# fine %d: %.7g GHz, Kp %.1f ppm at strength %d"
+              % (code, middle / 1e9, 1e6 * kp_lock, LOCK_STR))
+        if abs(fine - code) < 1.0:
             break
-        fine = int(round(fine + miss))
-    return {"band": band, "fine": fine, "f_up": up, "f_down": down, "lsb_hz": lsb,
-            "fast": fast, "slow": slow}
+    if not 0 <= fine < 1023:
+        raise BenchError("fine code %.2f for %.4g GHz is outside the bank" % (fine, F_TARGET / 1e9))
+    return {"band": band, "fine": fine, "code": code, "middle": middle, "slope": slope,
+            "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": kp_acq}
 
 
 # ----------------------------------------------------------------------------
-# The whole loop
+# DTC gain from the pair's measured code step
 # ----------------------------------------------------------------------------
-def loop_deck(env, ic, logic_include, ref_delay, stop, name):
+def gain_deck(env, ic):
+    periods = GAIN_RESET_PERIODS + len(GAIN_CODES)
+    edge = 0.5e-9
+    values = [RESET_X] * GAIN_RESET_PERIODS + list(GAIN_CODES)
+    launches = [edge + T_REF * k + T_REF / 2 for k in range(periods - 1)]
+    stop = edge + T_REF * (periods - 1) + 2e-9
+    lines = ["* parterre dtc pair gain", includes(env),
+             ".subckt core_pair vdd vss ref_in %s %s ref_clk div_out\n"
+             "xbias   vdd vss vdd vbp_ring vbn_dtc vss bias\n"
+             "xrefbuf vdd vss ref_in ref_clk ref_buf\n"
+             "xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L\n"
+             "xdtc    vdd vss vbn_dtc ref_clk div_out %s %s ref_dly div_dly pddtc\n"
+             "xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd\n"
+             "cup prop_up vss 2f\ncdn prop_dn vss 2f\n.ends"
+             % (bits("code_r", 9), bits("code_d", 9), bits("code_r", 9), bits("code_d", 9)),
+             "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
+             "vsrc src 0 pulse(0 {vdd} %g 20p 20p %g %g)" % (edge - 60e-12, T_REF / 2 - 20e-12,
+                                                            T_REF),
+             "xsrc1 0 vddio src src_b INVx2_ASAP7_75t_L",
+             "xsrc2 0 vddio src_b ref_in INVx2_ASAP7_75t_L",
+             "xdiv1 0 vddio src div_b INVx2_ASAP7_75t_L",
+             "xdiv2 0 vddio div_b div_out INVx4_ASAP7_75t_L",
+             stepped_code("code_d", 9, launches, values),
+             stepped_code("code_r", 9, launches, [511 - value for value in values]),
+             "xpll vdd 0 ref_in %s %s ref_clk div_out core_pair"
+             % (bits("code_r", 9), bits("code_d", 9)),
+             ic,
+             ".control",
+             "save v(xpll.ref_dly) v(xpll.div_dly)",
+             "tran %s %g uic" % (STEP_MAX, stop),
+             "set wr_singlescale", "set wr_vecnames",
+             "wrdata gain.txt v(xpll.ref_dly) v(xpll.div_dly)",
+             "rusage all",
+             "echo run_complete",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dtc_gain(env, run_dir, ic):
+    """The pair's differential step per code of x, the gain word, and the start drift."""
+    ngspice(run_dir, "dtc_gain", gain_deck(env, ic))
+    data = measure.read_wrdata(os.path.join(run_dir, "gain.txt"))
+    vdd = float(env["SIGNOFF_VDD"])
+    ref = measure.crossings(data["time"], data["v(xpll.ref_dly)"], vdd / 2)
+    div = measure.crossings(data["time"], data["v(xpll.div_dly)"], vdd / 2)
+    periods = GAIN_RESET_PERIODS + len(GAIN_CODES)
+    if ref.size != periods or div.size != periods:
+        raise BenchError("dtc_gain: %d ref and %d div edges, %d expected"
+                         % (ref.size, div.size, periods))
+    delay = div - ref
+    drift = np.abs(np.diff(delay[1:GAIN_RESET_PERIODS]))
+    step, _ = np.polyfit(np.array(GAIN_CODES, float), delay[GAIN_RESET_PERIODS:], 1)
+    if step <= 0:
+        raise BenchError("dtc_gain: the pair's delay falls with its code (%.3g s)" % step)
+    word = dtc_map.gain_word(T_DCO, step)
+    low, high = dtc_map.window(word)
+    if low < GAIN_CODES[0] or high > GAIN_CODES[-1]:
+        raise BenchError("dtc_gain: the map drives x %d to %d, outside the fitted codes"
+                         % (low, high))
+    return {"step": step, "word": word, "drift": float(drift.max()), "window": (low, high)}
+
+
+# ----------------------------------------------------------------------------
+# Loop decks
+# ----------------------------------------------------------------------------
+# Three forms of the same loop, for closing it block by block: the
+# behavioural DCO and divider with the transistor DTC pair and detector
+# (model), the behavioural DCO with the transistor divider (divider), and
+# every analog block as transistors (transistor).
+LEVELS = ("model", "divider", "transistor")
+
+PROBES = ["v(xpll.ref_dly)", "v(xpll.div_dly)", "v(xpll.div_out)", "v(early)",
+          "v(str1)", "v(str0)", "i(vdd)"]
+
+BRIDGES = """
+.model loop_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+.model loop_out dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
++ input_load=1e-15 t_rise=10e-12 t_fall=10e-12
+"""
+
+
+def driven(names, supply="vddio", cell="INVx1_ASAP7_75t_L"):
+    """Inverted bridges and kit inverters from digital d_<name> to analog <name>."""
+    lines = []
+    for name in names:
+        lines.append("ab_%s [d_%s] [%s_n] loop_out" % (name, name, name))
+        lines.append("xdrv_%s vss %s %s_n %s %s" % (name, supply, name, name, cell))
+    return "\n".join(lines)
+
+
+def model_core(level):
+    """The loop's analog blocks around the behavioural DCO, under parterre_pll's names."""
+    codes = bits("code_r", 9).split() + bits("code_d", 9).split()
+    outputs = " ".join("d_" + name for name in codes + bits("mod", 5).split())
+    lines = [".subckt model_core vdd vss vddio ref_in bias_en rst_n dtc_wide ref_clk early "
+             "str1 str0",
+             "xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias",
+             "xrefbuf vdd vss ref_in ref_clk ref_buf",
+             "xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L",
+             "xdtc    vdd vss vbn_dtc ref_clk div_out %s ref_dly div_dly pddtc" % " ".join(codes),
+             "xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd",
+             # the three ring stages' prop switch gates, about 2 fF a side
+             "cup prop_up vss 2f", "cdn prop_dn vss 2f",
+             "vstr1 str1 vss 0", "vstr0 str0 vss 0",
+             BRIDGES,
+             "ain [ref_clk rst_n early prop_up] [d_clk d_rst d_early d_up] loop_in",
+             "amodel [d_clk d_rst d_early d_up] [%s d_div d_dco] loop_model_cosim" % outputs,
+             driven(codes)]
+    if level == "model":
+        lines += ["ab_div [d_div] [div_n] loop_out",
+                  "xdrv_div vss vdd div_n div_out INVx4_ASAP7_75t_L"]
+    else:
+        lines += ["ab_dco [d_dco] [dco_n] loop_out",
+                  "xdrv_dco vss vdd dco_n dco_clk INVx4_ASAP7_75t_L",
+                  "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf",
+                  "xmmd    vdd vss to_mmd %s div_out mmd" % bits("mod", 5),
+                  "xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch",
+                  "cout    clk_out vss 100f",
+                  driven(bits("mod", 5).split())]
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
     vdd = "{vdd}"
-    lines = ["* parterre closed loop, %s" % name, includes(env, [logic_include]),
+    extra = [logic_include]
+    if level == "transistor":
+        extra.append(os.path.join(ROOT, "spice", "logic_io.sp"))
+    lines = ["* parterre closed loop, %s, %s" % (level, name), includes(env, extra),
              "vdd vdd 0 %s" % vdd, "vddio vddio 0 %s" % vdd,
 
              # reference through two kit inverters, real edges
@@ -322,28 +492,55 @@ def loop_deck(env, ic, logic_include, ref_delay, stop, name):
              "xsel 0 vddio selb sel INVx1_ASAP7_75t_L",
              "vwide wideb 0 %s" % vdd,
              "xwide 0 vddio wideb dtc_wide INVx1_ASAP7_75t_L",
-
              "vbiasen biasb 0 0",
-             "xbiasen 0 vddio biasb bias_en INVx1_ASAP7_75t_L",
-
-             "xpll vdd 0 ref_in bias_en en rst_n sel dtc_wide %s %s str1 str0 %s %s %s "
-             "ref_clk early clk_out parterre_pll"
-             % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9),
-                bits("mod", 5)),
-             "xlogic vddio 0 ref_clk rst_n early %s %s str1 str0 %s %s %s logic_io"
-             % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9),
-                bits("mod", 5)),
-             ic, OPTIONS,
-             ".control",
-             "save v(xpll.ref_dly) v(xpll.div_dly) v(xpll.to_mmd) v(xpll.div_out) v(early) "
-             "i(vdd)",
-             "tran %s %g uic" % (STEP_MAX, stop),
-             "set wr_singlescale", "set wr_vecnames",
-             "wrdata %s.txt v(xpll.ref_dly) v(xpll.div_dly) v(xpll.to_mmd) v(xpll.div_out) "
-             "v(early) i(vdd)" % name,
-             "echo run_complete",
-             ".endc", ".end", ""]
+             "xbiasen 0 vddio biasb bias_en INVx1_ASAP7_75t_L"]
+    if level == "transistor":
+        ports = "%s %s str1 str0 %s %s %s" % (bits("band", 5), bits("fine", 10),
+                                              bits("code_r", 9), bits("code_d", 9),
+                                              bits("mod", 5))
+        lines += ["xpll vdd 0 ref_in bias_en en rst_n sel dtc_wide %s ref_clk early clk_out "
+                  "parterre_pll" % ports,
+                  "xlogic vddio 0 ref_clk rst_n early %s logic_io" % ports]
+    else:
+        lines += [model_core(level),
+                  "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early str1 str0 "
+                  "model_core"]
+    lines += [ic,
+              ".control",
+              "save %s" % " ".join(PROBES),
+              "tran %s %g uic" % (STEP_MAX, stop),
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata %s.txt %s" % (name, " ".join(PROBES)),
+              "rusage all",
+              "echo run_complete",
+              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def compile_loop(run_dir, level, preset, gain, fine_offset=0):
+    fine = preset["fine"] + fine_offset
+    code = int(np.floor(fine))
+    values = {"BAND": preset["band"], "FINE_PRESET": code,
+              "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024,
+              "DITHER": 1, "PROP_STR": LOCK_STR, "ACQ_STR": ACQ_STR,
+              "ACQ_PERIODS": ACQ_PERIODS, "SHIFT": SHIFT,
+              "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION), "DTC_GAIN": gain["word"]}
+    if level == "transistor":
+        return cosim.compile_logic(values, os.path.join(run_dir, "logic"))
+
+    # the behavioural DCO, fitted to the counts: mean period linear in the
+    # fine code through the counted mean at the preset
+    t_mid = 1e12 / preset["middle"]
+    t_slope = 1e12 * preset["slope"]
+    reals = {"T_FAST_PS": t_mid - t_slope * preset["code"],
+             "T_SLOW_PS": t_mid + t_slope * (1023 - preset["code"]),
+             "KP0": preset["kp_lock"], "KP1": preset["kp_lock"],
+             "KP2": preset["kp_acq"], "KP3": preset["kp_acq"], "START_PS": 100.0}
+    path = cosim.compile_logic(values, os.path.join(run_dir, "logic_" + level), reals=reals)
+    text = open(path).read().replace(cosim.MODEL_NAME, "loop_model_cosim")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def detector_errors(data, vdd):
@@ -356,106 +553,54 @@ def detector_errors(data, vdd):
     return ref, measure.phase_error(ref, div)
 
 
-def run_loop(env, run_dir, ic, logic_include, ref_delay, periods, name):
+def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
     stop = ref_delay + periods * T_REF + 1.5e-9
-    cpu = ngspice(run_dir, name, loop_deck(env, ic, logic_include, ref_delay, stop, name))
+    cpu = ngspice(run_dir, name, loop_deck(env, ic, level, logic_include, ref_delay, stop, name),
+                  xspice=True)
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     return data, cpu
 
 
-def align_reference(env, run_dir, ic, logic_include, edge):
-    """Reference delay that puts START_ERROR at the detector at the given edge.
+def align_reference(env, run_dir, ic, level, logic_include):
+    """Reference delay that puts START_ERROR at the detector on FIRST_EDGE.
 
-    One short pass measures the error at the edge; shifting the reference by
-    the miss moves the modulus launch by under a nanosecond, far from the
-    divider's capture edge, so the main run repeats the pass to within the
-    proportional steps taken before the edge.
+    A short pass measures the error at the edge, and the next run shifts the
+    reference by the miss. A pass whose divider edge lands far from the
+    reference edge takes its first words a divider cycle early or late, so
+    its count can differ from the aligned run's by one DCO period; a second
+    pass then finds that whole-period miss, and the last shift is small
+    enough to keep the word timing. The decisions before the edge can differ
+    by the few that a shift flips, so the main run repeats the aim to within
+    a few proportional steps.
     """
     delay = 0.3e-9
-    data, cpu = run_loop(env, run_dir, ic, logic_include, delay, edge + 1, "align")
-    ref, error = detector_errors(data, float(env["SIGNOFF_VDD"]))
-    if ref.size <= edge:
-        raise BenchError("align: only %d reference edges" % ref.size)
-    delay += error[edge] - START_ERROR
-    while delay < 0.2e-9:
-        delay += T_REF
-    return delay, cpu
+    for attempt in range(3):
+        data, _ = run_loop(env, run_dir, ic, level, logic_include, delay, FIRST_EDGE + 1,
+                           "align%d_%s" % (attempt, level))
+        ref, error = detector_errors(data, float(env["SIGNOFF_VDD"]))
+        if ref.size <= FIRST_EDGE:
+            raise BenchError("align: only %d reference edges" % ref.size)
+        miss = error[FIRST_EDGE] - START_ERROR
+        print("# align pass %d: reference delay %.1f ps, error %.1f ps"
+              % (attempt, delay * 1e12, error[FIRST_EDGE] * 1e12))
+        delay += miss
+        while delay < 0.2e-9:
+            delay += T_REF
+        while delay > 0.2e-9 + T_REF:
+            delay -= T_REF
+        if abs(miss) < 0.5 * T_DCO:
+            return delay
+    raise BenchError("align: the start error did not settle within a DCO period in three passes")
 
 
-def prepare(env, run_dir, fine_offset=0):
-    corner = env["SIGNOFF_CORNER"]
-    if corner != "tt":
-        raise BenchError("at %s the lock rows need the settling run with the behavioural "
-                         "oscillator and divider, which is not built yet" % corner)
-    preset = preset_fine(env, run_dir, corner)
-    preset["fine"] += fine_offset
-    print("# preset band %(band)d fine %(fine)d, count %(fast).6g to %(slow).6g Hz, "
-          "prop %(f_up).7g / %(f_down).7g Hz" % preset)
-    logic_include = cosim.compile_logic({"BAND": preset["band"], "FINE_PRESET": preset["fine"],
-                                         "PROP_STR": PROP_STR, "SHIFT": SHIFT,
-                                         "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION),
-                                         "DTC_GAIN": DTC_GAIN},
-                                        os.path.join(run_dir, "logic"))
-    ic = operating_point(env, run_dir, preset["band"], preset["fine"])
-    return preset, logic_include, ic
-
-
-def lock(env, run_dir):
-    """Whole-transistor loop for a few periods: cost and divider counts.
-
-    The divider's mode registers start from the uic state, so the counts are
-    checked only after STARTUP periods, once two launched words are in.
-    """
-    vdd = float(env["SIGNOFF_VDD"])
-    preset, logic_include, ic = prepare(env, run_dir)
-    data, cpu = run_loop(env, run_dir, ic, logic_include, 0.3e-9, RUN_PERIODS, "loop")
-    span = data["time"][-1]
-    ref, error = detector_errors(data, vdd)
-    print("# detector error by period (ps): %s" % " ".join("%.1f" % (e * 1e12) for e in error))
-    measure.print_figure("preset_band", preset["band"])
-    measure.print_figure("preset_fine", preset["fine"])
-    measure.print_figure("kp_ppm", 1e6 * kp_of(preset))
-    measure.print_figure("run_periods", RUN_PERIODS)
-    measure.print_figure("cpu_s_per_ns", cpu / (span * 1e9))
-    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref[STARTUP:]))
-    return 0
-
-
-def lock_periods(env, run_dir, fine_offset=0):
-    """Whole-transistor loop from an aligned start error, for LONG_PERIODS periods."""
-    vdd = float(env["SIGNOFF_VDD"])
-    preset, logic_include, ic = prepare(env, run_dir, fine_offset)
-    first = FIRST_EDGE
-    delay, cpu_align = align_reference(env, run_dir, ic, logic_include, first)
-    data, cpu = run_loop(env, run_dir, ic, logic_include, delay, first + LONG_PERIODS, "periods")
-    ref, error = detector_errors(data, vdd)
-    ps = error[first:] * 1e12
-    ref = ref[first:]
-    print("# detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
-
-    time = data["time"]
-    decisions = decisions_at(data, vdd, ref)
-    correction = correction_slope(ps, decisions)
-    power = measure.supply_power(time, data["i(vdd)"], vdd, ref[0], ref[-1])
-    measure.print_figure("start_error_ps", abs(ps[0]))
-    measure.print_figure("correction_ps", correction)
-    measure.print_figure("wrong_sign", 0 if correction > 0 else 1)
-    measure.print_figure("divider_miscounts", divider_miscounts(data, vdd, ref))
-    measure.print_figure("power_mw", power * 1e3)
-    measure.print_figure("cpu_s_per_ns", cpu / (time[-1] * 1e9))
-    return 0
-
-
-def kp_of(preset):
-    return (preset["f_up"] - preset["f_down"]) / (preset["f_up"] + preset["f_down"])
-
-
+# ----------------------------------------------------------------------------
+# Figures of a run
+# ----------------------------------------------------------------------------
 def decisions_at(data, vdd, ref):
     """The retimed decision of each detector edge: +1 early, -1 late."""
     time, early = data["time"], data["v(early)"]
     probe = ref + T_REF / 2 + 0.5e-9
-    if probe[-1] > time[-1]:
-        probe = probe[:-1]
+    probe = probe[probe < time[-1]]
     return np.where(np.interp(probe, time, early) > vdd / 2, 1.0, -1.0)
 
 
@@ -481,6 +626,8 @@ def correction_slope(ps, decisions):
 
 def divider_miscounts(data, vdd, window):
     """Divider periods over the window that are neither N nor N+1 DCO periods."""
+    if "v(xpll.to_mmd)" not in data:
+        return None
     time = data["time"]
     dco = measure.crossings(time, data["v(xpll.to_mmd)"], vdd / 2)
     div = measure.crossings(time, data["v(xpll.div_out)"], vdd / 2)
@@ -495,16 +642,102 @@ def divider_miscounts(data, vdd, window):
     return wrong
 
 
+def gear_change(data, vdd, ref):
+    """Index of the first reference edge after the strength left ACQ_STR."""
+    time = data["time"]
+    code = 2 * (data["v(str1)"] > vdd / 2) + (data["v(str0)"] > vdd / 2)
+    left = np.flatnonzero((time > ref[0]) & (code != ACQ_STR))
+    if left.size == 0:
+        return None
+    return int(np.searchsorted(ref, time[left[0]]))
+
+
+def settle_index(ps):
+    """First period from which the error stays inside HOLD_LIMIT."""
+    outside = np.flatnonzero(np.abs(ps) > HOLD_LIMIT * 1e12)
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+def report(env, data, level, cpu):
+    vdd = float(env["SIGNOFF_VDD"])
+    ref, error = detector_errors(data, vdd)
+    if ref.size < FIRST_EDGE + RUN_PERIODS:
+        raise BenchError("%d reference edges, %d expected" % (ref.size, FIRST_EDGE + RUN_PERIODS))
+    ref = ref[FIRST_EDGE:FIRST_EDGE + RUN_PERIODS]
+    ps = error[FIRST_EDGE:FIRST_EDGE + RUN_PERIODS] * 1e12
+    decisions = decisions_at(data, vdd, ref)
+    print("# detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
+    print("# decisions: %s" % "".join("+" if d > 0 else "-" for d in decisions))
+
+    hold = ps[-HOLD_PERIODS:]
+    settle = settle_index(ps)
+    gear = gear_change(data, vdd, data_ref_all(data, vdd))
+    correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
+    print("# settled after %d periods; gear change at reference edge %s; hold window from "
+          "period %d" % (settle, gear, RUN_PERIODS - HOLD_PERIODS))
+    measure.print_figure("start_error_ps", abs(ps[0]))
+    measure.print_figure("hold_error_ps", float(np.max(np.abs(hold))))
+    measure.print_figure("hold_mean_ps", float(np.mean(hold)))
+    measure.print_figure("settle_periods", settle)
+    measure.print_figure("correction_ps", correction)
+    miscounts = divider_miscounts(data, vdd, ref[-HOLD_PERIODS:])
+    if miscounts is not None:
+        measure.print_figure("divider_miscounts", miscounts)
+    if level == "transistor":
+        wrong_sign = 0 if correction > 0 else 1
+        measure.print_figure("cycle_errors", miscounts + wrong_sign)
+        power = measure.supply_power(data["time"], data["i(vdd)"], vdd, ref[-HOLD_PERIODS],
+                                     ref[-1])
+        measure.print_figure("power_mw", power * 1e3)
+    measure.print_figure("cpu_s_per_ns", cpu / (data["time"][-1] * 1e9))
+
+
+def data_ref_all(data, vdd):
+    return measure.crossings(data["time"], data["v(xpll.ref_dly)"], vdd / 2)
+
+
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
-MODES = {"lock": lock, "lock_periods": lock_periods,
-         "lock_periods_lsb": lambda env, run_dir: lock_periods(env, run_dir, fine_offset=1)}
+def closed_loop(env, run_dir, level, fine_offset=0):
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in BAND_PRESET:
+        raise BenchError("at %s the lock rows need the settling run with the behavioural "
+                         "oscillator and divider fitted at that corner, which is not built yet"
+                         % corner)
+    preset = presets(env, run_dir)
+    ic = operating_point(env, run_dir, preset["band"], int(np.floor(preset["fine"])), ACQ_STR)
+    gain = dtc_gain(env, run_dir, ic)
+    print("# preset band %d, fine %.3f; pair step %.4f ps a code of x, gain word %d, "
+          "window x %d to %d" % (preset["band"], preset["fine"], gain["step"] * 1e12,
+                                 gain["word"], gain["window"][0], gain["window"][1]))
+    measure.print_figure("preset_band", preset["band"])
+    measure.print_figure("preset_fine", preset["fine"])
+    measure.print_figure("kp_ppm", 1e6 * preset["kp_lock"])
+    measure.print_figure("kp_acq_ppm", 1e6 * preset["kp_acq"])
+    measure.print_figure("dtc_step_ps", gain["step"] * 1e12)
+    measure.print_figure("dtc_gain_word", gain["word"])
+    measure.print_figure("dtc_start_drift_ps", gain["drift"] * 1e12)
+
+    logic_include = compile_loop(run_dir, level, preset, gain, fine_offset)
+    delay = align_reference(env, run_dir, ic, level, logic_include)
+    data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay,
+                         FIRST_EDGE + RUN_PERIODS, "loop_" + level)
+    report(env, data, level, cpu)
+    total = sum(cpu for cpu, points in CPU.values())
+    measure.print_figure("bench_cpu_min", total / 60.0)
+    return 0
+
+
+MODES = {"lock": lambda env, run_dir: closed_loop(env, run_dir, "transistor"),
+         "lock_lsb": lambda env, run_dir: closed_loop(env, run_dir, "transistor", 1),
+         "swap_model": lambda env, run_dir: closed_loop(env, run_dir, "model"),
+         "swap_divider": lambda env, run_dir: closed_loop(env, run_dir, "divider")}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print("usage: loop_bench.py lock|lock_periods|lock_periods_lsb", file=sys.stderr)
+        print("usage: loop_bench.py %s" % "|".join(MODES), file=sys.stderr)
         return 2
     sys.stdout.reconfigure(line_buffering=True)
     try:
@@ -512,7 +745,7 @@ def main(argv):
         run_dir = env["SIGNOFF_DIR"]
         write_spiceinit(run_dir, env["osdi"])
         return MODES[argv[1]](env, run_dir)
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, cosim.CosimError) as error:
         print("loop_bench: %s" % error, file=sys.stderr)
         return 1
 

@@ -11,6 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SOURCES = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv", "parterre_logic.sv"]
+MODEL_SOURCES = ["dco_divider.sv", "loop_model_top.sv"]
 
 MODEL_NAME = "parterre_logic_cosim"
 MODEL_FILE = "parterre_logic_model.sp"
@@ -23,6 +24,10 @@ OUTPUT_DELAY = 5e-12
 PRESETS = {
     "BAND":        (5, 0, 31),
     "FINE_PRESET": (10, 0, 1023),
+    "FINE_FRACTION": (10, 0, 1023),
+    "DITHER":      (1, 0, 1),
+    "ACQ_STR":     (2, 0, 3),
+    "ACQ_PERIODS": (12, 0, 4095),
     "DTC_GAIN":    (16, 0, 65535),
     "FCW":         (21, 8 << 16, (31 << 16) | 0xFFFF),
     "PROP_STR":    (2, 0, 3),
@@ -54,13 +59,33 @@ def check_presets(presets):
     return checked
 
 
-def compile_logic(presets, folder, iverilog="iverilog"):
+# Real parameters of the behavioural DCO and divider, in ps or relative
+MODEL_REALS = ("T_FAST_PS", "T_SLOW_PS", "KP0", "KP1", "KP2", "KP3", "START_PS")
+
+
+def check_reals(reals):
+    checked = {}
+    for name, value in reals.items():
+        if name not in MODEL_REALS:
+            raise CosimError(f"unknown model value {name!r}; known: {', '.join(MODEL_REALS)}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CosimError(f"model value {name} must be a number, not {value!r}")
+        if not 0 < value < 1e6:
+            raise CosimError(f"model value {name} = {value} is outside 0 to 1e6")
+        checked[name] = float(value)
+    return checked
+
+
+def compile_logic(presets, folder, iverilog="iverilog", reals=None):
     """Compile parterre_logic with the given presets into folder.
 
     Returns the path of the model file that a deck includes ahead of
-    spice/logic_io.sp. The compiled design lies beside it.
+    spice/logic_io.sp. The compiled design lies beside it. With reals, the
+    top is loop_model_top, the logic with the behavioural DCO and divider of
+    model/, and reals sets its model values.
     """
     checked = check_presets(presets)
+    model_values = check_reals(reals) if reals is not None else None
     tool = shutil.which(iverilog)
     if tool is None:
         raise CosimError(f"{iverilog} not found on PATH; Icarus Verilog is needed for d_cosim")
@@ -68,10 +93,15 @@ def compile_logic(presets, folder, iverilog="iverilog"):
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     design = os.path.join(folder, DESIGN_FILE)
-    command = [tool, "-g2012", "-o", design]
+    top = "parterre_logic" if model_values is None else "loop_model_top"
+    command = [tool, "-g2012", "-o", design, "-s", top]
     for name, value in sorted(checked.items()):
-        command.append(f"-Pparterre_logic.{name}={value}")
+        command.append(f"-P{top}.{name}={value}")
+    for name, value in sorted((model_values or {}).items()):
+        command.append(f"-P{top}.{name}={value!r}")
     command += [os.path.join(ROOT, "rtl", source) for source in SOURCES]
+    if model_values is not None:
+        command += [os.path.join(ROOT, "model", source) for source in MODEL_SOURCES]
 
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(design):

@@ -144,6 +144,26 @@ def phase_error(ref_edges, fb_edges):
     return np.where(np.abs(late) < np.abs(early), late, early)
 
 
+def proportional_step(up_edges, down_edges, min_periods=40):
+    """Kp from DCO rising edges with prop_up held and with prop_dn held.
+
+    Each list holds the edges of one held state after the ring has settled.
+    Returns (kp, f_up, f_down), kp = (f_up - f_down) / mean of the two.
+    """
+    result = []
+    for name, edges in (("up_edges", up_edges), ("down_edges", down_edges)):
+        edges = _ordered(name, _vector(name, edges, 2))
+        if edges.size - 1 < min_periods:
+            raise ValueError(f"{name}: {edges.size - 1} periods, at least "
+                             f"{min_periods} needed")
+        span = edges[-1] - edges[0]
+        if span <= 0:
+            raise ValueError(f"{name}: edges span no time")
+        result.append((edges.size - 1) / span)
+    f_up, f_down = result
+    return (f_up - f_down) / (0.5 * (f_up + f_down)), f_up, f_down
+
+
 # ----------------------------------------------------------------------------
 # Linearity and power
 # ----------------------------------------------------------------------------

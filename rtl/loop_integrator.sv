@@ -1,5 +1,5 @@
 // ============================================================================
-// loop_integrator.sv  -  bang-bang decisions into the fine code
+// loop_integrator.sv  -  bang-bang decisions into a dithered fine code
 // ============================================================================
 
 `timescale 1ps/1fs
@@ -10,12 +10,13 @@ module loop_integrator (
     input  logic        early,
     input  logic [3:0]  shift,
     input  logic [9:0]  preset,
+    input  logic [9:0]  preset_fraction,
+    input  logic        dither,
     output logic [9:0]  fine
 );
 
     // Fractional accumulator
-    // The low 10 bits hold fractions of a fine LSB. The preset is placed at
-    // half an LSB so that the fine code moves after as many decisions up as down.
+    // The low 10 bits hold fractions of a fine LSB.
     logic [19:0] level;
     logic [20:0] step;
     logic [20:0] raised;
@@ -27,13 +28,31 @@ module loop_integrator (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            level <= {preset, 10'h200};
+            level <= {preset, preset_fraction};
         else if (early)
             level <= raised[20] ? 20'hFFFFF : raised[19:0];
         else
             level <= lowered[20] ? 20'h00000 : lowered[19:0];
     end
 
-    assign fine = level[19:10];
+    // First-order delta-sigma on the fraction
+    // The fine LSB is larger than the proportional step, so the fraction is
+    // turned into a carry pattern whose mean resolves 1/1024 of an LSB.
+    logic [9:0]  residue;
+    logic [10:0] sum;
+    logic [10:0] coded;
+
+    assign sum   = {1'b0, residue} + {1'b0, level[9:0]};
+    assign coded = {1'b0, level[19:10]} + {10'd0, dither & sum[10]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue <= '0;
+            fine    <= preset;
+        end else begin
+            residue <= dither ? sum[9:0] : '0;
+            fine    <= coded[10] ? 10'd1023 : coded[9:0];
+        end
+    end
 
 endmodule

@@ -7,9 +7,14 @@
 module parterre_logic #(
     parameter logic [4:0]  BAND        = 5'd16,
     parameter logic [9:0]  FINE_PRESET = 10'd512,
+    parameter logic [9:0]  FINE_FRACTION = 10'd512,
+    parameter bit          DITHER      = 1'b1,
     parameter logic [15:0] DTC_GAIN    = 16'd22879,
     parameter logic [20:0] FCW         = 21'h0FFC00,
     parameter logic [1:0]  PROP_STR    = 2'd2,
+    parameter logic [1:0]  ACQ_STR     = 2'd3,
+    parameter int          ACQ_PERIODS = 0,
+    parameter logic [3:0]  ACQ_SHIFT   = 4'd7,
     parameter logic [3:0]  SHIFT       = 4'd7,
     parameter int          MOD_LEAD    = 2
 ) (
@@ -56,17 +61,34 @@ module parterre_logic #(
             modulus_aligned <= modulus;
     end
 
+    // Acquisition gear
+    // For ACQ_PERIODS reference periods after reset the proportional pair
+    // runs at ACQ_STR and the integrator at ACQ_SHIFT.
+    logic [11:0] gear_count;
+    logic        acquiring;
+
+    assign acquiring = (gear_count < ACQ_PERIODS);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            gear_count <= '0;
+        else if (acquiring)
+            gear_count <= gear_count + 12'd1;
+    end
+
     // Integral path
     // early was retimed on the falling edge, so it is stable at the rising edge.
     logic [9:0] next_fine;
 
     loop_integrator u_integrator (
-        .clk    (clk_ref),
-        .rst_n  (rst_n),
-        .early  (early),
-        .shift  (SHIFT),
-        .preset (FINE_PRESET),
-        .fine   (next_fine)
+        .clk             (clk_ref),
+        .rst_n           (rst_n),
+        .early           (early),
+        .shift           (acquiring ? ACQ_SHIFT : SHIFT),
+        .preset          (FINE_PRESET),
+        .preset_fraction (FINE_FRACTION),
+        .dither          (DITHER),
+        .fine            (next_fine)
     );
 
     // Launch on the falling edge
@@ -76,14 +98,14 @@ module parterre_logic #(
         if (!rst_n) begin
             band     <= BAND;
             fine     <= FINE_PRESET;
-            prop_str <= PROP_STR;
-            code_r   <= 9'd511;
-            code_d   <= 9'd0;
+            prop_str <= (ACQ_PERIODS > 0) ? ACQ_STR : PROP_STR;
+            code_r   <= 9'd256;
+            code_d   <= 9'd255;
             mod      <= FCW[20:16];
         end else begin
             band     <= BAND;
             fine     <= next_fine;
-            prop_str <= PROP_STR;
+            prop_str <= acquiring ? ACQ_STR : PROP_STR;
             code_r   <= next_code_r;
             code_d   <= next_code_d;
             mod      <= modulus_aligned;

@@ -54,8 +54,8 @@ def test_command_line(tmp_path, capsys):
     assert "no integer value" in capsys.readouterr().err
 
 
-# The reset values distinguish the bit order of every bus: code_r = 511,
-# code_d = 0 and mod = 15 (01111) at N = 15 + 63/64.
+# The reset values distinguish the bit order of every bus: code_r = 256
+# (100000000), code_d = 255 (011111111) and mod = 15 (01111) at N = 15 + 63/64.
 def test_logic_io_reset_values(tmp_path):
     for needed in (KIT_CELLS, MODELS, OSDI):
         assert needed.is_file(), f"{needed} is missing (make build/kit_cells.sp builds the kit cells)"
@@ -98,9 +98,26 @@ tran 1p 150p
         if name in probes:
             levels[name] = float(value)
     assert set(levels) == set(probes), result.stdout[-2000:] + result.stderr[-2000:]
-    high = {"code_r8", "code_r0", "mod3", "mod0"}
+    high = {"code_r8", "code_d0", "mod3", "mod0"}
     for name, volts in levels.items():
         if name in high:
             assert volts > 0.6, f"{name} = {volts} V"
         else:
             assert volts < 0.1, f"{name} = {volts} V"
+
+
+def test_compiles_model_top(tmp_path):
+    reals = {"T_FAST_PS": 228.5, "T_SLOW_PS": 261.1, "KP1": 1.2e-4}
+    model = cosim.compile_logic({"FCW": cosim.fcw_word(15, 64512)}, tmp_path, reals=reals)
+    assert Path(model).is_file()
+    assert (tmp_path / cosim.DESIGN_FILE).is_file()
+
+
+@pytest.mark.parametrize("reals, message", [
+    ({"T_FAST": 228.5}, "unknown model value"),
+    ({"KP1": -1e-4}, "outside"),
+    ({"KP1": "1e-4"}, "number"),
+])
+def test_bad_model_value_fails(tmp_path, reals, message):
+    with pytest.raises(cosim.CosimError, match=message):
+        cosim.compile_logic({}, tmp_path, reals=reals)

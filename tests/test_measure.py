@@ -314,3 +314,37 @@ def test_print_figure_rejects(name, value, capsys):
     with pytest.raises(ValueError):
         measure.print_figure(name, value)
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Proportional step
+# ----------------------------------------------------------------------------
+def test_proportional_step_known():
+    up = np.arange(41) / 4.0005e9
+    down = 1e-6 + np.arange(41) / 3.9995e9
+    kp, f_up, f_down = measure.proportional_step(up, down)
+    assert f_up == pytest.approx(4.0005e9, rel=1e-9)
+    assert f_down == pytest.approx(3.9995e9, rel=1e-9)
+    assert kp == pytest.approx(2.5e-4, rel=1e-6)
+
+
+def test_proportional_step_sign_follows_states():
+    up = np.arange(41) / 3.9995e9
+    down = np.arange(41) / 4.0005e9
+    kp, _, _ = measure.proportional_step(up, down)
+    assert kp == pytest.approx(-2.5e-4, rel=1e-6)
+
+
+def test_proportional_step_too_few_periods():
+    edges = np.arange(40) / 4e9
+    with pytest.raises(ValueError, match="at least 40"):
+        measure.proportional_step(edges, np.arange(41) / 4e9)
+    with pytest.raises(ValueError, match="down_edges"):
+        measure.proportional_step(np.arange(41) / 4e9, edges)
+
+
+def test_proportional_step_garbled():
+    with pytest.raises(ValueError):
+        measure.proportional_step([0.0, float("nan")] + [1.0] * 40, np.arange(41) / 4e9)
+    with pytest.raises(ValueError, match="not monotonic"):
+        measure.proportional_step(np.arange(41)[::-1] / 4e9, np.arange(41) / 4e9)

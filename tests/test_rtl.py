@@ -64,3 +64,53 @@ def test_low_ratio_with_early_modulus_sampling(tmp_path):
     result, _ = run_bench(tmp_path, FCW_INT=8, FCW_FRAC=1024,
                           MMD_REGISTERED=0, SAMPLE_LEAD=4, MOD_LEAD=1)
     assert result.returncode == 0, result.stdout
+
+
+# Fine LSB above the proportional swing (127 ppm against +-60 ppm), with the
+# preset half an LSB from the target: the dither must hold the phase.
+DITHER_CASE = dict(FINE_FRACTION=0, FINE_OFFSET=0.5, KF=1.27e-4, KP=0.6e-4,
+                   HOLD_PERIODS=512, HOLD_LIMIT_PS=2.0)
+
+
+def test_dither_holds_half_lsb_residue(tmp_path):
+    result, figures = run_bench(tmp_path, DITHER=1, **DITHER_CASE)
+    assert result.returncode == 0, result.stdout
+    assert float(figures["hold_error_peak_ps"]) <= 2.0
+
+
+def test_without_dither_half_lsb_residue_ramps(tmp_path):
+    with_dither = run_bench(tmp_path, DITHER=1, **DITHER_CASE)[1]
+    (tmp_path / "plain").mkdir()
+    result, figures = run_bench(tmp_path / "plain", DITHER=0, **DITHER_CASE)
+    assert result.returncode != 0
+    assert float(figures["hold_error_peak_ps"]) > 1.5 * float(with_dither["hold_error_peak_ps"])
+
+
+# The logic's map against the map that the benches use
+def test_dtc_control_matches_map(tmp_path):
+    from parterre import dtc_map
+    design = tmp_path / "map.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(design), str(RTL / "dtc_control.sv"),
+                               str(RTL / "tb" / "tb_dtc_control.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(design)], capture_output=True, text=True, timeout=60)
+    lines = [line.split() for line in result.stdout.splitlines()]
+    reset = [line for line in lines if line[:1] == ["reset"]]
+    assert reset == [["reset", "256", "255"]]
+    rows = [[int(word) for word in line[1:]] for line in lines if line[:1] == ["code"]]
+    assert len(rows) == 400
+    for gain, residue, code_r, code_d in rows:
+        assert (code_r, code_d) == dtc_map.codes(gain, residue), (gain, residue)
+    # both ends of the centred range at 3.996 GHz and at full gain
+    assert [row[3] for row in rows[:4]] == [172, 339, 0, 511]
+
+
+# Acquisition gear: 8e-4 of proportional step (+-4e-4) for 24 periods after
+# closing from 30 ps, then the band's strength with the dither on
+def test_acquisition_gear_settles(tmp_path):
+    result, figures = run_bench(tmp_path, KF=1.27e-4, KP=0.6e-4, KP_ACQ=4.0e-4, ACQ_PERIODS=110,
+                                START_ERROR_PS=30.0, PERIODS=160, HOLD_PERIODS=40)
+    assert result.returncode == 0, result.stdout
+    assert float(figures["start_error_ps"]) > 25.0
+    assert int(figures["settle_periods"]) <= 20
+    assert float(figures["hold_error_peak_ps"]) <= 4.0

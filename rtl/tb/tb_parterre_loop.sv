@@ -21,13 +21,18 @@ module tb_parterre_loop;
     parameter real START_ERROR_PS = 25.0;
     parameter real FINE_OFFSET    = 0.4;
     parameter real HOLD_LIMIT_PS  = 4.0;
+    parameter real KF             = 2.0e-4;
+    parameter real KP             = 1.2e-4;
+    parameter real KP_ACQ         = 1.2e-4;
+    parameter int  ACQ_PERIODS    = 0;
+    parameter int  ACQ_SHIFT      = 7;
+    parameter bit  DITHER         = 1'b1;
+    parameter int  FINE_FRACTION  = 512;
 
     // ------------------------------------------------------------------------
     // Model values (ps)
     // ------------------------------------------------------------------------
     localparam real T_REF      = 4000.0;
-    localparam real KF         = 2.0e-4;
-    localparam real KP         = 1.2e-4;
     localparam real DTC_LSB    = 0.7;
     localparam real DTC_OFFSET = 60.0;
     localparam real MMD_DELAY  = 30.0;
@@ -59,6 +64,11 @@ module tb_parterre_loop;
     parterre_logic #(
         .BAND        (5'd16),
         .FINE_PRESET (FINE_START[9:0]),
+        .FINE_FRACTION (FINE_FRACTION[9:0]),
+        .DITHER      (DITHER),
+        .ACQ_STR     (2'd3),
+        .ACQ_PERIODS (ACQ_PERIODS),
+        .ACQ_SHIFT   (ACQ_SHIFT[3:0]),
         .DTC_GAIN    (GAIN[15:0]),
         .FCW         ({FCW_INT[4:0], FCW_FRAC[15:0]}),
         .PROP_STR    (2'd2),
@@ -163,11 +173,13 @@ module tb_parterre_loop;
 
     function automatic real dco_period();
         real frequency;
+        real kp;
         if (!loop_closed)
             return T_DCO;
         frequency = F_ZERO * (1.0 - KF * fine);
-        if (prop_up) frequency = frequency * (1.0 + KP);
-        if (prop_dn) frequency = frequency * (1.0 - KP);
+        kp = (prop_str == 2'd3 && ACQ_PERIODS > 0) ? KP_ACQ : KP;
+        if (prop_up) frequency = frequency * (1.0 + kp);
+        if (prop_dn) frequency = frequency * (1.0 - kp);
         return 1.0 / frequency;
     endfunction
 

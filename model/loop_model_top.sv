@@ -1,0 +1,81 @@
+// ============================================================================
+// loop_model_top.sv  -  loop logic with the behavioural DCO and divider
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module loop_model_top #(
+    parameter logic [4:0]  BAND          = 5'd5,
+    parameter logic [9:0]  FINE_PRESET   = 10'd512,
+    parameter logic [9:0]  FINE_FRACTION = 10'd512,
+    parameter bit          DITHER        = 1'b1,
+    parameter logic [15:0] DTC_GAIN      = 16'd21376,
+    parameter logic [20:0] FCW           = 21'h0FFC00,
+    parameter logic [1:0]  PROP_STR      = 2'd1,
+    parameter logic [1:0]  ACQ_STR       = 2'd3,
+    parameter int          ACQ_PERIODS   = 0,
+    parameter logic [3:0]  SHIFT         = 4'd7,
+    parameter real         T_FAST_PS     = 228.5,
+    parameter real         T_SLOW_PS     = 261.1,
+    parameter real         KP0           = 1.0e-4,
+    parameter real         KP1           = 1.2e-4,
+    parameter real         KP2           = 3.0e-4,
+    parameter real         KP3           = 4.0e-4,
+    parameter real         START_PS      = 1000.0
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       early,
+    input  logic       prop_up,
+    output logic [8:0] code_r,
+    output logic [8:0] code_d,
+    output logic [4:0] mod,
+    output logic       div_out,
+    output logic       dco_clk
+);
+
+    logic [4:0] band;
+    logic [9:0] fine;
+    logic [1:0] prop_str;
+
+    parterre_logic #(
+        .BAND          (BAND),
+        .FINE_PRESET   (FINE_PRESET),
+        .FINE_FRACTION (FINE_FRACTION),
+        .DITHER        (DITHER),
+        .DTC_GAIN      (DTC_GAIN),
+        .FCW           (FCW),
+        .PROP_STR      (PROP_STR),
+        .ACQ_STR       (ACQ_STR),
+        .ACQ_PERIODS   (ACQ_PERIODS),
+        .SHIFT         (SHIFT)
+    ) u_logic (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .early    (early),
+        .band     (band),
+        .fine     (fine),
+        .prop_str (prop_str),
+        .code_r   (code_r),
+        .code_d   (code_d),
+        .mod      (mod)
+    );
+
+    dco_divider #(
+        .T_FAST_PS (T_FAST_PS),
+        .T_SLOW_PS (T_SLOW_PS),
+        .KP0       (KP0),
+        .KP1       (KP1),
+        .KP2       (KP2),
+        .KP3       (KP3),
+        .START_PS  (START_PS)
+    ) u_dco (
+        .prop_up  (prop_up),
+        .fine     (fine),
+        .prop_str (prop_str),
+        .mod      (mod),
+        .dco_clk  (dco_clk),
+        .div_out  (div_out)
+    );
+
+endmodule
