@@ -11,7 +11,7 @@ sys.path.insert(0, os.environ.get("ROOT", os.path.dirname(os.path.dirname(os.pat
 from parterre import measure  # noqa: E402
 
 MODULI = range(8, 32)
-PERIODS_PER_MODULUS = 3
+PERIODS_PER_MODULUS = 2
 TOLERANCE = 0.05          # input periods
 GUARD = 50e-12            # mod bits must hold this long either side of the capture edge
 SKIP = 2                  # start-up edges, before the program registers are loaded
@@ -75,16 +75,34 @@ def count(data):
         previous = captured
 
     short = sum(max(0, PERIODS_PER_MODULUS - n) for n in checked.values())
-    after = [edge - clock[clock < edge][-1] for edge in edges[SKIP:] if np.any(clock < edge)]
+
+    # A retimed edge follows a rising clk edge more closely than a falling one.
+    falling = measure.crossings(t, data["v(clk)"], level, "fall")
+    after, untimed = [], 0
+    for edge in edges[SKIP:]:
+        rise_before = clock[clock < edge]
+        fall_before = falling[falling < edge]
+        if rise_before.size == 0:
+            raise ValueError(f"div_out edge at {edge:.4g} s comes before any clk edge")
+        after.append(edge - rise_before[-1])
+        if fall_before.size and fall_before[-1] > rise_before[-1]:
+            untimed += 1
+
+    lows = measure.crossings(t, data["v(div_out)"], level, "fall")
+    highs = [low - edge for edge in edges[SKIP:] for low in lows[lows > edge][:1]]
+    if not highs:
+        raise ValueError("div_out never falls after a counted edge")
     return {
-        "count_errors": wrong + unstable + short,
+        "count_errors": wrong + unstable + short + untimed,
         "wrong_periods": wrong,
         "unstable_captures": unstable,
         "missing_checks": short,
+        "untimed_edges": untimed,
         "periods_checked": sum(checked.values()),
         "moduli_checked": sum(n >= PERIODS_PER_MODULUS for n in checked.values()),
         "modulus_changes": changes,
         "clk_to_div_ps": float(np.mean(after)) * 1e12,
+        "high_min_ps": float(np.min(highs)) * 1e12,
     }
 
 

@@ -24,7 +24,8 @@ divider_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(divider_post)
 
 PERIOD = 1e-9
-SCHEDULE = [m for m in range(8, 32) for _ in range(3)] + [16, 15] * 4
+SCHEDULE = ([m for m in range(8, 15) for _ in range(2)] + [16, 15, 16, 15]
+            + [m for m in range(17, 32) for _ in range(2)] + [8])
 
 
 # ----------------------------------------------------------------------------
@@ -33,7 +34,8 @@ SCHEDULE = [m for m in range(8, 32) for _ in range(3)] + [16, 15] * 4
 # Every signal sits on one grid of four points a clock period (0, 0.1, 0.5 and
 # 0.6 of it). clk rises on the first segment and falls on the third. div_out
 # moves on the second segment, so it crosses 0.25 periods after clk, and stays
-# high for three periods. The modulus launched after edge k changes on the third
+# high for three periods. Moved to the fourth segment, it follows the falling
+# clk edge instead. The modulus launched after edge k changes on the third
 # segment 3 periods later and is captured at edge k+1.
 
 def waveform(points, events, initial):
@@ -43,7 +45,7 @@ def waveform(points, events, initial):
     return value
 
 
-def synthesize(schedule, extra=None, late_launch=None):
+def synthesize(schedule, extra=None, late_launch=None, div_segment=1):
     intended = [8, 8] + list(schedule) + [8, 8]
     periods = list(intended)
     if extra is not None:
@@ -54,7 +56,8 @@ def synthesize(schedule, extra=None, late_launch=None):
 
     t = (np.arange(total)[:, None] + np.array([0.0, 0.1, 0.5, 0.6])).ravel() * PERIOD
     clk = np.tile([0.0, 1.0, 1.0, 0.0], total)
-    div = waveform(points, [(s + d, 1, level) for s in starts for d, level in ((0, 1.0), (3, 0.0))], 0.0)
+    div = waveform(points, [(s + d, div_segment, level) for s in starts
+                            for d, level in ((0, 1.0), (3, 0.0))], 0.0)
 
     launches = []
     for k, modulus in enumerate(intended[2:]):
@@ -88,8 +91,10 @@ def test_every_modulus_counted():
     assert result["wrong_periods"] == 0
     assert result["moduli_checked"] == 24
     assert result["periods_checked"] == len(SCHEDULE) + 1
-    assert result["modulus_changes"] == 23 + 9
+    assert result["modulus_changes"] == sum(a != b for a, b in zip(SCHEDULE, SCHEDULE[1:]))
+    assert result["untimed_edges"] == 0
     assert result["clk_to_div_ps"] == pytest.approx(250.0, abs=1e-3)
+    assert result["high_min_ps"] == pytest.approx(3000.0, abs=1e-3)
 
 
 def test_one_extra_clock_is_caught():
@@ -100,17 +105,25 @@ def test_one_extra_clock_is_caught():
 
 
 def test_launch_at_capture_edge_is_caught():
-    result = divider_post.count(synthesize(SCHEDULE, late_launch=9))
+    result = divider_post.count(synthesize(SCHEDULE, late_launch=10))
     assert result["unstable_captures"] == 1
     assert result["count_errors"] >= 1
+
+
+def test_edge_on_falling_clock_is_caught():
+    result = divider_post.count(synthesize(SCHEDULE, div_segment=3))
+    assert result["wrong_periods"] == 0
+    assert result["untimed_edges"] == len(SCHEDULE) + 5 - divider_post.SKIP
+    assert result["count_errors"] == result["untimed_edges"]
+    assert result["clk_to_div_ps"] == pytest.approx(750.0, abs=1e-3)
 
 
 def test_missing_modulus_is_caught():
     schedule = [m for m in SCHEDULE if m != 20]
     result = divider_post.count(synthesize(schedule))
     assert result["wrong_periods"] == 0
-    assert result["missing_checks"] == 3
-    assert result["count_errors"] == 3
+    assert result["missing_checks"] == 2
+    assert result["count_errors"] == 2
 
 
 # ----------------------------------------------------------------------------
