@@ -26,20 +26,35 @@ The output polarities are listed in the following table.
 
 ### 1.3 Clock switch
 
-`clock_switch` is the usual glitch-free multiplexer. Each side has a two-flop synchroniser clocked on the falling edge of its own clock. The request to each side is gated by the other side's enable, and each enable gates its clock through a NAND2. A NAND2 combines the two gated clocks, and two inverters (12/10 and 48/40 fins at l = 20 nm) drive 100 fF.
+`clock_switch` is a glitch-free multiplexer of 69 transistors, output driver included. An OAI22 gates both clocks and three inverters (3/3, 12/10 and 48/40 fins at l = 20 nm) drive 100 fF, so that
 
-The DCO side runs on the inverted DCO input. The ring rests with `dco` high when `en` is low (`dco_stage` pulls its output high), so the inverted clock rests low and a stopped DCO gates to nothing. The clock switch relies on this resting level.
+`clk_out = (ref + not en_ref) and (dco + not en_dco)`
+
+`clk_out` follows `ref` while `en_ref` is high and `dco` while `en_dco` is high, and it rests high while neither is. Each enable must therefore move only while its own clock is high. The DCO side takes `dco` as it comes, because the ring rests with `dco` high when `en` is low (`dco_stage` pulls its output high), and a stopped DCO then gates to the resting level whatever `en_dco` holds.
+
+The ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.7 V and ground |
+| `rst_n` | input | low selects the reference and clears the DCO side |
+| `ref` | input | 250 MHz reference from `ref_buf` |
+| `dco` | input | DCO clock from `dco_buf`, high while the ring is stopped |
+| `sel` | input | high selects the DCO |
+| `clk_out` | output | selected clock into 100 fF |
+
+Each side has a synchroniser of three static latches, open while its clock is high, low and high in turn. The first two latches form a flop on the falling clock edge, the last two a flop on the rising edge, so the enable moves only just after a rising edge. A latch is a transmission gate, an inverter that writes through the next transmission gate (2/2 fins) and a keeper inverter of one fin at l = 80 nm. The request to each side is gated by the enable of the other side (`d_ref = want_ref and not en_dco`, `d_dco = want_dco and not en_ref`), so one enable has fallen before the other can rise. An inverter on each clock (4/4 fins) gives the complement for the transmission gates.
 
 Reset works as follows.
 
 | Signal | Action while `rst_n` is low |
 |---|---|
-| select | forced to the reference |
-| first DCO-side flop | cleared at once |
-| DCO-side enable `en_dco` | cleared while the inverted DCO is low, which is at once when the ring is stopped |
-| reference-side flops | not reset, they set `en_ref` on the next two falling reference edges |
+| select request | forced to the reference |
+| middle DCO latch (`dco_s2_b`) | cleared at once by a PMOS on `rst_n` |
+| DCO enable `en_dco` | follows the cleared latch while `dco` is high, which is at once when the ring is stopped |
+| reference latches | not reset, they set `en_ref` on the first or second rising reference edge after `en_dco` falls |
 
-The DCO-side enable is cleared only in the low phase of its gated clock, so a running DCO pulse is never cut. The reference side is left to its own synchroniser because the reference runs through reset, and clearing its enable at an arbitrary instant would cut a reference pulse. `clock_switch` has no status output, so the sequencer must allow three reference periods after `rst_n` falls before it stops the ring.
+The reference side is left to its own synchroniser because the reference runs through reset. The first full reference pulse then starts at most 2.5 periods after `rst_n` falls, plus the gate delays. The ring may be stopped at any time while `rst_n` is low, or at the instant it falls. Note that the clear acts while `dco` is high, so on a running ring a fall of `rst_n` within a few tens of picoseconds of a falling `dco` edge can cut the low pulse that follows it. A ring that stops while the DCO is selected and `rst_n` is high holds `clk_out` high, and only `rst_n` brings the reference back.
 
 ## 2. Benches
 
@@ -49,25 +64,25 @@ The DCO-side enable is cleared only in the low phase of its gated clock, so a ru
 
 ### 2.2 Clock switch
 
-`benches/clock_switch.sp` runs all cases in one transient. The reference comes through a kit inverter and `ref_buf`, the 4 GHz DCO clock through INVx2 and INVx4 kit inverters, and `sel` and `rst_n` through INVx1 kit inverters. `clk_out` drives 100 fF.
+`benches/clock_switch.sp` runs all cases in one transient. The reference comes through an INVx2 kit inverter and `ref_buf`, the DCO clock through INVx2 and INVx4 kit inverters, and `sel` and `rst_n` through INVx1 kit inverters. `clk_out` drives 100 fF, and every net between a driver and the switch carries `wire_cap`. The DCO runs at 3.996 GHz (N = 15 + 63/64), so its phase walks against the reference by 4 ps a reference period.
 
-1. Power-up (reset case a). `rst_n` is low, the DCO is stopped high and both DCO-side flops are preset high with `.ic`. `rst_n` rises at 13 ns.
-2. Select timings. From 20 ns, `sel` toggles 64 times, 9.0145 ns apart, alternately to the DCO and back. With this step the smallest gap between toggle phases is 0.9 of an even spacing, against both clocks.
-3. Reset case b. After 6 ns on the DCO, `sel` falls, `rst_n` is pulsed low for 2 ns and the DCO stops high, all at 610.57 ns, just after a falling reference edge.
+1. Power-up (reset case a). `rst_n` is low, the DCO is stopped high and the DCO-side latches are preset high with `.ic`. `rst_n` rises at 13 ns and the DCO starts at 14.04 ns.
+2. Select timings. From 20 ns, `sel` toggles 64 times, 7.1865 ns apart, alternately to the DCO and back. The widest gap between toggle phases is 1.08 of an even spacing against the reference, for all toggles and for each direction, and 1.34 against the DCO. A switch takes at most 1.5 reference periods and 1.5 DCO periods, 6.4 ns, so each one completes before the next toggle.
+3. Reset case b. After about 8 ns on the DCO, `sel` falls, `rst_n` is pulsed low for 2 ns and the DCO stops high, all at 494.57 ns, just after a falling reference edge. This is the latest phase for the reference side, 2.5 periods.
 
 The DCO source starts and stops only in its high phase, so the source never makes a short pulse itself. The deck writes `clk_out` and the schedule of the cases to the run folder, and `benches/clock_switch_post.py` prints the figures in the following table.
 
 | Figure | Meaning |
 |---|---|
-| `min_pulse_ratio` | shortest high or low pulse of `clk_out` in the select window, over the 250 ps DCO period |
+| `min_pulse_ratio` | shortest high or low pulse of `clk_out` in the select window (20 to 494.5 ns), over the DCO period |
 | `reset_ref_periods` | worse of the two reset cases, reference periods from `rst_n` low to the start of the first full reference pulse |
 | `reset_a_ref_periods`, `reset_b_ref_periods` | the same for each case |
 | `reset_min_pulse_ratio` | shortest pulse that overlaps either reset window, over the DCO period |
-| `power_mw` | switch supply while it passes the 4 GHz DCO clock (604 to 610 ns) |
+| `power_mw` | switch supply while it passes the DCO clock (488 to 494 ns) |
 
 A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms in `tests/cases/clock_switch_*`.
 
-The deck sets `reltol=1e-3` and a 2 ps maximum step. At the configuration's `reltol=1e-4` the same slice costs about 1.2 to 1.4 times as much. On a 34 ns slice of the first switch revision at tt the DCO pulse widths moved by at most 0.6 ps between 1 ps and 5 ps steps, and by less than 0.1 ps between 1 ps and 2 ps.
+The deck sets `reltol=1e-3` and a 3 ps largest step. On a 30 ns slice at tt the shortest pulse moved by 0.1 ps between 1 ps and 5 ps steps. The OSDI BSIM-CMG devices stop a transient with a time step too small at some edges once the largest step reaches 4 ps or more. The instant moves with any change of the deck or the corner, and no simulator option was found that removes it (section 4). The step therefore sets the cost: about 1.8 ms of CPU a time point at tt with the 93 devices of the deck, and one time point every 3 ps at least.
 
 ## 3. Results
 
@@ -97,35 +112,40 @@ The coarse sweep put the 50 % point between 0 and +0.25 ps at every corner. The 
 
 ### 3.3 Clock switch
 
-The following table lists the runs of the final `benches/clock_switch.sp`. The tt row is from `signoff sim signoff/parterre.toml clock_switch --corner tt`, and the ff_cold row from the same deck with the same header in the run folder `clock_switch_2ps_ff_cold_2ps`.
+The following table lists the runs of the final schematic and `benches/clock_switch.sp`, each from `signoff sim signoff/parterre.toml clock_switch --corner CORNER -j 1` (run folders `build/sim/clock/CORNER_final`). The CPU time is that of the whole `signoff sim` command, taken while other simulations shared the eight cores.
 
 | Corner | min_pulse_ratio | reset_ref_periods (a / b) | reset_min_pulse_ratio | power_mw | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0.496 | 2.46 (2.10 / 2.46) | 7.99 | 0.223 | 1308 |
-| ss_hot | 0.480 | 2.46 (2.10 / 2.46) | 0.482 | 0.195 | 629 |
-| ff_cold | 0.498 | 2.45 (2.09 / 2.45) | 7.99 | 0.250 | 1403 |
+| tt | 0.472 | 2.46 (2.10 / 2.46) | 7.99 | 0.220 | 369 |
+| ss_hot | 0.463 | 2.46 (2.10 / 2.46) | 0.484 | 0.193 | 322 |
+| ff_cold | 0.478 | 2.45 (2.09 / 2.45) | 7.99 | 0.246 | 381 |
 
-The ss_hot row is from the same deck with a 5 ps step (run folder `clock_switch_ss_hot`), because the 2 ps run at ss_hot was not completed. An earlier 5 ps run at tt, with an INVx1 reference driver and 20 ps source edges, gave 0.493 against 0.496 at 2 ps. The last DCO pulse ends within a few picoseconds of the fall of `rst_n`. At ss_hot it overlaps the reset window, which gives 0.482 there.
+All three rows are met. `min_pulse_ratio` is at least 0.06 above its limit of 0.40, and the reference returns after at most 2.46 of the three periods allowed. The shortest pulses in the select window are ordinary DCO low pulses of 116 to 120 ps, spread over the run, so the switch adds no short pulse at any of the 64 timings and the figure is set by the duty cycle of the DCO path. At ss_hot the last DCO low pulse before the stop ends 14 ps after `rst_n` falls, which gives the 0.484 there. At tt and ff_cold it ends just before, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
 
-The limit on `min_pulse_ratio` is 0.40 and the reset must bring the reference within three periods. At tt and ff_cold the last DCO pulse ends just before `rst_n` falls, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
+Earlier runs of the same deck without the wire load on the bench nets gave the same figures to 0.001 at 3 ps (run folders `build/sim/clock/CORNER_3p`). At a 4 ps step the deck gave 0.473 at tt and 0.464 at ss_hot (run folders `build/sim/clock/tt` and `build/sim/clock/ss_hot`), 0.1 ps of pulse width from the 3 ps runs, and stopped at ff_cold.
+
+With the wire load doubled (`signoff sim ... --corner ss_hot --at wire_cap=0.3e-15`, run folder `build/sim/clock/ss_hot_wire2`), ss_hot gave `min_pulse_ratio` 0.447, `reset_ref_periods` 2.46 (2.11 / 2.46), `reset_min_pulse_ratio` 0.477 and 0.194 mW in 325 CPU seconds. The shortest pulses are again ordinary DCO low pulses (112 ps), so the doubled wire load moves the margin from 0.063 to 0.047. tt and ff_cold were not run with the doubled load.
+
+The bench costs 5.4 to 6.4 CPU minutes a corner, against 3 minutes in the plan, and is not yet within it. Each time point costs about 1.8 ms, and a 3 ps step needs at least 170 000 points over the 509 ns of the deck. The 64 switches cannot take much less than 420 ns, since each one waits for one or two reference edges on the reference side, so the budget needs a larger step, which the device model does not allow today (section 4).
 
 ### 3.4 CPU of a 20 ns slice
 
-Every deck was also run to 20 ns at each corner. The clock switch slice covers the power-up reset, where the DCO starts at 14 ns, and at ff_cold it costs more per nanosecond than the whole run (2.2 s/ns). The results are listed in the following table.
+Every deck was also run to 20 ns at each corner. The results are listed in the following table.
 
 | Deck | tt (s) | ss_hot (s) | ff_cold (s) |
 |---|---|---|---|
 | bbpd.sp | 46 | 52 | 54 |
-| clock_switch.sp | 34 | 45 | 117 |
 
-The clock switch deck costs about 22 minutes a corner, far above the 4 minutes a corner in the plan's CPU budget. Most of it is the 64 toggles of 9 ns each with a 4 GHz clock at a 2 ps step.
+The clock switch deck is listed with its whole runs in section 3.3.
 
 ## 4. Design failures
 
 1. The first sampler used `ref_dly` both as its clock and as the reference input, with dummy loads on `div_dly`. Its offset was 0.875 ps at tt and 1.125 ps at ss_hot. Removing a dummy or widening the `div_dly` device moved the offset by 0.25 to 0.5 ps, and that trim depended on the input drivers. The sampler was rebuilt to be symmetric, with a first-arrival clock.
 2. With the first-arrival clock taken straight from the inputs, the sampler fired after both inputs had reached the rail and returned the same decision at every step. Two inverters on each input, matched to the clock path, now delay the inputs so that the sampler fires mid-edge.
 3. The symmetric sampler still showed 0.625 ps of offset at tt. Only one latch output drove the retiming flop, and the unequal load kicked back into the sampler outputs. Two equal inverters now isolate the sampler from the latch, and the offset fell to 0.05 ps.
-4. The first clock switch cleared the DCO-side enable while `dco` was low, which assumes a ring that rests low. `dco_stage` pulls its output high with `en` low, so in reset the enable would never clear and the reference would never appear. The DCO side now runs on the inverted DCO input.
+4. The first clock switch cleared the DCO-side enable while `dco` was low, which assumes a ring that rests low. `dco_stage` pulls its output high with `en` low, so in reset the enable would never clear and the reference would never appear. That switch then ran its DCO side on the inverted DCO input. The lean switch gates `dco` through an OR term instead, for which the resting high level is neutral.
 5. The first bench at 1 ps steps and `reltol=1e-4` cost 145 s for 34 ns at tt, about 45 minutes for the whole deck. A 10 ps maximum step aborted at tt. A 5 ps step passed at tt and ss_hot but aborted at ff_cold with a time step too small, at a different instant in each variant tried (INVx1 or INVx2 reference driver, 20 ps or 50 ps source edges, a 2 kilohm source, `rshunt`, `xmu=0.4`, gear integration). A 2 ps step passed at ff_cold.
 6. Toggles first spaced 9.066 ns apart fell on only 16 distinct reference phases, in groups of four. The step was changed to 9.0145 ns.
 7. In the `.control` blocks, `>` in a `let` is taken as an output redirect, so the comparisons use `gt` and `lt`, and `vdd` names the node vector rather than the parameter, so the decks read `v(vdd)[0]`.
+8. The lean switch first used latches of a single pass transistor (NMOS on the high phase, PMOS on the low phase), which need no clock inverters. An NMOS pass cannot write a 1 against a keeper at 0.7 V: the first reference latch stopped at 0.24 V with its input pulled down to 0.47 V. A longer keeper alone does not help, because an ASAP7 fin carries 43 uA at l = 20 nm, 35 uA at 40 nm and 25 uA at 80 nm (tt, 0.7 V). The latches now use transmission gates with 2-fin passes and writers, and keepers of one fin at 80 nm.
+9. Largest steps of 4 ps and more stop the switch bench with a time step too small at some edges, always reported at the kit inverter that drives the reference. A 4 ps step passed tt and ss_hot and stopped ff_cold at 42 ns, a 5 ps step stopped ff_cold at 2.3 ns and a 10 ps step stopped tt. The same stop occurs with two project devices alone (a 6-fin inverter driving the gate of an 8-fin PMOS from a 50 ps pulse), where it came and went with the corner, the step, `rshunt`, gear integration, `gmin`, `itl4`, `trtol` and `reltol`, with no setting that removed it. An inverter driving only a capacitor never stopped. The bench runs at 3 ps.
