@@ -2,7 +2,7 @@
 # Makefile  -  netlists, logic and tests of the parterre clock generator
 # ============================================================================
 
-CELLS      := bias dco_stage dco_buf tspc23 vsdtc bbpd clock_switch ref_buf
+CELLS      := bias dco_stage dco_buf tspc23 tspc23_end mmd_word vsdtc bbpd clock_switch ref_buf
 XSCHEMRC   := xschem/xschemrc
 NETLISTDIR := build/netlist
 PYTHON     ?= python3
@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-periods logic-bench clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench clean
 
 all: deps netlists
 
@@ -43,9 +43,17 @@ test: deps netlists
 lock: deps netlists
 	signoff sim signoff/parterre.toml lock --corner tt
 
-# whole loop for seven periods after an aligned 32 ps start error (about an hour of CPU)
-lock-periods: deps netlists
-	signoff sim signoff/parterre.toml lock_periods --corner tt
+# the lock run again with the fine code one LSB up (about an hour of CPU)
+lock-lsb: deps netlists
+	signoff sim signoff/parterre.toml lock_lsb --corner tt --out build/sim/lock_lsb
+
+# the loop closed on the behavioural DCO and divider, then on the transistor divider
+lock-swaps: deps netlists
+	signoff sim signoff/parterre.toml swap_model swap_divider --corner tt --out build/sim/lock_swaps
+
+# DTC pair over 64 mismatch seeds at the typical corner (about four hours of CPU)
+dtc-seeds: deps netlists
+	signoff sim signoff/parterre.toml dtc_seeds --corner tt
 
 # behavioural loop around the logic, in Icarus
 logic-bench:

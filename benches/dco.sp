@@ -1,32 +1,49 @@
-parterre ring DCO band table
+parterre ring DCO band table, proportional steps and fine carries
 * ============================================================================
-* dco.sp  -  ring DCO band, fine and proportional table
+* dco.sp  -  ring DCO band table, Kp and fine carry steps
 * ============================================================================
 
 .include spice/dco.sp
+.include spice/fine_drivers.sp
+.include spice/loop_options.sp
 .include build/kit_cells.sp
 
 * ----------------------------------------------------------------------------
-* Code schedule
+* Schedule
 * ----------------------------------------------------------------------------
-* Each band runs six segments of length tseg after start-up:
-*   A  fine 0     prop_dn  prop_str 0
-*   B  fine 0     prop_up  prop_str 0
-*   C  fine 0     prop_up  prop_str 3
-*   D  fine 0     prop_dn  prop_str 3
-*   E  fine 0     prop_dn  prop_str 0
-*   F  fine 1023  prop_dn  prop_str 0
-* A and E repeat one state, so their difference gives the slow drift left
-* over from start-up, which is removed from the two proportional steps.
+* Proportional windows, from tw0 = tstart, each twin long:
+*   0 str0 up   1 str0 dn   2 str1 dn   3 str1 up   4 str2 up
+*   5 str2 dn   6 str3 dn   7 str3 up   8 str0 up (repeat of 0)
+* The fine code is code0 until tf1, then code1 to code6 at tf1 to tf6.
 .param band   = 0
 .param tstart = 1n
-.param tseg   = 3n
+.param twin   = 1
 .param tedge  = 10p
-.param tb     = 'tstart + tseg'
-.param tc     = 'tstart + 2*tseg'
-.param td     = 'tstart + 3*tseg'
-.param te     = 'tstart + 4*tseg'
-.param tf     = 'tstart + 5*tseg'
+.param code0  = 0
+.param code1  = 1023
+.param code2  = 1023
+.param code3  = 1023
+.param code4  = 1023
+.param code5  = 1023
+.param code6  = 1023
+.param tf1    = 1n
+.param tf2    = 2
+.param tf3    = 3
+.param tf4    = 4
+.param tf5    = 5
+.param tf6    = 6
+
+.param tw1 = 'tstart + 1*twin'
+.param tw2 = 'tstart + 2*twin'
+.param tw3 = 'tstart + 3*twin'
+.param tw4 = 'tstart + 4*twin'
+.param tw5 = 'tstart + 5*twin'
+.param tw6 = 'tstart + 6*twin'
+.param tw7 = 'tstart + 7*twin'
+.param tw8 = 'tstart + 8*twin'
+
+* driver input level of a code bit of weight w (the complement of the bit)
+.func nbit(code, w) {vdd*(1 - floor(code/w) + 2*floor(code/(2*w)))}
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -40,21 +57,41 @@ xbias vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias
 * ----------------------------------------------------------------------------
 * Code drivers
 * ----------------------------------------------------------------------------
-* The driver inputs are the complements of the code bits. The ring is
-* enabled at the operating point, so every node and open capacitor plate
+* The sources are the complements of the code bits and feed real drivers.
+* The ring is enabled at the operating point, so every node and open plate
 * starts near its running mean, and a short low pulse on en starts it.
-* Started from a stopped state, the open plates would take tens of
-* nanoseconds to settle through their bleed resistors.
 ven_b    en_b    0 pwl(0 0 10p 0 {10p+tedge} {vdd} 30p {vdd} {30p+tedge} 0)
-vband4_b band4_b 0 {vdd*(1 - floor(band/16) + 2*floor(band/32))}
-vband3_b band3_b 0 {vdd*(1 - floor(band/8)  + 2*floor(band/16))}
-vband2_b band2_b 0 {vdd*(1 - floor(band/4)  + 2*floor(band/8))}
-vband1_b band1_b 0 {vdd*(1 - floor(band/2)  + 2*floor(band/4))}
-vband0_b band0_b 0 {vdd*(1 - band           + 2*floor(band/2))}
-vfine_b  fine_b  0 pwl(0 {vdd} {tf} {vdd} {tf+tedge} 0)
-vdn_b    dn_b    0 pwl(0 0 {tb} 0 {tb+tedge} {vdd} {td} {vdd} {td+tedge} 0)
-vup_b    up_b    0 pwl(0 {vdd} {tb} {vdd} {tb+tedge} 0 {td} 0 {td+tedge} {vdd})
-vstr_b   str_b   0 pwl(0 {vdd} {tc} {vdd} {tc+tedge} 0 {te} 0 {te+tedge} {vdd})
+vband4_b band4_b 0 {nbit(band, 16)}
+vband3_b band3_b 0 {nbit(band, 8)}
+vband2_b band2_b 0 {nbit(band, 4)}
+vband1_b band1_b 0 {nbit(band, 2)}
+vband0_b band0_b 0 {nbit(band, 1)}
+
+vup_b   up_b   0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {tw3} {vdd} {tw3+tedge} 0
++ {tw5} 0 {tw5+tedge} {vdd} {tw7} {vdd} {tw7+tedge} 0)
+vdn_b   dn_b   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0 {tw3} 0 {tw3+tedge} {vdd}
++ {tw5} {vdd} {tw5+tedge} 0 {tw7} 0 {tw7+tedge} {vdd})
+vstr0_b str0_b 0 pwl(0 {vdd} {tw2} {vdd} {tw2+tedge} 0 {tw4} 0 {tw4+tedge} {vdd}
++ {tw6} {vdd} {tw6+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
+vstr1_b str1_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
+
+.subckt fine_code bit vss w=1
+vbit bit vss pwl(0 {nbit(code0, w)} {tf1} {nbit(code0, w)} {tf1+tedge} {nbit(code1, w)}
++ {tf2} {nbit(code1, w)} {tf2+tedge} {nbit(code2, w)} {tf3} {nbit(code2, w)}
++ {tf3+tedge} {nbit(code3, w)} {tf4} {nbit(code3, w)} {tf4+tedge} {nbit(code4, w)}
++ {tf5} {nbit(code4, w)} {tf5+tedge} {nbit(code5, w)} {tf6} {nbit(code5, w)}
++ {tf6+tedge} {nbit(code6, w)})
+.ends fine_code
+xcode9 fine9_b vss fine_code w=512
+xcode8 fine8_b vss fine_code w=256
+xcode7 fine7_b vss fine_code w=128
+xcode6 fine6_b vss fine_code w=64
+xcode5 fine5_b vss fine_code w=32
+xcode4 fine4_b vss fine_code w=16
+xcode3 fine3_b vss fine_code w=8
+xcode2 fine2_b vss fine_code w=4
+xcode1 fine1_b vss fine_code w=2
+xcode0 fine0_b vss fine_code w=1
 
 xdrv_en    vss vdd en_b    en        INVx1_ASAP7_75t_L
 xdrv_band4 vss vdd band4_b band4     INVx2_ASAP7_75t_L
@@ -62,20 +99,13 @@ xdrv_band3 vss vdd band3_b band3     INVx2_ASAP7_75t_L
 xdrv_band2 vss vdd band2_b band2     INVx1_ASAP7_75t_L
 xdrv_band1 vss vdd band1_b band1     INVx1_ASAP7_75t_L
 xdrv_band0 vss vdd band0_b band0     INVx1_ASAP7_75t_L
-xdrv_fine9 vss vdd fine_b  fine9     INVx1_ASAP7_75t_L
-xdrv_fine8 vss vdd fine_b  fine8     INVx1_ASAP7_75t_L
-xdrv_fine7 vss vdd fine_b  fine7     INVx1_ASAP7_75t_L
-xdrv_fine6 vss vdd fine_b  fine6     INVx1_ASAP7_75t_L
-xdrv_fine5 vss vdd fine_b  fine5     INVx1_ASAP7_75t_L
-xdrv_fine4 vss vdd fine_b  fine4     INVx1_ASAP7_75t_L
-xdrv_fine3 vss vdd fine_b  fine3     INVx1_ASAP7_75t_L
-xdrv_fine2 vss vdd fine_b  fine2     INVx1_ASAP7_75t_L
-xdrv_fine1 vss vdd fine_b  fine1     INVx1_ASAP7_75t_L
-xdrv_fine0 vss vdd fine_b  fine0     INVx1_ASAP7_75t_L
 xdrv_up    vss vdd up_b    prop_up   INVx1_ASAP7_75t_L
 xdrv_dn    vss vdd dn_b    prop_dn   INVx1_ASAP7_75t_L
-xdrv_str1  vss vdd str_b   prop_str1 INVx1_ASAP7_75t_L
-xdrv_str0  vss vdd str_b   prop_str0 INVx1_ASAP7_75t_L
+xdrv_str1  vss vdd str1_b  prop_str1 INVx1_ASAP7_75t_L
+xdrv_str0  vss vdd str0_b  prop_str0 INVx1_ASAP7_75t_L
+xdrv_fine vdd vss fine9_b fine8_b fine7_b fine6_b fine5_b fine4_b fine3_b
++ fine2_b fine1_b fine0_b fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
++ fine1 fine0 fine_drivers
 
 * ----------------------------------------------------------------------------
 * Ring and its buffer
@@ -91,87 +121,220 @@ cswitch to_switch vss 4f
 * ff_cold finds only from a mid-rail guess.
 .nodeset v(dco_clk)={vdd/2} v(xdco.ring1)={vdd/2} v(xdco.ring2)={vdd/2}
 
-.options method=trap
-
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 
-* measurement plan
-let nsettle = 2
-let nmeas   = 8
-let nmeas1  = nmeas + 1
-set tper    = 250p
-set first   = 1
-set band    = 0
-set failed  = 0
-echo band f_fine0 f_fine1023 step_str0 step_str3 power > dco_table.txt
+* ----------------------------------------------------------------------------
+* Band table
+* ----------------------------------------------------------------------------
+* Each band starts at its operating point with fine code 0 and steps to 1023
+* half way. The table needs only a part in 1e3, so the largest step grows
+* with the period up to 8 ps. Beyond that the loop's trtol of 100 aborts the
+* slow bands with "timestep too small".
+let target = 3.996e9
+let nsettle = 1
+let nmeas = 2
+let nmeas1 = nmeas + 1
+set tper = 250p
+set band = 0
+set failed = 0
+set pick = -1
+set pickerr = 1e12
+set pickf0 = 0
+set pickf1 = 0
+echo schedule > dco_schedule.txt
 
 repeat 32
-  * segments sized from the previous band period, with room for a slower band
-  let tper  = $tper
-  let tseg  = (nsettle + nmeas + 1) * tper * 1.25
-  let tst   = 6 * tper
-  let tstop = tst + 6 * tseg
-  * the first band has no period estimate, so it takes fine steps
-  let tstep = tper / 60 * (1 - 0.6 * $first)
-  alterparam band   = $band
+  let tper = $tper
+  let tst = 2 * tper
+  let tseg = (nsettle + nmeas + 1) * tper * 1.2
+  let tf1 = tst + tseg
+  let tstop = tst + 2 * tseg
+  let tstep = tper / 50
+  if tstep < 2.5p
+    let tstep = 2.5p
+  end
+  if tstep > 8p
+    let tstep = 8p
+  end
+  alterparam band = $band
   alterparam tstart = $&tst
-  alterparam tseg   = $&tseg
+  alterparam tf1 = $&tf1
   reset
-  save dco_clk vdd vdd#branch
+  save dco_clk vdd
   tran $&tstep $&tstop 0 $&tstep
 
+  * an aborted transient stops short of tstop and leaves no error code
+  let tend = time[length(time) - 1]
+  if tend < tstop * 0.999
+    echo dco: band $band stopped at $&tend s
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
+
   let vh = v(vdd)[0] / 2
-  let fseg = vector(6)
-  let bad = 0
+  let fa = 0
+  let fb = 0
   let k = 0
-  while k < 6
+  while k < 2
     let t0 = tst + k * tseg + nsettle * tper
     let t1 = -1
     let t2 = -1
-    let t3 = -1
-    let t4 = -1
     meas tran t1 when v(dco_clk)=$&vh rise=1 from=$&t0
     meas tran t2 when v(dco_clk)=$&vh rise=$&nmeas1 from=$&t0
-    meas tran t3 when v(dco_clk)=$&vh fall=1 from=$&t0
-    meas tran t4 when v(dco_clk)=$&vh fall=$&nmeas1 from=$&t0
-    if t1 < 0 | t2 <= t1 | t3 < 0 | t4 <= t3
-      let bad = bad + 1
-    else
-      let fseg[k] = 2 * nmeas / (t2 - t1 + t4 - t3)
+    if t1 > 0 & t2 > t1
+      if k = 0
+        let fa = nmeas / (t2 - t1)
+      else
+        let fb = nmeas / (t2 - t1)
+      end
     end
     let k = k + 1
   end
+  if fa = 0 | fb = 0
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
 
-  let tp0 = tst + nsettle * tper
-  let tp1 = tst + tseg
-  let iavg = 0
-  meas tran iavg avg vdd#branch from=$&tp0 to=$&tp1
-  let pw = -iavg * v(vdd)[0]
+  let w0 = tst + nsettle * tper
+  let w1 = tst + tseg
+  let w2 = tf1 + nsettle * tper
+  let w3 = tstop
+  echo segment dco_band_$band fine0 $&w0 $&w1 >> dco_schedule.txt
+  echo segment dco_band_$band fine1023 $&w2 $&w3 >> dco_schedule.txt
+  wrdata dco_band_$band v(dco_clk)
 
-  let drift = (fseg[4] - fseg[0]) / 4
-  let f0    = fseg[4]
-  let f1023 = fseg[5]
-  let step0 = fseg[1] - fseg[0] - drift
-  let step3 = fseg[2] - fseg[3] + drift
-  echo $band $&f0 $&f1023 $&step0 $&step3 $&pw >> dco_table.txt
-  let failed = $failed + bad
-  set failed = "$&failed"
-  if f1023 > 0
-    let tnext = 1 / f1023
+  if fb > 0 & fb <= target & target <= fa
+    let err = abs((fa + fb) / 2 - target)
+    if err < $pickerr
+      set pick = $band
+      set pickerr = "$&err"
+      set pickf0 = "$&fa"
+      set pickf1 = "$&fb"
+    end
+  end
+  if fb > 0
+    let tnext = 1 / fb
     set tper = "$&tnext"
   end
-  set first = 0
   let next = $band + 1
   set band = "$&next"
   destroy all
 end
 
-if $failed > 0
-  echo dco: $failed segments gave no frequency
-  shell rm -f dco_table.txt
+* ----------------------------------------------------------------------------
+* Proportional windows and fine carries in the 4 GHz band
+* ----------------------------------------------------------------------------
+* Fine code preset for 3.996 GHz, with the loop's options and step. Each
+* window settles for eight periods, about four time constants of the
+* proportional plates, and then counts at least 41 rising edges. The last
+* window repeats the first state for a shorter count, so its difference
+* shows what drift is left. The carry case then steps the code through 511,
+* 512, 511, 255, 256 and 255, 16 periods apart.
+if $pick >= 0
+  echo band4ghz $pick >> dco_schedule.txt
+  * preset for 3.996 GHz, taken as linear in capacitance across the band
+  let preset = 1023 * (1 / target - 1 / $pickf0) / (1 / $pickf1 - 1 / $pickf0)
+  let preset = floor(preset + 0.5)
+  echo preset $&preset >> dco_schedule.txt
+  let tp = 1 / target * 1.05
+  let nwset = 8
+  let nwin = 42
+  let tst = 12 * tp
+  let twin = (nwset + nwin) * tp
+  let tc = 16 * tp
+  let tf1 = tst + 8 * twin + nwset * tp + tc
+  let tf2 = tf1 + tc
+  let tf3 = tf2 + tc
+  let tf4 = tf3 + tc
+  let tf5 = tf4 + tc
+  let tf6 = tf5 + tc
+  let tstop = tf6 + tc
+  alterparam band = $pick
+  alterparam tstart = $&tst
+  alterparam twin = $&twin
+  alterparam code0 = $&preset
+  alterparam code1 = 511
+  alterparam code2 = 512
+  alterparam code3 = 511
+  alterparam code4 = 255
+  alterparam code5 = 256
+  alterparam code6 = 255
+  alterparam tf1 = $&tf1
+  alterparam tf2 = $&tf2
+  alterparam tf3 = $&tf3
+  alterparam tf4 = $&tf4
+  alterparam tf5 = $&tf5
+  alterparam tf6 = $&tf6
+  reset
+  save dco_clk vdd vdd#branch fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+  tran 2.5p $&tstop 0 2.5p
+  let tend = time[length(time) - 1]
+  if tend < tstop * 0.999
+    echo dco: band $pick stopped at $&tend s
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
+
+  let k = 0
+  while k < 9
+    let w0 = tst + k * twin + nwset * tp
+    let w1 = tst + (k + 1) * twin
+    if k = 8
+      let w1 = tf1
+    end
+    echo segment dco_kp.txt window$&k $&w0 $&w1 >> dco_schedule.txt
+    let k = k + 1
+  end
+  let k = 1
+  while k < 7
+    let ts = tf1 + (k - 1) * tc + 5p
+    echo switch dco_kp.txt carry$&k $&ts >> dco_schedule.txt
+    let k = k + 1
+  end
+  echo stop dco_kp.txt $&tstop >> dco_schedule.txt
+
+  * delay to the landing of every bit that moves at a judged carry, from
+  * the start of the input edge (fine9 stays low across 255 and 256)
+  let vh = v(vdd)[0] / 2
+  foreach k 2 3 5 6
+    let ts = tf1 + ($k - 1) * tc
+    let te = ts + tc / 2
+    foreach b 8 7 6 5 4 3 2 1 0
+      let tb = -1
+      meas tran tb when v(fine$b)=$&vh cross=1 from=$&ts to=$&te
+      let tb = tb - ts
+      echo land carry$k fine$b $&tb >> dco_schedule.txt
+    end
+    if $k < 4
+      let tb = -1
+      meas tran tb when v(fine9)=$&vh cross=1 from=$&ts to=$&te
+      let tb = tb - ts
+      echo land carry$k fine9 $&tb >> dco_schedule.txt
+    end
+  end
+
+  let p0 = tst + nwset * tp
+  let p1 = tst + twin
+  let iavg = 0
+  meas tran iavg avg vdd#branch from=$&p0 to=$&p1
+  let pw = -iavg * v(vdd)[0]
+  echo power $&pw >> dco_schedule.txt
+  wrdata dco_kp.txt v(dco_clk)
 else
-  echo end >> dco_table.txt
+  echo dco: no band holds 3.996 GHz
+  let failed = $failed + 1
+  set failed = "$&failed"
+end
+
+if $failed > 0
+  echo dco: $failed runs gave no frequency
+  shell rm -f dco_schedule.txt
+else
+  echo end >> dco_schedule.txt
   echo bands_measured = $band
 end
 rusage time

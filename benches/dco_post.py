@@ -1,90 +1,130 @@
 # ============================================================================
-# dco_post.py  -  DCO band table figures
+# dco_post.py  -  DCO band table, Kp and fine carry figures
 # ============================================================================
 
 import math
 import os
 import sys
 
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from parterre import measure  # noqa: E402
+
 BANDS = 32
 FINE_CODES = 1023
-TARGET_STEP = 1.2e-4
+STRENGTHS = 4
+TARGET_KP = 1.2e-4
 TARGET_FREQUENCY = 3.996e9
-COLUMNS = ["band", "f_fine0", "f_fine1023", "step_str0", "step_str3", "power"]
+MIN_PERIODS = 40
+REFERENCE_PERIOD = 4e-9
+
+# proportional windows of the 4 GHz band run, as (strength, decision)
+WINDOWS = [(0, "up"), (0, "down"), (1, "down"), (1, "up"), (2, "up"),
+           (2, "down"), (3, "down"), (3, "up"), (0, "up")]
+
+# fine code switches of the same run; the first and fourth only move from
+# the preset to 511 and from 511 to 255, and are not judged
+CARRIES = {2: (511, 512), 3: (512, 511), 5: (255, 256), 6: (256, 255)}
+SWITCHES = 6
 
 
-class TableError(ValueError):
+class BenchError(ValueError):
     pass
 
 
 # ----------------------------------------------------------------------------
-# Table
+# Schedule
 # ----------------------------------------------------------------------------
 
-def read_table(path):
+def read_schedule(path):
+    """Windows, switch instants and scalars that the deck wrote."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
-        raise TableError(f"{path}: {error.strerror}")
-
-    if not lines or lines[0] != COLUMNS:
-        raise TableError(f"{path}: header is not '{' '.join(COLUMNS)}'")
+        raise BenchError(f"{path}: {error.strerror}")
+    if not lines or lines[0] != ["schedule"]:
+        raise BenchError(f"{path}: no schedule header")
     if lines[-1] != ["end"]:
-        raise TableError(f"{path}: no end line, the run stopped early")
+        raise BenchError(f"{path}: no end line, the run stopped early")
 
-    rows = []
+    schedule = {"segment": {}, "switch": {}, "stop": {}, "land": {}, "band4ghz": None,
+                "power": None, "preset": None}
+    # fields of each kind of line, and where its numbers start
+    shapes = {"segment": (5, 3), "switch": (4, 3), "land": (4, 3), "stop": (3, 2),
+              "band4ghz": (2, 1), "power": (2, 1), "preset": (2, 1)}
     for number, fields in enumerate(lines[1:-1], start=2):
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"{path}: line {number} has {len(fields)} fields")
+        kind = fields[0]
+        if kind not in shapes or len(fields) != shapes[kind][0]:
+            raise BenchError(f"{path}: line {number} is not understood: {' '.join(fields)}")
         try:
-            values = [float(field) for field in fields]
+            values = [float(field) for field in fields[shapes[kind][1]:]]
         except ValueError:
-            raise TableError(f"{path}: line {number} is not numeric")
+            raise BenchError(f"{path}: line {number} is not numeric")
         if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}: line {number} is not finite")
-        rows.append(dict(zip(COLUMNS, values)))
+            raise BenchError(f"{path}: line {number} is not finite")
+        if kind == "segment":
+            schedule["segment"][(fields[1], fields[2])] = tuple(values)
+        elif kind == "switch":
+            schedule["switch"][(fields[1], fields[2])] = values[0]
+        elif kind == "land":
+            schedule["land"][(fields[1], fields[2])] = values[0]
+        elif kind == "stop":
+            schedule["stop"][fields[1]] = values[0]
+        else:
+            schedule[kind] = values[0]
+    if schedule["band4ghz"] is None:
+        raise BenchError(f"{path}: no 4 GHz band")
+    return schedule
 
-    if [int(row["band"]) for row in rows] != list(range(BANDS)):
-        raise TableError(f"{path}: bands are not 0 to {BANDS - 1} in order")
-    for row in rows:
-        if row["f_fine0"] <= row["f_fine1023"] or row["f_fine1023"] <= 0:
-            raise TableError(f"{path}: band {int(row['band'])} has no fine range")
+
+def rising_edges(path):
+    """Rising crossings of the ring node at half its swing."""
+    try:
+        data = measure.read_wrdata(path)
+    except ValueError as error:
+        raise BenchError(str(error))
+    if "time" not in data or len(data) != 2:
+        raise BenchError(f"{path}: expected time and one signal")
+    signal = [name for name in data if name != "time"][0]
+    level = 0.5 * (data[signal].max() + data[signal].min())
+    return measure.crossings(data["time"], data[signal], level, "rise")
+
+
+def window_edges(edges, start, stop, minimum=3):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < minimum:
+        raise BenchError(f"{inside.size} rising edges from {start:g} to {stop:g} s, "
+                         f"at least {minimum} needed")
+    return inside
+
+
+def mean_frequency(edges):
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Band table
+# ----------------------------------------------------------------------------
+
+def band_table(folder, schedule):
+    rows = []
+    for band in range(BANDS):
+        name = f"dco_band_{band}"
+        try:
+            fine0 = schedule["segment"][(name, "fine0")]
+            fine1023 = schedule["segment"][(name, "fine1023")]
+        except KeyError:
+            raise BenchError(f"band {band} is missing from the schedule")
+        edges = rising_edges(os.path.join(folder, name))
+        row = {"band": band,
+               "f_fine0": mean_frequency(window_edges(edges, *fine0)),
+               "f_fine1023": mean_frequency(window_edges(edges, *fine1023))}
+        if row["f_fine0"] <= row["f_fine1023"]:
+            raise BenchError(f"band {band} has no fine range")
+        rows.append(row)
     return rows
-
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-def step_at(row, strength):
-    # Strengths 1 and 2 lie between the two measured ones, because the
-    # strength loads add linearly (bit 1 carries twice the load of bit 0).
-    return row["step_str0"] + strength * (row["step_str3"] - row["step_str0"]) / 3
-
-
-def band_strength(row):
-    relative = [step_at(row, strength) / row["f_fine0"] for strength in range(4)]
-    return min(range(4), key=lambda strength: abs(relative[strength] - TARGET_STEP))
-
-
-def fine_lsb(row):
-    return (row["f_fine0"] - row["f_fine1023"]) / FINE_CODES
-
-
-def lsb_in_steps(row, strength):
-    step = step_at(row, strength)
-    if step <= 0:
-        return math.inf
-    return fine_lsb(row) / step
-
-
-def overlap_pct(rows):
-    worst = math.inf
-    for fast, slow in zip(rows, rows[1:]):
-        span = fast["f_fine0"] - fast["f_fine1023"]
-        worst = min(worst, 100 * (slow["f_fine0"] - fast["f_fine1023"]) / span)
-    return worst
 
 
 def target_band(rows):
@@ -95,58 +135,225 @@ def target_band(rows):
     return min(inside, key=middle)
 
 
-def figures(rows):
-    result = {
-        "fmax_ghz": rows[0]["f_fine0"] / 1e9,
-        "fmin_ghz": rows[-1]["f_fine1023"] / 1e9,
-        "overlap_pct": overlap_pct(rows),
-        "fine_lsb_steps": max(lsb_in_steps(row, band_strength(row)) for row in rows),
-        "fine_lsb_steps_str0": max(lsb_in_steps(row, 0) for row in rows),
-        "str0_flat_bands": sum(1 for row in rows if row["step_str0"] <= 0),
-    }
-    # A prop_str 0 step at or below zero, within the noise of the slowest
-    # bands, makes its worst ratio infinite, so it is also given at 4 GHz.
-    row = target_band(rows)
-    if row is not None:
-        result["band_4ghz"] = row["band"]
-        result["kp_str0_4ghz"] = step_at(row, 0) / row["f_fine0"]
-        result["kp_str1_4ghz"] = step_at(row, 1) / row["f_fine0"]
-        result["fine_lsb_4ghz"] = fine_lsb(row) / row["f_fine0"]
-        result["fine_lsb_steps_str0_4ghz"] = lsb_in_steps(row, 0)
-        result["power_mw"] = 1e3 * row["power"]
-    return result
+def overlap_pct(rows):
+    worst = math.inf
+    for fast, slow in zip(rows, rows[1:]):
+        span = fast["f_fine0"] - fast["f_fine1023"]
+        worst = min(worst, 100 * (slow["f_fine0"] - fast["f_fine1023"]) / span)
+    return worst
+
+
+def centre(row):
+    return 0.5 * (row["f_fine0"] + row["f_fine1023"])
+
+
+def fine_lsb(row):
+    """Mean fine LSB, relative to the band's centre frequency."""
+    return (row["f_fine0"] - row["f_fine1023"]) / FINE_CODES / centre(row)
+
+
+def scaled_kp(row, reference, kp):
+    # The proportional loads are fixed capacitors, so Kp of another band
+    # follows its frequency.
+    return kp * centre(row) / centre(reference)
+
+
+def band_strength(kps):
+    return min(range(len(kps)), key=lambda strength: abs(kps[strength] - TARGET_KP))
+
+
+def lsb_in_steps(lsb, kp):
+    return math.inf if kp <= 0 else lsb / kp
+
+
+# ----------------------------------------------------------------------------
+# Proportional steps and fine carries
+# ----------------------------------------------------------------------------
+
+def proportional_table(edges, windows):
+    """Kp, f_up and f_down of each strength from the held windows."""
+    held = {}
+    for index, state in enumerate(WINDOWS[:-1]):
+        held[state] = window_edges(edges, *windows[index], minimum=2)
+    table = []
+    for strength in range(STRENGTHS):
+        try:
+            kp, f_up, f_down = measure.proportional_step(
+                held[(strength, "up")], held[(strength, "down")], MIN_PERIODS)
+        except ValueError as error:
+            raise BenchError(f"strength {strength}: {error}")
+        table.append({"strength": strength, "kp": kp, "f_up": f_up, "f_down": f_down,
+                      "f_mean": 0.5 * (f_up + f_down)})
+    return table
+
+
+def drift_ppm(edges, windows):
+    first = mean_frequency(window_edges(edges, *windows[0]))
+    last = mean_frequency(window_edges(edges, *windows[-1]))
+    return 1e6 * (last - first) / first
+
+
+def corrected_means(edges, windows):
+    """Mean of f_up and f_down at each strength, less the linear drift.
+
+    Windows 0 and 8 hold the same state, so their difference over the time
+    between their centres gives the drift, which is taken out of every
+    window by its centre time. Kp itself is not corrected.
+    """
+    centres = [0.5 * (start + stop) for start, stop in windows]
+    frequencies = [mean_frequency(window_edges(edges, *window)) for window in windows]
+    rate = (frequencies[-1] - frequencies[0]) / (centres[-1] - centres[0])
+    means = [0.0] * STRENGTHS
+    for index, (strength, _) in enumerate(WINDOWS[:-1]):
+        means[strength] += 0.5 * (frequencies[index] - rate * (centres[index] - centres[0]))
+    return means
+
+
+def phase_step(edges, switch, before, after):
+    """Excess phase of the edges after a code switch, in seconds.
+
+    A line through the edge times before the switch and one after it are
+    both taken to the switch instant; their difference in cycles, times the
+    new period, is the phase that an instant code change would not give.
+    Positive means the edges after the switch come late.
+    """
+    index = np.arange(edges.size)
+    fits = []
+    for start, stop in (before, after):
+        chosen = (edges >= start) & (edges <= stop)
+        if chosen.sum() < 4:
+            raise BenchError(f"{chosen.sum()} edges from {start:g} to {stop:g} s "
+                             "for a carry fit, at least 4 needed")
+        period, offset = np.polyfit(index[chosen], edges[chosen], 1)
+        fits.append((period, offset))
+    (period_before, offset_before), (period_after, offset_after) = fits
+    cycles_before = (switch - offset_before) / period_before
+    cycles_after = (switch - offset_after) / period_after
+    return (cycles_before - cycles_after) * period_after
+
+
+def carry_steps(edges, switches, stop):
+    """Phase step of each judged carry; fits skip the first 45 % after a switch."""
+    times = [switches[k] for k in sorted(switches)] + [stop]
+    steps = {}
+    for k, codes in CARRIES.items():
+        switch, end = times[k - 1], times[k]
+        length = end - switch
+        before = (switch - 0.55 * length, switch)
+        after = (switch + 0.45 * length, end)
+        steps[codes] = phase_step(edges, switch, before, after)
+    return steps
+
+
+def landing_skew(lands):
+    """Spread of the bit crossings at each judged carry, from their delays."""
+    skews = {}
+    for k, (old, new) in CARRIES.items():
+        moving = [bit for bit in range(10) if (old >> bit & 1) != (new >> bit & 1)]
+        times = []
+        for bit in moving:
+            time = lands.get((f"carry{k}", f"fine{bit}"))
+            if time is None or time <= 0:
+                raise BenchError(f"fine{bit} has no crossing at the {old} to {new} carry")
+            times.append(time)
+        skews[(old, new)] = max(times) - min(times)
+    return skews
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
+def figures(folder):
+    schedule = read_schedule(os.path.join(folder, "dco_schedule.txt"))
+    rows = band_table(folder, schedule)
+
+    band = int(schedule["band4ghz"])
+    reference = target_band(rows)
+    if reference is None or reference["band"] != band:
+        raise BenchError(f"the deck ran band {band} as the 4 GHz band, the table gives "
+                         f"{None if reference is None else reference['band']}")
+
+    windows = [schedule["segment"].get(("dco_kp.txt", f"window{k}")) for k in range(len(WINDOWS))]
+    switches = {int(name[5:]): time for (file, name), time in schedule["switch"].items()
+                if file == "dco_kp.txt" and name.startswith("carry")}
+    if (None in windows or sorted(switches) != list(range(1, SWITCHES + 1))
+            or "dco_kp.txt" not in schedule["stop"]):
+        raise BenchError("the 4 GHz band run is missing windows or switches")
+    edges = rising_edges(os.path.join(folder, "dco_kp.txt"))
+    table = proportional_table(edges, windows)
+    kps = [entry["kp"] for entry in table]
+    means = [entry["f_mean"] for entry in table]
+    steps = carry_steps(edges, switches, schedule["stop"]["dco_kp.txt"])
+
+    worst_ratio = 0.0
+    lines = []
+    for row in rows:
+        band_kps = [scaled_kp(row, reference, kp) for kp in kps]
+        strength = band_strength(band_kps)
+        ratio = lsb_in_steps(fine_lsb(row), band_kps[strength])
+        worst_ratio = max(worst_ratio, ratio)
+        lines.append((row, strength, band_kps, ratio))
+
+    result = {
+        "fmax_ghz": rows[0]["f_fine0"] / 1e9,
+        "fmin_ghz": rows[-1]["f_fine1023"] / 1e9,
+        "overlap_pct": overlap_pct(rows),
+        "fine_lsb_steps": worst_ratio,
+        "band_4ghz": band,
+        "fine_lsb_4ghz": fine_lsb(reference),
+    }
+    if schedule["preset"] is not None:
+        result["preset_4ghz"] = schedule["preset"]
+    for entry in table:
+        result[f"kp_str{entry['strength']}_4ghz"] = entry["kp"]
+        result[f"phase_ps_str{entry['strength']}_4ghz"] = entry["kp"] * REFERENCE_PERIOD * 1e12
+        result[f"f_mean_str{entry['strength']}_ghz"] = entry["f_mean"] / 1e9
+    result["mean_shift_raw_ppm"] = 1e6 * (max(means) - min(means)) / min(means)
+    means = corrected_means(edges, windows)
+    result["mean_shift_ppm"] = 1e6 * (max(means) - min(means)) / min(means)
+    result["drift_ppm"] = drift_ppm(edges, windows)
+    for (old, new), step in steps.items():
+        result[f"carry_{old}_{new}_ps"] = step * 1e12
+    result["carry_step_ps"] = max(abs(step) for step in steps.values()) * 1e12
+    result["carry_skew_ps"] = max(landing_skew(schedule["land"]).values()) * 1e12
+    if schedule["power"] is not None:
+        result["power_mw"] = 1e3 * schedule["power"]
+    return result, lines, table
+
+
 def main(argv):
     if len(argv) > 1:
-        path = argv[1]
+        folder = argv[1]
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             print("dco_post: SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
-        path = os.path.join(folder, "dco_table.txt")
 
     try:
-        rows = read_table(path)
-    except TableError as error:
+        result, lines, table = figures(folder)
+    except BenchError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'band':>4} {'f0 GHz':>9} {'f1023 GHz':>9} {'str':>3} {'step ppm':>8} {'lsb/step':>8}")
-    for row in rows:
-        strength = band_strength(row)
-        print(f"{int(row['band']):4d} {row['f_fine0'] / 1e9:9.4f} {row['f_fine1023'] / 1e9:9.4f}"
-              f" {strength:3d} {1e6 * step_at(row, strength) / row['f_fine0']:8.1f}"
-              f" {lsb_in_steps(row, strength):8.2f}")
+    print("band table (Kp of other bands scaled from the 4 GHz band by frequency)")
+    print(f"{'band':>4} {'f0 GHz':>9} {'f1023 GHz':>9} {'lsb ppm':>8}"
+          + "".join(f" {'kp' + str(s) + ' ppm':>9}" for s in range(STRENGTHS))
+          + f" {'str':>3} {'lsb/step':>8}")
+    for row, strength, band_kps, ratio in lines:
+        print(f"{row['band']:4d} {row['f_fine0'] / 1e9:9.4f} {row['f_fine1023'] / 1e9:9.4f}"
+              f" {1e6 * fine_lsb(row):8.1f}"
+              + "".join(f" {1e6 * kp:9.1f}" for kp in band_kps)
+              + f" {strength:3d} {ratio:8.2f}")
+    print(f"proportional steps in band {result['band_4ghz']} (measured at the 3.996 GHz preset)")
+    print(f"{'str':>3} {'f_up GHz':>12} {'f_down GHz':>12} {'mean GHz':>12} {'kp ppm':>8}")
+    for entry in table:
+        print(f"{entry['strength']:3d} {entry['f_up'] / 1e9:12.7f} {entry['f_down'] / 1e9:12.7f}"
+              f" {entry['f_mean'] / 1e9:12.7f} {1e6 * entry['kp']:8.1f}")
 
-    for name, value in figures(rows).items():
-        if math.isfinite(value):
-            print(f"{name} = {value:.6g}")
+    for name, value in result.items():
+        measure.print_figure(name, value)
     return 0
 
 

@@ -77,16 +77,9 @@ xdrv_band3      vss vdd band3_n      band3      INVx1_ASAP7_75t_L
 xdrv_band2      vss vdd band2_n      band2      INVx1_ASAP7_75t_L
 xdrv_band1      vss vdd band1_n      band1      INVx1_ASAP7_75t_L
 xdrv_band0      vss vdd band0_n      band0      INVx1_ASAP7_75t_L
-xdrv_fine9      vss vdd fine9_n      fine9      INVx1_ASAP7_75t_L
-xdrv_fine8      vss vdd fine8_n      fine8      INVx1_ASAP7_75t_L
-xdrv_fine7      vss vdd fine7_n      fine7      INVx1_ASAP7_75t_L
-xdrv_fine6      vss vdd fine6_n      fine6      INVx1_ASAP7_75t_L
-xdrv_fine5      vss vdd fine5_n      fine5      INVx1_ASAP7_75t_L
-xdrv_fine4      vss vdd fine4_n      fine4      INVx1_ASAP7_75t_L
-xdrv_fine3      vss vdd fine3_n      fine3      INVx1_ASAP7_75t_L
-xdrv_fine2      vss vdd fine2_n      fine2      INVx1_ASAP7_75t_L
-xdrv_fine1      vss vdd fine1_n      fine1      INVx1_ASAP7_75t_L
-xdrv_fine0      vss vdd fine0_n      fine0      INVx1_ASAP7_75t_L
+xdrv_fine       vdd vss fine9_n fine8_n fine7_n fine6_n fine5_n fine4_n fine3_n
++ fine2_n fine1_n fine0_n fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1
++ fine0 fine_drivers
 xdrv_prop_str1  vss vdd prop_str1_n  prop_str1  INVx1_ASAP7_75t_L
 xdrv_prop_str0  vss vdd prop_str0_n  prop_str0  INVx1_ASAP7_75t_L
 xdrv_code_r8    vss vdd code_r8_n    code_r8    INVx1_ASAP7_75t_L

@@ -67,9 +67,10 @@ def test_logic_io_reset_values(tmp_path):
     deck = f"""logic_io reset test
 .include {MODELS}
 .temp 25
-.param vdd=0.7
+.param vdd=0.7 wire_cap=0.15e-15
 .include {KIT_CELLS}
 .include {model}
+.include {ROOT / "spice" / "fine_drivers.sp"}
 .include {ROOT / "spice" / "logic_io.sp"}
 vdd vdd 0 {{vdd}}
 vclk clk_ref 0 0

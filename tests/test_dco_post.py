@@ -1,10 +1,12 @@
 # ============================================================================
-# test_dco_post.py  -  DCO band table figures
+# test_dco_post.py  -  DCO band table, Kp and fine carry figures
 # ============================================================================
 
 import importlib.util
 import os
+import shutil
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,7 +16,9 @@ spec = importlib.util.spec_from_file_location("dco_post", os.path.join(ROOT, "be
 dco_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dco_post)
 
-LSB = 0.25e9 / 1023
+KP = [0.9e-4, 1.3e-4, 6.0e-4, 6.5e-4]
+CENTRE_4GHZ = 3.99e9
+BAND_4GHZ = 12
 
 
 def case(name):
@@ -22,55 +26,218 @@ def case(name):
 
 
 # ----------------------------------------------------------------------------
+# Synthetic run folder
+# ----------------------------------------------------------------------------
+
+def band_frequencies(band):
+    """Bands 8.0 GHz down in 4 % steps, each with an 8 % fine range."""
+    centre = CENTRE_4GHZ * 0.96 ** (band - BAND_4GHZ)
+    return centre * 1.04, centre * 0.96
+
+
+def write_wave(path, pieces, samples=16):
+    """A sampled triangle wave through each (t_start, t_stop, frequency) piece."""
+    times, phases = [], []
+    phase = 0.0
+    for start, stop, frequency in pieces:
+        count = int((stop - start) * frequency * samples)
+        t = start + np.arange(count) / (frequency * samples)
+        times.append(t)
+        phases.append(phase + (t - start) * frequency)
+        phase += (stop - start) * frequency
+    t = np.concatenate(times)
+    cycle = np.concatenate(phases) % 1.0
+    v = 0.7 * np.abs(2 * cycle - 1)
+    with open(path, "w") as handle:
+        handle.write(" time             v(dco_clk)\n")
+        for pair in zip(t, v):
+            handle.write(" %.12e %.9e\n" % pair)
+
+
+def write_run(folder, carry_ps=(0.3, -0.2, 0.1, -0.4), drift=0.0, late_bit=None,
+              offset_ppm=(0, 0, 0, 0)):
+    lines = ["schedule"]
+    for band in range(dco_post.BANDS):
+        f0, f1023 = band_frequencies(band)
+        name = f"dco_band_{band}"
+        write_wave(os.path.join(folder, name), [(0, 3e-9, f0), (3e-9, 6e-9, f1023)])
+        lines.append(f"segment {name} fine0 0.2e-9 2.9e-9")
+        lines.append(f"segment {name} fine1023 3.2e-9 5.9e-9")
+    lines.append(f"band4ghz {BAND_4GHZ}")
+
+    # held windows of 12 ns, then carry segments of 4 ns
+    centre = CENTRE_4GHZ
+    pieces = []
+    for index, (strength, decision) in enumerate(dco_post.WINDOWS):
+        sign = 0.5 if decision == "up" else -0.5
+        frequency = centre * (1 + sign * KP[strength] + drift * index
+                              + 1e-6 * offset_ppm[strength])
+        pieces.append((index * 12e-9, (index + 1) * 12e-9, frequency))
+        lines.append(f"segment dco_kp.txt window{index} {index * 12e-9 + 1e-9} {(index + 1) * 12e-9}")
+
+    # a phase step is a short burst at another frequency just after a switch
+    start = 9 * 12e-9
+    lsb = 1e-4
+    codes = [400, 511, 512, 511, 255, 256, 255]
+    steps = {2: carry_ps[0], 3: carry_ps[1], 5: carry_ps[2], 6: carry_ps[3]}
+    frequency = pieces[-1][2]
+    for k in range(1, 7):
+        switch = start + (k - 1) * 4e-9
+        lines.append(f"switch dco_kp.txt carry{k} {switch}")
+        if k in dco_post.CARRIES:
+            old, new = dco_post.CARRIES[k]
+            for bit in range(10):
+                if (old >> bit & 1) != (new >> bit & 1):
+                    land = 12e-12 + 0.3e-12 * bit + (4e-12 if (k, bit) == late_bit else 0)
+                    lines.append(f"land carry{k} fine{bit} {land}")
+        new = frequency * (1 - lsb * (codes[k] - codes[k - 1]) / abs(codes[k] - codes[k - 1]))
+        burst = 50e-12
+        slow = new * (1 - steps.get(k, 0.0) * 1e-12 / burst)
+        pieces.append((switch, switch + burst, slow))
+        pieces.append((switch + burst, switch + 4e-9, new))
+        frequency = new
+    stop = start + 6 * 4e-9
+    lines.append(f"stop dco_kp.txt {stop}")
+    lines.append("power 0.0075")
+    lines.append("preset 400")
+    lines.append("end")
+    write_wave(os.path.join(folder, "dco_kp.txt"), pieces, samples=40)
+    with open(os.path.join(folder, "dco_schedule.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dco_run")
+    write_run(str(folder))
+    return str(folder)
+
+
+# ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
 
-def test_range_and_target_band():
-    result = dco_post.figures(dco_post.read_table(case("dco_table_early.txt")))
-    assert result["fmax_ghz"] == pytest.approx(8.0)
-    assert result["fmin_ghz"] == pytest.approx(1.55)
-    assert result["band_4ghz"] == 19
-    assert result["kp_str0_4ghz"] == pytest.approx(300e3 / 4.2e9)
-    assert result["kp_str1_4ghz"] == pytest.approx(400e3 / 4.2e9)
-    assert result["fine_lsb_4ghz"] == pytest.approx(LSB / 4.2e9)
-    assert result["power_mw"] == pytest.approx(6.9)
-    assert result["fine_lsb_steps_str0_4ghz"] == pytest.approx(LSB / 300e3)
-    assert result["str0_flat_bands"] == 0
+def test_band_table_and_target_band(run):
+    result, lines, table = dco_post.figures(run)
+    f0, _ = band_frequencies(0)
+    _, f1023 = band_frequencies(dco_post.BANDS - 1)
+    assert result["fmax_ghz"] == pytest.approx(f0 / 1e9, rel=1e-4)
+    assert result["fmin_ghz"] == pytest.approx(f1023 / 1e9, rel=1e-4)
+    assert result["band_4ghz"] == BAND_4GHZ
+    assert result["fine_lsb_4ghz"] == pytest.approx(0.08 / 1023, rel=1e-3)
+    assert result["preset_4ghz"] == 400
 
 
-def test_fine_lsb_at_band_strength():
-    result = dco_post.figures(dco_post.read_table(case("dco_table_early.txt")))
-    assert result["fine_lsb_steps"] == pytest.approx(LSB / 300e3)
+def test_overlap_of_synthetic_bands(run):
+    result, _, _ = dco_post.figures(run)
+    # adjacent centres 4 % apart, each range 8 % of its centre
+    fast, slow = 1.0, 0.96
+    expected = 100 * (slow * 1.04 - fast * 0.96) / (fast * 0.08)
+    assert result["overlap_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_kp_of_every_strength(run):
+    result, _, table = dco_post.figures(run)
+    for strength, kp in enumerate(KP):
+        assert result[f"kp_str{strength}_4ghz"] == pytest.approx(kp, rel=1e-3)
+        assert result[f"phase_ps_str{strength}_4ghz"] == pytest.approx(kp * 4000, rel=1e-3)
+        assert table[strength]["f_up"] > table[strength]["f_down"]
+    assert result["mean_shift_ppm"] == pytest.approx(0, abs=0.5)
+    assert result["drift_ppm"] == pytest.approx(0, abs=0.5)
+
+
+def test_carry_steps_with_sign(run):
+    result, _, _ = dco_post.figures(run)
+    assert result["carry_511_512_ps"] == pytest.approx(0.3, abs=0.01)
+    assert result["carry_512_511_ps"] == pytest.approx(-0.2, abs=0.01)
+    assert result["carry_255_256_ps"] == pytest.approx(0.1, abs=0.01)
+    assert result["carry_256_255_ps"] == pytest.approx(-0.4, abs=0.01)
+    assert result["carry_step_ps"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_landing_skew(run):
+    result, _, _ = dco_post.figures(run)
+    assert result["carry_skew_ps"] == pytest.approx(2.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("late_bit, skew", [((2, 0), 3.7), ((6, 8), 6.4)])
+def test_landing_skew_worst_either_carry(tmp_path, late_bit, skew):
+    write_run(str(tmp_path), late_bit=late_bit)
+    result, _, _ = dco_post.figures(str(tmp_path))
+    assert result["carry_skew_ps"] == pytest.approx(skew, abs=1e-6)
+
+
+def test_missing_landing_fails(tmp_path):
+    write_run(str(tmp_path))
+    lines = (tmp_path / "dco_schedule.txt").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("land carry5 fine8 ")]
+    (tmp_path / "dco_schedule.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco_post.BenchError, match="fine8"):
+        dco_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("steps, worst", [((0.45, 0.1, 0.1, 0.1), 0.45), ((0.1, 0.1, 0.1, -0.45), 0.45)])
+def test_worst_carry_either_end(tmp_path, steps, worst):
+    write_run(str(tmp_path), carry_ps=steps)
+    result, _, _ = dco_post.figures(str(tmp_path))
+    assert result["carry_step_ps"] == pytest.approx(worst, abs=0.01)
+
+
+def test_drift_is_reported_and_taken_out_of_the_mean(tmp_path):
+    write_run(str(tmp_path), drift=1e-6)
+    result, _, _ = dco_post.figures(str(tmp_path))
+    assert result["drift_ppm"] == pytest.approx(8, rel=0.02)
+    # strength 3 is held in windows 6 and 7, strength 0 in 0 and 1
+    assert result["mean_shift_raw_ppm"] == pytest.approx(6, rel=0.03)
+    assert result["mean_shift_ppm"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [(0, 0, 4, 0), (0, 0, 0, -4)])
+def test_mean_shift_under_drift(tmp_path, offset):
+    write_run(str(tmp_path), drift=1e-6, offset_ppm=offset)
+    result, _, _ = dco_post.figures(str(tmp_path))
+    assert result["mean_shift_ppm"] == pytest.approx(4, rel=0.02)
+
+
+def test_fine_lsb_at_band_strength(run):
+    result, lines, _ = dco_post.figures(run)
+    lsb = 0.08 / 1023
+    # the synthetic fine range is a fixed share of each band, so the slowest
+    # band, held at strength 1 with its scaled Kp, is the worst
+    chosen = [strength for _, strength, _, _ in lines]
+    assert chosen[BAND_4GHZ] == 1
+    assert chosen[0] == 0
+    assert chosen[-1] == 1
+    slowest = KP[1] * 0.96 ** (dco_post.BANDS - 1 - BAND_4GHZ)
+    assert result["fine_lsb_steps"] == pytest.approx(lsb / slowest, rel=1e-2)
 
 
 def test_band_strength_nearest_target():
-    row = {"f_fine0": 4.0e9, "step_str0": 300e3, "step_str3": 600e3}
-    assert dco_post.band_strength(row) == 2
-    row["f_fine0"] = 1.8e9
-    assert dco_post.band_strength(row) == 0
-
-
-@pytest.mark.parametrize("name, odd_band", [("dco_table_early.txt", 5), ("dco_table_late.txt", 26)])
-def test_worst_overlap_and_step_either_end(name, odd_band):
-    rows = dco_post.read_table(case(name))
-    result = dco_post.figures(rows)
-    assert result["overlap_pct"] == pytest.approx(15.0)
-    assert result["fine_lsb_steps_str0"] == pytest.approx(LSB / 200e3)
-    assert dco_post.lsb_in_steps(rows[odd_band], 0) == pytest.approx(LSB / 200e3)
+    assert dco_post.band_strength([0.5e-4, 1.0e-4, 3e-4, 4e-4]) == 1
+    assert dco_post.band_strength([1.5e-4, 2.5e-4, 7e-4, 8e-4]) == 0
+    assert dco_post.band_strength([0.2e-4, 0.5e-4, 1.3e-4, 1.5e-4]) == 2
 
 
 def test_negative_step_is_never_small():
-    row = {"f_fine0": 4.0e9, "f_fine1023": 3.75e9, "step_str0": -300e3, "step_str3": -600e3}
-    assert dco_post.lsb_in_steps(row, 0) == float("inf")
+    assert dco_post.lsb_in_steps(1e-4, -1e-4) == float("inf")
 
 
-def test_flat_str0_band_is_counted():
-    rows = dco_post.read_table(case("dco_table_early.txt"))
-    rows[30]["step_str0"] = -1e3
-    result = dco_post.figures(rows)
-    assert result["str0_flat_bands"] == 1
-    assert result["fine_lsb_steps_str0"] == float("inf")
-    assert result["fine_lsb_steps"] == pytest.approx(LSB / (-1e3 + 601e3 / 3))
+def test_phase_step_known_answer():
+    period = 250e-12
+    edges = np.arange(60) * period
+    edges[30:] += 0.5e-12
+    step = dco_post.phase_step(edges, 29.5 * period, (10 * period, 29 * period), (35 * period, 59 * period))
+    assert step == pytest.approx(0.5e-12, rel=1e-6)
+    edges[30:] -= 1.0e-12
+    step = dco_post.phase_step(edges, 29.5 * period, (10 * period, 29 * period), (35 * period, 59 * period))
+    assert step == pytest.approx(-0.5e-12, rel=1e-6)
+
+
+def test_phase_step_ignores_a_clean_frequency_change():
+    edges = np.concatenate([np.arange(30) * 250e-12, 29 * 250e-12 + np.arange(1, 31) * 250.03e-12])
+    switch = 29 * 250e-12
+    step = dco_post.phase_step(edges, switch, (5e-9, switch), (9e-9, edges[-1]))
+    assert step == pytest.approx(0, abs=1e-16)
 
 
 # ----------------------------------------------------------------------------
@@ -78,16 +245,46 @@ def test_flat_str0_band_is_counted():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", [
-    "dco_table_no_end.txt",
-    "dco_table_garbled.txt",
-    "dco_table_missing_band.txt",
-    "dco_table_empty.txt",
-    "dco_table_absent.txt",
+    "dco_schedule_no_end.txt",
+    "dco_schedule_garbled.txt",
+    "dco_schedule_unknown.txt",
+    "dco_schedule_no_band.txt",
+    "dco_schedule_empty.txt",
+    "dco_schedule_absent.txt",
 ])
-def test_bad_table_fails(name):
-    with pytest.raises(dco_post.TableError):
-        dco_post.read_table(case(name))
-    assert dco_post.main(["dco_post.py", case(name)]) != 0
+def test_bad_schedule_fails(name):
+    with pytest.raises(dco_post.BenchError):
+        dco_post.read_schedule(case(name))
+
+
+def test_bad_schedule_fails_the_run(tmp_path):
+    shutil.copy(case("dco_schedule_garbled.txt"), tmp_path / "dco_schedule.txt")
+    assert dco_post.main(["dco_post.py", str(tmp_path)]) != 0
+
+
+def test_missing_band_file_fails(tmp_path):
+    write_run(str(tmp_path))
+    os.remove(tmp_path / "dco_band_7")
+    with pytest.raises(dco_post.BenchError, match="dco_band_7"):
+        dco_post.figures(str(tmp_path))
+
+
+def test_short_window_fails(tmp_path):
+    write_run(str(tmp_path))
+    lines = (tmp_path / "dco_schedule.txt").read_text().splitlines()
+    lines = ["segment dco_kp.txt window3 4.7e-08 4.8e-08"
+             if line.startswith("segment dco_kp.txt window3 ") else line for line in lines]
+    (tmp_path / "dco_schedule.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco_post.BenchError, match="strength 1"):
+        dco_post.figures(str(tmp_path))
+
+
+def test_wrong_band_choice_fails(tmp_path):
+    write_run(str(tmp_path))
+    schedule = (tmp_path / "dco_schedule.txt").read_text()
+    (tmp_path / "dco_schedule.txt").write_text(schedule.replace(f"band4ghz {BAND_4GHZ}", "band4ghz 3"))
+    with pytest.raises(dco_post.BenchError, match="4 GHz band"):
+        dco_post.figures(str(tmp_path))
 
 
 def test_no_run_folder_fails(monkeypatch):
@@ -95,8 +292,8 @@ def test_no_run_folder_fails(monkeypatch):
     assert dco_post.main(["dco_post.py"]) != 0
 
 
-def test_report_prints_figures(capsys):
-    assert dco_post.main(["dco_post.py", case("dco_table_early.txt")]) == 0
+def test_report_prints_figures(run, capsys):
+    assert dco_post.main(["dco_post.py", run]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "overlap_pct = 15" in lines
-    assert "fmax_ghz = 8" in lines
+    assert f"band_4ghz = {BAND_4GHZ}" in lines
+    assert any(line.startswith("kp_str3_4ghz = ") for line in lines)

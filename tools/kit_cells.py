@@ -14,7 +14,8 @@ import re
 import sys
 
 CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx3_ASAP7_75t_L",
-         "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
+         "INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L",
+         "INVxp33_ASAP7_75t_L", "INVxp67_ASAP7_75t_L", "INVx8_ASAP7_75t_L"]
 
 
 def subckt_blocks(text):

@@ -324,11 +324,11 @@ T {Proportional pair} 0 1400 0 0 0.3 0.3 {}
 C {capa.sym} 0 1500 0 0 {name=C40 m=1 value="'0.1851f*cap_scale'"}
 C {lab_pin.sym} 0 1470 0 0 {name=l206 lab=out}
 C {lab_pin.sym} 0 1530 0 0 {name=l207 lab=xu}
-T {pair load, removed by prop_up} 20 1490 0 0 0.2 0.2 {}
+T {pair load, added by prop_up} 20 1490 0 0 0.2 0.2 {}
 C {capa.sym} 60 1530 0 0 {name=C40w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 60 1500 0 0 {name=l208 lab=xu}
 C {lab_pin.sym} 60 1560 0 0 {name=l209 lab=vss}
-C {res.sym} 100 1440 0 0 {name=R40 m=1 value="'2000k*res_scale'"}
+C {res.sym} 100 1440 0 0 {name=R40 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 100 1410 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 100 1470 0 0 {name=l211 lab=xu}
 C {nmos_lvt.sym} 160 1560 0 0 {name=N25 model=nmos_lvt nfin=1 l=20n}
@@ -337,30 +337,30 @@ C {lab_pin.sym} 140 1560 0 0 {name=l213 lab=prop_up}
 C {lab_pin.sym} 180 1590 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 180 1560 0 1 {name=l215 lab=vss}
 T {1 fins: ron*C near 4 ps} 220 1550 0 0 0.2 0.2 {}
-C {capa.sym} 500 1500 0 0 {name=C41 m=1 value="'0.3032f*cap_scale'"}
+C {capa.sym} 500 1500 0 0 {name=C41 m=1 value="'0.759f*cap_scale'"}
 C {lab_pin.sym} 500 1470 0 0 {name=l216 lab=out}
 C {lab_pin.sym} 500 1530 0 0 {name=l217 lab=xd}
 T {pair load, added by prop_dn} 520 1490 0 0 0.2 0.2 {}
 C {capa.sym} 560 1530 0 0 {name=C41w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 560 1500 0 0 {name=l218 lab=xd}
 C {lab_pin.sym} 560 1560 0 0 {name=l219 lab=vss}
-C {res.sym} 600 1440 0 0 {name=R41 m=1 value="'2000k*res_scale'"}
+C {res.sym} 600 1440 0 0 {name=R41 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 600 1410 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 600 1470 0 0 {name=l221 lab=xd}
-C {nmos_lvt.sym} 660 1560 0 0 {name=N26 model=nmos_lvt nfin=1 l=20n}
+C {nmos_lvt.sym} 660 1560 0 0 {name=N26 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 680 1530 0 1 {name=l222 lab=xd}
 C {lab_pin.sym} 640 1560 0 0 {name=l223 lab=prop_dn}
 C {lab_pin.sym} 680 1590 0 1 {name=l224 lab=vss}
 C {lab_pin.sym} 680 1560 0 1 {name=l225 lab=vss}
-T {1 fins: ron*C near 4 ps} 720 1550 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1500 0 0 {name=C42 m=1 value="'0.1226f*cap_scale'"}
+T {2 fins: ron*C near 4 ps} 720 1550 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1500 0 0 {name=C42 m=1 value="'0.081f*cap_scale'"}
 C {lab_pin.sym} 1000 1470 0 0 {name=l226 lab=out}
 C {lab_pin.sym} 1000 1530 0 0 {name=l227 lab=xs0}
-T {strength bit 0} 1020 1490 0 0 0.2 0.2 {}
+T {strength bit 0, down side} 1020 1490 0 0 0.2 0.2 {}
 C {capa.sym} 1060 1530 0 0 {name=C42w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1060 1500 0 0 {name=l228 lab=xs0}
 C {lab_pin.sym} 1060 1560 0 0 {name=l229 lab=vss}
-C {res.sym} 1100 1440 0 0 {name=R42 m=1 value="'2000k*res_scale'"}
+C {res.sym} 1100 1440 0 0 {name=R42 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 1100 1410 0 0 {name=l230 lab=vdd}
 C {lab_pin.sym} 1100 1470 0 0 {name=l231 lab=xs0}
 C {nmos_lvt.sym} 1160 1560 0 0 {name=N27 model=nmos_lvt nfin=1 l=20n}
@@ -377,18 +377,18 @@ C {lab_pin.sym} 1180 1670 0 1 {name=l238 lab=ys0}
 C {lab_pin.sym} 1140 1700 0 0 {name=l239 lab=prop_dn}
 C {lab_pin.sym} 1180 1730 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 1180 1700 0 1 {name=l241 lab=vss}
-T {decision switch} 1220 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1500 0 0 {name=C43 m=1 value="'0.1849f*cap_scale'"}
+T {decision switch, 1 fins as the select} 1220 1690 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1500 0 0 {name=C43 m=1 value="'0.55f*cap_scale'"}
 C {lab_pin.sym} 1500 1470 0 0 {name=l242 lab=out}
 C {lab_pin.sym} 1500 1530 0 0 {name=l243 lab=xs1}
-T {strength bit 1} 1520 1490 0 0 0.2 0.2 {}
+T {strength bit 1, down side} 1520 1490 0 0 0.2 0.2 {}
 C {capa.sym} 1560 1530 0 0 {name=C43w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1560 1500 0 0 {name=l244 lab=xs1}
 C {lab_pin.sym} 1560 1560 0 0 {name=l245 lab=vss}
-C {res.sym} 1600 1440 0 0 {name=R43 m=1 value="'2000k*res_scale'"}
+C {res.sym} 1600 1440 0 0 {name=R43 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 1600 1410 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 1600 1470 0 0 {name=l247 lab=xs1}
-C {nmos_lvt.sym} 1660 1560 0 0 {name=N29 model=nmos_lvt nfin=1 l=20n}
+C {nmos_lvt.sym} 1660 1560 0 0 {name=N29 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 1530 0 1 {name=l248 lab=xs1}
 C {lab_pin.sym} 1640 1560 0 0 {name=l249 lab=prop_str1}
 C {lab_pin.sym} 1680 1590 0 1 {name=l250 lab=ys1}
@@ -397,9 +397,90 @@ T {strength select above the decision switch} 1720 1550 0 0 0.2 0.2 {}
 C {capa.sym} 1860 1590 0 0 {name=C43s m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1860 1560 0 0 {name=l252 lab=ys1}
 C {lab_pin.sym} 1860 1620 0 0 {name=l253 lab=vss}
-C {nmos_lvt.sym} 1660 1700 0 0 {name=N30 model=nmos_lvt nfin=1 l=20n}
+C {nmos_lvt.sym} 1660 1700 0 0 {name=N30 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 1670 0 1 {name=l254 lab=ys1}
 C {lab_pin.sym} 1640 1700 0 0 {name=l255 lab=prop_dn}
 C {lab_pin.sym} 1680 1730 0 1 {name=l256 lab=vss}
 C {lab_pin.sym} 1680 1700 0 1 {name=l257 lab=vss}
-T {decision switch} 1720 1690 0 0 0.2 0.2 {}
+T {decision switch, 2 fins as the select} 1720 1690 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1900 0 0 {name=C44 m=1 value="'0.081f*cap_scale'"}
+C {lab_pin.sym} 1000 1870 0 0 {name=l258 lab=out}
+C {lab_pin.sym} 1000 1930 0 0 {name=l259 lab=xt0}
+T {strength bit 0, up side, matches C42} 1020 1890 0 0 0.2 0.2 {}
+C {capa.sym} 1060 1930 0 0 {name=C44w m=1 value="'wire_cap'"}
+C {lab_pin.sym} 1060 1900 0 0 {name=l260 lab=xt0}
+C {lab_pin.sym} 1060 1960 0 0 {name=l261 lab=vss}
+C {res.sym} 1100 1840 0 0 {name=R44 m=1 value="'500k*res_scale'"}
+C {lab_pin.sym} 1100 1810 0 0 {name=l262 lab=vdd}
+C {lab_pin.sym} 1100 1870 0 0 {name=l263 lab=xt0}
+C {nmos_lvt.sym} 1160 1960 0 0 {name=N31 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1180 1930 0 1 {name=l264 lab=xt0}
+C {lab_pin.sym} 1140 1960 0 0 {name=l265 lab=str0_n}
+C {lab_pin.sym} 1180 1990 0 1 {name=l266 lab=yt0}
+C {lab_pin.sym} 1180 1960 0 1 {name=l267 lab=vss}
+T {strength select above the decision switch} 1220 1950 0 0 0.2 0.2 {}
+C {capa.sym} 1360 1990 0 0 {name=C44s m=1 value="'wire_cap'"}
+C {lab_pin.sym} 1360 1960 0 0 {name=l268 lab=yt0}
+C {lab_pin.sym} 1360 2020 0 0 {name=l269 lab=vss}
+C {nmos_lvt.sym} 1160 2100 0 0 {name=N32 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1180 2070 0 1 {name=l270 lab=yt0}
+C {lab_pin.sym} 1140 2100 0 0 {name=l271 lab=prop_up}
+C {lab_pin.sym} 1180 2130 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 1180 2100 0 1 {name=l273 lab=vss}
+T {decision switch, 1 fins as the select} 1220 2090 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1900 0 0 {name=C45 m=1 value="'0.55f*cap_scale'"}
+C {lab_pin.sym} 1500 1870 0 0 {name=l274 lab=out}
+C {lab_pin.sym} 1500 1930 0 0 {name=l275 lab=xt1}
+T {strength bit 1, up side, matches C43} 1520 1890 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1930 0 0 {name=C45w m=1 value="'wire_cap'"}
+C {lab_pin.sym} 1560 1900 0 0 {name=l276 lab=xt1}
+C {lab_pin.sym} 1560 1960 0 0 {name=l277 lab=vss}
+C {res.sym} 1600 1840 0 0 {name=R45 m=1 value="'500k*res_scale'"}
+C {lab_pin.sym} 1600 1810 0 0 {name=l278 lab=vdd}
+C {lab_pin.sym} 1600 1870 0 0 {name=l279 lab=xt1}
+C {nmos_lvt.sym} 1660 1960 0 0 {name=N33 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1680 1930 0 1 {name=l280 lab=xt1}
+C {lab_pin.sym} 1640 1960 0 0 {name=l281 lab=str1_n}
+C {lab_pin.sym} 1680 1990 0 1 {name=l282 lab=yt1}
+C {lab_pin.sym} 1680 1960 0 1 {name=l283 lab=vss}
+T {strength select above the decision switch} 1720 1950 0 0 0.2 0.2 {}
+C {capa.sym} 1860 1990 0 0 {name=C45s m=1 value="'wire_cap'"}
+C {lab_pin.sym} 1860 1960 0 0 {name=l284 lab=yt1}
+C {lab_pin.sym} 1860 2020 0 0 {name=l285 lab=vss}
+C {nmos_lvt.sym} 1660 2100 0 0 {name=N34 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1680 2070 0 1 {name=l286 lab=yt1}
+C {lab_pin.sym} 1640 2100 0 0 {name=l287 lab=prop_up}
+C {lab_pin.sym} 1680 2130 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 1680 2100 0 1 {name=l289 lab=vss}
+T {decision switch, 2 fins as the select} 1720 2090 0 0 0.2 0.2 {}
+T {Strength complements for the up side} 0 2300 0 0 0.3 0.3 {}
+C {pmos_lvt.sym} 0 2400 0 0 {name=N35 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 20 2370 0 1 {name=l290 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l291 lab=prop_str0}
+C {lab_pin.sym} 20 2430 0 1 {name=l292 lab=str0_n}
+C {lab_pin.sym} 20 2400 0 1 {name=l293 lab=vdd}
+T {static, minimum fins} 60 2390 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 0 2550 0 0 {name=N36 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 20 2520 0 1 {name=l294 lab=str0_n}
+C {lab_pin.sym} -20 2550 0 0 {name=l295 lab=prop_str0}
+C {lab_pin.sym} 20 2580 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 20 2550 0 1 {name=l297 lab=vss}
+T {static, minimum fins} 60 2540 0 0 0.2 0.2 {}
+C {capa.sym} 300 2480 0 0 {name=C46 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 300 2450 0 0 {name=l298 lab=str0_n}
+C {lab_pin.sym} 300 2510 0 0 {name=l299 lab=vss}
+C {pmos_lvt.sym} 500 2400 0 0 {name=N37 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 520 2370 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 480 2400 0 0 {name=l301 lab=prop_str1}
+C {lab_pin.sym} 520 2430 0 1 {name=l302 lab=str1_n}
+C {lab_pin.sym} 520 2400 0 1 {name=l303 lab=vdd}
+T {static, minimum fins} 560 2390 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 500 2550 0 0 {name=N38 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 520 2520 0 1 {name=l304 lab=str1_n}
+C {lab_pin.sym} 480 2550 0 0 {name=l305 lab=prop_str1}
+C {lab_pin.sym} 520 2580 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 520 2550 0 1 {name=l307 lab=vss}
+T {static, minimum fins} 560 2540 0 0 0.2 0.2 {}
+C {capa.sym} 800 2480 0 0 {name=C47 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 800 2450 0 0 {name=l308 lab=str1_n}
+C {lab_pin.sym} 800 2510 0 0 {name=l309 lab=vss}
