@@ -1,5 +1,5 @@
 # ============================================================================
-# dtc_post.py  -  DTC pair linearity, range, settling and power
+# dtc_post.py  -  DTC pair delays, step, windows, INL and settling
 # ============================================================================
 
 import os
@@ -7,16 +7,19 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
-from parterre import measure  # noqa: E402
+sys.path.insert(0, os.environ.get("ROOT", os.path.dirname(os.path.dirname(
+    os.path.abspath(__file__)))))
+from parterre import dtc_map, measure  # noqa: E402
 
-EDGES_FILE = "dtc_edges.txt"
-PERIOD = 4e-9
+PERIOD     = 4e-9
 FIRST_EDGE = 2e-9
-SWEEP = 64
-DYNAMIC = 8
-FULL_CODE = 511
-SPAN = 500e-12
+FULL_CODE  = dtc_map.FULL_CODE
+SPAN       = 500e-12
+WARM       = 10                     # periods at WARM_CODE before the sweep
+WARM_CODE  = 256
+PAIR       = ("time", "v(ref_in)", "v(ref_dly)", "v(div_in)", "v(div_dly)", "v(vdtc)",
+              "i(vdtc)")
+WIDE       = ("v(wide_in)", "v(wide_dly)")
 
 
 class PostError(ValueError):
@@ -24,15 +27,14 @@ class PostError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Code schedule of the deck
+# Schedule
 # ----------------------------------------------------------------------------
-def sweep_code(step):
-    return 8 * step + step % 8
-
-
-def dynamic_step(index):
-    """Sweep step whose code the dynamic period index carries."""
-    return index ^ 63 if index % 2 else index
+# The mirror node of each branch and the bias settle over about ten periods
+# after the start, because the periodic kick of the ramp source moves them by
+# a few millivolts from the operating point. The sweep waits them out.
+def schedule(static, dynamic=()):
+    """Code of every period: warm-up, static sweep, then the dynamic codes."""
+    return [WARM_CODE] * WARM + list(static) + list(dynamic)
 
 
 # ----------------------------------------------------------------------------
@@ -55,7 +57,103 @@ def branch_delays(time, source, output, level, periods):
     return delays
 
 
-def window(delays):
+def read_run(path, codes, wide=False):
+    """Delays of every period of one run, with the power of the pair and its bias."""
+    data = measure.read_wrdata(path)
+    for name in PAIR + (WIDE if wide else ()):
+        if name not in data:
+            raise PostError(f"{path}: vector {name} missing")
+    time = data["time"]
+    vdd = float(np.mean(data["v(vdtc)"]))
+    if not 0.5 < vdd < 1.0:
+        raise PostError(f"{path}: supply {vdd:.3f} V out of range")
+    level = vdd / 2
+    periods = len(codes)
+
+    run = {"codes": np.asarray(codes, dtype=int),
+           "ref": branch_delays(time, data["v(ref_in)"], data["v(ref_dly)"], level, periods),
+           "div": branch_delays(time, data["v(div_in)"], data["v(div_dly)"], level, periods)}
+    if wide:
+        run["wide"] = branch_delays(time, data["v(wide_in)"], data["v(wide_dly)"], level,
+                                    periods)
+    start = FIRST_EDGE + WARM * PERIOD
+    run["power"] = measure.supply_power(time, data["i(vdtc)"], vdd, start,
+                                        FIRST_EDGE + (periods - 1) * PERIOD)
+    return run
+
+
+# ----------------------------------------------------------------------------
+# Step and windows
+# ----------------------------------------------------------------------------
+def static_curve(codes, delays):
+    """Codes and delays of a sweep, in code order, with every code once."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size != delays.size:
+        raise PostError(f"{codes.size} codes but {delays.size} delays")
+    order = np.argsort(codes, kind="stable")
+    codes, delays = codes[order], delays[order]
+    if np.any(np.diff(codes) == 0):
+        raise PostError("a code appears twice in the sweep")
+    return codes, delays
+
+
+def slope(codes, delays, low, high):
+    """Least-squares slope of the delay over the codes from low to high."""
+    inside = (codes >= low) & (codes <= high)
+    if np.count_nonzero(inside) < 3:
+        raise PostError(f"fewer than 3 swept codes in {low} to {high}")
+    return float(np.polyfit(codes[inside], delays[inside], 1)[0])
+
+
+def pair_step(codes, pair, period):
+    """Differential step a code over the window that the map drives at period."""
+    codes, pair = static_curve(codes, pair)
+    step = (pair[-1] - pair[0]) / (codes[-1] - codes[0])
+    if not step > 0:
+        raise PostError("differential delay does not rise with code_d")
+
+    # the window follows the step, so iterate until it holds still
+    seen = []
+    for _ in range(10):
+        window = dtc_map.window(dtc_map.gain_word(period, step))
+        if window in seen:
+            return step
+        seen.append(window)
+        step = slope(codes, pair, *window)
+        if not step > 0:
+            raise PostError(f"differential delay falls over codes {window[0]} to {window[1]}")
+    raise PostError("the step over the map's window does not settle")
+
+
+def code_step(run, frequency):
+    static = slice(WARM, None)
+    return pair_step(run["codes"][static], (run["div"] - run["ref"])[static], 1 / frequency)
+
+
+def map_plan(step, frequencies):
+    plan = {}
+    for frequency in frequencies:
+        word = dtc_map.gain_word(1 / frequency, step)
+        plan[frequency] = {"gain_word": word, "window": dtc_map.window(word)}
+    return plan
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+def window_inl(codes, delays, low, high):
+    """INL against the end-point line over codes low to high, both of them swept."""
+    codes, delays = static_curve(codes, delays)
+    inside = (codes >= low) & (codes <= high)
+    chosen = codes[inside]
+    if chosen.size < 3 or chosen[0] != low or chosen[-1] != high:
+        raise PostError(f"the sweep does not hold both ends of the window {low} to {high}")
+    _, peak = measure.inl(chosen, delays[inside])
+    return peak
+
+
+def centred_window(delays):
     """Indices of the centred 500 ps window of a rising delay curve."""
     middle = 0.5 * (delays[0] + delays[-1])
     low = np.flatnonzero(delays <= middle - SPAN / 2)
@@ -65,82 +163,73 @@ def window(delays):
     return first, last
 
 
-def window_inl(codes, delays):
-    first, last = window(delays)
+def branch_inl(run):
+    """INL of the wide branch over its own centred 500 ps window."""
+    codes, delays = static_curve(run["codes"][WARM:], run["wide"][WARM:])
+    if delays[-1] - delays[0] < SPAN:
+        raise PostError("the wide branch spans less than 500 ps")
+    first, last = centred_window(delays)
     _, peak = measure.inl(codes[first:last + 1], delays[first:last + 1])
+    if peak <= 0:
+        raise PostError("wide branch INL is zero")
     return peak
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Figures of one seed
 # ----------------------------------------------------------------------------
-def figures(data):
-    for name in ("time", "v(ref_in)", "v(ref_dly)", "v(div_in)", "v(div_dly)",
-                 "v(wide_in)", "v(wide_dly)", "v(vdtc)", "i(vdtc)"):
-        if name not in data:
-            raise PostError(f"vector {name} missing")
-    time = data["time"]
-    vdd = float(np.mean(data["v(vdtc)"]))
-    if not 0.5 < vdd < 1.0:
-        raise PostError(f"supply {vdd:.3f} V out of range")
-    level = vdd / 2
-    periods = 1 + SWEEP + DYNAMIC
+def seed_figures(run, codes, static_count, plan, low_frequency, high_frequency):
+    """Figures of one seed run laid out by schedule()."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size != run["ref"].size:
+        raise PostError(f"{codes.size} codes but {run['ref'].size} periods")
+    static = slice(WARM, WARM + static_count)
+    pair = (run["div"] - run["ref"])[static]
+    swept, curve = static_curve(codes[static], pair)
+    if swept[0] != 0 or swept[-1] != FULL_CODE:
+        raise PostError("the sweep does not hold codes 0 and 511")
 
-    ref = branch_delays(time, data["v(ref_in)"], data["v(ref_dly)"], level, periods)
-    div = branch_delays(time, data["v(div_in)"], data["v(div_dly)"], level, periods)
-    wide = branch_delays(time, data["v(wide_in)"], data["v(wide_dly)"], level, periods)
+    low, high = plan[low_frequency]["window"]
+    inner = plan[high_frequency]["window"]
 
-    # static sweep, periods 1 to SWEEP
-    codes = np.array([sweep_code(step) for step in range(SWEEP)], dtype=float)
-    static = slice(1, 1 + SWEEP)
-    pair = div[static] - ref[static]
-    range_s = pair[-1] - pair[0]
-    if range_s <= 0:
-        raise PostError("differential delay does not rise with code_d")
-    inl_pair = window_inl(codes, pair)
-
-    branch = wide[static]
-    if branch[-1] - branch[0] <= 0:
-        raise PostError("wide branch delay does not rise with its code")
-    inl_branch = window_inl(codes, branch)
-    if inl_branch <= 0:
-        raise PostError("wide branch INL is zero")
-
-    # dynamic run against the static value of the same code
+    # Dynamic periods against the static period of the same code. The pair's
+    # differential delay is compared, because both branches drift together by
+    # up to 3 ps a period for ten periods after the start.
+    where = {int(code): WARM + index for index, code in enumerate(codes[static])}
+    difference = run["div"] - run["ref"]
     errors = []
-    for index in range(DYNAMIC):
-        period = 1 + SWEEP + index
-        step = dynamic_step(index)
-        errors.append(abs(div[period] - div[1 + step]))
-        errors.append(abs(ref[period] - ref[1 + step]))
+    for period in range(WARM + static_count, codes.size):
+        if int(codes[period]) not in where:
+            raise PostError(f"dynamic code {codes[period]} has no static period")
+        errors.append(abs(difference[period] - difference[where[int(codes[period])]]))
+    if not errors:
+        raise PostError("no dynamic periods")
 
-    start = FIRST_EDGE + PERIOD
-    power = measure.supply_power(time, data["i(vdtc)"], vdd, start, start + SWEEP * PERIOD)
-
-    return {
-        "inl_pp_ps": inl_pair * 1e12,
-        "range_ps": range_s * 1e12,
-        "lsb_ps": range_s / FULL_CODE * 1e12,
-        "inl_ratio": inl_pair / inl_branch,
-        "inl_branch_ps": inl_branch * 1e12,
-        "span_ref_ps": (ref[1] - ref[SWEEP]) * 1e12,
-        "span_div_ps": (div[SWEEP] - div[1]) * 1e12,
-        "span_wide_ps": (branch[-1] - branch[0]) * 1e12,
-        "dynamic_error_ps": max(errors) * 1e12,
-        "power_mw": power * 1e3,
-    }
+    return {"inl_pp_ps": window_inl(swept, curve, low, high) * 1e12,
+            "inl_high_ps": window_inl(swept, curve, *inner) * 1e12,
+            "range_ps": (curve[-1] - curve[0]) * 1e12,
+            "step_ps": slope(swept, curve, low, high) * 1e12,
+            "dynamic_error_ps": max(errors) * 1e12,
+            "power_mw": run["power"] * 1e3}
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        data = measure.read_wrdata(os.path.join(directory, EDGES_FILE))
-        results = figures(data)
-    except ValueError as error:
-        sys.exit(f"dtc_post: {error}")
-    for name, value in results.items():
-        measure.print_figure(name, value)
+# ----------------------------------------------------------------------------
+# Worst over seeds
+# ----------------------------------------------------------------------------
+LARGEST  = ("inl_pp_ps", "inl_high_ps", "dynamic_error_ps", "power_mw")
+SMALLEST = ("range_ps",)
 
 
-if __name__ == "__main__":
-    main()
+def worst(results):
+    """Worst of each figure over (seed, figures) pairs."""
+    if not results:
+        raise PostError("no seed results")
+    out = {}
+    for name in LARGEST + SMALLEST:
+        values = []
+        for seed, figures in results:
+            if name not in figures or not np.isfinite(figures[name]):
+                raise PostError(f"seed {seed}: {name} missing or not finite")
+            values.append(figures[name])
+        out[name] = max(values) if name in LARGEST else min(values)
+    return out

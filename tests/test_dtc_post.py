@@ -1,38 +1,34 @@
 # ============================================================================
-# test_dtc_post.py  -  known answers for the DTC bench post script
+# test_dtc_post.py  -  known answers for the DTC pair measurements
 # ============================================================================
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dtc_bench  # noqa: E402
 import dtc_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 0.7
 EDGE = 10e-12
 CURRENT = 80e-6
-NAMES = ["v(ref_in)", "v(ref_dly)", "v(div_in)", "v(div_dly)",
-         "v(wide_in)", "v(wide_dly)", "v(vdtc)", "i(vdtc)"]
+STEP = 1.5e-12                      # differential step a code
+NAMES = ["v(ref_in)", "v(ref_dly)", "v(div_in)", "v(div_dly)", "v(vdtc)", "i(vdtc)",
+         "v(wide_in)", "v(wide_dly)"]
+PLAN = dtc_post.map_plan(STEP, (2.0e9, 3.996e9))
+LOW, HIGH = PLAN[2.0e9]["window"]
+INNER = PLAN[3.996e9]["window"]
 
 
 # ----------------------------------------------------------------------------
-# Synthetic bench output
+# Synthetic runs
 # ----------------------------------------------------------------------------
-def schedule():
-    """code_d of every period: warm-up, sweep, dynamic run."""
-    codes = [0]
-    codes += [dtc_post.sweep_code(step) for step in range(dtc_post.SWEEP)]
-    codes += [dtc_post.sweep_code(dtc_post.dynamic_step(index))
-              for index in range(dtc_post.DYNAMIC)]
-    return np.array(codes, dtype=float)
-
-
 def pulses(delays):
     """Corner points of a train of rising edges delayed from each period start."""
     points = []
@@ -44,157 +40,318 @@ def pulses(delays):
     return np.array(points)
 
 
-def write_case(path, ref_delay, div_delay, wide_delay, dynamic_shift=0.0):
-    codes = schedule()
-    ref = np.array([ref_delay(dtc_post.FULL_CODE - code) for code in codes])
-    div = np.array([div_delay(code) for code in codes])
-    wide = np.array([wide_delay(code) for code in codes])
-    div[1 + dtc_post.SWEEP:] += dynamic_shift
-
-    zero = np.zeros(codes.size)
+def write_edges(path, ref, div, wide=None):
+    zero = np.zeros(len(ref))
     waves = {"v(ref_in)": pulses(zero), "v(ref_dly)": pulses(ref),
-             "v(div_in)": pulses(zero), "v(div_dly)": pulses(div),
-             "v(wide_in)": pulses(zero), "v(wide_dly)": pulses(wide)}
-    stop = dtc_post.FIRST_EDGE + codes.size * dtc_post.PERIOD
+             "v(div_in)": pulses(zero), "v(div_dly)": pulses(div)}
+    names = NAMES[:6]
+    if wide is not None:
+        waves.update({"v(wide_in)": pulses(zero), "v(wide_dly)": pulses(wide)})
+        names = NAMES
+    stop = dtc_post.FIRST_EDGE + len(ref) * dtc_post.PERIOD
     grid = np.unique(np.concatenate([[0.0, stop]] + [wave[:, 0] for wave in waves.values()]))
 
-    columns = [grid]
-    for name in NAMES[:6]:
-        wave = waves[name]
-        columns.append(np.interp(grid, wave[:, 0], wave[:, 1], left=0.0, right=0.0))
-    columns.append(np.full(grid.size, VDD))
-    columns.append(np.full(grid.size, -CURRENT))
-
+    columns = {"v(vdtc)": np.full(grid.size, VDD), "i(vdtc)": np.full(grid.size, -CURRENT)}
+    for name, wave in waves.items():
+        columns[name] = np.interp(grid, wave[:, 0], wave[:, 1], left=0.0, right=0.0)
     with open(path, "w") as handle:
-        handle.write(" ".join(["time"] + NAMES) + "\n")
-        for row in np.array(columns).T:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row, time in enumerate(grid):
+            values = [time] + [columns[name][row] for name in names]
+            handle.write(" ".join(f"{value:.12e}" for value in values) + "\n")
 
 
-def linear(offset, step):
-    return lambda code: offset + step * code
+def branches(codes, bow=0.0, shift=None):
+    """Branch delays of a pair whose differential curve has a step STEP and a bow."""
+    codes = np.asarray(codes, dtype=float)
+    div = 40e-12 + STEP / 2 * codes + bow * 4 * codes * (511 - codes) / 511 ** 2
+    ref = 40e-12 + STEP / 2 * (511 - codes)
+    if shift is not None:
+        div = div + shift
+    return ref, div
 
 
-def run_post(directory):
-    env = dict(os.environ, SIGNOFF_DIR=str(directory), ROOT=ROOT)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dtc_post.py")],
-                            cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+def seed_run(tmp_path, bow=0.0, dynamic_shift=0.0):
+    static = dtc_bench.seed_codes(LOW, HIGH, INNER)
+    codes = dtc_post.schedule(static, dtc_bench.dynamic_codes(LOW, HIGH))
+    shift = np.zeros(len(codes))
+    shift[dtc_post.WARM + len(static):] = dynamic_shift
+    ref, div = branches(codes, bow, shift)
+    path = tmp_path / "seed_edges.txt"
+    write_edges(path, ref, div)
+    return dtc_post.read_run(str(path), codes), codes, len(static)
+
+
+def bow_inl(bow, low, high, codes):
+    """End-point INL of the pure bow over the swept codes from low to high."""
+    codes = np.array([code for code in codes if low <= code <= high], dtype=float)
+    curve = bow * 4 * codes * (511 - codes) / 511 ** 2
+    line = np.interp(codes, [codes[0], codes[-1]], [curve[0], curve[-1]])
+    return np.ptp(curve - line)
 
 
 # ----------------------------------------------------------------------------
-# Known answers
+# Step and windows
 # ----------------------------------------------------------------------------
-def test_linear_pair(tmp_path):
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, 0.7e-12),
-               linear(40e-12, 0.7e-12), linear(40e-12, 1.1e-12))
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-    assert figures["range_ps"] == pytest.approx(2 * 0.7 * 511, abs=0.01)
-    assert figures["lsb_ps"] == pytest.approx(1.4, abs=1e-4)
-    assert figures["span_ref_ps"] == pytest.approx(0.7 * 511, abs=0.01)
-    assert figures["span_div_ps"] == pytest.approx(0.7 * 511, abs=0.01)
+def test_step_of_linear_pair():
+    codes = np.arange(0, 512, 32)
+    ref, div = branches(codes)
+    assert dtc_post.pair_step(codes, div - ref, 500e-12) == pytest.approx(STEP, rel=1e-9)
+
+
+def test_step_of_doubled_pair():
+    codes = np.arange(0, 512, 32)
+    ref, div = branches(codes)
+    step = dtc_post.pair_step(codes, 2 * (div - ref), 500e-12)
+    assert step == pytest.approx(2 * STEP, rel=1e-9)
+
+
+def test_step_is_taken_over_the_window():
+    # a curve twice as steep outside codes 100 to 411 must not move the step
+    codes = np.arange(0, 512, 8)
+    pair = STEP * codes
+    pair = np.where(codes < 100, STEP * 100 - 2 * STEP * (100 - codes), pair)
+    pair = np.where(codes > 411, STEP * 411 + 2 * STEP * (codes - 411), pair)
+    assert dtc_post.pair_step(codes, pair, 400e-12) == pytest.approx(STEP, rel=1e-6)
+
+
+def test_falling_pair_fails():
+    codes = np.arange(0, 512, 32)
+    ref, div = branches(codes)
+    with pytest.raises(dtc_post.PostError, match="does not rise"):
+        dtc_post.pair_step(codes, ref - div, 500e-12)
+
+
+def test_map_plan_known_answers():
+    plan = dtc_post.map_plan(1.498e-12, (2.0e9, 3.996e9))
+    assert plan[2.0e9] == {"gain_word": 42724, "window": (89, 422)}
+    assert plan[3.996e9] == {"gain_word": 21383, "window": (172, 339)}
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+def test_window_inl_of_bow():
+    codes = np.arange(0, 512, 16)
+    curve = STEP * codes + 3e-12 * 4 * codes * (511 - codes) / 511 ** 2
+    codes = np.append(codes, [100, 410])
+    curve = np.append(curve, [STEP * c + 3e-12 * 4 * c * (511 - c) / 511 ** 2
+                              for c in (100, 410)])
+    expected = bow_inl(3e-12, 100, 410, sorted(codes))
+    assert dtc_post.window_inl(codes, curve, 100, 410) == pytest.approx(expected, rel=1e-9)
+    assert 1.0e-12 < expected < 1.2e-12
+
+
+def test_window_inl_sees_a_step_inside_only():
+    codes = np.array([0, 50, 100, 200, 255, 256, 300, 400, 450, 511])
+    curve = STEP * codes + np.where(codes >= 256, 1e-12, 0.0)
+    assert dtc_post.window_inl(codes, curve, 100, 400) == pytest.approx(
+        1e-12 * (1 - 156 / 300) + 1e-12 * 155 / 300, rel=1e-6)
+    assert dtc_post.window_inl(codes, curve, 0, 255) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_window_inl_needs_both_ends():
+    codes = np.array([0, 100, 200, 300, 511])
+    with pytest.raises(dtc_post.PostError, match="both ends"):
+        dtc_post.window_inl(codes, STEP * codes, 100, 350)
+
+
+def test_repeated_code_fails():
+    with pytest.raises(dtc_post.PostError, match="twice"):
+        dtc_post.static_curve([0, 100, 100, 511], [0, 1, 2, 3])
+
+
+def test_branch_inl_of_wide_bow(tmp_path):
+    codes = dtc_post.schedule(sorted(dtc_bench.NOMINAL_CODES))
+    ref, div = branches(codes)
+    array = np.array(codes, dtype=float)
+    wide = 40e-12 + 1.1e-12 * array + 2e-12 * 4 * array * (511 - array) / 511 ** 2
+    write_edges(tmp_path / "nominal_edges.txt", ref, div, wide)
+    run = dtc_post.read_run(str(tmp_path / "nominal_edges.txt"), codes, wide=True)
+    assert 1e-12 < dtc_post.branch_inl(run) < 2e-12
+
+
+def test_short_wide_branch_fails(tmp_path):
+    codes = dtc_post.schedule(sorted(dtc_bench.NOMINAL_CODES))
+    ref, div = branches(codes)
+    wide = 40e-12 + 0.5e-12 * np.array(codes, dtype=float)
+    write_edges(tmp_path / "nominal_edges.txt", ref, div, wide)
+    run = dtc_post.read_run(str(tmp_path / "nominal_edges.txt"), codes, wide=True)
+    with pytest.raises(dtc_post.PostError, match="less than 500 ps"):
+        dtc_post.branch_inl(run)
+
+
+# ----------------------------------------------------------------------------
+# Figures of one seed
+# ----------------------------------------------------------------------------
+def test_seed_of_linear_pair(tmp_path):
+    run, codes, count = seed_run(tmp_path)
+    figures = dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+    assert figures["range_ps"] == pytest.approx(STEP * 511 * 1e12, abs=0.01)
+    assert figures["step_ps"] == pytest.approx(STEP * 1e12, rel=1e-4)
     assert figures["inl_pp_ps"] < 0.01
     assert figures["dynamic_error_ps"] < 0.01
     assert figures["power_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=1e-6)
 
 
-def test_bowed_pair(tmp_path):
-    # A bow of the differential curve with a known peak at mid-code: the
-    # 500 ps window around the centre must show it in full.
-    bow = 3e-12
-    step = 0.7e-12
-
-    def div(code):
-        return 40e-12 + step * code + bow * 4 * code * (511 - code) / 511 ** 2
-
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, step), div,
-               linear(40e-12, 1.1e-12))
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-
-    codes = schedule()[1:1 + dtc_post.SWEEP]
-    pair = np.array([div(c) - (40e-12 + step * (511 - c)) for c in codes])
-    first, last = dtc_post.window(pair)
-    assert pair[last] - pair[first] >= dtc_post.SPAN
-    window_codes = codes[first:last + 1]
-    line = np.interp(window_codes, [window_codes[0], window_codes[-1]],
-                     [pair[first], pair[last]])
-    expected = np.ptp(pair[first:last + 1] - line)
-    assert figures["inl_pp_ps"] == pytest.approx(expected * 1e12, rel=1e-3)
-    assert 0.5 * bow * 1e12 < figures["inl_pp_ps"] < bow * 1e12
+def test_seed_of_bowed_pair(tmp_path):
+    run, codes, count = seed_run(tmp_path, bow=4e-12)
+    figures = dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+    static = codes[dtc_post.WARM:dtc_post.WARM + count]
+    assert figures["inl_pp_ps"] == pytest.approx(
+        bow_inl(4e-12, LOW, HIGH, static) * 1e12, abs=0.01)
+    assert figures["inl_high_ps"] == pytest.approx(
+        bow_inl(4e-12, *INNER, static) * 1e12, abs=0.01)
+    assert figures["inl_high_ps"] < figures["inl_pp_ps"]
 
 
-def test_ratio_against_wide_branch(tmp_path):
-    bow = 2e-12
-
-    def wide(code):
-        return 40e-12 + 1.1e-12 * code + bow * 4 * code * (511 - code) / 511 ** 2
-
-    def div(code):
-        return 40e-12 + 0.7e-12 * code + 0.5 * bow * 4 * code * (511 - code) / 511 ** 2
-
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, 0.7e-12), div, wide)
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-    assert figures["inl_ratio"] == pytest.approx(
-        figures["inl_pp_ps"] / figures["inl_branch_ps"], rel=1e-4)
-    assert figures["span_wide_ps"] == pytest.approx(1.1 * 511, abs=0.01)
-
-
-def test_dynamic_shift(tmp_path):
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, 0.7e-12),
-               linear(40e-12, 0.7e-12), linear(40e-12, 1.1e-12), dynamic_shift=6e-12)
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-    assert figures["dynamic_error_ps"] == pytest.approx(6.0, abs=0.01)
+def test_seed_dynamic_shift(tmp_path):
+    run, codes, count = seed_run(tmp_path, dynamic_shift=0.7e-12)
+    figures = dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+    assert figures["dynamic_error_ps"] == pytest.approx(0.7, abs=0.01)
     assert figures["inl_pp_ps"] < 0.01
 
 
-def test_doubled_step_is_reported(tmp_path):
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, 1.4e-12),
-               linear(40e-12, 1.4e-12), linear(40e-12, 1.1e-12))
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-    assert figures["range_ps"] == pytest.approx(2 * 1.4 * 511, abs=0.01)
-    assert figures["lsb_ps"] == pytest.approx(2.8, abs=1e-4)
+def test_seed_without_full_scale_fails(tmp_path):
+    run, codes, count = seed_run(tmp_path)
+    codes = list(codes)
+    codes[codes.index(511)] = 510
+    with pytest.raises(dtc_post.PostError, match="0 and 511"):
+        dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+
+
+def test_dynamic_code_without_static_period_fails(tmp_path):
+    run, codes, count = seed_run(tmp_path)
+    codes = list(codes)
+    codes[-1] = 5
+    with pytest.raises(dtc_post.PostError, match="no static period"):
+        dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+
+
+# ----------------------------------------------------------------------------
+# Worst over seeds
+# ----------------------------------------------------------------------------
+def figures(inl, range_ps):
+    return {"inl_pp_ps": inl, "inl_high_ps": inl / 2, "range_ps": range_ps,
+            "dynamic_error_ps": inl / 10, "power_mw": 0.06}
+
+
+def test_worst_in_both_orders():
+    first = (1, figures(2.0, 700.0))
+    second = (2, figures(3.0, 650.0))
+    for results in ([first, second], [second, first]):
+        worst = dtc_post.worst(results)
+        assert worst["inl_pp_ps"] == 3.0
+        assert worst["range_ps"] == 650.0
+        assert worst["dynamic_error_ps"] == pytest.approx(0.3)
+
+
+def test_worst_picks_each_figure_apart():
+    worst = dtc_post.worst([(1, figures(2.0, 600.0)), (2, figures(3.0, 700.0))])
+    assert worst["inl_pp_ps"] == 3.0 and worst["range_ps"] == 600.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(dtc_post.PostError):
+        dtc_post.worst([])
+
+
+def test_worst_with_nan_fails():
+    with pytest.raises(dtc_post.PostError, match="not finite"):
+        dtc_post.worst([(1, figures(float("nan"), 700.0))])
 
 
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
-def test_swapped_branches_fail(tmp_path):
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(400e-12, -0.7e-12),
-               linear(400e-12, -0.7e-12), linear(40e-12, 1.1e-12))
-    code, _, stderr = run_post(tmp_path)
-    assert code != 0
-    assert "does not rise" in stderr
-
-
 def test_missing_file_fails(tmp_path):
-    code, figures, stderr = run_post(tmp_path)
-    assert code != 0 and not figures
-    assert "no such file" in stderr
+    with pytest.raises(ValueError, match="no such file"):
+        dtc_post.read_run(str(tmp_path / "none.txt"), [256, 0])
 
 
 @pytest.mark.parametrize("case", ["dtc_garbled.txt", "dtc_truncated.txt"])
-def test_garbled_input_fails(tmp_path, case):
-    with open(os.path.join(CASES, case)) as source:
-        (tmp_path / dtc_post.EDGES_FILE).write_text(source.read())
-    code, figures, stderr = run_post(tmp_path)
-    assert code != 0 and not figures
-    assert stderr.startswith("dtc_post:")
+def test_garbled_input_fails(case):
+    with pytest.raises(ValueError):
+        dtc_post.read_run(os.path.join(CASES, case), [256, 0, 511])
 
 
 def test_missing_output_edge_fails(tmp_path):
-    def div(code):
-        return 3e-9 if code == 511 else 40e-12 + 0.7e-12 * code
+    codes = [256, 0, 511]
+    ref, div = branches(codes)
+    div[2] = 3e-9
+    write_edges(tmp_path / "edges.txt", ref, div)
+    with pytest.raises(dtc_post.PostError):
+        dtc_post.read_run(str(tmp_path / "edges.txt"), codes)
 
-    write_case(tmp_path / dtc_post.EDGES_FILE, linear(40e-12, 0.7e-12), div,
-               linear(40e-12, 1.1e-12))
-    code, figures, _ = run_post(tmp_path)
-    assert code != 0 and not figures
+
+def test_wrong_period_count_fails(tmp_path):
+    ref, div = branches([256, 0, 511])
+    write_edges(tmp_path / "edges.txt", ref, div)
+    with pytest.raises(dtc_post.PostError, match="input edges"):
+        dtc_post.read_run(str(tmp_path / "edges.txt"), [256, 0, 511, 255])
+
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+CELL = """.subckt tiny vdd vss a y
+N1 y a vdd vdd pmos_lvt nfin=4 l=20n
+N2 y a vss vss nmos_lvt nfin=1 l=20n
+C1 y vss 'wire_cap' m=1
+.ends"""
+
+
+def test_offsets_scale_with_fins():
+    lines = dtc_bench.subcircuits(CELL)["tiny"]
+    body, count = dtc_bench.with_offsets(lines, "tiny_a", np.random.default_rng(7), 0.02)
+    draws = np.random.default_rng(7).standard_normal(2)
+    assert count == 2
+    assert body[0].split()[1] == "tiny_a"
+    values = [float(line.split("delvtrand=")[1]) for line in body if "delvtrand" in line]
+    assert values == pytest.approx([0.02 / 2 * draws[0], 0.02 * draws[1]], rel=1e-5)
+    assert "delvtrand" not in body[3]
+
+
+def test_offsets_repeat_with_the_seed():
+    lines = dtc_bench.subcircuits(CELL)["tiny"]
+    first, _ = dtc_bench.with_offsets(lines, "t", np.random.default_rng(3), 0.02)
+    again, _ = dtc_bench.with_offsets(lines, "t", np.random.default_rng(3), 0.02)
+    other, _ = dtc_bench.with_offsets(lines, "t", np.random.default_rng(4), 0.02)
+    assert first == again and first != other
+
+
+def test_device_without_fins_fails():
+    lines = dtc_bench.subcircuits(CELL.replace("nfin=1 ", ""))["tiny"]
+    with pytest.raises(dtc_bench.BenchError, match="without nfin"):
+        dtc_bench.with_offsets(lines, "t", np.random.default_rng(1), 0.02)
+
+
+def test_code_driver_input_is_the_complement():
+    line = dtc_bench.bit_source("d_b0", [0, 1, 1, 0], 0, 0.7)
+    launch = dtc_post.FIRST_EDGE + 0.5 * dtc_post.PERIOD
+    assert line.startswith("vd_b0 d_b0 0 pwl(0 0.7 ")
+    assert ("%.6g 0.7 %.6g 0" % (launch, launch + 20e-12)) in line
+    assert line.count(" 0.7 ") == 2
+
+
+def test_seed_schedule_holds_both_windows():
+    static = dtc_bench.seed_codes(LOW, HIGH, INNER)
+    for code in (0, LOW, HIGH, INNER[0], INNER[1], 255, 256, 511):
+        assert code in static
+    assert static == sorted(static)
+    for code in dtc_bench.dynamic_codes(LOW, HIGH):
+        assert code in static
+
+
+def test_node_voltages(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("Doing analysis\nref_dly = 1.2e-08\nxdtc.xref.x = 3.0e-09\n"
+                   "n.xbias.n1#t = 2.0e-01\nvdd#branch = -1e-05\n")
+    assert dtc_bench.node_voltages(str(log)) == {"ref_dly": 1.2e-08, "xdtc.xref.x": 3e-09}
+
+
+def test_operating_point_without_voltages_fails(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(dtc_bench.BenchError, match="no node voltages"):
+        dtc_bench.node_voltages(str(log))

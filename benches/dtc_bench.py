@@ -1,0 +1,533 @@
+#!/usr/bin/env python3
+# ============================================================================
+# dtc_bench.py  -  DTC pair over mismatch seeds, loaded by the detector
+# ============================================================================
+"""DTC pair bench over fixed mismatch seeds.
+
+    python3 benches/dtc_bench.py [--seeds N] [--jobs J]
+
+The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VT_SIGMA
+set, and reads the figures that it prints as 'name = number'.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import numpy as np                                   # noqa: E402
+
+import dtc_post                                      # noqa: E402
+from parterre import measure                         # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+SEEDS       = (1, 2, 3, 4)          # the sign-off seeds
+F_LOW       = 2.0e9                 # DCO frequencies whose windows are judged
+F_HIGH      = 3.996e9
+PERIOD      = dtc_post.PERIOD
+FIRST_EDGE  = dtc_post.FIRST_EDGE
+EDGE        = "20p"
+STEP_MAX    = "2p"
+CARRIES     = [127, 128, 255, 256, 383, 384]
+NOMINAL_CODES = [0, 64, 192, 320, 448, 511] + CARRIES
+
+PAIR_CELL   = "vsdtc"
+WIDE_MARK   = "wide"                # every net and instance of the wide branch holds it
+MISMATCHED  = ("bias", PAIR_CELL)   # cells whose every device gets an offset
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+def environment():
+    keys = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+            "SIGNOFF_VDD", "SIGNOFF_VT_SIGMA"]
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise BenchError("not started by the sign-off tool: %s unset" % ", ".join(missing))
+    env = {key: os.environ[key] for key in keys}
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+        env["vt_sigma"] = float(env["SIGNOFF_VT_SIGMA"])
+    except ValueError as error:
+        raise BenchError("unreadable corner parameter: %s" % error) from None
+    if not 0 < env["vt_sigma"] < 0.2:
+        raise BenchError("vt_sigma %g V out of range" % env["vt_sigma"])
+
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    env["osdi"] = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    for path in (env["osdi"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                 os.path.join(ROOT, "build", "kit_cells.sp"),
+                 os.path.join(ROOT, "spice", "pddtc.sp")):
+        if not os.path.isfile(path):
+            raise BenchError("missing input %s" % path)
+    return env
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+def subcircuits(text):
+    """Body lines of every .subckt in a netlist, by name."""
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = [line]
+        elif name is not None:
+            cells[name].append(line)
+            if words and words[0].lower() == ".ends":
+                name = None
+    return cells
+
+
+FINS = re.compile(r"\bnfin\s*=\s*([0-9.]+)", re.I)
+
+
+def with_offsets(lines, name, rng, vt_sigma):
+    """A copy of a subcircuit under a new name, each device with its delvtrand."""
+    out = []
+    devices = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+            line = " ".join(words)
+        elif words and words[0][0] in "Nn":
+            fins = FINS.search(line)
+            if not fins:
+                raise BenchError("device without nfin: %s" % line)
+            sigma = vt_sigma / math.sqrt(float(fins.group(1)))
+            line = "%s delvtrand=%.6e" % (line, sigma * rng.standard_normal())
+            devices += 1
+        out.append(line)
+    if devices == 0:
+        raise BenchError("no devices in %s" % name)
+    return out, devices
+
+
+def pair_instances(text):
+    """Instance names and cells of spice/pddtc.sp, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    instances = []
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            instances.append((words[0], words[-1]))
+    return joined, instances
+
+
+def cells_file(env, seed):
+    """Netlist of the run: the pair's branches and its bias each with their own offsets."""
+    netlist = subcircuits(open(env["SIGNOFF_NETLIST"]).read())
+    for name in MISMATCHED + ("bbpd", "ref_buf"):
+        if name not in netlist:
+            raise BenchError("cell %s missing from %s" % (name, env["SIGNOFF_NETLIST"]))
+    pair, instances = pair_instances(open(os.path.join(ROOT, "spice", "pddtc.sp")).read())
+    branches = [instance for instance, cell in instances if cell == PAIR_CELL]
+    if len(branches) != 2:
+        raise BenchError("pddtc holds %d %s branches, expected 2" % (len(branches), PAIR_CELL))
+
+    sigma = env["vt_sigma"] if seed is not None else 0.0
+    rng = np.random.default_rng(seed if seed is not None else 0)
+    lines = []
+    devices = 0
+    for instance in branches:
+        body, count = with_offsets(netlist[PAIR_CELL], "%s_%s" % (PAIR_CELL, instance),
+                                   rng, sigma)
+        lines += body
+        devices += count
+        pair = re.sub(r"^(%s\s.*)\b%s\s*$" % (instance, PAIR_CELL),
+                      r"\g<1>%s_%s" % (PAIR_CELL, instance), pair, flags=re.M)
+    body, count = with_offsets(netlist["bias"], "bias", rng, sigma)
+    lines += body
+    devices += count
+    for name in ("bbpd", "ref_buf", PAIR_CELL):
+        lines += netlist[name]
+    return "\n".join(lines) + "\n" + pair + "\n", devices
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def bit_source(name, codes, bit, vdd):
+    """PWL input of one code driver, the complement of the bit that its inverter sets."""
+    points = []
+    previous = None
+    for period, code in enumerate(codes):
+        level = 0.0 if (code >> bit) & 1 else vdd
+        launch = FIRST_EDGE + (period - 0.5) * PERIOD
+        if period == 0:
+            points.append("0 %g" % level)
+        elif level != previous:
+            points.append("%.6g %g %.6g %g" % (launch, previous, launch + 20e-12, level))
+        previous = level
+    return "v%s %s 0 pwl(%s)" % (name, name, " ".join(points))
+
+
+def code_drivers(codes, vdd):
+    lines = []
+    for bit in range(9):
+        lines.append(bit_source("d_b%d" % bit, codes, bit, vdd))
+        lines.append(bit_source("r_b%d" % bit, [511 - code for code in codes], bit, vdd))
+        lines.append("xdrv_d%d vss vdd d_b%d code_d%d INVx1_ASAP7_75t_L" % (bit, bit, bit))
+        lines.append("xdrv_r%d vss vdd r_b%d code_r%d INVx1_ASAP7_75t_L" % (bit, bit, bit))
+    return "\n".join(lines)
+
+
+def bits(name):
+    return " ".join("%s%d" % (name, bit) for bit in reversed(range(9)))
+
+
+CIRCUIT = """* ============================================================================
+* {name}.sp  -  DTC pair {label}, written by dtc_bench.py
+* ============================================================================
+.include "{header}"
+.include "{cells}"
+.include "{kit}"
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+vdtc vdtc 0 {vdd}
+vss  vss  0 0
+
+ven_b     en_b     0 0
+vnarrow_b narrow_b 0 {vdd}
+xdrv_en     vss vdd en_b     en     INVx1_ASAP7_75t_L
+xdrv_narrow vss vdd narrow_b narrow INVx1_ASAP7_75t_L
+xbias vdtc vss en vbp_ring vbn_dtc narrow bias
+
+* ----------------------------------------------------------------------------
+* Edges
+* ----------------------------------------------------------------------------
+vref_src ref_src 0 pulse({vdd} 0 {first} {edge} {edge} {half} {period})
+xref_drv vss vdd ref_src ref_raw INVx1_ASAP7_75t_L
+xref_buf vdd vss ref_raw ref_in ref_buf
+xretime  vss vdd ref_in clk_retime INVx2_ASAP7_75t_L
+
+vdiv_src div_src 0 pulse(0 {vdd} {first} {edge} {edge} {half} {period})
+xdiv_drv1 vss vdd div_src div_mid INVx1_ASAP7_75t_L
+xdiv_drv2 vss vdd div_mid div_in  INVx2_ASAP7_75t_L
+
+* ----------------------------------------------------------------------------
+* Codes, launched on the falling reference edge
+* ----------------------------------------------------------------------------
+{codes}
+
+* ----------------------------------------------------------------------------
+* DTC pair
+* ----------------------------------------------------------------------------
+xdtc vdtc vss vbn_dtc ref_in div_in
++ {code_r}
++ {code_d}
++ ref_dly div_dly pddtc
+{wide}
+* rshunt gives the open bottom plates of the bank a DC path
+.options method=trap rshunt=1e12
+"""
+
+WIDE = """
+* ----------------------------------------------------------------------------
+* Wide branch
+* ----------------------------------------------------------------------------
+* One branch with dtc_wide set spans the whole 500 ps alone, for the INL of a
+* single branch.
+vwide_b wide_b 0 0
+xdrv_wide  vss vdd wide_b wide INVx1_ASAP7_75t_L
+xbias_wide vdd vss en vbp_ring_wide vbn_wide wide bias
+vwide_src wide_src 0 pulse(0 {vdd} {first} {edge} {edge} {half} {period})
+xwide_drv1 vss vdd wide_src wide_mid INVx1_ASAP7_75t_L
+xwide_drv2 vss vdd wide_mid wide_in  INVx2_ASAP7_75t_L
+xwide vdd vss vbn_wide wide_in
++ {code_d}
++ wide_dly {cell}
+"""
+
+# detector instances: name, inputs, outputs
+DETECTORS = [("xbbpd", "ref_dly div_dly", "early prop_up prop_dn")]
+WIDE_DETECTOR = ("xbbpd_wide", "wide_in wide_dly", "early_wide up_wide dn_wide")
+
+OPERATING_POINT = """
+.control
+op
+print all
+echo run_complete
+quit 0
+.endc
+.end
+"""
+
+DETECTOR_ALONE = """detector operating point, {label}
+.include "{header}"
+.include "{cells}"
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref_dly ref_dly 0 {ref_dly}
+vdiv_dly div_dly 0 {div_dly}
+vclk clk_retime 0 {clk_retime}
+xbbpd vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd
+.options rshunt=1e12
+.control
+op
+print all
+echo run_complete
+quit 0
+.endc
+.end
+"""
+
+TRANSIENT = """
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+{detectors}
+
+* ----------------------------------------------------------------------------
+* Initial condition
+* ----------------------------------------------------------------------------
+* With the detector in the deck the operating point fails at ff_cold, although
+* the pair and the detector each converge alone, so the run starts with uic
+* from the operating point of each, computed apart.
+.include "{initial}"
+
+.control
+tran 1p {stop} 0 {step} uic
+if length(time) < 2
+  echo "dtc: transient produced no points"
+  quit 1
+end
+if time[length(time)-1] < {stop} - 1e-12
+  echo "dtc: transient stopped early"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata {edges} {vectors}
+echo run_complete
+quit 0
+.endc
+.end
+"""
+
+
+def circuit(env, name, label, cells, codes, wide):
+    fields = dict(name=name, label=label, header=env["SIGNOFF_HEADER"], cells=cells,
+                  kit=os.path.join(ROOT, "build", "kit_cells.sp"), vdd=env["SIGNOFF_VDD"],
+                  first="%gn" % (FIRST_EDGE * 1e9), edge=EDGE,
+                  half="%gp" % (PERIOD / 2 * 1e12 - 20), period="%gn" % (PERIOD * 1e9),
+                  codes=code_drivers(codes, env["vdd"]), code_r=bits("code_r"),
+                  code_d=bits("code_d"), wide="")
+    if wide:
+        fields["wide"] = WIDE.format(cell=PAIR_CELL, **fields)
+    return CIRCUIT.format(**fields)
+
+
+def node_voltages(log):
+    """Node voltages that 'print all' wrote after an operating point."""
+    values = {}
+    for line in open(log, errors="replace"):
+        match = re.match(r"^\s*([A-Za-z0-9_.#]+) = ([-+0-9.eE]+)\s*$", line)
+        if match and "#" not in match.group(1):
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise BenchError("no node voltages in %s" % log)
+    return values
+
+
+def ic_lines(values):
+    return "\n".join(".ic v(%s)=%.9e" % (node, value) for node, value in sorted(values.items()))
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation interrupted"
+                   r"|^error|\berror:|fatal|cannot|could not|no such|singular matrix)",
+                   re.I | re.M)
+
+
+def ngspice(run_dir, name, text):
+    """Run one deck in batch mode; return its CPU seconds, or raise unless it ran to its end."""
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(run_dir, name + ".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["bash", "-c", 'TIMEFORMAT="cpu %U %S"; time ngspice -b "$0"',
+                               path], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    fatal = FATAL.search(text)
+    if done.returncode != 0 or fatal or "run_complete" not in text:
+        reason = fatal.group(0) if fatal else "exit %d" % done.returncode
+        raise BenchError("%s failed (%s); see %s" % (name, reason, log))
+    cpu = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", text, re.M)
+    if not cpu:
+        raise BenchError("%s: no CPU time in %s" % (name, log))
+    return float(cpu[-1][0]) + float(cpu[-1][1])
+
+
+def write_spiceinit(run_dir, osdi):
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi)
+
+
+def run(env, name, label, seed, codes, wide=False, guess=None):
+    """Simulate one schedule of codes; return the edges file, CPU seconds, offset count
+    and the operating point of the pair."""
+    run_dir = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(run_dir, exist_ok=True)
+    write_spiceinit(run_dir, env["osdi"])
+    cells, devices = cells_file(env, seed)
+    cells_path = os.path.join(run_dir, name + "_cells.sp")
+    with open(cells_path, "w") as handle:
+        handle.write(cells)
+    body = circuit(env, name, label, cells_path, codes, wide)
+
+    # operating point of the pair, then of the detector at its input levels
+    # Some seeds give no operating point at ff_cold from the default start, so a
+    # seed starts from the node voltages of the mismatch-free pair.
+    nodesets = ""
+    if guess:
+        nodesets = "\n".join(".nodeset v(%s)=%.9e" % (node, value)
+                              for node, value in sorted(guess.items())) + "\n"
+    cpu = ngspice(run_dir, name + "_op", "dtc pair operating point, %s\n%s%s%s"
+                  % (label, body, nodesets, OPERATING_POINT))
+    pair = node_voltages(os.path.join(run_dir, name + "_op.log"))
+    for node in ("ref_dly", "div_dly", "clk_retime"):
+        if node not in pair:
+            raise BenchError("%s_op: no voltage for %s" % (name, node))
+    cpu += ngspice(run_dir, name + "_bbpd_op", DETECTOR_ALONE.format(
+        label=label, header=env["SIGNOFF_HEADER"], cells=cells_path, vdd=env["SIGNOFF_VDD"],
+        **{node: pair[node] for node in ("ref_dly", "div_dly", "clk_retime")}))
+    alone = node_voltages(os.path.join(run_dir, name + "_bbpd_op.log"))
+
+    detectors = DETECTORS + ([WIDE_DETECTOR] if wide else [])
+    initial = dict(pair)
+    lines = []
+    for instance, inputs, outputs in detectors:
+        lines.append("%s vdd vss %s clk_retime %s bbpd" % (instance, inputs, outputs))
+        renames = dict(zip(DETECTORS[0][2].split(), outputs.split()))
+        for node, value in alone.items():
+            if node.startswith("xbbpd."):
+                initial[instance + node[len("xbbpd"):]] = value
+            elif node in renames:
+                initial[renames[node]] = value
+    initial_path = os.path.join(run_dir, name + "_ic.sp")
+    with open(initial_path, "w") as handle:
+        handle.write(ic_lines(initial) + "\n")
+
+    vectors = "v(ref_in) v(ref_dly) v(div_in) v(div_dly) v(vdtc) i(vdtc)"
+    if wide:
+        vectors += " v(wide_in) v(wide_dly)"
+    cpu += ngspice(run_dir, name, "dtc pair, %s\n%s%s" % (label, body, TRANSIENT.format(
+        detectors="\n".join(lines), initial=initial_path, step=STEP_MAX,
+        stop="%.6g" % (FIRST_EDGE + len(codes) * PERIOD - 0.5e-9),
+        edges=name + "_edges.txt", vectors=vectors)))
+    return os.path.join(run_dir, name + "_edges.txt"), cpu, devices, pair
+
+
+# ----------------------------------------------------------------------------
+# Schedules
+# ----------------------------------------------------------------------------
+def seed_codes(low, high, inner):
+    """Static codes of a seed run: the ends of both windows, the carries and the full scale."""
+    # both codes of each large carry hold the steps where the INL turns
+    return sorted(set([0, low, high, inner[0], inner[1], 192, 320, 511] + CARRIES))
+
+
+def dynamic_codes(low, high):
+    """Codes changed every period: eight and nine bits at once, then the wrap jump."""
+    return [256, 255, high, low]
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="DTC pair over mismatch seeds")
+    parser.add_argument("--seeds", type=int,
+                        help="run seeds 1 to N in place of the sign-off set")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
+    args = parser.parse_args()
+    seeds = list(SEEDS) if args.seeds is None else list(range(1, args.seeds + 1))
+    if not seeds:
+        parser.error("at least one seed is needed")
+
+    try:
+        env = environment()
+        corner = env["SIGNOFF_CORNER"]
+        total_cpu = 0.0
+
+        # step and windows from the mismatch-free pair
+        codes = dtc_post.schedule(sorted(NOMINAL_CODES))
+        path, cpu, _, operating = run(env, "nominal", "mismatch-free sweep at %s" % corner,
+                                      None, codes, wide=True)
+        guess = {node: value for node, value in operating.items() if WIDE_MARK not in node}
+        total_cpu += cpu
+        nominal = dtc_post.read_run(path, codes, wide=True)
+        step = dtc_post.code_step(nominal, F_LOW)
+        plan = dtc_post.map_plan(step, (F_LOW, F_HIGH))
+        low, high = plan[F_LOW]["window"]
+        inner = plan[F_HIGH]["window"]
+        inl_branch = dtc_post.branch_inl(nominal)
+        measure.print_figure("step_ps", step * 1e12)
+        for frequency in (F_LOW, F_HIGH):
+            tag = "%.0f" % (frequency / 1e6)
+            measure.print_figure("gain_word_%s" % tag, plan[frequency]["gain_word"])
+            measure.print_figure("window_low_%s" % tag, plan[frequency]["window"][0])
+            measure.print_figure("window_high_%s" % tag, plan[frequency]["window"][1])
+        measure.print_figure("inl_branch_ps", inl_branch * 1e12)
+        print("dtc: nominal run %.1f s CPU" % cpu, file=sys.stderr)
+
+        # seeds
+        static = seed_codes(low, high, inner)
+        codes = dtc_post.schedule(static, dynamic_codes(low, high))
+
+        def one(seed):
+            return seed, run(env, "seed%d" % seed, "seed %d at %s" % (seed, corner), seed,
+                             codes, guess=guess)
+
+        results = []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            for seed, (path, cpu, devices, _) in pool.map(one, seeds):
+                total_cpu += cpu
+                data = dtc_post.read_run(path, codes)
+                figures = dtc_post.seed_figures(data, codes, len(static), plan, F_LOW, F_HIGH)
+                figures["cpu_s"] = cpu
+                results.append((seed, figures))
+                print("dtc: seed %d, %d devices with offsets, %.1f s CPU"
+                      % (seed, devices, cpu), file=sys.stderr)
+    except (BenchError, ValueError) as error:
+        sys.exit("dtc_bench: %s" % error)
+
+    for seed, figures in results:
+        for key in ("inl_pp_ps", "inl_high_ps", "range_ps", "step_ps", "dynamic_error_ps"):
+            measure.print_figure("seed%d_%s" % (seed, key), figures[key])
+    worst = dtc_post.worst(results)
+    worst["inl_ratio"] = worst["inl_pp_ps"] / (inl_branch * 1e12)
+    for name in ("inl_pp_ps", "inl_high_ps", "range_ps", "inl_ratio", "dynamic_error_ps",
+                 "power_mw"):
+        measure.print_figure(name, worst[name])
+    measure.print_figure("cpu_s", total_cpu)
+
+
+if __name__ == "__main__":
+    main()
