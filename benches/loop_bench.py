@@ -36,8 +36,8 @@ F_TARGET     = F_REF * N_RATIO      # 3.996 GHz
 T_DCO        = 1.0 / F_TARGET
 
 BAND_PRESET  = {"tt": 5}
-LOCK_STR     = 1                    # the band's strength, about 0.5 ps a period
-ACQ_STR      = 3                    # acquisition gear
+LOCK_STR     = 1                    # the band's strength, about 0.5 ps a period at tt
+ACQ_STR      = 3                    # acquisition gear, about 3.3 ps a period at tt
 ACQ_PERIODS  = 28                   # reference periods in the gear after reset
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
 
@@ -225,10 +225,11 @@ def operating_point(env, run_dir, band, fine, strength):
 # ----------------------------------------------------------------------------
 # Counts on the transistor ring
 # ----------------------------------------------------------------------------
-COUNT_START   = 4e-9                # the ring and vbp_ring settle first
-COUNT_SEGMENT = 12.5e-9             # 43 edges at 3.996 GHz after settling
-BAND_SEGMENT  = 6e-9                # band ends, to 0.1 %
+COUNT_START   = 16e-9               # the ring, vbp_ring and the open plates settle first
+COUNT_SEGMENT = 14e-9               # 48 periods at 3.996 GHz after settling
+BAND_SEGMENT  = 7e-9                # band ends, 16 periods to 0.1 %
 COUNT_SETTLE  = 1.5e-9
+DIVIDER_CYCLE = 16                  # the counts hold the modulus at 16
 
 CORE_LOADS = """
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
@@ -277,11 +278,16 @@ def count(env, run_dir, ic, band, segments, name, length=COUNT_SEGMENT):
     ngspice(run_dir, name, count_deck(env, ic, band, segments, length))
     data = measure.read_wrdata(os.path.join(run_dir, "count.txt"))
     edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * float(env["SIGNOFF_VDD"]))
+    # The divider's first cell loads the buffer differently on alternate
+    # cycles, and the whole divider every 16, so the edges at to_mmd alternate
+    # by about 0.6 ps. Each window is cut to whole divider cycles.
     windows = []
     for index in range(len(segments)):
         start = COUNT_START + index * length + COUNT_SETTLE
         stop = COUNT_START + (index + 1) * length - 50e-12
-        windows.append(edges[(edges > start) & (edges < stop)])
+        inside = edges[(edges > start) & (edges < stop)]
+        whole = 1 + DIVIDER_CYCLE * ((inside.size - 1) // DIVIDER_CYCLE) if inside.size else 0
+        windows.append(inside[:whole])
     return windows
 
 
@@ -291,13 +297,17 @@ def frequency_of(edges, least=41):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def presets(env, run_dir):
-    """Band, fine code and proportional steps from counts on the transistor ring."""
+def presets(env, run_dir, acquisition):
+    """Band, fine code and proportional steps from counts on the transistor ring.
+
+    With acquisition, the first fine count also counts the acquisition
+    gear's step, which the behavioural DCO needs.
+    """
     corner = env["SIGNOFF_CORNER"]
     band = BAND_PRESET[corner]
     for attempt in range(6):
         ic = operating_point(env, run_dir, band, 0, LOCK_STR)
-        fast, slow = (frequency_of(edges, 11) for edges in
+        fast, slow = (frequency_of(edges, 17) for edges in
                       count(env, run_dir, ic, band, [(0, True, LOCK_STR), (1023, True, LOCK_STR)],
                             "count_band%d" % band, BAND_SEGMENT))
         print("# band %d: %.6g to %.6g GHz (prop_up held)" % (band, fast / 1e9, slow / 1e9))
@@ -314,18 +324,18 @@ def presets(env, run_dir):
 
     # period close to linear in the fine code
     slope = (1.0 / slow - 1.0 / fast) / 1023.0
-    # the acquisition gear's step is counted once, beside the first estimate
     fine = (1.0 / F_TARGET - 1.0 / fast) / slope
+    kp_acq = None
     for attempt in range(3):
         code = int(min(max(round(fine), 0), 1023))
         ic = operating_point(env, run_dir, band, code, LOCK_STR)
         segments = [(code, True, LOCK_STR), (code, False, LOCK_STR)]
-        if attempt == 0:
+        if acquisition and attempt == 0:
             segments += [(code, True, ACQ_STR), (code, False, ACQ_STR)]
         windows = count(env, run_dir, ic, band, segments, "count_fine%d" % attempt)
         kp_lock, up, down = measure.proportional_step(windows[0], windows[1])
         middle = 0.5 * (up + down)
-        if attempt == 0:
+        if acquisition and attempt == 0:
             kp_acq, up_acq, down_acq = measure.proportional_step(windows[2], windows[3])
             print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
                   % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
@@ -505,16 +515,62 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
         lines += [model_core(level),
                   "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early str1 str0 "
                   "model_core"]
+    probes = PROBES + ([] if level == "model" else ["v(xpll.to_mmd)"])
     lines += [ic,
               ".control",
-              "save %s" % " ".join(PROBES),
+              "save %s" % " ".join(probes),
               "tran %s %g uic" % (STEP_MAX, stop),
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata %s.txt %s" % (name, " ".join(PROBES)),
+              "wrdata %s.txt %s" % (name, " ".join(probes)),
               "rusage all",
               "echo run_complete",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def device_count(deck_path):
+    """BSIM-CMG instances in a deck, through every subcircuit it calls."""
+    bodies, top, current = {}, [], None
+    paths = [deck_path]
+    seen = set()
+    while paths:
+        path = paths.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        text = re.sub(r"\n\+", " ", open(path, errors="replace").read())
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".include":
+                paths.append(words[1].strip('"'))
+            elif head == ".subckt":
+                current = bodies.setdefault(words[1].lower(), [])
+            elif head == ".ends":
+                current = None
+            elif current is not None:
+                current.append(words)
+            elif path == deck_path:
+                top.append(words)
+
+    def count(lines, depth=0):
+        if depth > 20:
+            raise BenchError("subcircuits nest too deep in %s" % deck_path)
+        total = 0
+        for words in lines:
+            kind = words[0][0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                callee = [word for word in words[1:] if "=" not in word][-1].lower()
+                if callee not in bodies:
+                    raise BenchError("no subcircuit %s for %s" % (callee, words[0]))
+                total += count(bodies[callee], depth + 1)
+        return total
+
+    return count(top)
 
 
 def compile_loop(run_dir, level, preset, gain, fine_offset=0):
@@ -671,18 +727,18 @@ def report(env, data, level, cpu):
 
     hold = ps[-HOLD_PERIODS:]
     settle = settle_index(ps)
-    gear = gear_change(data, vdd, data_ref_all(data, vdd))
-    correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
+    gear = gear_change(data, vdd, data_ref_all(data, vdd)) if level == "transistor" else None
     print("# settled after %d periods; gear change at reference edge %s; hold window from "
           "period %d" % (settle, gear, RUN_PERIODS - HOLD_PERIODS))
     measure.print_figure("start_error_ps", abs(ps[0]))
     measure.print_figure("hold_error_ps", float(np.max(np.abs(hold))))
     measure.print_figure("hold_mean_ps", float(np.mean(hold)))
     measure.print_figure("settle_periods", settle)
-    measure.print_figure("correction_ps", correction)
     miscounts = divider_miscounts(data, vdd, ref[-HOLD_PERIODS:])
     if miscounts is not None:
         measure.print_figure("divider_miscounts", miscounts)
+    correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
+    measure.print_figure("correction_ps", correction)
     if level == "transistor":
         wrong_sign = 0 if correction > 0 else 1
         measure.print_figure("cycle_errors", miscounts + wrong_sign)
@@ -705,7 +761,7 @@ def closed_loop(env, run_dir, level, fine_offset=0):
         raise BenchError("at %s the lock rows need the settling run with the behavioural "
                          "oscillator and divider fitted at that corner, which is not built yet"
                          % corner)
-    preset = presets(env, run_dir)
+    preset = presets(env, run_dir, level != "transistor")
     ic = operating_point(env, run_dir, preset["band"], int(np.floor(preset["fine"])), ACQ_STR)
     gain = dtc_gain(env, run_dir, ic)
     print("# preset band %d, fine %.3f; pair step %.4f ps a code of x, gain word %d, "
@@ -714,7 +770,8 @@ def closed_loop(env, run_dir, level, fine_offset=0):
     measure.print_figure("preset_band", preset["band"])
     measure.print_figure("preset_fine", preset["fine"])
     measure.print_figure("kp_ppm", 1e6 * preset["kp_lock"])
-    measure.print_figure("kp_acq_ppm", 1e6 * preset["kp_acq"])
+    if preset["kp_acq"] is not None:
+        measure.print_figure("kp_acq_ppm", 1e6 * preset["kp_acq"])
     measure.print_figure("dtc_step_ps", gain["step"] * 1e12)
     measure.print_figure("dtc_gain_word", gain["word"])
     measure.print_figure("dtc_start_drift_ps", gain["drift"] * 1e12)
@@ -723,6 +780,10 @@ def closed_loop(env, run_dir, level, fine_offset=0):
     delay = align_reference(env, run_dir, ic, level, logic_include)
     data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay,
                          FIRST_EDGE + RUN_PERIODS, "loop_" + level)
+    measure.print_figure("devices", device_count(os.path.join(run_dir, "loop_%s.sp" % level)))
+    accepted = CPU["loop_" + level][1]
+    print("# loop run: %.1f CPU minutes, %s accepted and %s rejected time points"
+          % (cpu / 60.0, accepted["accepted"], accepted["rejected"]))
     report(env, data, level, cpu)
     total = sum(cpu for cpu, points in CPU.values())
     measure.print_figure("bench_cpu_min", total / 60.0)

@@ -141,3 +141,112 @@ it.
      - After loop closure every counted slip also steps the fine code against
        the frequency error, with shrinking steps, until slips stop.
      - Pending ``acquisition_slips``.
+
+3. Review of the first loop
+===========================
+
+The first landing was reviewed by reading its netlists, decks, logs and
+tuning tables and with small ngspice experiments; a second reading looked for
+faults between the blocks (R18 to R22). The table keeps each finding with the
+fix that the design now carries and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Any XSPICE instance cuts trtol to 1, so the d_cosim loop deck ran at
+       52 CPU-s a simulated ns while its presets were counted at trtol 20.
+     - serious
+     - xtrtol 100 in every run folder, trtol 100 with a 2.5 ps step cap in
+       the loop, its counts and its DTC gain run (``spice/loop_options.sp``);
+       lean divider and clock switch; a lock run of 59 periods after a
+       five-period start.
+     - ``lock`` bench at tt: CPU, accepted and rejected time points and
+       device count in doc/cpu.rst. RESULT_R11
+   * - R12
+     - A fine LSB larger than the proportional swing leaves up to half an
+       LSB of residue, and the phase ramps for 128 periods.
+     - serious
+     - First-order delta-sigma dither of the fine code from the integrator's
+       10 fraction bits.
+     - Behavioural loop in Icarus (``tests/test_rtl.py``): preset half an LSB
+       from the target, LSB 127 ppm, proportional step 120 ppm, 512 periods:
+       1.07 ps peak with the dither, 2.20 ps and no settling without it.
+       The lock run has the dither on.
+   * - R13
+     - The dco bench and the lock bench differed on Kp by 3.4 times, and a
+       25 ps start took about 90 periods at 69 ppm.
+     - serious
+     - One function (``measure.proportional_step``) over at least 40 periods
+       of each held state with the loop's options; acquisition gear at the
+       top strength for 28 reference periods after reset.
+     - ``dco`` bench prints Kp by band and strength; ``lock`` bench prints
+       its own. RESULT_R13
+   * - R14
+     - The loop was never closed block by block in ngspice, and its one
+       whole run moved away from lock by 5 to 75 ps a period.
+     - serious
+     - Closed on the behavioural DCO and divider, then the transistor
+       divider, then every block as transistors.
+     - ``swap_model``, ``swap_divider`` and ``lock`` modes of the closed-loop
+       bench (doc/loop.md, section 3). RESULT_R14
+   * - R15
+     - CI took 250 core-minutes before half of the work was in it.
+     - serious
+     - Every deck within the plan's budget; longest runs first.
+     - doc/cpu.rst from the CI run's logs. RESULT_R15
+   * - R16
+     - The DTC rows were judged without mismatch and with kit inverters as
+       the load.
+     - moderate
+     - Four fixed mismatch seeds with delvtrand on every device of the pair,
+       loaded by the bbpd.
+     - ``dtc`` bench. RESULT_R16
+   * - R17
+     - The ring moves by 9.3 % for a 5 % supply step.
+     - moderate
+     - None in this release beyond band tracking; a regulated ring supply is
+       the first item beyond the specification.
+     - RESULT_R17
+   * - R18
+     - The lock run's DTC gain word was 7 % high.
+     - serious
+     - The lock bench sets the gain word from the pair's step measured at
+       its corner, from the loop's operating point.
+     - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word``.
+       RESULT_R18
+   * - R19
+     - The map drove code_d from 0, where the pair's curve bows, outside the
+       window that the INL row judged.
+     - serious
+     - Centred map x = (511 - g)/2 + g·e in ``dtc_control``, mirrored by
+       ``parterre/dtc_map.py`` and checked against the RTL over 400 words.
+     - ``dtc`` bench computes its INL window from the map at 2.0 and
+       3.996 GHz at each corner. RESULT_R19
+   * - R20
+     - Every loop deck started the DTC bias at 0 V, and div_dly - ref_dly
+       moved by up to 19 ps a period over the first periods.
+     - serious
+     - The operating point covers the DTC pair and detector with the inputs
+       low and the reset codes.
+     - ``lock`` bench prints ``dtc_start_drift_ps``, the pair's largest move
+       between periods 2 to 4 at constant codes. RESULT_R20
+   * - R21
+     - Every fine bit was driven by an INVx1, so the major carries passed
+       through a wrong code for 30 to 60 ps.
+     - serious
+     - Fine drivers scaled with their loads (``spice/fine_drivers.sp``).
+     - ``dco`` bench, carry case. RESULT_R21
+   * - R22
+     - The strength loads sat on one side, so a strength change moved the
+       mean frequency by 52 ppm.
+     - moderate
+     - Strength loads on both sides.
+     - ``dco`` bench prints the mean frequency at every strength.
+       RESULT_R22

@@ -78,7 +78,7 @@ C {capa.sym} 900 -600 0 0 {name=C4 m=1 value="'350f*cap_scale'"}
 C {lab_pin.sym} 900 -630 0 0 {name=l54 lab=out}
 C {lab_pin.sym} 900 -570 0 0 {name=l55 lab=vss}
 T {fixed load, sets the top band} 920 -610 0 0 0.2 0.2 {}
-T {Band bank, binary. Every open plate bleeds to vdd through its resistor} 0 100 0 0 0.3 0.3 {}
+T {Band bank, binary. Every open plate bleeds to vdd through R = 3.4 ns / C, so it settles within a few ns of start-up} 0 100 0 0 0.3 0.3 {}
 C {capa.sym} 0 200 0 0 {name=C10 m=1 value="'125.4f*cap_scale'"}
 C {lab_pin.sym} 0 170 0 0 {name=l56 lab=out}
 C {lab_pin.sym} 0 230 0 0 {name=l57 lab=xb0}
@@ -86,7 +86,7 @@ T {band 1 units} 20 190 0 0 0.2 0.2 {}
 C {capa.sym} 60 230 0 0 {name=C10w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 60 200 0 0 {name=l58 lab=xb0}
 C {lab_pin.sym} 60 260 0 0 {name=l59 lab=vss}
-C {res.sym} 100 140 0 0 {name=R10 m=1 value="'268k*res_scale'"}
+C {res.sym} 100 140 0 0 {name=R10 m=1 value="'26.8k*res_scale'"}
 C {lab_pin.sym} 100 110 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 100 170 0 0 {name=l61 lab=xb0}
 C {nmos_lvt.sym} 160 260 0 0 {name=N10 model=nmos_lvt nfin=165 l=20n}
@@ -102,7 +102,7 @@ T {band 2 units} 520 190 0 0 0.2 0.2 {}
 C {capa.sym} 560 230 0 0 {name=C11w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 560 200 0 0 {name=l68 lab=xb1}
 C {lab_pin.sym} 560 260 0 0 {name=l69 lab=vss}
-C {res.sym} 600 140 0 0 {name=R11 m=1 value="'134k*res_scale'"}
+C {res.sym} 600 140 0 0 {name=R11 m=1 value="'13.4k*res_scale'"}
 C {lab_pin.sym} 600 110 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 600 170 0 0 {name=l71 lab=xb1}
 C {nmos_lvt.sym} 660 260 0 0 {name=N11 model=nmos_lvt nfin=328 l=20n}
@@ -118,7 +118,7 @@ T {band 4 units} 1020 190 0 0 0.2 0.2 {}
 C {capa.sym} 1060 230 0 0 {name=C12w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1060 200 0 0 {name=l78 lab=xb2}
 C {lab_pin.sym} 1060 260 0 0 {name=l79 lab=vss}
-C {res.sym} 1100 140 0 0 {name=R12 m=1 value="'67k*res_scale'"}
+C {res.sym} 1100 140 0 0 {name=R12 m=1 value="'6.7k*res_scale'"}
 C {lab_pin.sym} 1100 110 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1100 170 0 0 {name=l81 lab=xb2}
 C {nmos_lvt.sym} 1160 260 0 0 {name=N12 model=nmos_lvt nfin=657 l=20n}
@@ -134,7 +134,7 @@ T {band 8 units} 1520 190 0 0 0.2 0.2 {}
 C {capa.sym} 1560 230 0 0 {name=C13w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1560 200 0 0 {name=l88 lab=xb3}
 C {lab_pin.sym} 1560 260 0 0 {name=l89 lab=vss}
-C {res.sym} 1600 140 0 0 {name=R13 m=1 value="'33k*res_scale'"}
+C {res.sym} 1600 140 0 0 {name=R13 m=1 value="'3.35k*res_scale'"}
 C {lab_pin.sym} 1600 110 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1600 170 0 0 {name=l91 lab=xb3}
 C {nmos_lvt.sym} 1660 260 0 0 {name=N13 model=nmos_lvt nfin=1315 l=20n}
@@ -150,7 +150,7 @@ T {band 16 units} 2020 190 0 0 0.2 0.2 {}
 C {capa.sym} 2060 230 0 0 {name=C14w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 2060 200 0 0 {name=l98 lab=xb4}
 C {lab_pin.sym} 2060 260 0 0 {name=l99 lab=vss}
-C {res.sym} 2100 140 0 0 {name=R14 m=1 value="'17k*res_scale'"}
+C {res.sym} 2100 140 0 0 {name=R14 m=1 value="'1.67k*res_scale'"}
 C {lab_pin.sym} 2100 110 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 2100 170 0 0 {name=l101 lab=xb4}
 C {nmos_lvt.sym} 2160 260 0 0 {name=N14 model=nmos_lvt nfin=2630 l=20n}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2140 260 0 0 {name=l103 lab=band4}
 C {lab_pin.sym} 2180 290 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 2180 260 0 1 {name=l105 lab=vss}
 T {2630 fins: ron*C near 4 ps} 2220 250 0 0 0.2 0.2 {}
-T {Fine bank, binary in effective capacitance} 0 500 0 0 0.3 0.3 {}
+T {Fine bank, binary in effective capacitance. Bleeds of 2 MOhm, or 3.4 ns / C where that is less} 0 500 0 0 0.3 0.3 {}
 C {capa.sym} 0 600 0 0 {name=C20 m=1 value="'0.2727f*cap_scale'"}
 C {lab_pin.sym} 0 570 0 0 {name=l106 lab=out}
 C {lab_pin.sym} 0 630 0 0 {name=l107 lab=xf0}
@@ -231,7 +231,7 @@ T {sized for the step, not the value, against the plate load} 2020 590 0 0 0.2 0
 C {capa.sym} 2060 630 0 0 {name=C24w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 2060 600 0 0 {name=l148 lab=xf4}
 C {lab_pin.sym} 2060 660 0 0 {name=l149 lab=vss}
-C {res.sym} 2100 540 0 0 {name=R24 m=1 value="'2000k*res_scale'"}
+C {res.sym} 2100 540 0 0 {name=R24 m=1 value="'1150k*res_scale'"}
 C {lab_pin.sym} 2100 510 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 2100 570 0 0 {name=l151 lab=xf4}
 C {nmos_lvt.sym} 2160 660 0 0 {name=N19 model=nmos_lvt nfin=3 l=20n}
@@ -247,7 +247,7 @@ T {fine 32 units} 20 990 0 0 0.2 0.2 {}
 C {capa.sym} 60 1030 0 0 {name=C25w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 60 1000 0 0 {name=l158 lab=xf5}
 C {lab_pin.sym} 60 1060 0 0 {name=l159 lab=vss}
-C {res.sym} 100 940 0 0 {name=R25 m=1 value="'2000k*res_scale'"}
+C {res.sym} 100 940 0 0 {name=R25 m=1 value="'589k*res_scale'"}
 C {lab_pin.sym} 100 910 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 100 970 0 0 {name=l161 lab=xf5}
 C {nmos_lvt.sym} 160 1060 0 0 {name=N20 model=nmos_lvt nfin=8 l=20n}
@@ -263,7 +263,7 @@ T {fine 64 units} 520 990 0 0 0.2 0.2 {}
 C {capa.sym} 560 1030 0 0 {name=C26w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 560 1000 0 0 {name=l168 lab=xf6}
 C {lab_pin.sym} 560 1060 0 0 {name=l169 lab=vss}
-C {res.sym} 600 940 0 0 {name=R26 m=1 value="'2000k*res_scale'"}
+C {res.sym} 600 940 0 0 {name=R26 m=1 value="'298k*res_scale'"}
 C {lab_pin.sym} 600 910 0 0 {name=l170 lab=vdd}
 C {lab_pin.sym} 600 970 0 0 {name=l171 lab=xf6}
 C {nmos_lvt.sym} 660 1060 0 0 {name=N21 model=nmos_lvt nfin=15 l=20n}
@@ -279,7 +279,7 @@ T {fine 128 units} 1020 990 0 0 0.2 0.2 {}
 C {capa.sym} 1060 1030 0 0 {name=C27w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1060 1000 0 0 {name=l178 lab=xf7}
 C {lab_pin.sym} 1060 1060 0 0 {name=l179 lab=vss}
-C {res.sym} 1100 940 0 0 {name=R27 m=1 value="'1499k*res_scale'"}
+C {res.sym} 1100 940 0 0 {name=R27 m=1 value="'150k*res_scale'"}
 C {lab_pin.sym} 1100 910 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 1100 970 0 0 {name=l181 lab=xf7}
 C {nmos_lvt.sym} 1160 1060 0 0 {name=N22 model=nmos_lvt nfin=29 l=20n}
@@ -295,7 +295,7 @@ T {fine 256 units} 1520 990 0 0 0.2 0.2 {}
 C {capa.sym} 1560 1030 0 0 {name=C28w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1560 1000 0 0 {name=l188 lab=xf8}
 C {lab_pin.sym} 1560 1060 0 0 {name=l189 lab=vss}
-C {res.sym} 1600 940 0 0 {name=R28 m=1 value="'752k*res_scale'"}
+C {res.sym} 1600 940 0 0 {name=R28 m=1 value="'75.2k*res_scale'"}
 C {lab_pin.sym} 1600 910 0 0 {name=l190 lab=vdd}
 C {lab_pin.sym} 1600 970 0 0 {name=l191 lab=xf8}
 C {nmos_lvt.sym} 1660 1060 0 0 {name=N23 model=nmos_lvt nfin=58 l=20n}
@@ -311,7 +311,7 @@ T {fine 512 units} 2020 990 0 0 0.2 0.2 {}
 C {capa.sym} 2060 1030 0 0 {name=C29w m=1 value="'wire_cap'"}
 C {lab_pin.sym} 2060 1000 0 0 {name=l198 lab=xf9}
 C {lab_pin.sym} 2060 1060 0 0 {name=l199 lab=vss}
-C {res.sym} 2100 940 0 0 {name=R29 m=1 value="'377k*res_scale'"}
+C {res.sym} 2100 940 0 0 {name=R29 m=1 value="'37.7k*res_scale'"}
 C {lab_pin.sym} 2100 910 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 2100 970 0 0 {name=l201 lab=xf9}
 C {nmos_lvt.sym} 2160 1060 0 0 {name=N24 model=nmos_lvt nfin=116 l=20n}

@@ -157,6 +157,8 @@ The same run failed to find its operating point at ff_cold until the ring nodes 
 
 **Phase step at the fine carries (not met).** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.8 ps at tt and 4.5 ps at ss_hot. Plain ngspice runs of a copy of the bench at tt in band 5 located the cause. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps, so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. An open plate sits near 0.66 V (bled to vdd, and swinging with the ring node), and a closing switch pulls it to vss within a few picoseconds, which pushes its charge into the ring nodes. Bleeding the fine plates to vss changed the steps by at most 40 %, because the off switch conducts on the plate's negative swing and pumps the plate up again. A fix must keep the open plates near 0 V without that conduction, or spread the closing over several periods, or make the unit that switches at a carry smaller (thermometer-coded upper bits). None is built, and the row stays pending.
 
+**Ring slowing in the loop run.** The first whole-transistor lock runs drifted away from the reference with every decision asking for a faster ring. Counts of one held state repeated over 90 ns (plain ngspice from the loop bench's operating point, band 5, fine 186, strength 1) showed the ring slowing by about 100 ppm with a time constant of about 34 ns, the R·C of the band bleeds and of the upper fine bleeds (30 ns over C, as above). The presets were counted in the first 60 ns and the loop ran for 280 ns, so the loop met a ring about 100 ppm slower than its preset, more than half of the acquisition step. Every bleed whose R·C exceeded 3.4 ns was cut to 3.4 ns over C (the band bleeds and fine bits 4 to 9); the same counts then moved by 85 ppm in the first 16 ns and by under 6 ppm after it, and the closed-loop bench counts from 16 ns on. The open plates still float at the ring frequency (ωRC above 80), and the static shift that the lower bleeds bring (band 5 at tt moved from 3.994 to 4.060 GHz at fine 186) is taken up by the fine preset. The rows of the dco bench were rerun with the new bleeds (section 3).
+
 **Landing skew of the first drivers.** The first sizing, with INVx6 and INVx3 on fine9 and fine8, left a landing skew of 5.9 ps at tt (run tt5), because a falling output of a heavy bit trails the rising outputs of the light bits by 4 to 6 ps. INVx8 and INVx4 brought it to 3.9 ps.
 
 **Bench cost.** The bench takes 390 to 470 CPU-s a corner (section 5), against an aim of 240. It was 13 CPU-minutes before, with six short segments in every band. The present bench counts each band once for its range and only the 4 GHz band for Kp.
