@@ -40,6 +40,7 @@ LOCK_STR     = 1                    # the band's strength, about 0.5 ps a period
 ACQ_STR      = 3                    # acquisition gear, about 3.3 ps a period at tt
 ACQ_PERIODS  = 28                   # reference periods in the gear after reset
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
+PHASE_PRESET = 32768                # puts the accumulator's wrap near reset period 33
 
 START_ERROR  = 30e-12               # aimed start error at the detector
 FIRST_EDGE   = 5                    # detector edge that carries the start error
@@ -579,7 +580,7 @@ def compile_loop(run_dir, level, preset, gain, fine_offset=0):
     values = {"BAND": preset["band"], "FINE_PRESET": code,
               "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024,
               "DITHER": 1, "PROP_STR": LOCK_STR, "ACQ_STR": ACQ_STR,
-              "ACQ_PERIODS": ACQ_PERIODS, "SHIFT": SHIFT,
+              "ACQ_PERIODS": ACQ_PERIODS, "SHIFT": SHIFT, "PHASE_PRESET": PHASE_PRESET,
               "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION), "DTC_GAIN": gain["word"]}
     if level == "transistor":
         return cosim.compile_logic(values, os.path.join(run_dir, "logic"))
@@ -698,6 +699,19 @@ def divider_miscounts(data, vdd, window):
     return wrong
 
 
+def wrap_index(data, vdd, ref):
+    """Run period whose divider cycle is N DCO periods, the accumulator's wrap."""
+    time = data["time"]
+    dco = measure.crossings(time, data["v(xpll.to_mmd)"], vdd / 2)
+    div = measure.crossings(time, data["v(xpll.div_out)"], vdd / 2)
+    for start, stop in zip(div[:-1], div[1:]):
+        if stop < ref[1] - 0.5 * T_REF:
+            continue
+        if np.count_nonzero((dco > start) & (dco <= stop)) == N_INTEGER:
+            return int(np.argmin(np.abs(ref - stop)))
+    return None
+
+
 def gear_change(data, vdd, ref):
     """Index of the first reference edge after the strength left ACQ_STR."""
     time = data["time"]
@@ -737,6 +751,15 @@ def report(env, data, level, cpu):
     miscounts = divider_miscounts(data, vdd, ref[-HOLD_PERIODS:])
     if miscounts is not None:
         measure.print_figure("divider_miscounts", miscounts)
+        wrap = wrap_index(data, vdd, ref)
+        if wrap is None:
+            raise BenchError("no divider period of %d DCO periods, the accumulator's wrap, "
+                             "in the run" % N_INTEGER)
+        steps = np.abs(np.diff(hold))
+        print("# accumulator wrap at period %d; error step there %.2f ps, hold window steps "
+              "median %.2f ps" % (wrap, abs(ps[wrap] - ps[wrap - 1]), np.median(steps)))
+        measure.print_figure("wrap_period", wrap)
+        measure.print_figure("wrap_step_ps", abs(ps[wrap] - ps[wrap - 1]))
     correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
     measure.print_figure("correction_ps", correction)
     if level == "transistor":

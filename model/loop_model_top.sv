@@ -15,6 +15,7 @@ module loop_model_top #(
     parameter logic [1:0]  ACQ_STR       = 2'd3,
     parameter int          ACQ_PERIODS   = 0,
     parameter logic [3:0]  SHIFT         = 4'd7,
+    parameter logic [15:0] PHASE_PRESET  = 16'd0,
     parameter real         T_FAST_PS     = 228.5,
     parameter real         T_SLOW_PS     = 261.1,
     parameter real         KP0           = 1.0e-4,
@@ -48,7 +49,8 @@ module loop_model_top #(
         .PROP_STR      (PROP_STR),
         .ACQ_STR       (ACQ_STR),
         .ACQ_PERIODS   (ACQ_PERIODS),
-        .SHIFT         (SHIFT)
+        .SHIFT         (SHIFT),
+        .PHASE_PRESET  (PHASE_PRESET)
     ) u_logic (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),

@@ -28,6 +28,7 @@ PRESETS = {
     "DITHER":      (1, 0, 1),
     "ACQ_STR":     (2, 0, 3),
     "ACQ_PERIODS": (12, 0, 4095),
+    "PHASE_PRESET": (16, 0, 65535),
     "DTC_GAIN":    (16, 0, 65535),
     "FCW":         (21, 8 << 16, (31 << 16) | 0xFFFF),
     "PROP_STR":    (2, 0, 3),

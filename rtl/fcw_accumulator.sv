@@ -5,7 +5,8 @@
 `timescale 1ps/1fs
 
 module fcw_accumulator #(
-    parameter int MOD_LEAD = 2
+    parameter int          MOD_LEAD     = 2,
+    parameter logic [15:0] PHASE_PRESET = 16'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,7 +23,7 @@ module fcw_accumulator #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase   <= '0;
+            phase   <= PHASE_PRESET;
             modulus <= fcw[20:16];
         end else begin
             phase   <= sum[15:0];

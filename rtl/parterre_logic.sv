@@ -16,6 +16,7 @@ module parterre_logic #(
     parameter int          ACQ_PERIODS = 0,
     parameter logic [3:0]  ACQ_SHIFT   = 4'd7,
     parameter logic [3:0]  SHIFT       = 4'd7,
+    parameter logic [15:0] PHASE_PRESET = 16'd0,
     parameter int          MOD_LEAD    = 2
 ) (
     input  logic       clk_ref,
@@ -36,7 +37,10 @@ module parterre_logic #(
     logic [8:0]  next_code_r;
     logic [8:0]  next_code_d;
 
-    fcw_accumulator #(.MOD_LEAD(MOD_LEAD)) u_accumulator (
+    fcw_accumulator #(
+        .MOD_LEAD     (MOD_LEAD),
+        .PHASE_PRESET (PHASE_PRESET)
+    ) u_accumulator (
         .clk     (clk_ref),
         .rst_n   (rst_n),
         .fcw     (FCW),
