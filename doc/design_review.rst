@@ -168,7 +168,10 @@ fix that the design now carries and the run that covers it.
        lean divider and clock switch; a lock run of 59 periods after a
        five-period start.
      - ``lock`` bench at tt: CPU, accepted and rejected time points and
-       device count in doc/cpu.rst. RESULT_R11
+       device count in doc/cpu.rst. The lock run at tt (lock4) took 33
+       CPU minutes for 64 reference periods at 7.6 CPU-s a ns, the bench 50
+       CPU minutes in all. The deck holds 577 devices with its code drivers,
+       over the 500 aimed at (pending ``lock_devices``).
    * - R12
      - A fine LSB larger than the proportional swing leaves up to half an
        LSB of residue, and the phase ramps for 128 periods.
@@ -187,7 +190,10 @@ fix that the design now carries and the run that covers it.
        of each held state with the loop's options; acquisition gear at the
        top strength for 28 reference periods after reset.
      - ``dco`` bench prints Kp by band and strength; ``lock`` bench prints
-       its own. RESULT_R13
+       its own: 125.0 ppm (dco bench) and 127.6 ppm (lock bench) at strength
+       1 in band 5 at tt, 1.8 % apart. Strength 3 gives 828 ppm (3.3 ps a
+       period); the lock run changes gear at reference edge 28 and settles
+       from 29.9 ps within 12 periods.
    * - R14
      - The loop was never closed block by block in ngspice, and its one
        whole run moved away from lock by 5 to 75 ps a period.
@@ -195,32 +201,44 @@ fix that the design now carries and the run that covers it.
      - Closed on the behavioural DCO and divider, then the transistor
        divider, then every block as transistors.
      - ``swap_model``, ``swap_divider`` and ``lock`` modes of the closed-loop
-       bench (doc/loop.md, section 3). RESULT_R14
+       bench (doc/loop.md, section 2): corrections of 0.576 ps (behavioural
+       DCO and divider) and 0.592 ps (transistors), both of the right sign.
+       The step with the transistor divider lost a DCO edge in the
+       co-simulation and stays open (pending ``block_swaps``).
    * - R15
      - CI took 250 core-minutes before half of the work was in it.
      - serious
      - Every deck within the plan's budget; longest runs first.
-     - doc/cpu.rst from the CI run's logs. RESULT_R15
+     - doc/cpu.rst from the CI run's logs. The dco, dtc, divider and clock
+       switch decks stay over their budgets (pending rows ``dco_bench_cpu``,
+       ``dtc_cpu``, ``divider_cpu``, ``clock_switch_cpu``).
    * - R16
      - The DTC rows were judged without mismatch and with kit inverters as
        the load.
      - moderate
      - Four fixed mismatch seeds with delvtrand on every device of the pair,
        loaded by the bbpd.
-     - ``dtc`` bench. RESULT_R16
+     - ``dtc`` bench: INL 2.25, 2.28 and 2.40 ps on the worst seed at tt,
+       ss_hot and ff_cold; the range misses at ff_cold (458.6 ps, pending
+       ``parterre:spec:dtc_range``). Ten of the 64 seeds of ``make dtc-seeds``
+       were run.
    * - R17
      - The ring moves by 9.3 % for a 5 % supply step.
      - moderate
      - None in this release beyond band tracking; a regulated ring supply is
        the first item beyond the specification.
-     - RESULT_R17
+     - ``dco`` bench at tt with 0.665 and 0.735 V: about 1.6 % of frequency
+       for each percent of supply, 0.6 of a fine range for a 5 % step (ring
+       notes, section 4).
    * - R18
      - The lock run's DTC gain word was 7 % high.
      - serious
      - The lock bench sets the gain word from the pair's step measured at
        its corner, from the loop's operating point.
      - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word``.
-       RESULT_R18
+       1.5047 ps a code of x and gain word 21288 at tt, against 21288 from
+       the dtc bench; the lock run prints the error step at the wrap beside
+       the hold window's median step.
    * - R19
      - The map drove code_d from 0, where the pair's curve bows, outside the
        window that the INL row judged.
@@ -228,7 +246,8 @@ fix that the design now carries and the run that covers it.
      - Centred map x = (511 - g)/2 + g·e in ``dtc_control``, mirrored by
        ``parterre/dtc_map.py`` and checked against the RTL over 400 words.
      - ``dtc`` bench computes its INL window from the map at 2.0 and
-       3.996 GHz at each corner. RESULT_R19
+       3.996 GHz at each corner: x 172 to 339 at 3.996 GHz and 89 to 422
+       at 2.0 GHz at tt.
    * - R20
      - Every loop deck started the DTC bias at 0 V, and div_dly - ref_dly
        moved by up to 19 ps a period over the first periods.
@@ -236,17 +255,20 @@ fix that the design now carries and the run that covers it.
      - The operating point covers the DTC pair and detector with the inputs
        low and the reset codes.
      - ``lock`` bench prints ``dtc_start_drift_ps``, the pair's largest move
-       between periods 2 to 4 at constant codes. RESULT_R20
+       between periods 2 to 4 at constant codes: 0.015 ps at tt (0.28 ps
+       before the operating point held dtc_wide at its running level).
    * - R21
      - Every fine bit was driven by an INVx1, so the major carries passed
        through a wrong code for 30 to 60 ps.
      - serious
      - Fine drivers scaled with their loads (``spice/fine_drivers.sp``).
-     - ``dco`` bench, carry case. RESULT_R21
+     - ``dco`` bench, carry case: the bits land within 3.9 ps, but the
+       carries still step the phase by about 2 ps at tt, from the charge of
+       the closing plates (pending ``parterre:spec:dco_carry_step``).
    * - R22
      - The strength loads sat on one side, so a strength change moved the
        mean frequency by 52 ppm.
      - moderate
      - Strength loads on both sides.
      - ``dco`` bench prints the mean frequency at every strength.
-       RESULT_R22
+       1.1 ppm over the four strengths at tt, 2.8 ppm at ff_cold.

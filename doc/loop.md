@@ -31,3 +31,68 @@ The following table lists the modes of the bench.
 | lock_lsb | the same with the fine preset one LSB up, for the agreement of the two corrections | `make lock-lsb` |
 | swap_model | the behavioural DCO and divider of `model/dco_divider.sv` in Icarus, fitted to the counts, with the transistor bias, reference buffer, DTC pair and detector | `make lock-swaps` |
 | swap_divider | the behavioural DCO driving the transistor buffer, divider and clock switch | `make lock-swaps` |
+
+## 2. Closing the loop block by block
+
+The loop was closed three times at tt with the same presets and the same logic: on the behavioural DCO and divider with the transistor bias, reference buffer, DTC pair and detector (swap_model), on the behavioural DCO driving the transistor buffer, divider and clock switch (swap_divider), and with every block as transistors (lock). The behavioural DCO is fitted to the counts of the same run: its mean period is linear in the fine code through the counted mean at the preset, and it takes Kp at the lock and acquisition strengths from the counts. All figures are from the schematic netlists, through `signoff sim` at tt (runs model4, div4 and lock4, with the cells of this release and the accumulator started at phase 0).
+
+The following table gives each step's figures.
+
+| Figure | swap_model | swap_divider | lock |
+|---|---|---|---|
+| start error (ps) | 29.9 | 25.6 | 29.9 |
+| periods to settle within 10 ps | 12 | did not settle | 12 |
+| peak error over the last 40 periods (ps) | 2.26 | 242.8 | 1.82 |
+| correction per period (ps, positive is the right sign) | 0.576 | no fit (one decision sign) | 0.592 |
+| devices in the deck | 204 | 419 | 577 |
+| CPU of the 64-period run (minutes) | 7.0 | 26.5 | 33.0 |
+
+The correction per period agrees between the behavioural and the transistor oscillator within 3 %, and both are 13 to 16 % above Kp times the reference period at the lock strength (127.6 ppm, 0.51 ps); the integral path's share of each decision and the fit's two latencies were not separated. The error's residual pattern over the hold window has a median step of 0.7 ps a period in the transistor run, with no step above the limit cycle.
+
+The step with the transistor divider did not close. One divider period lasted 17 periods of the behavioural DCO at the tenth reference edge, and the error jumped by one DCO period (19.1 to 266.8 ps), after which the loop pulled back at the lock step. The divider did not miscount: the DCO edges at the divider's input showed one gap of 500.6 ps, so one pulse of the Icarus DCO never reached the analog side. The gap starts at the falling reference edge, where the logic's inputs and outputs move in the same co-simulation instance, and is taken to be an output pulse lost by d_cosim; the mechanism was not analysed further. The same run on the first landing's divider lost an edge the same way. That step stays open (`block_swaps` in the pending list) until the behavioural DCO reaches the divider without the co-simulation. The whole-transistor loop, with the same divider, counted every period right.
+
+## 3. Lock run at tt
+
+The lock bench of the sign-off run (`signoff run`, CI) is the figure of record; its figures are in the README and in section 5 of the CPU table. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures, with its error by period.
+
+| Figure | lock4 |
+|---|---|
+| preset band, fine | 5, 296.533 (3.996394 GHz counted at code 296) |
+| Kp at strength 1 (lock bench) | 127.6 ppm (dco bench 125.0 ppm) |
+| DTC step s, gain word, window | 1.5047 ps a code of x, 21288, x 172 to 339 |
+| pair's move at constant codes, periods 2 to 4 | 0.015 ps a period |
+| start error | 29.94 ps |
+| settled within 10 ps after | 12 periods |
+| gear change | reference edge 28 after reset (run period 23) |
+| peak error, last 40 periods | 1.82 ps (mean -0.36 ps) |
+| correction per period | 0.592 ps |
+| divider miscounts and wrong-sign corrections | 0 |
+| supply power of the analog blocks, last 40 periods | 7.45 mW |
+
+The error fell from 29.9 ps to 1.0 ps in 17 periods in the acquisition gear, about 1.7 ps a period, and then held within -1.8 and +0.9 ps with the decisions alternating. The accumulator started at phase 0 in that run, so its wrap would have come one period after the run's end, and the run did not hold it. The accumulator now starts at phase 32768, which puts the wrap near reset period 33, inside the hold window; the bench finds the divider cycle of 15 DCO periods and prints the error step there beside the hold window's median step.
+
+## 4. Design failures
+
+**No operating point with the divider.** The whole PLL has no operating point. With the ring at its metastable point the divider's clock sits at mid-rail, and the TSPC cells' dynamic nodes have no unique solution, so gmin and source stepping fail, and a shunt of 1 GΩ on every node does not help. Every transient starts with uic from the operating point of the blocks that have one (section 1), and the divider and clock switch start at 0 V.
+
+**Ring starved at the start.** The first uic runs never oscillated. With uic ngspice sets each capacitor's initial voltage from the `.ic` values of both its nodes, and vdd had none, so the 1 pF decoupling capacitors from vbp_ring to vdd started discharged and held the headers off. The bench sets `.ic` on vdd and the logic supply as well.
+
+**Time step too small.** Runs with the divider stopped at about 1.7 ns with "timestep too small" at an internal node of a kit inverter. Raising abstol to 1e-10 A and lowering chgtol to 1e-16 C let every run finish; the currents at the ring and divider nodes are microamperes, so 0.1 nA of tolerance does not move an edge by a measurable amount. These settings stay in `spice/loop_options.sp`.
+
+**Logic never reset.** The first whole-loop runs came up with unknown DTC codes. Icarus starts its inputs at 0 without an event, and with uic the reset driver's output also starts at 0 V and only rose, so the logic never saw rst_n fall. The reset rises, falls and rises again in the first 110 ps.
+
+**Cost of the event-driven simulation.** The first whole-loop deck cost 52 CPU-s a simulated ns, about three times the same deck with static codes. Any XSPICE instance makes ngspice cut trtol to 1 and ignore `.options trtol`, so the deck ran at trtol 1 while its presets were counted at trtol 20, which also moved the ring by 500 to 850 ppm between the counts and the loop. Every run folder's `.spiceinit` now sets xtrtol 100, equal to the decks' trtol, and each loop deck's log is checked for "Override trtol to 100".
+
+**DTC bias started off its running point.** The first operating point held dtc_wide high while every transient drives it low, so the DTC current started at 0.6 of its running value and the pair's differential delay moved by 0.28 ps a period at constant codes (swap_model run at tt, before the fix). With dtc_wide low in the operating point the move is 0.015 ps a period.
+
+**Counts biased by the divider's load.** The edges at to_mmd alternate by about 0.6 ps, because the divider's first cell loads the buffer differently on alternate cycles and the whole divider every 16 cycles. A count window with an odd number of periods then read the frequency up to 30 ppm off, and Kp at strength 1 read between 97 and 160 ppm in one run. Every window is cut to whole divider cycles (48 periods), which gives Kp within 2 % of the dco bench.
+
+**Ring slower in the loop than in its counts.** The first whole-transistor run at tt (the first landing's divider, clock switch and ring, acquisition step 234 ppm) started at 30.0 ps and drifted to 36.2 ps in 59 periods with every decision asking for a faster ring. The ring slowed by about 100 ppm over 90 ns after start-up, with the 34 ns time constant of its plate bleeds, while the presets were counted in its first 60 ns; the strength loads on one side also moved the mean by 118 ppm between the two gears. The ring's bleeds were made faster (ring notes, section 6), the strength loads are two-sided, and the counts start 16 ns after the ring.
+
+**Start error one DCO period off.** An alignment pass whose divider edge lies far from the reference edge takes its first words a divider cycle early or late, so the next run's error came out 30 ps minus one DCO period (-219 and -224 ps in two model runs). The bench runs up to three passes and accepts a shift of under half a DCO period, which keeps the word timing of the last pass.
+
+**Acquisition too slow.** With the first landing's strength 3 (234 ppm, 0.47 ps a period about the mean), the model closure settled by 0.3 ps a period and never reached lock in 59 periods. With the new strength 3 (828 ppm) the same closure settles from 30 ps within 15 periods.
+
+## 5. Cost
+
+The whole loop at tt costs about 7.6 CPU-s a simulated ns (33 CPU minutes for the 64-period run) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. The presets, DTC gain and three alignment passes add about 17 CPU minutes, so the bench takes about 50 CPU minutes. The CPU table gives the figures of the sign-off run.
