@@ -26,9 +26,10 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Codes and modulus launch on the falling edge of clk_ref.
      - ``dtc`` bench, dynamic case (``dtc.dynamic_error_ps``, a project row
-       of at most 1 ps). The tt lock run that holds the accumulator's wrap in
-       its last 40 periods is open, because the whole-transistor settling run
-       is too long to run (doc/loop.md).
+       of at most 1 ps). The tt lock run holds the accumulator's wrap in its
+       last 40 periods: in the CI run the wrap falls at period 31 of 59, with an
+       error step of 0.89 ps against a median of 0.69 ps over the hold
+       window.
    * - R2
      - An 8-bit fine bank wide enough for 1.3 band steps has an LSB of ten
        proportional steps; the limit cycle spends the jitter limit.
@@ -43,10 +44,12 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Correction taken as the slope of the per-period phase change against
        the decision; fine code preset from a frequency count on transistors.
-     - ``lock_periods`` and ``lock_periods_lsb`` benches (``make
-       lock-periods``, outside CI): the correction of a seven-period
-       whole-transistor run and of its rerun one fine LSB up. Open: neither
-       has been run to completion (doc/loop.md).
+     - ``lock`` bench and its ``lock_lsb`` rerun one fine LSB up (``make
+       lock-lsb``, outside CI). The lock run's correction is 0.592 ps (run
+       lock4). Open: the rerun did not settle and gave no correction, because
+       one fine LSB (136 ppm) exceeds the lock gear's swing and the
+       integrator absorbs it only over about a hundred periods (doc/loop.md,
+       section 3).
    * - R4
      - LMS correlating with an uncentred residue wanders, 2.5 % gain error.
      - moderate
@@ -92,9 +95,10 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Measured CPU of a 20 ns slice of every deck, a bounded lock run,
        longest runs first.
-     - CPU table in doc/cpu.rst. The budget is not met: CI takes about 230
-       core-minutes, and no corner runs the whole transistor loop within 30
-       minutes.
+     - CPU table in doc/cpu.rst, from the CI run's logs. The whole
+       transistor loop runs at tt in 56 CPU minutes with its presets; at
+       ss_hot and ff_cold the split runs that stand in for it are not built.
+       CI took about 201 core-minutes against 180 (pending ``cpu_budget``).
 
 2. Second review of the plan
 ============================
@@ -168,9 +172,9 @@ fix that the design now carries and the run that covers it.
        lean divider and clock switch; a lock run of 59 periods after a
        five-period start.
      - ``lock`` bench at tt: CPU, accepted and rejected time points and
-       device count in doc/cpu.rst. The lock run at tt (lock4) took 33
-       CPU minutes for 64 reference periods at 7.6 CPU-s a ns, the bench 50
-       CPU minutes in all. The deck holds 577 devices with its code drivers,
+       device count in doc/cpu.rst. The lock run at tt in CI took 34.7 CPU
+       minutes for 64 reference periods at 8.0 CPU-s a ns, the bench 56 CPU
+       minutes in all. The deck holds 577 devices with its code drivers,
        over the 500 aimed at (pending ``lock_devices``).
    * - R12
      - A fine LSB larger than the proportional swing leaves up to half an
@@ -235,10 +239,10 @@ fix that the design now carries and the run that covers it.
      - serious
      - The lock bench sets the gain word from the pair's step measured at
        its corner, from the loop's operating point.
-     - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word``.
+     - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word``:
        1.5047 ps a code of x and gain word 21288 at tt, against 21288 from
-       the dtc bench; the lock run prints the error step at the wrap beside
-       the hold window's median step.
+       the dtc bench. In the CI run the error steps by 0.89 ps at the wrap
+       against a median of 0.69 ps over the hold window.
    * - R19
      - The map drove code_d from 0, where the pair's curve bows, outside the
        window that the INL row judged.

@@ -53,7 +53,7 @@ The step with the transistor divider did not close. One divider period lasted 17
 
 ## 3. Lock run at tt
 
-The lock bench of the sign-off run (`signoff run`, CI) is the figure of record; its figures are in the README and in section 5 of the CPU table. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures, with its error by period.
+The lock bench of the sign-off run (`signoff run` in `.ci/run` on a clean clone) is the figure of record. With the accumulator started at phase 32768 it gave a start error of 29.8 ps, settled within 10 ps after 13 periods, held within 2.35 ps peak (mean -0.38 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.89 ps against a median step of 0.69 ps over the hold window. The correction per period was 0.778 ps, with no divider miscount, and the analog blocks drew 7.45 mW. The bench took 56 CPU minutes, of which the 64-period loop run took 34.7 (doc/cpu.rst). The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
 
 | Figure | lock4 |
 |---|---|
@@ -70,6 +70,8 @@ The lock bench of the sign-off run (`signoff run`, CI) is the figure of record; 
 | supply power of the analog blocks, last 40 periods | 7.45 mW |
 
 The error fell from 29.9 ps to 1.0 ps in 17 periods in the acquisition gear, about 1.7 ps a period, and then held within -1.8 and +0.9 ps with the decisions alternating. The accumulator started at phase 0 in that run, so its wrap would have come one period after the run's end, and the run did not hold it. The accumulator now starts at phase 32768, which puts the wrap near reset period 33, inside the hold window; the bench finds the divider cycle of 15 DCO periods and prints the error step there beside the hold window's median step.
+
+The rerun with the fine preset one LSB up (lock_lsb, run lsb4, the same cells and code as lock4) did not settle. It came down from 29.9 ps to 4.7 ps in the acquisition gear, and after the gear change it drifted back to 10.3 ps with every decision asking for a faster ring. One fine LSB (136 ppm) is more than the lock gear's swing of about 64 ppm each way, and the integrator moves 1/128 of an LSB a decision, so a preset one LSB off takes over a hundred periods to absorb. The decisions never changed sign, so no correction could be fitted, and the agreement of the two corrections (plan finding R3) is not shown. The lock run holds only because the preset is counted to a fraction of an LSB. A larger integral step during acquisition would absorb a preset error but also carries the one-sided decisions of the acquisition into the fine code; that trade has not been studied.
 
 ## 4. Design failures
 
@@ -95,4 +97,4 @@ The error fell from 29.9 ps to 1.0 ps in 17 periods in the acquisition gear, abo
 
 ## 5. Cost
 
-The whole loop at tt costs about 7.6 CPU-s a simulated ns (33 CPU minutes for the 64-period run) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. The presets, DTC gain and three alignment passes add about 17 CPU minutes, so the bench takes about 50 CPU minutes. The CPU table gives the figures of the sign-off run.
+The whole loop at tt costs about 8 CPU-s a simulated ns (34.7 CPU minutes for the 64-period run in the sign-off run) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. The presets, DTC gain and three alignment passes add about 21 CPU minutes, so the bench takes 56 CPU minutes. The CPU table gives every run of it.

@@ -107,6 +107,24 @@ At ss_hot and ff_cold the repeated window differs from the first by 9 and 11 ppm
 
 The phase step at the fine carries is not met at any corner. Section 6 gives its cause.
 
+The table above was made before the plate bleeds were made faster (section 6, ring slowing in the loop run). The bench was run again at each corner with the faster bleeds (`signoff sim`, runs dco3, dco3_ss and dco3_ff), and the sign-off run of the release repeats it. The following table gives the rerun.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| fmax_ghz | 8.340 | 5.281 | 12.99 | 4.0 or more |
+| fmin_ghz | 1.040 | 0.600 | 1.854 | 2.0 or less |
+| overlap_pct | 25.5 | 25.3 | 26.1 | 15 or more |
+| fine_lsb_steps | 1.70 | 1.43 | 1.59 | 2 or less |
+| 4 GHz band, preset fine code | 5, 291 | 1, 383 | 12, 419 | |
+| Kp at strengths 0 to 3 (ppm) | 78.4, 125.0, 778, 827 | 168, 225, 1307, 1396 | 46.0, 67.9, 432, 456 | |
+| phase a reference period at strength 3 (ps) | 3.31 | 5.59 | 1.82 | 1.5 or more |
+| spread of the mean frequency over the strengths, drift removed (ppm) | 1.08 | 17.7 | 2.92 | under 5 |
+| drift, repeated window against the first (ppm) | -1.6 | -34.0 | -2.5 | |
+| worst phase step at the carries (ps) | 2.26 | 5.07 | 1.11 | 0.5 or less |
+| landing skew of the fine bits (ps) | 4.0 | 4.0 | 4.1 | 5 or less |
+
+The faster bleeds raise the open-plate residue slightly, so every band runs a little faster (band 5 at tt by about 1.6 %), and the fine preset in the 4 GHz band moves up. At ss_hot the ring drifted by -34 ppm over the 140 ns of the 4 GHz run, against -9 ppm before, and the strength spread read 17.7 ppm with the linear drift removed. The cause of that drift at ss_hot was not found, and the spread was not separated from a real shift of the mean, so the row stays pending at ss_hot.
+
 With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the corner nearest a range limit, the run ff_w2 gave fmin_ghz = 1.853, fmax_ghz = 12.74, overlap_pct = 25.5 and fine_lsb_steps = 1.46. Strength 3 then gives 1.52 ps a reference period, just above 1.5 ps, and the mean spread is 2.0 ppm with the drift removed. That run, and the supply runs of section 4, used the first fine drivers (INVx6 and INVx3 on fine9 and fine8), which hold static codes outside the carry case.
 
 ## 4. Supply sensitivity
