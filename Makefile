@@ -55,13 +55,9 @@ lock-swaps: deps netlists
 dtc-seeds: deps netlists
 	signoff sim signoff/parterre.toml dtc_seeds --corner tt
 
-# behavioural loop around the logic, in Icarus
+# loop core and control logic around the behavioural model, in Icarus
 logic-bench:
-	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_parterre_loop.vvp \
-	    rtl/fcw_accumulator.sv rtl/dtc_control.sv rtl/loop_integrator.sv \
-	    rtl/parterre_logic.sv rtl/tb/tb_parterre_loop.sv
-	vvp -n build/logic/tb_parterre_loop.vvp
+	$(PYTHON) benches/logic_bench.py
 
 clean:
 	rm -rf build

@@ -5,8 +5,9 @@
 `timescale 1ps/1fs
 
 module fcw_accumulator #(
-    parameter int          MOD_LEAD     = 2,
-    parameter logic [15:0] PHASE_PRESET = 16'd0
+    parameter int          MOD_LEAD       = 2,
+    parameter logic [15:0] PHASE_PRESET   = 16'd0,
+    parameter logic [4:0]  MODULUS_PRESET = 5'd15
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,7 +25,7 @@ module fcw_accumulator #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase   <= PHASE_PRESET;
-            modulus <= fcw[20:16];
+            modulus <= MODULUS_PRESET;
         end else begin
             phase   <= sum[15:0];
             modulus <= fcw[20:16] + {4'd0, sum[16]};

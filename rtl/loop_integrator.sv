@@ -12,6 +12,10 @@ module loop_integrator (
     input  logic [9:0]  preset,
     input  logic [9:0]  preset_fraction,
     input  logic        dither,
+    input  logic        hold,
+    input  logic        load,
+    input  logic [19:0] load_level,
+    output logic [19:0] level_now,
     output logic [9:0]  fine
 );
 
@@ -29,11 +33,17 @@ module loop_integrator (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             level <= {preset, preset_fraction};
+        else if (load)
+            level <= load_level;
+        else if (hold)
+            level <= level;
         else if (early)
             level <= raised[20] ? 20'hFFFFF : raised[19:0];
         else
             level <= lowered[20] ? 20'h00000 : lowered[19:0];
     end
+
+    assign level_now = level;
 
     // First-order delta-sigma on the fraction
     // The fine LSB is larger than the proportional step, so the fraction is
@@ -49,7 +59,10 @@ module loop_integrator (
         if (!rst_n) begin
             residue <= '0;
             fine    <= preset;
-        end else begin
+        end else if (load) begin
+            residue <= '0;
+            fine    <= load_level[19:10];
+        end else if (!hold) begin
             residue <= dither ? sum[9:0] : '0;
             fine    <= coded[10] ? 10'd1023 : coded[9:0];
         end

@@ -38,8 +38,9 @@ module parterre_logic #(
     logic [8:0]  next_code_d;
 
     fcw_accumulator #(
-        .MOD_LEAD     (MOD_LEAD),
-        .PHASE_PRESET (PHASE_PRESET)
+        .MOD_LEAD       (MOD_LEAD),
+        .PHASE_PRESET   (PHASE_PRESET),
+        .MODULUS_PRESET (FCW[20:16])
     ) u_accumulator (
         .clk     (clk_ref),
         .rst_n   (rst_n),
@@ -92,6 +93,10 @@ module parterre_logic #(
         .preset          (FINE_PRESET),
         .preset_fraction (FINE_FRACTION),
         .dither          (DITHER),
+        .hold            (1'b0),
+        .load            (1'b0),
+        .load_level      (20'd0),
+        .level_now       (),
         .fine            (next_fine)
     );
 

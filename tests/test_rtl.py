@@ -114,3 +114,102 @@ def test_acquisition_gear_settles(tmp_path):
     assert float(figures["start_error_ps"]) > 25.0
     assert int(figures["settle_periods"]) <= 20
     assert float(figures["hold_error_peak_ps"]) <= 4.0
+
+
+# ----------------------------------------------------------------------------
+# Control logic: short known answers
+# ----------------------------------------------------------------------------
+CONTROL = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv", "lms_gain.sv",
+           "lock_detector.sv", "ref_watchdog.sv", "band_search.sv", "band_tracking.sv",
+           "hop_table.sv", "registers.sv", "sequencer.sv", "parterre_control.sv"]
+
+
+def run_unit(folder, sources, bench, *options):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    design = folder / "unit.vvp"
+    command = ["iverilog", "-g2012", "-o", str(design), *options]
+    command += [str(RTL / source) for source in sources] + [str(RTL / "tb" / bench)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(design)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line.split() for line in result.stdout.splitlines()]
+
+
+def test_lms_sign(tmp_path):
+    lines = run_unit(tmp_path, ["lms_gain.sv"], "tb_lms_gain.sv")
+    rows = {line[0]: line[1:] for line in lines if line[0] in ("reset", "mode", "high")}
+    assert rows["reset"] == ["20000", "0"]
+    modes = [line[1:] for line in lines if line[0] == "mode"]
+    # 40 decisions of 8 words each: up when the decision agrees with
+    # sign(e - 1/2) of the decided edge, down against it
+    assert modes[0] == ["0", "20320", "0"]
+    assert modes[1] == ["1", "19680", "0"]
+    # a decision paired with the residue one edge off does not raise the gain
+    assert int(modes[2][1]) < 20000
+    # the gain stops at its limit and flags the failure
+    assert rows["high"] == ["21000", "1"]
+
+
+def test_gray_count_and_slips(tmp_path):
+    lines = run_unit(tmp_path, ["lock_detector.sv"], "tb_lock_detector.sv")
+    assert not [line for line in lines if line[0] == "gray_step"], "a Gray step changed more than one bit"
+    rows = {line[0]: line[1:] for line in lines}
+    assert rows["counted"] == ["700"]
+    assert rows["locked"] == ["1"]
+    assert rows["extra"] == ["0", "1"]
+    assert rows["relocked"] == ["1"]
+    assert rows["missing"] == ["0", "1"]
+
+
+# Divider at the reference rate and 2.76 times faster, as in band search
+@pytest.mark.parametrize("divider_ps, back_low, back_high", [(4000.0, 8, 12), (1450.0, 20, 30)])
+def test_watchdog_count(tmp_path, divider_ps, back_low, back_high):
+    lines = run_unit(tmp_path, ["ref_watchdog.sv"], "tb_ref_watchdog.sv",
+                     f"-Ptb_ref_watchdog.DIV_PS={divider_ps}")
+    rows = {line[0]: line[1:] for line in lines}
+    assert rows["unarmed"] == ["0"]
+    assert rows["armed"] == ["0"]
+    # two synchroniser stages, the comparison and three quiet edges
+    assert rows["lost"] == ["1", "flagged", "6"]
+    # the flag clears after eight div_out edges that see the reference move
+    assert rows["back"][0] == "0"
+    assert back_low <= int(rows["back"][2]) <= back_high
+
+
+def test_register_refusal(tmp_path):
+    lines = run_unit(tmp_path, ["registers.sv"], "tb_registers.sv")
+    writes = {(int(line[1]), int(line[2])): (int(line[4]), int(line[6]))
+              for line in lines if line[0] == "write"}
+    flag = 1 << 15
+    assert writes[(1, 12)] == (0, 12)
+    assert writes[(1, 7)] == (flag | 1, 12)
+    assert writes[(3, 6399)] == (flag | 3, 21288)
+    assert writes[(3, 6400)] == (0, 6400)
+    assert writes[(5, 0xAB)] == (flag | 5, 0x47)
+    assert writes[(9, 2)] == (flag | 9, 0)
+    assert writes[(18, 1)] == (flag | 18, 5 * 1024 + 300)
+    assert writes[(31, 1)] == (flag | 31, 0)
+
+
+def test_control_top_compiles_alone(tmp_path):
+    design = tmp_path / "top.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(design), "-s", "parterre_control"]
+                              + [str(RTL / source) for source in CONTROL],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+
+def test_control_top_synthesises(tmp_path):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    script = tmp_path / "synth.ys"
+    script.write_text("read_slang " + " ".join(str(RTL / source) for source in CONTROL)
+                      + " --top parterre_control\nsynth -top parterre_control\nstat\n")
+    result = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "synth.log"), str(script)],
+                            capture_output=True, text=True, timeout=600)
+    log = (tmp_path / "synth.log").read_text()
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "$_ALDFF" not in log, "a register resets to a value that is not a constant"
+    assert re.search(r"^\s+23 ports$", log, re.MULTILINE)

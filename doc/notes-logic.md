@@ -2,16 +2,31 @@
 
 ## 1. Design
 
-The first cut of the loop logic holds the accumulator, the DTC control and the integral path of the bang-bang loop. It runs on clk_ref (the buffered 250 MHz reference) with an active-low asynchronous reset rst_n. The arithmetic is registered on the rising edge, and one output register bank launches every code and the modulus on the falling edge, so no code moves while a DTC converts an edge. The sequencer, LMS, band search, lock detector, watchdog, hop table and register bus are not built yet.
+The logic of the clock generator is SystemVerilog in rtl/, one module a file. It runs on clk_ref (the buffered 250 MHz reference) with an active-low asynchronous reset rst_n. The arithmetic is registered on the rising edge, and one output register bank launches every code, the modulus and the controls on the falling edge, so no code moves while a DTC converts an edge. Only the reference watchdog and the div_out count run on div_out.
+
+Two tops share the loop core. parterre_logic holds the accumulator, the DTC control and the integral path with its codes as parameters, and is the logic that the transistor lock bench runs through d_cosim (section 2). parterre_control holds the same datapath with the codes programmable by registers and the hop table, and adds the sequencer, band search, LMS calibration, lock detection, reference watchdog, hop table and band tracking (section 6).
 
 The following table lists the modules.
 
 | Module | File | Function |
 |---|---|---|
 | fcw_accumulator | rtl/fcw_accumulator.sv | 16-bit phase accumulator, modulus = integer + carry, residue aligned by MOD_LEAD |
-| dtc_control | rtl/dtc_control.sv | x = round(g·e) clamped to 511, code_d = x, code_r = 511 - x |
-| loop_integrator | rtl/loop_integrator.sv | 20-bit level, 2^-shift fine LSB a decision, saturates at 0 and 1023 |
-| parterre_logic | rtl/parterre_logic.sv | first-cut top with presets as parameters |
+| dtc_control | rtl/dtc_control.sv | centred map x = (511 - g)/2 + g·e, code_d = x, code_r = 511 - x |
+| loop_integrator | rtl/loop_integrator.sv | 20-bit level, 2^-shift fine LSB a decision, first-order delta-sigma dither, hold and load |
+| lms_gain | rtl/lms_gain.sv | sign-sign LMS of the gain word on the decision against sign(e - 1/2) of the decided edge, cal_fail |
+| lock_detector | rtl/lock_detector.sv | Gray count of div_out sampled on the falling clk_ref edge, count difference, slips, decision balance, lock |
+| ref_watchdog | rtl/ref_watchdog.sv | loss-of-reference flag on div_out |
+| band_search | rtl/band_search.sv | binary band search at modulus 8, frequency acquisition and slip steps on the fine code |
+| band_tracking | rtl/band_tracking.sv | band steps with a shift of the fine code while locked |
+| hop_table | rtl/hop_table.sv | 8 stored settings, recalled with the drift tracked since storage |
+| registers | rtl/registers.sv | register bus with range checks |
+| sequencer | rtl/sequencer.sv | start-up, calibration, lock, hop and recovery states |
+| parterre_logic | rtl/parterre_logic.sv | loop core top with presets as parameters (lock bench) |
+| parterre_control | rtl/parterre_control.sv | control top |
+
+## 2. Loop core
+
+parterre_logic keeps the ports, parameters and behaviour that the transistor lock run was made with. The shared modules gained ports for parterre_control (hold, load and level_now on loop_integrator) and a parameter (MODULUS_PRESET on fcw_accumulator, the modulus after reset, which parterre_logic sets to FCW[20:16]), and parterre_logic ties the new inputs off. Its outputs were compared edge by edge with those of the previous files over 30000 reference periods of pseudo-random decisions with a reset in the middle, at the lock bench's presets and at the defaults, and they agree bit for bit.
 
 The ports of parterre_logic are listed below. Buses are MSB first, and every output is defined from the assertion of rst_n onward.
 
@@ -22,9 +37,9 @@ The ports of parterre_logic are listed below. Buses are MSB first, and every out
 | early | in | 1 | | BBPD decision, sampled on the rising edge |
 | band | out | 5 | BAND | DCO band code |
 | fine | out | 10 | FINE_PRESET | DCO fine code, raised by early = 1 |
-| prop_str | out | 2 | PROP_STR | proportional strength |
-| code_r | out | 9 | 511 | reference DTC code |
-| code_d | out | 9 | 0 | divider DTC code |
+| prop_str | out | 2 | ACQ_STR or PROP_STR | proportional strength |
+| code_r | out | 9 | 256 | reference DTC code |
+| code_d | out | 9 | 255 | divider DTC code |
 | mod | out | 5 | FCW[20:16] | divider modulus |
 
 The presets are parameters, which cosim.py overrides with `iverilog -P`. They are listed below.
@@ -33,15 +48,21 @@ The presets are parameters, which cosim.py overrides with `iverilog -P`. They ar
 |---|---|---|---|
 | BAND | 5 | 16 | band code |
 | FINE_PRESET | 10 | 512 | fine code after reset |
+| FINE_FRACTION | 10 | 512 | integrator fraction after reset |
+| DITHER | 1 | 1 | delta-sigma dither of the fine code |
 | DTC_GAIN | 16 | 22879 | g in DTC codes a DCO period, 7 fraction bits |
 | FCW | 21 | 0x0FFC00 | frequency word, 5 integer and 16 fraction bits (15 + 63/64) |
-| PROP_STR | 2 | 2 | proportional strength |
+| PROP_STR | 2 | 2 | proportional strength after the gear |
+| ACQ_STR | 2 | 3 | proportional strength in the acquisition gear |
+| ACQ_PERIODS | int | 0 | reference periods in the acquisition gear after reset |
+| ACQ_SHIFT | 4 | 7 | integrator shift in the acquisition gear |
 | SHIFT | 4 | 7 | each decision moves the fine level by 2^-SHIFT LSB (0 to 10) |
+| PHASE_PRESET | 16 | 0 | accumulator phase after reset |
 | MOD_LEAD | int | 2 | accumulator steps by which a modulus leads the residue launched with it |
 
-## 2. Pipeline
+## 3. Pipeline
 
-The divider edge that closes a cycle arrives early by e·Tdco, where e is the accumulator value after the carry that lengthened that cycle. The divider branch therefore gets the larger code (code_d = g·e), and the sign is confirmed by the open-loop check of section 3.
+The divider edge that closes a cycle arrives early by e·Tdco, where e is the accumulator value after the carry that lengthened that cycle. The divider branch therefore gets the code that grows with g·e (code_d), and the sign is confirmed by the open-loop check of section 4.
 
 The divider captures its modulus at every rising edge of div_out, and the word captured at edge k sets the length from edge k+1 to edge k+2 (the registered Vaucher chain of the divider notes). A modulus launched on the falling edge after edge k-1 is therefore captured at edge k and sets the length of the cycle from edge k+1 to k+2. The codes launched with it serve edge k, and the residue of edge k comes two accumulator steps before the step that produces that modulus, so MOD_LEAD = 2. The launch sequence is shown below.
 
@@ -49,13 +70,13 @@ The divider captures its modulus at every rising edge of div_out, and the word c
 |---|---|---|---|---|
 | accumulator steps, modulus I + c(k+1) registered with residue e(k) | x = g·e(k) registered, modulus delayed to match | code_r, code_d and mod launched | DTCs convert with the new codes, divider captures mod | cycle of length I + c(k+1) starts |
 
-Here c(k+1) is the carry of the step from e(k+1) to e(k+2), so the cycle that it lengthens is the one closed by the edge whose residue is e(k+2). With the divider's capture at edge k, the launch lies about N/2 DCO periods from the capture on either side (at least 1.5 ns in the bench), and no N in the range races it. A divider that instead samples its modulus late in a cycle for the next cycle needs MOD_LEAD = 1 (section 3.3).
+Here c(k+1) is the carry of the step from e(k+1) to e(k+2), so the cycle that it lengthens is the one closed by the edge whose residue is e(k+2). With the divider's capture at edge k, the launch lies about N/2 DCO periods from the capture on either side (at least 1.5 ns in the bench), and no N in the range races it. A divider that instead samples its modulus late in a cycle for the next cycle needs MOD_LEAD = 1 (section 4.3).
 
 The integral path samples early on the rising edge, half a period after the BBPD's retiming flop updated it, and the new fine code is launched on the next falling edge. A decision therefore reaches the fine bank one reference period after the retiming flop, while the proportional path switches at the retiming flop, half a period after the reference edge.
 
-## 3. Behavioural loop
+## 4. Behavioural loop of the core
 
-### 3.1 Model
+### 4.1 Model
 
 The self-checking bench rtl/tb/tb_parterre_loop.sv (Icarus, `iverilog -g2012`, timescale 1 ps/1 fs) closes the loop around parterre_logic. The DCO is evaluated edge by edge with absolute real-valued edge times, so no rounding accumulates. The model values are listed below.
 
@@ -71,7 +92,7 @@ Each run first holds the DCO at the exact target frequency for 80 periods with t
 
 The checks are: no unknown output after reset, no code change during a conversion, open-loop spread under 2 ps, the start error applied within 3 ps, no cycle slip (error beyond half a DCO period), settling before the hold window, the error within ±4 ps over the hold window, the correction per period within 30 % of 0.48 ps, and the fine code inside its range. The bench prints `name = value` lines and `N PASS, M FAIL`, and ends with `$fatal` on any failure.
 
-### 3.2 Results
+### 4.2 Results
 
 The correction per period is the slope of the DCO's excess phase over one divider cycle against the decision (+1 for early), fitted by least squares over the hold window with the decisions of the cycle and of the one before (the proportional load switches mid-cycle) and with the fine code as a further regressor. The sum of the two decision terms is quoted. The same fit on the phase error at the detector is biased upwards by DTC rounding, which the decisions follow, and is given for comparison. The model step is 1.2e-4 · 4 ns = 0.48 ps.
 
@@ -90,7 +111,7 @@ The following results come from the behavioural bench with the registered divide
 
 The least time between a modulus change and its capture was 1.49 ns (setup) and 2.05 ns (hold), both at the fractional words near N = 8 to 10. No run slipped a cycle, and no code changed during a conversion. The open-loop spread of 1.4 ps at the fractional words is the DTC rounding (±0.5 code, 0.7 ps a code on each branch). The bench is noiseless, so the hold figures are the bang-bang limit cycle with DTC rounding, never random jitter.
 
-### 3.3 Divider that samples late in its cycle
+### 4.3 Divider that samples late in its cycle
 
 Before the divider's registers were known, the bench assumed a divider that samples its modulus S DCO periods before the end of a cycle for the next cycle, which needs MOD_LEAD = 1. The falling-edge launch lies about N/2 DCO periods into a divider cycle, within about half a DCO period either way depending on the residue, so such a divider must sample after the launch, which needs N - S > N/2 + 1 or so. This fails at the low end of the range. The measured margins are listed below (behavioural bench, plain divider, MOD_LEAD = 1, +25 ps start).
 
@@ -103,9 +124,9 @@ Before the divider's registers were known, the bench assumed a divider that samp
 | 12 | 4 | pass (no carry, modulus never changes) | | |
 | 15 + 63/64 | 4 | pass | 961 | 2672 |
 
-Such a divider would have to take its modulus within the last two DCO periods of its cycle. The registered divider captures the whole word at the div_out edge instead, which removes the race (section 2).
+Such a divider would have to take its modulus within the last two DCO periods of its cycle. The registered divider captures the whole word at the div_out edge instead, which removes the race (section 3).
 
-### 3.4 Checks of the bench
+### 4.4 Checks of the bench
 
 The bench was also run on deliberately wrong designs, kept out of the project. Each one failed. The runs are listed below.
 
@@ -116,9 +137,9 @@ The bench was also run on deliberately wrong designs, kept out of the project. E
 | code_d and code_r swapped | open-loop spread 493 ps, slips, hold error |
 | no reset of code_r in the output bank | unknown output after reset |
 
-tests/test_rtl.py runs the eight cases of section 3.2, checks that MOD_LEAD = 1 and 3 fail with the registered divider, runs the plain divider with MOD_LEAD = 1 at 15 + 63/64 and 8 + 1/64, and keeps the plain divider at N = 8 + 1/64 with SAMPLE_LEAD = 4 as an expected failure.
+tests/test_rtl.py runs the eight cases of section 4.2, checks that MOD_LEAD = 1 and 3 fail with the registered divider, runs the plain divider with MOD_LEAD = 1 at 15 + 63/64 and 8 + 1/64, and keeps the plain divider at N = 8 + 1/64 with SAMPLE_LEAD = 4 as an expected failure.
 
-## 4. Co-simulation in ngspice
+## 5. Co-simulation in ngspice
 
 parterre/cosim.py compiles parterre_logic with its presets into a folder and writes beside the design a one-line model file that defines `parterre_logic_cosim` (d_cosim, simulation = "ivlng", delay = 5 ps). It returns the path of that file. A bad preset name or value, or a missing iverilog, raises CosimError with the reason.
 
@@ -146,7 +167,7 @@ xlogic vdd 0 clk_ref rst_n early band4 band3 band2 band1 band0
 
 The deck must start with rst_n high and pull it low. The Icarus shim starts every input at 0, so a rst_n that is low from the start gives no falling edge and never resets the logic, and the outputs stay unknown until the first falling clk_ref edge. The dac_bridges then drive vdd/2 into 40 kit inverters, and ngspice needs about 30 Newton iterations a time point (a 0.3 ns run took 45 to 55 s instead of 1.3 s). A falling rst_n edge at 40 ps cured it.
 
-### 4.1 CPU cost
+### 5.1 CPU cost
 
 The co-simulation works, but it is slow once the logic has seen an input change that leaves its outputs unchanged. From then on ngspice rejects many more time points and needs 10 to 30 Newton iterations for each one it accepts. The following figures come from ngspice runs at tt with the kit's TT models and one thread, on a loaded machine (load average 8 to 10 on 8 cores). The clock comes from a pulse source through two INVx2, and every output carries 1 fF.
 
@@ -160,26 +181,256 @@ The co-simulation works, but it is slow once the logic has seen an input change 
 
 At this rate a 20 ns slice of the logic alone costs about an hour, so the 20 ns demonstration of launches on the falling edge was not completed. The reset values in ngspice confirm the port and bit order (tests/test_cosim.py). The following changes made no difference: irreversible = 0 (worse, 99419 iterations for 2.3 ns), a 1 ns output delay, a 1 ns/1 ps timescale, trap or default integration, a 100 ohm resistor between each bridge and its inverter, and an extra output that echoes every input. The cause lies in d_cosim and was not found.
 
-## 5. Design failures met
+## 6. Control top
+
+parterre_control runs the whole start-up and the locked loop. Every parameter has a default, so the module compiles alone with `iverilog -g2012` and with yosys (read_slang). Its ports are fixed and are listed below. The behavioural loop model drives this module through ngspice d_cosim, so they must not change.
+
+| Port | Direction | Width | Reset value | Meaning |
+|---|---|---|---|---|
+| clk_ref | in | 1 | | reference clock, rising edge active |
+| div_out | in | 1 | | divider output, rising edge active |
+| rst_n | in | 1 | | asynchronous reset, active low |
+| early | in | 1 | | BBPD decision, retimed on the falling clk_ref edge, sampled on the rising edge |
+| sw_ref_selected | in | 1 | | the clock switch reports the reference selected |
+| addr | in | 5 | | register address |
+| wdata | in | 16 | | register write data |
+| wr | in | 1 | | register write strobe, taken on the rising clk_ref edge |
+| band | out | 5 | 16 | DCO band code |
+| fine | out | 10 | 512 | DCO fine code, raised by early = 1 |
+| prop_str | out | 2 | ACQ_STR | proportional strength |
+| prop_freeze | out | 1 | 1 | holds the proportional pair at its last state |
+| code_r | out | 9 | 256 | reference DTC code |
+| code_d | out | 9 | 255 | divider DTC code |
+| mod | out | 5 | 8 | divider modulus |
+| bias_en | out | 1 | 0 | bias enable |
+| dco_en | out | 1 | 0 | ring enable |
+| sw_rst_n | out | 1 | 0 | reset of the clock switch, active low |
+| sel | out | 1 | 0 | clock switch select, 1 for the loop |
+| locked | out | 1 | 0 | lock |
+| cal_fail | out | 1 | 0 | the LMS gain left its range |
+| lor | out | 1 | 0 | loss of reference, from the watchdog on div_out |
+| rdata | out | 16 | status word | register read data, combinational from addr |
+
+Every output except lor, prop_freeze, locked and rdata comes from the falling-edge bank. lor comes from the watchdog's flop, and it forces prop_freeze high and locked low at once, because the falling edge that would launch them never comes when the reference stops.
+
+The parameters are listed below. The register defaults are the reset values of the registers of section 7.
+
+| Parameter | Width | Default | Meaning |
+|---|---|---|---|
+| FCW | 21 | 0x0FFC00 | frequency word after reset (15 + 63/64) |
+| DTC_GAIN | 16 | 21288 | gain word after reset, the dtc bench's figure at 3.996 GHz at tt |
+| GAIN_MIN, GAIN_MAX | 16 | 6400, 65408 | range of the gain word (50 and 511 codes a DCO period) |
+| PROP_STR, ACQ_STR | 2 | 1, 3 | hold and acquisition strengths |
+| SHIFT, ACQ_SHIFT | 4 | 7, 4 | hold and acquisition integrator shifts |
+| LMS_SHIFT | 4 | 2 | LMS step of 2^LMS_SHIFT gain words a decision |
+| ACQ_PERIODS | 12 | 64 | least periods in the acquisition gear after closure or a hop |
+| BAND_STEP | 10 | 768 | one band step in fine LSBs (25 % overlap) |
+| BIAS_PERIODS | int | 500 | bias settling (2 us) |
+| CLOSE_PERIODS | int | 4096 | closure periods after which calibration starts without balance |
+| CAL_PERIODS | int | 4096 | calibration (16.4 us) |
+| PHASE_PRESET | 16 | 0 | accumulator phase after reset |
+| MOD_LEAD | int | 2 | as in the loop core |
+
+A synthesis with yosys (`synth -top parterre_control`) gives about 8500 generic cells, of which about 1200 are flops. Every register resets to a constant, so no asynchronous-load flop is left for the flow.
+
+## 7. Registers
+
+The register bus is synchronous to clk_ref. A write is taken on the rising edge with wr high. A write to a read-only or unmapped address, or of a value outside the range below, is refused: no register changes, and the error register holds bit 15 and the refused address until a write of 0 to it. Reads are combinational from addr, and an unmapped address reads 0. The address map is listed below.
+
+| Address | Name | Bits | Range of a write | Reset |
+|---|---|---|---|---|
+| 0x00 | STATUS (read only) | [3:0] state, [4] locked, [5] cal_fail, [6] lor, [7] refused write, [12:8] band | | |
+| 0x01 | FCW_INTEGER | [4:0] | 8 to 15 | FCW[20:16] |
+| 0x02 | FCW_FRACTION | [15:0] | any | FCW[15:0] |
+| 0x03 | GAIN | [15:0], loads the LMS gain | GAIN_MIN to GAIN_MAX | DTC_GAIN |
+| 0x04 | STRENGTH | [1:0] hold, [3:2] acquisition | 0 to 15 | ACQ_STR, PROP_STR |
+| 0x05 | SHIFT | [3:0] hold, [7:4] acquisition | each 0 to 10 | ACQ_SHIFT, SHIFT |
+| 0x06 | LMS | [3:0] step shift, [4] enable | step 0 to 12 | 1, LMS_SHIFT |
+| 0x07 | ACQ_PERIODS | [11:0] | 1 to 4095 | ACQ_PERIODS |
+| 0x08 | BAND_STEP | [9:0] | 256 to 1023 | BAND_STEP |
+| 0x09 | HOP | [2:0] setting, starts a hop | 0 to 7, only while running locked | 0 |
+| 0x0A | TABLE_SLOT | [2:0] setting that the table writes address | 0 to 7 | 0 |
+| 0x0B | TABLE_BAND | band of the setting | 0 to 31 | 16 |
+| 0x0C | TABLE_FINE | fine code of the setting | 0 to 1023 | 512 |
+| 0x0D | TABLE_GAIN | gain word of the setting | GAIN_MIN to GAIN_MAX | 21288 |
+| 0x0E | TABLE_FCW_INTEGER | integer word of the setting | 8 to 15 | 15 |
+| 0x0F | TABLE_FCW_FRACTION | fraction of the setting | any | 0xFC00 |
+| 0x10 | ERROR | [15] refused write, [4:0] its address | 0 only (clears) | 0 |
+| 0x11 | GAIN_NOW (read only) | LMS gain word | | |
+| 0x12 | CODES_NOW (read only) | [14:10] band, [9:0] fine | | |
+| 0x13 | COUNT (read only) | [9:0] count difference | | |
+
+A write to FCW_INTEGER or FCW_FRACTION takes effect at once and is meant for start-up. A frequency change while running goes through the hop table (section 12).
+
+## 8. Sequencer
+
+The sequencer starts at the release of rst_n. The states are listed below in the order of a cold start, with the time each took in the five cold starts of section 15.
+
+| State | Code | Outputs | Leaves when | Cold start |
+|---|---|---|---|---|
+| SWITCH | 0 | sw_rst_n low, bias and ring off | the switch reports the reference selected (two flops) | 0.02 us |
+| BIAS | 1 | bias_en | BIAS_PERIODS have passed | 2.0 us |
+| BAND | 2 | dco_en, modulus 8, band search | the search ends | 1.45 us |
+| FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods | 1.2 to 2.5 us |
+| CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed) | 1.8 to 7.4 us |
+| CALIBRATE | 5 | hold gear, LMS with a four times larger step in the first half | CAL_PERIODS passed; a slip returns to CLOSE | 16.4 us |
+| LOCK | 6 | lock detection, LMS | lock; a slip returns to CLOSE | 1.0 us |
+| RUN | 7 | sel, band tracking, drift gear, LMS, hops allowed | a hop (HOP) or a slip (CLOSE) | |
+| HOP | 8 | acquisition gear for ACQ_PERIODS and until balanced | then LOCK | |
+| HOLD | 9 | everything held while lor is set | lor clears (CLOSE) | |
+| FAIL | 10 | cal_fail, sel low, loop left closed | reset | |
+
+The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition has no time limit and no flag of its own, so a ring that cannot reach its target (the dco_offset case) leaves the sequencer in FREQUENCY with locked and sel low.
+
+The acquisition gear (ACQ_STR and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/95 of its proportional step.
+
+## 9. Band search, frequency acquisition and slips
+
+Band search runs at modulus 8. Each of the five band bits, from the MSB, is set and tested over 8 periods of settling and a count of div_out edges over 64 reference periods, with the fine code at 512. A DCO on target gives 8·N edges (fcw >> 13), and a count above it means the band is too fast, so the bit, which adds capacitance, is kept. The search takes 360 periods.
+
+Frequency acquisition and the slip steps after closure work on the count difference of section 10, which is never cleared, so every slip is one reference period of phase, and P periods between two slips mean a frequency error of 1/P. A slip with div_out ahead (the ring fast) raises the fine code by SLIP_GAIN/P, with SLIP_GAIN = 6144, about one over the fine LSB in band 5 at tt (139 ppm). The slower bands have finer LSBs (71 ppm at 2 GHz), where the step falls short and the error shrinks geometrically, and in the faster bands the step overshoots by about 10 % at most. The division is a restoring division of one bit a period. Every step is capped (255 LSBs in acquisition, 32 after closure), and the cap halves whenever the slips turn round. A step past either end of the fine range steps the band and moves the fine code by BAND_STEP.
+
+Three details keep the steps right. The slip after a step only starts the next interval, because the phase at the step was arbitrary. A slip counts only when the difference has moved two counts from its base, and the base then follows by one, because a divider edge that sits at the sampling edge toggles the difference by one count, which the residue pattern of 15 + 31/64 does every period. Acquisition ends after 256 periods without a slip, which leaves under 0.39 % of error, and the slip steps after closure take the rest while the acquisition gear pulls in the phase.
+
+## 10. Lock detector
+
+A 10-bit binary and Gray count of div_out runs on div_out. The Gray count is sampled on the falling clk_ref edge through two flops and converted back, so a sample taken during a change is off by at most one count, and a locked divider edge, which lies near the rising edge, is half a period from the sample. A reference count on the same falling edge gives the count difference, and any change of it is a slip (slip_up with div_out ahead, slip_down behind).
+
+The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and balanced decisions, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A window with more than 48 of its 64 decisions one way sets one_sided, which drives the drift gear (section 13). The fine code's motion is not used.
+
+## 11. Reference watchdog
+
+The watchdog runs on div_out, which keeps running on the held ring when the reference stops. A 3-bit Gray count of clk_ref edges is synchronised into the div_out domain through two flops. Three div_out edges in a row that see no change of it set lor, and eight edges that see it move clear it. The watchdog is armed from FREQUENCY on, because during band search div_out runs up to four times faster than the reference and three of its edges then fit inside one reference period. At the reference rate the flag comes on the sixth div_out edge after the last reference edge, about 7 reference periods. lor freezes the proportional pair at once (prop_freeze), and the synchronised flag holds the integrator and its dither and moves the sequencer to HOLD.
+
+## 12. Hop table
+
+The table holds band, fine code, gain word and frequency word for 8 settings, written through the TABLE registers. A write to HOP starts a hop from RUN. The drift of the current setting since its storage, the move of the running band and fine code from its stored codes in fine LSBs across band steps, is taken at the request. Supply and temperature move every band by about the same share of its frequency, and the ring's load in fine LSBs goes as one over the frequency, so the drift is scaled by the ratio of the two frequency words (a restoring division of 21 periods) and added to the new setting's fine code, stepping the band if the sum leaves the fine range.
+
+The recalled codes are applied in the divider cycle that takes the new modulus. The pipeline is listed below, counted from the rising edge F at which the new word reaches the accumulator.
+
+| Edge | Action |
+|---|---|
+| F | frequency word loaded |
+| F+1 | first modulus of the new word computed |
+| F+2 | that modulus registered as the mean of the old and new moduli |
+| F+2.5 | mean modulus launched, captured by the divider at F+3, sets the cycle from F+4 to F+5 |
+| F+3 | gain word loaded into the LMS, so the codes that serve F+5 use it |
+| F+4 | integrator loaded with the new fine code, band registered |
+| F+4.5 | band and fine code launched, inside the cycle from F+4 to F+5 |
+
+The codes can only move on a falling edge, so the cycle from F+4 to F+5 runs its first half at the old frequency. That cycle therefore takes the mean of the old and new moduli, which leaves at most about one DCO period of phase for the acquisition gear to pull in.
+
+## 13. Band tracking and the drift gear
+
+While running, a fine code above 960 steps the band up (more capacitance) and lowers the fine level by BAND_STEP LSBs, and a code below 64 does the opposite. The band and the level are loaded on the same edge, with the fraction kept, so the band and the fine code launch on the same falling edge. After a step the tracker waits 16 periods.
+
+A 5 % supply ramp over 100 us moves the ring by about 3.3 ppm a reference period, and at the hold shift 7 the integrator moves at most 1.06 ppm a period in band 5. While running, a window of one-sided decisions (section 10) therefore lowers the integrator shift by 2 for the next window (4.2 ppm a decision), and balanced decisions return the hold shift, whose integral step stays under 1/64 of the proportional step. Without this drift gear the ramp case lost lock at shifts 6 and 7 (56 and 67 slips), and held it at shift 5.
+
+## 14. LMS calibration
+
+The LMS correlates each decision with sign(e - 1/2) of the residue applied to the decided edge, which is bit 15 of the residue that dtc_control takes at edge k-1. The codes made from it serve edge k, and the logic samples the decision of edge k at edge k+1, so the sign is held back by two cycles. With the centred map the pair's differential delay is s·g·(e - 1/2), and a gain word below its value leaves the divider edge early for e > 1/2 and late for e < 1/2. Agreement of the decision (early = 1) with e ≥ 1/2 therefore raises the word by 2^LMS_SHIFT, and disagreement lowers it. A step past GAIN_MIN or GAIN_MAX sets cal_fail, which holds the word, and the sequencer goes to FAIL. Loading a word (the GAIN register or a hop) clears cal_fail. An integer word leaves the residue constant, so its decisions carry nothing of the gain, and the LMS holds while the fraction is 0. In the first half of calibration the step is four times larger, so that a word as far off as either failing case of section 15 reaches its limit within calibration.
+
+## 15. Logic bench
+
+### 15.1 Model
+
+benches/logic_bench.py is a command bench with no corners. It runs two testbenches in Icarus: rtl/tb/tb_parterre_loop.sv around the loop core (section 4, its default case) and rtl/tb/tb_parterre_control.sv around parterre_control, one vvp run a case. The second closes every loop around rtl/tb/analog_model.sv, whose design values are those of the dco, dtc and lock benches at tt. They are listed below.
+
+| Block | Model |
+|---|---|
+| Ring DCO | f = 9.27 GHz · (1 + 1.65·dv) / (1 + 0.25251·band + 3.29e-4·fine), band 5 from 4.10 to 3.57 GHz, fine LSB 139 ppm at 3.996 GHz |
+| Bands | one band step is 767.5 fine LSBs (the logic assumes 768), 25 % overlap |
+| Supply | dv is the relative supply change, so 5 % moves the ring by 8.25 % |
+| Proportional pair | ±Kp/2 with Kp = 78.4, 125, 778 and 827 ppm at strengths 0 to 3 at 4 GHz, scaled with the frequency; held while prop_freeze is high |
+| Divider | integrated phase between code changes, no DCO edges simulated; the word at div_out edge k sets the cycle from edge k+1 to k+2 |
+| DTC pair | 60 ps + code · s/2 on each branch, s = 1.56 ps a code of x (4 % above the dtc bench's 1.505 ps, for the LMS to find) |
+| BBPD | div_dly ahead of ref_dly, with 1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
+| Clock switch | reports the reference selected three reference periods after its reset or after sel falls |
+
+The cases are listed below. Each starts from reset, and each failed check is counted and named in the log. R4, R7 and R8 are findings of doc/design_review.rst.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold_start | 15 + 63/64 from reset, gain word 21288 | lock, switch order (R7), sel after lock, no slip, error within 10 ps, LMS gain within 1 % of 128·Tdco/s |
+| calibrate_k1, _k31, _k32, _k33 | the same at 15 + k/64 | as cold_start, shorter hold (R4 with k = 63 above) |
+| hops | table of 8 settings from 8 + 1/64 to 15 + 63/64 (fine codes 2 LSBs off, gains 1 % off), every ordered pair once (56 hops), then a 0.2 % supply drift over 8000 periods at 8 + 1/64 and a hop to 12 + 63/64 | band and fine launched in the cycle of the first new modulus (R8), settled within 0.1 % in 3 us, lock again within 6 us, no slip after, landing after the drift within 0.1 % |
+| reference_loss | the reference stops low for 40 div_out edges, then returns | lor within 8 periods, prop_freeze, band and fine held, ring within 250 ppm, lock dropped, lor clears, lock returns |
+| dco_offset | the ring held 1.5 % fast whatever its codes, 12000 periods | lock never declared, sel never set |
+| supply_ramp | +5 % supply over 100 us (25000 periods) while locked, then 1000 periods | a band step, no slip, lock held |
+| cal_fail_slow_dtc | s = 0.4 ps, the word would need 80000 | cal_fail, no lock, no switch-over |
+| cal_fail_dtc_sign | the DTC branches swapped | cal_fail, no lock, no switch-over |
+| registers | writes in and out of range of every register | refusal, error flag and address, values kept, reads |
+
+Every case also checks the 15 output ports of parterre_control for unknown values from the assertion of reset on, and tb_parterre_loop checks the 6 of parterre_logic. The bench prints failures (failed checks of every run), cal_fail_cases (the two cases above that ended in cal_fail with no lock) and unknown_outputs (unknown ports summed over the runs). A run that prints no figures, a garbled or repeated figure, a summary that disagrees with its figure or a vvp run past 300 s stops the bench with an error and no figures.
+
+### 15.2 Results
+
+The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run2` (run2). They describe the logic, not the circuit.
+
+| Figure | Value | Case |
+|---|---|---|
+| logic.failures | 0 (at most 0, met) | all |
+| logic.cal_fail_cases | 2 (at least 1, met) | cal_fail_slow_dtc, cal_fail_dtc_sign |
+| logic.unknown_outputs | 0 (at most 0, met) | all |
+| cold start to lock | 30.3 us at 15 + 63/64, 24.1 to 30.0 us at k = 1, 31, 32, 33 | cold_start, calibrate |
+| error peak over the hold | 2.52 ps, 1.71 to 2.16 ps | cold_start, calibrate |
+| LMS gain against 128·Tdco/s | -0.24 %, -0.08 to +0.25 % | cold_start, calibrate |
+| hops with R8 misaligned, refused or late | 0 of 56 | hops |
+| settling within 0.1 %, worst hop | 0.72 us | hops |
+| lock again, worst hop | 961 periods (3.8 us) | hops |
+| landing against the target, worst hop | 297 ppm | hops |
+| landing after the 0.33 % ring drift | -75 ppm | hops |
+| lor after the last reference edge | 7.0 periods | reference_loss |
+| ring drift while lor is set | 62.6 ppm (the held half step of the pair) | reference_loss |
+| lock again after the return | 582 periods | reference_loss |
+| lock declared with the ring 1.5 % off | never (the sequencer stays in FREQUENCY) | dco_offset |
+| band steps, slips and lock losses in the ramp | 1, 0, 0 | supply_ramp |
+| error peak in the ramp | 77.8 ps, at its start, before the drift gear engages | supply_ramp |
+| cal_fail after reset | 43.9 and 43.1 us, the word at 65408 | cal_fail cases |
+
+The bench took 20.6 CPU-s (user) for the whole of run2, about 8 s of it the hops case.
+
+### 15.3 Planted fault
+
+tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of the LMS update in rtl/lms_gain.sv. Applied to a copy of the tree, it makes the bench report failures = 37: the gain runs to its limit in cold_start and calibrate_k1 (cal_fail, no lock), misses 1 % in the other calibration cases, and the hops, reference_loss and supply_ramp cases never lock. cal_fail_cases stays 2. The same patch run by the sign-off tool's faults check (a private configuration with this bench and the fault alone) was caught by the row logic_bench with 37 against at most 0.
+
+## 16. Design failures met
 
 1. A reset that is low from time zero was never seen by the logic, because a variable initialised in its declaration gives no event. The bench and the co-simulation decks must drive rst_n from high to low.
 2. `$isunknown` on a concatenation returned true for known values in Icarus 13. The bench tests the reduction XOR against 1'bx instead.
 3. The first fit of the correction per period against the decision alone read 0.37 ps at N = 12 and 0.51 ps at 15 + 63/64 for a 0.48 ps step, because the fine code toggles with the decisions. The fine code was added as a regressor, and the DCO's own excess phase replaced the detector error (DTC rounding biased it to 0.64 ps).
 4. The start phase shift was first spread over four DCO periods, which at N = 8 reached past the next divider edge and gave -65 ps instead of +25 ps. It is now spread over two periods and read one edge later.
-5. The first pipeline assumed a divider that takes its modulus for the next cycle, and the falling-edge launch raced it at N = 8 + 1/64 and 10 + 1/64 when it sampled four DCO periods before the end (section 3.3). The registered divider captures at its output edge k for the length from edge k+1 to k+2, and MOD_LEAD became 2.
-6. Unknown logic outputs into the kit inverters made ngspice crawl (section 4).
-7. After an input change that leaves the outputs unchanged, d_cosim makes ngspice reject many time points and iterate far more (section 4.1). This is open.
-
-## 6. Commands
+5. The first pipeline assumed a divider that takes its modulus for the next cycle, and the falling-edge launch raced it at N = 8 + 1/64 and 10 + 1/64 when it sampled four DCO periods before the end (section 4.3). The registered divider captures at its output edge k for the length from edge k+1 to k+2, and MOD_LEAD became 2.
+6. Unknown logic outputs into the kit inverters made ngspice crawl (section 5).
+7. After an input change that leaves the outputs unchanged, d_cosim makes ngspice reject many time points and iterate far more (section 5.1). This is open.
+8. Frequency acquisition ended at once, because the quiet counter also counted outside its modes and was already past 256 when acquisition began. It now stays at 0 outside acquisition and the slip steps.
+9. After closure the slip steps halved at every slip and reached 1 LSB a slip while the ring was still 0.28 % fast at 2 GHz (74 ppm LSBs), so the loop slipped for over 10 us. Each step is now SLIP_GAIN/P from the interval P between slips, and its cap halves only when the slips turn round.
+10. The first slip after a step came after an arbitrary part of an interval and gave steps several times too large, so acquisition wandered between bands. That slip now only starts the next interval.
+11. At 15 + 31/64 acquisition stalled 2.1 % fast. The divider edge sat near the falling-edge sample, and the residue pattern toggled the count difference by one count every period, so the slips turned round at every period and the cap fell to 1 LSB. A slip now needs the difference two counts from its base.
+12. The acquisition gear ended on a phase error that swept through zero, whose decisions summed to zero over the window, and the hold gear then slipped. Balance now needs two windows in a row, a sum within ±8 and at least 8 changes of sign in each.
+13. The integrator at shift 7 in the acquisition gear took about 3300 periods to absorb the 0.36 % that acquisition leaves. The acquisition shift is now 4.
+14. After a hop the acquisition gear ended after its 64 periods on the balance of a window from before the hop, and the hold gear then took 2200 periods to lock. A change of the sequencer's state now restarts the windows.
+15. At the integer word 13 + 0 the residue is constant, and the LMS walked the gain word from 25499 to 27415 on the loop's own decisions. The LMS now holds while the fraction is 0.
+16. The first hop after a drift landed 2125 ppm off, because the drift was carried over in fine LSBs, and an LSB of the 2 GHz band is about half the share of its frequency that an LSB of the 3.2 GHz band is. The drift is now scaled by the ratio of the frequency words.
+17. With a DTC step of 0.4 ps the LMS reached its limit only after 78 us, and with the branches swapped the loop never balanced, so calibration never started and cal_fail never came. Closure now goes on to calibration after CLOSE_PERIODS, and the first half of calibration takes four times larger steps.
+18. locked is launched on the falling edge, so it stayed high when the reference stopped. It is now gated by the watchdog's flag, like prop_freeze.
+19. The modulus register reset to the frequency word's integer part, an input of the accumulator, which yosys maps to a flop with an asynchronous load. It now resets to the parameter MODULUS_PRESET.
+20. The 5 % supply ramp over 100 us lost lock at the hold shifts 7 and 6 (67 and 56 slips), because the integrator moves at most 1.06 and 2.1 ppm a period against the ramp's 3.3 ppm. The drift gear of section 13 now lowers the shift by 2 while the decisions are one-sided.
+21. In the testbench, Icarus 13 returned wrong counts from $countones on logic vectors (12 for a one-bit difference), and a hop that the logic refused left a wait without a bound, which hung the bench. The testbenches count bits in a loop, every wait is bounded by reference periods, and the bench stops a run after 300 s.
+## 17. Commands
 
 The logic is built and checked with the following commands, run from the project root.
 
 ```
-python3 -m pytest -q tests/test_rtl.py tests/test_cosim.py
-iverilog -g2012 -o build/logic/loop.vvp rtl/fcw_accumulator.sv rtl/dtc_control.sv \
-    rtl/loop_integrator.sv rtl/parterre_logic.sv rtl/tb/tb_parterre_loop.sv
-vvp -n build/logic/loop.vvp +trace=build/logic/loop_trace.txt
+python3 -m pytest -q tests/test_rtl.py tests/test_logic_bench.py tests/test_cosim.py
+python3 benches/logic_bench.py
+signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/NAME
+iverilog -g2012 -o build/logic/control.vvp rtl/fcw_accumulator.sv rtl/dtc_control.sv \
+    rtl/loop_integrator.sv rtl/lms_gain.sv rtl/lock_detector.sv rtl/ref_watchdog.sv \
+    rtl/band_search.sv rtl/band_tracking.sv rtl/hop_table.sv rtl/registers.sv \
+    rtl/sequencer.sv rtl/parterre_control.sv rtl/tb/analog_model.sv rtl/tb/tb_parterre_control.sv
+vvp -n build/logic/control.vvp +case=hops +trace=build/logic/hops_trace.txt
 python3 -m parterre.cosim build/logic/NAME FCW=0x0FFC00 DTC_GAIN=22879
 ```
 
-The trace holds one line a reference period: index, phase error (ps), decision, fine, mod, code_r and code_d.
+The trace of tb_parterre_control holds one line a reference period: falling edges so far, state, band, fine, mod, div_out count, phase error at the detector (ps), gain word, decision, the last divider cycle's mean DCO frequency (GHz), locked, lor and sel. tests/test_rtl.py also runs the short known-answer testbenches tb_lms_gain (LMS sign), tb_lock_detector (Gray count and slips), tb_ref_watchdog (flag count) and tb_registers (refusal), and synthesises parterre_control with yosys.
