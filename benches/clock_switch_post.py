@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,7 @@ from parterre import measure  # noqa: E402
 
 WAVEFORM = "clock_switch.txt"
 SCHEDULE = "clock_switch_schedule.txt"
+LOG = "run.log"
 SIGNAL = "v(clk_out)"
 KEYS = ("vdd", "t_ref", "t_dco", "toggle_start", "toggle_end",
         "reset_a", "reset_a_end", "reset_b", "reset_b_end")
@@ -62,6 +64,35 @@ def read_waveform(path):
     if "time" not in data or SIGNAL not in data:
         raise InputError(f"{path}: needs the vectors time and {SIGNAL}, has {sorted(data)}")
     return data["time"], data[SIGNAL]
+
+
+def read_cost(path):
+    """CPU seconds and time points of the ngspice run, and warnings for those missing."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError:
+        return {}, [f"{path}: no such file, so the run's cost is not reported"]
+    cost, warnings = {}, []
+
+    # fields 2 to 15 of /proc/PID/stat: comm, state, then utime and stime last
+    rate = re.search(r"^cpu_ticks_per_s (\d+)\s*$", text, re.M)
+    stat = re.search(r"^cpu_stat (\S+) [A-Za-z]((?: -?\d+){12})\s*$", text, re.M)
+    if not rate or not stat or int(rate.group(1)) == 0:
+        warnings.append(f"{path}: no CPU time (cpu_ticks_per_s and cpu_stat lines)")
+    elif stat.group(1) != "(ngspice)":
+        warnings.append(f"{path}: the CPU time is that of {stat.group(1)}, not of ngspice")
+    else:
+        ticks = [int(field) for field in stat.group(2).split()]
+        cost["cpu_s"] = (ticks[-2] + ticks[-1]) / int(rate.group(1))
+
+    for kind in ("Accepted", "Rejected"):
+        found = re.findall(rf"^{kind} timepoints\s*=\s*(\d+)\s*$", text, re.M)
+        if found:
+            cost[kind.lower() + "_points"] = int(found[-1])
+        else:
+            warnings.append(f"{path}: no '{kind} timepoints' line")
+    return cost, warnings
 
 
 # ----------------------------------------------------------------------------
@@ -133,6 +164,13 @@ def main(folder):
         return 1
     for name, value in values.items():
         measure.print_figure(name, value)
+
+    # the cost is reported but never fails the figures above
+    cost, warnings = read_cost(os.path.join(folder, LOG))
+    for name, value in cost.items():
+        measure.print_figure(name, value)
+    for warning in warnings:
+        print(f"clock_switch_post: warning: {warning}", file=sys.stderr)
     return 0
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,6 +18,9 @@ GUARD = 50e-12            # mod bits must hold this long either side of the capt
 SKIP = 2                  # start-up edges, before the program registers are loaded
 BITS = ["v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)"]
 VECTORS = ["time", "v(clk)", "v(div_out)"] + BITS
+POINTS = {"time_points_accepted": "Accepted timepoints",
+          "time_points_rejected": "Rejected timepoints",
+          "newton_iterations":    "Transient iterations"}
 
 
 # ----------------------------------------------------------------------------
@@ -106,15 +110,79 @@ def count(data):
     }
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "divider.txt")
+# ----------------------------------------------------------------------------
+# Run statistics
+# ----------------------------------------------------------------------------
+
+def cpu_seconds(path, ticks=None):
+    """User plus system CPU time from a copy of the process's /proc stat line."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+
+    # Fields after the command name, which sits in parentheses, start at the
+    # state (field 3), so utime and stime (fields 14 and 15) are 11 and 12.
+    head, _, tail = text.rpartition(")")
+    if "(" not in head:
+        raise ValueError(f"{path}: not a /proc stat line")
+    command = head.partition("(")[2]
+    if command != "ngspice":
+        raise ValueError(f"{path}: CPU time of {command}, not of ngspice")
+    fields = tail.split()
     try:
-        figures = count(load(path))
+        utime, stime = int(fields[11]), int(fields[12])
+    except (IndexError, ValueError):
+        raise ValueError(f"{path}: not a /proc stat line") from None
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    return (utime + stime) / ticks
+
+
+def time_points(path):
+    """Accepted and rejected time points and Newton iterations from rusage."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    points = {}
+    for name, label in POINTS.items():
+        found = re.findall(r"^%s\s*=\s*(\d+)\s*$" % label, text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: no single '{label}' line")
+        points[name] = int(found[0])
+    return points
+
+
+def statistics(folder):
+    """Run statistics that exist, and a warning for each that does not.
+
+    They are reported for the CPU budget and gate nothing, so a missing one
+    leaves the count standing.
+    """
+    figures, warnings = {}, []
+    try:
+        figures["cpu_s"] = cpu_seconds(os.path.join(folder, "divider_cpu.txt"))
+    except ValueError as error:
+        warnings.append(f"no CPU time ({error})")
+    try:
+        figures.update(time_points(os.path.join(folder, "divider_points.txt")))
+    except ValueError as error:
+        warnings.append(f"no time point counts ({error})")
+    return figures, warnings
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = count(load(os.path.join(folder, "divider.txt")))
     except ValueError as error:
         print(f"divider_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    run, warnings = statistics(folder)
+    for name, value in {**figures, **run}.items():
         measure.print_figure(name, value)
+    for warning in warnings:
+        print(f"divider_post: warning: {warning}", file=sys.stderr)
     return 0
 
 

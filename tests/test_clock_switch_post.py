@@ -17,14 +17,17 @@ POST = ROOT / "benches" / "clock_switch_post.py"
 # The clock_switch_* cases are synthetic clk_out waveforms with 10 ps linear
 # edges: reference pulses of 2 ns every 4 ns, DCO pulses of 125 ps every 250 ps.
 # Reset a starts at 0 with the reference from 8.3 ns; reset b starts at 70 ns
-# with the reference from 80.3 ns.
+# with the reference from 80.3 ns. The known run log gives 12345 + 55 CPU
+# ticks at 100 a second, 61234 accepted and 2345 rejected time points.
 
 
 def run_post(folder):
     return post_script.run(POST, folder)
 
 
-def stage(tmp_path, case, waveform=True, schedule=True):
+def stage(tmp_path, case, waveform=True, schedule=True, log=True):
+    if log:
+        shutil.copy(CASES / "clock_switch_known_run.log", tmp_path / "run.log")
     if waveform:
         shutil.copy(CASES / f"clock_switch_{case}.txt", tmp_path / "clock_switch.txt")
     if schedule:
@@ -74,6 +77,62 @@ def test_worst_reset_case_a(tmp_path):
 def test_missing_reference_fails_the_limit(tmp_path):
     values = figures(run_post(stage(tmp_path, "no_ref")).stdout)
     assert values["reset_ref_periods"] > 3.0
+
+
+# ----------------------------------------------------------------------------
+# Run cost
+# ----------------------------------------------------------------------------
+def test_cost_known_answer(tmp_path):
+    result = run_post(stage(tmp_path, "known"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cpu_s"] == pytest.approx(124.0, abs=1e-6)
+    assert values["accepted_points"] == 61234
+    assert values["rejected_points"] == 2345
+    assert "warning" not in result.stderr
+
+
+def test_missing_log_keeps_the_figures(tmp_path):
+    result = run_post(stage(tmp_path, "known", log=False))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["min_pulse_ratio"] == pytest.approx(0.5, abs=1e-3)
+    assert "cpu_s" not in values and "accepted_points" not in values
+    assert "warning" in result.stderr and "run.log: no such file" in result.stderr
+
+
+def test_missing_cpu_line_is_reported(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "run.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("cpu_stat")]
+    path.write_text("\n".join(kept) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "cpu_s" not in values
+    assert values["rejected_points"] == 2345
+    assert values["reset_ref_periods"] == pytest.approx(2.575, abs=1e-3)
+    assert "no CPU time" in result.stderr
+
+
+def test_cpu_of_another_process_is_refused(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text().replace("(ngspice)", "(sh)"))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cpu_s" not in figures(result.stdout)
+    assert "not of ngspice" in result.stderr
+
+
+def test_garbled_cpu_line_is_reported(tmp_path):
+    stage(tmp_path, "known")
+    path = tmp_path / "run.log"
+    path.write_text(path.read_text().replace(" 12345 55", " 12345"))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cpu_s" not in figures(result.stdout)
+    assert "no CPU time" in result.stderr
 
 
 # ----------------------------------------------------------------------------

@@ -153,3 +153,74 @@ def test_bad_input_fails(tmp_path, case):
     assert result.returncode != 0
     assert result.stderr.startswith("divider_post:")
     assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Run statistics
+# ----------------------------------------------------------------------------
+def test_cpu_time_known():
+    # utime 12000 and stime 3000 ticks; the fields beside them differ, so a
+    # shifted field gives another answer
+    assert divider_post.cpu_seconds(CASES / "divider_cpu.txt", ticks=100) == pytest.approx(150.0)
+    assert divider_post.cpu_seconds(CASES / "divider_cpu.txt", ticks=250) == pytest.approx(60.0)
+
+
+def test_cpu_time_of_another_process_raises(tmp_path):
+    line = (CASES / "divider_cpu.txt").read_text().replace("(ngspice)", "(sh)")
+    (tmp_path / "stat.txt").write_text(line)
+    with pytest.raises(ValueError, match="CPU time of sh, not of ngspice"):
+        divider_post.cpu_seconds(tmp_path / "stat.txt", ticks=100)
+
+
+def test_time_points_known():
+    points = divider_post.time_points(CASES / "divider_points.txt")
+    assert points == {"time_points_accepted": 65911, "time_points_rejected": 1,
+                      "newton_iterations": 234714}
+
+
+@pytest.mark.parametrize("reader, case", [
+    (divider_post.cpu_seconds, "divider_cpu_garbled.txt"),
+    (divider_post.cpu_seconds, "divider_points.txt"),
+    (divider_post.cpu_seconds, "divider_missing.txt"),
+    (divider_post.time_points, "divider_points_garbled.txt"),
+    (divider_post.time_points, "divider_cpu.txt"),
+    (divider_post.time_points, "divider_missing.txt"),
+])
+def test_bad_statistics_raise(reader, case):
+    with pytest.raises(ValueError, match=case):
+        reader(CASES / case)
+
+
+def test_statistics_from_files(tmp_path):
+    write(tmp_path / "divider.txt", synthesize(SCHEDULE))
+    shutil.copy(CASES / "divider_cpu.txt", tmp_path / "divider_cpu.txt")
+    shutil.copy(CASES / "divider_points.txt", tmp_path / "divider_points.txt")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = figures(result.stdout)
+    assert values["cpu_s"] == pytest.approx(15000 / os.sysconf("SC_CLK_TCK"), rel=1e-5)
+    assert values["time_points_accepted"] == 65911
+    assert values["time_points_rejected"] == 1
+    assert values["newton_iterations"] == 234714
+    assert values["count_errors"] == 0
+
+
+@pytest.mark.parametrize("cpu, points, warning", [
+    (None, "divider_points.txt", "no CPU time"),
+    ("divider_cpu_garbled.txt", "divider_points.txt", "no CPU time"),
+    ("divider_cpu.txt", None, "no time point counts"),
+    ("divider_cpu.txt", "divider_points_garbled.txt", "no time point counts"),
+])
+def test_missing_statistics_warn(tmp_path, cpu, points, warning):
+    write(tmp_path / "divider.txt", synthesize(SCHEDULE))
+    for case, name in ((cpu, "divider_cpu.txt"), (points, "divider_points.txt")):
+        if case:
+            shutil.copy(CASES / case, tmp_path / name)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"divider_post: warning: {warning}" in result.stderr
+    values = figures(result.stdout)
+    assert values["count_errors"] == 0
+    assert ("cpu_s" in values) == (warning != "no CPU time")
+    assert ("time_points_accepted" in values) == (warning != "no time point counts")

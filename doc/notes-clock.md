@@ -79,14 +79,16 @@ The DCO source starts and stops only in its high phase, so the source never make
 | `reset_a_ref_periods`, `reset_b_ref_periods` | the same for each case |
 | `reset_min_pulse_ratio` | shortest pulse that overlaps either reset window, over the DCO period |
 | `power_mw` | switch supply while it passes the DCO clock (488 to 494 ns) |
+| `cpu_s` | CPU seconds of the ngspice process, from its `/proc` entry at the end of the transient |
+| `accepted_points`, `rejected_points` | time points of the transient, from `rusage` |
 
-A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms in `tests/cases/clock_switch_*`.
+A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. The three cost figures come from `run.log` and never fail a row. When a line is missing, the post script leaves its figure out and writes a warning to `post.log`. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms and a run log in `tests/cases/clock_switch_*`.
 
-The deck sets `reltol=1e-3` and a 3 ps largest step. On a 30 ns slice at tt the shortest pulse moved by 0.1 ps between 1 ps and 5 ps steps. The OSDI BSIM-CMG devices stop a transient with a time step too small at some edges once the largest step reaches 4 ps or more. The instant moves with any change of the deck or the corner, and no simulator option was found that removes it (section 4). The step therefore sets the cost: about 1.8 ms of CPU a time point at tt with the 93 devices of the deck, and one time point every 3 ps at least.
+The deck runs with the loop deck's options (trap, trtol 100 with xtrtol 100, abstol 1e-10, chgtol 1e-16, rshunt 1e9) and the header's reltol of 1e-4, under a 10 ps largest step. The OSDI BSIM-CMG devices stop a transient with a time step too small when a step crosses a fast edge, so the step is also held short where the runs stopped. The reference source is a repeating PWL whose 50 ps edges are cut into 10 ps pieces, and breakpoints follow each reference, `sel` and `rst_n` edge by 10, 20 and 40 ps. The DCO source keeps its own breakpoints at the ends of its 15 ps edges. Looser settings stopped the run (section 4), and the instant of a stop moves with any change of the deck or the corner.
 
 ## 3. Results
 
-All figures are from the schematic netlists (pre-layout) at the nominal `wire_cap` of 0.15 fF. The CPU times were taken while about six other simulations shared the eight cores, so they may read high.
+All figures are from the schematic netlists (pre-layout) at the nominal `wire_cap` of 0.15 fF unless stated otherwise. The CPU times were taken while about six other simulations shared the eight cores, so they may read high.
 
 ### 3.1 Reference buffer
 
@@ -112,21 +114,21 @@ The coarse sweep put the 50 % point between 0 and +0.25 ps at every corner. The 
 
 ### 3.3 Clock switch
 
-The following table lists the runs of the final schematic and `benches/clock_switch.sp`, each from `signoff sim signoff/parterre.toml clock_switch --corner CORNER -j 1` (run folders `build/sim/clock/CORNER_final`). The CPU time is that of the whole `signoff sim` command, taken while other simulations shared the eight cores.
+The following table lists the runs of the final schematic and `benches/clock_switch.sp`, each from `signoff sim signoff/parterre.toml clock_switch --corner CORNER -j 1` (run folders `build/sim/clock/CORNER_cpu`). The CPU time is the deck's own `cpu_s`, taken at a load average of 8 to 9 on the eight cores, so it may read high.
 
-| Corner | min_pulse_ratio | reset_ref_periods (a / b) | reset_min_pulse_ratio | power_mw | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 0.472 | 2.46 (2.10 / 2.46) | 7.99 | 0.220 | 369 |
-| ss_hot | 0.463 | 2.46 (2.10 / 2.46) | 0.484 | 0.193 | 322 |
-| ff_cold | 0.478 | 2.45 (2.09 / 2.45) | 7.99 | 0.246 | 381 |
+| Corner | min_pulse_ratio | reset_ref_periods (a / b) | reset_min_pulse_ratio | power_mw | CPU (s) | Time points, accepted / rejected |
+|---|---|---|---|---|---|---|
+| tt | 0.471 | 2.46 (2.10 / 2.46) | 7.99 | 0.220 | 284 | 105 720 / 12 862 |
+| ss_hot | 0.464 | 2.46 (2.10 / 2.46) | 0.483 | 0.193 | 222 | 97 833 / 8 095 |
+| ff_cold | 0.477 | 2.45 (2.09 / 2.45) | 7.99 | 0.246 | 266 | 115 795 / 18 399 |
 
-All three rows are met. `min_pulse_ratio` is at least 0.06 above its limit of 0.40, and the reference returns after at most 2.46 of the three periods allowed. The shortest pulses in the select window are ordinary DCO low pulses of 116 to 120 ps, spread over the run, so the switch adds no short pulse at any of the 64 timings and the figure is set by the duty cycle of the DCO path. At ss_hot the last DCO low pulse before the stop ends 14 ps after `rst_n` falls, which gives the 0.484 there. At tt and ff_cold it ends just before, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
+All three rows are met. `min_pulse_ratio` is at least 0.06 above its limit of 0.40, and the reference returns after at most 2.46 of the three periods allowed. The shortest pulses in the select window are ordinary DCO low pulses of 116 to 120 ps, spread over the run, so the switch adds no short pulse at any of the 64 timings and the figure is set by the duty cycle of the DCO path. At ss_hot the last DCO low pulse before the stop ends 14 ps after `rst_n` falls, which gives the 0.483 there. At tt and ff_cold it ends just before, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
 
-Earlier runs of the same deck without the wire load on the bench nets gave the same figures to 0.001 at 3 ps (run folders `build/sim/clock/CORNER_3p`). At a 4 ps step the deck gave 0.473 at tt and 0.464 at ss_hot (run folders `build/sim/clock/tt` and `build/sim/clock/ss_hot`), 0.1 ps of pulse width from the 3 ps runs, and stopped at ff_cold.
+The previous deck, with `reltol=1e-3`, the default trtol, plain pulse sources and a 3 ps largest step (run folders `build/sim/clock/CORNER_final`), gave `min_pulse_ratio` 0.472, 0.463 and 0.478, within 0.4 ps of pulse width of the table, and reset figures within 0.001 of it. That deck took 369, 322 and 381 CPU seconds of `signoff sim` under similar load, with about 197 000 time points at tt.
 
-With the wire load doubled (`signoff sim ... --corner ss_hot --at wire_cap=0.3e-15`, run folder `build/sim/clock/ss_hot_wire2`), ss_hot gave `min_pulse_ratio` 0.447, `reset_ref_periods` 2.46 (2.11 / 2.46), `reset_min_pulse_ratio` 0.477 and 0.194 mW in 325 CPU seconds. The shortest pulses are again ordinary DCO low pulses (112 ps), so the doubled wire load moves the margin from 0.063 to 0.047. tt and ff_cold were not run with the doubled load.
+With the wire load doubled (`--at wire_cap=0.3e-15`, run folder `build/sim/clock/ff_cold_wire2_cpu`), ff_cold gave `min_pulse_ratio` 0.471, `reset_ref_periods` 2.45 (2.10 / 2.45), `reset_min_pulse_ratio` 7.99 and 0.248 mW, with 118 430 accepted and 18 789 rejected time points in 220 CPU seconds. The previous deck gave 0.447 at ss_hot with the doubled load (run folder `build/sim/clock/ss_hot_wire2`), a margin of 0.047. tt and ss_hot were not run with the doubled load on this deck.
 
-The bench costs 5.4 to 6.4 CPU minutes a corner, against 3 minutes in the plan, and is not yet within it. Each time point costs about 1.8 ms, and a 3 ps step needs at least 170 000 points over the 509 ns of the deck. The 64 switches cannot take much less than 420 ns, since each one waits for one or two reference edges on the reference side, so the budget needs a larger step, which the device model does not allow today (section 4).
+The bench costs 3.7 to 4.7 CPU minutes a corner against 3 in the plan, and is not yet within it. A time point costs 2.0 to 2.4 ms with the 93 devices of the deck under that load, and the DCO edges set most of the steps. The 64 switches need about 420 ns, since the slowest ones wait 1.5 reference periods and 1.5 DCO periods (6.45 ns at every corner), so the budget needs about 40 % fewer time points than the runs above. The schedule gives much less than that. A spacing of 6.867 ns spreads the toggles almost as evenly (widest gap 1.14 of an even spacing against the reference, 1.36 against the DCO) and saves 4 %, and starting the toggles and reset case b one reference period sooner saves 2 %. A larger step or a looser truncation control stops the run (section 4).
 
 ### 3.4 CPU of a 20 ns slice
 
@@ -148,4 +150,6 @@ The clock switch deck is listed with its whole runs in section 3.3.
 6. Toggles first spaced 9.066 ns apart fell on only 16 distinct reference phases, in groups of four. The step was changed to 9.0145 ns.
 7. In the `.control` blocks, `>` in a `let` is taken as an output redirect, so the comparisons use `gt` and `lt`, and `vdd` names the node vector rather than the parameter, so the decks read `v(vdd)[0]`.
 8. The lean switch first used latches of a single pass transistor (NMOS on the high phase, PMOS on the low phase), which need no clock inverters. An NMOS pass cannot write a 1 against a keeper at 0.7 V: the first reference latch stopped at 0.24 V with its input pulled down to 0.47 V. A longer keeper alone does not help, because an ASAP7 fin carries 43 uA at l = 20 nm, 35 uA at 40 nm and 25 uA at 80 nm (tt, 0.7 V). The latches now use transmission gates with 2-fin passes and writers, and keepers of one fin at 80 nm.
-9. Largest steps of 4 ps and more stop the switch bench with a time step too small at some edges, always reported at the kit inverter that drives the reference. A 4 ps step passed tt and ss_hot and stopped ff_cold at 42 ns, a 5 ps step stopped ff_cold at 2.3 ns and a 10 ps step stopped tt. The same stop occurs with two project devices alone (a 6-fin inverter driving the gate of an 8-fin PMOS from a 50 ps pulse), where it came and went with the corner, the step, `rshunt`, gear integration, `gmin`, `itl4`, `trtol` and `reltol`, with no setting that removed it. An inverter driving only a capacitor never stopped. The bench runs at 3 ps.
+9. Largest steps of 4 ps and more stopped the switch bench with `reltol=1e-3` and a time step too small at some edges, always reported at the kit inverter that drives the reference. A 4 ps step passed tt and ss_hot and stopped ff_cold at 42 ns, a 5 ps step stopped ff_cold at 2.3 ns and a 10 ps step stopped tt. The same stop occurs with two project devices alone (a 6-fin inverter driving the gate of an 8-fin PMOS from a 50 ps pulse), where it came and went with the corner, the step, `rshunt`, gear integration, `gmin`, `itl4`, `trtol` and `reltol`, with no setting that removed it. An inverter driving only a capacitor never stopped.
+10. The stop is reported at `xref_a.n_m0_d` whatever starts it, and an INVx1 reference driver stopped at the same instant as the INVx2. With the loop deck's options and a 10 ps step the run stopped on a reference edge at ff_cold (2.3 ns). With trtol 300 it also stopped 20 ps after a `sel` edge (41.6 ns) and, once both were guarded by breakpoints, at a switch-over at 52.58 ns, where the last time points show `en_dco_b` falling by 0.33 V in one 4 ps step while the reference driver was at rest. Once a step fails, ngspice cuts the step down to its minimum and stops. A step that crosses a fast edge must therefore be avoided rather than repaired. With breakpoints on the reference edges at least, trtol 200, a 25 ps step, and trtol 300 with reltol 3e-4 or 1e-3, with `xmu=0.3` or with gear integration each stopped at tt or ff_cold within 55 ns. trtol 300 with reltol 3e-5 passed 60 ns at ff_cold at the same CPU a simulated ns as the deck's settings, and trtol 7 with chgtol 1e-16 passed a 40 ns slice at tt at 2.6 times that CPU. Clock sources shaped by `tanh` of a sine, which have no breakpoints, stopped at the first DCO edges. The deck runs at trtol 100 with the breakpoints of section 2.2, which passed all three corners and the doubled wire load at ff_cold.
+11. ngspice's `rusage` in this build reports wall time, under the names "Total elapsed time" and "Total analysis time": a run that shared its core with another process reported 1.96 s for 0.97 s of CPU. The deck therefore reads the CPU ticks of its own ngspice process from `/proc` through `shell`. ngspice substitutes every `$` in a `shell` line, even quoted, and splits words at commas, so the line uses neither.

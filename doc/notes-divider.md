@@ -67,18 +67,24 @@ In the loop the logic launches the modulus on the falling edge of clk_ref, about
 
 ## 5. Results
 
-All figures are from the schematic (pre-layout). The bench benches/divider.sp drives the divider at 6.0 GHz through two kit inverters, drives the modulus through kit INVx1 inverters and loads div_out with an INVx2. Each of these nets and the clock carries a wire_cap capacitor for its route. The bench runs every modulus from 8 to 31 for two periods in rising order, with 16, 15, 16, 15 in place of the pairs of 15 and 16 as in the loop, and then jumps from 31 to 8. Every other word is launched 120 ps after a div_out edge and the others 120 ps before the edge that takes them, so the word pins change between 118 and 128 ps from the nearest div_out edge at every corner. The post script checks each period against the word taken two edges before it, within 0.05 input periods. It counts as an error a word that moves within 50 ps of its capture edge, a modulus checked fewer than two times, and a div_out edge that follows a falling clk edge more closely than a rising one.
+All figures are from the schematic (pre-layout). The bench benches/divider.sp drives the divider at 6.0 GHz from a sine source through two kit inverters (INVx2 and INVx4), drives the modulus through kit INVx1 inverters and loads div_out with an INVx2. Each net between these cells and the divider carries a wire_cap capacitor for its route.
 
-The deck simulates 167.6 ns (a 6 ns alignment run and 161.6 ns counted) with the loop's simulator options (spice/loop_options.sp) and a 2.5 ps step cap. The following table gives the `signoff sim` runs of the divider bench at each corner, with tspc23_end and mmd_word in the library cells, and one run at ss_hot with the wire load doubled (`--at wire_cap=0.3e-15`). The run time is the wall time of one ngspice thread, taken from the run folder's file dates.
+The bench is one transient. It pauses on the first rising edge of div_out after 4.5 ns, which takes the word 8, places the word schedule on that edge and runs 158.97 ns past it. The words rise from 9 to 31 for two periods each, with 16, 15, 16, 15 in place of the pairs of 15 and 16 as in the loop, and then jump from 31 to 8, so modulus 8 is counted once at the start and twice at the end. Every other word is launched 120 ps after a div_out edge and the others 120 ps before the edge that takes them, so the word pins change between 118 and 132 ps from the nearest div_out edge at every corner. The post script checks each period against the word taken two edges before it, within 0.05 input periods. It counts as an error a word that moves within 50 ps of its capture edge, a modulus checked fewer than two times, and a div_out edge that follows a falling clk edge more closely than a rising one.
 
-| Corner | count_errors | Periods checked | Moduli checked | clk to div_out (ps) | Shortest high (ps) | Run time (s) |
-|---|---|---|---|---|---|---|
-| tt                  | 0 | 51 | 24 | 21.1 | 849 | 307 |
-| ss_hot              | 0 | 51 | 24 | 27.5 | 855 | 301 |
-| ff_cold             | 0 | 51 | 24 | 17.2 | 845 | 328 |
-| ss_hot, 2 wire_cap  | 0 | 52 | 24 | 31.5 | 863 | 285 |
+The deck runs with the loop's simulator options (spice/loop_options.sp) and a 2.5 ps step cap. After the count it writes its accepted and rejected time points and Newton iterations (rusage) and a copy of the kernel's account of its own ngspice process. The post script prints them as time_points_accepted, time_points_rejected, newton_iterations and cpu_s (user plus system time). A missing or unreadable statistics file draws a warning from the post script and leaves the count standing.
 
-The same deck run by plain ngspice at tt took 304 CPU s (/usr/bin/time, one thread). Without the seven bench wire capacitors it took 291 s at tt, 382 s at ss_hot and 343 s at ff_cold. A corner therefore costs five to six and a half CPU minutes, four times less than the previous version's deck but above the budget of 2 minutes a corner. The step cap sets it (section 7, item 7): the run takes about 430 time points a simulated nanosecond, 3.4 Newton iterations a point and about 1.2 ms an iteration.
+The following table gives the `signoff sim` runs of the divider bench, one at each corner and one at ss_hot with the wire load doubled (`--at wire_cap=0.3e-15`).
+
+| Corner | count_errors | Periods checked | Moduli checked | clk to div_out (ps) | Shortest high (ps) | Simulated (ns) | Time points | Newton iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt                 | 0 | 49 | 24 | 20.8 | 850 | 164.08 | 65782 | 234259 | 247 |
+| ss_hot             | 0 | 50 | 24 | 27.1 | 856 | 164.76 | 66054 | 228545 | 194 |
+| ff_cold            | 0 | 49 | 24 | 16.9 | 846 | 164.07 | 65786 | 236128 | 229 |
+| ss_hot, 2 wire_cap | 0 | 50 | 24 | 30.8 | 865 | 164.43 | 65922 | 226921 | 291 |
+
+Every run rejected one time point. At ss_hot the chain's second start-up cycle is 8 input periods long, where it is 12 at the other corners, so one more edge falls before the alignment edge and modulus 8 is checked once more.
+
+The runs shared the machine with other simulations on most of its eight cores, and the CPU time of one Newton iteration ranged from 0.85 ms (ss_hot) to 1.28 ms (the doubled wire load) with the load on the machine. The iteration counts do not depend on it. A corner therefore costs three and a quarter to five CPU minutes against the budget of 2 minutes, which is not met. The step cap sets it: the run takes 401 time points a simulated nanosecond and 3.5 Newton iterations a point for the 156 BSIM-CMG devices of the divider and its drivers, and a reltol of 1e-3 in place of 1e-4 saved only 5 % of the iterations (plain ngspice, first 20 ns at tt). The previous deck, with a pulse clock and a separate alignment run, took 81168 time points and 304 CPU s at tt. Section 7, item 7, gives what a larger step cap would need.
 
 The power of this version was not measured.
 
@@ -97,8 +103,9 @@ A cell whose clock phase is inverted still divides a fixed modulus correctly, so
 3. A cycle model of the chain showed that the usual range extension, which forces cell 2's request high while cell 3 runs free, gives a wrong first cycle on a crossing between 15 and 16, because cell 3's phase is arbitrary when it rejoins. Cell 3 now holds its mod_out high and its prescaler stopped while out of the chain.
 4. A bare Vaucher chain reads its bits from seven input periods before the end of the cycle to the end, and at 4 GHz the logic's launch lands inside that span. The word latches fix it.
 5. With one-fin evaluate devices in the last cell, its held mod_out dipped to 0.17 V at each clock edge, because the third stage pulled down before the second had discharged. The evaluate pair now has two fins and the third-stage pulldown one.
-6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench now aligns to the first edge after 4.5 ns.
-7. A 5 ps step cap with the default trtol cut the CPU time by a third at tt and by half at ss_hot with the same counts, but at ff_cold it aborted with "timestep too small" inside the first clock driver, and so did a 4 ps cap. Gear integration, rshunt, 25 ps source edges, a sine source and an INVx1 first driver did not help at 5 ps. The bench keeps the loop's 2.5 ps cap.
+6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench now aligns to the first edge after 4.5 ns. The start-up cycles also depend on the clock source, and with the sine that edge falls at 5.11 ns at tt and ff_cold and at 5.79 ns at ss_hot (5.46 ns with the doubled wire load), so the run length follows the edge.
+7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck keeps the loop's 2.5 ps cap and the CPU budget is not met.
+8. In this ngspice (45) `rusage time` ("Total analysis time") is wall time: a run that shared its core with a busy process reported 12.9 s against 6.3 s of user CPU. The deck copies /proc/PID/stat of its own ngspice process instead, and the post script adds its utime and stime. The shell finds the process as its parent (PPID), and the dollar sign reaches it through a variable because ngspice expands $PPID itself.
 
 ## 8. References
 
