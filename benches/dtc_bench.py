@@ -37,7 +37,8 @@ F_HIGH      = 3.996e9
 PERIOD      = dtc_post.PERIOD
 FIRST_EDGE  = dtc_post.FIRST_EDGE
 EDGE        = "20p"
-STEP_MAX    = "2p"
+STEP_MAX    = "20p"
+STEP_RETRY  = "10p"                 # largest step of a transient rerun after an abort
 CARRIES     = [127, 128, 255, 256, 383, 384]
 NOMINAL_CODES = [0, 64, 192, 320, 448, 511] + CARRIES
 
@@ -48,6 +49,12 @@ MISMATCHED  = ("bias", PAIR_CELL)   # cells whose every device gets an offset
 
 class BenchError(Exception):
     pass
+
+
+class Aborted(BenchError):
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 # ----------------------------------------------------------------------------
@@ -242,8 +249,10 @@ xdtc vdtc vss vbn_dtc ref_in div_in
 + {code_d}
 + ref_dly div_dly pddtc
 {wide}
-* rshunt gives the open bottom plates of the bank a DC path
-.options method=trap rshunt=1e12
+* rshunt gives the open bottom plates of the bank a DC path. With the default
+* abstol the detector's decision fails to converge at any step above 2 ps, so
+* abstol and chgtol are those of the loop deck.
+.options method=trap rshunt=1e12 abstol=1e-10 chgtol=1e-16
 """
 
 WIDE = """
@@ -303,15 +312,16 @@ TRANSIENT = """
 {detectors}
 
 * ----------------------------------------------------------------------------
-* Initial condition
+* Operating point
 * ----------------------------------------------------------------------------
-* With the detector in the deck the operating point fails at ff_cold, although
-* the pair and the detector each converge alone, so the run starts with uic
-* from the operating point of each, computed apart.
+* From the default start the operating point of the whole deck fails at
+* ff_cold, so it starts from those of the pair and of the detector, computed
+* apart. A uic start would leave the internal nodes of every device at 0 V,
+* and the delays would then drift by several ps over the first periods.
 .include "{initial}"
 
 .control
-tran 1p {stop} 0 {step} uic
+tran 1p {stop} 0 {step}
 if length(time) < 2
   echo "dtc: transient produced no points"
   quit 1
@@ -354,14 +364,21 @@ def node_voltages(log):
     return values
 
 
-def ic_lines(values):
-    return "\n".join(".ic v(%s)=%.9e" % (node, value) for node, value in sorted(values.items()))
+def nodeset_lines(values):
+    return "\n".join(".nodeset v(%s)=%.9e" % (node, value)
+                      for node, value in sorted(values.items()))
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation interrupted"
                    r"|^error|\berror:|fatal|cannot|could not|no such|singular matrix)",
                    re.I | re.M)
+
+
+STOPPED = re.compile(r"(timestep too small|simulation\(s\) aborted|transient stopped early)",
+                     re.I)
 
 
 def ngspice(run_dir, name, text):
@@ -374,11 +391,14 @@ def ngspice(run_dir, name, text):
         done = subprocess.run(["bash", "-c", 'TIMEFORMAT="cpu %U %S"; time ngspice -b "$0"',
                                path], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
+    cpu = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", text, re.M)
     fatal = FATAL.search(text)
     if done.returncode != 0 or fatal or "run_complete" not in text:
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
-        raise BenchError("%s failed (%s); see %s" % (name, reason, log))
-    cpu = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", text, re.M)
+        message = "%s failed (%s); see %s" % (name, reason, log)
+        if cpu and STOPPED.search(text):
+            raise Aborted(message, float(cpu[-1][0]) + float(cpu[-1][1]))
+        raise BenchError(message)
     if not cpu:
         raise BenchError("%s: no CPU time in %s" % (name, log))
     return float(cpu[-1][0]) + float(cpu[-1][1])
@@ -404,10 +424,7 @@ def run(env, name, label, seed, codes, wide=False, guess=None):
     # operating point of the pair, then of the detector at its input levels
     # Some seeds give no operating point at ff_cold from the default start, so a
     # seed starts from the node voltages of the mismatch-free pair.
-    nodesets = ""
-    if guess:
-        nodesets = "\n".join(".nodeset v(%s)=%.9e" % (node, value)
-                              for node, value in sorted(guess.items())) + "\n"
+    nodesets = nodeset_lines(guess) + "\n" if guess else ""
     cpu = ngspice(run_dir, name + "_op", "dtc pair operating point, %s\n%s%s%s"
                   % (label, body, nodesets, OPERATING_POINT))
     pair = node_voltages(os.path.join(run_dir, name + "_op.log"))
@@ -430,17 +447,31 @@ def run(env, name, label, seed, codes, wide=False, guess=None):
                 initial[instance + node[len("xbbpd"):]] = value
             elif node in renames:
                 initial[renames[node]] = value
-    initial_path = os.path.join(run_dir, name + "_ic.sp")
+    initial_path = os.path.join(run_dir, name + "_nodeset.sp")
     with open(initial_path, "w") as handle:
-        handle.write(ic_lines(initial) + "\n")
+        handle.write(nodeset_lines(initial) + "\n")
 
     vectors = "v(ref_in) v(ref_dly) v(div_in) v(div_dly) v(vdtc) i(vdtc)"
     if wide:
         vectors += " v(wide_in) v(wide_dly)"
-    cpu += ngspice(run_dir, name, "dtc pair, %s\n%s%s" % (label, body, TRANSIENT.format(
-        detectors="\n".join(lines), initial=initial_path, step=STEP_MAX,
-        stop="%.6g" % (FIRST_EDGE + len(codes) * PERIOD - 0.5e-9),
-        edges=name + "_edges.txt", vectors=vectors)))
+    # A 20 ps step occasionally fails to converge through an edge, and the
+    # same deck then runs at 10 ps. Both runs count in the CPU time.
+    for step in (STEP_MAX, STEP_RETRY):
+        deck = "dtc pair, %s\n%s%s" % (label, body, TRANSIENT.format(
+            detectors="\n".join(lines), initial=initial_path, step=step,
+            stop="%.6g" % (FIRST_EDGE + len(codes) * PERIOD - 0.5e-9),
+            edges=name + "_edges.txt", vectors=vectors))
+        try:
+            cpu += ngspice(run_dir, name, deck)
+            break
+        except Aborted as error:
+            if step == STEP_RETRY:
+                raise
+            cpu += error.cpu
+            os.replace(os.path.join(run_dir, name + ".log"),
+                       os.path.join(run_dir, name + "_aborted.log"))
+            print("dtc: %s aborted at a %s step, rerun at %s" % (name, step, STEP_RETRY),
+                  file=sys.stderr)
     return os.path.join(run_dir, name + "_edges.txt"), cpu, devices, pair
 
 
@@ -517,6 +548,8 @@ def main():
                       % (seed, devices, cpu), file=sys.stderr)
     except (BenchError, ValueError) as error:
         sys.exit("dtc_bench: %s" % error)
+    print("dtc: %s, %.1f s CPU in %d runs" % (corner, total_cpu, 1 + len(seeds)),
+          file=sys.stderr)
 
     for seed, figures in results:
         for key in ("inl_pp_ps", "inl_high_ps", "range_ps", "step_ps", "dynamic_error_ps"):

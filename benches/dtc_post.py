@@ -15,7 +15,7 @@ PERIOD     = 4e-9
 FIRST_EDGE = 2e-9
 FULL_CODE  = dtc_map.FULL_CODE
 SPAN       = 500e-12
-WARM       = 10                     # periods at WARM_CODE before the sweep
+WARM       = 1                      # periods at WARM_CODE before the sweep
 WARM_CODE  = 256
 PAIR       = ("time", "v(ref_in)", "v(ref_dly)", "v(div_in)", "v(div_dly)", "v(vdtc)",
               "i(vdtc)")
@@ -29,9 +29,9 @@ class PostError(ValueError):
 # ----------------------------------------------------------------------------
 # Schedule
 # ----------------------------------------------------------------------------
-# The mirror node of each branch and the bias settle over about ten periods
-# after the start, because the periodic kick of the ramp source moves them by
-# a few millivolts from the operating point. The sweep waits them out.
+# The first conversion follows the start from the operating point, and the
+# detector's first decision sets its state. One period at a fixed code keeps
+# both out of the sweep.
 def schedule(static, dynamic=()):
     """Code of every period: warm-up, static sweep, then the dynamic codes."""
     return [WARM_CODE] * WARM + list(static) + list(dynamic)

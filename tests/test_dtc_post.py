@@ -71,10 +71,11 @@ def branches(codes, bow=0.0, shift=None):
     return ref, div
 
 
-def seed_run(tmp_path, bow=0.0, dynamic_shift=0.0):
+def seed_run(tmp_path, bow=0.0, dynamic_shift=0.0, warm_shift=0.0):
     static = dtc_bench.seed_codes(LOW, HIGH, INNER)
     codes = dtc_post.schedule(static, dtc_bench.dynamic_codes(LOW, HIGH))
     shift = np.zeros(len(codes))
+    shift[:dtc_post.WARM] = warm_shift
     shift[dtc_post.WARM + len(static):] = dynamic_shift
     ref, div = branches(codes, bow, shift)
     path = tmp_path / "seed_edges.txt"
@@ -210,6 +211,18 @@ def test_seed_dynamic_shift(tmp_path):
     figures = dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
     assert figures["dynamic_error_ps"] == pytest.approx(0.7, abs=0.01)
     assert figures["inl_pp_ps"] < 0.01
+
+
+def test_seed_leaves_out_the_warm_up(tmp_path):
+    # a 5 ps offset in the warm-up periods must not reach the sweep
+    run, codes, count = seed_run(tmp_path, bow=4e-12, dynamic_shift=0.7e-12,
+                                 warm_shift=5e-12)
+    figures = dtc_post.seed_figures(run, codes, count, PLAN, 2.0e9, 3.996e9)
+    static = codes[dtc_post.WARM:dtc_post.WARM + count]
+    assert figures["inl_pp_ps"] == pytest.approx(
+        bow_inl(4e-12, LOW, HIGH, static) * 1e12, abs=0.01)
+    assert figures["dynamic_error_ps"] == pytest.approx(0.7, abs=0.01)
+    assert figures["range_ps"] == pytest.approx(STEP * 511 * 1e12, abs=0.01)
 
 
 def test_seed_without_full_scale_fails(tmp_path):
@@ -348,6 +361,39 @@ def test_node_voltages(tmp_path):
     log.write_text("Doing analysis\nref_dly = 1.2e-08\nxdtc.xref.x = 3.0e-09\n"
                    "n.xbias.n1#t = 2.0e-01\nvdd#branch = -1e-05\n")
     assert dtc_bench.node_voltages(str(log)) == {"ref_dly": 1.2e-08, "xdtc.xref.x": 3e-09}
+
+
+def fake_ngspice(monkeypatch, log):
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log)
+        return dtc_bench.subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(dtc_bench.subprocess, "run", run)
+
+
+def test_ngspice_returns_its_cpu(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "run_complete\ncpu 1.5 0.25\n")
+    assert dtc_bench.ngspice(str(tmp_path), "deck", "* deck\n") == pytest.approx(1.75)
+
+
+def test_ngspice_abort_with_exit_zero_is_an_abort(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 2.2e-09\n"
+                              "tran simulation(s) aborted\ncpu 2.0 0.5\n")
+    with pytest.raises(dtc_bench.Aborted, match="deck failed") as caught:
+        dtc_bench.ngspice(str(tmp_path), "deck", "* deck\n")
+    assert caught.value.cpu == pytest.approx(2.5)
+
+
+def test_ngspice_error_is_not_rerun(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Error: no such vector v(x)\nrun_complete\ncpu 1.0 0.0\n")
+    with pytest.raises(dtc_bench.BenchError) as caught:
+        dtc_bench.ngspice(str(tmp_path), "deck", "* deck\n")
+    assert not isinstance(caught.value, dtc_bench.Aborted)
+
+
+def test_nodeset_lines():
+    lines = dtc_bench.nodeset_lines({"xdtc.xref.vbp": 0.3883, "ref_dly": 1e-8}).splitlines()
+    assert lines == [".nodeset v(ref_dly)=1.000000000e-08",
+                     ".nodeset v(xdtc.xref.vbp)=3.883000000e-01"]
 
 
 def test_operating_point_without_voltages_fails(tmp_path):

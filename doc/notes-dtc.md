@@ -8,7 +8,7 @@
 
 Once `out` is set, the ramp source is cut and `x` is cleared while `in` is still high. The latch holds `out` high until `in` falls, which precharges it again and resets `x` through the input inverter. Because `x` sits at vss both before a conversion and after it, the bottom plates of the open switches sit at about vss when the codes move, and a code launched on the falling reference edge cannot pull `x` through the bank or disturb `out`, even if the divider input is still high at that instant.
 
-The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 4 fins matched to the bias diode feeds a pmos diode of 4 fins, and the 192-fin source copies it 48 times. The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
+The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 64 fins and 160 nm, twice the bias diode, feeds a pmos diode of 8 fins, and the 192-fin source copies it 24 times. The mirror devices are wide and long because their threshold offsets set the spread of the ramp current between parts (section 4.3). The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
 
 The cell has 28 devices. The following table lists its ports in netlist order.
 
@@ -34,9 +34,9 @@ The gain word at a corner is round(128 · T_dco / s), where s is the differentia
 
 ### 1.3 Bias
 
-The DTC current is taken from a beta-multiplier in weak inversion (4 and 32 fins, 65 kΩ), whose current is proportional to absolute temperature over the resistor. The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. Six copies of the core current (12 fins) feed the `vbn_dtc` diode, and a further four copies (8 fins) are added through a pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps.
+The DTC current is taken from a beta-multiplier in weak inversion (32 and 256 fins, 16.25 kΩ), whose current is proportional to absolute temperature over the resistor. Its pmos mirror has 8 fins of 160 nm on each side. The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. The `vbn_dtc` diode (32 fins, 160 nm) takes 1.5 core currents through a 12-fin pmos of 160 nm, and one further core current (8 fins, 160 nm) is added through a pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps. The core and the two legs feed nothing but `vbn_dtc`.
 
-A resistor of 2 MΩ from `en` and an 8-fin sense device form the start-up circuit, which injects current into the core only while the core is off. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded. The current drawn by the bias and two branches is then leakage alone (29 nA at tt, 0.9 uA at ss_hot, from an operating point with `en` low). `vbp_ring` is the inverse of `en`, so the ring headers are fully on when enabled and off otherwise.
+A resistor of 2 MΩ from `en` and a 64-fin sense device, twice the core diode, form the start-up circuit, which injects current into the core only while the core is off. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded. `vbp_ring` is the inverse of `en` (N1 and N2, unchanged by the resizing of section 6, item 16), so the ring headers are fully on when enabled and off otherwise.
 
 The following table lists the bias ports in netlist order.
 
@@ -50,13 +50,23 @@ The following table lists the bias ports in netlist order.
 
 ## 2. Bias levels
 
-The levels below come from the schematic netlists (pre-layout) with one bias cell loaded by two `vsdtc` branches, `en` rising at 10 ns and the run ending at 1.2 us (run folder `settle.sp`). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value. The current is that of the bias and the two branch mirrors with no edges applied.
+The levels below are the operating points of the mismatch-free pair in the dtc bench (schematic netlists, pre-layout, run folders `build/sim/dtc/final_tt`, `final_ss_hot` and `final_ff_cold`, file `nominal/nominal_op.log`). The current is that of the bias and the two branch mirrors with no edges applied.
 
-| Corner | `vbn_dtc` (V) | `vbp` in `vsdtc` (V) | `vbp_ring` (V) | Current (uA) | Settling (ns) |
-|---|---|---|---|---|---|
-| tt | 0.321 | 0.351 | 0.000 | 31.3 | 94 |
-| ss_hot | 0.333 | 0.311 | 0.000 | 38.2 | 113 |
-| ff_cold | 0.314 | 0.385 | 0.000 | 29.5 | 73 |
+| Corner | `vbn_dtc` (V) | `vbp` in `vsdtc` (V) | `vbp_ring` (V) | Current (uA) |
+|---|---|---|---|---|
+| tt | 0.278 | 0.355 | 0.000 | 53.0 |
+| ss_hot | 0.272 | 0.316 | 0.000 | 63.1 |
+| ff_cold | 0.281 | 0.388 | 0.000 | 49.2 |
+
+The settling from `en` and the current with `en` low come from a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the two kit drivers.
+
+| Corner | Settling (ns) | Current with `en` low |
+|---|---|---|
+| tt | 64 | 50 nA |
+| ss_hot | 74 | 1.25 uA |
+| ff_cold | 52 | 5.6 nA |
+
+The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA at ss_hot with `en` low. The operating point with `en` low at ff_cold now needs ngspice's transient operating point (section 6, item 19).
 
 ## 3. Bench
 
@@ -64,7 +74,9 @@ The levels below come from the schematic netlists (pre-layout) with one bias cel
 
 Mismatch is drawn on every device of both branches and of the bias. Each device gets `delvtrand` = vt_sigma/sqrt(nfin) times a Gaussian draw, with vt_sigma taken from the corner parameters and the draws made in netlist order from the seed. The sign-off seeds are 1, 2, 3 and 4. The detector, the drivers and the wide branch carry no mismatch.
 
-With the detector in the deck the operating point fails at ff_cold (section 6, item 12). Every run therefore starts from two operating points computed apart, one of the pair, its bias and its drivers, and one of the detector alone at the input levels of the first, and the transient starts with uic from both. The operating point of a seed starts from the node voltages of the mismatch-free pair (item 15). The mirror nodes then take about ten periods to reach their periodic level (item 13), so every run holds code_d = 256 for ten warm-up periods before it measures.
+From the default start the operating point of the whole deck fails at ff_cold (section 6, item 12). Every run therefore computes two operating points apart, one of the pair, its bias and its drivers, and one of the detector alone at the input levels of the first, and the transient computes its own operating point from both as `.nodeset`. The operating point of a seed's pair starts from the node voltages of the mismatch-free pair (item 15). Every run holds code_d = 256 for one period, so that the first conversion and the detector's first decision stay out of the sweep.
+
+The transient runs with trapezoidal integration, a largest step of 20 ps, abstol 1e-10 and chgtol 1e-16 (item 17). A run that aborts is run again with a 10 ps step, and the CPU time of both counts.
 
 The mismatch-free run sweeps code_d over the codes in the table below. Its differential step s is the least-squares slope of `div_dly - ref_dly` against x over the swept codes inside the 2.0 GHz window, iterated until the window holds still. The gain words and windows at 2.0 and 3.996 GHz follow from s through the logic's map (section 1.2). A third branch with its own bias at `dtc_wide = 1`, loaded by a second detector, runs the same sweep, and its INL over its own centred 500 ps window is the reference of `inl_ratio`.
 
@@ -72,13 +84,13 @@ Each seed run sweeps its static codes in ascending order and then changes the co
 
 The following table lists the codes of each run.
 
-| Run | code_d, after ten periods at 256 |
+| Run | code_d, after one period at 256 |
 |---|---|
 | mismatch-free | 0, 64, 127, 128, 192, 255, 256, 320, 383, 384, 448, 511 |
 | seed, static | 0, both ends of both windows, 127, 128, 192, 255, 256, 320, 383, 384, 511 |
 | seed, dynamic | 256, 255, upper end, lower end of the 2.0 GHz window |
 
-The bench prints the figures in the following table, each seed's own figures with the prefix `seedN_`, and the worst seed's under the names below.
+The bench prints the figures in the following table, each seed's own figures with the prefix `seedN_`, and the worst seed's under the names below. Its log also gives the CPU time of each run and of the whole bench at the corner.
 
 | Figure | Meaning |
 |---|---|
@@ -94,7 +106,7 @@ The bench prints the figures in the following table, each seed's own figures wit
 | `power_mw` | power of the pair and its bias over the sweep, greatest seed |
 | `cpu_s` | CPU seconds of every ngspice run of the bench |
 
-The dynamic error is taken on the differential delay, because the detector sees only that. Both branches drift together after the start, and this common drift would otherwise be counted as a code error.
+The dynamic error is taken on the differential delay, because the detector sees only that.
 
 `make dtc-seeds` runs the same bench over seeds 1 to 64 at tt.
 
@@ -102,92 +114,131 @@ The dynamic error is taken on the differential delay, because the detector sees 
 
 ### 4.1 Sign-off seeds
 
-The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc/tt`, `build/sim/dtc/ss_hot` and `build/sim/dtc/ff_cold`).
+The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc/final_tt`, `build/sim/dtc/final_ss_hot` and `build/sim/dtc/final_ff_cold`).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `step_ps` | 1.505 | 1.572 | 1.347 | |
-| `gain_word_2000` | 42533 | 40703 | 47509 | |
-| 2.0 GHz window (x) | 89 to 422 | 97 to 414 | 70 to 441 | |
-| `gain_word_3996` | 21288 | 20372 | 23778 | |
-| 3.996 GHz window (x) | 172 to 339 | 176 to 335 | 163 to 348 | |
-| `inl_pp_ps` | 2.25 | 2.28 | 2.40 | 4.0 or less, met |
-| `inl_high_ps` | 1.79 | 1.35 | 1.94 | |
-| `range_ps` | 574.1 | 680.7 | 458.6 | 500 or more, missed at ff_cold |
-| `inl_branch_ps` | 4.31 | 3.90 | 3.25 | |
-| `inl_ratio` | 0.521 | 0.585 | 0.740 | 0.5 or less (stretch), missed |
-| `dynamic_error_ps` | 0.19 | 0.21 | 0.25 | 1.0 or less, met |
-| `power_mw` | 0.073 | 0.076 | 0.072 | |
+| `step_ps` | 1.577 | 1.632 | 1.433 | |
+| `gain_word_2000` | 40593 | 39207 | 44649 | |
+| 2.0 GHz window (x) | 97 to 414 | 102 to 409 | 81 to 430 | |
+| `gain_word_3996` | 20317 | 19623 | 22347 | |
+| 3.996 GHz window (x) | 176 to 335 | 179 to 332 | 168 to 343 | |
+| `inl_pp_ps` | 2.44 | 2.62 | 2.55 | 4.0 or less, met |
+| `inl_high_ps` | 2.05 | 1.53 | 2.03 | |
+| `range_ps` | 660.6 | 742.0 | 554.7 | 500 or more, met |
+| `inl_branch_ps` | 4.61 | 3.94 | 3.53 | |
+| `inl_ratio` | 0.529 | 0.666 | 0.723 | 0.5 or less (stretch), missed |
+| `dynamic_error_ps` | 0.19 | 0.13 | 0.27 | 1.0 or less, met |
+| `power_mw` | 0.087 | 0.093 | 0.086 | |
+| `cpu_s` | 253 | 267 | 315 | 360 or less (plan budget), met |
 
 The following table gives the figures of each seed. The step is the seed's own slope over the corner's 2.0 GHz window.
 
 | Corner | Seed | `inl_pp_ps` | `inl_high_ps` | `range_ps` | step (ps) | `dynamic_error_ps` |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.74 | 1.40 | 574.1 | 1.133 | 0.15 |
-| tt | 2 | 2.25 | 1.57 | 681.1 | 1.341 | 0.19 |
-| tt | 3 | 2.22 | 1.49 | 607.3 | 1.197 | 0.10 |
-| tt | 4 | 2.25 | 1.79 | 775.5 | 1.523 | 0.19 |
-| ss_hot | 1 | 1.55 | 1.32 | 680.7 | 1.334 | 0.19 |
-| ss_hot | 2 | 2.08 | 1.29 | 759.8 | 1.489 | 0.21 |
-| ss_hot | 3 | 1.70 | 1.20 | 723.3 | 1.416 | 0.07 |
-| ss_hot | 4 | 2.28 | 1.35 | 805.6 | 1.578 | 0.11 |
-| ff_cold | 1 | 1.45 | 1.48 | 458.6 | 0.913 | 0.15 |
-| ff_cold | 2 | 2.03 | 1.65 | 571.3 | 1.132 | 0.17 |
-| ff_cold | 3 | 1.79 | 1.41 | 492.2 | 0.978 | 0.10 |
-| ff_cold | 4 | 2.40 | 1.94 | 698.5 | 1.378 | 0.25 |
+| tt | 1 | 1.55 | 1.53 | 660.6 | 1.301 | 0.16 |
+| tt | 2 | 2.12 | 1.88 | 794.5 | 1.560 | 0.15 |
+| tt | 3 | 1.74 | 1.65 | 699.5 | 1.375 | 0.14 |
+| tt | 4 | 2.44 | 2.05 | 808.6 | 1.587 | 0.19 |
+| ss_hot | 1 | 1.52 | 1.32 | 742.0 | 1.456 | 0.13 |
+| ss_hot | 2 | 2.62 | 1.53 | 830.8 | 1.629 | 0.10 |
+| ss_hot | 3 | 1.61 | 1.31 | 790.4 | 1.549 | 0.04 |
+| ss_hot | 4 | 2.01 | 1.43 | 832.7 | 1.632 | 0.11 |
+| ff_cold | 1 | 1.67 | 1.56 | 554.7 | 1.100 | 0.14 |
+| ff_cold | 2 | 2.08 | 1.90 | 714.2 | 1.408 | 0.21 |
+| ff_cold | 3 | 1.98 | 1.71 | 589.2 | 1.165 | 0.13 |
+| ff_cold | 4 | 2.55 | 2.03 | 739.4 | 1.457 | 0.27 |
 
-The INL and the dynamic error hold at the three corners. The range is missed at ff_cold, where seeds 1 and 3 give 458.6 and 492.2 ps (section 6, item 16). `inl_ratio` is a stretch row and is missed at every corner. Its reference, the wide branch, is now taken after the warm-up, which lowered it from 6.3 to 4.3 ps at tt, and the pair INL is that of the worst of four seeds.
+Every row holds at the three corners except the stretch row `inl_ratio` (section 4.5). The least range is 554.7 ps at ff_cold (seed 1), against 458.6 ps on the release sizing. The resizing raised the mismatch-free step by 5 % at tt and 6 % at ff_cold, because the ramp current fell by about 5 %, and the branch span at ss_hot is 417 ps, inside the 300 to 450 ps window. The bias and the two branch mirrors draw 53 uA at tt against 31 uA before.
 
 ### 4.2 Mismatch and the gain
 
-Mismatch moves the current of the pair far more than its linearity. At tt the steps of the four sign-off seeds lie 25 % below to 1 % above the mismatch-free step, and over ten seeds 38 % below to 94 % above it. The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high (code_d 35 to 476 at 2.0 GHz for seed 1 at tt), and the bowed ends of the branch curves then enter the window. That case is not judged here. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535 (seed 7 at tt needs 68596).
+The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high, and the bowed ends of the branch curves then enter the window. That case is not judged here. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535.
 
-### 4.3 Bit steps
+### 4.3 Ramp current over seeds
 
-The mismatch-free sweep of every eighth code that this bench replaced (kit inverter loads, one warm-up period) gave 7.5 ps of differential INL over the full code range at tt, from the ends of each branch curve. Inside the window the INL is set by steps of up to 1 ps where several bits change at once. The 0.15 fF wire load on each open bottom plate takes a fixed part of a femtofarad from every bit whatever its weight, and this error is odd in the code, so the pair does not cancel it. Sizing each capacitor for its effective step C²/(C + C_plate) is the next change to the bank.
+The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second. Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, and 0.77, 0.97, 0.76 and 1.02 for the final sizing, against 0.76, 0.98, 0.80 and 1.01. It was used to size the mirrors before each transient run.
 
-### 4.4 Seeds 1 to 64
+The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 60 for the final sizing). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
 
-`make dtc-seeds` needs about 64 × 200 s of CPU at tt (3.6 h) and was not run. The same bench was started over seeds 1 to 12 at tt (run folder `build/sim/dtc/seeds12`) and stopped after seed 10 to free the machine. Seeds 1 to 4 gave the same figures as the sign-off run to the last digit. The following table gives the seeds that the sign-off set does not hold, against the corner's windows (89 to 422 and 172 to 339).
+| Offsets on | Release sizing | Final sizing |
+|---|---|---|
+| every device | 0.75 | 0.33 |
+| bias core (N3 to N6) | 0.64 | 0.24 |
+| bias legs (N11 to N14) | 0.28 | 0.18 |
+| branch nmos N3 | 0.25 | 0.09 |
+| branch pmos N4 | not run | 0.13 |
 
-| Seed | `inl_pp_ps` | `inl_high_ps` | `range_ps` | step (ps) | `dynamic_error_ps` |
-|---|---|---|---|---|---|
-| 5 | 2.69 | 2.03 | 843.2 | 1.655 | 0.25 |
-| 6 | 4.29 | 3.33 | 1499.4 | 2.926 | 3.95 |
-| 7 | 1.85 | 1.22 | 471.6 | 0.933 | 0.05 |
-| 8 | 2.40 | 1.85 | 810.8 | 1.591 | 0.35 |
-| 9 | 2.47 | 1.94 | 842.6 | 1.653 | 0.53 |
-| 10 | 1.84 | 1.58 | 608.9 | 1.201 | 0.15 |
+Over seeds 1 to 60 the least range factor of the final sizing is 0.53 at ff_cold, 0.62 at tt and 0.72 at ss_hot, and 5 % of the seeds fall below 0.63, 0.71 and 0.80. At ff_cold a factor of 0.68 gives 500 ps, so more than one part in twenty would still miss the range there. The tail over 64 seeds needs `make dtc-seeds` (section 4.6).
 
-Over ten seeds at tt, seed 7 misses the range and seed 6 misses the INL and the dynamic error (section 6, item 16). Seed 6 has half the ramp current of the mismatch-free pair, so the corner's 2.0 GHz window spans 975 ps of its differential delay rather than 500 ps.
+### 4.4 Bit steps
+
+The mismatch-free sweep of every eighth code that an earlier version of this bench made (kit inverter loads, one warm-up period) gave 7.5 ps of differential INL over the full code range at tt, from the ends of each branch curve. Inside the window the INL is set by steps of up to 1 ps where several bits change at once. The 0.15 fF wire load on each open bottom plate takes a fixed part of a femtofarad from every bit whatever its weight, and this error is odd in the code, so the pair does not cancel it. Sizing each capacitor for its effective step C²/(C + C_plate) is the next change to the bank.
+
+### 4.5 INL ratio
+
+`inl_ratio` compares the pair, worst of four seeds, with one mismatch-free branch at 0.6 of the current, each over 500 ps. The pair cancels only the even-order part of its branch curves, and only as far as its two branches have the same gain. The odd-order part, which inside the window is mostly the bit steps of section 4.4, does not cancel. With opposite codes a bit error e(c) common to both branches enters the differential delay twice, while the wide branch, at 0.6 of the current, carries it once, scaled by 1/0.6 in time. If the bit steps dominated both curves the ratio would be near 2/1.67 = 1.2, so a ratio under 0.5 needs the wide branch INL to be mostly its bow and the pair's to be mostly what is left of the bit steps.
+
+On the final sizing the ratio is 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
+
+The stretch row can be met by the bank change of section 4.4, which removes the odd-order error that the pair cannot cancel, and not by the bias. Tighter mirrors help only through the gain match of the two branches, which sets how much of the bow is left in the pair.
+
+### 4.6 Seeds 1 to 64
+
+`make dtc-seeds` has not been run on the final sizing. The ten seeds run at tt on the release sizing (run folder `build/sim/dtc/seeds12`) gave a range below 500 ps for seed 7 (471.6 ps) and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6, whose current was half that of the mismatch-free pair. With the final sizing, the operating points of section 4.3 give range factors between 0.74 (seed 7) and 1.26 (seed 6) for seeds 1 to 10 at tt, against 0.61 and 1.95 in the release bench, so seed 7 would give about 600 ps.
 
 ## 5. CPU time
 
-The following times are the CPU of the ngspice runs of the bench (`cpu_s`) on this machine, shared with other runs. A mismatch-free run costs 237 to 280 s and a seed 163 to 271 s.
+The following times are the CPU of the ngspice runs of the bench (`cpu_s`) in the final runs above, on this machine shared with other runs. The same seed deck took 58 s in one run and 85 s in another, with the same number of time points, so the times vary by about 30 % with the load of the machine. Each corner took 3 to 4 minutes of wall time with two jobs.
 
-| Corner | Bench (s) | Mismatch-free run (s) | Four seeds (s) |
-|---|---|---|---|
-| tt | 1143 | 237 | 906 |
-| ss_hot | 1188 | 245 | 943 |
-| ff_cold | 1027 | 280 | 747 |
+| Corner | Bench (s) | Mismatch-free run (s) | Four seeds (s) | Reruns at 10 ps |
+|---|---|---|---|---|
+| tt | 253 | 64 | 190 | 0 |
+| ss_hot | 267 | 74 | 193 | 0 |
+| ff_cold | 315 | 77 | 238 | 1 |
 
-The bench misses its budget of 6 CPU-minutes a corner by a factor of about three. A period costs about 7.5 s, because the time step must stay at 2 ps through the detector's decision (section 6, item 8), and every run spends ten of its 22 to 28 periods on the warm-up. A step of 2.5 ps with the loop's options (trtol 100) ran at tt but stopped with "timestep too small" at the first decision at ff_cold, as did 4 ps with gear integration.
+The following table gives the cost and the accuracy of each change to the bench. Each change was measured on seed 1 at tt of the release sizing (largest step and options) or on the whole bench at tt of the release sizing (start and warm-up), against the release bench (2 ps largest step, default abstol, uic start, ten warm-up periods).
+
+| Change | Run | CPU (s) | `inl_pp_ps` | `range_ps` |
+|---|---|---|---|---|
+| release bench | seed 1 | 196 | 1.742 | 574.133 |
+| abstol 1e-10, chgtol 1e-16, 2 ps step | seed 1 | 204 | 1.754 | 574.329 |
+| the same, 10 ps step | seed 1 | 97 | 1.714 | 574.180 |
+| the same, 25 ps step | seed 1 | 75 | 1.764 | 574.011 |
+| the same, 50 ps step | seed 1 | 72 | 1.774 | 574.125 |
+| release bench | whole bench | 1143 | 2.249 | 574.133 |
+| final bench (20 ps, `.nodeset` start, one warm-up period) | whole bench | 298 | 2.434 | 573.823 |
+
+The steps were run by hand on the seed 1 deck of the release run, and the final bench on the release netlists of `bias` and `vsdtc` through a private configuration (run folder `build/sim/dtc/old_tt`). With the final bench the step, gain words and windows at tt agree with the release bench to 0.00003 ps and one count, the INL of seeds 1 to 3 within 0.04 ps and that of seed 4 by 0.19 ps, and `inl_branch_ps` by 0.04 ps. The range of every seed is 0.3 to 0.4 ps lower. The release sweep ran from code 0 up to 511 over twelve periods while its delays still drifted by up to 0.05 ps a period after the uic start (section 6, item 13), and that drift added to its range. A step above 20 ps saves little, because most of the time points lie in the edges, where the truncation error sets the step near 1 ps.
+
+Sweeping several codes in one transient and sweeping both windows in one run were already part of the release bench, so they give nothing further. The seed runs cannot start before the mismatch-free run, because their window ends come from its step.
 
 ## 6. Design failures
 
-1. The first bank used a 1 fF LSB with the first-cut resistor bias, and the span at tt was 450 ps, at the top of the window. The step from code 255 to 256 was 1.73 ps against 0.88 ps per code elsewhere, because every bit loses the wire load of its bottom plate. The current was raised through the new bias (item 2), and the residue of the bit error is discussed in section 4.3.
+1. The first bank used a 1 fF LSB with the first-cut resistor bias, and the span at tt was 450 ps, at the top of the window. The step from code 255 to 256 was 1.73 ps against 0.88 ps per code elsewhere, because every bit loses the wire load of its bottom plate. The current was raised through the new bias (item 2), and the residue of the bit error is discussed in section 4.4.
 2. The first-cut bias set its current as (vdd - vgs)/R. The span then follows R·C, and res_scale and cap_scale move together, so a hand estimate put it far outside 300 to 450 ps at the corners. It was replaced by the weak-inversion beta-multiplier before any corner run.
 3. A bench that raised `en` at 1 ns measured a span of 5.3 ns at 52 ns, because the 1 pF on `vbp` in each branch was still charging. The bench now starts with the bias enabled at DC, and the settling from `en` is checked separately (section 2).
 4. Adding the series pmos that stops the ramp (64 fins) raised the ss_hot span to 518 ps, because the two series switches left the source out of saturation near the trip point. The switches were doubled to 128 fins and the source to 192 fins, which gave 378 ps at ss_hot.
 5. The first cut held `x` at vdd while `in` was high, so a code bit closing during that time would have pulled `x` down through its capacitor and could have glitched `out`. The latch that clears `x` once `out` is set removes the hazard, and `dynamic_error_ps` checks it.
 6. With the footer-gated bias, the operating point with `en` low failed at ff_cold, because the core nodes floated. The core is now disabled by pulling its gates to the rails, and the start-up resistor hangs from `en`.
-7. At ff_cold the operating point of the bench failed with NaN on every node while `bbpd` was the load, with or without nodesets on its latches and with the stepping options changed. The same deck converges with a kit INVx2 in its place, and `bbpd` alone converges. The bench now starts from the two operating points computed apart (item 12).
-8. A maximum step of 4 or 5 ps failed with "timestep too small" at the first `bbpd` decision. Without `bbpd`, 5 ps runs but moves the delays by up to 1.3 ps against 2 ps, which is the size of the INL, so the step stays at 2 ps.
+7. At ff_cold the operating point of the bench failed with NaN on every node while `bbpd` was the load, with or without nodesets on its latches and with the stepping options changed. The same deck converges with a kit INVx2 in its place, and `bbpd` alone converges. The bench now computes the two operating points apart (item 12).
+8. A largest step of 4 or 5 ps failed with "timestep too small" at the first `bbpd` decision with the default abstol. Without `bbpd`, 5 ps ran but moved the delays by up to 1.3 ps against 2 ps. The cause was the current tolerance (item 17).
 9. KLU stalled in the first nanoseconds of this deck, so the deck runs with the default Sparse solver.
 10. Without the detector and the wide branch, the operating point at ff_cold still failed until `rshunt = 1e12` gave the open bottom plates a DC path. The leak is 0.7 pA, negligible against the charge of the bank.
 11. A 128-code sweep with 16 dynamic periods cost 3.9 s of CPU per ns at tt on a 20 ns slice, so about 38 min per corner for its 580 ns. The sweep was cut to 64 codes and 8 dynamic periods.
-12. With `bbpd` as the load, the operating point at ff_cold still failed when every node outside the detector was held by `.ic`, and when the detector's latches were held in their reset state, with gmin and source stepping both failing. The pair converges without the detector and the detector converges alone with its inputs low, so the bench computes the two apart and starts the transient with uic from both.
-13. The first mismatch bench held one warm-up period and gave a dynamic error of 4.5 ps and an INL of 3.8 ps at tt. After the start from the operating point, the `vbp` node of each branch falls by 3.7 mV and `vbn_dtc` rises by 1.1 mV over about ten periods, whatever the codes, as the kick of the ramp source averages in. The branch delays move by 3 ps a period at first, and with unequal codes or unequal branches the differential delay moves by up to 0.9 ps a period. The early static periods were therefore measured on a moving curve. Ten warm-up periods bring the differential drift under 0.05 ps a period, and the figures of section 4 are taken after them.
-14. Mismatch moves the span of each branch a great deal. At tt the branch spans of the four sign-off seeds lie between 254 and 439 ps against 383 ps without mismatch, and the two branches of seed 4 differ by 103 ps. The rows that fail on this spread are in item 16.
+12. With `bbpd` as the load, the operating point at ff_cold still failed when every node outside the detector was held by `.ic`, and when the detector's latches were held in their reset state, with gmin and source stepping both failing. The pair converges without the detector and the detector converges alone with its inputs low. Given both results as `.nodeset`, the whole deck converges at every corner.
+13. The release bench started the transient with uic from the two operating points and held ten warm-up periods, because the delays moved by up to 3 ps a period after the start. The drift was not in the bias. On the final sizing at ff_cold, read just before the eighth rising edge, every node of the pair, its bias and its drivers was within 0.05 mV of its operating point, yet the delay at the same code had moved by 2.5 ps since the first period. uic leaves the internal drain and source nodes of every BSIM-CMG device at 0 V, and the first steps then kick the mirror nodes. Started from a transient operating point with the two results as `.nodeset`, the delays of the mismatch-free pair at ff_cold hold within 0.1 ps from the first period, and the warm-up is one period.
+14. Mismatch moves the span of each branch a great deal. At tt on the release sizing the branch spans of the four sign-off seeds lay between 254 and 439 ps against 383 ps without mismatch, and the two branches of seed 4 differed by 103 ps. The sizing of item 16 narrows this.
 15. At ff_cold the operating point of the pair without the detector failed for seed 2, with gmin and source stepping both failing, while the mismatch-free pair converged. Started from the node voltages of the mismatch-free pair (`.nodeset`), the same deck converges at once, so every seed now starts from them.
-16. With mismatch the ramp current of a part moves by a factor of about two, and both tails miss a row. At ff_cold seeds 1 and 3 give a range of 458.6 and 492.2 ps against 500 ps, with steps 32 % and 27 % below the mismatch-free step. At tt seed 7 gives 471.6 ps, and seed 6, with its step at 1.94 times the mismatch-free one, gives 4.29 ps of INL over the corner's window and 3.95 ps of dynamic error. The current of each branch is set by 4-fin devices (N3, N4 in each branch, and the core of the bias), whose threshold offsets of 10 mV sigma move a current near weak inversion by tens of percent. A 168-fin ramp source (N5) was tried at ff_cold (run folder `build/sim/dtc/ff_cold_n5`), where the four seeds then give 522.7 ps of range at least, 2.91 ps of INL and 0.33 ps of dynamic error. It moves the mismatch-free branch span at ss_hot to 450 ps, the top of the planned window, and it shifts the spread rather than narrowing it, so the slow tail (seed 6) would get worse. It was therefore not kept, and the cell is unchanged. The fix is to narrow the spread by sizing the mirror devices for mismatch (N3 and N4 of each branch with N5 and the bias scaled to keep the current), which must then be checked over the 64 seeds at every corner.
+16. On the release sizing the ramp current of a part moved by a factor of about two with mismatch. At ff_cold seeds 1 and 3 gave a range of 458.6 and 492.2 ps against 500 ps, with steps 32 % and 27 % below the mismatch-free step, and at tt seed 7 gave 471.6 ps and seed 6 gave 4.29 ps of INL. The current was set by 2-fin and 4-fin devices near weak inversion, where a threshold offset of 10 to 14 mV moves the current by tens of percent, and the bias core alone gave 0.64 of the 0.75 spread of ln(I) at ff_cold (section 4.3). A 168-fin ramp source had shifted the spread rather than narrowing it (run folder `build/sim/dtc/ff_cold_n5`). Three sizings were run at ff_cold with the four sign-off seeds, each chosen first from the operating points of section 4.3, and the following table gives their figures.
+
+| Attempt | Sizing | `range_ps` | `inl_pp_ps` | `dynamic_error_ps` | Run folder |
+|---|---|---|---|---|---|
+| 1 | core pmos 32 fins and nmos 32 and 256 fins, legs 192 and 128 fins, `vbn_dtc` diode 32 fins, branch N3 64 fins, all mirror devices at 160 nm, branch N4 8 fins | 844.2 | 111.5 | 148.4 | `build/sim/dtc/att1_ff_cold` |
+| 2 | attempt 1 with 1 pF from `pgate` to vdd | 592.9 | 14.10 | 28.41 | `build/sim/dtc/att2_ff_cold` |
+| 3 | core pmos 8 fins, nmos 32 and 256 fins, R1 16.25 kΩ, legs 12 and 8 fins, `vbn_dtc` diode 32 fins, branch N3 64 fins, all mirror devices at 160 nm, branch N4 8 fins, start-up sense device 64 fins | 551.1 | 2.15 | 0.99 | `build/sim/dtc/att3_ff_cold` |
+
+Attempt 3 is the final sizing. It was run with the uic start and eight warm-up periods, and its dynamic error of 0.99 ps came from the drift after that start (item 13). From the `.nodeset` start the same netlists give 554.7 ps, 2.55 ps and 0.27 ps (section 4.1). The devices changed are N3 and N4 of `vsdtc`, and N3, N4, N5, N6, N9, N11, N12, N14 and R1 of `bias`. N1, N2, N7, N8, N10, N13 and N15, and so `vbp_ring`, are as released (item 18).
+17. With the default abstol (1 pA), Newton failed to converge through the detector's first decision at any largest step above 2 ps. With abstol 1e-10 and chgtol 1e-16, as in the loop deck, no run with a 10 ps step has aborted. A 25 ps step still aborted in 9 of 10 runs at ff_cold, at the first edges or at the trip of a branch after a slow ramp, with "timestep too small" reported on an internal node of a static kit driver. A 20 ps step aborted once in 20 runs (seed 3 at ff_cold, at the first edge), and the 10 ps rerun covers such a run.
+18. Attempts 1 and 2 of item 16 ran with the uic start of item 13. The legs of attempt 1, at 192 and 128 fins, hung a large gate-drain capacitance between `vbn_dtc` and the core gate `pgate`, and after the start the delays moved by up to 170 ps over the first periods, so the sweep was taken on a moving curve (111 ps of INL). A 1 pF capacitor on `pgate` (attempt 2) cut the excursion to 8 ps but made `pgate` a pole of about 30 ns, and the INL was still 14 ps. Attempt 3 keeps the legs at 12 and 8 fins and raises the core current four times through R1 instead, which keeps the capacitance on `pgate` close to its release value. Whether attempt 1 would hold from the `.nodeset` start was not checked.
+19. With `en` low at ff_cold, the operating point of the final sizing (bias and two branches) fails dynamic gmin, true gmin and source stepping, and ngspice reaches it only through its transient operating point (5.6 nA). The release sizing converged there with dynamic gmin stepping (2.2 nA). With `en` high it converges at every corner. This has not been fixed, and a deck that computes an operating point with `en` low at ff_cold must check that ngspice reached it.
