@@ -131,12 +131,12 @@ option numdgt=9
 * Band table
 * ----------------------------------------------------------------------------
 * Each band starts at its operating point with fine code 0 and steps to 1023
-* half way. The table needs only a part in 1e3, so the largest step grows
-* with the period up to 8 ps. Beyond that the loop's trtol of 100 aborts the
-* slow bands with "timestep too small".
+* half way. The table needs only a part in 1e4, which one period gives, so
+* the largest step grows with the period up to 8 ps. Beyond that the loop's
+* trtol of 100 aborts the slow bands with "timestep too small".
 let target = 3.996e9
 let nsettle = 1
-let nmeas = 2
+let nmeas = 1
 let nmeas1 = nmeas + 1
 set tper = 250p
 set band = 0
@@ -166,6 +166,7 @@ repeat 32
   reset
   save dco_clk vdd
   tran $&tstep $&tstop 0 $&tstep
+  rusage time
 
   * an aborted transient stops short of tstop and leaves no error code
   let tend = time[length(time) - 1]
@@ -228,12 +229,14 @@ end
 * ----------------------------------------------------------------------------
 * Proportional windows and fine carries in the 4 GHz band
 * ----------------------------------------------------------------------------
-* Fine code preset for 3.996 GHz, with the loop's options and step. Each
-* window settles for eight periods, about four time constants of the
-* proportional plates, and then counts at least 41 rising edges. The last
-* window repeats the first state for a shorter count, so its difference
-* shows what drift is left. The carry case then steps the code through 511,
-* 512, 511, 255, 256 and 255, 16 periods apart.
+* Fine code preset for 3.996 GHz, with the loop's options and step. The
+* open plates start a few mV off their running level and settle with the
+* bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 48
+* periods are not counted. Each window settles for eight periods, about four
+* time constants of the proportional plates, and then counts at least 41
+* rising edges. The last window repeats the first state for a shorter count,
+* so its difference shows what drift is left. The carry case then steps the
+* code through 511, 512, 511, 255, 256 and 255, 16 periods apart.
 if $pick >= 0
   echo band4ghz $pick >> dco_schedule.txt
   * preset for 3.996 GHz, taken as linear in capacitance across the band
@@ -243,7 +246,8 @@ if $pick >= 0
   let tp = 1 / target * 1.05
   let nwset = 8
   let nwin = 42
-  let tst = 12 * tp
+  let nwarm = 48
+  let tst = (12 + nwarm) * tp
   let twin = (nwset + nwin) * tp
   let tc = 16 * tp
   let tf1 = tst + 8 * twin + nwset * tp + tc
@@ -272,6 +276,7 @@ if $pick >= 0
   reset
   save dco_clk vdd vdd#branch fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
   tran 2.5p $&tstop 0 2.5p
+  rusage time
   let tend = time[length(time) - 1]
   if tend < tstop * 0.999
     echo dco: band $pick stopped at $&tend s
@@ -337,6 +342,5 @@ else
   echo end >> dco_schedule.txt
   echo bands_measured = $band
 end
-rusage time
 .endc
 .end

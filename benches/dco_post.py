@@ -79,6 +79,28 @@ def read_schedule(path):
     return schedule
 
 
+def analysis_seconds(path):
+    """Sum of ngspice's analysis time over every transient in the log.
+
+    The deck resets the circuit before each transient, which restarts the
+    count, so each transient prints its own time.
+    """
+    try:
+        with open(path, errors="replace") as handle:
+            lines = [line for line in handle if line.startswith("Total analysis time")]
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}")
+    if not lines:
+        raise BenchError(f"{path}: no analysis time printed")
+    total = 0.0
+    for line in lines:
+        try:
+            total += float(line.split("=")[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: analysis time not understood: {line.strip()}")
+    return total
+
+
 def rising_edges(path):
     """Rising crossings of the ring node at half its swing."""
     try:
@@ -119,8 +141,8 @@ def band_table(folder, schedule):
             raise BenchError(f"band {band} is missing from the schedule")
         edges = rising_edges(os.path.join(folder, name))
         row = {"band": band,
-               "f_fine0": mean_frequency(window_edges(edges, *fine0)),
-               "f_fine1023": mean_frequency(window_edges(edges, *fine1023))}
+               "f_fine0": mean_frequency(window_edges(edges, *fine0, minimum=2)),
+               "f_fine1023": mean_frequency(window_edges(edges, *fine1023, minimum=2))}
         if row["f_fine0"] <= row["f_fine1023"]:
             raise BenchError(f"band {band} has no fine range")
         rows.append(row)
@@ -319,6 +341,7 @@ def figures(folder):
     result["carry_skew_ps"] = max(landing_skew(schedule["land"]).values()) * 1e12
     if schedule["power"] is not None:
         result["power_mw"] = 1e3 * schedule["power"]
+    result["analysis_cpu_s"] = analysis_seconds(os.path.join(folder, "run.log"))
     return result, lines, table
 
 
@@ -337,7 +360,10 @@ def main(argv):
         print(f"dco_post: {error}", file=sys.stderr)
         return 1
 
-    print("band table (Kp of other bands scaled from the 4 GHz band by frequency)")
+    print(f"Kp is counted at every strength in band {result['band_4ghz']} only; every other band's"
+          " Kp is scaled from it by frequency, because counts in the 2.0 and 3.0 GHz bands do not"
+          " fit the bench's CPU budget")
+    print("band table")
     print(f"{'band':>4} {'f0 GHz':>9} {'f1023 GHz':>9} {'lsb ppm':>8}"
           + "".join(f" {'kp' + str(s) + ' ppm':>9}" for s in range(STRENGTHS))
           + f" {'str':>3} {'lsb/step':>8}")

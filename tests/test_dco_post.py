@@ -104,6 +104,7 @@ def write_run(folder, carry_ps=(0.3, -0.2, 0.1, -0.4), drift=0.0, late_bit=None,
     write_wave(os.path.join(folder, "dco_kp.txt"), pieces, samples=40)
     with open(os.path.join(folder, "dco_schedule.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    shutil.copy(case("dco_run_log.txt"), os.path.join(folder, "run.log"))
 
 
 @pytest.fixture(scope="module")
@@ -212,6 +213,17 @@ def test_fine_lsb_at_band_strength(run):
     assert result["fine_lsb_steps"] == pytest.approx(lsb / slowest, rel=1e-2)
 
 
+def test_analysis_time_sums_every_transient(run):
+    result, _, _ = dco_post.figures(run)
+    assert result["analysis_cpu_s"] == pytest.approx(176.75, abs=1e-9)
+
+
+def test_report_says_where_kp_is_counted(run, capsys):
+    assert dco_post.main(["dco_post.py", run]) == 0
+    out = capsys.readouterr().out
+    assert f"counted at every strength in band {BAND_4GHZ} only" in out
+
+
 def test_band_strength_nearest_target():
     assert dco_post.band_strength([0.5e-4, 1.0e-4, 3e-4, 4e-4]) == 1
     assert dco_post.band_strength([1.5e-4, 2.5e-4, 7e-4, 8e-4]) == 0
@@ -279,11 +291,32 @@ def test_short_window_fails(tmp_path):
         dco_post.figures(str(tmp_path))
 
 
+def test_band_segment_with_one_edge_fails(tmp_path):
+    write_run(str(tmp_path))
+    lines = (tmp_path / "dco_schedule.txt").read_text().splitlines()
+    lines = ["segment dco_band_7 fine0 0.2e-9 0.25e-9"
+             if line.startswith("segment dco_band_7 fine0 ") else line for line in lines]
+    (tmp_path / "dco_schedule.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco_post.BenchError, match="rising edges"):
+        dco_post.figures(str(tmp_path))
+
+
 def test_wrong_band_choice_fails(tmp_path):
     write_run(str(tmp_path))
     schedule = (tmp_path / "dco_schedule.txt").read_text()
     (tmp_path / "dco_schedule.txt").write_text(schedule.replace(f"band4ghz {BAND_4GHZ}", "band4ghz 3"))
     with pytest.raises(dco_post.BenchError, match="4 GHz band"):
+        dco_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["dco_run_log_garbled.txt", "dco_run_log_none.txt",
+                                  "dco_run_log_absent.txt"])
+def test_bad_run_log_fails(tmp_path, name):
+    write_run(str(tmp_path))
+    os.remove(tmp_path / "run.log")
+    if os.path.exists(case(name)):
+        shutil.copy(case(name), tmp_path / "run.log")
+    with pytest.raises(dco_post.BenchError, match="run.log"):
         dco_post.figures(str(tmp_path))
 
 

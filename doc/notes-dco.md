@@ -61,81 +61,87 @@ The following table lists the ports of dco_stage in netlist order.
 
 ## 2. Testbench
 
-The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes.
+The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
 
-The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts two periods of each after one period of settling. It uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps, since the table needs only a part in 1e3. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle.
+The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). Eight windows hold prop_up and prop_dn at each strength, in the order up and down at 0, down and up at 1, up and down at 2, down and up at 3. Each window settles for eight periods and counts at least 41 rising edges. Kp at each strength is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each strength is printed as counted and with that drift taken out linearly. Kp of the other bands is scaled from the 4 GHz band by frequency, because the proportional loads are fixed capacitors, and only the band table marks it so.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). Eight windows then hold prop_up and prop_dn at each strength, in the order up and down at 0, down and up at 1, up and down at 2, down and up at 3. Each window settles for eight periods and counts at least 41 rising edges. Kp at each strength is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each strength is printed as counted and with that drift taken out linearly.
+
+Kp is counted at every strength in the 4 GHz band only. The band table prints Kp for every band and strength scaled from those counts by frequency, because the proportional loads are fixed capacitors, and the bench log says so. Counts in the 2.0 GHz and 3.0 GHz bands do not fit the bench's CPU budget (section 5).
 
 The carry case follows in the same transient. The driver inputs step the code through 511, 512, 511, 255, 256 and 255, 16 periods apart, each on a 10 ps edge. For each of the four judged crossings a line is fitted to the edge times over the last 55 % of the segment before it and one over the last 55 % of the segment after it. Their difference in cycles at the input edge, times the new period, is the phase step (positive when the edges after the crossing come late). The delay of every moving bit to mid-rail is also printed, and their spread is the landing skew.
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs tt6, ss6 and ff6).
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs r2_tt, r2_ss_hot and r1_ff_cold).
 
 The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.173 | 5.143 | 12.80 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.343 | 5.280 | 12.99 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.040 | 0.600 | 1.854 | 2.0 or less |
-| overlap_pct, least over adjacent bands | 25.5 | 25.2 | 26.0 | 15 or more |
-| fine_lsb_steps, each band at its strength | 1.68 | 1.66 | 1.75 | 2 or less |
-| 4 GHz band, preset fine code | 5, 177 | 1, 273 | 12, 305 | |
-| fine LSB in the 4 GHz band (ppm) | 135.6 | 222.3 | 78.3 | |
-| Kp at strength 0 (ppm) | 78.8 | 142.5 | 41.7 | |
-| Kp at strength 1 (ppm) | 126.8 | 230.4 | 71.2 | 120 ± 20 % at tt |
-| Kp at strength 2 (ppm) | 788.4 | 1330 | 435.9 | |
-| Kp at strength 3 (ppm) | 836.8 | 1421 | 458.9 | 375 or more |
-| phase a reference period at strength 3 (ps) | 3.35 | 5.69 | 1.84 | 1.5 or more |
-| hold strength (Kp nearest 1.2e-4) and its phase (ps) | 1, 0.51 | 0, 0.57 | 1, 0.28 | |
-| spread of the mean frequency over the strengths, drift removed (ppm) | 1.00 | 1.68 | 2.79 | under 5 |
-| the same as counted (ppm) | 0.92 | 6.47 | 8.98 | |
-| drift, repeated window against the first (ppm) | -1.35 | -8.95 | +10.9 | |
-| phase step 511 to 512 (ps) | -1.82 | -4.52 | -0.58 | within 0.5 |
-| phase step 512 to 511 (ps) | -0.51 | -4.17 | -0.97 | within 0.5 |
-| phase step 255 to 256 (ps) | -1.05 | -2.40 | -0.51 | within 0.5 |
-| phase step 256 to 255 (ps) | -1.04 | -2.09 | -0.24 | within 0.5 |
-| landing skew of the fine bits (ps) | 3.9 | 3.8 | 3.9 | 5 or less |
-| ring power in the 4 GHz band (mW) | 7.03 | 4.23 | 11.85 | |
+| overlap_pct, least over adjacent bands | 25.6 | 25.3 | 26.0 | 15 or more |
+| fine_lsb_steps, each band at its strength | 1.75 | 1.73 | 1.74 | 2 or less |
+| 4 GHz band, preset fine code | 5, 291 | 1, 383 | 12, 420 | |
+| fine LSB in the 4 GHz band (ppm) | 136.5 | 223.5 | 78.9 | |
+| Kp at strength 0 (ppm) | 76.0 | 136.4 | 41.9 | |
+| Kp at strength 1 (ppm) | 124.8 | 224.1 | 68.1 | 120 ± 20 % at tt |
+| Kp at strength 2 (ppm) | 778.2 | 1307 | 433.2 | |
+| Kp at strength 3 (ppm) | 826.8 | 1396 | 457.8 | 375 or more |
+| phase a reference period at strength 3 (ps) | 3.31 | 5.59 | 1.83 | 1.5 or more |
+| hold strength (Kp nearest 1.2e-4) and its phase (ps) | 1, 0.50 | 0, 0.55 | 1, 0.27 | |
+| spread of the mean frequency over the strengths, drift removed (ppm) | 0.37 | 1.90 | 2.71 | under 5 |
+| the same as counted (ppm) | 0.71 | 1.23 | 4.75 | |
+| drift, repeated window against the first (ppm) | +0.86 | -2.33 | +7.79 | |
+| phase step 511 to 512 (ps) | -1.56 | -5.09 | -0.92 | within 0.5 |
+| phase step 512 to 511 (ps) | -1.39 | -5.51 | -0.81 | within 0.5 |
+| phase step 255 to 256 (ps) | -1.06 | -2.32 | -0.23 | within 0.5 |
+| phase step 256 to 255 (ps) | -0.86 | -2.21 | -0.21 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.8 | 3.9 | 4.3 | 5 or less |
+| ring power in the 4 GHz band (mW) | 7.37 | 4.36 | 12.71 | |
 
-The range rows hold with the same margins as before the proportional loads changed (7.3 % at the low end at ff_cold, 29 % at the high end at ss_hot). The bands that run above the 4 GHz band hold at strength 0 and set the worst fine_lsb_steps (band 3 at tt).
+The range rows hold with the same margins as before (7.3 % at the low end at ff_cold, 32 % at the high end at ss_hot). The bands that run above the 4 GHz band hold at strength 0 and set the worst fine_lsb_steps (band 3 at tt and ss_hot).
 
-The gear reaches 1.5 ps a reference period at all three corners. The hold setting gives 0.51 ps at tt. At ss_hot strength 0 gives 0.57 ps, but at ff_cold the nearest setting gives only 0.28 ps, because the relative step of a fixed capacitor falls with the slower band that the fast corner needs. Holding Kp within 20 % at every corner needs the strength chosen per corner from a finer bank, which is not built.
+The gear reaches 1.5 ps a reference period at all three corners. The hold setting gives 0.50 ps at tt and 0.55 ps at ss_hot, but at ff_cold the nearest setting gives only 0.27 ps, because the relative step of a fixed capacitor falls with the slower band that the fast corner needs. Holding Kp within 20 % at every corner needs the strength chosen per corner from a finer bank, which is not built.
 
-At ss_hot and ff_cold the repeated window differs from the first by 9 and 11 ppm, which is slow settling after start-up in the bands that those corners use. Kp alternates the order of its two windows, so a linear drift moves each strength's Kp by about 1 ppm. The drift is not linear, though. Two runs of the same ring at ff_cold (ff4, with the first fine drivers, and ff6) gave Kp 2 and 6 ppm apart at strengths 0 and 1, and that is the uncertainty of the ff_cold Kp figures. At tt the drift is 1.4 ppm and the two runs agree within 0.2 ppm.
+Kp at strength 0 reads lower than in the earlier bench (76.0 against 78.4 ppm at tt, 136.4 against 168 ppm at ss_hot), and the strength spread at ss_hot reads 1.9 ppm against 17.7 ppm. Both come from the first 60 periods that the present bench leaves uncounted (section 6). The lower strength-0 Kp raises fine_lsb_steps in the bands above the 4 GHz band, at ss_hot from 1.43 to 1.73 and at ff_cold from 1.59 to 1.74. At ff_cold the ring still drifts by about 8 ppm over the 100 ns of the windows, and the spread reads 4.75 ppm as counted and 2.71 ppm with the linear drift removed.
 
-The phase step at the fine carries is not met at any corner. Section 6 gives its cause.
+The scaling of Kp to the other bands was checked once at tt by counting the 3.0 GHz band (band 8) and the 2.0 GHz band (band 14) exactly as the 4 GHz band, at every strength, in plain ngspice runs of the r2_tt deck (runs kp3g and kp2g). The following table gives the counts beside the values that the bench prints for those bands, in ppm.
 
-The table above was made before the plate bleeds were made faster (section 6, ring slowing in the loop run). The bench was run again at each corner with the faster bleeds (`signoff sim`, runs dco3, dco3_ss and dco3_ff), and the sign-off run of the release repeats it. The following table gives the rerun.
-
-| Figure | tt | ss_hot | ff_cold | Limit |
+| Band | Strength 0 | Strength 1 | Strength 2 | Strength 3 |
 |---|---|---|---|---|
-| fmax_ghz | 8.340 | 5.281 | 12.99 | 4.0 or more |
-| fmin_ghz | 1.040 | 0.600 | 1.854 | 2.0 or less |
-| overlap_pct | 25.5 | 25.3 | 26.1 | 15 or more |
-| fine_lsb_steps | 1.70 | 1.43 | 1.59 | 2 or less |
-| 4 GHz band, preset fine code | 5, 291 | 1, 383 | 12, 419 | |
-| Kp at strengths 0 to 3 (ppm) | 78.4, 125.0, 778, 827 | 168, 225, 1307, 1396 | 46.0, 67.9, 432, 456 | |
-| phase a reference period at strength 3 (ps) | 3.31 | 5.59 | 1.82 | 1.5 or more |
-| spread of the mean frequency over the strengths, drift removed (ppm) | 1.08 | 17.7 | 2.92 | under 5 |
-| drift, repeated window against the first (ppm) | -1.6 | -34.0 | -2.5 | |
-| worst phase step at the carries (ps) | 2.26 | 5.07 | 1.11 | 0.5 or less |
-| landing skew of the fine bits (ps) | 4.0 | 4.0 | 4.1 | 5 or less |
+| 8, counted at 3.002 GHz | 59.6 | 94.8 | 594.2 | 629.7 |
+| 8, scaled by the bench | 58.4 | 95.9 | 597.9 | 635.2 |
+| 14, counted at 2.001 GHz | 44.5 | 66.2 | 404.4 | 426.0 |
+| 14, scaled by the bench | 39.8 | 65.3 | 407.2 | 432.6 |
 
-The faster bleeds raise the open-plate residue slightly, so every band runs a little faster (band 5 at tt by about 1.6 %), and the fine preset in the 4 GHz band moves up. At ss_hot the ring drifted by -34 ppm over the 140 ns of the 4 GHz run, against -9 ppm before, and the strength spread read 17.7 ppm with the linear drift removed. The cause of that drift at ss_hot was not found, and the spread was not separated from a real shift of the mean, so the row stays pending at ss_hot.
+The scaled values hold within 2.1 % except at strength 0 in band 14, which the count puts 12 % higher. Strength 0 is the pair step less both strength loads, a small difference of larger steps, and follows the band's frequency less closely than the others. No band at or below 4 GHz uses strength 0, so fine_lsb_steps is not affected.
 
-With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the corner nearest a range limit, the run ff_w2 gave fmin_ghz = 1.853, fmax_ghz = 12.74, overlap_pct = 25.5 and fine_lsb_steps = 1.46. Strength 3 then gives 1.52 ps a reference period, just above 1.5 ps, and the mean spread is 2.0 ppm with the drift removed. That run, and the supply runs of section 4, used the first fine drivers (INVx6 and INVx3 on fine9 and fine8), which hold static codes outside the carry case.
+The phase step at the fine carries is not met at any corner. Section 6 gives its cause and the three cell changes that were tried.
+
+With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the corner nearest a range limit, the present bench gave fmin_ghz = 1.853, fmax_ghz = 12.93, overlap_pct = 25.5, fine_lsb_steps = 1.68, a gear of 1.53 ps, a carry step of 0.64 ps and a landing skew of 4.5 ps (run r1_ff_w2). Its strength spread read 5.15 ppm with the drift removed (5.85 ppm as counted, drift +10.9 ppm), which misses the 5 ppm limit (section 6).
 
 ## 4. Supply sensitivity
 
-At tt, band 5 (the 4 GHz band at 0.70 V) runs at 4.099 GHz with fine code 0 and at 3.568 GHz with code 1023. The band table of the same bench at 0.665 V (run tt_v665, `--at vdd=0.665`) puts it 8.35 % and 8.38 % lower, and at 0.735 V (run tt_v735) 8.06 % and 8.08 % higher. The ring therefore moves by about 1.6 % for each percent of supply, and a 5 % supply step moves it by about 0.6 of the band's fine range (13.9 %). At 0.665 V the 4 GHz band is band 4. The bias cell sets the header gate at 0 V, so nothing in the ring rejects the supply.
+At tt, band 5 (the 4 GHz band at 0.70 V) runs at 4.167 GHz with fine code 0 and at 3.623 GHz with code 1023 (run r2_tt). The band table of the same bench at 0.665 V (run r1_tt_v665, `--at vdd=0.665`) puts it 8.29 % and 8.33 % lower, and at 0.735 V (run r1_tt_v735) 8.00 % and 8.04 % higher. The ring therefore moves by 1.6 % for each percent of supply with the present plate bleeds, as it did with the slower ones, and a 5 % supply step moves it by about 0.6 of the band's fine range (13.9 %). At 0.665 V the 4 GHz band is band 4. The bias cell sets the header gate at 0 V, so nothing in the ring rejects the supply.
 
 ## 5. Simulation cost
 
-The bench took about 430 CPU-s at tt, 470 at ss_hot and 390 at ff_cold (runs tt6, ss6 and ff6), read from the process every 5 s while about eight simulations shared the eight cores. About half is the band table (32 operating points and about 12 periods each) and half the 4 GHz band run (140 ns at 2.5 ps). That misses the aim of 240 CPU-s a corner by about a factor of two. The per-step cost is set by the 199 BSIM-CMG instances of the deck (102 in the ring, 50 in the fine drivers), which take about 1.2 ms an iteration.
+The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), with about eight simulations sharing the eight cores as in the sign-off run. The figures move with the load on the machine. The same deck at tt took 435 s in run r1_tt, and on an idle machine a time point at tt costs 3.2 ms against 4.9 ms here.
 
-A count of 40 periods for each band and strength, with the same settling, would need about 6.6 µs of simulated time at the 2.5 ps step, about 3.7 CPU-hours a corner, which misses the aim by about 55 times. The bench therefore measures Kp at every strength in the 4 GHz band only and scales it to the other bands.
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band table, 32 operating points (s) | 161 | 166 | 166 |
+| 4 GHz band run, 152 ns at 2.5 ps (s) | 340 | 323 | 328 |
+| whole bench (s) | 500 | 489 | 493 |
+| run | r2_tt | r2_ss_hot | r1_ff_cold |
+
+The bench misses the plan's 240 CPU-s a corner by about a factor of two, and no arrangement of the present rows meets it. The cost of a time point is set by the 199 BSIM-CMG instances of the deck (102 in the ring, 50 in the fine drivers), at about three Newton iterations a point. Kp alone needs eight held states of at least 41 edges, each after eight periods of settling, which is about 100 ns of the 4 GHz band at 2.5 ps, about 40 000 time points and 190 CPU-s at tt. The carry case adds 25 ns, and the band table needs 32 operating points (about 1 s each, through dynamic gmin stepping) and about nine periods of each band.
+
+The present bench counts one period of each fine state in the band table where it counted two, which took the table from 204 s to 138 s at tt (plain ngspice run base_tt of the earlier bench against r1_tt, under a similar load), with every band's LSB within 0.1 ppm. Three other levers were tried and dropped. A band table that ran eight bands at a time in one transient, in Gray-code order, was 2.3 times cheaper, but the frequencies read after a band or fine change that opened plates were up to 2000 ppm off the op-started counts (plain ngspice run chain_tt1), because an opened plate starts at 0 V and takes several nanoseconds to reach its running level. A table with the default trtol of 7 and a largest step of a fiftieth of the period took twice the time points of the loop's options in band 20 (plain ngspice), because its truncation control rejected nearly a third of its steps. Node sets on the ring, supply and bias nodes did not spare the operating point its gmin stepping.
+
+Counts in the 3.0 GHz and 2.0 GHz bands at every strength, each like the 4 GHz count without the carry case, took 394 s and 482 s at tt (68 000 and 102 000 time points, runs kp3g and kp2g). The bench therefore counts Kp at every strength in the 4 GHz band only and scales it to the other bands by frequency (section 3).
 
 ## 6. Design failures
 
@@ -173,10 +179,25 @@ The same run failed to find its operating point at ff_cold until the ring nodes 
 
 **First band out of time at ss_hot.** The first band has no period estimate, and a guess of 130 ps left its fine-1023 segment at ss_hot (200 ps periods) without enough edges. The measurement failed and left a zero frequency, which also passed the test for the 4 GHz band. The first guess is now 250 ps, and a band with no frequency cannot be chosen.
 
-**Phase step at the fine carries (not met).** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.8 ps at tt and 4.5 ps at ss_hot. Plain ngspice runs of a copy of the bench at tt in band 5 located the cause. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps, so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. An open plate sits near 0.66 V (bled to vdd, and swinging with the ring node), and a closing switch pulls it to vss within a few picoseconds, which pushes its charge into the ring nodes. Bleeding the fine plates to vss changed the steps by at most 40 %, because the off switch conducts on the plate's negative swing and pumps the plate up again. A fix must keep the open plates near 0 V without that conduction, or spread the closing over several periods, or make the unit that switches at a carry smaller (thermometer-coded upper bits). None is built, and the row stays pending.
+**Phase step at the fine carries (not met).** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.6 ps at tt and 5.5 ps at ss_hot. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps (plain ngspice, tt, band 5), so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. The step also depends on where in the ring's cycle the crossing falls, so the worst of the four crossings moves by up to 0.7 ps between runs that differ only in the preset.
+
+Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs of a copy of the bench at tt in band 5, with the code stepped from 511 through 512, 511, 255, 256 and 255, 16 periods apart (runs carry_base and carry_1 to carry_3). The following table gives their phase steps in picoseconds.
+
+| Run | Change to fine bits 4 to 9 | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 |
+|---|---|---|---|---|---|
+| carry_base | none | -1.74 | -1.88 | -0.99 | -0.76 |
+| carry_1 | coupling capacitor doubled, an equal capacitor from the plate to vss, plate bled to vss through a quarter of its resistor, fixed load cut by 176 fF to keep the band plan | -3.25 | -3.60 | -1.28 | -1.44 |
+| carry_2 | as carry_1, with the switch fins doubled | -2.93 | -2.68 | -1.16 | -1.16 |
+| carry_3 | switch fins doubled | -1.29 | -0.04 | -0.66 | -0.40 |
+
+The first change held every open plate within 15 mV of 0 V with a swing of ±0.16 V, so no switch conducted, yet the steps grew. The periods counted across each crossing show where the step comes from. Most of it falls in the one period that holds the crossing (2.2 ps short at 512 to 511 in carry_base, 2.9 ps in carry_1), and the periods after it reach their new length within a few cycles. An opening switch leaves its capacitor at once, while a closing switch must first discharge its plate, so for some tens of picoseconds the bank holds less capacitance than either code. The time constant of a closing switch (its on-resistance times the capacitance on its plate) was four times that of carry_base in carry_1, twice in carry_2 and half in carry_3, and the steps followed it. A fix must therefore open the leaving bits only after the arriving ones have closed (make-before-break edges from fine_drivers, matched to the closing time at every corner), or make the unit that switches at a carry smaller (thermometer-coded upper bits, which changes the cell's ports, the logic and the loop decks). None of the three changes met the limit at tt, so none was run at the other corners, the cell is unchanged and the row stays pending.
 
 **Ring slowing in the loop run.** The first whole-transistor lock runs drifted away from the reference with every decision asking for a faster ring. Counts of one held state repeated over 90 ns (plain ngspice from the loop bench's operating point, band 5, fine 186, strength 1) showed the ring slowing by about 100 ppm with a time constant of about 34 ns, the R·C of the band bleeds and of the upper fine bleeds (30 ns over C, as above). The presets were counted in the first 60 ns and the loop ran for 280 ns, so the loop met a ring about 100 ppm slower than its preset, more than half of the acquisition step. Every bleed whose R·C exceeded 3.4 ns was cut to 3.4 ns over C (the band bleeds and fine bits 4 to 9); the same counts then moved by 85 ppm in the first 16 ns and by under 6 ppm after it, and the closed-loop bench counts from 16 ns on. The open plates still float at the ring frequency (ωRC above 80), and the static shift that the lower bleeds bring (band 5 at tt moved from 3.994 to 4.060 GHz at fine 186) is taken up by the fine preset. The rows of the dco bench were rerun with the new bleeds (section 3).
 
 **Landing skew of the first drivers.** The first sizing, with INVx6 and INVx3 on fine9 and fine8, left a landing skew of 5.9 ps at tt (run tt5), because a falling output of a heavy bit trails the rising outputs of the light bits by 4 to 6 ps. INVx8 and INVx4 brought it to 3.9 ps.
 
-**Bench cost.** The bench takes 390 to 470 CPU-s a corner (section 5), against an aim of 240. It was 13 CPU-minutes before, with six short segments in every band. The present bench counts each band once for its range and only the 4 GHz band for Kp.
+**Strength spread at ss_hot read from start-up settling.** With the faster plate bleeds the bench read a spread of 17.7 ppm at ss_hot and a drift of -34 ppm. A plain ngspice run of the same deck holding one state for 150 ns at ss_hot in band 1 (run drift_ss) found no slow drift. The ring fell by 158 ppm with a time constant of about 4.7 ns and then held within 0.2 ppm from 25 ns to 150 ns, while the open band and fine plates rose from about 0.647 V just after the start to their running level of 0.653 V. The windows started at 5 ns, so the first ones counted the settling, and the linear removal spread its exponential over every window. The measured curve alone gives a spread of 17.6 ppm in the bench's windows, so the reading was not a shift of the mean with the strength. The bench now leaves the first 60 periods uncounted, which the same curve puts at about 1 ppm, and reads 1.9 ppm at ss_hot (run r2_ss_hot). The settling had also raised Kp at strength 0, which is counted first, by 3 % at tt and 23 % at ss_hot.
+
+**Strength spread at ff_cold.** At ff_cold the repeated window reads 7.8 ppm above the first (run r1_ff_cold), and 10.9 ppm with the wire loads doubled, where the spread then reads 5.15 ppm and misses its limit (run r1_ff_w2). A held state over 110 ns at ff_cold (plain ngspice, runs drift_ff_n and drift_ff_w2) fell by 21 ppm in its first 35 ns and then held within 0.5 ppm, so at ff_cold the first windows still count part of the start-up settling, but that settling has the opposite sign to the reading. The node between the select and decision switches of a stacked strength load floats when both are open and can hold its last level through the run at -40 °C, so the ring may remember the strength windows before the repeat. Bleeding each such node to vdd through 500 kΩ (runs r3_tt and r3_ss_hot) left the drift at tt and ss_hot where it was and moved Kp at strength 0 from 76.0 to 65.4 ppm at tt and from 136.4 to 109.9 ppm at ss_hot, which raised fine_lsb_steps to 2.00 and 2.10. The bleeds were removed, and the cause of the reading at ff_cold is not found. A later first window would cost about 40 CPU-s a corner.
+
+**Bench cost.** The bench takes 435 to 500 CPU-s a corner (section 5) against the plan's 240, and no arrangement of the present rows meets that aim. It was 13 CPU-minutes before, with six short segments in every band. The present bench counts each band once for its range and only the 4 GHz band for Kp.
