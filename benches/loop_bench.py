@@ -22,7 +22,7 @@ sys.path.insert(0, ROOT)
 
 import numpy as np                                   # noqa: E402
 
-from parterre import cosim, dtc_map, measure         # noqa: E402
+from parterre import cosim, dtc_map, loop_model, measure   # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and loop settings
@@ -35,8 +35,9 @@ N_RATIO      = N_INTEGER + N_FRACTION / 65536.0
 F_TARGET     = F_REF * N_RATIO      # 3.996 GHz
 T_DCO        = 1.0 / F_TARGET
 
-BAND_PRESET  = {"tt": 5}
-LOCK_STR     = 1                    # the band's strength, about 0.5 ps a period at tt
+# the 4 GHz band and its hold strength at each corner (dco bench)
+BAND_PRESET  = {"tt": 5, "ss_hot": 1, "ff_cold": 12}
+LOCK_STR     = {"tt": 1, "ss_hot": 0, "ff_cold": 1}
 ACQ_STR      = 3                    # acquisition gear, about 3.3 ps a period at tt
 ACQ_PERIODS  = 28                   # reference periods in the gear after reset
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
@@ -46,8 +47,15 @@ START_ERROR  = 30e-12               # aimed start error at the detector
 FIRST_EDGE   = 5                    # detector edge that carries the start error
 RUN_PERIODS  = 59                   # periods after the first edge
 HOLD_PERIODS = 40                   # hold window at the end of the run
+IN_LOCK_PERIODS = 10                # transistor periods started in lock
 HOLD_LIMIT   = 10e-12               # settled once inside this for good
 STEP_MAX     = "2.5p"               # largest time step of every loop deck
+
+# At ff_cold the trapezoidal rule stops with "timestep too small" about 300 ps
+# after a reference edge, as the DTC pair's outputs fire into the detector,
+# in the gain deck and the loop decks alike. Gear's rule runs there, and every
+# deck of that corner takes it, so the counts and the loop still match.
+GEAR_CORNERS = ("ff_cold",)
 
 # DTC gain from the pair's curve: codes of x stepped once a period
 GAIN_RESET_PERIODS = 4
@@ -130,7 +138,10 @@ def includes(env, extra=()):
     for path in files:
         if not os.path.isfile(path):
             raise BenchError("missing input %s" % path)
-    return "\n".join('.include "%s"' % path for path in files)
+    lines = ['.include "%s"' % path for path in files]
+    if env["SIGNOFF_CORNER"] in GEAR_CORNERS:
+        lines.append(".options method=gear")
+    return "\n".join(lines)
 
 
 def bits(name, width):
@@ -306,10 +317,11 @@ def presets(env, run_dir, acquisition):
     """
     corner = env["SIGNOFF_CORNER"]
     band = BAND_PRESET[corner]
+    strength = LOCK_STR[corner]
     for attempt in range(6):
-        ic = operating_point(env, run_dir, band, 0, LOCK_STR)
+        ic = operating_point(env, run_dir, band, 0, strength)
         fast, slow = (frequency_of(edges, 17) for edges in
-                      count(env, run_dir, ic, band, [(0, True, LOCK_STR), (1023, True, LOCK_STR)],
+                      count(env, run_dir, ic, band, [(0, True, strength), (1023, True, strength)],
                             "count_band%d" % band, BAND_SEGMENT))
         print("# band %d: %.6g to %.6g GHz (prop_up held)" % (band, fast / 1e9, slow / 1e9))
         if F_TARGET > fast:
@@ -329,8 +341,8 @@ def presets(env, run_dir, acquisition):
     kp_acq = None
     for attempt in range(3):
         code = int(min(max(round(fine), 0), 1023))
-        ic = operating_point(env, run_dir, band, code, LOCK_STR)
-        segments = [(code, True, LOCK_STR), (code, False, LOCK_STR)]
+        ic = operating_point(env, run_dir, band, code, strength)
+        segments = [(code, True, strength), (code, False, strength)]
         if acquisition and attempt == 0:
             segments += [(code, True, ACQ_STR), (code, False, ACQ_STR)]
         windows = count(env, run_dir, ic, band, segments, "count_fine%d" % attempt)
@@ -340,16 +352,17 @@ def presets(env, run_dir, acquisition):
             kp_acq, up_acq, down_acq = measure.proportional_step(windows[2], windows[3])
             print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
                   % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
-                     LOCK_STR))
+                     strength))
         fine = code + (1.0 / F_TARGET - 1.0 / middle) / slope
         print("# fine %d: %.7g GHz, Kp %.1f ppm at strength %d"
-              % (code, middle / 1e9, 1e6 * kp_lock, LOCK_STR))
+              % (code, middle / 1e9, 1e6 * kp_lock, strength))
         if abs(fine - code) < 1.0:
             break
     if not 0 <= fine < 1023:
         raise BenchError("fine code %.2f for %.4g GHz is outside the bank" % (fine, F_TARGET / 1e9))
     return {"band": band, "fine": fine, "code": code, "middle": middle, "slope": slope,
-            "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": kp_acq}
+            "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": kp_acq,
+            "strength": strength}
 
 
 # ----------------------------------------------------------------------------
@@ -574,26 +587,31 @@ def device_count(deck_path):
     return count(top)
 
 
-def compile_loop(run_dir, level, preset, gain, fine_offset=0):
+def compile_loop(run_dir, level, preset, gain, fine_offset=0, acquisition=True, tag=None):
     fine = preset["fine"] + fine_offset
     code = int(np.floor(fine))
     values = {"BAND": preset["band"], "FINE_PRESET": code,
               "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024,
-              "DITHER": 1, "PROP_STR": LOCK_STR, "ACQ_STR": ACQ_STR,
-              "ACQ_PERIODS": ACQ_PERIODS, "SHIFT": SHIFT, "PHASE_PRESET": PHASE_PRESET,
+              "DITHER": 1, "PROP_STR": preset["strength"], "ACQ_STR": ACQ_STR,
+              "ACQ_PERIODS": ACQ_PERIODS if acquisition else 0, "SHIFT": SHIFT,
+              "PHASE_PRESET": PHASE_PRESET,
               "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION), "DTC_GAIN": gain["word"]}
     if level == "transistor":
-        return cosim.compile_logic(values, os.path.join(run_dir, "logic"))
+        return cosim.compile_logic(values, os.path.join(run_dir, tag or "logic"))
 
     # the behavioural DCO, fitted to the counts: mean period linear in the
     # fine code through the counted mean at the preset
     t_mid = 1e12 / preset["middle"]
     t_slope = 1e12 * preset["slope"]
+    kp_strength = {preset["strength"]: preset["kp_lock"], ACQ_STR: preset["kp_acq"]}
     reals = {"T_FAST_PS": t_mid - t_slope * preset["code"],
              "T_SLOW_PS": t_mid + t_slope * (1023 - preset["code"]),
-             "KP0": preset["kp_lock"], "KP1": preset["kp_lock"],
-             "KP2": preset["kp_acq"], "KP3": preset["kp_acq"], "START_PS": 100.0}
-    path = cosim.compile_logic(values, os.path.join(run_dir, "logic_" + level), reals=reals)
+             "START_PS": 100.0}
+    for strength in range(4):
+        # strengths that the run never selects take the hold step
+        reals["KP%d" % strength] = kp_strength.get(strength, preset["kp_lock"])
+    path = cosim.compile_logic(values, os.path.join(run_dir, tag or "logic_" + level),
+                               reals=reals)
     text = open(path).read().replace(cosim.MODEL_NAME, "loop_model_cosim")
     with open(path, "w") as handle:
         handle.write(text)
@@ -618,8 +636,15 @@ def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
     return data, cpu
 
 
-def align_reference(env, run_dir, ic, level, logic_include):
-    """Reference delay that puts START_ERROR at the detector on FIRST_EDGE.
+# Reference delays for a 30 ps start that earlier runs aligned with the
+# accumulator's phase preset (transistor loop at tt and ss_hot within 25 ps,
+# the behavioural DCO and divider at ss_hot). A first pass near the aligned
+# delay keeps the words' timing, so it needs no second pass.
+FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
+
+
+def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag=None):
+    """Reference delay that puts the aimed error at the detector on FIRST_EDGE.
 
     A short pass measures the error at the edge, and the next run shifts the
     reference by the miss. A pass whose divider edge lands far from the
@@ -630,14 +655,14 @@ def align_reference(env, run_dir, ic, level, logic_include):
     by the few that a shift flips, so the main run repeats the aim to within
     a few proportional steps.
     """
-    delay = 0.3e-9
+    delay = FIRST_DELAY.get(level, 0.3e-9) + START_ERROR - aim
     for attempt in range(3):
         data, _ = run_loop(env, run_dir, ic, level, logic_include, delay, FIRST_EDGE + 1,
-                           "align%d_%s" % (attempt, level))
+                           "align%d_%s" % (attempt, tag or level))
         ref, error = detector_errors(data, float(env["SIGNOFF_VDD"]))
         if ref.size <= FIRST_EDGE:
             raise BenchError("align: only %d reference edges" % ref.size)
-        miss = error[FIRST_EDGE] - START_ERROR
+        miss = error[FIRST_EDGE] - aim
         print("# align pass %d: reference delay %.1f ps, error %.1f ps"
               % (attempt, delay * 1e12, error[FIRST_EDGE] * 1e12))
         delay += miss
@@ -760,15 +785,23 @@ def report(env, data, level, cpu):
               "median %.2f ps" % (wrap, abs(ps[wrap] - ps[wrap - 1]), np.median(steps)))
         measure.print_figure("wrap_period", wrap)
         measure.print_figure("wrap_step_ps", abs(ps[wrap] - ps[wrap - 1]))
-    correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
-    measure.print_figure("correction_ps", correction)
+    try:
+        correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
+        measure.print_figure("correction_ps", correction)
+    except BenchError as error:
+        # a run that never settles leaves the decisions one way; its other
+        # figures still stand, and the rows that need the correction go
+        # unmeasured
+        print("# no correction over the hold window: %s" % error)
+        correction = None
     if level == "transistor":
-        wrong_sign = 0 if correction > 0 else 1
+        wrong_sign = 0 if correction is not None and correction > 0 else 1
         measure.print_figure("cycle_errors", miscounts + wrong_sign)
         power = measure.supply_power(data["time"], data["i(vdd)"], vdd, ref[-HOLD_PERIODS],
                                      ref[-1])
         measure.print_figure("power_mw", power * 1e3)
     measure.print_figure("cpu_s_per_ns", cpu / (data["time"][-1] * 1e9))
+    return correction
 
 
 def data_ref_all(data, vdd):
@@ -778,36 +811,147 @@ def data_ref_all(data, vdd):
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
-def closed_loop(env, run_dir, level, fine_offset=0):
-    corner = env["SIGNOFF_CORNER"]
-    if corner not in BAND_PRESET:
-        raise BenchError("at %s the lock rows need the settling run with the behavioural "
-                         "oscillator and divider fitted at that corner, which is not built yet"
-                         % corner)
-    preset = presets(env, run_dir, level != "transistor")
-    ic = operating_point(env, run_dir, preset["band"], int(np.floor(preset["fine"])), ACQ_STR)
+def loop_presets(env, run_dir, acquisition):
+    """Presets, operating point and DTC gain, all counted on transistors here."""
+    preset = presets(env, run_dir, acquisition)
+    code = int(np.floor(preset["fine"]))
+    try:
+        ic = operating_point(env, run_dir, preset["band"], code, ACQ_STR)
+    except BenchError as error:
+        # The latches of the detector leave Newton without a solution at some
+        # settings (ff_cold at strength 3). The hold strength's point serves,
+        # since the strength plates settle within about eight ring periods.
+        print("# operating point at strength %d failed (%s); the hold strength's is used"
+              % (ACQ_STR, error))
+        ic = operating_point(env, run_dir, preset["band"], code, preset["strength"])
     gain = dtc_gain(env, run_dir, ic)
     print("# preset band %d, fine %.3f; pair step %.4f ps a code of x, gain word %d, "
           "window x %d to %d" % (preset["band"], preset["fine"], gain["step"] * 1e12,
                                  gain["word"], gain["window"][0], gain["window"][1]))
     measure.print_figure("preset_band", preset["band"])
     measure.print_figure("preset_fine", preset["fine"])
+    measure.print_figure("hold_strength", preset["strength"])
     measure.print_figure("kp_ppm", 1e6 * preset["kp_lock"])
     if preset["kp_acq"] is not None:
         measure.print_figure("kp_acq_ppm", 1e6 * preset["kp_acq"])
     measure.print_figure("dtc_step_ps", gain["step"] * 1e12)
     measure.print_figure("dtc_gain_word", gain["word"])
     measure.print_figure("dtc_start_drift_ps", gain["drift"] * 1e12)
+    return preset, ic, gain
 
+
+def settling_run(env, run_dir, level, preset, ic, gain, fine_offset=0):
     logic_include = compile_loop(run_dir, level, preset, gain, fine_offset)
     delay = align_reference(env, run_dir, ic, level, logic_include)
     data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay,
                          FIRST_EDGE + RUN_PERIODS, "loop_" + level)
-    measure.print_figure("devices", device_count(os.path.join(run_dir, "loop_%s.sp" % level)))
+    if level == "transistor":
+        measure.print_figure("devices", device_count(os.path.join(run_dir, "loop_%s.sp" % level)))
     accepted = CPU["loop_" + level][1]
     print("# loop run: %.1f CPU minutes, %s accepted and %s rejected time points"
           % (cpu / 60.0, accepted["accepted"], accepted["rejected"]))
-    report(env, data, level, cpu)
+    return report(env, data, level, cpu)
+
+
+def model_correction(run_dir, preset, gain, acquisition, start, periods, window, name):
+    """The fitted loop model's correction a period, in the run's own form.
+
+    The model runs on the same presets, fitted to this corner's counts, from
+    the same start and gear as the transistor run that it is compared with,
+    and its correction is fitted over the same window of periods.
+    """
+    kp = [preset["kp_lock"]] * 4
+    if acquisition:
+        kp[ACQ_STR] = preset["kp_acq"]
+    errors, decisions = loop_model.lock_run(
+        os.path.join(run_dir, name), preset["fast"], preset["slow"], preset["band"],
+        preset["fine"], kp, gain["step"], gain["word"], cosim.fcw_word(N_INTEGER, N_FRACTION),
+        SHIFT, preset["strength"], ACQ_STR, ACQ_PERIODS if acquisition else 0,
+        start * 1e12, periods, phase_preset=PHASE_PRESET, first_edge=FIRST_EDGE)
+    errors = np.asarray(errors, float)
+    decisions = np.asarray(decisions, float)
+    print("# model run %s, detector error by period (ps): %s"
+          % (name, " ".join("%.1f" % e for e in errors)))
+    return correction_slope(errors[-window:], decisions[-window:])
+
+
+def model_agreement(transistor, model):
+    measure.print_figure("model_correction_ps", model)
+    measure.print_figure("step_mismatch_pct", 100.0 * abs(model - transistor) / abs(transistor))
+
+
+def in_lock_run(env, run_dir, preset, ic, gain):
+    """Ten reference periods of the whole transistor loop, started in lock.
+
+    The codes are the counted presets with no acquisition gear, and the
+    reference is aimed at zero error on FIRST_EDGE.
+    """
+    logic_include = compile_loop(run_dir, "transistor", preset, gain, acquisition=False,
+                                 tag="logic_in_lock")
+    delay = align_reference(env, run_dir, ic, "transistor", logic_include, aim=0.0,
+                            tag="in_lock")
+    data, cpu = run_loop(env, run_dir, ic, "transistor", logic_include, delay,
+                         FIRST_EDGE + IN_LOCK_PERIODS, "in_lock")
+    vdd = float(env["SIGNOFF_VDD"])
+    ref, error = detector_errors(data, vdd)
+    if ref.size < FIRST_EDGE + IN_LOCK_PERIODS:
+        raise BenchError("in_lock: %d reference edges, %d expected"
+                         % (ref.size, FIRST_EDGE + IN_LOCK_PERIODS))
+    ref = ref[FIRST_EDGE:FIRST_EDGE + IN_LOCK_PERIODS]
+    ps = error[FIRST_EDGE:FIRST_EDGE + IN_LOCK_PERIODS] * 1e12
+    decisions = decisions_at(data, vdd, ref)
+    print("# in lock, detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
+    print("# in lock, decisions: %s" % "".join("+" if d > 0 else "-" for d in decisions))
+    miscounts = divider_miscounts(data, vdd, ref)
+    correction = correction_slope(ps, decisions)
+    measure.print_figure("in_lock_error_ps", float(np.max(np.abs(ps))))
+    measure.print_figure("in_lock_miscounts", miscounts)
+    measure.print_figure("in_lock_correction_ps", correction)
+    measure.print_figure("cycle_errors", miscounts + (0 if correction > 0 else 1))
+    power = measure.supply_power(data["time"], data["i(vdd)"], vdd, ref[0], ref[-1])
+    measure.print_figure("power_mw", power * 1e3)
+    measure.print_figure("devices", device_count(os.path.join(run_dir, "in_lock.sp")))
+    print("# in-lock run: %.1f CPU minutes" % (cpu / 60.0))
+    return correction
+
+
+def closed_loop(env, run_dir, level, fine_offset=0):
+    """The lock run: the whole transistor loop at tt, the split runs elsewhere.
+
+    At ss_hot and ff_cold the settling run has the behavioural DCO and
+    divider, fitted to this corner's counts, around the transistor DTC pair
+    and detector, and ten periods of the whole transistor loop follow,
+    started in lock.
+    """
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in BAND_PRESET:
+        raise BenchError("no 4 GHz band preset for corner %s" % corner)
+    split = corner != "tt" and level == "transistor"
+    if split:
+        print("# %s: settling run on the behavioural DCO and divider fitted here, then %d "
+              "periods of the whole transistor loop started in lock" % (corner, IN_LOCK_PERIODS))
+    preset, ic, gain = loop_presets(env, run_dir, True)
+    if split:
+        # The corner's lock rows read the settling run, and so does the
+        # model's agreement. Ten periods in lock are too few for a correction
+        # fit to a few percent, so their comparison is printed for
+        # information only.
+        settling = settling_run(env, run_dir, "model", preset, ic, gain)
+        in_lock = in_lock_run(env, run_dir, preset, ic, gain)
+        model_in_lock = model_correction(run_dir, preset, gain, False, 0.0, IN_LOCK_PERIODS,
+                                         IN_LOCK_PERIODS, "model_in_lock")
+        print("# model in lock: %.3f ps against %.3f ps on transistors over %d periods"
+              % (model_in_lock, in_lock, IN_LOCK_PERIODS))
+        if settling is not None:
+            model = model_correction(run_dir, preset, gain, True, START_ERROR, RUN_PERIODS,
+                                     HOLD_PERIODS, "model_settling")
+            model_agreement(settling, model)
+    else:
+        correction = settling_run(env, run_dir, level, preset, ic, gain, fine_offset)
+        if level == "transistor" and fine_offset == 0 and correction is not None:
+            model = model_correction(run_dir, preset, gain, True, START_ERROR, RUN_PERIODS,
+                                     HOLD_PERIODS, "model_settling")
+            model_agreement(correction, model)
     total = sum(cpu for cpu, points in CPU.values())
     measure.print_figure("bench_cpu_min", total / 60.0)
     return 0
@@ -829,7 +973,7 @@ def main(argv):
         run_dir = env["SIGNOFF_DIR"]
         write_spiceinit(run_dir, env["osdi"])
         return MODES[argv[1]](env, run_dir)
-    except (BenchError, ValueError, cosim.CosimError) as error:
+    except (BenchError, ValueError, cosim.CosimError, loop_model.ModelError) as error:
         print("loop_bench: %s" % error, file=sys.stderr)
         return 1
 

@@ -54,7 +54,11 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - LMS correlating with an uncentred residue wanders, 2.5 % gain error.
      - moderate
      - Correlate with sign(e - 1/2) of the residue of the decided edge.
-     - Open: the LMS and the logic bench are not built.
+     - ``lms_gain`` in the logic, with its sign test in ``tests/test_rtl.py``;
+       logic bench (Icarus behavioural model at tt): gain error -0.24 % at
+       N = 15 + 63/64 and -0.08 to +0.25 % at four other words, two
+       calibration cases that cannot succeed end in cal_fail. The planted
+       fault ``lms_sign.patch`` makes the bench fail.
    * - R5
      - Proportional step sized on a sigma of 2 ps and on the crossover, not
        the closed-loop bandwidth.
@@ -69,21 +73,27 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Fine code follows a never-cleared count difference; lock needs a
        constant count difference.
-     - Open: band search, acquisition and the lock detector are not built.
+     - ``band_search``, ``lock_detector`` and ``sequencer`` in the logic;
+       logic bench: cold start to lock and switch-over in 24.1 to 30.3 us at
+       five words, lock never declared with the DCO held 1.5 % off.
    * - R7
      - The clock switch had no reset: no bypass clock at power-up, and a
        frozen output after a reset on the loop clock.
      - moderate
      - rst_n clears both enables and selects the reference.
      - ``clock_switch`` bench, the two reset cases
-       (``clock_switch.reset_ref_periods``, ``reset_min_pulse_ratio``).
+       (``clock_switch.reset_ref_periods``, ``reset_min_pulse_ratio``); the
+       sequencer holds the switch's rst_n until the reference is selected
+       (logic bench, cold start).
    * - R8
      - Hop codes reaching the DCO one period before the new modulus leave
        half a reference period of phase error.
      - moderate
      - Band, fine and gain codes apply in the divider cycle of the new
        modulus.
-     - Open: the hop table is not built.
+     - ``hop_table`` in the logic; logic bench: every ordered pair of eight
+       stored settings (56 hops) within 0.1 % in 0.72 us at worst, with no
+       band launched outside the new modulus's divider cycle.
    * - R9
      - Band search runs the divider above its tested 5.0 GHz.
      - minor
@@ -119,32 +129,41 @@ it.
    * - S1
      - Locked near the end of the fine range, a slow supply rise from 0.70 to
        0.735 V speeds the ring past the fine range and the loop drops out.
-     - not built
+     - built
      - While locked, a fine code near either end steps the band and moves the
        fine code by one band step's worth on the same edge.
-     - Pending ``band_tracking``. The supply sensitivity is measured in the
+     - ``band_tracking`` in the logic; logic bench case of a 5 % supply ramp
+       over 100 us while locked (Icarus behavioural model, run of the logic
+       bench at tt): one band step, no slip, lock kept, 77.8 ps peak error
+       at the start of the ramp. The supply sensitivity is measured in the
        ``dco`` notes.
    * - S2
      - Hop codes stored on a cool die are 1 % off after warming; the integral
        path cannot remove that within 3 us.
-     - not built
+     - built
      - Before a hop, the stored band and fine codes are corrected by the drift
        tracked at the current setting since storage.
-     - Pending ``hop_drift``.
+     - ``hop_table`` in the logic; logic bench hop after a drift: lands
+       75 ppm from the target (2125 ppm without the frequency-word scaling
+       of the drift).
    * - S3
      - The lock detector's count difference toggles in a correctly locked
        loop, because the div_out edge wanders about the rising clk_ref edge.
-     - not built
+     - built
      - The div_out count is Gray-coded and sampled on the falling edge of
        clk_ref; the model drives the logic with div_out at its true times.
-     - Pending ``lock_detector``.
+     - ``lock_detector`` in the logic, with its Gray-count test in
+       ``tests/test_rtl.py``; the logic bench's case with the DCO held 1.5 %
+       off never declares lock.
    * - S4
      - Acquisition hands over at up to 0.39 % error, outside the bang-bang
        pull-in range of about 0.14 %.
-     - not built
+     - built
      - After loop closure every counted slip also steps the fine code against
        the frequency error, with shrinking steps, until slips stop.
-     - Pending ``acquisition_slips``.
+     - ``band_search`` in the logic; logic bench cold starts at five
+       fractional words lock in 24.1 to 30.3 us. Acquisition has no time
+       limit of its own (pending ``acquisition_timeout``).
 
 3. Review of the first loop
 ===========================

@@ -337,7 +337,7 @@ C {lab_pin.sym} 140 1560 0 0 {name=l213 lab=prop_up}
 C {lab_pin.sym} 180 1590 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 180 1560 0 1 {name=l215 lab=vss}
 T {1 fins: ron*C near 4 ps} 220 1550 0 0 0.2 0.2 {}
-C {capa.sym} 500 1500 0 0 {name=C41 m=1 value="'0.759f*cap_scale'"}
+C {capa.sym} 500 1500 0 0 {name=C41 m=1 value="'1.00f*cap_scale'"}
 C {lab_pin.sym} 500 1470 0 0 {name=l216 lab=out}
 C {lab_pin.sym} 500 1530 0 0 {name=l217 lab=xd}
 T {pair load, added by prop_dn} 520 1490 0 0 0.2 0.2 {}
@@ -347,12 +347,12 @@ C {lab_pin.sym} 560 1560 0 0 {name=l219 lab=vss}
 C {res.sym} 600 1440 0 0 {name=R41 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 600 1410 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 600 1470 0 0 {name=l221 lab=xd}
-C {nmos_lvt.sym} 660 1560 0 0 {name=N26 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 660 1560 0 0 {name=N26 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 680 1530 0 1 {name=l222 lab=xd}
 C {lab_pin.sym} 640 1560 0 0 {name=l223 lab=prop_dn}
 C {lab_pin.sym} 680 1590 0 1 {name=l224 lab=vss}
 C {lab_pin.sym} 680 1560 0 1 {name=l225 lab=vss}
-T {2 fins: ron*C near 4 ps} 720 1550 0 0 0.2 0.2 {}
+T {3 fins: ron*C near 4 ps} 720 1550 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1500 0 0 {name=C42 m=1 value="'0.081f*cap_scale'"}
 C {lab_pin.sym} 1000 1470 0 0 {name=l226 lab=out}
 C {lab_pin.sym} 1000 1530 0 0 {name=l227 lab=xs0}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 1140 1700 0 0 {name=l239 lab=prop_dn}
 C {lab_pin.sym} 1180 1730 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} 1180 1700 0 1 {name=l241 lab=vss}
 T {decision switch, 1 fins as the select} 1220 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1500 0 0 {name=C43 m=1 value="'0.55f*cap_scale'"}
+C {capa.sym} 1500 1500 0 0 {name=C43 m=1 value="'0.80f*cap_scale'"}
 C {lab_pin.sym} 1500 1470 0 0 {name=l242 lab=out}
 C {lab_pin.sym} 1500 1530 0 0 {name=l243 lab=xs1}
 T {strength bit 1, down side} 1520 1490 0 0 0.2 0.2 {}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1560 1560 0 0 {name=l245 lab=vss}
 C {res.sym} 1600 1440 0 0 {name=R43 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 1600 1410 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 1600 1470 0 0 {name=l247 lab=xs1}
-C {nmos_lvt.sym} 1660 1560 0 0 {name=N29 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 1660 1560 0 0 {name=N29 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 1530 0 1 {name=l248 lab=xs1}
 C {lab_pin.sym} 1640 1560 0 0 {name=l249 lab=prop_str1}
 C {lab_pin.sym} 1680 1590 0 1 {name=l250 lab=ys1}
@@ -397,7 +397,7 @@ T {strength select above the decision switch} 1720 1550 0 0 0.2 0.2 {}
 C {capa.sym} 1860 1590 0 0 {name=C43s m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1860 1560 0 0 {name=l252 lab=ys1}
 C {lab_pin.sym} 1860 1620 0 0 {name=l253 lab=vss}
-C {nmos_lvt.sym} 1660 1700 0 0 {name=N30 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 1660 1700 0 0 {name=N30 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 1670 0 1 {name=l254 lab=ys1}
 C {lab_pin.sym} 1640 1700 0 0 {name=l255 lab=prop_dn}
 C {lab_pin.sym} 1680 1730 0 1 {name=l256 lab=vss}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 1140 2100 0 0 {name=l271 lab=prop_up}
 C {lab_pin.sym} 1180 2130 0 1 {name=l272 lab=vss}
 C {lab_pin.sym} 1180 2100 0 1 {name=l273 lab=vss}
 T {decision switch, 1 fins as the select} 1220 2090 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1900 0 0 {name=C45 m=1 value="'0.55f*cap_scale'"}
+C {capa.sym} 1500 1900 0 0 {name=C45 m=1 value="'0.80f*cap_scale'"}
 C {lab_pin.sym} 1500 1870 0 0 {name=l274 lab=out}
 C {lab_pin.sym} 1500 1930 0 0 {name=l275 lab=xt1}
 T {strength bit 1, up side, matches C43} 1520 1890 0 0 0.2 0.2 {}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 1560 1960 0 0 {name=l277 lab=vss}
 C {res.sym} 1600 1840 0 0 {name=R45 m=1 value="'500k*res_scale'"}
 C {lab_pin.sym} 1600 1810 0 0 {name=l278 lab=vdd}
 C {lab_pin.sym} 1600 1870 0 0 {name=l279 lab=xt1}
-C {nmos_lvt.sym} 1660 1960 0 0 {name=N33 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 1660 1960 0 0 {name=N33 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 1930 0 1 {name=l280 lab=xt1}
 C {lab_pin.sym} 1640 1960 0 0 {name=l281 lab=str1_n}
 C {lab_pin.sym} 1680 1990 0 1 {name=l282 lab=yt1}
@@ -447,7 +447,7 @@ T {strength select above the decision switch} 1720 1950 0 0 0.2 0.2 {}
 C {capa.sym} 1860 1990 0 0 {name=C45s m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1860 1960 0 0 {name=l284 lab=yt1}
 C {lab_pin.sym} 1860 2020 0 0 {name=l285 lab=vss}
-C {nmos_lvt.sym} 1660 2100 0 0 {name=N34 model=nmos_lvt nfin=2 l=20n}
+C {nmos_lvt.sym} 1660 2100 0 0 {name=N34 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 2070 0 1 {name=l286 lab=yt1}
 C {lab_pin.sym} 1640 2100 0 0 {name=l287 lab=prop_up}
 C {lab_pin.sym} 1680 2130 0 1 {name=l288 lab=vss}
