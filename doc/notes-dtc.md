@@ -169,7 +169,7 @@ The following table gives the standard deviation of ln(I) of one branch at ff_co
 | branch nmos N3 | 0.25 | 0.09 |
 | branch pmos N4 | not run | 0.13 |
 
-Over seeds 1 to 60 the least range factor of the final sizing is 0.53 at ff_cold, 0.62 at tt and 0.72 at ss_hot, and 5 % of the seeds fall below 0.63, 0.71 and 0.80. At ff_cold a factor of 0.68 gives 500 ps, so more than one part in twenty would still miss the range there. The tail over 64 seeds needs `make dtc-seeds` (section 4.6).
+Over seeds 1 to 60 the least range factor of the final sizing is 0.53 at ff_cold, 0.62 at tt and 0.72 at ss_hot, and 5 % of the seeds fall below 0.63, 0.71 and 0.80. At ff_cold a factor of 0.68 gives 500 ps, so more than one part in twenty would still miss the range there. Section 4.6 gives the 64 seeds at tt.
 
 ### 4.4 Bit steps
 
@@ -185,7 +185,16 @@ The stretch row can be met by the bank change of section 4.4, which removes the 
 
 ### 4.6 Seeds 1 to 64
 
-`make dtc-seeds` has not been run on the final sizing. The ten seeds run at tt on the release sizing (run folder `build/sim/dtc/seeds12`) gave a range below 500 ps for seed 7 (471.6 ps) and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6, whose current was half that of the mismatch-free pair. With the final sizing, the operating points of section 4.3 give range factors between 0.74 (seed 7) and 1.26 (seed 6) for seeds 1 to 10 at tt, against 0.61 and 1.95 in the release bench, so seed 7 would give about 600 ps.
+`make dtc-seeds` ran seeds 1 to 64 at tt on the present sizing (`signoff sim` of the schematic, run dtc_seeds64, 3412 CPU-s with two jobs). Every seed meets the rows. The following table gives the spread over the 64 seeds.
+
+| Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
+|---|---|---|---|---|---|---|
+| INL over the 2.0 GHz window (ps p-p) | 1.32 | 2.84 | 2.04 | 0.38 | 51 | 4.0 or less |
+| range (ps) | 521.2 | 1288.0 | 823.0 | 167.8 | 56 | 500 or more |
+| dynamic error (ps) | 0.07 | 0.60 | 0.23 | 0.12 | 51 | 1.0 or less |
+| differential step a code of x (ps) | 1.03 | 2.51 | 1.62 | 0.33 | | |
+
+The least range, 521.2 ps, is 4 % above the limit, so the tail at ff_cold that the operating points of section 4.3 predict (about 5 % of parts below 500 ps) is not covered by this run; the 64 seeds were not run at ff_cold. Before the present sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a range of 471.6 ps for seed 7 and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6.
 
 ## 5. CPU time
 
