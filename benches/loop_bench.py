@@ -209,9 +209,24 @@ xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd
            code_d=bits("code_d", 9))
 
 
-def operating_point(env, run_dir, band, fine, strength):
-    """.ic lines for every block that holds charge, at the logic's reset."""
-    lines = ["* parterre operating point", includes(env), CORE,
+def operating_point(env, run_dir, band, fine, strength, retry=True):
+    """.ic lines for every block that holds charge, at the logic's reset.
+
+    With retry, a point that Newton does not find is sought again with a
+    10 MOhm shunt on every node. The shunt serves only this search, so the
+    point is a close start for the transient, which runs without it.
+    """
+    try:
+        return solve_point(env, run_dir, band, fine, strength, "")
+    except BenchError as error:
+        if not retry:
+            raise
+        print("# operating point failed (%s); sought again with a 10 MOhm shunt" % error)
+        return solve_point(env, run_dir, band, fine, strength, ".options rshunt=1e7")
+
+
+def solve_point(env, run_dir, band, fine, strength, options):
+    lines = ["* parterre operating point", includes(env), options, CORE,
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}", "ven en 0 {vdd}", "vrefin ref_in 0 0",
              "vdivout div_out 0 0",
              static_drivers("band", band, 5), fine_code(fine),
@@ -816,7 +831,7 @@ def loop_presets(env, run_dir, acquisition):
     preset = presets(env, run_dir, acquisition)
     code = int(np.floor(preset["fine"]))
     try:
-        ic = operating_point(env, run_dir, preset["band"], code, ACQ_STR)
+        ic = operating_point(env, run_dir, preset["band"], code, ACQ_STR, retry=False)
     except BenchError as error:
         # The latches of the detector leave Newton without a solution at some
         # settings (ff_cold at strength 3). The hold strength's point serves,

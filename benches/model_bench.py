@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np                                            # noqa: E402
 
+import dtc_bench                                              # noqa: E402
 import loop_bench as loop                                     # noqa: E402
 from parterre import cosim, dtc_map, loop_model, measure      # noqa: E402
 from parterre import model_measure                            # noqa: E402
@@ -266,9 +267,6 @@ def tuning(env, run_dir, fit, fine_slope):
 # ----------------------------------------------------------------------------
 # DTC pair with one mismatch seed
 # ----------------------------------------------------------------------------
-FINS = re.compile(r"\bnfin\s*=\s*([0-9.]+)", re.I)
-
-
 def subcircuit(text, name):
     lines, inside = [], False
     for line in text.splitlines():
@@ -283,20 +281,11 @@ def subcircuit(text, name):
 
 
 def with_offsets(lines, name, rng, vt_sigma):
-    out = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = name
-            line = " ".join(words)
-        elif words and words[0][0] in "Nn":
-            fins = FINS.search(line)
-            if not fins:
-                raise BenchError("device without nfin: %s" % line)
-            sigma = vt_sigma / math.sqrt(float(fins.group(1)))
-            line = "%s delvtrand=%.6e" % (line, sigma * rng.standard_normal())
-        out.append(line)
-    return out
+    """The dtc bench's offsets, one draw a device in netlist order."""
+    try:
+        return dtc_bench.with_offsets(lines, name, rng, vt_sigma)[0]
+    except dtc_bench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def mismatched_cells(env):

@@ -241,10 +241,14 @@ fix that the design now carries and the run that covers it.
      - moderate
      - Four fixed mismatch seeds with delvtrand on every device of the pair,
        loaded by the bbpd.
-     - ``dtc`` bench: INL 2.25, 2.28 and 2.40 ps on the worst seed at tt,
-       ss_hot and ff_cold; the range misses at ff_cold (458.6 ps, pending
-       ``parterre:spec:dtc_range``). Ten of the 64 seeds of ``make dtc-seeds``
-       were run.
+     - ``dtc`` bench on the present sizing (mirror and bias devices sized
+       for mismatch, runs final_tt, final_ss_hot and final_ff_cold of the
+       DTC notes): INL 2.44, 2.62 and 2.55 ps on the worst seed at tt,
+       ss_hot and ff_cold, least range 660.6, 742.0 and 554.7 ps. ``make
+       dtc-seeds`` over 64 seeds at tt (run dtc_seeds64): INL at most
+       2.84 ps, range at least 521.2 ps, dynamic error at most 0.60 ps. The
+       64 seeds were not run at ff_cold, where operating-point estimates
+       put about 5 % of parts below 500 ps (pending ``dtc_seed_tails``).
    * - R17
      - The ring moves by 9.3 % for a 5 % supply step.
      - moderate
@@ -285,13 +289,20 @@ fix that the design now carries and the run that covers it.
        through a wrong code for 30 to 60 ps.
      - serious
      - Fine drivers scaled with their loads (``spice/fine_drivers.sp``).
-     - ``dco`` bench, carry case: the bits land within 3.9 ps, but the
-       carries still step the phase by about 2 ps at tt, from the charge of
-       the closing plates (pending ``parterre:spec:dco_carry_step``).
+     - ``dco`` bench, carry case: the bits land within 4.3 ps, but the
+       carries still step the phase by 1.9 ps at tt, 4.9 ps at ss_hot and
+       0.9 ps at ff_cold (runs dco2). Three cell attempts (open plates held
+       at 0 V, the same with doubled switches, doubled switches alone) did
+       not meet 0.5 ps; an opening switch drops its capacitor at once while
+       a closing one must first discharge its plate, so make-before-break
+       drivers or thermometer-coded upper bits are needed (ring notes,
+       pending ``parterre:spec:dco_carry_step``).
    * - R22
      - The strength loads sat on one side, so a strength change moved the
        mean frequency by 52 ppm.
      - moderate
      - Strength loads on both sides.
-     - ``dco`` bench prints the mean frequency at every strength.
-       1.1 ppm over the four strengths at tt, 2.8 ppm at ff_cold.
+     - ``dco`` bench prints the mean frequency at every strength: 1.40,
+       1.59 and 2.45 ppm over the four strengths at tt, ss_hot and ff_cold
+       (runs dco2). The 17.7 ppm read before at ss_hot came from windows
+       counted while the open plates still settled after start-up.
