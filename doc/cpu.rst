@@ -2,18 +2,18 @@
 Parterre simulation cost
 ================================================================================
 
-1. Cost of each bench in the sign-off run
-=========================================
+1. Cost of each bench
+=====================
 
-The figures below come from the logs of the sign-off run of this release
-(``.ci/run`` on a clean clone, ``signoff run`` with its parallel jobs on the
-8-core machine, one ngspice thread a run). The dtc and lock benches count the
-CPU of every ngspice run they start, and the dco deck prints ngspice's own
-analysis time. The divider and clock switch decks print no CPU time, so their
-figures are the wall time between their first and last log files; the runs
-shared the machine with up to eleven others, so those read high by up to a
-half against the same decks' CPU measured alone (304 to 382 s and 322 to 381 s
-a corner, the block notes). The following table gives the seconds of each run.
+The figures below are the CPU counts that each bench prints in its own log,
+from the ``signoff sim`` runs of this release's cells named in the block
+notes (one corner a run, one ngspice thread a run, on the 8-core machine
+while up to nine other runs shared it). The dtc, lock and model benches count
+the CPU of every ngspice run they start; the divider and clock switch decks
+read their own process's CPU from ``/proc``; the dco deck prints ngspice's
+analysis time summed over its transients, which in ngspice 45 is wall time,
+so it reads high under load. The following table gives the seconds of each
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -23,57 +23,66 @@ a corner, the block notes). The following table gives the seconds of each run.
      - ss_hot
      - ff_cold
      - Core-minutes
-     - Source
+     - Runs
    * - dco
-     - 477
-     - 533
-     - 543
-     - 25.9
-     - ngspice analysis time
+     - 500
+     - 489
+     - 493
+     - 24.7
+     - r2_tt, r2_ss_hot, r1_ff_cold (before the stronger gear)
    * - dtc (four seeds and a mismatch-free run)
-     - 1329
-     - 1357
-     - 1316
-     - 66.7
-     - the bench's CPU count
+     - 253
+     - 267
+     - 315
+     - 13.9
+     - final_tt, final_ss_hot, final_ff_cold
    * - divider
-     - 417
-     - 423
-     - 601
-     - 24.0
-     - wall time
+     - 247
+     - 194
+     - 229
+     - 11.2
+     - v3_tt, v3_ss_hot, v3_ff_cold
    * - clock_switch
-     - 650
-     - 514
-     - 498
-     - 27.7
-     - wall time
-   * - lock (whole transistor loop at tt; stops at once elsewhere)
-     - 3363
-     - 0
-     - 0
-     - 56.1
-     - the bench's CPU count
+     - 284
+     - 222
+     - 266
+     - 12.9
+     - tt_cpu, ss_hot_cpu, ff_cold_cpu
+   * - lock (whole loop at tt; split runs elsewhere)
+     - 2908
+     - 1963
+     - 2880
+     - 129.2
+     - lock10_tt, lock10_ss_hot, lock10_ff_cold
+   * - model (block measurements, fit and model runs)
+     - 1347
+     - 1371
+     - 1774
+     - 74.9
+     - model11
    * - logic (Icarus)
-     - 1
+     - 21
      -
      -
-     - 0.0
-     - wall time
+     - 0.4
+     - run2
 
-The build, the netlists and ``make test`` took about one minute more. In all
-the run took about 201 core-minutes by these figures (about 184 with the divider and
-clock switch at their CPU measured alone), against the 180 that keep CI within
-120 minutes on a two-core machine, so the budget is not met. The dtc bench
-is the largest share, at about 19 minutes a corner against the plan's 6, and
-the dco, divider and clock switch decks are each about twice their budget; each
-is on the pending list with its reason.
+In all the benches add to about 267 core-minutes, against the 180 that
+keep CI within 120 minutes on a two-core machine, so the budget is not met
+(pending ``cpu_budget``). The lock bench is half of it. At ss_hot and ff_cold
+the split run takes about 33 and 48 CPU minutes: the counts 11 to 13, the
+settling run on the behavioural DCO and divider 8, and the ten periods on
+transistors with their alignment pass 12 to 19, since ff_cold runs with
+Gear's rule and about twice the time points. The model bench spends most of
+its time on the transistor ring's counts (its tuning and Kp take about 850 s
+at tt); the model itself costs about 5 ms a reference period, about 6000
+times less than the whole transistor loop.
 
 2. The lock run
 ===============
 
 The lock bench at tt runs the whole transistor loop with the logic in Icarus
-through d_cosim. The following table gives its runs in the sign-off run.
+through d_cosim. The following table gives its runs in run lock10_tt.
 
 .. list-table::
    :header-rows: 1
@@ -84,48 +93,49 @@ through d_cosim. The following table gives its runs in the sign-off run.
      - Accepted points
      - Rejected points
    * - operating points (three)
-     - 
-     - 11
-     - 
-     - 
+     -
+     - 8
+     -
+     -
    * - count_band5 (band 5 at fine 0 and 1023)
      - 30 ns
-     - 199
+     - 147
      - 12191
-     - 430
-   * - count_fine0 (fine 296, prop_up and prop_dn at strength 1)
-     - 44 ns
-     - 257
-     - 17819
-     - 452
+     - 422
+   * - count_fine0 (fine 296, prop_up and prop_dn at strengths 1 and 3)
+     - 72 ns
+     - 391
+     - 29137
+     - 674
    * - dtc_gain (pair step, 12 periods)
      - 46.5 ns
-     - 64
+     - 61
      - 18840
-     - 54
-   * - align0 to align2 (three alignment passes)
-     - 3 x 25.8 to 29.4 ns
-     - 760
-     - 34640
-     - 911
+     - 52
+   * - align0 (one alignment pass)
+     - 26 ns
+     - 168
+     - 11966
+     - 351
    * - loop_transistor (64 reference periods)
-     - 261.1 ns
-     - 2080
+     - 261 ns
+     - 2139
      - 107170
-     - 3105
-   * - bench in all
-     - 
-     - 3363
-     - 
-     - 
+     - 3124
+   * - bench in all, with the loop model's run
+     -
+     - 2908
+     -
+     -
 
 The deck holds 577 BSIM-CMG devices: the analog blocks 449 (divider 130, clock
 switch 69, ring 102, DTC pair 56, detector 63, bias 15, buffers 10, retiming
 inverter 4), the logic's code drivers 110 (the fine drivers 50) and the bench's
 reference and control drivers 18. The aim of 500 is not met (pending
-``lock_devices``). The loop run costs about 7.6 CPU-s a simulated ns, against
-52 for the first landing's deck, and the whole bench (56 CPU minutes) stays within the 60 of
-the plan.
+``lock_devices``). The loop run costs about 8.2 CPU-s a simulated ns, against
+52 for the first landing's deck. The first alignment pass now starts at the
+reference delay that earlier runs aligned, so one pass serves where three did,
+and the whole bench (48.5 CPU minutes) stays within the 60 of the plan.
 
 3. Slices of the first landing's decks
 ======================================

@@ -212,11 +212,15 @@ fix that the design now carries and the run that covers it.
      - One function (``measure.proportional_step``) over at least 40 periods
        of each held state with the loop's options; acquisition gear at the
        top strength for 28 reference periods after reset.
-     - ``dco`` bench prints Kp by band and strength; ``lock`` bench prints
-       its own: 125.0 ppm (dco bench) and 127.6 ppm (lock bench) at strength
-       1 in band 5 at tt, 1.8 % apart. Strength 3 gives 828 ppm (3.3 ps a
-       period); the lock run changes gear at reference edge 28 and settles
-       from 29.9 ps within 12 periods.
+     - ``dco`` bench prints Kp at every strength in the 4 GHz band and
+       scales it to the other bands (counting every band costs about 400
+       CPU-s a band, pending ``dco_kp_bands``); the ``lock`` bench prints its
+       own at each corner. Runs dco2 and lock10: 132.5 against 134.8 ppm at
+       tt (1.7 %), 70.5 against 66.7 ppm at ff_cold (5.4 %), but 160.6
+       against 192.1 ppm at ss_hot (20 %, pending ``kp_agreement``). The
+       gear at strength 3 (1214, 2055 and 675 ppm) drops to the hold
+       strength at reference edge 28; the settling runs come within 10 ps
+       in 5 periods at ss_hot and 16 at ff_cold.
    * - R14
      - The loop was never closed block by block in ngspice, and its one
        whole run moved away from lock by 5 to 75 ps a period.
@@ -227,14 +231,20 @@ fix that the design now carries and the run that covers it.
        bench (doc/loop.md, section 2): corrections of 0.576 ps (behavioural
        DCO and divider) and 0.592 ps (transistors), both of the right sign.
        The step with the transistor divider lost a DCO edge in the
-       co-simulation and stays open (pending ``block_swaps``).
+       co-simulation and stays open (pending ``block_swaps``). The lock
+       bench now compares the Verilog-A loop model with each corner's
+       settling run (``lock.step_mismatch_pct``, pending
+       ``parterre:spec:model_agreement``), and the rerun one fine LSB up
+       (R3) did not settle (pending ``lock_slope_rerun``).
    * - R15
      - CI took 250 core-minutes before half of the work was in it.
      - serious
      - Every deck within the plan's budget; longest runs first.
-     - doc/cpu.rst from the CI run's logs. The dco, dtc, divider and clock
-       switch decks stay over their budgets (pending rows ``dco_bench_cpu``,
-       ``dtc_cpu``, ``divider_cpu``, ``clock_switch_cpu``).
+     - doc/cpu.rst from the CI run's logs. The dtc bench now meets its
+       budget (about 5 CPU-minutes a corner); the dco, divider, clock switch,
+       model and lock benches stay over theirs, and so does the whole run
+       (pending ``dco_bench_cpu``, ``divider_cpu``, ``clock_switch_cpu``,
+       ``model_cpu``, ``cpu_budget``).
    * - R16
      - The DTC rows were judged without mismatch and with kit inverters as
        the load.
@@ -262,10 +272,12 @@ fix that the design now carries and the run that covers it.
      - serious
      - The lock bench sets the gain word from the pair's step measured at
        its corner, from the loop's operating point.
-     - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word``:
-       1.5047 ps a code of x and gain word 21288 at tt, against 21288 from
-       the dtc bench. In the CI run the error steps by 0.89 ps at the wrap
-       against a median of 0.69 ps over the hold window.
+     - ``lock`` bench prints ``dtc_step_ps`` and ``dtc_gain_word`` at each
+       corner (runs lock10): 1.5710, 1.6271 and 1.4302 ps a code of x, gain
+       words 20389, 19686 and 22397 at tt, ss_hot and ff_cold; the dtc bench
+       on the same sizing gives 1.577, 1.632 and 1.433 ps. The tt run prints
+       the error step at the accumulator's wrap beside the hold window's
+       median step (0.25 ps against a median of 0.89 ps in run lock10_tt).
    * - R19
      - The map drove code_d from 0, where the pair's curve bows, outside the
        window that the INL row judged.

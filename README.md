@@ -18,37 +18,41 @@ logic (clk_ref): early in; band, fine, prop_str, code_r, code_d, mod out
 
 ## 1. Results
 
-This is a pre-layout design: every circuit figure below comes from the schematic netlists, and nothing is drawn. The table gives each figure with its corner and the run that made it; "CI" is the sign-off run of `.ci/run` on a clean clone of this release. Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
+This is a pre-layout design: every circuit figure below comes from the schematic netlists, and nothing is drawn. The table gives each figure with its corner and the run that made it, each a `signoff sim` run of the bench on the cells of this release. The datasheet is not written yet, so this table stands in for it. Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 29.8 | | | 25 or more | lock bench, CI, schematic, every analog block as transistors |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 2.35 | | | 10 or less | as above |
-| Whole loop at tt: periods to settle within 10 ps | 13 | | | | as above |
-| Whole loop at tt: correction per period (ps) | 0.78 | | | positive | as above |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.89 | | | | as above, wrap at period 31, hold-window median step 0.69 ps |
-| Whole loop at tt: divider miscounts and wrong-sign corrections | 0 | | | 0 | as above |
-| Whole loop at tt: supply power of the analog blocks (mW) | 7.45 | | | 32 or less | as above |
-| Whole loop at tt: Kp at strength 1 (ppm), DTC gain word | 127.6, 21288 | | | | as above, counted on transistors in the same run |
-| DCO fmin (GHz) | 1.040 | 0.600 | 1.854 | 2.0 or less | dco bench, CI, schematic |
-| DCO fmax (GHz) | 8.340 | 5.280 | 12.99 | 4.0 or more | as above |
-| Band overlap (%) | 25.5 | 25.3 | 26.1 | 15 or more | as above |
-| Fine LSB in proportional steps | 1.70 | 1.43 | 1.59 | 2 or less (project row) | as above |
-| Kp at the hold strength 1, 4 GHz band (ppm) | 125.0 | 224.8 | 67.9 | | as above |
-| Acquisition gear, strength 3 (ps a reference period) | 3.31 | 5.59 | 1.82 | 1.5 or more (project row) | as above |
-| Mean frequency spread over the strengths (ppm) | 1.08 | 17.7 | 2.92 | 5 or less (project row, pending at ss_hot) | as above |
-| Phase step at the fine carries (ps) | 2.26 | 5.07 | 1.11 | 0.5 or less (project row, pending) | as above |
-| Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, `signoff sim`, schematic, before the faster plate bleeds |
-| DTC pair INL, worst of four mismatch seeds, 2.0 GHz window (ps p-p) | 2.25 | 2.28 | 2.40 | 4.0 or less | dtc bench, CI, schematic |
-| DTC pair range, least of four seeds (ps) | 574.1 | 680.7 | 458.6 | 500 or more (pending at ff_cold) | as above |
-| DTC pair INL over one branch's (stretch) | 0.52 | 0.59 | 0.74 | 0.5 or less | as above |
-| DTC dynamic error, codes every period (ps) | 0.19 | 0.21 | 0.25 | 1.0 or less (project row) | as above |
-| Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, CI, schematic |
-| Clock switch shortest pulse (of faster period) | 0.472 | 0.463 | 0.478 | 0.40 or more | clock_switch bench, CI, schematic |
+| Whole loop at tt: start error (ps) | 30.0 | | | 25 or more | lock bench, run lock10_tt, schematic, every analog block as transistors |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 2.40 | | | 10 or less | as above |
+| Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
+| Whole loop at tt: correction per period (ps) | 0.66 | | | positive | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.25 | | | | as above |
+| Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
+| Settling run: start error (ps) | | 30.3 | 30.1 | 25 or more | lock bench, runs lock10_ss_hot and lock10_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 5.06 | 4.21 | 10 or less | as above |
+| Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
+| Model against transistors, correction per period (%) | 25.0 | 55.3 | 14.4 | 20 or less | lock bench, the model in the run's own form |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 1.16, 2.43 | 2.40, 4.32 | 0.57, 1.24 | 3.0 to 8.0 | model bench, run model11, behavioural model fitted at the corner, seeded noise |
+| Model jitter-transfer peaking (dB) | 3.78 | 1.80 | 7.51 | 2.0 or less | as above |
+| DCO fmin (GHz) | 1.040 | 0.600 | 1.853 | 2.0 or less | dco bench, runs dco2, schematic |
+| DCO fmax (GHz) | 8.339 | 5.278 | 12.997 | 4.0 or more | as above |
+| Band overlap (%) | 25.6 | 25.3 | 26.0 | 15 or more | as above |
+| Fine LSB in proportional steps | 1.60 | 1.50 | 1.77 | 2 or less (project row) | as above |
+| Kp at strengths 1 and 3, 4 GHz band (ppm) | 132.5, 1214 | 248.0, 2055 | 70.5, 673.1 | | as above (hold strength 1, 0 and 1) |
+| Mean frequency spread over the strengths (ppm) | 1.40 | 1.59 | 2.45 | 5 or less (project row) | as above |
+| Phase step at the fine carries (ps) | 1.85 | 4.93 | 0.88 | 0.5 or less (project row, pending) | as above |
+| Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 |
+| DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
+| DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |
+| DTC pair INL over one branch's (stretch) | 0.53 | 0.67 | 0.72 | 0.5 or less | as above |
+| DTC dynamic error, codes every period (ps) | 0.19 | 0.13 | 0.27 | 1.0 or less (project row) | as above |
+| DTC over 64 mismatch seeds: worst INL, least range (ps) | 2.84, 521.2 | | | 4.0, 500 | `make dtc-seeds`, run dtc_seeds64 |
+| Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs v3, schematic |
+| Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs CORNER_cpu, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
-| Logic outputs unknown after reset | 0 | | | 0 | logic bench in Icarus, CI |
+| Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
-The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the settling run on a fitted behavioural oscillator and divider is not built yet, so the lock bench stops there and its rows stay pending. The CPU cost of every bench is in `doc/cpu.rst`.
+The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) is an integrated-phase Verilog-A DCO with the divider, DTC pair and detector evaluated at reference edges around the real logic; its bandwidth and peaking rows are not met yet (`signoff/pending`). The control logic (sequencer, band search, LMS, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
 
 ## 2. Setting up and running
 
@@ -68,7 +72,7 @@ The following table lists the other targets.
 | Target | Action |
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells and the kit cells that the benches use |
-| `make logic-bench` | behavioural loop around the logic in Icarus |
+| `make logic-bench` | the logic bench: the control logic around a behavioural model in Icarus |
 | `make lock-lsb` | the lock run again with the fine preset one LSB up, for the agreement of the two corrections |
 | `make lock-swaps` | the loop closed on the behavioural DCO and divider, then on the transistor divider |
 | `make dtc-seeds` | the DTC pair over 64 mismatch seeds at tt |
@@ -80,10 +84,10 @@ The following table lists the other targets.
 |---|---|
 | `xschem/` | leaf cells (bias, dco_stage, dco_buf, tspc23, tspc23_end, mmd_word, vsdtc, bbpd, clock_switch, ref_buf), the two device symbols and the xschemrc |
 | `spice/` | levels above the leaf cells (dco, mmd, pddtc, parterre_pll), the fine-code drivers, the loop's simulator options and the logic's co-simulation wrapper |
-| `model/` | behavioural DCO and divider in SystemVerilog for the block-by-block closure of the loop |
-| `rtl/` | loop logic in SystemVerilog and its behavioural testbench |
-| `benches/` | ngspice decks and their post scripts, and the closed-loop bench script |
-| `parterre/` | measurements, the DTC map and the logic compiler for d_cosim |
+| `model/` | behavioural loop model (Verilog-A DCO, per-edge divider, DTC pair and detector, its ngspice deck) and the SystemVerilog DCO and divider of the block-by-block closure |
+| `rtl/` | loop core and control logic in SystemVerilog, and their behavioural testbenches |
+| `benches/` | ngspice decks and their post scripts, and the bench scripts of the DTC pair, the closed loop, the model and the logic |
+| `parterre/` | measurements, the DTC map, the logic compiler for d_cosim and the loop model's runner and fits |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes of each block, the design review, the loop and the CPU table |
 | `tests/` | pytest cases, with the inputs the project writes in `tests/cases/` |

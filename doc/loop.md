@@ -53,7 +53,7 @@ The step with the transistor divider did not close. One divider period lasted 17
 
 ## 3. Lock run at tt
 
-The lock bench of the sign-off run (`signoff run` in `.ci/run` on a clean clone) is the figure of record. With the accumulator started at phase 32768 it gave a start error of 29.8 ps, settled within 10 ps after 13 periods, held within 2.35 ps peak (mean -0.38 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.89 ps against a median step of 0.69 ps over the hold window. The correction per period was 0.778 ps, with no divider miscount, and the analog blocks drew 7.45 mW. The bench took 56 CPU minutes, of which the 64-period loop run took 34.7 (doc/cpu.rst). The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
+The lock bench on the final cells (`signoff sim`, run lock10_tt, with the stronger acquisition gear of the ring notes) gave a start error of 30.0 ps, settled within 10 ps after 9 periods, held within 2.40 ps peak (mean -0.23 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.25 ps against a median step of 0.89 ps over the hold window. The correction per period was 0.657 ps, with no divider miscount, and the analog blocks drew 7.46 mW. Its presets were band 5 at fine 296.5, Kp 134.8 ppm at strength 1 and 1214.9 ppm at strength 3, and a pair step of 1.5710 ps a code of x (gain word 20389). The bench took 48.5 CPU minutes, of which the 64-period loop run took 35.7 and one alignment pass 2.8. The loop model in the same form (section 4) gave a correction of 0.493 ps, 25.0 % below the transistors. The sign-off run of the previous release (CI, accumulator at phase 32768, the weaker gear) gave 29.8 ps, 13 periods, 2.35 ps, a wrap step of 0.89 ps and 7.45 mW. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
 
 | Figure | lock4 |
 |---|---|
@@ -73,7 +73,29 @@ The error fell from 29.9 ps to 1.0 ps in 17 periods in the acquisition gear, abo
 
 The rerun with the fine preset one LSB up (lock_lsb, run lsb4, the same cells and code as lock4) did not settle. It came down from 29.9 ps to 4.7 ps in the acquisition gear, and after the gear change it drifted back to 10.3 ps with every decision asking for a faster ring. One fine LSB (136 ppm) is more than the lock gear's swing of about 64 ppm each way, and the integrator moves 1/128 of an LSB a decision, so a preset one LSB off takes over a hundred periods to absorb. The decisions never changed sign, so no correction could be fitted, and the agreement of the two corrections (plan finding R3) is not shown. The lock run holds only because the preset is counted to a fraction of an LSB. A larger integral step during acquisition would absorb a preset error but also carries the one-sided decisions of the acquisition into the fine code; that trade has not been studied.
 
-## 4. Design failures
+## 4. Lock runs at ss_hot and ff_cold
+
+At ss_hot and ff_cold the lock bench splits the run. The presets, the pair's step and the gain word are counted on that corner's transistors as at tt, in the 4 GHz band of the corner (band 1 at ss_hot, band 12 at ff_cold) and at its hold strength (0 at ss_hot, 1 at ff_cold). The settling run then closes the loop on the behavioural DCO and divider of `model/dco_divider.sv`, fitted to those counts, around the transistor bias, reference buffer, DTC pair and detector, with the same start error, gear and 59 periods as the tt run; the lock_start and lock_corners rows read it. Ten reference periods of the whole transistor loop follow, started in lock (the counted presets, no gear, the reference aimed at zero error), and the lock_cycles row reads their divider miscounts and the sign of their correction. Every deck at ff_cold runs with Gear's integration rule, because the trapezoidal rule stops there (section 5).
+
+The following table gives the split runs of the final cells (`signoff sim` of the lock bench, runs lock10_ss_hot and lock10_ff_cold, schematic).
+
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| preset band, fine | 1, 389.701 | 12, 418.599 |
+| Kp at the hold strength and at strength 3 (ppm) | 192.1, 2054.6 | 66.7, 674.6 |
+| DTC step s (ps a code of x), gain word | 1.6271, 19686 | 1.4302, 22397 |
+| settling run: start error (ps) | 30.26 | 30.08 |
+| settling run: periods to settle within 10 ps | 5 | 16 |
+| settling run: peak error over the last 40 periods (ps) | 5.06 | 4.21 |
+| settling run: correction per period (ps) | 0.870 | 0.601 |
+| in lock: peak error over ten periods (ps) | 0.94 | 0.99 |
+| in lock: divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 |
+| in lock: supply power of the analog blocks (mW) | 4.45 | 12.81 |
+| bench CPU (minutes) | 32.7 | 48.0 |
+
+The peak error at ss_hot comes from the first four periods of the hold window, which still run in the acquisition gear (2055 ppm, about 4 ps a period) until the gear changes at reference edge 28. The model's agreement is taken against the settling run, whose figures the corner's lock rows read: the loop model in the settling run's form gave 1.351 ps at ss_hot against 0.870 ps (55 % apart) and 0.688 ps at ff_cold against 0.601 ps (14 %), and in the whole-transistor run's form at tt 0.493 ps against 0.657 ps (25 %), so the model_agreement row is met only at ff_cold. Its hold window also mixes the gear periods, which dominate the fit, and the fit has not been made robust to them. The ten periods in lock are too few for a correction fit: the model gave 1.64 ps at ss_hot against 0.59 ps on transistors and 0.86 ps at ff_cold against 0.81 ps, and both are printed for information only.
+
+## 5. Design failures
 
 **No operating point with the divider.** The whole PLL has no operating point. With the ring at its metastable point the divider's clock sits at mid-rail, and the TSPC cells' dynamic nodes have no unique solution, so gmin and source stepping fail, and a shunt of 1 GΩ on every node does not help. Every transient starts with uic from the operating point of the blocks that have one (section 1), and the divider and clock switch start at 0 V.
 
@@ -95,6 +117,12 @@ The rerun with the fine preset one LSB up (lock_lsb, run lsb4, the same cells an
 
 **Acquisition too slow.** With the first landing's strength 3 (234 ppm, 0.47 ps a period about the mean), the model closure settled by 0.3 ps a period and never reached lock in 59 periods. With the new strength 3 (828 ppm) the same closure settles from 30 ps within 15 periods.
 
-## 5. Cost
+**Trapezoidal rule stopped at ff_cold.** The DTC gain deck and every loop deck at ff_cold stopped with "timestep too small" about 300 ps after a reference edge, where the pair's outputs fire into the detector; a damped trapezoidal rule (xmu 0.45) stopped at the same point. Gear's rule runs through, so every deck of the lock bench at ff_cold takes it, the counts included, and the counts and the loop still match. The ring counted 435 ppm slower with Gear's rule than with the trapezoidal one in band 12 at ff_cold, which the presets absorb.
+
+**No operating point at ff_cold.** The operating point of the bias, ring, DTC pair and detector failed at ff_cold at strength 3 (a singular matrix at a detector node, then gmin and source stepping failed), and in the model bench in band 0. The lock bench then takes the hold strength's point, whose strength plates settle within about eight ring periods, and any other point is sought again with a 10 MOhm shunt on every node, which serves only the search.
+
+**Acquisition gear too slow at ff_cold.** A loop that decides one way moves its phase by Kp/2 times the reference period. At ff_cold strength 3 gave 457 ppm, 0.91 ps a period, and the settling run (run split_ff_cold, before the change) came down from 29.9 ps only to 12.5 ps by the start of its hold window, with every decision one way. The ring's strength-1 loads and its down pair were enlarged (ring notes, section 6), which gives 675 ppm at ff_cold, and the run now settles within 16 periods.
+
+## 6. Cost
 
 The whole loop at tt costs about 8 CPU-s a simulated ns (34.7 CPU minutes for the 64-period run in the sign-off run) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. The presets, DTC gain and three alignment passes add about 21 CPU minutes, so the bench takes 56 CPU minutes. The CPU table gives every run of it.
