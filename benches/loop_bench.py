@@ -39,7 +39,7 @@ T_DCO        = 1.0 / F_TARGET
 BAND_PRESET  = {"tt": 5, "ss_hot": 1, "ff_cold": 12}
 LOCK_STR     = {"tt": 1, "ss_hot": 0, "ff_cold": 1}
 ACQ_STR      = 3                    # acquisition gear, about 3.3 ps a period at tt
-ACQ_PERIODS  = 28                   # reference periods in the gear after reset
+ACQ_PERIODS  = 24                   # gear ends at edge FIRST_EDGE + RUN_PERIODS - HOLD_PERIODS
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
 PHASE_PRESET = 32768                # puts the accumulator's wrap near reset period 33
 
@@ -258,6 +258,10 @@ BAND_SEGMENT  = 7e-9                # band ends, 16 periods to 0.1 %
 COUNT_SETTLE  = 1.5e-9
 DIVIDER_CYCLE = 16                  # the counts hold the modulus at 16
 
+# Fine code of the first count at each corner, the code that earlier counts
+# of this bench found for the target. Another code costs one more count.
+FINE_GUESS   = {"tt": 295, "ss_hot": 390, "ff_cold": 419}
+
 CORE_LOADS = """
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
 xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L
@@ -266,10 +270,18 @@ cout    clk_out vss 100f
 """
 
 
-def count_deck(env, ic, band, segments, length):
-    """The ring with its real loads, one (fine, prop_up, strength) segment after another."""
-    stop = COUNT_START + len(segments) * length
-    times = [COUNT_START + index * length - 30e-12 for index in range(1, len(segments))]
+def segment_starts(segments):
+    """Start time of each (fine, up, strength, length) segment, and the stop."""
+    starts = [COUNT_START]
+    for segment in segments:
+        starts.append(starts[-1] + segment[3])
+    return starts
+
+
+def count_deck(env, ic, band, segments):
+    """The ring with its real loads, one (fine, up, strength, length) segment after another."""
+    starts = segment_starts(segments)
+    times = [start - 30e-12 for start in starts[1:-1]]
     lines = ["* parterre dco count, band %d" % band, includes(env),
              ".subckt core_count vdd vss vbp_ring ring_en %s %s prop_str1 prop_str0 prop_up "
              "prop_dn to_mmd\n"
@@ -279,11 +291,11 @@ def count_deck(env, ic, band, segments, length):
              % (bits("band", 5), bits("fine", 10), bits("band", 5), bits("fine", 10), CORE_LOADS),
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
              static_drivers("band", band, 5), static_drivers("mod", 16, 5),
-             stepped_code("fine_n", 10, times, [1023 - fine for fine, up, strength in segments]),
+             stepped_code("fine_n", 10, times, [1023 - segment[0] for segment in segments]),
              "xfinedrv vddio 0 %s %s fine_drivers" % (bits("fine_n", 10), bits("fine", 10)),
-             stepped_code("up", 1, times, [int(up) for fine, up, strength in segments]),
-             stepped_code("dn", 1, times, [int(not up) for fine, up, strength in segments]),
-             stepped_code("str", 2, times, [strength for fine, up, strength in segments]),
+             stepped_code("up", 1, times, [int(segment[1]) for segment in segments]),
+             stepped_code("dn", 1, times, [int(not segment[1]) for segment in segments]),
+             stepped_code("str", 2, times, [segment[2] for segment in segments]),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
              "xpll vdd 0 vbp_ring en %s %s str1 str0 up0 dn0 to_mmd core_count"
@@ -291,7 +303,7 @@ def count_deck(env, ic, band, segments, length):
              ic,
              ".control",
              "save v(to_mmd)",
-             "tran %s %g uic" % (STEP_MAX, stop),
+             "tran %s %g uic" % (STEP_MAX, starts[-1]),
              "set wr_singlescale", "set wr_vecnames",
              "wrdata count.txt v(to_mmd)",
              "rusage all",
@@ -300,19 +312,18 @@ def count_deck(env, ic, band, segments, length):
     return "\n".join(lines)
 
 
-def count(env, run_dir, ic, band, segments, name, length=COUNT_SEGMENT):
+def count(env, run_dir, ic, band, segments, name):
     """Rising edges of the DCO in each segment after it has settled."""
-    ngspice(run_dir, name, count_deck(env, ic, band, segments, length))
+    ngspice(run_dir, name, count_deck(env, ic, band, segments))
     data = measure.read_wrdata(os.path.join(run_dir, "count.txt"))
     edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * float(env["SIGNOFF_VDD"]))
     # The divider's first cell loads the buffer differently on alternate
     # cycles, and the whole divider every 16, so the edges at to_mmd alternate
     # by about 0.6 ps. Each window is cut to whole divider cycles.
     windows = []
-    for index in range(len(segments)):
-        start = COUNT_START + index * length + COUNT_SETTLE
-        stop = COUNT_START + (index + 1) * length - 50e-12
-        inside = edges[(edges > start) & (edges < stop)]
+    starts = segment_starts(segments)
+    for start, stop in zip(starts[:-1], starts[1:]):
+        inside = edges[(edges > start + COUNT_SETTLE) & (edges < stop - 50e-12)]
         whole = 1 + DIVIDER_CYCLE * ((inside.size - 1) // DIVIDER_CYCLE) if inside.size else 0
         windows.append(inside[:whole])
     return windows
@@ -327,57 +338,60 @@ def frequency_of(edges, least=41):
 def presets(env, run_dir, acquisition):
     """Band, fine code and proportional steps from counts on the transistor ring.
 
-    With acquisition, the first fine count also counts the acquisition
-    gear's step, which the behavioural DCO needs.
+    One deck counts, at a fine code near the target, the acquisition gear and
+    then the hold strength with prop_up and with prop_dn held, and last the
+    band's ends at fine 0 and 1023 for the slope. The gear's windows come
+    first because the open plates of the fine and band banks settle from the
+    operating point with a time constant of about 5 ns at ss_hot, which biased
+    a hold step counted first by 20 %. The band ends come last because a fine
+    code change leaves plates to settle again. A band whose ends miss the
+    target, or a code more than one LSB from it, is counted again.
     """
     corner = env["SIGNOFF_CORNER"]
     band = BAND_PRESET[corner]
     strength = LOCK_STR[corner]
+    code = FINE_GUESS[corner]
+    tried = set()
     for attempt in range(6):
-        ic = operating_point(env, run_dir, band, 0, strength)
-        fast, slow = (frequency_of(edges, 17) for edges in
-                      count(env, run_dir, ic, band, [(0, True, strength), (1023, True, strength)],
-                            "count_band%d" % band, BAND_SEGMENT))
+        tried.add((band, code))
+        ic = operating_point(env, run_dir, band, code, strength)
+        segments = [(code, True, ACQ_STR, COUNT_SEGMENT), (code, False, ACQ_STR, COUNT_SEGMENT),
+                    (code, True, strength, COUNT_SEGMENT), (code, False, strength, COUNT_SEGMENT),
+                    (0, True, strength, BAND_SEGMENT), (1023, True, strength, BAND_SEGMENT)]
+        windows = count(env, run_dir, ic, band, segments, "count%d_band%d_fine%d"
+                        % (attempt, band, code))
+        kp_acq, up_acq, down_acq = measure.proportional_step(windows[0], windows[1])
+        kp_lock, up, down = measure.proportional_step(windows[2], windows[3])
+        fast, slow = (frequency_of(edges, 17) for edges in windows[4:])
+        middle = 0.5 * (up + down)
         print("# band %d: %.6g to %.6g GHz (prop_up held)" % (band, fast / 1e9, slow / 1e9))
+        print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
+              % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
+                 strength))
+        print("# fine %d: %.7g GHz, Kp %.1f ppm at strength %d"
+              % (code, middle / 1e9, 1e6 * kp_lock, strength))
         if F_TARGET > fast:
             band -= 1
         elif F_TARGET < slow:
             band += 1
         else:
-            break
+            # period close to linear in the fine code
+            slope = (1.0 / slow - 1.0 / fast) / 1023.0
+            fine = code + (1.0 / F_TARGET - 1.0 / middle) / slope
+            if abs(fine - code) < 1.0:
+                break
+            code = int(min(max(round(fine), 0), 1023))
         if not 0 <= band <= 31:
             raise BenchError("no band reaches %.4g GHz" % (F_TARGET / 1e9))
+        if (band, code) in tried:
+            raise BenchError("the counts return to band %d, fine %d" % (band, code))
     else:
-        raise BenchError("band search did not settle")
-
-    # period close to linear in the fine code
-    slope = (1.0 / slow - 1.0 / fast) / 1023.0
-    fine = (1.0 / F_TARGET - 1.0 / fast) / slope
-    kp_acq = None
-    for attempt in range(3):
-        code = int(min(max(round(fine), 0), 1023))
-        ic = operating_point(env, run_dir, band, code, strength)
-        segments = [(code, True, strength), (code, False, strength)]
-        if acquisition and attempt == 0:
-            segments += [(code, True, ACQ_STR), (code, False, ACQ_STR)]
-        windows = count(env, run_dir, ic, band, segments, "count_fine%d" % attempt)
-        kp_lock, up, down = measure.proportional_step(windows[0], windows[1])
-        middle = 0.5 * (up + down)
-        if acquisition and attempt == 0:
-            kp_acq, up_acq, down_acq = measure.proportional_step(windows[2], windows[3])
-            print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
-                  % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
-                     strength))
-        fine = code + (1.0 / F_TARGET - 1.0 / middle) / slope
-        print("# fine %d: %.7g GHz, Kp %.1f ppm at strength %d"
-              % (code, middle / 1e9, 1e6 * kp_lock, strength))
-        if abs(fine - code) < 1.0:
-            break
+        raise BenchError("the counts did not settle on a band and fine code")
     if not 0 <= fine < 1023:
         raise BenchError("fine code %.2f for %.4g GHz is outside the bank" % (fine, F_TARGET / 1e9))
     return {"band": band, "fine": fine, "code": code, "middle": middle, "slope": slope,
-            "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": kp_acq,
-            "strength": strength}
+            "fast": fast, "slow": slow, "kp_lock": kp_lock,
+            "kp_acq": kp_acq if acquisition else None, "strength": strength}
 
 
 # ----------------------------------------------------------------------------
@@ -651,11 +665,16 @@ def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
     return data, cpu
 
 
-# Reference delays for a 30 ps start that earlier runs aligned with the
-# accumulator's phase preset (transistor loop at tt and ss_hot within 25 ps,
-# the behavioural DCO and divider at ss_hot). A first pass near the aligned
-# delay keeps the words' timing, so it needs no second pass.
+# Reference delays that earlier runs of this bench aligned, by loop form,
+# corner and aim, so that a run can start without an alignment pass. A run
+# that misses its aim by more than AIM_TOLERANCE is aligned and run again.
 FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
+ALIGNED_DELAY = {("transistor", "tt", START_ERROR):    3.6015e-9,
+                 ("model", "ss_hot", START_ERROR):     2.8061e-9,
+                 ("model", "ff_cold", START_ERROR):    2.8323e-9,
+                 ("transistor", "ss_hot", 0.0):        3.6097e-9,
+                 ("transistor", "ff_cold", 0.0):       4.0684e-9}
+AIM_TOLERANCE = 4e-12
 
 
 def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag=None):
@@ -690,6 +709,28 @@ def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag
     raise BenchError("align: the start error did not settle within a DCO period in three passes")
 
 
+def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_ERROR, tag=None):
+    """A loop run whose error on FIRST_EDGE lies within AIM_TOLERANCE of the aim.
+
+    The stored delay of an earlier alignment is tried first. A run that
+    misses, or a form and corner without one, is aligned by short passes and
+    run again.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    delay = ALIGNED_DELAY.get((level, env["SIGNOFF_CORNER"], aim))
+    if delay is not None:
+        data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay, periods, name)
+        ref, error = detector_errors(data, vdd)
+        if ref.size > FIRST_EDGE:
+            print("# stored reference delay %.1f ps: error %.1f ps on edge %d, aim %.1f ps"
+                  % (delay * 1e12, error[FIRST_EDGE] * 1e12, FIRST_EDGE, aim * 1e12))
+            if abs(error[FIRST_EDGE] - aim) <= AIM_TOLERANCE:
+                return data, cpu
+        CPU[name + "_missed"] = CPU.pop(name)
+    delay = align_reference(env, run_dir, ic, level, logic_include, aim=aim, tag=tag)
+    return run_loop(env, run_dir, ic, level, logic_include, delay, periods, name)
+
+
 # ----------------------------------------------------------------------------
 # Figures of a run
 # ----------------------------------------------------------------------------
@@ -699,6 +740,30 @@ def decisions_at(data, vdd, ref):
     probe = ref + T_REF / 2 + 0.5e-9
     probe = probe[probe < time[-1]]
     return np.where(np.interp(probe, time, early) > vdd / 2, 1.0, -1.0)
+
+
+def dco_phase(data, vdd, ref):
+    """The ring's excess phase (ps) at the divider edge of each reference edge.
+
+    The divider edge nearest each reference edge is taken, its count of DCO
+    periods is the nearest whole number of nominal periods, and the phase
+    moves by the divider period less that count of nominal periods. The
+    fractional sawtooth and the DTC pair's codes, quantization and INL are
+    left out, so the phase carries only the ring's response to the
+    decisions, the fine code and its static offset. A positive move is a
+    late divider edge, as a positive detector error is.
+    """
+    div = measure.crossings(data["time"], data["v(xpll.div_out)"], vdd / 2)
+    if div.size < 2:
+        raise BenchError("fewer than two divider edges for the ring's phase")
+    nearest = np.array([div[np.argmin(np.abs(div - edge))] for edge in ref])
+    period = np.diff(nearest)
+    t_nom = T_REF / N_RATIO
+    count = np.round(period / t_nom)
+    excess = period - count * t_nom
+    if np.any(np.abs(excess) > 0.25 * t_nom) or np.any(count < 1):
+        raise BenchError("a divider period is not a whole number of DCO periods")
+    return np.concatenate([[0.0], np.cumsum(excess)]) * 1e12
 
 
 def correction_slope(ps, decisions):
@@ -801,8 +866,11 @@ def report(env, data, level, cpu):
         measure.print_figure("wrap_period", wrap)
         measure.print_figure("wrap_step_ps", abs(ps[wrap] - ps[wrap - 1]))
     try:
-        correction = correction_slope(hold, decisions[-HOLD_PERIODS:])
+        phase = dco_phase(data, vdd, ref)
+        correction = correction_slope(phase[-HOLD_PERIODS:], decisions[-HOLD_PERIODS:])
         measure.print_figure("correction_ps", correction)
+        measure.print_figure("detector_correction_ps",
+                             correction_slope(hold, decisions[-HOLD_PERIODS:]))
     except BenchError as error:
         # a run that never settles leaves the decisions one way; its other
         # figures still stand, and the rows that need the correction go
@@ -857,9 +925,8 @@ def loop_presets(env, run_dir, acquisition):
 
 def settling_run(env, run_dir, level, preset, ic, gain, fine_offset=0):
     logic_include = compile_loop(run_dir, level, preset, gain, fine_offset)
-    delay = align_reference(env, run_dir, ic, level, logic_include)
-    data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay,
-                         FIRST_EDGE + RUN_PERIODS, "loop_" + level)
+    data, cpu = aimed_run(env, run_dir, ic, level, logic_include, FIRST_EDGE + RUN_PERIODS,
+                          "loop_" + level)
     if level == "transistor":
         measure.print_figure("devices", device_count(os.path.join(run_dir, "loop_%s.sp" % level)))
     accepted = CPU["loop_" + level][1]
@@ -878,8 +945,9 @@ def model_correction(run_dir, preset, gain, acquisition, start, periods, window,
     kp = [preset["kp_lock"]] * 4
     if acquisition:
         kp[ACQ_STR] = preset["kp_acq"]
+    folder = os.path.join(run_dir, name)
     errors, decisions = loop_model.lock_run(
-        os.path.join(run_dir, name), preset["fast"], preset["slow"], preset["band"],
+        folder, preset["fast"], preset["slow"], preset["band"],
         preset["fine"], kp, gain["step"], gain["word"], cosim.fcw_word(N_INTEGER, N_FRACTION),
         SHIFT, preset["strength"], ACQ_STR, ACQ_PERIODS if acquisition else 0,
         start * 1e12, periods, phase_preset=PHASE_PRESET, first_edge=FIRST_EDGE)
@@ -887,7 +955,15 @@ def model_correction(run_dir, preset, gain, acquisition, start, periods, window,
     decisions = np.asarray(decisions, float)
     print("# model run %s, detector error by period (ps): %s"
           % (name, " ".join("%.1f" % e for e in errors)))
-    return correction_slope(errors[-window:], decisions[-window:])
+
+    # the model's excess time x rises when the ring runs fast, so -x is the
+    # phase in the sense of dco_phase
+    run = loop_model.read_run(os.path.join(folder, "lock.txt"), FIRST_EDGE + periods)
+    phase = -np.asarray(run["x"][FIRST_EDGE:FIRST_EDGE + periods], float)
+    if phase.size != decisions.size:
+        raise BenchError("model run %s: %d phases for %d decisions"
+                         % (name, phase.size, decisions.size))
+    return correction_slope(phase[-window:], decisions[-window:])
 
 
 def model_agreement(transistor, model):
@@ -903,10 +979,8 @@ def in_lock_run(env, run_dir, preset, ic, gain):
     """
     logic_include = compile_loop(run_dir, "transistor", preset, gain, acquisition=False,
                                  tag="logic_in_lock")
-    delay = align_reference(env, run_dir, ic, "transistor", logic_include, aim=0.0,
-                            tag="in_lock")
-    data, cpu = run_loop(env, run_dir, ic, "transistor", logic_include, delay,
-                         FIRST_EDGE + IN_LOCK_PERIODS, "in_lock")
+    data, cpu = aimed_run(env, run_dir, ic, "transistor", logic_include,
+                          FIRST_EDGE + IN_LOCK_PERIODS, "in_lock", aim=0.0, tag="in_lock")
     vdd = float(env["SIGNOFF_VDD"])
     ref, error = detector_errors(data, vdd)
     if ref.size < FIRST_EDGE + IN_LOCK_PERIODS:
@@ -918,7 +992,7 @@ def in_lock_run(env, run_dir, preset, ic, gain):
     print("# in lock, detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
     print("# in lock, decisions: %s" % "".join("+" if d > 0 else "-" for d in decisions))
     miscounts = divider_miscounts(data, vdd, ref)
-    correction = correction_slope(ps, decisions)
+    correction = correction_slope(dco_phase(data, vdd, ref), decisions)
     measure.print_figure("in_lock_error_ps", float(np.max(np.abs(ps))))
     measure.print_figure("in_lock_miscounts", miscounts)
     measure.print_figure("in_lock_correction_ps", correction)
@@ -953,10 +1027,16 @@ def closed_loop(env, run_dir, level, fine_offset=0):
         # information only.
         settling = settling_run(env, run_dir, "model", preset, ic, gain)
         in_lock = in_lock_run(env, run_dir, preset, ic, gain)
-        model_in_lock = model_correction(run_dir, preset, gain, False, 0.0, IN_LOCK_PERIODS,
-                                         IN_LOCK_PERIODS, "model_in_lock")
-        print("# model in lock: %.3f ps against %.3f ps on transistors over %d periods"
-              % (model_in_lock, in_lock, IN_LOCK_PERIODS))
+        # The model's alignment on a zero start can cycle between passes, as
+        # a shift flips a decision before the edge; this comparison serves
+        # no row, so a failed alignment leaves it out and says so.
+        try:
+            model_in_lock = model_correction(run_dir, preset, gain, False, 0.0,
+                                             IN_LOCK_PERIODS, IN_LOCK_PERIODS, "model_in_lock")
+            print("# model in lock: %.3f ps against %.3f ps on transistors over %d periods"
+                  % (model_in_lock, in_lock, IN_LOCK_PERIODS))
+        except loop_model.ModelError as error:
+            print("# model in lock: not compared (%s)" % error)
         if settling is not None:
             model = model_correction(run_dir, preset, gain, True, START_ERROR, RUN_PERIODS,
                                      HOLD_PERIODS, "model_settling")

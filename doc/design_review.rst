@@ -44,9 +44,12 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Correction taken as the slope of the per-period phase change against
        the decision; fine code preset from a frequency count on transistors.
+       The phase is the ring's, at the divider output with the fractional
+       sawtooth taken out, since a fit on the detector error also took the
+       DTC pair's quantization and INL for the loop's response.
      - ``lock`` bench and its ``lock_lsb`` rerun one fine LSB up (``make
-       lock-lsb``, outside CI). The lock run's correction is 0.592 ps (run
-       lock4). Open: the rerun did not settle and gave no correction, because
+       lock-lsb``, outside CI). The lock run's correction is 0.291 ps on the
+       ring's phase (run lock2_tt; Kp·T_ref/2 is 0.265 ps). Open: the rerun did not settle and gave no correction, because
        one fine LSB (136 ppm) exceeds the lock gear's swing and the
        integrator absorbs it only over about a hundred periods (doc/loop.md,
        section 3).
@@ -65,8 +68,16 @@ yet is marked open, and its row stands in ``signoff/pending``.
      - serious
      - Kp about 1.2e-4 from the joint solution of sigma and bandwidth, 2-bit
        strength per band, 9-bit DTC codes with 300 to 450 ps a branch.
-     - Open: the model's bandwidth rows. The DTC span is in the ``dtc``
-       bench.
+     - Open. The model bench prints the detector's rms error beside each
+       setting's bandwidth (run model11: 0.57 to 2.43 MHz). A decision moves
+       the phase by Kp·T_ref/2, half of the plan's sizing, and the study of
+       the bandwidth notes (three attempts in the model) finds that the rows
+       need 159 to 257 ppm in every band at the allocated wander, while the
+       fixed proportional loads spread 7:1 over the bands in use, more than a
+       2-bit strength with the top setting as the gear can cover. A ring whose
+       proportional step tracks the band is not designed (pending
+       ``parterre:spec:bandwidth_low``, ``parterre:spec:peaking``). The DTC
+       span is in the ``dtc`` bench.
    * - R6
      - No frequency acquisition after band search, and lock detect passes a
        slipping loop.
@@ -162,8 +173,9 @@ it.
      - After loop closure every counted slip also steps the fine code against
        the frequency error, with shrinking steps, until slips stop.
      - ``band_search`` in the logic; logic bench cold starts at five
-       fractional words lock in 24.1 to 30.3 us. Acquisition has no time
-       limit of its own (pending ``acquisition_timeout``).
+       fractional words lock in 24.1 to 30.3 us. Acquisition, and a closure
+       whose slips go on, end in FAIL after 4096 periods; the case with the
+       DCO held 1.5 % off reaches FAIL, and the status register reads it.
 
 3. Review of the first loop
 ===========================
@@ -211,16 +223,18 @@ fix that the design now carries and the run that covers it.
      - serious
      - One function (``measure.proportional_step``) over at least 40 periods
        of each held state with the loop's options; acquisition gear at the
-       top strength for 28 reference periods after reset.
+       top strength for 24 reference periods after reset, so that the hold
+       window holds the hold strength alone.
      - ``dco`` bench prints Kp at every strength in the 4 GHz band and
        scales it to the other bands (counting every band costs about 400
        CPU-s a band, pending ``dco_kp_bands``); the ``lock`` bench prints its
-       own at each corner. Runs dco2 and lock10: 132.5 against 134.8 ppm at
-       tt (1.7 %), 70.5 against 66.7 ppm at ff_cold (5.4 %), but 160.6
-       against 192.1 ppm at ss_hot (20 %, pending ``kp_agreement``). The
-       gear at strength 3 (1214, 2055 and 675 ppm) drops to the hold
-       strength at reference edge 28; the settling runs come within 10 ps
-       in 5 periods at ss_hot and 16 at ff_cold.
+       own at each corner. Runs dco2 and lock2: 132.5 against 132.4 ppm at
+       tt (0.1 %), 160.6 against 159.1 ppm at ss_hot (0.9 %) and 70.5
+       against 72.0 ppm at ff_cold (2.1 %). The lock bench's count at ss_hot
+       had read 192.1 ppm, because its first window ran while the banks'
+       open plates still settled; the gear is now counted first
+       (doc/loop.md, section 5). The gear at strength 3 (1214, 2081 and 671
+       ppm) drops to the hold strength at reference edge 24.
    * - R14
      - The loop was never closed block by block in ngspice, and its one
        whole run moved away from lock by 5 to 75 ps a period.
@@ -232,10 +246,12 @@ fix that the design now carries and the run that covers it.
        DCO and divider) and 0.592 ps (transistors), both of the right sign.
        The step with the transistor divider lost a DCO edge in the
        co-simulation and stays open (pending ``block_swaps``). The lock
-       bench now compares the Verilog-A loop model with each corner's
-       settling run (``lock.step_mismatch_pct``, pending
-       ``parterre:spec:model_agreement``), and the rerun one fine LSB up
-       (R3) did not settle (pending ``lock_slope_rerun``).
+       bench compares the Verilog-A loop model with each corner's settling
+       run on the correction fitted to the ring's phase at the divider
+       output (``lock.step_mismatch_pct``): 5.0 % at tt, 13.5 % at ss_hot
+       and 13.8 % at ff_cold (runs lock2_tt, lock2_ss_hot, lock3_ff_cold).
+       The rerun one fine LSB up (R3) did not settle (pending
+       ``lock_slope_rerun``).
    * - R15
      - CI took 250 core-minutes before half of the work was in it.
      - serious

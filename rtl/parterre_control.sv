@@ -19,6 +19,7 @@ module parterre_control #(
     parameter int          BIAS_PERIODS  = 500,
     parameter int          CLOSE_PERIODS = 4096,
     parameter int          CAL_PERIODS   = 4096,
+    parameter int          ACQ_TIMEOUT   = 4096,
     parameter logic [15:0] PHASE_PRESET = 16'd0,
     parameter int          MOD_LEAD     = 2
 ) (
@@ -160,7 +161,8 @@ module parterre_control #(
     sequencer #(
         .BIAS_PERIODS  (BIAS_PERIODS),
         .CLOSE_PERIODS (CLOSE_PERIODS),
-        .CAL_PERIODS   (CAL_PERIODS)
+        .CAL_PERIODS   (CAL_PERIODS),
+        .ACQ_TIMEOUT   (ACQ_TIMEOUT)
     ) u_sequencer (
         .clk             (clk_ref),
         .rst_n           (rst_n),

@@ -7,7 +7,8 @@
 module sequencer #(
     parameter int BIAS_PERIODS  = 500,
     parameter int CLOSE_PERIODS = 4096,
-    parameter int CAL_PERIODS   = 4096
+    parameter int CAL_PERIODS   = 4096,
+    parameter int ACQ_TIMEOUT   = 4096
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -75,7 +76,10 @@ module sequencer #(
     // selected, and the ring starts only after that. A closed loop whose
     // decisions never balance within CLOSE_PERIODS goes on to calibration
     // all the same, because a DTC gain far from its value is one cause, and
-    // only the LMS can correct it or flag it. After a loss of lock the
+    // only the LMS can correct it or flag it. Frequency acquisition, and a
+    // closure whose slips never stop, end in FAIL after ACQ_TIMEOUT periods,
+    // so a ring that cannot reach its target leaves a state that the status
+    // register shows. After a loss of lock the
     // output returns to the reference; after a loss of the reference it stays
     // on the held ring, which drifts only by its own drift.
     logic [15:0] timer;
@@ -119,15 +123,21 @@ module sequencer #(
                         if (timer >= BIAS_PERIODS - 1)
                             state <= BAND;
                     BAND:
-                        if (searched)
+                        if (searched) begin
                             state <= FREQUENCY;
+                            timer <= '0;
+                        end
                     FREQUENCY:
                         if (quiet) begin
                             state <= CLOSE;
                             timer <= '0;
-                        end
+                        end else if (timer >= ACQ_TIMEOUT - 1)
+                            state <= FAIL;
                     CLOSE:
-                        if (timer >= {4'd0, acq_periods} && quiet
+                        if (!quiet && timer >= ACQ_TIMEOUT - 1) begin
+                            state    <= FAIL;
+                            switched <= 1'b0;
+                        end else if (timer >= {4'd0, acq_periods} && quiet
                             && (balanced || timer >= CLOSE_PERIODS - 1)) begin
                             state <= calibrated ? LOCK : CALIBRATE;
                             timer <= '0;

@@ -599,6 +599,7 @@ module tb_parterre_control;
 
     // Ring held 1.5 % fast whatever its codes
     task automatic case_dco_offset();
+        logic [15:0] status;
         frequency_target = target_ghz(15, 64512);
         model.held_ghz = 1.015 * frequency_target;
         reset_logic();
@@ -607,6 +608,9 @@ module tb_parterre_control;
         $display("offset_state = %0d", dut.u_sequencer.state);
         check(lock_rises == 0, "lock never declared with the ring 1.5 % off");
         check(sel_rises == 0, "never switched over with the ring 1.5 % off");
+        check(dut.u_sequencer.state == 4'd10, "acquisition timed out into FAIL");
+        read_register(ADDR_STATUS, status);
+        check(status[3:0] == 4'd10, "status register reads FAIL");
     endtask
 
     // Supply ramp of 5 % over 100 us while locked

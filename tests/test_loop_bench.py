@@ -1,0 +1,193 @@
+# ============================================================================
+# test_loop_bench.py  -  known-answer tests of the lock bench's measurements
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop_bench.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+VDD = 0.7
+
+
+def square(edges, stop, step=1e-12, width=None):
+    """A 0/VDD waveform that rises at each edge and falls half a period later."""
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    edges = np.asarray(edges, float)
+    spacing = np.diff(edges)
+    for index, edge in enumerate(edges):
+        high = width if width is not None else 0.5 * (spacing[min(index, spacing.size - 1)])
+        level[(time >= edge) & (time < edge + high)] = VDD
+    return time, level
+
+
+# ----------------------------------------------------------------------------
+# correction_slope
+# ----------------------------------------------------------------------------
+def phase_record(after, before, offset, count=40, seed=3):
+    rng = np.random.default_rng(seed)
+    decisions = np.where(rng.random(count) > 0.5, 1.0, -1.0)
+    # the change from edge k to k+1 carries decisions k and k-1
+    ps = [0.0, 0.0]
+    for k in range(1, count - 1):
+        ps.append(ps[-1] + offset + after * decisions[k] + before * decisions[k - 1])
+    return np.array(ps), decisions
+
+
+def test_correction_slope_sums_both_halves():
+    ps, decisions = phase_record(0.3, 0.5, -0.12)
+    assert loop.correction_slope(ps, decisions) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_correction_slope_sign_of_a_wrong_loop():
+    ps, decisions = phase_record(-0.3, -0.5, 0.7)
+    assert loop.correction_slope(ps, decisions) == pytest.approx(-0.8, abs=1e-9)
+
+
+def test_correction_slope_ignores_static_offset():
+    small, decisions = phase_record(0.2, 0.2, 0.0)
+    large, _ = phase_record(0.2, 0.2, 3.0)
+    assert loop.correction_slope(small, decisions) == pytest.approx(
+        loop.correction_slope(large, decisions), abs=1e-9)
+
+
+def test_correction_slope_needs_varied_decisions():
+    ps = np.arange(20, dtype=float)
+    with pytest.raises(loop.BenchError, match="do not vary"):
+        loop.correction_slope(ps, np.ones(20))
+
+
+def test_correction_slope_needs_periods():
+    with pytest.raises(loop.BenchError, match="periods"):
+        loop.correction_slope(np.array([0.0, 1.0, 0.5]), np.array([1.0, -1.0, 1.0]))
+
+
+# ----------------------------------------------------------------------------
+# settle_index and decisions_at
+# ----------------------------------------------------------------------------
+def test_settle_index_after_last_excursion():
+    assert loop.settle_index(np.array([30.0, -20.0, 12.0, 9.0, -11.0, 5.0, 3.0])) == 5
+
+
+def test_settle_index_inside_from_the_start():
+    assert loop.settle_index(np.array([4.0, -3.0, 2.0])) == 0
+
+
+def test_decisions_at_reads_each_edge():
+    ref = 1e-9 + loop.T_REF * np.arange(4)
+    time = np.linspace(0.0, ref[-1] + loop.T_REF, 20001)
+    early = np.zeros_like(time)
+    for k, level in enumerate((1, 0, 0, 1)):
+        # the retimed decision holds from the falling edge to the next one
+        start = ref[k] + loop.T_REF / 2
+        early[(time >= start) & (time < start + loop.T_REF)] = VDD * level
+    decisions = loop.decisions_at({"time": time, "v(early)": early}, VDD, ref)
+    assert decisions.tolist() == [1.0, -1.0, -1.0, 1.0]
+
+
+# ----------------------------------------------------------------------------
+# divider_miscounts
+# ----------------------------------------------------------------------------
+def divider_data(cycles):
+    period = 0.25e-9
+    dco = 0.1e-9 + period * np.arange(sum(cycles) + 2)
+    div = [dco[0] + 0.01e-9]
+    for count in cycles:
+        div.append(div[-1] + count * period)
+    stop = dco[-1] + period
+    time, to_mmd = square(dco, stop)
+    _, div_out = square(div, stop, width=0.5e-9)
+    return {"time": time, "v(xpll.to_mmd)": to_mmd, "v(xpll.div_out)": div_out}, np.array(div)
+
+
+def test_divider_miscounts_none_for_n_and_n_plus_one():
+    data, div = divider_data([15, 16, 16, 15, 16])
+    assert loop.divider_miscounts(data, VDD, div[1:] + 0.1e-9) == 0
+
+
+def test_divider_miscounts_counts_a_short_cycle():
+    data, div = divider_data([15, 16, 14, 16, 17])
+    assert loop.divider_miscounts(data, VDD, div[1:] + 0.1e-9) == 2
+
+
+def test_divider_miscounts_needs_the_dco_probe():
+    assert loop.divider_miscounts({"time": np.zeros(3)}, VDD, np.zeros(2)) is None
+
+
+def test_divider_miscounts_fails_without_divider_edges():
+    data, div = divider_data([15, 16])
+    data["v(xpll.div_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.BenchError, match="divider edges"):
+        loop.divider_miscounts(data, VDD, div[1:])
+
+
+# ----------------------------------------------------------------------------
+# count windows
+# ----------------------------------------------------------------------------
+def test_segment_starts_follow_the_lengths():
+    segments = [(295, True, 3, 14e-9), (295, False, 3, 14e-9), (0, True, 1, 7e-9)]
+    starts = loop.segment_starts(segments)
+    assert starts == pytest.approx([16e-9, 30e-9, 44e-9, 51e-9])
+
+
+def test_frequency_of_needs_enough_edges():
+    edges = 1e-9 + 0.25e-9 * np.arange(41)
+    assert loop.frequency_of(edges) == pytest.approx(4e9, rel=1e-12)
+    with pytest.raises(loop.BenchError, match="40 DCO edges"):
+        loop.frequency_of(edges[:40])
+
+
+# ----------------------------------------------------------------------------
+# dco_phase
+# ----------------------------------------------------------------------------
+def divider_train(excess_ps, counts):
+    """div_out rising at whole counts of nominal DCO periods plus a known excess."""
+    t_nom = loop.T_REF / loop.N_RATIO
+    edges = [2e-9]
+    for count, extra in zip(counts, excess_ps):
+        edges.append(edges[-1] + count * t_nom + extra * 1e-12)
+    # linear 10 ps edges centred on each edge time, so the crossings are exact
+    time, level = [0.0], [0.0]
+    for edge in edges:
+        for at, value in ((-5e-12, 0.0), (5e-12, VDD), (0.5e-9 - 5e-12, VDD),
+                          (0.5e-9 + 5e-12, 0.0)):
+            time.append(edge + at)
+            level.append(value)
+    return {"time": np.array(time), "v(xpll.div_out)": np.array(level)}, np.array(edges)
+
+
+def test_dco_phase_sums_the_excess_of_each_period():
+    excess = [0.3, -0.2, 0.5, 0.1]
+    data, edges = divider_train(excess, [16, 15, 16, 16])
+    ref = edges + 0.02e-9
+    phase = loop.dco_phase(data, VDD, ref)
+    assert phase == pytest.approx(np.concatenate([[0.0], np.cumsum(excess)]), abs=2e-3)
+
+
+def test_dco_phase_late_edge_is_positive():
+    data, edges = divider_train([2.0, 2.0], [16, 16])
+    phase = loop.dco_phase(data, VDD, edges)
+    assert phase[-1] == pytest.approx(4.0, abs=2e-3)
+    data, edges = divider_train([-2.0, -2.0], [16, 16])
+    assert loop.dco_phase(data, VDD, edges)[-1] == pytest.approx(-4.0, abs=2e-3)
+
+
+def test_dco_phase_rejects_a_fractional_count():
+    t_nom = loop.T_REF / loop.N_RATIO
+    data, edges = divider_train([0.0, 0.4 * t_nom * 1e12], [16, 16])
+    with pytest.raises(loop.BenchError, match="whole number"):
+        loop.dco_phase(data, VDD, edges)
+
+
+def test_dco_phase_needs_divider_edges():
+    data, edges = divider_train([0.0, 0.0], [16, 16])
+    data["v(xpll.div_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.BenchError, match="divider edges"):
+        loop.dco_phase(data, VDD, edges)

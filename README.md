@@ -22,16 +22,16 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 30.0 | | | 25 or more | lock bench, run lock10_tt, schematic, every analog block as transistors |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 2.40 | | | 10 or less | as above |
+| Whole loop at tt: start error (ps) | 29.7 | | | 25 or more | lock bench, run lock2_tt, schematic, every analog block as transistors |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 2.63 | | | 10 or less | as above |
 | Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
-| Whole loop at tt: correction per period (ps) | 0.66 | | | positive | as above |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.25 | | | | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.09 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.3 | 30.1 | 25 or more | lock bench, runs lock10_ss_hot and lock10_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 5.06 | 4.21 | 10 or less | as above |
+| Settling run: start error (ps) | | 30.3 | 30.2 | 25 or more | lock bench, runs lock2_ss_hot and lock3_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.63 | 5.56 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
-| Model against transistors, correction per period (%) | 25.0 | 55.3 | 14.4 | 20 or less | lock bench, the model in the run's own form |
+| Model against transistors, correction per period (%) | 5.0 | 13.5 | 13.8 | 20 or less | lock bench, the model in the run's own form, runs lock2 and lock3 |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 1.16, 2.43 | 2.40, 4.32 | 0.57, 1.24 | 3.0 to 8.0 | model bench, run model11, behavioural model fitted at the corner, seeded noise |
 | Model jitter-transfer peaking (dB) | 3.78 | 1.80 | 7.51 | 2.0 or less | as above |
 | DCO fmin (GHz) | 1.040 | 0.600 | 1.853 | 2.0 or less | dco bench, runs dco2, schematic |
@@ -52,7 +52,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
-The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) is an integrated-phase Verilog-A DCO with the divider, DTC pair and detector evaluated at reference edges around the real logic; its bandwidth and peaking rows are not met yet (`signoff/pending`). The control logic (sequencer, band search, LMS, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
+The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) is an integrated-phase Verilog-A DCO with the divider, DTC pair and detector evaluated at reference edges around the real logic; its bandwidth and peaking rows are not met yet: the study of `doc/notes-bandwidth.md` finds that they need a proportional step of 159 to 257 ppm in every band, which the ring's fixed proportional loads and 2-bit strength cannot give (`signoff/pending`). The control logic (sequencer, band search, LMS, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
 
 ## 2. Setting up and running
 

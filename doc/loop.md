@@ -15,13 +15,13 @@ The loop logic as it runs in the lock bench has the following parts.
 
 The closed-loop bench script `benches/loop_bench.py` runs every deck with the options of `spice/loop_options.sp`: trap integration, trtol 100 with a 2.5 ps largest step, and xtrtol 100 in the run folder's `.spiceinit`, so that the decks with XSPICE instances and the counts without them take the same steps. Each loop deck checks its log for "Override trtol to 100". A lock run goes through the following steps.
 
-1. Band and fine preset from counts on transistors. The ring with its buffer, the divider and the clock switch as loads is counted in band 5 at fine codes 0 and 1023 (7 ns segments), and then at the fine estimate with prop_up and prop_dn held at the lock strength and at the acquisition strength (14 ns segments, 48 periods each after 1.5 ns of settling, cut to whole divider cycles). The proportional step Kp is the difference of the two mean frequencies over their mean, computed by `parterre.measure.proportional_step`, the function that the dco bench uses too. The fine preset is the fractional code that puts the mean of the two proportional states on 3.996 GHz, with the ring's period taken as linear in the fine code; the fraction goes to the integrator's fraction bits.
+1. Band and fine preset from counts on transistors. The ring with its buffer, the divider and the clock switch as loads runs in one deck from the operating point at the corner's 4 GHz band and a fine code near the target (FINE_GUESS, the code that earlier counts found). After 16 ns it is counted with prop_up and prop_dn held at the acquisition strength and then at the hold strength (14 ns segments, 48 periods each after 1.5 ns of settling, cut to whole divider cycles), and last at fine codes 0 and 1023 (7 ns segments) for the band's slope. The proportional step Kp is the difference of the two mean frequencies over their mean, computed by `parterre.measure.proportional_step`, the function that the dco bench uses too. The fine preset is the fractional code that puts the mean of the two proportional states on 3.996 GHz, with the ring's period taken as linear in the fine code; the fraction goes to the integrator's fraction bits. A band whose ends miss the target, or a fine code more than one LSB from the preset, is counted again. The gear's windows come first because the open plates of the banks settle from the operating point with a time constant of about 5 ns at ss_hot (section 5), and the band ends come last because a change of the fine code leaves plates to settle again.
 2. DTC gain. The bias, reference buffer, DTC pair and detector run from the loop's operating point with the codes of x stepped once a period over 150 to 360 on the falling edge. The slope of div_dly - ref_dly against x gives the pair's step s, and the gain word is 128·T_DCO/s. The first four periods hold the reset codes and show how far the pair moves from its initial conditions.
 3. Operating point. Every transient starts with uic from the operating point of the bias, ring, buffer, reference buffer, retiming inverter, DTC pair and detector, with the DTC inputs low and the logic's reset codes on the DTCs, so every node that holds charge, the DTC mirror nodes included, starts where it runs. The divider and the clock switch start at 0 V, because their dynamic nodes leave the whole PLL without an operating point.
-4. Alignment. Short passes of six reference periods set the reference delay so that the detector error on the fifth reference edge, after the divider's start-up, is 30 ps.
-5. The lock run: 59 reference periods from that edge. The loop closes in the acquisition gear (strength 3) and drops to strength 1 on the 28th reference edge after reset. The bench prints the start error, the peak error over the last 40 periods, the periods to settle within 10 ps, the correction per period over the hold window, the divider's miscounts, the supply power over the hold window, the devices in the deck, and the cost.
+4. Alignment. The reference delay is set so that the detector error on the fifth reference edge, after the divider's start-up, is 30 ps (0 ps for the runs started in lock). The bench first runs with the delay that an earlier alignment of the same form and corner found (ALIGNED_DELAY), and keeps the run if its error on that edge lies within 4 ps of the aim; otherwise short passes of six periods align it and the run is made again.
+5. The lock run: 59 reference periods from that edge. The loop closes in the acquisition gear (strength 3) and drops to the hold strength on the 24th reference edge after reset, where the 40-period hold window begins, so the window holds the hold strength alone. The bench prints the start error, the peak error over the hold window, the periods to settle within 10 ps, the correction per period over the hold window, the divider's miscounts, the supply power over the hold window, the devices in the deck, and the cost.
 
-The correction per period is the least-squares slope of the per-period change of the detector error against the decisions that act on it (plan finding R3). A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. An early decision must delay div_dly, so a sound loop gives a positive correction.
+The correction per period is the least-squares slope of the ring's per-period phase change against the decisions that act on it (plan finding R3). The phase is taken at the divider output: the divider period less the nearest whole number of nominal DCO periods, so the fractional sawtooth and the DTC pair's codes, quantization and INL stay out of it. A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. An early decision must delay the divider edge, so a sound loop gives a positive correction, about Kp·T_ref/2. The same fit on the detector error (printed as detector_correction_ps) carries the pair's quantization of about ±0.8 ps and its INL, which the decisions follow, and it read 1.6 to 2.5 times the ring's step with a split between the two decisions that no latency explains.
 
 The following table lists the modes of the bench.
 
@@ -53,7 +53,7 @@ The step with the transistor divider did not close. One divider period lasted 17
 
 ## 3. Lock run at tt
 
-The lock bench on the final cells (`signoff sim`, run lock10_tt, with the stronger acquisition gear of the ring notes) gave a start error of 30.0 ps, settled within 10 ps after 9 periods, held within 2.40 ps peak (mean -0.23 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.25 ps against a median step of 0.89 ps over the hold window. The correction per period was 0.657 ps, with no divider miscount, and the analog blocks drew 7.46 mW. Its presets were band 5 at fine 296.5, Kp 134.8 ppm at strength 1 and 1214.9 ppm at strength 3, and a pair step of 1.5710 ps a code of x (gain word 20389). The bench took 48.5 CPU minutes, of which the 64-period loop run took 35.7 and one alignment pass 2.8. The loop model in the same form (section 4) gave a correction of 0.493 ps, 25.0 % below the transistors. The sign-off run of the previous release (CI, accumulator at phase 32768, the weaker gear) gave 29.8 ps, 13 periods, 2.35 ps, a wrap step of 0.89 ps and 7.45 mW. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
+The lock bench on the final cells (`signoff sim`, run lock2_tt, schematic) gave a start error of 29.7 ps, settled within 10 ps after 9 periods, held within 2.63 ps peak (mean 0.04 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.09 ps against a median step of 0.89 ps over the hold window. The gear changed at reference edge 24, where the hold window begins. The correction per period was 0.291 ps on the ring's phase (Kp·T_ref/2 is 0.265 ps), with no divider miscount, and the analog blocks drew 7.46 mW. Its presets were band 5 at fine 294.751, Kp 132.4 ppm at strength 1 and 1214.5 ppm at strength 3, and a pair step of 1.5710 ps a code of x (gain word 20389). The bench took 41.1 CPU minutes, of which the 64-period loop run took 32.9, the one count deck 7.2 and the DTC gain 1.0; the run started with the stored reference delay and needed no alignment pass. The loop model in the same form (section 4) gave a correction of 0.305 ps, 5.0 % from the transistors. The sign-off run of the previous release (lock10, gear to edge 28, the fit on the detector error) gave 30.0 ps, 9 periods and 2.40 ps, and its model agreement read 25.0 %. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
 
 | Figure | lock4 |
 |---|---|
@@ -77,23 +77,25 @@ The rerun with the fine preset one LSB up (lock_lsb, run lsb4, the same cells an
 
 At ss_hot and ff_cold the lock bench splits the run. The presets, the pair's step and the gain word are counted on that corner's transistors as at tt, in the 4 GHz band of the corner (band 1 at ss_hot, band 12 at ff_cold) and at its hold strength (0 at ss_hot, 1 at ff_cold). The settling run then closes the loop on the behavioural DCO and divider of `model/dco_divider.sv`, fitted to those counts, around the transistor bias, reference buffer, DTC pair and detector, with the same start error, gear and 59 periods as the tt run; the lock_start and lock_corners rows read it. Ten reference periods of the whole transistor loop follow, started in lock (the counted presets, no gear, the reference aimed at zero error), and the lock_cycles row reads their divider miscounts and the sign of their correction. Every deck at ff_cold runs with Gear's integration rule, because the trapezoidal rule stops there (section 5).
 
-The following table gives the split runs of the final cells (`signoff sim` of the lock bench, runs lock10_ss_hot and lock10_ff_cold, schematic).
+The following table gives the split runs of the final cells (`signoff sim` of the lock bench, runs lock2_ss_hot and lock3_ff_cold, schematic).
 
 | Figure | ss_hot | ff_cold |
 |---|---|---|
-| preset band, fine | 1, 389.701 | 12, 418.599 |
-| Kp at the hold strength and at strength 3 (ppm) | 192.1, 2054.6 | 66.7, 674.6 |
+| preset band, fine | 1, 389.630 | 12, 418.629 |
+| Kp at the hold strength and at strength 3 (ppm) | 159.1, 2081.3 | 72.0, 671.3 |
 | DTC step s (ps a code of x), gain word | 1.6271, 19686 | 1.4302, 22397 |
-| settling run: start error (ps) | 30.26 | 30.08 |
+| settling run: start error (ps) | 30.29 | 30.23 |
 | settling run: periods to settle within 10 ps | 5 | 16 |
-| settling run: peak error over the last 40 periods (ps) | 5.06 | 4.21 |
-| settling run: correction per period (ps) | 0.870 | 0.601 |
-| in lock: peak error over ten periods (ps) | 0.94 | 0.99 |
+| settling run: peak error over the last 40 periods (ps) | 1.63 | 5.56 |
+| settling run: correction per period on the ring's phase (ps) | 0.324 | 0.117 |
+| loop model in the settling run's form: correction (ps), agreement | 0.281, 13.5 % | 0.133, 13.8 % |
+| in lock: peak error over ten periods (ps) | 1.38 | 0.90 |
 | in lock: divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 |
+| in lock: correction on the ring's phase (ps) | 0.225 | 0.139 |
 | in lock: supply power of the analog blocks (mW) | 4.45 | 12.81 |
-| bench CPU (minutes) | 32.7 | 48.0 |
+| bench CPU (minutes) | 22.3 | 28.6 |
 
-The peak error at ss_hot comes from the first four periods of the hold window, which still run in the acquisition gear (2055 ppm, about 4 ps a period) until the gear changes at reference edge 28. The model's agreement is taken against the settling run, whose figures the corner's lock rows read: the loop model in the settling run's form gave 1.351 ps at ss_hot against 0.870 ps (55 % apart) and 0.688 ps at ff_cold against 0.601 ps (14 %), and in the whole-transistor run's form at tt 0.493 ps against 0.657 ps (25 %), so the model_agreement row is met only at ff_cold. Its hold window also mixes the gear periods, which dominate the fit, and the fit has not been made robust to them. The ten periods in lock are too few for a correction fit: the model gave 1.64 ps at ss_hot against 0.59 ps on transistors and 0.86 ps at ff_cold against 0.81 ps, and both are printed for information only.
+The model's agreement is taken against the settling run, whose figures the corner's lock rows read, and it is met at every corner (5.0 % at tt). At ff_cold the acquisition gear (671 ppm, 1.34 ps a period about the mean) is still 5 ps from lock when it drops at reference edge 24, and the hold strength (0.14 ps a period) takes the rest of the hold window to pull it in, so the peak error there is the gear's remainder, within the row's 10 ps. The ten periods in lock are too few for a correction fit to a few percent, and the model's alignment on a zero start can cycle between passes (it did at ff_cold), so that comparison is printed for information only where it runs.
 
 ## 5. Design failures
 
@@ -113,6 +115,10 @@ The peak error at ss_hot comes from the first four periods of the hold window, w
 
 **Ring slower in the loop than in its counts.** The first whole-transistor run at tt (the first landing's divider, clock switch and ring, acquisition step 234 ppm) started at 30.0 ps and drifted to 36.2 ps in 59 periods with every decision asking for a faster ring. The ring slowed by about 100 ppm over 90 ns after start-up, with the 34 ns time constant of its plate bleeds, while the presets were counted in its first 60 ns; the strength loads on one side also moved the mean by 118 ppm between the two gears. The ring's bleeds were made faster (ring notes, section 6), the strength loads are two-sided, and the counts start 16 ns after the ring.
 
+**Hold step counted while the plates settled.** At ss_hot the lock bench's Kp at strength 0 read 192.1 ppm against the dco bench's 160.6 ppm (run lock10_ss_hot, 20 % apart). The open plates of the fine and band banks start from the operating point at a level that the swinging ring pulls down, and they recover with a time constant of about 5 ns at ss_hot (a count deck of that run with every node saved: the plates of the off switches rose from 0.611 V at 5 to 9 ns to 0.653 V at 25 ns). The ring ran 1.3 % fast at its first edges, 90 ppm fast at 16 ns and 26 ppm at 24 ns, so the first window, with prop_up held at the hold strength, read high. The deck now counts the acquisition gear first and the hold strength from 44 ns, which gave 159.1 ppm (run lock1 at ss_hot, 0.9 % from the dco bench) at no extra cost.
+
+**Correction taken from the detector error.** With the fit on the detector error, the loop model and the settling run differed by 25 to 55 % (runs lock10), and in the settling run at ss_hot (run lock1) the fit gave 0.50 ps to the decision of the edge and 0.09 ps to the one before, where the half-period latency gives them equal shares. The detector error carries the pair's code quantization (one code of x is about 1.6 ps of differential delay) and its INL, which the decisions follow, so the fit took part of them for the loop's response. The correction is now fitted on the ring's phase at the divider output (section 1), which gave equal shares and 0.324 ps at ss_hot against Kp·T_ref/2 = 0.318 ps.
+
 **Start error one DCO period off.** An alignment pass whose divider edge lies far from the reference edge takes its first words a divider cycle early or late, so the next run's error came out 30 ps minus one DCO period (-219 and -224 ps in two model runs). The bench runs up to three passes and accepts a shift of under half a DCO period, which keeps the word timing of the last pass.
 
 **Acquisition too slow.** With the first landing's strength 3 (234 ppm, 0.47 ps a period about the mean), the model closure settled by 0.3 ps a period and never reached lock in 59 periods. With the new strength 3 (828 ppm) the same closure settles from 30 ps within 15 periods.
@@ -125,4 +131,4 @@ The peak error at ss_hot comes from the first four periods of the hold window, w
 
 ## 6. Cost
 
-The whole loop at tt costs about 8 CPU-s a simulated ns (34.7 CPU minutes for the 64-period run in the sign-off run) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. The presets, DTC gain and three alignment passes add about 21 CPU minutes, so the bench takes 56 CPU minutes. The CPU table gives every run of it.
+The whole loop at tt costs about 7.6 CPU-s a simulated ns (32.9 CPU minutes for the 64-period run, run lock2_tt) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. One count deck and the DTC gain add about 8 CPU minutes, so the bench takes 41 CPU minutes at tt. Two changes cut the bench by about a third at every corner against the sign-off run of the previous release: one count deck takes the gear, the hold strength and the band ends (three decks before at ss_hot), and every loop run starts from the reference delay that an earlier alignment stored, so no alignment pass runs while the design holds its timing (three passes before at ff_cold). The CPU table gives every run of the sign-off run.

@@ -228,6 +228,7 @@ The parameters are listed below. The register defaults are the reset values of t
 | BIAS_PERIODS | int | 500 | bias settling (2 us) |
 | CLOSE_PERIODS | int | 4096 | closure periods after which calibration starts without balance |
 | CAL_PERIODS | int | 4096 | calibration (16.4 us) |
+| ACQ_TIMEOUT | int | 4096 | periods of frequency acquisition, or of slips in CLOSE, before FAIL |
 | PHASE_PRESET | 16 | 0 | accumulator phase after reset |
 | MOD_LEAD | int | 2 | as in the loop core |
 
@@ -271,16 +272,16 @@ The sequencer starts at the release of rst_n. The states are listed below in the
 | SWITCH | 0 | sw_rst_n low, bias and ring off | the switch reports the reference selected (two flops) | 0.02 us |
 | BIAS | 1 | bias_en | BIAS_PERIODS have passed | 2.0 us |
 | BAND | 2 | dco_en, modulus 8, band search | the search ends | 1.45 us |
-| FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods | 1.2 to 2.5 us |
-| CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed) | 1.8 to 7.4 us |
+| FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods; FAIL after ACQ_TIMEOUT periods | 1.2 to 2.5 us |
+| CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed); FAIL if slips go on for ACQ_TIMEOUT periods | 1.8 to 7.4 us |
 | CALIBRATE | 5 | hold gear, LMS with a four times larger step in the first half | CAL_PERIODS passed; a slip returns to CLOSE | 16.4 us |
 | LOCK | 6 | lock detection, LMS | lock; a slip returns to CLOSE | 1.0 us |
 | RUN | 7 | sel, band tracking, drift gear, LMS, hops allowed | a hop (HOP) or a slip (CLOSE) | |
 | HOP | 8 | acquisition gear for ACQ_PERIODS and until balanced | then LOCK | |
 | HOLD | 9 | everything held while lor is set | lor clears (CLOSE) | |
-| FAIL | 10 | cal_fail, sel low, loop left closed | reset | |
+| FAIL | 10 | sel low, loop left closed (cal_fail set when the LMS failed) | reset | |
 
-The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition has no time limit and no flag of its own, so a ring that cannot reach its target (the dco_offset case) leaves the sequencer in FREQUENCY with locked and sel low.
+The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition, and a closure whose slips go on, end in FAIL after ACQ_TIMEOUT periods (4096, 16.4 us), so a ring that cannot reach its target (the dco_offset case) leaves a state that the status register reads. cal_fail stays low there, because it reports the LMS alone.
 
 The acquisition gear (ACQ_STR and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/95 of its proportional step.
 
@@ -383,7 +384,7 @@ The following figures come from the behavioural model in Icarus, through `signof
 | lor after the last reference edge | 7.0 periods | reference_loss |
 | ring drift while lor is set | 62.6 ppm (the held half step of the pair) | reference_loss |
 | lock again after the return | 582 periods | reference_loss |
-| lock declared with the ring 1.5 % off | never (the sequencer stays in FREQUENCY) | dco_offset |
+| lock declared with the ring 1.5 % off | never; the sequencer leaves FREQUENCY for FAIL after ACQ_TIMEOUT, and the status register reads state 10 (plain vvp of the dco_offset case) | dco_offset |
 | band steps, slips and lock losses in the ramp | 1, 0, 0 | supply_ramp |
 | error peak in the ramp | 77.8 ps, at its start, before the drift gear engages | supply_ramp |
 | cal_fail after reset | 43.9 and 43.1 us, the word at 65408 | cal_fail cases |
