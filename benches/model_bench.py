@@ -25,7 +25,7 @@ import numpy as np                                            # noqa: E402
 import dtc_bench                                              # noqa: E402
 import loop_bench as loop                                     # noqa: E402
 from parterre import cosim, dtc_map, loop_model, measure      # noqa: E402
-from parterre import model_measure                            # noqa: E402
+from parterre import model_control, model_measure             # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Plan
@@ -33,6 +33,8 @@ from parterre import model_measure                            # noqa: E402
 F_REF          = 250e6
 T_REF          = 1.0 / F_REF
 KP_TARGET      = 1.2e-4             # hold strength: Kp nearest this in the band
+KP_STRENGTHS   = (0, 1, 3)          # the hold strengths and the acquisition gear's
+HOLD_STRENGTHS = (0, 1)
 ACQ_STR        = 3
 ACQ_PERIODS    = 28
 SHIFT          = 7
@@ -75,12 +77,30 @@ WANDER_PS      = DCO_RMS_PS * math.sqrt(1.0 - math.exp(-4 * math.pi * DCO_BANDWI
 # Model runs
 SETTLE_PERIODS = 512
 TRANSFER_PERIODS = 4096
-SPUR_SETTLE    = 192
+SPUR_SETTLE    = 512                # LMS tracking in RUN before each record
 SPUR_PERIODS   = 512                # eight whole fractional cycles of 64
 FIRST_EDGE     = 5
 LOCK_MEAN_PS   = 10.0               # locked: error mean and rms (in DCO periods) under these
 LOCK_RMS       = 0.1
 ALIGN_PS       = 5.0                # noisy runs are aimed within this
+
+# Control runs: the stored settings of the logic bench, every ordered pair
+# once from setting 7, a loss of reference, then a supply ramp at setting 7
+# and one hop into every setting
+HOP_SETTINGS   = ((8, 1024), (9, 31744), (10, 32768), (11, 33792), (12, 64512), (13, 0),
+                  (14, 17408), (15, 64512))
+HOP_PATH       = (0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 1, 2, 1, 3, 1, 4, 1, 5, 1, 6, 1,
+                  7, 2, 3, 2, 4, 2, 5, 2, 6, 2, 7, 3, 4, 3, 5, 3, 6, 3, 7, 4, 5, 4, 6, 4, 7,
+                  5, 6, 5, 7, 6, 7)
+SUPPLY_PATH    = (0, 1, 2, 3, 4, 5, 6, 7)
+START_SLOT     = 7
+SUPPLY_STEP    = 0.05               # supply change since storage
+COLD_PERIODS   = 12500              # 50 us
+RUN_PERIODS    = 6000               # wait for lock again before each hop
+DWELL_PERIODS  = 800                # 3.2 us after each hop
+RAMP_PERIODS   = 25000              # 5 % over 100 us, the drift gear's design rate
+LOSS_PERIODS   = 5500               # 22 us after the reference stops
+CONTROL_SEED   = 300
 
 # Transistor loop cost for the comparison: the lock bench's 64-period run at
 # tt, 2080 CPU-s (CPU table of the release, lock row)
@@ -120,13 +140,23 @@ def target_hz(word):
 # ----------------------------------------------------------------------------
 # Ring counts
 # ----------------------------------------------------------------------------
-def ring_deck(env, ic, segments, start, name):
-    """The ring with its real loads through segments of (band, fine, up, strength, length)."""
+def ring_deck(env, ic, segments, start, name, raised=None):
+    """The ring with its real loads through segments of (band, fine, up, strength, length).
+
+    From segment raised on, the core supply is SUPPLY_STEP above the corner's.
+    """
     times, stop = [], start
     for index, segment in enumerate(segments):
         if index:
             times.append(stop - 30e-12)
+        if index == raised:
+            step_at = stop - 30e-12
         stop += segment[4]
+    if raised is None:
+        supply = "vdd vdd 0 {vdd}"
+    else:
+        supply = ("vdd vdd 0 pwl(0 {vdd} %g {vdd} %g {%g*vdd})"
+                  % (step_at, step_at + 20e-12, 1.0 + SUPPLY_STEP))
     column = lambda position: [segment[position] for segment in segments]
     lines = ["* parterre model bench, ring counts %s" % name, loop.includes(env),
              ".subckt core_count vdd vss vbp_ring ring_en %s %s prop_str1 prop_str0 prop_up "
@@ -136,7 +166,7 @@ def ring_deck(env, ic, segments, start, name):
              "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
              % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("band", 5),
                 loop.bits("fine", 10), loop.CORE_LOADS),
-             "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
+             supply, "vddio vddio 0 {vdd}",
              loop.static_drivers("mod", COUNT_MODULUS, 5),
              loop.stepped_code("band", 5, times, column(0)),
              loop.stepped_code("fine_n", 10, times, [1023 - value for value in column(1)]),
@@ -161,9 +191,9 @@ def ring_deck(env, ic, segments, start, name):
     return "\n".join(lines)
 
 
-def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False):
+def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False, raised=None):
     """Rising DCO edges inside each segment after its settling."""
-    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name))
+    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name, raised))
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * env["vdd"])
     windows, begin = [], start
@@ -235,7 +265,7 @@ def tuning(env, run_dir, fit, fine_slope):
     period = 1.0 / target_hz(fcw(15, 64512))
     kp_length = COUNT_SETTLE + (KP_PERIODS + 2.5) * period
     segments, settles = [], []
-    for strength in range(4):
+    for strength in KP_STRENGTHS:
         for up in (True, False):
             segments.append((high_band, code, up, strength, kp_length))
             settles.append(COUNT_SETTLE)
@@ -245,23 +275,31 @@ def tuning(env, run_dir, fit, fine_slope):
         for fine in (0, 1023):
             segments.append((band, fine, True, 1, LINE_SETTLE + 20.0 / slow))
             settles.append(LINE_SETTLE)
+
+    # the 4 GHz band at the raised supply, against its strength-1 count above
+    segments.append((high_band, code, True, 1, LINE_SETTLE + 20.0 / target_hz(fcw(15, 64512))))
+    settles.append(LINE_SETTLE)
     windows, data = ring_counts(env, run_dir, ic, segments, COUNT_START, settles, "tuning",
-                                whole=True)
-    kp = []
-    for strength in range(4):
-        step, up, down = measure.proportional_step(windows[2 * strength],
-                                                   windows[2 * strength + 1])
-        kp.append(step)
+                                whole=True, raised=len(segments) - 1)
+    # strength 2 is never set in the model, so it is not counted
+    kp = [float("nan")] * 4
+    for index, strength in enumerate(KP_STRENGTHS):
+        step, up, down = measure.proportional_step(windows[2 * index], windows[2 * index + 1])
+        kp[strength] = step
         if strength == 1:
             middle_high = 0.5 * (up + down)
     delay = divider_delay(data, env["vdd"], COUNT_START, COUNT_START + 2 * kp_length)
     lines = {}
     for index, (name, integer, fraction) in enumerate(SETTINGS):
-        fast = loop.frequency_of(windows[8 + 2 * index], 17)
-        slow = loop.frequency_of(windows[9 + 2 * index], 17)
+        first = 2 * len(KP_STRENGTHS) + 2 * index
+        fast = loop.frequency_of(windows[first], 17)
+        slow = loop.frequency_of(windows[first + 1], 17)
         lines[name] = {"band": bands[name][0], "fast": fast, "slow": slow}
+    raised = loop.frequency_of(windows[-1], 17)
+    supply_shift = raised / loop.frequency_of(windows[2], 17) - 1.0
     return {"kp_high": kp, "middle_high": middle_high, "high_band": high_band,
-            "lines": lines, "divider_delay": delay, "code_high": code}
+            "lines": lines, "divider_delay": delay, "code_high": code,
+            "supply_shift": supply_shift}
 
 
 # ----------------------------------------------------------------------------
@@ -449,10 +487,20 @@ def fit_blocks(env, run_dir):
     measure.print_figure("fit_dtc_inl_ps", inl)
     measure.print_figure("fit_detector_delay_ps", detector * 1e12)
     measure.print_figure("fit_divider_delay_ps", ring["divider_delay"] * 1e12)
-    for strength, kp in enumerate(ring["kp_high"]):
-        measure.print_figure("fit_kp%d_ppm" % strength, kp * 1e6)
+    measure.print_figure("fit_supply_shift_pct", 100.0 * ring["supply_shift"])
+    for strength in KP_STRENGTHS:
+        measure.print_figure("fit_kp%d_ppm" % strength, ring["kp_high"][strength] * 1e6)
     measure.print_figure("fit_cpu_s", cpu)
     return blocks
+
+
+def model_kp(kp):
+    """Kp at every strength for the model, 0 at a strength that is not counted.
+
+    The model is never set to such a strength, which is checked here."""
+    if ACQ_STR not in KP_STRENGTHS or not set(HOLD_STRENGTHS) <= set(KP_STRENGTHS):
+        raise BenchError("the model would be set to a strength whose Kp is not counted")
+    return [0.0 if strength not in KP_STRENGTHS else value for strength, value in enumerate(kp)]
 
 
 def setting_presets(blocks, line, name, word):
@@ -462,7 +510,7 @@ def setting_presets(blocks, line, name, word):
     # Kp scales with frequency, since the proportional loads are fixed capacitors
     scale = target / blocks["middle_high"]
     kp = [value * scale for value in blocks["kp_high"]]
-    hold = int(np.argmin([abs(value - KP_TARGET) for value in kp]))
+    hold = min(HOLD_STRENGTHS, key=lambda strength: abs(kp[strength] - KP_TARGET))
 
     # the counts hold prop_up at strength 1, so the band's mean lies Kp/2 below
     fast = line["fast"] / (1.0 + kp[1] / 2.0)
@@ -478,6 +526,7 @@ def setting_presets(blocks, line, name, word):
                "PROP_STR": hold, "ACQ_STR": ACQ_STR, "ACQ_PERIODS": ACQ_PERIODS,
                "SHIFT": SHIFT, "PHASE_PRESET": 0, "FCW": word, "DTC_GAIN": gain_word}
     tuning = loop_model.tuning_line(fast, slow, fine, word, line["band"])
+    kp = model_kp(kp)
     return presets, tuning, kp, {"kp": kp[hold], "hold": hold, "fine": fine,
                                  "gain_word": gain_word, "band": line["band"]}
 
@@ -494,6 +543,155 @@ def setting_model(blocks, line, name, word, run_dir):
 def noise(seed, count):
     return {"wander": loop_model.gaussian(2 * seed, count, WANDER_PS),
             "detector_noise": loop_model.gaussian(2 * seed + 1, count, DETECTOR_PS)}
+
+
+# ----------------------------------------------------------------------------
+# Control runs
+# ----------------------------------------------------------------------------
+def kp_at(blocks, strength):
+    """Kp of a strength against frequency, scaled from the fitted band."""
+    return lambda hertz: blocks["kp_high"][strength] * hertz / blocks["middle_high"]
+
+
+def control_setup(blocks):
+    """Ring table, stored settings and logic parameters of the control runs."""
+    lines = {line["band"]: (line["fast"], line["slow"]) for line in blocks["lines"].values()}
+    fast_ps, slope_ps = model_control.band_periods(blocks["band_fit"], blocks["fine_slope"],
+                                                   lines, kp_at(blocks, 1))
+    slots = []
+    for integer, fraction in HOP_SETTINGS:
+        word = fcw(integer, fraction)
+        band, fine = model_control.stored_codes(fast_ps, slope_ps, target_hz(word))
+        step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
+        slots.append({"integer": integer, "fraction": fraction, "band": band, "fine": fine,
+                      "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word})
+    hops = list(HOP_PATH) + list(SUPPLY_PATH)
+    start = slots[START_SLOT]
+    kp = model_kp(blocks["kp_high"])
+    parameters = {"FCW": start["word"], "DTC_GAIN": start["gain"],
+                  "OFFSET_PS": blocks["divider_delay"] * 1e12,
+                  "DECIDE_PS": blocks["detector_delay"] * 1e12 + 5.0,
+                  "FIRST_RISE_PS": loop_model.FIRST_RISE + 0.5,
+                  "KP0": kp[0], "KP1": kp[1], "KP2": kp[2], "KP3": kp[3],
+                  "KP_HZ": blocks["middle_high"], "SUPPLY_SHIFT": blocks["supply_shift"],
+                  "COLD_PERIODS": COLD_PERIODS, "RUN_PERIODS": RUN_PERIODS,
+                  "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
+                  "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS}
+
+    # every wait is bounded, so the run's length is known in periods
+    writes = 2 * (3 + 6 * len(slots) + 1)
+    periods = (writes + COLD_PERIODS + DWELL_PERIODS + len(hops) * (RUN_PERIODS + 4
+               + DWELL_PERIODS) + RUN_PERIODS + LOSS_PERIODS + COLD_PERIODS + DWELL_PERIODS
+               + RAMP_PERIODS + DWELL_PERIODS + 8)
+    parameters["NOISE_PERIODS"] = periods + 2
+    return {"fast_ps": fast_ps, "slope_ps": slope_ps, "slots": slots, "hops": hops,
+            "parameters": parameters, "periods": periods}
+
+
+def control_noise(periods):
+    return (loop_model.gaussian(CONTROL_SEED, periods, WANDER_PS),
+            loop_model.gaussian(CONTROL_SEED + 1, periods, DETECTOR_PS))
+
+
+def control_figures(ticks, events, slots, hops):
+    """Cold start, every hop's settling, the lor flag and the drift after the loss.
+
+    Each hop's settling is judged up to the next hop, the reference stop or
+    the end of the run. A hop that the logic refused, or after which it did
+    not run locked again within RUN_PERIODS, ends the hops, and the hops not
+    made are listed in faults.
+    """
+    times, hop_rows, faults = {}, [], []
+    for name, values in events:
+        if name == "hop":
+            hop_rows.append(values)
+        elif name in ("reset", "cold", "cold_timeout", "stop", "last_rise", "lor", "ramp",
+                      "done"):
+            times.setdefault(name, values)
+        if name in ("refused", "not_running", "cold_timeout"):
+            faults.append("%s at %.3f us" % (name, values[0] * 1e-6))
+    for name in ("reset", "done"):
+        if name not in times:
+            raise BenchError("control run: no %s event" % name)
+    bounds = sorted([row[0] for row in hop_rows] + [values[0] for name, values in events
+                                                   if name in ("stop", "done")])
+    if len(hop_rows) != len(hops):
+        faults.append("%d of %d hops made" % (len(hop_rows), len(hops)))
+
+    cold = float("nan")
+    if "cold" in times:
+        start = slots[int(times["cold"][1])]
+        end = bounds[0]
+        cold = model_control.cold_start_time(ticks, target_hz(start["word"]),
+                                             times["reset"][0], end)
+
+    settle = {}
+    for index, row in enumerate(hop_rows):
+        when, before, after = row
+        end = min(bound for bound in bounds if bound > when)
+        deviation = model_control.mean_deviation(ticks["time"], ticks["cycles"],
+                                                 target_hz(slots[int(after)]["word"]))
+        key = "%02d %d-%d%s" % (index, before, after,
+                                " supply" if "ramp" in times and when > times["ramp"][0] else "")
+        settle[key] = model_control.settling_time(ticks["time"], deviation, when, end)
+
+    flag, drift = float("nan"), float("nan")
+    if "lor" in times and "stop" in times and "last_rise" in times:
+        stopped = slots[int(times["stop"][1])]
+        flag = model_control.flag_periods(times["last_rise"][0], times["lor"][0])
+        drift = model_control.loss_drift(ticks["time"], ticks["cycles"],
+                                         target_hz(stopped["word"]), times["last_rise"][0])
+    else:
+        faults.append("no lor flag after the reference stopped")
+    return {"cold_us": cold * 1e-6, "settle": settle, "flag": flag, "drift": drift,
+            "faults": faults}
+
+
+def control_bench(blocks, run_dir):
+    setup = control_setup(blocks)
+    folder = os.path.join(run_dir, "control")
+    os.makedirs(folder, exist_ok=True)
+    for index, slot in enumerate(setup["slots"]):
+        print("# stored setting %d: N = %d + %d/65536, band %d, fine %d, gain word %d"
+              % (index, slot["integer"], slot["fraction"], slot["band"], slot["fine"],
+                 slot["gain"]))
+    wander, detector = control_noise(setup["periods"] + 2)
+    run = model_control.run(folder, "control", setup["parameters"], setup["fast_ps"],
+                            setup["slope_ps"], blocks["curve"], setup["slots"], START_SLOT,
+                            setup["hops"], wander, detector, setup["periods"],
+                            blocks["detector_delay"] * 1e12)
+    figures = control_figures(run["ticks"], run["events"], setup["slots"], setup["hops"])
+    for name, value in figures["settle"].items():
+        print("# hop %s: settled within 0.1 %% after %.3f us" % (name, value * 1e-6))
+    print("# control run: %.1f CPU s, %d reference periods"
+          % (run["cpu"], run["periods"]))
+    measure.print_figure("control_cpu_s", run["cpu"])
+    if not math.isnan(figures["flag"]):
+        measure.print_figure("lor_flag_cycles", figures["flag"])
+        measure.print_figure("lor_drift_pct", 100.0 * figures["drift"])
+    if not math.isnan(figures["cold_us"]):
+        measure.print_figure("cold_start_us", figures["cold_us"])
+    else:
+        figures["faults"].append("cold start: sel high with the frequency within 0.1 % "
+                                 "never held before the first hop")
+    if figures["settle"]:
+        name, worst = model_control.worst(figures["settle"])
+        made = {key: value for key, value in figures["settle"].items() if not math.isnan(value)}
+        if made:
+            print("# worst of the hops that settled: %s, %.3f us"
+                  % (model_control.worst(made)[0], model_control.worst(made)[1] * 1e-6))
+        if math.isnan(worst):
+            figures["faults"].append("hop %s did not settle within 0.1 %%" % name)
+        elif not figures["faults"]:
+            print("# worst hop: %s" % name)
+            measure.print_figure("hop_us", worst * 1e-6)
+
+    # a fault leaves its figure unprinted, so that its row fails, and the
+    # other rows of the bench stand
+    if figures["faults"]:
+        print("model_bench: control run: %s; hop_us not given"
+              % "; ".join(figures["faults"]), file=sys.stderr)
+    return run["cpu"], run["periods"]
 
 
 # ----------------------------------------------------------------------------
@@ -560,38 +758,77 @@ def model_bench(env, run_dir):
     measure.print_figure("bandwidth_min_mhz", model_measure.worst(bandwidths, min)[1])
     measure.print_figure("bandwidth_max_mhz", model_measure.worst(bandwidths, max)[1])
     measure.print_figure("peaking_db", model_measure.worst(peakings, max)[1])
-    report_cost(cpu, periods)
-    print("# hop_us, cold_start_us, lor_flag_cycles and lor_drift_pct need the hop table, "
-          "sequencer and watchdog of parterre_control, which the model does not run yet")
+    control_cpu, control_periods = control_bench(blocks, run_dir)
+    report_cost(cpu + control_cpu, periods + control_periods)
     return 0
+
+
+def sweep_setup(blocks):
+    """Stored codes and parameters of the fractional sweep through the control logic."""
+    setup = control_setup(blocks)
+    words = []
+    for k in SPUR_WORDS:
+        word = fcw(SPUR_INTEGER, k * 1024)
+        band, fine = model_control.stored_codes(setup["fast_ps"], setup["slope_ps"],
+                                                target_hz(word))
+        step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
+        words.append({"integer": SPUR_INTEGER, "fraction": k * 1024, "band": band,
+                      "fine": fine, "gain": dtc_map.gain_word(1.0 / target_hz(word), step),
+                      "word": word})
+    parameters = dict(setup["parameters"])
+    parameters.update({"FCW": words[0]["word"], "DTC_GAIN": words[0]["gain"], "SWEEP": 1,
+                       "SETTLE_PERIODS": SPUR_SETTLE, "RECORD_PERIODS": SPUR_PERIODS,
+                       "RAMP_BEFORE": -1})
+    writes = 2 * (3 + 9)
+    periods = (writes + COLD_PERIODS + len(words) * (writes + 2 * RUN_PERIODS + SPUR_SETTLE
+                                                     + SPUR_PERIODS) + 8)
+    parameters["NOISE_PERIODS"] = periods + 2
+    return {"fast_ps": setup["fast_ps"], "slope_ps": setup["slope_ps"], "words": words,
+            "parameters": parameters, "periods": periods}
+
+
+def sweep_spurs(ticks, events, words):
+    """Worst fractional spur of each recorded word, dBc, from its excess time."""
+    faults = ["%s at %.3f us" % (name, values[0] * 1e-6) for name, values in events
+              if name in ("refused", "not_running", "cold_timeout")]
+    spurs = {}
+    for name, values in events:
+        if name != "record":
+            continue
+        when, index, gain = values
+        word = words[int(index)]
+        excess = model_control.excess_record(ticks, when, SPUR_PERIODS, target_hz(word["word"]))
+        level, frequency = model_measure.spur_dbc(excess, target_hz(word["word"]),
+                                                  grid=SPUR_PERIODS // 64)
+        spurs["k%02d" % (word["fraction"] // 1024)] = (level, frequency, int(gain))
+    if len(spurs) != len(words):
+        faults.append("%d of %d words recorded" % (len(spurs), len(words)))
+    return spurs, faults
 
 
 def spur_bench(env, run_dir):
     blocks = fit_blocks(env, run_dir)
-    worst = {}
-    cpu, periods = 0.0, 0
-    high = SETTINGS[-1][0]
-    for k in SPUR_WORDS:
-        word = fcw(SPUR_INTEGER, k * 1024)
-        model, setting = setting_model(blocks, blocks["lines"][high], "k%02d" % k, word,
-                                       os.path.join(run_dir, "spur_%02d" % k))
-        total = SPUR_SETTLE + SPUR_PERIODS
-        run = model.aligned("spur", total, 0.0, FIRST_EDGE, tolerance=ALIGN_PS,
-                            **noise(100 + k, total + 1))
-        excess = run["x"][SPUR_SETTLE:SPUR_SETTLE + SPUR_PERIODS]
-        level, frequency = model_measure.spur_dbc(excess, target_hz(word),
-                                                  grid=SPUR_PERIODS // 64)
-        worst["k%02d" % k] = level
-        cpu += model.cpu
-        periods += model.periods_run
-        print("# N = 15 + %d/64: spur %.1f dBc at %.3f MHz, gain word %d"
-              % (k, level, frequency / 1e6, setting["gain_word"]))
-    name, level = model_measure.worst(worst, max)
-    print("# worst fractional spur at %s, with the gain word of the pair's measured step" % name)
-    measure.print_figure("worst_dbc_fixed_gain", level)
-    report_cost(cpu, periods)
-    raise BenchError("spur.worst_dbc is defined after the LMS calibration of "
-                     "parterre_control, which the model does not run yet")
+    setup = sweep_setup(blocks)
+    periods = setup["periods"] + 2
+    run = model_control.run(os.path.join(run_dir, "sweep"), "sweep", setup["parameters"],
+                            setup["fast_ps"], setup["slope_ps"], blocks["curve"],
+                            setup["words"], 0, [],
+                            loop_model.gaussian(CONTROL_SEED + 2, periods, WANDER_PS),
+                            loop_model.gaussian(CONTROL_SEED + 3, periods, DETECTOR_PS),
+                            setup["periods"], blocks["detector_delay"] * 1e12)
+    spurs, faults = sweep_spurs(run["ticks"], run["events"], setup["words"])
+    for name, (level, frequency, gain) in spurs.items():
+        print("# N = 15 + %d/64: spur %.1f dBc at %.3f MHz, LMS gain word %d"
+              % (int(name[1:]), level, frequency / 1e6, gain))
+    print("# sweep run: %.1f CPU s, %d reference periods" % (run["cpu"], run["periods"]))
+    measure.print_figure("sweep_cpu_s", run["cpu"])
+    report_cost(run["cpu"], run["periods"])
+    if faults:
+        raise BenchError("sweep: " + "; ".join(faults))
+    name, level = model_measure.worst({key: value[0] for key, value in spurs.items()}, max)
+    print("# worst fractional spur at %s, after the LMS calibration" % name)
+    measure.print_figure("worst_dbc", level)
+    return 0
 
 
 def report_cost(cpu, periods):

@@ -173,9 +173,9 @@ it.
      - After loop closure every counted slip also steps the fine code against
        the frequency error, with shrinking steps, until slips stop.
      - ``band_search`` in the logic; logic bench cold starts at five
-       fractional words lock in 24.1 to 30.3 us. Acquisition, and a closure
-       whose slips go on, end in FAIL after 4096 periods; the case with the
-       DCO held 1.5 % off reaches FAIL, and the status register reads it.
+       fractional words lock in 24.1 to 30.3 us. Frequency acquisition ends
+       in FAIL after 4096 periods; the case with the DCO held 1.5 % off
+       reaches FAIL, and the status register reads it.
 
 3. Review of the first loop
 ===========================

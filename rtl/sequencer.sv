@@ -76,10 +76,11 @@ module sequencer #(
     // selected, and the ring starts only after that. A closed loop whose
     // decisions never balance within CLOSE_PERIODS goes on to calibration
     // all the same, because a DTC gain far from its value is one cause, and
-    // only the LMS can correct it or flag it. Frequency acquisition, and a
-    // closure whose slips never stop, end in FAIL after ACQ_TIMEOUT periods,
-    // so a ring that cannot reach its target leaves a state that the status
-    // register shows. After a loss of lock the
+    // only the LMS can correct it or flag it. Frequency acquisition ends in
+    // FAIL after ACQ_TIMEOUT periods, so a ring that cannot reach its target
+    // leaves a state that the status register shows. A closed loop that
+    // slips keeps stepping its fine code, because a supply or temperature
+    // ramp can outrun the drift gear for a while. After a loss of lock the
     // output returns to the reference; after a loss of the reference it stays
     // on the held ring, which drifts only by its own drift.
     logic [15:0] timer;
@@ -134,10 +135,7 @@ module sequencer #(
                         end else if (timer >= ACQ_TIMEOUT - 1)
                             state <= FAIL;
                     CLOSE:
-                        if (!quiet && timer >= ACQ_TIMEOUT - 1) begin
-                            state    <= FAIL;
-                            switched <= 1'b0;
-                        end else if (timer >= {4'd0, acq_periods} && quiet
+                        if (timer >= {4'd0, acq_periods} && quiet
                             && (balanced || timer >= CLOSE_PERIODS - 1)) begin
                             state <= calibrated ? LOCK : CALIBRATE;
                             timer <= '0;

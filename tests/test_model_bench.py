@@ -175,7 +175,9 @@ def test_setting_presets_known(kp_high):
     line = {"band": 15, "fast": 2.1e9 * up, "slow": 1.9e9 * up}
     presets, tuning, kp, setting = model_bench.setting_presets(blocks(kp_high), line, "2000",
                                                                word)
-    assert kp == pytest.approx([value / 2 for value in kp_high])
+    # strength 2 is not counted and reaches the model as 0
+    assert kp == pytest.approx([value / 2 if strength != 2 else 0.0
+                                for strength, value in enumerate(kp_high)])
     period = 1 / 2.1e9 + (1 / 1.9e9 - 1 / 2.1e9) * setting["fine"] / 1023
     assert period == pytest.approx(1 / 2.0e9, rel=1e-12)
     assert presets["FINE_PRESET"] == int(setting["fine"])
@@ -191,6 +193,12 @@ def test_setting_presets_hold_nearest(order):
                                                     model_bench.fcw(8, 0))
     assert setting["hold"] == (0 if order[0] == 100e-6 else 1)
     assert kp[setting["hold"]] == pytest.approx(min(order, key=lambda v: abs(v - 1.2e-4)))
+
+
+def test_model_kp_refuses_an_uncounted_strength(monkeypatch):
+    monkeypatch.setattr(model_bench, "ACQ_STR", 2)
+    with pytest.raises(model_bench.BenchError, match="not counted"):
+        model_bench.model_kp([60e-6, 130e-6, float("nan"), 830e-6])
 
 
 def test_setting_presets_out_of_bank():

@@ -228,7 +228,7 @@ The parameters are listed below. The register defaults are the reset values of t
 | BIAS_PERIODS | int | 500 | bias settling (2 us) |
 | CLOSE_PERIODS | int | 4096 | closure periods after which calibration starts without balance |
 | CAL_PERIODS | int | 4096 | calibration (16.4 us) |
-| ACQ_TIMEOUT | int | 4096 | periods of frequency acquisition, or of slips in CLOSE, before FAIL |
+| ACQ_TIMEOUT | int | 4096 | periods of frequency acquisition before FAIL |
 | PHASE_PRESET | 16 | 0 | accumulator phase after reset |
 | MOD_LEAD | int | 2 | as in the loop core |
 
@@ -273,7 +273,7 @@ The sequencer starts at the release of rst_n. The states are listed below in the
 | BIAS | 1 | bias_en | BIAS_PERIODS have passed | 2.0 us |
 | BAND | 2 | dco_en, modulus 8, band search | the search ends | 1.45 us |
 | FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods; FAIL after ACQ_TIMEOUT periods | 1.2 to 2.5 us |
-| CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed); FAIL if slips go on for ACQ_TIMEOUT periods | 1.8 to 7.4 us |
+| CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed) | 1.8 to 7.4 us |
 | CALIBRATE | 5 | hold gear, LMS with a four times larger step in the first half | CAL_PERIODS passed; a slip returns to CLOSE | 16.4 us |
 | LOCK | 6 | lock detection, LMS | lock; a slip returns to CLOSE | 1.0 us |
 | RUN | 7 | sel, band tracking, drift gear, LMS, hops allowed | a hop (HOP) or a slip (CLOSE) | |
@@ -281,7 +281,7 @@ The sequencer starts at the release of rst_n. The states are listed below in the
 | HOLD | 9 | everything held while lor is set | lor clears (CLOSE) | |
 | FAIL | 10 | sel low, loop left closed (cal_fail set when the LMS failed) | reset | |
 
-The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition, and a closure whose slips go on, end in FAIL after ACQ_TIMEOUT periods (4096, 16.4 us), so a ring that cannot reach its target (the dco_offset case) leaves a state that the status register reads. cal_fail stays low there, because it reports the LMS alone.
+The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition ends in FAIL after ACQ_TIMEOUT periods (4096, 16.4 us), so a ring that cannot reach its target (the dco_offset case) leaves a state that the status register reads. cal_fail stays low there, because it reports the LMS alone. A closed loop that slips stays in CLOSE and keeps stepping its fine code, because a supply or temperature ramp can outrun the drift gear for a while; a timeout there sent the loop model at ff_cold to FAIL during its supply ramp, which only a reset leaves.
 
 The acquisition gear (ACQ_STR and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/95 of its proportional step.
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop.
+The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The jitter transfer and the lock bench's comparison run this form. Start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv) with the ring and divider in Icarus (section 1.6).
 
 The following table lists the parts of the model.
 
@@ -58,6 +58,36 @@ Random noise enters as piecewise-constant sources written from fixed seeds, one 
 
 Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps. The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
 
+### 1.6 Control logic, ring and divider
+
+The figures of start-up, hops, loss of reference and the fractional spur run the real control top (rtl/parterre_control.sv) through d_cosim. Two runs use it, the control run of the model bench and the fractional sweep of the spur bench, through a second Icarus top, model_control_top (model/control_top.sv), which holds parterre_control, the ring, the divider, the DTC pair and the clock switch. The ring and divider are in Icarus rather than in the Verilog-A ring, because parterre_control needs div_out as a clock and OpenVAF has no events. No DCO edge is simulated: the ring's phase φ in DCO cycles is integrated exactly between changes of its inputs, and the divider emits one div_out edge each time φ reaches the end of its cycle. The parts are listed below.
+
+| Part | File | Function |
+|---|---|---|
+| model_control_top | model/control_top.sv | parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
+| control_model | model/control_model.sp | reference gate, d_cosim instance, the detector's sample and retiming flops |
+| model_control.py | parterre/model_control.py | ring table over every band, build, run, records, and the figures of the control runs |
+
+With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j the wander of reference interval j, Δ the supply shift and T_b, t_b the table's mean period at fine 0 and its period step a fine LSB,
+
+    T_mean   = T_b + t_b·f
+    dφ/dt    = (1 + Kp(s, 1/T_mean)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
+    Kp(s, F) = Kp_s·F / F_fit
+
+where Kp_s is the fitted Kp of the 4 GHz band and F_fit its counted mean frequency, as in section 2. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+
+The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. At the detector delay plus 5 ps after the falling edge the top forms
+
+    e_k = t_div − t_ref,k + D_div + ½·(D(code_d) + D(511 − code_r)) + n_k
+
+(D_div the divider delay, D the pair's curve and n_k the seeded detector noise) and sets late = (e_k > 0). In the deck, an XSPICE d_dff samples late on the rising edge, and a second one retimes its complement on the falling edge with the measured detector delay, which is early for parterre_control. With the ring near lock, e_k is the error of section 1.3 with x replaced by the integrated phase.
+
+The reference is a 250 MHz pulse source gated by a d_dff on its falling edge, so that it stops low when the top drops ref_enable. The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
+
+The ring table over the 32 bands starts from the band table's quadratic and the fine slope of band 0, and passes exactly through the tuning lines measured at the settings' bands. The residual of the quadratic at those bands and the fine slope are interpolated linearly over the bands between them and held beyond them. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
+
+The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+
 ## 2. Fit at the corner
 
 benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. The following table lists the transistor runs.
@@ -65,12 +95,14 @@ benches/model_bench.py measures the blocks at its own corner through the sign-of
 | Run | Deck | Taken from it |
 |---|---|---|
 | band table | ring, buffer, divider (modulus 8) and switch loads from the operating point of band 0; bands 0, 8, 16 and 24 at fine 0 and band 0 at fine 1023, 9 edges a segment after 2 ns | period against band (quadratic fit) and fine slope, for choosing each setting's band and for the band search |
-| tuning | the same from the operating point of the 4 GHz band after 16 ns; prop_up and prop_dn held at every strength (40 periods each, whole divider cycles, after 1.5 ns), then each setting's band at fine 0 and 1023 (16 periods after 3 ns) | Kp at strengths 0 to 3 by proportional_step, each setting's tuning line, the divider delay |
+| tuning | the same from the operating point of the 4 GHz band after 16 ns; prop_up and prop_dn held at every strength (40 periods each, whole divider cycles, after 1.5 ns), then each setting's band at fine 0 and 1023 (16 periods after 3 ns), then the 4 GHz band's codes at strength 1, prop_up held, with the core supply stepped to 1.05 times the corner's (16 periods after 3 ns) | Kp at strengths 0 to 3 by proportional_step, each setting's tuning line, the divider delay, the supply shift |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, ten periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. Kp of the other settings is the 4 GHz band's, scaled by frequency, because the proportional loads are fixed capacitors. The hold strength of a setting is the one whose Kp lies nearest 1.2e-4. The counts hold prop_up at strength 1, so each tuning line is moved down by half that Kp to its mean. The fine preset of a setting is the fractional code at which the line meets the target, and the gain word is 128·T_dco over the pair's step, fitted over the window that the map drives. D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends.
 
 The divider delay is the mean time from a DCO edge to the next div_out edge, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the start alignment absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+
+The supply shift Δ is the count of the last tuning segment over the count of the same codes at strength 1 with prop_up held, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
 ## 3. Figures
 
@@ -92,9 +124,7 @@ The linearised transfer was checked against tones (run try4, plain ngspice on th
 
 ### 3.2 Fractional spur
 
-The spur bench runs every word N = 15 + k/64, k = 1 to 63, in the 3.996 GHz band, each from its own reset for 192 periods of settling and 512 periods (eight fractional cycles) with the noise sources on. The spur is the largest line of the output's excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. spur.worst_dbc is defined after the LMS calibration, which is not in parterre_logic, so the bench prints the sweep with the gain word of the pair's measured step as spur.worst_dbc_fixed_gain and then stops with an error.
-
-At tt (run spur_tt) the sweep without calibration gave −31.0 dBc at k = 7, and 10 of the 63 words lay above −35 dBc, all on the lowest bin (f_ref/64, 3.9 MHz). A 512-period record has bins of 488 kHz, and 3.9 MHz lies near the loop's peaking, where the output's random phase is largest. The sweep does not separate a spur from the random phase that falls in the same bin, which was not measured on its own. Longer records, or the same seeds with the DTC correction ideal as a reference, are needed before the row can be judged.
+The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. Every later word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. Once the logic runs locked again, the LMS tracks for 512 periods and the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
 
 ### 3.3 Results
 
@@ -139,6 +169,48 @@ The rows of the specification read the following figures.
 
 The loop is too narrow and peaks too much at every corner. A decision moves the phase by Kp·T_ref/2 a period about the mean (0.25 ps at 125 ppm), half of the 0.5 ps that the plan sized the bandwidth on, and the budget's DCO wander (1.18 ps a period) outruns that step, so the detector sees 4 to 13 ps rms and its gain is low. The proportional loads are fixed capacitors, so Kp falls with the frequency, and at 2.0 GHz at tt no strength comes near 1.2e-4 (strength 1 gives 63 ppm and strength 2 gives 391 ppm). At ff_cold the hold strength gives 68.7 ppm even in the 4 GHz band and 34.4 ppm at 2.0 GHz, and the bandwidth falls to 0.56 MHz. The integral path at SHIFT 7 gives 1/55 of the proportional step a decision in the 4 GHz band at tt, more than the plan's 1/64, and with the low detector gain the loop is underdamped. The noise sizes are the plan's allocation, not a measurement, so these figures move once the noise budget is built.
 
+### 3.4 Start-up, hops and loss of reference
+
+The control run of the model bench takes one scenario at each corner, with the noise sources on. It starts cold at 15 + 63/64 (3.996 GHz) with the eight stored settings of the logic bench (N = 8 + 1/64, 9 + 31/64, 10 + 32/64, 11 + 33/64, 12 + 63/64, 13, 14 + 17/64 and 15 + 63/64). Once the logic runs locked (state RUN with locked high), it waits 800 periods, the reference stops low for 5500 periods and returns, and once the logic runs locked again it waits 800 periods and makes all 56 ordered hops along one path. Each hop waits for RUN and locked (at most 6000 periods) and is followed by 800 periods. The supply then rises by 5 % over 100 us (the ring's frequency by Δ) at 15 + 63/64, at the rate of the logic bench's supply case, and eight more hops follow, one into every setting, starting with 15 + 63/64 to 8 + 1/64.
+
+The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander (about 0.03 % rms a period) does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
+
+| Figure | Definition |
+|---|---|
+| cold_start_us | from reset to the row from which sel is high and the mean frequency stays within 0.1 % of the target up to the first hop |
+| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop or the end, over all 64 hops |
+| lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
+| lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
+
+The control figures of the sign-off runs tt2, tt3, ss3 and ff1 were made before the wander fix of section 7 and are superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At tt they come from `signoff sim` of the model bench with the present code (run tt5 under build/sim/model_control/). At ss_hot and ff_cold the blocks fitted in the sign-off runs ss3 and ff1 were reused, and the control deck of the present code was run on them in plain ngspice (runs ctl_ss and ctl_ff). The same plain rerun on the fit of run tt2 (run ctl_tt) gave a cold start of 41.67 us, a flag after 5.02 periods, 0.036 % of drift and the same three hops.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| model.cold_start_us | 41.57 | 26.70 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
+| model.lor_flag_cycles | 6.00 | 5.02 | 6.00 | 8 or less, met |
+| model.lor_drift_pct | 0.038 | 0.067 | 0.044 | 2.0 or less, met |
+| hops made of 64 | 3 | 61 | 3 | |
+| worst settling of the 56 nominal hops made (us) | 0.149 (3 made) | 0.477 (12 + 63/64 to 8 + 1/64) | 0.149 (3 made) | |
+| hops after the supply change, settling (us) | not reached | 24.1 (15 + 63/64 to 8 + 1/64), 0.35, 0.15, 0.25, 27.1 | not reached | |
+| model.hop_us | not given | not given | not given | 3.0 or less, missed or not measured |
+
+With the plan's wander (1.18 ps a period against a proportional step of Kp·T_ref/2, 0.27 ps at tt and 0.14 ps at ff_cold in the 4 GHz band), the decisions of a locked loop come in runs, and the lock detector's balance (two windows in a row of 64 decisions that sum within ±8 and change sign at least 8 times) is seldom met. At ff_cold the cold start reached LOCK at 34.5 us with the error within a few ps and was still in LOCK at 50 us. At tt the logic stayed in LOCK for over 24 us after the third hop (to 8 + 1/64), with the error within ±10 ps, so the next hop was never allowed (runs tt5 and ctl_tt). At ss_hot, whose Kp is largest, every nominal hop was made, and all of them settled within 0.48 us. After the supply change the first hop (15 + 63/64 to 8 + 1/64) landed about 0.6 % off (section 7) and took 24.1 us to settle, and the fifth, 27.1 us, after which the logic did not lock again within 6000 periods. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.07 % of its locked frequency over 20 us.
+
+### 3.5 Fractional spur after calibration
+
+The spur bench runs through `signoff sim` in a private configuration that adds it to the project's. Its first run (spur_tt1 under build/sim/model_control/) was made before the wander fix of section 7, so its figure (−45.6 dBc) is superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At ss_hot they come from `signoff sim` of the spur bench with the present code (run spur_ss2). At tt and ff_cold the blocks fitted in the sign-off runs tt2 and ff1 were reused, and the sweep deck of the present code was run on them in plain ngspice (runs swp_tt and swp_ff). The same plain rerun on the fit of run ss3 (run swp_ss) recorded all 63 words, worst −32.5 dBc at k = 62.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| words recorded of 63 | 11 | 63 | 0 | |
+| worst fractional spur over the words recorded (dBc) | −34.3 (k = 1) | −32.06 (k = 5) | none | |
+| spur.worst_dbc | not given | −32.06 | not given | −32 or less, met at ss_hot, not measured at tt and ff_cold |
+| LMS gain word at k = 1 and k = 63 | 26189, not reached | 23289, 22037 | not reached | |
+| sweep CPU-s (reference periods) | 62.7 (39668) | 126.6 (82153) | 22.5 (12505) | |
+| whole spur bench CPU-s | | 1207 | | |
+
+Every worst line lies on the lowest bin (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur. The ss_hot figure meets the limit by 0.06 dB, and the two runs on nearly the same fit differ by 0.4 dB, so the margin is within the scatter of the seeded noise. At tt the sweep stopped after 11 words, because the logic stayed in LOCK after the hop to k = 12 for the 6000 periods that the sweep waits, and at ff_cold the cold start at k = 1 did not lock within 50 us (section 7). The spur bench's whole cost is that of the model bench's block runs (section 5) and the sweep.
+
 ## 4. Lock bench comparison
 
 parterre.loop_model.lock_run runs the model on parterre_logic with exactly the lock bench's presets: the counted frequencies of the preset band at fine 0 and 1023, the fine preset with its fraction, Kp at every strength, the pair's step and gain word, the frequency word, the shift, the acquisition gear, the start error and the number of periods. The DCO's tuning line passes through the target at the fine preset with the slope of the two counts, and the pair is the linear curve of the measured step. It aligns the start error on the lock bench's fifth edge in up to four short passes and returns the detector error (ps) and the decision of each period from there. The lock bench takes the correction per period of both runs with its own fit (correction_slope), and step_mismatch_pct is their difference over the transistor figure.
@@ -147,21 +219,44 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The following table gives the CPU seconds of each bench run, from the bench's own count of its ngspice runs.
+The following table gives the CPU seconds of each part of the model bench's sign-off runs, from the bench's own count of its ngspice runs. The tt run (tt5) has the present code, and the ss_hot and ff_cold runs (ss3 and ff1) were made before the cut of section 5.1 and before the wander fix, which changes the control run's length but not its cost a period.
 
-| Run | tt | ss_hot | ff_cold |
+| Run | tt (tt5) | ss_hot (ss3) | ff_cold (ff1) |
 |---|---|---|---|
-| band table (5 segments, 2.5 ps step) | 217 | 287 | 318 |
-| tuning (Kp at four strengths, three tuning lines) | 914 | 830 | 1253 |
-| DTC pair (22 periods) | 129 | 147 | 112 |
-| model, three settings (13866 reference periods) | 54.5 | 61.5 | 50.7 |
-| whole bench | 1319 | 1328 | 1741 |
+| band table (5 segments, 2.5 ps step) | 202 | 283 | 320 |
+| tuning (Kp, three tuning lines, supply step) | 714 | 813 | 1217 |
+| DTC pair (22 periods) | 133 | 115 | 166 |
+| model, three settings (13866 reference periods) | 57.5 | 53.7 | 64.9 |
+| control run | 44.5 (32921 periods) | 128.9 (87815 periods) | 138.8 (91255 periods) |
+| whole bench | 1154 | 1395 | 1912 |
 
-The model costs 3.7 to 4.4 ms of CPU a reference period, about 50 time points, against 32.5 CPU-s a period for the whole transistor loop (the lock bench at tt, 2080 CPU-s for its 64-period run in the CPU table of the release), so it runs 7300 to 8900 times faster. The bench misses its budget of 4 CPU-minutes a corner by five to seven times. The spur bench at tt took 1403 CPU-s against 3 minutes, of which the sweep of 63 words (45480 reference periods) took 225 CPU-s and the block runs the rest. Almost all of it is the transistor ring at the loop deck's 2.5 ps step, and Kp at four strengths alone needs about 80 ns of it.
+The control run costs 1.35 to 1.6 ms of CPU a reference period (about 36 time points a period). With the control run, the model's mean cost is 1.8 to 2.2 ms a period, 15000 to 18000 times faster than the transistor loop (the lock bench at tt, 2080 CPU-s for its 64-period run in the CPU table of the release). The bench still misses its budget of 4 CPU-minutes a corner by five to eight times, almost all of it in the transistor ring at the loop deck's 2.5 ps step. The spur bench repeats the same block runs and adds its sweep (section 3.5), 1207 CPU-s in all at ss_hot (run spur_ss2).
+
+### 5.1 Cuts of the block runs
+
+Two cuts of the tuning deck were tried together at tt (run tt3) and compared with run tt2, which had the same code without them.
+
+1. Strength 2 is not counted. The model never sets it: the hold strength is the nearer of strengths 0 and 1 to 1.2e-4, and the acquisition gear is strength 3. Its Kp reaches the model as 0, and the bench stops if the model would be set to a strength whose Kp was not counted. This removes two of the 15 segments.
+2. The deck started counting after 6 ns instead of 16 ns.
+
+The second cut was withdrawn, and run tt5 has the first alone. The following table gives the fitted values of the three runs.
+
+| Fitted value | tt2, no cut | tt3, both cuts | tt5, strength 2 not counted |
+|---|---|---|---|
+| Kp at strength 0 (ppm) | 76.67 | 130.94 | 76.67 |
+| Kp at strength 1 (ppm) | 134.40 | 133.07 | 134.40 |
+| Kp at strength 3 (ppm) | 1219.98 | 1220.96 | 1220.66 |
+| fine presets at 2.0, 3.0 and 4.0 GHz | 34.146, 455.005, 296.924 | 34.208, 454.967, 297.012 | 34.196, 454.953, 297.078 |
+| supply shift (%) | 8.031 | 8.032 | 8.031 |
+| divider delay (ps) | 17.421 | 17.411 | 17.421 |
+| tuning deck (CPU-s) | 844 | 714 | 714 |
+| whole bench's blocks (CPU-s) | 1231 | 1018 | 1052 |
+
+The shorter start left the ring short of its running state in the first segment, so Kp at strength 0 read 71 % high and the 3.996 GHz setting took strength 0 as its hold strength. Without strength 2, the values counted before its segments are the same to the digit, and those after them moved by 0.06 % (Kp at strength 3) and by under 0.16 fine LSB. The cut saves 130 CPU-s of the tuning deck at tt (15 %), and 124 CPU-s at ss_hot (run spur_ss2 against ss3). The blocks still cost about 1050 CPU-s at tt, far over 4 CPU-minutes. A budget of that size needs the ring's counts at a coarser step or a shorter count per strength, and neither was tried.
 
 ## 6. Not built
 
-The model runs parterre_logic only. The hop, cold start and loss-of-reference figures (model.hop_us, model.cold_start_us, model.lor_flag_cycles, model.lor_drift_pct) need the hop table, sequencer, band search and watchdog of parterre_control, and spur.worst_dbc needs its LMS calibration. The model does not run parterre_control yet, and those figures are not printed. The model's divider takes its edge at the reference edge, so it holds only while the loop is within half a reference period of lock. A cold start with band search needs div_out as a clock of its own (an edge from the excess phase crossing whole divider cycles), which is not built.
+The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4). model.hop_us is not given at any corner: the hops after the supply change land outside the acquisition gear's pull-in, and with the wander the lock detector holds the logic in LOCK, so the hops stop (section 7). After the wander fix the model bench ran through the sign-off tool at tt only (run tt5) and the spur bench at ss_hot only (run spur_ss2). The other corners' figures of the present code come from plain ngspice reruns of the control and sweep decks on the blocks fitted in earlier sign-off runs (sections 3.4 and 3.5).
 
 ## 7. Design failures
 
@@ -172,3 +267,27 @@ The model runs parterre_logic only. The hop, cold start and loss-of-reference fi
 **DTC deck aborted at ff_cold.** With the 2.5 ps step the DTC deck stopped with "timestep too small" at a source inverter at 8.7 ns (run ff3), as the dtc notes report for the detector's decisions at ff_cold. The DTC deck now runs at 2 ps at every corner. The step is not neutral: at tt the pair's step read 1.256 ps at 2.5 ps (run tt2) and 1.302 ps at 2 ps (run spur_tt), 3.7 % apart. A branch that started high from its initial conditions also gave one extra ref_dly edge at ss_hot (run ss2), so the edges are now taken period by period after each source edge.
 
 **Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget cannot be met at this step; section 5 gives the cost of each run.
+
+**Control run longer than its scenario.** Every wait of the control scenario is bounded, so the first deck ran to the sum of the bounds, 190 us for a 47 us scenario at tt, and the idle tail (reference edges with nothing to do) cost three quarters of its 71 CPU-s (plain ngspice, run dev3). The top now raises done at the end of its scenario, and the deck stops on it (17.6 CPU-s for the same scenario, run dev4).
+
+**Exit status of the bench.** The first control runs through the sign-off tool (tt2 and ss2) stopped the bench with an error when a hop failed, and the tool then read no figure of the bench at all. A fault of the control run now leaves only its own figure unprinted, with the reason on stderr, and the other rows stand.
+
+**Wander that never stepped.** The first control top started its wander timer with a delay of FIRST_RISE − T_ref/2, which is negative, so the timer never ran and the ring kept the first wander value, a constant offset of 84 ppm, for the whole run. The control figures of the sign-off runs tt2, tt3, ss3 and ff1 and of the spur run spur_tt1 were made that way, with no random wander, and are superseded. The timer now starts on the first falling edge after time zero, which holds value k through rising edge k as in section 1.4. With the wander on, the ring's mean frequency over 8 periods has about 0.01 % rms of noise, and the lor drift rose from 0.004 to 0.025 % to 0.036 to 0.067 %.
+
+The next three failures lie in parterre_control (rtl/), which the model bench does not change. Each stands as found, with its failing case.
+
+**Band step of the tracker against the ring.** The logic steps the fine level by BAND_STEP = 768 LSBs at a band change, but the ring fitted at tt changes by about 720 LSBs a band in bands 4 to 8 (the band table through the tuning lines of bands 5 and 8). At tt (runs tt2 and tt3) the cold start at 15 + 63/64 locked in band 4 at fine 1013, entered RUN at 25.7 to 26.3 us, and the tracker moved it to band 5 at fine 245 or 246, about 0.7 % fast. The loop slipped, returned to CLOSE, and sel came back high at 34.0 and 34.8 us, which is the cold start figure. The same scenario on the tt2 fit with BAND_STEP written to 720 after reset (plain Icarus run of the same top, run dev10) gave a cold start of 25.7 us with no slip, and its hop after the supply change failed as described next. A step in the band is only taken without a slip if BAND_STEP matches the ring's step to within a few LSBs, which neither the default nor any single register value does over the bands.
+
+**Hop after the supply change.** The ring runs 8.0 % faster at 1.05 times the supply at tt, and 7.5 % at ss_hot and ff_cold. In runs tt3 and ss3 the +5 % ramp over 100 us at 15 + 63/64 kept lock through the drift gear, and the hop that followed, to 8 + 1/64, landed outside the pull-in of the acquisition gear.
+
+| Corner | Codes before the hop (stored) | Drift, scaled | Recalled codes | Codes the ring needs | Landing |
+|---|---|---|---|---|---|
+| tt | band 5, fine 857 (297) | 560, 1117 capped at 1023 | band 15, fine 989 | about band 16, fine 380 | about 1 % fast |
+| ss_hot | band 1, fine 710 (384) | 326, 650 | band 7, fine 807 | band 7, fine 764 | about 0.6 % slow |
+
+At tt the hop table caps the scaled drift at 1023 LSBs and steps the band at most once, where the ring needs two steps. At ss_hot the scaling by the ratio of the frequency words assumes that a fine LSB moves the period by the same time in every band, but the fitted ring's LSB is 57.7 fs in band 1 and 62.5 fs in band 7, so the drift comes out 8 % too large. In both runs the sequencer then stayed in HOP, whose acquisition gear cannot pull in the error, and HOP has no exit on slips or on time. The loop never locked again, and sel stayed high with the output 0.6 to 1 % off. With the wander on (run ctl_ss) the same hop at ss_hot left HOP and settled only after 24.1 us. The remaining hops after the supply change were not made, and model.hop_us is not given.
+
+**Supply ramp at ff_cold and at 2 GHz.** The drift gear lowers the integrator shift to 5 while the decisions are one-sided, which moves the fine level by 1/32 LSB a decision. At ff_cold the 4 GHz band's fine LSB is 80 ppm (141 ppm at tt and 231 ppm at ss_hot), so the gear follows at most 2.5 ppm a period, against 3.0 ppm a period for Δ = 7.5 % over 25000 periods. In run ff1 the loop slipped about 5 us into the ramp, went to CLOSE, whose slip steps could not stop the slips while the ramp went on, and after ACQ_TIMEOUT (4096 periods) the sequencer went to FAIL, which only a reset leaves. The same ramp at 8 + 1/64 at tt (the first form of the scenario, plain Icarus run dev2 of the same top with the logic bench's supply shift of 8.25 %) lost lock for the same reason, the gear giving about 2.3 ppm a decision in band 14. The sign-off scenario ramps at 15 + 63/64, where the logic bench's supply case runs.
+
+**Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together.
+
