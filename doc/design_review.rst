@@ -147,7 +147,11 @@ it.
        over 100 us while locked (Icarus behavioural model, run of the logic
        bench at tt): one band step, no slip, lock kept, 77.8 ps peak error
        at the start of the ramp. The supply sensitivity is measured in the
-       ``dco`` notes.
+       ``dco`` notes. In the loop model fitted at each corner the band step
+       of 768 fine LSBs is about 720 in bands 4 to 8 at tt, so a step lands
+       0.7 % off and the loop slips, and at ff_cold the drift gear follows
+       2.5 ppm a period against the ramp's 3.0 (pending
+       ``band_step_tracking``, ``drift_gear_ff``).
    * - S2
      - Hop codes stored on a cool die are 1 % off after warming; the integral
        path cannot remove that within 3 us.
@@ -156,7 +160,11 @@ it.
        tracked at the current setting since storage.
      - ``hop_table`` in the logic; logic bench hop after a drift: lands
        75 ppm from the target (2125 ppm without the frequency-word scaling
-       of the drift).
+       of the drift). In the loop model after a 5 % supply ramp the hops
+       land 0.6 to 1 % off: the drift is capped at 1023 fine LSBs with one
+       band step and scaled by the word ratio alone, while a fine LSB's
+       weight differs between bands; HOP has no exit on slips or time
+       (pending ``parterre:spec:hop``, ``hop_exit``).
    * - S3
      - The lock detector's count difference toggles in a correctly locked
        loop, because the div_out edge wanders about the rising clk_ref edge.

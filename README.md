@@ -34,6 +34,10 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Model against transistors, correction per period (%) | 5.0 | 13.5 | 13.8 | 20 or less | lock bench, the model in the run's own form, runs lock2 and lock3 |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 1.16, 2.43 | 2.40, 4.32 | 0.57, 1.24 | 3.0 to 8.0 | model bench, run model11, behavioural model fitted at the corner, seeded noise |
 | Model jitter-transfer peaking (dB) | 3.78 | 1.80 | 7.51 | 2.0 or less | as above |
+| Model cold start to lock and switch-over (us) | 41.6 | 26.7 | no lock within 50 | 50 or less | model bench on parterre_control, runs tt5 (tt), mfinal (ss_hot, ff_cold), model fitted at the corner |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.0, 0.038 | 5.0, 0.044 | 6.0, 0.040 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | not given | not given | not given | 3.0 or less | as above; too few hops made (`signoff/pending`) |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | 56 of 63 words | -32.06 | no lock within 50 us | -32 or less | spur bench, runs mfinal (tt, ff_cold) and spur_ss2 (ss_hot) |
 | DCO fmin (GHz) | 1.040 | 0.600 | 1.853 | 2.0 or less | dco bench, runs dco2, schematic |
 | DCO fmax (GHz) | 8.339 | 5.278 | 12.997 | 4.0 or more | as above |
 | Band overlap (%) | 25.6 | 25.3 | 26.0 | 15 or more | as above |
