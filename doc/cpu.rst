@@ -7,15 +7,13 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-8ab7a95, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 72 minutes of wall time). The dtc, lock and model
-benches count the CPU of every ngspice run they start; the divider and clock
-switch decks read their own process's CPU from ``/proc``; the dco deck prints
-ngspice's analysis time summed over its transients, which in ngspice 45 is
-wall time, so it reads high under load. Runs that share the machine run
-slower, so these figures read 5 to 25 % above the same benches' ``signoff
-sim`` runs of the block notes. The following table gives the seconds of each
-bench.
+93c49a1, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 54 minutes of wall time). The dtc, lock, model
+and spur benches count the CPU of every ngspice run they start; the divider and
+clock switch decks read their own process's CPU from ``/proc``; the dco deck
+prints ngspice's analysis time summed over its transients, which in ngspice 45
+is wall time, so it reads high under load. The following table gives the
+seconds of each bench.
 
 .. list-table::
    :header-rows: 1
@@ -26,57 +24,63 @@ bench.
      - ff_cold
      - Core-minutes
    * - dco
-     - 541
-     - 560
-     - 539
-     - 27.3
+     - 452
+     - 477
+     - 469
+     - 23.3
    * - dtc (four seeds and a mismatch-free run)
-     - 343
-     - 302
-     - 402
-     - 17.4
+     - 297
+     - 277
+     - 329
+     - 15.1
    * - divider
-     - 292
-     - 294
-     - 260
-     - 14.1
+     - 242
+     - 239
+     - 198
+     - 11.3
    * - clock_switch
-     - 264
-     - 230
-     - 287
-     - 13.0
+     - 199
+     - 182
+     - 229
+     - 10.2
    * - lock (whole loop at tt; split runs elsewhere)
-     - 3336
-     - 2377
-     - 3365
-     - 151.3
-   * - model (block measurements, fit and model runs)
-     - 1454
-     - 1494
-     - 2178
-     - 85.4
+     - 2254
+     - 1105
+     - 1751
+     - 85.2
+   * - model (block measurements, fit and model runs on the control logic)
+     - 1069
+     - 1140
+     - 1518
+     - 62.1
+   * - spur (block measurements, fit, cold start and 63 words after LMS)
+     - 1181
+     - 1111
+     - 1391
+     - 61.4
    * - logic (Icarus) and its planted fault
      - 
      - 
      - 
      - about 1
 
-In all the benches took about 310 core-minutes, against the 180 that keep CI
+In all the benches took about 270 core-minutes, against the 180 that keep CI
 within 120 minutes on a two-core machine, so the budget is not met (pending
-``cpu_budget``). The lock bench is half of it. At ss_hot and ff_cold the split
-run takes 40 and 56 CPU minutes: the counts, the settling run on the
-behavioural DCO and divider, and the ten periods on transistors with their
-alignment pass, which at ff_cold run with Gear's rule and about twice the
-time points. The model bench spends most of its time on the transistor
-ring's counts; the model itself costs about 5 ms a reference period, about
-6000 times less than the whole transistor loop.
+``cpu_budget``); the previous sign-off run took about 310 without the spur
+bench. The lock bench fell from 151 to 85 core-minutes: one count deck
+takes the gear, the hold strength and the band ends where two or three decks
+ran, and every loop run starts from a stored reference delay, so no alignment
+pass ran. The model bench dropped its count of strength 2 and spends most of
+its time on the transistor ring's counts; the spur bench makes the same block
+measurements again, since it reads nothing from another bench's folder. The
+model itself costs about 1.4 to 2 ms a reference period on the control logic,
+more than 15 000 times less than the whole transistor loop.
 
 2. The lock run
 ===============
 
 The lock bench at tt runs the whole transistor loop with the logic in Icarus
-through d_cosim. The following table gives its runs in run lock10_tt (the
-sign-off run gave the same figures at 3336 CPU-s in all).
+through d_cosim. The following table gives its runs in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -86,39 +90,31 @@ sign-off run gave the same figures at 3336 CPU-s in all).
      - CPU (s)
      - Accepted points
      - Rejected points
-   * - operating points (three)
+   * - operating points (two)
      -
-     - 8
+     - 4
      -
      -
-   * - count_band5 (band 5 at fine 0 and 1023)
-     - 30 ns
-     - 147
-     - 12191
-     - 422
-   * - count_fine0 (fine 296, prop_up and prop_dn at strengths 1 and 3)
-     - 72 ns
-     - 391
-     - 29137
-     - 674
+   * - count0_band5_fine295 (strengths 3 and 1 with prop_up and prop_dn held
+       at fine 295, then band 5 at fine 0 and 1023)
+     - 86 ns
+     - 372
+     - 34795
+     - 891
    * - dtc_gain (pair step, 12 periods)
      - 46.5 ns
-     - 61
+     - 43
      - 18840
      - 52
-   * - align0 (one alignment pass)
-     - 26 ns
-     - 168
-     - 11966
-     - 351
-   * - loop_transistor (64 reference periods)
+   * - loop_transistor (64 reference periods, from the stored reference
+       delay)
      - 261 ns
-     - 2139
-     - 107170
-     - 3124
-   * - bench in all, with the loop model's run
+     - 1837
+     - 107178
+     - 3125
+   * - bench in all
      -
-     - 2908
+     - 2254
      -
      -
 
@@ -126,10 +122,9 @@ The deck holds 577 BSIM-CMG devices: the analog blocks 449 (divider 130, clock
 switch 69, ring 102, DTC pair 56, detector 63, bias 15, buffers 10, retiming
 inverter 4), the logic's code drivers 110 (the fine drivers 50) and the bench's
 reference and control drivers 18. The aim of 500 is not met (pending
-``lock_devices``). The loop run costs about 8.2 CPU-s a simulated ns, against
-52 for the first landing's deck. The first alignment pass now starts at the
-reference delay that earlier runs aligned, so one pass serves where three did,
-and the whole bench (48.5 CPU minutes) stays within the 60 of the plan.
+``lock_devices``). The loop run costs about 7.0 CPU-s a simulated ns, against
+52 for the first landing's deck, and the whole bench (37.6 CPU minutes) stays
+within the 60 of the plan.
 
 3. Slices of the first landing's decks
 ======================================
