@@ -264,10 +264,13 @@ fix that the design now carries and the run that covers it.
      - CI took 250 core-minutes before half of the work was in it.
      - serious
      - Every deck within the plan's budget; longest runs first.
-     - doc/cpu.rst from the CI run's logs. The dtc bench now meets its
-       budget (about 5 CPU-minutes a corner); the dco, divider, clock switch,
-       model and lock benches stay over theirs, and so does the whole run
-       (pending ``dco_bench_cpu``, ``divider_cpu``, ``clock_switch_cpu``,
+     - doc/cpu.rst from the CI run's logs: about 270 core-minutes in the
+       sign-off run of 93c49a1, of which the lock bench 85 (151 before one
+       count deck and the stored reference delays) and the model and spur
+       benches 62 and 61. The dtc bench meets its budget (about 5
+       CPU-minutes a corner); the dco, divider, clock switch, model, spur and
+       lock benches stay over theirs, and so does the whole run (pending
+       ``dco_bench_cpu``, ``divider_cpu``, ``clock_switch_cpu``,
        ``model_cpu``, ``cpu_budget``).
    * - R16
      - The DTC rows were judged without mismatch and with kit inverters as
