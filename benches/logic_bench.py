@@ -14,14 +14,18 @@ bench with an error and no figures.
 
 Model of the analog blocks (tt, from the dco, dtc and lock benches):
 
-    f      = 9.27 GHz * (1 + 1.65 * dv) / (1 + 0.25251 * band + 3.29e-4 * fine)
-             * (1 +- Kp(prop_str) / 2),  Kp scaled by f / 4 GHz
-    Kp     = 78.4, 125, 778, 827 ppm at strengths 0 to 3 at 4 GHz
+    f      = 9.27 GHz * (1 + 1.65 * dv)
+             / (1 + 0.25251 * band + 3.29e-4 * (fine + fine_dither))
+             * (1 +- Kp / 2)
+    Kp     = 45 * 1.25^prop_str ppm (45 to 215 ppm), 800 ppm while gear is
+             high, the same in every band
     band   = 767.5 fine LSBs (the logic assumes 768), overlap 25 %
     fine   = about 139 ppm in band 5 at 3.996 GHz (band 5: 4.10 to 3.57 GHz)
+    wander = white, 0.3 ps rms a reference period (0.6 ps in the _w06
+             cases), seed 6789
     DTC    = 60 ps + code * s / 2 on each branch, s = 1.56 ps a code of x
              (4 % above the 1.50 ps of the dtc bench, for the LMS to find)
-    BBPD   = 1 ps rms Gaussian timing noise, seed 12345, retimed on the
+    BBPD   = 1.1 ps rms Gaussian timing noise, seed 12345, retimed on the
              falling reference edge; prop_freeze holds the pair
     divider= registered: the word at div_out edge k sets edge k+1 to k+2
 """
@@ -39,13 +43,14 @@ LOOP_SOURCES = CORE_SOURCES + ["parterre_logic.sv"]
 CONTROL_SOURCES = CORE_SOURCES + [
     "lms_gain.sv", "lock_detector.sv", "ref_watchdog.sv", "band_search.sv",
     "band_tracking.sv", "hop_table.sv", "registers.sv", "sequencer.sv",
-    "parterre_control.sv"]
+    "gain_cal.sv", "parterre_control.sv"]
 
 # Cases of tb_parterre_control, in run order
 CASES = [
     "registers", "cold_start", "calibrate_k1", "calibrate_k31", "calibrate_k32",
     "calibrate_k33", "hops", "reference_loss", "dco_offset", "supply_ramp",
-    "cal_fail_slow_dtc", "cal_fail_dtc_sign"]
+    "supply_ramp_low", "gain_map_w03", "gain_map_w06", "gain_cal_w03", "gain_cal_w06",
+    "gain_cal_frozen", "cal_fail_slow_dtc", "cal_fail_dtc_sign"]
 
 # Cases in which calibration cannot succeed
 CAL_FAIL_CASES = ("cal_fail_slow_dtc", "cal_fail_dtc_sign")

@@ -4,7 +4,9 @@
 
 `timescale 1ps/1fs
 
-module hop_table (
+module hop_table #(
+    parameter logic [2:0] STRENGTH_PRESET = 3'd3
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        write,
@@ -21,6 +23,7 @@ module hop_table (
     output logic [19:0] hop_level,
     output logic [15:0] hop_gain,
     output logic [20:0] hop_fcw,
+    output logic [2:0]  hop_strength,
     output logic [2:0]  current,
     output logic        busy
 );
@@ -31,11 +34,13 @@ module hop_table (
     localparam logic [2:0] FIELD_GAIN     = 3'd2;
     localparam logic [2:0] FIELD_FCW_HIGH = 3'd3;
     localparam logic [2:0] FIELD_FCW_LOW  = 3'd4;
+    localparam logic [2:0] FIELD_STRENGTH = 3'd5;
 
     logic [4:0]  stored_band [0:7];
     logic [9:0]  stored_fine [0:7];
     logic [15:0] stored_gain [0:7];
     logic [20:0] stored_fcw  [0:7];
+    logic [2:0]  stored_strength [0:7];
     logic        current_valid;
 
     // ------------------------------------------------------------------------
@@ -113,6 +118,7 @@ module hop_table (
                 stored_fine[slot] <= 10'd512;
                 stored_gain[slot] <= 16'd21288;
                 stored_fcw[slot]  <= 21'h0FFC00;
+                stored_strength[slot] <= STRENGTH_PRESET;
             end
             current_valid <= 1'b0;
             current       <= '0;
@@ -130,6 +136,7 @@ module hop_table (
             hop_level     <= {10'd512, 10'd512};
             hop_gain      <= 16'd21288;
             hop_fcw       <= 21'h0FFC00;
+            hop_strength  <= STRENGTH_PRESET;
         end else begin
             start    <= 1'b0;
             applying <= 1'b0;
@@ -140,6 +147,7 @@ module hop_table (
                     FIELD_GAIN:     stored_gain[write_slot]       <= write_data;
                     FIELD_FCW_HIGH: stored_fcw[write_slot][20:16] <= write_data[4:0];
                     FIELD_FCW_LOW:  stored_fcw[write_slot][15:0]  <= write_data;
+                    FIELD_STRENGTH: stored_strength[write_slot]   <= write_data[2:0];
                     default: ;
                 endcase
             end
@@ -179,6 +187,7 @@ module hop_table (
                 hop_level     <= {target_fine, 10'd512};
                 hop_gain      <= stored_gain[next_slot];
                 hop_fcw       <= stored_fcw[next_slot];
+                hop_strength  <= stored_strength[next_slot];
             end
         end
     end

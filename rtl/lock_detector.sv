@@ -7,7 +7,13 @@
 module lock_detector #(
     parameter int LOCK_PERIODS   = 256,
     parameter int WINDOW         = 64,
-    parameter int DECISION_LIMIT = 8
+    parameter int DECISION_LIMIT = 8,
+    parameter int LOCK_LIMIT     = 24,
+    parameter int DRIFT_WINDOW   = 32,
+    parameter int DRIFT_WINDOWS  = 4,
+    parameter int DRIFT_ARM      = 28,
+    parameter int DRIFT_HOLD     = 8,
+    parameter int DRIFT_TURNS    = 4
 ) (
     input  logic       clk_ref,
     input  logic       div_out,
@@ -20,7 +26,7 @@ module lock_detector #(
     output logic       slip_up,
     output logic       slip_down,
     output logic       balanced,
-    output logic       one_sided,
+    output logic       drift,
     output logic       locked
 );
 
@@ -91,15 +97,17 @@ module lock_detector #(
     // no balance seen before a hop or a loss of lock counts after it. The
     // sum limit of 8 in 64 keeps the mean of the acquisition gear's pair
     // within 1/8 of its step, so dropping the gear leaves a frequency error
-    // that the hold strength can take. A window with more than three
-    // quarters of its decisions one way marks a drift that the integrator
-    // is not following.
+    // that the hold strength can take. Lock in the hold gear takes the
+    // looser LOCK_LIMIT, about twice the spread of a window's sum at a loop
+    // gain of 0.1 under the ring's own wander (11 to 15 decisions).
     logic [7:0] window_count;
     logic [8:0] decision_sum;
     logic [8:0] magnitude;
     logic [7:0] turns;
     logic       early_last;
     logic       balanced_last;
+    logic       steady_last;
+    logic       steady;
 
     assign magnitude = decision_sum[8] ? -decision_sum : decision_sum;
 
@@ -111,7 +119,8 @@ module lock_detector #(
             early_last    <= 1'b0;
             balanced_last <= 1'b0;
             balanced      <= 1'b0;
-            one_sided     <= 1'b0;
+            steady_last   <= 1'b0;
+            steady        <= 1'b0;
         end else if (restart) begin
             window_count  <= '0;
             decision_sum  <= '0;
@@ -119,7 +128,8 @@ module lock_detector #(
             early_last    <= early;
             balanced_last <= 1'b0;
             balanced      <= 1'b0;
-            one_sided     <= 1'b0;
+            steady_last   <= 1'b0;
+            steady        <= 1'b0;
         end else begin
             early_last <= early;
             if (window_count == WINDOW - 1) begin
@@ -128,7 +138,8 @@ module lock_detector #(
                 turns         <= '0;
                 balanced_last <= (magnitude <= DECISION_LIMIT) && (turns >= WINDOW / 8);
                 balanced      <= balanced_last && (magnitude <= DECISION_LIMIT) && (turns >= WINDOW / 8);
-                one_sided     <= (magnitude > WINDOW / 2);
+                steady_last   <= (magnitude <= LOCK_LIMIT) && (turns >= WINDOW / 8);
+                steady        <= steady_last && (magnitude <= LOCK_LIMIT) && (turns >= WINDOW / 8);
             end else begin
                 window_count <= window_count + 8'd1;
                 decision_sum <= early ? decision_sum + 9'd1 : decision_sum - 9'd1;
@@ -138,10 +149,84 @@ module lock_detector #(
         end
     end
 
+    // Sustained drift
+    // Runs of decisions one way are the loop's normal state under its own
+    // wander, so a single one-sided window says nothing. The drift flag
+    // needs DRIFT_WINDOWS windows in a row, each with at least DRIFT_ARM of
+    // the DRIFT_WINDOW sums one way and all the same way. It stays up
+    // through the overshoot that follows, whichever way the decisions then
+    // run, and drops only at a window that sums within DRIFT_HOLD with at
+    // least DRIFT_TURNS changes of sign. A flag that dropped at each
+    // reversal would leave the overshoot to the hold shift, and the swing
+    // would grow from one drift window to the next.
+    localparam int DRIFT_BITS = $clog2(DRIFT_WINDOW) + 2;
+
+    logic [DRIFT_BITS-1:0]        drift_count;
+    logic signed [DRIFT_BITS-1:0] drift_sum;
+    logic signed [DRIFT_BITS-1:0] drift_total;
+    logic [DRIFT_BITS-1:0]        drift_turns;
+    logic [3:0]                   drift_run;
+    logic                         drift_up;
+    logic                         drift_last;
+    logic                         window_up;
+    logic                         window_strong;
+    logic                         window_settled;
+
+    assign drift_total    = early ? drift_sum + 1'sd1 : drift_sum - 1'sd1;
+    assign window_up      = !drift_total[DRIFT_BITS-1];
+    assign window_strong  = window_up ? (drift_total >= DRIFT_ARM) : (-drift_total >= DRIFT_ARM);
+    assign window_settled = (drift_total <= DRIFT_HOLD) && (-drift_total <= DRIFT_HOLD)
+                          && (drift_turns >= DRIFT_TURNS);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            drift_count <= '0;
+            drift_sum   <= '0;
+            drift_turns <= '0;
+            drift_run   <= '0;
+            drift_up    <= 1'b0;
+            drift_last  <= 1'b0;
+            drift       <= 1'b0;
+        end else if (restart) begin
+            drift_count <= '0;
+            drift_sum   <= '0;
+            drift_turns <= '0;
+            drift_run   <= '0;
+            drift_up    <= 1'b0;
+            drift_last  <= early;
+            drift       <= 1'b0;
+        end else begin
+            drift_last <= early;
+            if (drift_count == DRIFT_BITS'(DRIFT_WINDOW - 1)) begin
+                drift_count <= '0;
+                drift_sum   <= '0;
+                drift_turns <= '0;
+                if (drift) begin
+                    if (window_settled) begin
+                        drift     <= 1'b0;
+                        drift_run <= '0;
+                    end
+                end else if (window_strong) begin
+                    drift_up  <= window_up;
+                    drift_run <= (drift_run != 4'd0 && window_up == drift_up) ? drift_run + 4'd1 : 4'd1;
+                    if (drift_run == 4'(DRIFT_WINDOWS - 1) && window_up == drift_up)
+                        drift <= 1'b1;
+                end else begin
+                    drift_run <= '0;
+                end
+            end else begin
+                drift_count <= drift_count + 1'b1;
+                drift_sum   <= drift_total;
+                if (early != drift_last)
+                    drift_turns <= drift_turns + 1'b1;
+            end
+        end
+    end
+
     // Lock
-    // Lock needs the count difference constant for LOCK_PERIODS and the
-    // decisions balanced. Only a slip or a disable
-    // clears it, because a loop that tracks a drift decides mostly one way.
+    // Lock needs the count difference constant for LOCK_PERIODS and two
+    // steady windows. Only a slip or a disable clears it, because a loop
+    // that tracks a drift decides mostly one way.
     logic [15:0] quiet;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -154,7 +239,7 @@ module lock_detector #(
         end else begin
             if (quiet != 16'hFFFF)
                 quiet <= quiet + 16'd1;
-            if (quiet >= LOCK_PERIODS && balanced)
+            if (quiet >= LOCK_PERIODS && steady)
                 locked <= 1'b1;
         end
     end

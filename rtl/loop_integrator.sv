@@ -16,7 +16,8 @@ module loop_integrator (
     input  logic        load,
     input  logic [19:0] load_level,
     output logic [19:0] level_now,
-    output logic [9:0]  fine
+    output logic [9:0]  fine,
+    output logic        fine_dither
 );
 
     // Fractional accumulator
@@ -47,24 +48,27 @@ module loop_integrator (
 
     // First-order delta-sigma on the fraction
     // The fine LSB is larger than the proportional step, so the fraction is
-    // turned into a carry pattern whose mean resolves 1/1024 of an LSB.
+    // turned into a carry pattern whose mean resolves 1/1024 of an LSB. The
+    // carry drives a unit cell of its own beside the binary bank, so the
+    // bank takes the integer part alone and never toggles a carry with it.
     logic [9:0]  residue;
     logic [10:0] sum;
-    logic [10:0] coded;
 
-    assign sum   = {1'b0, residue} + {1'b0, level[9:0]};
-    assign coded = {1'b0, level[19:10]} + {10'd0, dither & sum[10]};
+    assign sum = {1'b0, residue} + {1'b0, level[9:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            residue <= '0;
-            fine    <= preset;
+            residue     <= '0;
+            fine        <= preset;
+            fine_dither <= 1'b0;
         end else if (load) begin
-            residue <= '0;
-            fine    <= load_level[19:10];
+            residue     <= '0;
+            fine        <= load_level[19:10];
+            fine_dither <= 1'b0;
         end else if (!hold) begin
-            residue <= dither ? sum[9:0] : '0;
-            fine    <= coded[10] ? 10'd1023 : coded[9:0];
+            residue     <= dither ? sum[9:0] : '0;
+            fine        <= level[19:10];
+            fine_dither <= dither & sum[10];
         end
     end
 

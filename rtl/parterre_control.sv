@@ -9,10 +9,13 @@ module parterre_control #(
     parameter logic [15:0] DTC_GAIN     = 16'd21288,
     parameter logic [15:0] GAIN_MIN     = 16'd6400,
     parameter logic [15:0] GAIN_MAX     = 16'd65408,
-    parameter logic [1:0]  PROP_STR     = 2'd1,
-    parameter logic [1:0]  ACQ_STR      = 2'd3,
+    parameter logic [2:0]  PROP_STR     = 3'd3,
     parameter logic [3:0]  SHIFT        = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT    = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT  = 4'd4,
+    parameter logic [7:0]  CAL_TARGET   = 8'd34,
+    parameter int          CAL_WINDOW_LOG = 13,
+    parameter logic [7:0]  CAL_HYSTERESIS = 8'd8,
     parameter logic [3:0]  LMS_SHIFT    = 4'd2,
     parameter logic [11:0] ACQ_PERIODS  = 12'd64,
     parameter logic [9:0]  BAND_STEP    = 10'd768,
@@ -33,7 +36,9 @@ module parterre_control #(
     input  logic        wr,
     output logic [4:0]  band,
     output logic [9:0]  fine,
-    output logic [1:0]  prop_str,
+    output logic        fine_dither,
+    output logic [2:0]  prop_str,
+    output logic        gear,
     output logic        prop_freeze,
     output logic [8:0]  code_r,
     output logic [8:0]  code_d,
@@ -67,10 +72,16 @@ module parterre_control #(
     logic        fcw_write;
     logic        gain_write;
     logic [15:0] gain_word;
-    logic [1:0]  lock_str;
-    logic [1:0]  acq_str;
+    logic [2:0]  lock_str;
+    logic        strength_write;
+    logic [2:0]  strength;
     logic [3:0]  lock_shift;
     logic [3:0]  acq_shift;
+    logic [3:0]  drift_shift;
+    logic [7:0]  cal_target;
+    logic        cal_enable;
+    logic        acquisition_gear;
+    logic        drift_gear;
     logic [3:0]  lms_shift;
     logic        lms_enable;
     logic [11:0] acq_periods;
@@ -89,9 +100,10 @@ module parterre_control #(
         .GAIN_MIN    (GAIN_MIN),
         .GAIN_MAX    (GAIN_MAX),
         .PROP_STR    (PROP_STR),
-        .ACQ_STR     (ACQ_STR),
         .SHIFT       (SHIFT),
         .ACQ_SHIFT   (ACQ_SHIFT),
+        .DRIFT_SHIFT (DRIFT_SHIFT),
+        .CAL_TARGET  (CAL_TARGET),
         .LMS_SHIFT   (LMS_SHIFT),
         .ACQ_PERIODS (ACQ_PERIODS),
         .BAND_STEP   (BAND_STEP)
@@ -111,14 +123,20 @@ module parterre_control #(
         .fine             (next_fine),
         .gain             (gain),
         .count_difference (count_difference),
+        .strength_now     (strength),
+        .gear             (acquisition_gear),
+        .drift            (drift_gear),
         .fcw              (fcw_word),
         .fcw_write        (fcw_write),
         .gain_write       (gain_write),
         .gain_word        (gain_word),
         .prop_str         (lock_str),
-        .acq_str          (acq_str),
+        .strength_write   (strength_write),
         .shift            (lock_shift),
         .acq_shift        (acq_shift),
+        .drift_shift      (drift_shift),
+        .cal_target       (cal_target),
+        .cal_enable       (cal_enable),
         .lms_shift        (lms_shift),
         .lms_enable       (lms_enable),
         .acq_periods      (acq_periods),
@@ -138,7 +156,7 @@ module parterre_control #(
     logic slip_up;
     logic slip_down;
     logic balanced;
-    logic one_sided;
+    logic drift;
     logic searched;
     logic quiet;
     logic hop_start;
@@ -151,7 +169,6 @@ module parterre_control #(
     logic acquire;
     logic slips;
     logic closed;
-    logic gear;
     logic calibrate;
     logic coarse;
     logic detect;
@@ -185,7 +202,7 @@ module parterre_control #(
         .acquire         (acquire),
         .slips           (slips),
         .closed          (closed),
-        .gear            (gear),
+        .gear            (acquisition_gear),
         .calibrate       (calibrate),
         .coarse          (coarse),
         .detect          (detect),
@@ -218,7 +235,7 @@ module parterre_control #(
         .slip_up    (slip_up),
         .slip_down  (slip_down),
         .balanced   (balanced),
-        .one_sided  (one_sided),
+        .drift      (drift),
         .locked     (detected)
     );
 
@@ -244,9 +261,12 @@ module parterre_control #(
     logic [19:0] hop_level;
     logic [15:0] hop_gain;
     logic [20:0] hop_fcw;
+    logic [2:0]  hop_strength;
     logic [2:0]  hop_phase;
 
-    hop_table u_hop_table (
+    hop_table #(
+        .STRENGTH_PRESET (PROP_STR)
+    ) u_hop_table (
         .clk         (clk_ref),
         .rst_n       (rst_n),
         .write       (table_write),
@@ -263,6 +283,7 @@ module parterre_control #(
         .hop_level   (hop_level),
         .hop_gain    (hop_gain),
         .hop_fcw     (hop_fcw),
+        .hop_strength (hop_strength),
         .current     (),
         .busy        (hop_busy)
     );
@@ -418,24 +439,48 @@ module parterre_control #(
             band_now <= load_band;
     end
 
-    // Drift gear
-    // While locked, a window of one-sided decisions raises the integral step
-    // four times for the next window, so that a supply or temperature drift
-    // of up to 4 ppm a period is followed (1.06 ppm at shift 7 in band 5).
-    // Balanced decisions return the hold shift, whose integral gain stays
-    // within 1/64 of the proportional gain.
+    // ------------------------------------------------------------------------
+    // Drift gear and loop-gain calibration
+    // ------------------------------------------------------------------------
+    // While running, sustained drift (section on the lock detector's drift
+    // flag) drops the integrator to DRIFT_SHIFT, which follows a 5 % supply
+    // ramp over 100 us in every band. The hold shift returns when the
+    // decisions stop being one-sided.
     logic [3:0] integral_shift;
 
+    assign drift_gear = track && drift;
+
     always_comb begin
-        if (gear)
+        if (acquisition_gear)
             integral_shift = acq_shift;
-        else if (track && one_sided)
-            integral_shift = (lock_shift > 4'd2) ? lock_shift - 4'd2 : 4'd0;
+        else if (drift_gear)
+            integral_shift = drift_shift;
         else
             integral_shift = lock_shift;
     end
 
+    // The hold strength is calibrated only in LOCK and RUN, after the LMS has
+    // taken out the gain error, whose residue pattern would swamp the
+    // decisions' correlation. A hop loads the setting's stored strength.
+    gain_cal #(
+        .WINDOW_LOG     (CAL_WINDOW_LOG),
+        .HYSTERESIS     (CAL_HYSTERESIS),
+        .STRENGTH_RESET (PROP_STR)
+    ) u_gain_cal (
+        .clk           (clk_ref),
+        .rst_n         (rst_n),
+        .enable        (cal_enable && detect && !drift_gear && !lor_flag && hop_phase == 3'd0),
+        .load          (strength_write || hop_phase == 3'd4),
+        .load_strength ((hop_phase == 3'd4) ? hop_strength : lock_str),
+        .early         (early),
+        .target        (cal_target),
+        .strength      (strength),
+        .stepped       ()
+    );
+
     // The integral path holds while the loop is open or the reference is lost.
+    logic next_dither;
+
     loop_integrator u_integrator (
         .clk             (clk_ref),
         .rst_n           (rst_n),
@@ -448,7 +493,8 @@ module parterre_control #(
         .load            (load),
         .load_level      (load_level),
         .level_now       (level),
-        .fine            (next_fine)
+        .fine            (next_fine),
+        .fine_dither     (next_dither)
     );
 
     // ------------------------------------------------------------------------
@@ -464,7 +510,9 @@ module parterre_control #(
         if (!rst_n) begin
             band          <= 5'd16;
             fine          <= 10'd512;
-            prop_str      <= ACQ_STR;
+            fine_dither   <= 1'b0;
+            prop_str      <= PROP_STR;
+            gear          <= 1'b0;
             code_r        <= 9'd256;
             code_d        <= 9'd255;
             mod           <= 5'd8;
@@ -478,7 +526,9 @@ module parterre_control #(
         end else begin
             band          <= band_now;
             fine          <= next_fine;
-            prop_str      <= gear ? acq_str : lock_str;
+            fine_dither   <= next_dither;
+            prop_str      <= strength;
+            gear          <= acquisition_gear;
             code_r        <= next_code_r;
             code_d        <= next_code_d;
             mod           <= search ? 5'd8 : modulus_aligned;

@@ -11,8 +11,7 @@ module parterre_logic #(
     parameter bit          DITHER      = 1'b1,
     parameter logic [15:0] DTC_GAIN    = 16'd22879,
     parameter logic [20:0] FCW         = 21'h0FFC00,
-    parameter logic [1:0]  PROP_STR    = 2'd2,
-    parameter logic [1:0]  ACQ_STR     = 2'd3,
+    parameter logic [2:0]  PROP_STR    = 3'd3,
     parameter int          ACQ_PERIODS = 0,
     parameter logic [3:0]  ACQ_SHIFT   = 4'd7,
     parameter logic [3:0]  SHIFT       = 4'd7,
@@ -24,7 +23,9 @@ module parterre_logic #(
     input  logic       early,
     output logic [4:0] band,
     output logic [9:0] fine,
-    output logic [1:0] prop_str,
+    output logic       fine_dither,
+    output logic [2:0] prop_str,
+    output logic       gear,
     output logic [8:0] code_r,
     output logic [8:0] code_d,
     output logic [4:0] mod
@@ -68,7 +69,7 @@ module parterre_logic #(
 
     // Acquisition gear
     // For ACQ_PERIODS reference periods after reset the proportional pair
-    // runs at ACQ_STR and the integrator at ACQ_SHIFT.
+    // runs on the gear's own load and the integrator at ACQ_SHIFT.
     logic [11:0] gear_count;
     logic        acquiring;
 
@@ -84,6 +85,7 @@ module parterre_logic #(
     // Integral path
     // early was retimed on the falling edge, so it is stable at the rising edge.
     logic [9:0] next_fine;
+    logic       next_dither;
 
     loop_integrator u_integrator (
         .clk             (clk_ref),
@@ -97,7 +99,8 @@ module parterre_logic #(
         .load            (1'b0),
         .load_level      (20'd0),
         .level_now       (),
-        .fine            (next_fine)
+        .fine            (next_fine),
+        .fine_dither     (next_dither)
     );
 
     // Launch on the falling edge
@@ -105,19 +108,23 @@ module parterre_logic #(
     // edge, so neither DTC sees its code move while it converts an edge.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            band     <= BAND;
-            fine     <= FINE_PRESET;
-            prop_str <= (ACQ_PERIODS > 0) ? ACQ_STR : PROP_STR;
-            code_r   <= 9'd256;
-            code_d   <= 9'd255;
-            mod      <= FCW[20:16];
+            band        <= BAND;
+            fine        <= FINE_PRESET;
+            fine_dither <= 1'b0;
+            prop_str    <= PROP_STR;
+            gear        <= (ACQ_PERIODS > 0);
+            code_r      <= 9'd256;
+            code_d      <= 9'd255;
+            mod         <= FCW[20:16];
         end else begin
-            band     <= BAND;
-            fine     <= next_fine;
-            prop_str <= acquiring ? ACQ_STR : PROP_STR;
-            code_r   <= next_code_r;
-            code_d   <= next_code_d;
-            mod      <= modulus_aligned;
+            band        <= BAND;
+            fine        <= next_fine;
+            fine_dither <= next_dither;
+            prop_str    <= PROP_STR;
+            gear        <= acquiring;
+            code_r      <= next_code_r;
+            code_d      <= next_code_d;
+            mod         <= modulus_aligned;
         end
     end
 

@@ -9,10 +9,11 @@ module registers #(
     parameter logic [15:0] DTC_GAIN    = 16'd21288,
     parameter logic [15:0] GAIN_MIN    = 16'd6400,
     parameter logic [15:0] GAIN_MAX    = 16'd65408,
-    parameter logic [1:0]  PROP_STR    = 2'd1,
-    parameter logic [1:0]  ACQ_STR     = 2'd3,
+    parameter logic [2:0]  PROP_STR    = 3'd3,
     parameter logic [3:0]  SHIFT       = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT   = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT = 4'd4,
+    parameter logic [7:0]  CAL_TARGET  = 8'd34,
     parameter logic [3:0]  LMS_SHIFT   = 4'd2,
     parameter logic [11:0] ACQ_PERIODS = 12'd64,
     parameter logic [9:0]  BAND_STEP   = 10'd768
@@ -33,15 +34,21 @@ module registers #(
     input  logic [9:0]  fine,
     input  logic [15:0] gain,
     input  logic [9:0]  count_difference,
+    input  logic [2:0]  strength_now,
+    input  logic        gear,
+    input  logic        drift,
 
     output logic [20:0] fcw,
     output logic        fcw_write,
     output logic        gain_write,
     output logic [15:0] gain_word,
-    output logic [1:0]  prop_str,
-    output logic [1:0]  acq_str,
+    output logic [2:0]  prop_str,
+    output logic        strength_write,
     output logic [3:0]  shift,
     output logic [3:0]  acq_shift,
+    output logic [3:0]  drift_shift,
+    output logic [7:0]  cal_target,
+    output logic        cal_enable,
     output logic [3:0]  lms_shift,
     output logic        lms_enable,
     output logic [11:0] acq_periods,
@@ -78,6 +85,12 @@ module registers #(
     localparam logic [4:0] ADDR_GAIN_NOW       = 5'h11;
     localparam logic [4:0] ADDR_CODES_NOW      = 5'h12;
     localparam logic [4:0] ADDR_COUNT          = 5'h13;
+    localparam logic [4:0] ADDR_CAL            = 5'h14;
+    localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
+    localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
+
+    // Table field of TABLE_STRENGTH, after the five of TABLE_BAND onward
+    localparam logic [2:0] FIELD_STRENGTH      = 3'd5;
 
     // ------------------------------------------------------------------------
     // Range check
@@ -96,8 +109,11 @@ module registers #(
             ADDR_TABLE_FCW_LOW:  accepted = 1'b1;
             ADDR_GAIN,
             ADDR_TABLE_GAIN:     accepted = gain_in_range(wdata);
-            ADDR_STRENGTH:       accepted = wdata <= 16'h000F;
-            ADDR_SHIFT:          accepted = wdata <= 16'h00FF && wdata[3:0] <= 4'd10 && wdata[7:4] <= 4'd10;
+            ADDR_STRENGTH:       accepted = wdata <= 16'd7;
+            ADDR_SHIFT:          accepted = wdata <= 16'h0FFF && wdata[3:0] <= 4'd10
+                                            && wdata[7:4] <= 4'd10 && wdata[11:8] <= 4'd10;
+            ADDR_CAL:            accepted = wdata <= 16'h01FF;
+            ADDR_TABLE_STRENGTH: accepted = wdata <= 16'd7;
             ADDR_LMS:            accepted = wdata <= 16'h001F && wdata[3:0] <= 4'd12;
             ADDR_ACQ_PERIODS:    accepted = wdata >= 16'd1 && wdata <= 16'd4095;
             ADDR_BAND_STEP:      accepted = wdata >= 16'd256 && wdata <= 16'd1023;
@@ -119,31 +135,35 @@ module registers #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fcw          <= FCW;
-            fcw_write    <= 1'b0;
-            gain_write   <= 1'b0;
-            gain_word    <= DTC_GAIN;
-            prop_str     <= PROP_STR;
-            acq_str      <= ACQ_STR;
-            shift        <= SHIFT;
-            acq_shift    <= ACQ_SHIFT;
-            lms_shift    <= LMS_SHIFT;
-            lms_enable   <= 1'b1;
-            acq_periods  <= ACQ_PERIODS;
-            band_step    <= BAND_STEP;
-            hop          <= 1'b0;
-            hop_slot     <= '0;
-            table_write  <= 1'b0;
-            table_slot   <= '0;
-            table_field  <= '0;
-            table_data   <= '0;
-            refused      <= 1'b0;
-            refused_addr <= '0;
+            fcw            <= FCW;
+            fcw_write      <= 1'b0;
+            gain_write     <= 1'b0;
+            gain_word      <= DTC_GAIN;
+            prop_str       <= PROP_STR;
+            strength_write <= 1'b0;
+            shift          <= SHIFT;
+            acq_shift      <= ACQ_SHIFT;
+            drift_shift    <= DRIFT_SHIFT;
+            cal_target     <= CAL_TARGET;
+            cal_enable     <= 1'b1;
+            lms_shift      <= LMS_SHIFT;
+            lms_enable     <= 1'b1;
+            acq_periods    <= ACQ_PERIODS;
+            band_step      <= BAND_STEP;
+            hop            <= 1'b0;
+            hop_slot       <= '0;
+            table_write    <= 1'b0;
+            table_slot     <= '0;
+            table_field    <= '0;
+            table_data     <= '0;
+            refused        <= 1'b0;
+            refused_addr   <= '0;
         end else begin
-            fcw_write   <= 1'b0;
-            gain_write  <= 1'b0;
-            hop         <= 1'b0;
-            table_write <= 1'b0;
+            fcw_write      <= 1'b0;
+            gain_write     <= 1'b0;
+            strength_write <= 1'b0;
+            hop            <= 1'b0;
+            table_write    <= 1'b0;
             if (wr && !accepted) begin
                 refused      <= 1'b1;
                 refused_addr <= addr;
@@ -152,8 +172,18 @@ module registers #(
                     ADDR_FCW_INTEGER:  begin fcw[20:16] <= wdata[4:0]; fcw_write <= 1'b1; end
                     ADDR_FCW_FRACTION: begin fcw[15:0]  <= wdata;      fcw_write <= 1'b1; end
                     ADDR_GAIN:         begin gain_word  <= wdata;      gain_write <= 1'b1; end
-                    ADDR_STRENGTH:     begin prop_str <= wdata[1:0]; acq_str <= wdata[3:2]; end
-                    ADDR_SHIFT:        begin shift <= wdata[3:0]; acq_shift <= wdata[7:4]; end
+                    ADDR_STRENGTH:     begin prop_str <= wdata[2:0]; strength_write <= 1'b1; end
+                    ADDR_SHIFT:        begin
+                        shift       <= wdata[3:0];
+                        acq_shift   <= wdata[7:4];
+                        drift_shift <= wdata[11:8];
+                    end
+                    ADDR_CAL:          begin cal_target <= wdata[7:0]; cal_enable <= wdata[8]; end
+                    ADDR_TABLE_STRENGTH: begin
+                        table_write <= 1'b1;
+                        table_field <= FIELD_STRENGTH;
+                        table_data  <= wdata;
+                    end
                     ADDR_LMS:          begin lms_shift <= wdata[3:0]; lms_enable <= wdata[4]; end
                     ADDR_ACQ_PERIODS:  acq_periods <= wdata[11:0];
                     ADDR_BAND_STEP:    band_step   <= wdata[9:0];
@@ -184,8 +214,8 @@ module registers #(
             ADDR_FCW_INTEGER:    rdata = {11'd0, fcw[20:16]};
             ADDR_FCW_FRACTION:   rdata = fcw[15:0];
             ADDR_GAIN:           rdata = gain_word;
-            ADDR_STRENGTH:       rdata = {12'd0, acq_str, prop_str};
-            ADDR_SHIFT:          rdata = {8'd0, acq_shift, shift};
+            ADDR_STRENGTH:       rdata = {13'd0, prop_str};
+            ADDR_SHIFT:          rdata = {4'd0, drift_shift, acq_shift, shift};
             ADDR_LMS:            rdata = {11'd0, lms_enable, lms_shift};
             ADDR_ACQ_PERIODS:    rdata = {4'd0, acq_periods};
             ADDR_BAND_STEP:      rdata = {6'd0, band_step};
@@ -195,6 +225,8 @@ module registers #(
             ADDR_GAIN_NOW:       rdata = gain;
             ADDR_CODES_NOW:      rdata = {1'b0, band, fine};
             ADDR_COUNT:          rdata = {6'd0, count_difference};
+            ADDR_CAL:            rdata = {7'd0, cal_enable, cal_target};
+            ADDR_STRENGTH_NOW:   rdata = {11'd0, drift, gear, strength_now};
             default:             rdata = 16'd0;
         endcase
     end

@@ -121,7 +121,7 @@ def test_acquisition_gear_settles(tmp_path):
 # ----------------------------------------------------------------------------
 CONTROL = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv", "lms_gain.sv",
            "lock_detector.sv", "ref_watchdog.sv", "band_search.sv", "band_tracking.sv",
-           "hop_table.sv", "registers.sv", "sequencer.sv", "parterre_control.sv"]
+           "hop_table.sv", "registers.sv", "sequencer.sv", "gain_cal.sv", "parterre_control.sv"]
 
 
 def run_unit(folder, sources, bench, *options):
@@ -163,6 +163,36 @@ def test_gray_count_and_slips(tmp_path):
     assert rows["missing"] == ["0", "1"]
 
 
+def test_gain_cal_steps(tmp_path):
+    lines = run_unit(tmp_path, ["gain_cal.sv"], "tb_gain_cal.sv")
+    rows = {line[0]: line[1:] for line in lines}
+    assert rows["reset"] == ["3"]
+    # correlation +1 raises the strength one code a window up to 7, -1 lowers it to 0
+    assert rows["same"] == ["7", "4"]
+    assert rows["alternate"] == ["0", "3"]
+    # target 128/256 with hysteresis 8/256 on windows of 64 pairs
+    assert rows["agree49"] == ["3", "0"]
+    assert rows["agree50"] == ["6", "3"]
+    assert rows["agree47"] == ["3", "0"]
+    assert rows["agree46"] == ["0", "3"]
+    assert rows["frozen"] == ["3", "0", "0"]
+    assert rows["restarted"] == ["3", "0"]
+
+
+def test_drift_flag(tmp_path):
+    lines = run_unit(tmp_path, ["lock_detector.sv"], "tb_drift_flag.sv")
+    rows = {line[0]: line[1:] for line in lines}
+    assert rows["three"] == ["0"]
+    # four windows of 32 one way arm it at the end of the fourth
+    assert rows["four"] == ["1", "128"]
+    assert rows["reversed"] == ["1"]
+    assert rows["settled"] == ["0"]
+    assert rows["alternating"] == ["0"]
+    assert rows["twentynine"] == ["0"]
+    assert rows["thirty"] == ["1"]
+    assert rows["two"] == ["1"]
+
+
 # Divider at the reference rate and 2.76 times faster, as in band search
 @pytest.mark.parametrize("divider_ps, back_low, back_high", [(4000.0, 8, 12), (1450.0, 20, 30)])
 def test_watchdog_count(tmp_path, divider_ps, back_low, back_high):
@@ -187,7 +217,14 @@ def test_register_refusal(tmp_path):
     assert writes[(1, 7)] == (flag | 1, 12)
     assert writes[(3, 6399)] == (flag | 3, 21288)
     assert writes[(3, 6400)] == (0, 6400)
-    assert writes[(5, 0xAB)] == (flag | 5, 0x47)
+    assert writes[(5, 0xAB)] == (flag | 5, 0x447)
+    assert writes[(4, 8)] == (flag | 4, 3)
+    assert writes[(4, 6)] == (0, 6)
+    assert writes[(20, 0x200)] == (flag | 20, 0x122)
+    assert writes[(20, 0x55)] == (0, 0x55)
+    assert writes[(21, 8)] == (flag | 21, 0)
+    # live strength 4, drift flag up, gear down
+    assert writes[(22, 1)] == (flag | 22, 0x14)
     assert writes[(9, 2)] == (flag | 9, 0)
     assert writes[(18, 1)] == (flag | 18, 5 * 1024 + 300)
     assert writes[(31, 1)] == (flag | 31, 0)
@@ -212,4 +249,4 @@ def test_control_top_synthesises(tmp_path):
     log = (tmp_path / "synth.log").read_text()
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert "$_ALDFF" not in log, "a register resets to a value that is not a constant"
-    assert re.search(r"^\s+23 ports$", log, re.MULTILINE)
+    assert re.search(r"^\s+25 ports$", log, re.MULTILINE)

@@ -10,18 +10,19 @@ module analog_model #(
     parameter real BAND_LOAD    = 0.25251,
     parameter real FINE_LOAD    = 3.29e-4,
     parameter real SUPPLY_GAIN  = 1.65,
-    parameter real KP0_PPM      = 78.4,
-    parameter real KP1_PPM      = 125.0,
-    parameter real KP2_PPM      = 778.0,
-    parameter real KP3_PPM      = 827.0,
-    parameter real KP_BAND_GHZ  = 4.0,
+    parameter real KP_LOW_PPM   = 45.0,
+    parameter real KP_RATIO     = 1.25,
+    parameter real KP_GEAR_PPM  = 800.0,
     parameter real DTC_OFFSET   = 60.0,
-    parameter int  SEED         = 12345
+    parameter int  SEED         = 12345,
+    parameter int  WANDER_SEED  = 6789
 ) (
     input  logic       clk_ref,
     input  logic [4:0] band,
     input  logic [9:0] fine,
-    input  logic [1:0] prop_str,
+    input  logic       fine_dither,
+    input  logic [2:0] prop_str,
+    input  logic       gear,
     input  logic       prop_freeze,
     input  logic [8:0] code_r,
     input  logic [8:0] code_d,
@@ -42,7 +43,8 @@ module analog_model #(
     real held_ghz    = 0.0;      // nonzero: the ring ignores its codes
     real dtc_step_ps = 1.56;     // differential step a code of x
     bit  dtc_swapped = 1'b0;     // branches driven by the other code
-    real noise_ps    = 1.0;      // rms timing noise at the detector
+    real noise_ps    = 1.1;      // rms timing noise at the detector
+    real wander_ps   = 0.3;      // rms white wander of the ring a period
     event retune;
 
     // ------------------------------------------------------------------------
@@ -50,13 +52,11 @@ module analog_model #(
     // ------------------------------------------------------------------------
     bit prop_high = 1'b0;
 
-    function automatic real kp_ppm(input logic [1:0] strength);
-        case (strength)
-            2'd0:    return KP0_PPM;
-            2'd1:    return KP1_PPM;
-            2'd2:    return KP2_PPM;
-            default: return KP3_PPM;
-        endcase
+    // The same Kp in every band, about 1.25 a strength step
+    function automatic real kp_ppm(input logic [2:0] strength, input logic gear_on);
+        if (gear_on)
+            return KP_GEAR_PPM;
+        return KP_LOW_PPM * KP_RATIO ** strength;
     endfunction
 
     function automatic real centre_ghz(input int band_code, input int fine_code);
@@ -69,8 +69,8 @@ module analog_model #(
         real step;
         if (held_ghz > 0.0)
             return held_ghz;
-        centre = centre_ghz(band, fine);
-        step   = kp_ppm(prop_str) * 1.0e-6 * centre / KP_BAND_GHZ;
+        centre = centre_ghz(band, fine + fine_dither);
+        step   = kp_ppm(prop_str, gear) * 1.0e-6;
         return centre * (prop_high ? 1.0 + step / 2.0 : 1.0 - step / 2.0);
     endfunction
 
@@ -93,7 +93,18 @@ module analog_model #(
     int   cycles       = 0;
     bit   expired;
 
-    always @(band, fine, prop_str, prop_high, dco_en, retune) -> retime;
+    always @(band, fine, fine_dither, prop_str, gear, prop_high, dco_en, retune) -> retime;
+
+    // White wander: a Gaussian phase step once a reference period, taken in
+    // by the ring loop at its next wake-up
+    int  wander_seed = WANDER_SEED;
+    real wander_cycles = 0.0;
+
+    always @(posedge clk_ref) if (wander_ps > 0.0 && frequency > 0.0) begin
+        wander_cycles = wander_cycles
+                      + wander_ps * frequency * $dist_normal(wander_seed, 0, 1000) / 1000.0;
+        -> retime;
+    end
 
     initial begin : ring
         div_out = 1'b0;
@@ -107,12 +118,15 @@ module analog_model #(
                 count_next = mod;
             end else begin
                 frequency = frequency_ghz() * 1.0e-3;
+                phase     = phase + wander_cycles;
             end
+            wander_cycles = 0.0;
             expired = 1'b0;
             fork
                 begin
                     if (frequency > 0.0) begin
-                        #((count_now - phase) / frequency);
+                        if (phase < count_now)
+                            #((count_now - phase) / frequency);
                         expired = 1'b1;
                     end else begin
                         @(retime);

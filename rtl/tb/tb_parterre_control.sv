@@ -37,6 +37,15 @@ module tb_parterre_control;
     localparam logic [4:0] ADDR_TABLE_FCW_LOW  = 5'h0F;
     localparam logic [4:0] ADDR_ERROR          = 5'h10;
     localparam logic [4:0] ADDR_GAIN_NOW       = 5'h11;
+    localparam logic [4:0] ADDR_CAL            = 5'h14;
+    localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
+    localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
+
+    // Calibration window of parterre_control and the model's Kp
+    localparam int  CAL_WINDOW  = 8192;
+    localparam real KP_LOW_PPM  = 45.0;
+    localparam real KP_RATIO    = 1.25;
+    localparam real DETECTOR_PS = 1.1;
 
     // Hop settings: N = 8 + 1/64 to 15 + 63/64, fractions k/64 with k = 1,
     // 31, 32, 33 and 63 among them
@@ -77,7 +86,9 @@ module tb_parterre_control;
     logic        sw_ref_selected;
     logic [4:0]  band;
     logic [9:0]  fine;
-    logic [1:0]  prop_str;
+    logic        fine_dither;
+    logic [2:0]  prop_str;
+    logic        gear;
     logic        prop_freeze;
     logic [8:0]  code_r;
     logic [8:0]  code_d;
@@ -102,7 +113,9 @@ module tb_parterre_control;
         .wr              (wr),
         .band            (band),
         .fine            (fine),
+        .fine_dither     (fine_dither),
         .prop_str        (prop_str),
+        .gear            (gear),
         .prop_freeze     (prop_freeze),
         .code_r          (code_r),
         .code_d          (code_d),
@@ -126,7 +139,9 @@ module tb_parterre_control;
         .clk_ref         (clk_ref),
         .band            (band),
         .fine            (fine),
+        .fine_dither     (fine_dither),
         .prop_str        (prop_str),
+        .gear            (gear),
         .prop_freeze     (prop_freeze),
         .code_r          (code_r),
         .code_d          (code_d),
@@ -187,6 +202,8 @@ module tb_parterre_control;
         if ((^cal_fail)    === 1'bx) mask |= 1 << 12;
         if ((^lor)         === 1'bx) mask |= 1 << 13;
         if ((^rdata)       === 1'bx) mask |= 1 << 14;
+        if ((^fine_dither) === 1'bx) mask |= 1 << 15;
+        if ((^gear)        === 1'bx) mask |= 1 << 16;
         return mask;
     endfunction
 
@@ -272,6 +289,68 @@ module tb_parterre_control;
         sel_last = sel;
     end
 
+    // Calibration frozen outside LOCK and RUN, in hops, in the drift gear
+    // and without reference: no step, and the window held at its start
+    int cal_frozen_errors = 0;
+    bit cal_allowed_last  = 1'b0;
+
+    always @(negedge clk_ref) if (reset_seen && rst_n) begin
+        if (dut.u_gain_cal.stepped && !cal_allowed_last)
+            cal_frozen_errors++;
+        if (!cal_allowed_last && dut.u_gain_cal.count != 0)
+            cal_frozen_errors++;
+        cal_allowed_last = dut.u_gain_cal.enable;
+        if ((dut.u_sequencer.state != 4'd6 && dut.u_sequencer.state != 4'd7)
+            || dut.hop_phase != 3'd0 || dut.drift_gear || lor)
+            cal_allowed_last = 1'b0;
+    end
+
+    // Periods in RUN, and in the drift gear
+    int run_periods   = 0;
+    int drift_periods = 0;
+
+    always @(posedge clk_ref) if (reset_seen && dut.u_sequencer.state == 4'd7) begin
+        run_periods++;
+        if (dut.drift_gear) drift_periods++;
+    end
+
+    // Decisions' lag-one agreement and the spread of the phase error
+    bit   statistics_on = 1'b0;
+    int   statistics_count;
+    int   statistics_agree;
+    real  statistics_sum;
+    real  statistics_square;
+    logic early_before;
+
+    always @(posedge clk_ref) if (statistics_on) begin
+        if (statistics_count > 0 && early == early_before) statistics_agree++;
+        early_before = early;
+        statistics_count++;
+        statistics_sum    += error_ps;
+        statistics_square += error_ps * error_ps;
+    end
+
+    task automatic statistics_start();
+        statistics_count  = 0;
+        statistics_agree  = 0;
+        statistics_sum    = 0.0;
+        statistics_square = 0.0;
+        statistics_on     = 1'b1;
+    endtask
+
+    // Correlation, error rms (ps) and the loop gain a = K·beta, with the
+    // detector's gain taken on the error plus its own noise
+    task automatic statistics_end(output real correlation, output real rms, output real gain);
+        real mean;
+        real beta;
+        statistics_on = 1'b0;
+        correlation = (2.0 * statistics_agree - (statistics_count - 1)) / (statistics_count - 1);
+        mean = statistics_sum / statistics_count;
+        rms  = $sqrt(statistics_square / statistics_count - mean * mean);
+        beta = KP_LOW_PPM * KP_RATIO ** prop_str * 1.0e-6 * T_REF / 2.0;
+        gain = $sqrt(2.0 / 3.14159265) / $sqrt(rms * rms + DETECTOR_PS * DETECTOR_PS) * beta;
+    endtask
+
     // Band steps
     int band_steps = 0;
     always @(band) if (reset_seen && dut.u_sequencer.state == 4'd7) band_steps++;
@@ -280,9 +359,10 @@ module tb_parterre_control;
     int trace_file = 0;
 
     always @(negedge ref_osc) if (trace_file != 0)
-        $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0.2f %0d %0d %0.6f %0d %0d %0d",
+        $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0.2f %0d %0d %0.6f %0d %0d %0d %0d %0d %0d",
                   falls, dut.u_sequencer.state, band, fine, mod, dut.div_count, error_ps,
-                  dut.gain, early, model.cycle_ghz, locked, lor, sel);
+                  dut.gain, early, model.cycle_ghz, locked, lor, sel, prop_str, gear,
+                  dut.drift_gear);
 
     // ------------------------------------------------------------------------
     // Register access
@@ -614,10 +694,13 @@ module tb_parterre_control;
     endtask
 
     // Supply ramp of 5 % over 100 us while locked
-    task automatic case_supply_ramp();
+    task automatic case_supply_ramp(input int integer_part, input int fraction);
         int taken;
-        frequency_target = target_ghz(15, 64512);
+        frequency_target = target_ghz(integer_part, fraction);
         reset_logic();
+        write_register(ADDR_FCW_INTEGER, integer_part);
+        write_register(ADDR_FCW_FRACTION, fraction);
+        write_register(ADDR_GAIN, $rtoi(128.0e3 / frequency_target / 1.505 + 0.5));
         wait_lock(12000, taken);
         check(locked, "supply ramp case reaches lock");
         periods(100);
@@ -639,6 +722,134 @@ module tb_parterre_control;
         check(band_steps >= 1, "band tracking stepped the band");
         check(slips == 0, "no slip through the ramp");
         check(lock_losses == 0 && locked, "lock held through the ramp");
+    endtask
+
+    // Hold strength calibrated from the lowest and from the highest code
+    task automatic case_gain_cal(input real wander, input int target);
+        int  taken;
+        int  from_low;
+        int  from_high;
+        real correlation;
+        real rms;
+        real gain;
+        real share;
+        frequency_target = target_ghz(15, 64512);
+        model.wander_ps = wander;
+        reset_logic();
+        write_register(ADDR_CAL, 16'h0100 | target);
+        write_register(ADDR_STRENGTH, 16'd0);
+        wait_lock(12000, taken);
+        check(locked, "calibration case reaches lock");
+        watch_slips = 1'b1;
+        lock_losses = 0;
+        run_periods   = 0;
+        drift_periods = 0;
+
+        periods(7 * CAL_WINDOW);
+        statistics_start();
+        periods(CAL_WINDOW);
+        statistics_end(correlation, rms, gain);
+        from_low = prop_str;
+        $display("cal_from_low = %0d", from_low);
+        $display("cal_low_correlation = %0.3f", correlation);
+        $display("cal_low_error_rms_ps = %0.3f", rms);
+        $display("cal_low_loop_gain = %0.3f", gain);
+
+        write_register(ADDR_STRENGTH, 16'd7);
+        periods(7 * CAL_WINDOW);
+        statistics_start();
+        periods(CAL_WINDOW);
+        statistics_end(correlation, rms, gain);
+        from_high = prop_str;
+        $display("cal_from_high = %0d", from_high);
+        $display("cal_high_correlation = %0.3f", correlation);
+        $display("cal_high_error_rms_ps = %0.3f", rms);
+        $display("cal_high_loop_gain = %0.3f", gain);
+
+        share = 100.0 * drift_periods / run_periods;
+        $display("cal_slips = %0d", slips);
+        $display("drift_share_pct = %0.3f", share);
+        check(from_low - from_high <= 1 && from_high - from_low <= 1,
+              "calibration ends within one code from either end");
+        check(from_low != 0 && from_high != 7, "calibration left both ends");
+        check(slips == 0 && lock_losses == 0 && locked, "lock held through the calibration");
+        check(share < 1.0, "under 1 % of the periods in the drift gear without drift");
+    endtask
+
+    // Lag-one correlation and loop gain at every strength, calibration off
+    task automatic case_gain_map(input real wander);
+        int  taken;
+        real correlation;
+        real rms;
+        real gain;
+        frequency_target = target_ghz(15, 64512);
+        model.wander_ps = wander;
+        reset_logic();
+        wait_lock(12000, taken);
+        check(locked, "map case reaches lock");
+        write_register(ADDR_CAL, 16'd0);
+        for (int strength = 0; strength < 8; strength++) begin
+            write_register(ADDR_STRENGTH, strength);
+            periods(512);
+            statistics_start();
+            periods(4096);
+            statistics_end(correlation, rms, gain);
+            $display("map %0d correlation %0.3f error_rms_ps %0.3f loop_gain %0.3f",
+                     prop_str, correlation, rms, gain);
+        end
+        check(prop_str == 3'd7, "strength held with the calibration off");
+    endtask
+
+    // Calibration frozen through hops and a loss of reference
+    task automatic case_gain_cal_frozen();
+        int  taken;
+        bit  started;
+        frequency_target = target_ghz(slot_integer[7], slot_fraction[7]);
+        reset_logic();
+        store_slot(7, 0, 0.0);
+        store_slot(4, 0, 0.0);
+        write_register(ADDR_TABLE_SLOT, 16'd7);
+        write_register(ADDR_TABLE_STRENGTH, 16'd5);
+        write_register(ADDR_TABLE_SLOT, 16'd4);
+        write_register(ADDR_TABLE_STRENGTH, 16'd1);
+        write_register(ADDR_STRENGTH, 16'd2);
+        wait_lock(12000, taken);
+        check(locked, "frozen case reaches lock");
+        check(prop_str == 3'd2, "strength from the STRENGTH register");
+        periods(CAL_WINDOW - 1000);
+
+        frequency_target = target_ghz(slot_integer[4], slot_fraction[4]);
+        hop_falls = -100;
+        write_register(ADDR_HOP, 16'd4);
+        wait_band_launch(started);
+        check(started, "hop to the second setting started");
+        periods(2);
+        check(prop_str == 3'd1, "hop loads the setting's stored strength");
+        wait_lock(1500, taken);
+        check(locked, "lock after the hop");
+        periods(CAL_WINDOW - 1000);
+
+        frequency_target = target_ghz(slot_integer[7], slot_fraction[7]);
+        hop_falls = -100;
+        write_register(ADDR_HOP, 16'd7);
+        wait_band_launch(started);
+        periods(2);
+        check(prop_str == 3'd5, "hop back loads its stored strength");
+        wait_lock(1500, taken);
+        check(locked, "lock after the hop back");
+        periods(CAL_WINDOW - 1000);
+
+        @(posedge ref_osc);
+        ref_enable = 1'b0;
+        repeat (40) @(posedge div_out);
+        check(lor, "reference loss flagged");
+        check(prop_str == 3'd5, "strength held without reference");
+        @(posedge ref_osc);
+        ref_enable = 1'b1;
+        wait_lock(6000, taken);
+        check(locked, "lock returns with the reference");
+        check(prop_str == 3'd5, "strength held through the return");
+        $display("cal_frozen_errors = %0d", cal_frozen_errors);
     endtask
 
     // Calibration that cannot succeed
@@ -688,11 +899,14 @@ module tb_parterre_control;
         expect_write(ADDR_GAIN, 16'd30000, 1'b1, ADDR_GAIN, 16'd30000, "gain 30000 taken");
         expect_write(ADDR_GAIN, 16'd6399, 1'b0, ADDR_GAIN, 16'd30000, "gain under range refused");
         expect_write(ADDR_GAIN, 16'd65409, 1'b0, ADDR_GAIN, 16'd30000, "gain over range refused");
-        expect_write(ADDR_STRENGTH, 16'h000D, 1'b1, ADDR_STRENGTH, 16'h000D, "strengths taken");
-        expect_write(ADDR_STRENGTH, 16'h0010, 1'b0, ADDR_STRENGTH, 16'h000D, "strength bit 4 refused");
-        expect_write(ADDR_SHIFT, 16'h0045, 1'b1, ADDR_SHIFT, 16'h0045, "shifts 4 and 5 taken");
-        expect_write(ADDR_SHIFT, 16'h007B, 1'b0, ADDR_SHIFT, 16'h0045, "shift 11 refused");
-        expect_write(ADDR_SHIFT, 16'h00B7, 1'b0, ADDR_SHIFT, 16'h0045, "acquisition shift 11 refused");
+        expect_write(ADDR_STRENGTH, 16'd5, 1'b1, ADDR_STRENGTH, 16'd5, "strength 5 taken");
+        expect_write(ADDR_STRENGTH, 16'd8, 1'b0, ADDR_STRENGTH, 16'd5, "strength 8 refused");
+        expect_write(ADDR_CAL, 16'h01FF, 1'b1, ADDR_CAL, 16'h01FF, "calibration target 255 and enable taken");
+        expect_write(ADDR_CAL, 16'h0200, 1'b0, ADDR_CAL, 16'h01FF, "calibration bit 9 refused");
+        expect_write(ADDR_SHIFT, 16'h0B47, 1'b0, ADDR_SHIFT, 16'h0447, "drift shift 11 refused");
+        expect_write(ADDR_SHIFT, 16'h0445, 1'b1, ADDR_SHIFT, 16'h0445, "shifts 4, 4 and 5 taken");
+        expect_write(ADDR_SHIFT, 16'h047B, 1'b0, ADDR_SHIFT, 16'h0445, "shift 11 refused");
+        expect_write(ADDR_SHIFT, 16'h04B7, 1'b0, ADDR_SHIFT, 16'h0445, "acquisition shift 11 refused");
         expect_write(ADDR_LMS, 16'h001D, 1'b0, ADDR_LMS, 16'h0012, "LMS step 13 refused");
         expect_write(ADDR_ACQ_PERIODS, 16'd0, 1'b0, ADDR_ACQ_PERIODS, 16'd64, "zero gear periods refused");
         expect_write(ADDR_ACQ_PERIODS, 16'd4096, 1'b0, ADDR_ACQ_PERIODS, 16'd64, "4096 gear periods refused");
@@ -711,6 +925,13 @@ module tb_parterre_control;
         check(dut.u_hop_table.stored_fine[5] == 10'd512, "table fine kept after a refused write");
         expect_write(ADDR_TABLE_FCW_HIGH, 16'd16, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table word 16 refused");
         expect_write(ADDR_TABLE_GAIN, 16'd100, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table gain 100 refused");
+        expect_write(ADDR_TABLE_STRENGTH, 16'd8, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table strength 8 refused");
+        check(dut.u_hop_table.stored_strength[5] == 3'd3, "table strength kept after a refused write");
+        expect_write(ADDR_TABLE_STRENGTH, 16'd6, 1'b1, ADDR_TABLE_SLOT, 16'd5, "table strength 6 taken");
+        check(dut.u_hop_table.stored_strength[5] == 3'd6, "table strength written");
+        expect_write(ADDR_STRENGTH_NOW, 16'd1, 1'b0, ADDR_STRENGTH, 16'd5, "live strength write refused");
+        read_register(ADDR_STRENGTH_NOW, value);
+        check(value == 16'd5, "strength write loads the live strength");
         check(dut.u_hop_table.stored_gain[5] == 16'd21288, "table gain kept after a refused write");
         expect_write(ADDR_STATUS, 16'd1, 1'b0, ADDR_GAIN, 16'd30000, "status write refused");
         expect_write(ADDR_GAIN_NOW, 16'd1, 1'b0, ADDR_GAIN, 16'd30000, "live gain write refused");
@@ -747,14 +968,21 @@ module tb_parterre_control;
         else if (case_name == "hops")              case_hops();
         else if (case_name == "reference_loss")    case_reference_loss();
         else if (case_name == "dco_offset")        case_dco_offset();
-        else if (case_name == "supply_ramp")       case_supply_ramp();
+        else if (case_name == "supply_ramp")       case_supply_ramp(15, 64512);
+        else if (case_name == "supply_ramp_low")   case_supply_ramp(8, 1024);
+        else if (case_name == "gain_cal_w03")      case_gain_cal(0.3, 34);
+        else if (case_name == "gain_cal_w06")      case_gain_cal(0.6, 89);
+        else if (case_name == "gain_map_w03")      case_gain_map(0.3);
+        else if (case_name == "gain_map_w06")      case_gain_map(0.6);
+        else if (case_name == "gain_cal_frozen")   case_gain_cal_frozen();
         else if (case_name == "cal_fail_slow_dtc") case_calibration_fails(0.4, 1'b0);
         else if (case_name == "cal_fail_dtc_sign") case_calibration_fails(DTC_STEP, 1'b1);
         else begin
             $display("unknown case %s", case_name);
             failures++;
         end
-        for (int port = 0; port < 15; port++)
+        check(cal_frozen_errors == 0, "calibration frozen outside LOCK and RUN, in hops, drift and lor");
+        for (int port = 0; port < 17; port++)
             unknown_count += (unknown_mask >> port) & 1;
         $display("unknown_outputs = %0d", unknown_count);
         $display("cal_fail = %0d", ended_in_cal_fail);

@@ -56,7 +56,9 @@ module tb_parterre_loop;
     logic       early_logic;
     logic [4:0] band;
     logic [9:0] fine;
-    logic [1:0] prop_str;
+    logic       fine_dither;
+    logic [2:0] prop_str;
+    logic       gear;
     logic [8:0] code_r;
     logic [8:0] code_d;
     logic [4:0] mod;
@@ -66,24 +68,25 @@ module tb_parterre_loop;
         .FINE_PRESET (FINE_START[9:0]),
         .FINE_FRACTION (FINE_FRACTION[9:0]),
         .DITHER      (DITHER),
-        .ACQ_STR     (2'd3),
         .ACQ_PERIODS (ACQ_PERIODS),
         .ACQ_SHIFT   (ACQ_SHIFT[3:0]),
         .DTC_GAIN    (GAIN[15:0]),
         .FCW         ({FCW_INT[4:0], FCW_FRAC[15:0]}),
-        .PROP_STR    (2'd2),
+        .PROP_STR    (3'd3),
         .SHIFT       (SHIFT[3:0]),
         .MOD_LEAD    (MOD_LEAD)
     ) dut (
-        .clk_ref  (clk_ref),
-        .rst_n    (rst_n),
-        .early    (early_logic),
-        .band     (band),
-        .fine     (fine),
-        .prop_str (prop_str),
-        .code_r   (code_r),
-        .code_d   (code_d),
-        .mod      (mod)
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .early       (early_logic),
+        .band        (band),
+        .fine        (fine),
+        .fine_dither (fine_dither),
+        .prop_str    (prop_str),
+        .gear        (gear),
+        .code_r      (code_r),
+        .code_d      (code_d),
+        .mod         (mod)
     );
 
     // ------------------------------------------------------------------------
@@ -133,7 +136,7 @@ module tb_parterre_loop;
 
     // Unknown outputs
     function automatic bit outputs_known();
-        return (^{band, fine, prop_str, code_r, code_d, mod}) !== 1'bx;
+        return (^{band, fine, fine_dither, prop_str, gear, code_r, code_d, mod}) !== 1'bx;
     endfunction
 
     initial begin
@@ -141,8 +144,8 @@ module tb_parterre_loop;
         if (!outputs_known()) begin
             unknown_outputs++;
             if (unknown_outputs < 4)
-                $display("unknown output at %0.1f ps: %b %b %b %b %b %b", $realtime,
-                         band, fine, prop_str, code_r, code_d, mod);
+                $display("unknown output at %0.1f ps: %b %b %b %b %b %b %b %b", $realtime,
+                         band, fine, fine_dither, prop_str, gear, code_r, code_d, mod);
         end
     end
 
@@ -151,8 +154,8 @@ module tb_parterre_loop;
         if (!outputs_known()) begin
             unknown_outputs++;
             if (unknown_outputs < 4)
-                $display("unknown output at %0.1f ps: %b %b %b %b %b %b", $realtime,
-                         band, fine, prop_str, code_r, code_d, mod);
+                $display("unknown output at %0.1f ps: %b %b %b %b %b %b %b %b", $realtime,
+                         band, fine, fine_dither, prop_str, gear, code_r, code_d, mod);
         end
     end
 
@@ -176,8 +179,8 @@ module tb_parterre_loop;
         real kp;
         if (!loop_closed)
             return T_DCO;
-        frequency = F_ZERO * (1.0 - KF * fine);
-        kp = (prop_str == 2'd3 && ACQ_PERIODS > 0) ? KP_ACQ : KP;
+        frequency = F_ZERO * (1.0 - KF * (fine + fine_dither));
+        kp = gear ? KP_ACQ : KP;
         if (prop_up) frequency = frequency * (1.0 + kp);
         if (prop_dn) frequency = frequency * (1.0 - kp);
         return 1.0 / frequency;
@@ -319,7 +322,7 @@ module tb_parterre_loop;
         if (k >= 0 && k <= PERIODS && div_count > k) begin
             error_ps[k] = div_times[k] - ref_times[k];
             decision[k] = sampled ? 1 : -1;
-            fine_log[k] = fine;
+            fine_log[k] = fine + fine_dither;
             if (trace_file != 0)
                 $fdisplay(trace_file, "%0d %0.4f %0d %0d %0d %0d %0d",
                           k, error_ps[k], decision[k], fine, mod, code_r, code_d);

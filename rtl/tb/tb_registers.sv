@@ -29,14 +29,20 @@ module tb_registers;
         .fine             (10'd300),
         .gain             (16'd21000),
         .count_difference (10'd0),
+        .strength_now     (3'd4),
+        .gear             (1'b0),
+        .drift            (1'b1),
         .fcw              (),
         .fcw_write        (),
         .gain_write       (),
         .gain_word        (),
         .prop_str         (),
-        .acq_str          (),
+        .strength_write   (),
         .shift            (),
         .acq_shift        (),
+        .drift_shift      (),
+        .cal_target       (),
+        .cal_enable       (),
         .lms_shift        (),
         .lms_enable       (),
         .acq_periods      (),
@@ -82,6 +88,12 @@ module tb_registers;
         write(5'h03, 16'd6399);
         write(5'h03, 16'd6400);
         write(5'h05, 16'h00AB);
+        write(5'h04, 16'd8);
+        write(5'h04, 16'd6);
+        write(5'h14, 16'h0200);
+        write(5'h14, 16'h0055);
+        write(5'h15, 16'd8);
+        write(5'h16, 16'd1);
         write(5'h09, 16'd2);
         write(5'h12, 16'd1);
         write(5'h1F, 16'd1);
