@@ -63,7 +63,9 @@ module model_control_top #(
     logic        wr;
     logic [4:0]  band;
     logic [9:0]  fine;
-    logic [1:0]  prop_str;
+    logic        fine_dither;
+    logic [2:0]  prop_str;
+    logic        gear;
     logic        prop_freeze;
     logic [8:0]  code_r;
     logic [8:0]  code_d;
@@ -77,9 +79,13 @@ module model_control_top #(
     logic        lor;
     logic [15:0] rdata;
 
+    // The fitted ring has the first bank's strengths, so the hold strength
+    // stays at 1 with the calibration off, and the gear takes strength 3.
     parterre_control #(
-        .FCW      (FCW),
-        .DTC_GAIN (DTC_GAIN)
+        .FCW        (FCW),
+        .DTC_GAIN   (DTC_GAIN),
+        .PROP_STR   (3'd1),
+        .CAL_ENABLE (1'b0)
     ) u_control (
         .clk_ref         (clk_ref),
         .div_out         (div_out),
@@ -91,7 +97,9 @@ module model_control_top #(
         .wr              (wr),
         .band            (band),
         .fine            (fine),
+        .fine_dither     (fine_dither),
         .prop_str        (prop_str),
+        .gear            (gear),
         .prop_freeze     (prop_freeze),
         .code_r          (code_r),
         .code_d          (code_d),
@@ -190,14 +198,17 @@ module model_control_top #(
         if (!prop_freeze)
             pair_up = !early;
 
-    function automatic real kp_of(input logic [1:0] strength, input real hertz);
+    function automatic real kp_of(input logic [2:0] strength, input logic gear_on,
+                                  input real hertz);
         real kp;
-        case (strength)
-            2'd0:    kp = KP0;
-            2'd1:    kp = KP1;
-            2'd2:    kp = KP2;
-            default: kp = KP3;
-        endcase
+        if (gear_on)
+            kp = KP3;
+        else
+            case (strength)
+                3'd0:    kp = KP0;
+                3'd1:    kp = KP1;
+                default: kp = KP2;
+            endcase
         return kp * hertz / KP_HZ;
     endfunction
 
@@ -205,8 +216,8 @@ module model_control_top #(
         real mean;
         real kp;
         real step;
-        mean = fast_ps[band] + slope_ps[band] * fine;
-        kp   = kp_of(prop_str, 1.0e12 / mean);
+        mean = fast_ps[band] + slope_ps[band] * (fine + fine_dither);
+        kp   = kp_of(prop_str, gear, 1.0e12 / mean);
         step = 1.0 + kp * (pair_up ? 0.5 : -0.5);
         return step * (1.0 + supply) * (1.0 + wander[period] / T_REF_PS) / mean;
     endfunction
@@ -242,7 +253,7 @@ module model_control_top #(
     int   count_next  = 8;
     bit   expired;
 
-    always @(band, fine, prop_str, pair_up, dco_en, retune) -> retime;
+    always @(band, fine, fine_dither, prop_str, gear, pair_up, dco_en, retune) -> retime;
 
     function automatic real total_cycles();
         return done_cycles + phase + ($realtime - last_time) * frequency;

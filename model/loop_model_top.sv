@@ -35,9 +35,14 @@ module loop_model_top #(
     output logic       dco_clk
 );
 
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic [1:0] prop_str;
+    logic [4:0]  band;
+    logic [9:0]  fine;
+    logic [1:0]  prop_str;
+    logic [9:0]  fine_bank;
+    logic        fine_dither;
+    logic [2:0]  hold_str;
+    logic        gear;
+    logic [10:0] fine_sum;
 
     parterre_logic #(
         .BAND          (BAND),
@@ -46,8 +51,7 @@ module loop_model_top #(
         .DITHER        (DITHER),
         .DTC_GAIN      (DTC_GAIN),
         .FCW           (FCW),
-        .PROP_STR      (PROP_STR),
-        .ACQ_STR       (ACQ_STR),
+        .PROP_STR      ({1'b0, PROP_STR}),
         .ACQ_PERIODS   (ACQ_PERIODS),
         .SHIFT         (SHIFT),
         .PHASE_PRESET  (PHASE_PRESET)
@@ -56,12 +60,21 @@ module loop_model_top #(
         .rst_n    (rst_n),
         .early    (early),
         .band     (band),
-        .fine     (fine),
-        .prop_str (prop_str),
-        .code_r   (code_r),
-        .code_d   (code_d),
-        .mod      (mod)
+        .fine        (fine_bank),
+        .fine_dither (fine_dither),
+        .prop_str    (hold_str),
+        .gear        (gear),
+        .code_r      (code_r),
+        .code_d      (code_d),
+        .mod         (mod)
     );
+
+    // The fitted ring has one fine bank and the first bank's strengths, so
+    // the dither cell is folded into the fine code and the gear into
+    // strength ACQ_STR, as the logic drove them before.
+    assign fine_sum = {1'b0, fine_bank} + {10'd0, fine_dither};
+    assign fine     = fine_sum[10] ? 10'd1023 : fine_sum[9:0];
+    assign prop_str = gear ? ACQ_STR : hold_str[1:0];
 
     dco_divider #(
         .T_FAST_PS (T_FAST_PS),

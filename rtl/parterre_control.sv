@@ -14,6 +14,7 @@ module parterre_control #(
     parameter logic [3:0]  ACQ_SHIFT    = 4'd4,
     parameter logic [3:0]  DRIFT_SHIFT  = 4'd4,
     parameter logic [7:0]  CAL_TARGET   = 8'd34,
+    parameter bit          CAL_ENABLE   = 1'b1,
     parameter int          CAL_WINDOW_LOG = 13,
     parameter logic [7:0]  CAL_HYSTERESIS = 8'd8,
     parameter logic [3:0]  LMS_SHIFT    = 4'd2,
@@ -104,6 +105,7 @@ module parterre_control #(
         .ACQ_SHIFT   (ACQ_SHIFT),
         .DRIFT_SHIFT (DRIFT_SHIFT),
         .CAL_TARGET  (CAL_TARGET),
+        .CAL_ENABLE  (CAL_ENABLE),
         .LMS_SHIFT   (LMS_SHIFT),
         .ACQ_PERIODS (ACQ_PERIODS),
         .BAND_STEP   (BAND_STEP)

@@ -14,6 +14,7 @@ module registers #(
     parameter logic [3:0]  ACQ_SHIFT   = 4'd4,
     parameter logic [3:0]  DRIFT_SHIFT = 4'd4,
     parameter logic [7:0]  CAL_TARGET  = 8'd34,
+    parameter bit          CAL_ENABLE  = 1'b1,
     parameter logic [3:0]  LMS_SHIFT   = 4'd2,
     parameter logic [11:0] ACQ_PERIODS = 12'd64,
     parameter logic [9:0]  BAND_STEP   = 10'd768
@@ -145,7 +146,7 @@ module registers #(
             acq_shift      <= ACQ_SHIFT;
             drift_shift    <= DRIFT_SHIFT;
             cal_target     <= CAL_TARGET;
-            cal_enable     <= 1'b1;
+            cal_enable     <= CAL_ENABLE;
             lms_shift      <= LMS_SHIFT;
             lms_enable     <= 1'b1;
             acq_periods    <= ACQ_PERIODS;
