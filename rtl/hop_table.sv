@@ -36,10 +36,10 @@ module hop_table #(
     localparam logic [2:0] FIELD_FCW_LOW  = 3'd4;
     localparam logic [2:0] FIELD_STRENGTH = 3'd5;
 
-    logic [4:0]  stored_band [0:7];
-    logic [9:0]  stored_fine [0:7];
-    logic [15:0] stored_gain [0:7];
-    logic [20:0] stored_fcw  [0:7];
+    logic [4:0]  stored_band     [0:7];
+    logic [9:0]  stored_fine     [0:7];
+    logic [15:0] stored_gain     [0:7];
+    logic [20:0] stored_fcw      [0:7];
     logic [2:0]  stored_strength [0:7];
     logic        current_valid;
 
@@ -114,10 +114,10 @@ module hop_table #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int slot = 0; slot < 8; slot++) begin
-                stored_band[slot] <= 5'd16;
-                stored_fine[slot] <= 10'd512;
-                stored_gain[slot] <= 16'd21288;
-                stored_fcw[slot]  <= 21'h0FFC00;
+                stored_band[slot]     <= 5'd16;
+                stored_fine[slot]     <= 10'd512;
+                stored_gain[slot]     <= 16'd21288;
+                stored_fcw[slot]      <= 21'h0FFC00;
                 stored_strength[slot] <= STRENGTH_PRESET;
             end
             current_valid <= 1'b0;

@@ -5,27 +5,27 @@
 `timescale 1ps/1fs
 
 module parterre_control #(
-    parameter logic [20:0] FCW          = 21'h0FFC00,
-    parameter logic [15:0] DTC_GAIN     = 16'd21288,
-    parameter logic [15:0] GAIN_MIN     = 16'd6400,
-    parameter logic [15:0] GAIN_MAX     = 16'd65408,
-    parameter logic [2:0]  PROP_STR     = 3'd3,
-    parameter logic [3:0]  SHIFT        = 4'd7,
-    parameter logic [3:0]  ACQ_SHIFT    = 4'd4,
-    parameter logic [3:0]  DRIFT_SHIFT  = 4'd4,
-    parameter logic [7:0]  CAL_TARGET   = 8'd34,
-    parameter bit          CAL_ENABLE   = 1'b1,
+    parameter logic [20:0] FCW            = 21'h0FFC00,
+    parameter logic [15:0] DTC_GAIN       = 16'd21288,
+    parameter logic [15:0] GAIN_MIN       = 16'd6400,
+    parameter logic [15:0] GAIN_MAX       = 16'd65408,
+    parameter logic [2:0]  PROP_STR       = 3'd3,
+    parameter logic [3:0]  SHIFT          = 4'd7,
+    parameter logic [3:0]  ACQ_SHIFT      = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT    = 4'd4,
+    parameter logic [7:0]  CAL_TARGET     = 8'd34,
+    parameter bit          CAL_ENABLE     = 1'b1,
     parameter int          CAL_WINDOW_LOG = 13,
     parameter logic [7:0]  CAL_HYSTERESIS = 8'd8,
-    parameter logic [3:0]  LMS_SHIFT    = 4'd2,
-    parameter logic [11:0] ACQ_PERIODS  = 12'd64,
-    parameter logic [9:0]  BAND_STEP    = 10'd768,
-    parameter int          BIAS_PERIODS  = 500,
-    parameter int          CLOSE_PERIODS = 4096,
-    parameter int          CAL_PERIODS   = 4096,
-    parameter int          ACQ_TIMEOUT   = 4096,
-    parameter logic [15:0] PHASE_PRESET = 16'd0,
-    parameter int          MOD_LEAD     = 2
+    parameter logic [3:0]  LMS_SHIFT      = 4'd2,
+    parameter logic [11:0] ACQ_PERIODS    = 12'd64,
+    parameter logic [9:0]  BAND_STEP      = 10'd768,
+    parameter int          BIAS_PERIODS   = 500,
+    parameter int          CLOSE_PERIODS  = 4096,
+    parameter int          CAL_PERIODS    = 4096,
+    parameter int          ACQ_TIMEOUT    = 4096,
+    parameter logic [15:0] PHASE_PRESET   = 16'd0,
+    parameter int          MOD_LEAD       = 2
 ) (
     input  logic        clk_ref,
     input  logic        div_out,
@@ -269,25 +269,25 @@ module parterre_control #(
     hop_table #(
         .STRENGTH_PRESET (PROP_STR)
     ) u_hop_table (
-        .clk         (clk_ref),
-        .rst_n       (rst_n),
-        .write       (table_write),
-        .write_slot  (table_slot),
-        .write_field (table_field),
-        .write_data  (table_data),
-        .hop         (hop_request),
-        .hop_slot    (hop_slot),
-        .band        (band_now),
-        .level       (level),
-        .band_step   (band_step),
-        .start       (hop_start),
-        .hop_band    (hop_band),
-        .hop_level   (hop_level),
-        .hop_gain    (hop_gain),
-        .hop_fcw     (hop_fcw),
+        .clk          (clk_ref),
+        .rst_n        (rst_n),
+        .write        (table_write),
+        .write_slot   (table_slot),
+        .write_field  (table_field),
+        .write_data   (table_data),
+        .hop          (hop_request),
+        .hop_slot     (hop_slot),
+        .band         (band_now),
+        .level        (level),
+        .band_step    (band_step),
+        .start        (hop_start),
+        .hop_band     (hop_band),
+        .hop_level    (hop_level),
+        .hop_gain     (hop_gain),
+        .hop_fcw      (hop_fcw),
         .hop_strength (hop_strength),
-        .current     (),
-        .busy        (hop_busy)
+        .current      (),
+        .busy         (hop_busy)
     );
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -444,10 +444,9 @@ module parterre_control #(
     // ------------------------------------------------------------------------
     // Drift gear and loop-gain calibration
     // ------------------------------------------------------------------------
-    // While running, sustained drift (section on the lock detector's drift
-    // flag) drops the integrator to DRIFT_SHIFT, which follows a 5 % supply
-    // ramp over 100 us in every band. The hold shift returns when the
-    // decisions stop being one-sided.
+    // While running, the lock detector's drift flag drops the integrator to
+    // DRIFT_SHIFT, fast enough for a 5 % supply ramp over 100 us in every
+    // band. The hold shift returns when the flag drops.
     logic [3:0] integral_shift;
 
     assign drift_gear = track && drift;

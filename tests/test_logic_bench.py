@@ -60,4 +60,5 @@ def test_every_case_is_run_and_cal_fail_cases_are_among_them():
     assert len(set(logic_bench.CASES)) == len(logic_bench.CASES)
     assert set(logic_bench.CAL_FAIL_CASES) <= set(logic_bench.CASES)
     assert {"cold_start", "hops", "reference_loss", "dco_offset", "supply_ramp",
+            "supply_ramp_low", "gain_cal_w03", "gain_cal_w06", "gain_cal_frozen",
             "registers"} <= set(logic_bench.CASES)

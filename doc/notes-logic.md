@@ -4,7 +4,9 @@
 
 The logic of the clock generator is SystemVerilog in rtl/, one module a file. It runs on clk_ref (the buffered 250 MHz reference) with an active-low asynchronous reset rst_n. The arithmetic is registered on the rising edge, and one output register bank launches every code, the modulus and the controls on the falling edge, so no code moves while a DTC converts an edge. Only the reference watchdog and the div_out count run on div_out.
 
-Two tops share the loop core. parterre_logic holds the accumulator, the DTC control and the integral path with its codes as parameters, and is the logic that the transistor lock bench runs through d_cosim (section 2). parterre_control holds the same datapath with the codes programmable by registers and the hop table, and adds the sequencer, band search, LMS calibration, lock detection, reference watchdog, hop table and band tracking (section 6).
+Two tops share the loop core. parterre_logic holds the accumulator, the DTC control and the integral path with its codes as parameters, and is the logic that the transistor lock bench runs through d_cosim (section 2). parterre_control holds the same datapath with the codes programmable by registers and the hop table, and adds the sequencer, band search, LMS calibration, loop-gain calibration, lock detection, reference watchdog, hop table and band tracking (section 6).
+
+The ring that both tops drive has a proportional step Kp that is the same fraction of its load in every band, a 3-bit hold strength (prop_str, about 1.25 a step, 7 the strongest), an acquisition gear with a load of its own (gear), a 10-bit binary fine bank and a unit cell of one fine LSB beside it (fine_dither). The integrator's integer part drives the bank, and its first-order delta-sigma bit drives the unit cell, so the bank's code changes only when the integer part does and the dither never crosses a carry of the bank.
 
 The following table lists the modules.
 
@@ -12,9 +14,10 @@ The following table lists the modules.
 |---|---|---|
 | fcw_accumulator | rtl/fcw_accumulator.sv | 16-bit phase accumulator, modulus = integer + carry, residue aligned by MOD_LEAD |
 | dtc_control | rtl/dtc_control.sv | centred map x = (511 - g)/2 + g·e, code_d = x, code_r = 511 - x |
-| loop_integrator | rtl/loop_integrator.sv | 20-bit level, 2^-shift fine LSB a decision, first-order delta-sigma dither, hold and load |
+| loop_integrator | rtl/loop_integrator.sv | 20-bit level, 2^-shift fine LSB a decision, integer part to the bank, first-order delta-sigma bit to the dither cell, hold and load |
 | lms_gain | rtl/lms_gain.sv | sign-sign LMS of the gain word on the decision against sign(e - 1/2) of the decided edge, cal_fail |
-| lock_detector | rtl/lock_detector.sv | Gray count of div_out sampled on the falling clk_ref edge, count difference, slips, decision balance, lock |
+| lock_detector | rtl/lock_detector.sv | Gray count of div_out sampled on the falling clk_ref edge, count difference, slips, decision balance, lock, drift flag |
+| gain_cal | rtl/gain_cal.sv | hold strength from the lag-one correlation of the decisions |
 | ref_watchdog | rtl/ref_watchdog.sv | loss-of-reference flag on div_out |
 | band_search | rtl/band_search.sv | binary band search at modulus 8, frequency acquisition and slip steps on the fine code |
 | band_tracking | rtl/band_tracking.sv | band steps with a shift of the fine code while locked |
@@ -26,7 +29,11 @@ The following table lists the modules.
 
 ## 2. Loop core
 
-parterre_logic keeps the ports, parameters and behaviour that the transistor lock run was made with. The shared modules gained ports for parterre_control (hold, load and level_now on loop_integrator) and a parameter (MODULUS_PRESET on fcw_accumulator, the modulus after reset, which parterre_logic sets to FCW[20:16]), and parterre_logic ties the new inputs off. Its outputs were compared edge by edge with those of the previous files over 30000 reference periods of pseudo-random decisions with a reset in the middle, at the lock bench's presets and at the defaults, and they agree bit for bit.
+parterre_logic keeps the behaviour that the transistor lock run was made with, on the ports of the new ring. The shared modules gained ports for parterre_control (hold, load and level_now on loop_integrator) and a parameter (MODULUS_PRESET on fcw_accumulator, the modulus after reset, which parterre_logic sets to FCW[20:16]), and parterre_logic ties the new inputs off.
+
+Against the previous ports, prop_str has 3 bits, fine carries the integer part alone, and fine_dither and gear are new. ACQ_STR is gone, because the gear is its own output, and prop_str holds PROP_STR throughout, also while gear is high. The ring must therefore take the gear's load alone while gear is high. The sum fine + fine_dither equals the fine code of the previous files in every period (the old code saturated at 1023, which the sum never needs), and tb_parterre_loop gives the same figures with both. The model tops in model/ fold the new outputs back into the fitted ring's ports (fine + fine_dither on its fine code, ACQ_STR while gear is high), and loop_model_top gave the same code_r, code_d, mod, fine, prop_str and div_out as before over 3000 periods of pseudo-random decisions with the gear for the first 50.
+
+spice/logic_io.sp still carries the 40 outputs of the previous ports, so its d_cosim vector no longer matches parterre_logic, and tests/test_cosim.py (test_logic_io_reset_values) fails until the three new outputs and the third prop_str bit are added there in port order.
 
 The ports of parterre_logic are listed below. Buses are MSB first, and every output is defined from the assertion of rst_n onward.
 
@@ -36,8 +43,10 @@ The ports of parterre_logic are listed below. Buses are MSB first, and every out
 | rst_n | in | 1 | | asynchronous reset, active low |
 | early | in | 1 | | BBPD decision, sampled on the rising edge |
 | band | out | 5 | BAND | DCO band code |
-| fine | out | 10 | FINE_PRESET | DCO fine code, raised by early = 1 |
-| prop_str | out | 2 | ACQ_STR or PROP_STR | proportional strength |
+| fine | out | 10 | FINE_PRESET | fine bank code, the integrator's integer part, raised by early = 1 |
+| fine_dither | out | 1 | 0 | delta-sigma bit of the integrator's fraction, to the one-LSB unit cell |
+| prop_str | out | 3 | PROP_STR | hold strength |
+| gear | out | 1 | ACQ_PERIODS > 0 | acquisition gear on |
 | code_r | out | 9 | 256 | reference DTC code |
 | code_d | out | 9 | 255 | divider DTC code |
 | mod | out | 5 | FCW[20:16] | divider modulus |
@@ -52,8 +61,7 @@ The presets are parameters, which cosim.py overrides with `iverilog -P`. They ar
 | DITHER | 1 | 1 | delta-sigma dither of the fine code |
 | DTC_GAIN | 16 | 22879 | g in DTC codes a DCO period, 7 fraction bits |
 | FCW | 21 | 0x0FFC00 | frequency word, 5 integer and 16 fraction bits (15 + 63/64) |
-| PROP_STR | 2 | 2 | proportional strength after the gear |
-| ACQ_STR | 2 | 3 | proportional strength in the acquisition gear |
+| PROP_STR | 3 | 3 | hold strength |
 | ACQ_PERIODS | int | 0 | reference periods in the acquisition gear after reset |
 | ACQ_SHIFT | 4 | 7 | integrator shift in the acquisition gear |
 | SHIFT | 4 | 7 | each decision moves the fine level by 2^-SHIFT LSB (0 to 10) |
@@ -152,7 +160,7 @@ from parterre import cosim
 model = cosim.compile_logic({"FCW": cosim.fcw_word(15, 64512), "DTC_GAIN": 22879}, run_dir)
 ```
 
-spice/logic_io.sp holds the d_cosim instance, an adc_bridge on clk_ref, rst_n and early (threshold vdd/2 against ground, 1 ps delays), and on each of the 40 outputs a dac_bridge (10 ps edges, inverted levels) into an INVx1_ASAP7_75t_L, whose output is the port. A deck includes the kit cells, the generated model file and then logic_io.
+spice/logic_io.sp holds the d_cosim instance of the previous ports (section 2), an adc_bridge on clk_ref, rst_n and early (threshold vdd/2 against ground, 1 ps delays), and on each of the 40 outputs a dac_bridge (10 ps edges, inverted levels) into an INVx1_ASAP7_75t_L, whose output is the port. A deck includes the kit cells, the generated model file and then logic_io.
 
 ```
 .include build/kit_cells.sp
@@ -183,7 +191,7 @@ At this rate a 20 ns slice of the logic alone costs about an hour, so the 20 ns 
 
 ## 6. Control top
 
-parterre_control runs the whole start-up and the locked loop. Every parameter has a default, so the module compiles alone with `iverilog -g2012` and with yosys (read_slang). Its ports are fixed and are listed below. The behavioural loop model drives this module through ngspice d_cosim, so they must not change.
+parterre_control runs the whole start-up and the locked loop. Every parameter has a default, so the module compiles alone with `iverilog -g2012` and with yosys (read_slang). Its ports are listed below. Against the previous ports, prop_str has 3 bits, fine carries the integer part alone, and fine_dither and gear are new.
 
 | Port | Direction | Width | Reset value | Meaning |
 |---|---|---|---|---|
@@ -196,8 +204,10 @@ parterre_control runs the whole start-up and the locked loop. Every parameter ha
 | wdata | in | 16 | | register write data |
 | wr | in | 1 | | register write strobe, taken on the rising clk_ref edge |
 | band | out | 5 | 16 | DCO band code |
-| fine | out | 10 | 512 | DCO fine code, raised by early = 1 |
-| prop_str | out | 2 | ACQ_STR | proportional strength |
+| fine | out | 10 | 512 | fine bank code, the integrator's integer part, raised by early = 1 |
+| fine_dither | out | 1 | 0 | delta-sigma bit of the integrator's fraction, to the one-LSB unit cell |
+| prop_str | out | 3 | PROP_STR | hold strength, from the loop-gain calibration (section 14) |
+| gear | out | 1 | 0 | acquisition gear on; prop_str keeps the hold strength meanwhile |
 | prop_freeze | out | 1 | 1 | holds the proportional pair at its last state |
 | code_r | out | 9 | 256 | reference DTC code |
 | code_d | out | 9 | 255 | divider DTC code |
@@ -220,8 +230,12 @@ The parameters are listed below. The register defaults are the reset values of t
 | FCW | 21 | 0x0FFC00 | frequency word after reset (15 + 63/64) |
 | DTC_GAIN | 16 | 21288 | gain word after reset, the dtc bench's figure at 3.996 GHz at tt |
 | GAIN_MIN, GAIN_MAX | 16 | 6400, 65408 | range of the gain word (50 and 511 codes a DCO period) |
-| PROP_STR, ACQ_STR | 2 | 1, 3 | hold and acquisition strengths |
-| SHIFT, ACQ_SHIFT | 4 | 7, 4 | hold and acquisition integrator shifts |
+| PROP_STR | 3 | 3 | hold strength after reset, and of every table setting |
+| SHIFT, ACQ_SHIFT, DRIFT_SHIFT | 4 | 7, 4, 4 | hold, acquisition and drift gear integrator shifts |
+| CAL_TARGET | 8 | 34 | target of the decisions' lag-one correlation, in 1/256 |
+| CAL_ENABLE | 1 | 1 | loop-gain calibration on after reset |
+| CAL_WINDOW_LOG | int | 13 | calibration window of 2^13 = 8192 periods |
+| CAL_HYSTERESIS | 8 | 8 | half width of the calibration's dead band, in 1/256 |
 | LMS_SHIFT | 4 | 2 | LMS step of 2^LMS_SHIFT gain words a decision |
 | ACQ_PERIODS | 12 | 64 | least periods in the acquisition gear after closure or a hop |
 | BAND_STEP | 10 | 768 | one band step in fine LSBs (25 % overlap) |
@@ -232,7 +246,7 @@ The parameters are listed below. The register defaults are the reset values of t
 | PHASE_PRESET | 16 | 0 | accumulator phase after reset |
 | MOD_LEAD | int | 2 | as in the loop core |
 
-A synthesis with yosys (`synth -top parterre_control`) gives about 8500 generic cells, of which about 1200 are flops. Every register resets to a constant, so no asynchronous-load flop is left for the flow.
+A synthesis with yosys (`synth -top parterre_control`) gives 8972 generic cells, of which 1322 are flops. Every register resets to a constant, so no asynchronous-load flop is left for the flow.
 
 ## 7. Registers
 
@@ -244,8 +258,8 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x01 | FCW_INTEGER | [4:0] | 8 to 15 | FCW[20:16] |
 | 0x02 | FCW_FRACTION | [15:0] | any | FCW[15:0] |
 | 0x03 | GAIN | [15:0], loads the LMS gain | GAIN_MIN to GAIN_MAX | DTC_GAIN |
-| 0x04 | STRENGTH | [1:0] hold, [3:2] acquisition | 0 to 15 | ACQ_STR, PROP_STR |
-| 0x05 | SHIFT | [3:0] hold, [7:4] acquisition | each 0 to 10 | ACQ_SHIFT, SHIFT |
+| 0x04 | STRENGTH | [2:0] hold strength, loads the calibration | 0 to 7 | PROP_STR |
+| 0x05 | SHIFT | [3:0] hold, [7:4] acquisition, [11:8] drift gear | each 0 to 10 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT |
 | 0x06 | LMS | [3:0] step shift, [4] enable | step 0 to 12 | 1, LMS_SHIFT |
 | 0x07 | ACQ_PERIODS | [11:0] | 1 to 4095 | ACQ_PERIODS |
 | 0x08 | BAND_STEP | [9:0] | 256 to 1023 | BAND_STEP |
@@ -260,12 +274,15 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x11 | GAIN_NOW (read only) | LMS gain word | | |
 | 0x12 | CODES_NOW (read only) | [14:10] band, [9:0] fine | | |
 | 0x13 | COUNT (read only) | [9:0] count difference | | |
+| 0x14 | CAL | [7:0] target of the lag-one correlation in 1/256, [8] enable | 0 to 0x1FF | CAL_ENABLE, CAL_TARGET |
+| 0x15 | TABLE_STRENGTH | hold strength of the setting that TABLE_SLOT addresses | 0 to 7 | PROP_STR |
+| 0x16 | STRENGTH_NOW (read only) | [2:0] hold strength, [3] gear, [4] drift gear | | |
 
 A write to FCW_INTEGER or FCW_FRACTION takes effect at once and is meant for start-up. A frequency change while running goes through the hop table (section 12).
 
 ## 8. Sequencer
 
-The sequencer starts at the release of rst_n. The states are listed below in the order of a cold start, with the time each took in the five cold starts of section 15.
+The sequencer starts at the release of rst_n. The states are listed below in the order of a cold start, with the time each took in the five cold starts of section 16.
 
 | State | Code | Outputs | Leaves when | Cold start |
 |---|---|---|---|---|
@@ -283,7 +300,7 @@ The sequencer starts at the release of rst_n. The states are listed below in the
 
 The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition ends in FAIL after ACQ_TIMEOUT periods (4096, 16.4 us), so a ring that cannot reach its target (the dco_offset case) leaves a state that the status register reads. cal_fail stays low there, because it reports the LMS alone. A closed loop that slips stays in CLOSE and keeps stepping its fine code, because a supply or temperature ramp can outrun the drift gear for a while; a timeout there sent the loop model at ff_cold to FAIL during its supply ramp, which only a reset leaves.
 
-The acquisition gear (ACQ_STR and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/95 of its proportional step.
+The acquisition gear (the gear output and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/92 of the 800 ppm step that the logic bench gives the gear's load.
 
 ## 9. Band search, frequency acquisition and slips
 
@@ -297,7 +314,7 @@ Three details keep the steps right. The slip after a step only starts the next i
 
 A 10-bit binary and Gray count of div_out runs on div_out. The Gray count is sampled on the falling clk_ref edge through two flops and converted back, so a sample taken during a change is off by at most one count, and a locked divider edge, which lies near the rising edge, is half a period from the sample. A reference count on the same falling edge gives the count difference, and any change of it is a slip (slip_up with div_out ahead, slip_down behind).
 
-The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and balanced decisions, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A window with more than 48 of its 64 decisions one way sets one_sided, which drives the drift gear (section 13). The fine code's motion is not used.
+The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and two steady windows in a row, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A steady window sums within ±24 (LOCK_LIMIT) and changes sign at least 8 times. The bound of ±8 that ends the gear is too tight in the hold gear, where the ring's own wander spreads a window's sum by 11.5 decisions rms at a loop gain of 0.1 and 0.3 ps of wander, and by 15.3 at 0.6 ps (runs gain_cal_w03 and gain_cal_w06 of section 16.2, converged windows). The drift flag of section 13 is counted on windows of its own. The fine code's motion is not used.
 
 ## 11. Reference watchdog
 
@@ -305,7 +322,7 @@ The watchdog runs on div_out, which keeps running on the held ring when the refe
 
 ## 12. Hop table
 
-The table holds band, fine code, gain word and frequency word for 8 settings, written through the TABLE registers. A write to HOP starts a hop from RUN. The drift of the current setting since its storage, the move of the running band and fine code from its stored codes in fine LSBs across band steps, is taken at the request. Supply and temperature move every band by about the same share of its frequency, and the ring's load in fine LSBs goes as one over the frequency, so the drift is scaled by the ratio of the two frequency words (a restoring division of 21 periods) and added to the new setting's fine code, stepping the band if the sum leaves the fine range.
+The table holds band, fine code, gain word, frequency word and hold strength for 8 settings, written through the TABLE registers. A write to HOP starts a hop from RUN. The drift of the current setting since its storage, the move of the running band and fine code from its stored codes in fine LSBs across band steps, is taken at the request. Supply and temperature move every band by about the same share of its frequency, and the ring's load in fine LSBs goes as one over the frequency, so the drift is scaled by the ratio of the two frequency words (a restoring division of 21 periods) and added to the new setting's fine code, stepping the band if the sum leaves the fine range.
 
 The recalled codes are applied in the divider cycle that takes the new modulus. The pipeline is listed below, counted from the rising edge F at which the new word reaches the accumulator.
 
@@ -316,7 +333,7 @@ The recalled codes are applied in the divider cycle that takes the new modulus. 
 | F+2 | that modulus registered as the mean of the old and new moduli |
 | F+2.5 | mean modulus launched, captured by the divider at F+3, sets the cycle from F+4 to F+5 |
 | F+3 | gain word loaded into the LMS, so the codes that serve F+5 use it |
-| F+4 | integrator loaded with the new fine code, band registered |
+| F+4 | integrator loaded with the new fine code, band registered, hold strength loaded from the setting |
 | F+4.5 | band and fine code launched, inside the cycle from F+4 to F+5 |
 
 The codes can only move on a falling edge, so the cycle from F+4 to F+5 runs its first half at the old frequency. That cycle therefore takes the mean of the old and new moduli, which leaves at most about one DCO period of phase for the acquisition gear to pull in.
@@ -325,27 +342,76 @@ The codes can only move on a falling edge, so the cycle from F+4 to F+5 runs its
 
 While running, a fine code above 960 steps the band up (more capacitance) and lowers the fine level by BAND_STEP LSBs, and a code below 64 does the opposite. The band and the level are loaded on the same edge, with the fraction kept, so the band and the fine code launch on the same falling edge. After a step the tracker waits 16 periods.
 
-A 5 % supply ramp over 100 us moves the ring by about 3.3 ppm a reference period, and at the hold shift 7 the integrator moves at most 1.06 ppm a period in band 5. While running, a window of one-sided decisions (section 10) therefore lowers the integrator shift by 2 for the next window (4.2 ppm a decision), and balanced decisions return the hold shift, whose integral step stays under 1/64 of the proportional step. Without this drift gear the ramp case lost lock at shifts 6 and 7 (56 and 67 slips), and held it at shift 5.
+A 5 % supply ramp over 100 us moves the ring by about 3.3 ppm a reference period. At the hold shift 7 the integrator moves at most 1.06 ppm a period in band 5 (139 ppm LSB) and 0.55 ppm in the 2 GHz band (71 ppm LSB). While running, the drift flag of the lock detector therefore drops the integrator to DRIFT_SHIFT (4), which moves 8.7 and 4.4 ppm a decision in those bands, and the hold shift returns when the flag drops.
 
-## 14. LMS calibration
+The flag is armed only by sustained drift. Runs of decisions one way are the loop's normal state under its own wander, and the previous rule, a single window with more than 48 of 64 decisions one way, armed the gear in 27 % to 72 % of windows in the design review's sketch (R24). The flag counts windows of 32 decisions. It rises after 4 windows in a row (128 periods) that each sum to 28 or more the same way, that is at least 30 of 32 decisions one way. It stays up while the decisions run either way, and drops at the first window that sums within ±8 and changes sign at least 4 times. The rule is listed below.
 
-The LMS correlates each decision with sign(e - 1/2) of the residue applied to the decided edge, which is bit 15 of the residue that dtc_control takes at edge k-1. The codes made from it serve edge k, and the logic samples the decision of edge k at edge k+1, so the sign is held back by two cycles. With the centred map the pair's differential delay is s·g·(e - 1/2), and a gain word below its value leaves the divider edge early for e > 1/2 and late for e < 1/2. Agreement of the decision (early = 1) with e ≥ 1/2 therefore raises the word by 2^LMS_SHIFT, and disagreement lowers it. A step past GAIN_MIN or GAIN_MAX sets cal_fail, which holds the word, and the sequencer goes to FAIL. Loading a word (the GAIN register or a hop) clears cal_fail. An integer word leaves the residue constant, so its decisions carry nothing of the gain, and the LMS holds while the fraction is 0. In the first half of calibration the step is four times larger, so that a word as far off as either failing case of section 15 reaches its limit within calibration.
+| Item | Value |
+|---|---|
+| Window | 32 decisions |
+| Arming | 4 windows in a row, each summing to 28 or more, all the same sign |
+| Holding | every window that sums beyond ±8 or changes sign fewer than 4 times |
+| Dropping | a window within ±8 with at least 4 changes of sign |
+| Integrator shift while armed | DRIFT_SHIFT, 4 after reset |
 
-## 15. Logic bench
+The flag must stay up through the overshoot. Once armed, the integrator takes out the frequency error that built up before arming, and the phase error then crosses zero with the frequency error of the other sign. A flag that dropped at that reversal left the overshoot to the hold shift, whose integral step cannot stop it, and the swing grew from one arming to the next (section 17, failure 22). With the flag held, the loop is a bang-bang second-order loop whose frequency swing falls by Kp at each crossing, so it settles into following the ramp. While it follows, the decisions average about 0.8 one way at 8 + 1/64 and about 0.45 in band 5, which keeps the flag up.
 
-### 15.1 Model
+Without drift, the flag never rose in the 2 × 120 000 periods of RUN of the calibration cases at 0.3 and 0.6 ps of wander (section 16.2). In the ramp case at 15 + 63/64 it rose 156 periods after the ramp started. The error peaks at 199 ps there and at 425 ps at 8 + 1/64, against the half reference period (2 ns) at which the count difference moves.
+
+## 14. Loop-gain calibration
+
+gain_cal sets the hold strength from the decisions' own statistics. For a linearised loop with e(k+1) = (1 - a)·e(k) + w, the lag-one correlation of the error is 1 - a, and that of the decisions is (2/π)·asin(1 - a), about 0.71 at a = 0.1. A white floor σ0 at the detector (its noise, the pair's INL residue and the limit cycle) lowers it. With the wander σw a period and the detector's gain taken on the whole error, the loop error holds σL² = (σw² + a²σ0²)/(a(2 - a)), and the decisions' correlation is
+
+    ρ = (2/π)·asin(((1 - a)·σL² - a·σ0²)/(σL² + σ0²))
+
+which falls monotonically as a grows. A correlation above the target therefore means too little loop gain, and the strength goes up.
+
+The logic counts agreements of successive decisions over a window of 2^CAL_WINDOW_LOG = 8192 periods (32.8 us). With A agreements in W pairs the correlation is (2A - W)/W. At the end of each window the strength steps up by one code if the correlation exceeds the target by more than the hysteresis, and down by one if it falls short by more than the hysteresis, and it saturates at 0 and 7. The target and the hysteresis are in units of 1/256, so the comparisons are 512·A against 256·W + (target ± 8)·W, with no division. The hysteresis of ±8/256 (±0.031) is about three times the spread of the correlation over one window (0.011 at W = 8192), and about one code's change of the correlation at 0.3 ps of wander, so the strength does not hunt.
+
+The calibration runs only in LOCK and RUN, after the LMS has taken out the gain error, whose residue pattern would otherwise dominate the correlation. It is frozen in the acquisition gear (CLOSE and HOP), through a hop's load, in the drift gear, while lor is set and through the following HOLD and CLOSE, and while the CAL register's enable is 0. Whenever it is frozen or loaded, the window restarts and the first decision after it only primes the product, so no window mixes decisions from either side of an event. A write to STRENGTH loads the written strength, and a hop loads the stored strength of its setting (TABLE_STRENGTH) in the same cycle as the band and fine code. After reset the strength is PROP_STR.
+
+The target is a register because the floor moves the correlation that a given loop gain gives. The following table gives the correlation of the formula at a = 0.1 for the logic bench's detector floor of 1.1 ps and its two wanders, the target that was set from it, and what the bench measured at the strength where the calibration settled (behavioural model in Icarus, run3).
+
+| Wander a period (ps) | ρ at a = 0.1, formula | CAL target | Settled strength | ρ measured | a measured |
+|---|---|---|---|---|---|
+| 0.3 | 0.133 | 34 (0.133) | 3 | 0.115 to 0.135 | 0.099 |
+| 0.6 | 0.347 | 89 (0.348) | 5 | 0.344 to 0.347 | 0.118 to 0.119 |
+
+The measured a is K·β with K = √(2/π)/√(σe² + 1.1²), σe the rms phase error at the detector over the last window and β = Kp·T_ref/2. The target must therefore be set from the noise budget of the corner and setting, with σw and σ0 in the formula above. The default of 34 is the value for 0.3 ps of wander and a floor of 1.1 ps. The calibration moves the proportional step and leaves the integrator shift as it is, so the integral ratio changes by 1.25 a code, about 1.6 for the two codes by which the calibration moved from PROP_STR in the bench.
+
+The following table gives the correlation and the loop gain at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run3).
+
+| Strength | Kp (ppm) | ρ, 0.3 ps | a, 0.3 ps | ρ, 0.6 ps | a, 0.6 ps |
+|---|---|---|---|---|---|
+| 0 | 45.0 | 0.276 | 0.046 | 0.673 | 0.021 |
+| 1 | 56.3 | 0.221 | 0.061 | 0.572 | 0.034 |
+| 2 | 70.3 | 0.183 | 0.077 | 0.548 | 0.042 |
+| 3 | 87.9 | 0.142 | 0.099 | 0.480 | 0.063 |
+| 4 | 109.9 | 0.105 | 0.126 | 0.424 | 0.080 |
+| 5 | 137.3 | 0.038 | 0.163 | 0.332 | 0.123 |
+| 6 | 171.7 | 0.014 | 0.202 | 0.265 | 0.161 |
+| 7 | 214.6 | -0.019 | 0.256 | 0.173 | 0.218 |
+
+## 15. LMS calibration
+
+The LMS correlates each decision with sign(e - 1/2) of the residue applied to the decided edge, which is bit 15 of the residue that dtc_control takes at edge k-1. The codes made from it serve edge k, and the logic samples the decision of edge k at edge k+1, so the sign is held back by two cycles. With the centred map the pair's differential delay is s·g·(e - 1/2), and a gain word below its value leaves the divider edge early for e > 1/2 and late for e < 1/2. Agreement of the decision (early = 1) with e ≥ 1/2 therefore raises the word by 2^LMS_SHIFT, and disagreement lowers it. A step past GAIN_MIN or GAIN_MAX sets cal_fail, which holds the word, and the sequencer goes to FAIL. Loading a word (the GAIN register or a hop) clears cal_fail. An integer word leaves the residue constant, so its decisions carry nothing of the gain, and the LMS holds while the fraction is 0. In the first half of calibration the step is four times larger, so that a word as far off as either failing case of section 16 reaches its limit within calibration.
+
+## 16. Logic bench
+
+### 16.1 Model
 
 benches/logic_bench.py is a command bench with no corners. It runs two testbenches in Icarus: rtl/tb/tb_parterre_loop.sv around the loop core (section 4, its default case) and rtl/tb/tb_parterre_control.sv around parterre_control, one vvp run a case. The second closes every loop around rtl/tb/analog_model.sv, whose design values are those of the dco, dtc and lock benches at tt. They are listed below.
 
 | Block | Model |
 |---|---|
-| Ring DCO | f = 9.27 GHz · (1 + 1.65·dv) / (1 + 0.25251·band + 3.29e-4·fine), band 5 from 4.10 to 3.57 GHz, fine LSB 139 ppm at 3.996 GHz |
+| Ring DCO | f = 9.27 GHz · (1 + 1.65·dv) / (1 + 0.25251·band + 3.29e-4·(fine + fine_dither)), band 5 from 4.10 to 3.57 GHz, fine LSB 139 ppm at 3.996 GHz |
+| Wander | white, a Gaussian phase step of 0.3 ps rms each reference period (0.6 ps in the _w06 cases), seed 6789 |
 | Bands | one band step is 767.5 fine LSBs (the logic assumes 768), 25 % overlap |
 | Supply | dv is the relative supply change, so 5 % moves the ring by 8.25 % |
-| Proportional pair | ±Kp/2 with Kp = 78.4, 125, 778 and 827 ppm at strengths 0 to 3 at 4 GHz, scaled with the frequency; held while prop_freeze is high |
+| Proportional pair | ±Kp/2 with Kp = 45·1.25^prop_str ppm (45 to 215 ppm), and 800 ppm (1.6 ps a period) while gear is high, the same in every band; held while prop_freeze is high |
 | Divider | integrated phase between code changes, no DCO edges simulated; the word at div_out edge k sets the cycle from edge k+1 to k+2 |
 | DTC pair | 60 ps + code · s/2 on each branch, s = 1.56 ps a code of x (4 % above the dtc bench's 1.505 ps, for the LMS to find) |
-| BBPD | div_dly ahead of ref_dly, with 1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
+| BBPD | div_dly ahead of ref_dly, with 1.1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
 | Clock switch | reports the reference selected three reference periods after its reset or after sel falls |
 
 The cases are listed below. Each starts from reset, and each failed check is counted and named in the log. R4, R7 and R8 are findings of doc/design_review.rst.
@@ -357,45 +423,53 @@ The cases are listed below. Each starts from reset, and each failed check is cou
 | hops | table of 8 settings from 8 + 1/64 to 15 + 63/64 (fine codes 2 LSBs off, gains 1 % off), every ordered pair once (56 hops), then a 0.2 % supply drift over 8000 periods at 8 + 1/64 and a hop to 12 + 63/64 | band and fine launched in the cycle of the first new modulus (R8), settled within 0.1 % in 3 us, lock again within 6 us, no slip after, landing after the drift within 0.1 % |
 | reference_loss | the reference stops low for 40 div_out edges, then returns | lor within 8 periods, prop_freeze, band and fine held, ring within 250 ppm, lock dropped, lor clears, lock returns |
 | dco_offset | the ring held 1.5 % fast whatever its codes, 12000 periods | lock never declared, sel never set |
-| supply_ramp | +5 % supply over 100 us (25000 periods) while locked, then 1000 periods | a band step, no slip, lock held |
+| supply_ramp, supply_ramp_low | +5 % supply over 100 us (25000 periods) while locked at 15 + 63/64 and at 8 + 1/64, then 1000 periods | a band step, no slip, lock held |
+| gain_map_w03, _w06 | calibration off, each strength for 4096 periods at 15 + 63/64, wander 0.3 and 0.6 ps | lock; prints the correlation and the loop gain of every strength (section 14) |
+| gain_cal_w03, _w06 | target 34 at 0.3 ps and 89 at 0.6 ps; STRENGTH 0 before the cold start, 8 windows, then STRENGTH 7 and 8 windows | strengths at the end of the two within one code, neither at its start, no slip, lock held, under 1 % of the RUN periods in the drift gear |
+| gain_cal_frozen | table strengths 5 and 1, STRENGTH 2; a hop to the second setting and back, 7192 periods after each lock, then the reference lost for 40 div_out edges | strength from the register and from each setting, held without the reference and through the return |
 | cal_fail_slow_dtc | s = 0.4 ps, the word would need 80000 | cal_fail, no lock, no switch-over |
 | cal_fail_dtc_sign | the DTC branches swapped | cal_fail, no lock, no switch-over |
 | registers | writes in and out of range of every register | refusal, error flag and address, values kept, reads |
 
-Every case also checks the 15 output ports of parterre_control for unknown values from the assertion of reset on, and tb_parterre_loop checks the 6 of parterre_logic. The bench prints failures (failed checks of every run), cal_fail_cases (the two cases above that ended in cal_fail with no lock) and unknown_outputs (unknown ports summed over the runs). A run that prints no figures, a garbled or repeated figure, a summary that disagrees with its figure or a vvp run past 300 s stops the bench with an error and no figures.
+Every case also checks the 17 output ports of parterre_control for unknown values from the assertion of reset on, and tb_parterre_loop checks the 8 of parterre_logic. Every case checks as well that the calibration's window stays at its start, and that no strength step comes, in every period where the calibration must be frozen (section 14). The bench prints failures (failed checks of every run), cal_fail_cases (the two cases above that ended in cal_fail with no lock) and unknown_outputs (unknown ports summed over the runs). A run that prints no figures, a garbled or repeated figure, a summary that disagrees with its figure or a vvp run past 300 s stops the bench with an error and no figures.
 
-### 15.2 Results
+### 16.2 Results
 
-The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run2` (run2). They describe the logic, not the circuit.
+The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run3` (run3). They describe the logic, not the circuit, and the wander and detector noise are the bench's chosen sizes, not the noise budget.
 
 | Figure | Value | Case |
 |---|---|---|
 | logic.failures | 0 (at most 0, met) | all |
 | logic.cal_fail_cases | 2 (at least 1, met) | cal_fail_slow_dtc, cal_fail_dtc_sign |
 | logic.unknown_outputs | 0 (at most 0, met) | all |
-| cold start to lock | 30.3 us at 15 + 63/64, 24.1 to 30.0 us at k = 1, 31, 32, 33 | cold_start, calibrate |
-| error peak over the hold | 2.52 ps, 1.71 to 2.16 ps | cold_start, calibrate |
-| LMS gain against 128·Tdco/s | -0.24 %, -0.08 to +0.25 % | cold_start, calibrate |
+| cold start to lock | 28.6 us at 15 + 63/64, 23.4 to 28.3 us at k = 1, 31, 32, 33 | cold_start, calibrate |
+| error peak over the hold | 3.23 ps, 2.36 to 4.62 ps | cold_start, calibrate |
+| LMS gain against 128·Tdco/s | -0.20 %, +0.01 to +0.45 % | cold_start, calibrate |
 | hops with R8 misaligned, refused or late | 0 of 56 | hops |
-| settling within 0.1 %, worst hop | 0.72 us | hops |
-| lock again, worst hop | 961 periods (3.8 us) | hops |
+| settling within 0.1 %, worst hop | 0.63 us | hops |
+| lock again, worst hop | 768 periods (3.1 us) | hops |
 | landing against the target, worst hop | 297 ppm | hops |
 | landing after the 0.33 % ring drift | -75 ppm | hops |
-| lor after the last reference edge | 7.0 periods | reference_loss |
-| ring drift while lor is set | 62.6 ppm (the held half step of the pair) | reference_loss |
-| lock again after the return | 582 periods | reference_loss |
-| lock declared with the ring 1.5 % off | never; the sequencer leaves FREQUENCY for FAIL after ACQ_TIMEOUT, and the status register reads state 10 (plain vvp of the dco_offset case) | dco_offset |
-| band steps, slips and lock losses in the ramp | 1, 0, 0 | supply_ramp |
-| error peak in the ramp | 77.8 ps, at its start, before the drift gear engages | supply_ramp |
-| cal_fail after reset | 43.9 and 43.1 us, the word at 65408 | cal_fail cases |
+| lor after the last reference edge | 6.0 periods | reference_loss |
+| ring drift while lor is set | 44.1 ppm (the held half step of the pair at strength 3) | reference_loss |
+| lock again after the return | 518 periods | reference_loss |
+| lock declared with the ring 1.5 % off | never; the sequencer ends in FAIL (state 10) | dco_offset |
+| band steps, slips and lock losses in the ramp | 1, 0, 0 at 15 + 63/64 and at 8 + 1/64 | supply_ramp, supply_ramp_low |
+| error peak in the ramp | 199 ps at 15 + 63/64, 425 ps at 8 + 1/64 | supply_ramp, supply_ramp_low |
+| calibrated strength from 0 and from 7 | 3 and 3 at 0.3 ps, 5 and 5 at 0.6 ps | gain_cal_w03, gain_cal_w06 |
+| loop gain a at the calibrated strength | 0.099 at 0.3 ps, 0.118 to 0.119 at 0.6 ps | gain_cal_w03, gain_cal_w06 |
+| error rms at the detector, calibrated | 0.89 to 0.90 ps at 0.3 ps, 1.48 to 1.49 ps at 0.6 ps | gain_cal_w03, gain_cal_w06 |
+| share of RUN periods in the drift gear without drift | 0.000 % of about 120 000 periods at each wander | gain_cal_w03, gain_cal_w06 |
+| calibration steps or window counts while frozen | 0 | every case |
+| cal_fail after reset | 50.4 and 49.6 us, the word at 65408 | cal_fail cases |
 
-The bench took 20.6 CPU-s (user) for the whole of run2, about 8 s of it the hops case.
+From strength 0 the calibration stepped once a window to its final code (at 0.3 ps to 3 after 3 windows, at 0.6 ps to 5 after 5). From strength 7 it stepped down once a window, and at 0.6 ps it went once to 4 and back to 5 in the next window, a window whose correlation fell outside the dead band by chance (a plain vvp run of gain_cal_w06 before run3, with the same model and the same final codes). The bench took 77 CPU-s (user) for the whole of run3, about 36 s of it the two calibration cases.
 
-### 15.3 Planted fault
+### 16.3 Planted fault
 
-tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of the LMS update in rtl/lms_gain.sv. Applied to a copy of the tree, it makes the bench report failures = 37: the gain runs to its limit in cold_start and calibrate_k1 (cal_fail, no lock), misses 1 % in the other calibration cases, and the hops, reference_loss and supply_ramp cases never lock. cal_fail_cases stays 2. The same patch run by the sign-off tool's faults check (a private configuration with this bench and the fault alone) was caught by the row logic_bench with 37 against at most 0.
+tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of the LMS update in rtl/lms_gain.sv. Its context is unchanged by the calibration work. Applied to a copy of the tree and run with `python3 benches/logic_bench.py`, it makes the bench report failures = 62: cold_start and calibrate_k1 never lock, the other calibration cases miss 1 %, and the hops, reference_loss, supply ramp, gain map, gain calibration and frozen cases never reach lock. cal_fail_cases stays 2. The sign-off tool's faults check was not run on this version.
 
-## 16. Design failures met
+## 17. Design failures met
 
 1. A reset that is low from time zero was never seen by the logic, because a variable initialised in its declaration gives no event. The bench and the co-simulation decks must drive rst_n from high to low.
 2. `$isunknown` on a concatenation returned true for known values in Icarus 13. The bench tests the reduction XOR against 1'bx instead.
@@ -416,9 +490,12 @@ tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of
 17. With a DTC step of 0.4 ps the LMS reached its limit only after 78 us, and with the branches swapped the loop never balanced, so calibration never started and cal_fail never came. Closure now goes on to calibration after CLOSE_PERIODS, and the first half of calibration takes four times larger steps.
 18. locked is launched on the falling edge, so it stayed high when the reference stopped. It is now gated by the watchdog's flag, like prop_freeze.
 19. The modulus register reset to the frequency word's integer part, an input of the accumulator, which yosys maps to a flop with an asynchronous load. It now resets to the parameter MODULUS_PRESET.
-20. The 5 % supply ramp over 100 us lost lock at the hold shifts 7 and 6 (67 and 56 slips), because the integrator moves at most 1.06 and 2.1 ppm a period against the ramp's 3.3 ppm. The drift gear of section 13 now lowers the shift by 2 while the decisions are one-sided.
+20. The 5 % supply ramp over 100 us lost lock at the hold shifts 7 and 6 (67 and 56 slips), because the integrator moves at most 1.06 and 2.1 ppm a period against the ramp's 3.3 ppm. A drift gear that lowered the shift by 2 after one one-sided window of 64 followed it, but it also switched on from the loop's own wander (R24), and was replaced by the drift flag of section 13.
 21. In the testbench, Icarus 13 returned wrong counts from $countones on logic vectors (12 for a one-bit difference), and a hop that the logic refused left a wait without a bound, which hung the bench. The testbenches count bits in a loop, every wait is bounded by reference periods, and the bench stops a run after 300 s.
-## 17. Commands
+22. The first drift flag dropped at a window that summed under 16 in its own direction. In the ramp case at 15 + 63/64 the integrator at shift 4 overshot, the decisions reversed, the flag dropped and the hold shift could not stop the overshoot, so each swing was larger than the last and the loop lost lock with 64 slips (error up to 2 ns). A flag that dropped under a sum of 4 failed in the same way (56 slips). The flag now stays up through reversals and drops only on a window that sums within ±8 with at least 4 changes of sign.
+23. With the ring's wander in the bench (0.3 ps a period) and the hold strength near a loop gain of 0.1, lock in the hold gear waited for two windows within ±8, which came in under a third of the window pairs, and one hop in the hops case did not lock within its 1500 periods. Lock now takes windows within ±24 (section 10), and the worst hop locked after 768 periods.
+
+## 18. Commands
 
 The logic is built and checked with the following commands, run from the project root.
 
@@ -429,9 +506,10 @@ signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/NAME
 iverilog -g2012 -o build/logic/control.vvp rtl/fcw_accumulator.sv rtl/dtc_control.sv \
     rtl/loop_integrator.sv rtl/lms_gain.sv rtl/lock_detector.sv rtl/ref_watchdog.sv \
     rtl/band_search.sv rtl/band_tracking.sv rtl/hop_table.sv rtl/registers.sv \
-    rtl/sequencer.sv rtl/parterre_control.sv rtl/tb/analog_model.sv rtl/tb/tb_parterre_control.sv
+    rtl/sequencer.sv rtl/gain_cal.sv rtl/parterre_control.sv rtl/tb/analog_model.sv \
+    rtl/tb/tb_parterre_control.sv
 vvp -n build/logic/control.vvp +case=hops +trace=build/logic/hops_trace.txt
 python3 -m parterre.cosim build/logic/NAME FCW=0x0FFC00 DTC_GAIN=22879
 ```
 
-The trace of tb_parterre_control holds one line a reference period: falling edges so far, state, band, fine, mod, div_out count, phase error at the detector (ps), gain word, decision, the last divider cycle's mean DCO frequency (GHz), locked, lor and sel. tests/test_rtl.py also runs the short known-answer testbenches tb_lms_gain (LMS sign), tb_lock_detector (Gray count and slips), tb_ref_watchdog (flag count) and tb_registers (refusal), and synthesises parterre_control with yosys.
+The trace of tb_parterre_control holds one line a reference period: falling edges so far, state, band, fine, mod, div_out count, phase error at the detector (ps), gain word, decision, the last divider cycle's mean DCO frequency (GHz), locked, lor, sel, prop_str, gear and the drift gear. tests/test_rtl.py also runs the short known-answer testbenches tb_lms_gain (LMS sign), tb_lock_detector (Gray count and slips), tb_drift_flag (arming, holding and dropping of the drift flag), tb_gain_cal (strength steps at the edges of the dead band, saturation and freezing), tb_ref_watchdog (flag count) and tb_registers (refusal), and synthesises parterre_control with yosys.
