@@ -305,6 +305,22 @@ module tb_parterre_control;
             cal_allowed_last = 1'b0;
     end
 
+    // The bank takes the integrator's integer part alone, launched half a
+    // period after the rising edge that registered it
+    int       fine_errors = 0;
+    bit       fine_expected_valid = 1'b0;
+    bit [9:0] fine_expected;
+
+    always @(posedge clk_ref) begin
+        fine_expected       = dut.level[19:10];
+        fine_expected_valid = rst_n && !dut.load && !dut.u_integrator.hold;
+    end
+
+    always @(negedge clk_ref) if (reset_seen && rst_n && fine_expected_valid) begin
+        #1.0;
+        if (fine !== fine_expected) fine_errors++;
+    end
+
     // Periods in RUN, and in the drift gear
     int run_periods   = 0;
     int drift_periods = 0;
@@ -982,6 +998,7 @@ module tb_parterre_control;
             failures++;
         end
         check(cal_frozen_errors == 0, "calibration frozen outside LOCK and RUN, in hops, drift and lor");
+        check(fine_errors == 0, "fine bank code is the integrator's integer part");
         for (int port = 0; port < 17; port++)
             unknown_count += (unknown_mask >> port) & 1;
         $display("unknown_outputs = %0d", unknown_count);

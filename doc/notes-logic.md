@@ -370,7 +370,7 @@ The logic counts agreements of successive decisions over a window of 2^CAL_WINDO
 
 The calibration runs only in LOCK and RUN, after the LMS has taken out the gain error, whose residue pattern would otherwise dominate the correlation. It is frozen in the acquisition gear (CLOSE and HOP), through a hop's load, in the drift gear, while lor is set and through the following HOLD and CLOSE, and while the CAL register's enable is 0. Whenever it is frozen or loaded, the window restarts and the first decision after it only primes the product, so no window mixes decisions from either side of an event. A write to STRENGTH loads the written strength, and a hop loads the stored strength of its setting (TABLE_STRENGTH) in the same cycle as the band and fine code. After reset the strength is PROP_STR.
 
-The target is a register because the floor moves the correlation that a given loop gain gives. The following table gives the correlation of the formula at a = 0.1 for the logic bench's detector floor of 1.1 ps and its two wanders, the target that was set from it, and what the bench measured at the strength where the calibration settled (behavioural model in Icarus, run3).
+The target is a register because the floor moves the correlation that a given loop gain gives. The following table gives the correlation of the formula at a = 0.1 for the logic bench's detector floor of 1.1 ps and its two wanders, the target that was set from it, and what the bench measured at the strength where the calibration settled (behavioural model in Icarus, run4).
 
 | Wander a period (ps) | ρ at a = 0.1, formula | CAL target | Settled strength | ρ measured | a measured |
 |---|---|---|---|---|---|
@@ -379,7 +379,7 @@ The target is a register because the floor moves the correlation that a given lo
 
 The measured a is K·β with K = √(2/π)/√(σe² + 1.1²), σe the rms phase error at the detector over the last window and β = Kp·T_ref/2. The target must therefore be set from the noise budget of the corner and setting, with σw and σ0 in the formula above. The default of 34 is the value for 0.3 ps of wander and a floor of 1.1 ps. The calibration moves the proportional step and leaves the integrator shift as it is, so the integral ratio changes by 1.25 a code, about 1.6 for the two codes by which the calibration moved from PROP_STR in the bench.
 
-The following table gives the correlation and the loop gain at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run3).
+The following table gives the correlation and the loop gain at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run4).
 
 | Strength | Kp (ppm) | ρ, 0.3 ps | a, 0.3 ps | ρ, 0.6 ps | a, 0.6 ps |
 |---|---|---|---|---|---|
@@ -431,11 +431,11 @@ The cases are listed below. Each starts from reset, and each failed check is cou
 | cal_fail_dtc_sign | the DTC branches swapped | cal_fail, no lock, no switch-over |
 | registers | writes in and out of range of every register | refusal, error flag and address, values kept, reads |
 
-Every case also checks the 17 output ports of parterre_control for unknown values from the assertion of reset on, and tb_parterre_loop checks the 8 of parterre_logic. Every case checks as well that the calibration's window stays at its start, and that no strength step comes, in every period where the calibration must be frozen (section 14). The bench prints failures (failed checks of every run), cal_fail_cases (the two cases above that ended in cal_fail with no lock) and unknown_outputs (unknown ports summed over the runs). A run that prints no figures, a garbled or repeated figure, a summary that disagrees with its figure or a vvp run past 300 s stops the bench with an error and no figures.
+Every case also checks the 17 output ports of parterre_control for unknown values from the assertion of reset on, and tb_parterre_loop checks the 8 of parterre_logic. Every case checks as well that the calibration's window stays at its start, and that no strength step comes, in every period where the calibration must be frozen (section 14), and that the launched fine code equals the integer part of the integrator's level in every period without a load or hold. The bench prints failures (failed checks of every run), cal_fail_cases (the two cases above that ended in cal_fail with no lock) and unknown_outputs (unknown ports summed over the runs). A run that prints no figures, a garbled or repeated figure, a summary that disagrees with its figure or a vvp run past 300 s stops the bench with an error and no figures.
 
 ### 16.2 Results
 
-The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run3` (run3). They describe the logic, not the circuit, and the wander and detector noise are the bench's chosen sizes, not the noise budget.
+The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run4` (run4). They describe the logic, not the circuit, and the wander and detector noise are the bench's chosen sizes, not the noise budget.
 
 | Figure | Value | Case |
 |---|---|---|
@@ -463,7 +463,7 @@ The following figures come from the behavioural model in Icarus, through `signof
 | calibration steps or window counts while frozen | 0 | every case |
 | cal_fail after reset | 50.4 and 49.6 us, the word at 65408 | cal_fail cases |
 
-From strength 0 the calibration stepped once a window to its final code (at 0.3 ps to 3 after 3 windows, at 0.6 ps to 5 after 5). From strength 7 it stepped down once a window, and at 0.6 ps it went once to 4 and back to 5 in the next window, a window whose correlation fell outside the dead band by chance (a plain vvp run of gain_cal_w06 before run3, with the same model and the same final codes). The bench took 77 CPU-s (user) for the whole of run3, about 36 s of it the two calibration cases.
+From strength 0 the calibration stepped once a window to its final code (at 0.3 ps to 3 after 3 windows, at 0.6 ps to 5 after 5). From strength 7 it stepped down once a window, to 3 after 4 windows at 0.3 ps. At 0.6 ps it went on from 5 to 4 and returned to 5 in the next window, so one window's correlation fell outside the dead band by chance, and it then held 5 for the last 3 windows. These steps come from plain vvp runs of the two cases with a trace, on the code of run4. The two calibration cases took 17 and 18 CPU-s (user) each, and the whole bench took 77 CPU-s in run3, which gave the same figures as run4 on the same code without the fine code check.
 
 ### 16.3 Planted fault
 
