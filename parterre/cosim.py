@@ -26,12 +26,11 @@ PRESETS = {
     "FINE_PRESET": (10, 0, 1023),
     "FINE_FRACTION": (10, 0, 1023),
     "DITHER":      (1, 0, 1),
-    "ACQ_STR":     (2, 0, 3),
     "ACQ_PERIODS": (12, 0, 4095),
     "PHASE_PRESET": (16, 0, 65535),
     "DTC_GAIN":    (16, 0, 65535),
     "FCW":         (21, 8 << 16, (31 << 16) | 0xFFFF),
-    "PROP_STR":    (2, 0, 3),
+    "PROP_STR":    (3, 0, 7),
     "SHIFT":       (4, 0, 10),
     "MOD_LEAD":    (None, 0, 3),
 }

@@ -7,7 +7,7 @@
 .subckt parterre_pll vdd vss ref_in bias_en ring_en rst_n sel dtc_wide
 + band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ prop_str1 prop_str0
++ fine_dither prop_str2 prop_str1 prop_str0 gear
 + code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
 + code_d8 code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0
 + mod4 mod3 mod2 mod1 mod0
@@ -27,7 +27,7 @@ xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L
 * ----------------------------------------------------------------------------
 xdco vdd vss vbp_ring band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco
++ fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear ring_en dco_clk dco
 xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
 

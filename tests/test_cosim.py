@@ -79,7 +79,7 @@ xrst 0 vdd rst_b rst_n INVx1_ASAP7_75t_L
 vearly early 0 0
 xlogic vdd 0 clk_ref rst_n early
 + band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ prop_str1 prop_str0 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
++ fine_dither prop_str2 prop_str1 prop_str0 gear code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
 + code_d8 code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0
 + mod4 mod3 mod2 mod1 mod0 logic_io
 .control
