@@ -11,9 +11,10 @@ parterre ring DCO band table, proportional steps and fine carries
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Proportional windows, from tw0 = tstart, each twin long:
-*   0 str0 up   1 str0 dn   2 str1 dn   3 str1 up   4 str2 up
-*   5 str2 dn   6 str3 dn   7 str3 up   8 str0 up (repeat of 0)
+* Proportional windows, from tw0 = tstart, each twin long, as hold code (or
+* gear on code 0) and decision:
+*   0 code 0 up   1 code 0 dn   2 code 4 dn   3 code 4 up   4 code 7 up
+*   5 code 7 dn   6 gear dn     7 gear up     8 code 0 up (repeat of 0)
 * The fine code is code0 until tf1, then code1 to code6 at tf1 to tf6.
 .param band   = 0
 .param tstart = 1n
@@ -71,9 +72,11 @@ vup_b   up_b   0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {tw3} {vdd} {tw3+tedge} 0
 + {tw5} 0 {tw5+tedge} {vdd} {tw7} {vdd} {tw7+tedge} 0)
 vdn_b   dn_b   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0 {tw3} 0 {tw3+tedge} {vdd}
 + {tw5} {vdd} {tw5+tedge} 0 {tw7} 0 {tw7+tedge} {vdd})
-vstr0_b str0_b 0 pwl(0 {vdd} {tw2} {vdd} {tw2+tedge} 0 {tw4} 0 {tw4+tedge} {vdd}
-+ {tw6} {vdd} {tw6+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
-vstr1_b str1_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
+vstr2_b str2_b 0 pwl(0 {vdd} {tw2} {vdd} {tw2+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
+vstr1_b str1_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
+vstr0_b str0_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
+vgear_b gear_b 0 pwl(0 {vdd} {tw6} {vdd} {tw6+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
+vdither_b dither_b 0 {vdd}
 
 .subckt fine_code bit vss w=1
 vbit bit vss pwl(0 {nbit(code0, w)} {tf1} {nbit(code0, w)} {tf1+tedge} {nbit(code1, w)}
@@ -101,18 +104,25 @@ xdrv_band1 vss vdd band1_b band1     INVx1_ASAP7_75t_L
 xdrv_band0 vss vdd band0_b band0     INVx1_ASAP7_75t_L
 xdrv_up    vss vdd up_b    prop_up   INVx1_ASAP7_75t_L
 xdrv_dn    vss vdd dn_b    prop_dn   INVx1_ASAP7_75t_L
+xdrv_str2  vss vdd str2_b  prop_str2 INVx1_ASAP7_75t_L
 xdrv_str1  vss vdd str1_b  prop_str1 INVx1_ASAP7_75t_L
 xdrv_str0  vss vdd str0_b  prop_str0 INVx1_ASAP7_75t_L
+xdrv_gear  vss vdd gear_b  gear      INVx1_ASAP7_75t_L
 xdrv_fine vdd vss fine9_b fine8_b fine7_b fine6_b fine5_b fine4_b fine3_b
 + fine2_b fine1_b fine0_b fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 fine_drivers
+
+* dither bit, driven and balanced as fine0
+xdrv_dither vss vdd dither_b fine_dither INVxp33_ASAP7_75t_L
+xpad_dither vss vdd fine_dither pad_dither INVxp67_ASAP7_75t_L
+cw_dither   fine_dither vss 'wire_cap'
 
 * ----------------------------------------------------------------------------
 * Ring and its buffer
 * ----------------------------------------------------------------------------
 xdco vdd vss vbp_ring band4 band3 band2 band1 band0
-+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ prop_up prop_dn prop_str1 prop_str0 en dco_clk dco
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fine_dither
++ prop_up prop_dn prop_str2 prop_str1 prop_str0 gear en dco_clk dco
 xbuf vdd vss dco_clk to_mmd to_switch dco_buf
 cmmd    to_mmd    vss 3f
 cswitch to_switch vss 4f
@@ -135,6 +145,7 @@ option numdgt=9
 * the largest step grows with the period up to 8 ps. Beyond that the loop's
 * trtol of 100 aborts the slow bands with "timestep too small".
 let target = 3.996e9
+let target2 = 2.0e9
 let nsettle = 1
 let nmeas = 1
 let nmeas1 = nmeas + 1
@@ -145,6 +156,10 @@ set pick = -1
 set pickerr = 1e12
 set pickf0 = 0
 set pickf1 = 0
+set pick2 = -1
+set pick2err = 1e12
+set pick2f0 = 0
+set pick2f1 = 0
 echo schedule > dco_schedule.txt
 
 repeat 32
@@ -217,6 +232,15 @@ repeat 32
       set pickf1 = "$&fb"
     end
   end
+  if fb > 0 & fb <= target2 & target2 <= fa
+    let err = abs((fa + fb) / 2 - target2)
+    if err < $pick2err
+      set pick2 = $band
+      set pick2err = "$&err"
+      set pick2f0 = "$&fa"
+      set pick2f1 = "$&fb"
+    end
+  end
   if fb > 0
     let tnext = 1 / fb
     set tper = "$&tnext"
@@ -232,11 +256,14 @@ end
 * Fine code preset for 3.996 GHz, with the loop's options and step. The
 * open plates start a few mV off their running level and settle with the
 * bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 48
-* periods are not counted. Each window settles for eight periods, about four
-* time constants of the proportional plates, and then counts at least 41
-* rising edges. The last window repeats the first state for a shorter count,
-* so its difference shows what drift is left. The carry case then steps the
-* code through 511, 512, 511, 255, 256 and 255, 16 periods apart.
+* periods are not counted. The proportional legs have no plates, so each
+* window settles for four periods and then counts at least 41 rising edges.
+* The last window repeats the first state for a shorter count, so its
+* difference shows what drift is left. The carry case then steps the code
+* through 511, 512, 511, 255, 256 and 255, 16 periods apart.
+let nwset = 4
+let nwin = 42
+let nwarm = 48
 if $pick >= 0
   echo band4ghz $pick >> dco_schedule.txt
   * preset for 3.996 GHz, taken as linear in capacitance across the band
@@ -244,9 +271,6 @@ if $pick >= 0
   let preset = floor(preset + 0.5)
   echo preset $&preset >> dco_schedule.txt
   let tp = 1 / target * 1.05
-  let nwset = 8
-  let nwin = 42
-  let nwarm = 48
   let tst = (12 + nwarm) * tp
   let twin = (nwset + nwin) * tp
   let tc = 16 * tp
@@ -329,8 +353,59 @@ if $pick >= 0
   let pw = -iavg * v(vdd)[0]
   echo power $&pw >> dco_schedule.txt
   wrdata dco_kp.txt v(dco_clk)
+  destroy all
 else
   echo dco: no band holds 3.996 GHz
+  let failed = $failed + 1
+  set failed = "$&failed"
+end
+
+* ----------------------------------------------------------------------------
+* Proportional windows in the 2.0 GHz band
+* ----------------------------------------------------------------------------
+* The same eight windows as in the 4 GHz band, without the repeat and the
+* carries. The largest step is a hundredth of the period, as in the 4 GHz
+* band, because a 2.5 ps step here would double the bench's CPU.
+if $pick2 >= 0
+  echo band2ghz $pick2 >> dco_schedule.txt
+  let preset = 1023 * (1 / target2 - 1 / $pick2f0) / (1 / $pick2f1 - 1 / $pick2f0)
+  let preset = floor(preset + 0.5)
+  echo preset2 $&preset >> dco_schedule.txt
+  let tp = 1 / target2 * 1.05
+  let tst = (12 + nwarm) * tp
+  let twin = (nwset + nwin) * tp
+  let tstop = tst + 8 * twin
+  let tstep = 1 / target2 / 100
+  alterparam band = $pick2
+  alterparam tstart = $&tst
+  alterparam twin = $&twin
+  alterparam code0 = $&preset
+  alterparam code1 = $&preset
+  alterparam code2 = $&preset
+  alterparam code3 = $&preset
+  alterparam code4 = $&preset
+  alterparam code5 = $&preset
+  alterparam code6 = $&preset
+  reset
+  save dco_clk
+  tran $&tstep $&tstop 0 $&tstep
+  rusage time
+  let tend = time[length(time) - 1]
+  if tend < tstop * 0.999
+    echo dco: band $pick2 stopped at $&tend s
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
+  let k = 0
+  while k < 8
+    let w0 = tst + k * twin + nwset * tp
+    let w1 = tst + (k + 1) * twin
+    echo segment dco_kp2.txt window$&k $&w0 $&w1 >> dco_schedule.txt
+    let k = k + 1
+  end
+  wrdata dco_kp2.txt v(dco_clk)
+else
+  echo dco: no band holds 2.0 GHz
   let failed = $failed + 1
   set failed = "$&failed"
 end

@@ -13,15 +13,21 @@ from parterre import measure  # noqa: E402
 
 BANDS = 32
 FINE_CODES = 1023
-STRENGTHS = 4
 TARGET_KP = 1.2e-4
 TARGET_FREQUENCY = 3.996e9
+LOW_FREQUENCY = 2.0e9
 MIN_PERIODS = 40
 REFERENCE_PERIOD = 4e-9
 
-# proportional windows of the 4 GHz band run, as (strength, decision)
-WINDOWS = [(0, "up"), (0, "down"), (1, "down"), (1, "up"), (2, "up"),
-           (2, "down"), (3, "down"), (3, "up"), (0, "up")]
+# proportional settings: hold codes 0, 4 and 7, and the gear on code 0
+SETTINGS = ["str0", "str4", "str7", "gear"]
+HOLD = ["str0", "str4", "str7"]
+MIDDLE = "str4"
+
+# proportional windows of both Kp runs, as (setting, decision); the 2.0 GHz
+# band run stops before the repeat
+WINDOWS = [("str0", "up"), ("str0", "down"), ("str4", "down"), ("str4", "up"), ("str7", "up"),
+           ("str7", "down"), ("gear", "down"), ("gear", "up"), ("str0", "up")]
 
 # fine code switches of the same run; the first and fourth only move from
 # the preset to 511 and from 511 to 255, and are not judged
@@ -50,10 +56,11 @@ def read_schedule(path):
         raise BenchError(f"{path}: no end line, the run stopped early")
 
     schedule = {"segment": {}, "switch": {}, "stop": {}, "land": {}, "band4ghz": None,
-                "power": None, "preset": None}
+                "band2ghz": None, "power": None, "preset": None, "preset2": None}
     # fields of each kind of line, and where its numbers start
     shapes = {"segment": (5, 3), "switch": (4, 3), "land": (4, 3), "stop": (3, 2),
-              "band4ghz": (2, 1), "power": (2, 1), "preset": (2, 1)}
+              "band4ghz": (2, 1), "band2ghz": (2, 1), "power": (2, 1), "preset": (2, 1),
+              "preset2": (2, 1)}
     for number, fields in enumerate(lines[1:-1], start=2):
         kind = fields[0]
         if kind not in shapes or len(fields) != shapes[kind][0]:
@@ -76,6 +83,8 @@ def read_schedule(path):
             schedule[kind] = values[0]
     if schedule["band4ghz"] is None:
         raise BenchError(f"{path}: no 4 GHz band")
+    if schedule["band2ghz"] is None:
+        raise BenchError(f"{path}: no 2.0 GHz band")
     return schedule
 
 
@@ -149,11 +158,11 @@ def band_table(folder, schedule):
     return rows
 
 
-def target_band(rows):
-    inside = [row for row in rows if row["f_fine1023"] <= TARGET_FREQUENCY <= row["f_fine0"]]
+def target_band(rows, frequency=TARGET_FREQUENCY):
+    inside = [row for row in rows if row["f_fine1023"] <= frequency <= row["f_fine0"]]
     if not inside:
         return None
-    middle = lambda row: abs(TARGET_FREQUENCY - (row["f_fine0"] + row["f_fine1023"]) / 2)
+    middle = lambda row: abs(frequency - (row["f_fine0"] + row["f_fine1023"]) / 2)
     return min(inside, key=middle)
 
 
@@ -174,14 +183,18 @@ def fine_lsb(row):
     return (row["f_fine0"] - row["f_fine1023"]) / FINE_CODES / centre(row)
 
 
-def scaled_kp(row, reference, kp):
-    # The proportional loads are fixed capacitors, so Kp of another band
-    # follows its frequency.
-    return kp * centre(row) / centre(reference)
+def in_use(row):
+    """True when the band's fine range reaches into 2.0 to 3.996 GHz."""
+    return row["f_fine1023"] <= TARGET_FREQUENCY and row["f_fine0"] >= LOW_FREQUENCY
 
 
-def band_strength(kps):
-    return min(range(len(kps)), key=lambda strength: abs(kps[strength] - TARGET_KP))
+def nearest_count(row, counts):
+    """Kp table of the counted band nearest in centre frequency."""
+    return min(counts, key=lambda count: abs(math.log(centre(row) / centre(count["row"]))))
+
+
+def hold_strength(kps):
+    return min(HOLD, key=lambda name: abs(kps[name] - TARGET_KP))
 
 
 def lsb_in_steps(lsb, kp):
@@ -193,19 +206,18 @@ def lsb_in_steps(lsb, kp):
 # ----------------------------------------------------------------------------
 
 def proportional_table(edges, windows):
-    """Kp, f_up and f_down of each strength from the held windows."""
+    """Kp, f_up and f_down of each setting from the held windows."""
     held = {}
-    for index, state in enumerate(WINDOWS[:-1]):
-        held[state] = window_edges(edges, *windows[index], minimum=2)
-    table = []
-    for strength in range(STRENGTHS):
+    for index, window in enumerate(windows[:len(WINDOWS) - 1]):
+        held[WINDOWS[index]] = window_edges(edges, *window, minimum=2)
+    table = {}
+    for name in SETTINGS:
         try:
             kp, f_up, f_down = measure.proportional_step(
-                held[(strength, "up")], held[(strength, "down")], MIN_PERIODS)
+                held[(name, "up")], held[(name, "down")], MIN_PERIODS)
         except ValueError as error:
-            raise BenchError(f"strength {strength}: {error}")
-        table.append({"strength": strength, "kp": kp, "f_up": f_up, "f_down": f_down,
-                      "f_mean": 0.5 * (f_up + f_down)})
+            raise BenchError(f"{name}: {error}")
+        table[name] = {"kp": kp, "f_up": f_up, "f_down": f_down, "f_mean": 0.5 * (f_up + f_down)}
     return table
 
 
@@ -216,18 +228,18 @@ def drift_ppm(edges, windows):
 
 
 def corrected_means(edges, windows):
-    """Mean of f_up and f_down at each strength, less the linear drift.
+    """Mean of f_up and f_down of each setting, less the linear drift.
 
-    Windows 0 and 8 hold the same state, so their difference over the time
-    between their centres gives the drift, which is taken out of every
-    window by its centre time. Kp itself is not corrected.
+    The first and last windows hold the same state, so their difference over
+    the time between their centres gives the drift, which is taken out of
+    every window by its centre time. Kp itself is not corrected.
     """
     centres = [0.5 * (start + stop) for start, stop in windows]
     frequencies = [mean_frequency(window_edges(edges, *window)) for window in windows]
     rate = (frequencies[-1] - frequencies[0]) / (centres[-1] - centres[0])
-    means = [0.0] * STRENGTHS
-    for index, (strength, _) in enumerate(WINDOWS[:-1]):
-        means[strength] += 0.5 * (frequencies[index] - rate * (centres[index] - centres[0]))
+    means = {name: 0.0 for name in SETTINGS}
+    for index, (name, _) in enumerate(WINDOWS[:-1]):
+        means[name] += 0.5 * (frequencies[index] - rate * (centres[index] - centres[0]))
     return means
 
 
@@ -286,53 +298,82 @@ def landing_skew(lands):
 # Report
 # ----------------------------------------------------------------------------
 
+def count_run(folder, schedule, name, windows_needed):
+    windows = [schedule["segment"].get((name, f"window{k}")) for k in range(windows_needed)]
+    if None in windows:
+        raise BenchError(f"the {name} run is missing windows")
+    edges = rising_edges(os.path.join(folder, name))
+    return edges, windows
+
+
 def figures(folder):
     schedule = read_schedule(os.path.join(folder, "dco_schedule.txt"))
     rows = band_table(folder, schedule)
 
-    band = int(schedule["band4ghz"])
-    reference = target_band(rows)
-    if reference is None or reference["band"] != band:
-        raise BenchError(f"the deck ran band {band} as the 4 GHz band, the table gives "
-                         f"{None if reference is None else reference['band']}")
+    references = {}
+    for key, frequency in (("band4ghz", TARGET_FREQUENCY), ("band2ghz", LOW_FREQUENCY)):
+        band = int(schedule[key])
+        reference = target_band(rows, frequency)
+        if reference is None or reference["band"] != band:
+            raise BenchError(f"the deck ran band {band} for {frequency / 1e9:g} GHz, the table "
+                             f"gives {None if reference is None else reference['band']}")
+        references[key] = reference
 
-    windows = [schedule["segment"].get(("dco_kp.txt", f"window{k}")) for k in range(len(WINDOWS))]
+    edges, windows = count_run(folder, schedule, "dco_kp.txt", len(WINDOWS))
     switches = {int(name[5:]): time for (file, name), time in schedule["switch"].items()
                 if file == "dco_kp.txt" and name.startswith("carry")}
-    if (None in windows or sorted(switches) != list(range(1, SWITCHES + 1))
-            or "dco_kp.txt" not in schedule["stop"]):
-        raise BenchError("the 4 GHz band run is missing windows or switches")
-    edges = rising_edges(os.path.join(folder, "dco_kp.txt"))
+    if sorted(switches) != list(range(1, SWITCHES + 1)) or "dco_kp.txt" not in schedule["stop"]:
+        raise BenchError("the 4 GHz band run is missing switches")
     table = proportional_table(edges, windows)
-    kps = [entry["kp"] for entry in table]
-    means = [entry["f_mean"] for entry in table]
     steps = carry_steps(edges, switches, schedule["stop"]["dco_kp.txt"])
+    edges_low, windows_low = count_run(folder, schedule, "dco_kp2.txt", len(WINDOWS) - 1)
+    table_low = proportional_table(edges_low, windows_low)
 
+    counts = [{"row": references["band4ghz"], "table": table},
+              {"row": references["band2ghz"], "table": table_low}]
     worst_ratio = 0.0
     lines = []
     for row in rows:
-        band_kps = [scaled_kp(row, reference, kp) for kp in kps]
-        strength = band_strength(band_kps)
-        ratio = lsb_in_steps(fine_lsb(row), band_kps[strength])
+        if not in_use(row):
+            continue
+        kps = {name: entry["kp"] for name, entry in nearest_count(row, counts)["table"].items()}
+        strength = hold_strength(kps)
+        ratio = lsb_in_steps(fine_lsb(row), kps[strength])
         worst_ratio = max(worst_ratio, ratio)
-        lines.append((row, strength, band_kps, ratio))
+        lines.append((row, strength, ratio))
+    if not lines:
+        raise BenchError("no band reaches into 2.0 to 3.996 GHz")
 
     result = {
         "fmax_ghz": rows[0]["f_fine0"] / 1e9,
         "fmin_ghz": rows[-1]["f_fine1023"] / 1e9,
         "overlap_pct": overlap_pct(rows),
         "fine_lsb_steps": worst_ratio,
-        "band_4ghz": band,
-        "fine_lsb_4ghz": fine_lsb(reference),
+        "band_4ghz": references["band4ghz"]["band"],
+        "band_2ghz": references["band2ghz"]["band"],
+        "fine_lsb_4ghz": fine_lsb(references["band4ghz"]),
     }
     if schedule["preset"] is not None:
         result["preset_4ghz"] = schedule["preset"]
-    for entry in table:
-        result[f"kp_str{entry['strength']}_4ghz"] = entry["kp"]
-        result[f"phase_ps_str{entry['strength']}_4ghz"] = entry["kp"] * REFERENCE_PERIOD * 1e12
-        result[f"f_mean_str{entry['strength']}_ghz"] = entry["f_mean"] / 1e9
+    if schedule["preset2"] is not None:
+        result["preset_2ghz"] = schedule["preset2"]
+    for name in SETTINGS:
+        result[f"kp_{name}_4ghz"] = table[name]["kp"]
+        result[f"kp_{name}_2ghz"] = table_low[name]["kp"]
+    middle = [table[MIDDLE]["kp"], table_low[MIDDLE]["kp"]]
+    if min(middle) <= 0:
+        raise BenchError(f"the middle strength gives no proportional step: {middle}")
+    result["kp_spread"] = max(middle) / min(middle)
+
+    # a run of decisions one way moves the phase by Kp/2 a reference period
+    gear = [table["gear"]["kp"], table_low["gear"]["kp"]]
+    result["phase_ps_gear_4ghz"] = 0.5 * gear[0] * REFERENCE_PERIOD * 1e12
+    result["phase_ps_gear_2ghz"] = 0.5 * gear[1] * REFERENCE_PERIOD * 1e12
+    result["phase_ps_str3_4ghz"] = 0.5 * min(gear) * REFERENCE_PERIOD * 1e12
+
+    means = [table[name]["f_mean"] for name in SETTINGS]
     result["mean_shift_raw_ppm"] = 1e6 * (max(means) - min(means)) / min(means)
-    means = corrected_means(edges, windows)
+    means = list(corrected_means(edges, windows).values())
     result["mean_shift_ppm"] = 1e6 * (max(means) - min(means)) / min(means)
     result["drift_ppm"] = drift_ppm(edges, windows)
     for (old, new), step in steps.items():
@@ -342,7 +383,7 @@ def figures(folder):
     if schedule["power"] is not None:
         result["power_mw"] = 1e3 * schedule["power"]
     result["analysis_cpu_s"] = analysis_seconds(os.path.join(folder, "run.log"))
-    return result, lines, table
+    return result, lines, (table, table_low)
 
 
 def main(argv):
@@ -355,28 +396,25 @@ def main(argv):
             return 2
 
     try:
-        result, lines, table = figures(folder)
+        result, lines, tables = figures(folder)
     except BenchError as error:
         print(f"dco_post: {error}", file=sys.stderr)
         return 1
 
-    print(f"Kp is counted at every strength in band {result['band_4ghz']} only; every other band's"
-          " Kp is scaled from it by frequency, because counts in the 2.0 and 3.0 GHz bands do not"
-          " fit the bench's CPU budget")
-    print("band table")
-    print(f"{'band':>4} {'f0 GHz':>9} {'f1023 GHz':>9} {'lsb ppm':>8}"
-          + "".join(f" {'kp' + str(s) + ' ppm':>9}" for s in range(STRENGTHS))
-          + f" {'str':>3} {'lsb/step':>8}")
-    for row, strength, band_kps, ratio in lines:
+    print("Kp is counted in the bands that hold 2.0 and 3.996 GHz; each band in use takes the Kp"
+          " of the counted band nearest in frequency")
+    print("bands in use")
+    print(f"{'band':>4} {'f0 GHz':>9} {'f1023 GHz':>9} {'lsb ppm':>8} {'hold':>5} {'lsb/step':>8}")
+    for row, strength, ratio in lines:
         print(f"{row['band']:4d} {row['f_fine0'] / 1e9:9.4f} {row['f_fine1023'] / 1e9:9.4f}"
-              f" {1e6 * fine_lsb(row):8.1f}"
-              + "".join(f" {1e6 * kp:9.1f}" for kp in band_kps)
-              + f" {strength:3d} {ratio:8.2f}")
-    print(f"proportional steps in band {result['band_4ghz']} (measured at the 3.996 GHz preset)")
-    print(f"{'str':>3} {'f_up GHz':>12} {'f_down GHz':>12} {'mean GHz':>12} {'kp ppm':>8}")
-    for entry in table:
-        print(f"{entry['strength']:3d} {entry['f_up'] / 1e9:12.7f} {entry['f_down'] / 1e9:12.7f}"
-              f" {entry['f_mean'] / 1e9:12.7f} {1e6 * entry['kp']:8.1f}")
+              f" {1e6 * fine_lsb(row):8.1f} {strength:>5} {ratio:8.2f}")
+    for label, table in zip(("4 GHz", "2.0 GHz"), tables):
+        print(f"proportional steps in the {label} band")
+        print(f"{'setting':>7} {'f_up GHz':>12} {'f_down GHz':>12} {'mean GHz':>12} {'kp ppm':>8}")
+        for name in SETTINGS:
+            entry = table[name]
+            print(f"{name:>7} {entry['f_up'] / 1e9:12.7f} {entry['f_down'] / 1e9:12.7f}"
+                  f" {entry['f_mean'] / 1e9:12.7f} {1e6 * entry['kp']:8.1f}")
 
     for name, value in result.items():
         measure.print_figure(name, value)

@@ -16,9 +16,11 @@ spec = importlib.util.spec_from_file_location("dco_post", os.path.join(ROOT, "be
 dco_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dco_post)
 
-KP = [0.9e-4, 1.3e-4, 6.0e-4, 6.5e-4]
+KP_4GHZ = {"str0": 0.55e-4, "str4": 1.3e-4, "str7": 2.6e-4, "gear": 11e-4}
+KP_2GHZ = {"str0": 0.50e-4, "str4": 1.2e-4, "str7": 2.5e-4, "gear": 10e-4}
 CENTRE_4GHZ = 3.99e9
 BAND_4GHZ = 12
+BAND_2GHZ = 29
 
 
 def case(name):
@@ -54,8 +56,21 @@ def write_wave(path, pieces, samples=16):
             handle.write(" %.12e %.9e\n" % pair)
 
 
+def held_pieces(lines, name, kps, centre, start, length, windows, drift=0.0, offset_ppm=None):
+    """Held windows of the given length from start, one per schedule entry."""
+    pieces = []
+    for index, (setting, decision) in enumerate(dco_post.WINDOWS[:windows]):
+        sign = 0.5 if decision == "up" else -0.5
+        offset = 1e-6 * (offset_ppm or {}).get(setting, 0)
+        frequency = centre * (1 + sign * kps[setting] + drift * index + offset)
+        begin = start + index * length
+        pieces.append((begin, begin + length, frequency))
+        lines.append(f"segment {name} window{index} {begin + 1e-9} {begin + length}")
+    return pieces
+
+
 def write_run(folder, carry_ps=(0.3, -0.2, 0.1, -0.4), drift=0.0, late_bit=None,
-              offset_ppm=(0, 0, 0, 0)):
+              offset_ppm=None, kp_4ghz=KP_4GHZ, kp_2ghz=KP_2GHZ):
     lines = ["schedule"]
     for band in range(dco_post.BANDS):
         f0, f1023 = band_frequencies(band)
@@ -64,16 +79,11 @@ def write_run(folder, carry_ps=(0.3, -0.2, 0.1, -0.4), drift=0.0, late_bit=None,
         lines.append(f"segment {name} fine0 0.2e-9 2.9e-9")
         lines.append(f"segment {name} fine1023 3.2e-9 5.9e-9")
     lines.append(f"band4ghz {BAND_4GHZ}")
+    lines.append(f"band2ghz {BAND_2GHZ}")
 
     # held windows of 12 ns, then carry segments of 4 ns
-    centre = CENTRE_4GHZ
-    pieces = []
-    for index, (strength, decision) in enumerate(dco_post.WINDOWS):
-        sign = 0.5 if decision == "up" else -0.5
-        frequency = centre * (1 + sign * KP[strength] + drift * index
-                              + 1e-6 * offset_ppm[strength])
-        pieces.append((index * 12e-9, (index + 1) * 12e-9, frequency))
-        lines.append(f"segment dco_kp.txt window{index} {index * 12e-9 + 1e-9} {(index + 1) * 12e-9}")
+    pieces = held_pieces(lines, "dco_kp.txt", kp_4ghz, CENTRE_4GHZ, 0.0, 12e-9,
+                         len(dco_post.WINDOWS), drift, offset_ppm)
 
     # a phase step is a short burst at another frequency just after a switch
     start = 9 * 12e-9
@@ -98,10 +108,17 @@ def write_run(folder, carry_ps=(0.3, -0.2, 0.1, -0.4), drift=0.0, late_bit=None,
         frequency = new
     stop = start + 6 * 4e-9
     lines.append(f"stop dco_kp.txt {stop}")
+    write_wave(os.path.join(folder, "dco_kp.txt"), pieces, samples=40)
+
+    # the 2.0 GHz band holds the same settings in windows of 24 ns
+    centre = 0.5 * sum(band_frequencies(BAND_2GHZ))
+    pieces = held_pieces(lines, "dco_kp2.txt", kp_2ghz, centre, 0.0, 24e-9, len(dco_post.WINDOWS) - 1)
+    write_wave(os.path.join(folder, "dco_kp2.txt"), pieces, samples=40)
+
     lines.append("power 0.0075")
     lines.append("preset 400")
+    lines.append("preset2 600")
     lines.append("end")
-    write_wave(os.path.join(folder, "dco_kp.txt"), pieces, samples=40)
     with open(os.path.join(folder, "dco_schedule.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     shutil.copy(case("dco_run_log.txt"), os.path.join(folder, "run.log"))
@@ -125,8 +142,10 @@ def test_band_table_and_target_band(run):
     assert result["fmax_ghz"] == pytest.approx(f0 / 1e9, rel=1e-4)
     assert result["fmin_ghz"] == pytest.approx(f1023 / 1e9, rel=1e-4)
     assert result["band_4ghz"] == BAND_4GHZ
+    assert result["band_2ghz"] == BAND_2GHZ
     assert result["fine_lsb_4ghz"] == pytest.approx(0.08 / 1023, rel=1e-3)
     assert result["preset_4ghz"] == 400
+    assert result["preset_2ghz"] == 600
 
 
 def test_overlap_of_synthetic_bands(run):
@@ -137,14 +156,36 @@ def test_overlap_of_synthetic_bands(run):
     assert result["overlap_pct"] == pytest.approx(expected, rel=1e-3)
 
 
-def test_kp_of_every_strength(run):
-    result, _, table = dco_post.figures(run)
-    for strength, kp in enumerate(KP):
-        assert result[f"kp_str{strength}_4ghz"] == pytest.approx(kp, rel=1e-3)
-        assert result[f"phase_ps_str{strength}_4ghz"] == pytest.approx(kp * 4000, rel=1e-3)
-        assert table[strength]["f_up"] > table[strength]["f_down"]
+def test_kp_of_every_setting_in_both_bands(run):
+    result, _, (table, table_low) = dco_post.figures(run)
+    for name in dco_post.SETTINGS:
+        assert result[f"kp_{name}_4ghz"] == pytest.approx(KP_4GHZ[name], rel=1e-3)
+        assert result[f"kp_{name}_2ghz"] == pytest.approx(KP_2GHZ[name], rel=1e-3)
+        assert table[name]["f_up"] > table[name]["f_down"]
+        assert table_low[name]["f_up"] > table_low[name]["f_down"]
     assert result["mean_shift_ppm"] == pytest.approx(0, abs=0.5)
     assert result["drift_ppm"] == pytest.approx(0, abs=0.5)
+
+
+def test_gear_phase_is_half_kp_of_a_reference_period(run):
+    result, _, _ = dco_post.figures(run)
+    assert result["phase_ps_gear_4ghz"] == pytest.approx(11e-4 * 2000, rel=1e-3)
+    assert result["phase_ps_gear_2ghz"] == pytest.approx(10e-4 * 2000, rel=1e-3)
+    # the project row reads the weaker of the two bands
+    assert result["phase_ps_str3_4ghz"] == pytest.approx(10e-4 * 2000, rel=1e-3)
+
+
+@pytest.mark.parametrize("kp_4ghz, kp_2ghz", [
+    (KP_4GHZ, KP_2GHZ),
+    (dict(KP_4GHZ, str4=1.0e-4), dict(KP_2GHZ, str4=1.3e-4, gear=12e-4)),
+])
+def test_kp_spread_either_order(tmp_path, kp_4ghz, kp_2ghz):
+    write_run(str(tmp_path), kp_4ghz=kp_4ghz, kp_2ghz=kp_2ghz)
+    result, _, _ = dco_post.figures(str(tmp_path))
+    middle = [kp_4ghz["str4"], kp_2ghz["str4"]]
+    assert result["kp_spread"] == pytest.approx(max(middle) / min(middle), rel=1e-3)
+    gear = min(kp_4ghz["gear"], kp_2ghz["gear"])
+    assert result["phase_ps_str3_4ghz"] == pytest.approx(gear * 2000, rel=1e-3)
 
 
 def test_carry_steps_with_sign(run):
@@ -188,29 +229,29 @@ def test_drift_is_reported_and_taken_out_of_the_mean(tmp_path):
     write_run(str(tmp_path), drift=1e-6)
     result, _, _ = dco_post.figures(str(tmp_path))
     assert result["drift_ppm"] == pytest.approx(8, rel=0.02)
-    # strength 3 is held in windows 6 and 7, strength 0 in 0 and 1
+    # the gear is held in windows 6 and 7, code 0 in 0 and 1
     assert result["mean_shift_raw_ppm"] == pytest.approx(6, rel=0.03)
     assert result["mean_shift_ppm"] == pytest.approx(0, abs=0.05)
 
 
-@pytest.mark.parametrize("offset", [(0, 0, 4, 0), (0, 0, 0, -4)])
+@pytest.mark.parametrize("offset", [{"str7": 4}, {"gear": -4}])
 def test_mean_shift_under_drift(tmp_path, offset):
     write_run(str(tmp_path), drift=1e-6, offset_ppm=offset)
     result, _, _ = dco_post.figures(str(tmp_path))
     assert result["mean_shift_ppm"] == pytest.approx(4, rel=0.02)
 
 
-def test_fine_lsb_at_band_strength(run):
-    result, lines, _ = dco_post.figures(run)
-    lsb = 0.08 / 1023
-    # the synthetic fine range is a fixed share of each band, so the slowest
-    # band, held at strength 1 with its scaled Kp, is the worst
-    chosen = [strength for _, strength, _, _ in lines]
-    assert chosen[BAND_4GHZ] == 1
-    assert chosen[0] == 0
-    assert chosen[-1] == 1
-    slowest = KP[1] * 0.96 ** (dco_post.BANDS - 1 - BAND_4GHZ)
-    assert result["fine_lsb_steps"] == pytest.approx(lsb / slowest, rel=1e-2)
+@pytest.mark.parametrize("kp_4ghz, kp_2ghz, worst", [
+    (KP_4GHZ, KP_2GHZ, 1.2e-4),
+    (dict(KP_4GHZ, str4=1.1e-4), dict(KP_2GHZ, str4=1.25e-4), 1.1e-4),
+])
+def test_fine_lsb_over_the_bands_in_use(tmp_path, kp_4ghz, kp_2ghz, worst):
+    write_run(str(tmp_path), kp_4ghz=kp_4ghz, kp_2ghz=kp_2ghz)
+    result, lines, _ = dco_post.figures(str(tmp_path))
+    # bands 11 to 29 reach into 2.0 to 3.996 GHz, each at the middle code
+    assert [row["band"] for row, _, _ in lines] == list(range(11, 30))
+    assert {strength for _, strength, _ in lines} == {"str4"}
+    assert result["fine_lsb_steps"] == pytest.approx(0.08 / 1023 / worst, rel=1e-2)
 
 
 def test_analysis_time_sums_every_transient(run):
@@ -221,13 +262,13 @@ def test_analysis_time_sums_every_transient(run):
 def test_report_says_where_kp_is_counted(run, capsys):
     assert dco_post.main(["dco_post.py", run]) == 0
     out = capsys.readouterr().out
-    assert f"counted at every strength in band {BAND_4GHZ} only" in out
+    assert "counted in the bands that hold 2.0 and 3.996 GHz" in out
 
 
-def test_band_strength_nearest_target():
-    assert dco_post.band_strength([0.5e-4, 1.0e-4, 3e-4, 4e-4]) == 1
-    assert dco_post.band_strength([1.5e-4, 2.5e-4, 7e-4, 8e-4]) == 0
-    assert dco_post.band_strength([0.2e-4, 0.5e-4, 1.3e-4, 1.5e-4]) == 2
+def test_hold_strength_nearest_target_never_the_gear():
+    assert dco_post.hold_strength({"str0": 0.5e-4, "str4": 1.0e-4, "str7": 3e-4, "gear": 1.2e-4}) == "str4"
+    assert dco_post.hold_strength({"str0": 1.1e-4, "str4": 2.5e-4, "str7": 7e-4, "gear": 9e-4}) == "str0"
+    assert dco_post.hold_strength({"str0": 0.2e-4, "str4": 0.5e-4, "str7": 1.3e-4, "gear": 9e-4}) == "str7"
 
 
 def test_negative_step_is_never_small():
@@ -261,6 +302,7 @@ def test_phase_step_ignores_a_clean_frequency_change():
     "dco_schedule_garbled.txt",
     "dco_schedule_unknown.txt",
     "dco_schedule_no_band.txt",
+    "dco_schedule_no_low_band.txt",
     "dco_schedule_empty.txt",
     "dco_schedule_absent.txt",
 ])
@@ -287,7 +329,7 @@ def test_short_window_fails(tmp_path):
     lines = ["segment dco_kp.txt window3 4.7e-08 4.8e-08"
              if line.startswith("segment dco_kp.txt window3 ") else line for line in lines]
     (tmp_path / "dco_schedule.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(dco_post.BenchError, match="strength 1"):
+    with pytest.raises(dco_post.BenchError, match="str4"):
         dco_post.figures(str(tmp_path))
 
 
@@ -301,11 +343,29 @@ def test_band_segment_with_one_edge_fails(tmp_path):
         dco_post.figures(str(tmp_path))
 
 
-def test_wrong_band_choice_fails(tmp_path):
+@pytest.mark.parametrize("line, wrong", [(f"band4ghz {BAND_4GHZ}", "band4ghz 3"),
+                                         (f"band2ghz {BAND_2GHZ}", "band2ghz 27")])
+def test_wrong_band_choice_fails(tmp_path, line, wrong):
     write_run(str(tmp_path))
     schedule = (tmp_path / "dco_schedule.txt").read_text()
-    (tmp_path / "dco_schedule.txt").write_text(schedule.replace(f"band4ghz {BAND_4GHZ}", "band4ghz 3"))
-    with pytest.raises(dco_post.BenchError, match="4 GHz band"):
+    (tmp_path / "dco_schedule.txt").write_text(schedule.replace(line, wrong))
+    with pytest.raises(dco_post.BenchError, match="the table gives"):
+        dco_post.figures(str(tmp_path))
+
+
+def test_missing_low_band_run_fails(tmp_path):
+    write_run(str(tmp_path))
+    os.remove(tmp_path / "dco_kp2.txt")
+    with pytest.raises(dco_post.BenchError, match="dco_kp2.txt"):
+        dco_post.figures(str(tmp_path))
+
+
+def test_missing_low_band_window_fails(tmp_path):
+    write_run(str(tmp_path))
+    lines = (tmp_path / "dco_schedule.txt").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("segment dco_kp2.txt window5 ")]
+    (tmp_path / "dco_schedule.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco_post.BenchError, match="dco_kp2.txt"):
         dco_post.figures(str(tmp_path))
 
 
@@ -329,4 +389,6 @@ def test_report_prints_figures(run, capsys):
     assert dco_post.main(["dco_post.py", run]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert f"band_4ghz = {BAND_4GHZ}" in lines
-    assert any(line.startswith("kp_str3_4ghz = ") for line in lines)
+    assert any(line.startswith("kp_gear_4ghz = ") for line in lines)
+    assert any(line.startswith("kp_spread = ") for line in lines)
+    assert any(line.startswith("phase_ps_str3_4ghz = ") for line in lines)

@@ -25,11 +25,14 @@ C {ipin.sym} -400 -280 0 0 {name=p17 lab=fine3}
 C {ipin.sym} -400 -260 0 0 {name=p18 lab=fine2}
 C {ipin.sym} -400 -240 0 0 {name=p19 lab=fine1}
 C {ipin.sym} -400 -220 0 0 {name=p20 lab=fine0}
-C {ipin.sym} -400 -200 0 0 {name=p21 lab=prop_up}
-C {ipin.sym} -400 -180 0 0 {name=p22 lab=prop_dn}
-C {ipin.sym} -400 -160 0 0 {name=p23 lab=prop_str1}
-C {ipin.sym} -400 -140 0 0 {name=p24 lab=prop_str0}
-C {opin.sym} -400 -120 0 0 {name=p25 lab=out}
+C {ipin.sym} -400 -200 0 0 {name=p21 lab=fine_dither}
+C {ipin.sym} -400 -180 0 0 {name=p22 lab=prop_up}
+C {ipin.sym} -400 -160 0 0 {name=p23 lab=prop_dn}
+C {ipin.sym} -400 -140 0 0 {name=p24 lab=prop_str2}
+C {ipin.sym} -400 -120 0 0 {name=p25 lab=prop_str1}
+C {ipin.sym} -400 -100 0 0 {name=p26 lab=prop_str0}
+C {ipin.sym} -400 -80 0 0 {name=p27 lab=gear}
+C {opin.sym} -400 -60 0 0 {name=p28 lab=out}
 T {Inverter, header and enable} 0 -700 0 0 0.3 0.3 {}
 C {pmos_lvt.sym} 0 -600 0 0 {name=N1 model=pmos_lvt nfin=1600 l=40n}
 C {lab_pin.sym} 20 -570 0 1 {name=l26 lab=vr}
@@ -320,167 +323,284 @@ C {lab_pin.sym} 2140 1060 0 0 {name=l203 lab=fine9}
 C {lab_pin.sym} 2180 1090 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 2180 1060 0 1 {name=l205 lab=vss}
 T {116 fins: ron*C near 4 ps} 2220 1050 0 0 0.2 0.2 {}
-T {Proportional pair} 0 1400 0 0 0.3 0.3 {}
-C {capa.sym} 0 1500 0 0 {name=C40 m=1 value="'0.1851f*cap_scale'"}
+T {Dither cell} 0 1400 0 0 0.3 0.3 {}
+C {capa.sym} 0 1500 0 0 {name=C30 m=1 value="'0.2727f*cap_scale'"}
 C {lab_pin.sym} 0 1470 0 0 {name=l206 lab=out}
-C {lab_pin.sym} 0 1530 0 0 {name=l207 lab=xu}
-T {pair load, added by prop_up} 20 1490 0 0 0.2 0.2 {}
-C {capa.sym} 60 1530 0 0 {name=C40w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 60 1500 0 0 {name=l208 lab=xu}
+C {lab_pin.sym} 0 1530 0 0 {name=l207 lab=xd}
+T {one fine LSB, a copy of C20} 20 1490 0 0 0.2 0.2 {}
+C {capa.sym} 60 1530 0 0 {name=C30w m=1 value="'wire_cap'"}
+C {lab_pin.sym} 60 1500 0 0 {name=l208 lab=xd}
 C {lab_pin.sym} 60 1560 0 0 {name=l209 lab=vss}
-C {res.sym} 100 1440 0 0 {name=R40 m=1 value="'500k*res_scale'"}
+C {res.sym} 100 1440 0 0 {name=R30 m=1 value="'2000k*res_scale'"}
 C {lab_pin.sym} 100 1410 0 0 {name=l210 lab=vdd}
-C {lab_pin.sym} 100 1470 0 0 {name=l211 lab=xu}
+C {lab_pin.sym} 100 1470 0 0 {name=l211 lab=xd}
 C {nmos_lvt.sym} 160 1560 0 0 {name=N25 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 180 1530 0 1 {name=l212 lab=xu}
-C {lab_pin.sym} 140 1560 0 0 {name=l213 lab=prop_up}
+C {lab_pin.sym} 180 1530 0 1 {name=l212 lab=xd}
+C {lab_pin.sym} 140 1560 0 0 {name=l213 lab=fine_dither}
 C {lab_pin.sym} 180 1590 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 180 1560 0 1 {name=l215 lab=vss}
-T {1 fins: ron*C near 4 ps} 220 1550 0 0 0.2 0.2 {}
-C {capa.sym} 500 1500 0 0 {name=C41 m=1 value="'1.00f*cap_scale'"}
-C {lab_pin.sym} 500 1470 0 0 {name=l216 lab=out}
-C {lab_pin.sym} 500 1530 0 0 {name=l217 lab=xd}
-T {pair load, added by prop_dn} 520 1490 0 0 0.2 0.2 {}
-C {capa.sym} 560 1530 0 0 {name=C41w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 560 1500 0 0 {name=l218 lab=xd}
-C {lab_pin.sym} 560 1560 0 0 {name=l219 lab=vss}
-C {res.sym} 600 1440 0 0 {name=R41 m=1 value="'500k*res_scale'"}
-C {lab_pin.sym} 600 1410 0 0 {name=l220 lab=vdd}
-C {lab_pin.sym} 600 1470 0 0 {name=l221 lab=xd}
-C {nmos_lvt.sym} 660 1560 0 0 {name=N26 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 680 1530 0 1 {name=l222 lab=xd}
-C {lab_pin.sym} 640 1560 0 0 {name=l223 lab=prop_dn}
-C {lab_pin.sym} 680 1590 0 1 {name=l224 lab=vss}
-C {lab_pin.sym} 680 1560 0 1 {name=l225 lab=vss}
-T {3 fins: ron*C near 4 ps} 720 1550 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1500 0 0 {name=C42 m=1 value="'0.081f*cap_scale'"}
-C {lab_pin.sym} 1000 1470 0 0 {name=l226 lab=out}
-C {lab_pin.sym} 1000 1530 0 0 {name=l227 lab=xs0}
-T {strength bit 0, down side} 1020 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1060 1530 0 0 {name=C42w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1060 1500 0 0 {name=l228 lab=xs0}
-C {lab_pin.sym} 1060 1560 0 0 {name=l229 lab=vss}
-C {res.sym} 1100 1440 0 0 {name=R42 m=1 value="'500k*res_scale'"}
-C {lab_pin.sym} 1100 1410 0 0 {name=l230 lab=vdd}
-C {lab_pin.sym} 1100 1470 0 0 {name=l231 lab=xs0}
-C {nmos_lvt.sym} 1160 1560 0 0 {name=N27 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1180 1530 0 1 {name=l232 lab=xs0}
-C {lab_pin.sym} 1140 1560 0 0 {name=l233 lab=prop_str0}
-C {lab_pin.sym} 1180 1590 0 1 {name=l234 lab=ys0}
-C {lab_pin.sym} 1180 1560 0 1 {name=l235 lab=vss}
-T {strength select above the decision switch} 1220 1550 0 0 0.2 0.2 {}
-C {capa.sym} 1360 1590 0 0 {name=C42s m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1360 1560 0 0 {name=l236 lab=ys0}
-C {lab_pin.sym} 1360 1620 0 0 {name=l237 lab=vss}
-C {nmos_lvt.sym} 1160 1700 0 0 {name=N28 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1180 1670 0 1 {name=l238 lab=ys0}
-C {lab_pin.sym} 1140 1700 0 0 {name=l239 lab=prop_dn}
-C {lab_pin.sym} 1180 1730 0 1 {name=l240 lab=vss}
-C {lab_pin.sym} 1180 1700 0 1 {name=l241 lab=vss}
-T {decision switch, 1 fins as the select} 1220 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1500 0 0 {name=C43 m=1 value="'0.80f*cap_scale'"}
-C {lab_pin.sym} 1500 1470 0 0 {name=l242 lab=out}
-C {lab_pin.sym} 1500 1530 0 0 {name=l243 lab=xs1}
-T {strength bit 1, down side} 1520 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1530 0 0 {name=C43w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1560 1500 0 0 {name=l244 lab=xs1}
-C {lab_pin.sym} 1560 1560 0 0 {name=l245 lab=vss}
-C {res.sym} 1600 1440 0 0 {name=R43 m=1 value="'500k*res_scale'"}
-C {lab_pin.sym} 1600 1410 0 0 {name=l246 lab=vdd}
-C {lab_pin.sym} 1600 1470 0 0 {name=l247 lab=xs1}
-C {nmos_lvt.sym} 1660 1560 0 0 {name=N29 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1680 1530 0 1 {name=l248 lab=xs1}
-C {lab_pin.sym} 1640 1560 0 0 {name=l249 lab=prop_str1}
-C {lab_pin.sym} 1680 1590 0 1 {name=l250 lab=ys1}
-C {lab_pin.sym} 1680 1560 0 1 {name=l251 lab=vss}
-T {strength select above the decision switch} 1720 1550 0 0 0.2 0.2 {}
-C {capa.sym} 1860 1590 0 0 {name=C43s m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1860 1560 0 0 {name=l252 lab=ys1}
-C {lab_pin.sym} 1860 1620 0 0 {name=l253 lab=vss}
-C {nmos_lvt.sym} 1660 1700 0 0 {name=N30 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1680 1670 0 1 {name=l254 lab=ys1}
-C {lab_pin.sym} 1640 1700 0 0 {name=l255 lab=prop_dn}
-C {lab_pin.sym} 1680 1730 0 1 {name=l256 lab=vss}
-C {lab_pin.sym} 1680 1700 0 1 {name=l257 lab=vss}
-T {decision switch, 2 fins as the select} 1720 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1900 0 0 {name=C44 m=1 value="'0.081f*cap_scale'"}
-C {lab_pin.sym} 1000 1870 0 0 {name=l258 lab=out}
-C {lab_pin.sym} 1000 1930 0 0 {name=l259 lab=xt0}
-T {strength bit 0, up side, matches C42} 1020 1890 0 0 0.2 0.2 {}
-C {capa.sym} 1060 1930 0 0 {name=C44w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1060 1900 0 0 {name=l260 lab=xt0}
-C {lab_pin.sym} 1060 1960 0 0 {name=l261 lab=vss}
-C {res.sym} 1100 1840 0 0 {name=R44 m=1 value="'500k*res_scale'"}
-C {lab_pin.sym} 1100 1810 0 0 {name=l262 lab=vdd}
-C {lab_pin.sym} 1100 1870 0 0 {name=l263 lab=xt0}
-C {nmos_lvt.sym} 1160 1960 0 0 {name=N31 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1180 1930 0 1 {name=l264 lab=xt0}
-C {lab_pin.sym} 1140 1960 0 0 {name=l265 lab=str0_n}
-C {lab_pin.sym} 1180 1990 0 1 {name=l266 lab=yt0}
-C {lab_pin.sym} 1180 1960 0 1 {name=l267 lab=vss}
-T {strength select above the decision switch} 1220 1950 0 0 0.2 0.2 {}
-C {capa.sym} 1360 1990 0 0 {name=C44s m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1360 1960 0 0 {name=l268 lab=yt0}
-C {lab_pin.sym} 1360 2020 0 0 {name=l269 lab=vss}
-C {nmos_lvt.sym} 1160 2100 0 0 {name=N32 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1180 2070 0 1 {name=l270 lab=yt0}
-C {lab_pin.sym} 1140 2100 0 0 {name=l271 lab=prop_up}
-C {lab_pin.sym} 1180 2130 0 1 {name=l272 lab=vss}
-C {lab_pin.sym} 1180 2100 0 1 {name=l273 lab=vss}
-T {decision switch, 1 fins as the select} 1220 2090 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1900 0 0 {name=C45 m=1 value="'0.80f*cap_scale'"}
-C {lab_pin.sym} 1500 1870 0 0 {name=l274 lab=out}
-C {lab_pin.sym} 1500 1930 0 0 {name=l275 lab=xt1}
-T {strength bit 1, up side, matches C43} 1520 1890 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1930 0 0 {name=C45w m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1560 1900 0 0 {name=l276 lab=xt1}
-C {lab_pin.sym} 1560 1960 0 0 {name=l277 lab=vss}
-C {res.sym} 1600 1840 0 0 {name=R45 m=1 value="'500k*res_scale'"}
-C {lab_pin.sym} 1600 1810 0 0 {name=l278 lab=vdd}
-C {lab_pin.sym} 1600 1870 0 0 {name=l279 lab=xt1}
-C {nmos_lvt.sym} 1660 1960 0 0 {name=N33 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1680 1930 0 1 {name=l280 lab=xt1}
-C {lab_pin.sym} 1640 1960 0 0 {name=l281 lab=str1_n}
-C {lab_pin.sym} 1680 1990 0 1 {name=l282 lab=yt1}
-C {lab_pin.sym} 1680 1960 0 1 {name=l283 lab=vss}
-T {strength select above the decision switch} 1720 1950 0 0 0.2 0.2 {}
-C {capa.sym} 1860 1990 0 0 {name=C45s m=1 value="'wire_cap'"}
-C {lab_pin.sym} 1860 1960 0 0 {name=l284 lab=yt1}
-C {lab_pin.sym} 1860 2020 0 0 {name=l285 lab=vss}
-C {nmos_lvt.sym} 1660 2100 0 0 {name=N34 model=nmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 1680 2070 0 1 {name=l286 lab=yt1}
-C {lab_pin.sym} 1640 2100 0 0 {name=l287 lab=prop_up}
-C {lab_pin.sym} 1680 2130 0 1 {name=l288 lab=vss}
-C {lab_pin.sym} 1680 2100 0 1 {name=l289 lab=vss}
-T {decision switch, 2 fins as the select} 1720 2090 0 0 0.2 0.2 {}
-T {Strength complements for the up side} 0 2300 0 0 0.3 0.3 {}
-C {pmos_lvt.sym} 0 2400 0 0 {name=N35 model=pmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 20 2370 0 1 {name=l290 lab=vdd}
-C {lab_pin.sym} -20 2400 0 0 {name=l291 lab=prop_str0}
-C {lab_pin.sym} 20 2430 0 1 {name=l292 lab=str0_n}
-C {lab_pin.sym} 20 2400 0 1 {name=l293 lab=vdd}
-T {static, minimum fins} 60 2390 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 0 2550 0 0 {name=N36 model=nmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 20 2520 0 1 {name=l294 lab=str0_n}
-C {lab_pin.sym} -20 2550 0 0 {name=l295 lab=prop_str0}
-C {lab_pin.sym} 20 2580 0 1 {name=l296 lab=vss}
-C {lab_pin.sym} 20 2550 0 1 {name=l297 lab=vss}
-T {static, minimum fins} 60 2540 0 0 0.2 0.2 {}
-C {capa.sym} 300 2480 0 0 {name=C46 m=1 value="'wire_cap'"}
-C {lab_pin.sym} 300 2450 0 0 {name=l298 lab=str0_n}
-C {lab_pin.sym} 300 2510 0 0 {name=l299 lab=vss}
-C {pmos_lvt.sym} 500 2400 0 0 {name=N37 model=pmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 520 2370 0 1 {name=l300 lab=vdd}
-C {lab_pin.sym} 480 2400 0 0 {name=l301 lab=prop_str1}
-C {lab_pin.sym} 520 2430 0 1 {name=l302 lab=str1_n}
-C {lab_pin.sym} 520 2400 0 1 {name=l303 lab=vdd}
-T {static, minimum fins} 560 2390 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 500 2550 0 0 {name=N38 model=nmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 520 2520 0 1 {name=l304 lab=str1_n}
-C {lab_pin.sym} 480 2550 0 0 {name=l305 lab=prop_str1}
-C {lab_pin.sym} 520 2580 0 1 {name=l306 lab=vss}
-C {lab_pin.sym} 520 2550 0 1 {name=l307 lab=vss}
-T {static, minimum fins} 560 2540 0 0 0.2 0.2 {}
-C {capa.sym} 800 2480 0 0 {name=C47 m=1 value="'wire_cap'"}
-C {lab_pin.sym} 800 2450 0 0 {name=l308 lab=str1_n}
-C {lab_pin.sym} 800 2510 0 0 {name=l309 lab=vss}
+T {1 fins, as N15} 220 1550 0 0 0.2 0.2 {}
+T {Strength complements and gear gate} 0 1800 0 0 0.3 0.3 {}
+C {pmos_lvt.sym} 0 1900 0 0 {name=N26 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 20 1930 0 1 {name=l216 lab=s0n}
+C {lab_pin.sym} -20 1900 0 0 {name=l217 lab=prop_str0}
+C {lab_pin.sym} 20 1870 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 20 1900 0 1 {name=l219 lab=vdd}
+T {static, minimum fins} 60 1890 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 0 2050 0 0 {name=N27 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 20 2020 0 1 {name=l220 lab=s0n}
+C {lab_pin.sym} -20 2050 0 0 {name=l221 lab=prop_str0}
+C {lab_pin.sym} 20 2080 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 20 2050 0 1 {name=l223 lab=vss}
+C {capa.sym} 300 1980 0 0 {name=C31 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 300 1950 0 0 {name=l224 lab=s0n}
+C {lab_pin.sym} 300 2010 0 0 {name=l225 lab=vss}
+C {pmos_lvt.sym} 500 1900 0 0 {name=N28 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 520 1930 0 1 {name=l226 lab=s1n}
+C {lab_pin.sym} 480 1900 0 0 {name=l227 lab=prop_str1}
+C {lab_pin.sym} 520 1870 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 520 1900 0 1 {name=l229 lab=vdd}
+C {nmos_lvt.sym} 500 2050 0 0 {name=N29 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 520 2020 0 1 {name=l230 lab=s1n}
+C {lab_pin.sym} 480 2050 0 0 {name=l231 lab=prop_str1}
+C {lab_pin.sym} 520 2080 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 520 2050 0 1 {name=l233 lab=vss}
+C {capa.sym} 800 1980 0 0 {name=C32 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 800 1950 0 0 {name=l234 lab=s1n}
+C {lab_pin.sym} 800 2010 0 0 {name=l235 lab=vss}
+C {pmos_lvt.sym} 1000 1900 0 0 {name=N30 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 1020 1930 0 1 {name=l236 lab=s2n}
+C {lab_pin.sym} 980 1900 0 0 {name=l237 lab=prop_str2}
+C {lab_pin.sym} 1020 1870 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 1020 1900 0 1 {name=l239 lab=vdd}
+C {nmos_lvt.sym} 1000 2050 0 0 {name=N31 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 1020 2020 0 1 {name=l240 lab=s2n}
+C {lab_pin.sym} 980 2050 0 0 {name=l241 lab=prop_str2}
+C {lab_pin.sym} 1020 2080 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1020 2050 0 1 {name=l243 lab=vss}
+C {capa.sym} 1300 1980 0 0 {name=C33 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 1300 1950 0 0 {name=l244 lab=s2n}
+C {lab_pin.sym} 1300 2010 0 0 {name=l245 lab=vss}
+C {pmos_lvt.sym} 1500 1900 0 0 {name=N32 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 1520 1930 0 1 {name=l246 lab=gq}
+C {lab_pin.sym} 1480 1900 0 0 {name=l247 lab=gear}
+C {lab_pin.sym} 1520 1870 0 1 {name=l248 lab=vdd}
+C {lab_pin.sym} 1520 1900 0 1 {name=l249 lab=vdd}
+T {NAND of gear and prop_up, sized for the 36-fin N61} 1560 1890 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1750 1900 0 0 {name=N33 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 1770 1930 0 1 {name=l250 lab=gq}
+C {lab_pin.sym} 1730 1900 0 0 {name=l251 lab=prop_up}
+C {lab_pin.sym} 1770 1870 0 1 {name=l252 lab=vdd}
+C {lab_pin.sym} 1770 1900 0 1 {name=l253 lab=vdd}
+C {nmos_lvt.sym} 1500 2050 0 0 {name=N34 model=nmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} 1520 2020 0 1 {name=l254 lab=gq}
+C {lab_pin.sym} 1480 2050 0 0 {name=l255 lab=gear}
+C {lab_pin.sym} 1520 2080 0 1 {name=l256 lab=gm}
+C {lab_pin.sym} 1520 2050 0 1 {name=l257 lab=vss}
+T {stacked, twice the fins} 1560 2040 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1500 2200 0 0 {name=N35 model=nmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} 1520 2170 0 1 {name=l258 lab=gm}
+C {lab_pin.sym} 1480 2200 0 0 {name=l259 lab=prop_up}
+C {lab_pin.sym} 1520 2230 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 1520 2200 0 1 {name=l261 lab=vss}
+C {capa.sym} 2000 1980 0 0 {name=C34 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 2000 1950 0 0 {name=l262 lab=gq}
+C {lab_pin.sym} 2000 2010 0 0 {name=l263 lab=vss}
+C {capa.sym} 2000 2130 0 0 {name=C35 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 2000 2100 0 0 {name=l264 lab=gm}
+C {lab_pin.sym} 2000 2160 0 0 {name=l265 lab=vss}
+T {Proportional legs from vdd to vr, beside the header} 0 2400 0 0 0.3 0.3 {}
+T {Hold base} 0 2500 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 2600 0 0 {name=N36 model=pmos_lvt nfin=2 l=50n}
+C {lab_pin.sym} 20 2630 0 1 {name=l266 lab=vr}
+C {lab_pin.sym} -20 2600 0 0 {name=l267 lab=prop_dn}
+C {lab_pin.sym} 20 2570 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 20 2600 0 1 {name=l269 lab=vdd}
+T {about 60 ppm at code 0} 60 2590 0 0 0.2 0.2 {}
+T {Strength bit 0} 0 2800 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 2900 0 0 {name=N37 model=pmos_lvt nfin=2 l=300n}
+C {lab_pin.sym} 20 2930 0 1 {name=l270 lab=a0}
+C {lab_pin.sym} -20 2900 0 0 {name=l271 lab=s0n}
+C {lab_pin.sym} 20 2870 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 20 2900 0 1 {name=l273 lab=vdd}
+T {up leg, about 13 ppm} 60 2890 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 2900 0 0 {name=N38 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 720 2930 0 1 {name=l274 lab=vr}
+C {lab_pin.sym} 680 2900 0 0 {name=l275 lab=prop_dn}
+C {lab_pin.sym} 720 2870 0 1 {name=l276 lab=a0}
+C {lab_pin.sym} 720 2900 0 1 {name=l277 lab=vdd}
+T {decision} 760 2890 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1400 2900 0 0 {name=N39 model=pmos_lvt nfin=1 l=300n}
+C {lab_pin.sym} 1420 2930 0 1 {name=l278 lab=c0}
+C {lab_pin.sym} 1380 2900 0 0 {name=l279 lab=prop_str0}
+C {lab_pin.sym} 1420 2870 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} 1420 2900 0 1 {name=l281 lab=vdd}
+T {twin, N37 and N38 at half the fins} 1460 2890 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2100 2900 0 0 {name=N40 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 2120 2930 0 1 {name=l282 lab=vr}
+C {lab_pin.sym} 2080 2900 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 2120 2870 0 1 {name=l284 lab=c0}
+C {lab_pin.sym} 2120 2900 0 1 {name=l285 lab=vdd}
+T {Strength bit 1} 0 3100 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 3200 0 0 {name=N41 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 3230 0 1 {name=l286 lab=a1}
+C {lab_pin.sym} -20 3200 0 0 {name=l287 lab=s1n}
+C {lab_pin.sym} 20 3170 0 1 {name=l288 lab=vdd}
+C {lab_pin.sym} 20 3200 0 1 {name=l289 lab=vdd}
+T {up leg, about 36 ppm} 60 3190 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 3200 0 0 {name=N42 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 720 3230 0 1 {name=l290 lab=vr}
+C {lab_pin.sym} 680 3200 0 0 {name=l291 lab=prop_dn}
+C {lab_pin.sym} 720 3170 0 1 {name=l292 lab=a1}
+C {lab_pin.sym} 720 3200 0 1 {name=l293 lab=vdd}
+T {decision} 760 3190 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1400 3200 0 0 {name=N43 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1420 3230 0 1 {name=l294 lab=c1}
+C {lab_pin.sym} 1380 3200 0 0 {name=l295 lab=prop_str1}
+C {lab_pin.sym} 1420 3170 0 1 {name=l296 lab=vdd}
+C {lab_pin.sym} 1420 3200 0 1 {name=l297 lab=vdd}
+T {twin, N41 and N42 at half the fins} 1460 3190 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2100 3200 0 0 {name=N44 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 2120 3230 0 1 {name=l298 lab=vr}
+C {lab_pin.sym} 2080 3200 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 2120 3170 0 1 {name=l300 lab=c1}
+C {lab_pin.sym} 2120 3200 0 1 {name=l301 lab=vdd}
+T {Strength bit 2 and its products with bits 0 and 1} 0 3400 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 3500 0 0 {name=N45 model=pmos_lvt nfin=64 l=20n}
+C {lab_pin.sym} 20 3530 0 1 {name=l302 lab=m2}
+C {lab_pin.sym} -20 3500 0 0 {name=l303 lab=s2n}
+C {lab_pin.sym} 20 3470 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 20 3500 0 1 {name=l305 lab=vdd}
+T {group switch, over 20 times the legs below} 60 3490 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 3500 0 0 {name=N46 model=pmos_lvt nfin=4 l=70n}
+C {lab_pin.sym} 720 3530 0 1 {name=l306 lab=vr}
+C {lab_pin.sym} 680 3500 0 0 {name=l307 lab=prop_dn}
+C {lab_pin.sym} 720 3470 0 1 {name=l308 lab=m2}
+C {lab_pin.sym} 720 3500 0 1 {name=l309 lab=vdd}
+T {bit 2 leg, about 83 ppm} 760 3490 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1400 3500 0 0 {name=N47 model=pmos_lvt nfin=2 l=70n}
+C {lab_pin.sym} 1420 3530 0 1 {name=l310 lab=a02}
+C {lab_pin.sym} 1380 3500 0 0 {name=l311 lab=s0n}
+C {lab_pin.sym} 1420 3470 0 1 {name=l312 lab=m2}
+C {lab_pin.sym} 1420 3500 0 1 {name=l313 lab=vdd}
+T {bits 0 and 2, about 23 ppm} 1460 3490 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2100 3500 0 0 {name=N48 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 2120 3530 0 1 {name=l314 lab=vr}
+C {lab_pin.sym} 2080 3500 0 0 {name=l315 lab=prop_dn}
+C {lab_pin.sym} 2120 3470 0 1 {name=l316 lab=a02}
+C {lab_pin.sym} 2120 3500 0 1 {name=l317 lab=vdd}
+C {pmos_lvt.sym} 2800 3500 0 0 {name=N49 model=pmos_lvt nfin=4 l=70n}
+C {lab_pin.sym} 2820 3530 0 1 {name=l318 lab=a12}
+C {lab_pin.sym} 2780 3500 0 0 {name=l319 lab=s1n}
+C {lab_pin.sym} 2820 3470 0 1 {name=l320 lab=m2}
+C {lab_pin.sym} 2820 3500 0 1 {name=l321 lab=vdd}
+T {bits 1 and 2, about 44 ppm} 2860 3490 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 3500 3500 0 0 {name=N50 model=pmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} 3520 3530 0 1 {name=l322 lab=vr}
+C {lab_pin.sym} 3480 3500 0 0 {name=l323 lab=prop_dn}
+C {lab_pin.sym} 3520 3470 0 1 {name=l324 lab=a12}
+C {lab_pin.sym} 3520 3500 0 1 {name=l325 lab=vdd}
+T {Twins of the products while bit 2 is 1} 0 3700 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 3800 0 0 {name=N51 model=pmos_lvt nfin=1 l=70n}
+C {lab_pin.sym} 20 3830 0 1 {name=l326 lab=r02}
+C {lab_pin.sym} -20 3800 0 0 {name=l327 lab=prop_str0}
+C {lab_pin.sym} 20 3770 0 1 {name=l328 lab=m2}
+C {lab_pin.sym} 20 3800 0 1 {name=l329 lab=vdd}
+T {N47 and N48 at half the fins while bit 0 is 0} 60 3790 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 3800 0 0 {name=N52 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 720 3830 0 1 {name=l330 lab=vr}
+C {lab_pin.sym} 680 3800 0 0 {name=l331 lab=vss}
+C {lab_pin.sym} 720 3770 0 1 {name=l332 lab=r02}
+C {lab_pin.sym} 720 3800 0 1 {name=l333 lab=vdd}
+C {pmos_lvt.sym} 1400 3800 0 0 {name=N53 model=pmos_lvt nfin=2 l=70n}
+C {lab_pin.sym} 1420 3830 0 1 {name=l334 lab=r12}
+C {lab_pin.sym} 1380 3800 0 0 {name=l335 lab=prop_str1}
+C {lab_pin.sym} 1420 3770 0 1 {name=l336 lab=m2}
+C {lab_pin.sym} 1420 3800 0 1 {name=l337 lab=vdd}
+T {N49 and N50 at half the fins while bit 1 is 0} 1460 3790 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2100 3800 0 0 {name=N54 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 2120 3830 0 1 {name=l338 lab=vr}
+C {lab_pin.sym} 2080 3800 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 2120 3770 0 1 {name=l340 lab=r12}
+C {lab_pin.sym} 2120 3800 0 1 {name=l341 lab=vdd}
+T {Twin of the bit 2 group while bit 2 is 0} 0 4000 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 4100 0 0 {name=N55 model=pmos_lvt nfin=32 l=20n}
+C {lab_pin.sym} 20 4130 0 1 {name=l342 lab=t2}
+C {lab_pin.sym} -20 4100 0 0 {name=l343 lab=prop_str2}
+C {lab_pin.sym} 20 4070 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} 20 4100 0 1 {name=l345 lab=vdd}
+T {N45 to N50 at half the fins, always on} 60 4090 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 4100 0 0 {name=N56 model=pmos_lvt nfin=2 l=70n}
+C {lab_pin.sym} 720 4130 0 1 {name=l346 lab=vr}
+C {lab_pin.sym} 680 4100 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 720 4070 0 1 {name=l348 lab=t2}
+C {lab_pin.sym} 720 4100 0 1 {name=l349 lab=vdd}
+C {pmos_lvt.sym} 1400 4100 0 0 {name=N57 model=pmos_lvt nfin=1 l=70n}
+C {lab_pin.sym} 1420 4130 0 1 {name=l350 lab=c02}
+C {lab_pin.sym} 1380 4100 0 0 {name=l351 lab=vss}
+C {lab_pin.sym} 1420 4070 0 1 {name=l352 lab=t2}
+C {lab_pin.sym} 1420 4100 0 1 {name=l353 lab=vdd}
+C {pmos_lvt.sym} 2100 4100 0 0 {name=N58 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 2120 4130 0 1 {name=l354 lab=vr}
+C {lab_pin.sym} 2080 4100 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 2120 4070 0 1 {name=l356 lab=c02}
+C {lab_pin.sym} 2120 4100 0 1 {name=l357 lab=vdd}
+C {pmos_lvt.sym} 2800 4100 0 0 {name=N59 model=pmos_lvt nfin=2 l=70n}
+C {lab_pin.sym} 2820 4130 0 1 {name=l358 lab=c12}
+C {lab_pin.sym} 2780 4100 0 0 {name=l359 lab=vss}
+C {lab_pin.sym} 2820 4070 0 1 {name=l360 lab=t2}
+C {lab_pin.sym} 2820 4100 0 1 {name=l361 lab=vdd}
+C {pmos_lvt.sym} 3500 4100 0 0 {name=N60 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 3520 4130 0 1 {name=l362 lab=vr}
+C {lab_pin.sym} 3480 4100 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 3520 4070 0 1 {name=l364 lab=c12}
+C {lab_pin.sym} 3520 4100 0 1 {name=l365 lab=vdd}
+T {Acquisition gear} 0 4300 0 0 0.25 0.25 {}
+C {pmos_lvt.sym} 0 4400 0 0 {name=N61 model=pmos_lvt nfin=36 l=40n}
+C {lab_pin.sym} 20 4430 0 1 {name=l366 lab=vr}
+C {lab_pin.sym} -20 4400 0 0 {name=l367 lab=gq}
+C {lab_pin.sym} 20 4370 0 1 {name=l368 lab=vdd}
+C {lab_pin.sym} 20 4400 0 1 {name=l369 lab=vdd}
+T {up leg, about 1100 ppm} 60 4390 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 4400 0 0 {name=N62 model=pmos_lvt nfin=18 l=40n}
+C {lab_pin.sym} 720 4430 0 1 {name=l370 lab=vr}
+C {lab_pin.sym} 680 4400 0 0 {name=l371 lab=gear}
+C {lab_pin.sym} 720 4370 0 1 {name=l372 lab=vdd}
+C {lab_pin.sym} 720 4400 0 1 {name=l373 lab=vdd}
+T {twin, half of N61} 760 4390 0 0 0.2 0.2 {}
+C {capa.sym} 4500 2600 0 0 {name=C36 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 4500 2570 0 0 {name=l374 lab=a0}
+C {lab_pin.sym} 4500 2630 0 0 {name=l375 lab=vss}
+C {capa.sym} 4600 2600 0 0 {name=C37 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 4600 2570 0 0 {name=l376 lab=c0}
+C {lab_pin.sym} 4600 2630 0 0 {name=l377 lab=vss}
+C {capa.sym} 4700 2600 0 0 {name=C38 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 4700 2570 0 0 {name=l378 lab=a1}
+C {lab_pin.sym} 4700 2630 0 0 {name=l379 lab=vss}
+C {capa.sym} 4800 2600 0 0 {name=C39 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 4800 2570 0 0 {name=l380 lab=c1}
+C {lab_pin.sym} 4800 2630 0 0 {name=l381 lab=vss}
+C {capa.sym} 4900 2600 0 0 {name=C40 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 4900 2570 0 0 {name=l382 lab=m2}
+C {lab_pin.sym} 4900 2630 0 0 {name=l383 lab=vss}
+C {capa.sym} 5000 2600 0 0 {name=C41 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5000 2570 0 0 {name=l384 lab=a02}
+C {lab_pin.sym} 5000 2630 0 0 {name=l385 lab=vss}
+C {capa.sym} 5100 2600 0 0 {name=C42 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5100 2570 0 0 {name=l386 lab=a12}
+C {lab_pin.sym} 5100 2630 0 0 {name=l387 lab=vss}
+C {capa.sym} 5200 2600 0 0 {name=C43 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5200 2570 0 0 {name=l388 lab=r02}
+C {lab_pin.sym} 5200 2630 0 0 {name=l389 lab=vss}
+C {capa.sym} 5300 2600 0 0 {name=C44 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5300 2570 0 0 {name=l390 lab=r12}
+C {lab_pin.sym} 5300 2630 0 0 {name=l391 lab=vss}
+C {capa.sym} 5400 2600 0 0 {name=C45 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5400 2570 0 0 {name=l392 lab=t2}
+C {lab_pin.sym} 5400 2630 0 0 {name=l393 lab=vss}
+C {capa.sym} 5500 2600 0 0 {name=C46 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5500 2570 0 0 {name=l394 lab=c02}
+C {lab_pin.sym} 5500 2630 0 0 {name=l395 lab=vss}
+C {capa.sym} 5600 2600 0 0 {name=C47 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 5600 2570 0 0 {name=l396 lab=c12}
+C {lab_pin.sym} 5600 2630 0 0 {name=l397 lab=vss}
