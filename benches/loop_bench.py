@@ -38,7 +38,7 @@ T_DCO        = 1.0 / F_TARGET
 # the 4 GHz band and its hold strength at each corner (dco bench)
 BAND_PRESET  = {"tt": 5, "ss_hot": 1, "ff_cold": 12}
 LOCK_STR     = {"tt": 1, "ss_hot": 0, "ff_cold": 1}
-ACQ_STR      = 3                    # acquisition gear, about 3.3 ps a period at tt
+GEAR         = 8                    # gear bit above the three strength bits of a state
 ACQ_PERIODS  = 24                   # gear ends at edge FIRST_EDGE + RUN_PERIODS - HOLD_PERIODS
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
 PHASE_PRESET = 32768                # puts the accumulator's wrap near reset period 33
@@ -195,12 +195,12 @@ RESET_X = 255
 
 CORE = """
 .subckt core_op vdd vss ref_in bias_en ring_en dtc_wide {band} {fine}
-+ prop_str1 prop_str0 {code_r} {code_d} ref_clk early div_out
++ fine_dither prop_str2 prop_str1 prop_str0 gear {code_r} {code_d} ref_clk early div_out
 xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias
 xrefbuf vdd vss ref_in ref_clk ref_buf
 xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L
 xdco    vdd vss vbp_ring {band} {fine}
-+ prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco
++ fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear ring_en dco_clk dco
 xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf
 xdtc    vdd vss vbn_dtc ref_clk div_out {code_r} {code_d} ref_dly div_dly pddtc
 xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd
@@ -230,9 +230,11 @@ def solve_point(env, run_dir, band, fine, strength, options):
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}", "ven en 0 {vdd}", "vrefin ref_in 0 0",
              "vdivout div_out 0 0",
              static_drivers("band", band, 5), fine_code(fine),
-             static_drivers("str", strength, 2),
+             static_drivers("str", strength & 7, 3), static_drivers("gear", strength >> 3, 1),
+             static_drivers("dither", 0, 1),
              static_drivers("code_r", 511 - RESET_X, 9), static_drivers("code_d", RESET_X, 9),
-             "xpll vdd 0 ref_in vdd en 0 %s %s str1 str0 %s %s ref_clk early div_out core_op"
+             "xpll vdd 0 ref_in vdd en 0 %s %s dither0 str2 str1 str0 gear0 %s %s ref_clk early "
+             "div_out core_op"
              % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9)),
              ".control", "op", "print all", "echo run_complete", ".endc", ".end", ""]
     ngspice(run_dir, "operating_point", "\n".join(lines))
@@ -283,10 +285,11 @@ def count_deck(env, ic, band, segments):
     starts = segment_starts(segments)
     times = [start - 30e-12 for start in starts[1:-1]]
     lines = ["* parterre dco count, band %d" % band, includes(env),
-             ".subckt core_count vdd vss vbp_ring ring_en %s %s prop_str1 prop_str0 prop_up "
-             "prop_dn to_mmd\n"
+             ".subckt core_count vdd vss vbp_ring ring_en %s %s fine_dither prop_str2 prop_str1 "
+             "prop_str0 gear prop_up prop_dn to_mmd\n"
              "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
-             "xdco vdd vss vbp_ring %s %s prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco\n"
+             "xdco vdd vss vbp_ring %s %s fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 "
+             "gear ring_en dco_clk dco\n"
              "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
              % (bits("band", 5), bits("fine", 10), bits("band", 5), bits("fine", 10), CORE_LOADS),
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
@@ -295,10 +298,12 @@ def count_deck(env, ic, band, segments):
              "xfinedrv vddio 0 %s %s fine_drivers" % (bits("fine_n", 10), bits("fine", 10)),
              stepped_code("up", 1, times, [int(segment[1]) for segment in segments]),
              stepped_code("dn", 1, times, [int(not segment[1]) for segment in segments]),
-             stepped_code("str", 2, times, [segment[2] for segment in segments]),
+             stepped_code("str", 3, times, [segment[2] & 7 for segment in segments]),
+             stepped_code("gear", 1, times, [segment[2] >> 3 for segment in segments]),
+             static_drivers("dither", 0, 1),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "xpll vdd 0 vbp_ring en %s %s str1 str0 up0 dn0 to_mmd core_count"
+             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 to_mmd core_count"
              % (bits("band", 5), bits("fine", 10)),
              ic,
              ".control",
@@ -355,7 +360,8 @@ def presets(env, run_dir, acquisition):
     for attempt in range(6):
         tried.add((band, code))
         ic = operating_point(env, run_dir, band, code, strength)
-        segments = [(code, True, ACQ_STR, COUNT_SEGMENT), (code, False, ACQ_STR, COUNT_SEGMENT),
+        segments = [(code, True, GEAR | strength, COUNT_SEGMENT),
+                    (code, False, GEAR | strength, COUNT_SEGMENT),
                     (code, True, strength, COUNT_SEGMENT), (code, False, strength, COUNT_SEGMENT),
                     (0, True, strength, BAND_SEGMENT), (1023, True, strength, BAND_SEGMENT)]
         windows = count(env, run_dir, ic, band, segments, "count%d_band%d_fine%d"
@@ -365,9 +371,8 @@ def presets(env, run_dir, acquisition):
         fast, slow = (frequency_of(edges, 17) for edges in windows[4:])
         middle = 0.5 * (up + down)
         print("# band %d: %.6g to %.6g GHz (prop_up held)" % (band, fast / 1e9, slow / 1e9))
-        print("# Kp %.1f ppm at strength %d, mean %.1f ppm from strength %d"
-              % (1e6 * kp_acq, ACQ_STR, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1),
-                 strength))
+        print("# Kp %.1f ppm in the gear, mean %.1f ppm from strength %d"
+              % (1e6 * kp_acq, 1e6 * (0.5 * (up_acq + down_acq) / middle - 1), strength))
         print("# fine %d: %.7g GHz, Kp %.1f ppm at strength %d"
               % (code, middle / 1e9, 1e6 * kp_lock, strength))
         if F_TARGET > fast:
@@ -469,7 +474,7 @@ def dtc_gain(env, run_dir, ic):
 LEVELS = ("model", "divider", "transistor")
 
 PROBES = ["v(xpll.ref_dly)", "v(xpll.div_dly)", "v(xpll.div_out)", "v(early)",
-          "v(str1)", "v(str0)", "i(vdd)"]
+          "v(gear)", "i(vdd)"]
 
 BRIDGES = """
 .model loop_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
@@ -492,7 +497,7 @@ def model_core(level):
     codes = bits("code_r", 9).split() + bits("code_d", 9).split()
     outputs = " ".join("d_" + name for name in codes + bits("mod", 5).split())
     lines = [".subckt model_core vdd vss vddio ref_in bias_en rst_n dtc_wide ref_clk early "
-             "str1 str0",
+             "gear",
              "xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias",
              "xrefbuf vdd vss ref_in ref_clk ref_buf",
              "xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L",
@@ -500,7 +505,7 @@ def model_core(level):
              "xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd",
              # the three ring stages' prop switch gates, about 2 fF a side
              "cup prop_up vss 2f", "cdn prop_dn vss 2f",
-             "vstr1 str1 vss 0", "vstr0 str0 vss 0",
+             "vgear gear vss 0",
              BRIDGES,
              "ain [ref_clk rst_n early prop_up] [d_clk d_rst d_early d_up] loop_in",
              "amodel [d_clk d_rst d_early d_up] [%s d_div d_dco] loop_model_cosim" % outputs,
@@ -548,7 +553,8 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
              "vbiasen biasb 0 0",
              "xbiasen 0 vddio biasb bias_en INVx1_ASAP7_75t_L"]
     if level == "transistor":
-        ports = "%s %s str1 str0 %s %s %s" % (bits("band", 5), bits("fine", 10),
+        ports = "%s %s fine_dither %s gear %s %s %s" % (bits("band", 5), bits("fine", 10),
+                                                        bits("str", 3),
                                               bits("code_r", 9), bits("code_d", 9),
                                               bits("mod", 5))
         lines += ["xpll vdd 0 ref_in bias_en en rst_n sel dtc_wide %s ref_clk early clk_out "
@@ -556,7 +562,7 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
                   "xlogic vddio 0 ref_clk rst_n early %s logic_io" % ports]
     else:
         lines += [model_core(level),
-                  "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early str1 str0 "
+                  "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early gear "
                   "model_core"]
     probes = PROBES + ([] if level == "model" else ["v(xpll.to_mmd)"])
     lines += [ic,
@@ -621,7 +627,7 @@ def compile_loop(run_dir, level, preset, gain, fine_offset=0, acquisition=True, 
     code = int(np.floor(fine))
     values = {"BAND": preset["band"], "FINE_PRESET": code,
               "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024,
-              "DITHER": 1, "PROP_STR": preset["strength"], "ACQ_STR": ACQ_STR,
+              "DITHER": 1, "PROP_STR": preset["strength"],
               "ACQ_PERIODS": ACQ_PERIODS if acquisition else 0, "SHIFT": SHIFT,
               "PHASE_PRESET": PHASE_PRESET,
               "FCW": cosim.fcw_word(N_INTEGER, N_FRACTION), "DTC_GAIN": gain["word"]}
@@ -632,13 +638,10 @@ def compile_loop(run_dir, level, preset, gain, fine_offset=0, acquisition=True, 
     # fine code through the counted mean at the preset
     t_mid = 1e12 / preset["middle"]
     t_slope = 1e12 * preset["slope"]
-    kp_strength = {preset["strength"]: preset["kp_lock"], ACQ_STR: preset["kp_acq"]}
     reals = {"T_FAST_PS": t_mid - t_slope * preset["code"],
              "T_SLOW_PS": t_mid + t_slope * (1023 - preset["code"]),
              "START_PS": 100.0}
-    for strength in range(4):
-        # strengths that the run never selects take the hold step
-        reals["KP%d" % strength] = kp_strength.get(strength, preset["kp_lock"])
+    reals.update(loop_model.hold_and_gear(preset["kp_lock"], preset["kp_acq"]))
     path = cosim.compile_logic(values, os.path.join(run_dir, tag or "logic_" + level),
                                reals=reals)
     text = open(path).read().replace(cosim.MODEL_NAME, "loop_model_cosim")
@@ -818,10 +821,9 @@ def wrap_index(data, vdd, ref):
 
 
 def gear_change(data, vdd, ref):
-    """Index of the first reference edge after the strength left ACQ_STR."""
+    """Index of the first reference edge after the gear went off."""
     time = data["time"]
-    code = 2 * (data["v(str1)"] > vdd / 2) + (data["v(str0)"] > vdd / 2)
-    left = np.flatnonzero((time > ref[0]) & (code != ACQ_STR))
+    left = np.flatnonzero((time > ref[0]) & (data["v(gear)"] < vdd / 2))
     if left.size == 0:
         return None
     return int(np.searchsorted(ref, time[left[0]]))
@@ -899,13 +901,14 @@ def loop_presets(env, run_dir, acquisition):
     preset = presets(env, run_dir, acquisition)
     code = int(np.floor(preset["fine"]))
     try:
-        ic = operating_point(env, run_dir, preset["band"], code, ACQ_STR, retry=False)
+        ic = operating_point(env, run_dir, preset["band"], code, GEAR | preset["strength"],
+                             retry=False)
     except BenchError as error:
         # The latches of the detector leave Newton without a solution at some
         # settings (ff_cold at strength 3). The hold strength's point serves,
         # since the strength plates settle within about eight ring periods.
-        print("# operating point at strength %d failed (%s); the hold strength's is used"
-              % (ACQ_STR, error))
+        print("# operating point in the gear failed (%s); the hold strength's is used"
+              % error)
         ic = operating_point(env, run_dir, preset["band"], code, preset["strength"])
     gain = dtc_gain(env, run_dir, ic)
     print("# preset band %d, fine %.3f; pair step %.4f ps a code of x, gain word %d, "
@@ -942,14 +945,12 @@ def model_correction(run_dir, preset, gain, acquisition, start, periods, window,
     the same start and gear as the transistor run that it is compared with,
     and its correction is fitted over the same window of periods.
     """
-    kp = [preset["kp_lock"]] * 4
-    if acquisition:
-        kp[ACQ_STR] = preset["kp_acq"]
+    kp = loop_model.hold_and_gear(preset["kp_lock"], preset["kp_acq"] if acquisition else None)
     folder = os.path.join(run_dir, name)
     errors, decisions = loop_model.lock_run(
         folder, preset["fast"], preset["slow"], preset["band"],
         preset["fine"], kp, gain["step"], gain["word"], cosim.fcw_word(N_INTEGER, N_FRACTION),
-        SHIFT, preset["strength"], ACQ_STR, ACQ_PERIODS if acquisition else 0,
+        SHIFT, preset["strength"], ACQ_PERIODS if acquisition else 0,
         start * 1e12, periods, phase_preset=PHASE_PRESET, first_edge=FIRST_EDGE)
     errors = np.asarray(errors, float)
     decisions = np.asarray(decisions, float)
