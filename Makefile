@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench noise-budget clean
 
 all: deps netlists
 
@@ -61,3 +61,7 @@ logic-bench:
 
 clean:
 	rm -rf build
+
+# phase noise and jitter budget at the three corners (estimates from device noise)
+noise-budget: deps netlists
+	signoff sim signoff/noise.toml noise_budget --corner tt,ss_hot,ff_cold -j 2 --out build/sim/noise_budget
