@@ -34,19 +34,18 @@ N_RATIO        = 15 + 63 / 64.0     # the jitter row's setting, 3.996 GHz
 BAND_LOW       = 1e4                # integration band of the jitter row
 BAND_HIGH      = 1e8
 STAGES         = 3
-BOLTZMANN      = 1.380649e-23
 
 # Kicks: count, spacing in periods and charge at a 250 ps period. The
 # fractional spacing spreads the kicks over the cycle.
 KICKS          = 20
-KICK_SPACING   = 2.62
+KICK_SPACING   = 2.38
 KICK_CHARGE    = 10e-15
 KICK_WIDTH     = 4e-12
-KICK_SETTLE    = 3e-9
+KICK_SETTLE    = 2e-9               # and KICK_LEAD periods more before the first kick
+KICK_LEAD      = 2
 KICK_GUARD     = 1.0                # edges within a period after a kick are left out
 SETTLE_CONSTANTS = (0.5e-9, 1.0e-9, 2.0e-9)
 FIT_START      = 1e-9
-STEP_MAX       = "2.5p"
 
 # Noise points over one period of the unkicked ring
 NOISE_POINTS   = 12
@@ -318,6 +317,35 @@ def loop_transfer(frequency, gain, phase_step, share, fine_step, shift):
     return model_measure.transfer(frequency, gain, phase_step, share, fine_step, shift)
 
 
+def loop_parameters(kp=None, beta=None, gain=None, sigma=None, ratio=1 / 64.0,
+                    share=0.49, shift=7, t_ref=T_REF):
+    """The loop of jitter() from Kp or beta (s), K (1/s) or sigma (s) and the integral ratio.
+
+    beta is the phase a decision, Kp·T_ref/2; the ratio is gamma·2^-shift/beta.
+    """
+    if not math.isclose(t_ref, T_REF, rel_tol=1e-9):
+        raise NoiseError("the loop transfer is built for a %.0f MHz reference" % (F_REF / 1e6))
+    if (kp is None) == (beta is None) or (gain is None) == (sigma is None):
+        raise NoiseError("give one of kp and beta, and one of gain and sigma")
+    beta = abs(beta) if beta is not None else kp * t_ref / 2
+    gain = gain if gain is not None else detector_gain(sigma)
+    return {"gain": gain, "phase_step": -beta, "share": share,
+            "fine_step": -ratio * beta * 2.0 ** shift, "shift": shift}
+
+
+def self_consistent_sigma(wander, floor, beta, iterations=100):
+    """Rms error at the detector where the loop's own wander sets its gain.
+
+    sigma^2 = wander^2/(2a) + floor^2 with a = K·beta and K = sqrt(2/pi)/sigma
+    (the linear analysis of the bandwidth notes, section 1.1).
+    """
+    sigma = math.hypot(wander, floor) + 1e-15
+    for _ in range(iterations):
+        proportional = detector_gain(sigma) * beta
+        sigma = math.sqrt(wander ** 2 / (2 * proportional) + floor ** 2)
+    return sigma
+
+
 def flat_level(rms, bandwidth, f0):
     """Flat L (linear, per hertz) of a time jitter of rms seconds spread over bandwidth."""
     return 0.5 * (2 * math.pi * f0) ** 2 * rms ** 2 / bandwidth
@@ -405,19 +433,35 @@ def flicker_weights(flicker_coefficient, f0):
 
 def wander_sequence(seed, count, white_ps, variances):
     """Wander a reference period (ps): white part and the sum of the sections."""
+    from scipy.signal import lfilter
     rng = np.random.default_rng(int(seed))
     white = rng.normal(0.0, white_ps, int(count))
     flicker = np.zeros(int(count))
     for pole, variance in zip(FLICKER_POLES, variances):
         a = math.exp(-2 * math.pi * pole * T_REF)
         drive = rng.normal(0.0, 1.0, int(count))
-        state = rng.normal(0.0, 1.0)
-        section = np.empty(int(count))
-        for k in range(int(count)):
-            state = a * state + math.sqrt(1 - a * a) * drive[k]
-            section[k] = state
+        start = rng.normal(0.0, 1.0)
+        # each section starts in its stationary state
+        section, _ = lfilter([math.sqrt(1 - a * a)], [1.0, -a], drive, zi=[a * start])
         flicker += math.sqrt(variance) * 1e12 * section
     return white + flicker, white, flicker
+
+
+# The ring at 3.996 GHz from the budget's runs at each corner (section 3 of
+# the noise notes): white wander in ps a period, the 1/f^3 coefficient L·f^3,
+# and the detector-side edge noise in ps rms
+CORNER_WANDER  = {"tt":      {"white_ps": None, "flicker": None, "detector_ps": None},
+                  "ss_hot":  {"white_ps": None, "flicker": None, "detector_ps": None},
+                  "ff_cold": {"white_ps": None, "flicker": None, "detector_ps": None}}
+
+
+def corner_wander(seed, count, corner):
+    """Seeded wander a reference period (ps) at a corner's size, with its parts."""
+    if corner not in CORNER_WANDER:
+        raise NoiseError("no noise budget for corner %s" % corner)
+    sizes = CORNER_WANDER[corner]
+    variances, _ = flicker_weights(sizes["flicker"], N_RATIO * F_REF)
+    return wander_sequence(seed, count, sizes["white_ps"], variances)
 
 
 # ----------------------------------------------------------------------------
@@ -467,7 +511,7 @@ def ring_kicks(env, run_dir, band, fine, strength, period, tag):
     """The kicked transient; returns its data, kick times and charge."""
     loop = bench_helpers()
     ic = ring_ic(loop.operating_point(env, run_dir, band, fine, strength), env["SIGNOFF_VDD"])
-    kicks = kick_times(KICK_SETTLE, period)
+    kicks = kick_times(KICK_SETTLE + KICK_LEAD * period, period)
     charge = KICK_CHARGE * period / 250e-12
     name = "ring_kicks_%s" % tag
     deck = fill(RING_DECK, includes=loop.includes(env),
@@ -489,9 +533,9 @@ def ring_isf(data, kicks, charge, vdd):
     edges = measure.crossings(time, data["v(dco_clk)"], vdd / 2)
     rises = measure.crossings(time, data["v(xdco.ring1)"], vdd / 2)
     before = edges[edges < kicks[0]]
-    if before.size < 6:
+    if before.size < 4:
         raise NoiseError("%d ring edges before the first kick" % before.size)
-    period = float(np.mean(np.diff(before[-5:])))
+    period = float(np.mean(np.diff(before[-3:])))
     window = edges[edges > FIT_START]
     steps, residual = phase_steps(window, kicks, period)
     phases = kick_phases(rises, kicks)
@@ -625,6 +669,7 @@ EDGE_DECK      = os.path.join(ROOT, "benches", "noise_edges.sp")
 EDGE_START     = 300e-12
 EDGE_STOP      = 2.4e-9
 EDGE_CODE      = 255
+CONDUCTANCE_STEP = 5e-3
 INSTANCES      = {"xrefbuf": ("ref_buf", "vdd vss ref_in ref_clk"),
                   "xref": ("vsdtc", "vdd vss vbn_dtc ref_clk code_r8 code_r7 code_r6 code_r5 "
                                     "code_r4 code_r3 code_r2 code_r1 code_r0 ref_dly"),
@@ -651,6 +696,12 @@ EDGE_GROUPS    = {
 # reference edge at the detector
 OUTPUT_GROUPS  = ("ring buffer", "clock switch")
 
+# Nets inside a stack or a mirror are left free, so that the noise of every
+# device in series with a held node reaches it
+FREE_NETS      = {"vsdtc": ("vbp", "src", "stop") + tuple("bot%d" % bit for bit in range(9)),
+                  "bbpd": ("fire_p",),
+                  "clock_switch": ("mux_p_ref", "mux_p_dco", "mux_n")}
+
 
 def cell_body(netlist, cell):
     """Pins and element lines of one subcircuit, continuation lines joined."""
@@ -673,8 +724,8 @@ def element_nodes(line):
     return words, list(range(1, 1 + count))
 
 
-def held_deck(includes, pins, nets, body, values, node, sweep=NOISE_SWEEP):
-    """A cell with every net held at its value; the node's source is sensed."""
+def held_deck(includes, pins, nets, body, values, node, free=(), sweep=NOISE_SWEEP):
+    """A cell with its nets held at their values, but the free ones; the node's source is sensed."""
     mapping = dict(zip(pins, nets))
     local = lambda net: "0" if mapping.get(net, net) in ("0", "vss") else "h_" + net
     lines = ["* parterre noise budget, held cell", includes]
@@ -688,16 +739,18 @@ def held_deck(includes, pins, nets, body, values, node, sweep=NOISE_SWEEP):
     target = local(node)
     if target not in held:
         raise NoiseError("node %s is not in the cell" % node)
-    for net in sorted(held - {"0"}):
+    for net in sorted(held - {"0"} - {"h_" + name for name in free}):
         value = values[net[2:]]
         if net == target:
             lines += ["vhold hold 0 dc %.6g ac 1" % value, "vsense %s hold 0" % net,
                       "hsense sense 0 vsense 1"]
         else:
             lines.append("v%s %s 0 dc %.6g" % (net, net, value))
-    lines += [".control", "option klu=0", "set wr_singlescale", "set wr_vecnames", "op",
-              "print i(vsense)", "noise v(sense) vhold %s 1" % sweep, "setplot noise1",
-              "wrdata held_noise.txt all", "rusage all", "echo run_complete", ".endc", ".end", ""]
+    value = values[node]
+    lines += [".control", "option klu=0", "set wr_singlescale", "set wr_vecnames",
+              "noise v(sense) vhold %s 1" % sweep, "setplot noise1", "wrdata held_noise.txt all",
+              "op", "print i(vsense)", "alter vhold dc=%.6g" % (value + CONDUCTANCE_STEP), "op",
+              "print i(vsense)", "rusage all", "echo run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -762,22 +815,22 @@ def edge_noise(env, run_dir):
             start = 0.0 if edge == "rise" else vdd
             duration = abs(level - start) / slope
             name = "held_%s_%s" % (instance, node)
-            held = held_deck(loop.includes(env), pins, nets, body, values, node)
+            held = held_deck(loop.includes(env), pins, nets, body, values, node,
+                             FREE_NETS.get(INSTANCES[instance][0], ()))
             cpu += loop.ngspice(run_dir, name, held)
             path = os.path.join(run_dir, "held_noise.txt")
             os.replace(path, os.path.join(run_dir, name + ".txt"))
             result = read_noise(os.path.join(run_dir, name + ".txt"))
-            current = read_current(os.path.join(run_dir, name + ".log"))
+            current, conductance = read_current(os.path.join(run_dir, name + ".log"))
             white_density, flicker_density = split_density(result)
-            node_white = white_density * duration / 2 / current ** 2
-            # slow noise moves the whole edge by its charge over the duration
-            band = (result["frequency"] >= BAND_LOW) & (result["frequency"] <= BAND_HIGH)
-            node_flicker = (np.trapezoid(flicker_density[band], result["frequency"][band])
-                            * (duration / current) ** 2)
+            node_white, node_flicker = edge_jitter(white_density, flicker_density,
+                                                   result["frequency"], duration, current,
+                                                   conductance, slope)
             white += node_white
             flicker += node_flicker
-            print("# edge %s.%s: %.1f ps to mid-rail, %.3g uA, white %.4f ps, flicker %.4f ps"
-                  % (instance, node, duration * 1e12, current * 1e6,
+            print("# edge %s.%s: %.1f ps to mid-rail, %.3g uA, %.3g uS, white %.4f ps, "
+                  "flicker %.4f ps"
+                  % (instance, node, duration * 1e12, current * 1e6, conductance * 1e6,
                      math.sqrt(node_white) * 1e12, math.sqrt(node_flicker) * 1e12))
         groups[group] = {"white_s": math.sqrt(white), "flicker_s": math.sqrt(flicker)}
     return groups, cpu
@@ -791,14 +844,34 @@ def last_crossing(time, wave, level, edge, group, node):
 
 
 def read_current(log):
+    """Current into the held node and the node's conductance to it."""
     text = check_log(log)
-    match = re.search(r"^i\(vsense\)\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise NoiseError("%s: no sensed current" % log)
-    current = abs(float(match.group(1)))
-    if current == 0:
+    found = re.findall(r"^i\(vsense\)\s*=\s*(\S+)", text, re.M)
+    if len(found) != 2:
+        raise NoiseError("%s: %d sensed currents, two expected" % (log, len(found)))
+    first, second = (float(value) for value in found)
+    if first == 0:
         raise NoiseError("%s: no current through the held node" % log)
-    return current
+    return abs(first), (first - second) / CONDUCTANCE_STEP
+
+
+def edge_jitter(white, flicker, frequency, duration, current, conductance, slope):
+    """Time jitter (s^2) of one node's crossing, white and flicker over the jitter band.
+
+    The node integrates its noise current from the start of its swing, and a
+    node with a restoring conductance forgets it with its own time constant.
+    """
+    capacitance = current / slope
+    if conductance > 0:
+        constant = capacitance / conductance
+        memory = constant * (1 - math.exp(-2 * duration / constant)) / 2
+        hold = constant * (1 - math.exp(-duration / constant))
+    else:
+        memory, hold = duration, duration
+    band = (frequency >= BAND_LOW) & (frequency <= BAND_HIGH)
+    white_part = white * memory / (2 * current ** 2)
+    flicker_part = np.trapezoid(flicker[band], frequency[band]) * (hold / current) ** 2
+    return white_part, flicker_part
 
 
 def split_density(result):
@@ -824,8 +897,8 @@ SETTINGS       = (("2000", 2.0e9), ("3996", N_RATIO * F_REF))
 
 
 def present_loop(kp=LOOP_KP, fine_ppm=LOOP_FINE_PPM, sigma=LOOP_SIGMA):
-    return {"gain": detector_gain(sigma), "phase_step": -kp * T_REF / 2,
-            "share": LOOP_SHARE, "fine_step": -fine_ppm * T_REF, "shift": LOOP_SHIFT}
+    ratio = fine_ppm * T_REF * 2.0 ** -LOOP_SHIFT / (kp * T_REF / 2)
+    return loop_parameters(kp=kp, sigma=sigma, ratio=ratio, share=LOOP_SHARE, shift=LOOP_SHIFT)
 
 
 def model_sources(ring, f0):
@@ -896,6 +969,13 @@ def corner_budget(env, run_dir):
     for name, value in result["by_source_s"].items():
         measure.print_figure("jitter_%s_ps" % name.replace(" ", "_").lower(), value * 1e12)
     measure.print_figure("jitter_ps", result["jitter_s"] * 1e12)
+
+    # the same loop with the gain that the ring's wander and the edge noise set
+    beta = LOOP_KP * T_REF / 2
+    sigma = self_consistent_sigma(sources["white_ps"] * 1e-12, detector_ps * 1e-12, beta)
+    settled = jitter(scaled, reference, present_loop(sigma=sigma), output=output)
+    measure.print_figure("detector_sigma_ps", sigma * 1e12)
+    measure.print_figure("jitter_settled_ps", settled["jitter_s"] * 1e12)
     cpu = sum(ring["cpu_s"] for ring in rings.values()) + edge_cpu
     measure.print_figure("budget_cpu_s", cpu)
     write_budget(os.path.join(run_dir, "noise_budget.json"), corner, rings, groups, sources,
@@ -922,12 +1002,13 @@ def write_budget(path, corner, rings, groups, sources, result):
 def main(argv):
     sys.stdout.reconfigure(line_buffering=True)
     loop_bench = bench_helpers()
+    import model_bench
     try:
-        env = loop_bench.environment()
+        env = model_bench.environment()
         run_dir = env["SIGNOFF_DIR"]
         loop_bench.write_spiceinit(run_dir, env["osdi"])
         corner_budget(env, run_dir)
-    except (NoiseError, loop_bench.BenchError, ValueError) as error:
+    except (NoiseError, loop_bench.BenchError, model_bench.BenchError, ValueError) as error:
         print("noise_budget: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -244,3 +244,40 @@ def test_probe_reading(tmp_path):
     path.write_text(" frequency v(pout)\n %g %g\n" % (frequency, voltage.real))
     with pytest.raises(nb.NoiseError):
         nb.read_probe(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Loop parameters
+# ----------------------------------------------------------------------------
+def test_loop_parameters_forms_agree():
+    by_kp = nb.loop_parameters(kp=132e-6, sigma=3e-12, ratio=1 / 60.0)
+    by_beta = nb.loop_parameters(beta=132e-6 * nb.T_REF / 2, gain=nb.detector_gain(3e-12),
+                                 ratio=1 / 60.0)
+    assert by_kp == pytest.approx(by_beta)
+    assert by_kp["phase_step"] == pytest.approx(-0.264e-12)
+    assert by_kp["fine_step"] * 2.0 ** -7 / by_kp["phase_step"] == pytest.approx(1 / 60.0)
+    with pytest.raises(nb.NoiseError):
+        nb.loop_parameters(kp=1e-4, beta=1e-13, sigma=3e-12)
+    with pytest.raises(nb.NoiseError):
+        nb.loop_parameters(kp=1e-4, sigma=3e-12, t_ref=2e-9)
+
+
+def test_self_consistent_sigma():
+    beta, wander, floor = 0.264e-12, 1.18e-12, 1.6e-12
+    sigma = nb.self_consistent_sigma(wander, floor, beta)
+    proportional = nb.detector_gain(sigma) * beta
+    assert sigma ** 2 == pytest.approx(wander ** 2 / (2 * proportional) + floor ** 2, rel=1e-9)
+    assert nb.self_consistent_sigma(0.5 * wander, floor, beta) < sigma
+
+
+def test_wander_sequence_spectrum_follows_the_ring():
+    from scipy.signal import welch
+    coefficient, f0 = 1.0, 4e9
+    variances, _ = nb.flicker_weights(coefficient, f0)
+    flicker = nb.wander_sequence(1, 2 ** 18, 0.0, variances)[2] * 1e-12
+    frequency, density = welch(flicker, fs=nb.F_REF, nperseg=2 ** 15)
+    target = 2 * coefficient * nb.T_REF ** 2 / f0 ** 2
+    for low in (3e4, 3e5, 3e6, 3e7):
+        inside = (frequency > low) & (frequency < 2 * low)
+        level = np.mean(density[inside] * frequency[inside]) / target
+        assert abs(10 * math.log10(level)) < 1.0
