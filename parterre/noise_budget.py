@@ -103,10 +103,10 @@ def read_noise(path):
         raise NoiseError("%s: frequencies not rising" % path)
     devices = {}
     for name, column in columns.items():
-        # subcircuit devices read onoise_n.x1.n2, top-level ones onoise_n2
-        match = re.match(r"^onoise_(?:n\.)?(\S+?)(_1overf)?$", name)
+        # subcircuit elements read onoise_n.x1.n2 or onoise_r.x1.r2, top-level ones onoise_n2
+        match = re.match(r"^onoise_(?:[a-z]\.)?(\S+?)(_1overf)?$", name)
         if (not match or name == "onoise_spectrum"
-                or re.search(r"_(corl|id|ig\w*|r[dgs])$", name)):
+                or re.search(r"_(corl|id|ig\w*|r[dgs]|thermal)$", name)):
             continue
         entry = devices.setdefault(match.group(1), {})
         entry["flicker" if match.group(2) else "total"] = column
@@ -447,12 +447,12 @@ def wander_sequence(seed, count, white_ps, variances):
     return white + flicker, white, flicker
 
 
-# The ring at 3.996 GHz from the budget's runs at each corner (section 3 of
-# the noise notes): white wander in ps a period, the 1/f^3 coefficient L·f^3,
-# and the detector-side edge noise in ps rms
-CORNER_WANDER  = {"tt":      {"white_ps": None, "flicker": None, "detector_ps": None},
-                  "ss_hot":  {"white_ps": None, "flicker": None, "detector_ps": None},
-                  "ff_cold": {"white_ps": None, "flicker": None, "detector_ps": None}}
+# The ring at 3.996 GHz from the budget's runs noise3_CORNER: white wander in
+# ps a period, the 1/f^3 coefficient L·f^3 and the detector-side edge noise
+# in ps rms
+CORNER_WANDER  = {"tt":      {"white_ps": 0.1182, "flicker": 1.400e7, "detector_ps": 1.032},
+                  "ss_hot":  {"white_ps": 0.1800, "flicker": 1.805e7, "detector_ps": 1.480},
+                  "ff_cold": {"white_ps": 0.0805, "flicker": 1.009e7, "detector_ps": 0.844}}
 
 
 def corner_wander(seed, count, corner):
@@ -511,13 +511,14 @@ def ring_kicks(env, run_dir, band, fine, strength, period, tag):
     """The kicked transient; returns its data, kick times and charge."""
     loop = bench_helpers()
     ic = ring_ic(loop.operating_point(env, run_dir, band, fine, strength), env["SIGNOFF_VDD"])
+    cpu_point = loop.CPU["operating_point"][0]
     kicks = kick_times(KICK_SETTLE + KICK_LEAD * period, period)
     charge = KICK_CHARGE * period / 250e-12
     name = "ring_kicks_%s" % tag
     deck = fill(RING_DECK, includes=loop.includes(env),
                 codes=held_codes(band, fine, strength), kicks=kick_source(kicks, charge),
                 stop="%.6g" % (kicks[-1] + 3.5 * period), ic=ic, name=name)
-    cpu = loop.ngspice(run_dir, name, deck)
+    cpu = loop.ngspice(run_dir, name, deck) + cpu_point
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     for key in ("v(to_mmd)", "v(xdco.ring1)", "v(dco_clk)", "i(vring)"):
         if key not in data:
@@ -600,8 +601,14 @@ def stage_noise(env, run_dir, band, fine, strength, phases, inputs, outputs, tag
     cpu = loop.ngspice(run_dir, name, deck)
     if "Using SPARSE" not in check_log(os.path.join(run_dir, name + ".log")):
         raise NoiseError("%s ran .noise without the Sparse solver" % name)
+    return read_stage_noise(run_dir, tag, phases), cpu
+
+
+def read_stage_noise(run_dir, tag, phases):
+    """The stage's noise points and node capacitance as stage_noise wrote them."""
+    name = "stage_noise_%s" % tag
     white, flicker, frequency = [], {}, None
-    for index in range(len(inputs)):
+    for index in range(len(phases)):
         result = read_noise(os.path.join(run_dir, "%s_point%02d.txt" % (tag, index)))
         if frequency is None:
             frequency = result["frequency"]
@@ -621,7 +628,7 @@ def stage_noise(env, run_dir, band, fine, strength, phases, inputs, outputs, tag
     return {"phases": np.asarray(phases), "white": np.array(white), "frequency": frequency,
             "flicker": {device: np.array(rows) for device, rows in flicker.items()},
             "shared": tuple(device for device in flicker if device.startswith("xbias.")),
-            "capacitance": capacitance}, cpu
+            "capacitance": capacitance}
 
 
 def rough_period(corner, band, fine):

@@ -281,3 +281,25 @@ def test_wander_sequence_spectrum_follows_the_ring():
         inside = (frequency > low) & (frequency < 2 * low)
         level = np.mean(density[inside] * frequency[inside]) / target
         assert abs(10 * math.log10(level)) < 1.0
+
+
+def test_corner_wander_sizes():
+    for corner, sizes in nb.CORNER_WANDER.items():
+        total, white, flicker = nb.corner_wander(11, 20000, corner)
+        assert np.std(white) == pytest.approx(sizes["white_ps"], rel=0.03)
+        assert total == pytest.approx(white + flicker)
+    assert nb.CORNER_WANDER["ss_hot"]["white_ps"] > nb.CORNER_WANDER["ff_cold"]["white_ps"]
+    with pytest.raises(nb.NoiseError):
+        nb.corner_wander(1, 10, "nokit")
+
+
+def test_read_noise_counts_a_resistor_once(tmp_path):
+    path = tmp_path / "resistor.txt"
+    path.write_text(" frequency frequency onoise_r.xa.r1 onoise_r.xa.r1_1overf "
+                    "onoise_r.xa.r1_thermal onoise_n1 onoise_n1_1overf onoise_spectrum\n"
+                    " 1e3 1e3 3e-12 0 3e-12 5e-12 4e-12 5.830952e-12\n"
+                    " 1e6 1e6 3e-12 0 3e-12 3e-12 0 4.242641e-12\n")
+    devices = nb.read_noise(str(path))["devices"]
+    assert set(devices) == {"xa.r1", "n1"}
+    assert devices["n1"]["white"] == pytest.approx([3e-12, 3e-12])
+    assert devices["xa.r1"]["flicker"] == pytest.approx([0.0, 0.0])
