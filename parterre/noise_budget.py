@@ -447,12 +447,12 @@ def wander_sequence(seed, count, white_ps, variances):
     return white + flicker, white, flicker
 
 
-# The ring at 3.996 GHz from the budget's runs noise3_CORNER: white wander in
+# The ring at 3.996 GHz from the budget's runs noise4_CORNER: white wander in
 # ps a period, the 1/f^3 coefficient L·f^3 and the detector-side edge noise
 # in ps rms
-CORNER_WANDER  = {"tt":      {"white_ps": 0.1182, "flicker": 1.400e7, "detector_ps": 1.032},
-                  "ss_hot":  {"white_ps": 0.1800, "flicker": 1.805e7, "detector_ps": 1.480},
-                  "ff_cold": {"white_ps": 0.0805, "flicker": 1.009e7, "detector_ps": 0.844}}
+CORNER_WANDER  = {"tt":      {"white_ps": 0.1194, "flicker": 1.400e7, "detector_ps": 1.032},
+                  "ss_hot":  {"white_ps": 0.1830, "flicker": 1.805e7, "detector_ps": 1.480},
+                  "ff_cold": {"white_ps": 0.0809, "flicker": 1.009e7, "detector_ps": 0.844}}
 
 
 def corner_wander(seed, count, corner):

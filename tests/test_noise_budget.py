@@ -177,8 +177,8 @@ def test_jitter_filters_each_source_by_its_side():
     assert result["jitter_s"] == pytest.approx(math.sqrt(total), rel=1e-9)
 
 
-def test_reference_noise_at_low_offsets_is_n_times_the_edge_noise():
-    # inside the bandwidth the output follows the reference edges
+def test_flat_level_gives_back_the_edge_jitter():
+    # the level over 0 to F_REF/2 integrates back to the edge's rms
     f0 = nb.N_RATIO * nb.F_REF
     level = nb.flat_level(1e-12, nb.F_REF / 2, f0)
     spread = 2 * level * nb.F_REF / 2 / (2 * math.pi * f0) ** 2

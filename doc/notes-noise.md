@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The noise budget gives the phase noise of every random source in the loop and the integrated jitter at the output, from transistor runs of the schematic (pre-layout) and the linearised loop of the model notes (doc/notes-model.md, section 3.1). Every figure in this note is an estimate from simulated sensitivities and device noise. No noise is simulated in a transient, and nothing here is a measured random jitter.
+The noise budget gives the phase noise of every random source in the loop and the integrated jitter at the output, from transistor runs of the schematic (pre-layout) and the linearised loop of the behavioural loop model's design notes (section 3.1). Every figure in this note is an estimate from simulated sensitivities and device noise. No noise is simulated in a transient, and nothing here is a measured random jitter.
 
 The budget has three parts. The ring's phase noise comes from its impulse sensitivity function (ISF), found from small charge kicks in one transient, and from the device noise of one stage, found by .noise at points of the ring's cycle. The edge noise of the reference buffer, the DTC pair, the detector and the output path comes from .noise at each node of the edge's path at its crossing. The loop then high-passes the ring's noise and low-passes the noise at the detector, and the output phase noise is integrated from 10 kHz to 100 MHz at N = 15 + 63/64 (3.996 GHz).
 
@@ -71,11 +71,11 @@ The following table lists the functions that the model bench and other benches c
 | wander_sequence(seed, count, white_ps, variances) | the wander a reference period (ps), with its white and flicker parts, from numpy's default_rng(seed) |
 | corner_wander(seed, count, corner) | the same at the sizes of section 3 for one corner |
 
-period is the expected ring period, which only sets the kick spacing. ring_noise and detector_noise raise NoiseError on a missing or garbled .noise output, a run that did not end, a .noise run without the Sparse solver, or a fit without an edge on both sides of a kick.
+period is the expected ring period, which only sets the kick spacing. The arguments of jitter() are in seconds and hertz: ring holds white_coefficient and flicker_coefficient at f0 = N·F_ref, reference and output map a source's name to its white edge jitter in s rms (a reference edge and a ring edge), model maps a name to a flat level in dBc/Hz or to a pair of an rms in s and its bandwidth in Hz, and loop is the dictionary of loop_parameters(). CORNER_WANDER also holds the detector-side floor of each corner in ps rms (detector_ps). ring_noise and detector_noise raise NoiseError on a missing or garbled .noise output, a run that did not end, a .noise run without the Sparse solver, or a fit without an edge on both sides of a kick, and the loop bench's BenchError on an ngspice run that failed or aborted.
 
 ## 3. Results
 
-Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise3_tt, noise3_ss_hot and noise3_ff_cold (`signoff sim signoff/noise.toml noise_budget`, folders build/sim/noise3_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
+Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim signoff/noise.toml noise_budget`, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
 
 ### 3.1 Ring
 
@@ -88,11 +88,11 @@ The following table gives the ring's figures in the band that holds 3.996 GHz.
 | ring and bias power (mW) | 7.31 | 4.31 | 12.67 |
 | node capacitance (fF) | 1224 | 803 | 1883 |
 | ISF rms, dc (q_max = C·vdd) | 1.177, 0.084 | 1.223, 0.098 | 1.133, 0.082 |
-| white wander (ps a reference period) | 0.118 | 0.180 | 0.081 |
-| L(1 MHz) (dBc/Hz) | −101.5 | −98.4 | −104.5 |
-| flicker corner (kHz) | 251 | 140 | 390 |
+| white wander (ps a reference period) | 0.119 | 0.183 | 0.081 |
+| L(1 MHz) (dBc/Hz) | −101.5 | −98.2 | −104.5 |
+| flicker corner (kHz) | 246 | 135 | 386 |
 | flicker part at 100 kHz (dBc/Hz) | −78.5 | −77.5 | −80.0 |
-| FOM at 1 MHz (dB) | −165.0 | −164.0 | −165.4 |
+| FOM at 1 MHz (dB) | −164.9 | −163.9 | −165.4 |
 
 The following table gives the same figures in the band that holds 2.0 GHz.
 
@@ -103,15 +103,15 @@ The following table gives the same figures in the band that holds 2.0 GHz.
 | ring and bias power (mW) | 7.80 | 4.56 | 13.76 |
 | node capacitance (fF) | 2428 | 1616 | 3649 |
 | ISF rms, dc (q_max = C·vdd) | 1.124, 0.080 | 1.218, 0.107 | 1.085, 0.050 |
-| white wander (ps a reference period) | 0.115 | 0.178 | 0.079 |
-| L(1 MHz) (dBc/Hz) | −107.8 | −104.5 | −110.5 |
-| flicker corner (kHz) | 261 | 135 | 407 |
-| flicker part at 100 kHz (dBc/Hz) | −84.6 | −83.8 | −85.9 |
-| FOM at 1 MHz (dB) | −164.9 | −163.9 | −165.1 |
+| white wander (ps a reference period) | 0.116 | 0.180 | 0.080 |
+| L(1 MHz) (dBc/Hz) | −107.8 | −104.4 | −110.5 |
+| flicker corner (kHz) | 258 | 131 | 407 |
+| flicker part at 100 kHz (dBc/Hz) | −84.7 | −83.8 | −85.9 |
+| FOM at 1 MHz (dB) | −164.8 | −163.8 | −165.1 |
 
-The white wander is 0.08 to 0.18 ps a reference period, a seventh to a fifteenth of the plan's allocation of 1.18 ps, and ss_hot is the worst corner. The FOM lies within 1.5 dB of the bound of about −165 dB that is usually quoted for inverter rings, which is plausible for a ring whose supply current is almost all C·vdd·f0 into its 350 fF loads, but it leaves no room for noise that the method misses (section 5). The node is close to sinusoidal in every band, so the ISF is close to a cosine, and its rms exceeds 1 because q_max is taken over the whole swing.
+The white wander is 0.08 to 0.18 ps a reference period, a sixth to a fifteenth of the plan's allocation of 1.18 ps, and ss_hot is the worst corner. The FOM lies within 1.5 dB of the bound of about −165 dB that is usually quoted for inverter rings, which is plausible for a ring whose supply current is almost all C·vdd·f0 into its 350 fF loads, but it leaves no room for noise that the method misses (section 5). The node is close to sinusoidal in every band, so the ISF is close to a cosine, and its rms exceeds 1 because q_max is taken over the whole swing.
 
-The kicks are small enough to be linear. At tt in band 5, kicks of 20 fC in place of 10 fC (run kick20_tt, ring_noise alone) gave the same ISF rms (1.177), an ISF dc of 0.088 against 0.084, and L(1 MHz) and the flicker corner within 0.01 dB and 0.1 %. The ISF dc is a small difference of large values. Refitted with 16 of the 20 kicks of run noise3_tt it moved by 1 % in band 5 and by 10 % in band 15, while the flicker part at 100 kHz moved by 0.05 dB at most, because the flicker enters through each device's own weighting of the ISF and not through its dc.
+The kicks are small enough to be linear. At tt in band 5, kicks of 20 fC in place of 10 fC (run kick20_tt, ring_noise alone, against run noise3_tt, both made before the resistors' noise was read) gave the same ISF rms (1.177), an ISF dc of 0.088 against 0.084, and L(1 MHz) and the flicker corner within 0.01 dB and 0.1 %. The ISF dc is a small difference of large values. Refitted with 16 of the 20 kicks of run noise3_tt (the same kicks as noise4_tt) it moved by 1 % in band 5 and by 10 % in band 15, while the flicker part at 100 kHz moved by 0.05 dB at most, because the flicker enters through each device's own weighting of the ISF and not through its dc.
 
 ### 3.2 Edge noise
 
@@ -134,21 +134,21 @@ The following table gives the integrated jitter at 3.996 GHz from 10 kHz to 100 
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring, white | 0.331 | 0.503 | 0.225 |
+| ring, white | 0.334 | 0.512 | 0.226 |
 | ring, flicker | 0.112 | 0.127 | 0.095 |
 | DTC pair | 0.216 | 0.309 | 0.177 |
 | detector | 0.028 | 0.048 | 0.018 |
 | reference buffer | 0.008 | 0.013 | 0.005 |
 | ring buffer | 0.010 | 0.016 | 0.007 |
 | clock switch | 0.018 | 0.030 | 0.011 |
-| total | 0.412 | 0.607 | 0.303 |
-| total with σ from the loop itself (σ in ps) | 0.415 (1.05) | 0.568 (1.52) | 0.352 (0.85) |
+| total | 0.415 | 0.614 | 0.304 |
+| total with σ from the loop itself (σ in ps) | 0.416 (1.05) | 0.571 (1.52) | 0.352 (0.85) |
 
 The worst corner gives 0.61 ps rms against the limit of 5.0 ps and the stretch of 4.0 ps, with the model's limit cycle, dither, DTC quantization and INL residue still to be added by the model bench through jitter(). The figure below plots the output phase noise by source at ss_hot with the first estimate's loop (tools/plot_noise.py from the three runs' noise_budget.json).
 
 ![Output phase noise by source at ss_hot](noise_budget.png)
 
-With the ring's wander alone and the edge noise as σ_0, the error at the detector settles at 0.85 to 1.52 ps, and a = K·β is then 0.14 to 0.25 at 132 ppm, above the 0.157 that gives 8 MHz in the bandwidth notes (section 1.1). The detector's error will therefore be set by the floor (the edge noise and the model's INL residue, dither and limit cycle, fitted at 1.6 ps rms in the bandwidth notes) and not by the ring's wander, so the hold strength should be chosen against that floor.
+With the ring's wander alone and the edge noise as σ_0, the error at the detector settles at 1.05, 1.52 and 0.85 ps (tt, ss_hot, ff_cold), and a = K·β at 132 ppm is then 0.20, 0.14 and 0.25, against 0.157 for 8 MHz in the bandwidth notes (section 1.1). The wander's part σ_w²/(2a) is 2 to 5 % of σ². The detector's error is therefore set by the floor (the edge noise here, and the model's INL residue, dither and limit cycle, fitted at 1.6 ps rms in the bandwidth notes) and not by the ring's wander, so the hold strength should be chosen against that floor.
 
 ### 3.4 Sources for the model
 
@@ -156,7 +156,7 @@ The following table gives the sizes of the model's seeded sources at 3.996 GHz, 
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| white wander (ps a reference period) | 0.118 | 0.180 | 0.081 |
+| white wander (ps a reference period) | 0.119 | 0.183 | 0.081 |
 | 1/f³ coefficient L·f³ (Hz²) | 1.40e7 | 1.81e7 | 1.01e7 |
 | flicker sections, 3 kHz to 30 MHz (ps rms each) | 0.0090, 0.0079, 0.0081, 0.0080, 0.0080 | 0.0102, 0.0089, 0.0092, 0.0091, 0.0091 | 0.0076, 0.0067, 0.0069, 0.0068, 0.0068 |
 | flicker section, 120 MHz (ps rms) | 0.0030 | 0.0034 | 0.0025 |
@@ -164,17 +164,18 @@ The following table gives the sizes of the model's seeded sources at 3.996 GHz, 
 
 ## 4. Cost
 
-The following table gives the CPU seconds of the budget's transistor runs, from the bench's own count of its ngspice runs, with other simulations sharing the machine. The band table is the model bench's own and is not counted, because the model bench has it already.
+The following table gives the CPU seconds of the budget's transistor runs, from the bench's own count of its ngspice runs. The band table is the model bench's own and is not counted, because the model bench has it already. The runs noise3_CORNER and noise4_CORNER have the same decks and the same time points, and differ only in the load that other simulations put on the machine.
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 2.0 GHz band: operating point, kicks, noise points | 3 + 69 + 4 | 1 + 44 + 2 | 8 + 66 + 7 |
-| 3.996 GHz band: operating point, kicks, noise points | 3 + 40 + 3 | 1 + 25 + 2 | 5 + 50 + 6 |
-| edge transient and held nodes | 15 | 13 | 14 |
-| budget | 137 | 89 | 156 |
-| kick transients, accepted and rejected time points | 11236, 123 and 6202, 203 | 11191, 9 and 6143, 5 | 12095, 950 and 7673, 1763 |
+| 2.0 GHz band: operating point, kicks, noise points (noise4) | 2 + 84 + 5 | 2 + 73 + 3 | 8 + 84 + 9 |
+| 3.996 GHz band: operating point, kicks, noise points (noise4) | 3 + 46 + 5 | 2 + 41 + 4 | 7 + 78 + 12 |
+| edge transient and held nodes (noise4) | 14 | 22 | 27 |
+| budget, noise4 | 160 | 147 | 229 |
+| budget, noise3 (operating points added) | 137 | 89 | 156 |
+| kick transients, accepted and rejected time points (2.0 and 3.996 GHz) | 11236, 123 and 6202, 203 | 11191, 9 and 6143, 5 | 12095, 950 and 7673, 1763 |
 
-The runs printed budget_cpu_s without the two operating points (131, 87 and 143 CPU-s), and the script now counts them. The ff_cold budget is 6 CPU-s over the 150 CPU-s aimed at, of which 13 CPU-s are the operating points, whose search goes on to true gmin stepping at that corner after dynamic gmin stepping fails. The kick transients cost almost all of the rest, at the loop deck's 2.5 ps step. The first runs at tt and ss_hot (noise_tt, noise_ss_hot) started the kicks at 3 ns and spaced them by 2.62 periods, and took 172 and 194 CPU-s. The kicks now start at 2 ns plus two periods and are spaced by 2.38 periods, which moved the tt figures by at most 0.07 dB in L(1 MHz) and 0.007 in the ISF rms.
+The budget meets about 150 CPU-s a corner on a lightly loaded machine at tt and ss_hot, and misses it at ff_cold, where the gear integration rejects more steps and every operating point is sought a second time with the loop bench's 10 MΩ shunt (the failed first search is not counted). The kick transients cost almost all of it, at the loop deck's 2.5 ps step. The first runs at tt and ss_hot (noise_tt, noise_ss_hot) started the kicks at 3 ns and spaced them by 2.62 periods, and took 172 and 194 CPU-s without their operating points. The kicks now start at 2 ns plus two periods and are spaced by 2.38 periods, which moved the tt figures by at most 0.07 dB in L(1 MHz) and 0.007 in the ISF rms.
 
 ## 5. Not run
 
@@ -201,5 +202,7 @@ These are failures of the method met while building the budget, each with its ca
 **Every node taken as an integrator.** The threshold inverter of the DTC restores its output with τ of about 50 ps, close to its 22 ps to mid-rail, so the plain integration overstated it. The node's conductance now sets the memory (section 1.3), which lowered the pair from 1.24 to 1.02 ps at tt.
 
 **Noise plots renamed.** Two operating points before the .noise analysis left no plot named noise1 in ngspice, and the run stopped. The .noise analysis now runs first.
+
+**Resistor noise left out.** The first reader of the .noise summary took only the vectors of BSIM-CMG devices, so the noise of the bleed resistors of the load plates and of the bias resistors was dropped (runs noise3_CORNER). It now reads every element once, which raised the white wander by up to 1.7 % (ss_hot, 3.996 GHz).
 
 **Too few edges before the first kick.** With the kicks from 2 ns, the 2.0 GHz band had four edges before the first kick, and the period check stopped the run. The first kick now comes two periods later.
