@@ -10,11 +10,11 @@ The script is parterre/noise_budget.py, and its decks are benches/noise_ring.sp,
 
 ### 1.1 Ring ISF
 
-The ring, its bias cell, its buffer and the buffer's loads (divider and clock switch) run as in the model bench's ring counts, with the loop's options (spice/loop_options.sp, trtol 100, 2.5 ps largest step) and the codes held by ideal levels. The ring starts from the operating point of the loop bench. From 2 ns on, 20 triangular current pulses of 4 ps are injected into the output of the first stage, 2.38 periods apart, so that their phases spread over the cycle. Each carries 10 fC at a 250 ps period and proportionally more in slower bands, about 1 % of the node's charge swing.
+The ring, its bias cell, its buffer and the buffer's loads (divider and clock switch) run as in the model bench's ring counts, with the loop's options (spice/loop_options.sp, trtol 100, 2.5 ps largest step) and the codes held by ideal levels. The ring starts from the operating point of the loop bench. From 2 ns on, 20 triangular current pulses of 4 ps are injected into the output of the first stage, 2.38 periods apart, so that their phases spread over the cycle. Each carries 10 fC at a 250 ps period and proportionally more in slower bands, 0.7 to 1.9 % of the node's charge swing q_max.
 
 The rising edges of the ring's last node (dco_clk) after 1 ns are fitted by least squares to a line in the edge index, three decaying terms for the ring's settling from its operating point (0.5, 1 and 2 ns), and one step at each kick. Edges within one period after a kick are left out. The step of kick k, as a phase per charge, is the sensitivity s(φ) = −2π·Δt/(T·q) at the kick's phase φ, counted from the first stage's rising crossing. A Fourier series of six harmonics through the 20 points gives s on a grid of 360 phases. The ISF is Γ = s·q_max with q_max = C·vdd, where C is the node capacitance from an ac probe at 1 GHz on a second stage, loaded by a third.
 
-The buffer output to_mmd is not timed, because the divider's load makes its edges alternate by about 0.6 ps. The fit to the ring's own node leaves 2 to 4 fs rms, against steps of 0.1 to 1 ps.
+The buffer output to_mmd is not timed, because the divider's load makes its edges alternate by about 0.6 ps. The fit to the ring's own node leaves 0.3 to 12 fs rms, against steps of up to 0.5 to 2.9 ps.
 
 ### 1.2 Stage noise
 
@@ -109,7 +109,7 @@ The following table gives the same figures in the band that holds 2.0 GHz.
 | flicker part at 100 kHz (dBc/Hz) | −84.7 | −83.8 | −85.9 |
 | FOM at 1 MHz (dB) | −164.8 | −163.8 | −165.1 |
 
-The white wander is 0.08 to 0.18 ps a reference period, a sixth to a fifteenth of the plan's allocation of 1.18 ps, and ss_hot is the worst corner. The FOM lies within 1.5 dB of the bound of about −165 dB that is usually quoted for inverter rings, which is plausible for a ring whose supply current is almost all C·vdd·f0 into its 350 fF loads, but it leaves no room for noise that the method misses (section 5). The node is close to sinusoidal in every band, so the ISF is close to a cosine, and its rms exceeds 1 because q_max is taken over the whole swing.
+The white wander is 0.08 to 0.18 ps a reference period, a sixth to a fifteenth of the plan's allocation of 1.18 ps, and ss_hot is the worst corner. The FOM lies within 1.5 dB of the bound of about −165 dB that is usually quoted for inverter rings, which is plausible for a ring whose power is almost all 3·C·vdd²·f0 into its node capacitance (98 % at tt in band 5), but it leaves no room for noise that the method misses (section 5). The ISF is close to a cosine, whose first harmonic holds 97 to 99 % of its power in every run, and its rms exceeds 1 because q_max is taken over the whole swing.
 
 The kicks are small enough to be linear. At tt in band 5, kicks of 20 fC in place of 10 fC (run kick20_tt, ring_noise alone, against run noise3_tt, both made before the resistors' noise was read) gave the same ISF rms (1.177), an ISF dc of 0.088 against 0.084, and L(1 MHz) and the flicker corner within 0.01 dB and 0.1 %. The ISF dc is a small difference of large values. Refitted with 16 of the 20 kicks of run noise3_tt (the same kicks as noise4_tt) it moved by 1 % in band 5 and by 10 % in band 15, while the flicker part at 100 kHz moved by 0.05 dB at most, because the flicker enters through each device's own weighting of the ISF and not through its dc.
 
@@ -126,7 +126,7 @@ The following table gives the edge jitter of each group, white and flicker over 
 | clock switch | 0.080, 0.003 | 0.133, 0.004 | 0.051, 0.002 |
 | at the detector, all groups | 1.032 | 1.480 | 0.844 |
 
-The DTC pair sets the detector-side noise. In each branch the threshold inverter (thr, 2 + 2 fins) gives 0.67 ps at tt, because the ramp on x crosses its threshold at about 1.5 mV/ps and the inverter carries only 7 µA of net current at its crossing. The ramp itself gives 0.25 ps, and the other nodes of the branch 0.05 to 0.1 ps each. A larger threshold inverter or a steeper ramp would lower the floor, and neither was tried.
+The DTC pair sets the detector-side noise. In each branch the threshold inverter (thr, 2 + 2 fins) gives 0.67 ps at tt, because the ramp on x crosses its threshold at about 1.5 mV/ps and the inverter carries only 7 µA of net current at its crossing. The ramp itself gives 0.25 ps, and the other nodes of the branch 0.04 to 0.09 ps each. A larger threshold inverter or a steeper ramp would lower the floor, and neither was tried.
 
 ### 3.3 Jitter and loop
 
@@ -197,12 +197,12 @@ These are failures of the method met while building the budget, each with its ca
 
 **Settling taken as a quadratic.** With a quadratic drift term the fit still left 50 fs rms, because the ring settles from its operating point with a time constant of about 1.4 ns at tt. Three decaying terms (0.5, 1 and 2 ns) replaced the quadratic.
 
-**Every net of a cell held.** The first edge decks held every net, so the ramp node of the DTC lost the noise of its current source behind the stop and enable switches. The nets inside a stack or a mirror are now left free.
+**Every net of a cell held.** The first edge decks held every net, so the ramp node of the DTC lost the noise of its current source behind its two series switches. The nets inside a stack or a mirror are now left free.
 
 **Every node taken as an integrator.** The threshold inverter of the DTC restores its output with τ of about 50 ps, close to its 22 ps to mid-rail, so the plain integration overstated it. The node's conductance now sets the memory (section 1.3), which lowered the pair from 1.24 to 1.02 ps at tt.
 
 **Noise plots renamed.** Two operating points before the .noise analysis left no plot named noise1 in ngspice, and the run stopped. The .noise analysis now runs first.
 
-**Resistor noise left out.** The first reader of the .noise summary took only the vectors of BSIM-CMG devices, so the noise of the bleed resistors of the load plates and of the bias resistors was dropped (runs noise3_CORNER). It now reads every element once, which raised the white wander by up to 1.7 % (ss_hot, 3.996 GHz).
+**Resistor noise left out.** The first reader of the .noise summary took only the vectors of BSIM-CMG devices, so the noise of the bleed resistors of the load plates and of the bias resistors was dropped (runs noise3_CORNER). It now reads every element once, which raised the white wander by 0.1 to 1.6 %.
 
 **Too few edges before the first kick.** With the kicks from 2 ns, the 2.0 GHz band had four edges before the first kick, and the period check stopped the run. The first kick now comes two periods later.
