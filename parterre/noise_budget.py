@@ -670,8 +670,8 @@ def ring_noise(env, run_dir, band, fine, strength=1, period=None):
 # ----------------------------------------------------------------------------
 # Edge noise of the reference path, DTC pair, detector and output path
 # ----------------------------------------------------------------------------
-# Every node on an edge's path, as (instance, cell, node, edge). A node of the
-# ramp kind integrates its noise from the start of the ramp to the crossing.
+# Every node on an edge's path, as (instance, node, edge, ramp). A ramp node
+# is judged where the next node of its path crosses mid-rail.
 EDGE_DECK      = os.path.join(ROOT, "benches", "noise_edges.sp")
 EDGE_START     = 300e-12
 EDGE_STOP      = 2.4e-9
