@@ -64,5 +64,5 @@ clean:
 
 # phase noise and jitter budget at the three corners (estimates from device noise)
 noise-budget: deps netlists
-	signoff sim signoff/noise.toml noise_budget --corner tt,ss_hot,ff_cold -j 2 --out build/sim/noise_budget
+	signoff sim signoff/parterre.toml noise_budget --corner tt,ss_hot,ff_cold -j 2 --out build/sim/noise_budget
 	$(PYTHON) tools/plot_noise.py doc/noise_budget.png build/sim/noise_budget/spec/noise_budget/*/noise_budget.json

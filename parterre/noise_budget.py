@@ -6,7 +6,7 @@
 
     python3 parterre/noise_budget.py
 
-Run by the sign-off tool (signoff/noise.toml) with SIGNOFF_CORNER,
+Run by the sign-off tool (bench noise_budget) with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. Every
 figure is an estimate from simulated sensitivities and device noise.
 """

@@ -6,7 +6,7 @@ The noise budget gives the phase noise of every random source in the loop and th
 
 The budget has three parts. The ring's phase noise comes from its impulse sensitivity function (ISF), found from small charge kicks in one transient, and from the device noise of one stage, found by .noise at points of the ring's cycle. The edge noise of the reference buffer, the DTC pair, the detector and the output path comes from .noise at each node of the edge's path at its crossing. The loop then high-passes the ring's noise and low-passes the noise at the detector, and the output phase noise is integrated from 10 kHz to 100 MHz at N = 15 + 63/64 (3.996 GHz).
 
-The script is parterre/noise_budget.py, and its decks are benches/noise_ring.sp, benches/noise_stage.sp and benches/noise_edges.sp, which the script fills in and runs. `make noise-budget` runs it at the three corners through the sign-off tool (configuration signoff/noise.toml, which adds the one bench to the project's configuration and has no rows).
+The script is parterre/noise_budget.py, and its decks are benches/noise_ring.sp, benches/noise_stage.sp and benches/noise_edges.sp, which the script fills in and runs. `make noise-budget` runs it at the three corners through the sign-off tool (a bench of the project configuration that no row reads, so it runs only by name).
 
 ### 1.1 Ring ISF
 
@@ -75,7 +75,7 @@ period is the expected ring period, which only sets the kick spacing. The argume
 
 ## 3. Results
 
-Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim signoff/noise.toml noise_budget`, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
+Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim` of the noise_budget bench, which then stood in a configuration of its own with the same bench line, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
 
 ### 3.1 Ring
 
