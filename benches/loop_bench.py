@@ -35,9 +35,13 @@ N_RATIO      = N_INTEGER + N_FRACTION / 65536.0
 F_TARGET     = F_REF * N_RATIO      # 3.996 GHz
 T_DCO        = 1.0 / F_TARGET
 
-# the 4 GHz band and its hold strength at each corner (dco bench)
+# The 4 GHz band at each corner (dco bench). The hold strength's step is
+# the same fraction of the ring's load in every band and within a few percent
+# at every corner, so one code serves: strength 4, about 145 ppm, where the
+# first transistor loop held at 132 ppm. The code that the calibration picks
+# under the budget's noise is the model bench's figure.
 BAND_PRESET  = {"tt": 5, "ss_hot": 1, "ff_cold": 12}
-LOCK_STR     = {"tt": 1, "ss_hot": 0, "ff_cold": 1}
+LOCK_STR     = {"tt": 4, "ss_hot": 4, "ff_cold": 4}
 GEAR         = 8                    # gear bit above the three strength bits of a state
 ACQ_PERIODS  = 24                   # gear ends at edge FIRST_EDGE + RUN_PERIODS - HOLD_PERIODS
 SHIFT        = 7                    # integral step of 2^-7 fine LSB a decision
@@ -286,7 +290,7 @@ def count_deck(env, ic, band, segments):
     times = [start - 30e-12 for start in starts[1:-1]]
     lines = ["* parterre dco count, band %d" % band, includes(env),
              ".subckt core_count vdd vss vbp_ring ring_en %s %s fine_dither prop_str2 prop_str1 "
-             "prop_str0 gear prop_up prop_dn to_mmd\n"
+             "prop_str0 gear prop_up prop_dn mod4 mod3 mod2 mod1 mod0 to_mmd\n"
              "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
              "xdco vdd vss vbp_ring %s %s fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 "
              "gear ring_en dco_clk dco\n"
@@ -303,8 +307,9 @@ def count_deck(env, ic, band, segments):
              static_drivers("dither", 0, 1),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 to_mmd core_count"
-             % (bits("band", 5), bits("fine", 10)),
+             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 %s to_mmd "
+             "core_count"
+             % (bits("band", 5), bits("fine", 10), bits("mod", 5)),
              ic,
              ".control",
              "save v(to_mmd)",
