@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench model-wander clean
 
 all: deps netlists
 
@@ -54,6 +54,13 @@ lock-swaps: deps netlists
 # DTC pair over 64 mismatch seeds at the typical corner (about four hours of CPU)
 dtc-seeds: deps netlists
 	signoff sim signoff/parterre.toml dtc_seeds --corner tt
+
+# model transfer at half and twice the budget's wander, at every corner
+model-wander: deps netlists
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim model/wander.toml model_wander --corner $$corner \
+	        --out build/sim/model_wander_$$corner || exit 1; \
+	done
 
 # loop core and control logic around the behavioural model, in Icarus
 logic-bench:

@@ -32,11 +32,7 @@ from parterre import model_control, model_measure             # noqa: E402
 # ----------------------------------------------------------------------------
 F_REF          = 250e6
 T_REF          = 1.0 / F_REF
-KP_TARGET      = 1.2e-4             # hold strength: Kp nearest this in the band
-KP_STRENGTHS   = (0, 1, 3)          # the hold strengths and the acquisition gear's
-HOLD_STRENGTHS = (0, 1)
-ACQ_STR        = 3
-ACQ_PERIODS    = 28
+GEAR_STRENGTH  = 3                  # the present ring's acquisition gear
 SHIFT          = 7
 STEP_MAX       = loop.STEP_MAX
 
@@ -45,44 +41,57 @@ SETTINGS       = (("2000", 8, 0), ("3004", 12, 1024), ("3996", 15, 64512))
 SPUR_INTEGER   = 15
 SPUR_WORDS     = range(1, 64)       # N = 15 + k/64
 
-# Band table for the band search, at fine 0 and at fine 1023 in band 0
-TABLE_BANDS    = (0, 8, 16, 24)
-TABLE_START    = 3e-9
-TABLE_SETTLE   = 2e-9
-TABLE_EDGES    = 9
-FASTEST_PERIOD = {"tt": 0.12e-9, "ss_hot": 0.19e-9, "ff_cold": 0.077e-9}
-BAND_SPAN      = 7.0                # band 31 runs about eight times slower than band 0
-
-# Tuning lines and Kp, after the plates settle (as the lock bench counts)
-COUNT_START    = loop.COUNT_START
-COUNT_SETTLE   = loop.COUNT_SETTLE
-KP_PERIODS     = 40                 # five whole divider cycles at the counts' modulus
+# Ring counts, in one deck from one operating point in the Kp band. Kp is
+# counted first, because a band change leaves the open plates drifting by
+# about 0.1 % for tens of ns, and the drift from the operating point is
+# taken out by counting the hold strength up, down and up again. The 4 GHz
+# line and the band points at fine 0 follow, then the raised supply. Bands
+# that earlier fits found for the settings are counted, and a line that
+# misses its target is counted again in the band the table chooses.
+SETTING_BANDS  = {"tt":      {"2000": 15, "3004": 8,  "3996": 5},
+                  "ss_hot":  {"2000": 7,  "3004": 3,  "3996": 1},
+                  "ff_cold": {"2000": 29, "3004": 18, "3996": 12}}
+LINE_SETTINGS  = ("3996",)
+TABLE_BANDS    = (0, "2000")        # fine 0; a name is that setting's band
 COUNT_MODULUS  = 8
-LINE_SETTLE    = 3e-9               # a band change settles its plates
+START_SETTLE   = 10e-9
+BAND_SETTLE    = 1.5e-9
+LINE_PERIODS   = 4
+DOWN_SETTLE    = 2e-9               # prop_dn after prop_up settles in about eight periods
+HELD_SETTLE    = 0.5e-9
+SUPPLY_SETTLE  = 2e-9
+SUPPLY_PERIODS = 8
+
+# Kp windows in the Kp band as (strength code, prop_up held, divider cycles);
+# "gear" is the acquisition gear. A hold strength needs its Kp to about 2 %
+# and is counted up, down and up, the gear needs about 10 %.
+HOLD_STRENGTH  = 1                  # the strength register's reset value
+KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (1, True, 2), (1, False, 4),
+                  (1, True, 2))
+
+# Kp of a fixed proportional load goes as the ring's frequency. A ring whose
+# step tracks the band capacitance has one Kp in every band.
+KP_FOLLOWS_FREQUENCY = True
 
 # DTC pair: one mismatch seed, codes of x stepped once a period
 DTC_SEED       = 1
 DTC_STEP_MAX   = "2p"               # 2.5 ps aborts at the first decision at ff_cold
-DTC_WARMUP     = 10                 # the mirror nodes of a mismatched pair settle
+DTC_WARMUP     = 5                  # the mirror nodes settle to 0.06 ps
 DTC_CODES      = (24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432, 488)
 
-# Noise sources, ps. The DCO wander gives 2.5 ps rms of excess phase in a
-# first-order loop of 5 MHz, and the detector noise is the DTC pair and
-# detector share; both are the plan's budget at the worst corner.
-DCO_RMS_PS     = 2.5
-DCO_BANDWIDTH  = 5e6
-DETECTOR_PS    = 1.1
-WANDER_PS      = DCO_RMS_PS * math.sqrt(1.0 - math.exp(-4 * math.pi * DCO_BANDWIDTH * T_REF))
+# Noise. The wander scale multiplies the wander of the budget at the corner,
+# and make model-wander runs the transfer again at each scale of the list.
+WANDER_SCALE   = 1.0
+WANDER_SCALES  = (0.5, 2.0)
 
-# Model runs
-SETTLE_PERIODS = 512
+# Transfer runs on the control logic
+SETTLE_PERIODS = 512                # in RUN before the record
 TRANSFER_PERIODS = 4096
-SPUR_SETTLE    = 512                # LMS tracking in RUN before each record
-SPUR_PERIODS   = 512                # eight whole fractional cycles of 64
-FIRST_EDGE     = 5
+TRANSFER_SEEDS = (1, 2, 3)
 LOCK_MEAN_PS   = 10.0               # locked: error mean and rms (in DCO periods) under these
 LOCK_RMS       = 0.1
-ALIGN_PS       = 5.0                # noisy runs are aimed within this
+SPUR_SETTLE    = 512                # LMS tracking in RUN before each record
+SPUR_PERIODS   = 512                # eight whole fractional cycles of 64
 
 # Control runs: the stored settings of the logic bench, every ordered pair
 # once from setting 7, a loss of reference, then a supply ramp at setting 7
@@ -100,7 +109,9 @@ RUN_PERIODS    = 6000               # wait for lock again before each hop
 DWELL_PERIODS  = 800                # 3.2 us after each hop
 RAMP_PERIODS   = 25000              # 5 % over 100 us, the drift gear's design rate
 LOSS_PERIODS   = 5500               # 22 us after the reference stops
-CONTROL_SEED   = 300
+CONTROL_SEED   = 150                # noise seeds 300 and 301
+DECIDE_MARGIN_PS = 12.0             # the retimed decision reaches the ring 6 ps after the delay
+SWEEP_SEED     = 151                # noise seeds 302 and 303
 
 # Transistor loop cost for the comparison: the lock bench's 64-period run at
 # tt, 2080 CPU-s (CPU table of the release, lock row)
@@ -221,25 +232,194 @@ def divider_delay(data, vdd, begin, end):
     return float(np.mean(delays))
 
 
-def band_table(env, run_dir):
-    """Periods at fine 0 across TABLE_BANDS and the fine slope in band 0."""
+FASTEST_PERIOD = {"tt": 0.12e-9, "ss_hot": 0.19e-9, "ff_cold": 0.077e-9}
+BAND_SPAN      = 7.0                # band 31 runs about eight times slower than band 0
+
+
+def rough_period(corner, band, fine):
+    """A period estimate that sets only a segment's length."""
+    return FASTEST_PERIOD[corner] * (1.0 + BAND_SPAN * band / 31.0) * (1.0 + fine / 4096.0)
+
+
+def strength_of(key):
+    return GEAR_STRENGTH if key == "gear" else int(key)
+
+
+def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None):
+    period = rough_period(corner, band, fine) if period is None else period
+    length = settle + 1.1 * (periods + 2) * period
+    return {"band": band, "fine": fine, "up": up, "strength": strength_of(key),
+            "length": length, "settle": settle, "periods": periods, "tag": tag}
+
+
+def ring_plan(corner, bench, bands, kp_band, kp_code):
+    """Segments of the ring deck: Kp, the 4 GHz line, band points, the raised
+    supply. bands maps each setting to its band."""
+    kp_period = 1.05 / target_hz(fcw(15, 64512))
+    plan = []
+    for index, (key, up, cycles) in enumerate(KP_WINDOWS):
+        if index == 0:
+            settle = START_SETTLE
+        else:
+            settle = DOWN_SETTLE if not up and key != "gear" else HELD_SETTLE
+        plan.append(count_segment(corner, kp_band, kp_code, up, key, settle,
+                                  COUNT_MODULUS * cycles, ("kp", key, up, index), kp_period))
+    for name in LINE_SETTINGS:
+        for fine in (0, 1023):
+            plan.append(count_segment(corner, bands[name], fine, True, HOLD_STRENGTH,
+                                      BAND_SETTLE, LINE_PERIODS, ("line", name, fine)))
+    for point in TABLE_BANDS:
+        band = bands[point] if isinstance(point, str) else point
+        plan.append(count_segment(corner, band, 0, True, HOLD_STRENGTH, BAND_SETTLE,
+                                  LINE_PERIODS, ("table", band)))
+    if bench == "model":
+        plan.append(count_segment(corner, kp_band, kp_code, True, HOLD_STRENGTH, SUPPLY_SETTLE,
+                                  SUPPLY_PERIODS, ("supply",), kp_period))
+    return plan
+
+
+def count_ring(env, run_dir, plan, name):
+    """Edges of every segment of a plan, cut to whole divider cycles."""
+    segments = [(item["band"], item["fine"], item["up"], item["strength"], item["length"])
+                for item in plan]
+    settles = [item["settle"] for item in plan]
+    raised = next((index for index, item in enumerate(plan) if item["tag"][0] == "supply"),
+                  None)
+    ic = loop.operating_point(env, run_dir, plan[0]["band"], plan[0]["fine"],
+                              plan[0]["strength"])
+    windows, data = ring_counts(env, run_dir, ic, segments, 0.0, settles, name,
+                                whole=False, raised=raised)
+    for item, window in zip(plan, windows):
+        if window.size < item["periods"] + 1:
+            raise BenchError("%s: %d DCO edges in segment %s, %d needed"
+                             % (name, window.size, item["tag"], item["periods"] + 1))
+        item["edges"] = window[:item["periods"] + 1]
+    return data
+
+
+def frequency(edges):
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def kp_table(plan):
+    """Kp at each counted strength code and the mean frequency of the hold
+    strength.
+
+    Each Kp is parterre.measure.proportional_step of an up and a down window.
+    Where a strength is counted up, down and up, its Kp is the mean of the
+    two pairs, moved by the drift between the two up windows over the time
+    from their mean centre to the down window's centre, which takes out a
+    drift that is linear in time. The drift is returned as a relative
+    frequency change a second.
+    """
+    centre = lambda item: 0.5 * (item["edges"][0] + item["edges"][-1])
+    held = {}
+    for item in plan:
+        if item["tag"][0] == "kp":
+            held.setdefault(item["tag"][1], {True: [], False: []})[item["tag"][2]].append(item)
+    table, middle, drift = {}, None, 0.0
+    for key, states in held.items():
+        if not states[True] or len(states[False]) != 1:
+            raise BenchError("Kp at strength %s needs up windows around one down window" % key)
+        down = states[False][0]
+        steps, middles = [], []
+        for up in states[True]:
+            step, f_up, f_down = measure.proportional_step(
+                up["edges"], down["edges"], min_periods=min(up["periods"], down["periods"]))
+            steps.append(step)
+            middles.append(0.5 * (f_up + f_down))
+        table[key] = float(np.mean(steps))
+        if len(states[True]) == 2:
+            first, last = states[True]
+            rate = ((frequency(last["edges"]) / frequency(first["edges"]) - 1.0)
+                    / (centre(last) - centre(first)))
+            table[key] += rate * (centre(down) - 0.5 * (centre(first) + centre(last)))
+            if key == HOLD_STRENGTH:
+                drift = rate
+        if key == HOLD_STRENGTH:
+            middle = float(np.mean(middles))
+    if middle is None:
+        raise BenchError("the hold strength %s is not counted" % HOLD_STRENGTH)
+    return table, middle, drift
+
+
+def kp_scale(hertz, counted_hertz):
+    """Kp at a frequency over Kp in the counted band."""
+    if KP_FOLLOWS_FREQUENCY:
+        return hertz / counted_hertz
+    return 1.0
+
+
+def ring_fit(plan, data, vdd):
+    """Band table, lines, Kp, divider delay and supply shift from a counted plan."""
+    points, lines = {}, {}
+    for item in plan:
+        tag = item["tag"]
+        if tag[0] == "table":
+            points[item["band"]] = 1.0 / frequency(item["edges"])
+        elif tag[0] == "line":
+            lines.setdefault(tag[1], {"band": item["band"]})[
+                "fast" if tag[2] == 0 else "slow"] = frequency(item["edges"])
+    for line in lines.values():
+        points[line["band"]] = 1.0 / line["fast"]
+    bands = np.array(sorted(points), float)
+    if bands.size < 3:
+        raise BenchError("the band table needs three bands at fine 0, got %d" % bands.size)
+    fit = np.polyfit(bands, [points[int(band)] for band in bands], 2)
+    fastest = min(lines.values(), key=lambda line: line["band"])
+    fine_slope = (1.0 / fastest["slow"] - 1.0 / fastest["fast"]) / 1023.0
+    kp, middle, drift = kp_table(plan)
+    print("# ring: drift over the Kp windows %.2f ppm a ns" % (drift * 1e-3))
+    kp_items = [item for item in plan if item["tag"][0] == "kp"]
+    delay = divider_delay(data, vdd, kp_items[0]["edges"][0], kp_items[-1]["edges"][-1])
+    ring = {"band_fit": fit, "fine_slope": fine_slope, "lines": lines, "kp": kp,
+            "kp_hertz": middle, "kp_band": kp_items[0]["band"],
+            "kp_code": kp_items[0]["fine"], "divider_delay": delay}
+    supply = [item for item in plan if item["tag"][0] == "supply"]
+    if supply:
+        reference = next(item for item in kp_items if item["tag"][1:3] == (HOLD_STRENGTH, True))
+        ring["supply_shift"] = frequency(supply[0]["edges"]) / frequency(reference["edges"]) - 1
+    for band in sorted(points):
+        print("# ring: band %2d fine 0  %.5g GHz (prop_up held at strength 1)"
+              % (band, 1e-9 / points[band]))
+    return ring
+
+
+def line_code(line, target, kp_hold):
+    """Fine code at which a counted line meets the target, the pair at its mean."""
+    fast = line["fast"] / (1.0 + kp_hold / 2.0)
+    slow = line["slow"] / (1.0 + kp_hold / 2.0)
+    return (1.0 / target - 1.0 / fast) / ((1.0 / slow - 1.0 / fast) / 1023.0)
+
+
+def ring_blocks(env, run_dir, bench):
+    """The ring deck of a bench, and a deck of its own for any band that misses."""
     corner = env["SIGNOFF_CORNER"]
-    ic = loop.operating_point(env, run_dir, TABLE_BANDS[0], 0, 1)
-    segments, settles = [], []
-    points = [(band, 0) for band in TABLE_BANDS] + [(TABLE_BANDS[0], 1023)]
-    for band, fine in points:
-        # a rough period sets only the segment's length
-        period = FASTEST_PERIOD[corner] * (1.0 + BAND_SPAN * band / 31.0) * (1.0 + fine / 4096.0)
-        segments.append((band, fine, True, 1, TABLE_SETTLE + 1.3 * (TABLE_EDGES + 3) * period))
-        settles.append(TABLE_SETTLE)
-    windows, _ = ring_counts(env, run_dir, ic, segments, TABLE_START, settles, "band_table")
-    periods = np.array([1.0 / loop.frequency_of(window, TABLE_EDGES) for window in windows])
-    fit = np.polyfit(np.array(TABLE_BANDS, float), periods[:len(TABLE_BANDS)], 2)
-    fine_slope = (periods[-1] - periods[0]) / 1023.0
-    for (band, fine), period in zip(points, periods):
-        print("# band table: band %2d fine %4d  %.5g GHz (prop_up held)"
-              % (band, fine, 1e-9 / period))
-    return fit, fine_slope
+    guesses = SETTING_BANDS[corner]
+    names = LINE_SETTINGS
+    kp_band = guesses["3996"]
+    plan = ring_plan(corner, bench, guesses, kp_band, loop.FINE_GUESS[corner])
+    data = count_ring(env, run_dir, plan, "ring")
+    ring = ring_fit(plan, data, env["vdd"])
+
+    # a line whose target falls outside its bank is counted again in the
+    # band that the band table chooses
+    for name in names:
+        target = target_hz(fcw(*next((i, f) for n, i, f in SETTINGS if n == name)))
+        code = line_code(ring["lines"][name], target, 0.0)
+        if 0 <= code <= 1023:
+            continue
+        band, _ = choose_band(ring["band_fit"], ring["fine_slope"], target)
+        print("# ring: %s MHz lies at fine %.0f of band %d; band %d counted again"
+              % (name, code, ring["lines"][name]["band"], band))
+        extra = [count_segment(corner, band, fine, True, HOLD_STRENGTH,
+                               2 * BAND_SETTLE if fine == 0 else BAND_SETTLE, LINE_PERIODS,
+                               ("line", name, fine))
+                 for fine in (0, 1023)]
+        count_ring(env, run_dir, extra, "ring_" + name)
+        ring["lines"][name] = {"band": band, "fast": frequency(extra[0]["edges"]),
+                               "slow": frequency(extra[1]["edges"])}
+    return ring
 
 
 def choose_band(fit, fine_slope, target):
@@ -253,53 +433,6 @@ def choose_band(fit, fine_slope, target):
     if best is None:
         raise BenchError("no band reaches %.4g GHz in the band table" % (target / 1e9))
     return best
-
-
-def tuning(env, run_dir, fit, fine_slope):
-    """Each setting's band at fine 0 and 1023, Kp at every strength in the 4 GHz band."""
-    bands = {name: choose_band(fit, fine_slope, target_hz(fcw(integer, fraction)))
-             for name, integer, fraction in SETTINGS}
-    high_band, high_code = bands[SETTINGS[-1][0]]
-    code = int(round(high_code))
-    ic = loop.operating_point(env, run_dir, high_band, code, 1)
-    period = 1.0 / target_hz(fcw(15, 64512))
-    kp_length = COUNT_SETTLE + (KP_PERIODS + 2.5) * period
-    segments, settles = [], []
-    for strength in KP_STRENGTHS:
-        for up in (True, False):
-            segments.append((high_band, code, up, strength, kp_length))
-            settles.append(COUNT_SETTLE)
-    for name, integer, fraction in SETTINGS:
-        band = bands[name][0]
-        slow = 1.0 / (np.polyval(fit, band) + 1023 * fine_slope)
-        for fine in (0, 1023):
-            segments.append((band, fine, True, 1, LINE_SETTLE + 20.0 / slow))
-            settles.append(LINE_SETTLE)
-
-    # the 4 GHz band at the raised supply, against its strength-1 count above
-    segments.append((high_band, code, True, 1, LINE_SETTLE + 20.0 / target_hz(fcw(15, 64512))))
-    settles.append(LINE_SETTLE)
-    windows, data = ring_counts(env, run_dir, ic, segments, COUNT_START, settles, "tuning",
-                                whole=True, raised=len(segments) - 1)
-    # strength 2 is never set in the model, so it is not counted
-    kp = [float("nan")] * 4
-    for index, strength in enumerate(KP_STRENGTHS):
-        step, up, down = measure.proportional_step(windows[2 * index], windows[2 * index + 1])
-        kp[strength] = step
-        if strength == 1:
-            middle_high = 0.5 * (up + down)
-    delay = divider_delay(data, env["vdd"], COUNT_START, COUNT_START + 2 * kp_length)
-    lines = {}
-    for index, (name, integer, fraction) in enumerate(SETTINGS):
-        first = 2 * len(KP_STRENGTHS) + 2 * index
-        fast = loop.frequency_of(windows[first], 17)
-        slow = loop.frequency_of(windows[first + 1], 17)
-        lines[name] = {"band": bands[name][0], "fast": fast, "slow": slow}
-    raised = loop.frequency_of(windows[-1], 17)
-    supply_shift = raised / loop.frequency_of(windows[2], 17) - 1.0
-    return {"kp_high": kp, "middle_high": middle_high, "high_band": high_band,
-            "lines": lines, "divider_delay": delay, "code_high": code,
-            "supply_shift": supply_shift}
 
 
 # ----------------------------------------------------------------------------
@@ -465,118 +598,97 @@ def window_step(curve, period_s, start_step):
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
-def fit_blocks(env, run_dir):
-    cpu_before = sum(cpu for cpu, points in loop.CPU.values())
-    fit, fine_slope = band_table(env, run_dir)
-    ring = tuning(env, run_dir, fit, fine_slope)
-    ic = loop.operating_point(env, run_dir, ring["high_band"], ring["code_high"], 1)
+def fit_blocks(env, run_dir, bench):
+    cpu_before = loop_cpu()
+    ring = ring_blocks(env, run_dir, bench)
+    ring_cpu = loop_cpu() - cpu_before
+    ic = loop.operating_point(env, run_dir, ring["kp_band"], ring["kp_code"], 1)
     codes, delays, detector = dtc_pair(env, run_dir, ic)
     curve = pair_curve(codes, delays)
     step, window = window_step(curve, 1.0 / target_hz(fcw(8, 0)), 1.5e-12)
     errors, inl = measure.inl(np.arange(window[0], window[1] + 1, dtype=float),
                               curve[window[0]:window[1] + 1])
-    blocks = {"band_fit": fit, "fine_slope": fine_slope, "curve": curve, "step": step,
-              "detector_delay": detector, **ring}
-    cpu = sum(cpu for cpu, points in loop.CPU.values()) - cpu_before
+    blocks = {"curve": curve, "step": step, "detector_delay": detector, **ring}
+    cpu = loop_cpu() - cpu_before
 
-    print("# Kp in band %d: %s ppm" % (ring["high_band"],
-                                       ", ".join("%.1f" % (1e6 * kp) for kp in ring["kp_high"])))
+    print("# Kp in band %d at fine %d: %s" % (ring["kp_band"], ring["kp_code"], ", ".join(
+        "strength %s %.1f ppm" % (key, 1e6 * value) for key, value in ring["kp"].items())))
     print("# dtc seed %d: codes %s" % (DTC_SEED, " ".join("%d" % code for code in codes)))
     print("# dtc seed %d: delay (ps) %s" % (DTC_SEED, " ".join("%.2f" % d for d in delays)))
     measure.print_figure("fit_dtc_step_ps", step * 1e12)
     measure.print_figure("fit_dtc_inl_ps", inl)
     measure.print_figure("fit_detector_delay_ps", detector * 1e12)
     measure.print_figure("fit_divider_delay_ps", ring["divider_delay"] * 1e12)
-    measure.print_figure("fit_supply_shift_pct", 100.0 * ring["supply_shift"])
-    for strength in KP_STRENGTHS:
-        measure.print_figure("fit_kp%d_ppm" % strength, ring["kp_high"][strength] * 1e6)
+    if "supply_shift" in ring:
+        measure.print_figure("fit_supply_shift_pct", 100.0 * ring["supply_shift"])
+    for key, value in ring["kp"].items():
+        measure.print_figure("fit_kp_%s_ppm" % key, value * 1e6)
+    measure.print_figure("ring_cpu_s", ring_cpu)
+    measure.print_figure("dtc_cpu_s", cpu - ring_cpu)
     measure.print_figure("fit_cpu_s", cpu)
     return blocks
 
 
-def model_kp(kp):
-    """Kp at every strength for the model, 0 at a strength that is not counted.
-
-    The model is never set to such a strength, which is checked here."""
-    if ACQ_STR not in KP_STRENGTHS or not set(HOLD_STRENGTHS) <= set(KP_STRENGTHS):
-        raise BenchError("the model would be set to a strength whose Kp is not counted")
-    return [0.0 if strength not in KP_STRENGTHS else value for strength, value in enumerate(kp)]
+def loop_cpu():
+    return sum(cpu for cpu, points in loop.CPU.values())
 
 
-def setting_presets(blocks, line, name, word):
-    """Presets, tuning line and Kp of one setting from the fitted blocks."""
-    target = target_hz(word)
-
-    # Kp scales with frequency, since the proportional loads are fixed capacitors
-    scale = target / blocks["middle_high"]
-    kp = [value * scale for value in blocks["kp_high"]]
-    hold = min(HOLD_STRENGTHS, key=lambda strength: abs(kp[strength] - KP_TARGET))
-
-    # the counts hold prop_up at strength 1, so the band's mean lies Kp/2 below
-    fast = line["fast"] / (1.0 + kp[1] / 2.0)
-    slow = line["slow"] / (1.0 + kp[1] / 2.0)
-    fine = (1.0 / target - 1.0 / fast) / ((1.0 / slow - 1.0 / fast) / 1023.0)
-    if not 0 <= fine < 1023:
-        raise BenchError("setting %s: fine preset %.1f outside the bank" % (name, fine))
-    code = int(np.floor(fine))
-    step, _ = window_step(blocks["curve"], 1.0 / target, blocks["step"])
-    gain_word = dtc_map.gain_word(1.0 / target, step)
-    presets = {"BAND": line["band"], "FINE_PRESET": code,
-               "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024, "DITHER": 1,
-               "PROP_STR": hold, "ACQ_STR": ACQ_STR, "ACQ_PERIODS": ACQ_PERIODS,
-               "SHIFT": SHIFT, "PHASE_PRESET": 0, "FCW": word, "DTC_GAIN": gain_word}
-    tuning = loop_model.tuning_line(fast, slow, fine, word, line["band"])
-    kp = model_kp(kp)
-    return presets, tuning, kp, {"kp": kp[hold], "hold": hold, "fine": fine,
-                                 "gain_word": gain_word, "band": line["band"]}
+# ----------------------------------------------------------------------------
+# Kp of the logic's strengths
+# ----------------------------------------------------------------------------
+def kp_at(blocks, key, hertz):
+    """Kp of a counted strength code at a ring frequency."""
+    if key not in blocks["kp"]:
+        raise BenchError("the model would be set to strength %s, whose Kp is not counted"
+                         % key)
+    return blocks["kp"][key] * kp_scale(hertz, blocks["kp_hertz"])
 
 
-def setting_model(blocks, line, name, word, run_dir):
-    """The compiled model of one setting."""
-    presets, tuning, kp, setting = setting_presets(blocks, line, name, word)
-    model = loop_model.Model(run_dir, presets, tuning, kp, blocks["curve"],
-                             blocks["detector_delay"] * 1e12,
-                             blocks["divider_delay"] * 1e12)
-    return model, setting
+def hold_strength(blocks, hertz):
+    """The hold strength that the logic starts from at a setting, counted."""
+    kp_at(blocks, HOLD_STRENGTH, hertz)
+    return HOLD_STRENGTH
 
 
-def noise(seed, count):
-    return {"wander": loop_model.gaussian(2 * seed, count, WANDER_PS),
-            "detector_noise": loop_model.gaussian(2 * seed + 1, count, DETECTOR_PS)}
+def kp_parameters(blocks):
+    """Kp of every strength for the control top, 0 where it is not counted."""
+    values = {"KP%d" % strength: 0.0 for strength in range(4)}
+    for key, value in blocks["kp"].items():
+        values["KP%d" % strength_of(key)] = value
+    values["KP_HZ"] = blocks["kp_hertz"]
+    return values
 
 
 # ----------------------------------------------------------------------------
 # Control runs
 # ----------------------------------------------------------------------------
-def kp_at(blocks, strength):
-    """Kp of a strength against frequency, scaled from the fitted band."""
-    return lambda hertz: blocks["kp_high"][strength] * hertz / blocks["middle_high"]
+def stored_setting(blocks, fast_ps, slope_ps, integer, fraction):
+    word = fcw(integer, fraction)
+    band, fine = model_control.stored_codes(fast_ps, slope_ps, target_hz(word))
+    step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
+    return {"integer": integer, "fraction": fraction, "band": band, "fine": fine,
+            "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word}
 
 
 def control_setup(blocks):
     """Ring table, stored settings and logic parameters of the control runs."""
     lines = {line["band"]: (line["fast"], line["slow"]) for line in blocks["lines"].values()}
-    fast_ps, slope_ps = model_control.band_periods(blocks["band_fit"], blocks["fine_slope"],
-                                                   lines, kp_at(blocks, 1))
-    slots = []
-    for integer, fraction in HOP_SETTINGS:
-        word = fcw(integer, fraction)
-        band, fine = model_control.stored_codes(fast_ps, slope_ps, target_hz(word))
-        step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
-        slots.append({"integer": integer, "fraction": fraction, "band": band, "fine": fine,
-                      "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word})
+    fast_ps, slope_ps = model_control.band_periods(
+        blocks["band_fit"], blocks["fine_slope"], lines,
+        lambda hertz: kp_at(blocks, 1, hertz))
+    slots = [stored_setting(blocks, fast_ps, slope_ps, integer, fraction)
+             for integer, fraction in HOP_SETTINGS]
     hops = list(HOP_PATH) + list(SUPPLY_PATH)
     start = slots[START_SLOT]
-    kp = model_kp(blocks["kp_high"])
     parameters = {"FCW": start["word"], "DTC_GAIN": start["gain"],
                   "OFFSET_PS": blocks["divider_delay"] * 1e12,
-                  "DECIDE_PS": blocks["detector_delay"] * 1e12 + 5.0,
+                  "DECIDE_PS": blocks["detector_delay"] * 1e12 + DECIDE_MARGIN_PS,
                   "FIRST_RISE_PS": loop_model.FIRST_RISE + 0.5,
-                  "KP0": kp[0], "KP1": kp[1], "KP2": kp[2], "KP3": kp[3],
-                  "KP_HZ": blocks["middle_high"], "SUPPLY_SHIFT": blocks["supply_shift"],
+                  "SUPPLY_SHIFT": blocks.get("supply_shift", 0.0),
                   "COLD_PERIODS": COLD_PERIODS, "RUN_PERIODS": RUN_PERIODS,
                   "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
-                  "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS}
+                  "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS,
+                  **kp_parameters(blocks)}
 
     # every wait is bounded, so the run's length is known in periods
     writes = 2 * (3 + 6 * len(slots) + 1)
@@ -586,11 +698,6 @@ def control_setup(blocks):
     parameters["NOISE_PERIODS"] = periods + 2
     return {"fast_ps": fast_ps, "slope_ps": slope_ps, "slots": slots, "hops": hops,
             "parameters": parameters, "periods": periods}
-
-
-def control_noise(periods):
-    return (loop_model.gaussian(CONTROL_SEED, periods, WANDER_PS),
-            loop_model.gaussian(CONTROL_SEED + 1, periods, DETECTOR_PS))
 
 
 def control_figures(ticks, events, slots, hops):
@@ -647,7 +754,7 @@ def control_figures(ticks, events, slots, hops):
             "faults": faults}
 
 
-def control_bench(blocks, run_dir):
+def control_bench(blocks, run_dir, corner):
     setup = control_setup(blocks)
     folder = os.path.join(run_dir, "control")
     os.makedirs(folder, exist_ok=True)
@@ -655,11 +762,11 @@ def control_bench(blocks, run_dir):
         print("# stored setting %d: N = %d + %d/65536, band %d, fine %d, gain word %d"
               % (index, slot["integer"], slot["fraction"], slot["band"], slot["fine"],
                  slot["gain"]))
-    wander, detector = control_noise(setup["periods"] + 2)
+    noise = loop_model.noise_sources(corner, CONTROL_SEED, setup["periods"] + 2, WANDER_SCALE)
     run = model_control.run(folder, "control", setup["parameters"], setup["fast_ps"],
                             setup["slope_ps"], blocks["curve"], setup["slots"], START_SLOT,
-                            setup["hops"], wander, detector, setup["periods"],
-                            blocks["detector_delay"] * 1e12)
+                            setup["hops"], noise["wander"], noise["detector_noise"],
+                            setup["periods"], blocks["detector_delay"] * 1e12)
     figures = control_figures(run["ticks"], run["events"], setup["slots"], setup["hops"])
     for name, value in figures["settle"].items():
         print("# hop %s: settled within 0.1 %% after %.3f us" % (name, value * 1e-6))
@@ -697,84 +804,141 @@ def control_bench(blocks, run_dir):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def transfer_figures(model, seed):
-    periods = SETTLE_PERIODS + TRANSFER_PERIODS
-    sources = noise(seed, periods + 1)
-    run = model.aligned("transfer", periods, 0.0, FIRST_EDGE, tolerance=ALIGN_PS, **sources)
-    window = slice(SETTLE_PERIODS, periods + 1)
-    error = run["error"][window]
-    decisions = run["decisions"][window]
-    excess = run["x"][window]
-    figures = {"error_rms": float(np.std(error)), "error_mean": float(np.mean(error))}
+def transfer_setup(blocks, setup, integer, fraction):
+    """Parameters and the one stored setting of a transfer run."""
+    slot = stored_setting(blocks, setup["fast_ps"], setup["slope_ps"], integer, fraction)
+    hold = hold_strength(blocks, target_hz(slot["word"]))
+    parameters = dict(setup["parameters"])
+    writes = 2 * 5
+    periods = writes + COLD_PERIODS + SETTLE_PERIODS + TRANSFER_PERIODS + 8
+    parameters.update({"FCW": slot["word"], "DTC_GAIN": slot["gain"], "TRANSFER": 1,
+                       "HOLD_STRENGTH": hold, "ACQ_STRENGTH": GEAR_STRENGTH,
+                       "SETTLE_PERIODS": SETTLE_PERIODS, "RECORD_PERIODS": TRANSFER_PERIODS,
+                       "RAMP_BEFORE": -1, "NOISE_PERIODS": periods + 2})
+    return {"slot": slot, "hold": hold, "parameters": parameters, "periods": periods}
 
-    # a loop that has not locked has no bandwidth
-    if (abs(figures["error_mean"]) > LOCK_MEAN_PS
-            or figures["error_rms"] > LOCK_RMS * 1e12 / target_hz(model.presets["FCW"])):
-        figures.update({"bandwidth": 0.0, "peaking": float("nan"), "gain": float("nan"),
-                        "phase_step": float("nan"), "share": float("nan"),
-                        "fine_step": float("nan")})
+
+def strength_key(code):
+    return "gear" if int(code) == GEAR_STRENGTH else int(code)
+
+
+def transfer_figures(edges, target, wander, shift=SHIFT):
+    """Bandwidth, peaking and the loop's gains from a transfer record.
+
+    The fit takes the longest stretch of the record in LOCK or RUN. A
+    stretch shorter than half of the record, an error that has not settled,
+    or a band change in the stretch gives no bandwidth.
+    """
+    closed = model_control.closed_stretch(edges)
+    figures = {"drift_share": float(np.mean(edges["drift"])),
+               "run_share": float(np.mean(edges["state"] == model_control.RUN_STATE)),
+               "closed_periods": int(closed["time"].size),
+               "strengths": sorted(set(strength_key(value) for value in edges["prop_str"]),
+                                   key=str),
+               "bands": sorted(set(int(value) for value in closed["band"])),
+               "error_rms": float("nan"), "error_mean": float("nan"),
+               "bandwidth": 0.0, "peaking": float("nan"), "gain": float("nan"),
+               "phase_step": float("nan"), "share": float("nan"), "fine_step": float("nan")}
+    if closed["time"].size < edges["time"].size // 2:
         return figures
-
-    trace = run["trace"]
-    rows = np.asarray(trace["index"], int)
-    fine = np.interp(np.arange(SETTLE_PERIODS, periods + 1) + 1, rows, trace["fine"])
+    record = model_control.transfer_record(closed, target, wander)
+    error = record["error"]
+    figures.update({"error_rms": float(np.std(error)), "error_mean": float(np.mean(error))})
+    if (abs(figures["error_mean"]) > LOCK_MEAN_PS
+            or figures["error_rms"] > LOCK_RMS * 1e12 / target or len(figures["bands"]) > 1):
+        return figures
     phase_step, share, fine_step = model_measure.loop_gains(
-        excess, decisions, fine, sources["wander"][window])
-    gain = model_measure.detector_gain(error, decisions)
-    bandwidth, peaking = model_measure.bandwidth(gain, phase_step, share, fine_step, SHIFT)
+        record["excess"], record["decisions"], record["fine"], record["wander"])
+    gain = model_measure.detector_gain(error, record["decisions"])
+    bandwidth, peaking = model_measure.bandwidth(gain, phase_step, share, fine_step, shift)
     figures.update({"bandwidth": bandwidth, "peaking": peaking, "gain": gain,
                     "phase_step": phase_step, "share": share, "fine_step": fine_step})
     return figures
 
 
-def model_bench(env, run_dir):
-    blocks = fit_blocks(env, run_dir)
-    bandwidths, peakings = {}, {}
-    cpu, periods = 0.0, 0
-    for seed, (name, integer, fraction) in enumerate(SETTINGS, 1):
-        word = fcw(integer, fraction)
-        model, setting = setting_model(blocks, blocks["lines"][name], name, word,
-                                       os.path.join(run_dir, "model_" + name))
-        figures = transfer_figures(model, seed)
-        cpu += model.cpu
-        periods += model.periods_run
-        print("# setting %s MHz: band %d, fine %.3f, hold strength %d (Kp %.1f ppm), gain "
-              "word %d" % (name, setting["band"], setting["fine"], setting["hold"],
-                           1e6 * setting["kp"], setting["gain_word"]))
-        print("# setting %s MHz: phase a decision %.3f ps (%.2f after the edge), %.4f ps a "
-              "fine LSB, detector gain %.4f /ps, error rms %.2f ps mean %.2f ps"
-              % (name, figures["phase_step"], figures["share"], figures["fine_step"],
-                 figures["gain"], figures["error_rms"], figures["error_mean"]))
-        if not math.isfinite(figures["peaking"]):
-            print("model_bench: setting %s: the loop did not lock, or its linearised form is "
-                  "unstable" % name, file=sys.stderr)
-            figures["peaking"] = 99.0
-        measure.print_figure("bandwidth_%s_mhz" % name, figures["bandwidth"] / 1e6)
-        measure.print_figure("peaking_%s_db" % name, figures["peaking"])
-        measure.print_figure("error_rms_%s_ps" % name, figures["error_rms"])
+def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
+    """Transfer runs at every setting; prints their figures and returns the CPU."""
+    setup = control_setup(blocks)
+    bandwidths, peakings, cpu, periods = {}, {}, 0.0, 0
+    for seed, (name, integer, fraction) in zip(TRANSFER_SEEDS, SETTINGS):
+        run_setup = transfer_setup(blocks, setup, integer, fraction)
+        slot = run_setup["slot"]
+        noise = loop_model.noise_sources(corner, seed, run_setup["periods"] + 2, scale)
+        run = model_control.run(os.path.join(run_dir, "transfer_%s%s" % (name, suffix)),
+                                "transfer", run_setup["parameters"], setup["fast_ps"],
+                                setup["slope_ps"], blocks["curve"], [slot], 0, [],
+                                noise["wander"], noise["detector_noise"],
+                                run_setup["periods"], blocks["detector_delay"] * 1e12)
+        cpu += run["cpu"]
+        periods += run["periods"]
+        label = "setting %s MHz%s" % (name, suffix and ", wander x%g" % scale)
+        if run["edges"] is None:
+            print("model_bench: %s: the logic never closed its loop at the hold strength"
+                  % label, file=sys.stderr)
+            figures = {"bandwidth": 0.0, "peaking": 99.0}
+        else:
+            figures = transfer_figures(run["edges"], target_hz(slot["word"]), noise["wander"])
+            for key in figures["strengths"]:
+                kp_at(blocks, key, target_hz(slot["word"]))
+            print("# %s: stored band %d fine %d, hold strength %s (Kp %.1f ppm), strengths "
+                  "in use %s, band %s" % (label, slot["band"], slot["fine"], run_setup["hold"],
+                                         1e6 * kp_at(blocks, run_setup["hold"],
+                                                     target_hz(slot["word"])),
+                                         figures["strengths"], figures["bands"]))
+            print("# %s: phase a decision %.3f ps (%.2f after the edge), %.4f ps a fine LSB, "
+                  "detector gain %.4f /ps, error rms %.2f ps mean %.2f ps"
+                  % (label, figures["phase_step"], figures["share"], figures["fine_step"],
+                     figures["gain"], figures["error_rms"], figures["error_mean"]))
+            print("# %s: %.1f %% of the record in RUN, %.2f %% in the drift gear, fit over %d "
+                  "periods in LOCK or RUN" % (label, 100 * figures["run_share"],
+                                              100 * figures["drift_share"],
+                                              figures["closed_periods"]))
+            measure.print_figure("drift_gear_%s%s_pct" % (name, suffix),
+                                 100 * figures["drift_share"])
+            measure.print_figure("hold_strength_%s%s" % (name, suffix), run_setup["hold"])
+            measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
+            if not math.isfinite(figures["peaking"]):
+                print("model_bench: %s: the loop did not lock, changed band, or its "
+                      "linearised form is unstable" % label, file=sys.stderr)
+                figures["peaking"] = 99.0
+        measure.print_figure("bandwidth_%s%s_mhz" % (name, suffix), figures["bandwidth"] / 1e6)
+        measure.print_figure("peaking_%s%s_db" % (name, suffix), figures["peaking"])
         bandwidths[name] = figures["bandwidth"] / 1e6
         peakings[name] = figures["peaking"]
+    measure.print_figure("bandwidth_min%s_mhz" % suffix, model_measure.worst(bandwidths, min)[1])
+    measure.print_figure("bandwidth_max%s_mhz" % suffix, model_measure.worst(bandwidths, max)[1])
+    measure.print_figure("peaking%s_db" % suffix, model_measure.worst(peakings, max)[1])
+    print("# transfer runs%s: %.1f CPU s, %d reference periods" % (suffix, cpu, periods))
+    return cpu, periods
 
-    measure.print_figure("bandwidth_min_mhz", model_measure.worst(bandwidths, min)[1])
-    measure.print_figure("bandwidth_max_mhz", model_measure.worst(bandwidths, max)[1])
-    measure.print_figure("peaking_db", model_measure.worst(peakings, max)[1])
-    control_cpu, control_periods = control_bench(blocks, run_dir)
+
+def model_bench(env, run_dir):
+    blocks = fit_blocks(env, run_dir, "model")
+    corner = env["SIGNOFF_CORNER"]
+    cpu, periods = transfer_bench(blocks, run_dir, corner, WANDER_SCALE)
+    control_cpu, control_periods = control_bench(blocks, run_dir, corner)
     report_cost(cpu + control_cpu, periods + control_periods)
+    return 0
+
+
+def wander_bench(env, run_dir):
+    """The transfer runs again at each wander scale of WANDER_SCALES."""
+    blocks = fit_blocks(env, run_dir, "model")
+    cpu, periods = 0.0, 0
+    for scale in WANDER_SCALES:
+        spent, count = transfer_bench(blocks, run_dir, env["SIGNOFF_CORNER"], scale,
+                                      "_w%g" % scale)
+        cpu += spent
+        periods += count
+    report_cost(cpu, periods)
     return 0
 
 
 def sweep_setup(blocks):
     """Stored codes and parameters of the fractional sweep through the control logic."""
     setup = control_setup(blocks)
-    words = []
-    for k in SPUR_WORDS:
-        word = fcw(SPUR_INTEGER, k * 1024)
-        band, fine = model_control.stored_codes(setup["fast_ps"], setup["slope_ps"],
-                                                target_hz(word))
-        step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
-        words.append({"integer": SPUR_INTEGER, "fraction": k * 1024, "band": band,
-                      "fine": fine, "gain": dtc_map.gain_word(1.0 / target_hz(word), step),
-                      "word": word})
+    words = [stored_setting(blocks, setup["fast_ps"], setup["slope_ps"], SPUR_INTEGER, k * 1024)
+             for k in SPUR_WORDS]
     parameters = dict(setup["parameters"])
     parameters.update({"FCW": words[0]["word"], "DTC_GAIN": words[0]["gain"], "SWEEP": 1,
                        "SETTLE_PERIODS": SPUR_SETTLE, "RECORD_PERIODS": SPUR_PERIODS,
@@ -807,14 +971,13 @@ def sweep_spurs(ticks, events, words):
 
 
 def spur_bench(env, run_dir):
-    blocks = fit_blocks(env, run_dir)
+    blocks = fit_blocks(env, run_dir, "spur")
     setup = sweep_setup(blocks)
-    periods = setup["periods"] + 2
+    noise = loop_model.noise_sources(env["SIGNOFF_CORNER"], SWEEP_SEED, setup["periods"] + 2,
+                                     WANDER_SCALE)
     run = model_control.run(os.path.join(run_dir, "sweep"), "sweep", setup["parameters"],
                             setup["fast_ps"], setup["slope_ps"], blocks["curve"],
-                            setup["words"], 0, [],
-                            loop_model.gaussian(CONTROL_SEED + 2, periods, WANDER_PS),
-                            loop_model.gaussian(CONTROL_SEED + 3, periods, DETECTOR_PS),
+                            setup["words"], 0, [], noise["wander"], noise["detector_noise"],
                             setup["periods"], blocks["detector_delay"] * 1e12)
     spurs, faults = sweep_spurs(run["ticks"], run["events"], setup["words"])
     for name, (level, frequency, gain) in spurs.items():
@@ -844,7 +1007,7 @@ def report_cost(cpu, periods):
     measure.print_figure("bench_cpu_s", total)
 
 
-MODES = {"model": model_bench, "spur": spur_bench}
+MODES = {"model": model_bench, "spur": spur_bench, "wander": wander_bench}
 
 
 def main(argv):

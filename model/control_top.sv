@@ -27,13 +27,15 @@ module model_control_top #(
     parameter bit    SWEEP              = 1'b0,
     parameter int    SETTLE_PERIODS     = 512,
     parameter int    RECORD_PERIODS     = 512,
-    parameter int    BAND_STEP_WORD     = 0
+    parameter int    BAND_STEP_WORD     = 0,
+    parameter bit    TRANSFER           = 1'b0,
+    parameter int    HOLD_STRENGTH      = -1,
+    parameter int    ACQ_STRENGTH       = 3
 ) (
-    input  logic clk_ref,
     input  logic rst_n,
     input  logic early,
+    output logic clk_ref,
     output logic late,
-    output logic ref_enable,
     output logic finished
 );
 
@@ -41,6 +43,7 @@ module model_control_top #(
     localparam logic [4:0] ADDR_FCW_INT   = 5'h01;
     localparam logic [4:0] ADDR_FCW_FRAC  = 5'h02;
     localparam logic [4:0] ADDR_GAIN      = 5'h03;
+    localparam logic [4:0] ADDR_STRENGTH  = 5'h04;
     localparam logic [4:0] ADDR_BAND_STEP = 5'h08;
     localparam logic [4:0] ADDR_HOP       = 5'h09;
     localparam logic [4:0] ADDR_SLOT      = 5'h0A;
@@ -51,7 +54,28 @@ module model_control_top #(
     localparam logic [4:0] ADDR_SLOT_FRAC = 5'h0F;
     localparam logic [4:0] ADDR_ERROR     = 5'h10;
     localparam logic [4:0] ADDR_GAIN_NOW  = 5'h11;
+    localparam logic [3:0] LOCK           = 4'd6;
     localparam logic [3:0] RUN            = 4'd7;
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+    // The reference is made here rather than in the deck, so that no analog
+    // source posts breakpoints. It stops low while ref_enable is low and
+    // never gives a short pulse.
+    logic ref_enable;
+
+    initial begin
+        clk_ref = 1'b0;
+        #(FIRST_RISE_PS);
+        forever begin
+            if (ref_enable)
+                clk_ref = 1'b1;
+            #(T_REF_PS / 2.0);
+            clk_ref = 1'b0;
+            #(T_REF_PS / 2.0);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Control logic
@@ -126,6 +150,7 @@ module model_control_top #(
     int  handle;
     int  events;
     int  ticks;
+    int  edges;
 
     task automatic fail(input string what);
         $display("model_control_top: %s", what);
@@ -157,7 +182,7 @@ module model_control_top #(
         handle = $fopen("scenario.txt", "r");
         if (handle == 0) fail("no scenario.txt");
         if ($fscanf(handle, "%d\n", slots) != 1 || slots < 1 || slots > 64
-            || (!SWEEP && slots != 8))
+            || (!SWEEP && !TRANSFER && slots != 8))
             fail("scenario.txt: no count of settings");
         for (int s = 0; s < slots; s++)
             if ($fscanf(handle, "%d %d %d %d %d\n", slot_integer[s], slot_fraction[s],
@@ -172,6 +197,8 @@ module model_control_top #(
 
         events = $fopen("events.txt", "w");
         ticks  = $fopen("ticks.txt", "w");
+        if (TRANSFER)
+            edges = $fopen("edges.txt", "w");
     end
 
     // ------------------------------------------------------------------------
@@ -347,6 +374,19 @@ module model_control_top #(
         end
     end
 
+    // Transfer record, one row a rising edge. Nothing moves the ring between
+    // the pair's move after a falling edge and the next falling edge, so the
+    // phase at the edge is the phase at the detector's decision.
+    bit  recording = 1'b0;
+    wire drift_gear = (u_control.state == RUN)
+                      && (u_control.integral_shift != u_control.lock_shift);
+
+    always @(posedge clk_ref)
+        if (recording)
+            $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f\n", $realtime,
+                    total_cycles(), period, band, fine, prop_str, drift_gear,
+                    u_control.state, error_ps);
+
     // ------------------------------------------------------------------------
     // Register writes
     // ------------------------------------------------------------------------
@@ -413,6 +453,25 @@ module model_control_top #(
         #(T_REF_PS);
         $fclose(ticks);
         $fclose(events);
+        if (TRANSFER)
+            $fclose(edges);
+    endtask
+
+    // Jitter transfer: a cold start at the setting, then a record of every
+    // edge. A loop that reaches LOCK but never RUN is recorded all the same,
+    // closed at its hold strength, and the rows carry the state.
+    task automatic transfer();
+        wait_running(COLD_PERIODS, running);
+        $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
+                current);
+        if (running || u_control.state == LOCK) begin
+            repeat (SETTLE_PERIODS) @(posedge clk_ref);
+            $fwrite(events, "record %.3f %0d %0d\n", $realtime, current, u_control.gain);
+            recording = 1'b1;
+            repeat (RECORD_PERIODS + 1) @(posedge clk_ref);
+            recording = 1'b0;
+        end
+        finish_run();
     endtask
 
     // Fractional sweep: every word after the first is reached by a hop into
@@ -478,6 +537,12 @@ module model_control_top #(
         write_register(ADDR_GAIN, slot_gain[current]);
         if (BAND_STEP_WORD != 0)
             write_register(ADDR_BAND_STEP, BAND_STEP_WORD);
+        if (HOLD_STRENGTH >= 0)
+            write_register(ADDR_STRENGTH, (ACQ_STRENGTH << 2) | HOLD_STRENGTH);
+        if (TRANSFER) begin
+            transfer();
+            disable scenario;
+        end
         if (SWEEP) begin
             sweep();
             disable scenario;

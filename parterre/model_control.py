@@ -30,6 +30,9 @@ CONTROL_SOURCES = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv",
                    "band_tracking.sv", "hop_table.sv", "registers.sv", "sequencer.sv",
                    "parterre_control.sv"]
 
+LOCK_STATE    = 6                  # the sequencer's LOCK and RUN
+RUN_STATE     = 7
+
 # Frequency figures
 WINDOW        = 8                  # reference periods in each mean frequency
 TOLERANCE     = 1e-3               # settled: within 0.1 %
@@ -172,10 +175,8 @@ def deck(name, periods, detector_delay_ps):
              % detector_delay_ps,
              "+ ic=0 rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15",
              "+ set_load=1e-15 reset_load=1e-15",
-             "vclk clk 0 pulse(0 1 %.3fp 1p 1p %.3fp %.3fp)"
-             % (FIRST_RISE - 1.0, T_REF_PS / 2 - 1.0, T_REF_PS),
              "vrst rst 0 pwl(%s)" % RESET_PWL,
-             "xcontrol clk rst done control_model",
+             "xcontrol rst done control_model",
              "rdone done 0 1meg",
              ".control",
              "stop when v(done) > 0.5",
@@ -205,6 +206,74 @@ def read_ticks(path):
     names = ("time", "cycles", "state", "band", "fine", "sel", "locked", "lor", "gain",
              "error")
     return dict(zip(names, np.array(rows).T))
+
+
+EDGE_NAMES = ("time", "cycles", "period", "band", "fine", "prop_str", "drift", "state",
+              "error")
+
+
+def read_edges(path):
+    """One row a rising reference edge of the transfer record: time (ps), DCO
+    cycles, wander index, band, fine, strength, drift gear, state and the
+    detector error (ps) that the edge decides on."""
+    if not os.path.isfile(path):
+        raise ControlError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(open(path), 1):
+        fields = line.split()
+        if len(fields) != len(EDGE_NAMES):
+            raise ControlError(f"{path}:{number}: {len(fields)} fields, "
+                               f"{len(EDGE_NAMES)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ControlError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+    if len(rows) < 16:
+        raise ControlError(f"{path}: {len(rows)} rows, at least 16 needed")
+    table = dict(zip(EDGE_NAMES, np.array(rows).T))
+    steps = np.diff(table["time"])
+    if np.any(np.abs(steps - T_REF_PS) > 1.0):
+        raise ControlError(f"{path}: rows are not one reference period apart")
+    return table
+
+
+def closed_stretch(edges):
+    """The longest stretch of rows in LOCK or RUN, where the loop holds at
+    its hold strength, as a table of the same form."""
+    state = np.asarray(edges["state"], float)
+    closed = np.isin(state, (LOCK_STATE, RUN_STATE))
+    best, start = (0, 0), None
+    for index, value in enumerate(np.append(closed, False)):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    return {name: np.asarray(values)[best[0]:best[1]] for name, values in edges.items()}
+
+
+def transfer_record(edges, target_hz, wander):
+    """Per-edge series for the loop gains: excess time (ps) against the
+    target, decisions (+1 early), the fine code that acts after each edge,
+    the wander of each edge (ps) and the error at the detector (ps).
+
+    The fine code launched after edge k is the one that edge k+1 sees, so the
+    last row serves only that purpose and the series hold one edge fewer.
+    """
+    time = _rows("time", edges["time"], 16)
+    cycles = _rows("cycles", edges["cycles"], 16)
+    if not np.isfinite(target_hz) or target_hz <= 0:
+        raise ControlError(f"target {target_hz!r} must be positive")
+    excess = (cycles - cycles[0]) * 1e12 / target_hz - (time - time[0])
+    error = np.asarray(edges["error"], float)
+    index = np.asarray(edges["period"], int)
+    wander = np.asarray(wander, float)
+    if index.min() < 0 or index.max() >= wander.size:
+        raise ControlError("the record's wander index lies outside the sequence")
+    return {"excess": excess[:-1], "decisions": np.where(error[:-1] < 0, 1.0, -1.0),
+            "fine": np.asarray(edges["fine"], float)[1:], "wander": wander[index][:-1],
+            "error": error[:-1]}
 
 
 EVENT_FIELDS = {"reset": 1, "cold": 2, "cold_timeout": 2, "hop": 3, "refused": 2,
@@ -390,7 +459,7 @@ def run(folder, name, parameters, fast_ps, slope_ps, curve, slots, start_slot, h
     """Compile the control model in folder, run it for periods and read its records."""
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    for stale in ("ticks.txt", "events.txt"):
+    for stale in ("ticks.txt", "events.txt", "edges.txt"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
     write_inputs(folder, fast_ps, slope_ps, curve, slots, start_slot, hops, wander,
@@ -399,5 +468,10 @@ def run(folder, name, parameters, fast_ps, slope_ps, curve, slots, start_slot, h
     write_spiceinit(folder)
     cpu = ngspice(folder, name, deck(name, periods, detector_delay_ps))
     ticks = read_ticks(os.path.join(folder, "ticks.txt"))
-    return {"ticks": ticks, "events": read_events(os.path.join(folder, "events.txt")),
-            "cpu": cpu, "periods": ticks["time"].size}
+    result = {"ticks": ticks, "events": read_events(os.path.join(folder, "events.txt")),
+              "cpu": cpu, "periods": ticks["time"].size}
+    if parameters.get("TRANSFER"):
+        path = os.path.join(folder, "edges.txt")
+        recorded = any(event == "record" for event, values in result["events"])
+        result["edges"] = read_edges(path) if recorded else None
+    return result

@@ -160,49 +160,107 @@ def test_period_edges_skip_the_start_glitch():
 
 
 # ----------------------------------------------------------------------------
-# Setting presets
+# Ring counts
 # ----------------------------------------------------------------------------
-def blocks(kp_high):
-    return {"middle_high": 4.0e9, "kp_high": kp_high, "step": 1.5e-12,
-            "curve": loop_model.linear_curve(1.5)}
+def window(start, period, periods, drift=0.0):
+    """Rising edges of a ring whose period grows by drift (s a s) from start."""
+    edges, time = [start], start
+    for _ in range(periods):
+        time += period * (1.0 + drift * (time - start))
+        edges.append(time)
+    return np.array(edges)
 
 
-@pytest.mark.parametrize("kp_high", [[60e-6, 130e-6, 780e-6, 830e-6],
-                                     [130e-6, 60e-6, 780e-6, 830e-6]])
-def test_setting_presets_known(kp_high):
-    word = model_bench.fcw(8, 0)                     # 2.0 GHz, half the band's frequency
-    up = 1.0 + kp_high[1] / 4.0                      # prop_up held at strength 1, Kp halved
-    line = {"band": 15, "fast": 2.1e9 * up, "slow": 1.9e9 * up}
-    presets, tuning, kp, setting = model_bench.setting_presets(blocks(kp_high), line, "2000",
-                                                               word)
-    # strength 2 is not counted and reaches the model as 0
-    assert kp == pytest.approx([value / 2 if strength != 2 else 0.0
-                                for strength, value in enumerate(kp_high)])
-    period = 1 / 2.1e9 + (1 / 1.9e9 - 1 / 2.1e9) * setting["fine"] / 1023
-    assert period == pytest.approx(1 / 2.0e9, rel=1e-12)
-    assert presets["FINE_PRESET"] == int(setting["fine"])
-    assert presets["DTC_GAIN"] == dtc_map.gain_word(500e-12, 1.5e-12)
-    assert tuning["t_fast"] + tuning["t_fine"] * setting["fine"] == pytest.approx(500.0)
+def kp_plan(kp_hold, kp_gear, drift=0.0):
+    """Kp windows of a ring at 4 GHz whose frequency falls by drift a second."""
+    f0, plan, time = 4e9, [], 10e-9
+    for index, (key, up, cycles) in enumerate(model_bench.KP_WINDOWS):
+        kp = kp_gear if key == "gear" else kp_hold
+        periods = 8 * cycles
+        centre = time + 0.5 * periods / f0
+        hertz = f0 * (1.0 + (0.5 if up else -0.5) * kp) * (1.0 - drift * centre)
+        plan.append({"tag": ("kp", key, up, index), "periods": periods, "band": 5, "fine": 295,
+                     "edges": time + np.arange(periods + 1) / hertz})
+        time += (0.5e-9 if up else 2e-9) + periods / hertz
+    return plan
 
 
-@pytest.mark.parametrize("order", [(100e-6, 150e-6), (150e-6, 100e-6)])
-def test_setting_presets_hold_nearest(order):
-    kp_high = [order[0] * 2, order[1] * 2, 1e-3, 1.1e-3]   # halved at 2 GHz
-    line = {"band": 15, "fast": 2.1e9, "slow": 1.9e9}
-    _, _, kp, setting = model_bench.setting_presets(blocks(kp_high), line, "2000",
-                                                    model_bench.fcw(8, 0))
-    assert setting["hold"] == (0 if order[0] == 100e-6 else 1)
-    assert kp[setting["hold"]] == pytest.approx(min(order, key=lambda v: abs(v - 1.2e-4)))
+@pytest.mark.parametrize("drift", [0.0, 2e-6 / 1e-9, -2e-6 / 1e-9])
+def test_kp_table_takes_out_the_drift(drift):
+    table, middle, measured = model_bench.kp_table(kp_plan(134e-6, 1220e-6, drift))
+    assert table[1] == pytest.approx(134e-6, rel=0.02)
+    assert table["gear"] == pytest.approx(1220e-6, rel=0.1)
+    assert measured == pytest.approx(-drift, rel=0.1, abs=1e-3)
+    assert middle == pytest.approx(4e9, rel=1e-3)
 
 
-def test_model_kp_refuses_an_uncounted_strength(monkeypatch):
-    monkeypatch.setattr(model_bench, "ACQ_STR", 2)
+def test_kp_table_drift_would_bias_a_plain_pair():
+    plan = kp_plan(134e-6, 1220e-6, 2e-6 / 1e-9)
+    step, _, _ = model_bench.measure.proportional_step(plan[2]["edges"], plan[3]["edges"],
+                                                       min_periods=8)
+    assert abs(step - 134e-6) > 5e-6
+
+
+def test_kp_table_bad_plans():
+    plan = kp_plan(134e-6, 1220e-6)
+    with pytest.raises(model_bench.BenchError, match="up windows around one down"):
+        model_bench.kp_table(plan[:3] + plan[4:])
+    with pytest.raises(model_bench.BenchError, match="hold strength"):
+        model_bench.kp_table(plan[:2])
+    plan[3]["edges"] = plan[3]["edges"][:3]
+    with pytest.raises(ValueError, match="periods"):
+        model_bench.kp_table(plan)
+
+
+def test_kp_scale_switch(monkeypatch):
+    assert model_bench.kp_scale(2e9, 4e9) == pytest.approx(0.5)
+    monkeypatch.setattr(model_bench, "KP_FOLLOWS_FREQUENCY", False)
+    assert model_bench.kp_scale(2e9, 4e9) == 1.0
+
+
+def test_ring_plan_counts_kp_first_and_the_supply_last():
+    plan = model_bench.ring_plan("tt", "model", {"2000": 15, "3996": 5}, 5, 295)
+    tags = [item["tag"][0] for item in plan]
+    assert tags[:len(model_bench.KP_WINDOWS)] == ["kp"] * len(model_bench.KP_WINDOWS)
+    assert tags[-1] == "supply" and tags.count("line") == 2 and tags.count("table") == 2
+    assert [item["band"] for item in plan if item["tag"][0] == "table"] == [0, 15]
+    assert plan[0]["settle"] == model_bench.START_SETTLE
+    assert all(item["length"] > item["settle"] + item["periods"] * 0.1e-9 for item in plan)
+    spur = model_bench.ring_plan("tt", "spur", {"2000": 15, "3996": 5}, 5, 295)
+    assert "supply" not in [item["tag"][0] for item in spur]
+    assert [item["strength"] for item in plan if "gear" in item["tag"]] == [3, 3]
+
+
+def test_ring_fit_known_ring():
+    # period 100 ps + 20 ps a band + 0.03 ps a fine LSB, Kp of 134 ppm
+    plan = kp_plan(134e-6, 1220e-6) + [
+        {"tag": ("table", 15), "band": 15, "fine": 0},
+        {"tag": ("line", "3996", 0), "band": 5, "fine": 0},
+        {"tag": ("line", "3996", 1023), "band": 5, "fine": 1023},
+        {"tag": ("table", 0), "band": 0, "fine": 0}, {"tag": ("table", 24), "band": 24, "fine": 0}]
+    for item in plan[len(model_bench.KP_WINDOWS):]:
+        period = 100e-12 + 20e-12 * item["band"] + 0.03e-12 * item["fine"]
+        item["edges"] = 1e-9 + period * np.arange(5)
+    time = np.arange(0, 60e-9, 1e-12)
+    data = {"time": time, "v(to_mmd)": square(time, np.arange(10e-9, 50e-9, 250e-12), 1e-10),
+            "v(div_out)": square(time, np.arange(10e-9, 50e-9, 2e-9) + 30e-12, 1e-9)}
+    ring = model_bench.ring_fit(plan, data, VDD)
+    assert np.polyval(ring["band_fit"], 10) == pytest.approx(300e-12, rel=1e-6)
+    assert ring["fine_slope"] == pytest.approx(0.03e-12, rel=1e-6)
+    assert list(ring["lines"]) == ["3996"] and ring["lines"]["3996"]["band"] == 5
+    assert ring["kp"][1] == pytest.approx(134e-6, rel=0.02)
+    assert ring["divider_delay"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert "supply_shift" not in ring
+
+
+def test_line_code_meets_the_target():
+    line = {"band": 5, "fast": 1 / 240e-12, "slow": 1 / 270e-12}
+    assert model_bench.line_code(line, 1 / 255e-12, 0.0) == pytest.approx(511.5)
+    assert model_bench.line_code(line, 1 / 230e-12, 0.0) < 0
+
+
+def test_kp_parameters_zero_where_not_counted():
+    values = model_bench.kp_parameters({"kp": {1: 134e-6, "gear": 1220e-6}, "kp_hertz": 4e9})
+    assert values == {"KP0": 0.0, "KP1": 134e-6, "KP2": 0.0, "KP3": 1220e-6, "KP_HZ": 4e9}
     with pytest.raises(model_bench.BenchError, match="not counted"):
-        model_bench.model_kp([60e-6, 130e-6, float("nan"), 830e-6])
-
-
-def test_setting_presets_out_of_bank():
-    line = {"band": 15, "fast": 2.3e9, "slow": 2.1e9}
-    with pytest.raises(model_bench.BenchError, match="outside the bank"):
-        model_bench.setting_presets(blocks([60e-6, 130e-6, 780e-6, 830e-6]), line, "2000",
-                                    model_bench.fcw(8, 0))
+        model_bench.kp_at({"kp": {"gear": 1e-3}, "kp_hertz": 4e9}, 1, 4e9)

@@ -333,7 +333,7 @@ def control_blocks():
     # a ring whose period at fine 0 rises 20 ps a band from 100 ps, 0.03 ps a
     # fine LSB in every band, with no pair step
     return {"band_fit": np.array([0.0, 20e-12, 100e-12]), "fine_slope": 0.03e-12,
-            "lines": {}, "kp_high": [0.0, 0.0, float("nan"), 0.0], "middle_high": 4e9,
+            "lines": {}, "kp": {1: 0.0, "gear": 0.0}, "kp_hertz": 4e9,
             "curve": model_bench.loop_model.linear_curve(1.5), "step": 1.5e-12,
             "divider_delay": 17e-12, "detector_delay": 54e-12, "supply_shift": 0.08}
 
@@ -349,6 +349,106 @@ def test_control_setup_known_codes_and_scenario():
     assert len(pairs) == 56 and all(first != second for first, second in pairs)
     parameters = setup["parameters"]
     assert parameters["RAMP_BEFORE"] == 56
-    assert parameters["KP2"] == 0.0
-    assert parameters["DECIDE_PS"] == pytest.approx(59.0)
+    assert parameters["KP2"] == 0.0 and parameters["KP0"] == 0.0
+    assert parameters["DECIDE_PS"] == pytest.approx(54.0 + model_bench.DECIDE_MARGIN_PS)
     assert parameters["NOISE_PERIODS"] > setup["periods"]
+
+
+def test_transfer_setup_one_slot_at_the_hold_strength():
+    blocks = control_blocks()
+    setup = model_bench.control_setup(blocks)
+    run = model_bench.transfer_setup(blocks, setup, 12, 1024)
+    assert run["slot"]["word"] == model_bench.fcw(12, 1024)
+    assert run["parameters"]["TRANSFER"] == 1
+    assert run["parameters"]["HOLD_STRENGTH"] == model_bench.HOLD_STRENGTH
+    assert run["parameters"]["NOISE_PERIODS"] > run["periods"]
+    del blocks["kp"][1]
+    with pytest.raises(model_bench.BenchError, match="not counted"):
+        model_bench.transfer_setup(blocks, model_bench.control_setup(control_blocks()), 12, 1024)
+
+
+# ----------------------------------------------------------------------------
+# Transfer record
+# ----------------------------------------------------------------------------
+def edges_of(excess_ps, fine, error, state=None, band=None, target=F0):
+    """Rows of a transfer record one reference period apart."""
+    size = len(excess_ps)
+    time = 500.0 + T * np.arange(size)
+    cycles = (time - time[0] + np.asarray(excess_ps, float)) * target * 1e-12
+    ones = np.ones(size)
+    return {"time": time, "cycles": cycles, "period": np.arange(size) + 3.0,
+            "band": ones * 5 if band is None else np.asarray(band, float),
+            "fine": np.asarray(fine, float), "prop_str": ones, "drift": ones * 0,
+            "state": ones * 7 if state is None else np.asarray(state, float),
+            "error": np.asarray(error, float)}
+
+
+def test_transfer_record_aligns_fine_wander_and_decisions():
+    excess = np.cumsum(np.full(20, 0.25))
+    fine = np.arange(20) + 300.0
+    error = np.where(np.arange(20) % 3 == 0, -2.0, 1.5)
+    wander = np.arange(40) * 0.01
+    record = model_control.transfer_record(edges_of(excess, fine, error), F0, wander)
+    assert record["excess"] == pytest.approx(excess[:-1] - excess[0], abs=1e-6)
+    assert record["fine"] == pytest.approx(fine[1:])
+    assert record["wander"] == pytest.approx(wander[3:22])
+    assert list(record["decisions"][:3]) == [1.0, -1.0, -1.0]
+    with pytest.raises(ControlError, match="wander index"):
+        model_control.transfer_record(edges_of(excess, fine, error), F0, wander[:10])
+
+
+def test_transfer_figures_known_loop():
+    # a first-order loop: each decision moves the excess time by -beta, half
+    # after its edge, against white wander, so the fitted gains are known
+    rng = np.random.default_rng(7)
+    periods, beta, gamma = 4096, 0.5, -0.02
+    wander = rng.normal(0.0, 0.3, periods + 10)
+    fine = 300 + (np.arange(periods + 2) // 50) % 7
+    x, decisions, excess, errors = 0.0, [1.0, 1.0], [], []
+    for k in range(periods):
+        error = -x + rng.normal(0.0, 0.5)
+        errors.append(error)
+        excess.append(x)
+        decisions.append(1.0 if error < 0 else -1.0)
+        x += (-0.5 * beta * (decisions[-1] + decisions[-2]) + 0.5 * (wander[k] + wander[k + 1])
+              + gamma * (0.5 * (fine[k + 1] + fine[k + 2]) - 303))
+    edges = edges_of(excess, fine[:periods], errors)
+    edges["period"] = np.arange(periods, dtype=float)
+    figures = model_bench.transfer_figures(edges, F0, wander, shift=30)
+    assert figures["phase_step"] == pytest.approx(-beta, rel=0.05)
+    assert figures["share"] == pytest.approx(0.5, abs=0.05)
+    assert figures["fine_step"] == pytest.approx(gamma, rel=0.1)
+    assert figures["bandwidth"] > 0 and figures["drift_share"] == 0.0
+    bandwidth, _ = model_bench.model_measure.bandwidth(figures["gain"], -beta, 0.5, gamma, 30)
+    assert figures["bandwidth"] == pytest.approx(bandwidth, rel=0.1)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_closed_stretch_picks_the_longest_either_order(first):
+    state = [7] * 30 + [4] * 10 + [6] * 20 if first else [6] * 20 + [4] * 10 + [7] * 30
+    edges = edges_of(np.zeros(60), np.zeros(60), np.ones(60), state=state)
+    closed = model_control.closed_stretch(edges)
+    assert closed["time"].size == 30
+    assert set(closed["state"]) == {7}
+
+
+def test_transfer_figures_band_change_or_slip_gives_no_bandwidth():
+    rng = np.random.default_rng(3)
+    error = rng.normal(0.0, 2.0, 200)
+    band = [5] * 100 + [6] * 100
+    figures = model_bench.transfer_figures(edges_of(np.zeros(200), np.zeros(200), error,
+                                                    band=band), F0, np.zeros(300))
+    assert figures["bandwidth"] == 0.0 and figures["bands"] == [5, 6]
+    state = [4] * 120 + [7] * 80
+    figures = model_bench.transfer_figures(edges_of(np.zeros(200), np.zeros(200), error,
+                                                    state=state), F0, np.zeros(300))
+    assert figures["bandwidth"] == 0.0 and figures["closed_periods"] == 80
+
+
+def test_edges_garbled_or_missing():
+    with pytest.raises(ControlError, match="fields"):
+        model_control.read_edges(os.path.join(CASES, "model_control_edges_garbled.txt"))
+    with pytest.raises(ControlError, match="apart"):
+        model_control.read_edges(os.path.join(CASES, "model_control_edges_gap.txt"))
+    with pytest.raises(ControlError, match="no such file"):
+        model_control.read_edges(os.path.join(CASES, "model_control_nothing.txt"))
