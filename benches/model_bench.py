@@ -57,7 +57,7 @@ COUNT_MODULUS  = 8
 START_SETTLE   = 10e-9
 BAND_SETTLE    = 1.5e-9
 LINE_PERIODS   = 4
-DOWN_SETTLE    = 2e-9               # prop_dn after prop_up settles in about eight periods
+DOWN_SETTLE    = 3e-9               # prop_dn after prop_up settles in about twelve periods
 HELD_SETTLE    = 0.5e-9
 SUPPLY_SETTLE  = 2e-9
 SUPPLY_PERIODS = 8
@@ -66,8 +66,8 @@ SUPPLY_PERIODS = 8
 # "gear" is the acquisition gear. A hold strength needs its Kp to about 2 %
 # and is counted up, down and up, the gear needs about 10 %.
 HOLD_STRENGTH  = 1                  # the strength register's reset value
-KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (1, True, 2), (1, False, 4),
-                  (1, True, 2))
+KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (1, True, 1), (1, False, 2),
+                  (1, True, 1))
 
 # Kp of a fixed proportional load goes as the ring's frequency. A ring whose
 # step tracks the band capacitance has one Kp in every band.
@@ -909,6 +909,7 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
     measure.print_figure("bandwidth_max%s_mhz" % suffix, model_measure.worst(bandwidths, max)[1])
     measure.print_figure("peaking%s_db" % suffix, model_measure.worst(peakings, max)[1])
     print("# transfer runs%s: %.1f CPU s, %d reference periods" % (suffix, cpu, periods))
+    measure.print_figure("transfer%s_cpu_s" % suffix, cpu)
     return cpu, periods
 
 
