@@ -90,7 +90,7 @@ TRANSFER_PERIODS = 4096
 TRANSFER_SEEDS = (1, 2, 3)
 LOCK_MEAN_PS   = 10.0               # locked: error mean and rms (in DCO periods) under these
 LOCK_RMS       = 0.1
-SPUR_SETTLE    = 512                # LMS tracking in RUN before each record
+SPUR_SETTLE    = 512                # LMS tracking in LOCK or RUN before each record
 SPUR_PERIODS   = 512                # eight whole fractional cycles of 64
 
 # Control runs: the stored settings of the logic bench, every ordered pair
@@ -944,8 +944,8 @@ def sweep_setup(blocks):
     parameters.update({"FCW": words[0]["word"], "DTC_GAIN": words[0]["gain"], "SWEEP": 1,
                        "SETTLE_PERIODS": SPUR_SETTLE, "RECORD_PERIODS": SPUR_PERIODS,
                        "RAMP_BEFORE": -1})
-    writes = 2 * (3 + 9)
-    periods = (writes + COLD_PERIODS + len(words) * (writes + 2 * RUN_PERIODS + SPUR_SETTLE
+    writes = 2 * (3 + 11)
+    periods = (writes + COLD_PERIODS + len(words) * (writes + 4 + COLD_PERIODS + RUN_PERIODS
                                                      + SPUR_PERIODS) + 8)
     parameters["NOISE_PERIODS"] = periods + 2
     return {"fast_ps": setup["fast_ps"], "slope_ps": setup["slope_ps"], "words": words,
@@ -953,19 +953,34 @@ def sweep_setup(blocks):
 
 
 def sweep_spurs(ticks, events, words):
-    """Worst fractional spur of each recorded word, dBc, from its excess time."""
+    """Worst fractional spur of each recorded word, dBc, from its excess time.
+
+    A word whose loop left LOCK and RUN during its record counts as not
+    recorded."""
     faults = ["%s at %.3f us" % (name, values[0] * 1e-6) for name, values in events
               if name in ("refused", "not_running", "cold_timeout")]
-    spurs = {}
+    spurs, unsettled = {}, []
     for name, values in events:
+        if name == "unsettled":
+            unsettled.append("k%02d" % (words[int(values[1])]["fraction"] // 1024))
         if name != "record":
             continue
         when, index, gain = values
         word = words[int(index)]
+        key = "k%02d" % (word["fraction"] // 1024)
+        inside = (ticks["time"] > when) & (ticks["time"] <= when + SPUR_PERIODS
+                                           * model_control.T_REF_PS)
+        if "state" in ticks and not np.all(np.isin(ticks["state"][inside],
+                                                   (model_control.LOCK_STATE,
+                                                    model_control.RUN_STATE))):
+            unsettled.append(key)
+            continue
         excess = model_control.excess_record(ticks, when, SPUR_PERIODS, target_hz(word["word"]))
         level, frequency = model_measure.spur_dbc(excess, target_hz(word["word"]),
                                                   grid=SPUR_PERIODS // 64)
-        spurs["k%02d" % (word["fraction"] // 1024)] = (level, frequency, int(gain))
+        spurs[key] = (level, frequency, int(gain))
+    if unsettled:
+        faults.append("no settled record at %s" % " ".join(unsettled))
     if len(spurs) != len(words):
         faults.append("%d of %d words recorded" % (len(spurs), len(words)))
     return spurs, faults

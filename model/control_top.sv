@@ -32,7 +32,7 @@ module model_control_top #(
     parameter int    HOLD_STRENGTH      = -1,
     parameter int    ACQ_STRENGTH       = 3
 ) (
-    input  logic rst_n,
+    input  logic rst_in,
     input  logic early,
     output logic clk_ref,
     output logic late,
@@ -56,6 +56,12 @@ module model_control_top #(
     localparam logic [4:0] ADDR_GAIN_NOW  = 5'h11;
     localparam logic [3:0] LOCK           = 4'd6;
     localparam logic [3:0] RUN            = 4'd7;
+
+    // The deck's reset, and a restart of the logic by the sweep
+    logic rst_n;
+    logic restart_n = 1'b1;
+
+    assign rst_n = rst_in && restart_n;
 
     // ------------------------------------------------------------------------
     // Reference
@@ -474,50 +480,105 @@ module model_control_top #(
         finish_run();
     endtask
 
-    // Fractional sweep: every word after the first is reached by a hop into
-    // the free slot, with the gain word that the LMS holds scaled to the new
-    // DCO period, and recorded after the LMS has tracked it.
+    // Fractional sweep. A word is reached by a hop into the free slot while
+    // the logic runs in RUN, with the gain word that the LMS holds scaled to
+    // the new DCO period. A logic held in LOCK allows no hop, so it is then
+    // reset and started cold at the word. Each word is recorded once the loop
+    // has stayed closed at its hold strength (LOCK or RUN) for SETTLE_PERIODS.
+    function automatic bit closed_loop();
+        return (u_control.state == RUN || u_control.state == LOCK);
+    endfunction
+
+    // Waits for RUN with locked high, or after least periods for LOCK, and
+    // at most limit periods. The state is read 1 ps after the rising edge.
+    task automatic wait_closed(input int least, input int limit, output bit closed_now);
+        int waited;
+        waited = 0;
+        #1.0;
+        while (!(u_control.state == RUN && locked) && !(waited >= least && closed_loop())
+               && waited < limit) begin
+            @(posedge clk_ref);
+            #1.0;
+            waited++;
+        end
+        closed_now = closed_loop();
+    endtask
+
+    // SETTLE_PERIODS in a row closed, within RUN_PERIODS
+    task automatic settle_closed(output bit settled);
+        int stable;
+        int waited;
+        stable = 0;
+        waited = 0;
+        while (stable < SETTLE_PERIODS && waited < RUN_PERIODS) begin
+            @(posedge clk_ref);
+            #1.0;
+            waited++;
+            stable = closed_loop() ? stable + 1 : 0;
+        end
+        settled = (stable >= SETTLE_PERIODS);
+    endtask
+
     task automatic sweep();
         int  slot;
         real scaled;
-        wait_running(COLD_PERIODS, running);
+        bit  hopped;
+        bit  settled;
+        wait_closed(COLD_PERIODS, COLD_PERIODS, running);
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime, 0);
         for (int k = 0; k < slots && running; k++) begin
             if (k > 0) begin
-                read_register(ADDR_GAIN_NOW, gain_now);
-                scaled = gain_now * (slot_integer[k - 1] * 65536.0 + slot_fraction[k - 1])
-                         / (slot_integer[k] * 65536.0 + slot_fraction[k]);
-                slot = k % 2;
-                write_register(ADDR_SLOT, slot);
-                write_register(ADDR_BAND, slot_band[k]);
-                write_register(ADDR_FINE, slot_fine[k]);
-                write_register(ADDR_SLOT_GAIN, $rtoi(scaled + 0.5));
-                write_register(ADDR_SLOT_INT, slot_integer[k]);
-                write_register(ADDR_SLOT_FRAC, slot_fraction[k]);
+                hopped = 1'b0;
+                #1.0;
+                if (u_control.state == RUN && locked) begin
+                    read_register(ADDR_GAIN_NOW, gain_now);
+                    scaled = gain_now * (slot_integer[k - 1] * 65536.0 + slot_fraction[k - 1])
+                             / (slot_integer[k] * 65536.0 + slot_fraction[k]);
+                    slot = k % 2;
+                    write_register(ADDR_SLOT, slot);
+                    write_register(ADDR_BAND, slot_band[k]);
+                    write_register(ADDR_FINE, slot_fine[k]);
+                    write_register(ADDR_SLOT_GAIN, $rtoi(scaled + 0.5));
+                    write_register(ADDR_SLOT_INT, slot_integer[k]);
+                    write_register(ADDR_SLOT_FRAC, slot_fraction[k]);
 
-                // lock can drop while the slot is written
-                wait_running(RUN_PERIODS, running);
-                if (!running) begin
-                    $fwrite(events, "not_running %.3f %0d\n", $realtime, current);
-                    break;
+                    // lock can drop while the slot is written
+                    @(posedge clk_ref);
+                    #1.0;
+                    if (u_control.state == RUN && locked) begin
+                        write_register(ADDR_HOP, slot);
+                        $fwrite(events, "hop %.3f %0d %0d\n", $realtime - T_REF_PS / 2.0,
+                                k - 1, k);
+                        read_register(ADDR_ERROR, error_word);
+                        hopped = !error_word[15];
+                        if (!hopped)
+                            $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
+                    end
                 end
-                write_register(ADDR_HOP, slot);
-                $fwrite(events, "hop %.3f %0d %0d\n", $realtime - T_REF_PS / 2.0, k - 1, k);
-                read_register(ADDR_ERROR, error_word);
-                if (error_word[15]) begin
-                    $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
-                    running = 1'b0;
+                if (!hopped) begin
+                    @(negedge clk_ref);
+                    restart_n = 1'b0;
+                    repeat (2) @(negedge clk_ref);
+                    restart_n = 1'b1;
+                    $fwrite(events, "restart %.3f %0d\n", $realtime, k);
+                    write_register(ADDR_FCW_INT, slot_integer[k]);
+                    write_register(ADDR_FCW_FRAC, slot_fraction[k]);
+                    write_register(ADDR_GAIN, slot_gain[k]);
                 end
                 current = k;
-                if (running)
-                    wait_running(RUN_PERIODS, running);
+                wait_closed(hopped ? RUN_PERIODS : COLD_PERIODS,
+                            hopped ? RUN_PERIODS : COLD_PERIODS, running);
                 if (!running)
                     $fwrite(events, "not_running %.3f %0d\n", $realtime, current);
             end
             if (running) begin
-                repeat (SETTLE_PERIODS) @(posedge clk_ref);
-                $fwrite(events, "record %.3f %0d %0d\n", $realtime, k, u_control.gain);
-                repeat (RECORD_PERIODS) @(posedge clk_ref);
+                settle_closed(settled);
+                if (settled) begin
+                    $fwrite(events, "record %.3f %0d %0d\n", $realtime, k, u_control.gain);
+                    repeat (RECORD_PERIODS) @(posedge clk_ref);
+                end else begin
+                    $fwrite(events, "unsettled %.3f %0d\n", $realtime, k);
+                end
             end
         end
         finish_run();

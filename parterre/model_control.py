@@ -279,7 +279,7 @@ def transfer_record(edges, target_hz, wander):
 EVENT_FIELDS = {"reset": 1, "cold": 2, "cold_timeout": 2, "hop": 3, "refused": 2,
                 "not_running": 2, "ramp": 2, "ramp_end": 1, "stop": 3, "last_rise": 1,
                 "done": 1, "lor": 1, "lor_clear": 1, "cal_fail": 1, "record": 3,
-                "relock": 2}
+                "relock": 2, "restart": 2, "unsettled": 2}
 
 
 def read_events(path):
