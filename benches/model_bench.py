@@ -58,6 +58,7 @@ START_SETTLE   = 10e-9
 BAND_SETTLE    = 1.5e-9
 LINE_PERIODS   = 4
 DOWN_SETTLE    = 3e-9               # prop_dn after prop_up settles in about twelve periods
+STRENGTH_SETTLE = 3e-9              # the strength plates after a strength change
 HELD_SETTLE    = 0.5e-9
 SUPPLY_SETTLE  = 2e-9
 SUPPLY_PERIODS = 8
@@ -260,6 +261,8 @@ def ring_plan(corner, bench, bands, kp_band, kp_code):
     for index, (key, up, cycles) in enumerate(KP_WINDOWS):
         if index == 0:
             settle = START_SETTLE
+        elif key != KP_WINDOWS[index - 1][0]:
+            settle = STRENGTH_SETTLE
         else:
             settle = DOWN_SETTLE if not up and key != "gear" else HELD_SETTLE
         plan.append(count_segment(corner, kp_band, kp_code, up, key, settle,

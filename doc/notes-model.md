@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The jitter transfer and the lock bench's comparison run this form. Start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv) with the ring and divider in Icarus (section 1.6).
+The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The lock bench's comparison runs this form. The jitter transfer, start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv), which the chip runs, with the ring and divider in Icarus (section 1.6), at about 0.35 ms of CPU a reference period.
 
 The following table lists the parts of the model.
 
@@ -15,6 +15,7 @@ The following table lists the parts of the model.
 | loop_model.py | parterre/loop_model.py | compiles the parts, writes the deck with its fitted values and noise sources, runs it and reads the per-edge records |
 | model_measure.py | parterre/model_measure.py | loop gains, detector gain, linearised jitter transfer, spurs |
 | model_bench.py | benches/model_bench.py | transistor runs at the corner, the fit, and the model runs behind the model and spur figures |
+| wander.toml | model/wander.toml | the transfer runs at other wander sizes (make model-wander), outside the sign-off configuration |
 
 ### 1.1 DCO
 
@@ -47,25 +48,29 @@ with W_k = offset + ½·(D(code_d) + D(511 − code_r)) + c_k·T_nom, n the seed
 
 ### 1.4 Noise sources
 
-Random noise enters as piecewise-constant sources written from fixed seeds, one value a reference period, stepping on the falling edges so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. The sizes below stand in for the noise budget, which is not built yet, and are the plan's allocation at the worst corner.
+Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The wander has a white part and a flicker part. The flicker part is a sum of first-order low-pass sections of white sequences, one a decade with poles from 10 kHz to 10 MHz, whose spectrum lies within about 2 dB of 1/f between the outer poles, scaled to its rms size. Seed s draws the white wander from 2s, the detector noise from 2s + 1 and the flicker from 2^20 + s.
 
-| Source | Enters | Size | Seed (setting i, spur word k) |
-|---|---|---|---|
-| DCO wander | w, integrated into x | 1.18 ps a reference period, which a first-order loop of 5 MHz turns into 2.5 ps rms | 2i, 200 + 2k |
-| DTC pair and detector | n, at the detector input | 1.1 ps rms a reference edge | 2i + 1, 201 + 2k |
+The noise budget is not built, so the sizes of every corner are the plan's allocation at the worst corner (the plan, section 5), given in the following table. The wander is the share a reference period that a first-order loop of 5 MHz turns into the allocation's 2.5 ps rms. The budget will replace the table.
+
+| Source | Enters | White | Flicker | Seeds (transfer setting i = 1 to 3, control run, sweep) |
+|---|---|---|---|---|
+| DCO wander | w, integrated into the ring's phase | 1.18 ps a reference period | none | 2i; 300; 302 |
+| DTC pair and detector | n, at the detector input | 1.1 ps rms an edge | | 2i + 1; 301; 303 |
+
+The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.6).
 
 ### 1.5 Simulator settings
 
-Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps. The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
+Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
 
 ### 1.6 Control logic, ring and divider
 
-The figures of start-up, hops, loss of reference and the fractional spur run the real control top (rtl/parterre_control.sv) through d_cosim. Two runs use it, the control run of the model bench and the fractional sweep of the spur bench, through a second Icarus top, model_control_top (model/control_top.sv), which holds parterre_control, the ring, the divider, the DTC pair and the clock switch. The ring and divider are in Icarus rather than in the Verilog-A ring, because parterre_control needs div_out as a clock and OpenVAF has no events. No DCO edge is simulated: the ring's phase φ in DCO cycles is integrated exactly between changes of its inputs, and the divider emits one div_out edge each time φ reaches the end of its cycle. The parts are listed below.
+The jitter transfer and the figures of start-up, hops, loss of reference and the fractional spur run the real control top (rtl/parterre_control.sv) through d_cosim. Three kinds of run use it, the transfer runs and the control run of the model bench and the fractional sweep of the spur bench, through a second Icarus top, model_control_top (model/control_top.sv), which holds parterre_control, the ring, the divider, the DTC pair and the clock switch. The ring and divider are in Icarus rather than in the Verilog-A ring, because parterre_control needs div_out as a clock and OpenVAF has no events. No DCO edge is simulated: the ring's phase φ in DCO cycles is integrated exactly between changes of its inputs, and the divider emits one div_out edge each time φ reaches the end of its cycle. The parts are listed below.
 
 | Part | File | Function |
 |---|---|---|
-| model_control_top | model/control_top.sv | parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
-| control_model | model/control_model.sp | reference gate, d_cosim instance, the detector's sample and retiming flops |
+| model_control_top | model/control_top.sv | reference, parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
+| control_model | model/control_model.sp | d_cosim instance, the detector's sample and retiming flops, the end of the run |
 | model_control.py | parterre/model_control.py | ring table over every band, build, run, records, and the figures of the control runs |
 
 With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j the wander of reference interval j, Δ the supply shift and T_b, t_b the table's mean period at fine 0 and its period step a fine LSB,
@@ -74,41 +79,46 @@ With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j
     dφ/dt    = (1 + Kp(s, 1/T_mean)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
     Kp(s, F) = Kp_s·F / F_fit
 
-where Kp_s is the fitted Kp of the 4 GHz band and F_fit its counted mean frequency, as in section 2. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+where Kp_s is Kp of strength code s counted in the 4 GHz band and F_fit its counted mean frequency (section 2). A strength that is not counted reaches the top as 0, and the bench stops if a record shows the logic at such a strength. The scaling with F holds for fixed proportional loads. A ring whose proportional step tracks the band has one Kp in every band, and the bench then sets KP_FOLLOWS_FREQUENCY to False, which its function kp_scale reads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
-The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. At the detector delay plus 5 ps after the falling edge the top forms
+The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
     e_k = t_div − t_ref,k + D_div + ½·(D(code_d) + D(511 − code_r)) + n_k
 
-(D_div the divider delay, D the pair's curve and n_k the seeded detector noise) and sets late = (e_k > 0). In the deck, an XSPICE d_dff samples late on the rising edge, and a second one retimes its complement on the falling edge with the measured detector delay, which is early for parterre_control. With the ring near lock, e_k is the error of section 1.3 with x replaced by the integrated phase.
+(D_div the divider delay, D the pair's curve and n_k the seeded detector noise) and sets late = (e_k > 0). The retimed decision reaches the ring about 6 ps after the detector delay (the d_cosim output delay and the inverter), so the top forms e_k 12 ps after the delay. In the deck, an XSPICE d_dff samples late on the rising edge, and a second one retimes its complement on the falling edge with the measured detector delay, which is early for parterre_control. With the ring near lock, e_k is the error of section 1.3 with x replaced by the integrated phase.
 
-The reference is a 250 MHz pulse source gated by a d_dff on its falling edge, so that it stops low when the top drops ref_enable. The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
+The 250 MHz reference is made inside the top, which stops it low while its ref_enable is low and never gives a short pulse, and sends it to the deck's flops. An analog pulse source posted four breakpoints a period, after each of which ngspice cut its step, so the deck took about 35 time points a reference period. With the reference in the top it takes about 2.5, and a reference period costs 0.35 to 0.4 ms of CPU against 1.2 to 1.6 ms (section 8). The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
 
-The ring table over the 32 bands starts from the band table's quadratic and the fine slope of band 0, and passes exactly through the tuning lines measured at the settings' bands. The residual of the quadratic at those bands and the fine slope are interpolated linearly over the bands between them and held beyond them. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
+The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
 
-The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting, the strength register if the bench sets a hold strength (HOLD_STRENGTH, which the benches leave at the reset value, strength 1), and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
 
 ## 2. Fit at the corner
 
-benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. The following table lists the transistor runs.
+benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the two transistor runs of the following table.
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| band table | ring, buffer, divider (modulus 8) and switch loads from the operating point of band 0; bands 0, 8, 16 and 24 at fine 0 and band 0 at fine 1023, 9 edges a segment after 2 ns | period against band (quadratic fit) and fine slope, for choosing each setting's band and for the band search |
-| tuning | the same from the operating point of the 4 GHz band after 16 ns; prop_up and prop_dn held at every strength (40 periods each, whole divider cycles, after 1.5 ns), then each setting's band at fine 0 and 1023 (16 periods after 3 ns), then the 4 GHz band's codes at strength 1, prop_up held, with the core supply stepped to 1.05 times the corner's (16 periods after 3 ns) | Kp at strengths 0 to 3 by proportional_step, each setting's tuning line, the divider delay, the supply shift |
-| DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, ten periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
+| ring | ring, buffer, divider (modulus 8) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count; after 10 ns, the gear up and down (8 periods each), then strength 1 up, down and up (8, 16 and 8 periods), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at strength 1 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of strength 1 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
+| DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
-The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. Kp of the other settings is the 4 GHz band's, scaled by frequency, because the proportional loads are fixed capacitors. The hold strength of a setting is the one whose Kp lies nearest 1.2e-4. The counts hold prop_up at strength 1, so each tuning line is moved down by half that Kp to its mean. The fine preset of a setting is the fractional code at which the line meets the target, and the gain word is 128·T_dco over the pair's step, fitted over the window that the map drives. D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends.
+The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-The divider delay is the mean time from a DCO edge to the next div_out edge, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the start alignment absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Strength 1 is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. The counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %.
 
-The supply shift Δ is the count of the last tuning segment over the count of the same codes at strength 1 with prop_up held, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
+The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
+
+The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at strength 1, so each count is moved down by half that Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
+
+The divider delay is the mean time from a DCO edge to the next div_out edge over the Kp windows, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+
+The supply shift Δ is the count of the last segment over the count of the first strength-1 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
 ## 3. Figures
 
 ### 3.1 Jitter transfer
 
-Each setting runs from reset with its start error aligned to 0 ps on the fifth edge, for 512 periods of settling and 4096 periods with both noise sources on. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the run in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold, and once it runs in RUN with locked high (at most 12500 periods), the top waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -118,9 +128,9 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
     H(z) = K·F(z) / (z − 1 + K·F(z)),   z = exp(j·2π·f/f_ref).
 
-The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. A loop whose linearised form has a pole outside the unit circle, or whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), has no bandwidth and reads 0. A run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. The planted fault itself was not run.
+The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The linearised transfer was checked against tones (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
+The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
 ### 3.2 Fractional spur
 
