@@ -4,7 +4,7 @@
 # ============================================================================
 """Behavioural loop model, fitted to transistor runs at the corner.
 
-    python3 benches/model_bench.py model|spur
+    python3 benches/model_bench.py model|spur|wander
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and

@@ -290,6 +290,24 @@ def test_sweep_spurs_worst_and_missing_words():
     assert "1 of 2 words recorded" in faults
 
 
+def test_sweep_spurs_refuse_a_record_that_left_lock():
+    periods = 2 * 512 + 64
+    time = 500.0 + T * np.arange(periods)
+    cycles = (time - time[0]) * F0 * 1e-12
+    state = np.full(periods, 7.0)
+    state[700] = 4.0                                  # CLOSE inside the second record
+    words = [{"word": model_bench.fcw(15, 64512), "fraction": 1024 * k} for k in (1, 2)]
+    events = [("record", [time[10], 0.0, 24000.0]), ("record", [time[570], 1.0, 24100.0]),
+              ("restart", [time[600], 1.0])]
+    ticks = {"time": time, "cycles": cycles, "state": state}
+    spurs, faults = model_bench.sweep_spurs(ticks, events, words)
+    assert list(spurs) == ["k01"]
+    assert "no settled record at k02" in faults and "1 of 2 words recorded" in faults
+    spurs, faults = model_bench.sweep_spurs(ticks, events[:1] + [("unsettled", [time[570], 1.0])],
+                                            words)
+    assert "no settled record at k02" in faults
+
+
 # ----------------------------------------------------------------------------
 # Deck and log
 # ----------------------------------------------------------------------------

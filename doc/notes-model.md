@@ -134,50 +134,36 @@ The linearised transfer was checked against tones on the Verilog-A form (run try
 
 ### 3.2 Fractional spur
 
-The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. Every later word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. Once the logic runs locked again, the LMS tracks for 512 periods and the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
+The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. While the logic runs in RUN, the next word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. A logic held in LOCK allows no hop, so the top then resets it and starts it cold at the word, with the gain word of the pair's measured step. The LMS runs in LOCK and RUN. Once the loop has stayed in LOCK or RUN for 512 periods in a row (at most 6000 periods), the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). A record during which the loop leaves LOCK and RUN, or a word that never settles, counts as not recorded, and the bench then gives no spur figure. The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs tt4, ss3 and ff4 under build/sim/model/). Run ss3 was made before the DTC deck ran with a 2 ps step (section 7), so its pair was measured at 2.5 ps. The fit gave the figures in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold, spur_tt, spur_ss_hot and spur_ff_cold under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 4 GHz band | 5 | 1 | 12 |
-| Kp at strengths 0 to 3 in the 4 GHz band (ppm) | 71.1, 125.6, 782.8, 830.9 | 165.4, 226.1, 1306.7, 1394.3 | 44.1, 68.1, 428.4, 452.1 |
-| pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
-| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.22 | 2.19 | 1.65 |
-| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | 73.5 | 41.6 |
-| divider delay, modulo a DCO period (ps) | 17.4 | 22.5 | 14.1 |
+| 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
+| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | @SS_KP | @FF_KP |
+| drift over the Kp windows (ppm a ns) | −0.40 | @SS_DRIFT | @FF_DRIFT |
+| supply shift (%) | 8.11 | @SS_SUPPLY | @FF_SUPPLY |
+| pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | @SS_STEP | @FF_STEP |
+| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | @SS_INL | @FF_INL |
+| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | @SS_DET | @FF_DET |
+| divider delay, modulo a DCO period (ps) | 17.5 | @SS_DIV | @FF_DIV |
 
-The following table gives each setting's presets and figures. The hold strength is the one whose Kp, scaled from the 4 GHz band, lies nearest 1.2e-4.
+The following table gives each setting's transfer on the control top. Every setting holds at strength 1, the register's reset value.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | band, fine preset | 15, 35.75 | 7, 178.21 | 29, 533.89 |
-| | hold strength, Kp (ppm) | 1, 62.6 | 1, 113.1 | 1, 34.4 |
-| | phase a decision (ps) | −0.125 | −0.226 | −0.069 |
-| | error rms at the detector (ps) | 6.66 | 4.59 | 12.89 |
-| | bandwidth (MHz), peaking (dB) | 1.11, 4.20 | 2.08, 2.22 | 0.56, 7.93 |
-| 3.004 GHz (N = 12 + 1/64) | band, fine preset | 8, 456.63 | 3, 348.25 | 18, 220.38 |
-| | hold strength, Kp (ppm) | 1, 94.0 | 0, 124.2 | 1, 51.6 |
-| | phase a decision (ps) | −0.188 | −0.248 | −0.103 |
-| | error rms at the detector (ps) | 4.92 | 4.34 | 7.53 |
-| | bandwidth (MHz), peaking (dB) | 1.84, 2.58 | 2.60, 2.42 | 0.92, 5.06 |
-| 3.996 GHz (N = 15 + 63/64) | band, fine preset | 5, 298.63 | 1, 385.66 | 12, 422.76 |
-| | hold strength, Kp (ppm) | 1, 125.1 | 0, 165.3 | 1, 68.7 |
-| | phase a decision (ps) | −0.250 | −0.331 | −0.137 |
-| | error rms at the detector (ps) | 4.89 | 4.05 | 6.68 |
-| | bandwidth (MHz), peaking (dB) | 2.22, 2.14 | 3.36, 1.84 | 1.20, 3.92 |
+@TRANSFER_ROWS
 
 The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 1.11 | 2.08 | 0.56 | 3.0 or more, missed |
-| model.bandwidth_max_mhz | 2.22 | 3.36 | 1.20 | 8.0 or less, met |
-| model.peaking_db | 4.20 | 2.42 | 7.93 | 2.0 or less, missed |
+@ROWS
 
-The loop is too narrow and peaks too much at every corner. A decision moves the phase by Kp·T_ref/2 a period about the mean (0.25 ps at 125 ppm), half of the 0.5 ps that the plan sized the bandwidth on, and the budget's DCO wander (1.18 ps a period) outruns that step, so the detector sees 4 to 13 ps rms and its gain is low. The proportional loads are fixed capacitors, so Kp falls with the frequency, and at 2.0 GHz at tt no strength comes near 1.2e-4 (strength 1 gives 63 ppm and strength 2 gives 391 ppm). At ff_cold the hold strength gives 68.7 ppm even in the 4 GHz band and 34.4 ppm at 2.0 GHz, and the bandwidth falls to 0.56 MHz. The integral path at SHIFT 7 gives 1/55 of the proportional step a decision in the 4 GHz band at tt, more than the plan's 1/64, and with the low detector gain the loop is underdamped. The noise sizes are the plan's allocation, not a measurement, so these figures move once the noise budget is built.
+@TRANSFER_TEXT
 
 ### 3.4 Start-up, hops and loss of reference
 
@@ -192,34 +178,29 @@ The frequency figures use the ring's mean frequency over the 8 reference periods
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The control figures of the sign-off runs tt2, tt3, ss3 and ff1 were made before the wander fix of section 7 and are superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At tt they come from `signoff sim` of the model bench with the present code (run tt5 under build/sim/model_control/). At ss_hot and ff_cold the blocks fitted in the sign-off runs ss3 and ff1 were reused, and the control deck of the present code was run on them in plain ngspice (runs ctl_ss and ctl_ff). The same plain rerun on the fit of run tt2 (run ctl_tt) gave a cold start of 41.67 us, a flag after 5.02 periods, 0.036 % of drift and the same three hops.
+The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 41.57 | 26.70 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
-| model.lor_flag_cycles | 6.00 | 5.02 | 6.00 | 8 or less, met |
-| model.lor_drift_pct | 0.038 | 0.067 | 0.044 | 2.0 or less, met |
-| hops made of 64 | 3 | 61 | 3 | |
-| worst settling of the 56 nominal hops made (us) | 0.149 (3 made) | 0.477 (12 + 63/64 to 8 + 1/64) | 0.149 (3 made) | |
-| hops after the supply change, settling (us) | not reached | 24.1 (15 + 63/64 to 8 + 1/64), 0.35, 0.15, 0.25, 27.1 | not reached | |
-| model.hop_us | not given | not given | not given | 3.0 or less, missed or not measured |
+@CONTROL_ROWS
 
-With the plan's wander (1.18 ps a period against a proportional step of Kp·T_ref/2, 0.27 ps at tt and 0.14 ps at ff_cold in the 4 GHz band), the decisions of a locked loop come in runs, and the lock detector's balance (two windows in a row of 64 decisions that sum within ±8 and change sign at least 8 times) is seldom met. At ff_cold the cold start reached LOCK at 34.5 us with the error within a few ps and was still in LOCK at 50 us. At tt the logic stayed in LOCK for over 24 us after the third hop (to 8 + 1/64), with the error within ±10 ps, so the next hop was never allowed (runs tt5 and ctl_tt). At ss_hot, whose Kp is largest, every nominal hop was made, and all of them settled within 0.48 us. After the supply change the first hop (15 + 63/64 to 8 + 1/64) landed about 0.6 % off (section 7) and took 24.1 us to settle, and the fifth, 27.1 us, after which the logic did not lock again within 6000 periods. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.07 % of its locked frequency over 20 us.
+@CONTROL_TEXT
 
 ### 3.5 Fractional spur after calibration
 
-The spur bench runs through `signoff sim` in a private configuration that adds it to the project's. Its first run (spur_tt1 under build/sim/model_control/) was made before the wander fix of section 7, so its figure (−45.6 dBc) is superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At ss_hot they come from `signoff sim` of the spur bench with the present code (run spur_ss2). At tt and ff_cold the blocks fitted in the sign-off runs tt2 and ff1 were reused, and the sweep deck of the present code was run on them in plain ngspice (runs swp_tt and swp_ff). The same plain rerun on the fit of run ss3 (run swp_ss) recorded all 63 words, worst −32.5 dBc at k = 62.
+The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| words recorded of 63 | 11 | 63 | 0 | |
-| worst fractional spur over the words recorded (dBc) | −34.3 (k = 1) | −32.06 (k = 5) | none | |
-| spur.worst_dbc | not given | −32.06 | not given | −32 or less, met at ss_hot, not measured at tt and ff_cold |
-| LMS gain word at k = 1 and k = 63 | 26189, not reached | 23289, 22037 | not reached | |
-| sweep CPU-s (reference periods) | 62.7 (39668) | 126.6 (82153) | 22.5 (12505) | |
-| whole spur bench CPU-s | | 1207 | | |
+@SPUR_ROWS
 
-Every worst line lies on the lowest bin (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur. The ss_hot figure meets the limit by 0.06 dB, and the two runs on nearly the same fit differ by 0.4 dB, so the margin is within the scatter of the seeded noise. At tt the sweep stopped after 11 words, because the logic stayed in LOCK after the hop to k = 12 for the 6000 periods that the sweep waits, and at ff_cold the cold start at k = 1 did not lock within 50 us (section 7). The spur bench's whole cost is that of the model bench's block runs (section 5) and the sweep.
+@SPUR_TEXT
+
+### 3.6 Transfer at other wander sizes
+
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the configuration model/wander.toml, which includes the project's and adds the bench model_wander. No row reads it. The following table gives the figures of run model_wander_tt (tt only, model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of run model_tt.
+
+@WANDER_TABLE
 
 ## 4. Lock bench comparison
 
@@ -229,60 +210,51 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The following table gives the CPU seconds of each part of the model bench's sign-off runs, from the bench's own count of its ngspice runs. The tt run (tt5) has the present code, and the ss_hot and ff_cold runs (ss3 and ff1) were made before the cut of section 5.1 and before the wander fix, which changes the control run's length but not its cost a period.
+The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The following table gives the seconds of each part in the runs of section 3, beside the earlier bench at tt run on the same machine on the same day (run base_tt). The machine ran up to seven other simulations beside them, so the counts move by up to a half from run to run (the same DTC deck took 84 to 139 CPU-s).
 
-| Run | tt (tt5) | ss_hot (ss3) | ff_cold (ff1) |
-|---|---|---|---|
-| band table (5 segments, 2.5 ps step) | 202 | 283 | 320 |
-| tuning (Kp, three tuning lines, supply step) | 714 | 813 | 1217 |
-| DTC pair (22 periods) | 133 | 115 | 166 |
-| model, three settings (13866 reference periods) | 57.5 | 53.7 | 64.9 |
-| control run | 44.5 (32921 periods) | 128.9 (87815 periods) | 138.8 (91255 periods) |
-| whole bench | 1154 | 1395 | 1912 |
+| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold | spur_tt | spur_ss_hot | spur_ff_cold |
+|---|---|---|---|---|---|---|---|
+| ring counts (band table and tuning decks in base_tt) | 773 | 214 | @C_MS_RING | @C_MF_RING | 191 | @C_SS_RING | @C_SF_RING |
+| DTC pair | 120 | 140 | @C_MS_DTC | @C_MF_DTC | 139 | @C_SS_DTC | @C_SF_DTC |
+| operating points | 10 | 5 | 5 | 5 | 5 | 5 | 5 |
+| transfer runs (Verilog-A form in base_tt) | 47 | 16 | @C_MS_TR | @C_MF_TR | | | |
+| control run or sweep | 38 | 12 | @C_MS_CTL | @C_MF_CTL | 105 | @C_SS_SW | @C_SF_SW |
+| whole bench | 982 | 383 | @C_MS_ALL | @C_MF_ALL | 435 | @C_SS_ALL | @C_SF_ALL |
+| budget | | 330 (480 less 150) | 330 | 330 | 240 | 240 | 240 |
 
-The control run costs 1.35 to 1.6 ms of CPU a reference period (about 36 time points a period). With the control run, the model's mean cost is 1.8 to 2.2 ms a period, 15000 to 18000 times faster than the transistor loop (the lock bench at tt, 2080 CPU-s for its 64-period run in the CPU table of the release). The bench still misses its budget of 4 CPU-minutes a corner by five to eight times, almost all of it in the transistor ring at the loop deck's 2.5 ps step. The spur bench repeats the same block runs and adds its sweep (section 3.5), 1207 CPU-s in all at ss_hot (run spur_ss2).
-
-### 5.1 Cuts of the block runs
-
-Two cuts of the tuning deck were tried together at tt (run tt3) and compared with run tt2, which had the same code without them.
-
-1. Strength 2 is not counted. The model never sets it: the hold strength is the nearer of strengths 0 and 1 to 1.2e-4, and the acquisition gear is strength 3. Its Kp reaches the model as 0, and the bench stops if the model would be set to a strength whose Kp was not counted. This removes two of the 15 segments.
-2. The deck started counting after 6 ns instead of 16 ns.
-
-The second cut was withdrawn, and run tt5 has the first alone. The following table gives the fitted values of the three runs.
-
-| Fitted value | tt2, no cut | tt3, both cuts | tt5, strength 2 not counted |
-|---|---|---|---|
-| Kp at strength 0 (ppm) | 76.67 | 130.94 | 76.67 |
-| Kp at strength 1 (ppm) | 134.40 | 133.07 | 134.40 |
-| Kp at strength 3 (ppm) | 1219.98 | 1220.96 | 1220.66 |
-| fine presets at 2.0, 3.0 and 4.0 GHz | 34.146, 455.005, 296.924 | 34.208, 454.967, 297.012 | 34.196, 454.953, 297.078 |
-| supply shift (%) | 8.031 | 8.032 | 8.031 |
-| divider delay (ps) | 17.421 | 17.411 | 17.421 |
-| tuning deck (CPU-s) | 844 | 714 | 714 |
-| whole bench's blocks (CPU-s) | 1231 | 1018 | 1052 |
-
-The shorter start left the ring short of its running state in the first segment, so Kp at strength 0 read 71 % high and the 3.996 GHz setting took strength 0 as its hold strength. Without strength 2, the values counted before its segments are the same to the digit, and those after them moved by 0.06 % (Kp at strength 3) and by under 0.16 fine LSB. The cut saves 130 CPU-s of the tuning deck at tt (15 %), and 124 CPU-s at ss_hot (run spur_ss2 against ss3). The blocks still cost about 1050 CPU-s at tt, far over 4 CPU-minutes. A budget of that size needs the ring's counts at a coarser step or a shorter count per strength, and neither was tried.
+@COST_TEXT
 
 ## 6. Not built
 
-The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4). model.hop_us is not given at any corner: the hops after the supply change land outside the acquisition gear's pull-in, and with the wander the lock detector holds the logic in LOCK, so the hops stop (section 7). After the wander fix the model bench ran through the sign-off tool at tt only (run tt5) and the spur bench at ss_hot only (run spur_ss2). The other corners' figures of the present code come from plain ngspice reruns of the control and sweep decks on the blocks fitted in earlier sign-off runs (sections 3.4 and 3.5).
+The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is not given at any corner (section 3.4). The model with a changed Kp, shift or gear was not run.
+
+The Kp windows were sized from the counts of runs base_tt and model_tt at tt alone. At ss_hot and ff_cold only the runs of section 3 were made, so the 2 % of Kp is shown at tt only.
 
 ## 7. Design failures
 
 **Noisy runs never aligned.** The first bench run aimed every transfer run at 0 ps on the fifth edge within 0.01 ps. With the noise sources on, the decisions before that edge change from pass to pass, so each pass moved the start by a few proportional steps and four passes missed by 1.65 ps (tt, run tt1). Noisy runs are now aimed within 5 ps, which the 512 settling periods absorb.
 
-**Pair curve read on a drifting pair.** The first DTC run held the reset codes for two periods and gave 6.5 ps of INL over the 2.0 GHz window for seed 1 at tt (run tt1), where the dtc bench gives 1.74 ps. The operating point is the mismatch-free pair's, so the mirror nodes of the mismatched pair start away from their running level and the delays move by up to 3 ps a period for the first periods (the dtc notes, item 13). The codes rise in time, so the drift read as a bow. The pair now holds its reset codes for ten periods, as the dtc bench does. The same seed's step (1.149 ps) is 25 % below the mismatch-free step, so its 2.0 GHz window reaches x = 38 to 473, and the measured codes were widened to 24 to 488.
+**Pair curve read on a drifting pair.** The first DTC run held the reset codes for two periods and gave 6.5 ps of INL over the 2.0 GHz window for seed 1 at tt (run tt1), where the dtc bench gives 1.74 ps. The operating point is the mismatch-free pair's, so the mirror nodes of the mismatched pair start away from their running level and the delays move by up to 3 ps a period for the first periods (the dtc notes, item 13). The codes rise in time, so the drift read as a bow. The pair held its reset codes for ten periods from then on, and now holds them for five, after which its delay lies within 0.06 ps of its running value (section 2). The same seed's step (1.149 ps) is 25 % below the mismatch-free step, so its 2.0 GHz window reaches x = 38 to 473, and the measured codes were widened to 24 to 488.
 
 **DTC deck aborted at ff_cold.** With the 2.5 ps step the DTC deck stopped with "timestep too small" at a source inverter at 8.7 ns (run ff3), as the dtc notes report for the detector's decisions at ff_cold. The DTC deck now runs at 2 ps at every corner. The step is not neutral: at tt the pair's step read 1.256 ps at 2.5 ps (run tt2) and 1.302 ps at 2 ps (run spur_tt), 3.7 % apart. A branch that started high from its initial conditions also gave one extra ref_dly edge at ss_hot (run ss2), so the edges are now taken period by period after each source edge.
 
-**Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget cannot be met at this step; section 5 gives the cost of each run.
+**Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget could not be met at this step. The bench now counts one hold strength and the gear in one ring deck (section 2), which brought the block runs at tt from 897 to 355 CPU-s (section 5).
 
 **Control run longer than its scenario.** Every wait of the control scenario is bounded, so the first deck ran to the sum of the bounds, 190 us for a 47 us scenario at tt, and the idle tail (reference edges with nothing to do) cost three quarters of its 71 CPU-s (plain ngspice, run dev3). The top now raises done at the end of its scenario, and the deck stops on it (17.6 CPU-s for the same scenario, run dev4).
 
 **Exit status of the bench.** The first control runs through the sign-off tool (tt2 and ss2) stopped the bench with an error when a hop failed, and the tool then read no figure of the bench at all. A fault of the control run now leaves only its own figure unprinted, with the reason on stderr, and the other rows stand.
 
 **Wander that never stepped.** The first control top started its wander timer with a delay of FIRST_RISE − T_ref/2, which is negative, so the timer never ran and the ring kept the first wander value, a constant offset of 84 ppm, for the whole run. The control figures of the sign-off runs tt2, tt3, ss3 and ff1 and of the spur run spur_tt1 were made that way, with no random wander, and are superseded. The timer now starts on the first falling edge after time zero, which holds value k through rising edge k as in section 1.4. With the wander on, the ring's mean frequency over 8 periods has about 0.01 % rms of noise, and the lor drift rose from 0.004 to 0.025 % to 0.036 to 0.067 %.
+
+**Kp counted on a drifting ring.** The earlier bench counted each strength up and then down, 40 periods each, from 16 ns after the operating point. The ring still drifted then by about 2 ppm a ns (19 ppm over the first 10 ns window of run base_tt), which moves a single up-down pair by about 12 ppm, 9 % of Kp at strength 1. The hold strength is now counted up, down and up, which takes out a drift that is linear in time (section 2). In run m2_ss_hot the first strength-1 window began 0.5 ns after the gear was dropped, while the strength plates still settled, and Kp at strength 1 read 279.0 ppm, where the later pair of the same run gives about 247 ppm. The window now starts 3 ns after a strength change.
+
+**Reference as an analog source.** The control deck took about 35 time points and 1.2 ms of CPU a reference period (1158655 points for 32921 periods in run base_tt), although nothing analog changes in it. Each corner of the 250 MHz pulse source was a breakpoint after which ngspice cut its step. The reference is now made inside the control top, and the deck takes about 2.4 time points and 0.35 to 0.43 ms a period.
+
+**Drift gear on in the transfer records.** With the transfer on parterre_control in RUN, the drift gear lowered the integral shift from 7 to 5 for 11 to 34 % of the record at tt, with no drift in the run (run model_tt), as the design review finds in R24. The linearised transfer takes the hold shift, so it does not describe those periods, and the bandwidth and peaking of the records that spent most time in RUN are lower and higher than the earlier Verilog-A figures (1.24 MHz and 3.46 dB at 3.004 GHz against 1.96 MHz and 2.28 dB in run base_tt). The logic is unchanged here.
+
+**Transfer records out of RUN.** The logic stays in LOCK under the plan's wander (the lock detector's balance test, R26) and a loop in RUN can slip back to CLOSE. At tt the 2.0 GHz record spent 80 % of its periods in LOCK, and the 3.996 GHz record left RUN for CLOSE and was fitted over its 3078 periods in LOCK and RUN (run model_tt). The fit takes the longest stretch in LOCK or RUN and needs half of the record, and the share in RUN is printed.
+
+**Sweep stopped at the first word not in RUN.** The spur sweep hops only from RUN, and the logic stayed in LOCK after the hop to k = 4, so run s1_tt recorded 3 of 63 words. A first repair wrote the next word's fraction straight into the frequency register while the logic was in LOCK (plain ngspice run swp2_tt on the typed tt fit of run base_tt). About a third of the words then held the output 250 to 450 ppm off its target, slipping about every 150 periods, while the sequencer stayed in LOCK, and their records read −24 to −7 dBc. The cause was not found, and software does not change the word outside a hop, so that form was dropped. The sweep now resets the logic and starts it cold at a word that it cannot hop to, and records a word only after the loop has stayed in LOCK or RUN for 512 periods. Run spur_tt recorded all 63 words with 23 cold restarts.
 
 The next three failures lie in parterre_control (rtl/), which the model bench does not change. Each stands as found, with its failing case.
 
