@@ -899,7 +899,8 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
             measure.print_figure("drift_gear_%s%s_pct" % (name, suffix),
                                  100 * figures["drift_share"])
             measure.print_figure("hold_strength_%s%s" % (name, suffix), run_setup["hold"])
-            measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
+            if math.isfinite(figures["error_rms"]):
+                measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
             if not math.isfinite(figures["peaking"]):
                 print("model_bench: %s: the loop did not lock, changed band, or its "
                       "linearised form is unstable" % label, file=sys.stderr)

@@ -483,7 +483,8 @@ module model_control_top #(
     // Fractional sweep. A word is reached by a hop into the free slot while
     // the logic runs in RUN, with the gain word that the LMS holds scaled to
     // the new DCO period. A logic held in LOCK allows no hop, so it is then
-    // reset and started cold at the word. Each word is recorded once the loop
+    // reset and started cold at the word, and so is the word after one that
+    // never closed its loop. Each word is recorded once the loop
     // has stayed closed at its hold strength (LOCK or RUN) for SETTLE_PERIODS.
     function automatic bit closed_loop();
         return (u_control.state == RUN || u_control.state == LOCK);
@@ -526,7 +527,7 @@ module model_control_top #(
         bit  settled;
         wait_closed(COLD_PERIODS, COLD_PERIODS, running);
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime, 0);
-        for (int k = 0; k < slots && running; k++) begin
+        for (int k = 0; k < slots; k++) begin
             if (k > 0) begin
                 hopped = 1'b0;
                 #1.0;
