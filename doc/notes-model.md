@@ -143,27 +143,48 @@ Every figure below comes from the model fitted to the schematic (pre-layout) at 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
-| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | @SS_KP | @FF_KP |
-| drift over the Kp windows (ppm a ns) | −0.40 | @SS_DRIFT | @FF_DRIFT |
-| supply shift (%) | 8.11 | @SS_SUPPLY | @FF_SUPPLY |
-| pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | @SS_STEP | @FF_STEP |
-| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | @SS_INL | @FF_INL |
-| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | @SS_DET | @FF_DET |
-| divider delay, modulo a DCO period (ps) | 17.5 | @SS_DIV | @FF_DIV |
+| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | 264.0, 2392 | 69.7, 671 |
+| drift over the Kp windows (ppm a ns) | −0.40 | −3.98 | −0.27 |
+| supply shift (%) | 8.11 | 7.62 | 7.61 |
+| pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
+| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | 2.16 | 1.65 |
+| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | 73.5 | 41.6 |
+| divider delay, modulo a DCO period (ps) | 17.5 | 22.5 | 14.1 |
 
 The following table gives each setting's transfer on the control top. Every setting holds at strength 1, the register's reset value.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-@TRANSFER_ROWS
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 804 | 7, 193 | 29, 565 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 66.4, −0.133 | 132.1, −0.264 | 34.9, not fitted |
+| | error rms at the detector (ps) | 8.15 | 3.96 | 620.6 |
+| | record in RUN, in the drift gear (%) | 20.3, 10.9 | 0.0, 0.0 | 0.0, 0.0 |
+| | periods fitted (LOCK or RUN) | 4096 | 2589 | 4096 |
+| | bandwidth (MHz), peaking (dB) | 0.96, 4.40 | 2.55, 1.47 | 0 (not locked) |
+| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 508 | 3, 399 | 18, 278 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 99.8, −0.200 | 198.5, −0.397 | 52.4, not fitted |
+| | error rms at the detector (ps) | 7.65 | 3.35 | |
+| | record in RUN, in the drift gear (%) | 100, 34.4 | 100, 17.2 | 4.5, 2.9 |
+| | periods fitted (LOCK or RUN) | 4096 | 4096 | 907, bands 17 and 18 |
+| | bandwidth (MHz), peaking (dB) | 1.24, 3.46 | 4.41, 0.93 | 0 (not locked) |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 294 | 1, 383 | 12, 417 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 132.7, −0.265 | 264.0, −0.528 | 69.7, −0.139 |
+| | error rms at the detector (ps) | 5.30 | 2.75 | 11.39 |
+| | record in RUN, in the drift gear (%) | 54.8, 17.2 | 100, 3.1 | 100, 48.4 |
+| | periods fitted (LOCK or RUN) | 3078 | 4096 | 4096 |
+| | bandwidth (MHz), peaking (dB) | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
 
 The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-@ROWS
+| model.bandwidth_min_mhz | 0.96 | 2.55 | 0 | 3.0 or more, missed |
+| model.bandwidth_max_mhz | 2.17 | 7.54 | 0.84 | 8.0 or less, met |
+| model.peaking_db | 4.40 | 1.47 | 99 (no lock at 2.0 and 3.004 GHz) | 2.0 or less, missed at tt and ff_cold |
 
-@TRANSFER_TEXT
+The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth study of doc/notes-bandwidth.md finds for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At 3.004 GHz the band tracker moved the ring from band 18 to 17 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
+
+Kp at strength 1 in the 4 GHz band reads 132.7 ppm at tt, where the earlier bench read 134.4 ppm and the dco bench 124.8 ppm, and 264.0 ppm at ss_hot, where they read 226.1 and 224.1 ppm. The ss_hot windows of run model_ss_hot show the up state steady within 0.01 ps over 6 ns and the down state 0.07 ps slower after its first 3 ns, so the count itself is consistent. The difference lies in how long each bench lets the proportional loads settle after a change, and it was not resolved.
 
 ### 3.4 Start-up, hops and loss of reference
 
@@ -182,9 +203,15 @@ The following table gives the figures of runs model_tt, model_ss_hot and model_f
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-@CONTROL_ROWS
+| model.cold_start_us | 38.44 | 27.01 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
+| model.lor_flag_cycles | 5.98 | 5.03 | 6.00 | 8 or less, met |
+| model.lor_drift_pct | 0.045 | 0.045 | 0.040 | 2.0 or less, met |
+| hops made of 64 | 1 | 64 | 1 | |
+| worst settling of the 56 nominal hops made (us) | 0.149 (1 made) | 0.505 (11 + 33/64 to 9 + 31/64) | 0.149 (1 made) | |
+| hops after the supply change, settling (us) | not reached | 0.149, 0.441, 0.469, 3.493, 4.517, 0.121, 10.141, 0.289 | not reached | |
+| model.hop_us | not given | 10.14 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-@CONTROL_TEXT
+At ss_hot every hop was made. The 56 nominal hops settled within 0.51 us, and three of the eight hops after the supply change took 3.5 to 10.1 us (10 + 32/64 to 11 + 33/64, 11 + 33/64 to 12 + 63/64, and 13 to 14 + 17/64 the longest), so model.hop_us is missed there. At tt and ff_cold the logic stayed in LOCK after the first hop for the 6000 periods that the scenario waits (the lock detector's balance test under the plan's wander, section 7), so the hops stopped and no hop figure is given. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.05 % of its locked frequency over 20 us.
 
 ### 3.5 Fractional spur after calibration
 
@@ -192,9 +219,14 @@ The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_col
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-@SPUR_ROWS
+| words recorded of 63 | 63 | 63 | 61 (no settled loop at k = 13 and 15) | |
+| worst fractional spur over the words recorded (dBc) | −29.2 (k = 38) | −34.6 (k = 14) | −32.0 (k = 32) | |
+| next worst (dBc) | −31.1 (k = 58), −32.0 (k = 20) | −36.1 (k = 40) | −32.8 (k = 16) | |
+| words reached by a hop, by a cold restart | 39, 23 | 54, 8 | 20, 42 | |
+| sweep CPU-s (reference periods) | 105 (267147) | 62 (142525) | 181 (567301) | |
+| spur.worst_dbc | −29.19 | −34.62 | not given | −32 or less, missed at tt, met at ss_hot, not measured at ff_cold |
 
-@SPUR_TEXT
+Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur, and the search does not separate a spur from the random phase in its bin. At tt the worst word reads 2.8 dB over the limit and the next two lie at −31.1 and −32.0 dBc. At ff_cold the cold restarts at k = 13 and 15 did not close the loop within 12500 periods: at k = 13 the band search left the ring in band 12 with the fine code at 1023, where the logic stayed in CLOSE (the fit's band table holds band 13 as an extrapolation beyond the measured 4 GHz line, so the model's band overlap there is uncertain).
 
 ### 3.6 Transfer at other wander sizes
 
@@ -212,17 +244,18 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The following table gives the seconds of each part in the runs of section 3, beside the earlier bench at tt run on the same machine on the same day (run base_tt). The machine ran up to seven other simulations beside them, so the counts move by up to a half from run to run (the same DTC deck took 84 to 139 CPU-s).
 
-| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold | spur_tt | spur_ss_hot | spur_ff_cold |
+| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold2 | spur_tt | spur_ss_hot | spur_ff_cold2 |
 |---|---|---|---|---|---|---|---|
-| ring counts (band table and tuning decks in base_tt) | 773 | 214 | @C_MS_RING | @C_MF_RING | 191 | @C_SS_RING | @C_SF_RING |
-| DTC pair | 120 | 140 | @C_MS_DTC | @C_MF_DTC | 139 | @C_SS_DTC | @C_SF_DTC |
-| operating points | 10 | 5 | 5 | 5 | 5 | 5 | 5 |
-| transfer runs (Verilog-A form in base_tt) | 47 | 16 | @C_MS_TR | @C_MF_TR | | | |
-| control run or sweep | 38 | 12 | @C_MS_CTL | @C_MF_CTL | 105 | @C_SS_SW | @C_SF_SW |
-| whole bench | 982 | 383 | @C_MS_ALL | @C_MF_ALL | 435 | @C_SS_ALL | @C_SF_ALL |
+| ring counts with their operating point (band table and tuning decks in base_tt) | 773 | 214 | 302 | 355 | 191 | 271 | 321 |
+| DTC pair with its operating point | 124 | 140 | 101 | 81 | 139 | 98 | 84 |
+| transfer runs (Verilog-A form in base_tt) | 47 | 16 | 13 | 17 | | | |
+| control run or sweep | 38 | 12 | 59 | 12 | 105 | 62 | 181 |
+| whole bench | 982 | 383 | 475 | 465 | 435 | 431 | 585 |
 | budget | | 330 (480 less 150) | 330 | 330 | 240 | 240 | 240 |
 
-@COST_TEXT
+Neither bench meets its budget at any corner. The model bench took 383 to 475 CPU-s against the 330 left beside the noise budget, and the spur bench 431 to 585 CPU-s against 240. The block runs fell from 897 to 355 CPU-s at tt (fit_cpu_s), and the model runs from 85 to 28 CPU-s, so the model bench fell by 61 % at tt. At ff_cold the ring runs with method gear, as the lock bench's decks do there, and takes 25 % more time points and a quarter of them rejected.
+
+The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which 22.5 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, and 1.5 to 2 ns after each band change. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. The spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner.
 
 ## 6. Not built
 
