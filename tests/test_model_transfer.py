@@ -24,10 +24,11 @@ SLOPE_PS = 0.0354                # a fine LSB
 
 
 def ring_blocks():
-    """A ring of 120 ps at band 0, 24 ps a band more, 35.4 fs a fine LSB,
-    whose 4 GHz line sits in band 5, and an ideal pair of 1.3 ps."""
-    fast = 120e-12 + 24e-12 * 5
-    fit = np.array([0.0, 24e-12, 120e-12])
+    """The ring at tt (periods at fine 0 of 119.6, 239.73 and 498.74 ps in
+    bands 0, 5 and 15, 35.4 fs a fine LSB), its 4 GHz line in band 5, and an
+    ideal pair of 1.3 ps."""
+    fit = np.polyfit([0.0, 5.0, 15.0], [119.6e-12, 239.73e-12, 498.74e-12], 2)
+    fast = 239.73e-12
     line = {"band": 5, "fast": 1.0 / fast, "slow": 1.0 / (fast + 1023 * SLOPE_PS * 1e-12)}
     curve = model_bench.loop_model.linear_curve(1.3)
     return {"band_fit": fit, "fine_slope": SLOPE_PS * 1e-12, "lines": {"3996": line},
@@ -43,7 +44,12 @@ def test_transfer_gains_of_a_known_ring(tmp_path, monkeypatch):
     blocks = ring_blocks()
     setup = model_bench.control_setup(blocks)
     run_setup = model_bench.transfer_setup(blocks, setup, 15, 64512)
-    noise = model_bench.loop_model.noise_sources("tt", 1, run_setup["periods"] + 2)
+
+    # the tracker's band step matched to the ring, so that a band change
+    # after the cold start lands in lock
+    step = (setup["fast_ps"][5] - setup["fast_ps"][4]) / setup["slope_ps"][5]
+    run_setup["parameters"]["BAND_STEP_WORD"] = int(round(step))
+    noise = model_bench.loop_model.noise_sources("tt", 1, run_setup["periods"] + 2, 0.25)
     run = model_bench.model_control.run(
         str(tmp_path), "transfer", run_setup["parameters"], setup["fast_ps"],
         setup["slope_ps"], blocks["curve"], [run_setup["slot"]], 0, [], noise["wander"],
