@@ -285,7 +285,9 @@ The Kp windows were sized from the counts of runs base_tt and model_tt at tt alo
 
 **Drift gear on in the transfer records.** With the transfer on parterre_control in RUN, the drift gear lowered the integral shift from 7 to 5 for 11 to 34 % of the record at tt, with no drift in the run (run model_tt), as the design review finds in R24. The linearised transfer takes the hold shift, so it does not describe those periods, and the bandwidth and peaking of the records that spent most time in RUN are lower and higher than the earlier Verilog-A figures (1.24 MHz and 3.46 dB at 3.004 GHz against 1.96 MHz and 2.28 dB in run base_tt). The logic is unchanged here.
 
-**Transfer records out of RUN.** The logic stays in LOCK under the plan's wander (the lock detector's balance test, R26) and a loop in RUN can slip back to CLOSE. At tt the 2.0 GHz record spent 80 % of its periods in LOCK, and the 3.996 GHz record left RUN for CLOSE and was fitted over its 3078 periods in LOCK and RUN (run model_tt). The fit takes the longest stretch in LOCK or RUN and needs half of the record, and the share in RUN is printed.
+**Transfer records out of RUN.** The logic stays in LOCK under the plan's wander (the lock detector's balance test, R26) and a loop in RUN can slip back to CLOSE. At tt the 2.0 GHz record spent 80 % of its periods in LOCK, and the 3.996 GHz record left RUN for CLOSE and was fitted over its 3078 periods in LOCK and RUN (run model_tt). The fit takes the longest stretch in LOCK or RUN and needs half of the record, and the share in RUN is printed. In the transfer test on the tt ring (tests/test_model_transfer.py) the cold start entered RUN with the fine code about 45 LSBs (0.6 %) from its lock value after a band change, and slipped back to CLOSE, until the top wrote BAND_STEP to the ring's own band step; this is the band step finding below, and the benches leave BAND_STEP at its reset value.
+
+**Loop in LOCK while its phase wandered.** At ff_cold at 2.0 GHz the hold strength gives 34.9 ppm, a phase step of 0.07 ps a decision against 1.18 ps of wander a period. The logic reached LOCK and stayed there for the whole record, while the loop's excess time wandered over about ±2 ns, several DCO periods, and the error at the detector read 620 ps rms (run model_ff_cold2). The bench reads no bandwidth there. The lock detector did not flag the slips, which goes with the lock detection finding below.
 
 **Sweep stopped at the first word not in RUN.** The spur sweep hops only from RUN, and the logic stayed in LOCK after the hop to k = 4, so run s1_tt recorded 3 of 63 words. A first repair wrote the next word's fraction straight into the frequency register while the logic was in LOCK (plain ngspice run swp2_tt on the typed tt fit of run base_tt). About a third of the words then held the output 250 to 450 ppm off its target, slipping about every 150 periods, while the sequencer stayed in LOCK, and their records read −24 to −7 dBc. The cause was not found, and software does not change the word outside a hop, so that form was dropped. The sweep now resets the logic and starts it cold at a word that it cannot hop to, and records a word only after the loop has stayed in LOCK or RUN for 512 periods. Run spur_tt recorded all 63 words with 23 cold restarts.
 
