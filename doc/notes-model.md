@@ -138,7 +138,7 @@ The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 6
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold, spur_tt, spur_ss_hot and spur_ff_cold under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold2, spur_tt, spur_ss_hot and spur_ff_cold2 under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -182,7 +182,7 @@ The rows of the specification read the following figures.
 | model.bandwidth_max_mhz | 2.17 | 7.54 | 0.84 | 8.0 or less, met |
 | model.peaking_db | 4.40 | 1.47 | 99 (no lock at 2.0 and 3.004 GHz) | 2.0 or less, missed at tt and ff_cold |
 
-The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth study of doc/notes-bandwidth.md finds for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At 3.004 GHz the band tracker moved the ring from band 18 to 17 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
+The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth notes (section 4) find for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At ff_cold at 3.004 GHz the ring changed between bands 17 and 18 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
 
 Kp at strength 1 in the 4 GHz band reads 132.7 ppm at tt, where the earlier bench read 134.4 ppm and the dco bench 124.8 ppm, and 264.0 ppm at ss_hot, where they read 226.1 and 224.1 ppm. The ss_hot windows of run model_ss_hot show the up state steady within 0.01 ps over 6 ns and the down state 0.07 ps slower after its first 3 ns, so the count itself is consistent. The difference lies in how long each bench lets the proportional loads settle after a change, and it was not resolved.
 
@@ -199,7 +199,7 @@ The frequency figures use the ring's mean frequency over the 8 reference periods
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold.
+The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold2.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -215,7 +215,7 @@ At ss_hot every hop was made. The 56 nominal hops settled within 0.51 us, and th
 
 ### 3.5 Fractional spur after calibration
 
-The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold.
+The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold2.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
