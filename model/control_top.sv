@@ -484,8 +484,8 @@ module model_control_top #(
     // the logic runs in RUN, with the gain word that the LMS holds scaled to
     // the new DCO period. A logic held in LOCK allows no hop, so it is then
     // reset and started cold at the word, and so is the word after one that
-    // never closed its loop. Each word is recorded once the loop
-    // has stayed closed at its hold strength (LOCK or RUN) for SETTLE_PERIODS.
+    // never closed its loop. Each word is recorded once the loop has stayed
+    // closed at its hold strength (LOCK or RUN) for SETTLE_PERIODS.
     function automatic bit closed_loop();
         return (u_control.state == RUN || u_control.state == LOCK);
     endfunction
