@@ -230,9 +230,21 @@ Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, whe
 
 ### 3.6 Transfer at other wander sizes
 
-`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the configuration model/wander.toml, which includes the project's and adds the bench model_wander. No row reads it. The following table gives the figures of run model_wander_tt (tt only, model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of run model_tt.
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the configuration model/wander.toml, which includes the project's and adds the bench model_wander. No row reads it. The following table gives the figures of runs model_wander_tt, model_wander_ss_hot and model_wander_ff_cold (model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of section 3.3. A 0 is a loop that did not lock, changed band or held LOCK or RUN for under half of its record.
 
-@WANDER_TABLE
+| Setting | Wander | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 2.000 GHz | half | 1.72, 2.55 | 5.94, 0.73 | 0 |
+| | allocation | 0.96, 4.40 | 2.55, 1.47 | 0 |
+| | twice | 0.41, 9.23 | 0.97, 3.59 | 0 |
+| 3.004 GHz | half | 3.32, 1.42 | 8.95, 0.54 | 0 |
+| | allocation | 1.24, 3.46 | 4.41, 0.93 | 0 |
+| | twice | 0.82, 5.12 | 1.41, 2.51 | 0.49, 8.63 |
+| 3.996 GHz | half | 5.36, 0.96 | 13.34, 0.42 | 2.15, 2.23 |
+| | allocation | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
+| | twice | 0 | 2.11, 1.73 | 0 |
+
+The bandwidth falls by about a factor of two for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) gives, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
 
 ## 4. Lock bench comparison
 
