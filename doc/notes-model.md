@@ -244,7 +244,7 @@ Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, whe
 | | allocation | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
 | | twice | 0 | 2.11, 1.73 | 0 |
 
-The bandwidth falls by about a factor of two for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) gives, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
+The bandwidth falls by a factor of two to three for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) leads one to expect, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
 
 ## 4. Lock bench comparison
 
@@ -267,11 +267,11 @@ The budget is 8 core-minutes a corner for the model bench, of which about 150 CP
 
 Neither bench meets its budget at any corner. The model bench took 383 to 475 CPU-s against the 330 left beside the noise budget, and the spur bench 431 to 585 CPU-s against 240. The block runs fell from 897 to 355 CPU-s at tt (fit_cpu_s), and the model runs from 85 to 28 CPU-s, so the model bench fell by 61 % at tt. At ff_cold the ring runs with method gear, as the lock bench's decks do there, and takes 25 % more time points and a quarter of them rejected.
 
-The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which 22.5 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, and 1.5 to 2 ns after each band change. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. The spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner.
+The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which about 25 ns are settling: 10 ns from the operating point, 3 ns after the strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. At tt and ss_hot the spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner, and at ff_cold its sweep alone takes 181 CPU-s.
 
 ## 6. Not built
 
-The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is not given at any corner (section 3.4). The model with a changed Kp, shift or gear was not run.
+The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is given at ss_hot only (section 3.4). The model with a changed Kp, shift or gear was not run.
 
 The Kp windows were sized from the counts of runs base_tt and model_tt at tt alone. At ss_hot and ff_cold only the runs of section 3 were made, so the 2 % of Kp is shown at tt only.
 
