@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The lock bench's comparison runs this form. The jitter transfer, start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv), which the chip runs, with the ring and divider in Icarus (section 1.6), at about 0.35 ms of CPU a reference period.
+The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The lock bench's comparison runs this form. The jitter transfer, start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv), which the chip runs, with the ring and divider in Icarus (section 1.6), at 0.35 to 0.43 ms of CPU a reference period.
 
 The following table lists the parts of the model.
 
