@@ -27,13 +27,15 @@ module model_control_top #(
     parameter bit    SWEEP              = 1'b0,
     parameter int    SETTLE_PERIODS     = 512,
     parameter int    RECORD_PERIODS     = 512,
-    parameter int    BAND_STEP_WORD     = 0
+    parameter int    BAND_STEP_WORD     = 0,
+    parameter bit    TRANSFER           = 1'b0,
+    parameter int    HOLD_STRENGTH      = -1,
+    parameter int    ACQ_STRENGTH       = 3
 ) (
-    input  logic clk_ref,
-    input  logic rst_n,
+    input  logic rst_in,
     input  logic early,
+    output logic clk_ref,
     output logic late,
-    output logic ref_enable,
     output logic finished
 );
 
@@ -41,6 +43,7 @@ module model_control_top #(
     localparam logic [4:0] ADDR_FCW_INT   = 5'h01;
     localparam logic [4:0] ADDR_FCW_FRAC  = 5'h02;
     localparam logic [4:0] ADDR_GAIN      = 5'h03;
+    localparam logic [4:0] ADDR_STRENGTH  = 5'h04;
     localparam logic [4:0] ADDR_BAND_STEP = 5'h08;
     localparam logic [4:0] ADDR_HOP       = 5'h09;
     localparam logic [4:0] ADDR_SLOT      = 5'h0A;
@@ -51,7 +54,34 @@ module model_control_top #(
     localparam logic [4:0] ADDR_SLOT_FRAC = 5'h0F;
     localparam logic [4:0] ADDR_ERROR     = 5'h10;
     localparam logic [4:0] ADDR_GAIN_NOW  = 5'h11;
+    localparam logic [3:0] LOCK           = 4'd6;
     localparam logic [3:0] RUN            = 4'd7;
+
+    // The deck's reset, and a restart of the logic by the sweep
+    logic rst_n;
+    logic restart_n = 1'b1;
+
+    assign rst_n = rst_in && restart_n;
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+    // The reference is made here rather than in the deck, so that no analog
+    // source posts breakpoints. It stops low while ref_enable is low and
+    // never gives a short pulse.
+    logic ref_enable;
+
+    initial begin
+        clk_ref = 1'b0;
+        #(FIRST_RISE_PS);
+        forever begin
+            if (ref_enable)
+                clk_ref = 1'b1;
+            #(T_REF_PS / 2.0);
+            clk_ref = 1'b0;
+            #(T_REF_PS / 2.0);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Control logic
@@ -134,6 +164,7 @@ module model_control_top #(
     int  handle;
     int  events;
     int  ticks;
+    int  edges;
 
     task automatic fail(input string what);
         $display("model_control_top: %s", what);
@@ -165,7 +196,7 @@ module model_control_top #(
         handle = $fopen("scenario.txt", "r");
         if (handle == 0) fail("no scenario.txt");
         if ($fscanf(handle, "%d\n", slots) != 1 || slots < 1 || slots > 64
-            || (!SWEEP && slots != 8))
+            || (!SWEEP && !TRANSFER && slots != 8))
             fail("scenario.txt: no count of settings");
         for (int s = 0; s < slots; s++)
             if ($fscanf(handle, "%d %d %d %d %d\n", slot_integer[s], slot_fraction[s],
@@ -180,6 +211,8 @@ module model_control_top #(
 
         events = $fopen("events.txt", "w");
         ticks  = $fopen("ticks.txt", "w");
+        if (TRANSFER)
+            edges = $fopen("edges.txt", "w");
     end
 
     // ------------------------------------------------------------------------
@@ -358,6 +391,19 @@ module model_control_top #(
         end
     end
 
+    // Transfer record, one row a rising edge. Nothing moves the ring between
+    // the pair's move after a falling edge and the next falling edge, so the
+    // phase at the edge is the phase at the detector's decision.
+    bit  recording = 1'b0;
+    wire drift_gear = (u_control.state == RUN)
+                      && (u_control.integral_shift != u_control.lock_shift);
+
+    always @(posedge clk_ref)
+        if (recording)
+            $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f\n", $realtime,
+                    total_cycles(), period, band, fine, prop_str, drift_gear,
+                    u_control.state, error_ps);
+
     // ------------------------------------------------------------------------
     // Register writes
     // ------------------------------------------------------------------------
@@ -424,52 +470,127 @@ module model_control_top #(
         #(T_REF_PS);
         $fclose(ticks);
         $fclose(events);
+        if (TRANSFER)
+            $fclose(edges);
     endtask
 
-    // Fractional sweep: every word after the first is reached by a hop into
-    // the free slot, with the gain word that the LMS holds scaled to the new
-    // DCO period, and recorded after the LMS has tracked it.
+    // Jitter transfer: a cold start at the setting, then a record of every
+    // edge. A loop that reaches LOCK but never RUN is recorded all the same,
+    // closed at its hold strength, and the rows carry the state.
+    task automatic transfer();
+        wait_running(COLD_PERIODS, running);
+        $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
+                current);
+        if (running || u_control.state == LOCK) begin
+            repeat (SETTLE_PERIODS) @(posedge clk_ref);
+            $fwrite(events, "record %.3f %0d %0d\n", $realtime, current, u_control.gain);
+            recording = 1'b1;
+            repeat (RECORD_PERIODS + 1) @(posedge clk_ref);
+            recording = 1'b0;
+        end
+        finish_run();
+    endtask
+
+    // Fractional sweep. A word is reached by a hop into the free slot while
+    // the logic runs in RUN, with the gain word that the LMS holds scaled to
+    // the new DCO period. A logic held in LOCK allows no hop, so it is then
+    // reset and started cold at the word, and so is the word after one that
+    // never closed its loop. Each word is recorded once the loop has stayed
+    // closed at its hold strength (LOCK or RUN) for SETTLE_PERIODS.
+    function automatic bit closed_loop();
+        return (u_control.state == RUN || u_control.state == LOCK);
+    endfunction
+
+    // Waits for RUN with locked high, or after least periods for LOCK, and
+    // at most limit periods. The state is read 1 ps after the rising edge.
+    task automatic wait_closed(input int least, input int limit, output bit closed_now);
+        int waited;
+        waited = 0;
+        #1.0;
+        while (!(u_control.state == RUN && locked) && !(waited >= least && closed_loop())
+               && waited < limit) begin
+            @(posedge clk_ref);
+            #1.0;
+            waited++;
+        end
+        closed_now = closed_loop();
+    endtask
+
+    // SETTLE_PERIODS in a row closed, within RUN_PERIODS
+    task automatic settle_closed(output bit settled);
+        int stable;
+        int waited;
+        stable = 0;
+        waited = 0;
+        while (stable < SETTLE_PERIODS && waited < RUN_PERIODS) begin
+            @(posedge clk_ref);
+            #1.0;
+            waited++;
+            stable = closed_loop() ? stable + 1 : 0;
+        end
+        settled = (stable >= SETTLE_PERIODS);
+    endtask
+
     task automatic sweep();
         int  slot;
         real scaled;
-        wait_running(COLD_PERIODS, running);
+        bit  hopped;
+        bit  settled;
+        wait_closed(COLD_PERIODS, COLD_PERIODS, running);
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime, 0);
-        for (int k = 0; k < slots && running; k++) begin
+        for (int k = 0; k < slots; k++) begin
             if (k > 0) begin
-                read_register(ADDR_GAIN_NOW, gain_now);
-                scaled = gain_now * (slot_integer[k - 1] * 65536.0 + slot_fraction[k - 1])
-                         / (slot_integer[k] * 65536.0 + slot_fraction[k]);
-                slot = k % 2;
-                write_register(ADDR_SLOT, slot);
-                write_register(ADDR_BAND, slot_band[k]);
-                write_register(ADDR_FINE, slot_fine[k]);
-                write_register(ADDR_SLOT_GAIN, $rtoi(scaled + 0.5));
-                write_register(ADDR_SLOT_INT, slot_integer[k]);
-                write_register(ADDR_SLOT_FRAC, slot_fraction[k]);
+                hopped = 1'b0;
+                #1.0;
+                if (u_control.state == RUN && locked) begin
+                    read_register(ADDR_GAIN_NOW, gain_now);
+                    scaled = gain_now * (slot_integer[k - 1] * 65536.0 + slot_fraction[k - 1])
+                             / (slot_integer[k] * 65536.0 + slot_fraction[k]);
+                    slot = k % 2;
+                    write_register(ADDR_SLOT, slot);
+                    write_register(ADDR_BAND, slot_band[k]);
+                    write_register(ADDR_FINE, slot_fine[k]);
+                    write_register(ADDR_SLOT_GAIN, $rtoi(scaled + 0.5));
+                    write_register(ADDR_SLOT_INT, slot_integer[k]);
+                    write_register(ADDR_SLOT_FRAC, slot_fraction[k]);
 
-                // lock can drop while the slot is written
-                wait_running(RUN_PERIODS, running);
-                if (!running) begin
-                    $fwrite(events, "not_running %.3f %0d\n", $realtime, current);
-                    break;
+                    // lock can drop while the slot is written
+                    @(posedge clk_ref);
+                    #1.0;
+                    if (u_control.state == RUN && locked) begin
+                        write_register(ADDR_HOP, slot);
+                        $fwrite(events, "hop %.3f %0d %0d\n", $realtime - T_REF_PS / 2.0,
+                                k - 1, k);
+                        read_register(ADDR_ERROR, error_word);
+                        hopped = !error_word[15];
+                        if (!hopped)
+                            $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
+                    end
                 end
-                write_register(ADDR_HOP, slot);
-                $fwrite(events, "hop %.3f %0d %0d\n", $realtime - T_REF_PS / 2.0, k - 1, k);
-                read_register(ADDR_ERROR, error_word);
-                if (error_word[15]) begin
-                    $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
-                    running = 1'b0;
+                if (!hopped) begin
+                    @(negedge clk_ref);
+                    restart_n = 1'b0;
+                    repeat (2) @(negedge clk_ref);
+                    restart_n = 1'b1;
+                    $fwrite(events, "restart %.3f %0d\n", $realtime, k);
+                    write_register(ADDR_FCW_INT, slot_integer[k]);
+                    write_register(ADDR_FCW_FRAC, slot_fraction[k]);
+                    write_register(ADDR_GAIN, slot_gain[k]);
                 end
                 current = k;
-                if (running)
-                    wait_running(RUN_PERIODS, running);
+                wait_closed(hopped ? RUN_PERIODS : COLD_PERIODS,
+                            hopped ? RUN_PERIODS : COLD_PERIODS, running);
                 if (!running)
                     $fwrite(events, "not_running %.3f %0d\n", $realtime, current);
             end
             if (running) begin
-                repeat (SETTLE_PERIODS) @(posedge clk_ref);
-                $fwrite(events, "record %.3f %0d %0d\n", $realtime, k, u_control.gain);
-                repeat (RECORD_PERIODS) @(posedge clk_ref);
+                settle_closed(settled);
+                if (settled) begin
+                    $fwrite(events, "record %.3f %0d %0d\n", $realtime, k, u_control.gain);
+                    repeat (RECORD_PERIODS) @(posedge clk_ref);
+                end else begin
+                    $fwrite(events, "unsettled %.3f %0d\n", $realtime, k);
+                end
             end
         end
         finish_run();
@@ -489,6 +610,12 @@ module model_control_top #(
         write_register(ADDR_GAIN, slot_gain[current]);
         if (BAND_STEP_WORD != 0)
             write_register(ADDR_BAND_STEP, BAND_STEP_WORD);
+        if (HOLD_STRENGTH >= 0)
+            write_register(ADDR_STRENGTH, (ACQ_STRENGTH << 2) | HOLD_STRENGTH);
+        if (TRANSFER) begin
+            transfer();
+            disable scenario;
+        end
         if (SWEEP) begin
             sweep();
             disable scenario;

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The jitter transfer and the lock bench's comparison run this form. Start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv) with the ring and divider in Icarus (section 1.6).
+The loop model runs in ngspice around the real loop logic. The DCO is a Verilog-A module compiled by OpenVAF that integrates the excess phase of the ring against the nominal period of the setting, so the phase node stays bounded and no DCO edge is simulated. The divider, the DTC pair and the detector are evaluated once a reference period, at the reference edge, which the logic's clock makes a breakpoint. The logic (rtl/parterre_logic.sv with its presets as parameters) runs in Icarus through d_cosim, inside the same top as the model's edge evaluation. A reference period costs about 50 time points and 4 ms of CPU, against about 32 CPU-s for the whole transistor loop. The lock bench's comparison runs this form. The jitter transfer, start-up, hops, loss of reference and the fractional sweep run the control top (rtl/parterre_control.sv), which the chip runs, with the ring and divider in Icarus (section 1.6), at 0.35 to 0.43 ms of CPU a reference period.
 
 The following table lists the parts of the model.
 
@@ -47,25 +47,29 @@ with W_k = offset + ½·(D(code_d) + D(511 − code_r)) + c_k·T_nom, n the seed
 
 ### 1.4 Noise sources
 
-Random noise enters as piecewise-constant sources written from fixed seeds, one value a reference period, stepping on the falling edges so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. The sizes below stand in for the noise budget, which is not built yet, and are the plan's allocation at the worst corner.
+Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The wander has a white part and a flicker part. The flicker part is a sum of first-order low-pass sections of white sequences, one a decade with poles from 10 kHz to 10 MHz, whose spectrum lies within about 2 dB of 1/f between the outer poles, scaled to its rms size. Seed s draws the white wander from 2s, the detector noise from 2s + 1 and the flicker from 2^20 + s.
 
-| Source | Enters | Size | Seed (setting i, spur word k) |
-|---|---|---|---|
-| DCO wander | w, integrated into x | 1.18 ps a reference period, which a first-order loop of 5 MHz turns into 2.5 ps rms | 2i, 200 + 2k |
-| DTC pair and detector | n, at the detector input | 1.1 ps rms a reference edge | 2i + 1, 201 + 2k |
+The noise budget is not built, so the sizes of every corner are the plan's allocation at the worst corner (the plan, section 5), given in the following table. The wander is the share a reference period that a first-order loop of 5 MHz turns into the allocation's 2.5 ps rms. The budget will replace the table.
+
+| Source | Enters | White | Flicker | Seeds (transfer setting i = 1 to 3, control run, sweep) |
+|---|---|---|---|---|
+| DCO wander | w, integrated into the ring's phase | 1.18 ps a reference period | none | 2i; 300; 302 |
+| DTC pair and detector | n, at the detector input | 1.1 ps rms an edge | | 2i + 1; 301; 303 |
+
+The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.6).
 
 ### 1.5 Simulator settings
 
-Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps. The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
+Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
 
 ### 1.6 Control logic, ring and divider
 
-The figures of start-up, hops, loss of reference and the fractional spur run the real control top (rtl/parterre_control.sv) through d_cosim. Two runs use it, the control run of the model bench and the fractional sweep of the spur bench, through a second Icarus top, model_control_top (model/control_top.sv), which holds parterre_control, the ring, the divider, the DTC pair and the clock switch. The ring and divider are in Icarus rather than in the Verilog-A ring, because parterre_control needs div_out as a clock and OpenVAF has no events. No DCO edge is simulated: the ring's phase φ in DCO cycles is integrated exactly between changes of its inputs, and the divider emits one div_out edge each time φ reaches the end of its cycle. The parts are listed below.
+The jitter transfer and the figures of start-up, hops, loss of reference and the fractional spur run the real control top (rtl/parterre_control.sv) through d_cosim. Three kinds of run use it, the transfer runs and the control run of the model bench and the fractional sweep of the spur bench, through a second Icarus top, model_control_top (model/control_top.sv), which holds parterre_control, the ring, the divider, the DTC pair and the clock switch. The ring and divider are in Icarus rather than in the Verilog-A ring, because parterre_control needs div_out as a clock and OpenVAF has no events. No DCO edge is simulated: the ring's phase φ in DCO cycles is integrated exactly between changes of its inputs, and the divider emits one div_out edge each time φ reaches the end of its cycle. The parts are listed below.
 
 | Part | File | Function |
 |---|---|---|
-| model_control_top | model/control_top.sv | parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
-| control_model | model/control_model.sp | reference gate, d_cosim instance, the detector's sample and retiming flops |
+| model_control_top | model/control_top.sv | reference, parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
+| control_model | model/control_model.sp | d_cosim instance, the detector's sample and retiming flops, the end of the run |
 | model_control.py | parterre/model_control.py | ring table over every band, build, run, records, and the figures of the control runs |
 
 With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j the wander of reference interval j, Δ the supply shift and T_b, t_b the table's mean period at fine 0 and its period step a fine LSB,
@@ -74,41 +78,46 @@ With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j
     dφ/dt    = (1 + Kp(s, 1/T_mean)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
     Kp(s, F) = Kp_s·F / F_fit
 
-where Kp_s is the fitted Kp of the 4 GHz band and F_fit its counted mean frequency, as in section 2. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+where Kp_s is Kp of strength code s counted in the 4 GHz band and F_fit its counted mean frequency (section 2). A strength that is not counted reaches the top as 0, and the bench stops if a record shows the logic at such a strength. The scaling with F holds for fixed proportional loads. A ring whose proportional step tracks the band has one Kp in every band, and the bench then sets KP_FOLLOWS_FREQUENCY to False, which its function kp_scale reads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
-The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. At the detector delay plus 5 ps after the falling edge the top forms
+The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
     e_k = t_div − t_ref,k + D_div + ½·(D(code_d) + D(511 − code_r)) + n_k
 
-(D_div the divider delay, D the pair's curve and n_k the seeded detector noise) and sets late = (e_k > 0). In the deck, an XSPICE d_dff samples late on the rising edge, and a second one retimes its complement on the falling edge with the measured detector delay, which is early for parterre_control. With the ring near lock, e_k is the error of section 1.3 with x replaced by the integrated phase.
+(D_div the divider delay, D the pair's curve and n_k the seeded detector noise) and sets late = (e_k > 0). The retimed decision reaches the ring about 6 ps after the detector delay (the d_cosim output delay and the inverter), so the top forms e_k 12 ps after the delay. In the deck, an XSPICE d_dff samples late on the rising edge, and a second one retimes its complement on the falling edge with the measured detector delay, which is early for parterre_control. With the ring near lock, e_k is the error of section 1.3 with x replaced by the integrated phase.
 
-The reference is a 250 MHz pulse source gated by a d_dff on its falling edge, so that it stops low when the top drops ref_enable. The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
+The 250 MHz reference is made inside the top, which stops it low while its ref_enable is low and never gives a short pulse, and sends it to the deck's flops. An analog pulse source posted four breakpoints a period, after each of which ngspice cut its step, so the deck took about 35 time points a reference period. With the reference in the top it takes about 2.5, and a reference period costs 0.35 to 0.4 ms of CPU against 1.2 to 1.6 ms (section 8). The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
 
-The ring table over the 32 bands starts from the band table's quadratic and the fine slope of band 0, and passes exactly through the tuning lines measured at the settings' bands. The residual of the quadratic at those bands and the fine slope are interpolated linearly over the bands between them and held beyond them. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
+The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
 
-The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting, the strength register if the bench sets a hold strength (HOLD_STRENGTH, which the benches leave at the reset value, strength 1), and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
 
 ## 2. Fit at the corner
 
-benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. The following table lists the transistor runs.
+benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the two transistor runs of the following table.
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| band table | ring, buffer, divider (modulus 8) and switch loads from the operating point of band 0; bands 0, 8, 16 and 24 at fine 0 and band 0 at fine 1023, 9 edges a segment after 2 ns | period against band (quadratic fit) and fine slope, for choosing each setting's band and for the band search |
-| tuning | the same from the operating point of the 4 GHz band after 16 ns; prop_up and prop_dn held at every strength (40 periods each, whole divider cycles, after 1.5 ns), then each setting's band at fine 0 and 1023 (16 periods after 3 ns), then the 4 GHz band's codes at strength 1, prop_up held, with the core supply stepped to 1.05 times the corner's (16 periods after 3 ns) | Kp at strengths 0 to 3 by proportional_step, each setting's tuning line, the divider delay, the supply shift |
-| DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, ten periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
+| ring | ring, buffer, divider (modulus 8) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count; after 10 ns, the gear up and down (8 periods each), then strength 1 up, down and up (8, 16 and 8 periods), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at strength 1 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of strength 1 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
+| DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
-The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. Kp of the other settings is the 4 GHz band's, scaled by frequency, because the proportional loads are fixed capacitors. The hold strength of a setting is the one whose Kp lies nearest 1.2e-4. The counts hold prop_up at strength 1, so each tuning line is moved down by half that Kp to its mean. The fine preset of a setting is the fractional code at which the line meets the target, and the gain word is 128·T_dco over the pair's step, fitted over the window that the map drives. D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends.
+The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-The divider delay is the mean time from a DCO edge to the next div_out edge, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the start alignment absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Strength 1 is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. The counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %.
 
-The supply shift Δ is the count of the last tuning segment over the count of the same codes at strength 1 with prop_up held, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
+The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
+
+The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at strength 1, so each count is moved down by half that Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
+
+The divider delay is the mean time from a DCO edge to the next div_out edge over the Kp windows, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+
+The supply shift Δ is the count of the last segment over the count of the first strength-1 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
 ## 3. Figures
 
 ### 3.1 Jitter transfer
 
-Each setting runs from reset with its start error aligned to 0 ps on the fifth edge, for 512 periods of settling and 4096 periods with both noise sources on. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the run in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold, and once it runs in RUN with locked high (at most 12500 periods), the top waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -118,56 +127,63 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
     H(z) = K·F(z) / (z − 1 + K·F(z)),   z = exp(j·2π·f/f_ref).
 
-The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. A loop whose linearised form has a pole outside the unit circle, or whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), has no bandwidth and reads 0. A run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. The planted fault itself was not run.
+The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The linearised transfer was checked against tones (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
+The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
 ### 3.2 Fractional spur
 
-The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. Every later word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. Once the logic runs locked again, the LMS tracks for 512 periods and the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
+The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. While the logic runs in RUN, the next word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. A logic held in LOCK allows no hop, so the top then resets it and starts it cold at the word, with the gain word of the pair's measured step. The LMS runs in LOCK and RUN. Once the loop has stayed in LOCK or RUN for 512 periods in a row (at most 6000 periods), the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). A record during which the loop leaves LOCK and RUN, or a word that never settles, counts as not recorded, and the bench then gives no spur figure. The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs tt4, ss3 and ff4 under build/sim/model/). Run ss3 was made before the DTC deck ran with a 2 ps step (section 7), so its pair was measured at 2.5 ps. The fit gave the figures in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold2, spur_tt, spur_ss_hot and spur_ff_cold2 under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 4 GHz band | 5 | 1 | 12 |
-| Kp at strengths 0 to 3 in the 4 GHz band (ppm) | 71.1, 125.6, 782.8, 830.9 | 165.4, 226.1, 1306.7, 1394.3 | 44.1, 68.1, 428.4, 452.1 |
+| 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
+| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | 264.0, 2392 | 69.7, 671 |
+| drift over the Kp windows (ppm a ns) | −0.40 | −3.98 | −0.27 |
+| supply shift (%) | 8.11 | 7.62 | 7.61 |
 | pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
-| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.22 | 2.19 | 1.65 |
+| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | 2.16 | 1.65 |
 | detector delay, retiming edge to the proportional outputs (ps) | 54.1 | 73.5 | 41.6 |
-| divider delay, modulo a DCO period (ps) | 17.4 | 22.5 | 14.1 |
+| divider delay, modulo a DCO period (ps) | 17.5 | 22.5 | 14.1 |
 
-The following table gives each setting's presets and figures. The hold strength is the one whose Kp, scaled from the 4 GHz band, lies nearest 1.2e-4.
+The following table gives each setting's transfer on the control top. Every setting holds at strength 1, the register's reset value.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | band, fine preset | 15, 35.75 | 7, 178.21 | 29, 533.89 |
-| | hold strength, Kp (ppm) | 1, 62.6 | 1, 113.1 | 1, 34.4 |
-| | phase a decision (ps) | −0.125 | −0.226 | −0.069 |
-| | error rms at the detector (ps) | 6.66 | 4.59 | 12.89 |
-| | bandwidth (MHz), peaking (dB) | 1.11, 4.20 | 2.08, 2.22 | 0.56, 7.93 |
-| 3.004 GHz (N = 12 + 1/64) | band, fine preset | 8, 456.63 | 3, 348.25 | 18, 220.38 |
-| | hold strength, Kp (ppm) | 1, 94.0 | 0, 124.2 | 1, 51.6 |
-| | phase a decision (ps) | −0.188 | −0.248 | −0.103 |
-| | error rms at the detector (ps) | 4.92 | 4.34 | 7.53 |
-| | bandwidth (MHz), peaking (dB) | 1.84, 2.58 | 2.60, 2.42 | 0.92, 5.06 |
-| 3.996 GHz (N = 15 + 63/64) | band, fine preset | 5, 298.63 | 1, 385.66 | 12, 422.76 |
-| | hold strength, Kp (ppm) | 1, 125.1 | 0, 165.3 | 1, 68.7 |
-| | phase a decision (ps) | −0.250 | −0.331 | −0.137 |
-| | error rms at the detector (ps) | 4.89 | 4.05 | 6.68 |
-| | bandwidth (MHz), peaking (dB) | 2.22, 2.14 | 3.36, 1.84 | 1.20, 3.92 |
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 804 | 7, 193 | 29, 565 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 66.4, −0.133 | 132.1, −0.264 | 34.9, not fitted |
+| | error rms at the detector (ps) | 8.15 | 3.96 | 620.6 |
+| | record in RUN, in the drift gear (%) | 20.3, 10.9 | 0.0, 0.0 | 0.0, 0.0 |
+| | periods fitted (LOCK or RUN) | 4096 | 2589 | 4096 |
+| | bandwidth (MHz), peaking (dB) | 0.96, 4.40 | 2.55, 1.47 | 0 (not locked) |
+| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 508 | 3, 399 | 18, 278 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 99.8, −0.200 | 198.5, −0.397 | 52.4, not fitted |
+| | error rms at the detector (ps) | 7.65 | 3.35 | |
+| | record in RUN, in the drift gear (%) | 100, 34.4 | 100, 17.2 | 4.5, 2.9 |
+| | periods fitted (LOCK or RUN) | 4096 | 4096 | 907, bands 17 and 18 |
+| | bandwidth (MHz), peaking (dB) | 1.24, 3.46 | 4.41, 0.93 | 0 (not locked) |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 294 | 1, 383 | 12, 417 |
+| | Kp at strength 1 (ppm), phase a decision (ps) | 132.7, −0.265 | 264.0, −0.528 | 69.7, −0.139 |
+| | error rms at the detector (ps) | 5.30 | 2.75 | 11.39 |
+| | record in RUN, in the drift gear (%) | 54.8, 17.2 | 100, 3.1 | 100, 48.4 |
+| | periods fitted (LOCK or RUN) | 3078 | 4096 | 4096 |
+| | bandwidth (MHz), peaking (dB) | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
 
 The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 1.11 | 2.08 | 0.56 | 3.0 or more, missed |
-| model.bandwidth_max_mhz | 2.22 | 3.36 | 1.20 | 8.0 or less, met |
-| model.peaking_db | 4.20 | 2.42 | 7.93 | 2.0 or less, missed |
+| model.bandwidth_min_mhz | 0.96 | 2.55 | 0 | 3.0 or more, missed |
+| model.bandwidth_max_mhz | 2.17 | 7.54 | 0.84 | 8.0 or less, met |
+| model.peaking_db | 4.40 | 1.47 | 99 (no lock at 2.0 and 3.004 GHz) | 2.0 or less, missed at tt and ff_cold |
 
-The loop is too narrow and peaks too much at every corner. A decision moves the phase by Kp·T_ref/2 a period about the mean (0.25 ps at 125 ppm), half of the 0.5 ps that the plan sized the bandwidth on, and the budget's DCO wander (1.18 ps a period) outruns that step, so the detector sees 4 to 13 ps rms and its gain is low. The proportional loads are fixed capacitors, so Kp falls with the frequency, and at 2.0 GHz at tt no strength comes near 1.2e-4 (strength 1 gives 63 ppm and strength 2 gives 391 ppm). At ff_cold the hold strength gives 68.7 ppm even in the 4 GHz band and 34.4 ppm at 2.0 GHz, and the bandwidth falls to 0.56 MHz. The integral path at SHIFT 7 gives 1/55 of the proportional step a decision in the 4 GHz band at tt, more than the plan's 1/64, and with the low detector gain the loop is underdamped. The noise sizes are the plan's allocation, not a measurement, so these figures move once the noise budget is built.
+The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth notes (section 4) find for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At ff_cold at 3.004 GHz the ring changed between bands 17 and 18 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
+
+Kp at strength 1 in the 4 GHz band reads 132.7 ppm at tt, where the earlier bench read 134.4 ppm and the dco bench 124.8 ppm, and 264.0 ppm at ss_hot, where they read 226.1 and 224.1 ppm. The ss_hot windows of run model_ss_hot show the up state steady within 0.01 ps over 6 ns and the down state 0.07 ps slower after its first 3 ns, so the count itself is consistent. The difference lies in how long each bench lets the proportional loads settle after a change, and it was not resolved.
 
 ### 3.4 Start-up, hops and loss of reference
 
@@ -182,34 +198,52 @@ The frequency figures use the ring's mean frequency over the 8 reference periods
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The control figures of the sign-off runs tt2, tt3, ss3 and ff1 were made before the wander fix of section 7 and are superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At tt they come from `signoff sim` of the model bench with the present code (run tt5 under build/sim/model_control/). At ss_hot and ff_cold the blocks fitted in the sign-off runs ss3 and ff1 were reused, and the control deck of the present code was run on them in plain ngspice (runs ctl_ss and ctl_ff). The same plain rerun on the fit of run tt2 (run ctl_tt) gave a cold start of 41.67 us, a flag after 5.02 periods, 0.036 % of drift and the same three hops.
+The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold2.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 41.57 | 26.70 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
-| model.lor_flag_cycles | 6.00 | 5.02 | 6.00 | 8 or less, met |
-| model.lor_drift_pct | 0.038 | 0.067 | 0.044 | 2.0 or less, met |
-| hops made of 64 | 3 | 61 | 3 | |
-| worst settling of the 56 nominal hops made (us) | 0.149 (3 made) | 0.477 (12 + 63/64 to 8 + 1/64) | 0.149 (3 made) | |
-| hops after the supply change, settling (us) | not reached | 24.1 (15 + 63/64 to 8 + 1/64), 0.35, 0.15, 0.25, 27.1 | not reached | |
-| model.hop_us | not given | not given | not given | 3.0 or less, missed or not measured |
+| model.cold_start_us | 38.44 | 27.01 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
+| model.lor_flag_cycles | 5.98 | 5.03 | 6.00 | 8 or less, met |
+| model.lor_drift_pct | 0.045 | 0.045 | 0.040 | 2.0 or less, met |
+| hops made of 64 | 1 | 64 | 1 | |
+| worst settling of the 56 nominal hops made (us) | 0.149 (1 made) | 0.505 (11 + 33/64 to 9 + 31/64) | 0.149 (1 made) | |
+| hops after the supply change, settling (us) | not reached | 0.149, 0.441, 0.469, 3.493, 4.517, 0.121, 10.141, 0.289 | not reached | |
+| model.hop_us | not given | 10.14 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-With the plan's wander (1.18 ps a period against a proportional step of Kp·T_ref/2, 0.27 ps at tt and 0.14 ps at ff_cold in the 4 GHz band), the decisions of a locked loop come in runs, and the lock detector's balance (two windows in a row of 64 decisions that sum within ±8 and change sign at least 8 times) is seldom met. At ff_cold the cold start reached LOCK at 34.5 us with the error within a few ps and was still in LOCK at 50 us. At tt the logic stayed in LOCK for over 24 us after the third hop (to 8 + 1/64), with the error within ±10 ps, so the next hop was never allowed (runs tt5 and ctl_tt). At ss_hot, whose Kp is largest, every nominal hop was made, and all of them settled within 0.48 us. After the supply change the first hop (15 + 63/64 to 8 + 1/64) landed about 0.6 % off (section 7) and took 24.1 us to settle, and the fifth, 27.1 us, after which the logic did not lock again within 6000 periods. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.07 % of its locked frequency over 20 us.
+At ss_hot every hop was made. The 56 nominal hops settled within 0.51 us, and three of the eight hops after the supply change took 3.5 to 10.1 us (10 + 32/64 to 11 + 33/64, 11 + 33/64 to 12 + 63/64, and 13 to 14 + 17/64 the longest), so model.hop_us is missed there. At tt and ff_cold the logic stayed in LOCK after the first hop for the 6000 periods that the scenario waits (the lock detector's balance test under the plan's wander, section 7), so the hops stopped and no hop figure is given. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.05 % of its locked frequency over 20 us.
 
 ### 3.5 Fractional spur after calibration
 
-The spur bench runs through `signoff sim` in a private configuration that adds it to the project's. Its first run (spur_tt1 under build/sim/model_control/) was made before the wander fix of section 7, so its figure (−45.6 dBc) is superseded. The figures below come from the model fitted to the schematic (pre-layout) at each corner. At ss_hot they come from `signoff sim` of the spur bench with the present code (run spur_ss2). At tt and ff_cold the blocks fitted in the sign-off runs tt2 and ff1 were reused, and the sweep deck of the present code was run on them in plain ngspice (runs swp_tt and swp_ff). The same plain rerun on the fit of run ss3 (run swp_ss) recorded all 63 words, worst −32.5 dBc at k = 62.
+The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold2.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| words recorded of 63 | 11 | 63 | 0 | |
-| worst fractional spur over the words recorded (dBc) | −34.3 (k = 1) | −32.06 (k = 5) | none | |
-| spur.worst_dbc | not given | −32.06 | not given | −32 or less, met at ss_hot, not measured at tt and ff_cold |
-| LMS gain word at k = 1 and k = 63 | 26189, not reached | 23289, 22037 | not reached | |
-| sweep CPU-s (reference periods) | 62.7 (39668) | 126.6 (82153) | 22.5 (12505) | |
-| whole spur bench CPU-s | | 1207 | | |
+| words recorded of 63 | 63 | 63 | 61 (no settled loop at k = 13 and 15) | |
+| worst fractional spur over the words recorded (dBc) | −29.2 (k = 38) | −34.6 (k = 14) | −32.0 (k = 32) | |
+| next worst (dBc) | −31.1 (k = 58), −32.0 (k = 20) | −36.1 (k = 40) | −32.8 (k = 16) | |
+| words reached by a hop, by a cold restart | 39, 23 | 54, 8 | 20, 42 | |
+| sweep CPU-s (reference periods) | 105 (267147) | 62 (142525) | 181 (567301) | |
+| spur.worst_dbc | −29.19 | −34.62 | not given | −32 or less, missed at tt, met at ss_hot, not measured at ff_cold |
 
-Every worst line lies on the lowest bin (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur. The ss_hot figure meets the limit by 0.06 dB, and the two runs on nearly the same fit differ by 0.4 dB, so the margin is within the scatter of the seeded noise. At tt the sweep stopped after 11 words, because the logic stayed in LOCK after the hop to k = 12 for the 6000 periods that the sweep waits, and at ff_cold the cold start at k = 1 did not lock within 50 us (section 7). The spur bench's whole cost is that of the model bench's block runs (section 5) and the sweep.
+Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur, and the search does not separate a spur from the random phase in its bin. At tt the worst word reads 2.8 dB over the limit and the next two lie at −31.1 and −32.0 dBc. At ff_cold the cold restarts at k = 13 and 15 did not close the loop within 12500 periods: at k = 13 the band search left the ring in band 12 with the fine code at 1023, where the logic stayed in CLOSE (the fit's band table holds band 13 as an extrapolation beyond the measured 4 GHz line, so the model's band overlap there is uncertain).
+
+### 3.6 Transfer at other wander sizes
+
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. The runs below were made while the bench stood in a configuration of its own with the same bench line. The following table gives the figures of runs model_wander_tt, model_wander_ss_hot and model_wander_ff_cold (model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of section 3.3. A 0 is a loop that did not lock, changed band or held LOCK or RUN for under half of its record.
+
+| Setting | Wander | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 2.000 GHz | half | 1.72, 2.55 | 5.94, 0.73 | 0 |
+| | allocation | 0.96, 4.40 | 2.55, 1.47 | 0 |
+| | twice | 0.41, 9.23 | 0.97, 3.59 | 0 |
+| 3.004 GHz | half | 3.32, 1.42 | 8.95, 0.54 | 0 |
+| | allocation | 1.24, 3.46 | 4.41, 0.93 | 0 |
+| | twice | 0.82, 5.12 | 1.41, 2.51 | 0.49, 8.63 |
+| 3.996 GHz | half | 5.36, 0.96 | 13.34, 0.42 | 2.15, 2.23 |
+| | allocation | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
+| | twice | 0 | 2.11, 1.73 | 0 |
+
+The bandwidth falls by a factor of two to three for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) leads one to expect, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
 
 ## 4. Lock bench comparison
 
@@ -219,60 +253,54 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The following table gives the CPU seconds of each part of the model bench's sign-off runs, from the bench's own count of its ngspice runs. The tt run (tt5) has the present code, and the ss_hot and ff_cold runs (ss3 and ff1) were made before the cut of section 5.1 and before the wander fix, which changes the control run's length but not its cost a period.
+The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The following table gives the seconds of each part in the runs of section 3, beside the earlier bench at tt run on the same machine on the same day (run base_tt). The machine ran up to seven other simulations beside them, so the counts move by up to a half from run to run (the same DTC deck took 84 to 139 CPU-s).
 
-| Run | tt (tt5) | ss_hot (ss3) | ff_cold (ff1) |
-|---|---|---|---|
-| band table (5 segments, 2.5 ps step) | 202 | 283 | 320 |
-| tuning (Kp, three tuning lines, supply step) | 714 | 813 | 1217 |
-| DTC pair (22 periods) | 133 | 115 | 166 |
-| model, three settings (13866 reference periods) | 57.5 | 53.7 | 64.9 |
-| control run | 44.5 (32921 periods) | 128.9 (87815 periods) | 138.8 (91255 periods) |
-| whole bench | 1154 | 1395 | 1912 |
+| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold2 | spur_tt | spur_ss_hot | spur_ff_cold2 |
+|---|---|---|---|---|---|---|---|
+| ring counts with their operating point (band table and tuning decks in base_tt) | 773 | 214 | 302 | 355 | 191 | 271 | 321 |
+| DTC pair with its operating point | 124 | 140 | 101 | 81 | 139 | 98 | 84 |
+| transfer runs (Verilog-A form in base_tt) | 47 | 16 | 13 | 17 | | | |
+| control run or sweep | 38 | 12 | 59 | 12 | 105 | 62 | 181 |
+| whole bench | 982 | 383 | 475 | 465 | 435 | 431 | 585 |
+| budget | | 330 (480 less 150) | 330 | 330 | 240 | 240 | 240 |
 
-The control run costs 1.35 to 1.6 ms of CPU a reference period (about 36 time points a period). With the control run, the model's mean cost is 1.8 to 2.2 ms a period, 15000 to 18000 times faster than the transistor loop (the lock bench at tt, 2080 CPU-s for its 64-period run in the CPU table of the release). The bench still misses its budget of 4 CPU-minutes a corner by five to eight times, almost all of it in the transistor ring at the loop deck's 2.5 ps step. The spur bench repeats the same block runs and adds its sweep (section 3.5), 1207 CPU-s in all at ss_hot (run spur_ss2).
+Neither bench meets its budget at any corner. The model bench took 383 to 475 CPU-s against the 330 left beside the noise budget, and the spur bench 431 to 585 CPU-s against 240. The block runs fell from 897 to 355 CPU-s at tt (fit_cpu_s), and the model runs from 85 to 28 CPU-s, so the model bench fell by 61 % at tt. At ff_cold the ring runs with method gear, as the lock bench's decks do there, and takes 25 % more time points and a quarter of them rejected.
 
-### 5.1 Cuts of the block runs
-
-Two cuts of the tuning deck were tried together at tt (run tt3) and compared with run tt2, which had the same code without them.
-
-1. Strength 2 is not counted. The model never sets it: the hold strength is the nearer of strengths 0 and 1 to 1.2e-4, and the acquisition gear is strength 3. Its Kp reaches the model as 0, and the bench stops if the model would be set to a strength whose Kp was not counted. This removes two of the 15 segments.
-2. The deck started counting after 6 ns instead of 16 ns.
-
-The second cut was withdrawn, and run tt5 has the first alone. The following table gives the fitted values of the three runs.
-
-| Fitted value | tt2, no cut | tt3, both cuts | tt5, strength 2 not counted |
-|---|---|---|---|
-| Kp at strength 0 (ppm) | 76.67 | 130.94 | 76.67 |
-| Kp at strength 1 (ppm) | 134.40 | 133.07 | 134.40 |
-| Kp at strength 3 (ppm) | 1219.98 | 1220.96 | 1220.66 |
-| fine presets at 2.0, 3.0 and 4.0 GHz | 34.146, 455.005, 296.924 | 34.208, 454.967, 297.012 | 34.196, 454.953, 297.078 |
-| supply shift (%) | 8.031 | 8.032 | 8.031 |
-| divider delay (ps) | 17.421 | 17.411 | 17.421 |
-| tuning deck (CPU-s) | 844 | 714 | 714 |
-| whole bench's blocks (CPU-s) | 1231 | 1018 | 1052 |
-
-The shorter start left the ring short of its running state in the first segment, so Kp at strength 0 read 71 % high and the 3.996 GHz setting took strength 0 as its hold strength. Without strength 2, the values counted before its segments are the same to the digit, and those after them moved by 0.06 % (Kp at strength 3) and by under 0.16 fine LSB. The cut saves 130 CPU-s of the tuning deck at tt (15 %), and 124 CPU-s at ss_hot (run spur_ss2 against ss3). The blocks still cost about 1050 CPU-s at tt, far over 4 CPU-minutes. A budget of that size needs the ring's counts at a coarser step or a shorter count per strength, and neither was tried.
+The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which about 25 ns are settling: 10 ns from the operating point, 3 ns after the strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. At tt and ss_hot the spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner, and at ff_cold its sweep alone takes 181 CPU-s.
 
 ## 6. Not built
 
-The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4). model.hop_us is not given at any corner: the hops after the supply change land outside the acquisition gear's pull-in, and with the wander the lock detector holds the logic in LOCK, so the hops stop (section 7). After the wander fix the model bench ran through the sign-off tool at tt only (run tt5) and the spur bench at ss_hot only (run spur_ss2). The other corners' figures of the present code come from plain ngspice reruns of the control and sweep decks on the blocks fitted in earlier sign-off runs (sections 3.4 and 3.5).
+The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is given at ss_hot only (section 3.4). The model with a changed Kp, shift or gear was not run.
+
+The Kp windows were sized from the counts of runs base_tt and model_tt at tt alone. At ss_hot and ff_cold only the runs of section 3 were made, so the 2 % of Kp is shown at tt only.
 
 ## 7. Design failures
 
 **Noisy runs never aligned.** The first bench run aimed every transfer run at 0 ps on the fifth edge within 0.01 ps. With the noise sources on, the decisions before that edge change from pass to pass, so each pass moved the start by a few proportional steps and four passes missed by 1.65 ps (tt, run tt1). Noisy runs are now aimed within 5 ps, which the 512 settling periods absorb.
 
-**Pair curve read on a drifting pair.** The first DTC run held the reset codes for two periods and gave 6.5 ps of INL over the 2.0 GHz window for seed 1 at tt (run tt1), where the dtc bench gives 1.74 ps. The operating point is the mismatch-free pair's, so the mirror nodes of the mismatched pair start away from their running level and the delays move by up to 3 ps a period for the first periods (the dtc notes, item 13). The codes rise in time, so the drift read as a bow. The pair now holds its reset codes for ten periods, as the dtc bench does. The same seed's step (1.149 ps) is 25 % below the mismatch-free step, so its 2.0 GHz window reaches x = 38 to 473, and the measured codes were widened to 24 to 488.
+**Pair curve read on a drifting pair.** The first DTC run held the reset codes for two periods and gave 6.5 ps of INL over the 2.0 GHz window for seed 1 at tt (run tt1), where the dtc bench gives 1.74 ps. The operating point is the mismatch-free pair's, so the mirror nodes of the mismatched pair start away from their running level and the delays move by up to 3 ps a period for the first periods (the dtc notes, item 13). The codes rise in time, so the drift read as a bow. The pair held its reset codes for ten periods from then on, and now holds them for five, after which its delay lies within 0.06 ps of its running value (section 2). The same seed's step (1.149 ps) is 25 % below the mismatch-free step, so its 2.0 GHz window reaches x = 38 to 473, and the measured codes were widened to 24 to 488.
 
 **DTC deck aborted at ff_cold.** With the 2.5 ps step the DTC deck stopped with "timestep too small" at a source inverter at 8.7 ns (run ff3), as the dtc notes report for the detector's decisions at ff_cold. The DTC deck now runs at 2 ps at every corner. The step is not neutral: at tt the pair's step read 1.256 ps at 2.5 ps (run tt2) and 1.302 ps at 2 ps (run spur_tt), 3.7 % apart. A branch that started high from its initial conditions also gave one extra ref_dly edge at ss_hot (run ss2), so the edges are now taken period by period after each source edge.
 
-**Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget cannot be met at this step; section 5 gives the cost of each run.
+**Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget could not be met at this step. The bench now counts one hold strength and the gear in one ring deck (section 2), which brought the block runs at tt from 897 to 355 CPU-s (section 5).
 
 **Control run longer than its scenario.** Every wait of the control scenario is bounded, so the first deck ran to the sum of the bounds, 190 us for a 47 us scenario at tt, and the idle tail (reference edges with nothing to do) cost three quarters of its 71 CPU-s (plain ngspice, run dev3). The top now raises done at the end of its scenario, and the deck stops on it (17.6 CPU-s for the same scenario, run dev4).
 
 **Exit status of the bench.** The first control runs through the sign-off tool (tt2 and ss2) stopped the bench with an error when a hop failed, and the tool then read no figure of the bench at all. A fault of the control run now leaves only its own figure unprinted, with the reason on stderr, and the other rows stand.
 
 **Wander that never stepped.** The first control top started its wander timer with a delay of FIRST_RISE − T_ref/2, which is negative, so the timer never ran and the ring kept the first wander value, a constant offset of 84 ppm, for the whole run. The control figures of the sign-off runs tt2, tt3, ss3 and ff1 and of the spur run spur_tt1 were made that way, with no random wander, and are superseded. The timer now starts on the first falling edge after time zero, which holds value k through rising edge k as in section 1.4. With the wander on, the ring's mean frequency over 8 periods has about 0.01 % rms of noise, and the lor drift rose from 0.004 to 0.025 % to 0.036 to 0.067 %.
+
+**Kp counted on a drifting ring.** The earlier bench counted each strength up and then down, 40 periods each, from 16 ns after the operating point. The ring still drifted then by about 2 ppm a ns (19 ppm over the first 10 ns window of run base_tt), which moves a single up-down pair by about 12 ppm, 9 % of Kp at strength 1. The hold strength is now counted up, down and up, which takes out a drift that is linear in time (section 2). In run m2_ss_hot the first strength-1 window began 0.5 ns after the gear was dropped, while the strength plates still settled, and Kp at strength 1 read 279.0 ppm, where the later pair of the same run gives about 247 ppm. The window now starts 3 ns after a strength change.
+
+**Reference as an analog source.** The control deck took about 35 time points and 1.2 ms of CPU a reference period (1158655 points for 32921 periods in run base_tt), although nothing analog changes in it. Each corner of the 250 MHz pulse source was a breakpoint after which ngspice cut its step. The reference is now made inside the control top, and the deck takes about 2.4 time points and 0.35 to 0.43 ms a period.
+
+**Drift gear on in the transfer records.** With the transfer on parterre_control in RUN, the drift gear lowered the integral shift from 7 to 5 for 11 to 34 % of the record at tt, with no drift in the run (run model_tt), as the design review finds in R24. The linearised transfer takes the hold shift, so it does not describe those periods, and the bandwidth and peaking of the records that spent most time in RUN are lower and higher than the earlier Verilog-A figures (1.24 MHz and 3.46 dB at 3.004 GHz against 1.96 MHz and 2.28 dB in run base_tt). The logic is unchanged here.
+
+**Transfer records out of RUN.** The logic stays in LOCK under the plan's wander (the lock detector's balance test, R26) and a loop in RUN can slip back to CLOSE. At tt the 2.0 GHz record spent 80 % of its periods in LOCK, and the 3.996 GHz record left RUN for CLOSE and was fitted over its 3078 periods in LOCK and RUN (run model_tt). The fit takes the longest stretch in LOCK or RUN and needs half of the record, and the share in RUN is printed. In the transfer test on the tt ring (tests/test_model_transfer.py) the cold start entered RUN with the fine code about 45 LSBs (0.6 %) from its lock value after a band change, and slipped back to CLOSE, until the top wrote BAND_STEP to the ring's own band step; this is the band step finding below, and the benches leave BAND_STEP at its reset value.
+
+**Loop in LOCK while its phase wandered.** At ff_cold at 2.0 GHz the hold strength gives 34.9 ppm, a phase step of 0.07 ps a decision against 1.18 ps of wander a period. The logic reached LOCK and stayed there for the whole record, while the loop's excess time wandered over about ±2 ns, several DCO periods, and the error at the detector read 620 ps rms (run model_ff_cold2). The bench reads no bandwidth there. The lock detector did not flag the slips, which goes with the lock detection finding below.
+
+**Sweep stopped at the first word not in RUN.** The spur sweep hops only from RUN, and the logic stayed in LOCK after the hop to k = 4, so run s1_tt recorded 3 of 63 words. A first repair wrote the next word's fraction straight into the frequency register while the logic was in LOCK (plain ngspice run swp2_tt on the typed tt fit of run base_tt). About a third of the words then held the output 250 to 450 ppm off its target, slipping about every 150 periods, while the sequencer stayed in LOCK, and their records read −24 to −7 dBc. The cause was not found, and software does not change the word outside a hop, so that form was dropped. The sweep now resets the logic and starts it cold at a word that it cannot hop to, and records a word only after the loop has stayed in LOCK or RUN for 512 periods. Run spur_tt recorded all 63 words with 23 cold restarts.
 
 The next three failures lie in parterre_control (rtl/), which the model bench does not change. Each stands as found, with its failing case.
 
