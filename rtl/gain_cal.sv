@@ -15,7 +15,7 @@ module gain_cal #(
     input  logic       load,
     input  logic [2:0] load_strength,
     input  logic       early,
-    input  logic [7:0] target,
+    input  logic [7:0] target,           // signed, 1/256 of the correlation
     output logic [2:0] strength,
     output logic       stepped
 );
@@ -24,30 +24,33 @@ module gain_cal #(
     // Agreements of successive decisions over a window
     // ------------------------------------------------------------------------
     // With A agreements in W = 2^WINDOW_LOG pairs the lag-one correlation is
-    // (2A - W)/W. The target and the hysteresis are in units of 1/256 of
-    // it, so the thresholds are W/2 + (target +- hysteresis)·W/512.
+    // (2A - W)/W. The target is signed and, like the hysteresis, in units of
+    // 1/256 of it, so the thresholds are W/2 + (target +- hysteresis)·W/512.
+    // A loop whose detector noise is mostly white leaves its decisions
+    // slightly anti-correlated at the designed gain, so the target is
+    // negative there.
     localparam int WINDOW = 1 << WINDOW_LOG;
 
-    logic [WINDOW_LOG:0]   agreements;
-    logic [WINDOW_LOG:0]   total;
-    logic [WINDOW_LOG:0]   count;
-    logic                  early_last;
-    logic                  primed;
-    logic [WINDOW_LOG+9:0] scaled;
-    logic [WINDOW_LOG+9:0] raise_above;
-    logic [WINDOW_LOG+9:0] lower_below;
-    logic [9:0]            target_high;
-    logic [9:0]            target_low;
+    logic [WINDOW_LOG:0]    agreements;
+    logic [WINDOW_LOG:0]    total;
+    logic [WINDOW_LOG:0]    count;
+    logic                   early_last;
+    logic                   primed;
+    logic [WINDOW_LOG+10:0] scaled;
+    logic [WINDOW_LOG+10:0] raise_above;
+    logic [WINDOW_LOG+10:0] lower_below;
+    logic signed [11:0]     level_high;
+    logic signed [11:0]     level_low;
 
-    assign target_high = {2'd0, target} + {2'd0, HYSTERESIS};
-    assign target_low  = ({2'd0, target} > {2'd0, HYSTERESIS})
-                       ? {2'd0, target} - {2'd0, HYSTERESIS} : 10'd0;
+    // 256 + target +- hysteresis, at least 256 - 128 - 255 > -256, clipped at 0
+    assign level_high = 12'sd256 + 12'(signed'(target)) + 12'(signed'({1'b0, HYSTERESIS}));
+    assign level_low  = 12'sd256 + 12'(signed'(target)) - 12'(signed'({1'b0, HYSTERESIS}));
 
-    // Compare 512·A with 256·W + threshold·W, which needs no division
+    // Compare 512·A with (256 + threshold)·W, which needs no division
     assign total       = agreements + (WINDOW_LOG+1)'(early == early_last);
-    assign scaled      = {total, 9'd0};
-    assign raise_above = ((WINDOW_LOG+10)'(WINDOW) << 8) + ((WINDOW_LOG+10)'(target_high) << WINDOW_LOG);
-    assign lower_below = ((WINDOW_LOG+10)'(WINDOW) << 8) + ((WINDOW_LOG+10)'(target_low) << WINDOW_LOG);
+    assign scaled      = {1'b0, total, 9'd0};
+    assign raise_above = (level_high > 0) ? ((WINDOW_LOG+11)'(level_high) << WINDOW_LOG) : '0;
+    assign lower_below = (level_low  > 0) ? ((WINDOW_LOG+11)'(level_low)  << WINDOW_LOG) : '0;
 
     // ------------------------------------------------------------------------
     // Strength, one code a window

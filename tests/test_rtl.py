@@ -170,11 +170,16 @@ def test_gain_cal_steps(tmp_path):
     # correlation +1 raises the strength one code a window up to 7, -1 lowers it to 0
     assert rows["same"] == ["7", "4"]
     assert rows["alternate"] == ["0", "3"]
-    # target 128/256 with hysteresis 8/256 on windows of 64 pairs
-    assert rows["agree49"] == ["3", "0"]
-    assert rows["agree50"] == ["6", "3"]
-    assert rows["agree47"] == ["3", "0"]
-    assert rows["agree46"] == ["0", "3"]
+    # target 96/256 with hysteresis 8/256 on windows of 64 pairs
+    assert rows["agree45"] == ["3", "0"]
+    assert rows["agree46"] == ["6", "3"]
+    assert rows["agree43"] == ["3", "0"]
+    assert rows["agree42"] == ["0", "3"]
+    # a negative target, -32/256
+    assert rows["negative29"] == ["3", "0"]
+    assert rows["negative30"] == ["6", "3"]
+    assert rows["negative27"] == ["3", "0"]
+    assert rows["negative26"] == ["0", "3"]
     assert rows["frozen"] == ["3", "0", "0"]
     assert rows["restarted"] == ["3", "0"]
 

@@ -14,7 +14,7 @@ module tb_gain_cal;
     logic       load   = 1'b0;
     logic [2:0] load_strength = 3'd3;
     logic       early  = 1'b0;
-    logic [7:0] target = 8'd128;
+    logic [7:0] target = 8'd96;
     logic [2:0] strength;
     logic       stepped;
 
@@ -76,20 +76,27 @@ module tb_gain_cal;
         $display("reset %0d", strength);
 
         // Correlation +1 and -1, saturating at either end
-        pattern("same", 3'd3, 8'd128, 0, 6);
-        pattern("alternate", 3'd3, 8'd128, 64, 6);
+        pattern("same", 3'd3, 8'd96, 0, 6);
+        pattern("alternate", 3'd3, 8'd96, 64, 6);
 
-        // Target 0.5 with hysteresis 8/256: 49 agreements of 64 is exactly
-        // 136/256 and holds, 50 steps up; 47 is exactly 120/256 and holds,
-        // 46 steps down
-        pattern("agree49", 3'd3, 8'd128, 15, 3);
-        pattern("agree50", 3'd3, 8'd128, 14, 3);
-        pattern("agree47", 3'd3, 8'd128, 17, 3);
-        pattern("agree46", 3'd3, 8'd128, 18, 3);
+        // Target 96/256 with hysteresis 8/256: 45 agreements of 64 is
+        // exactly 104/256 and holds, 46 steps up; 43 is exactly 88/256 and
+        // holds, 42 steps down
+        pattern("agree45", 3'd3, 8'd96, 19, 3);
+        pattern("agree46", 3'd3, 8'd96, 18, 3);
+        pattern("agree43", 3'd3, 8'd96, 21, 3);
+        pattern("agree42", 3'd3, 8'd96, 22, 3);
+
+        // Target -32/256, the negative side: 29 agreements is exactly
+        // 232/256 of W/2 and holds, 30 steps up; 27 holds, 26 steps down
+        pattern("negative29", 3'd3, 8'hE0, 35, 3);
+        pattern("negative30", 3'd3, 8'hE0, 34, 3);
+        pattern("negative27", 3'd3, 8'hE0, 37, 3);
+        pattern("negative26", 3'd3, 8'hE0, 38, 3);
 
         // Frozen: no window completes while enable is low, and a drop of
         // enable for one period restarts the window
-        start(3'd3, 8'd128);
+        start(3'd3, 8'd96);
         enable = 1'b0;
         decide(0, 4 * WINDOW);
         $display("frozen %0d %0d %0d", strength, steps, dut.count);

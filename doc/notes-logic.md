@@ -232,7 +232,7 @@ The parameters are listed below. The register defaults are the reset values of t
 | GAIN_MIN, GAIN_MAX | 16 | 6400, 65408 | range of the gain word (50 and 511 codes a DCO period) |
 | PROP_STR | 3 | 3 | hold strength after reset, and of every table setting |
 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT | 4 | 7, 4, 4 | hold, acquisition and drift gear integrator shifts |
-| CAL_TARGET | 8 | 34 | target of the decisions' lag-one correlation, in 1/256 |
+| CAL_TARGET | 8 | 34 | target of the decisions' lag-one correlation, signed, in 1/256 |
 | CAL_ENABLE | 1 | 1 | loop-gain calibration on after reset |
 | CAL_WINDOW_LOG | int | 13 | calibration window of 2^13 = 8192 periods |
 | CAL_HYSTERESIS | 8 | 8 | half width of the calibration's dead band, in 1/256 |
@@ -274,7 +274,7 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x11 | GAIN_NOW (read only) | LMS gain word | | |
 | 0x12 | CODES_NOW (read only) | [14:10] band, [9:0] fine | | |
 | 0x13 | COUNT (read only) | [9:0] count difference | | |
-| 0x14 | CAL | [7:0] target of the lag-one correlation in 1/256, [8] enable | 0 to 0x1FF | CAL_ENABLE, CAL_TARGET |
+| 0x14 | CAL | [7:0] target of the lag-one correlation, signed, in 1/256, [8] enable | 0 to 0x1FF | CAL_ENABLE, CAL_TARGET |
 | 0x15 | TABLE_STRENGTH | hold strength of the setting that TABLE_SLOT addresses | 0 to 7 | PROP_STR |
 | 0x16 | STRENGTH_NOW (read only) | [2:0] hold strength, [3] gear, [4] drift gear | | |
 
