@@ -646,7 +646,8 @@ def compile_loop(run_dir, level, preset, gain, fine_offset=0, acquisition=True, 
     reals = {"T_FAST_PS": t_mid - t_slope * preset["code"],
              "T_SLOW_PS": t_mid + t_slope * (1023 - preset["code"]),
              "START_PS": 100.0}
-    reals.update(loop_model.hold_and_gear(preset["kp_lock"], preset["kp_acq"]))
+    steps = loop_model.hold_and_gear(preset["kp_lock"], preset["kp_acq"])
+    reals.update({"KP%d" % index: value for index, value in enumerate(steps)})
     path = cosim.compile_logic(values, os.path.join(run_dir, tag or "logic_" + level),
                                reals=reals)
     text = open(path).read().replace(cosim.MODEL_NAME, "loop_model_cosim")

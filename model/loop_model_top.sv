@@ -11,8 +11,7 @@ module loop_model_top #(
     parameter bit          DITHER        = 1'b1,
     parameter logic [15:0] DTC_GAIN      = 16'd21376,
     parameter logic [20:0] FCW           = 21'h0FFC00,
-    parameter logic [1:0]  PROP_STR      = 2'd1,
-    parameter logic [1:0]  ACQ_STR       = 2'd3,
+    parameter logic [2:0]  PROP_STR      = 3'd4,
     parameter int          ACQ_PERIODS   = 0,
     parameter logic [3:0]  SHIFT         = 4'd7,
     parameter logic [15:0] PHASE_PRESET  = 16'd0,
@@ -51,7 +50,7 @@ module loop_model_top #(
         .DITHER        (DITHER),
         .DTC_GAIN      (DTC_GAIN),
         .FCW           (FCW),
-        .PROP_STR      ({1'b0, PROP_STR}),
+        .PROP_STR      (PROP_STR),
         .ACQ_PERIODS   (ACQ_PERIODS),
         .SHIFT         (SHIFT),
         .PHASE_PRESET  (PHASE_PRESET)
@@ -69,12 +68,12 @@ module loop_model_top #(
         .mod         (mod)
     );
 
-    // The fitted ring has one fine bank and the first bank's strengths, so
-    // the dither cell is folded into the fine code and the gear into
-    // strength ACQ_STR, as the logic drove them before.
+    // The fitted ring knows two proportional steps, the hold strength's
+    // (KP1) and the gear's (KP3), and one fine bank, so the dither cell is
+    // folded into the fine code.
     assign fine_sum = {1'b0, fine_bank} + {10'd0, fine_dither};
     assign fine     = fine_sum[10] ? 10'd1023 : fine_sum[9:0];
-    assign prop_str = gear ? ACQ_STR : hold_str[1:0];
+    assign prop_str = gear ? 2'd3 : 2'd1;
 
     dco_divider #(
         .T_FAST_PS (T_FAST_PS),

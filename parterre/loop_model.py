@@ -428,14 +428,26 @@ def read_trace(path):
 # ----------------------------------------------------------------------------
 # Lock bench comparison
 # ----------------------------------------------------------------------------
+def hold_and_gear(kp_hold, kp_gear=None):
+    """The model ring's four steps: the hold strength's at index 1, the gear's at 3.
+
+    The model tops drive index 1 whatever the hold code and index 3 while the
+    gear is on; the other two take the hold step. Without a gear the hold
+    step stands at index 3 too.
+    """
+    hold = _positive("kp_hold", kp_hold)
+    gear = hold if kp_gear is None else _positive("kp_gear", kp_gear)
+    return [hold, hold, hold, gear]
+
+
 def lock_run(run_dir, fast_hz, slow_hz, band, fine, kp, dtc_step_s, gain_word, fcw, shift,
-             prop_str, acq_str, acq_periods, start_ps, periods, acq_shift=None,
+             prop_str, acq_periods, start_ps, periods, acq_shift=None,
              phase_preset=0, first_edge=5, detector_delay_ps=20.0, dither=1):
     """The model loop on parterre_logic with the lock bench's presets.
 
     fast_hz and slow_hz are the counted frequencies of the preset band at fine
     0 and 1023, fine the fractional preset that meets the target, kp the
-    proportional step at strengths 0 to 3 (f_up - f_down over the mean), and
+    model ring's four steps (f_up - f_down over the mean, hold_and_gear), and
     dtc_step_s the pair's step a code of x. Returns the detector error in ps
     and the decision (+1 early) of each of periods edges from first_edge on,
     where the error is start_ps. dither = 0 turns off the fine code's
@@ -444,7 +456,7 @@ def lock_run(run_dir, fast_hz, slow_hz, band, fine, kp, dtc_step_s, gain_word, f
     code = int(np.floor(fine))
     presets = {"BAND": int(band), "FINE_PRESET": code,
                "FINE_FRACTION": int(round((fine - code) * 1024)) % 1024,
-               "DITHER": int(dither), "PROP_STR": int(prop_str), "ACQ_STR": int(acq_str),
+               "DITHER": int(dither), "PROP_STR": int(prop_str),
                "ACQ_PERIODS": int(acq_periods), "SHIFT": int(shift),
                "PHASE_PRESET": int(phase_preset), "FCW": int(fcw),
                "DTC_GAIN": int(gain_word)}

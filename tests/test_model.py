@@ -25,7 +25,7 @@ def forced(tmp_path, start_ps, name):
     """The loop held one way by a start error that the periods cannot correct."""
     return loop_model.lock_run(
         str(tmp_path / name), fast_hz=FAST, slow_hz=SLOW, band=5, fine=296.5, kp=KP,
-        dtc_step_s=1.5e-12, gain_word=21333, fcw=INTEGER, shift=10, prop_str=1, acq_str=3,
+        dtc_step_s=1.5e-12, gain_word=21333, fcw=INTEGER, shift=10, prop_str=1, 
         acq_periods=0, start_ps=start_ps, periods=16, dither=0)
 
 
@@ -58,7 +58,7 @@ def test_lock_bench_presets_settle(tmp_path):
     error, decisions = loop_model.lock_run(
         str(tmp_path / "lock"), fast_hz=FAST, slow_hz=SLOW, band=5, fine=296.533, kp=KP,
         dtc_step_s=1.5047e-12, gain_word=21288, fcw=(15 << 16) | 64512, shift=7, prop_str=1,
-        acq_str=3, acq_periods=28, start_ps=30.0, periods=59, phase_preset=32768)
+        acq_periods=28, start_ps=30.0, periods=59, phase_preset=32768)
     assert error.size == 59 and decisions.size == 59
     assert error[0] == pytest.approx(30.0, abs=0.02)
     assert np.max(np.abs(error[-40:])) < 5.0
@@ -72,7 +72,7 @@ def test_swapped_step_reverses(tmp_path):
     swapped = [-value for value in KP]
     error, decisions = loop_model.lock_run(
         str(tmp_path / "swapped"), fast_hz=FAST, slow_hz=SLOW, band=5, fine=296.5, kp=swapped,
-        dtc_step_s=1.5e-12, gain_word=21333, fcw=INTEGER, shift=10, prop_str=1, acq_str=3,
+        dtc_step_s=1.5e-12, gain_word=21333, fcw=INTEGER, shift=10, prop_str=1, 
         acq_periods=0, start_ps=10.0, periods=16, dither=0)
     assert "kp1=-0.0001276" in open(str(tmp_path / "swapped" / "lock.sp")).read()
     assert np.all(decisions == -1)
