@@ -2,28 +2,47 @@
 
 ## 1. Design
 
-The DCO is a three-stage ring of identical dco_stage cells (spice/dco.sp). Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring), and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the proportional loads. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode.
+The DCO is a three-stage ring of identical dco_stage cells (spice/dco.sp). Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring) through the node vr, and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the dither cell. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode.
 
-The band bank is binary in capacitor value (125 fF to 2.0 pF), and its switch fins scale with the capacitor so that Ron·C stays near 4 ps. The switches use l = 20 nm, which halves the fins needed for a given on-resistance. The plate of every fine and proportional capacitor carries its own 0.15 fF wire load, which is comparable to the smallest capacitors, so an open switch removes only part of such a capacitor. Those capacitors are sized for the step they give (C²/(C + C_plate)) rather than for their value, which keeps the fine bank binary in effective capacitance at the nominal wire load.
+The band bank is binary in capacitor value (125 fF to 2.0 pF), and its switch fins scale with the capacitor so that Ron·C stays near 4 ps. The switches use l = 20 nm, which halves the fins needed for a given on-resistance. The plate of every fine capacitor carries its own 0.15 fF wire load, which is comparable to the smallest capacitors, so an open switch removes only part of such a capacitor. Those capacitors are sized for the step they give (C²/(C + C_plate)) rather than for their value, which keeps the fine bank binary in effective capacitance at the nominal wire load.
 
-### 1.1 Proportional loads
+### 1.1 Proportional path
 
-prop_up closes a 0.185 fF load and prop_dn a 1.00 fF load, so both switches move on every decision and their gate kicks partly cancel. Each strength bit has a pair of equal stacked loads, one on each side of the decision. The down-side load sits behind a select switch on the strength bit and the decision switch on prop_dn. The up-side load sits behind a select switch on the bit's complement, made by a small inverter inside the stage, and the decision switch on prop_up. A strength bit at 1 therefore adds its load to the down state and removes its twin from the up state. The step grows by twice the load's effective capacitance, and the mean of the two states does not move, because every open and closed configuration of the two stacks appears once at either value of the bit.
+The proportional step is made in the header rather than in the load. Small pmos legs from vdd to vr, in parallel with the header, are switched by the decision. A leg lowers the pull-up resistance of the stage by a fixed fraction, and every rising edge's delay is that resistance times the node capacitance, so the relative period change does not depend on the band's capacitance. A 16-fin leg at l = 40 nm in every stage gave 1488, 1490 and 1493 ppm in the bands that hold 4.0, 3.0 and 2.04 GHz at tt, 1509 ppm at ss_hot and 1452 to 1472 ppm at ff_cold (plain ngspice runs e1 and e2, section 6). The fixed capacitive pair that it replaces gave a step that fell as one over the band's capacitance.
 
-With D the net pair step and S0, S1 the effective steps of the two stacked loads, the step at strength (b1, b0) is D − S0 − S1 + 2·(b0·S0 + b1·S1). The steps are unequal by design: strength 1 is the hold setting near 0.5 ps a reference period, strength 0 sits a little below it for the fastest bands, and strengths 2 and 3 are the acquisition gear. Each strength plate bleeds to vdd through 500 kΩ, so a plate that a strength change leaves open settles within about eight ring periods.
+Only the first stage takes the proportional controls. spice/dco.sp ties prop_up low, prop_dn high and prop_str2 to gear high in stages 2 and 3, which holds every leg there off. One fin of leg then moves the ring by about 31 ppm, a third of its effect in all three stages, which is what makes the smallest strength step possible with whole fins.
 
-The following table lists the proportional loads of one stage.
+A leg conducts in the up state because its decision device is gated by prop_dn, so prop_up high remains the fast state. The acquisition gear is the one exception: its leg (N61, 36 fins) is gated by a NAND of gear and prop_up, which holds the gate high in both decision states while the gear is off. An idle leg with a select device off and a decision device still switching leaks a decision-dependent current, which in the first trial added about 50 ppm to the weakest hold step (section 6).
 
-| Load | Capacitor | Switches (fins, l = 20 nm) | Closed when |
+Every leg has a twin that keeps the mean of the up and down frequencies fixed. A twin is a copy of its leg at exactly half the fins, with the same lengths, held on while the leg's condition is false. Because every current and charge of a FinFET scales with its fin count, a twin in the static state matches its leg averaged over the two decision states, whatever the lengths. This matters because long devices on vr also act as decoupling capacitors through their inverted channels (section 6). Twins of unequal geometry held the mean at one band and corner only.
+
+### 1.2 Hold strength and gear
+
+The 3-bit hold strength prop_str2..prop_str0 gives eight hold levels in steps of about 1.25. The step is built as a product, so that a binary code gives a geometric ladder:
+
+    Kp = K_base + w0·b0 + w1·b1 + b2·(w2 + w02·b0 + w12·b1)
+
+Bits 0 and 1 have their own legs. Bit 2 closes a group switch (N45, 64 fins, over twenty times the legs behind it, so that it compresses them little), and behind it sit the bit 2 leg and the legs of the two products, each with its own select on bit 0 or bit 1. Bit 2's twin is the whole group at half the fins with every leg on (N55 to N60), held on while bit 2 is 0. The products also need twins while bit 2 is 1 and bit 0 or bit 1 is 0, and these hang from the group switch (N51 to N54). The complements of the three bits come from minimum inverters inside the stage.
+
+The following table gives the legs of the first stage and their designed share of Kp at tt in the 4 GHz band (plain ngspice run v6c).
+
+| Term | Leg (fins, l) | Twin (fins, l) | Kp (ppm) |
 |---|---|---|---|
-| up pair (C40) | 0.185 fF | 1 | prop_up |
-| down pair (C41) | 1.00 fF | 3 | prop_dn |
-| bit 0, down (C42) | 0.081 fF | 1 + 1 | prop_str0 and prop_dn |
-| bit 1, down (C43) | 0.80 fF | 3 + 3 | prop_str1 and prop_dn |
-| bit 0, up (C44) | 0.081 fF | 1 + 1 | not prop_str0 and prop_up |
-| bit 1, up (C45) | 0.80 fF | 3 + 3 | not prop_str1 and prop_up |
+| base | N36 (2, 50 nm) on prop_dn | none | 61 |
+| bit 0 | N37 (2, 300 nm) and N38 (2, 40 nm) | N39 and N40 (1 each) | 13 |
+| bit 1 | N41 (2, 20 nm) and N42 (2, 40 nm) | N43 and N44 (1 each) | 36 |
+| bit 2 | N45 (64, 20 nm) and N46 (4, 70 nm) | N55 and N56 (32 and 2) | 83 |
+| bits 0 and 2 | N47 (2, 70 nm) and N48 (2, 40 nm) behind N45 | N51 and N52, N57 and N58 | 24 |
+| bits 1 and 2 | N49 (4, 70 nm) and N50 (4, 40 nm) behind N45 | N53 and N54, N59 and N60 | 44 |
+| gear | N61 (36, 40 nm) on the NAND of gear and prop_up | N62 (18, 40 nm) | about 1100 |
 
-### 1.2 Fine code drivers
+The gear leg is added on top of the hold strength, and the bench counts it on hold code 0, its weakest case. A run of decisions one way moves the phase by Kp·T_ref/2, so the gear must give at least 750 ppm for 1.5 ps a reference period.
+
+### 1.3 Dither cell
+
+The dither cell (C30, N25, R30) is a copy of the fine0 cell, one fine LSB of its own beside the binary bank, switched by fine_dither. The delta-sigma dither of the fine code therefore toggles one unit cell and never crosses a carry of the binary bank, which keeps fine9..fine0. Its driver must match the fine0 driver (an INVxp33 with an INVxp67 as balance load), as the dco testbench has it.
+
+### 1.4 Fine code drivers
 
 The fine bits are driven by spice/fine_drivers.sp, whose inputs are the complements of the bits. Each bit has one kit inverter sized to the gates it drives (the bit's switch in all three stages), so that every bit crosses mid-rail within a few picoseconds of the others and a major carry does not pass through a wrong code. The four lightest bits would still land about 3 ps early, so each also drives the input of one small kit inverter as a balance load. Every output carries its wire load. The loop (spice/logic_io.sp) and the dco testbench use the same subcircuit.
 
@@ -38,13 +57,13 @@ The following table lists the driver of each bit.
 | fine5 | 24 | INVxp67 | |
 | fine4 | 9 | INVxp33 | |
 | fine3 | 6 | INVxp33 | INVxp33 |
-| fine2 .. fine0 | 3 | INVxp33 | INVxp67 |
+| fine2 .. fine0, fine_dither | 3 | INVxp33 | INVxp67 |
 
-### 1.3 Buffer and ports
+### 1.5 Buffer and ports
 
 The buffer (dco_buf) is a 6-fin inverter on the ring node followed by two 12-fin inverters, one for to_mmd and one for to_switch, all at l = 40 nm.
 
-The following table lists the ports of dco_stage in netlist order.
+The following table lists the ports of dco_stage in netlist order. The dco subcircuit has the same ports without in and out, in the order vdd vss vbp_ring band4..band0 fine9..fine0 fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear en dco_clk.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -54,24 +73,77 @@ The following table lists the ports of dco_stage in netlist order.
 | in | in | ring input |
 | band4 .. band0 | in | band code, 1 adds capacitance |
 | fine9 .. fine0 | in | fine code, 1 adds capacitance |
-| prop_up | in | 1 adds the up pair load and the up loads of the strength bits at 0 |
-| prop_dn | in | 1 adds the down pair load and the down loads of the strength bits at 1 |
-| prop_str1, prop_str0 | in | proportional strength, 0 is the weakest |
+| fine_dither | in | 1 adds one fine LSB beside the binary bank |
+| prop_up | in | 1 is the fast state (the gear leg's NAND) |
+| prop_dn | in | 0 turns on the hold legs, so prop_dn low is the fast state |
+| prop_str2 .. prop_str0 | in | hold strength, 0 is the weakest and 7 the strongest |
+| gear | in | 1 adds the acquisition gear's leg to the hold strength |
 | out | out | ring output |
+
+prop_up and prop_dn must be complementary in every state. A state with both low or both high leaves the hold legs and the gear leg in disagreement, and the ring runs between the two held frequencies.
 
 ## 2. Testbench
 
-The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
+The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers, the dither bit through its own INVxp33 and balance load). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
 
-The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle.
+The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). Eight windows then hold prop_up and prop_dn at each strength, in the order up and down at 0, down and up at 1, up and down at 2, down and up at 3. Each window settles for eight periods and counts at least 41 rising edges. Kp at each strength is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each strength is printed as counted and with that drift taken out linearly.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 41 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
-Kp is counted at every strength in the 4 GHz band only. The band table prints Kp for every band and strength scaled from those counts by frequency, because the proportional loads are fixed capacitors, and the bench log says so. Counts in the 2.0 GHz and 3.0 GHz bands do not fit the bench's CPU budget (section 5).
+The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands.
 
-The carry case follows in the same transient. The driver inputs step the code through 511, 512, 511, 255, 256 and 255, 16 periods apart, each on a 10 ps edge. For each of the four judged crossings a line is fitted to the edge times over the last 55 % of the segment before it and one over the last 55 % of the segment after it. Their difference in cycles at the input edge, times the new period, is the phase step (positive when the edges after the crossing come late). The delay of every moving bit to mid-rail is also printed, and their spread is the landing skew.
+fine_lsb_steps is the fine LSB over Kp at the hold code nearest 1.2e-4, greatest over the bands in use (those whose fine range reaches into 2.0 to 3.996 GHz). Each band takes the Kp counted in the nearer of the two counted bands, in frequency. Bands above the 4 GHz band are not used by the loop, and with a Kp that no longer follows the band their LSB in steps grows with their frequency.
+
+The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 16 periods apart, each on a 10 ps edge. For each of the four judged crossings a line is fitted to the edge times over the last 55 % of the segment before it and one over the last 55 % of the segment after it. Their difference in cycles at the input edge, times the new period, is the phase step (positive when the edges after the crossing come late). The delay of every moving bit to mid-rail is also printed, and their spread is the landing skew.
 
 ## 3. Results
+
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_new_tt, dco_new_ss_hot and dco_new_ff_cold).
+
+The following table gives the figures at each corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| fmax_ghz (band 0, fine 0) | 8.362 | 5.294 | 12.99 | 4.0 or more |
+| fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
+| overlap_pct, least over adjacent bands | 25.58 | 25.26 | 26.08 | 15 or more |
+| fine_lsb_steps, bands in use | 0.94 | 1.53 | 0.53 | 2 or less |
+| 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 436 | |
+| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 550 | |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.3, 52.5 | 70.5, 59.7 | 55.0, 44.4 | |
+| Kp at code 4 (ppm) | 145.1, 143.1 | 145.8, 141.1 | 149.1, 154.2 | |
+| Kp at code 7 (ppm) | 263.3, 260.3 | 261.0, 260.0 | 268.1, 271.4 | |
+| Kp with the gear on code 0 (ppm) | 1170.5, 1161.4 | 1192.0, 1191.1 | 1150.7, 1149.7 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.015 | 1.034 | 1.034 | |
+| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.30 | 1.5 or more |
+| mean_shift_ppm, drift removed | 1.98 | 4.57 | 10.34 | 5 or less |
+| the same as counted (ppm) | 2.20 | 5.11 | 5.39 | |
+| drift, repeated window against the first (ppm) | -0.43 | -2.08 | +9.55 | |
+| phase step 511 to 512, 512 to 511 (ps) | -2.36, -2.31 | -5.72, -5.81 | -0.77, -0.91 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | -0.95, -0.78 | -2.30, -2.54 | -0.35, -0.20 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.8 | 4.0 | 4.1 | 5 or less |
+| ring power in the 4 GHz band (mW) | 7.37 | 4.36 | 12.72 | |
+| analysis_cpu_s | 847 | 869 | 872 | |
+
+Kp at code 4 lies between 141.1 and 154.2 ppm over both bands and all three corners (1.09:1), at code 7 between 260.0 and 271.4 ppm and with the gear between 1150 and 1192 ppm. Within each corner the two bands lie within 1.7 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.4 to 70.5 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.30 ps a reference period or more in both counted bands at every corner.
+
+The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (ppm) | 61.2 | 73.9 | 97.6 | 120.5 | 144.1 | 180.4 | 224.1 | 261.6 |
+| step over the code below | | 1.21 | 1.32 | 1.23 | 1.20 | 1.25 | 1.24 | 1.17 |
+| mean against code 0 (ppm) | 0 | +2.2 | +2.0 | -2.2 | -0.6 | -0.2 | -1.7 | -1.2 |
+
+The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
+
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot, and misses at ff_cold (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). The carry rework is not part of this change.
+
+The bench exceeds its CPU by about 75 % (section 5).
+
+### 3.1 Previous cell
+
+The figures below were measured on the previous cell, with the capacitive proportional pair and a 2-bit strength, and are kept for the failures of section 6 that refer to them.
 
 Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs r2_tt, r2_ss_hot and r1_ff_cold).
 
@@ -122,7 +194,7 @@ The phase step at the fine carries is not met at any corner. Section 6 gives its
 
 With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the corner nearest a range limit, the present bench gave fmin_ghz = 1.853, fmax_ghz = 12.93, overlap_pct = 25.5, fine_lsb_steps = 1.68, a gear of 1.53 ps, a carry step of 0.64 ps and a landing skew of 4.5 ps (run r1_ff_w2). Its strength spread read 5.15 ppm with the drift removed (5.85 ppm as counted, drift +10.9 ppm), which misses the 5 ppm limit (section 6).
 
-### 3.1 Stronger acquisition gear
+#### Stronger acquisition gear
 
 The table above was measured before the strength-1 loads and the down pair were enlarged (section 6, last item). The same bench on the present cell (runs dco2_tt, dco2_ss_hot and dco2_ff_cold, `signoff sim` of the schematic) gives the following figures.
 
@@ -139,26 +211,41 @@ The table above was measured before the strength-1 loads and the down pair were 
 
 ## 4. Supply sensitivity
 
-At tt, band 5 (the 4 GHz band at 0.70 V) runs at 4.167 GHz with fine code 0 and at 3.623 GHz with code 1023 (run r2_tt). The band table of the same bench at 0.665 V (run r1_tt_v665, `--at vdd=0.665`) puts it 8.29 % and 8.33 % lower, and at 0.735 V (run r1_tt_v735) 8.00 % and 8.04 % higher. The ring therefore moves by 1.6 % for each percent of supply with the present plate bleeds, as it did with the slower ones, and a 5 % supply step moves it by about 0.6 of the band's fine range (13.9 %). At 0.665 V the 4 GHz band is band 4. The bias cell sets the header gate at 0 V, so nothing in the ring rejects the supply.
+At tt, band 5 (the 4 GHz band at 0.70 V) ran at 4.167 GHz with fine code 0 and at 3.623 GHz with code 1023 in run r2_tt of the previous cell, whose band and fine banks and header are those of the present one. The band table of the same bench at 0.665 V (run r1_tt_v665, `--at vdd=0.665`) put it 8.29 % and 8.33 % lower, and at 0.735 V (run r1_tt_v735) 8.00 % and 8.04 % higher. The ring therefore moves by 1.6 % for each percent of supply, and a 5 % supply step moves it by about 0.6 of the band's fine range (13.9 %). At 0.665 V the 4 GHz band is band 4. The bias cell sets the header gate at 0 V, so nothing in the ring rejects the supply. These runs were not repeated with the header legs, which add at most 0.4 % to the first stage's header (code 7 with the twins on).
 
 ## 5. Simulation cost
 
-The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), with about eight simulations sharing the eight cores as in the sign-off run. The figures move with the load on the machine. The same deck at tt took 435 s in run r1_tt, and on an idle machine a time point at tt costs 3.2 ms against 4.9 ms here.
+The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), with about eight simulations sharing the eight cores. The figures move with the load on the machine.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band table, 32 operating points (s) | 161 | 166 | 166 |
-| 4 GHz band run, 152 ns at 2.5 ps (s) | 340 | 323 | 328 |
-| whole bench (s) | 500 | 489 | 493 |
-| run | r2_tt | r2_ss_hot | r1_ff_cold |
+| band table, 32 operating points (s) | 226 | 273 | 213 |
+| 4 GHz band run, 143 ns at 2.5 ps (s) | 361 | 353 | 395 |
+| 2.0 GHz band run, 225 ns at 5 ps (s) | 261 | 243 | 264 |
+| whole bench (s) | 847 | 869 | 872 |
+| run | dco_new_tt | dco_new_ss_hot | dco_new_ff_cold |
 
-The bench misses the plan's 240 CPU-s a corner by about a factor of two, and no arrangement of the present rows meets it. The cost of a time point is set by the 199 BSIM-CMG instances of the deck (102 in the ring, 50 in the fine drivers), at about three Newton iterations a point. Kp alone needs eight held states of at least 41 edges, each after eight periods of settling, which is about 100 ns of the 4 GHz band at 2.5 ps, about 40 000 time points and 190 CPU-s at tt. The carry case adds 25 ns, and the band table needs 32 operating points (about 1 s each, through dynamic gmin stepping) and about nine periods of each band.
-
-The present bench counts one period of each fine state in the band table where it counted two, which took the table from 204 s to 138 s at tt (plain ngspice run base_tt of the earlier bench against r1_tt, under a similar load), with every band's LSB within 0.1 ppm. Three other levers were tried and dropped. A band table that ran eight bands at a time in one transient, in Gray-code order, was 2.3 times cheaper, but the frequencies read after a band or fine change that opened plates were up to 2000 ppm off the op-started counts (plain ngspice run chain_tt1), because an opened plate starts at 0 V and takes several nanoseconds to reach its running level. A table with the default trtol of 7 and a largest step of a fiftieth of the period took twice the time points of the loop's options in band 20 (plain ngspice), because its truncation control rejected nearly a third of its steps. Node sets on the ring, supply and bias nodes did not spare the operating point its gmin stepping.
-
-Counts in the 3.0 GHz and 2.0 GHz bands at every strength, each like the 4 GHz count without the carry case, took 394 s and 482 s at tt (68 000 and 102 000 time points, runs kp3g and kp2g). The bench therefore counts Kp at every strength in the 4 GHz band only and scales it to the other bands by frequency (section 3).
+The bench takes about 75 % more than the 435 to 500 s of the previous cell (runs r2_tt, r2_ss_hot and r1_ff_cold), against the plan's 240 s. Two causes share it. The 2.0 GHz band's eight windows add 225 ns of simulated time, and the deck holds 271 BSIM-CMG instances against 199, because every stage carries the 37 devices of the proportional path, where the 14 of the capacitive pair were, although only the first stage uses them. A band table that took 5.0 s a band now takes 6.7 to 8.5 s. The 4 GHz band run was shortened from 152 to 143 ns by settling each window for four periods instead of eight, which the plates of the old strength loads needed.
 
 ## 6. Design failures
+
+The following failures were met in the redesign of the proportional path. Every run named here is a plain ngspice run of a scratch deck at one corner: the stage netlist with trial legs, three stages, ideal code levels, the loop's options and a 2.5 ps step, counting 40 periods a state after 60 periods of settling.
+
+**Kp of the capacitive pair followed the band.** The fixed proportional loads gave 36 to 252 ppm at strength 1 over the bands in use (7:1), because a fixed capacitor is a smaller share of a slower band's load. A 16-fin pmos leg at l = 40 nm from vdd to vr, switched by prop_dn, gave 1488, 1490 and 1493 ppm in bands 5, 8 and 14 at tt (runs e1_b5, e1_b8, e1_b14, 4.00, 2.99 and 2.04 GHz), 1509 ppm in band 1 at ss_hot and 1452 and 1472 ppm in bands 12 and 29 at ff_cold (runs e2_ss_b1, e2_ff_b12, e2_ff_b29). The header legs replaced the capacitive pair.
+
+**Resistor legs followed the band.** A 1-fin switch in series with a 100 kΩ resistor gave 5.1 ppm in band 5 and 7.1 ppm in band 14 at tt, and 8.2 and 10.5 ppm in bands 1 and 8 at ss_hot (runs r_tt5_100k to r_ss8_100k). A resistor's current follows the header drop linearly, while the header follows it as a transistor, so the share of the pull-up current changes with the edge rate. Every leg is a pmos like the header.
+
+**Long devices on vr act as decoupling capacitors.** One fin of leg at l = 40 nm gives about 93 ppm when all three stages carry it, and longer legs fell only to 15.6 ppm at 600 nm (runs e4_s20n to e4_s600n). Three 600 nm devices in series, with the middle one held off, still moved the ring by 17 ppm when the gates of the outer two were switched, and a single 2 µm device by 19 ppm (runs t3off and t2u). The inverted channel of a long device hangs its gate capacitance on vr, which steadies the header drop during the rising edge. Twins sized from conduction alone therefore moved the mean by up to 67 ppm over the codes (run v1), and twins trimmed to within 4 ppm at tt in the 4 GHz band moved it by up to 20 ppm at ss_hot, 22 ppm at ff_cold and 12 ppm in the 2.0 GHz band at tt (runs v5g and c_tt14 to c_ff29). Every twin is now an exact half-fin copy of its leg, which scales conduction and capacitance alike.
+
+**Idle legs leaked through the decision.** With the gear's select device off, its 22-fin decision device still switched the leakage of the select, and the weakest hold level read 108 ppm against 56 ppm designed (run v1). The gear leg is now driven by a NAND of gear and prop_up, so its gate stays high in both decision states while the gear is off.
+
+**Half-fin twins too large for the smallest step.** With legs in all three stages the smallest leg that can be halved in whole fins gave about 31 ppm, against the 14 ppm of the first strength step. The legs moved into the first stage only, where one fin gives a third as much.
+
+**Equal legs on both sides of the decision.** A trial with an up leg and an equal down leg for each term (run v4) held the mean of bit 2 within 1.1 ppm, but the product legs behind bit 2 moved the mean with bits 0 and 1 by 18 and 15 ppm, and code 4 gave less Kp than code 3 (127.7 against 148.6 ppm). The twins of section 1.1 replaced it.
+
+**Twin of the bit 2 group followed bits 0 and 1.** The first half-fin twin of the bit 2 group kept the selects of bits 0 and 1, which moved the mean by 10.5 and 19.1 ppm with those bits (run v6a). While bit 2 is 0 its twin must stand for the whole group, so every leg of the twin group is held on, and the products get twins of their own behind the group switch for bit 2 at 1 with bit 0 or 1 at 0 (run v6b). The 12-fin group switch then compressed the legs behind it by different amounts in the two cases and left 7.2 ppm, and a 64-fin switch brought every code within 2.2 ppm of code 0 (run v6c).
+
+The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 
 **Lowest frequency above 2.0 GHz at ff_cold.** With the bias cell in place of the resistive bias, vbp_ring sits at 0 V instead of 0.20 V, the headers drop less, and the ring runs about 10 % faster in its slowest band. The first bench run through the sign-off tool at ff_cold gave fmin_ghz = 2.048 and missed its limit; tt and ss_hot kept their margins (fmin 1.151 and 0.664 GHz, fmax 8.30 and 5.21 GHz). The band capacitors were scaled by 1.12 and the fine capacitors to 1.12 times their effective step, with their switches scaled alike, so the overlap stays and the fine LSB in proportional steps grows by 12 %. The rescaled ring, through `signoff sim` with the bias cell, gives the figures in the following table.
 
