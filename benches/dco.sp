@@ -15,7 +15,8 @@ parterre ring DCO band table, proportional steps and fine carries
 * gear on code 0) and decision:
 *   0 code 0 up   1 code 0 dn   2 code 4 dn   3 code 4 up   4 code 7 up
 *   5 code 7 dn   6 gear dn     7 gear up     8 code 0 up (repeat of 0)
-* The fine code is code0 until tf1, then code1 to code6 at tf1 to tf6.
+* The fine code is code0 until tf1, then code1 to code6 at tf1 to tf6. The
+* gear is also on from tg0 to tg1, inside the settling before tw0.
 .param band   = 0
 .param tstart = 1n
 .param twin   = 1
@@ -33,6 +34,8 @@ parterre ring DCO band table, proportional steps and fine carries
 .param tf4    = 4
 .param tf5    = 5
 .param tf6    = 6
+.param tg0    = 0.1
+.param tg1    = 0.2
 
 .param tw1 = 'tstart + 1*twin'
 .param tw2 = 'tstart + 2*twin'
@@ -75,7 +78,8 @@ vdn_b   dn_b   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0 {tw3} 0 {tw3+tedge} {vdd}
 vstr2_b str2_b 0 pwl(0 {vdd} {tw2} {vdd} {tw2+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
 vstr1_b str1_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
 vstr0_b str0_b 0 pwl(0 {vdd} {tw4} {vdd} {tw4+tedge} 0 {tw6} 0 {tw6+tedge} {vdd})
-vgear_b gear_b 0 pwl(0 {vdd} {tw6} {vdd} {tw6+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
+vgear_b gear_b 0 pwl(0 {vdd} {tg0} {vdd} {tg0+tedge} 0 {tg1} 0 {tg1+tedge} {vdd}
++ {tw6} {vdd} {tw6+tedge} 0 {tw8} 0 {tw8+tedge} {vdd})
 vdither_b dither_b 0 {vdd}
 
 .subckt fine_code bit vss w=1
@@ -256,8 +260,12 @@ end
 * Fine code preset for 3.996 GHz, with the loop's options and step. The
 * open plates start a few mV off their running level and settle with the
 * bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 48
-* periods are not counted. The proportional legs have no plates, so each
-* window settles for four periods and then counts at least 41 rising edges.
+* periods are not counted. At ff_cold the first proportional change moves the
+* ring for good (about 10 ppm in the mean and 20 ppm in Kp at code 0), so the
+* gear is switched on and off once during those periods, as the loop's
+* acquisition does before it holds. The proportional legs have no plates, so
+* each window settles for four periods and then counts at least 41 rising
+* edges.
 * The last window repeats the first state for a shorter count, so its
 * difference shows what drift is left. The carry case then steps the code
 * through 511, 512, 511, 255, 256 and 255, 16 periods apart.
@@ -273,6 +281,8 @@ if $pick >= 0
   let tp = 1 / target * 1.05
   let tst = (12 + nwarm) * tp
   let twin = (nwset + nwin) * tp
+  let tg0 = 12 * tp
+  let tg1 = 28 * tp
   let tc = 16 * tp
   let tf1 = tst + 8 * twin + nwset * tp + tc
   let tf2 = tf1 + tc
@@ -297,6 +307,8 @@ if $pick >= 0
   alterparam tf4 = $&tf4
   alterparam tf5 = $&tf5
   alterparam tf6 = $&tf6
+  alterparam tg0 = $&tg0
+  alterparam tg1 = $&tg1
   reset
   save dco_clk vdd vdd#branch fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
   tran 2.5p $&tstop 0 2.5p
@@ -364,16 +376,19 @@ end
 * Proportional windows in the 2.0 GHz band
 * ----------------------------------------------------------------------------
 * The same eight windows as in the 4 GHz band, without the repeat and the
-* carries. The largest step is a hundredth of the period, as in the 4 GHz
-* band, because a 2.5 ps step here would double the bench's CPU.
+* carries, after the same settling time and gear pulse. The largest step is
+* a hundredth of the period, as in the 4 GHz band, because a 2.5 ps step here
+* would double the bench's CPU.
 if $pick2 >= 0
   echo band2ghz $pick2 >> dco_schedule.txt
   let preset = 1023 * (1 / target2 - 1 / $pick2f0) / (1 / $pick2f1 - 1 / $pick2f0)
   let preset = floor(preset + 0.5)
   echo preset2 $&preset >> dco_schedule.txt
   let tp = 1 / target2 * 1.05
-  let tst = (12 + nwarm) * tp
+  let tst = (12 + nwarm / 2) * tp
   let twin = (nwset + nwin) * tp
+  let tg0 = 6 * tp
+  let tg1 = 14 * tp
   let tstop = tst + 8 * twin
   let tstep = 1 / target2 / 100
   alterparam band = $pick2
@@ -386,6 +401,8 @@ if $pick2 >= 0
   alterparam code4 = $&preset
   alterparam code5 = $&preset
   alterparam code6 = $&preset
+  alterparam tg0 = $&tg0
+  alterparam tg1 = $&tg1
   reset
   save dco_clk
   tran $&tstep $&tstop 0 $&tstep
