@@ -352,6 +352,7 @@ C {lab_pin.sym} 20 2020 0 1 {name=l220 lab=s0n}
 C {lab_pin.sym} -20 2050 0 0 {name=l221 lab=prop_str0}
 C {lab_pin.sym} 20 2080 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 20 2050 0 1 {name=l223 lab=vss}
+T {static, minimum fins} 60 2040 0 0 0.2 0.2 {}
 C {capa.sym} 300 1980 0 0 {name=C31 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 300 1950 0 0 {name=l224 lab=s0n}
 C {lab_pin.sym} 300 2010 0 0 {name=l225 lab=vss}
@@ -360,11 +361,13 @@ C {lab_pin.sym} 520 1930 0 1 {name=l226 lab=s1n}
 C {lab_pin.sym} 480 1900 0 0 {name=l227 lab=prop_str1}
 C {lab_pin.sym} 520 1870 0 1 {name=l228 lab=vdd}
 C {lab_pin.sym} 520 1900 0 1 {name=l229 lab=vdd}
+T {static, minimum fins} 560 1890 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 500 2050 0 0 {name=N29 model=nmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 520 2020 0 1 {name=l230 lab=s1n}
 C {lab_pin.sym} 480 2050 0 0 {name=l231 lab=prop_str1}
 C {lab_pin.sym} 520 2080 0 1 {name=l232 lab=vss}
 C {lab_pin.sym} 520 2050 0 1 {name=l233 lab=vss}
+T {static, minimum fins} 560 2040 0 0 0.2 0.2 {}
 C {capa.sym} 800 1980 0 0 {name=C32 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 800 1950 0 0 {name=l234 lab=s1n}
 C {lab_pin.sym} 800 2010 0 0 {name=l235 lab=vss}
@@ -373,11 +376,13 @@ C {lab_pin.sym} 1020 1930 0 1 {name=l236 lab=s2n}
 C {lab_pin.sym} 980 1900 0 0 {name=l237 lab=prop_str2}
 C {lab_pin.sym} 1020 1870 0 1 {name=l238 lab=vdd}
 C {lab_pin.sym} 1020 1900 0 1 {name=l239 lab=vdd}
+T {static, minimum fins} 1060 1890 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1000 2050 0 0 {name=N31 model=nmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 1020 2020 0 1 {name=l240 lab=s2n}
 C {lab_pin.sym} 980 2050 0 0 {name=l241 lab=prop_str2}
 C {lab_pin.sym} 1020 2080 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 1020 2050 0 1 {name=l243 lab=vss}
+T {static, minimum fins} 1060 2040 0 0 0.2 0.2 {}
 C {capa.sym} 1300 1980 0 0 {name=C33 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 1300 1950 0 0 {name=l244 lab=s2n}
 C {lab_pin.sym} 1300 2010 0 0 {name=l245 lab=vss}
@@ -392,6 +397,7 @@ C {lab_pin.sym} 1770 1930 0 1 {name=l250 lab=gq}
 C {lab_pin.sym} 1730 1900 0 0 {name=l251 lab=prop_up}
 C {lab_pin.sym} 1770 1870 0 1 {name=l252 lab=vdd}
 C {lab_pin.sym} 1770 1900 0 1 {name=l253 lab=vdd}
+T {as N32} 1810 1890 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1500 2050 0 0 {name=N34 model=nmos_lvt nfin=4 l=40n}
 C {lab_pin.sym} 1520 2020 0 1 {name=l254 lab=gq}
 C {lab_pin.sym} 1480 2050 0 0 {name=l255 lab=gear}
@@ -403,6 +409,7 @@ C {lab_pin.sym} 1520 2170 0 1 {name=l258 lab=gm}
 C {lab_pin.sym} 1480 2200 0 0 {name=l259 lab=prop_up}
 C {lab_pin.sym} 1520 2230 0 1 {name=l260 lab=vss}
 C {lab_pin.sym} 1520 2200 0 1 {name=l261 lab=vss}
+T {as N34} 1560 2190 0 0 0.2 0.2 {}
 C {capa.sym} 2000 1980 0 0 {name=C34 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 2000 1950 0 0 {name=l262 lab=gq}
 C {lab_pin.sym} 2000 2010 0 0 {name=l263 lab=vss}
@@ -441,6 +448,7 @@ C {lab_pin.sym} 2120 2930 0 1 {name=l282 lab=vr}
 C {lab_pin.sym} 2080 2900 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 2120 2870 0 1 {name=l284 lab=c0}
 C {lab_pin.sym} 2120 2900 0 1 {name=l285 lab=vdd}
+T {N38 at half the fins} 2160 2890 0 0 0.2 0.2 {}
 T {Strength bit 1} 0 3100 0 0 0.25 0.25 {}
 C {pmos_lvt.sym} 0 3200 0 0 {name=N41 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 20 3230 0 1 {name=l286 lab=a1}
@@ -465,6 +473,7 @@ C {lab_pin.sym} 2120 3230 0 1 {name=l298 lab=vr}
 C {lab_pin.sym} 2080 3200 0 0 {name=l299 lab=vss}
 C {lab_pin.sym} 2120 3170 0 1 {name=l300 lab=c1}
 C {lab_pin.sym} 2120 3200 0 1 {name=l301 lab=vdd}
+T {N42 at half the fins} 2160 3190 0 0 0.2 0.2 {}
 T {Strength bit 2 and its products with bits 0 and 1} 0 3400 0 0 0.25 0.25 {}
 C {pmos_lvt.sym} 0 3500 0 0 {name=N45 model=pmos_lvt nfin=64 l=20n}
 C {lab_pin.sym} 20 3530 0 1 {name=l302 lab=m2}
@@ -489,6 +498,7 @@ C {lab_pin.sym} 2120 3530 0 1 {name=l314 lab=vr}
 C {lab_pin.sym} 2080 3500 0 0 {name=l315 lab=prop_dn}
 C {lab_pin.sym} 2120 3470 0 1 {name=l316 lab=a02}
 C {lab_pin.sym} 2120 3500 0 1 {name=l317 lab=vdd}
+T {decision, as N47} 2160 3490 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2800 3500 0 0 {name=N49 model=pmos_lvt nfin=4 l=70n}
 C {lab_pin.sym} 2820 3530 0 1 {name=l318 lab=a12}
 C {lab_pin.sym} 2780 3500 0 0 {name=l319 lab=s1n}
@@ -500,6 +510,7 @@ C {lab_pin.sym} 3520 3530 0 1 {name=l322 lab=vr}
 C {lab_pin.sym} 3480 3500 0 0 {name=l323 lab=prop_dn}
 C {lab_pin.sym} 3520 3470 0 1 {name=l324 lab=a12}
 C {lab_pin.sym} 3520 3500 0 1 {name=l325 lab=vdd}
+T {decision, as N49} 3560 3490 0 0 0.2 0.2 {}
 T {Twins of the products while bit 2 is 1} 0 3700 0 0 0.25 0.25 {}
 C {pmos_lvt.sym} 0 3800 0 0 {name=N51 model=pmos_lvt nfin=1 l=70n}
 C {lab_pin.sym} 20 3830 0 1 {name=l326 lab=r02}
@@ -512,6 +523,7 @@ C {lab_pin.sym} 720 3830 0 1 {name=l330 lab=vr}
 C {lab_pin.sym} 680 3800 0 0 {name=l331 lab=vss}
 C {lab_pin.sym} 720 3770 0 1 {name=l332 lab=r02}
 C {lab_pin.sym} 720 3800 0 1 {name=l333 lab=vdd}
+T {N48 at half the fins} 760 3790 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1400 3800 0 0 {name=N53 model=pmos_lvt nfin=2 l=70n}
 C {lab_pin.sym} 1420 3830 0 1 {name=l334 lab=r12}
 C {lab_pin.sym} 1380 3800 0 0 {name=l335 lab=prop_str1}
@@ -523,6 +535,7 @@ C {lab_pin.sym} 2120 3830 0 1 {name=l338 lab=vr}
 C {lab_pin.sym} 2080 3800 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 2120 3770 0 1 {name=l340 lab=r12}
 C {lab_pin.sym} 2120 3800 0 1 {name=l341 lab=vdd}
+T {N50 at half the fins} 2160 3790 0 0 0.2 0.2 {}
 T {Twin of the bit 2 group while bit 2 is 0} 0 4000 0 0 0.25 0.25 {}
 C {pmos_lvt.sym} 0 4100 0 0 {name=N55 model=pmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 20 4130 0 1 {name=l342 lab=t2}
@@ -535,26 +548,31 @@ C {lab_pin.sym} 720 4130 0 1 {name=l346 lab=vr}
 C {lab_pin.sym} 680 4100 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 720 4070 0 1 {name=l348 lab=t2}
 C {lab_pin.sym} 720 4100 0 1 {name=l349 lab=vdd}
+T {N46 at half the fins} 760 4090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1400 4100 0 0 {name=N57 model=pmos_lvt nfin=1 l=70n}
 C {lab_pin.sym} 1420 4130 0 1 {name=l350 lab=c02}
 C {lab_pin.sym} 1380 4100 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 1420 4070 0 1 {name=l352 lab=t2}
 C {lab_pin.sym} 1420 4100 0 1 {name=l353 lab=vdd}
+T {N47 at half the fins} 1460 4090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2100 4100 0 0 {name=N58 model=pmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 2120 4130 0 1 {name=l354 lab=vr}
 C {lab_pin.sym} 2080 4100 0 0 {name=l355 lab=vss}
 C {lab_pin.sym} 2120 4070 0 1 {name=l356 lab=c02}
 C {lab_pin.sym} 2120 4100 0 1 {name=l357 lab=vdd}
+T {N48 at half the fins} 2160 4090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2800 4100 0 0 {name=N59 model=pmos_lvt nfin=2 l=70n}
 C {lab_pin.sym} 2820 4130 0 1 {name=l358 lab=c12}
 C {lab_pin.sym} 2780 4100 0 0 {name=l359 lab=vss}
 C {lab_pin.sym} 2820 4070 0 1 {name=l360 lab=t2}
 C {lab_pin.sym} 2820 4100 0 1 {name=l361 lab=vdd}
+T {N49 at half the fins} 2860 4090 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 3500 4100 0 0 {name=N60 model=pmos_lvt nfin=2 l=40n}
 C {lab_pin.sym} 3520 4130 0 1 {name=l362 lab=vr}
 C {lab_pin.sym} 3480 4100 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 3520 4070 0 1 {name=l364 lab=c12}
 C {lab_pin.sym} 3520 4100 0 1 {name=l365 lab=vdd}
+T {N50 at half the fins} 3560 4090 0 0 0.2 0.2 {}
 T {Acquisition gear} 0 4300 0 0 0.25 0.25 {}
 C {pmos_lvt.sym} 0 4400 0 0 {name=N61 model=pmos_lvt nfin=36 l=40n}
 C {lab_pin.sym} 20 4430 0 1 {name=l366 lab=vr}

@@ -88,9 +88,9 @@ The testbench benches/dco.sp runs the ring with the bias cell, the buffer with i
 
 The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 41 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moves the ring for good (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 41 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
-The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands.
+The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 36 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands.
 
 fine_lsb_steps is the fine LSB over Kp at the hold code nearest 1.2e-4, greatest over the bands in use (those whose fine range reaches into 2.0 to 3.996 GHz). Each band takes the Kp counted in the nearer of the two counted bands, in frequency. Bands above the 4 GHz band are not used by the loop, and with a Kp that no longer follows the band their LSB in steps grows with their frequency.
 
@@ -244,6 +244,10 @@ The following failures were met in the redesign of the proportional path. Every 
 **Equal legs on both sides of the decision.** A trial with an up leg and an equal down leg for each term (run v4) held the mean of bit 2 within 1.1 ppm, but the product legs behind bit 2 moved the mean with bits 0 and 1 by 18 and 15 ppm, and code 4 gave less Kp than code 3 (127.7 against 148.6 ppm). The twins of section 1.1 replaced it.
 
 **Twin of the bit 2 group followed bits 0 and 1.** The first half-fin twin of the bit 2 group kept the selects of bits 0 and 1, which moved the mean by 10.5 and 19.1 ppm with those bits (run v6a). While bit 2 is 0 its twin must stand for the whole group, so every leg of the twin group is held on, and the products get twins of their own behind the group switch for bit 2 at 1 with bit 0 or 1 at 0 (run v6b). The 12-fin group switch then compressed the legs behind it by different amounts in the two cases and left 7.2 ppm, and a 64-fin switch brought every code within 2.2 ppm of code 0 (run v6c).
+
+**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that.
+
+**Bench over its CPU.** The first runs took 847 to 872 s of analysis time, against 435 to 500 s for the previous cell (section 5). Three savings were made: each window settles for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods. The larger ones were not made. A plain copy of the stage for stages 2 and 3 would remove 74 of the 271 device instances, but it is a second leaf cell, and the 2.0 GHz band could count the middle strength alone, but the figures of both bands at every setting were asked for.
 
 The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 
