@@ -104,28 +104,28 @@ The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.362 | 5.294 | 12.99 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.362 | 5.294 | 12.993 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
 | overlap_pct, least over adjacent bands | 25.58 | 25.26 | 26.08 | 15 or more |
-| fine_lsb_steps, bands in use | 0.94 | 1.53 | 0.53 | 2 or less |
-| 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 436 | |
-| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 550 | |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.3, 52.5 | 70.5, 59.7 | 55.0, 44.4 | |
-| Kp at code 4 (ppm) | 145.1, 143.1 | 145.8, 141.1 | 149.1, 154.2 | |
-| Kp at code 7 (ppm) | 263.3, 260.3 | 261.0, 260.0 | 268.1, 271.4 | |
-| Kp with the gear on code 0 (ppm) | 1170.5, 1161.4 | 1192.0, 1191.1 | 1150.7, 1149.7 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.015 | 1.034 | 1.034 | |
-| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.30 | 1.5 or more |
-| mean_shift_ppm, drift removed | 1.98 | 4.57 | 10.34 | 5 or less |
-| the same as counted (ppm) | 2.20 | 5.11 | 5.39 | |
-| drift, repeated window against the first (ppm) | -0.43 | -2.08 | +9.55 | |
-| phase step 511 to 512, 512 to 511 (ps) | -2.36, -2.31 | -5.72, -5.81 | -0.77, -0.91 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | -0.95, -0.78 | -2.30, -2.54 | -0.35, -0.20 | within 0.5 |
+| fine_lsb_steps, bands in use | 0.94 | 1.54 | 0.52 | 2 or less |
+| 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 436 |  |
+| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 550 |  |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.2, 57.0 | 70.8, 60.6 | 59.2, 51.2 |  |
+| Kp at code 4 (ppm) | 145.1, 141.3 | 145.7, 140.7 | 150.8, 152.0 |  |
+| Kp at code 7 (ppm) | 263.2, 264.5 | 261.0, 260.3 | 266.5, 272.6 |  |
+| Kp with the gear on code 0 (ppm) | 1169.9, 1162.2 | 1192.0, 1190.4 | 1149.3, 1146.9 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.027 | 1.036 | 1.008 |  |
+| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
+| mean_shift_ppm, drift removed | 1.79 | 4.67 | 6.26 | 5 or less |
+| the same as counted (ppm) | 2.34 | 5.25 | 2.95 |  |
+| drift, repeated window against the first (ppm) | -1.05 | -2.26 | +6.39 |  |
+| phase step 511 to 512, 512 to 511 (ps) | -2.31, -2.33 | -5.63, -5.75 | -0.80, -0.95 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | -0.97, -0.80 | -2.30, -2.61 | -0.32, -0.19 | within 0.5 |
 | landing skew of the fine bits (ps) | 3.8 | 4.0 | 4.1 | 5 or less |
-| ring power in the 4 GHz band (mW) | 7.37 | 4.36 | 12.72 | |
-| analysis_cpu_s | 847 | 869 | 872 | |
+| ring power in the 4 GHz band (mW) | 7.37 | 4.36 | 12.73 |  |
+| analysis_cpu_s | 754 | 787 | 796 |  |
 
-Kp at code 4 lies between 141.1 and 154.2 ppm over both bands and all three corners (1.09:1), at code 7 between 260.0 and 271.4 ppm and with the gear between 1150 and 1192 ppm. Within each corner the two bands lie within 1.7 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.4 to 70.5 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.30 ps a reference period or more in both counted bands at every corner.
+Kp at code 4 lies between 140.7 and 152.0 ppm over both bands and all three corners (1.08:1), at code 7 between 260.3 and 272.6 ppm and with the gear between 1147 and 1192 ppm. Within each corner the two bands lie within 1.8 % of their mean at codes 4 and 7 and with the gear, and within 8 % at code 0. Code 0 follows the corner more (51.2 to 70.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
 
 The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
 
@@ -137,9 +137,9 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot, and misses at ff_cold (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). The carry rework is not part of this change.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 2.95 ppm as counted, but the repeated window reads 6.39 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.26 ppm and misses its row (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). The carry rework is not part of this change.
 
-The bench exceeds its CPU by about 75 % (section 5).
+The bench exceeds its CPU by about 60 % (section 5).
 
 ### 3.1 Previous cell
 
@@ -219,13 +219,13 @@ The following table gives ngspice's analysis time of the bench, added up over it
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band table, 32 operating points (s) | 226 | 273 | 213 |
-| 4 GHz band run, 143 ns at 2.5 ps (s) | 361 | 353 | 395 |
-| 2.0 GHz band run, 225 ns at 5 ps (s) | 261 | 243 | 264 |
-| whole bench (s) | 847 | 869 | 872 |
+| band table, 32 operating points (s) | 168 | 225 | 175 |
+| 4 GHz band run, 143 ns at 2.5 ps (s) | 318 | 298 | 346 |
+| 2.0 GHz band run, 212 ns at 5 ps (s) | 268 | 264 | 276 |
+| whole bench (s) | 754 | 787 | 796 |
 | run | dco_new_tt | dco_new_ss_hot | dco_new_ff_cold |
 
-The bench takes about 75 % more than the 435 to 500 s of the previous cell (runs r2_tt, r2_ss_hot and r1_ff_cold), against the plan's 240 s. Two causes share it. The 2.0 GHz band's eight windows add 225 ns of simulated time, and the deck holds 271 BSIM-CMG instances against 199, because every stage carries the 37 devices of the proportional path, where the 14 of the capacitive pair were, although only the first stage uses them. A band table that took 5.0 s a band now takes 6.7 to 8.5 s. The 4 GHz band run was shortened from 152 to 143 ns by settling each window for four periods instead of eight, which the plates of the old strength loads needed.
+The bench takes about 60 % more than the 435 to 500 s of the previous cell (runs r2_tt, r2_ss_hot and r1_ff_cold), against the plan's 240 s. Two causes share it. The 2.0 GHz band's eight windows add 212 ns of simulated time, and the deck holds 271 BSIM-CMG instances against 199, because every stage carries the 37 devices of the proportional path, where the 14 of the capacitive pair were, although only the first stage uses them. A band table that took 5.0 s a band now takes 5.3 to 7.0 s. The 4 GHz band run was shortened from 152 to 143 ns by settling each window for four periods instead of eight, which the plates of the old strength loads needed.
 
 ## 6. Design failures
 
@@ -245,9 +245,9 @@ The following failures were met in the redesign of the proportional path. Every 
 
 **Twin of the bit 2 group followed bits 0 and 1.** The first half-fin twin of the bit 2 group kept the selects of bits 0 and 1, which moved the mean by 10.5 and 19.1 ppm with those bits (run v6a). While bit 2 is 0 its twin must stand for the whole group, so every leg of the twin group is held on, and the products get twins of their own behind the group switch for bit 2 at 1 with bit 0 or 1 at 0 (run v6b). The 12-fin group switch then compressed the legs behind it by different amounts in the two cases and left 7.2 ppm, and a 64-fin switch brought every code within 2.2 ppm of code 0 (run v6c).
 
-**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that.
+**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Whether that reading is a drift in time or a second memory left by the strength windows was not settled.
 
-**Bench over its CPU.** The first runs took 847 to 872 s of analysis time, against 435 to 500 s for the previous cell (section 5). Three savings were made: each window settles for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods. The larger ones were not made. A plain copy of the stage for stages 2 and 3 would remove 74 of the 271 device instances, but it is a second leaf cell, and the 2.0 GHz band could count the middle strength alone, but the figures of both bands at every setting were asked for.
+**Bench over its CPU.** The first runs took 847 to 872 s of analysis time and the present bench takes 754 to 796 s, against 435 to 500 s for the previous cell (section 5). Three savings were made: each window settles for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods. The larger ones were not made. A plain copy of the stage for stages 2 and 3 would remove 74 of the 271 device instances, but it is a second leaf cell, and the 2.0 GHz band could count the middle strength alone, but the figures of both bands at every setting were asked for.
 
 The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 
