@@ -90,7 +90,7 @@ The band table runs each of the 32 bands from its own operating point, with fine
 
 The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moves the ring for good (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 41 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
-The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 36 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands.
+The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 36 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset.
 
 fine_lsb_steps is the fine LSB over Kp at the hold code nearest 1.2e-4, greatest over the bands in use (those whose fine range reaches into 2.0 to 3.996 GHz). Each band takes the Kp counted in the nearer of the two counted bands, in frequency. Bands above the 4 GHz band are not used by the loop, and with a Kp that no longer follows the band their LSB in steps grows with their frequency.
 
@@ -137,7 +137,7 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 2.95 ppm as counted, but the repeated window reads 6.39 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.26 ppm and misses its row (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). The carry rework is not part of this change.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 2.95 ppm as counted, but the repeated window reads 6.39 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.26 ppm and misses its row (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
 
 The bench exceeds its CPU by about 60 % (section 5).
 
