@@ -266,7 +266,7 @@ DIVIDER_CYCLE = 16                  # the counts hold the modulus at 16
 
 # Fine code of the first count at each corner, the code that earlier counts
 # of this bench found for the target. Another code costs one more count.
-FINE_GUESS   = {"tt": 308, "ss_hot": 392, "ff_cold": 436}
+FINE_GUESS   = {"tt": 308, "ss_hot": 401, "ff_cold": 436}
 
 CORE_LOADS = """
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd

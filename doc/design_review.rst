@@ -345,3 +345,97 @@ fix that the design now carries and the run that covers it.
        1.59 and 2.45 ppm over the four strengths at tt, ss_hot and ff_cold
        (runs dco2). The 17.7 ppm read before at ss_hot came from windows
        counted while the open plates still settled after start-up.
+
+4. Review of the logic, the model and the corners
+=================================================
+
+The third review read the control logic, the loop model, the bandwidth study
+and the corner runs, and found that five loop rows failed from two roots: the
+loop gain was not held, and the logic's detectors read the loop's own noise
+as drift or as loss of lock. The table keeps each finding with the fix that
+the design now carries and the run that covers it, or the reason it is
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The proportional step spread 7:1 over the bands in use (36 to 252 ppm
+       at strength 1), and the loop was sized against an allocated wander of
+       1.18 ps a period; the model gave 0.57 to 2.43 MHz and up to 7.5 dB of
+       peaking (run model11).
+     - serious
+     - Noise budget from the ring's ISF and .noise (doc/notes-noise.md): the
+       white wander is 0.08 to 0.18 ps a period and the detector-side floor,
+       set by the DTC pair, 0.84 to 1.48 ps. The proportional step comes
+       from pmos legs in the first stage's header, so it is the same fraction
+       of the ring's load in every band. 3-bit hold ladder from about 61 to
+       262 ppm, gear of its own at about 1150 ppm. Background calibration
+       gain_cal of the hold code from the decisions' lag-one correlation,
+       with a signed target.
+     - ``dco`` bench: Kp at code 4 within 141 to 152 ppm over the 4.0 and
+       2.0 GHz bands at all three corners, ``dco.kp_spread`` 1.008 to 1.036
+       (runs dco_new). ``model`` bench with the budget's noise and the
+       calibration on: MODEL_R23.
+   * - R24
+     - One window of 64 one-sided decisions armed the drift gear, which the
+       loop's own wander did in 27 to 72 % of windows; the transfer runs
+       compiled a loop core without the drift gear.
+     - serious
+     - The drift flag rises only after four windows of 32 in a row with at
+       least 30 decisions one way; the transfer is measured on
+       parterre_control in RUN.
+     - ``logic`` bench: 0.000 % of about 120 000 RUN periods in the drift
+       gear at 0.3 and 0.6 ps of wander, and the 5 % supply ramp over 100 us
+       followed without a slip at 8 + 1/64 and 15 + 63/64 (run4). ``model``
+       bench prints the share at each setting: MODEL_R24.
+   * - R25
+     - The delta-sigma dither crossed the fine bank's major carries every
+       period where the level sat near one, a one-sided push of 400 to
+       1400 ppm.
+     - serious
+     - The dither drives a unit cell of its own (fine_dither) beside the
+       binary bank, and the bank takes the integrator's integer part alone.
+     - Logic bench checks that the bank carries the integer part alone. Open:
+       the carries themselves still step the phase by 2.3 ps at tt and
+       5.8 ps at ss_hot (``parterre:spec:dco_carry_step``), and the model
+       hold at levels 511.5 and 255.5 with the measured carry kick is not
+       built (pending ``carry_model``).
+   * - R26
+     - The lock detector's balance window assumed alternating decisions and
+       was seldom met under noise.
+     - serious
+     - In the hold gear lock accepts window sums within ±24. The test sized
+       from the decisions' statistics at the designed gain is not built.
+     - Open (pending ``parterre:spec:hop``, ``cold_start``,
+       ``fractional_spur``).
+   * - R27
+     - A hop could land outside the pull-in range and never leave HOP.
+     - serious
+     - Not built: band steps measured in each band and an exit from HOP.
+     - Open (pending ``hop_exit``, ``band_step_tracking``).
+   * - R28
+     - CI cost about 270 core-minutes against 180.
+     - serious
+     - The model and spur benches count one ring deck each (hold codes 0
+       and 7 and the gear); the control model makes its reference inside
+       Icarus.
+     - doc/cpu.rst from the CI run's own logs. Open (pending
+       ``cpu_budget``).
+   * - R29
+     - About one DTC pair in twenty cannot span 500 ps at ff_cold.
+     - moderate
+     - Not built.
+     - Open (pending ``dtc_seed_tails``).
+   * - R30
+     - At ss_hot and ff_cold the model was compared with a loop whose ring
+       and divider were behavioural.
+     - serious
+     - Not built: a whole-transistor phase step at every corner.
+     - Open (pending ``model_agreement_corners``).
