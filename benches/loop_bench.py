@@ -679,8 +679,8 @@ def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
 # that misses its aim by more than AIM_TOLERANCE is aligned and run again.
 FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
 ALIGNED_DELAY = {("transistor", "tt", START_ERROR):    3.6015e-9,
-                 ("model", "ss_hot", START_ERROR):     2.8061e-9,
-                 ("model", "ff_cold", START_ERROR):    2.8323e-9,
+                 ("model", "ss_hot", START_ERROR):     2.8150e-9,
+                 ("model", "ff_cold", START_ERROR):    2.8262e-9,
                  ("transistor", "ss_hot", 0.0):        3.6097e-9,
                  ("transistor", "ff_cold", 0.0):       4.0684e-9}
 AIM_TOLERANCE = 4e-12
