@@ -25,14 +25,14 @@ import numpy as np                                            # noqa: E402
 import dtc_bench                                              # noqa: E402
 import loop_bench as loop                                     # noqa: E402
 from parterre import cosim, dtc_map, loop_model, measure      # noqa: E402
-from parterre import model_control, model_measure             # noqa: E402
+from parterre import model_control, model_measure, noise_budget  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
 F_REF          = 250e6
 T_REF          = 1.0 / F_REF
-GEAR_STRENGTH  = 3                  # the present ring's acquisition gear
+GEAR           = 8                  # gear bit above the three strength bits, as in the lock bench
 SHIFT          = 7
 STEP_MAX       = loop.STEP_MAX
 
@@ -64,15 +64,23 @@ SUPPLY_SETTLE  = 2e-9
 SUPPLY_PERIODS = 8
 
 # Kp windows in the Kp band as (strength code, prop_up held, divider cycles);
-# "gear" is the acquisition gear. A hold strength needs its Kp to about 2 %
-# and is counted up, down and up, the gear needs about 10 %.
-HOLD_STRENGTH  = 1                  # the strength register's reset value
-KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (1, True, 1), (1, False, 2),
-                  (1, True, 1))
+# "gear" is the gear's leg on top of code 0. The two ends of the hold ladder
+# need their Kp to about 2 % and are counted up, down and up, the gear needs
+# about 10 %. Code 4 is counted only as a check on the ladder.
+COUNT_STRENGTH = 0                  # held in the line, band and supply counts
+LADDER_ENDS    = (0, 7)
+CHECK_CODE     = 4
+KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (0, True, 1), (0, False, 2),
+                  (0, True, 1), (7, True, 1), (7, False, 1), (7, True, 1), (4, True, 1),
+                  (4, False, 1), (4, True, 1))
 
-# Kp of a fixed proportional load goes as the ring's frequency. A ring whose
-# step tracks the band capacitance has one Kp in every band.
-KP_FOLLOWS_FREQUENCY = True
+# Designed Kp of the eight hold codes at tt (ppm). The codes between the
+# counted ends take the shape of this ladder.
+DESIGN_LADDER  = (61.0, 74.0, 97.0, 110.0, 144.0, 181.0, 224.0, 261.0)
+
+# Kp of a fixed proportional load goes as the ring's frequency. The header
+# legs give one Kp in every band.
+KP_FOLLOWS_FREQUENCY = False
 
 # DTC pair: one mismatch seed, codes of x stepped once a period
 DTC_SEED       = 1
@@ -84,6 +92,18 @@ DTC_CODES      = (24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432, 488)
 # and make model-wander runs the transfer again at each scale of the list.
 WANDER_SCALE   = 1.0
 WANDER_SCALES  = (0.5, 2.0)
+
+# Loop-gain calibration. The target is the decisions' lag-one correlation
+# that the model gives at a loop gain near 0.1 at 3.996 GHz under the
+# budget's noise. It lies well above the white-floor estimate of -10/256,
+# because the slow DTC quantization pattern of a word near an integer
+# correlates the decisions (see the model notes). Code 2 gives a loop gain
+# near 0.1 at tt.
+START_STRENGTH = 2                  # PROP_STR after reset
+CAL_TARGET     = 32                 # 1/256
+CAL_WINDOW     = 8192               # periods, 2^CAL_WINDOW_LOG
+CAL_WINDOWS    = 3                  # windows before a transfer record
+CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off
 
 # Transfer runs on the control logic
 SETTLE_PERIODS = 512                # in RUN before the record
@@ -170,27 +190,33 @@ def ring_deck(env, ic, segments, start, name, raised=None):
         supply = ("vdd vdd 0 pwl(0 {vdd} %g {vdd} %g {%g*vdd})"
                   % (step_at, step_at + 20e-12, 1.0 + SUPPLY_STEP))
     column = lambda position: [segment[position] for segment in segments]
+    # the modulus enters the subcircuit, whose divider would otherwise see
+    # floating local nets
     lines = ["* parterre model bench, ring counts %s" % name, loop.includes(env),
-             ".subckt core_count vdd vss vbp_ring ring_en %s %s prop_str1 prop_str0 prop_up "
-             "prop_dn to_mmd div_out\n"
+             ".subckt core_count vdd vss vbp_ring ring_en %s %s fine_dither prop_str2 prop_str1 "
+             "prop_str0 gear prop_up prop_dn %s to_mmd div_out\n"
              "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
-             "xdco vdd vss vbp_ring %s %s prop_up prop_dn prop_str1 prop_str0 ring_en dco_clk dco\n"
+             "xdco vdd vss vbp_ring %s %s fine_dither prop_up prop_dn prop_str2 prop_str1 "
+             "prop_str0 gear ring_en dco_clk dco\n"
              "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
-             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("band", 5),
-                loop.bits("fine", 10), loop.CORE_LOADS),
+             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("mod", 5),
+                loop.bits("band", 5), loop.bits("fine", 10), loop.CORE_LOADS),
              supply, "vddio vddio 0 {vdd}",
              loop.static_drivers("mod", COUNT_MODULUS, 5),
+             loop.static_drivers("dither", 0, 1),
              loop.stepped_code("band", 5, times, column(0)),
              loop.stepped_code("fine_n", 10, times, [1023 - value for value in column(1)]),
              "xfinedrv vddio 0 %s %s fine_drivers" % (loop.bits("fine_n", 10),
                                                      loop.bits("fine", 10)),
              loop.stepped_code("up", 1, times, [int(value) for value in column(2)]),
              loop.stepped_code("dn", 1, times, [int(not value) for value in column(2)]),
-             loop.stepped_code("str", 2, times, column(3)),
+             loop.stepped_code("str", 3, times, [value & 7 for value in column(3)]),
+             loop.stepped_code("gear", 1, times, [value >> 3 for value in column(3)]),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "xpll vdd 0 vbp_ring en %s %s str1 str0 up0 dn0 to_mmd div_out core_count"
-             % (loop.bits("band", 5), loop.bits("fine", 10)),
+             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 %s to_mmd "
+             "div_out core_count"
+             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("mod", 5)),
              ic,
              ".control",
              "save v(to_mmd) v(div_out)",
@@ -243,7 +269,8 @@ def rough_period(corner, band, fine):
 
 
 def strength_of(key):
-    return GEAR_STRENGTH if key == "gear" else int(key)
+    """Strength bits and gear bit of a counted key; the gear sits on code 0."""
+    return GEAR if key == "gear" else int(key)
 
 
 def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None):
@@ -269,14 +296,14 @@ def ring_plan(corner, bench, bands, kp_band, kp_code):
                                   COUNT_MODULUS * cycles, ("kp", key, up, index), kp_period))
     for name in LINE_SETTINGS:
         for fine in (0, 1023):
-            plan.append(count_segment(corner, bands[name], fine, True, HOLD_STRENGTH,
+            plan.append(count_segment(corner, bands[name], fine, True, COUNT_STRENGTH,
                                       BAND_SETTLE, LINE_PERIODS, ("line", name, fine)))
     for point in TABLE_BANDS:
         band = bands[point] if isinstance(point, str) else point
-        plan.append(count_segment(corner, band, 0, True, HOLD_STRENGTH, BAND_SETTLE,
+        plan.append(count_segment(corner, band, 0, True, COUNT_STRENGTH, BAND_SETTLE,
                                   LINE_PERIODS, ("table", band)))
     if bench == "model":
-        plan.append(count_segment(corner, kp_band, kp_code, True, HOLD_STRENGTH, SUPPLY_SETTLE,
+        plan.append(count_segment(corner, kp_band, kp_code, True, COUNT_STRENGTH, SUPPLY_SETTLE,
                                   SUPPLY_PERIODS, ("supply",), kp_period))
     return plan
 
@@ -337,13 +364,26 @@ def kp_table(plan):
             rate = ((frequency(last["edges"]) / frequency(first["edges"]) - 1.0)
                     / (centre(last) - centre(first)))
             table[key] += rate * (centre(down) - 0.5 * (centre(first) + centre(last)))
-            if key == HOLD_STRENGTH:
+            if key == COUNT_STRENGTH:
                 drift = rate
-        if key == HOLD_STRENGTH:
+        if key == COUNT_STRENGTH:
             middle = float(np.mean(middles))
     if middle is None:
-        raise BenchError("the hold strength %s is not counted" % HOLD_STRENGTH)
+        raise BenchError("the count strength %s is not counted" % COUNT_STRENGTH)
     return table, middle, drift
+
+
+def hold_ladder(counted):
+    """Kp of all eight hold codes from the two counted ends, along the
+    designed ladder's shape normalised between codes 0 and 7."""
+    low, high = LADDER_ENDS
+    for code in LADDER_ENDS:
+        if code not in counted:
+            raise BenchError("the ladder needs Kp at code %d counted" % code)
+    design = np.asarray(DESIGN_LADDER, float)
+    shape = (design - design[low]) / (design[high] - design[low])
+    return {code: float(counted[low] + (counted[high] - counted[low]) * shape[code])
+            for code in range(len(DESIGN_LADDER))}
 
 
 def kp_scale(hertz, counted_hertz):
@@ -371,20 +411,31 @@ def ring_fit(plan, data, vdd):
     fit = np.polyfit(bands, [points[int(band)] for band in bands], 2)
     fastest = min(lines.values(), key=lambda line: line["band"])
     fine_slope = (1.0 / fastest["slow"] - 1.0 / fastest["fast"]) / 1023.0
-    kp, middle, drift = kp_table(plan)
+    counted, middle, drift = kp_table(plan)
     print("# ring: drift over the Kp windows %.2f ppm a ns" % (drift * 1e-3))
+    kp = hold_ladder(counted)
+    if "gear" not in counted:
+        raise BenchError("the gear's Kp is not counted")
+    kp["gear"] = counted["gear"] - counted[COUNT_STRENGTH]
+    print("# ring: hold codes 1 to 6 taken from the counted codes %d and %d along the "
+          "designed ladder's shape" % LADDER_ENDS)
+    if CHECK_CODE in counted:
+        print("# ring: code %d counted %.1f ppm, from the ladder %.1f ppm, difference %+.1f ppm"
+              % (CHECK_CODE, 1e6 * counted[CHECK_CODE], 1e6 * kp[CHECK_CODE],
+                 1e6 * (counted[CHECK_CODE] - kp[CHECK_CODE])))
     kp_items = [item for item in plan if item["tag"][0] == "kp"]
     delay = divider_delay(data, vdd, kp_items[0]["edges"][0], kp_items[-1]["edges"][-1])
     ring = {"band_fit": fit, "fine_slope": fine_slope, "lines": lines, "kp": kp,
-            "kp_hertz": middle, "kp_band": kp_items[0]["band"],
+            "kp_counted": counted, "kp_hertz": middle, "kp_band": kp_items[0]["band"],
             "kp_code": kp_items[0]["fine"], "divider_delay": delay}
     supply = [item for item in plan if item["tag"][0] == "supply"]
     if supply:
-        reference = next(item for item in kp_items if item["tag"][1:3] == (HOLD_STRENGTH, True))
+        reference = next(item for item in kp_items
+                         if item["tag"][1:3] == (COUNT_STRENGTH, True))
         ring["supply_shift"] = frequency(supply[0]["edges"]) / frequency(reference["edges"]) - 1
     for band in sorted(points):
-        print("# ring: band %2d fine 0  %.5g GHz (prop_up held at strength 1)"
-              % (band, 1e-9 / points[band]))
+        print("# ring: band %2d fine 0  %.5g GHz (prop_up held at strength %d)"
+              % (band, 1e-9 / points[band], COUNT_STRENGTH))
     return ring
 
 
@@ -415,7 +466,7 @@ def ring_blocks(env, run_dir, bench):
         band, _ = choose_band(ring["band_fit"], ring["fine_slope"], target)
         print("# ring: %s MHz lies at fine %.0f of band %d; band %d counted again"
               % (name, code, ring["lines"][name]["band"], band))
-        extra = [count_segment(corner, band, fine, True, HOLD_STRENGTH,
+        extra = [count_segment(corner, band, fine, True, COUNT_STRENGTH,
                                2 * BAND_SETTLE if fine == 0 else BAND_SETTLE, LINE_PERIODS,
                                ("line", name, fine))
                  for fine in (0, 1023)]
@@ -423,6 +474,12 @@ def ring_blocks(env, run_dir, bench):
         ring["lines"][name] = {"band": band, "fast": frequency(extra[0]["edges"]),
                                "slow": frequency(extra[1]["edges"])}
     return ring
+
+
+def band_table(env, run_dir):
+    """Band table and fine slope at the corner, from the spur bench's ring deck."""
+    ring = ring_blocks(env, run_dir, "spur")
+    return ring["band_fit"], ring["fine_slope"]
 
 
 def choose_band(fit, fine_slope, target):
@@ -640,25 +697,26 @@ def loop_cpu():
 # Kp of the logic's strengths
 # ----------------------------------------------------------------------------
 def kp_at(blocks, key, hertz):
-    """Kp of a counted strength code at a ring frequency."""
+    """Kp of a hold code, or the gear's extra step, at a ring frequency."""
     if key not in blocks["kp"]:
-        raise BenchError("the model would be set to strength %s, whose Kp is not counted"
+        raise BenchError("the model would be set to strength %s, whose Kp is not known"
                          % key)
     return blocks["kp"][key] * kp_scale(hertz, blocks["kp_hertz"])
 
 
-def hold_strength(blocks, hertz):
-    """The hold strength that the logic starts from at a setting, counted."""
-    kp_at(blocks, HOLD_STRENGTH, hertz)
-    return HOLD_STRENGTH
-
-
 def kp_parameters(blocks):
-    """Kp of every strength for the control top, 0 where it is not counted."""
-    values = {"KP%d" % strength: 0.0 for strength in range(4)}
-    for key, value in blocks["kp"].items():
-        values["KP%d" % strength_of(key)] = value
-    values["KP_HZ"] = blocks["kp_hertz"]
+    """Kp of the eight hold codes and the gear's extra step for the control top.
+
+    KP_HZ = 0 tells the top that Kp is the same in every band."""
+    values = {}
+    for code in range(8):
+        if code not in blocks["kp"]:
+            raise BenchError("no Kp for hold code %d" % code)
+        values["KP%d" % code] = blocks["kp"][code]
+    if "gear" not in blocks["kp"]:
+        raise BenchError("no Kp for the gear")
+    values["KP_GEAR"] = blocks["kp"]["gear"]
+    values["KP_HZ"] = blocks["kp_hertz"] if KP_FOLLOWS_FREQUENCY else 0.0
     return values
 
 
@@ -678,7 +736,7 @@ def control_setup(blocks):
     lines = {line["band"]: (line["fast"], line["slow"]) for line in blocks["lines"].values()}
     fast_ps, slope_ps = model_control.band_periods(
         blocks["band_fit"], blocks["fine_slope"], lines,
-        lambda hertz: kp_at(blocks, 1, hertz))
+        lambda hertz: kp_at(blocks, COUNT_STRENGTH, hertz))
     slots = [stored_setting(blocks, fast_ps, slope_ps, integer, fraction)
              for integer, fraction in HOP_SETTINGS]
     hops = list(HOP_PATH) + list(SUPPLY_PATH)
@@ -691,6 +749,7 @@ def control_setup(blocks):
                   "COLD_PERIODS": COLD_PERIODS, "RUN_PERIODS": RUN_PERIODS,
                   "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
                   "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS,
+                  "START_STRENGTH": START_STRENGTH, "CAL_ENABLE": 1, "CAL_TARGET": CAL_TARGET,
                   **kp_parameters(blocks)}
 
     # every wait is bounded, so the run's length is known in periods
@@ -807,22 +866,40 @@ def control_bench(blocks, run_dir, corner):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def transfer_setup(blocks, setup, integer, fraction):
-    """Parameters and the one stored setting of a transfer run."""
+def transfer_setup(blocks, setup, integer, fraction, strength=None):
+    """Parameters and the one stored setting of a transfer run.
+
+    With strength None the calibration runs from START_STRENGTH for
+    CAL_WINDOWS windows and is then frozen for the record. A code holds
+    that strength with the calibration off.
+    """
     slot = stored_setting(blocks, setup["fast_ps"], setup["slope_ps"], integer, fraction)
-    hold = hold_strength(blocks, target_hz(slot["word"]))
+    calibrate = strength is None
+    start = START_STRENGTH if calibrate else int(strength)
+    kp_at(blocks, start, target_hz(slot["word"]))
+    wait = CAL_WINDOWS * CAL_WINDOW if calibrate else 0
     parameters = dict(setup["parameters"])
     writes = 2 * 5
-    periods = writes + COLD_PERIODS + SETTLE_PERIODS + TRANSFER_PERIODS + 8
+    periods = writes + COLD_PERIODS + wait + SETTLE_PERIODS + TRANSFER_PERIODS + 8
     parameters.update({"FCW": slot["word"], "DTC_GAIN": slot["gain"], "TRANSFER": 1,
-                       "HOLD_STRENGTH": hold, "ACQ_STRENGTH": GEAR_STRENGTH,
+                       "START_STRENGTH": start, "CAL_ENABLE": int(calibrate),
+                       "CAL_WAIT_PERIODS": wait,
                        "SETTLE_PERIODS": SETTLE_PERIODS, "RECORD_PERIODS": TRANSFER_PERIODS,
                        "RAMP_BEFORE": -1, "NOISE_PERIODS": periods + 2})
-    return {"slot": slot, "hold": hold, "parameters": parameters, "periods": periods}
+    return {"slot": slot, "start": start, "calibrate": calibrate, "parameters": parameters,
+            "periods": periods}
 
 
 def strength_key(code):
-    return "gear" if int(code) == GEAR_STRENGTH else int(code)
+    return int(code)
+
+
+def lag_correlation(decisions):
+    """Lag-one correlation of +-1 decisions, as the calibration counts it."""
+    decisions = np.asarray(decisions, float)
+    if decisions.size < 3 or not np.all(np.isin(decisions, (-1.0, 1.0))):
+        raise BenchError("the correlation needs at least three decisions of +-1")
+    return float(np.mean(decisions[1:] * decisions[:-1]))
 
 
 def transfer_figures(edges, target, wander, shift=SHIFT):
@@ -841,12 +918,16 @@ def transfer_figures(edges, target, wander, shift=SHIFT):
                "bands": sorted(set(int(value) for value in closed["band"])),
                "error_rms": float("nan"), "error_mean": float("nan"),
                "bandwidth": 0.0, "peaking": float("nan"), "gain": float("nan"),
-               "phase_step": float("nan"), "share": float("nan"), "fine_step": float("nan")}
+               "phase_step": float("nan"), "share": float("nan"), "fine_step": float("nan"),
+               "correlation": float("nan"), "loop_gain": float("nan"),
+               "strength": int(np.bincount(np.asarray(closed["prop_str"], int)).argmax())
+               if closed["prop_str"].size else -1}
     if closed["time"].size < edges["time"].size // 2:
         return figures
     record = model_control.transfer_record(closed, target, wander)
     error = record["error"]
-    figures.update({"error_rms": float(np.std(error)), "error_mean": float(np.mean(error))})
+    figures.update({"error_rms": float(np.std(error)), "error_mean": float(np.mean(error)),
+                    "correlation": lag_correlation(record["decisions"])})
     if (abs(figures["error_mean"]) > LOCK_MEAN_PS
             or figures["error_rms"] > LOCK_RMS * 1e12 / target or len(figures["bands"]) > 1):
         return figures
@@ -855,56 +936,86 @@ def transfer_figures(edges, target, wander, shift=SHIFT):
     gain = model_measure.detector_gain(error, record["decisions"])
     bandwidth, peaking = model_measure.bandwidth(gain, phase_step, share, fine_step, shift)
     figures.update({"bandwidth": bandwidth, "peaking": peaking, "gain": gain,
-                    "phase_step": phase_step, "share": share, "fine_step": fine_step})
+                    "phase_step": phase_step, "share": share, "fine_step": fine_step,
+                    "loop_gain": gain * abs(phase_step)})
+    return figures
+
+
+def transfer_run(blocks, setup, run_dir, corner, scale, seed, setting, label, folder,
+                 strength=None):
+    """One transfer run; prints its figures and returns them with the CPU and periods."""
+    name, integer, fraction = setting
+    run_setup = transfer_setup(blocks, setup, integer, fraction, strength)
+    slot = run_setup["slot"]
+    noise = loop_model.noise_sources(corner, seed, run_setup["periods"] + 2, scale)
+    run = model_control.run(os.path.join(run_dir, folder), "transfer",
+                            run_setup["parameters"], setup["fast_ps"], setup["slope_ps"],
+                            blocks["curve"], [slot], 0, [], noise["wander"],
+                            noise["detector_noise"], run_setup["periods"],
+                            blocks["detector_delay"] * 1e12)
+    hertz = target_hz(slot["word"])
+    if run["edges"] is None:
+        print("model_bench: %s: the logic never closed its loop" % label, file=sys.stderr)
+        figures = {"bandwidth": 0.0, "peaking": 99.0, "strength": -1}
+    else:
+        figures = transfer_figures(run["edges"], hertz, noise["wander"])
+        for key in figures["strengths"]:
+            kp_at(blocks, key, hertz)
+        calibrated = [values for event, values in run["events"] if event == "calibrated"]
+        figures["drift_share_all"] = (calibrated[0][2] / calibrated[0][3]
+                                      if calibrated and calibrated[0][3] > 0 else float("nan"))
+        print("# %s: stored band %d fine %d, strength %s from %d (calibration %s), Kp %.1f ppm, "
+              "strengths in the record %s, band %s"
+              % (label, slot["band"], slot["fine"], figures["strength"], run_setup["start"],
+                 "on, frozen for the record" if run_setup["calibrate"] else "off",
+                 1e6 * kp_at(blocks, max(figures["strength"], 0), hertz),
+                 figures["strengths"], figures["bands"]))
+        steps = [(values[0] * 1e-6, int(values[1])) for event, values in run["events"]
+                 if event == "strength"]
+        if steps:
+            print("# %s: strength steps %s" % (label, ", ".join("%d at %.1f us" % (code, when)
+                                                                 for when, code in steps)))
+        print("# %s: phase a decision %.3f ps (%.2f after the edge), %.4f ps a fine LSB, "
+              "detector gain %.4f /ps, error rms %.2f ps mean %.2f ps"
+              % (label, figures["phase_step"], figures["share"], figures["fine_step"],
+                 figures["gain"], figures["error_rms"], figures["error_mean"]))
+        print("# %s: lag-one correlation of the decisions %.4f (%.1f/256), loop gain %.4f"
+              % (label, figures["correlation"], 256 * figures["correlation"],
+                 figures["loop_gain"]))
+        print("# %s: %.1f %% of the record in RUN, %.2f %% in the drift gear (%.2f %% of RUN "
+              "before the record), fit over %d periods in LOCK or RUN"
+              % (label, 100 * figures["run_share"], 100 * figures["drift_share"],
+                 100 * figures["drift_share_all"], figures["closed_periods"]))
+        if not math.isfinite(figures["peaking"]):
+            print("model_bench: %s: the loop did not lock, changed band, or its "
+                  "linearised form is unstable" % label, file=sys.stderr)
+            figures["peaking"] = 99.0
+    figures.update({"cpu": run["cpu"], "periods": run["periods"], "hertz": hertz,
+                    "noise": noise, "slot": slot})
     return figures
 
 
 def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
-    """Transfer runs at every setting; prints their figures and returns the CPU."""
+    """Transfer runs at every setting with the calibration on; prints their
+    figures and returns the CPU, the periods and the 3.996 GHz figures."""
     setup = control_setup(blocks)
-    bandwidths, peakings, cpu, periods = {}, {}, 0.0, 0
-    for seed, (name, integer, fraction) in zip(TRANSFER_SEEDS, SETTINGS):
-        run_setup = transfer_setup(blocks, setup, integer, fraction)
-        slot = run_setup["slot"]
-        noise = loop_model.noise_sources(corner, seed, run_setup["periods"] + 2, scale)
-        run = model_control.run(os.path.join(run_dir, "transfer_%s%s" % (name, suffix)),
-                                "transfer", run_setup["parameters"], setup["fast_ps"],
-                                setup["slope_ps"], blocks["curve"], [slot], 0, [],
-                                noise["wander"], noise["detector_noise"],
-                                run_setup["periods"], blocks["detector_delay"] * 1e12)
-        cpu += run["cpu"]
-        periods += run["periods"]
+    bandwidths, peakings, cpu, periods, results = {}, {}, 0.0, 0, {}
+    for seed, setting in zip(TRANSFER_SEEDS, SETTINGS):
+        name = setting[0]
         label = "setting %s MHz%s" % (name, suffix and ", wander x%g" % scale)
-        if run["edges"] is None:
-            print("model_bench: %s: the logic never closed its loop at the hold strength"
-                  % label, file=sys.stderr)
-            figures = {"bandwidth": 0.0, "peaking": 99.0}
-        else:
-            figures = transfer_figures(run["edges"], target_hz(slot["word"]), noise["wander"])
-            for key in figures["strengths"]:
-                kp_at(blocks, key, target_hz(slot["word"]))
-            print("# %s: stored band %d fine %d, hold strength %s (Kp %.1f ppm), strengths "
-                  "in use %s, band %s" % (label, slot["band"], slot["fine"], run_setup["hold"],
-                                         1e6 * kp_at(blocks, run_setup["hold"],
-                                                     target_hz(slot["word"])),
-                                         figures["strengths"], figures["bands"]))
-            print("# %s: phase a decision %.3f ps (%.2f after the edge), %.4f ps a fine LSB, "
-                  "detector gain %.4f /ps, error rms %.2f ps mean %.2f ps"
-                  % (label, figures["phase_step"], figures["share"], figures["fine_step"],
-                     figures["gain"], figures["error_rms"], figures["error_mean"]))
-            print("# %s: %.1f %% of the record in RUN, %.2f %% in the drift gear, fit over %d "
-                  "periods in LOCK or RUN" % (label, 100 * figures["run_share"],
-                                              100 * figures["drift_share"],
-                                              figures["closed_periods"]))
+        figures = transfer_run(blocks, setup, run_dir, corner, scale, seed, setting, label,
+                               "transfer_%s%s" % (name, suffix))
+        cpu += figures["cpu"]
+        periods += figures["periods"]
+        results[name] = figures
+        if "drift_share" in figures:
             measure.print_figure("drift_gear_%s%s_pct" % (name, suffix),
                                  100 * figures["drift_share"])
-            measure.print_figure("hold_strength_%s%s" % (name, suffix), run_setup["hold"])
-            if math.isfinite(figures["error_rms"]):
-                measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
-            if not math.isfinite(figures["peaking"]):
-                print("model_bench: %s: the loop did not lock, changed band, or its "
-                      "linearised form is unstable" % label, file=sys.stderr)
-                figures["peaking"] = 99.0
+        measure.print_figure("hold_strength_%s%s" % (name, suffix), figures["strength"])
+        if math.isfinite(figures.get("error_rms", float("nan"))):
+            measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
+        if math.isfinite(figures.get("correlation", float("nan"))):
+            measure.print_figure("correlation_%s%s" % (name, suffix), figures["correlation"])
         measure.print_figure("bandwidth_%s%s_mhz" % (name, suffix), figures["bandwidth"] / 1e6)
         measure.print_figure("peaking_%s%s_db" % (name, suffix), figures["peaking"])
         bandwidths[name] = figures["bandwidth"] / 1e6
@@ -914,15 +1025,118 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
     measure.print_figure("peaking%s_db" % suffix, model_measure.worst(peakings, max)[1])
     print("# transfer runs%s: %.1f CPU s, %d reference periods" % (suffix, cpu, periods))
     measure.print_figure("transfer%s_cpu_s" % suffix, cpu)
+    return cpu, periods, results
+
+
+def calibration_map(blocks, run_dir, corner):
+    """The 3.996 GHz setting held at CAL_MAP_CODES with the calibration off:
+    the decisions' correlation and the loop gain at each code."""
+    setup = control_setup(blocks)
+    setting = next(item for item in SETTINGS if item[0] == "3996")
+    cpu, periods = 0.0, 0
+    for code in CAL_MAP_CODES:
+        label = "calibration off at code %d, 3996 MHz" % code
+        figures = transfer_run(blocks, setup, run_dir, corner, WANDER_SCALE,
+                               TRANSFER_SEEDS[-1], setting, label, "map_code%d" % code, code)
+        cpu += figures["cpu"]
+        periods += figures["periods"]
+        if math.isfinite(figures.get("loop_gain", float("nan"))):
+            measure.print_figure("map_code%d_correlation" % code, figures["correlation"])
+            measure.print_figure("map_code%d_loop_gain" % code, figures["loop_gain"])
+    print("# calibration map: %.1f CPU s, %d reference periods" % (cpu, periods))
+    measure.print_figure("map_cpu_s", cpu)
     return cpu, periods
+
+
+# ----------------------------------------------------------------------------
+# Jitter from the noise budget
+# ----------------------------------------------------------------------------
+def budget_ring(corner, ring=None):
+    """The ring's L·f^2 and L·f^3 at N·F_REF, from a ring_noise run or, without
+    one, from the budget's sizes at the corner."""
+    f0 = noise_budget.N_RATIO * F_REF
+    if ring is not None:
+        ratio = (f0 / ring["f0_hz"]) ** 2
+        return {"white_coefficient": ring["white_coefficient"] * ratio,
+                "flicker_coefficient": ring["flicker_coefficient"] * ratio}
+    sizes = noise_budget.CORNER_WANDER[corner]
+    return {"white_coefficient": (sizes["white_ps"] * 1e-12 * f0) ** 2 / T_REF,
+            "flicker_coefficient": sizes["flicker"]}
+
+
+def model_residue(figures, floor_ps):
+    """The model's own error at the detector (limit cycle, dither, DTC
+    quantization and INL residue), in ps rms: the error rms less the floor."""
+    if not (math.isfinite(figures["error_rms"]) and floor_ps >= 0):
+        raise BenchError("the transfer run gave no error rms for the model's terms")
+    return math.sqrt(max(figures["error_rms"] ** 2 - floor_ps ** 2, 0.0))
+
+
+def jitter_loop(figures):
+    """The loop of noise_budget.jitter() from a fitted transfer run."""
+    for key in ("phase_step", "gain", "share", "fine_step", "bandwidth"):
+        if not (math.isfinite(figures.get(key, float("nan"))) and figures[key] != 0):
+            raise BenchError("the 3.996 GHz transfer run gave no %s" % key)
+    beta = abs(figures["phase_step"])
+    return noise_budget.loop_parameters(
+        beta=beta * 1e-12, gain=figures["gain"] * 1e12,
+        ratio=abs(figures["fine_step"]) * 2.0 ** -SHIFT / beta, share=figures["share"],
+        shift=SHIFT)
+
+
+def jitter_bench(env, run_dir, figures):
+    """model.jitter_ps at 15 + 63/64 from the budget's sources at the corner
+    and the loop of the 3.996 GHz transfer run. Returns the CPU of the
+    budget's transistor runs."""
+    corner = env["SIGNOFF_CORNER"]
+    cpu, ring = 0.0, None
+    slot = figures.get("slot")
+    try:
+        ring = noise_budget.ring_noise(env, run_dir, slot["band"], slot["fine"],
+                                       max(figures.get("strength", START_STRENGTH), 0),
+                                       period=1.0 / figures["hertz"])
+        cpu += ring["cpu_s"]
+    except (noise_budget.NoiseError, loop.BenchError) as error:
+        print("model_bench: ring_noise: %s; the ring takes the budget's sizes at %s"
+              % (error, corner), file=sys.stderr)
+        print("# jitter: ring_noise did not run on this ring; the ring's white and 1/f^3 "
+              "levels are the budget's at %s" % corner)
+    edges, groups, edge_cpu = noise_budget.detector_noise(env, run_dir)
+    cpu += edge_cpu
+    measure.print_figure("budget_cpu_s", cpu)
+    reference = {group: value for group, value in edges.items()
+                 if group not in noise_budget.OUTPUT_GROUPS}
+    output = {group: edges[group] for group in noise_budget.OUTPUT_GROUPS}
+    floor = 1e12 * math.sqrt(sum(value ** 2 for value in reference.values()))
+    print("# jitter: detector-side floor %.3f ps rms at the corner (budget's table %.3f ps)"
+          % (floor, noise_budget.CORNER_WANDER[corner]["detector_ps"]))
+    residue = model_residue(figures, noise_budget.CORNER_WANDER[corner]["detector_ps"])
+    loop_values = jitter_loop(figures)
+    result = noise_budget.jitter(budget_ring(corner, ring), reference, loop_values,
+                                 model={"model residue": (residue * 1e-12,
+                                                          figures["bandwidth"])},
+                                 output=output)
+    print("# jitter at 15 + 63/64, 10 kHz to 100 MHz, an estimate from simulated "
+          "sensitivities and device noise: loop gain %.4f, detector gain %.4f /ps, "
+          "model residue %.3f ps rms over %.2f MHz"
+          % (figures["loop_gain"], figures["gain"], residue, figures["bandwidth"] / 1e6))
+    for name, value in result["by_source_s"].items():
+        print("# jitter estimate, %s: %.3f ps" % (name, value * 1e12))
+    measure.print_figure("jitter_ps", result["jitter_s"] * 1e12)
+    return cpu
 
 
 def model_bench(env, run_dir):
     blocks = fit_blocks(env, run_dir, "model")
     corner = env["SIGNOFF_CORNER"]
-    cpu, periods = transfer_bench(blocks, run_dir, corner, WANDER_SCALE)
+    cpu, periods, results = transfer_bench(blocks, run_dir, corner, WANDER_SCALE)
+    map_cpu, map_periods = calibration_map(blocks, run_dir, corner)
     control_cpu, control_periods = control_bench(blocks, run_dir, corner)
-    report_cost(cpu + control_cpu, periods + control_periods)
+    try:
+        jitter_bench(env, run_dir, results["3996"])
+    except (BenchError, noise_budget.NoiseError, loop.BenchError) as error:
+        print("model_bench: jitter_ps not given: %s" % error, file=sys.stderr)
+    report_cost(cpu + map_cpu + control_cpu, periods + map_periods + control_periods)
     return 0
 
 
@@ -931,8 +1145,8 @@ def wander_bench(env, run_dir):
     blocks = fit_blocks(env, run_dir, "model")
     cpu, periods = 0.0, 0
     for scale in WANDER_SCALES:
-        spent, count = transfer_bench(blocks, run_dir, env["SIGNOFF_CORNER"], scale,
-                                      "_w%g" % scale)
+        spent, count, _ = transfer_bench(blocks, run_dir, env["SIGNOFF_CORNER"], scale,
+                                         "_w%g" % scale)
         cpu += spent
         periods += count
     report_cost(cpu, periods)

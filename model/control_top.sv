@@ -11,11 +11,16 @@ module model_control_top #(
     parameter real   FIRST_RISE_PS      = 500.0,
     parameter real   OFFSET_PS          = 0.0,
     parameter real   DECIDE_PS          = 60.0,
-    parameter real   KP0                = 80e-6,
-    parameter real   KP1                = 125e-6,
-    parameter real   KP2                = 780e-6,
-    parameter real   KP3                = 830e-6,
-    parameter real   KP_HZ              = 4.0e9,
+    parameter real   KP0                = 61e-6,
+    parameter real   KP1                = 74e-6,
+    parameter real   KP2                = 97e-6,
+    parameter real   KP3                = 110e-6,
+    parameter real   KP4                = 144e-6,
+    parameter real   KP5                = 181e-6,
+    parameter real   KP6                = 224e-6,
+    parameter real   KP7                = 261e-6,
+    parameter real   KP_GEAR            = 1100e-6,
+    parameter real   KP_HZ              = 0.0,
     parameter real   SUPPLY_SHIFT       = 0.0,
     parameter int    COLD_PERIODS       = 12500,
     parameter int    RUN_PERIODS        = 2000,
@@ -29,8 +34,10 @@ module model_control_top #(
     parameter int    RECORD_PERIODS     = 512,
     parameter int    BAND_STEP_WORD     = 0,
     parameter bit    TRANSFER           = 1'b0,
-    parameter int    HOLD_STRENGTH      = -1,
-    parameter int    ACQ_STRENGTH       = 3
+    parameter int    START_STRENGTH     = 4,
+    parameter bit    CAL_ENABLE         = 1'b1,
+    parameter int    CAL_TARGET         = -10,
+    parameter int    CAL_WAIT_PERIODS   = 0
 ) (
     input  logic rst_in,
     input  logic early,
@@ -54,6 +61,7 @@ module model_control_top #(
     localparam logic [4:0] ADDR_SLOT_FRAC = 5'h0F;
     localparam logic [4:0] ADDR_ERROR     = 5'h10;
     localparam logic [4:0] ADDR_GAIN_NOW  = 5'h11;
+    localparam logic [4:0] ADDR_CAL       = 5'h14;
     localparam logic [3:0] LOCK           = 4'd6;
     localparam logic [3:0] RUN            = 4'd7;
 
@@ -109,13 +117,12 @@ module model_control_top #(
     logic        lor;
     logic [15:0] rdata;
 
-    // The fitted ring has the first bank's strengths, so the hold strength
-    // stays at 1 with the calibration off, and the gear takes strength 3.
     parterre_control #(
         .FCW        (FCW),
         .DTC_GAIN   (DTC_GAIN),
-        .PROP_STR   (3'd1),
-        .CAL_ENABLE (1'b0)
+        .PROP_STR   (3'(START_STRENGTH)),
+        .CAL_TARGET (8'(CAL_TARGET)),
+        .CAL_ENABLE (CAL_ENABLE)
     ) u_control (
         .clk_ref         (clk_ref),
         .div_out         (div_out),
@@ -219,7 +226,9 @@ module model_control_top #(
     // Ring
     // ------------------------------------------------------------------------
     // The mean period is linear in the fine code in every band, and the pair
-    // moves it by -+Kp/2, with Kp scaled by frequency from the fitted band.
+    // moves it by -+Kp/2. The gear's leg adds its step to the hold code's.
+    // KP_HZ = 0 keeps Kp the same in every band, otherwise it scales with
+    // frequency from the fitted band.
     // The wander adds w/T_ref of excess time, as in the Verilog-A ring, and
     // the supply moves every band by the same share.
     real supply     = 0.0;
@@ -234,15 +243,20 @@ module model_control_top #(
     function automatic real kp_of(input logic [2:0] strength, input logic gear_on,
                                   input real hertz);
         real kp;
+        case (strength)
+            3'd0: kp = KP0;
+            3'd1: kp = KP1;
+            3'd2: kp = KP2;
+            3'd3: kp = KP3;
+            3'd4: kp = KP4;
+            3'd5: kp = KP5;
+            3'd6: kp = KP6;
+            3'd7: kp = KP7;
+            default: kp = 0.0;
+        endcase
         if (gear_on)
-            kp = KP3;
-        else
-            case (strength)
-                3'd0:    kp = KP0;
-                3'd1:    kp = KP1;
-                default: kp = KP2;
-            endcase
-        return kp * hertz / KP_HZ;
+            kp = kp + KP_GEAR;
+        return (KP_HZ > 0.0) ? kp * hertz / KP_HZ : kp;
     endfunction
 
     function automatic real cycles_per_ps();
@@ -379,6 +393,9 @@ module model_control_top #(
     always @(posedge lor) $fwrite(events, "lor %.3f\n", $realtime);
     always @(negedge lor) if (rst_n) $fwrite(events, "lor_clear %.3f\n", $realtime);
     always @(posedge cal_fail) $fwrite(events, "cal_fail %.3f\n", $realtime);
+    always @(prop_str)
+        if (rst_n && ^prop_str !== 1'bx)
+            $fwrite(events, "strength %.3f %0d\n", $realtime, prop_str);
 
     // one line a reference period, a quarter period after the rising edge
     initial begin
@@ -397,11 +414,20 @@ module model_control_top #(
     bit  recording = 1'b0;
     wire drift_gear = (u_control.state == RUN)
                       && (u_control.integral_shift != u_control.lock_shift);
+    int  run_periods   = 0;
+    int  drift_periods = 0;
+
+    always @(posedge clk_ref) begin
+        if (u_control.state == RUN)
+            run_periods++;
+        if (drift_gear)
+            drift_periods++;
+    end
 
     always @(posedge clk_ref)
         if (recording)
             $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f\n", $realtime,
-                    total_cycles(), period, band, fine, prop_str, drift_gear,
+                    total_cycles(), period, band, fine + fine_dither, prop_str, drift_gear,
                     u_control.state, error_ps);
 
     // ------------------------------------------------------------------------
@@ -482,6 +508,13 @@ module model_control_top #(
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
                 current);
         if (running || u_control.state == LOCK) begin
+            // the calibration runs its windows, then is frozen for the record
+            if (CAL_WAIT_PERIODS > 0) begin
+                repeat (CAL_WAIT_PERIODS) @(posedge clk_ref);
+                write_register(ADDR_CAL, CAL_TARGET & 8'hFF);
+            end
+            $fwrite(events, "calibrated %.3f %0d %0d %0d\n", $realtime, prop_str, drift_periods,
+                    run_periods);
             repeat (SETTLE_PERIODS) @(posedge clk_ref);
             $fwrite(events, "record %.3f %0d %0d\n", $realtime, current, u_control.gain);
             recording = 1'b1;
@@ -610,8 +643,6 @@ module model_control_top #(
         write_register(ADDR_GAIN, slot_gain[current]);
         if (BAND_STEP_WORD != 0)
             write_register(ADDR_BAND_STEP, BAND_STEP_WORD);
-        if (HOLD_STRENGTH >= 0)
-            write_register(ADDR_STRENGTH, (ACQ_STRENGTH << 2) | HOLD_STRENGTH);
         if (TRANSFER) begin
             transfer();
             disable scenario;

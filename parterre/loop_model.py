@@ -188,59 +188,24 @@ def gaussian(seed, count, sigma):
 # ----------------------------------------------------------------------------
 # Noise sources
 # ----------------------------------------------------------------------------
-# The plan's allocation at the worst corner stands in at every corner until
-# the noise budget gives each corner its own sizes. The white wander is the
-# share a reference period that a first-order loop of 5 MHz turns into
-# 2.5 ps rms of excess time.
-ALLOCATION_WANDER_PS = 2.5 * np.sqrt(1.0 - np.exp(-4.0 * np.pi * 5e6 / F_REF))
-NOISE_SIZES = {corner: {"white_ps": float(ALLOCATION_WANDER_PS), "flicker_ps": 0.0,
-                        "detector_ps": 1.1}
-               for corner in ("tt", "ss_hot", "ff_cold")}
-FLICKER_POLES = (1e4, 1e5, 1e6, 1e7)    # Hz, one first-order section a decade
-FLICKER_SEED = 1 << 20
-
-
-def flicker(seed, count, rms_ps, poles=FLICKER_POLES):
-    """Wander a reference period with a 1/f spectrum between the poles.
-
-    Equal-variance first-order low-pass sections, one a decade, sum to a
-    spectrum within about 1 dB of 1/f between the outer poles. The sum is
-    scaled to rms_ps over the sequence.
-    """
-    count = int(count)
-    if count < 2:
-        raise ModelError("a flicker sequence needs at least two periods")
-    if rms_ps == 0:
-        return np.zeros(count)
-    rng = np.random.default_rng(int(seed))
-    total = np.zeros(count)
-    for pole in poles:
-        keep = np.exp(-2.0 * np.pi * pole / F_REF)
-        drive = rng.normal(0.0, np.sqrt(1.0 - keep * keep), count)
-        state = rng.normal()
-        section = np.empty(count)
-        for k in range(count):
-            state = keep * state + drive[k]
-            section[k] = state
-        total += section
-    return total * float(rms_ps) / np.sqrt(np.mean(total ** 2))
-
-
 def noise_sources(corner, seed, count, wander_scale=1.0):
     """Seeded wander (ps a reference period) and detector noise (ps) of a corner.
 
-    Seed s draws the white wander from 2s and the detector noise from 2s + 1,
-    so a run keeps its sequences when the sizes change.
+    The sizes are the noise budget's at the corner: the ring's white wander
+    with its flicker sections, and the detector-side floor. Seed s draws the
+    wander from 2s and the detector noise from 2s + 1, so a run keeps its
+    sequences when the sizes change.
     """
-    if corner not in NOISE_SIZES:
+    from parterre import noise_budget
+    if corner not in noise_budget.CORNER_WANDER:
         raise ModelError(f"no noise sizes for corner {corner!r}")
     if not np.isfinite(wander_scale) or wander_scale < 0:
         raise ModelError(f"wander scale {wander_scale!r} must be zero or positive")
-    sizes = NOISE_SIZES[corner]
-    wander = gaussian(2 * seed, count, sizes["white_ps"])
-    wander = wander + flicker(FLICKER_SEED + seed, count, sizes["flicker_ps"])
-    return {"wander": wander * float(wander_scale),
-            "detector_noise": gaussian(2 * seed + 1, count, sizes["detector_ps"])}
+    wander, white, flicker = noise_budget.corner_wander(2 * seed, int(count), corner)
+    floor = noise_budget.CORNER_WANDER[corner]["detector_ps"]
+    return {"wander": wander * float(wander_scale), "white": white * float(wander_scale),
+            "flicker": flicker * float(wander_scale),
+            "detector_noise": gaussian(2 * seed + 1, count, floor)}
 
 
 # ----------------------------------------------------------------------------

@@ -28,7 +28,7 @@ SWEEP_WORDS   = 64
 CONTROL_SOURCES = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv",
                    "lms_gain.sv", "lock_detector.sv", "ref_watchdog.sv", "band_search.sv",
                    "band_tracking.sv", "hop_table.sv", "registers.sv", "sequencer.sv",
-                   "parterre_control.sv"]
+                   "gain_cal.sv", "parterre_control.sv"]
 
 LOCK_STATE    = 6                  # the sequencer's LOCK and RUN
 RUN_STATE     = 7
@@ -279,7 +279,7 @@ def transfer_record(edges, target_hz, wander):
 EVENT_FIELDS = {"reset": 1, "cold": 2, "cold_timeout": 2, "hop": 3, "refused": 2,
                 "not_running": 2, "ramp": 2, "ramp_end": 1, "stop": 3, "last_rise": 1,
                 "done": 1, "lor": 1, "lor_clear": 1, "cal_fail": 1, "record": 3,
-                "relock": 2, "restart": 2, "unsettled": 2}
+                "relock": 2, "restart": 2, "unsettled": 2, "strength": 2, "calibrated": 4}
 
 
 def read_events(path):

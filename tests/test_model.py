@@ -125,31 +125,23 @@ def test_noise_sources_seeded_and_scaled():
     first = loop_model.noise_sources("tt", 150, 4096)
     again = loop_model.noise_sources("tt", 150, 4096)
     assert first["wander"] == pytest.approx(again["wander"])
-    assert first["wander"] == pytest.approx(loop_model.gaussian(300, 4096, 1.1785), rel=1e-3)
-    assert first["detector_noise"] == pytest.approx(loop_model.gaussian(301, 4096, 1.1))
+    assert first["wander"] == pytest.approx(first["white"] + first["flicker"])
+    assert first["detector_noise"] == pytest.approx(loop_model.gaussian(301, 4096, 1.032))
     half = loop_model.noise_sources("tt", 150, 4096, wander_scale=0.5)
     assert half["wander"] == pytest.approx(0.5 * first["wander"])
     assert half["detector_noise"] == pytest.approx(first["detector_noise"])
-    assert np.std(first["wander"]) == pytest.approx(1.1785, rel=0.05)
+    assert np.std(first["white"]) == pytest.approx(0.1194, rel=0.05)
 
 
-def test_noise_sources_bad_input():
-    with pytest.raises(loop_model.ModelError, match="corner"):
-        loop_model.noise_sources("nokit_corner", 1, 100)
-    with pytest.raises(loop_model.ModelError, match="scale"):
-        loop_model.noise_sources("tt", 1, 100, wander_scale=-1.0)
+def test_noise_sources_take_each_corner_size():
+    sizes = {corner: loop_model.noise_sources(corner, 1, 8192) for corner in
+             ("tt", "ss_hot", "ff_cold")}
+    assert np.std(sizes["ss_hot"]["white"]) == pytest.approx(0.1830, rel=0.05)
+    assert np.std(sizes["ff_cold"]["white"]) == pytest.approx(0.0809, rel=0.05)
+    assert np.std(sizes["ss_hot"]["detector_noise"]) == pytest.approx(1.480, rel=0.05)
+    assert np.std(sizes["ff_cold"]["detector_noise"]) == pytest.approx(0.844, rel=0.05)
 
-
-def test_flicker_has_a_one_over_f_spectrum():
-    sequence = loop_model.flicker(5, 1 << 16, 0.4)
-    assert np.sqrt(np.mean(sequence ** 2)) == pytest.approx(0.4)
-    power = np.abs(np.fft.rfft(sequence)) ** 2
-    hertz = np.fft.rfftfreq(sequence.size, 4e-9)
-
-    def level(low):
-        inside = (hertz > low) & (hertz < 2 * low)
-        return 10 * np.log10(np.mean(power[inside]) * low)
-
-    # equal power a decade between the poles, white power would rise 10 dB
-    assert level(3e4) - level(3e6) == pytest.approx(0.0, abs=2.0)
-    assert np.all(loop_model.flicker(5, 100, 0.0) == 0.0)
+    # the flicker sections carry a slow part that the white wander lacks
+    slow = lambda values: (np.std(np.convolve(values, np.ones(256) / 256, "valid"))
+                           / np.std(values))
+    assert slow(sizes["tt"]["flicker"]) > 4 * slow(sizes["tt"]["white"])

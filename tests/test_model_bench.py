@@ -171,11 +171,15 @@ def window(start, period, periods, drift=0.0):
     return np.array(edges)
 
 
-def kp_plan(kp_hold, kp_gear, drift=0.0):
+KP_CODES = {0: 62e-6, 4: 146e-6, 7: 262e-6}
+KP_GEAR = 1160e-6                    # gear on top of code 0
+
+
+def kp_plan(codes=KP_CODES, kp_gear=KP_GEAR, drift=0.0):
     """Kp windows of a ring at 4 GHz whose frequency falls by drift a second."""
     f0, plan, time = 4e9, [], 10e-9
     for index, (key, up, cycles) in enumerate(model_bench.KP_WINDOWS):
-        kp = kp_gear if key == "gear" else kp_hold
+        kp = kp_gear if key == "gear" else codes[key]
         periods = 8 * cycles
         centre = time + 0.5 * periods / f0
         hertz = f0 * (1.0 + (0.5 if up else -0.5) * kp) * (1.0 - drift * centre)
@@ -187,35 +191,51 @@ def kp_plan(kp_hold, kp_gear, drift=0.0):
 
 @pytest.mark.parametrize("drift", [0.0, 2e-6 / 1e-9, -2e-6 / 1e-9])
 def test_kp_table_takes_out_the_drift(drift):
-    table, middle, measured = model_bench.kp_table(kp_plan(134e-6, 1220e-6, drift))
-    assert table[1] == pytest.approx(134e-6, rel=0.02)
-    assert table["gear"] == pytest.approx(1220e-6, rel=0.1)
+    table, middle, measured = model_bench.kp_table(kp_plan(drift=drift))
+    for code, kp in KP_CODES.items():
+        assert table[code] == pytest.approx(kp, rel=0.02)
+    assert table["gear"] == pytest.approx(KP_GEAR, rel=0.1)
     assert measured == pytest.approx(-drift, rel=0.1, abs=1e-3)
     assert middle == pytest.approx(4e9, rel=1e-3)
 
 
 def test_kp_table_drift_would_bias_a_plain_pair():
-    plan = kp_plan(134e-6, 1220e-6, 2e-6 / 1e-9)
+    plan = kp_plan(drift=2e-6 / 1e-9)
     step, _, _ = model_bench.measure.proportional_step(plan[2]["edges"], plan[3]["edges"],
                                                        min_periods=8)
-    assert abs(step - 134e-6) > 5e-6
+    assert abs(step - KP_CODES[0]) > 5e-6
 
 
 def test_kp_table_bad_plans():
-    plan = kp_plan(134e-6, 1220e-6)
+    plan = kp_plan()
     with pytest.raises(model_bench.BenchError, match="up windows around one down"):
         model_bench.kp_table(plan[:3] + plan[4:])
-    with pytest.raises(model_bench.BenchError, match="hold strength"):
+    with pytest.raises(model_bench.BenchError, match="count strength"):
         model_bench.kp_table(plan[:2])
     plan[3]["edges"] = plan[3]["edges"][:3]
     with pytest.raises(ValueError, match="periods"):
         model_bench.kp_table(plan)
 
 
+def test_hold_ladder_follows_the_design_shape():
+    # ends at the design values give the design ladder back
+    design = model_bench.DESIGN_LADDER
+    ladder = model_bench.hold_ladder({0: design[0] * 1e-6, 7: design[7] * 1e-6})
+    assert [ladder[code] * 1e6 for code in range(8)] == pytest.approx(list(design))
+
+    # ends at twice the design and 10 ppm up: code 4 lies at its share of the span
+    ladder = model_bench.hold_ladder({0: 132e-6, 7: 532e-6})
+    share = (design[4] - design[0]) / (design[7] - design[0])
+    assert ladder[4] == pytest.approx(132e-6 + share * 400e-6)
+    assert ladder[0] == pytest.approx(132e-6) and ladder[7] == pytest.approx(532e-6)
+    with pytest.raises(model_bench.BenchError, match="code 7"):
+        model_bench.hold_ladder({0: 61e-6})
+
+
 def test_kp_scale_switch(monkeypatch):
-    assert model_bench.kp_scale(2e9, 4e9) == pytest.approx(0.5)
-    monkeypatch.setattr(model_bench, "KP_FOLLOWS_FREQUENCY", False)
     assert model_bench.kp_scale(2e9, 4e9) == 1.0
+    monkeypatch.setattr(model_bench, "KP_FOLLOWS_FREQUENCY", True)
+    assert model_bench.kp_scale(2e9, 4e9) == pytest.approx(0.5)
 
 
 def test_ring_plan_counts_kp_first_and_the_supply_last():
@@ -228,12 +248,31 @@ def test_ring_plan_counts_kp_first_and_the_supply_last():
     assert all(item["length"] > item["settle"] + item["periods"] * 0.1e-9 for item in plan)
     spur = model_bench.ring_plan("tt", "spur", {"2000": 15, "3996": 5}, 5, 295)
     assert "supply" not in [item["tag"][0] for item in spur]
-    assert [item["strength"] for item in plan if "gear" in item["tag"]] == [3, 3]
+
+    # the gear bit sits above code 0, and every strength change settles first
+    assert [item["strength"] for item in plan if "gear" in item["tag"]] == [8, 8]
+    assert {item["strength"] for item in plan if item["tag"][0] == "kp"} == {8, 0, 4, 7}
+    kp = [item for item in plan if item["tag"][0] == "kp"]
+    for before, after in zip(kp[:-1], kp[1:]):
+        if before["strength"] != after["strength"]:
+            assert after["settle"] == model_bench.STRENGTH_SETTLE
+
+
+def test_ring_deck_passes_the_modulus_into_the_count_cell(monkeypatch):
+    monkeypatch.setattr(model_bench.loop, "includes", lambda env: "* includes")
+    segments = [(5, 295, True, 8, 2e-9), (5, 295, False, 7, 2e-9)]
+    text = model_bench.ring_deck({}, "", segments, 0.0, "ring")
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt core_count"))
+    assert "mod4 mod3 mod2 mod1 mod0" in subckt and "gear" in subckt
+    instance = next(line for line in text.splitlines() if line.startswith("xpll"))
+    assert "mod4 mod3 mod2 mod1 mod0" in instance and "gear0" in instance
+    assert instance.split()[-1] == "core_count"
+    assert len(instance.split()) - 2 == len(subckt.split()) - 2
 
 
 def test_ring_fit_known_ring():
-    # period 100 ps + 20 ps a band + 0.03 ps a fine LSB, Kp of 134 ppm
-    plan = kp_plan(134e-6, 1220e-6) + [
+    # period 100 ps + 20 ps a band + 0.03 ps a fine LSB
+    plan = kp_plan() + [
         {"tag": ("table", 15), "band": 15, "fine": 0},
         {"tag": ("line", "3996", 0), "band": 5, "fine": 0},
         {"tag": ("line", "3996", 1023), "band": 5, "fine": 1023},
@@ -248,7 +287,10 @@ def test_ring_fit_known_ring():
     assert np.polyval(ring["band_fit"], 10) == pytest.approx(300e-12, rel=1e-6)
     assert ring["fine_slope"] == pytest.approx(0.03e-12, rel=1e-6)
     assert list(ring["lines"]) == ["3996"] and ring["lines"]["3996"]["band"] == 5
-    assert ring["kp"][1] == pytest.approx(134e-6, rel=0.02)
+    assert ring["kp"][0] == pytest.approx(KP_CODES[0], rel=0.02)
+    assert ring["kp"][7] == pytest.approx(KP_CODES[7], rel=0.02)
+    assert sorted(key for key in ring["kp"] if key != "gear") == list(range(8))
+    assert ring["kp"]["gear"] == pytest.approx(KP_GEAR - KP_CODES[0], rel=0.1)
     assert ring["divider_delay"] == pytest.approx(30e-12, abs=1.5e-12)
     assert "supply_shift" not in ring
 
@@ -259,8 +301,14 @@ def test_line_code_meets_the_target():
     assert model_bench.line_code(line, 1 / 230e-12, 0.0) < 0
 
 
-def test_kp_parameters_zero_where_not_counted():
-    values = model_bench.kp_parameters({"kp": {1: 134e-6, "gear": 1220e-6}, "kp_hertz": 4e9})
-    assert values == {"KP0": 0.0, "KP1": 134e-6, "KP2": 0.0, "KP3": 1220e-6, "KP_HZ": 4e9}
-    with pytest.raises(model_bench.BenchError, match="not counted"):
+def test_kp_parameters_every_code_and_the_gear():
+    kp = {code: (61 + 20 * code) * 1e-6 for code in range(8)}
+    kp["gear"] = 1100e-6
+    values = model_bench.kp_parameters({"kp": kp, "kp_hertz": 4e9})
+    assert values == {**{"KP%d" % code: kp[code] for code in range(8)}, "KP_GEAR": 1100e-6,
+                      "KP_HZ": 0.0}
+    del kp[3]
+    with pytest.raises(model_bench.BenchError, match="code 3"):
+        model_bench.kp_parameters({"kp": kp, "kp_hertz": 4e9})
+    with pytest.raises(model_bench.BenchError, match="not known"):
         model_bench.kp_at({"kp": {"gear": 1e-3}, "kp_hertz": 4e9}, 1, 4e9)

@@ -351,7 +351,8 @@ def control_blocks():
     # a ring whose period at fine 0 rises 20 ps a band from 100 ps, 0.03 ps a
     # fine LSB in every band, with no pair step
     return {"band_fit": np.array([0.0, 20e-12, 100e-12]), "fine_slope": 0.03e-12,
-            "lines": {}, "kp": {1: 0.0, "gear": 0.0}, "kp_hertz": 4e9,
+            "lines": {}, "kp": {**{code: 0.0 for code in range(8)}, "gear": 0.0},
+            "kp_hertz": 4e9,
             "curve": model_bench.loop_model.linear_curve(1.5), "step": 1.5e-12,
             "divider_delay": 17e-12, "detector_delay": 54e-12, "supply_shift": 0.08}
 
@@ -368,21 +369,39 @@ def test_control_setup_known_codes_and_scenario():
     parameters = setup["parameters"]
     assert parameters["RAMP_BEFORE"] == 56
     assert parameters["KP2"] == 0.0 and parameters["KP0"] == 0.0
+    assert parameters["CAL_ENABLE"] == 1 and parameters["CAL_TARGET"] == model_bench.CAL_TARGET
     assert parameters["DECIDE_PS"] == pytest.approx(54.0 + model_bench.DECIDE_MARGIN_PS)
     assert parameters["NOISE_PERIODS"] > setup["periods"]
 
 
-def test_transfer_setup_one_slot_at_the_hold_strength():
+def test_transfer_setup_calibrated_or_held():
     blocks = control_blocks()
     setup = model_bench.control_setup(blocks)
     run = model_bench.transfer_setup(blocks, setup, 12, 1024)
     assert run["slot"]["word"] == model_bench.fcw(12, 1024)
     assert run["parameters"]["TRANSFER"] == 1
-    assert run["parameters"]["HOLD_STRENGTH"] == model_bench.HOLD_STRENGTH
-    assert run["parameters"]["NOISE_PERIODS"] > run["periods"]
-    del blocks["kp"][1]
-    with pytest.raises(model_bench.BenchError, match="not counted"):
-        model_bench.transfer_setup(blocks, model_bench.control_setup(control_blocks()), 12, 1024)
+    assert run["parameters"]["CAL_ENABLE"] == 1
+    assert run["parameters"]["START_STRENGTH"] == model_bench.START_STRENGTH
+    assert run["parameters"]["CAL_WAIT_PERIODS"] == model_bench.CAL_WINDOWS * 8192
+    assert run["parameters"]["NOISE_PERIODS"] > run["periods"] > 8192 * model_bench.CAL_WINDOWS
+
+    held = model_bench.transfer_setup(blocks, setup, 12, 1024, strength=6)
+    assert held["parameters"]["CAL_ENABLE"] == 0 and held["parameters"]["START_STRENGTH"] == 6
+    assert held["parameters"]["CAL_WAIT_PERIODS"] == 0
+    assert held["periods"] < run["periods"]
+    del blocks["kp"][model_bench.START_STRENGTH]
+    with pytest.raises(model_bench.BenchError, match="not known"):
+        model_bench.transfer_setup(blocks, setup, 12, 1024)
+
+
+def test_lag_correlation_known_patterns():
+    assert model_bench.lag_correlation([1, -1] * 50) == pytest.approx(-1.0)
+    assert model_bench.lag_correlation([1, 1, -1, -1] * 50) == pytest.approx(1 / 199)
+    assert model_bench.lag_correlation([1] * 9 + [-1]) == pytest.approx(7 / 9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lag_correlation([1, 0, -1, 1])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lag_correlation([1, -1])
 
 
 # ----------------------------------------------------------------------------

@@ -32,7 +32,8 @@ def ring_blocks():
     line = {"band": 5, "fast": 1.0 / fast, "slow": 1.0 / (fast + 1023 * SLOPE_PS * 1e-12)}
     curve = model_bench.loop_model.linear_curve(1.3)
     return {"band_fit": fit, "fine_slope": SLOPE_PS * 1e-12, "lines": {"3996": line},
-            "kp": {1: KP_HOLD, "gear": 1220e-6}, "kp_hertz": 4e9, "curve": curve,
+            "kp": {**{code: KP_HOLD * (1.25 ** (code - 1)) for code in range(8)},
+                   "gear": 1100e-6}, "kp_hertz": 4e9, "curve": curve,
             "step": 1.3e-12, "divider_delay": 17e-12, "detector_delay": 54e-12,
             "supply_shift": 0.08}
 
@@ -57,9 +58,9 @@ def test_transfer_gains_of_a_known_ring(tmp_path, monkeypatch):
     assert run["edges"] is not None
     target = model_bench.target_hz(run_setup["slot"]["word"])
     figures = model_bench.transfer_figures(run["edges"], target, noise["wander"])
-    kp = KP_HOLD * target / 4e9
+    kp = blocks["kp"][figures["strength"]]
     assert figures["phase_step"] == pytest.approx(-kp * 4000.0 / 2, rel=0.05)
     assert figures["fine_step"] == pytest.approx(-4000.0 * SLOPE_PS / (1e12 / target),
                                                  rel=0.05)
-    assert figures["strengths"] == [1] or figures["strengths"] == [1, "gear"]
+    assert figures["strengths"] == [figures["strength"]]
     assert figures["bandwidth"] > 0.5e6
