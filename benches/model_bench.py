@@ -66,13 +66,16 @@ SUPPLY_PERIODS = 8
 # Kp windows in the Kp band as (strength code, prop_up held, divider cycles);
 # "gear" is the gear's leg on top of code 0. The two ends of the hold ladder
 # need their Kp to about 2 % and are counted up, down and up, the gear needs
-# about 10 %. Code 4 is counted only as a check on the ladder.
+# about 10 %. Code 4 checks the ladder's shape, at about 70 CPU-s a corner,
+# so it is counted only with COUNT_CHECK set.
 COUNT_STRENGTH = 0                  # held in the line, band and supply counts
 LADDER_ENDS    = (0, 7)
 CHECK_CODE     = 4
-KP_WINDOWS     = (("gear", True, 1), ("gear", False, 1), (0, True, 1), (0, False, 2),
-                  (0, True, 1), (7, True, 1), (7, False, 1), (7, True, 1), (4, True, 1),
-                  (4, False, 1), (4, True, 1))
+COUNT_CHECK    = False
+KP_WINDOWS     = ((("gear", True, 1), ("gear", False, 1), (0, True, 1), (0, False, 2),
+                   (0, True, 1), (7, True, 1), (7, False, 1), (7, True, 1))
+                  + (((CHECK_CODE, True, 1), (CHECK_CODE, False, 1), (CHECK_CODE, True, 1))
+                     if COUNT_CHECK else ()))
 
 # Designed Kp of the eight hold codes at tt (ppm). The codes between the
 # counted ends take the shape of this ladder.
@@ -97,10 +100,12 @@ WANDER_SCALES  = (0.5, 2.0)
 # that the model gives at a loop gain near 0.1 at 3.996 GHz under the
 # budget's noise. It lies well above the white-floor estimate of -10/256,
 # because the slow DTC quantization pattern of a word near an integer
-# correlates the decisions (see the model notes). Code 2 gives a loop gain
-# near 0.1 at tt.
+# correlates the decisions. The correlation at code 2 runs from 22/256 at
+# ss_hot to 43/256 at tt, so the dead band is widened to hold code 2 at
+# every corner.
 START_STRENGTH = 2                  # PROP_STR after reset
-CAL_TARGET     = 32                 # 1/256
+CAL_TARGET     = 30                 # 1/256
+CAL_HYSTERESIS = 12                 # 1/256
 CAL_WINDOW     = 8192               # periods, 2^CAL_WINDOW_LOG
 CAL_WINDOWS    = 3                  # windows before a transfer record
 CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off
@@ -750,6 +755,7 @@ def control_setup(blocks):
                   "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
                   "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS,
                   "START_STRENGTH": START_STRENGTH, "CAL_ENABLE": 1, "CAL_TARGET": CAL_TARGET,
+                  "CAL_HYSTERESIS": CAL_HYSTERESIS,
                   **kp_parameters(blocks)}
 
     # every wait is bounded, so the run's length is known in periods

@@ -37,6 +37,7 @@ module model_control_top #(
     parameter int    START_STRENGTH     = 4,
     parameter bit    CAL_ENABLE         = 1'b1,
     parameter int    CAL_TARGET         = -10,
+    parameter int    CAL_HYSTERESIS     = 8,
     parameter int    CAL_WAIT_PERIODS   = 0
 ) (
     input  logic rst_in,
@@ -118,11 +119,12 @@ module model_control_top #(
     logic [15:0] rdata;
 
     parterre_control #(
-        .FCW        (FCW),
-        .DTC_GAIN   (DTC_GAIN),
-        .PROP_STR   (3'(START_STRENGTH)),
-        .CAL_TARGET (8'(CAL_TARGET)),
-        .CAL_ENABLE (CAL_ENABLE)
+        .FCW            (FCW),
+        .DTC_GAIN       (DTC_GAIN),
+        .PROP_STR       (3'(START_STRENGTH)),
+        .CAL_TARGET     (8'(CAL_TARGET)),
+        .CAL_HYSTERESIS (8'(CAL_HYSTERESIS)),
+        .CAL_ENABLE     (CAL_ENABLE)
     ) u_control (
         .clk_ref         (clk_ref),
         .div_out         (div_out),

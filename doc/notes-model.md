@@ -47,14 +47,13 @@ with W_k = offset + ½·(D(code_d) + D(511 − code_r)) + c_k·T_nom, n the seed
 
 ### 1.4 Noise sources
 
-Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The wander has a white part and a flicker part. The flicker part is a sum of first-order low-pass sections of white sequences, one a decade with poles from 10 kHz to 10 MHz, whose spectrum lies within about 2 dB of 1/f between the outer poles, scaled to its rms size. Seed s draws the white wander from 2s, the detector noise from 2s + 1 and the flicker from 2^20 + s.
+Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The sizes are the noise budget's at the corner (the noise notes, section 3). The wander is parterre.noise_budget.corner_wander: a white part and six first-order sections fitted to the ring's 1/f³ region. The detector noise is white at the budget's detector-side floor, CORNER_WANDER[corner]["detector_ps"]. Seed s draws the wander from 2s and the detector noise from 2s + 1. The sizes are given in the following table.
 
-The noise budget is not built, so the sizes of every corner are the plan's allocation at the worst corner (the plan, section 5), given in the following table. The wander is the share a reference period that a first-order loop of 5 MHz turns into the allocation's 2.5 ps rms. The budget will replace the table.
-
-| Source | Enters | White | Flicker | Seeds (transfer setting i = 1 to 3, control run, sweep) |
-|---|---|---|---|---|
-| DCO wander | w, integrated into the ring's phase | 1.18 ps a reference period | none | 2i; 300; 302 |
-| DTC pair and detector | n, at the detector input | 1.1 ps rms an edge | | 2i + 1; 301; 303 |
+| Source | Enters | tt | ss_hot | ff_cold | Seeds (transfer setting i = 1 to 3, calibration map, control run, sweep) |
+|---|---|---|---|---|---|
+| DCO white wander (ps a reference period) | w, integrated into the ring's phase | 0.119 | 0.183 | 0.081 | 2i; 6; 300; 302 |
+| DCO 1/f³ coefficient L·f³ (Hz²) | w, as six sections | 1.40e7 | 1.81e7 | 1.01e7 | as above |
+| DTC pair and detector (ps rms an edge) | n, at the detector input | 1.032 | 1.480 | 0.844 | 2i + 1; 7; 301; 303 |
 
 The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.6).
 
@@ -74,11 +73,11 @@ The jitter transfer and the figures of start-up, hops, loss of reference and the
 
 With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j the wander of reference interval j, Δ the supply shift and T_b, t_b the table's mean period at fine 0 and its period step a fine LSB,
 
-    T_mean   = T_b + t_b·f
-    dφ/dt    = (1 + Kp(s, 1/T_mean)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
-    Kp(s, F) = Kp_s·F / F_fit
+    T_mean   = T_b + t_b·(f + d)
+    dφ/dt    = (1 + Kp(s, g)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
+    Kp(s, g) = KP_s + g·KP_GEAR
 
-where Kp_s is Kp of strength code s counted in the 4 GHz band and F_fit its counted mean frequency (section 2). A strength that is not counted reaches the top as 0, and the bench stops if a record shows the logic at such a strength. The scaling with F holds for fixed proportional loads. A ring whose proportional step tracks the band has one Kp in every band, and the bench then sets KP_FOLLOWS_FREQUENCY to False, which its function kp_scale reads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
 The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
@@ -88,9 +87,11 @@ The detector input is derived from the same phase. After a falling reference edg
 
 The 250 MHz reference is made inside the top, which stops it low while its ref_enable is low and never gives a short pulse, and sends it to the deck's flops. An analog pulse source posted four breakpoints a period, after each of which ngspice cut its step, so the deck took about 35 time points a reference period. With the reference in the top it takes about 2.5, and a reference period costs 0.35 to 0.4 ms of CPU against 1.2 to 1.6 ms (section 8). The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
 
-The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
+The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at hold code 0, so each period is moved to the pair's mean by KP_0/2. The supply shift Δ is measured on transistors (section 2).
 
-The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting, the strength register if the bench sets a hold strength (HOLD_STRENGTH, which the benches leave at the reset value, strength 1), and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+
+parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 32/256 (section 3.1), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
 
 ## 2. Fit at the corner
 
@@ -98,26 +99,32 @@ benches/model_bench.py measures the blocks at its own corner through the sign-of
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| ring | ring, buffer, divider (modulus 8) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count; after 10 ns, the gear up and down (8 periods each), then strength 1 up, down and up (8, 16 and 8 periods), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at strength 1 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of strength 1 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
+| ring | ring, buffer, divider (modulus 8 on its own ports) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Strength 1 is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. The counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %.
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. The counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share.
+
+Only the two ends of the hold ladder are counted. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
+
+    KP_s = KP_0 + (KP_7 − KP_0)·(L_s − L_0)/(L_7 − L_0)
+
+with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on code 0 less KP_0.
 
 The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
 
-The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at strength 1, so each count is moved down by half that Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
+The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at hold code 0, so each count is moved down by half its Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
 
 The divider delay is the mean time from a DCO edge to the next div_out edge over the Kp windows, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
 
-The supply shift Δ is the count of the last segment over the count of the first strength-1 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
+The supply shift Δ is the count of the last segment over the count of the first code-0 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
 ## 3. Figures
 
 ### 3.1 Jitter transfer
 
-Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold, and once it runs in RUN with locked high (at most 12500 periods), the top waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs three windows (24576 periods). The top then writes the CAL register's enable to 0, which freezes the strength, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -128,6 +135,8 @@ With β the phase a decision (negative in a sound loop), a its share after the e
     H(z) = K·F(z) / (z − 1 + K·F(z)),   z = exp(j·2π·f/f_ref).
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
+
+The strength in the record is the one at which the calibration settled, and the log lists every strength step with its time. The log also gives the decisions' lag-one correlation over the record, as gain_cal counts it, and the loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the correlation that each loop gain gives.
 
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
