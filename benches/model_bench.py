@@ -771,8 +771,8 @@ def control_setup(blocks):
 def control_figures(ticks, events, slots, hops):
     """Cold start, every hop's settling, the lor flag and the drift after the loss.
 
-    Each hop's settling is judged up to the next hop, the reference stop or
-    the end of the run. A hop that the logic refused, or after which it did
+    Each hop's settling is judged up to the next hop, the reference stop,
+    the start of the supply ramp or the end of the run. A hop that the logic refused, or after which it did
     not run locked again within RUN_PERIODS, ends the hops, and the hops not
     made are listed in faults.
     """
@@ -789,7 +789,7 @@ def control_figures(ticks, events, slots, hops):
         if name not in times:
             raise BenchError("control run: no %s event" % name)
     bounds = sorted([row[0] for row in hop_rows] + [values[0] for name, values in events
-                                                   if name in ("stop", "done")])
+                                                   if name in ("stop", "ramp", "done")])
     if len(hop_rows) != len(hops):
         faults.append("%d of %d hops made" % (len(hop_rows), len(hops)))
 

@@ -243,6 +243,19 @@ def test_control_figures_worst_hop_either_order():
     assert model_control.worst(figures["settle"]) == ("00 7-0", pytest.approx(207 * T))
 
 
+def test_control_figures_hop_judged_up_to_the_ramp():
+    # the second hop settles after 100 periods, and the ring leaves its
+    # target again 50 periods after a ramp starts at period 1000
+    ticks, events = scenario(100, 100)
+    for index in range(1050, 1200):
+        ticks["cycles"][index:] += model_bench.target_hz(SLOTS[1]["word"]) * T * 1e-12 * 4e-3
+    figures = model_bench.control_figures(ticks, events, SLOTS, [0, 1])
+    assert np.isnan(figures["settle"]["01 0-1"])
+    events.insert(4, ("ramp", [ticks["time"][1000], 0.08]))
+    figures = model_bench.control_figures(ticks, events, SLOTS, [0, 1])
+    assert figures["settle"]["01 0-1"] == pytest.approx(107 * T)
+
+
 def test_control_figures_refused_hop():
     ticks, events = scenario(100, 100)
     events.insert(3, ("refused", [events[2][1][0], 9.0]))
