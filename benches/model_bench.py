@@ -100,12 +100,12 @@ WANDER_SCALES  = (0.5, 2.0)
 # that the model gives at a loop gain near 0.1 at 3.996 GHz under the
 # budget's noise. It lies well above the white-floor estimate of -10/256,
 # because the slow DTC quantization pattern of a word near an integer
-# correlates the decisions. The correlation at code 2 runs from 22/256 at
+# correlates the decisions. The correlation at code 2 runs from 18/256 at
 # ss_hot to 43/256 at tt, so the dead band is widened to hold code 2 at
 # every corner.
 START_STRENGTH = 2                  # PROP_STR after reset
 CAL_TARGET     = 30                 # 1/256
-CAL_HYSTERESIS = 12                 # 1/256
+CAL_HYSTERESIS = 16                 # 1/256
 CAL_WINDOW     = 8192               # periods, 2^CAL_WINDOW_LOG
 CAL_WINDOWS    = 3                  # windows before a transfer record
 CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off

@@ -91,7 +91,7 @@ The ring table over the 32 bands starts from the band table's quadratic and the 
 
 The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
 
-parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 32/256 (section 3.1), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
+parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256 (section 7), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
 
 ## 2. Fit at the corner
 
@@ -279,9 +279,13 @@ The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5
 
 ## 6. Not built
 
-The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is given at ss_hot only (section 3.4). The model with a changed Kp, shift or gear was not run.
+The following parts were not run or are not in the model.
 
-The Kp windows were sized from the counts of runs base_tt and model_tt at tt alone. At ss_hot and ff_cold only the runs of section 3 were made, so the 2 % of Kp is shown at tt only.
+1. noise_budget.ring_noise does not run on this ring, because the budget's ring decks (benches/noise_ring.sp, benches/noise_stage.sp and the held codes of parterre/noise_budget.py) carry the previous ring's ports, and ngspice stops with "Too few parameters for subcircuit type dco". The jitter estimate takes the ring from the budget's sizes at the corner instead (section 3.6).
+2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
+3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
+4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
+5. The calibration's transfer runs wait three windows, so a strength more than three codes from START_STRENGTH would not be reached. No run needed more than two steps.
 
 ## 7. Design failures
 
@@ -328,3 +332,17 @@ At tt the hop table caps the scaled drift at 1023 LSBs and steps the band at mos
 
 **Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together.
 
+
+The following failures were met in moving the bench to the ring with header legs and the logic with its loop-gain calibration.
+
+**Divider modulus floating in the ring deck.** The ring deck drove mod0 to mod4 at the top level, while the divider sat inside the count cell, where those nets were local and undriven, so the divider's modulus floated (the noise budget found it dividing by 12). The count cell now takes the modulus on its own ports, as the lock bench's count deck does. The divider delay is taken modulo a DCO period, so earlier figures were not moved by it, but the buffer's load pattern was not that of modulus 8.
+
+**Fine code recorded without the dither bit.** The first transfer run with the new logic stopped in the fit ("the decisions and the fine code do not vary enough"), because the record carried the bank's code alone, which the dither leaves constant for thousands of periods at shift 7 (plain run on the typed tt ring of tests/test_model_transfer.py). The record now carries fine + fine_dither, the code that the ring sees.
+
+**Calibration target from the white-floor estimate.** With CAL_TARGET at −10/256, the estimate for a white detector floor at a loop gain of 0.1, the calibration stepped the typed tt ring from code 4 to 7, one code a window, and the record at code 7 still gave a correlation of +0.048 (plain run on the typed tt ring, ladder 134 ppm·1.25^(s−1)). With the calibration off on the same ring with the designed ladder, the correlation at 3.996 GHz was +0.18, +0.13, +0.13 and +0.12 at codes 0, 2, 5 and 7 (loop gains 0.074, 0.116, 0.207 and 0.29), +0.13 at 3.004 GHz at code 2, and +0.048, +0.031 and +0.006 at 2.0 GHz at codes 0, 2 and 5. With the wander off, the error at the detector less the injected floor held 0.75 ps rms with a lag-one correlation of 0.64 at code 2. The words near an integer (15 + 63/64 and 12 + 1/64) move the pair's code by nearly a whole number of codes a period (g/64 = 3.008 codes at 15 + 63/64 at tt), so the quantization error of the pair changes slowly, and this and the other slow terms of the model correlate the decisions far more than the white-floor formula allows. The target was set to 32/256 from these runs.
+
+**Calibration with one target over the corners.** With CAL_TARGET 32/256 and the dead band of ±8/256, the calibration held code 2 at tt at 3.004 and 3.996 GHz, but stepped to code 0 at every setting at ss_hot, where the larger floor (1.48 ps) lowers the correlation at a given loop gain. There the loop gain fell to 0.078 and the peaking rose to 2.65 dB at 3.996 GHz and 2.05 dB at 3.004 GHz (run m2b_ss_hot). The calibration map of the same runs gave the correlation at code 2 at 3.996 GHz as 39.4/256 at tt, 21.6/256 at ss_hot and 22.3/256 at ff_cold, at loop gains of 0.115, 0.105 and 0.146. No target with the dead band of ±8/256 holds code 2 at all three corners. With CAL_TARGET 30/256 and CAL_HYSTERESIS 12/256 (runs m2c) the calibration still stepped down at ss_hot, to code 0 at 3.004 GHz and code 1 at 3.996 GHz, with 2.05 and 2.20 dB of peaking, and the map gave 18.3/256 at code 2 there (run m2c_ss_hot). The same map record at code 2 gives 5.82 MHz and 1.65 dB. The bench therefore sets CAL_HYSTERESIS to 16/256, whose dead band of 14/256 to 46/256 takes in code 2 at every corner (runs m2d). At 2.0 GHz (N = 8) the correlation stays under 8/256 at every code, and the calibration goes to code 0 at every corner. This is a finding against the calibration's principle under the budget's noise (section 3.3), and the logic is unchanged.
+
+**Hop before the ramp judged across it.** The settling of the last nominal hop was judged up to the next hop, so it took in the whole supply ramp, and at ff_cold, where the ramp outruns the drift gear, it read 107 us (run m2b_ff_cold). A hop is now judged up to the start of the ramp as well.
+
+**Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
