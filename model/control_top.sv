@@ -265,7 +265,7 @@ module model_control_top #(
         real mean;
         real kp;
         real step;
-        mean = fast_ps[band] + slope_ps[band] * (fine + fine_dither);
+        mean = fast_ps[band] + slope_ps[band] * (int'(fine) + int'(fine_dither));
         kp   = kp_of(prop_str, gear, 1.0e12 / mean);
         step = 1.0 + kp * (pair_up ? 0.5 : -0.5);
         return step * (1.0 + supply) * (1.0 + wander[period] / T_REF_PS) / mean;
@@ -429,8 +429,8 @@ module model_control_top #(
     always @(posedge clk_ref)
         if (recording)
             $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f\n", $realtime,
-                    total_cycles(), period, band, fine + fine_dither, prop_str, drift_gear,
-                    u_control.state, error_ps);
+                    total_cycles(), period, band, int'(fine) + int'(fine_dither), prop_str,
+                    drift_gear, u_control.state, error_ps);
 
     // ------------------------------------------------------------------------
     // Register writes
