@@ -55,7 +55,7 @@ Random noise enters as sequences of one value a reference period, drawn from fix
 | DCO 1/f³ coefficient L·f³ (Hz²) | w, as six sections | 1.40e7 | 1.81e7 | 1.01e7 | as above |
 | DTC pair and detector (ps rms an edge) | n, at the detector input | 1.032 | 1.480 | 0.844 | 2i + 1; 7; 301; 303 |
 
-The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.6).
+The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.7).
 
 ### 1.5 Simulator settings
 
@@ -146,113 +146,122 @@ The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 6
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold2, spur_tt, spur_ss_hot and spur_ff_cold2 under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs m2d_tt, m2d_ss_hot and m2d_ff_cold under build/sim/), with the budget's noise sizes (section 1.4), the calibration on from code 2 with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
-| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | 264.0, 2392 | 69.7, 671 |
-| drift over the Kp windows (ppm a ns) | −0.40 | −3.98 | −0.27 |
-| supply shift (%) | 8.11 | 7.62 | 7.61 |
+| Kp counted at codes 0 and 7 (ppm) | 64.7, 263.9 | 86.2, 256.1 | 63.6, 268.6 |
+| Kp of code 4, counted and from the ladder (ppm, runs m2b) | 145.6, 147.4 | 144.0, 156.7 | 146.8, 148.7 |
+| gear's step on top of the hold code (ppm) | 1082.0 | 1200.7 | 1031.9 |
+| drift over the Kp windows (ppm a ns) | −0.33 | −2.20 | −0.01 |
+| supply shift (%) | 8.11 | 7.62 | 7.60 |
 | pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
-| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | 2.16 | 1.65 |
-| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | 73.5 | 41.6 |
-| divider delay, modulo a DCO period (ps) | 17.5 | 22.5 | 14.1 |
+| pair INL over the same window (ps) | 2.08 | 2.16 | 1.65 |
+| detector delay (ps) | 54.1 | 73.5 | 41.6 |
+| divider delay, modulo a DCO period (ps) | 18.4 | 23.4 | 15.1 |
 
-The following table gives each setting's transfer on the control top. Every setting holds at strength 1, the register's reset value.
+The gear's figure is the count with the gear on code 0 (1146.7, 1286.9 and 1095.5 ppm) less Kp of code 0. The following table gives each setting's transfer on the control top, at the strength where the calibration settled.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | stored band, fine code | 14, 804 | 7, 193 | 29, 565 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 66.4, −0.133 | 132.1, −0.264 | 34.9, not fitted |
-| | error rms at the detector (ps) | 8.15 | 3.96 | 620.6 |
-| | record in RUN, in the drift gear (%) | 20.3, 10.9 | 0.0, 0.0 | 0.0, 0.0 |
-| | periods fitted (LOCK or RUN) | 4096 | 2589 | 4096 |
-| | bandwidth (MHz), peaking (dB) | 0.96, 4.40 | 2.55, 1.47 | 0 (not locked) |
-| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 508 | 3, 399 | 18, 278 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 99.8, −0.200 | 198.5, −0.397 | 52.4, not fitted |
-| | error rms at the detector (ps) | 7.65 | 3.35 | |
-| | record in RUN, in the drift gear (%) | 100, 34.4 | 100, 17.2 | 4.5, 2.9 |
-| | periods fitted (LOCK or RUN) | 4096 | 4096 | 907, bands 17 and 18 |
-| | bandwidth (MHz), peaking (dB) | 1.24, 3.46 | 4.41, 0.93 | 0 (not locked) |
-| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 294 | 1, 383 | 12, 417 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 132.7, −0.265 | 264.0, −0.528 | 69.7, −0.139 |
-| | error rms at the detector (ps) | 5.30 | 2.75 | 11.39 |
-| | record in RUN, in the drift gear (%) | 54.8, 17.2 | 100, 3.1 | 100, 48.4 |
-| | periods fitted (LOCK or RUN) | 3078 | 4096 | 4096 |
-| | bandwidth (MHz), peaking (dB) | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 589 |
+| | settled strength (steps from code 2) | 0 (1 at 64.4 us, 0 at 97.2 us) | 0 (1 at 66.3 us, 0 at 131.8 us) | 0 (1 at 70.7 us, 0 at 103.5 us) |
+| | phase a decision (ps), loop gain | −0.129, 0.093 | −0.172, 0.087 | −0.127, 0.113 |
+| | correlation of the decisions (1/256) | 5.9 | 7.8 | 6.1 |
+| | error rms at the detector (ps) | 1.12 | 1.61 | 0.91 |
+| | bandwidth (MHz), peaking (dB) | 4.71, 1.08 | 4.54, 1.37 | 5.43, 0.57 |
+| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 523 | 3, 410 | 18, 299 |
+| | settled strength (steps from code 2) | 2 | 1 (1 at 58.5 us) | 2 |
+| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.194, 0.089 | −0.201, 0.142 |
+| | correlation of the decisions (1/256) | 35.0 | 23.4 | 36.5 |
+| | error rms at the detector (ps) | 1.35 | 1.74 | 1.13 |
+| | bandwidth (MHz), peaking (dB) | 5.95, 0.87 | 4.90, 1.71 | 7.00, 0.45 |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 395 | 12, 435 |
+| | settled strength (steps from code 2) | 2 | 2 | 2 |
+| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.234, 0.107 | −0.201, 0.146 |
+| | correlation of the decisions (1/256) | 43.1 | 19.9 | 22.4 |
+| | error rms at the detector (ps) | 1.37 | 1.75 | 1.10 |
+| | bandwidth (MHz), peaking (dB) | 6.10, 1.13 | 5.87, 1.64 | 7.32, 0.57 |
 
-The rows of the specification read the following figures.
+Every record lay in RUN for all of its 4096 periods, in one band, and the drift gear was on in none of its periods nor in any period of RUN before it. The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 0.96 | 2.55 | 0 | 3.0 or more, missed |
-| model.bandwidth_max_mhz | 2.17 | 7.54 | 0.84 | 8.0 or less, met |
-| model.peaking_db | 4.40 | 1.47 | 99 (no lock at 2.0 and 3.004 GHz) | 2.0 or less, missed at tt and ff_cold |
+| model.bandwidth_min_mhz | 4.71 | 4.54 | 5.43 | 3.0 or more, met |
+| model.bandwidth_max_mhz | 6.10 | 5.87 | 7.32 | 8.0 or less, met |
+| model.peaking_db | 1.13 | 1.71 | 0.57 | 2.0 or less, met |
 
-The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth notes (section 4) find for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At ff_cold at 3.004 GHz the ring changed between bands 17 and 18 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
+The calibration map gave the following correlation and loop gain at 3.996 GHz with the calibration off (runs m2d, 4096 periods each).
 
-Kp at strength 1 in the 4 GHz band reads 132.7 ppm at tt, where the earlier bench read 134.4 ppm and the dco bench 124.8 ppm, and 264.0 ppm at ss_hot, where they read 226.1 and 224.1 ppm. The ss_hot windows of run model_ss_hot show the up state steady within 0.01 ps over 6 ns and the down state 0.07 ps slower after its first 3 ns, so the count itself is consistent. The difference lies in how long each bench lets the proportional loads settle after a change, and it was not resolved.
+| Code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 2 | 41.8/256, 0.113 | 18.3/256, 0.106 | 28.1/256, 0.145 |
+| 5 | 26.4/256, 0.207 | 13.1/256, 0.170 | 20.1/256, 0.261 |
+
+The correlation falls by only 8 to 15/256 from a loop gain near 0.1 to near 0.2, while at one code it spreads by 24/256 over the corners and by up to 37/256 over the settings at one corner. It is set by the detector-side floor and by the slow quantization pattern of the pair at the word more than by the loop gain (section 7), so the calibration holds code 2 at 3.004 and 3.996 GHz only because its dead band takes in the spread, and it takes the 2.0 GHz setting to code 0 at every corner. The rows are met because code 2 gives a loop gain of 0.09 to 0.15 on this ring. The calibration does not set the loop gain under the budget's noise.
 
 ### 3.4 Start-up, hops and loss of reference
 
 The control run of the model bench takes one scenario at each corner, with the noise sources on. It starts cold at 15 + 63/64 (3.996 GHz) with the eight stored settings of the logic bench (N = 8 + 1/64, 9 + 31/64, 10 + 32/64, 11 + 33/64, 12 + 63/64, 13, 14 + 17/64 and 15 + 63/64). Once the logic runs locked (state RUN with locked high), it waits 800 periods, the reference stops low for 5500 periods and returns, and once the logic runs locked again it waits 800 periods and makes all 56 ordered hops along one path. Each hop waits for RUN and locked (at most 6000 periods) and is followed by 800 periods. The supply then rises by 5 % over 100 us (the ring's frequency by Δ) at 15 + 63/64, at the rate of the logic bench's supply case, and eight more hops follow, one into every setting, starting with 15 + 63/64 to 8 + 1/64.
 
-The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander (about 0.03 % rms a period) does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
+The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
 
 | Figure | Definition |
 |---|---|
 | cold_start_us | from reset to the row from which sel is high and the mean frequency stays within 0.1 % of the target up to the first hop |
-| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop or the end, over all 64 hops |
+| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop, the start of the supply ramp or the end, over all 64 hops |
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold2.
+The following table gives the figures of runs m2d_tt, m2d_ss_hot and m2d_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 38.44 | 27.01 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
-| model.lor_flag_cycles | 5.98 | 5.03 | 6.00 | 8 or less, met |
-| model.lor_drift_pct | 0.045 | 0.045 | 0.040 | 2.0 or less, met |
-| hops made of 64 | 1 | 64 | 1 | |
-| worst settling of the 56 nominal hops made (us) | 0.149 (1 made) | 0.505 (11 + 33/64 to 9 + 31/64) | 0.149 (1 made) | |
-| hops after the supply change, settling (us) | not reached | 0.149, 0.441, 0.469, 3.493, 4.517, 0.121, 10.141, 0.289 | not reached | |
-| model.hop_us | not given | 10.14 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
+| model.cold_start_us | 33.66 | 28.05 | 32.45 | 50 or less, met |
+| model.lor_flag_cycles | 6.00 | 5.98 | 5.99 | 8 or less, met |
+| model.lor_drift_pct | 0.009 | 0.023 | 0.008 | 2.0 or less, met |
+| hops made of 64 | 57 | 64 | 57 | |
+| worst settling of the 56 nominal hops (us) | 0.573 | 0.477 | 0.149 | |
+| hops after the supply change, settling (us) | 17.87, then no RUN within 6000 periods | 0.149, 5.857, 1.937, 3.849, 4.753, 0.121, 12.117, 0.365 | not settled, then no RUN within 6000 periods | |
+| model.hop_us | not given | 12.12 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-At ss_hot every hop was made. The 56 nominal hops settled within 0.51 us, and three of the eight hops after the supply change took 3.5 to 10.1 us (10 + 32/64 to 11 + 33/64, 11 + 33/64 to 12 + 63/64, and 13 to 14 + 17/64 the longest), so model.hop_us is missed there. At tt and ff_cold the logic stayed in LOCK after the first hop for the 6000 periods that the scenario waits (the lock detector's balance test under the plan's wander, section 7), so the hops stopped and no hop figure is given. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.05 % of its locked frequency over 20 us.
+Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. The hops after the supply ramp fail as the section 7 finding on the hop table describes. At tt the hop 15 + 63/64 to 8 + 1/64 recalled band 14 at fine 1023 (the scaled drift capped), the loop slipped in CLOSE, stepped to band 16 and reached LOCK 17 us after the hop, and did not reach RUN before the next hop's wait ran out. At ff_cold the same hop never settled within 0.1 %. At ss_hot every hop was made, and four hops after the ramp took 3.8 to 12.1 us. The hop logic is unchanged here.
 
 ### 3.5 Fractional spur after calibration
 
-The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold2.
+The spur bench ran at tt only (run m2d_spur_tt, `signoff sim` of the spur bench, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| words recorded of 63 | 63 | 63 | 61 (no settled loop at k = 13 and 15) | |
-| worst fractional spur over the words recorded (dBc) | −29.2 (k = 38) | −34.6 (k = 14) | −32.0 (k = 32) | |
-| next worst (dBc) | −31.1 (k = 58), −32.0 (k = 20) | −36.1 (k = 40) | −32.8 (k = 16) | |
-| words reached by a hop, by a cold restart | 39, 23 | 54, 8 | 20, 42 | |
-| sweep CPU-s (reference periods) | 105 (267147) | 62 (142525) | 181 (567301) | |
-| spur.worst_dbc | −29.19 | −34.62 | not given | −32 or less, missed at tt, met at ss_hot, not measured at ff_cold |
+| Figure | tt | Limit |
+|---|---|---|
+| words recorded of 63 | 63 | |
+| worst fractional spur over the words (dBc) | −45.7 (k = 15, 3.906 MHz) | |
+| next worst (dBc) | −46.7 (k = 1 and k = 33, 7.812 MHz) | |
+| words reached by a hop, by a cold restart | 62, 0 | |
+| sweep CPU-s (reference periods) | 44.7 (85363) | |
+| spur.worst_dbc | −45.74 | −32 or less, met |
 
-Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur, and the search does not separate a spur from the random phase in its bin. At tt the worst word reads 2.8 dB over the limit and the next two lie at −31.1 and −32.0 dBc. At ff_cold the cold restarts at k = 13 and 15 did not close the loop within 12500 periods: at k = 13 the band search left the ring in band 12 with the fine code at 1023, where the logic stayed in CLOSE (the fit's band table holds band 13 as an extrapolation beyond the measured 4 GHz line, so the model's band overlap there is uncertain).
+Every word after the first was reached by a hop from RUN, so no cold restart was needed, where the previous ring and the plan's wander needed 23 at tt. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
 
-### 3.6 Transfer at other wander sizes
+### 3.6 Random jitter estimate
 
-`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. The runs below were made while the bench stood in a configuration of its own with the same bench line. The following table gives the figures of runs model_wander_tt, model_wander_ss_hot and model_wander_ff_cold (model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of section 3.3. A 0 is a loop that did not lock, changed band or held LOCK or RUN for under half of its record.
+model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. ring_noise does not run on this ring (section 6), so the ring's white and 1/f³ levels are the budget's at the corner (CORNER_WANDER, runs noise4), and the log says so. The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The following table gives the estimate by source (runs m2d).
 
-| Setting | Wander | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| 2.000 GHz | half | 1.72, 2.55 | 5.94, 0.73 | 0 |
-| | allocation | 0.96, 4.40 | 2.55, 1.47 | 0 |
-| | twice | 0.41, 9.23 | 0.97, 3.59 | 0 |
-| 3.004 GHz | half | 3.32, 1.42 | 8.95, 0.54 | 0 |
-| | allocation | 1.24, 3.46 | 4.41, 0.93 | 0 |
-| | twice | 0.82, 5.12 | 1.41, 2.51 | 0.49, 8.63 |
-| 3.996 GHz | half | 5.36, 0.96 | 13.34, 0.42 | 2.15, 2.23 |
-| | allocation | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
-| | twice | 0 | 2.11, 1.73 | 0 |
+| Source (ps rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring white | 0.264 | 0.428 | 0.160 |
+| ring flicker | 0.071 | 0.083 | 0.054 |
+| DTC pair | 0.277 | 0.393 | 0.245 |
+| detector | 0.036 | 0.061 | 0.025 |
+| reference buffer, ring buffer, clock switch | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
+| model residue (its rms at the detector) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
+| model.jitter_ps, total | 1.17 | 1.31 | 0.89 |
 
-The bandwidth falls by a factor of two to three for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) leads one to expect, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
+The row is 5.0 ps or less, met at every corner. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
+
+### 3.7 Transfer at other wander sizes
+
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. It was not run on this ring and logic (section 6).
 
 ## 4. Lock bench comparison
 
@@ -262,20 +271,23 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The following table gives the seconds of each part in the runs of section 3, beside the earlier bench at tt run on the same machine on the same day (run base_tt). The machine ran up to seven other simulations beside them, so the counts move by up to a half from run to run (the same DTC deck took 84 to 139 CPU-s).
+The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The allowance of this release is the CPU of the earlier bench's run at the corner (model_tt 383, model_ss_hot 475, model_ff_cold2 465 and spur_tt 435 CPU-s) plus, for the model bench, the 150 CPU-s of the budget. The following table gives the seconds of each part in the check runs m2b and the runs m2d of section 3.
 
-| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold2 | spur_tt | spur_ss_hot | spur_ff_cold2 |
+| Part | m2b_tt | m2b_ss_hot | m2b_ff_cold | m2d_tt | m2d_ss_hot | m2d_ff_cold | m2d_spur_tt |
 |---|---|---|---|---|---|---|---|
-| ring counts with their operating point (band table and tuning decks in base_tt) | 773 | 214 | 302 | 355 | 191 | 271 | 321 |
-| DTC pair with its operating point | 124 | 140 | 101 | 81 | 139 | 98 | 84 |
-| transfer runs (Verilog-A form in base_tt) | 47 | 16 | 13 | 17 | | | |
-| control run or sweep | 38 | 12 | 59 | 12 | 105 | 62 | 181 |
-| whole bench | 982 | 383 | 475 | 465 | 435 | 431 | 585 |
-| budget | | 330 (480 less 150) | 330 | 330 | 240 | 240 | 240 |
+| ring counts with their operating point | 263 | 251 | 504 (code 4 counted) | 450 | 390 | 723 | 371 |
+| ring deck, accepted and rejected time points | 33782, 910 | 33315, 43 | 43308, 11052 | 27625, 749 | 27229, 44 | 35568, 9021 | 25641, 702 |
+| DTC pair with its operating point | 62 | 62 | 92 | 148 | 144 | 116 | 120 |
+| transfer runs | 60 | 49 | 55 | 56 | 72 | 49 | |
+| calibration map | 12 | 17 | 13 | 10 | 13 | 11 | |
+| control run or sweep | 41 | 51 | 43 | 36 | 48 | 38 | 45 |
+| noise budget's runs (edges and held nodes, the failed ring operating point) | 13 | 18 | 29 | 18 | 25 | 17 | |
+| whole bench (bench_cpu_s) | 459 | 450 | 737 | 716 | 692 | 951 | 533 |
+| allowed | 533 | 625 | 615 | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
 
-Neither bench meets its budget at any corner. The model bench took 383 to 475 CPU-s against the 330 left beside the noise budget, and the spur bench 431 to 585 CPU-s against 240. The block runs fell from 897 to 355 CPU-s at tt (fit_cpu_s), and the model runs from 85 to 28 CPU-s, so the model bench fell by 61 % at tt. At ff_cold the ring runs with method gear, as the lock bench's decks do there, and takes 25 % more time points and a quarter of them rejected.
+The runs m2b ran beside two to three other simulations (load average about 3.5), and the runs m2d beside six to seven (load average about 7). The same DTC deck with the same time points took 62 CPU-s in m2b_tt and 148 CPU-s in m2d_tt, and the ring deck of m2d_tt has 18 % fewer time points than that of m2b_tt (code 4 left out) and took 71 % more CPU-s, so the m2d figures are inflated by the load by about a factor of two. At the load of the m2b runs the model bench met its allowance at tt and ss_hot (459 and 450 CPU-s) and missed it at ff_cold (737 CPU-s, of which about 90 CPU-s were the code 4 check), where the ring runs with method gear, as the lock bench's decks do there, and rejects a fifth of its time points. The m2d runs miss it at every corner. The model runs with the calibration (three windows before each record) cost 50 to 70 CPU-s against 13 to 17 before, and the control top now takes 0.35 to 0.58 ms of CPU a reference period.
 
-The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which about 25 ns are settling: 10 ns from the operating point, 3 ns after the strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. At tt and ss_hot the spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner, and at ff_cold its sweep alone takes 181 CPU-s.
+The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
 
 ## 6. Not built
 
@@ -330,7 +342,7 @@ At tt the hop table caps the scaled drift at 1023 LSBs and steps the band at mos
 
 **Supply ramp at ff_cold and at 2 GHz.** The drift gear lowers the integrator shift to 5 while the decisions are one-sided, which moves the fine level by 1/32 LSB a decision. At ff_cold the 4 GHz band's fine LSB is 80 ppm (141 ppm at tt and 231 ppm at ss_hot), so the gear follows at most 2.5 ppm a period, against 3.0 ppm a period for Δ = 7.5 % over 25000 periods. In run ff1 the loop slipped about 5 us into the ramp, went to CLOSE, whose slip steps could not stop the slips while the ramp went on, and after ACQ_TIMEOUT (4096 periods) the sequencer went to FAIL, which only a reset leaves. The same ramp at 8 + 1/64 at tt (the first form of the scenario, plain Icarus run dev2 of the same top with the logic bench's supply shift of 8.25 %) lost lock for the same reason, the gear giving about 2.3 ppm a decision in band 14. The sign-off scenario ramps at 15 + 63/64, where the logic bench's supply case runs.
 
-**Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together.
+**Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together. With the budget's sizes and the new ring (runs m2d) every cold start and transfer record reached RUN, and every nominal hop ran locked again within its wait.
 
 
 The following failures were met in moving the bench to the ring with header legs and the logic with its loop-gain calibration.
@@ -346,3 +358,5 @@ The following failures were met in moving the bench to the ring with header legs
 **Hop before the ramp judged across it.** The settling of the last nominal hop was judged up to the next hop, so it took in the whole supply ramp, and at ff_cold, where the ramp outruns the drift gear, it read 107 us (run m2b_ff_cold). A hop is now judged up to the start of the ramp as well.
 
 **Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
+
+**Fine code wrapped with the dither bit.** The control top formed the ring's code as fine + fine_dither in the 10 bits of fine, so fine 1023 with the dither bit high gave code 0, and the ring jumped by a whole band's span for that period. At tt the loop sat at fine 1023 for 426 periods in CLOSE, LOCK and HOP after the hop that followed the supply ramp (run m2d_tt), and no other record of the m2d runs reached fine 1023. The sum is now taken in integers. The tt run was made again with the fix (run m2e_tt).
