@@ -47,16 +47,15 @@ with W_k = offset + ½·(D(code_d) + D(511 − code_r)) + c_k·T_nom, n the seed
 
 ### 1.4 Noise sources
 
-Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The wander has a white part and a flicker part. The flicker part is a sum of first-order low-pass sections of white sequences, one a decade with poles from 10 kHz to 10 MHz, whose spectrum lies within about 2 dB of 1/f between the outer poles, scaled to its rms size. Seed s draws the white wander from 2s, the detector noise from 2s + 1 and the flicker from 2^20 + s.
+Random noise enters as sequences of one value a reference period, drawn from fixed seeds and stepping on the falling reference edges, so that each value holds through its reference edge. trnoise is not used, because it cannot be seeded. Every model run takes its sequences from parterre.loop_model.noise_sources(corner, seed, count, wander_scale), which returns the DCO wander (ps a reference period) and the detector noise (ps at each reference edge) of the corner. The sizes are the noise budget's at the corner (the noise notes, section 3). The wander is parterre.noise_budget.corner_wander: a white part and six first-order sections fitted to the ring's 1/f³ region. The detector noise is white at the budget's detector-side floor, CORNER_WANDER[corner]["detector_ps"]. Seed s draws the wander from 2s and the detector noise from 2s + 1. The sizes are given in the following table.
 
-The noise budget is not built, so the sizes of every corner are the plan's allocation at the worst corner (the plan, section 5), given in the following table. The wander is the share a reference period that a first-order loop of 5 MHz turns into the allocation's 2.5 ps rms. The budget will replace the table.
+| Source | Enters | tt | ss_hot | ff_cold | Seeds (transfer setting i = 1 to 3, calibration map, control run, sweep) |
+|---|---|---|---|---|---|
+| DCO white wander (ps a reference period) | w, integrated into the ring's phase | 0.119 | 0.183 | 0.081 | 2i; 6; 300; 302 |
+| DCO 1/f³ coefficient L·f³ (Hz²) | w, as six sections | 1.40e7 | 1.81e7 | 1.01e7 | as above |
+| DTC pair and detector (ps rms an edge) | n, at the detector input | 1.032 | 1.480 | 0.844 | 2i + 1; 7; 301; 303 |
 
-| Source | Enters | White | Flicker | Seeds (transfer setting i = 1 to 3, control run, sweep) |
-|---|---|---|---|---|
-| DCO wander | w, integrated into the ring's phase | 1.18 ps a reference period | none | 2i; 300; 302 |
-| DTC pair and detector | n, at the detector input | 1.1 ps rms an edge | | 2i + 1; 301; 303 |
-
-The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.6).
+The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wander mode of the bench (make model-wander) runs the transfer again at each scale of WANDER_SCALES (0.5 and 2.0) with the same seeds and detector noise (section 3.7).
 
 ### 1.5 Simulator settings
 
@@ -74,11 +73,11 @@ The jitter transfer and the figures of start-up, hops, loss of reference and the
 
 With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j the wander of reference interval j, Δ the supply shift and T_b, t_b the table's mean period at fine 0 and its period step a fine LSB,
 
-    T_mean   = T_b + t_b·f
-    dφ/dt    = (1 + Kp(s, 1/T_mean)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
-    Kp(s, F) = Kp_s·F / F_fit
+    T_mean   = T_b + t_b·(f + d)
+    dφ/dt    = (1 + Kp(s, g)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
+    Kp(s, g) = KP_s + g·KP_GEAR
 
-where Kp_s is Kp of strength code s counted in the 4 GHz band and F_fit its counted mean frequency (section 2). A strength that is not counted reaches the top as 0, and the bench stops if a record shows the logic at such a strength. The scaling with F holds for fixed proportional loads. A ring whose proportional step tracks the band has one Kp in every band, and the bench then sets KP_FOLLOWS_FREQUENCY to False, which its function kp_scale reads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
 The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
@@ -88,9 +87,11 @@ The detector input is derived from the same phase. After a falling reference edg
 
 The 250 MHz reference is made inside the top, which stops it low while its ref_enable is low and never gives a short pulse, and sends it to the deck's flops. An analog pulse source posted four breakpoints a period, after each of which ngspice cut its step, so the deck took about 35 time points a reference period. With the reference in the top it takes about 2.5, and a reference period costs 0.35 to 0.4 ms of CPU against 1.2 to 1.6 ms (section 8). The top raises a done output at the end of its scenario, and the deck's `stop when v(done) > 0.5` ends the run, so the scenario's length, whose every wait is bounded in reference periods, need not be known in advance. The log is accepted only if that condition was met and nothing else interrupted the run. The deck has no analog state, so its largest step is one reference period. Every wait in the scenario is a count of reference periods, the noise sequences come from fixed seeds (300 and 301 for the control run, 302 and 303 for the sweep), every XSPICE delay is set, and the run folder's .spiceinit sets num_threads=1 and xtrtol 100.
 
-The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at strength 1, so each period is moved to the pair's mean by Kp_1/2 at its own frequency. The supply shift Δ is measured on transistors (section 2).
+The ring table over the 32 bands starts from the band table's quadratic and the fine slope of the 4 GHz band, and passes exactly through the tuning line measured there. The residual of the quadratic and the fine slope are interpolated linearly over the bands between band 0 and the measured line and held beyond it. The fine LSB of the transistor ring changes by under 3 % from band 5 to band 15 at tt (35.4 and 36.4 fs in the sign-off release's counts), so the held slope serves the slower bands. Every count holds the pair up at hold code 0, so each period is moved to the pair's mean by KP_0/2. The supply shift Δ is measured on transistors (section 2).
 
-The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting, the strength register if the bench sets a hold strength (HOLD_STRENGTH, which the benches leave at the reset value, strength 1), and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
+
+parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256 (section 7), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
 
 ## 2. Fit at the corner
 
@@ -98,26 +99,32 @@ benches/model_bench.py measures the blocks at its own corner through the sign-of
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| ring | ring, buffer, divider (modulus 8) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count; after 10 ns, the gear up and down (8 periods each), then strength 1 up, down and up (8, 16 and 8 periods), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at strength 1 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of strength 1 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
+| ring | ring, buffer, divider (modulus 8 on its own ports) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Strength 1 is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. The counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %.
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. On the previous ring, the counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share. Over the 8, 16 and 8 periods of code 0 the drift read −0.33, −2.20 and −0.01 ppm a ns at tt, ss_hot and ff_cold (runs m2d).
+
+Only the two ends of the hold ladder are counted. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
+
+    KP_s = KP_0 + (KP_7 − KP_0)·(L_s − L_0)/(L_7 − L_0)
+
+with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on code 0 less KP_0.
 
 The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
 
-The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at strength 1, so each count is moved down by half that Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
+The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at hold code 0, so each count is moved down by half its Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
 
 The divider delay is the mean time from a DCO edge to the next div_out edge over the Kp windows, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
 
-The supply shift Δ is the count of the last segment over the count of the first strength-1 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
+The supply shift Δ is the count of the last segment over the count of the first code-0 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
 ## 3. Figures
 
 ### 3.1 Jitter transfer
 
-Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold, and once it runs in RUN with locked high (at most 12500 periods), the top waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs three windows (24576 periods). The top then writes the CAL register's enable to 0, which freezes the strength, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -129,6 +136,8 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
+The strength in the record is the one at which the calibration settled, and the log lists every strength step with its time. The log also gives the decisions' lag-one correlation over the record, as gain_cal counts it, and the loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the correlation that each loop gain gives.
+
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
 ### 3.2 Fractional spur
@@ -137,113 +146,122 @@ The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 6
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model and spur benches at one corner each (runs model_tt, model_ss_hot, model_ff_cold2, spur_tt, spur_ss_hot and spur_ff_cold2 under build/sim/), with the plan's noise allocation. The fit gave the values in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs m2d_tt, m2d_ss_hot and m2d_ff_cold under build/sim/), with the budget's noise sizes (section 1.4), the calibration on from code 2 with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
-| Kp at strength 1 and of the gear (ppm) | 132.7, 1254 | 264.0, 2392 | 69.7, 671 |
-| drift over the Kp windows (ppm a ns) | −0.40 | −3.98 | −0.27 |
-| supply shift (%) | 8.11 | 7.62 | 7.61 |
+| Kp counted at codes 0 and 7 (ppm) | 64.7, 263.9 | 86.2, 256.1 | 63.6, 268.6 |
+| Kp of code 4, counted and from the ladder (ppm, runs m2b) | 145.6, 147.4 | 144.0, 156.7 | 146.8, 148.7 |
+| gear's step on top of the hold code (ppm) | 1082.0 | 1200.7 | 1031.9 |
+| drift over the Kp windows (ppm a ns) | −0.33 | −2.20 | −0.01 |
+| supply shift (%) | 8.11 | 7.62 | 7.60 |
 | pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
-| pair INL over the same window, piecewise linear through the measured codes (ps) | 2.08 | 2.16 | 1.65 |
-| detector delay, retiming edge to the proportional outputs (ps) | 54.1 | 73.5 | 41.6 |
-| divider delay, modulo a DCO period (ps) | 17.5 | 22.5 | 14.1 |
+| pair INL over the same window (ps) | 2.08 | 2.16 | 1.65 |
+| detector delay (ps) | 54.1 | 73.5 | 41.6 |
+| divider delay, modulo a DCO period (ps) | 18.4 | 23.4 | 15.1 |
 
-The following table gives each setting's transfer on the control top. Every setting holds at strength 1, the register's reset value.
+The gear's figure is the count with the gear on code 0 (1146.7, 1286.9 and 1095.5 ppm) less Kp of code 0. The following table gives each setting's transfer on the control top, at the strength where the calibration settled.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | stored band, fine code | 14, 804 | 7, 193 | 29, 565 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 66.4, −0.133 | 132.1, −0.264 | 34.9, not fitted |
-| | error rms at the detector (ps) | 8.15 | 3.96 | 620.6 |
-| | record in RUN, in the drift gear (%) | 20.3, 10.9 | 0.0, 0.0 | 0.0, 0.0 |
-| | periods fitted (LOCK or RUN) | 4096 | 2589 | 4096 |
-| | bandwidth (MHz), peaking (dB) | 0.96, 4.40 | 2.55, 1.47 | 0 (not locked) |
-| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 508 | 3, 399 | 18, 278 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 99.8, −0.200 | 198.5, −0.397 | 52.4, not fitted |
-| | error rms at the detector (ps) | 7.65 | 3.35 | |
-| | record in RUN, in the drift gear (%) | 100, 34.4 | 100, 17.2 | 4.5, 2.9 |
-| | periods fitted (LOCK or RUN) | 4096 | 4096 | 907, bands 17 and 18 |
-| | bandwidth (MHz), peaking (dB) | 1.24, 3.46 | 4.41, 0.93 | 0 (not locked) |
-| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 294 | 1, 383 | 12, 417 |
-| | Kp at strength 1 (ppm), phase a decision (ps) | 132.7, −0.265 | 264.0, −0.528 | 69.7, −0.139 |
-| | error rms at the detector (ps) | 5.30 | 2.75 | 11.39 |
-| | record in RUN, in the drift gear (%) | 54.8, 17.2 | 100, 3.1 | 100, 48.4 |
-| | periods fitted (LOCK or RUN) | 3078 | 4096 | 4096 |
-| | bandwidth (MHz), peaking (dB) | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 589 |
+| | settled strength (steps from code 2) | 0 (1 at 64.4 us, 0 at 97.2 us) | 0 (1 at 66.3 us, 0 at 131.8 us) | 0 (1 at 70.7 us, 0 at 103.5 us) |
+| | phase a decision (ps), loop gain | −0.129, 0.093 | −0.172, 0.087 | −0.127, 0.113 |
+| | correlation of the decisions (1/256) | 5.9 | 7.8 | 6.1 |
+| | error rms at the detector (ps) | 1.12 | 1.61 | 0.91 |
+| | bandwidth (MHz), peaking (dB) | 4.71, 1.08 | 4.54, 1.37 | 5.43, 0.57 |
+| 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 523 | 3, 410 | 18, 299 |
+| | settled strength (steps from code 2) | 2 | 1 (1 at 58.5 us) | 2 |
+| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.194, 0.089 | −0.201, 0.142 |
+| | correlation of the decisions (1/256) | 35.0 | 23.4 | 36.5 |
+| | error rms at the detector (ps) | 1.35 | 1.74 | 1.13 |
+| | bandwidth (MHz), peaking (dB) | 5.95, 0.87 | 4.90, 1.71 | 7.00, 0.45 |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 395 | 12, 435 |
+| | settled strength (steps from code 2) | 2 | 2 | 2 |
+| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.234, 0.107 | −0.201, 0.146 |
+| | correlation of the decisions (1/256) | 43.1 | 19.9 | 22.4 |
+| | error rms at the detector (ps) | 1.37 | 1.75 | 1.10 |
+| | bandwidth (MHz), peaking (dB) | 6.10, 1.13 | 5.87, 1.64 | 7.32, 0.57 |
 
-The rows of the specification read the following figures.
+Every record lay in RUN for all of its 4096 periods, in one band, and the drift gear was on in none of its periods nor in any period of RUN before it. The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 0.96 | 2.55 | 0 | 3.0 or more, missed |
-| model.bandwidth_max_mhz | 2.17 | 7.54 | 0.84 | 8.0 or less, met |
-| model.peaking_db | 4.40 | 1.47 | 99 (no lock at 2.0 and 3.004 GHz) | 2.0 or less, missed at tt and ff_cold |
+| model.bandwidth_min_mhz | 4.71 | 4.54 | 5.43 | 3.0 or more, met |
+| model.bandwidth_max_mhz | 6.10 | 5.87 | 7.32 | 8.0 or less, met |
+| model.peaking_db | 1.13 | 1.71 | 0.57 | 2.0 or less, met |
 
-The loop is too narrow at tt and ff_cold and wide enough at ss_hot, as the bandwidth notes (section 4) find for the allocation's wander: the hold strength's Kp runs from 35 ppm (ff_cold, 2.0 GHz) to 264 ppm (ss_hot, 3.996 GHz), and the window that meets the rows is about 159 to 257 ppm. At ff_cold at 2.0 GHz a decision moves the phase by 0.07 ps against 1.18 ps of wander a period, and the loop's phase wandered over about ±2 ns while the sequencer stayed in LOCK. At ff_cold at 3.004 GHz the ring changed between bands 17 and 18 and the logic left LOCK and RUN for most of the record. The drift gear was on for up to 48 % of a record in RUN with no drift in the run (section 7), so the transfer of those records is not the hold loop's.
+The calibration map gave the following correlation and loop gain at 3.996 GHz with the calibration off (runs m2d, 4096 periods each).
 
-Kp at strength 1 in the 4 GHz band reads 132.7 ppm at tt, where the earlier bench read 134.4 ppm and the dco bench 124.8 ppm, and 264.0 ppm at ss_hot, where they read 226.1 and 224.1 ppm. The ss_hot windows of run model_ss_hot show the up state steady within 0.01 ps over 6 ns and the down state 0.07 ps slower after its first 3 ns, so the count itself is consistent. The difference lies in how long each bench lets the proportional loads settle after a change, and it was not resolved.
+| Code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 2 | 41.8/256, 0.113 | 18.3/256, 0.106 | 28.1/256, 0.145 |
+| 5 | 26.4/256, 0.207 | 13.1/256, 0.170 | 20.1/256, 0.261 |
+
+The correlation falls by only 8 to 15/256 from a loop gain near 0.1 to near 0.2, while at one code it spreads by 24/256 over the corners and by up to 37/256 over the settings at one corner. It is set by the detector-side floor and by the slow quantization pattern of the pair at the word more than by the loop gain (section 7), so the calibration holds code 2 at 3.004 and 3.996 GHz only because its dead band takes in the spread, and it takes the 2.0 GHz setting to code 0 at every corner. The rows are met because code 2 gives a loop gain of 0.09 to 0.15 on this ring. The calibration does not set the loop gain under the budget's noise.
 
 ### 3.4 Start-up, hops and loss of reference
 
 The control run of the model bench takes one scenario at each corner, with the noise sources on. It starts cold at 15 + 63/64 (3.996 GHz) with the eight stored settings of the logic bench (N = 8 + 1/64, 9 + 31/64, 10 + 32/64, 11 + 33/64, 12 + 63/64, 13, 14 + 17/64 and 15 + 63/64). Once the logic runs locked (state RUN with locked high), it waits 800 periods, the reference stops low for 5500 periods and returns, and once the logic runs locked again it waits 800 periods and makes all 56 ordered hops along one path. Each hop waits for RUN and locked (at most 6000 periods) and is followed by 800 periods. The supply then rises by 5 % over 100 us (the ring's frequency by Δ) at 15 + 63/64, at the rate of the logic bench's supply case, and eight more hops follow, one into every setting, starting with 15 + 63/64 to 8 + 1/64.
 
-The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander (about 0.03 % rms a period) does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
+The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
 
 | Figure | Definition |
 |---|---|
 | cold_start_us | from reset to the row from which sel is high and the mean frequency stays within 0.1 % of the target up to the first hop |
-| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop or the end, over all 64 hops |
+| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop, the start of the supply ramp or the end, over all 64 hops |
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The following table gives the figures of runs model_tt, model_ss_hot and model_ff_cold2.
+The following table gives the figures of runs m2d_tt, m2d_ss_hot and m2d_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 38.44 | 27.01 | none within 50 us | 50 or less, met at tt and ss_hot, missed at ff_cold |
-| model.lor_flag_cycles | 5.98 | 5.03 | 6.00 | 8 or less, met |
-| model.lor_drift_pct | 0.045 | 0.045 | 0.040 | 2.0 or less, met |
-| hops made of 64 | 1 | 64 | 1 | |
-| worst settling of the 56 nominal hops made (us) | 0.149 (1 made) | 0.505 (11 + 33/64 to 9 + 31/64) | 0.149 (1 made) | |
-| hops after the supply change, settling (us) | not reached | 0.149, 0.441, 0.469, 3.493, 4.517, 0.121, 10.141, 0.289 | not reached | |
-| model.hop_us | not given | 10.14 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
+| model.cold_start_us | 33.66 | 28.05 | 32.45 | 50 or less, met |
+| model.lor_flag_cycles | 6.00 | 5.98 | 5.99 | 8 or less, met |
+| model.lor_drift_pct | 0.009 | 0.023 | 0.008 | 2.0 or less, met |
+| hops made of 64 | 57 | 64 | 57 | |
+| worst settling of the 56 nominal hops (us) | 0.573 | 0.477 | 0.149 | |
+| hops after the supply change, settling (us) | 17.87, then no RUN within 6000 periods | 0.149, 5.857, 1.937, 3.849, 4.753, 0.121, 12.117, 0.365 | not settled, then no RUN within 6000 periods | |
+| model.hop_us | not given | 12.12 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-At ss_hot every hop was made. The 56 nominal hops settled within 0.51 us, and three of the eight hops after the supply change took 3.5 to 10.1 us (10 + 32/64 to 11 + 33/64, 11 + 33/64 to 12 + 63/64, and 13 to 14 + 17/64 the longest), so model.hop_us is missed there. At tt and ff_cold the logic stayed in LOCK after the first hop for the 6000 periods that the scenario waits (the lock detector's balance test under the plan's wander, section 7), so the hops stopped and no hop figure is given. The lor flag comes on the fifth or sixth div_out edge after the last reference edge, and the frozen pair and the wander keep the ring within 0.05 % of its locked frequency over 20 us.
+Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. The hops after the supply ramp fail as the section 7 finding on the hop table describes. At tt the hop 15 + 63/64 to 8 + 1/64 recalled band 14 at fine 1023 (the scaled drift capped), the loop slipped in CLOSE, stepped to band 16 and reached LOCK 17 us after the hop, and did not reach RUN before the next hop's wait ran out. At ff_cold the same hop never settled within 0.1 %. At ss_hot every hop was made, and four hops after the ramp took 3.8 to 12.1 us. The hop logic is unchanged here.
 
 ### 3.5 Fractional spur after calibration
 
-The following table gives the sweep of runs spur_tt, spur_ss_hot and spur_ff_cold2.
+The spur bench ran at tt only (run m2d_spur_tt, `signoff sim` of the spur bench, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| words recorded of 63 | 63 | 63 | 61 (no settled loop at k = 13 and 15) | |
-| worst fractional spur over the words recorded (dBc) | −29.2 (k = 38) | −34.6 (k = 14) | −32.0 (k = 32) | |
-| next worst (dBc) | −31.1 (k = 58), −32.0 (k = 20) | −36.1 (k = 40) | −32.8 (k = 16) | |
-| words reached by a hop, by a cold restart | 39, 23 | 54, 8 | 20, 42 | |
-| sweep CPU-s (reference periods) | 105 (267147) | 62 (142525) | 181 (567301) | |
-| spur.worst_dbc | −29.19 | −34.62 | not given | −32 or less, missed at tt, met at ss_hot, not measured at ff_cold |
+| Figure | tt | Limit |
+|---|---|---|
+| words recorded of 63 | 63 | |
+| worst fractional spur over the words (dBc) | −45.7 (k = 15, 3.906 MHz) | |
+| next worst (dBc) | −46.7 (k = 1 and k = 33, 7.812 MHz) | |
+| words reached by a hop, by a cold restart | 62, 0 | |
+| sweep CPU-s (reference periods) | 44.7 (85363) | |
+| spur.worst_dbc | −45.74 | −32 or less, met |
 
-Every worst line lies on the lowest bins (3.9 MHz), near the loop's peaking, where the output's random phase is largest, so the figures are upper bounds on the spur, and the search does not separate a spur from the random phase in its bin. At tt the worst word reads 2.8 dB over the limit and the next two lie at −31.1 and −32.0 dBc. At ff_cold the cold restarts at k = 13 and 15 did not close the loop within 12500 periods: at k = 13 the band search left the ring in band 12 with the fine code at 1023, where the logic stayed in CLOSE (the fit's band table holds band 13 as an extrapolation beyond the measured 4 GHz line, so the model's band overlap there is uncertain).
+Every word after the first was reached by a hop from RUN, so no cold restart was needed, where the previous ring and the plan's wander needed 23 at tt. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
 
-### 3.6 Transfer at other wander sizes
+### 3.6 Random jitter estimate
 
-`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. The runs below were made while the bench stood in a configuration of its own with the same bench line. The following table gives the figures of runs model_wander_tt, model_wander_ss_hot and model_wander_ff_cold (model fitted to the schematic, pre-layout), as bandwidth (MHz) and peaking (dB), beside the allocation's of section 3.3. A 0 is a loop that did not lock, changed band or held LOCK or RUN for under half of its record.
+model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. ring_noise does not run on this ring (section 6), so the ring's white and 1/f³ levels are the budget's at the corner (CORNER_WANDER, runs noise4), and the log says so. The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The following table gives the estimate by source (runs m2d).
 
-| Setting | Wander | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| 2.000 GHz | half | 1.72, 2.55 | 5.94, 0.73 | 0 |
-| | allocation | 0.96, 4.40 | 2.55, 1.47 | 0 |
-| | twice | 0.41, 9.23 | 0.97, 3.59 | 0 |
-| 3.004 GHz | half | 3.32, 1.42 | 8.95, 0.54 | 0 |
-| | allocation | 1.24, 3.46 | 4.41, 0.93 | 0 |
-| | twice | 0.82, 5.12 | 1.41, 2.51 | 0.49, 8.63 |
-| 3.996 GHz | half | 5.36, 0.96 | 13.34, 0.42 | 2.15, 2.23 |
-| | allocation | 2.17, 2.05 | 7.54, 0.61 | 0.84, 5.36 |
-| | twice | 0 | 2.11, 1.73 | 0 |
+| Source (ps rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring white | 0.264 | 0.428 | 0.160 |
+| ring flicker | 0.071 | 0.083 | 0.054 |
+| DTC pair | 0.277 | 0.393 | 0.245 |
+| detector | 0.036 | 0.061 | 0.025 |
+| reference buffer, ring buffer, clock switch | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
+| model residue (its rms at the detector) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
+| model.jitter_ps, total | 1.17 | 1.31 | 0.89 |
 
-The bandwidth falls by a factor of two to three for each doubling of the wander, as the square law of the bandwidth notes (section 1.1) leads one to expect, and no single Kp of the present ring meets the rows over the three sizes. At ff_cold the loop locks only at 3.996 GHz at half and at the allocation's wander. The share of the drift gear rises with the wander (at ss_hot 0 to 2 % at half, 27 to 44 % at twice the allocation). The wander bench cost 297 CPU-s at tt, 326 at ss_hot and 488 at ff_cold, each with its own fit.
+The row is 5.0 ps or less, met at every corner. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
+
+### 3.7 Transfer at other wander sizes
+
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. It was not run on this ring and logic (section 6).
 
 ## 4. Lock bench comparison
 
@@ -253,26 +271,33 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The following table gives the seconds of each part in the runs of section 3, beside the earlier bench at tt run on the same machine on the same day (run base_tt). The machine ran up to seven other simulations beside them, so the counts move by up to a half from run to run (the same DTC deck took 84 to 139 CPU-s).
+The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The allowance of this release is the CPU of the earlier bench's run at the corner (model_tt 383, model_ss_hot 475, model_ff_cold2 465 and spur_tt 435 CPU-s) plus, for the model bench, the 150 CPU-s of the budget. The following table gives the seconds of each part in the check runs m2b and the runs m2d of section 3.
 
-| Part | base_tt (earlier bench) | model_tt | model_ss_hot | model_ff_cold2 | spur_tt | spur_ss_hot | spur_ff_cold2 |
+| Part | m2b_tt | m2b_ss_hot | m2b_ff_cold | m2d_tt | m2d_ss_hot | m2d_ff_cold | m2d_spur_tt |
 |---|---|---|---|---|---|---|---|
-| ring counts with their operating point (band table and tuning decks in base_tt) | 773 | 214 | 302 | 355 | 191 | 271 | 321 |
-| DTC pair with its operating point | 124 | 140 | 101 | 81 | 139 | 98 | 84 |
-| transfer runs (Verilog-A form in base_tt) | 47 | 16 | 13 | 17 | | | |
-| control run or sweep | 38 | 12 | 59 | 12 | 105 | 62 | 181 |
-| whole bench | 982 | 383 | 475 | 465 | 435 | 431 | 585 |
-| budget | | 330 (480 less 150) | 330 | 330 | 240 | 240 | 240 |
+| ring counts with their operating point | 263 | 251 | 504 (code 4 counted) | 450 | 390 | 723 | 371 |
+| ring deck, accepted and rejected time points | 33782, 910 | 33315, 43 | 43308, 11052 | 27625, 749 | 27229, 44 | 35568, 9021 | 25641, 702 |
+| DTC pair with its operating point | 62 | 62 | 92 | 148 | 144 | 116 | 120 |
+| transfer runs | 60 | 49 | 55 | 56 | 72 | 49 | |
+| calibration map | 12 | 17 | 13 | 10 | 13 | 11 | |
+| control run or sweep | 41 | 51 | 43 | 36 | 48 | 38 | 45 |
+| noise budget's runs (edges and held nodes, the failed ring operating point) | 13 | 18 | 29 | 18 | 25 | 17 | |
+| whole bench (bench_cpu_s) | 459 | 450 | 737 | 716 | 692 | 951 | 533 |
+| allowed | 533 | 625 | 615 | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
 
-Neither bench meets its budget at any corner. The model bench took 383 to 475 CPU-s against the 330 left beside the noise budget, and the spur bench 431 to 585 CPU-s against 240. The block runs fell from 897 to 355 CPU-s at tt (fit_cpu_s), and the model runs from 85 to 28 CPU-s, so the model bench fell by 61 % at tt. At ff_cold the ring runs with method gear, as the lock bench's decks do there, and takes 25 % more time points and a quarter of them rejected.
+The runs m2b ran beside two to three other simulations (load average about 3.5), and the runs m2d beside six to seven (load average about 7). The same DTC deck with the same time points took 62 CPU-s in m2b_tt and 148 CPU-s in m2d_tt, and the ring deck of m2d_tt has 18 % fewer time points than that of m2b_tt (code 4 left out) and took 71 % more CPU-s, so the m2d figures are inflated by the load by about a factor of two. At the load of the m2b runs the model bench met its allowance at tt and ss_hot (459 and 450 CPU-s) and missed it at ff_cold (737 CPU-s, of which about 90 CPU-s were the code 4 check), where the ring runs with method gear, as the lock bench's decks do there, and rejects a fifth of its time points. The m2d runs miss it at every corner. The model runs with the calibration (three windows before each record) cost 50 to 70 CPU-s against 13 to 17 before, and the control top now takes 0.35 to 0.58 ms of CPU a reference period.
 
-The ring deck is the larger part, about 58 ns of the ring at the loop deck's 2.5 ps step, of which about 25 ns are settling: 10 ns from the operating point, 3 ns after the strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. It cannot be cut much further without a less drifting start. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes. The sweep costs 62 to 181 CPU-s, most of it in the 8 to 42 cold restarts of section 3.5, which take about 12500 periods each where the logic never reaches RUN. At tt and ss_hot the spur bench would meet 240 CPU-s only with its block runs under about 150 CPU-s, which the two decks above do not reach at any corner, and at ff_cold its sweep alone takes 181 CPU-s.
+The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
 
 ## 6. Not built
 
-The noise budget is not built, so the noise sources keep the plan's allocation (section 1.4) through parterre.loop_model.noise_sources, whose body will take the budget's sizes and flicker at each corner. The ring and the logic are those of this release: fixed proportional loads, a 2-bit strength with the gear at strength 3, the dither on the binary bank, no loop-gain calibration and the drift gear of one window. The model's Kp is a table over the counted strength codes and the gear, scaled by frequency behind kp_scale, and the control top still takes four strengths and one frequency of the fit (KP0 to KP3 and KP_HZ). model.jitter_ps is not given. model.hop_us is given at ss_hot only (section 3.4). The model with a changed Kp, shift or gear was not run.
+The following parts were not run or are not in the model.
 
-The Kp windows were sized from the counts of runs base_tt and model_tt at tt alone. At ss_hot and ff_cold only the runs of section 3 were made, so the 2 % of Kp is shown at tt only.
+1. noise_budget.ring_noise does not run on this ring, because the budget's ring decks (benches/noise_ring.sp, benches/noise_stage.sp and the held codes of parterre/noise_budget.py) carry the previous ring's ports, and ngspice stops with "Too few parameters for subcircuit type dco". The jitter estimate takes the ring from the budget's sizes at the corner instead (section 3.6).
+2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
+3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
+4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
+5. The calibration's transfer runs wait three windows, so a strength more than three codes from START_STRENGTH would not be reached. No run needed more than two steps.
 
 ## 7. Design failures
 
@@ -317,5 +342,21 @@ At tt the hop table caps the scaled drift at 1023 LSBs and steps the band at mos
 
 **Supply ramp at ff_cold and at 2 GHz.** The drift gear lowers the integrator shift to 5 while the decisions are one-sided, which moves the fine level by 1/32 LSB a decision. At ff_cold the 4 GHz band's fine LSB is 80 ppm (141 ppm at tt and 231 ppm at ss_hot), so the gear follows at most 2.5 ppm a period, against 3.0 ppm a period for Δ = 7.5 % over 25000 periods. In run ff1 the loop slipped about 5 us into the ramp, went to CLOSE, whose slip steps could not stop the slips while the ramp went on, and after ACQ_TIMEOUT (4096 periods) the sequencer went to FAIL, which only a reset leaves. The same ramp at 8 + 1/64 at tt (the first form of the scenario, plain Icarus run dev2 of the same top with the logic bench's supply shift of 8.25 %) lost lock for the same reason, the gear giving about 2.3 ppm a decision in band 14. The sign-off scenario ramps at 15 + 63/64, where the logic bench's supply case runs.
 
-**Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together.
+**Lock detection under the plan's wander.** The lock detector declares lock only after two windows in a row of balanced decisions (section 3.4). With the budget's wander, which moves the phase by 1.18 ps rms a period against a proportional step of 0.14 to 0.27 ps in the 4 GHz band, the decisions come in runs, and the balance is seldom met although the error stays within about ±10 ps. The cold start at ff_cold stayed in LOCK from 34.5 us to past 50 us (run ctl_ff), the logic at tt stayed in LOCK for over 24 us after a hop to 8 + 1/64 (run ctl_tt), and the fractional sweep stopped for the same reason (section 3.5). Without the wander (the superseded runs) every cold start and nominal hop locked. The wander is the plan's allocation until the noise budget is built, so this stands as a finding against the lock detector's balance test and the loop's small proportional step together. With the budget's sizes and the new ring (runs m2d) every cold start and transfer record reached RUN, and every nominal hop ran locked again within its wait.
 
+
+The following failures were met in moving the bench to the ring with header legs and the logic with its loop-gain calibration.
+
+**Divider modulus floating in the ring deck.** The ring deck drove mod0 to mod4 at the top level, while the divider sat inside the count cell, where those nets were local and undriven, so the divider's modulus floated (the noise budget found it dividing by 12). The count cell now takes the modulus on its own ports, as the lock bench's count deck does. The divider delay is taken modulo a DCO period, so earlier figures were not moved by it, but the buffer's load pattern was not that of modulus 8.
+
+**Fine code recorded without the dither bit.** The first transfer run with the new logic stopped in the fit ("the decisions and the fine code do not vary enough"), because the record carried the bank's code alone, which the dither leaves constant for thousands of periods at shift 7 (plain run on the typed tt ring of tests/test_model_transfer.py). The record now carries fine + fine_dither, the code that the ring sees.
+
+**Calibration target from the white-floor estimate.** With CAL_TARGET at −10/256, the estimate for a white detector floor at a loop gain of 0.1, the calibration stepped the typed tt ring from code 4 to 7, one code a window, and the record at code 7 still gave a correlation of +0.048 (plain run on the typed tt ring, ladder 134 ppm·1.25^(s−1)). With the calibration off on the same ring with the designed ladder, the correlation at 3.996 GHz was +0.18, +0.13, +0.13 and +0.12 at codes 0, 2, 5 and 7 (loop gains 0.074, 0.116, 0.207 and 0.29), +0.13 at 3.004 GHz at code 2, and +0.048, +0.031 and +0.006 at 2.0 GHz at codes 0, 2 and 5. With the wander off, the error at the detector less the injected floor held 0.75 ps rms with a lag-one correlation of 0.64 at code 2. The words near an integer (15 + 63/64 and 12 + 1/64) move the pair's code by nearly a whole number of codes a period (g/64 = 3.008 codes at 15 + 63/64 at tt), so the quantization error of the pair changes slowly, and this and the other slow terms of the model correlate the decisions far more than the white-floor formula allows. The target was set to 32/256 from these runs.
+
+**Calibration with one target over the corners.** With CAL_TARGET 32/256 and the dead band of ±8/256, the calibration held code 2 at tt at 3.004 and 3.996 GHz, but stepped to code 0 at every setting at ss_hot, where the larger floor (1.48 ps) lowers the correlation at a given loop gain. There the loop gain fell to 0.078 and the peaking rose to 2.65 dB at 3.996 GHz and 2.05 dB at 3.004 GHz (run m2b_ss_hot). The calibration map of the same runs gave the correlation at code 2 at 3.996 GHz as 39.4/256 at tt, 21.6/256 at ss_hot and 22.3/256 at ff_cold, at loop gains of 0.115, 0.105 and 0.146. No target with the dead band of ±8/256 holds code 2 at all three corners. With CAL_TARGET 30/256 and CAL_HYSTERESIS 12/256 (runs m2c) the calibration still stepped down at ss_hot, to code 0 at 3.004 GHz and code 1 at 3.996 GHz, with 2.05 and 2.20 dB of peaking, and the map gave 18.3/256 at code 2 there (run m2c_ss_hot). The same map record at code 2 gives 5.82 MHz and 1.65 dB. The bench therefore sets CAL_HYSTERESIS to 16/256, whose dead band of 14/256 to 46/256 takes in code 2 at every corner (runs m2d). At 2.0 GHz (N = 8) the correlation stays under 8/256 at every code, and the calibration goes to code 0 at every corner. This is a finding against the calibration's principle under the budget's noise (section 3.3), and the logic is unchanged.
+
+**Hop before the ramp judged across it.** The settling of the last nominal hop was judged up to the next hop, so it took in the whole supply ramp, and at ff_cold, where the ramp outruns the drift gear, it read 107 us (run m2b_ff_cold). A hop is now judged up to the start of the ramp as well.
+
+**Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
+
+**Fine code wrapped with the dither bit.** The control top formed the ring's code as fine + fine_dither in the 10 bits of fine, so fine 1023 with the dither bit high gave code 0, and the ring jumped by a whole band's span for that period. At tt the loop sat at fine 1023 for 426 periods in CLOSE, LOCK and HOP after the hop that followed the supply ramp (run m2d_tt), and no other record of the m2d runs reached fine 1023. The sum is now taken in integers. The tt run was made again with the fix (run m2e_tt).
