@@ -13,7 +13,7 @@ module registers #(
     parameter logic [3:0]  SHIFT       = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT   = 4'd4,
     parameter logic [3:0]  DRIFT_SHIFT = 4'd4,
-    parameter logic [7:0]  CAL_TARGET  = 8'd34,
+    parameter logic [7:0]  CAL_TARGET  = 8'd30,
     parameter bit          CAL_ENABLE  = 1'b1,
     parameter logic [3:0]  LMS_SHIFT   = 4'd2,
     parameter logic [11:0] ACQ_PERIODS = 12'd64,

@@ -232,10 +232,10 @@ The parameters are listed below. The register defaults are the reset values of t
 | GAIN_MIN, GAIN_MAX | 16 | 6400, 65408 | range of the gain word (50 and 511 codes a DCO period) |
 | PROP_STR | 3 | 3 | hold strength after reset, and of every table setting |
 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT | 4 | 7, 4, 4 | hold, acquisition and drift gear integrator shifts |
-| CAL_TARGET | 8 | 34 | target of the decisions' lag-one correlation, signed, in 1/256 |
+| CAL_TARGET | 8 | 30 | target of the decisions' lag-one correlation, signed, in 1/256 |
 | CAL_ENABLE | 1 | 1 | loop-gain calibration on after reset |
 | CAL_WINDOW_LOG | int | 13 | calibration window of 2^13 = 8192 periods |
-| CAL_HYSTERESIS | 8 | 8 | half width of the calibration's dead band, in 1/256 |
+| CAL_HYSTERESIS | 8 | 16 | half width of the calibration's dead band, in 1/256 |
 | LMS_SHIFT | 4 | 2 | LMS step of 2^LMS_SHIFT gain words a decision |
 | ACQ_PERIODS | 12 | 64 | least periods in the acquisition gear after closure or a hop |
 | BAND_STEP | 10 | 768 | one band step in fine LSBs (25 % overlap) |
@@ -377,7 +377,7 @@ The target is a register because the floor moves the correlation that a given lo
 | 0.3 | 0.133 | 34 (0.133) | 3 | 0.115 to 0.135 | 0.099 |
 | 0.6 | 0.347 | 89 (0.348) | 5 | 0.344 to 0.347 | 0.118 to 0.119 |
 
-The measured a is K·β with K = √(2/π)/√(σe² + 1.1²), σe the rms phase error at the detector over the last window and β = Kp·T_ref/2. The target must therefore be set from the noise budget of the corner and setting, with σw and σ0 in the formula above. The default of 34 is the value for 0.3 ps of wander and a floor of 1.1 ps. The calibration moves the proportional step and leaves the integrator shift as it is, so the integral ratio changes by 1.25 a code, about 1.6 for the two codes by which the calibration moved from PROP_STR in the bench.
+The measured a is K·β with K = √(2/π)/√(σe² + 1.1²), σe the rms phase error at the detector over the last window and β = Kp·T_ref/2. The target must therefore be set from the noise budget of the corner and setting, with σw and σ0 in the formula above. The bench cases write 34 and 89 for their own noise. The reset default of 30 with a dead band of ±16 is the value that the loop model settles on under the noise budget at every corner and setting (model notes), where the DTC pair's floor of 0.84 to 1.48 ps sets the error at the detector. The calibration moves the proportional step and leaves the integrator shift as it is, so the integral ratio changes by 1.25 a code, about 1.6 for the two codes by which the calibration moved from PROP_STR in the bench.
 
 The following table gives the correlation and the loop gain at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run4).
 
