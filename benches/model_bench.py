@@ -1095,18 +1095,11 @@ def jitter_bench(env, run_dir, figures):
     and the loop of the 3.996 GHz transfer run. Returns the CPU of the
     budget's transistor runs."""
     corner = env["SIGNOFF_CORNER"]
-    cpu, ring = 0.0, None
     slot = figures.get("slot")
-    try:
-        ring = noise_budget.ring_noise(env, run_dir, slot["band"], slot["fine"],
-                                       max(figures.get("strength", START_STRENGTH), 0),
-                                       period=1.0 / figures["hertz"])
-        cpu += ring["cpu_s"]
-    except (noise_budget.NoiseError, loop.BenchError) as error:
-        print("model_bench: ring_noise: %s; the ring takes the budget's sizes at %s"
-              % (error, corner), file=sys.stderr)
-        print("# jitter: ring_noise did not run on this ring; the ring's white and 1/f^3 "
-              "levels are the budget's at %s" % corner)
+    ring = noise_budget.ring_noise(env, run_dir, slot["band"], slot["fine"],
+                                   max(figures.get("strength", START_STRENGTH), 0),
+                                   period=1.0 / figures["hertz"])
+    cpu = ring["cpu_s"]
     edges, groups, edge_cpu = noise_budget.detector_noise(env, run_dir)
     cpu += edge_cpu
     measure.print_figure("budget_cpu_s", cpu)

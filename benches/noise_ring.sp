@@ -11,7 +11,7 @@ $includes
 xbias    vring vss vring vbp_ring vbn_dtc vss bias
 xdco     vring vss vbp_ring band4 band3 band2 band1 band0
 +        fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+        up dn str1 str0 en dco_clk dco
++        dither up dn str2 str1 str0 gear en dco_clk dco
 xdcobuf  vdd vss dco_clk to_mmd to_switch dco_buf
 xmmd     vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
 xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L

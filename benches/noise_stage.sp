@@ -10,19 +10,20 @@ $includes
 xbias   vdd vss vdd vbp_ring vbn_dtc vss bias
 xstage  vdd vss vbp_ring vdd in band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+       up dn str1 str0 out dco_stage
++       dither up dn str2 str1 str0 gear out dco_stage
 vin     in 0 dc 0 ac 1
 vhold   hold 0 dc 0
 vsense  out hold 0
 hsense  sense 0 vsense 1
 
-* the other two stages, one driven by an ac current for the node capacitance
+* the other two stages, legs held off as in the ring, one driven by an ac
+* current for the node capacitance
 xprobe  vdd vss vbp_ring vdd pin band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+       up dn str1 str0 pout dco_stage
++       dither vss vdd vdd vdd vdd vdd pout dco_stage
 xnext   vdd vss vbp_ring vdd pout band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+       up dn str1 str0 nout dco_stage
++       dither vss vdd vdd vdd vdd vdd nout dco_stage
 vpin    pin 0 dc 0
 iprobe  0 pout dc 0 ac 1
 vnout   nout 0 dc {vdd/2}

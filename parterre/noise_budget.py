@@ -485,12 +485,12 @@ def fill(path, **values):
 def held_codes(band, fine, strength, modulus=8):
     """Ideal levels on the code inputs, prop_up held."""
     lines = []
-    for prefix, value, width in (("band", band, 5), ("fine", fine, 10), ("str", strength, 2),
+    for prefix, value, width in (("band", band, 5), ("fine", fine, 10), ("str", strength, 3),
                                  ("mod", modulus, 5)):
         for bit in range(width):
             level = "{vdd}" if (value >> bit) & 1 else "0"
             lines.append("v%s%d %s%d 0 %s" % (prefix, bit, prefix, bit, level))
-    lines += ["vup up 0 {vdd}", "vdn dn 0 0"]
+    lines += ["vup up 0 {vdd}", "vdn dn 0 0", "vgear gear 0 0", "vdither dither 0 0"]
     return "\n".join(lines)
 
 

@@ -22,30 +22,32 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 29.7 | | | 25 or more | lock bench, run lock2_tt, schematic, every analog block as transistors |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 2.63 | | | 10 or less | as above |
-| Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.09 | | | | as above |
+| Whole loop at tt: start error (ps) | 33.7 | | | 25 or more | lock bench, run lock_new_tt, schematic, every analog block as transistors, hold code 4 (145 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 1.15 | | | 10 or less | as above |
+| Whole loop at tt: periods to settle within 10 ps | 10 | | | | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.30 | | | positive | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.38 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.3 | 30.2 | 25 or more | lock bench, runs lock2_ss_hot and lock3_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 1.63 | 5.56 | 10 or less | as above |
+| Settling run: start error (ps) | | 30.0 | 29.9 | 25 or more | lock bench, runs lock_new_ss_hot and lock_new_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.44 | 1.84 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
-| Model against transistors, correction per period (%) | 5.0 | 13.5 | 13.8 | 20 or less | lock bench, the model in the run's own form, runs lock2 and lock3 |
+| Model against transistors, correction per period (%) | 11.1 | 12.5 | MODEL_AGREE_FF | 20 or less | lock bench, the model in the run's own form, runs lock_new_CORNER |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 1.16, 2.43 | 2.40, 4.32 | 0.57, 1.24 | 3.0 to 8.0 | model bench, run model11, behavioural model fitted at the corner, seeded noise |
 | Model jitter-transfer peaking (dB) | 3.78 | 1.80 | 7.51 | 2.0 or less | as above |
 | Model cold start to lock and switch-over (us) | 41.6 | 26.7 | no lock within 50 | 50 or less | model bench on parterre_control, runs tt5 (tt), mfinal (ss_hot, ff_cold), model fitted at the corner |
 | Model loss of reference: flag (periods), drift over 20 us (%) | 6.0, 0.038 | 5.0, 0.044 | 6.0, 0.040 | 8, 2.0 | as above |
 | Model hop over every ordered pair of stored settings (us) | not given | not given | not given | 3.0 or less | as above; too few hops made (`signoff/pending`) |
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | 56 of 63 words | -32.06 | no lock within 50 us | -32 or less | spur bench, runs mfinal (tt, ff_cold) and spur_ss2 (ss_hot) |
-| DCO fmin (GHz) | 1.040 | 0.600 | 1.853 | 2.0 or less | dco bench, runs dco2, schematic |
-| DCO fmax (GHz) | 8.339 | 5.278 | 12.997 | 4.0 or more | as above |
-| Band overlap (%) | 25.6 | 25.3 | 26.0 | 15 or more | as above |
-| Fine LSB in proportional steps | 1.60 | 1.50 | 1.77 | 2 or less (project row) | as above |
-| Kp at strengths 1 and 3, 4 GHz band (ppm) | 132.5, 1214 | 248.0, 2055 | 70.5, 673.1 | | as above (hold strength 1, 0 and 1) |
-| Mean frequency spread over the strengths (ppm) | 1.40 | 1.59 | 2.45 | 5 or less (project row) | as above |
-| Phase step at the fine carries (ps) | 1.85 | 4.93 | 0.88 | 0.5 or less (project row, pending) | as above |
-| Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 |
+| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_new, schematic |
+| DCO fmax (GHz) | 8.362 | 5.294 | 12.993 | 4.0 or more | as above |
+| Band overlap (%) | 25.58 | 25.26 | 26.08 | 15 or more | as above |
+| Fine LSB in proportional steps | 0.94 | 1.54 | 0.52 | 2 or less (project row) | as above |
+| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 64.2, 145.1, 263.2 | 70.8, 145.7, 261.0 | 59.2, 150.8, 266.5 | | as above |
+| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 141.3, 1.027 | 140.7, 1.036 | 152.0, 1.008 | 1.35 or less (project row) | as above |
+| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1162, 2.32 | 1190, 2.38 | 1147, 2.29 | 1.5 ps or more (project row) | as above |
+| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 1.79 | 4.67 | 6.26 | 5 or less (project row, pending at ff_cold) | as above |
+| Phase step at the fine carries (ps) | 2.33 | 5.75 | 0.95 | 0.5 or less (project row, pending) | as above |
+| Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
 | DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |
 | DTC pair INL over one branch's (stretch) | 0.53 | 0.67 | 0.72 | 0.5 or less | as above |
@@ -80,6 +82,8 @@ The following table lists the other targets.
 | `make lock-lsb` | the lock run again with the fine preset one LSB up, for the agreement of the two corrections |
 | `make lock-swaps` | the loop closed on the behavioural DCO and divider, then on the transistor divider |
 | `make dtc-seeds` | the DTC pair over 64 mismatch seeds at tt |
+| `make noise-budget` | the noise budget at the three corners, with its phase-noise plot (estimates from simulated sensitivities and device noise) |
+| `make model-wander` | the model's transfer runs at half and twice the budget's wander, at the three corners |
 | `signoff sim signoff/parterre.toml BENCH --corner tt` | one bench at one corner |
 
 ## 3. Layout of the project

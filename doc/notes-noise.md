@@ -75,6 +75,8 @@ period is the expected ring period, which only sets the kick spacing. The argume
 
 ## 3. Results
 
+The runs of this section were made on the ring with the capacitive proportional pair. The present ring takes its proportional step from pmos legs in the first stage's header (ring notes, section 1.1), which changes the ring's loads by little. The model bench runs ring_noise and detector_noise at its corner on the present ring for model.jitter_ps, and its log gives those figures (model notes).
+
 Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim` of the noise_budget bench, which then stood in a configuration of its own with the same bench line, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
 
 ### 3.1 Ring
