@@ -682,7 +682,7 @@ ALIGNED_DELAY = {("transistor", "tt", START_ERROR):    3.6015e-9,
                  ("model", "ss_hot", START_ERROR):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR):    2.8262e-9,
                  ("transistor", "ss_hot", 0.0):        3.6097e-9,
-                 ("transistor", "ff_cold", 0.0):       4.0684e-9}
+                 ("transistor", "ff_cold", 0.0):       1.3181e-9}
 AIM_TOLERANCE = 4e-12
 
 

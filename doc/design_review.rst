@@ -382,7 +382,13 @@ still open.
      - ``dco`` bench: Kp at code 4 within 141 to 152 ppm over the 4.0 and
        2.0 GHz bands at all three corners, ``dco.kp_spread`` 1.008 to 1.036
        (runs dco_new). ``model`` bench with the budget's noise and the
-       calibration on: MODEL_R23.
+       calibration on (runs final_model): 4.84 to 6.11, 4.60 to 5.61 and
+       5.48 to 7.33 MHz with 1.11, 1.92 and 0.57 dB of peaking at tt, ss_hot
+       and ff_cold; jitter 1.17, 1.33 and 0.91 ps rms (estimates). Open:
+       under the DTC pair's white floor the lag-one statistic barely moves
+       with the loop gain, so the calibration holds its start code rather
+       than finding it (pending ``gain_cal_statistic``), and the runs at half
+       and twice the wander are not made on this ring (``wander_runs``).
    * - R24
      - One window of 64 one-sided decisions armed the drift gear, which the
        loop's own wander did in 27 to 72 % of windows; the transfer runs
@@ -394,7 +400,8 @@ still open.
      - ``logic`` bench: 0.000 % of about 120 000 RUN periods in the drift
        gear at 0.3 and 0.6 ps of wander, and the 5 % supply ramp over 100 us
        followed without a slip at 8 + 1/64 and 15 + 63/64 (run4). ``model``
-       bench prints the share at each setting: MODEL_R24.
+       bench prints the share at each setting: 0 % at every setting and
+       corner (runs final_model).
    * - R25
      - The delta-sigma dither crossed the fine bank's major carries every
        period where the level sat near one, a one-sided push of 400 to

@@ -32,12 +32,14 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Settling run: peak error over the last 40 periods (ps) | | 1.44 | 1.84 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
 | Model against transistors, correction per period (%) | 11.1 | 12.5 | MODEL_AGREE_FF | 20 or less | lock bench, the model in the run's own form, runs lock_new_CORNER |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 1.16, 2.43 | 2.40, 4.32 | 0.57, 1.24 | 3.0 to 8.0 | model bench, run model11, behavioural model fitted at the corner, seeded noise |
-| Model jitter-transfer peaking (dB) | 3.78 | 1.80 | 7.51 | 2.0 or less | as above |
-| Model cold start to lock and switch-over (us) | 41.6 | 26.7 | no lock within 50 | 50 or less | model bench on parterre_control, runs tt5 (tt), mfinal (ss_hot, ff_cold), model fitted at the corner |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.0, 0.038 | 5.0, 0.044 | 6.0, 0.040 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | not given | not given | not given | 3.0 or less | as above; too few hops made (`signoff/pending`) |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | 56 of 63 words | -32.06 | no lock within 50 us | -32 or less | spur bench, runs mfinal (tt, ff_cold) and spur_ss2 (ss_hot) |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 4.84, 6.11 | 4.60, 5.61 | 5.48, 7.33 | 3.0 to 8.0 | model bench on parterre_control in RUN with the calibration on and the noise budget's sources, runs final_model_CORNER, model fitted at the corner |
+| Model jitter-transfer peaking (dB) | 1.11 | 1.92 | 0.57 | 2.0 or less | as above |
+| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 0, 2, 2; 0 % | 1, 1, 2; 0 % | 0, 2, 2; 0 % | | as above |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.17 | 1.33 | 0.91 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench) |
+| Model cold start to lock and switch-over (us) | 34.1 | 28.0 | 32.2 | 50 or less | as above |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 5.98, 0.007 | 5.98, 0.010 | 5.99, 0.005 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | not given | 13.8 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.7 | -45.5 | -45.2 | -32 or less | spur bench, runs m2d_spur_tt, final_spur_ss_hot and final_spur_ff_cold, all 63 words |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_new, schematic |
 | DCO fmax (GHz) | 8.362 | 5.294 | 12.993 | 4.0 or more | as above |
 | Band overlap (%) | 25.58 | 25.26 | 26.08 | 15 or more | as above |
