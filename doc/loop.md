@@ -53,6 +53,23 @@ The step with the transistor divider did not close. One divider period lasted 17
 
 ## 3. Lock run at tt
 
+The ring now takes its proportional step from legs in the first stage's header (ring notes, section 1.1), with a 3-bit hold code, a gear of its own and the dither on a cell of its own, and the logic drives prop_str[2:0], gear and fine_dither through spice/logic_io.sp. The lock runs hold at code 4, about 145 ppm at every corner, because a band-independent step needs no per-corner choice and code 4 sits nearest the 132 ppm at which the earlier loop held; the code that the calibration settles at under the noise budget is the model bench's figure (codes 0 to 2). The count deck now passes the modulus into the divider, which had floated inside the count's subcircuit. The following table gives the runs on this ring (`signoff sim`, schematic, every analog block as transistors at tt, the settling run on the behavioural DCO and divider at the other two corners).
+
+| Figure | tt (lock_new_tt) | ss_hot (lock_new_ss_hot) | ff_cold (lock_new_ff_cold) |
+|---|---|---|---|
+| preset band, fine | 5, 308.553 | 1, 401.861 | 12, 436.187 |
+| Kp at code 4, in the gear (ppm) | 145.1, 1254.9 | 145.0, 1297.3 | 148.8, 1238.1 |
+| start error (ps) | 33.7 | 30.0 | 29.9 |
+| settled within 10 ps after (periods) | 10 | 8 | 9 |
+| peak error over the last 40 periods (ps) | 1.15 | 1.44 | 1.84 |
+| correction per period on the ring's phase (ps) | 0.299 | 0.432 | 0.312 |
+| divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 in the ten transistor periods | see the sign-off run |
+| model against transistors (%) | 11.1 | 12.5 | see the sign-off run |
+| power of the analog blocks (mW) | 7.46 | 4.45 | |
+| devices, bench CPU (minutes) | 657, 52.7 | 657, 44.5 | |
+
+At tt the stored reference delay put the start at 33.7 ps and the run needed no alignment pass; its loop run took 39.0 CPU minutes against 32.9 before, for 80 more devices. At ss_hot and ff_cold the stored delays of the previous ring missed, and the bench aligned and ran again; the delays are now stored from these runs. The ff_cold run was stopped during its ten in-lock periods, after its third alignment pass, so its in-lock figures come from the sign-off run.
+
 The lock bench on the final cells (`signoff sim`, run lock2_tt, schematic) gave a start error of 29.7 ps, settled within 10 ps after 9 periods, held within 2.63 ps peak (mean 0.04 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.09 ps against a median step of 0.89 ps over the hold window. The gear changed at reference edge 24, where the hold window begins. The correction per period was 0.291 ps on the ring's phase (Kp·T_ref/2 is 0.265 ps), with no divider miscount, and the analog blocks drew 7.46 mW. Its presets were band 5 at fine 294.751, Kp 132.4 ppm at strength 1 and 1214.5 ppm at strength 3, and a pair step of 1.5710 ps a code of x (gain word 20389). The bench took 41.1 CPU minutes, of which the 64-period loop run took 32.9, the one count deck 7.2 and the DTC gain 1.0; the run started with the stored reference delay and needed no alignment pass. The loop model in the same form (section 4) gave a correction of 0.305 ps, 5.0 % from the transistors. The sign-off run of the previous release (lock10, gear to edge 28, the fit on the detector error) gave 30.0 ps, 9 periods and 2.40 ps, and its model agreement read 25.0 %. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
 
 | Figure | lock4 |
