@@ -7,8 +7,8 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-93c49a1, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 54 minutes of wall time). The dtc, lock, model
+fe18964, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 72 minutes of wall time). The dtc, lock, model
 and spur benches count the CPU of every ngspice run they start; the divider and
 clock switch decks read their own process's CPU from ``/proc``; the dco deck
 prints ngspice's analysis time summed over its transients, which in ngspice 45
@@ -24,57 +24,60 @@ seconds of each bench.
      - ff_cold
      - Core-minutes
    * - dco
-     - 452
-     - 477
-     - 469
-     - 23.3
+     - 1048
+     - 1092
+     - 1109
+     - 54.1
    * - dtc (four seeds and a mismatch-free run)
-     - 297
-     - 277
-     - 329
-     - 15.1
+     - 294
+     - 271
+     - 331
+     - 14.9
    * - divider
-     - 242
-     - 239
-     - 198
-     - 11.3
+     - 245
+     - 241
+     - 223
+     - 11.8
    * - clock_switch
-     - 199
-     - 182
-     - 229
-     - 10.2
+     - 221
+     - 204
+     - 242
+     - 11.1
    * - lock (whole loop at tt; split runs elsewhere)
-     - 2254
-     - 1105
-     - 1751
-     - 85.2
-   * - model (block measurements, fit and model runs on the control logic)
-     - 1069
-     - 1140
-     - 1518
-     - 62.1
-   * - spur (block measurements, fit, cold start and 63 words after LMS)
-     - 1181
-     - 1111
-     - 1391
-     - 61.4
+     - 3041
+     - 1362
+     - 2067
+     - 107.8
+   * - model (ring deck, DTC pair, transfer and control runs on parterre_control, noise budget)
+     - 722
+     - 676
+     - 1009
+     - 40.1
+   * - spur (ring deck, DTC pair, 63 words after LMS)
+     - 537
+     - 543
+     - 682
+     - 29.4
    * - logic (Icarus) and its planted fault
      - 
      - 
      - 
-     - about 1
+     - about 2
 
-In all the benches took about 270 core-minutes, against the 180 that keep CI
-within 120 minutes on a two-core machine, so the budget is not met (pending
-``cpu_budget``); the previous sign-off run took about 310 without the spur
-bench. The lock bench fell from 151 to 85 core-minutes: one count deck
-takes the gear, the hold strength and the band ends where two or three decks
-ran, and every loop run starts from a stored reference delay, so no alignment
-pass ran. The model bench dropped its count of strength 2 and spends most of
-its time on the transistor ring's counts; the spur bench makes the same block
-measurements again, since it reads nothing from another bench's folder. The
-model itself costs about 1.4 to 2 ms a reference period on the control logic,
-more than 15 000 times less than the whole transistor loop.
+In all the benches took about 271 core-minutes, the same as the previous
+sign-off run (about 270) and against the 180 that keep CI within 120 minutes
+on a two-core machine, so the budget is not met (pending ``cpu_budget``). The
+model and spur benches fell from 62 and 61 core-minutes to 40 and 29, because
+each counts one ring deck (hold codes 0 and 7 and the gear) and the control
+model makes its reference inside Icarus; the model bench now also runs the
+noise budget's transistor runs (about 110 CPU-s a corner). The dco bench rose
+from 23 to 54, because every ring stage carries the proportional legs and the
+bench counts Kp in the 2.0 GHz band as well, and its wall-time count reads
+high under the load of this run (754 to 796 s a corner in the dco runs made
+with fewer simulations beside them). The lock bench rose from 85 to 108: the
+loop deck holds 657 devices against 577, and the loop run at tt took 41.6 CPU
+minutes. The model bench takes 11 to 17 core-minutes a corner against 8 and the
+spur bench 9 to 11 against 4 (pending ``model_cpu``).
 
 2. The lock run
 ===============
@@ -92,39 +95,38 @@ through d_cosim. The following table gives its runs in the sign-off run.
      - Rejected points
    * - operating points (two)
      -
-     - 4
+     - 7
      -
      -
-   * - count0_band5_fine295 (strengths 3 and 1 with prop_up and prop_dn held
-       at fine 295, then band 5 at fine 0 and 1023)
+   * - count0_band5_fine308 (the gear and hold code 4 with prop_up and
+       prop_dn held at fine 308, then band 5 at fine 0 and 1023)
      - 86 ns
-     - 372
-     - 34795
-     - 891
+     - 492
+     - 34792
+     - 893
    * - dtc_gain (pair step, 12 periods)
      - 46.5 ns
-     - 43
+     - 49
      - 18840
      - 52
    * - loop_transistor (64 reference periods, from the stored reference
        delay)
      - 261 ns
-     - 1837
-     - 107178
-     - 3125
+     - 2496
+     - 107264
+     - 3299
    * - bench in all
      -
-     - 2254
+     - 3041
      -
      -
 
-The deck holds 577 BSIM-CMG devices: the analog blocks 449 (divider 130, clock
-switch 69, ring 102, DTC pair 56, detector 63, bias 15, buffers 10, retiming
-inverter 4), the logic's code drivers 110 (the fine drivers 50) and the bench's
-reference and control drivers 18. The aim of 500 is not met (pending
-``lock_devices``). The loop run costs about 7.0 CPU-s a simulated ns, against
-52 for the first landing's deck, and the whole bench (37.6 CPU minutes) stays
-within the 60 of the plan.
+The deck holds 657 BSIM-CMG devices, 80 more than the previous release's 577,
+because every ring stage carries the 37 devices of the proportional path and
+only the first stage uses them, and the logic drives three more code ports.
+The aim of 500 is not met (pending ``lock_devices``). The loop run costs about
+9.6 CPU-s a simulated ns, against 7.0 in the previous release, and the whole
+bench (50.7 CPU minutes) stays within the 60 of the plan.
 
 3. Slices of the first landing's decks
 ======================================

@@ -63,10 +63,10 @@ The ring now takes its proportional step from legs in the first stage's header (
 | settled within 10 ps after (periods) | 10 | 8 | 9 |
 | peak error over the last 40 periods (ps) | 1.15 | 1.44 | 1.84 |
 | correction per period on the ring's phase (ps) | 0.299 | 0.432 | 0.312 |
-| divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 in the ten transistor periods | see the sign-off run |
-| model against transistors (%) | 11.1 | 12.5 | see the sign-off run |
-| power of the analog blocks (mW) | 7.46 | 4.45 | |
-| devices, bench CPU (minutes) | 657, 52.7 | 657, 44.5 | |
+| divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 in the ten transistor periods | 0, 0 in the ten transistor periods (sign-off run) |
+| model against transistors (%) | 11.1 | 12.5 (13.1 in the sign-off run) | 0.4 (sign-off run) |
+| power of the analog blocks (mW) | 7.46 | 4.45 | 12.81 (sign-off run) |
+| devices, bench CPU (minutes) | 657, 52.7 | 657, 44.5 (22.7 in the sign-off run) | 657, 34.5 (sign-off run) |
 
 At tt the stored reference delay put the start at 33.7 ps and the run needed no alignment pass; its loop run took 39.0 CPU minutes against 32.9 before, for 80 more devices. At ss_hot and ff_cold the stored delays of the previous ring missed, and the bench aligned and ran again; the delays are now stored from these runs. The ff_cold run was stopped during its ten in-lock periods, after its third alignment pass, so its in-lock figures come from the sign-off run.
 
