@@ -2,7 +2,7 @@
 # Makefile  -  netlists, logic and tests of the parterre clock generator
 # ============================================================================
 
-CELLS      := bias dco_stage dco_buf tspc23 tspc23_end mmd_word vsdtc bbpd clock_switch ref_buf
+CELLS      := bias dco_stage dco_stage_plain dco_buf tspc23 tspc23_end mmd_word vsdtc bbpd clock_switch ref_buf
 XSCHEMRC   := xschem/xschemrc
 NETLISTDIR := build/netlist
 PYTHON     ?= python3

@@ -8,6 +8,8 @@
 * The loop deck's options under a 10 ps largest step. Keep the header's reltol
 * of 1e-4 and trtol at 100: reltol 3e-4, trtol 200 or a 25 ps step each stopped
 * the transient with a time step too small at an edge.
+* KLU: the same solution as the default Sparse solver in less time.
+.options klu
 .options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-16 trtol=100 xtrtol=100
 
 vdd vdd    0 {vdd}

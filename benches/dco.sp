@@ -259,19 +259,20 @@ end
 * ----------------------------------------------------------------------------
 * Fine code preset for 3.996 GHz, with the loop's options and step. The
 * open plates start a few mV off their running level and settle with the
-* bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 48
-* periods are not counted. At ff_cold the first proportional change moves the
+* bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 80
+* periods, 4.5 time constants at ss_hot, are not counted. At ff_cold the first proportional change moves the
 * ring for good (about 10 ppm in the mean and 20 ppm in Kp at code 0), so the
 * gear is switched on and off once during those periods, as the loop's
 * acquisition does before it holds. The proportional legs have no plates, so
-* each window settles for four periods and then counts at least 41 rising
-* edges.
+* each window settles for four periods and then counts at least 23 rising
+* edges: an edge lands within about 2 fs of a straight line (tt), so 22
+* periods give the mean frequency to about 0.3 ppm.
 * The last window repeats the first state for a shorter count, so its
 * difference shows what drift is left. The carry case then steps the code
 * through 511, 512, 511, 255, 256 and 255, 16 periods apart.
 let nwset = 4
-let nwin = 42
-let nwarm = 48
+let nwin = 24
+let nwarm = 80
 if $pick >= 0
   echo band4ghz $pick >> dco_schedule.txt
   * preset for 3.996 GHz, taken as linear in capacitance across the band

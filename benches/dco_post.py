@@ -16,7 +16,7 @@ FINE_CODES = 1023
 TARGET_KP = 1.2e-4
 TARGET_FREQUENCY = 3.996e9
 LOW_FREQUENCY = 2.0e9
-MIN_PERIODS = 40
+MIN_PERIODS = 20
 REFERENCE_PERIOD = 4e-9
 
 # proportional settings: hold codes 0, 4 and 7, and the gear on code 0

@@ -16,14 +16,14 @@ vhold   hold 0 dc 0
 vsense  out hold 0
 hsense  sense 0 vsense 1
 
-* the other two stages, legs held off as in the ring, one driven by an ac
+* the other two stages, without legs as in the ring, one driven by an ac
 * current for the node capacitance
 xprobe  vdd vss vbp_ring vdd pin band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+       dither vss vdd vdd vdd vdd vdd pout dco_stage
++       dither pout dco_stage_plain
 xnext   vdd vss vbp_ring vdd pout band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+       dither vss vdd vdd vdd vdd vdd nout dco_stage
++       dither nout dco_stage_plain
 vpin    pin 0 dc 0
 iprobe  0 pout dc 0 ac 1
 vnout   nout 0 dc {vdd/2}

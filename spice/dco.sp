@@ -9,15 +9,17 @@
 * Only the first stage is gated, so en = 0 stops the ring at a state with
 * unequal nodes and the restart is never the symmetric all-nodes mode.
 * Only the first stage takes the proportional controls, so that one fin of a
-* leg moves the ring a third as far. The other two hold every leg off.
+* leg moves the ring a third as far. The other two are the same stage
+* without the legs, which moves the ring by about 15 ppm (band table at tt)
+* and takes 37 transistors out of each.
 xstage1 vdd vss vbp_ring en  dco_clk band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fine_dither
 + prop_up prop_dn prop_str2 prop_str1 prop_str0 gear ring1 dco_stage
 xstage2 vdd vss vbp_ring vdd ring1   band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fine_dither
-+ vss vdd vdd vdd vdd vdd ring2 dco_stage
++ ring2 dco_stage_plain
 xstage3 vdd vss vbp_ring vdd ring2   band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fine_dither
-+ vss vdd vdd vdd vdd vdd dco_clk dco_stage
++ dco_clk dco_stage_plain
 
 .ends dco

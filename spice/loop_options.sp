@@ -6,4 +6,10 @@
 * cap; without it the transient aborts with "timestep too small". xtrtol keeps
 * trtol at 100 where an XSPICE instance would otherwise cut it to 1.
 
+*
+* KLU solves the same matrices as the default Sparse solver in about 0.6 of
+* the time, with the same periods to seven digits (band table at tt). It breaks
+* .noise in this build, so the noise decks, which do not include this file,
+* keep Sparse.
+.options klu
 .options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-16 trtol=100 xtrtol=100

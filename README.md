@@ -92,7 +92,7 @@ The following table lists the other targets.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (bias, dco_stage, dco_buf, tspc23, tspc23_end, mmd_word, vsdtc, bbpd, clock_switch, ref_buf), the two device symbols and the xschemrc |
+| `xschem/` | leaf cells (bias, dco_stage, dco_stage_plain, dco_buf, tspc23, tspc23_end, mmd_word, vsdtc, bbpd, clock_switch, ref_buf), the two device symbols and the xschemrc |
 | `spice/` | levels above the leaf cells (dco, mmd, pddtc, parterre_pll), the fine-code drivers, the loop's simulator options and the logic's co-simulation wrapper |
 | `model/` | behavioural loop model (Verilog-A DCO, per-edge divider, DTC pair and detector, its ngspice deck) and the SystemVerilog DCO and divider of the block-by-block closure |
 | `rtl/` | loop core and control logic in SystemVerilog, and their behavioural testbenches |
