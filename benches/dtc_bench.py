@@ -251,9 +251,7 @@ xdtc vdtc vss vbn_dtc ref_in div_in
 {wide}
 * rshunt gives the open bottom plates of the bank a DC path. With the default
 * abstol the detector's decision fails to converge at any step above 2 ps, so
-* abstol and chgtol are those of the loop deck. KLU gives the default Sparse
-* solver's solution in less time.
-.options klu
+* abstol and chgtol are those of the loop deck.
 .options method=trap rshunt=1e12 abstol=1e-10 chgtol=1e-16
 """
 

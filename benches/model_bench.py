@@ -177,8 +177,19 @@ def target_hz(word):
 # ----------------------------------------------------------------------------
 # Ring counts
 # ----------------------------------------------------------------------------
-def ring_deck(env, ic, segments, start, name, raised=None):
-    """The ring with its real loads through segments of (band, fine, up, strength, length).
+# Loads of the buffer's outputs in the counts: the divider's and the clock
+# switch's input capacitance, as in the dco bench. The transistor divider and
+# switch cost about twice the ring's CPU a time point, so only the divider
+# delay deck carries them.
+RING_LOADS = "cmmd to_mmd vss 3f\ncswitch to_switch vss 4f\n"
+DIVIDER_SETTLE = 2e-9
+DIVIDER_CYCLES = 4
+
+
+def ring_deck(env, ic, segments, start, name, raised=None, divider=False):
+    """The ring through segments of (band, fine, up, strength, length), its
+    buffer loaded by the divider and the clock switch (divider) or by their
+    input capacitance.
 
     From segment raised on, the core supply is SUPPLY_STEP above the corner's.
     """
@@ -197,17 +208,20 @@ def ring_deck(env, ic, segments, start, name, raised=None):
     column = lambda position: [segment[position] for segment in segments]
     # the modulus enters the subcircuit, whose divider would otherwise see
     # floating local nets
+    loads = loop.CORE_LOADS if divider else RING_LOADS
+    modulus = loop.bits("mod", 5) + " " if divider else ""
+    output = " div_out" if divider else ""
     lines = ["* parterre model bench, ring counts %s" % name, loop.includes(env),
              ".subckt core_count vdd vss vbp_ring ring_en %s %s fine_dither prop_str2 prop_str1 "
-             "prop_str0 gear prop_up prop_dn %s to_mmd div_out\n"
+             "prop_str0 gear prop_up prop_dn %sto_mmd%s\n"
              "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
              "xdco vdd vss vbp_ring %s %s fine_dither prop_up prop_dn prop_str2 prop_str1 "
              "prop_str0 gear ring_en dco_clk dco\n"
              "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
-             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("mod", 5),
-                loop.bits("band", 5), loop.bits("fine", 10), loop.CORE_LOADS),
+             % (loop.bits("band", 5), loop.bits("fine", 10), modulus, output,
+                loop.bits("band", 5), loop.bits("fine", 10), loads),
              supply, "vddio vddio 0 {vdd}",
-             loop.static_drivers("mod", COUNT_MODULUS, 5),
+             loop.static_drivers("mod", COUNT_MODULUS, 5) if divider else "",
              loop.static_drivers("dither", 0, 1),
              loop.stepped_code("band", 5, times, column(0)),
              loop.stepped_code("fine_n", 10, times, [1023 - value for value in column(1)]),
@@ -219,24 +233,25 @@ def ring_deck(env, ic, segments, start, name, raised=None):
              loop.stepped_code("gear", 1, times, [value >> 3 for value in column(3)]),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 %s to_mmd "
-             "div_out core_count"
-             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("mod", 5)),
+             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 %sto_mmd%s "
+             "core_count"
+             % (loop.bits("band", 5), loop.bits("fine", 10), modulus, output),
              ic,
              ".control",
-             "save v(to_mmd) v(div_out)",
+             "save v(to_mmd)%s" % (" v(div_out)" if divider else ""),
              "tran %s %g uic" % (STEP_MAX, stop),
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata %s.txt v(to_mmd) v(div_out)" % name,
+             "wrdata %s.txt v(to_mmd)%s" % (name, " v(div_out)" if divider else ""),
              "rusage all",
              "echo run_complete",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False, raised=None):
+def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False, raised=None,
+                divider=False):
     """Rising DCO edges inside each segment after its settling."""
-    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name, raised))
+    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name, raised, divider))
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * env["vdd"])
     windows, begin = [], start
@@ -313,7 +328,7 @@ def ring_plan(corner, bench, bands, kp_band, kp_code):
     return plan
 
 
-def count_ring(env, run_dir, plan, name):
+def count_ring(env, run_dir, plan, name, divider=False):
     """Edges of every segment of a plan, cut to whole divider cycles."""
     segments = [(item["band"], item["fine"], item["up"], item["strength"], item["length"])
                 for item in plan]
@@ -323,7 +338,7 @@ def count_ring(env, run_dir, plan, name):
     ic = loop.operating_point(env, run_dir, plan[0]["band"], plan[0]["fine"],
                               plan[0]["strength"])
     windows, data = ring_counts(env, run_dir, ic, segments, 0.0, settles, name,
-                                whole=False, raised=raised)
+                                whole=False, raised=raised, divider=divider)
     for item, window in zip(plan, windows):
         if window.size < item["periods"] + 1:
             raise BenchError("%s: %d DCO edges in segment %s, %d needed"
@@ -398,8 +413,9 @@ def kp_scale(hertz, counted_hertz):
     return 1.0
 
 
-def ring_fit(plan, data, vdd):
-    """Band table, lines, Kp, divider delay and supply shift from a counted plan."""
+def ring_fit(plan, delay):
+    """Band table, lines, Kp and supply shift from a counted plan, with the
+    divider delay of its own deck."""
     points, lines = {}, {}
     for item in plan:
         tag = item["tag"]
@@ -429,7 +445,6 @@ def ring_fit(plan, data, vdd):
               % (CHECK_CODE, 1e6 * counted[CHECK_CODE], 1e6 * kp[CHECK_CODE],
                  1e6 * (counted[CHECK_CODE] - kp[CHECK_CODE])))
     kp_items = [item for item in plan if item["tag"][0] == "kp"]
-    delay = divider_delay(data, vdd, kp_items[0]["edges"][0], kp_items[-1]["edges"][-1])
     ring = {"band_fit": fit, "fine_slope": fine_slope, "lines": lines, "kp": kp,
             "kp_counted": counted, "kp_hertz": middle, "kp_band": kp_items[0]["band"],
             "kp_code": kp_items[0]["fine"], "divider_delay": delay}
@@ -458,8 +473,8 @@ def ring_blocks(env, run_dir, bench):
     names = LINE_SETTINGS
     kp_band = guesses["3996"]
     plan = ring_plan(corner, bench, guesses, kp_band, loop.FINE_GUESS[corner])
-    data = count_ring(env, run_dir, plan, "ring")
-    ring = ring_fit(plan, data, env["vdd"])
+    count_ring(env, run_dir, plan, "ring")
+    ring = ring_fit(plan, divider_run(env, run_dir, kp_band, loop.FINE_GUESS[corner]))
 
     # a line whose target falls outside its bank is counted again in the
     # band that the band table chooses
@@ -479,6 +494,16 @@ def ring_blocks(env, run_dir, bench):
         ring["lines"][name] = {"band": band, "fast": frequency(extra[0]["edges"]),
                                "slow": frequency(extra[1]["edges"])}
     return ring
+
+
+def divider_run(env, run_dir, band, fine):
+    """Delay from a DCO edge to div_out in the Kp band, the buffer loaded by the
+    transistor divider and clock switch."""
+    period = 1.05 / target_hz(fcw(15, 64512))
+    plan = [count_segment(env["SIGNOFF_CORNER"], band, fine, True, COUNT_STRENGTH,
+                          DIVIDER_SETTLE, DIVIDER_CYCLES * COUNT_MODULUS, ("divider",), period)]
+    data = count_ring(env, run_dir, plan, "divider", divider=True)
+    return divider_delay(data, env["vdd"], plan[0]["edges"][0], plan[0]["edges"][-1])
 
 
 def band_table(env, run_dir):

@@ -261,13 +261,27 @@ def test_ring_plan_counts_kp_first_and_the_supply_last():
 def test_ring_deck_passes_the_modulus_into_the_count_cell(monkeypatch):
     monkeypatch.setattr(model_bench.loop, "includes", lambda env: "* includes")
     segments = [(5, 295, True, 8, 2e-9), (5, 295, False, 7, 2e-9)]
-    text = model_bench.ring_deck({}, "", segments, 0.0, "ring")
+    text = model_bench.ring_deck({}, "", segments, 0.0, "divider", divider=True)
     subckt = next(line for line in text.splitlines() if line.startswith(".subckt core_count"))
     assert "mod4 mod3 mod2 mod1 mod0" in subckt and "gear" in subckt
     instance = next(line for line in text.splitlines() if line.startswith("xpll"))
     assert "mod4 mod3 mod2 mod1 mod0" in instance and "gear0" in instance
     assert instance.split()[-1] == "core_count"
     assert len(instance.split()) - 2 == len(subckt.split()) - 2
+    assert "xmmd" in text and "cmmd" not in text and "v(div_out)" in text
+
+
+def test_ring_deck_without_the_divider_loads_the_buffer_with_capacitors(monkeypatch):
+    monkeypatch.setattr(model_bench.loop, "includes", lambda env: "* includes")
+    segments = [(5, 295, True, 8, 2e-9), (5, 295, False, 7, 2e-9)]
+    text = model_bench.ring_deck({}, "", segments, 0.0, "ring")
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt core_count"))
+    instance = next(line for line in text.splitlines() if line.startswith("xpll"))
+    assert "mod0" not in subckt and "div_out" not in subckt
+    assert len(instance.split()) - 2 == len(subckt.split()) - 2
+    assert "xmmd" not in text and "xswitch" not in text
+    assert "cmmd to_mmd vss 3f" in text and "cswitch to_switch vss 4f" in text
+    assert "v(div_out)" not in text
 
 
 def test_ring_fit_known_ring():
@@ -280,10 +294,7 @@ def test_ring_fit_known_ring():
     for item in plan[len(model_bench.KP_WINDOWS):]:
         period = 100e-12 + 20e-12 * item["band"] + 0.03e-12 * item["fine"]
         item["edges"] = 1e-9 + period * np.arange(5)
-    time = np.arange(0, 60e-9, 1e-12)
-    data = {"time": time, "v(to_mmd)": square(time, np.arange(10e-9, 50e-9, 250e-12), 1e-10),
-            "v(div_out)": square(time, np.arange(10e-9, 50e-9, 2e-9) + 30e-12, 1e-9)}
-    ring = model_bench.ring_fit(plan, data, VDD)
+    ring = model_bench.ring_fit(plan, 30e-12)
     assert np.polyval(ring["band_fit"], 10) == pytest.approx(300e-12, rel=1e-6)
     assert ring["fine_slope"] == pytest.approx(0.03e-12, rel=1e-6)
     assert list(ring["lines"]) == ["3996"] and ring["lines"]["3996"]["band"] == 5
@@ -291,8 +302,19 @@ def test_ring_fit_known_ring():
     assert ring["kp"][7] == pytest.approx(KP_CODES[7], rel=0.02)
     assert sorted(key for key in ring["kp"] if key != "gear") == list(range(8))
     assert ring["kp"]["gear"] == pytest.approx(KP_GEAR - KP_CODES[0], rel=0.1)
-    assert ring["divider_delay"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert ring["divider_delay"] == 30e-12
     assert "supply_shift" not in ring
+
+
+def test_divider_delay_known_signal():
+    time = np.arange(0, 60e-9, 1e-12)
+    data = {"time": time, "v(to_mmd)": square(time, np.arange(10e-9, 50e-9, 250e-12), 1e-10),
+            "v(div_out)": square(time, np.arange(10e-9, 50e-9, 2e-9) + 30e-12, 1e-9)}
+    assert model_bench.divider_delay(data, VDD, 10e-9, 50e-9) == pytest.approx(30e-12, abs=1.5e-12)
+    late = dict(data, **{"v(div_out)": square(time, np.arange(10e-9, 50e-9, 2e-9) + 70e-12, 1e-9)})
+    assert model_bench.divider_delay(late, VDD, 10e-9, 50e-9) == pytest.approx(70e-12, abs=1.5e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.divider_delay(data, VDD, 55e-9, 58e-9)
 
 
 def test_line_code_meets_the_target():

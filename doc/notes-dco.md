@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The DCO is a three-stage ring of identical dco_stage cells (spice/dco.sp). Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring) through the node vr, and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the dither cell. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode.
+The DCO is a three-stage ring (spice/dco.sp): one dco_stage cell, which carries the proportional path, followed by two dco_stage_plain cells, which are the same stage without it. Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring) through the node vr, and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the dither cell. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode.
 
 The band bank is binary in capacitor value (125 fF to 2.0 pF), and its switch fins scale with the capacitor so that Ron·C stays near 4 ps. The switches use l = 20 nm, which halves the fins needed for a given on-resistance. The plate of every fine capacitor carries its own 0.15 fF wire load, which is comparable to the smallest capacitors, so an open switch removes only part of such a capacitor. Those capacitors are sized for the step they give (C²/(C + C_plate)) rather than for their value, which keeps the fine bank binary in effective capacitance at the nominal wire load.
 
@@ -10,7 +10,7 @@ The band bank is binary in capacitor value (125 fF to 2.0 pF), and its switch fi
 
 The proportional step is made in the header rather than in the load. Small pmos legs from vdd to vr, in parallel with the header, are switched by the decision. A leg lowers the pull-up resistance of the stage by a fixed fraction, and every rising edge's delay is that resistance times the node capacitance, so the relative period change does not depend on the band's capacitance. A 16-fin leg at l = 40 nm in every stage gave 1488, 1490 and 1493 ppm in the bands that hold 4.0, 3.0 and 2.04 GHz at tt, 1509 ppm at ss_hot and 1452 to 1472 ppm at ff_cold (plain ngspice runs e1 and e2, section 6). The fixed capacitive pair that it replaces gave a step that fell as one over the band's capacitance.
 
-Only the first stage takes the proportional controls. spice/dco.sp ties prop_up low, prop_dn high and prop_str2 to gear high in stages 2 and 3, which holds every leg there off. One fin of leg then moves the ring by about 31 ppm, a third of its effect in all three stages, which is what makes the smallest strength step possible with whole fins.
+Only the first stage takes the proportional controls. Stages 2 and 3 are dco_stage_plain cells, which carry the inverter, header, enable, fixed load, band and fine banks and dither cell of dco_stage but none of its 37 proportional devices. One fin of leg then moves the ring by about 31 ppm, a third of its effect in all three stages, which is what makes the smallest strength step possible with whole fins. Stages 2 and 3 first held the legs of a full dco_stage off, and removing them moved the ring by about 15 ppm (band 14 at tt, plain ngspice runs k2 and k3) and took 74 of the 271 transistor instances out of the dco bench.
 
 A leg conducts in the up state because its decision device is gated by prop_dn, so prop_up high remains the fast state. The acquisition gear is the one exception: its leg (N61, 36 fins) is gated by a NAND of gear and prop_up, which holds the gate high in both decision states while the gear is off. An idle leg with a select device off and a decision device still switching leaks a decision-dependent current, which in the first trial added about 50 ppm to the weakest hold step (section 6).
 
@@ -88,9 +88,9 @@ The testbench benches/dco.sp runs the ring with the bias cell, the buffer with i
 
 The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 60 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moves the ring for good (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 41 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 40 periods as its minimum. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 92 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moves the ring for good (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 23 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 20 periods as its minimum. In the held windows of the CI run of commit fe18964 at tt, every edge lay within about 1.5 fs rms of a straight line, so 22 periods give a window's mean frequency to about 0.3 ppm. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
-The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 36 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset.
+The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 52 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset.
 
 fine_lsb_steps is the fine LSB over Kp at the hold code nearest 1.2e-4, greatest over the bands in use (those whose fine range reaches into 2.0 to 3.996 GHz). Each band takes the Kp counted in the nearer of the two counted bands, in frequency. Bands above the 4 GHz band are not used by the loop, and with a Kp that no longer follows the band their LSB in steps grows with their frequency.
 
