@@ -675,14 +675,15 @@ def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
 
 
 # Reference delays that earlier runs of this bench aligned, by loop form,
-# corner and aim, so that a run can start without an alignment pass. A run
-# that misses its aim by more than AIM_TOLERANCE is aligned and run again.
+# corner, aim and fine offset, so that a run can start without an alignment
+# pass. A run that misses its aim by more than AIM_TOLERANCE is aligned and
+# run again.
 FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
-ALIGNED_DELAY = {("transistor", "tt", START_ERROR):    3.6015e-9,
-                 ("model", "ss_hot", START_ERROR):     2.8150e-9,
-                 ("model", "ff_cold", START_ERROR):    2.8262e-9,
-                 ("transistor", "ss_hot", 0.0):        3.6097e-9,
-                 ("transistor", "ff_cold", 0.0):       1.3181e-9}
+ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.6015e-9,
+                 ("model", "ss_hot", START_ERROR, 0):     2.8150e-9,
+                 ("model", "ff_cold", START_ERROR, 0):    2.8262e-9,
+                 ("transistor", "ss_hot", 0.0, 0):        3.6097e-9,
+                 ("transistor", "ff_cold", 0.0, 0):       1.3181e-9}
 AIM_TOLERANCE = 4e-12
 
 
@@ -718,7 +719,8 @@ def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag
     raise BenchError("align: the start error did not settle within a DCO period in three passes")
 
 
-def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_ERROR, tag=None):
+def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_ERROR, tag=None,
+              fine_offset=0):
     """A loop run whose error on FIRST_EDGE lies within AIM_TOLERANCE of the aim.
 
     The stored delay of an earlier alignment is tried first. A run that
@@ -726,7 +728,7 @@ def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_E
     run again.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    delay = ALIGNED_DELAY.get((level, env["SIGNOFF_CORNER"], aim))
+    delay = ALIGNED_DELAY.get((level, env["SIGNOFF_CORNER"], aim, fine_offset))
     if delay is not None:
         data, cpu = run_loop(env, run_dir, ic, level, logic_include, delay, periods, name)
         ref, error = detector_errors(data, vdd)
@@ -737,6 +739,7 @@ def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_E
                 return data, cpu
         CPU[name + "_missed"] = CPU.pop(name)
     delay = align_reference(env, run_dir, ic, level, logic_include, aim=aim, tag=tag)
+    print("# aligned reference delay %.1f ps" % (delay * 1e12))
     return run_loop(env, run_dir, ic, level, logic_include, delay, periods, name)
 
 
@@ -935,7 +938,7 @@ def loop_presets(env, run_dir, acquisition):
 def settling_run(env, run_dir, level, preset, ic, gain, fine_offset=0):
     logic_include = compile_loop(run_dir, level, preset, gain, fine_offset)
     data, cpu = aimed_run(env, run_dir, ic, level, logic_include, FIRST_EDGE + RUN_PERIODS,
-                          "loop_" + level)
+                          "loop_" + level, fine_offset=fine_offset)
     if level == "transistor":
         measure.print_figure("devices", device_count(os.path.join(run_dir, "loop_%s.sp" % level)))
     accepted = CPU["loop_" + level][1]

@@ -84,7 +84,7 @@ prop_up and prop_dn must be complementary in every state. A state with both low 
 
 ## 2. Testbench
 
-The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers, the dither bit through its own INVxp33 and balance load). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
+The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers, the dither bit through its own INVxp33 and balance load). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. Every transient runs with ngspice's KLU solver (spice/loop_options.sp), which gave the same periods to seven digits as the default Sparse solver in a plain ngspice run of three bands at tt (runs k2 and sp) in about 0.6 of the time. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
 
 The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
@@ -98,34 +98,34 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_new_tt, dco_new_ss_hot and dco_new_ff_cold).
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold).
 
 The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.362 | 5.294 | 12.993 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.362 | 5.293 | 13.032 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
-| overlap_pct, least over adjacent bands | 25.58 | 25.26 | 26.08 | 15 or more |
-| fine_lsb_steps, bands in use | 0.94 | 1.54 | 0.52 | 2 or less |
-| 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 436 |  |
-| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 550 |  |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.2, 57.0 | 70.8, 60.6 | 59.2, 51.2 |  |
-| Kp at code 4 (ppm) | 145.1, 141.3 | 145.7, 140.7 | 150.8, 152.0 |  |
-| Kp at code 7 (ppm) | 263.2, 264.5 | 261.0, 260.3 | 266.5, 272.6 |  |
-| Kp with the gear on code 0 (ppm) | 1169.9, 1162.2 | 1192.0, 1190.4 | 1149.3, 1146.9 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.027 | 1.036 | 1.008 |  |
-| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
-| mean_shift_ppm, drift removed | 1.79 | 4.67 | 6.26 | 5 or less |
-| the same as counted (ppm) | 2.34 | 5.25 | 2.95 |  |
-| drift, repeated window against the first (ppm) | -1.05 | -2.26 | +6.39 |  |
-| phase step 511 to 512, 512 to 511 (ps) | -2.31, -2.33 | -5.63, -5.75 | -0.80, -0.95 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | -0.97, -0.80 | -2.30, -2.61 | -0.32, -0.19 | within 0.5 |
-| landing skew of the fine bits (ps) | 3.8 | 4.0 | 4.1 | 5 or less |
-| ring power in the 4 GHz band (mW) | 7.37 | 4.36 | 12.73 |  |
-| analysis_cpu_s | 754 | 787 | 796 |  |
+| overlap_pct, least over adjacent bands | 25.57 | 25.26 | 26.10 | 15 or more |
+| fine_lsb_steps, bands in use | 0.93 | 1.54 | 0.53 | 2 or less |
+| 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 435 |  |
+| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 551 |  |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.4, 54.7 | 68.1, 59.9 | 56.9, 48.5 |  |
+| Kp at code 4 (ppm) | 146.5, 141.2 | 145.2, 140.7 | 149.5, 142.4 |  |
+| Kp at code 7 (ppm) | 263.4, 260.2 | 261.3, 259.8 | 268.6, 266.2 |  |
+| Kp with the gear on code 0 (ppm) | 1170.3, 1162.7 | 1191.6, 1191.9 | 1149.7, 1139.4 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.038 | 1.032 | 1.050 | 1.35 or less |
+| gear phase a reference period, lesser band (ps) | 2.33 | 2.38 | 2.28 | 1.5 or more |
+| mean_shift_ppm, drift removed | 2.57 | 4.27 | 6.32 | 5 or less |
+| the same as counted (ppm) | 2.75 | 4.60 | 3.07 |  |
+| drift, repeated window against the first (ppm) | -0.34 | -0.66 | +6.63 |  |
+| phase step 511 to 512, 512 to 511 (ps) | -2.41, -2.20 | -4.49, -4.56 | -0.90, -1.05 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | -0.90, -0.77 | -3.00, -3.01 | -0.25, -0.18 | within 0.5 |
+| landing skew of the fine bits (ps) | 4.0 | 3.9 | 4.1 | 5 or less |
+| ring power in the 4 GHz band (mW) | 7.38 | 4.36 | 12.73 |  |
+| analysis_cpu_s (load average 8 to 11) | 765 | 622 | 649 |  |
 
-Kp at code 4 lies between 140.7 and 152.0 ppm over both bands and all three corners (1.08:1), at code 7 between 260.3 and 272.6 ppm and with the gear between 1147 and 1192 ppm. Within each corner the two bands lie within 1.8 % of their mean at codes 4 and 7 and with the gear, and within 8 % at code 0. Code 0 follows the corner more (51.2 to 70.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
+Kp at code 4 lies between 140.7 and 149.5 ppm over both bands and all three corners (1.06:1), at code 7 between 259.8 and 268.6 ppm and with the gear between 1139 and 1192 ppm. Within each corner the two bands lie within 2.5 % of their mean at codes 4 and 7 and with the gear, and within 9 % at code 0. Code 0 follows the corner more (48.5 to 68.1 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.28 ps a reference period or more in both counted bands at every corner.
 
 The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
 
@@ -137,9 +137,9 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 2.95 ppm as counted, but the repeated window reads 6.39 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.26 ppm and misses its row (section 6). The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
 
-The bench exceeds its CPU by about 60 % (section 5).
+The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
 ### 3.1 Previous cell
 
@@ -215,17 +215,17 @@ At tt, band 5 (the 4 GHz band at 0.70 V) ran at 4.167 GHz with fine code 0 and a
 
 ## 5. Simulation cost
 
-The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), with about eight simulations sharing the eight cores. The figures move with the load on the machine.
+The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), from the runs of section 3, which ran beside eight to ten other simulations on the eight cores (load average 8 to 11). The figures move with the load on the machine: band 14 at ss_hot took 2.7 s alone and about 7 s in these runs.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band table, 32 operating points (s) | 168 | 225 | 175 |
-| 4 GHz band run, 143 ns at 2.5 ps (s) | 318 | 298 | 346 |
-| 2.0 GHz band run, 212 ns at 5 ps (s) | 268 | 264 | 276 |
-| whole bench (s) | 754 | 787 | 796 |
-| run | dco_new_tt | dco_new_ss_hot | dco_new_ff_cold |
+| band table, 32 operating points (s) | 295 | 227 | 175 |
+| 4 GHz band run, 120 ns at 2.5 ps (s) | 321 | 234 | 280 |
+| 2.0 GHz band run, 145 ns at 5 ps (s) | 149 | 160 | 194 |
+| whole bench (s) | 765 | 622 | 649 |
+| run | dco_w24_tt | dco_w24_ss_hot | dco_w24_ff_cold |
 
-The bench takes about 60 % more than the 435 to 500 s of the previous cell (runs r2_tt, r2_ss_hot and r1_ff_cold), against the plan's 240 s. Two causes share it. The 2.0 GHz band's eight windows add 212 ns of simulated time, and the deck holds 271 BSIM-CMG instances against 199, because every stage carries the 37 devices of the proportional path, where the 14 of the capacitive pair were, although only the first stage uses them. A band table that took 5.0 s a band now takes 5.3 to 7.0 s. The 4 GHz band run was shortened from 152 to 143 ns by settling each window for four periods instead of eight, which the plates of the old strength loads needed.
+Three changes brought the bench from the 754 to 796 s of the runs dco_new_CORNER (about 1050 to 1110 s in the CI run of commit fe18964) to these figures at a heavier load. Stages 2 and 3 are dco_stage_plain cells, which removed 74 of the 271 transistor instances. Every transient runs with the KLU solver (section 2). The Kp windows count 23 edges instead of 41, which the edges' scatter allows (section 2), with 80 periods of settling instead of 48, so the 4 GHz band run simulates 460 periods instead of 590 and the 2.0 GHz band run 276 instead of 404. The bench still misses the plan's 240 s.
 
 ## 6. Design failures
 
@@ -245,9 +245,11 @@ The following failures were met in the redesign of the proportional path. Every 
 
 **Twin of the bit 2 group followed bits 0 and 1.** The first half-fin twin of the bit 2 group kept the selects of bits 0 and 1, which moved the mean by 10.5 and 19.1 ppm with those bits (run v6a). While bit 2 is 0 its twin must stand for the whole group, so every leg of the twin group is held on, and the products get twins of their own behind the group switch for bit 2 at 1 with bit 0 or 1 at 0 (run v6b). The 12-fin group switch then compressed the legs behind it by different amounts in the two cases and left 7.2 ppm, and a 64-fin switch brought every code within 2.2 ppm of code 0 (run v6c).
 
-**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Whether that reading is a drift in time or a second memory left by the strength windows was not settled.
+**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Two plain ngspice runs of the ring deck of run dco_w24_ff_cold settled it (runs memexp and memexp2, band 12, fine 435, the bench's windows followed by code 0 up, down, up and down once more). Code 0's up state read 5.7 to 7.3 ppm faster after the windows at codes 4 and 7 and the gear than before them, and its down state within 1.2 ppm of before, so Kp at code 0 rose from 56 to 63 ppm. The two later pairs agreed within 0.9 ppm, so the reading is a step left by the strength windows, not a drift in time, and the linear drift removal turns it into the 6.3 ppm spread. Over codes 0, 4, 7 and the gear the spread read 3.1 ppm (memexp) and 3.0 ppm (memexp2) with code 0 from the first pair, and 2.3 to 3.0 ppm with code 0 from either later pair. Toggling the decision while the gear is on during the settling (memexp2) did not set the state early, so it comes from the hold codes' legs, whose node that keeps it was not found. A bench that removes the step rather than a linear drift, or a leg network without the memory, is still needed.
 
-**Bench over its CPU.** The first runs took 847 to 872 s of analysis time and the present bench takes 754 to 796 s, against 435 to 500 s for the previous cell (section 5). Three savings were made: each window settles for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods. The larger ones were not made. A plain copy of the stage for stages 2 and 3 would remove 74 of the 271 device instances, but it is a second leaf cell, and the 2.0 GHz band could count the middle strength alone, but the figures of both bands at every setting were asked for.
+**Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
+
+**Bench over its CPU.** The first runs took 847 to 872 s of analysis time and the runs dco_new_CORNER 754 to 796 s, against 435 to 500 s for the previous cell. Each window was first made to settle for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods; section 5 gives the later savings.
 
 The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 

@@ -99,7 +99,8 @@ benches/model_bench.py measures the blocks at its own corner through the sign-of
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| ring | ring, buffer, divider (modulus 8 on its own ports) and switch loads from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the divider delay, the supply shift |
+| ring | ring and buffer, with the divider's and the clock switch's input capacitance (3 and 4 fF, as in the dco bench) on its outputs, from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the supply shift |
+| divider | ring, buffer, divider (modulus 8 on its own ports) and switch loads in the 4 GHz band at the same fine code, hold code 0 up, four divider cycles after 2 ns | the divider delay |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
@@ -116,7 +117,7 @@ The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every de
 
 The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at hold code 0, so each count is moved down by half its Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
 
-The divider delay is the mean time from a DCO edge to the next div_out edge over the Kp windows, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+The divider delay is the mean time from a DCO edge to the next div_out edge over the divider deck's four cycles, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
 
 The supply shift Δ is the count of the last segment over the count of the first code-0 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
