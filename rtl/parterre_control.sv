@@ -13,10 +13,13 @@ module parterre_control #(
     parameter logic [3:0]  SHIFT          = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT      = 4'd4,
     parameter logic [3:0]  DRIFT_SHIFT    = 4'd4,
-    parameter logic [7:0]  CAL_TARGET     = 8'd30,
+    parameter logic [7:0]  CAL_TARGET     = 8'd118,
     parameter bit          CAL_ENABLE     = 1'b1,
     parameter int          CAL_WINDOW_LOG = 13,
-    parameter logic [7:0]  CAL_HYSTERESIS = 8'd16,
+    parameter logic [7:0]  CAL_HYSTERESIS = 8'd25,
+    parameter logic [2:0]  CAL_AMPLITUDE  = 3'd1,
+    parameter logic [71:0] KP_LADDER      = {9'd275, 9'd235, 9'd189, 9'd151,
+                                             9'd127, 9'd103, 9'd78,  9'd64},
     parameter logic [3:0]  LMS_SHIFT      = 4'd2,
     parameter logic [11:0] ACQ_PERIODS    = 12'd64,
     parameter logic [9:0]  BAND_STEP      = 10'd768,
@@ -81,6 +84,7 @@ module parterre_control #(
     logic [3:0]  drift_shift;
     logic [7:0]  cal_target;
     logic        cal_enable;
+    logic [2:0]  cal_amplitude;
     logic        acquisition_gear;
     logic        drift_gear;
     logic [3:0]  lms_shift;
@@ -96,19 +100,20 @@ module parterre_control #(
     logic        refused;
 
     registers #(
-        .FCW         (FCW),
-        .DTC_GAIN    (DTC_GAIN),
-        .GAIN_MIN    (GAIN_MIN),
-        .GAIN_MAX    (GAIN_MAX),
-        .PROP_STR    (PROP_STR),
-        .SHIFT       (SHIFT),
-        .ACQ_SHIFT   (ACQ_SHIFT),
-        .DRIFT_SHIFT (DRIFT_SHIFT),
-        .CAL_TARGET  (CAL_TARGET),
-        .CAL_ENABLE  (CAL_ENABLE),
-        .LMS_SHIFT   (LMS_SHIFT),
-        .ACQ_PERIODS (ACQ_PERIODS),
-        .BAND_STEP   (BAND_STEP)
+        .FCW           (FCW),
+        .DTC_GAIN      (DTC_GAIN),
+        .GAIN_MIN      (GAIN_MIN),
+        .GAIN_MAX      (GAIN_MAX),
+        .PROP_STR      (PROP_STR),
+        .SHIFT         (SHIFT),
+        .ACQ_SHIFT     (ACQ_SHIFT),
+        .DRIFT_SHIFT   (DRIFT_SHIFT),
+        .CAL_TARGET    (CAL_TARGET),
+        .CAL_ENABLE    (CAL_ENABLE),
+        .CAL_AMPLITUDE (CAL_AMPLITUDE),
+        .LMS_SHIFT     (LMS_SHIFT),
+        .ACQ_PERIODS   (ACQ_PERIODS),
+        .BAND_STEP     (BAND_STEP)
     ) u_registers (
         .clk              (clk_ref),
         .rst_n            (rst_n),
@@ -139,6 +144,7 @@ module parterre_control #(
         .drift_shift      (drift_shift),
         .cal_target       (cal_target),
         .cal_enable       (cal_enable),
+        .cal_amplitude    (cal_amplitude),
         .lms_shift        (lms_shift),
         .lms_enable       (lms_enable),
         .acq_periods      (acq_periods),
@@ -359,6 +365,25 @@ module parterre_control #(
         .code_d  (next_code_d)
     );
 
+    // Dither sign, one new bit a period from x^23 + x^18 + 1, registered
+    // with the codes of dtc_control
+    logic [22:0] lfsr;
+    logic [9:0]  dither_raised;
+    logic [9:0]  dither_lowered;
+    logic [8:0]  dithered_code_d;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= 23'h2B4C1D;
+        else
+            lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+    end
+
+    assign dither_raised   = {1'b0, next_code_d} + 10'(cal_amplitude);
+    assign dither_lowered  = {1'b0, next_code_d} - 10'(cal_amplitude);
+    assign dithered_code_d = lfsr[0] ? (dither_raised[9] ? 9'd511 : dither_raised[8:0])
+                                     : (dither_lowered[9] ? 9'd0 : dither_lowered[8:0]);
+
     // Match the register in dtc_control
     assign modulus_sum = {1'b0, modulus} + {1'b0, modulus_aligned} + 6'd1;
 
@@ -461,12 +486,13 @@ module parterre_control #(
     end
 
     // The hold strength is calibrated only in LOCK and RUN, after the LMS has
-    // taken out the gain error, whose residue pattern would swamp the
-    // decisions' correlation. A hop loads the setting's stored strength.
+    // set the gain word, which the loop-gain estimate takes as the pair's
+    // step. A hop loads the setting's stored strength.
     gain_cal #(
         .WINDOW_LOG     (CAL_WINDOW_LOG),
         .HYSTERESIS     (CAL_HYSTERESIS),
-        .STRENGTH_RESET (PROP_STR)
+        .STRENGTH_RESET (PROP_STR),
+        .KP_LADDER      (KP_LADDER)
     ) u_gain_cal (
         .clk           (clk_ref),
         .rst_n         (rst_n),
@@ -474,6 +500,10 @@ module parterre_control #(
         .load          (strength_write || hop_phase == 3'd4),
         .load_strength ((hop_phase == 3'd4) ? hop_strength : lock_str),
         .early         (early),
+        .dither        (lfsr[0]),
+        .amplitude     (cal_amplitude),
+        .fcw           (fcw_active),
+        .gain          (gain),
         .target        (cal_target),
         .strength      (strength),
         .stepped       ()
@@ -531,7 +561,7 @@ module parterre_control #(
             prop_str      <= strength;
             gear          <= acquisition_gear;
             code_r        <= next_code_r;
-            code_d        <= next_code_d;
+            code_d        <= dithered_code_d;
             mod           <= search ? 5'd8 : modulus_aligned;
             bias_en       <= bias_on;
             dco_en        <= dco_on;

@@ -5,19 +5,20 @@
 `timescale 1ps/1fs
 
 module registers #(
-    parameter logic [20:0] FCW         = 21'h0FFC00,
-    parameter logic [15:0] DTC_GAIN    = 16'd21288,
-    parameter logic [15:0] GAIN_MIN    = 16'd6400,
-    parameter logic [15:0] GAIN_MAX    = 16'd65408,
-    parameter logic [2:0]  PROP_STR    = 3'd3,
-    parameter logic [3:0]  SHIFT       = 4'd7,
-    parameter logic [3:0]  ACQ_SHIFT   = 4'd4,
-    parameter logic [3:0]  DRIFT_SHIFT = 4'd4,
-    parameter logic [7:0]  CAL_TARGET  = 8'd30,
-    parameter bit          CAL_ENABLE  = 1'b1,
-    parameter logic [3:0]  LMS_SHIFT   = 4'd2,
-    parameter logic [11:0] ACQ_PERIODS = 12'd64,
-    parameter logic [9:0]  BAND_STEP   = 10'd768
+    parameter logic [20:0] FCW           = 21'h0FFC00,
+    parameter logic [15:0] DTC_GAIN      = 16'd21288,
+    parameter logic [15:0] GAIN_MIN      = 16'd6400,
+    parameter logic [15:0] GAIN_MAX      = 16'd65408,
+    parameter logic [2:0]  PROP_STR      = 3'd3,
+    parameter logic [3:0]  SHIFT         = 4'd7,
+    parameter logic [3:0]  ACQ_SHIFT     = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT   = 4'd4,
+    parameter logic [7:0]  CAL_TARGET    = 8'd118,
+    parameter bit          CAL_ENABLE    = 1'b1,
+    parameter logic [2:0]  CAL_AMPLITUDE = 3'd1,
+    parameter logic [3:0]  LMS_SHIFT     = 4'd2,
+    parameter logic [11:0] ACQ_PERIODS   = 12'd64,
+    parameter logic [9:0]  BAND_STEP     = 10'd768
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -50,6 +51,7 @@ module registers #(
     output logic [3:0]  drift_shift,
     output logic [7:0]  cal_target,
     output logic        cal_enable,
+    output logic [2:0]  cal_amplitude,
     output logic [3:0]  lms_shift,
     output logic        lms_enable,
     output logic [11:0] acq_periods,
@@ -89,6 +91,7 @@ module registers #(
     localparam logic [4:0] ADDR_CAL            = 5'h14;
     localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
     localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
+    localparam logic [4:0] ADDR_DITHER         = 5'h17;
 
     // Table field of TABLE_STRENGTH, after the five of TABLE_BAND onward
     localparam logic [2:0] FIELD_STRENGTH      = 3'd5;
@@ -115,6 +118,7 @@ module registers #(
                                             && wdata[7:4] <= 4'd10 && wdata[11:8] <= 4'd10;
             ADDR_CAL:            accepted = wdata <= 16'h01FF;
             ADDR_TABLE_STRENGTH: accepted = wdata <= 16'd7;
+            ADDR_DITHER:         accepted = wdata <= 16'd7;
             ADDR_LMS:            accepted = wdata <= 16'h001F && wdata[3:0] <= 4'd12;
             ADDR_ACQ_PERIODS:    accepted = wdata >= 16'd1 && wdata <= 16'd4095;
             ADDR_BAND_STEP:      accepted = wdata >= 16'd256 && wdata <= 16'd1023;
@@ -147,6 +151,7 @@ module registers #(
             drift_shift    <= DRIFT_SHIFT;
             cal_target     <= CAL_TARGET;
             cal_enable     <= CAL_ENABLE;
+            cal_amplitude  <= CAL_AMPLITUDE;
             lms_shift      <= LMS_SHIFT;
             lms_enable     <= 1'b1;
             acq_periods    <= ACQ_PERIODS;
@@ -180,6 +185,7 @@ module registers #(
                         drift_shift <= wdata[11:8];
                     end
                     ADDR_CAL:          begin cal_target <= wdata[7:0]; cal_enable <= wdata[8]; end
+                    ADDR_DITHER:       cal_amplitude <= wdata[2:0];
                     ADDR_TABLE_STRENGTH: begin
                         table_write <= 1'b1;
                         table_field <= FIELD_STRENGTH;
@@ -228,6 +234,7 @@ module registers #(
             ADDR_COUNT:          rdata = {6'd0, count_difference};
             ADDR_CAL:            rdata = {7'd0, cal_enable, cal_target};
             ADDR_STRENGTH_NOW:   rdata = {11'd0, drift, gear, strength_now};
+            ADDR_DITHER:         rdata = {13'd0, cal_amplitude};
             default:             rdata = 16'd0;
         endcase
     end

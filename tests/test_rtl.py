@@ -167,21 +167,29 @@ def test_gain_cal_steps(tmp_path):
     lines = run_unit(tmp_path, ["gain_cal.sv"], "tb_gain_cal.sv")
     rows = {line[0]: line[1:] for line in lines}
     assert rows["reset"] == ["3"]
-    # correlation +1 raises the strength one code a window up to 7, -1 lowers it to 0
-    assert rows["same"] == ["7", "4"]
-    assert rows["alternate"] == ["0", "3"]
-    # target 96/256 with hysteresis 8/256 on windows of 64 pairs
-    assert rows["agree45"] == ["3", "0"]
-    assert rows["agree46"] == ["6", "3"]
-    assert rows["agree43"] == ["3", "0"]
-    assert rows["agree42"] == ["0", "3"]
-    # a negative target, -32/256
-    assert rows["negative29"] == ["3", "0"]
-    assert rows["negative30"] == ["6", "3"]
-    assert rows["negative27"] == ["3", "0"]
-    assert rows["negative26"] == ["0", "3"]
+    # target 119/1024 with hysteresis 8/1024 on windows of 64 at code 3:
+    # up below 111, down above 127, both edges held
+    assert rows["follow38"] == ["4", "1"]
+    assert rows["follow39"] == ["3", "0"]
+    assert rows["follow40"] == ["3", "0"]
+    assert rows["follow41"] == ["2", "1"]
+    # the next code's Kp brings the estimate into the band
+    assert rows["follow38_more"] == ["4", "1"]
+    assert rows["follow41_more"] == ["2", "1"]
+    # saturation at either end, and no correlation reads as too little gain
+    assert rows["follow64"] == ["0", "3"]
+    assert rows["follow0"] == ["7", "4"]
+    assert rows["follow32"] == ["7", "4"]
+    assert rows["lag0"] == ["7", "4"]
+    # the amplitude and the frequency word scale the estimate
+    assert rows["amplitude2_follow40"] == ["4", "1"]
+    assert rows["amplitude2_follow52"] == ["2", "1"]
+    assert rows["ratio8_follow40"] == ["4", "1"]
     assert rows["frozen"] == ["3", "0", "0"]
+    assert rows["dither_off"] == ["3", "0", "0"]
     assert rows["restarted"] == ["3", "0"]
+    assert rows["amplitude_restart"] == ["3", "0"]
+    assert rows["loaded"] == ["6", "0"]
 
 
 def test_drift_flag(tmp_path):
@@ -225,9 +233,11 @@ def test_register_refusal(tmp_path):
     assert writes[(5, 0xAB)] == (flag | 5, 0x447)
     assert writes[(4, 8)] == (flag | 4, 3)
     assert writes[(4, 6)] == (0, 6)
-    assert writes[(20, 0x200)] == (flag | 20, 0x11E)
+    assert writes[(20, 0x200)] == (flag | 20, 0x176)
     assert writes[(20, 0x55)] == (0, 0x55)
     assert writes[(21, 8)] == (flag | 21, 0)
+    assert writes[(23, 8)] == (flag | 23, 1)
+    assert writes[(23, 3)] == (0, 3)
     # live strength 4, drift flag up, gear down
     assert writes[(22, 1)] == (flag | 22, 0x14)
     assert writes[(9, 2)] == (flag | 9, 0)

@@ -43,6 +43,7 @@ module tb_registers;
         .drift_shift      (),
         .cal_target       (),
         .cal_enable       (),
+        .cal_amplitude    (),
         .lms_shift        (),
         .lms_enable       (),
         .acq_periods      (),
@@ -93,6 +94,8 @@ module tb_registers;
         write(5'h14, 16'h0200);
         write(5'h14, 16'h0055);
         write(5'h15, 16'd8);
+        write(5'h17, 16'd8);
+        write(5'h17, 16'd3);
         write(5'h16, 16'd1);
         write(5'h09, 16'd2);
         write(5'h12, 16'd1);
