@@ -18,7 +18,8 @@ Model of the analog blocks (tt, from the dco, dtc and lock benches):
              / (1 + 0.25251 * band + 3.29e-4 * (fine + fine_dither))
              * (1 +- Kp / 2)
     Kp     = 45 * 1.25^prop_str ppm (45 to 215 ppm), 800 ppm while gear is
-             high, the same in every band
+             high, the same in every band; the logic's calibration is given
+             the same ladder
     band   = 767.5 fine LSBs (the logic assumes 768), overlap 25 %
     fine   = about 139 ppm in band 5 at 3.996 GHz (band 5: 4.10 to 3.57 GHz)
     wander = white, 0.3 ps rms a reference period (0.6 ps in the _w06

@@ -96,19 +96,18 @@ DTC_CODES      = (24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432, 488)
 WANDER_SCALE   = 1.0
 WANDER_SCALES  = (0.5, 2.0)
 
-# Loop-gain calibration. The target is the decisions' lag-one correlation
-# that the model gives at a loop gain near 0.1 at 3.996 GHz under the
-# budget's noise. It lies well above the white-floor estimate of -10/256,
-# because the slow DTC quantization pattern of a word near an integer
-# correlates the decisions. The correlation at code 2 runs from 18/256 at
-# ss_hot to 43/256 at tt, so the dead band is widened to hold code 2 at
-# every corner.
+# Loop-gain calibration on the dither's correlation, at the logic's reset
+# values. The ladder is the logic's table of Kp a code in 2^-20.
 START_STRENGTH = 2                  # PROP_STR after reset
-CAL_TARGET     = 30                 # 1/256
-CAL_HYSTERESIS = 16                 # 1/256
+CAL_TARGET     = 128                # loop gain in 1/1024
+CAL_HYSTERESIS = 23                 # 1/1024
+CAL_AMPLITUDE  = 1                  # codes of code_d
 CAL_WINDOW     = 8192               # periods, 2^CAL_WINDOW_LOG
-CAL_WINDOWS    = 3                  # windows before a transfer record
+CAL_WINDOWS    = 4                  # windows before a transfer record
+CAL_LADDER     = (64, 78, 103, 127, 151, 189, 235, 275)
 CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off
+CAL_ENDS       = (0, 7)             # start codes of the runs to the settled code
+CAL_END_WINDOWS = 8
 
 # Transfer runs on the control logic
 SETTLE_PERIODS = 512                # in RUN before the record
@@ -755,7 +754,7 @@ def control_setup(blocks):
                   "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
                   "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS,
                   "START_STRENGTH": START_STRENGTH, "CAL_ENABLE": 1, "CAL_TARGET": CAL_TARGET,
-                  "CAL_HYSTERESIS": CAL_HYSTERESIS,
+                  "CAL_HYSTERESIS": CAL_HYSTERESIS, "CAL_AMPLITUDE": CAL_AMPLITUDE,
                   **kp_parameters(blocks)}
 
     # every wait is bounded, so the run's length is known in periods
@@ -872,18 +871,19 @@ def control_bench(blocks, run_dir, corner):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def transfer_setup(blocks, setup, integer, fraction, strength=None):
+def transfer_setup(blocks, setup, integer, fraction, strength=None, start=START_STRENGTH,
+                   windows=CAL_WINDOWS):
     """Parameters and the one stored setting of a transfer run.
 
-    With strength None the calibration runs from START_STRENGTH for
-    CAL_WINDOWS windows and is then frozen for the record. A code holds
-    that strength with the calibration off.
+    With strength None the calibration runs from start for the given
+    windows and is then frozen for the record. A code holds that strength
+    with the calibration off.
     """
     slot = stored_setting(blocks, setup["fast_ps"], setup["slope_ps"], integer, fraction)
     calibrate = strength is None
-    start = START_STRENGTH if calibrate else int(strength)
+    start = int(start) if calibrate else int(strength)
     kp_at(blocks, start, target_hz(slot["word"]))
-    wait = CAL_WINDOWS * CAL_WINDOW if calibrate else 0
+    wait = windows * CAL_WINDOW if calibrate else 0
     parameters = dict(setup["parameters"])
     writes = 2 * 5
     periods = writes + COLD_PERIODS + wait + SETTLE_PERIODS + TRANSFER_PERIODS + 8
@@ -900,12 +900,28 @@ def strength_key(code):
     return int(code)
 
 
-def lag_correlation(decisions):
-    """Lag-one correlation of +-1 decisions, as the calibration counts it."""
+def dither_correlation(decisions, dither):
+    """E[b·s] of the decisions (+1 early) against the dither on code_d that
+    met them, with b = +1 for a late decision, as the calibration counts it."""
     decisions = np.asarray(decisions, float)
-    if decisions.size < 3 or not np.all(np.isin(decisions, (-1.0, 1.0))):
-        raise BenchError("the correlation needs at least three decisions of +-1")
-    return float(np.mean(decisions[1:] * decisions[:-1]))
+    dither = np.asarray(dither, float)
+    if decisions.shape != dither.shape:
+        raise BenchError("the decisions and the dither differ in length")
+    if not np.all(np.isin(decisions, (-1.0, 1.0))):
+        raise BenchError("the decisions must be +-1")
+    applied = dither != 0
+    if np.count_nonzero(applied) < 2:
+        raise BenchError("the record carries no dither")
+    return float(np.mean(-decisions[applied] * np.sign(dither[applied])))
+
+
+def calibration_estimate(correlation, code, word, gain, amplitude=CAL_AMPLITUDE):
+    """The loop gain that the logic reads from a correlation at a code:
+    c·Kp·N·(gain/128)/d, with the ladder's Kp and the word's N."""
+    if amplitude <= 0 or not 0 <= code < len(CAL_LADDER):
+        raise BenchError("no calibration estimate at code %r, amplitude %r" % (code, amplitude))
+    return (correlation * CAL_LADDER[code] * 2.0 ** -20 * (word / 65536.0) * (gain / 128.0)
+            / amplitude)
 
 
 def transfer_figures(edges, target, wander, shift=SHIFT):
@@ -933,7 +949,8 @@ def transfer_figures(edges, target, wander, shift=SHIFT):
     record = model_control.transfer_record(closed, target, wander)
     error = record["error"]
     figures.update({"error_rms": float(np.std(error)), "error_mean": float(np.mean(error)),
-                    "correlation": lag_correlation(record["decisions"])})
+                    "correlation": dither_correlation(record["decisions"],
+                                                      np.asarray(closed["dither"])[:-1])})
     if (abs(figures["error_mean"]) > LOCK_MEAN_PS
             or figures["error_rms"] > LOCK_RMS * 1e12 / target or len(figures["bands"]) > 1):
         return figures
@@ -948,10 +965,10 @@ def transfer_figures(edges, target, wander, shift=SHIFT):
 
 
 def transfer_run(blocks, setup, run_dir, corner, scale, seed, setting, label, folder,
-                 strength=None):
+                 strength=None, start=START_STRENGTH, windows=CAL_WINDOWS):
     """One transfer run; prints its figures and returns them with the CPU and periods."""
     name, integer, fraction = setting
-    run_setup = transfer_setup(blocks, setup, integer, fraction, strength)
+    run_setup = transfer_setup(blocks, setup, integer, fraction, strength, start, windows)
     slot = run_setup["slot"]
     noise = loop_model.noise_sources(corner, seed, run_setup["periods"] + 2, scale)
     run = model_control.run(os.path.join(run_dir, folder), "transfer",
@@ -985,9 +1002,16 @@ def transfer_run(blocks, setup, run_dir, corner, scale, seed, setting, label, fo
               "detector gain %.4f /ps, error rms %.2f ps mean %.2f ps"
               % (label, figures["phase_step"], figures["share"], figures["fine_step"],
                  figures["gain"], figures["error_rms"], figures["error_mean"]))
-        print("# %s: lag-one correlation of the decisions %.4f (%.1f/256), loop gain %.4f"
-              % (label, figures["correlation"], 256 * figures["correlation"],
-                 figures["loop_gain"]))
+        recorded = [values for event, values in run["events"] if event == "record"]
+        figures["estimate"] = float("nan")
+        if recorded and math.isfinite(figures["correlation"]) and figures["strength"] >= 0:
+            figures["estimate"] = calibration_estimate(figures["correlation"],
+                                                       figures["strength"], slot["word"],
+                                                       recorded[0][2])
+        print("# %s: dither correlation of the decisions %.4f, the calibration's loop gain "
+              "%.4f (target %.4f +- %.4f), the model's loop gain %.4f"
+              % (label, figures["correlation"], figures["estimate"], CAL_TARGET / 1024.0,
+                 CAL_HYSTERESIS / 1024.0, figures["loop_gain"]))
         print("# %s: %.1f %% of the record in RUN, %.2f %% in the drift gear (%.2f %% of RUN "
               "before the record), fit over %d periods in LOCK or RUN"
               % (label, 100 * figures["run_share"], 100 * figures["drift_share"],
@@ -1022,6 +1046,8 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
             measure.print_figure("error_rms_%s%s_ps" % (name, suffix), figures["error_rms"])
         if math.isfinite(figures.get("correlation", float("nan"))):
             measure.print_figure("correlation_%s%s" % (name, suffix), figures["correlation"])
+        if math.isfinite(figures.get("estimate", float("nan"))):
+            measure.print_figure("cal_loop_gain_%s%s" % (name, suffix), figures["estimate"])
         measure.print_figure("bandwidth_%s%s_mhz" % (name, suffix), figures["bandwidth"] / 1e6)
         measure.print_figure("peaking_%s%s_db" % (name, suffix), figures["peaking"])
         bandwidths[name] = figures["bandwidth"] / 1e6
@@ -1035,8 +1061,10 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
 
 
 def calibration_map(blocks, run_dir, corner):
-    """The 3.996 GHz setting held at CAL_MAP_CODES with the calibration off:
-    the decisions' correlation and the loop gain at each code."""
+    """The 3.996 GHz setting held at CAL_MAP_CODES with the calibration off,
+    with the dither's correlation, the calibration's loop gain and the
+    model's at each code; then the calibration from each code of CAL_ENDS
+    for CAL_END_WINDOWS windows."""
     setup = control_setup(blocks)
     setting = next(item for item in SETTINGS if item[0] == "3996")
     cpu, periods = 0.0, 0
@@ -1048,7 +1076,18 @@ def calibration_map(blocks, run_dir, corner):
         periods += figures["periods"]
         if math.isfinite(figures.get("loop_gain", float("nan"))):
             measure.print_figure("map_code%d_correlation" % code, figures["correlation"])
+            measure.print_figure("map_code%d_cal_loop_gain" % code, figures["estimate"])
             measure.print_figure("map_code%d_loop_gain" % code, figures["loop_gain"])
+    for code in CAL_ENDS:
+        label = "calibration from code %d, 3996 MHz" % code
+        figures = transfer_run(blocks, setup, run_dir, corner, WANDER_SCALE,
+                               TRANSFER_SEEDS[-1], setting, label, "map_from%d" % code,
+                               start=code, windows=CAL_END_WINDOWS)
+        cpu += figures["cpu"]
+        periods += figures["periods"]
+        measure.print_figure("map_from%d_code" % code, figures["strength"])
+        if math.isfinite(figures.get("estimate", float("nan"))):
+            measure.print_figure("map_from%d_cal_loop_gain" % code, figures["estimate"])
     print("# calibration map: %.1f CPU s, %d reference periods" % (cpu, periods))
     measure.print_figure("map_cpu_s", cpu)
     return cpu, periods

@@ -36,8 +36,9 @@ module model_control_top #(
     parameter bit    TRANSFER           = 1'b0,
     parameter int    START_STRENGTH     = 4,
     parameter bit    CAL_ENABLE         = 1'b1,
-    parameter int    CAL_TARGET         = -10,
-    parameter int    CAL_HYSTERESIS     = 8,
+    parameter int    CAL_TARGET         = 128,
+    parameter int    CAL_HYSTERESIS     = 23,
+    parameter int    CAL_AMPLITUDE      = 1,
     parameter int    CAL_WAIT_PERIODS   = 0
 ) (
     input  logic rst_in,
@@ -124,6 +125,7 @@ module model_control_top #(
         .PROP_STR       (3'(START_STRENGTH)),
         .CAL_TARGET     (8'(CAL_TARGET)),
         .CAL_HYSTERESIS (8'(CAL_HYSTERESIS)),
+        .CAL_AMPLITUDE  (3'(CAL_AMPLITUDE)),
         .CAL_ENABLE     (CAL_ENABLE)
     ) u_control (
         .clk_ref         (clk_ref),
@@ -412,7 +414,10 @@ module model_control_top #(
 
     // Transfer record, one row a rising edge. Nothing moves the ring between
     // the pair's move after a falling edge and the next falling edge, so the
-    // phase at the edge is the phase at the detector's decision.
+    // phase at the edge is the phase at the detector's decision. The last
+    // column is the dither on code_d that serves the edge, read before the
+    // logic's registers move, so a code clipped at either end reads its
+    // true offset.
     bit  recording = 1'b0;
     wire drift_gear = (u_control.state == RUN)
                       && (u_control.integral_shift != u_control.lock_shift);
@@ -428,9 +433,10 @@ module model_control_top #(
 
     always @(posedge clk_ref)
         if (recording)
-            $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f\n", $realtime,
+            $fwrite(edges, "%.3f %.6f %0d %0d %0d %0d %0d %0d %.4f %0d\n", $realtime,
                     total_cycles(), period, band, int'(fine) + int'(fine_dither), prop_str,
-                    drift_gear, u_control.state, error_ps);
+                    drift_gear, u_control.state, error_ps,
+                    int'(code_d) - int'(u_control.next_code_d));
 
     // ------------------------------------------------------------------------
     // Register writes

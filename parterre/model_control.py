@@ -209,13 +209,14 @@ def read_ticks(path):
 
 
 EDGE_NAMES = ("time", "cycles", "period", "band", "fine", "prop_str", "drift", "state",
-              "error")
+              "error", "dither")
 
 
 def read_edges(path):
     """One row a rising reference edge of the transfer record: time (ps), DCO
-    cycles, wander index, band, fine, strength, drift gear, state and the
-    detector error (ps) that the edge decides on."""
+    cycles, wander index, band, fine, strength, drift gear, state, the
+    detector error (ps) that the edge decides on and the dither on code_d
+    (codes) that serves the edge."""
     if not os.path.isfile(path):
         raise ControlError(f"{path}: no such file")
     rows = []

@@ -6,7 +6,7 @@
 
 module gain_cal #(
     parameter int          WINDOW_LOG     = 13,
-    parameter logic [7:0]  HYSTERESIS     = 8'd25,
+    parameter logic [7:0]  HYSTERESIS     = 8'd23,
     parameter logic [2:0]  STRENGTH_RESET = 3'd3,
     // Kp of codes 7 down to 0 in units of 2^-20, 9 bits each
     parameter logic [71:0] KP_LADDER      = {9'd275, 9'd235, 9'd189, 9'd151,

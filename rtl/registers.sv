@@ -13,7 +13,7 @@ module registers #(
     parameter logic [3:0]  SHIFT         = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT     = 4'd4,
     parameter logic [3:0]  DRIFT_SHIFT   = 4'd4,
-    parameter logic [7:0]  CAL_TARGET    = 8'd118,
+    parameter logic [7:0]  CAL_TARGET    = 8'd128,
     parameter bit          CAL_ENABLE    = 1'b1,
     parameter logic [2:0]  CAL_AMPLITUDE = 3'd1,
     parameter logic [3:0]  LMS_SHIFT     = 4'd2,

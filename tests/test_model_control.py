@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import os
 import sys
 
@@ -383,6 +384,7 @@ def test_control_setup_known_codes_and_scenario():
     assert parameters["RAMP_BEFORE"] == 56
     assert parameters["KP2"] == 0.0 and parameters["KP0"] == 0.0
     assert parameters["CAL_ENABLE"] == 1 and parameters["CAL_TARGET"] == model_bench.CAL_TARGET
+    assert parameters["CAL_AMPLITUDE"] == model_bench.CAL_AMPLITUDE == 1
     assert parameters["DECIDE_PS"] == pytest.approx(54.0 + model_bench.DECIDE_MARGIN_PS)
     assert parameters["NOISE_PERIODS"] > setup["periods"]
 
@@ -407,14 +409,38 @@ def test_transfer_setup_calibrated_or_held():
         model_bench.transfer_setup(blocks, setup, 12, 1024)
 
 
-def test_lag_correlation_known_patterns():
-    assert model_bench.lag_correlation([1, -1] * 50) == pytest.approx(-1.0)
-    assert model_bench.lag_correlation([1, 1, -1, -1] * 50) == pytest.approx(1 / 199)
-    assert model_bench.lag_correlation([1] * 9 + [-1]) == pytest.approx(7 / 9)
+def test_dither_correlation_known_patterns():
+    dither = np.array([1, -1, -1, 1] * 25, float)
+    # late decisions (-1) for a raised code_d follow the dither: +1
+    assert model_bench.dither_correlation(-dither, dither) == pytest.approx(1.0)
+    assert model_bench.dither_correlation(dither, dither) == pytest.approx(-1.0)
+    # 60 of 100 follow: 0.2, and rows without dither are left out
+    decisions = -dither.copy()
+    decisions[:20] *= -1
+    assert model_bench.dither_correlation(decisions, dither) == pytest.approx(0.6)
+    decisions = np.append(-dither, [1.0] * 50)
+    assert model_bench.dither_correlation(decisions, np.append(dither, [0.0] * 50)) == \
+        pytest.approx(1.0)
+    # amplitude 2 counts as its sign
+    assert model_bench.dither_correlation(-dither, 2 * dither) == pytest.approx(1.0)
+    with pytest.raises(model_bench.BenchError, match="length"):
+        model_bench.dither_correlation(dither[:-1], dither)
+    with pytest.raises(model_bench.BenchError, match="no dither"):
+        model_bench.dither_correlation(dither, 0 * dither)
+    with pytest.raises(model_bench.BenchError, match="must be"):
+        model_bench.dither_correlation(0 * dither, dither)
+
+
+def test_calibration_estimate_known_values():
+    # N = 16, 256 codes a DCO period, code 3 (127): a = c·127/256
+    word, gain = model_bench.fcw(16, 0), 256 * 128
+    assert model_bench.calibration_estimate(0.5, 3, word, gain) == pytest.approx(127 / 512)
+    assert model_bench.calibration_estimate(0.5, 3, word, gain, 2) == pytest.approx(127 / 1024)
+    assert model_bench.calibration_estimate(0.5, 7, word // 2, gain) == pytest.approx(275 / 1024)
     with pytest.raises(model_bench.BenchError):
-        model_bench.lag_correlation([1, 0, -1, 1])
+        model_bench.calibration_estimate(0.5, 8, word, gain)
     with pytest.raises(model_bench.BenchError):
-        model_bench.lag_correlation([1, -1])
+        model_bench.calibration_estimate(0.5, 3, word, gain, 0)
 
 
 # ----------------------------------------------------------------------------
@@ -430,7 +456,8 @@ def edges_of(excess_ps, fine, error, state=None, band=None, target=F0):
             "band": ones * 5 if band is None else np.asarray(band, float),
             "fine": np.asarray(fine, float), "prop_str": ones, "drift": ones * 0,
             "state": ones * 7 if state is None else np.asarray(state, float),
-            "error": np.asarray(error, float)}
+            "error": np.asarray(error, float),
+            "dither": np.where(np.arange(size) % 3 == 0, 1.0, -1.0)}
 
 
 def test_transfer_record_aligns_fine_wander_and_decisions():
@@ -502,3 +529,13 @@ def test_edges_garbled_or_missing():
         model_control.read_edges(os.path.join(CASES, "model_control_edges_gap.txt"))
     with pytest.raises(ControlError, match="no such file"):
         model_control.read_edges(os.path.join(CASES, "model_control_nothing.txt"))
+
+
+def test_calibration_values_are_the_logic_reset_values():
+    text = open(os.path.join(ROOT, "rtl", "parterre_control.sv")).read()
+    ladder = re.search(r"KP_LADDER\s*=\s*\{([^}]*)\}", text).group(1)
+    codes = [int(value) for value in re.findall(r"9'd(\d+)", ladder)]
+    assert tuple(reversed(codes)) == model_bench.CAL_LADDER
+    for name in ("CAL_TARGET", "CAL_HYSTERESIS", "CAL_AMPLITUDE"):
+        value = re.search(r"%s\s*=\s*\d+'d(\d+)" % name, text).group(1)
+        assert int(value) == getattr(model_bench, name), name

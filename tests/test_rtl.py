@@ -233,7 +233,7 @@ def test_register_refusal(tmp_path):
     assert writes[(5, 0xAB)] == (flag | 5, 0x447)
     assert writes[(4, 8)] == (flag | 4, 3)
     assert writes[(4, 6)] == (0, 6)
-    assert writes[(20, 0x200)] == (flag | 20, 0x176)
+    assert writes[(20, 0x200)] == (flag | 20, 0x180)
     assert writes[(20, 0x55)] == (0, 0x55)
     assert writes[(21, 8)] == (flag | 21, 0)
     assert writes[(23, 8)] == (flag | 23, 1)

@@ -40,12 +40,17 @@ module tb_parterre_control;
     localparam logic [4:0] ADDR_CAL            = 5'h14;
     localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
     localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
+    localparam logic [4:0] ADDR_DITHER         = 5'h17;
 
     // Calibration window of parterre_control and the model's Kp
     localparam int  CAL_WINDOW  = 8192;
     localparam real KP_LOW_PPM  = 45.0;
     localparam real KP_RATIO    = 1.25;
     localparam real DETECTOR_PS = 1.1;
+
+    // The model's ladder for the calibration, KP_LOW_PPM·1.25^s in 2^-20
+    localparam logic [71:0] MODEL_LADDER = {9'd225, 9'd180, 9'd144, 9'd115,
+                                            9'd92,  9'd74,  9'd59,  9'd47};
 
     // Hop settings: N = 8 + 1/64 to 15 + 63/64, fractions k/64 with k = 1,
     // 31, 32, 33 and 63 among them
@@ -102,7 +107,9 @@ module tb_parterre_control;
     logic        lor;
     logic [15:0] rdata;
 
-    parterre_control dut (
+    parterre_control #(
+        .KP_LADDER (MODEL_LADDER)
+    ) dut (
         .clk_ref         (clk_ref),
         .div_out         (div_out),
         .rst_n           (rst_n),
@@ -330,17 +337,16 @@ module tb_parterre_control;
         if (dut.drift_gear) drift_periods++;
     end
 
-    // Decisions' lag-one agreement and the spread of the phase error
+    // Decisions against the dither that met them, and the spread of the
+    // phase error
     bit   statistics_on = 1'b0;
     int   statistics_count;
     int   statistics_agree;
     real  statistics_sum;
     real  statistics_square;
-    logic early_before;
 
     always @(posedge clk_ref) if (statistics_on) begin
-        if (statistics_count > 0 && early == early_before) statistics_agree++;
-        early_before = early;
+        if ((!early) == dut.u_gain_cal.dither_decided) statistics_agree++;
         statistics_count++;
         statistics_sum    += error_ps;
         statistics_square += error_ps * error_ps;
@@ -354,17 +360,20 @@ module tb_parterre_control;
         statistics_on     = 1'b1;
     endtask
 
-    // Correlation, error rms (ps) and the loop gain a = K·beta, with the
-    // detector's gain taken on the error plus its own noise
-    task automatic statistics_end(output real correlation, output real rms, output real gain);
+    // Dither correlation, error rms (ps), the loop gain a = K·beta with the
+    // detector's gain taken on the error plus its own noise, and the loop
+    // gain that the correlation gives, c·beta over the dither's d·s/2
+    task automatic statistics_end(output real correlation, output real rms, output real gain,
+                                  output real estimate);
         real mean;
         real beta;
         statistics_on = 1'b0;
-        correlation = (2.0 * statistics_agree - (statistics_count - 1)) / (statistics_count - 1);
+        correlation = (2.0 * statistics_agree - statistics_count) / statistics_count;
         mean = statistics_sum / statistics_count;
         rms  = $sqrt(statistics_square / statistics_count - mean * mean);
         beta = KP_LOW_PPM * KP_RATIO ** prop_str * 1.0e-6 * T_REF / 2.0;
         gain = $sqrt(2.0 / 3.14159265) / $sqrt(rms * rms + DETECTOR_PS * DETECTOR_PS) * beta;
+        estimate = correlation * beta / (dut.cal_amplitude * model.dtc_step_ps / 2.0);
     endtask
 
     // Band steps
@@ -748,6 +757,7 @@ module tb_parterre_control;
         real correlation;
         real rms;
         real gain;
+        real estimate;
         real share;
         frequency_target = target_ghz(15, 64512);
         model.wander_ps = wander;
@@ -764,23 +774,25 @@ module tb_parterre_control;
         periods(7 * CAL_WINDOW);
         statistics_start();
         periods(CAL_WINDOW);
-        statistics_end(correlation, rms, gain);
+        statistics_end(correlation, rms, gain, estimate);
         from_low = prop_str;
         $display("cal_from_low = %0d", from_low);
         $display("cal_low_correlation = %0.3f", correlation);
         $display("cal_low_error_rms_ps = %0.3f", rms);
         $display("cal_low_loop_gain = %0.3f", gain);
+        $display("cal_low_estimate = %0.3f", estimate);
 
         write_register(ADDR_STRENGTH, 16'd7);
         periods(7 * CAL_WINDOW);
         statistics_start();
         periods(CAL_WINDOW);
-        statistics_end(correlation, rms, gain);
+        statistics_end(correlation, rms, gain, estimate);
         from_high = prop_str;
         $display("cal_from_high = %0d", from_high);
         $display("cal_high_correlation = %0.3f", correlation);
         $display("cal_high_error_rms_ps = %0.3f", rms);
         $display("cal_high_loop_gain = %0.3f", gain);
+        $display("cal_high_estimate = %0.3f", estimate);
 
         share = 100.0 * drift_periods / run_periods;
         $display("cal_slips = %0d", slips);
@@ -792,12 +804,13 @@ module tb_parterre_control;
         check(share < 1.0, "under 1 % of the periods in the drift gear without drift");
     endtask
 
-    // Lag-one correlation and loop gain at every strength, calibration off
+    // Dither correlation and loop gain at every strength, calibration off
     task automatic case_gain_map(input real wander);
         int  taken;
         real correlation;
         real rms;
         real gain;
+        real estimate;
         frequency_target = target_ghz(15, 64512);
         model.wander_ps = wander;
         reset_logic();
@@ -809,9 +822,9 @@ module tb_parterre_control;
             periods(512);
             statistics_start();
             periods(4096);
-            statistics_end(correlation, rms, gain);
-            $display("map %0d correlation %0.3f error_rms_ps %0.3f loop_gain %0.3f",
-                     prop_str, correlation, rms, gain);
+            statistics_end(correlation, rms, gain, estimate);
+            $display("map %0d correlation %0.3f error_rms_ps %0.3f loop_gain %0.3f estimate %0.3f",
+                     prop_str, correlation, rms, gain, estimate);
         end
         check(prop_str == 3'd7, "strength held with the calibration off");
     endtask
@@ -986,8 +999,8 @@ module tb_parterre_control;
         else if (case_name == "dco_offset")        case_dco_offset();
         else if (case_name == "supply_ramp")       case_supply_ramp(15, 64512);
         else if (case_name == "supply_ramp_low")   case_supply_ramp(8, 1024);
-        else if (case_name == "gain_cal_w03")      case_gain_cal(0.3, 34);
-        else if (case_name == "gain_cal_w06")      case_gain_cal(0.6, 89);
+        else if (case_name == "gain_cal_w03")      case_gain_cal(0.3, 113);
+        else if (case_name == "gain_cal_w06")      case_gain_cal(0.6, 113);
         else if (case_name == "gain_map_w03")      case_gain_map(0.3);
         else if (case_name == "gain_map_w06")      case_gain_map(0.6);
         else if (case_name == "gain_cal_frozen")   case_gain_cal_frozen();
