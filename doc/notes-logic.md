@@ -17,7 +17,7 @@ The following table lists the modules.
 | loop_integrator | rtl/loop_integrator.sv | 20-bit level, 2^-shift fine LSB a decision, integer part to the bank, first-order delta-sigma bit to the dither cell, hold and load |
 | lms_gain | rtl/lms_gain.sv | sign-sign LMS of the gain word on the decision against sign(e - 1/2) of the decided edge, cal_fail |
 | lock_detector | rtl/lock_detector.sv | Gray count of div_out sampled on the falling clk_ref edge, count difference, slips, decision balance, lock, drift flag |
-| gain_cal | rtl/gain_cal.sv | hold strength from the lag-one correlation of the decisions |
+| gain_cal | rtl/gain_cal.sv | hold strength from the loop gain that the decisions' correlation with a DTC dither gives |
 | ref_watchdog | rtl/ref_watchdog.sv | loss-of-reference flag on div_out |
 | band_search | rtl/band_search.sv | binary band search at modulus 8, frequency acquisition and slip steps on the fine code |
 | band_tracking | rtl/band_tracking.sv | band steps with a shift of the fine code while locked |
@@ -210,7 +210,7 @@ parterre_control runs the whole start-up and the locked loop. Every parameter ha
 | gear | out | 1 | 0 | acquisition gear on; prop_str keeps the hold strength meanwhile |
 | prop_freeze | out | 1 | 1 | holds the proportional pair at its last state |
 | code_r | out | 9 | 256 | reference DTC code |
-| code_d | out | 9 | 255 | divider DTC code |
+| code_d | out | 9 | 255 | divider DTC code, with the calibration's dither of ±DITHER codes (section 14) |
 | mod | out | 5 | 8 | divider modulus |
 | bias_en | out | 1 | 0 | bias enable |
 | dco_en | out | 1 | 0 | ring enable |
@@ -232,10 +232,12 @@ The parameters are listed below. The register defaults are the reset values of t
 | GAIN_MIN, GAIN_MAX | 16 | 6400, 65408 | range of the gain word (50 and 511 codes a DCO period) |
 | PROP_STR | 3 | 3 | hold strength after reset, and of every table setting |
 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT | 4 | 7, 4, 4 | hold, acquisition and drift gear integrator shifts |
-| CAL_TARGET | 8 | 30 | target of the decisions' lag-one correlation, signed, in 1/256 |
+| CAL_TARGET | 8 | 128 | target loop gain, in 1/1024 (0.125) |
 | CAL_ENABLE | 1 | 1 | loop-gain calibration on after reset |
 | CAL_WINDOW_LOG | int | 13 | calibration window of 2^13 = 8192 periods |
-| CAL_HYSTERESIS | 8 | 16 | half width of the calibration's dead band, in 1/256 |
+| CAL_HYSTERESIS | 8 | 23 | half width of the calibration's dead band, in 1/1024 |
+| CAL_AMPLITUDE | 3 | 1 | dither amplitude after reset, in codes of code_d |
+| KP_LADDER | 72 | 275, 235, 189, 151, 127, 103, 78, 64 | Kp of hold codes 7 to 0 in 2^-20, 9 bits each (section 14) |
 | LMS_SHIFT | 4 | 2 | LMS step of 2^LMS_SHIFT gain words a decision |
 | ACQ_PERIODS | 12 | 64 | least periods in the acquisition gear after closure or a hop |
 | BAND_STEP | 10 | 768 | one band step in fine LSBs (25 % overlap) |
@@ -246,7 +248,7 @@ The parameters are listed below. The register defaults are the reset values of t
 | PHASE_PRESET | 16 | 0 | accumulator phase after reset |
 | MOD_LEAD | int | 2 | as in the loop core |
 
-A synthesis with yosys (`synth -top parterre_control`) gives 8972 generic cells, of which 1322 are flops. Every register resets to a constant, so no asynchronous-load flop is left for the flow.
+A synthesis with yosys (`synth -top parterre_control`) gives 11597 generic cells, of which 1382 are flops. The calibration's two multipliers (Kp·N·G, once a period) take most of the 2625 cells added by the dither calibration. Every register resets to a constant, so no asynchronous-load flop is left for the flow.
 
 ## 7. Registers
 
@@ -274,9 +276,10 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x11 | GAIN_NOW (read only) | LMS gain word | | |
 | 0x12 | CODES_NOW (read only) | [14:10] band, [9:0] fine | | |
 | 0x13 | COUNT (read only) | [9:0] count difference | | |
-| 0x14 | CAL | [7:0] target of the lag-one correlation, signed, in 1/256, [8] enable | 0 to 0x1FF | CAL_ENABLE, CAL_TARGET |
+| 0x14 | CAL | [7:0] target loop gain in 1/1024, [8] enable | 0 to 0x1FF | CAL_ENABLE, CAL_TARGET |
 | 0x15 | TABLE_STRENGTH | hold strength of the setting that TABLE_SLOT addresses | 0 to 7 | PROP_STR |
 | 0x16 | STRENGTH_NOW (read only) | [2:0] hold strength, [3] gear, [4] drift gear | | |
+| 0x17 | DITHER | [2:0] dither amplitude in codes of code_d, 0 turns the dither off and freezes the calibration | 0 to 7 | CAL_AMPLITUDE |
 
 A write to FCW_INTEGER or FCW_FRACTION takes effect at once and is meant for start-up. A frequency change while running goes through the hop table (section 12).
 
@@ -314,7 +317,7 @@ Three details keep the steps right. The slip after a step only starts the next i
 
 A 10-bit binary and Gray count of div_out runs on div_out. The Gray count is sampled on the falling clk_ref edge through two flops and converted back, so a sample taken during a change is off by at most one count, and a locked divider edge, which lies near the rising edge, is half a period from the sample. A reference count on the same falling edge gives the count difference, and any change of it is a slip (slip_up with div_out ahead, slip_down behind).
 
-The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and two steady windows in a row, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A steady window sums within ±24 (LOCK_LIMIT) and changes sign at least 8 times. The bound of ±8 that ends the gear is too tight in the hold gear, where the ring's own wander spreads a window's sum by 11.5 decisions rms at a loop gain of 0.1 and 0.3 ps of wander, and by 15.3 at 0.6 ps (runs gain_cal_w03 and gain_cal_w06 of section 16.2, converged windows). The drift flag of section 13 is counted on windows of its own. The fine code's motion is not used.
+The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and two steady windows in a row, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A steady window sums within ±24 (LOCK_LIMIT) and changes sign at least 8 times. The bound of ±8 that ends the gear is too tight in the hold gear, where the ring's own wander spreads a window's sum by 11.5 decisions rms at a loop gain of 0.1 and 0.3 ps of wander, and by 15.3 at 0.6 ps (cases gain_cal_w03 and gain_cal_w06 of run4, with the previous calibration and no dither, converged windows). The drift flag of section 13 is counted on windows of its own. The fine code's motion is not used.
 
 ## 11. Reference watchdog
 
@@ -356,41 +359,84 @@ The flag is armed only by sustained drift. Runs of decisions one way are the loo
 
 The flag must stay up through the overshoot. Once armed, the integrator takes out the frequency error that built up before arming, and the phase error then crosses zero with the frequency error of the other sign. A flag that dropped at that reversal left the overshoot to the hold shift, whose integral step cannot stop it, and the swing grew from one arming to the next (section 17, failure 22). With the flag held, the loop is a bang-bang second-order loop whose frequency swing falls by Kp at each crossing, so it settles into following the ramp. While it follows, the decisions average about 0.8 one way at 8 + 1/64 and about 0.45 in band 5, which keeps the flag up.
 
-Without drift, the flag never rose in the 2 × 120 000 periods of RUN of the calibration cases at 0.3 and 0.6 ps of wander (section 16.2). In the ramp case at 15 + 63/64 it rose 156 periods after the ramp started. The error peaks at 199 ps there and at 425 ps at 8 + 1/64, against the half reference period (2 ns) at which the count difference moves.
+Without drift, the flag never rose in the 2 × 120 000 periods of RUN of the calibration cases at 0.3 and 0.6 ps of wander (run4), nor in those cases with the dither (section 16.2). In the ramp case at 15 + 63/64 it rose 156 periods after the ramp started. The error peaks at 199 ps there and at 425 ps at 8 + 1/64, against the half reference period (2 ns) at which the count difference moves.
 
 ## 14. Loop-gain calibration
 
-gain_cal sets the hold strength from the decisions' own statistics. For a linearised loop with e(k+1) = (1 - a)·e(k) + w, the lag-one correlation of the error is 1 - a, and that of the decisions is (2/π)·asin(1 - a), about 0.71 at a = 0.1. A white floor σ0 at the detector (its noise, the pair's INL residue and the limit cycle) lowers it. With the wander σw a period and the detector's gain taken on the whole error, the loop error holds σL² = (σw² + a²σ0²)/(a(2 - a)), and the decisions' correlation is
+gain_cal measures the proportional loop gain with a small pseudo-random dither and steps the hold strength toward a target loop gain. parterre_control adds s(n)·d to code_d alone, where s(n) = ±1 is the output of a 23-bit LFSR (x^23 + x^18 + 1) that steps once a reference period and d is the DITHER register in codes of code_d. code_r is not dithered, and a code pushed past 0 or 511 is clipped. The dither moves the pair's differential delay by ±d·s/2, with s the pair's step a code of x, and reaches the detector like reference noise.
 
-    ρ = (2/π)·asin(((1 - a)·σL² - a·σ0²)/(σL² + σ0²))
+A decision b = ±1 (+1 for late) meets the dither of its own comparison with
 
-which falls monotonically as a grows. A correlation above the target therefore means too little loop gain, and the strength goes up.
+    c = E[b·s] ≈ 2·f(0)·d·s/2
 
-The logic counts agreements of successive decisions over a window of 2^CAL_WINDOW_LOG = 8192 periods (32.8 us). With A agreements in W pairs the correlation is (2A - W)/W. At the end of each window the strength steps up by one code if the correlation exceeds the target by more than the hysteresis, and down by one if it falls short by more than the hysteresis, and it saturates at 0 and 7. The target and the hysteresis are in units of 1/256, so the comparisons are 512·A against 256·W + (target ± 8)·W, with no division. The hysteresis of ±8/256 (±0.031) is about three times the spread of the correlation over one window (0.011 at W = 8192), and about one code's change of the correlation at 0.3 ps of wander, so the strength does not hunt.
+where f is the density of the error at the detector, so c is the detector's small-signal gain times the dither's delay, whatever spreads the error. A decision moves the phase by Kp·T_ref/2 through the same gain, so the loop gain is a = c·Kp·T_ref/(d·s). The LMS holds the gain word G at 128·T_dco/s, so T_ref/s = N·G/128 and
 
-The calibration runs only in LOCK and RUN, after the LMS has taken out the gain error, whose residue pattern would otherwise dominate the correlation. It is frozen in the acquisition gear (CLOSE and HOP), through a hop's load, in the drift gear, while lor is set and through the following HOLD and CLOSE, and while the CAL register's enable is 0. Whenever it is frozen or loaded, the window restarts and the first decision after it only primes the product, so no window mixes decisions from either side of an event. A write to STRENGTH loads the written strength, and a hop loads the stored strength of its setting (TABLE_STRENGTH) in the same cycle as the band and fine code. After reset the strength is PROP_STR.
+    a = c·Kp·N·(G/128)/d
 
-The target is a register because the floor moves the correlation that a given loop gain gives. The following table gives the correlation of the formula at a = 0.1 for the logic bench's detector floor of 1.1 ps and its two wanders, the target that was set from it, and what the bench measured at the strength where the calibration settled (behavioural model in Icarus, run4).
+which the logic forms from its own words. No noise size, corner or pair step enters it.
 
-| Wander a period (ps) | ρ at a = 0.1, formula | CAL target | Settled strength | ρ measured | a measured |
-|---|---|---|---|---|---|
-| 0.3 | 0.133 | 34 (0.133) | 3 | 0.115 to 0.135 | 0.099 |
-| 0.6 | 0.347 | 89 (0.348) | 5 | 0.344 to 0.347 | 0.118 to 0.119 |
+### 14.1 Pipeline and arithmetic
 
-The measured a is K·β with K = √(2/π)/√(σe² + 1.1²), σe the rms phase error at the detector over the last window and β = Kp·T_ref/2. The target must therefore be set from the noise budget of the corner and setting, with σw and σ0 in the formula above. The bench cases write 34 and 89 for their own noise. The reset default of 30 with a dead band of ±16 is the value that the loop model settles on under the noise budget at every corner and setting (model notes), where the DTC pair's floor of 0.84 to 1.48 ps sets the error at the detector. The calibration moves the proportional step and leaves the integrator shift as it is, so the integral ratio changes by 1.25 a code, about 1.6 for the two codes by which the calibration moved from PROP_STR in the bench.
+The dither sign is registered with the codes of dtc_control at edge k-1 and launched with code_d on the falling edge. It serves edge k, whose decision the logic samples at edge k+1, so gain_cal holds the registered sign back by one more cycle. A decision paired with the dither of its own period reads no correlation (tb_gain_cal, case lag0).
 
-The following table gives the correlation and the loop gain at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run4).
+Over a window of W = 2^CAL_WINDOW_LOG = 8192 periods (32.8 us), each period adds Kp·N·G to a sum when the decision follows the dither and subtracts it otherwise. Kp is the table KP_LADDER of the present code in units of 2^-20, N is fcw[20:10] and G is gain[15:4], so the product has 32 bits and a = sum/(W·d·2^29). At the end of each window the strength steps up by one code if a is below (CAL_TARGET - CAL_HYSTERESIS)/1024, and down by one if it is above (CAL_TARGET + CAL_HYSTERESIS)/1024, saturating at 0 and 7. The comparisons are made against (target ∓ hysteresis)·d·W·2^19, with no division. The ladder's Kp is a fixed table because the ring's header legs hold it within a few percent over bands and corners (the DCO notes). The table is listed below.
 
-| Strength | Kp (ppm) | ρ, 0.3 ps | a, 0.3 ps | ρ, 0.6 ps | a, 0.6 ps |
-|---|---|---|---|---|---|
-| 0 | 45.0 | 0.276 | 0.046 | 0.673 | 0.021 |
-| 1 | 56.3 | 0.221 | 0.061 | 0.572 | 0.034 |
-| 2 | 70.3 | 0.183 | 0.077 | 0.548 | 0.042 |
-| 3 | 87.9 | 0.142 | 0.099 | 0.480 | 0.063 |
-| 4 | 109.9 | 0.105 | 0.126 | 0.424 | 0.080 |
-| 5 | 137.3 | 0.038 | 0.163 | 0.332 | 0.123 |
-| 6 | 171.7 | 0.014 | 0.202 | 0.265 | 0.161 |
-| 7 | 214.6 | -0.019 | 0.256 | 0.173 | 0.218 |
+| Code | Design Kp at tt (ppm) | KP_LADDER (2^-20) |
+|---|---|---|
+| 0 | 61 | 64 |
+| 1 | 74 | 78 |
+| 2 | 98 | 103 |
+| 3 | 121 | 127 |
+| 4 | 144 | 151 |
+| 5 | 180 | 189 |
+| 6 | 224 | 235 |
+| 7 | 262 | 275 |
+
+### 14.2 Sizing
+
+The values after reset and their reasons are listed below. The pair steps of 1.30, 1.46 and 1.10 ps and the detector-side floors of 1.03, 1.48 and 0.84 ps at tt, ss_hot and ff_cold are those of the model notes.
+
+| Item | Value | Reason |
+|---|---|---|
+| Amplitude d | 1 code of code_d (0.65, 0.73 and 0.55 ps) | the least step; white at the detector, so the loop passes it like the pair's own floor, which gives 0.28 ps of the 1.17 ps jitter at tt |
+| Window W | 8192 periods | the standard error of c is √((1 - c²)/W) = 0.010, 2 to 3 % of c at d = 1 |
+| CAL_TARGET | 128 (a = 0.125) | the middle of the loop gains that meet 3 to 8 MHz with the integral ratio of SHIFT 7 (the bandwidth notes) |
+| CAL_HYSTERESIS | 23 (±0.022) | dead band 0.103 to 0.147, 1.43:1, wider than the largest ladder step (1.32:1 from code 1 to 2) by about three standard errors |
+
+With d comparable to the error's spread the correlation falls below the linear form, by erf(u)/(2u/√π) with u = d·s/(2√2·σ) for a Gaussian error of rms σ. At 0.65 ps against 1.4 ps that is 3.5 %, which the target absorbs.
+
+### 14.3 Freezing and loads
+
+The calibration runs only in LOCK and RUN, after the LMS has set the gain word that the estimate takes as the pair's step. It is frozen in the acquisition gear (CLOSE and HOP), through a hop's load, in the drift gear, while lor is set and through the following HOLD and CLOSE, while the CAL register's enable is 0, and while the amplitude is 0. Whenever it is frozen or loaded, or the amplitude changes, the window restarts and its first period only primes the sum, so no window mixes decisions from either side of an event. The dither itself runs whenever the amplitude is above 0, also while the calibration is frozen, so the loop's bandwidth is the same with and without the calibration running. A write to STRENGTH loads the written strength, and a hop loads the stored strength of its setting (TABLE_STRENGTH) in the same cycle as the band and fine code. After reset the strength is PROP_STR.
+
+### 14.4 Results in the logic bench
+
+The logic bench gives parterre_control the ladder of its own ring (45·1.25^s ppm as 47 to 225 in 2^-20) through KP_LADDER, and both calibration cases write the target 113 (a = 0.110). The following table gives the dither's correlation c, the calibration's estimate of a, and the bench's Gaussian form of the loop gain, √(2/π)·β/√(σe² + 1.1²) with σe the rms error at the detector and β = Kp·T_ref/2, at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run cal_logic, behavioural model in Icarus).
+
+| Strength | Kp (ppm) | c, 0.3 ps | estimate, 0.3 ps | Gaussian a, 0.3 ps | c, 0.6 ps | estimate, 0.6 ps | Gaussian a, 0.6 ps |
+|---|---|---|---|---|---|---|---|
+| 0 | 45.0 | 0.436 | 0.050 | 0.039 | 0.217 | 0.025 | 0.021 |
+| 1 | 56.3 | 0.463 | 0.067 | 0.051 | 0.290 | 0.042 | 0.031 |
+| 2 | 70.3 | 0.479 | 0.086 | 0.064 | 0.310 | 0.056 | 0.039 |
+| 3 | 87.9 | 0.494 | 0.111 | 0.083 | 0.300 | 0.068 | 0.056 |
+| 4 | 109.9 | 0.515 | 0.145 | 0.105 | 0.347 | 0.098 | 0.075 |
+| 5 | 137.3 | 0.561 | 0.197 | 0.135 | 0.390 | 0.137 | 0.109 |
+| 6 | 171.7 | 0.538 | 0.237 | 0.169 | 0.406 | 0.179 | 0.138 |
+| 7 | 214.6 | 0.548 | 0.301 | 0.212 | 0.443 | 0.244 | 0.185 |
+
+The estimate rises with the strength at both wanders, and at one strength it moves with the wander as the loop gain does, where the lag-one correlation of the previous calibration moved by about 0.3 between the two wanders at every strength (run4). The estimate lies 1.2 to 1.45 times above the Gaussian form. The error at the detector is not Gaussian, because the limit cycle and the pair's rounding concentrate it near zero, and the dither reads the density at zero itself: at strength 3 and 0.3 ps the Gaussian form predicts c = erf(0.78/(√2·1.69)) = 0.356 against the 0.494 measured.
+
+The calibration cases start at strength 0 before the cold start and run 8 windows, then load strength 7 and run 8 windows more (run cal_logic). Their figures are listed below.
+
+| Figure | 0.3 ps | 0.6 ps |
+|---|---|---|
+| strength settled from 0 and from 7 | 3 and 3 | 4 and 4 |
+| estimate over the last window, from 0 and from 7 | 0.117, 0.112 | 0.101, 0.097 |
+| Gaussian a over the last window, from 0 and from 7 | 0.083, 0.084 | 0.075, 0.079 |
+| error rms at the detector (ps) | 1.29, 1.26 | 2.08, 1.92 |
+| slips, RUN periods in the drift gear | 0, 0.000 % | 0, 0.000 % |
+
+The dead band of these cases is 90/1024 to 136/1024. At 0.6 ps code 5 read 0.137 in the map and code 4 0.098, so code 4 is the one code inside it. A plain logic bench run with the hysteresis at 25, made before the reset values were chosen, stopped at 5 from strength 7, where code 5 read 0.130, inside that band's upper edge of 138.
 
 ## 15. LMS calibration
 
@@ -408,7 +454,7 @@ benches/logic_bench.py is a command bench with no corners. It runs two testbench
 | Wander | white, a Gaussian phase step of 0.3 ps rms each reference period (0.6 ps in the _w06 cases), seed 6789 |
 | Bands | one band step is 767.5 fine LSBs (the logic assumes 768), 25 % overlap |
 | Supply | dv is the relative supply change, so 5 % moves the ring by 8.25 % |
-| Proportional pair | ±Kp/2 with Kp = 45·1.25^prop_str ppm (45 to 215 ppm), and 800 ppm (1.6 ps a period) while gear is high, the same in every band; held while prop_freeze is high |
+| Proportional pair | ±Kp/2 with Kp = 45·1.25^prop_str ppm (45 to 215 ppm), and 800 ppm (1.6 ps a period) while gear is high, the same in every band; held while prop_freeze is high; parterre_control is given the same ladder through KP_LADDER |
 | Divider | integrated phase between code changes, no DCO edges simulated; the word at div_out edge k sets the cycle from edge k+1 to k+2 |
 | DTC pair | 60 ps + code · s/2 on each branch, s = 1.56 ps a code of x (4 % above the dtc bench's 1.505 ps, for the LMS to find) |
 | BBPD | div_dly ahead of ref_dly, with 1.1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
@@ -424,8 +470,8 @@ The cases are listed below. Each starts from reset, and each failed check is cou
 | reference_loss | the reference stops low for 40 div_out edges, then returns | lor within 8 periods, prop_freeze, band and fine held, ring within 250 ppm, lock dropped, lor clears, lock returns |
 | dco_offset | the ring held 1.5 % fast whatever its codes, 12000 periods | lock never declared, sel never set |
 | supply_ramp, supply_ramp_low | +5 % supply over 100 us (25000 periods) while locked at 15 + 63/64 and at 8 + 1/64, then 1000 periods | a band step, no slip, lock held |
-| gain_map_w03, _w06 | calibration off, each strength for 4096 periods at 15 + 63/64, wander 0.3 and 0.6 ps | lock; prints the correlation and the loop gain of every strength (section 14) |
-| gain_cal_w03, _w06 | target 34 at 0.3 ps and 89 at 0.6 ps; STRENGTH 0 before the cold start, 8 windows, then STRENGTH 7 and 8 windows | strengths at the end of the two within one code, neither at its start, no slip, lock held, under 1 % of the RUN periods in the drift gear |
+| gain_map_w03, _w06 | calibration off, each strength for 4096 periods at 15 + 63/64, wander 0.3 and 0.6 ps | lock; prints the dither's correlation, the calibration's estimate and the Gaussian loop gain of every strength (section 14) |
+| gain_cal_w03, _w06 | target 113 at both wanders; STRENGTH 0 before the cold start, 8 windows, then STRENGTH 7 and 8 windows | strengths at the end of the two within one code, neither at its start, no slip, lock held, under 1 % of the RUN periods in the drift gear |
 | gain_cal_frozen | table strengths 5 and 1, STRENGTH 2; a hop to the second setting and back, 7192 periods after each lock, then the reference lost for 40 div_out edges | strength from the register and from each setting, held without the reference and through the return |
 | cal_fail_slow_dtc | s = 0.4 ps, the word would need 80000 | cal_fail, no lock, no switch-over |
 | cal_fail_dtc_sign | the DTC branches swapped | cal_fail, no lock, no switch-over |
@@ -435,39 +481,37 @@ Every case also checks the 17 output ports of parterre_control for unknown value
 
 ### 16.2 Results
 
-The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --corner tt -j 1 --out build/sim/logic/run4` (run4). They describe the logic, not the circuit, and the wander and detector noise are the bench's chosen sizes, not the noise budget.
+The following figures come from the behavioural model in Icarus, through `signoff sim signoff/parterre.toml logic --out build/sim/cal_logic` (run cal_logic). They describe the logic, not the circuit, and the wander and detector noise are the bench's chosen sizes, not the noise budget. Every case runs with the dither on at its reset amplitude of one code.
 
 | Figure | Value | Case |
 |---|---|---|
 | logic.failures | 0 (at most 0, met) | all |
 | logic.cal_fail_cases | 2 (at least 1, met) | cal_fail_slow_dtc, cal_fail_dtc_sign |
 | logic.unknown_outputs | 0 (at most 0, met) | all |
-| cold start to lock | 28.6 us at 15 + 63/64, 23.4 to 28.3 us at k = 1, 31, 32, 33 | cold_start, calibrate |
-| error peak over the hold | 3.23 ps, 2.36 to 4.62 ps | cold_start, calibrate |
-| LMS gain against 128·Tdco/s | -0.20 %, +0.01 to +0.45 % | cold_start, calibrate |
+| cold start to lock | 28.8 us at 15 + 63/64, 23.4 to 28.3 us at k = 1, 31, 32, 33 | cold_start, calibrate |
+| error peak over the hold | 3.26 ps, 3.02 to 4.30 ps | cold_start, calibrate |
+| LMS gain against 128·Tdco/s, with the dither on | +0.07 %, -0.21 to +0.29 % | cold_start, calibrate |
 | hops with R8 misaligned, refused or late | 0 of 56 | hops |
-| settling within 0.1 %, worst hop | 0.63 us | hops |
-| lock again, worst hop | 768 periods (3.1 us) | hops |
+| settling within 0.1 %, worst hop | 0.67 us | hops |
+| lock again, worst hop | 769 periods (3.1 us) | hops |
 | landing against the target, worst hop | 297 ppm | hops |
 | landing after the 0.33 % ring drift | -75 ppm | hops |
 | lor after the last reference edge | 6.0 periods | reference_loss |
-| ring drift while lor is set | 44.1 ppm (the held half step of the pair at strength 3) | reference_loss |
-| lock again after the return | 518 periods | reference_loss |
+| ring drift while lor is set | 98.0 ppm | reference_loss |
+| lock again after the return | 582 periods | reference_loss |
 | lock declared with the ring 1.5 % off | never; the sequencer ends in FAIL (state 10) | dco_offset |
 | band steps, slips and lock losses in the ramp | 1, 0, 0 at 15 + 63/64 and at 8 + 1/64 | supply_ramp, supply_ramp_low |
-| error peak in the ramp | 199 ps at 15 + 63/64, 425 ps at 8 + 1/64 | supply_ramp, supply_ramp_low |
-| calibrated strength from 0 and from 7 | 3 and 3 at 0.3 ps, 5 and 5 at 0.6 ps | gain_cal_w03, gain_cal_w06 |
-| loop gain a at the calibrated strength | 0.099 at 0.3 ps, 0.118 to 0.119 at 0.6 ps | gain_cal_w03, gain_cal_w06 |
-| error rms at the detector, calibrated | 0.89 to 0.90 ps at 0.3 ps, 1.48 to 1.49 ps at 0.6 ps | gain_cal_w03, gain_cal_w06 |
-| share of RUN periods in the drift gear without drift | 0.000 % of about 120 000 periods at each wander | gain_cal_w03, gain_cal_w06 |
+| error peak in the ramp | 222 ps at 15 + 63/64, 554 ps at 8 + 1/64 | supply_ramp, supply_ramp_low |
+| calibrated strength from 0 and from 7 | 3 and 3 at 0.3 ps, 4 and 4 at 0.6 ps | gain_cal_w03, gain_cal_w06 |
+| share of RUN periods in the drift gear without drift | 0.000 % at each wander | gain_cal_w03, gain_cal_w06 |
 | calibration steps or window counts while frozen | 0 | every case |
-| cal_fail after reset | 50.4 and 49.6 us, the word at 65408 | cal_fail cases |
+| cal_fail after reset | 52.4 and 49.6 us, the word at 65408 | cal_fail cases |
 
-From strength 0 the calibration stepped once a window to its final code (at 0.3 ps to 3 after 3 windows, at 0.6 ps to 5 after 5). From strength 7 it stepped down once a window, to 3 after 4 windows at 0.3 ps. At 0.6 ps it went on from 5 to 4 and returned to 5 in the next window, so one window's correlation fell outside the dead band by chance, and it then held 5 for the last 3 windows. These steps come from plain vvp runs of the two cases with a trace, on the code of run4. The two calibration cases took 17 and 18 CPU-s (user) each, and the whole bench took 77 CPU-s in run3, which gave the same figures as run4 on the same code without the fine code check.
+The LMS converges with the dither on, because the dither's sign is independent of sign(e - 1/2) and only adds to the spread of the decisions: every cold start met the 1 % check, within 0.3 % of the model's word. The reference_loss case held strength 3 throughout, and its drift while lor is set is that of the held pair and dither cell (the pair's half step at strength 3 is 44 ppm and one fine LSB 139 ppm, and the previous release read 44.1 ppm in run4). The error peaks in the two ramps rose from 199 and 425 ps (run4) with the extra spread that the dither gives the decisions, and stay far inside the 2 ns at which the count difference moves.
 
 ### 16.3 Planted fault
 
-tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of the LMS update in rtl/lms_gain.sv. Its context is unchanged by the calibration work. Applied to a copy of the tree and run with `python3 benches/logic_bench.py`, it makes the bench report failures = 62: cold_start and calibrate_k1 never lock, the other calibration cases miss 1 %, and the hops, reference_loss, supply ramp, gain map, gain calibration and frozen cases never reach lock. cal_fail_cases stays 2. The sign-off tool's faults check was not run on this version.
+tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of the LMS update in rtl/lms_gain.sv. Its context is unchanged by the dither calibration, which leaves rtl/lms_gain.sv as it was. Applied to a copy of the tree at the dither calibration's code and run with `python3 benches/logic_bench.py`, it makes the bench report failures = 62: cold_start and calibrate_k1 never lock, the other calibration cases miss 1 %, and the hops, reference_loss, supply ramp, gain map, gain calibration and frozen cases never reach lock. cal_fail_cases stays 2. The sign-off tool's faults check was not run on this version.
 
 ## 17. Design failures met
 
@@ -495,6 +539,8 @@ tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of
 22. The first drift flag dropped at a window that summed under 16 in its own direction. In the ramp case at 15 + 63/64 the integrator at shift 4 overshot, the decisions reversed, the flag dropped and the hold shift could not stop the overshoot, so each swing was larger than the last and the loop lost lock with 64 slips (error up to 2 ns). A flag that dropped under a sum of 4 failed in the same way (56 slips). The flag now stays up through reversals and drops only on a window that sums within ±8 with at least 4 changes of sign.
 23. With the ring's wander in the bench (0.3 ps a period) and the hold strength near a loop gain of 0.1, lock in the hold gear waited for two windows within ±8, which came in under a third of the window pairs, and one hop in the hops case did not lock within its 1500 periods. Lock now takes windows within ±24 (section 10), and the worst hop locked after 768 periods.
 
+24. The calibration first counted the decisions' lag-one correlation against a target. Under the noise budget's sizes the DTC pair's white floor dominates the error at the detector, so that correlation moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code, and the calibration held its start code at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz (model notes, runs m2d). The lag-one statistic was removed. The logic now dithers code_d and measures the loop gain from the decisions' correlation with the dither, the ladder's Kp, the frequency word and the LMS gain word (section 14).
+
 ## 18. Commands
 
 The logic is built and checked with the following commands, run from the project root.
@@ -512,4 +558,4 @@ vvp -n build/logic/control.vvp +case=hops +trace=build/logic/hops_trace.txt
 python3 -m parterre.cosim build/logic/NAME FCW=0x0FFC00 DTC_GAIN=22879
 ```
 
-The trace of tb_parterre_control holds one line a reference period: falling edges so far, state, band, fine, mod, div_out count, phase error at the detector (ps), gain word, decision, the last divider cycle's mean DCO frequency (GHz), locked, lor, sel, prop_str, gear and the drift gear. tests/test_rtl.py also runs the short known-answer testbenches tb_lms_gain (LMS sign), tb_lock_detector (Gray count and slips), tb_drift_flag (arming, holding and dropping of the drift flag), tb_gain_cal (strength steps at the edges of the dead band, saturation and freezing), tb_ref_watchdog (flag count) and tb_registers (refusal), and synthesises parterre_control with yosys.
+The trace of tb_parterre_control holds one line a reference period: falling edges so far, state, band, fine, mod, div_out count, phase error at the detector (ps), gain word, decision, the last divider cycle's mean DCO frequency (GHz), locked, lor, sel, prop_str, gear and the drift gear. tests/test_rtl.py also runs the short known-answer testbenches tb_lms_gain (LMS sign), tb_lock_detector (Gray count and slips), tb_drift_flag (arming, holding and dropping of the drift flag), tb_gain_cal (decisions that follow a dither in a known share of every window: steps at both edges of the dead band, saturation, the scaling by amplitude and frequency word, the dither's pipeline, and freezing, loads and amplitude changes), tb_ref_watchdog (flag count) and tb_registers (refusal), and synthesises parterre_control with yosys.
