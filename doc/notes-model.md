@@ -91,7 +91,7 @@ The ring table over the 32 bands starts from the band table's quadratic and the 
 
 The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
 
-parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256 (section 7), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
+parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) at the logic's reset values, CAL_TARGET 128/1024, CAL_HYSTERESIS 23/1024 and a dither of one code of code_d (CAL_AMPLITUDE 1), in every run of the model and spur benches except the held codes of the calibration map. The dither runs in every run, also while the calibration is frozen for a record. The logic's Kp table (KP_LADDER) is the design ladder, not the fitted one, as on the chip. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
 
 ## 2. Fit at the corner
 
@@ -136,7 +136,7 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The strength in the record is the one at which the calibration settled, and the log lists every strength step with its time. The log also gives the decisions' lag-one correlation over the record, as gain_cal counts it, and the loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the correlation that each loop gain gives.
+The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for eight windows from code 0 and from code 7, so that every corner shows the code that each end reaches.
 
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
@@ -146,60 +146,75 @@ The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 6
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs m2d_tt, m2d_ss_hot and m2d_ff_cold under build/sim/), with the budget's noise sizes (section 1.4), the calibration on from code 2 with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256. The fit gave the values in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim signoff/parterre.toml model --corner CORNER --out build/sim/cal_CORNER` (runs cal_tt, cal_ss_hot and cal_ff_cold), with the budget's noise sizes (section 1.4), the calibration on from code 2 at the logic's reset values (target 128/1024, hysteresis 23/1024) and the dither of one code. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
-| Kp counted at codes 0 and 7 (ppm) | 64.7, 263.9 | 86.2, 256.1 | 63.6, 268.6 |
-| Kp of code 4, counted and from the ladder (ppm, runs m2b) | 145.6, 147.4 | 144.0, 156.7 | 146.8, 148.7 |
-| gear's step on top of the hold code (ppm) | 1082.0 | 1200.7 | 1031.9 |
-| drift over the Kp windows (ppm a ns) | −0.33 | −2.20 | −0.01 |
+| Kp counted at codes 0 and 7 (ppm) | 69.4, 265.7 | 77.3, 268.4 | 63.6, 276.1 |
+| gear's step on top of the hold code (ppm) | 1140.8 | 1292.6 | 1095.6 |
+| drift over the Kp windows (ppm a ns) | −0.11 | −2.48 | −0.01 |
 | supply shift (%) | 8.11 | 7.62 | 7.60 |
 | pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
 | pair INL over the same window (ps) | 2.08 | 2.16 | 1.65 |
 | detector delay (ps) | 54.1 | 73.5 | 41.6 |
 | divider delay, modulo a DCO period (ps) | 18.4 | 23.4 | 15.1 |
 
-The gear's figure is the count with the gear on code 0 (1146.7, 1286.9 and 1095.5 ppm) less Kp of code 0. The following table gives each setting's transfer on the control top, at the strength where the calibration settled.
+The following table gives each setting's transfer on the control top, at the code where the calibration settled after its four windows. The calibration's loop gain is c·Kp·N·(G/128)/d with the logic's table, and the model's is K·|β| from the record's fit.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 589 |
-| | settled strength (steps from code 2) | 0 (1 at 64.4 us, 0 at 97.2 us) | 0 (1 at 66.3 us, 0 at 131.8 us) | 0 (1 at 70.7 us, 0 at 103.5 us) |
-| | phase a decision (ps), loop gain | −0.129, 0.093 | −0.172, 0.087 | −0.127, 0.113 |
-| | correlation of the decisions (1/256) | 5.9 | 7.8 | 6.1 |
-| | error rms at the detector (ps) | 1.12 | 1.61 | 0.91 |
-| | bandwidth (MHz), peaking (dB) | 4.71, 1.08 | 4.54, 1.37 | 5.43, 0.57 |
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 588 |
+| | settled code (steps from code 2) | 2 (no step) | 3 (steps 3 at 67.1 us) | 1 (steps 1 at 70.9 us) |
+| | phase a decision (ps) | −0.209 | −0.248 | −0.155 |
+| | dither correlation c | 0.439 | 0.360 | 0.453 |
+| | loop gain, the calibration's and the model's | 0.132, 0.129 | 0.120, 0.113 | 0.123, 0.116 |
+| | error rms at the detector (ps) | 1.31 | 1.76 | 1.07 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 6.32, 0.54 | 5.62, 0.81 | 5.55, 0.47 |
 | 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 523 | 3, 410 | 18, 299 |
-| | settled strength (steps from code 2) | 2 | 1 (1 at 58.5 us) | 2 |
-| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.194, 0.089 | −0.201, 0.142 |
-| | correlation of the decisions (1/256) | 35.0 | 23.4 | 36.5 |
-| | error rms at the detector (ps) | 1.35 | 1.74 | 1.13 |
-| | bandwidth (MHz), peaking (dB) | 5.95, 0.87 | 4.90, 1.71 | 7.00, 0.45 |
-| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 395 | 12, 435 |
-| | settled strength (steps from code 2) | 2 | 2 | 2 |
-| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.234, 0.107 | −0.201, 0.146 |
-| | correlation of the decisions (1/256) | 43.1 | 19.9 | 22.4 |
-| | error rms at the detector (ps) | 1.37 | 1.75 | 1.10 |
-| | bandwidth (MHz), peaking (dB) | 6.10, 1.13 | 5.87, 1.64 | 7.32, 0.57 |
+| | settled code (steps from code 2) | 2 (no step) | 3 (steps 3 at 59.4 us) | 2 (no step) |
+| | phase a decision (ps) | −0.209 | −0.248 | −0.204 |
+| | dither correlation c | 0.377 | 0.314 | 0.389 |
+| | loop gain, the calibration's and the model's | 0.114, 0.111 | 0.104, 0.104 | 0.139, 0.130 |
+| | error rms at the detector (ps) | 1.51 | 1.90 | 1.25 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 5.57, 0.88 | 5.43, 1.24 | 6.30, 0.48 |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 394 | 12, 436 |
+| | settled code (steps from code 2) | 2 (no step) | 4 (steps 3 at 59.3 us, 4 at 157.6 us) | 2 (no step) |
+| | phase a decision (ps) | −0.209 | −0.313 | −0.204 |
+| | dither correlation c | 0.377 | 0.333 | 0.397 |
+| | loop gain, the calibration's and the model's | 0.114, 0.108 | 0.132, 0.130 | 0.142, 0.129 |
+| | error rms at the detector (ps) | 1.55 | 1.92 | 1.26 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 5.57, 1.16 | 6.81, 1.10 | 6.35, 0.63 |
 
 Every record lay in RUN for all of its 4096 periods, in one band, and the drift gear was on in none of its periods nor in any period of RUN before it. The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 4.71 | 4.54 | 5.43 | 3.0 or more, met |
-| model.bandwidth_max_mhz | 6.10 | 5.87 | 7.32 | 8.0 or less, met |
-| model.peaking_db | 1.13 | 1.71 | 0.57 | 2.0 or less, met |
+| model.bandwidth_min_mhz | 5.57 | 5.43 | 5.55 | 3.0 or more, met |
+| model.bandwidth_max_mhz | 6.32 | 6.81 | 6.35 | 8.0 or less, met |
+| model.peaking_db | 1.16 | 1.24 | 0.63 | 2.0 or less, met |
+| model.jitter_ps (estimate) | 1.47 | 1.60 | 1.17 | 5.0 or less, met |
 
-The calibration map gave the following correlation and loop gain at 3.996 GHz with the calibration off (runs m2d, 4096 periods each).
+The calibration map gave the following figures at 3.996 GHz, with the calibration off at codes 2 and 5 and with it on for eight windows from codes 0 and 7 (4096 periods each).
 
-| Code | tt | ss_hot | ff_cold |
+| Run at 3.996 GHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 2 | 41.8/256, 0.113 | 18.3/256, 0.106 | 28.1/256, 0.145 |
-| 5 | 26.4/256, 0.207 | 13.1/256, 0.170 | 20.1/256, 0.261 |
+| code 2 held: c | 0.370 | 0.333 | 0.389 |
+| code 2 held: loop gain, the calibration's and the model's | 0.111, 0.106 | 0.090, 0.093 | 0.139, 0.130 |
+| code 5 held: c | 0.381 | 0.329 | 0.374 |
+| code 5 held: loop gain, the calibration's and the model's | 0.210, 0.188 | 0.163, 0.159 | 0.245, 0.237 |
+| from code 0: code after 8 windows | 2 | 4 | 2 |
+| from code 0: steps | 1 at 65.8 us, 2 at 98.6 us | 1 at 59.5 us, 2 at 92.3 us, 3 at 125.1 us, 4 at 157.9 us | 1 at 63.7 us, 2 at 129.2 us |
+| from code 0: loop gain, the calibration's and the model's | 0.111, 0.109 | 0.127, 0.131 | 0.137, 0.131 |
+| from code 7: code after 8 windows | 3 | 4 | 2 |
+| from code 7: steps | 6 at 65.4 us, 5 at 98.1 us, 4 at 130.9 us, 3 at 163.7 us | 6 at 60.1 us, 5 at 92.8 us, 4 at 125.6 us | 6 at 63.9 us, 5 at 96.7 us, 4 at 129.4 us, 3 at 162.2 us, 2 at 195.0 us |
+| from code 7: loop gain, the calibration's and the model's | 0.134, 0.122 | 0.124, 0.131 | 0.140, 0.131 |
 
-The correlation falls by only 8 to 15/256 from a loop gain near 0.1 to near 0.2, while at one code it spreads by 24/256 over the corners and by up to 37/256 over the settings at one corner. It is set by the detector-side floor and by the slow quantization pattern of the pair at the word more than by the loop gain (section 7), so the calibration holds code 2 at 3.004 and 3.996 GHz only because its dead band takes in the spread, and it takes the 2.0 GHz setting to code 0 at every corner. The rows are met because code 2 gives a loop gain of 0.09 to 0.15 on this ring. The calibration does not set the loop gain under the budget's noise.
+The calibration's reading lies within −6 to +12 % of the model's loop gain over the 21 records, 4 % above it on average. The two differ in form as well as in scatter: the model's K is the Bussgang fit of the decisions on the whole error, and the dither reads the density of the error at zero, which the logic bench finds larger than a Gaussian of the same rms gives (the logic notes, section 14.4). It settles on the code that gives the target at each corner: code 2 at tt, codes 3 and 4 at ss_hot, where the larger floor lowers the loop gain at a code, and codes 1 and 2 at ff_cold. From codes 0 and 7 it reached codes 2 and 3 at tt, 4 and 4 at ss_hot and 2 and 2 at ff_cold, within one code at every corner, and every settled record lies inside the dead band of 0.103 to 0.147 by the calibration's reading. The settled loop gains run from 0.104 to 0.130 in the model, against 0.087 to 0.146 with the lag-one calibration (runs m2d), so the bandwidth now spans 5.43 to 6.81 MHz over the settings and corners and the peaking stays under 1.25 dB.
+
+At tt the held runs at codes 2 and 5 were fitted over the longest stretch of their records in LOCK or RUN (3017 and 2952 periods). The run at code 2 entered RUN in band 4, the band tracker stepped it to band 5 three periods later, and the loop slipped back to CLOSE 51 periods after that, which is the band step finding of section 7. These runs wait no calibration windows, so that step falls just before their records. The calibrated records, which start four windows later, stayed in RUN.
 
 ### 3.4 Start-up, hops and loss of reference
 
@@ -297,7 +312,7 @@ The following parts were not run or are not in the model.
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
 4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
-5. The calibration's transfer runs wait three windows, so a strength more than three codes from START_STRENGTH would not be reached. No run needed more than two steps.
+5. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
 
 ## 7. Design failures
 
@@ -360,3 +375,7 @@ The following failures were met in moving the bench to the ring with header legs
 **Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
 
 **Fine code wrapped with the dither bit.** The control top formed the ring's code as fine + fine_dither in the 10 bits of fine, so fine 1023 with the dither bit high gave code 0, and the ring jumped by a whole band's span for that period. At tt the loop sat at fine 1023 for 426 periods in CLOSE, LOCK and HOP after the hop that followed the supply ramp (run m2d_tt), and no other record of the m2d runs reached fine 1023. The sum is now taken in integers. The tt run was made again with the fix (run m2e_tt). Its transfer, calibration map, cold start, loss of reference and jitter figures equal those of m2d_tt, and the hops after the ramp failed again (section 3.4), so the wrap was not their cause.
+
+The following failure was met in moving the calibration to the dither.
+
+**Calibration that held its start code.** The decisions' lag-one correlation, which the calibration counted until now, moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code (runs m2d, section 3.3 of that release), because the pair's white floor sets the error at the detector. The calibration therefore held code 2 at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz at every corner, whatever the loop gain. The logic now dithers code_d by one code with a pseudo-random sign and reads the loop gain from the decisions' correlation with it (the logic notes, section 14), and the calibration settles on a code that depends on the corner, within one code from either end of the ladder (section 3.3).
