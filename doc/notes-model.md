@@ -229,50 +229,48 @@ The frequency figures use the ring's mean frequency over the 8 reference periods
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The following table gives the figures of runs m2e_tt (the tt run again after the fix of the fine code's wrap, section 7), m2d_ss_hot and m2d_ff_cold.
+The following table gives the figures of runs cal_tt, cal_ss_hot and cal_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 33.66 | 28.05 | 32.45 | 50 or less, met |
-| model.lor_flag_cycles | 6.00 | 5.98 | 5.99 | 8 or less, met |
-| model.lor_drift_pct | 0.009 | 0.023 | 0.008 | 2.0 or less, met |
-| hops made of 64 | 58 | 64 | 57 | |
-| worst settling of the 56 nominal hops (us) | 0.633 | 0.477 | 0.149 | |
-| hops after the supply change, settling (us) | 22.52, then not settled and no RUN within 6000 periods | 0.149, 5.857, 1.937, 3.849, 4.753, 0.121, 12.117, 0.365 | not settled, then no RUN within 6000 periods | |
-| model.hop_us | not given | 12.12 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
+| model.cold_start_us | 35.89 | 28.06 | 32.12 | 50 or less, met |
+| model.lor_flag_cycles | 5.99 | 5.98 | 5.03 | 8 or less, met |
+| model.lor_drift_pct | 0.016 | 0.019 | 0.005 | 2.0 or less, met |
+| hops made of 64 | 58 | 64 | 56 | |
+| worst settling of the 56 nominal hops (us) | 0.597 | 0.489 | 0.149 | |
+| hops after the supply change, settling (us) | 22.64, then not settled and no RUN within 6000 periods | 0.149, 5.853, 1.977, 4.001, 5.045, 0.121, 13.317, 0.149 | none: no RUN within 6000 periods after the ramp | |
+| model.hop_us | not given | 13.32 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. The hops after the supply ramp fail as the section 7 finding on the hop table describes. At tt the hop 15 + 63/64 to 8 + 1/64 landed in CLOSE, where the slip steps held the fine code at 1023 for 3560 periods and stepped the band to 16, and the loop ran locked 22.5 us after the hop. The next hop, to 9 + 31/64, recalled band 12 at fine 952 and never settled within 0.1 %, and the logic did not reach RUN again before the wait ran out. At ff_cold the same hop never settled within 0.1 %. At ss_hot every hop was made, and four hops after the ramp took 3.8 to 12.1 us. The hop logic is unchanged here.
+Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. At tt the cold start entered RUN in band 4, the band tracker stepped it to band 5 and the loop slipped back to CLOSE, so sel came back high at 35.9 us (the band step finding of section 7, 33.7 us in run m2e_tt). The hops after the supply ramp fail as the section 7 findings on the hop table and on the ramp at ff_cold describe. At tt the hop 15 + 63/64 to 8 + 1/64 ran locked 22.6 us after the hop, and the next hop, to 9 + 31/64, never settled within 0.1 %. At ff_cold the loop followed the ramp in RUN for 13904 periods (55.6 us), then slipped, returned to CLOSE twice and was in LOCK, not RUN, when the wait after the ramp ran out, so no hop after the ramp was made (run m2d_ff_cold made the first and left it unsettled). At ss_hot every hop was made, and four hops after the ramp took 4.0 to 13.3 us. The hop logic is unchanged here.
 
 ### 3.5 Fractional spur after calibration
 
-The spur bench ran at tt only (run m2d_spur_tt, `signoff sim` of the spur bench, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep.
+The spur bench ran at tt only, with the dither on (run cal_spur_tt, `signoff sim signoff/parterre.toml spur --corner tt --out build/sim/cal_spur_tt`, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep beside that of the lag-one calibration without the dither (run m2d_spur_tt).
 
-| Figure | tt | Limit |
-|---|---|---|
-| words recorded of 63 | 63 | |
-| worst fractional spur over the words (dBc) | −45.7 (k = 15, 3.906 MHz) | |
-| next worst (dBc) | −46.7 (k = 1 and k = 33, 7.812 MHz) | |
-| words reached by a hop, by a cold restart | 62, 0 | |
-| sweep CPU-s (reference periods) | 44.7 (85363) | |
-| spur.worst_dbc | −45.74 | −32 or less, met |
+| Figure | cal_spur_tt | m2d_spur_tt | Limit |
+|---|---|---|---|
+| words recorded of 63 | 63 | 63 | |
+| worst fractional spur over the words (dBc) | −45.8 (k = 33, 7.812 MHz) | −45.7 (k = 15, 3.906 MHz) | |
+| sweep CPU-s (reference periods) | 45.3 (85490) | 44.7 (85363) | |
+| spur.worst_dbc | −45.79 | −45.74 | −32 or less, met |
 
-Every word after the first was reached by a hop from RUN, so no cold restart was needed, where the previous ring and the plan's wander needed 23 at tt. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
+The dither is white, so it adds to the random phase in every bin and puts no line of its own on the multiples of f_ref/64. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
 
 ### 3.6 Random jitter estimate
 
-model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. ring_noise does not run on this ring (section 6), so the ring's white and 1/f³ levels are the budget's at the corner (CORNER_WANDER, runs noise4), and the log says so. The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The following table gives the estimate by source (runs m2d).
+model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. In runs cal_tt, cal_ss_hot and cal_ff_cold ring_noise ran on the ring with header legs (at tt, band 5 and fine 306: 0.119 ps of white wander a period and L(1 MHz) of −101.5 dBc/Hz, an estimate from simulated sensitivities and device noise). In runs m2d it did not run on this ring, and the ring's levels were the budget's at the corner (CORNER_WANDER, runs noise4). The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The calibration's DTC dither counts among the model's own terms, because it reaches the detector through the pair's curve. The following table gives the estimate by source (runs cal_tt, cal_ss_hot and cal_ff_cold, with the dither, and runs m2d without it).
 
-| Source (ps rms) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ring white | 0.264 | 0.428 | 0.160 |
-| ring flicker | 0.071 | 0.083 | 0.054 |
-| DTC pair | 0.277 | 0.393 | 0.245 |
-| detector | 0.036 | 0.061 | 0.025 |
-| reference buffer, ring buffer, clock switch | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
-| model residue (its rms at the detector) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
-| model.jitter_ps, total | 1.17 | 1.31 | 0.89 |
+| Source (ps rms) | tt | ss_hot | ff_cold | tt, m2d | ss_hot, m2d | ff_cold, m2d |
+|---|---|---|---|---|---|---|
+| ring white | 0.274 | 0.382 | 0.169 | 0.264 | 0.428 | 0.160 |
+| ring flicker | 0.077 | 0.072 | 0.060 | 0.071 | 0.083 | 0.054 |
+| DTC pair | 0.265 | 0.416 | 0.229 | 0.277 | 0.393 | 0.245 |
+| detector | 0.034 | 0.065 | 0.023 | 0.036 | 0.061 | 0.025 |
+| reference buffer, ring buffer, clock switch | 0.010, 0.010, 0.018 | 0.018, 0.016, 0.030 | 0.007, 0.007, 0.011 | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
+| model residue (its rms at the detector) | 1.420 (1.156) | 1.498 (1.227) | 1.137 (0.938) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
+| model.jitter_ps, total | 1.47 | 1.60 | 1.17 | 1.17 | 1.31 | 0.89 |
 
-The row is 5.0 ps or less, met at every corner. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
+The row is 5.0 ps or less, met at every corner. The dither raised the estimate by 0.26 to 0.30 ps. The model residue at the detector grew from 0.70 to 0.94 ps rms to 0.94 to 1.23 ps, which holds the dither's 0.55 to 0.73 ps in quadrature, and the residue's share of the estimate grew with it. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
 
 ### 3.7 Transfer at other wander sizes
 
@@ -304,11 +302,27 @@ The runs m2b ran beside two to three other simulations (load average about 3.5),
 
 The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
 
+The following table gives the seconds of each part in the runs cal_tt, cal_ss_hot, cal_ff_cold and cal_spur_tt, which ran beside four to six other simulations (load average 5 to 7).
+
+| Part | cal_tt | cal_ss_hot | cal_ff_cold | cal_spur_tt |
+|---|---|---|---|---|
+| ring deck (ring_cpu_s) | 351 | 362 | 463 | 274 |
+| ring deck, accepted and rejected time points | 27637, 855 | 27230, 49 | 35517, 8771 | 25653, 800 |
+| DTC pair (dtc_cpu_s) | 129 | 137 | 97 | 121 |
+| transfer runs, four calibration windows each | 70 | 77 | 63 | |
+| calibration map, with the runs from codes 0 and 7 | 80 | 90 | 75 | |
+| control run or sweep | 39 | 49 | 40 | 45 |
+| noise budget's runs | 68 | 68 | 110 | |
+| whole bench (bench_cpu_s) | 735 | 783 | 845 | 441 |
+| allowed | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+
+The two runs from codes 0 and 7 take eight windows each and cost about 65 CPU-s of the map's 75 to 90 at each corner, and the fourth window of the transfer runs about 10 CPU-s more. The bench misses its allowance at every corner, as runs m2d did under a similar load.
+
 ## 6. Not built
 
 The following parts were not run or are not in the model.
 
-1. noise_budget.ring_noise does not run on this ring, because the budget's ring decks (benches/noise_ring.sp, benches/noise_stage.sp and the held codes of parterre/noise_budget.py) carry the previous ring's ports, and ngspice stops with "Too few parameters for subcircuit type dco". The jitter estimate takes the ring from the budget's sizes at the corner instead (section 3.6).
+1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
 4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
