@@ -424,7 +424,7 @@ The logic bench gives parterre_control the ladder of its own ring (45·1.25^s pp
 | 6 | 171.7 | 0.538 | 0.237 | 0.169 | 0.406 | 0.179 | 0.138 |
 | 7 | 214.6 | 0.548 | 0.301 | 0.212 | 0.443 | 0.244 | 0.185 |
 
-The estimate rises with the strength at both wanders, and at one strength it moves with the wander as the loop gain does, where the lag-one correlation of the previous calibration moved by about 0.3 between the two wanders at every strength (run4). The estimate lies 1.2 to 1.45 times above the Gaussian form. The error at the detector is not Gaussian, because the limit cycle and the pair's rounding concentrate it near zero, and the dither reads the density at zero itself: at strength 3 and 0.3 ps the Gaussian form predicts c = erf(0.78/(√2·1.69)) = 0.356 against the 0.494 measured.
+The estimate rises with the strength at both wanders, and at one strength it moves with the wander as the loop gain does, where the lag-one correlation of the previous calibration moved by 0.19 to 0.40 between the two wanders at one strength (run4). The estimate lies 1.2 to 1.45 times above the Gaussian form. The error at the detector is not Gaussian, because the limit cycle and the pair's rounding concentrate it near zero, and the dither reads the density at zero itself: at strength 3 and 0.3 ps the Gaussian form predicts c = erf(0.78/(√2·1.69)) = 0.356 against the 0.494 measured.
 
 The calibration cases start at strength 0 before the cold start and run 8 windows, then load strength 7 and run 8 windows more (run cal_logic). Their figures are listed below.
 

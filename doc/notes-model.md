@@ -124,7 +124,7 @@ The supply shift Δ is the count of the last segment over the count of the first
 
 ### 3.1 Jitter transfer
 
-Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs three windows (24576 periods). The top then writes the CAL register's enable to 0, which freezes the strength, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs four windows (32768 periods). The top then writes the CAL register's enable to 0, which freezes the strength and leaves the DTC dither running, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state, the detector error of that edge and the DTC dither that served it. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -392,4 +392,4 @@ The following failures were met in moving the bench to the ring with header legs
 
 The following failure was met in moving the calibration to the dither.
 
-**Calibration that held its start code.** The decisions' lag-one correlation, which the calibration counted until now, moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code (runs m2d, section 3.3 of that release), because the pair's white floor sets the error at the detector. The calibration therefore held code 2 at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz at every corner, whatever the loop gain. The logic now dithers code_d by one code with a pseudo-random sign and reads the loop gain from the decisions' correlation with it (the logic notes, section 14), and the calibration settles on a code that depends on the corner, within one code from either end of the ladder (section 3.3).
+**Calibration that held its start code.** The decisions' lag-one correlation, which the previous calibration counted, moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code (runs m2d, section 3.3 of that release), because the pair's white floor sets the error at the detector. The calibration therefore held code 2 at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz at every corner, whatever the loop gain. The logic now dithers code_d by one code with a pseudo-random sign and reads the loop gain from the decisions' correlation with it (the logic notes, section 14), and the calibration settles on a code that depends on the corner, within one code from either end of the ladder (section 3.3).
