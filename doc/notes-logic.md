@@ -409,6 +409,22 @@ With d comparable to the error's spread the correlation falls below the linear f
 
 The calibration runs only in LOCK and RUN, after the LMS has set the gain word that the estimate takes as the pair's step. It is frozen in the acquisition gear (CLOSE and HOP), through a hop's load, in the drift gear, while lor is set and through the following HOLD and CLOSE, while the CAL register's enable is 0, and while the amplitude is 0. Whenever it is frozen or loaded, or the amplitude changes, the window restarts and its first period only primes the sum, so no window mixes decisions from either side of an event. The dither itself runs whenever the amplitude is above 0, also while the calibration is frozen, so the loop's bandwidth is the same with and without the calibration running. A write to STRENGTH loads the written strength, and a hop loads the stored strength of its setting (TABLE_STRENGTH) in the same cycle as the band and fine code. After reset the strength is PROP_STR.
 
+The known-answer testbench rtl/tb/tb_gain_cal.sv runs gain_cal with windows of 64 periods, N = 16, a gain word of 256 codes a DCO period, code 3 (127 in the table), amplitude 1, target 119 and hysteresis 8, so a window in which the decisions follow the dither F times reads a = 508·(2F - 64)/64 in 1/1024. Its cases and results are listed below (tests/test_rtl.py, test_gain_cal_steps).
+
+| Case | Decisions that follow the dither, of 64 | Reading (1/1024) | Result from code 3 |
+|---|---|---|---|
+| follow38 | 38 | 95.3, below 111 | up one code |
+| follow39 | 39 | 111.1 | holds |
+| follow40 | 40 | 127.0, exactly the upper edge | holds |
+| follow41 | 41 | 142.9, above 127 | down one code |
+| follow38_more, follow41_more | 38, 41 for three windows | inside the band after one step | 4 and 2, one step each |
+| follow64, follow0, follow32 | 64, 0, 32 | 508, -508, 0 | down to 0, up to 7, up to 7 |
+| lag0 | 64, paired with the dither of its own period | about 0 | up to 7 |
+| amplitude2_follow40, _follow52 | 40 and 52 at amplitude 2 | 63.5 and 158.8 | up one code, down one code |
+| ratio8_follow40 | 40 at N = 8 | 63.5 | up one code |
+| frozen, dither_off | enable low, amplitude 0 | no window counted | holds 3 |
+| restarted, amplitude_restart, loaded | a drop of enable, a change of amplitude or a load in mid-window | window restarts | holds 3, holds 3, loads 6 |
+
 ### 14.4 Results in the logic bench
 
 The logic bench gives parterre_control the ladder of its own ring (45·1.25^s ppm as 47 to 225 in 2^-20) through KP_LADDER, and both calibration cases write the target 113 (a = 0.110). The following table gives the dither's correlation c, the calibration's estimate of a, and the bench's Gaussian form of the loop gain, √(2/π)·β/√(σe² + 1.1²) with σe the rms error at the detector and β = Kp·T_ref/2, at every strength with the calibration off (cases gain_map_w03 and gain_map_w06, 4096 periods a strength at 15 + 63/64, run cal_logic, behavioural model in Icarus).
