@@ -104,10 +104,10 @@ CAL_HYSTERESIS = 23                 # 1/1024
 CAL_AMPLITUDE  = 1                  # codes of code_d
 CAL_WINDOW     = 8192               # periods, 2^CAL_WINDOW_LOG
 CAL_WINDOWS    = 4                  # windows before a transfer record
-CAL_LADDER     = (64, 78, 103, 127, 151, 189, 235, 275)
+CAL_LADDER     = (64, 78, 103, 127, 151, 189, 235, 275)   # codes 0 to 7
 CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off
 CAL_ENDS       = (0, 7)             # start codes of the runs to the settled code
-CAL_END_WINDOWS = 8
+CAL_END_WINDOWS = 8                 # windows of the runs from CAL_ENDS
 
 # Transfer runs on the control logic
 SETTLE_PERIODS = 512                # in RUN before the record
