@@ -398,7 +398,7 @@ The values after reset and their reasons are listed below. The pair steps of 1.3
 
 | Item | Value | Reason |
 |---|---|---|
-| Amplitude d | 1 code of code_d (0.65, 0.73 and 0.55 ps) | the least step; white at the detector, so the loop passes it like the pair's own floor, and model.jitter_ps rose by 0.26 to 0.30 ps with it, to 1.17 to 1.60 ps (model notes, section 3.6) |
+| Amplitude d | 1 code of code_d (0.65, 0.73 and 0.55 ps) | the least step. The dither is white at the detector, so the loop passes it like the pair's own floor, and model.jitter_ps rose by 0.26 to 0.30 ps with it, to 1.17 to 1.60 ps (model notes, section 3.6) |
 | Window W | 8192 periods | the standard error of c is √((1 - c²)/W) = 0.010, 2 to 3 % of c at d = 1 |
 | CAL_TARGET | 128 (a = 0.125) | the middle of the loop gains that meet 3 to 8 MHz with the integral ratio of SHIFT 7 (the bandwidth notes) |
 | CAL_HYSTERESIS | 23 (±0.022) | dead band 0.103 to 0.147, 1.43:1, wider than the largest ladder step (1.32:1 from code 1 to 2) by about three standard errors |
