@@ -91,7 +91,7 @@ The ring table over the 32 bands starts from the band table's quadratic and the 
 
 The register writes come from the top's own stimulus. After reset it writes the frequency word and gain word of the start setting and the eight stored settings (band, fine code, gain word, frequency word) of the hop table, and it leaves every other register at its reset value (a parameter of the top can also write BAND_STEP, which the benches leave unset). The stored band and fine code of a setting are those of the ring table whose fine code lies nearest the middle of its bank, and the gain word is that of the pair's step over its window, as for the presets of section 2.
 
-parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256 (section 7), in every run of the model and spur benches except the calibration map. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
+parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold code START_STRENGTH (2, the top's PROP_STR) at the logic's reset values, CAL_TARGET 128/1024, CAL_HYSTERESIS 23/1024 and a dither of one code of code_d (CAL_AMPLITUDE 1), in every run of the model and spur benches except the held codes of the calibration map. The dither runs in every run, also while the calibration is frozen for a record. The logic's Kp table (KP_LADDER) is the design ladder, not the fitted one, as on the chip. A hop loads the table's strength of its setting, which is PROP_STR because the top never writes TABLE_STRENGTH. The top writes an event at every change of prop_str.
 
 ## 2. Fit at the corner
 
@@ -125,7 +125,7 @@ The supply shift Δ is the count of the last segment over the count of the first
 
 ### 3.1 Jitter transfer
 
-Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs three windows (24576 periods). The top then writes the CAL register's enable to 0, which freezes the strength, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state and the detector error of that edge. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
+Each setting runs on the control top from reset (section 1.6) with one stored setting, its word and the gain word of the pair's step, and the noise sources on. The logic starts cold with its calibration on, and once it runs in RUN with locked high (at most 12500 periods), the calibration runs four windows (32768 periods). The top then writes the CAL register's enable to 0, which freezes the strength and leaves the DTC dither running, waits 512 periods and records every rising reference edge for 4096 periods: the integrated phase, the wander index, band, fine code with the dither bit, strength, drift gear (RUN with the integral shift below the hold shift), state, the detector error of that edge and the DTC dither that served it. A logic that reaches LOCK but not RUN within the wait is recorded all the same, closed at its hold strength. The fit takes the longest stretch of the record in LOCK or RUN and needs at least half of the record. The excess time at edge k is x_k = φ_k·T_nom − t_k. The jitter transfer is the reference-to-output transfer of the loop linearised at its own operating point, which is measured from the record in three parts:
 
 1. The phase moved by a decision and by the fine code: the step of x from edge k to k+1, less the known wander, fitted on decision k, decision k−1, the mean fine code over the interval and a constant.
 2. The detector's equivalent gain K = −E[d·e]/E[e²] about the mean, the best linear fit of the decisions on the error (the Bussgang gain, √(2/π)/σ for a Gaussian error).
@@ -137,7 +137,7 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The strength in the record is the one at which the calibration settled, and the log lists every strength step with its time. The log also gives the decisions' lag-one correlation over the record, as gain_cal counts it, and the loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the correlation that each loop gain gives.
+The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for eight windows from code 0 and from code 7, so that every corner shows the code that each end reaches.
 
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
@@ -147,60 +147,75 @@ The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 6
 
 ### 3.3 Results
 
-Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim` of the model bench at one corner each (runs m2d_tt, m2d_ss_hot and m2d_ff_cold under build/sim/), with the budget's noise sizes (section 1.4), the calibration on from code 2 with CAL_TARGET 30/256 and CAL_HYSTERESIS 16/256. The fit gave the values in the following table.
+Every figure below comes from the model fitted to the schematic (pre-layout) at its corner, through `signoff sim signoff/parterre.toml model --corner CORNER --out build/sim/cal_CORNER` (runs cal_tt, cal_ss_hot and cal_ff_cold), with the budget's noise sizes (section 1.4), the calibration on from code 2 at the logic's reset values (target 128/1024, hysteresis 23/1024) and the dither of one code. The fit gave the values in the following table.
 
 | Fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 4 GHz band, fine code of the Kp count | 5, 295 | 1, 390 | 12, 419 |
-| Kp counted at codes 0 and 7 (ppm) | 64.7, 263.9 | 86.2, 256.1 | 63.6, 268.6 |
-| Kp of code 4, counted and from the ladder (ppm, runs m2b) | 145.6, 147.4 | 144.0, 156.7 | 146.8, 148.7 |
-| gear's step on top of the hold code (ppm) | 1082.0 | 1200.7 | 1031.9 |
-| drift over the Kp windows (ppm a ns) | −0.33 | −2.20 | −0.01 |
+| Kp counted at codes 0 and 7 (ppm) | 69.4, 265.7 | 77.3, 268.4 | 63.6, 276.1 |
+| gear's step on top of the hold code (ppm) | 1140.8 | 1292.6 | 1095.6 |
+| drift over the Kp windows (ppm a ns) | −0.11 | −2.48 | −0.01 |
 | supply shift (%) | 8.11 | 7.62 | 7.60 |
 | pair step, seed 1, over the 2.0 GHz window (ps) | 1.302 | 1.456 | 1.100 |
 | pair INL over the same window (ps) | 2.08 | 2.16 | 1.65 |
 | detector delay (ps) | 54.1 | 73.5 | 41.6 |
 | divider delay, modulo a DCO period (ps) | 18.4 | 23.4 | 15.1 |
 
-The gear's figure is the count with the gear on code 0 (1146.7, 1286.9 and 1095.5 ppm) less Kp of code 0. The following table gives each setting's transfer on the control top, at the strength where the calibration settled.
+The following table gives each setting's transfer on the control top, at the code where the calibration settled after its four windows. The calibration's loop gain is c·Kp·N·(G/128)/d with the logic's table, and the model's is K·|β| from the record's fit.
 
 | Setting | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 589 |
-| | settled strength (steps from code 2) | 0 (1 at 64.4 us, 0 at 97.2 us) | 0 (1 at 66.3 us, 0 at 131.8 us) | 0 (1 at 70.7 us, 0 at 103.5 us) |
-| | phase a decision (ps), loop gain | −0.129, 0.093 | −0.172, 0.087 | −0.127, 0.113 |
-| | correlation of the decisions (1/256) | 5.9 | 7.8 | 6.1 |
-| | error rms at the detector (ps) | 1.12 | 1.61 | 0.91 |
-| | bandwidth (MHz), peaking (dB) | 4.71, 1.08 | 4.54, 1.37 | 5.43, 0.57 |
+| 2.000 GHz (N = 8) | stored band, fine code | 14, 824 | 7, 209 | 29, 588 |
+| | settled code (steps from code 2) | 2 (no step) | 3 (steps 3 at 67.1 us) | 1 (steps 1 at 70.9 us) |
+| | phase a decision (ps) | −0.209 | −0.248 | −0.155 |
+| | dither correlation c | 0.439 | 0.360 | 0.453 |
+| | loop gain, the calibration's and the model's | 0.132, 0.129 | 0.120, 0.113 | 0.123, 0.116 |
+| | error rms at the detector (ps) | 1.31 | 1.76 | 1.07 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 6.32, 0.54 | 5.62, 0.81 | 5.55, 0.47 |
 | 3.004 GHz (N = 12 + 1/64) | stored band, fine code | 8, 523 | 3, 410 | 18, 299 |
-| | settled strength (steps from code 2) | 2 | 1 (1 at 58.5 us) | 2 |
-| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.194, 0.089 | −0.201, 0.142 |
-| | correlation of the decisions (1/256) | 35.0 | 23.4 | 36.5 |
-| | error rms at the detector (ps) | 1.35 | 1.74 | 1.13 |
-| | bandwidth (MHz), peaking (dB) | 5.95, 0.87 | 4.90, 1.71 | 7.00, 0.45 |
-| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 395 | 12, 435 |
-| | settled strength (steps from code 2) | 2 | 2 | 2 |
-| | phase a decision (ps), loop gain | −0.201, 0.118 | −0.234, 0.107 | −0.201, 0.146 |
-| | correlation of the decisions (1/256) | 43.1 | 19.9 | 22.4 |
-| | error rms at the detector (ps) | 1.37 | 1.75 | 1.10 |
-| | bandwidth (MHz), peaking (dB) | 6.10, 1.13 | 5.87, 1.64 | 7.32, 0.57 |
+| | settled code (steps from code 2) | 2 (no step) | 3 (steps 3 at 59.4 us) | 2 (no step) |
+| | phase a decision (ps) | −0.209 | −0.248 | −0.204 |
+| | dither correlation c | 0.377 | 0.314 | 0.389 |
+| | loop gain, the calibration's and the model's | 0.114, 0.111 | 0.104, 0.104 | 0.139, 0.130 |
+| | error rms at the detector (ps) | 1.51 | 1.90 | 1.25 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 5.57, 0.88 | 5.43, 1.24 | 6.30, 0.48 |
+| 3.996 GHz (N = 15 + 63/64) | stored band, fine code | 5, 306 | 1, 394 | 12, 436 |
+| | settled code (steps from code 2) | 2 (no step) | 4 (steps 3 at 59.3 us, 4 at 157.6 us) | 2 (no step) |
+| | phase a decision (ps) | −0.209 | −0.313 | −0.204 |
+| | dither correlation c | 0.377 | 0.333 | 0.397 |
+| | loop gain, the calibration's and the model's | 0.114, 0.108 | 0.132, 0.130 | 0.142, 0.129 |
+| | error rms at the detector (ps) | 1.55 | 1.92 | 1.26 |
+| | drift gear (% of the record) | 0 | 0 | 0 |
+| | bandwidth (MHz), peaking (dB) | 5.57, 1.16 | 6.81, 1.10 | 6.35, 0.63 |
 
 Every record lay in RUN for all of its 4096 periods, in one band, and the drift gear was on in none of its periods nor in any period of RUN before it. The rows of the specification read the following figures.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.bandwidth_min_mhz | 4.71 | 4.54 | 5.43 | 3.0 or more, met |
-| model.bandwidth_max_mhz | 6.10 | 5.87 | 7.32 | 8.0 or less, met |
-| model.peaking_db | 1.13 | 1.71 | 0.57 | 2.0 or less, met |
+| model.bandwidth_min_mhz | 5.57 | 5.43 | 5.55 | 3.0 or more, met |
+| model.bandwidth_max_mhz | 6.32 | 6.81 | 6.35 | 8.0 or less, met |
+| model.peaking_db | 1.16 | 1.24 | 0.63 | 2.0 or less, met |
+| model.jitter_ps (estimate) | 1.47 | 1.60 | 1.17 | 5.0 or less, met |
 
-The calibration map gave the following correlation and loop gain at 3.996 GHz with the calibration off (runs m2d, 4096 periods each).
+The calibration map gave the following figures at 3.996 GHz, with the calibration off at codes 2 and 5 and with it on for eight windows from codes 0 and 7 (4096 periods each).
 
-| Code | tt | ss_hot | ff_cold |
+| Run at 3.996 GHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 2 | 41.8/256, 0.113 | 18.3/256, 0.106 | 28.1/256, 0.145 |
-| 5 | 26.4/256, 0.207 | 13.1/256, 0.170 | 20.1/256, 0.261 |
+| code 2 held: c | 0.370 | 0.333 | 0.389 |
+| code 2 held: loop gain, the calibration's and the model's | 0.111, 0.106 | 0.090, 0.093 | 0.139, 0.130 |
+| code 5 held: c | 0.381 | 0.329 | 0.374 |
+| code 5 held: loop gain, the calibration's and the model's | 0.210, 0.188 | 0.163, 0.159 | 0.245, 0.237 |
+| from code 0: code after 8 windows | 2 | 4 | 2 |
+| from code 0: steps | 1 at 65.8 us, 2 at 98.6 us | 1 at 59.5 us, 2 at 92.3 us, 3 at 125.1 us, 4 at 157.9 us | 1 at 63.7 us, 2 at 129.2 us |
+| from code 0: loop gain, the calibration's and the model's | 0.111, 0.109 | 0.127, 0.131 | 0.137, 0.131 |
+| from code 7: code after 8 windows | 3 | 4 | 2 |
+| from code 7: steps | 6 at 65.4 us, 5 at 98.1 us, 4 at 130.9 us, 3 at 163.7 us | 6 at 60.1 us, 5 at 92.8 us, 4 at 125.6 us | 6 at 63.9 us, 5 at 96.7 us, 4 at 129.4 us, 3 at 162.2 us, 2 at 195.0 us |
+| from code 7: loop gain, the calibration's and the model's | 0.134, 0.122 | 0.124, 0.131 | 0.140, 0.131 |
 
-The correlation falls by only 8 to 15/256 from a loop gain near 0.1 to near 0.2, while at one code it spreads by 24/256 over the corners and by up to 37/256 over the settings at one corner. It is set by the detector-side floor and by the slow quantization pattern of the pair at the word more than by the loop gain (section 7), so the calibration holds code 2 at 3.004 and 3.996 GHz only because its dead band takes in the spread, and it takes the 2.0 GHz setting to code 0 at every corner. The rows are met because code 2 gives a loop gain of 0.09 to 0.15 on this ring. The calibration does not set the loop gain under the budget's noise.
+The calibration's reading lies within −6 to +12 % of the model's loop gain over the 21 records, 4 % above it on average. The two differ in form as well as in scatter: the model's K is the Bussgang fit of the decisions on the whole error, and the dither reads the density of the error at zero, which the logic bench finds larger than a Gaussian of the same rms gives (the logic notes, section 14.4). It settles on the code that gives the target at each corner: code 2 at tt, codes 3 and 4 at ss_hot, where the larger floor lowers the loop gain at a code, and codes 1 and 2 at ff_cold. From codes 0 and 7 it reached codes 2 and 3 at tt, 4 and 4 at ss_hot and 2 and 2 at ff_cold, within one code at every corner, and every settled record lies inside the dead band of 0.103 to 0.147 by the calibration's reading. The settled loop gains run from 0.104 to 0.130 in the model, against 0.087 to 0.146 with the lag-one calibration (runs m2d), so the bandwidth now spans 5.43 to 6.81 MHz over the settings and corners and the peaking stays under 1.25 dB.
+
+At tt the held runs at codes 2 and 5 were fitted over the longest stretch of their records in LOCK or RUN (3017 and 2952 periods). The run at code 2 entered RUN in band 4, the band tracker stepped it to band 5 three periods later, and the loop slipped back to CLOSE 51 periods after that, which is the band step finding of section 7. These runs wait no calibration windows, so that step falls just before their records. The calibrated records, which start four windows later, stayed in RUN.
 
 ### 3.4 Start-up, hops and loss of reference
 
@@ -215,50 +230,48 @@ The frequency figures use the ring's mean frequency over the 8 reference periods
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
 
-The following table gives the figures of runs m2e_tt (the tt run again after the fix of the fine code's wrap, section 7), m2d_ss_hot and m2d_ff_cold.
+The following table gives the figures of runs cal_tt, cal_ss_hot and cal_ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 33.66 | 28.05 | 32.45 | 50 or less, met |
-| model.lor_flag_cycles | 6.00 | 5.98 | 5.99 | 8 or less, met |
-| model.lor_drift_pct | 0.009 | 0.023 | 0.008 | 2.0 or less, met |
-| hops made of 64 | 58 | 64 | 57 | |
-| worst settling of the 56 nominal hops (us) | 0.633 | 0.477 | 0.149 | |
-| hops after the supply change, settling (us) | 22.52, then not settled and no RUN within 6000 periods | 0.149, 5.857, 1.937, 3.849, 4.753, 0.121, 12.117, 0.365 | not settled, then no RUN within 6000 periods | |
-| model.hop_us | not given | 12.12 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
+| model.cold_start_us | 35.89 | 28.06 | 32.12 | 50 or less, met |
+| model.lor_flag_cycles | 5.99 | 5.98 | 5.03 | 8 or less, met |
+| model.lor_drift_pct | 0.016 | 0.019 | 0.005 | 2.0 or less, met |
+| hops made of 64 | 58 | 64 | 56 | |
+| worst settling of the 56 nominal hops (us) | 0.597 | 0.489 | 0.149 | |
+| hops after the supply change, settling (us) | 22.64, then not settled and no RUN within 6000 periods | 0.149, 5.853, 1.977, 4.001, 5.045, 0.121, 13.317, 0.149 | none: no RUN within 6000 periods after the ramp | |
+| model.hop_us | not given | 13.32 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
 
-Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. The hops after the supply ramp fail as the section 7 finding on the hop table describes. At tt the hop 15 + 63/64 to 8 + 1/64 landed in CLOSE, where the slip steps held the fine code at 1023 for 3560 periods and stepped the band to 16, and the loop ran locked 22.5 us after the hop. The next hop, to 9 + 31/64, recalled band 12 at fine 952 and never settled within 0.1 %, and the logic did not reach RUN again before the wait ran out. At ff_cold the same hop never settled within 0.1 %. At ss_hot every hop was made, and four hops after the ramp took 3.8 to 12.1 us. The hop logic is unchanged here.
+Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. At tt the cold start entered RUN in band 4, the band tracker stepped it to band 5 and the loop slipped back to CLOSE, so sel came back high at 35.9 us (the band step finding of section 7, 33.7 us in run m2e_tt). The hops after the supply ramp fail as the section 7 findings on the hop table and on the ramp at ff_cold describe. At tt the hop 15 + 63/64 to 8 + 1/64 ran locked 22.6 us after the hop, and the next hop, to 9 + 31/64, never settled within 0.1 %. At ff_cold the loop followed the ramp in RUN for 13904 periods (55.6 us), then slipped, returned to CLOSE twice and was in LOCK, not RUN, when the wait after the ramp ran out, so no hop after the ramp was made (run m2d_ff_cold made the first and left it unsettled). At ss_hot every hop was made, and four hops after the ramp took 4.0 to 13.3 us. The hop logic is unchanged here.
 
 ### 3.5 Fractional spur after calibration
 
-The spur bench ran at tt only (run m2d_spur_tt, `signoff sim` of the spur bench, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep.
+The spur bench ran at tt only, with the dither on (run cal_spur_tt, `signoff sim signoff/parterre.toml spur --corner tt --out build/sim/cal_spur_tt`, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep beside that of the lag-one calibration without the dither (run m2d_spur_tt).
 
-| Figure | tt | Limit |
-|---|---|---|
-| words recorded of 63 | 63 | |
-| worst fractional spur over the words (dBc) | −45.7 (k = 15, 3.906 MHz) | |
-| next worst (dBc) | −46.7 (k = 1 and k = 33, 7.812 MHz) | |
-| words reached by a hop, by a cold restart | 62, 0 | |
-| sweep CPU-s (reference periods) | 44.7 (85363) | |
-| spur.worst_dbc | −45.74 | −32 or less, met |
+| Figure | cal_spur_tt | m2d_spur_tt | Limit |
+|---|---|---|---|
+| words recorded of 63 | 63 | 63 | |
+| worst fractional spur over the words (dBc) | −45.8 (k = 33, 7.812 MHz) | −45.7 (k = 15, 3.906 MHz) | |
+| sweep CPU-s (reference periods) | 45.3 (85490) | 44.7 (85363) | |
+| spur.worst_dbc | −45.79 | −45.74 | −32 or less, met |
 
-Every word after the first was reached by a hop from RUN, so no cold restart was needed, where the previous ring and the plan's wander needed 23 at tt. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
+The dither is white, so it adds to the random phase in every bin and puts no line of its own on the multiples of f_ref/64. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
 
 ### 3.6 Random jitter estimate
 
-model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. ring_noise does not run on this ring (section 6), so the ring's white and 1/f³ levels are the budget's at the corner (CORNER_WANDER, runs noise4), and the log says so. The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The following table gives the estimate by source (runs m2d).
+model.jitter_ps is an estimate from simulated sensitivities and device noise, not a simulated random jitter. The bench calls parterre.noise_budget.detector_noise at the corner (the edge transient and the held nodes on transistors) and parterre.noise_budget.ring_noise in the stored band and fine code of the 3.996 GHz setting at the settled strength. In runs cal_tt, cal_ss_hot and cal_ff_cold ring_noise ran on the ring with header legs (at tt, band 5 and fine 306: 0.119 ps of white wander a period and L(1 MHz) of −101.5 dBc/Hz, an estimate from simulated sensitivities and device noise). In runs m2d it did not run on this ring, and the ring's levels were the budget's at the corner (CORNER_WANDER, runs noise4). The loop is the one that the 3.996 GHz transfer run measured: the phase a decision, its share, the phase a fine LSB, the detector gain and SHIFT 7. The model's own terms (limit cycle, dither, pair quantization and INL residue) enter as one flat source at the detector whose rms is √(σe² − σ0²), with σe the record's error rms and σ0 the budget's floor, spread over the measured bandwidth. parterre.noise_budget.jitter integrates the output phase noise from 10 kHz to 100 MHz at N = 15 + 63/64. The calibration's DTC dither counts among the model's own terms, because it reaches the detector through the pair's curve. The following table gives the estimate by source (runs cal_tt, cal_ss_hot and cal_ff_cold, with the dither, and runs m2d without it).
 
-| Source (ps rms) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ring white | 0.264 | 0.428 | 0.160 |
-| ring flicker | 0.071 | 0.083 | 0.054 |
-| DTC pair | 0.277 | 0.393 | 0.245 |
-| detector | 0.036 | 0.061 | 0.025 |
-| reference buffer, ring buffer, clock switch | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
-| model residue (its rms at the detector) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
-| model.jitter_ps, total | 1.17 | 1.31 | 0.89 |
+| Source (ps rms) | tt | ss_hot | ff_cold | tt, m2d | ss_hot, m2d | ff_cold, m2d |
+|---|---|---|---|---|---|---|
+| ring white | 0.274 | 0.382 | 0.169 | 0.264 | 0.428 | 0.160 |
+| ring flicker | 0.077 | 0.072 | 0.060 | 0.071 | 0.083 | 0.054 |
+| DTC pair | 0.265 | 0.416 | 0.229 | 0.277 | 0.393 | 0.245 |
+| detector | 0.034 | 0.065 | 0.023 | 0.036 | 0.061 | 0.025 |
+| reference buffer, ring buffer, clock switch | 0.010, 0.010, 0.018 | 0.018, 0.016, 0.030 | 0.007, 0.007, 0.011 | 0.011, 0.010, 0.018 | 0.017, 0.016, 0.030 | 0.007, 0.007, 0.011 |
+| model residue (its rms at the detector) | 1.420 (1.156) | 1.498 (1.227) | 1.137 (0.938) | 1.104 (0.901) | 1.165 (0.939) | 0.842 (0.700) |
+| model.jitter_ps, total | 1.47 | 1.60 | 1.17 | 1.17 | 1.31 | 0.89 |
 
-The row is 5.0 ps or less, met at every corner. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
+The row is 5.0 ps or less, met at every corner. The dither raised the estimate by 0.26 to 0.30 ps. The model residue at the detector grew from 0.70 to 0.94 ps rms to 0.94 to 1.23 ps, which holds the dither's 0.55 to 0.73 ps in quadrature, and the residue's share of the estimate grew with it. The model residue is the largest term. It takes the whole error at the detector above the floor as a white source inside the bandwidth, which counts the ring's own wander at the detector a second time, so the total is an upper estimate on this form.
 
 ### 3.7 Transfer at other wander sizes
 
@@ -290,15 +303,31 @@ The runs m2b ran beside two to three other simulations (load average about 3.5),
 
 The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
 
+The following table gives the seconds of each part in the runs cal_tt, cal_ss_hot, cal_ff_cold and cal_spur_tt, which ran beside four to six other simulations (load average 5 to 7).
+
+| Part | cal_tt | cal_ss_hot | cal_ff_cold | cal_spur_tt |
+|---|---|---|---|---|
+| ring deck (ring_cpu_s) | 351 | 362 | 463 | 274 |
+| ring deck, accepted and rejected time points | 27637, 855 | 27230, 49 | 35517, 8771 | 25653, 800 |
+| DTC pair (dtc_cpu_s) | 129 | 137 | 97 | 121 |
+| transfer runs, four calibration windows each | 70 | 77 | 63 | |
+| calibration map, with the runs from codes 0 and 7 | 80 | 90 | 75 | |
+| control run or sweep | 39 | 49 | 40 | 45 |
+| noise budget's runs | 68 | 68 | 110 | |
+| whole bench (bench_cpu_s) | 735 | 783 | 845 | 441 |
+| allowed | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+
+The two runs from codes 0 and 7 take eight windows each and cost about 65 CPU-s of the map's 75 to 90 at each corner, and the fourth window of the transfer runs about 10 CPU-s more. The bench misses its allowance at every corner, as runs m2d did under a similar load.
+
 ## 6. Not built
 
 The following parts were not run or are not in the model.
 
-1. noise_budget.ring_noise does not run on this ring, because the budget's ring decks (benches/noise_ring.sp, benches/noise_stage.sp and the held codes of parterre/noise_budget.py) carry the previous ring's ports, and ngspice stops with "Too few parameters for subcircuit type dco". The jitter estimate takes the ring from the budget's sizes at the corner instead (section 3.6).
+1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
 4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
-5. The calibration's transfer runs wait three windows, so a strength more than three codes from START_STRENGTH would not be reached. No run needed more than two steps.
+5. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
 
 ## 7. Design failures
 
@@ -361,3 +390,7 @@ The following failures were met in moving the bench to the ring with header legs
 **Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
 
 **Fine code wrapped with the dither bit.** The control top formed the ring's code as fine + fine_dither in the 10 bits of fine, so fine 1023 with the dither bit high gave code 0, and the ring jumped by a whole band's span for that period. At tt the loop sat at fine 1023 for 426 periods in CLOSE, LOCK and HOP after the hop that followed the supply ramp (run m2d_tt), and no other record of the m2d runs reached fine 1023. The sum is now taken in integers. The tt run was made again with the fix (run m2e_tt). Its transfer, calibration map, cold start, loss of reference and jitter figures equal those of m2d_tt, and the hops after the ramp failed again (section 3.4), so the wrap was not their cause.
+
+The following failure was met in moving the calibration to the dither.
+
+**Calibration that held its start code.** The decisions' lag-one correlation, which the previous calibration counted, moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code (runs m2d, section 3.3 of that release), because the pair's white floor sets the error at the detector. The calibration therefore held code 2 at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz at every corner, whatever the loop gain. The logic now dithers code_d by one code with a pseudo-random sign and reads the loop gain from the decisions' correlation with it (the logic notes, section 14), and the calibration settles on a code that depends on the corner, within one code from either end of the ladder (section 3.3).
