@@ -377,18 +377,20 @@ still open.
        from pmos legs in the first stage's header, so it is the same fraction
        of the ring's load in every band. 3-bit hold ladder from about 61 to
        262 ppm, gear of its own at about 1150 ppm. Background calibration
-       gain_cal of the hold code from the decisions' lag-one correlation,
-       with a signed target.
-     - ``dco`` bench: Kp at code 4 within 141 to 152 ppm over the 4.0 and
-       2.0 GHz bands at all three corners, ``dco.kp_spread`` 1.008 to 1.036
-       (runs dco_new). ``model`` bench with the budget's noise and the
-       calibration on (runs final_model): 4.84 to 6.11, 4.60 to 5.61 and
-       5.48 to 7.33 MHz with 1.11, 1.92 and 0.57 dB of peaking at tt, ss_hot
-       and ff_cold; jitter 1.17, 1.33 and 0.91 ps rms (estimates). Open:
-       under the DTC pair's white floor the lag-one statistic barely moves
-       with the loop gain, so the calibration holds its start code rather
-       than finding it (pending ``gain_cal_statistic``), and the runs at half
-       and twice the wander are not made on this ring (``wander_runs``).
+       gain_cal of the hold code from the correlation of the decisions with
+       a pseudo-random dither of one code on code_d, which reads the
+       detector's gain, so the loop gain follows as the correlation times
+       the code's Kp, the modulus and the LMS gain word.
+     - ``dco`` bench: Kp at code 4 within 141 to 150 ppm over the 4.0 and
+       2.0 GHz bands at all three corners, ``dco.kp_spread`` 1.032 to 1.050
+       (runs dco_w24). ``model`` bench with the budget's noise and the
+       calibration on (runs model_m1): 5.37 to 6.03, 5.49 to 6.77 and 5.55
+       to 6.24 MHz with 1.25, 1.21 and 0.64 dB of peaking at tt, ss_hot and
+       ff_cold, codes 2, 3 to 4 and 1 to 2 chosen over the settings, jitter
+       1.47, 1.61 and 1.18 ps rms (estimates, the dither included). From
+       code 0 and from code 7 at 3.996 GHz the calibration settles at codes
+       2 and 3 at tt, 4 and 4 at ss_hot and 2 and 2 at ff_cold. The runs at
+       half and twice the wander are in the model notes (``model-wander``).
    * - R24
      - One window of 64 one-sided decisions armed the drift gear, which the
        loop's own wander did in 27 to 72 % of windows; the transfer runs
@@ -433,8 +435,12 @@ still open.
      - The model and spur benches count one ring deck each (hold codes 0
        and 7 and the gear); the control model makes its reference inside
        Icarus.
-     - doc/cpu.rst from the CI run's own logs. Open (pending
-       ``cpu_budget``).
+     - doc/cpu.rst from the CI run's own logs. Since then stages 2 and 3
+       of the ring lost their unused legs, the transient decks run on KLU,
+       the dco bench counts shorter windows and the model and spur benches
+       count the ring with capacitive loads and the divider delay in a deck
+       of its own. Open (pending ``cpu_budget``, ``model_cpu``,
+       ``dco_bench_cpu``).
    * - R29
      - About one DTC pair in twenty cannot span 500 ps at ff_cold.
      - moderate

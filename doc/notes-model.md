@@ -303,6 +303,13 @@ The runs m2b ran beside two to three other simulations (load average about 3.5),
 
 The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
 
+The ring deck of the runs above carried the transistor divider and clock switch, which cost about twice the ring's CPU a time point (15 ms a point against about 6 ms with capacitive loads, runs model_plain_tt and model_div_tt at tt). The counts now load the buffer with the divider's and switch's input capacitance, and the divider delay comes from a deck of its own of four divider cycles. At tt the ring deck took 169 CPU-s instead of 416 and the divider deck 75 CPU-s, with the divider delay unchanged (18.35 ps). Kp at code 0 read 64.9 ppm instead of 69.4 ppm and at code 7 262.6 instead of 265.7 ppm, and the dco bench, whose buffer carries the same capacitors, reads 64.4 and 263.4 ppm (run dco_w24_tt). With the calibration of section 1.6 the benches took the following CPU (runs model_m1_CORNER and spur_m1_CORNER, load average 4 to 9).
+
+| Bench | tt | ss_hot | ff_cold | Allowed |
+|---|---|---|---|---|
+| model (bench_cpu_s) | 568 | 597 | 738 | 480 |
+| spur (bench_cpu_s) | 374 | 343 | 457 | 240 |
+
 The following table gives the seconds of each part in the runs cal_tt, cal_ss_hot, cal_ff_cold and cal_spur_tt, which ran beside four to six other simulations (load average 5 to 7).
 
 | Part | cal_tt | cal_ss_hot | cal_ff_cold | cal_spur_tt |
