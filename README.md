@@ -22,33 +22,33 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 33.7 | | | 25 or more | lock bench, run lock_new_tt, schematic, every analog block as transistors, hold code 4 (145 ppm) |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 1.15 | | | 10 or less | as above |
-| Whole loop at tt: periods to settle within 10 ps | 10 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.30 | | | positive | as above |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.38 | | | | as above |
+| Whole loop at tt: start error (ps) | 30.1 | | | 25 or more | lock bench, run lock_plain_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, hold code 4 (145 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 2.14 | | | 10 or less | as above |
+| Whole loop at tt: periods to settle within 10 ps | 8 | | | | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.28 | | | positive | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.30 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.0 | 29.9 | 25 or more | lock bench, runs lock_new_ss_hot and lock_new_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 1.44 | 1.84 | 10 or less | as above |
+| Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
-| Model against transistors, correction per period (%) | 11.1 | 13.1 | 0.4 | 20 or less | lock bench, the model in the run's own form, runs lock_new_tt and, at ss_hot and ff_cold, the sign-off run of this release |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 4.84, 6.11 | 4.60, 5.61 | 5.48, 7.33 | 3.0 to 8.0 | model bench on parterre_control in RUN with the calibration on and the noise budget's sources, runs final_model_CORNER, model fitted at the corner |
-| Model jitter-transfer peaking (dB) | 1.11 | 1.92 | 0.57 | 2.0 or less | as above |
-| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 0, 2, 2; 0 % | 1, 1, 2; 0 % | 0, 2, 2; 0 % | | as above |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.17 | 1.33 | 0.91 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench) |
-| Model cold start to lock and switch-over (us) | 34.1 | 28.0 | 32.2 | 50 or less | as above |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 5.98, 0.007 | 5.98, 0.010 | 5.99, 0.005 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | not given | 13.8 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.7 | -45.5 | -45.2 | -32 or less | spur bench, runs m2d_spur_tt, final_spur_ss_hot and final_spur_ff_cold, all 63 words |
-| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_new, schematic |
-| DCO fmax (GHz) | 8.362 | 5.294 | 12.993 | 4.0 or more | as above |
-| Band overlap (%) | 25.58 | 25.26 | 26.08 | 15 or more | as above |
-| Fine LSB in proportional steps | 0.94 | 1.54 | 0.52 | 2 or less (project row) | as above |
-| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 64.2, 145.1, 263.2 | 70.8, 145.7, 261.0 | 59.2, 150.8, 266.5 | | as above |
-| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 141.3, 1.027 | 140.7, 1.036 | 152.0, 1.008 | 1.35 or less (project row) | as above |
-| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1162, 2.32 | 1190, 2.38 | 1147, 2.29 | 1.5 ps or more (project row) | as above |
-| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 1.79 | 4.67 | 6.26 | 5 or less (project row, pending at ff_cold) | as above |
-| Phase step at the fine carries (ps) | 2.33 | 5.75 | 0.95 | 0.5 or less (project row, pending) | as above |
+| Model against transistors, correction per period (%) | 30.9 | 11.6 | 4.9 | 20 or less (pending at tt) | lock bench, the model in the run's own form, runs lock_plain_CORNER; at ss_hot and ff_cold against the settling run |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.37, 6.03 | 5.49, 6.77 | 5.55, 6.24 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs model_m1_CORNER |
+| Model jitter-transfer peaking (dB) | 1.25 | 1.21 | 0.64 | 2.0 or less | as above |
+| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.47 | 1.61 | 1.18 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Model cold start to lock and switch-over (us) | 33.7 | 27.8 | 32.4 | 50 or less | as above |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.007 | 5.98, 0.006 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | not given | 13.9 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.7 | -43.8 | -45.7 | -32 or less | spur bench, runs spur_m1_CORNER, all 63 words |
+| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_w24_CORNER, schematic |
+| DCO fmax (GHz) | 8.362 | 5.293 | 13.032 | 4.0 or more | as above |
+| Band overlap (%) | 25.57 | 25.26 | 26.10 | 15 or more | as above |
+| Fine LSB in proportional steps | 0.93 | 1.54 | 0.53 | 2 or less (project row) | as above |
+| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 64.4, 146.5, 263.4 | 68.1, 145.2, 261.3 | 56.9, 149.5, 268.6 | | as above |
+| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 141.2, 1.038 | 140.7, 1.032 | 142.4, 1.050 | 1.35 or less (project row) | as above |
+| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.33 | 1192, 2.38 | 1139, 2.28 | 1.5 ps or more (project row) | as above |
+| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.57 | 4.27 | 6.32 | 5 or less (project row, pending at ff_cold) | as above |
+| Phase step at the fine carries (ps) | 2.41 | 4.56 | 1.05 | 0.5 or less (project row, pending) | as above |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
 | DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |

@@ -198,6 +198,16 @@ Every record lay in RUN for all of its 4096 periods, in one band, and the drift 
 | model.peaking_db | 1.16 | 1.24 | 0.63 | 2.0 or less, met |
 | model.jitter_ps (estimate) | 1.47 | 1.60 | 1.17 | 5.0 or less, met |
 
+The same bench with the ring counted on capacitive loads and the divider delay from its own deck (section 5) gave the following figures (runs model_m1_CORNER). The calibration settled at codes 2, 2 and 2 at tt, 3, 3 and 4 at ss_hot and 1, 2 and 2 at ff_cold over the three settings, and from codes 0 and 7 at 3.996 GHz at 2 and 3, 4 and 4, and 2 and 2.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| model.bandwidth_min_mhz | 5.37 | 5.49 | 5.55 | 3.0 or more, met |
+| model.bandwidth_max_mhz | 6.03 | 6.77 | 6.24 | 8.0 or less, met |
+| model.peaking_db | 1.25 | 1.21 | 0.64 | 2.0 or less, met |
+| model.jitter_ps (estimate) | 1.47 | 1.61 | 1.18 | 5.0 or less, met |
+| model.cold_start_us | 33.7 | 27.8 | 32.4 | 50 or less, met |
+
 The calibration map gave the following figures at 3.996 GHz, with the calibration off at codes 2 and 5 and with it on for eight windows from codes 0 and 7 (4096 periods each).
 
 | Run at 3.996 GHz | tt | ss_hot | ff_cold |
