@@ -389,8 +389,9 @@ still open.
        ff_cold, codes 2, 3 to 4 and 1 to 2 chosen over the settings, jitter
        1.47, 1.61 and 1.18 ps rms (estimates, the dither included). From
        code 0 and from code 7 at 3.996 GHz the calibration settles at codes
-       2 and 3 at tt, 4 and 4 at ss_hot and 2 and 2 at ff_cold. The runs at
-       half and twice the wander are in the model notes (``model-wander``).
+       2 and 3 at tt, 4 and 4 at ss_hot and 2 and 2 at ff_cold. At half
+       and twice the wander every bandwidth lies within 4.99 to 6.93 MHz with
+       at most 1.33 dB of peaking (``make model-wander``, runs wander_m1).
    * - R24
      - One window of 64 one-sided decisions armed the drift gear, which the
        loop's own wander did in 27 to 72 % of windows; the transfer runs

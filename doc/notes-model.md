@@ -285,7 +285,21 @@ The row is 5.0 ps or less, met at every corner. The dither raised the estimate b
 
 ### 3.7 Transfer at other wander sizes
 
-`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. It was not run on this ring and logic (section 6).
+`make model-wander` runs the model bench's fit and its transfer runs at half and at twice the wander of section 1.4, with the same seeds and detector noise, through the bench model_wander of the project's configuration, which no row reads, so it runs only by name. The following table gives its figures with the dither calibration on, beside those at the budget's wander (runs wander_m1_CORNER and model_m1_CORNER, `signoff sim signoff/parterre.toml model_wander --corner CORNER`).
+
+| Wander | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| half | bandwidth, least and greatest (MHz) | 5.42, 6.15 | 5.60, 6.93 | 5.60, 6.32 |
+| | peaking (dB) | 1.23 | 1.19 | 0.64 |
+| | codes at 2.0, 3.004 and 3.996 GHz | 2, 2, 2 | 3, 3, 4 | 1, 2, 2 |
+| budget's | bandwidth, least and greatest (MHz) | 5.37, 6.03 | 5.49, 6.77 | 5.55, 6.24 |
+| | peaking (dB) | 1.25 | 1.21 | 0.64 |
+| | codes at 2.0, 3.004 and 3.996 GHz | 2, 2, 2 | 3, 3, 4 | 1, 2, 2 |
+| twice | bandwidth, least and greatest (MHz) | 4.99, 5.74 | 5.29, 6.28 | 5.31, 6.07 |
+| | peaking (dB) | 1.33 | 1.17 | 0.66 |
+| | codes at 2.0, 3.004 and 3.996 GHz | 2, 3, 2 | 3, 4, 4 | 1, 2, 2 |
+
+Every bandwidth and peaking row holds at half and at twice the budget's wander at every corner, and the codes that the calibration chooses move by at most one.
 
 ## 4. Lock bench comparison
 
@@ -342,9 +356,8 @@ The following parts were not run or are not in the model.
 
 1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
-3. The wander mode (make model-wander) was not run on this ring and logic, and the figures at half and twice the wander of the previous release are superseded.
-4. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
-5. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
+3. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
+4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
 
 ## 7. Design failures
 
