@@ -70,6 +70,21 @@ The ring now takes its proportional step from legs in the first stage's header (
 
 At tt the stored reference delay put the start at 33.7 ps and the run needed no alignment pass; its loop run took 39.0 CPU minutes against 32.9 before, for 80 more devices. At ss_hot and ff_cold the stored delays of the previous ring missed, and the bench aligned and ran again; the delays are now stored from these runs. The ff_cold run was stopped during its ten in-lock periods, after its third alignment pass, so its in-lock figures come from the sign-off run.
 
+Stages 2 and 3 of the ring then became dco_stage_plain cells without the legs, and the transient decks moved to the KLU solver (ring notes, section 5). The following table gives the lock runs on that ring (`signoff sim`, schematic, runs lock_plain_CORNER and lock_lsb_tt).
+
+| Figure | tt | tt, fine one LSB up | ss_hot | ff_cold |
+|---|---|---|---|---|
+| start error (ps) | 30.1 | 30.2 | 30.2 | 29.9 |
+| settled within 10 ps after (periods) | 8 | 11 | 8 | 9 |
+| peak error over the last 40 periods (ps), mean (ps) | 2.14, 0.06 | 6.37, 3.56 | 1.25, -0.18 | 2.11, -0.38 |
+| correction per period on the ring's phase (ps) | 0.284 | 0.270 | 0.289 | 0.298 |
+| ten transistor periods in lock: error (ps), miscounts, wrong-sign corrections | | | 1.03, 0, 0 | 1.19, 0, 0 |
+| model against transistors (%) | 30.9 | | 11.6 | 4.9 |
+| power of the analog blocks (mW) | 7.46 | 7.46 | 4.45 | 12.81 |
+| devices, bench CPU (minutes) | 583, 83.0 | 583, 83.8 | 583, 26.1 | 583, 59.9 |
+
+The stored delays of the previous ring missed at tt (by 7.8 ps) and in lock at ff_cold (by one DCO period), so those runs were aligned and run again, which doubled their CPU; the delays are now stored from these runs, with one of its own for the run one LSB up. With the fine preset one LSB up the correction per period agrees with the nominal run's within 5.0 % (0.270 against 0.284 ps), the rerun of R3 that the earlier ring could not finish. At tt the model's correction over the hold window reads 0.371 ps against 0.284 ps on transistors. Each of the two fits over the 40 hold periods has a standard error of about 0.04 ps, so they differ by about 1.5 standard errors, and the fine dither, which now moves the ring by one fine LSB on its own cell, is not a term of the fit; the row is on the pending list.
+
 The lock bench on the final cells (`signoff sim`, run lock2_tt, schematic) gave a start error of 29.7 ps, settled within 10 ps after 9 periods, held within 2.63 ps peak (mean 0.04 ps) over the last 40 periods, and showed the accumulator's wrap at period 31 with an error step of 0.09 ps against a median step of 0.89 ps over the hold window. The gear changed at reference edge 24, where the hold window begins. The correction per period was 0.291 ps on the ring's phase (Kp·T_ref/2 is 0.265 ps), with no divider miscount, and the analog blocks drew 7.46 mW. Its presets were band 5 at fine 294.751, Kp 132.4 ppm at strength 1 and 1214.5 ppm at strength 3, and a pair step of 1.5710 ps a code of x (gain word 20389). The bench took 41.1 CPU minutes, of which the 64-period loop run took 32.9, the one count deck 7.2 and the DTC gain 1.0; the run started with the stored reference delay and needed no alignment pass. The loop model in the same form (section 4) gave a correction of 0.305 ps, 5.0 % from the transistors. The sign-off run of the previous release (lock10, gear to edge 28, the fit on the detector error) gave 30.0 ps, 9 periods and 2.40 ps, and its model agreement read 25.0 %. The run lock4 (section 2), made before the accumulator's phase preset, gave the following figures.
 
 | Figure | lock4 |
