@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench noise-budget model-wander clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench noise-budget model-wander model-carry clean
 
 all: deps netlists
 
@@ -60,6 +60,13 @@ model-wander: deps netlists
 	for corner in tt ss_hot ff_cold; do \
 	    signoff sim signoff/parterre.toml model_wander --corner $$corner \
 	        --out build/sim/model_wander_$$corner || exit 1; \
+	done
+
+# model holds at the fine carries with the dco deck's kicks, at every corner
+model-carry: deps netlists
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim signoff/parterre.toml model_carry --corner $$corner \
+	        --out build/sim/model_carry_$$corner || exit 1; \
 	done
 
 # loop core and control logic around the behavioural model, in Icarus

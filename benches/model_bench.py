@@ -4,7 +4,7 @@
 # ============================================================================
 """Behavioural loop model, fitted to transistor runs at the corner.
 
-    python3 benches/model_bench.py model|spur|wander
+    python3 benches/model_bench.py model|spur|wander|carry
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
@@ -14,6 +14,7 @@ SIGNOFF_VT_SIGMA set, and reads the figures that it prints as 'name = number'.
 import math
 import os
 import re
+import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -22,6 +23,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import numpy as np                                            # noqa: E402
 
+import dco_post                                               # noqa: E402
 import dtc_bench                                              # noqa: E402
 import loop_bench as loop                                     # noqa: E402
 from parterre import cosim, dtc_map, loop_model, measure      # noqa: E402
@@ -1152,6 +1154,289 @@ def wander_bench(env, run_dir):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# Carry hold
+# ----------------------------------------------------------------------------
+# The 3.996 GHz band held with its integrator at fine levels on and off the
+# bank's major carries, with the carry kicks of the corner's own dco deck
+# and without them. The levels at a whole code keep the integer part on the
+# carry, so that it crosses at every move.
+CARRY_LEVELS   = (511.5, 255.5, 512.0, 256.0)
+OFF_CARRY_LEVEL = 383.5
+CARRY_STRENGTH = START_STRENGTH     # the code the calibration holds at 3.996 GHz
+CARRY_SETTLE   = 1024
+CARRY_PERIODS  = 16384
+CARRY_SEED     = 152                # noise seeds 304 and 305
+CARRY_FIGURES  = {"carry_511_512_ps": "CARRY_511_512_PS", "carry_512_511_ps": "CARRY_512_511_PS",
+                  "carry_255_256_ps": "CARRY_255_256_PS", "carry_256_255_ps": "CARRY_256_255_PS"}
+CARRY_LARGEST_PS = 50.0             # a larger step is a garbled figure
+CARRY_BOUNDARIES = (256, 512)       # the first code above each major carry
+RMS_MARGIN     = 0.10               # rms within 10 % of the off-carry level
+PEAK_LIMIT_PS  = 10.0
+
+
+def dco_deck(env):
+    """benches/dco.sp under the corner's header and cells, as the sign-off
+    tool runs it."""
+    path = os.path.join(ROOT, "benches", "dco.sp")
+    lines = open(path).read().splitlines()
+    if not lines or lines[0].startswith((".", "*", "+")):
+        raise BenchError("%s has no title line" % path)
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = '.include "%s"' % os.path.join(ROOT, words[1])
+        body.append(line)
+    return "\n".join([lines[0], '.include "%s"' % env["SIGNOFF_HEADER"],
+                      '.include "%s"' % env["SIGNOFF_NETLIST"]] + body + [""])
+
+
+def dco_run(env, run_dir):
+    """The dco bench's deck at the corner, in a folder of its own; returns
+    the figures of its post script."""
+    folder = os.path.join(run_dir, "dco")
+    os.makedirs(folder, exist_ok=True)
+    loop.write_spiceinit(folder, env["osdi"])
+    deck = os.path.join(folder, "dco.sp")
+    with open(deck, "w") as handle:
+        handle.write(dco_deck(env))
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    fatal = loop.FATAL.search(text)
+    if done.returncode != 0 or fatal or "bands_measured" not in text:
+        raise BenchError("dco deck failed (%s); see %s"
+                         % (fatal.group(0) if fatal else "exit %d" % done.returncode, log))
+    try:
+        figures, _, _ = dco_post.figures(folder)
+    except dco_post.BenchError as error:
+        raise BenchError("dco deck: %s" % error) from None
+    print("# dco deck: %.0f s of analysis" % figures["analysis_cpu_s"])
+    return figures
+
+
+def carry_kicks(figures):
+    """The four carry steps (ps) of a dco run as the control top's parameters."""
+    kicks = {}
+    for name, parameter in CARRY_FIGURES.items():
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BenchError("the dco run gives no %s" % name)
+        if not (math.isfinite(value) and abs(value) <= CARRY_LARGEST_PS):
+            raise BenchError("the dco run's %s = %r is not a carry step" % (name, value))
+        kicks[parameter] = float(value)
+    return kicks
+
+
+def level_word(fast_ps, slope_ps, band, level):
+    """Integer and 16-bit fraction of N at which the band's ring runs at the
+    mean fine level."""
+    period_ps = fast_ps[band] + slope_ps[band] * level
+    word = int(round(65536.0 * 1e12 / (period_ps * F_REF)))
+    return word >> 16, word & 0xFFFF
+
+
+def carry_setup(blocks, level, kicks):
+    """Stored settings and parameters of one hold: the 3.996 GHz setting to
+    start, then a hop to the level's word with the fine preset at its
+    integer part."""
+    setup = control_setup(blocks)
+    start = setup["slots"][START_SLOT]
+    integer, fraction = level_word(setup["fast_ps"], setup["slope_ps"], start["band"], level)
+    word = fcw(integer, fraction)
+    step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
+    hold = {"integer": integer, "fraction": fraction, "band": start["band"],
+            "fine": int(math.floor(level)),
+            "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word}
+    slots = [start, hold] + [start] * (model_control.SLOTS - 2)
+    parameters = dict(setup["parameters"])
+    writes = 2 * (3 + 6 * len(slots) + 1)
+    periods = (writes + COLD_PERIODS + RUN_PERIODS + CARRY_SETTLE + CARRY_PERIODS + 16)
+    parameters.update({"FCW": start["word"], "DTC_GAIN": start["gain"], "CARRY": 1,
+                       "START_STRENGTH": CARRY_STRENGTH, "CAL_ENABLE": 0,
+                       "SETTLE_PERIODS": CARRY_SETTLE, "RECORD_PERIODS": CARRY_PERIODS,
+                       "RAMP_BEFORE": -1, "NOISE_PERIODS": periods + 2, **kicks})
+    return {"fast_ps": setup["fast_ps"], "slope_ps": setup["slope_ps"], "slots": slots,
+            "hold": hold, "parameters": parameters, "periods": periods}
+
+
+def read_carries(path):
+    """Code changes of the bank across a major carry: time (ps), old and new
+    code, and the kick applied (ps)."""
+    if not os.path.isfile(path):
+        raise BenchError("%s: no such file" % path)
+    rows = []
+    for number, line in enumerate(open(path), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            row = (float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3]))
+        except ValueError:
+            raise BenchError("%s:%d: garbled line %r" % (path, number, line.strip())) from None
+        if not (0 <= row[1] <= 1023 and 0 <= row[2] <= 1023 and math.isfinite(row[0])
+                and math.isfinite(row[3])):
+            raise BenchError("%s:%d: code or time out of range" % (path, number))
+        rows.append(row)
+    return rows
+
+
+def carry_crossings(rows, start_ps, stop_ps):
+    """Crossings of each major carry inside the window, as counts keyed by
+    (first code above the carry, +1 up or -1 down), and the kicks' sum (ps)."""
+    counts = {(boundary, way): 0 for boundary in CARRY_BOUNDARIES for way in (1, -1)}
+    total = 0.0
+    for time, old, new, kick in rows:
+        if not start_ps <= time < stop_ps:
+            continue
+        for boundary in CARRY_BOUNDARIES:
+            if (old < boundary) != (new < boundary):
+                counts[(boundary, 1 if new > old else -1)] += 1
+        total += kick
+    return counts, total
+
+
+def hold_figures(edges, detector_noise, level, band):
+    """Error at the detector over a hold record: peak and rms (ps) as the
+    detector sees it, the same less the injected detector noise (the loop's
+    own phase error), and the mean fine level.
+
+    The record must stay in LOCK or RUN in one band, one reference period a
+    row. The noise of row k is that of its rising edge."""
+    time = np.asarray(edges["time"], float)
+    error = np.asarray(edges["error"], float)
+    if time.size < 16 or error.shape != time.shape or not np.all(np.isfinite(error)):
+        raise BenchError("the hold record needs 16 finite rows")
+    if np.any(np.abs(np.diff(time) - model_control.T_REF_PS) > 1.0):
+        raise BenchError("the hold record's rows are not one reference period apart")
+    if not np.all(np.isin(edges["state"], (model_control.LOCK_STATE, model_control.RUN_STATE))):
+        raise BenchError("the loop left LOCK and RUN during the hold")
+    if not np.all(np.asarray(edges["band"]) == band):
+        raise BenchError("the band changed during the hold")
+    index = np.rint((time - model_control.FIRST_RISE) / model_control.T_REF_PS).astype(int)
+    noise = np.asarray(detector_noise, float)
+    if index.min() < 0 or index.max() >= noise.size:
+        raise BenchError("the hold record lies outside the noise sequence")
+    phase = error - noise[index]
+    mean_level = float(np.mean(edges["fine"]))
+    return {"peak_ps": float(np.max(np.abs(error))), "rms_ps": float(np.sqrt(np.mean(error ** 2))),
+            "phase_peak_ps": float(np.max(np.abs(phase))),
+            "phase_rms_ps": float(np.sqrt(np.mean(phase ** 2))),
+            "mean_ps": float(np.mean(error)), "level": mean_level,
+            "level_error": mean_level - level}
+
+
+def carry_run(blocks, run_dir, corner, level, kicks, name):
+    """One hold at a fine level; its figures, crossings and cost."""
+    setup = carry_setup(blocks, level, kicks)
+    noise = loop_model.noise_sources(corner, CARRY_SEED, setup["periods"] + 2, WANDER_SCALE)
+    folder = os.path.join(run_dir, name)
+    run = model_control.run(folder, name, setup["parameters"], setup["fast_ps"],
+                            setup["slope_ps"], blocks["curve"], setup["slots"], 0, [1],
+                            noise["wander"],
+                            noise["detector_noise"], setup["periods"],
+                            blocks["detector_delay"] * 1e12)
+    records = [values for event, values in run["events"] if event == "record"]
+    faults = [event for event, values in run["events"]
+              if event in ("refused", "not_running", "cold_timeout")]
+    if faults or len(records) != 1:
+        raise BenchError("%s: no hold record (%s)" % (name, ", ".join(faults) or "no record"))
+    edges = model_control.read_edges(os.path.join(folder, "edges.txt"))
+    figures = hold_figures(edges, noise["detector_noise"], level, setup["hold"]["band"])
+    start, stop = edges["time"][0], edges["time"][-1]
+    figures["crossings"], figures["kick_sum_ps"] = carry_crossings(
+        read_carries(os.path.join(folder, "carries.txt")), start, stop)
+    figures.update({"cpu": run["cpu"], "periods": run["periods"], "hold": setup["hold"],
+                    "strength": int(np.median(edges["prop_str"]))})
+    return figures
+
+
+def level_name(level):
+    return ("%g" % level).replace(".", "p")
+
+
+def carry_bench(env, run_dir):
+    """Holds at the carry levels with and without the corner's carry kicks,
+    and at an off-carry level."""
+    corner = env["SIGNOFF_CORNER"]
+    kicks = carry_kicks(dco_run(env, run_dir))
+    for parameter, value in kicks.items():
+        print("# carry kick %s = %+.3f ps (dco deck at %s)" % (parameter, value, corner))
+    blocks = fit_blocks(env, run_dir, "carry")
+    none = {parameter: 0.0 for parameter in kicks}
+    cpu, periods = 0.0, 0
+
+    reference = carry_run(blocks, run_dir, corner, OFF_CARRY_LEVEL, kicks, "carry_off")
+    cpu += reference["cpu"]
+    periods += reference["periods"]
+    runs = {}
+    for level in CARRY_LEVELS:
+        for label, values in (("kick", kicks), ("none", none)):
+            figures = carry_run(blocks, run_dir, corner, level, values,
+                                "carry_%s_%s" % (level_name(level), label))
+            cpu += figures["cpu"]
+            periods += figures["periods"]
+            runs[(level, label)] = figures
+
+    for level, label, figures in ([(OFF_CARRY_LEVEL, "kick", reference)]
+                                  + [(key[0], key[1], value) for key, value in runs.items()]):
+        hold = figures["hold"]
+        counts = figures["crossings"]
+        print("# level %g, %s: N = %d + %d/65536, band %d, preset %d, strength %d, mean level "
+              "%.3f; error peak %.2f rms %.3f mean %+.3f ps; less the detector noise peak "
+              "%.2f rms %.3f ps; crossings 511/512 %d up %d down, 255/256 %d up %d down, "
+              "kicks %+.1f ps in all"
+              % (level, label, hold["integer"], hold["fraction"], hold["band"], hold["fine"],
+                 figures["strength"], figures["level"], figures["peak_ps"], figures["rms_ps"],
+                 figures["mean_ps"], figures["phase_peak_ps"], figures["phase_rms_ps"],
+                 counts[(512, 1)], counts[(512, -1)], counts[(256, 1)], counts[(256, -1)],
+                 figures["kick_sum_ps"]))
+    name = level_name(OFF_CARRY_LEVEL)
+    measure.print_figure("hold_%s_peak_ps" % name, reference["peak_ps"])
+    measure.print_figure("hold_%s_rms_ps" % name, reference["rms_ps"])
+    measure.print_figure("hold_%s_phase_peak_ps" % name, reference["phase_peak_ps"])
+    measure.print_figure("hold_%s_crossings" % name, sum(reference["crossings"].values()))
+    for (level, label), figures in runs.items():
+        prefix = "hold_%s_%s" % (level_name(level), label)
+        measure.print_figure(prefix + "_peak_ps", figures["peak_ps"])
+        measure.print_figure(prefix + "_rms_ps", figures["rms_ps"])
+        measure.print_figure(prefix + "_phase_peak_ps", figures["phase_peak_ps"])
+        measure.print_figure(prefix + "_phase_rms_ps", figures["phase_rms_ps"])
+        measure.print_figure(prefix + "_crossings", sum(figures["crossings"].values()))
+        measure.print_figure(prefix + "_rms_ratio", rms_ratio(figures, reference))
+    worst = carry_worst({key: value for key, value in runs.items() if key[1] == "kick"},
+                        reference)
+    print("# worst carry hold with the kick: peak at level %g, rms ratio at level %g"
+          % (worst["peak_level"], worst["ratio_level"]))
+    measure.print_figure("carry_peak_ps", worst["peak_ps"])
+    measure.print_figure("carry_rms_ratio", worst["ratio"])
+    print("# carry holds: %.1f CPU s, %d reference periods" % (cpu, periods))
+    measure.print_figure("carry_cpu_s", cpu)
+    report_cost(cpu, periods)
+    return 0
+
+
+def rms_ratio(figures, reference):
+    """rms error of a hold over that of the off-carry hold."""
+    if not reference["rms_ps"] > 0:
+        raise BenchError("the off-carry hold gives no rms error")
+    return figures["rms_ps"] / reference["rms_ps"]
+
+
+def carry_worst(runs, reference):
+    """Greatest peak error and the rms ratio farthest from 1 over the holds,
+    each with its level."""
+    if not runs:
+        raise BenchError("no carry holds to judge")
+    peak = max(runs, key=lambda key: runs[key]["peak_ps"])
+    ratio = max(runs, key=lambda key: abs(rms_ratio(runs[key], reference) - 1.0))
+    return {"peak_ps": runs[peak]["peak_ps"], "peak_level": peak[0],
+            "ratio": rms_ratio(runs[ratio], reference), "ratio_level": ratio[0]}
+
+
 def sweep_setup(blocks):
     """Stored codes and parameters of the fractional sweep through the control logic."""
     setup = control_setup(blocks)
@@ -1240,7 +1525,8 @@ def report_cost(cpu, periods):
     measure.print_figure("bench_cpu_s", total)
 
 
-MODES = {"model": model_bench, "spur": spur_bench, "wander": wander_bench}
+MODES = {"model": model_bench, "spur": spur_bench, "wander": wander_bench,
+         "carry": carry_bench}
 
 
 def main(argv):

@@ -21,6 +21,11 @@ module model_control_top #(
     parameter real   KP7                = 261e-6,
     parameter real   KP_GEAR            = 1100e-6,
     parameter real   KP_HZ              = 0.0,
+    parameter real   CARRY_511_512_PS   = 0.0,
+    parameter real   CARRY_512_511_PS   = 0.0,
+    parameter real   CARRY_255_256_PS   = 0.0,
+    parameter real   CARRY_256_255_PS   = 0.0,
+    parameter bit    CARRY              = 1'b0,
     parameter real   SUPPLY_SHIFT       = 0.0,
     parameter int    COLD_PERIODS       = 12500,
     parameter int    RUN_PERIODS        = 2000,
@@ -308,6 +313,53 @@ module model_control_top #(
         return done_cycles + phase + ($realtime - last_time) * frequency;
     endfunction
 
+    // Carry kick
+    // A bank code that crosses 511/512 or 255/256 moves the ring's edges by
+    // the measured step, positive late. The step is taken from the phase at
+    // the code change in cycles of the new frequency, so the next DCO edge
+    // carries it once.
+    int ring_fine = -1;
+    int carries;
+    bit carries_open = 1'b0;
+
+    function automatic real carry_kick(input int old_code, input int new_code);
+        real kick;
+        kick = 0.0;
+        if (old_code <= 511 && new_code >= 512) kick = kick + CARRY_511_512_PS;
+        if (old_code >= 512 && new_code <= 511) kick = kick + CARRY_512_511_PS;
+        if (old_code <= 255 && new_code >= 256) kick = kick + CARRY_255_256_PS;
+        if (old_code >= 256 && new_code <= 255) kick = kick + CARRY_256_255_PS;
+        return kick;
+    endfunction
+
+    function automatic bit crosses(input int old_code, input int new_code);
+        return ((old_code <= 511) != (new_code <= 511)) || ((old_code <= 255) != (new_code <= 255));
+    endfunction
+
+    task automatic carry_step();
+        real kick;
+        if (^fine === 1'bx) begin
+            ring_fine = -1;
+        end else begin
+            if (ring_fine >= 0 && int'(fine) != ring_fine && crosses(ring_fine, int'(fine))) begin
+                kick = carry_kick(ring_fine, int'(fine));
+                if (frequency > 0.0)
+                    phase = phase - kick * frequency;
+                if (carries_open)
+                    $fwrite(carries, "%.3f %0d %0d %.4f\n", $realtime, ring_fine, fine,
+                            frequency > 0.0 ? kick : 0.0);
+            end
+            ring_fine = int'(fine);
+        end
+    endtask
+
+    initial
+        if (CARRY) begin
+            carries      = $fopen("carries.txt", "w");
+            edges        = $fopen("edges.txt", "w");
+            carries_open = 1'b1;
+        end
+
     initial begin : ring
         div_out = 1'b0;
         forever begin
@@ -320,6 +372,7 @@ module model_control_top #(
             end else begin
                 frequency = cycles_per_ps();
             end
+            carry_step();
             expired = 1'b0;
             fork
                 begin
@@ -631,6 +684,39 @@ module model_control_top #(
         finish_run();
     endtask
 
+    // Carry hold: a cold start at the start slot, one hop into the slot of
+    // the hop list, then a record of every edge after SETTLE_PERIODS in RUN.
+    task automatic carry_hold();
+        wait_running(COLD_PERIODS, running);
+        $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
+                current);
+        if (running) begin
+            write_register(ADDR_HOP, hops[0]);
+            $fwrite(events, "hop %.3f %0d %0d\n", $realtime - T_REF_PS / 2.0, current, hops[0]);
+            current = hops[0];
+            read_register(ADDR_ERROR, error_word);
+            if (error_word[15]) begin
+                $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
+            end else begin
+                wait_running(RUN_PERIODS, running);
+                if (!running) begin
+                    $fwrite(events, "not_running %.3f %0d\n", $realtime, current);
+                end else begin
+                    repeat (SETTLE_PERIODS) @(posedge clk_ref);
+                    $fwrite(events, "record %.3f %0d %0d\n", $realtime, current,
+                            u_control.gain);
+                    recording = 1'b1;
+                    repeat (RECORD_PERIODS + 1) @(posedge clk_ref);
+                    recording = 1'b0;
+                end
+            end
+        end
+        carries_open = 1'b0;
+        $fclose(carries);
+        $fclose(edges);
+        finish_run();
+    endtask
+
     initial begin : scenario
         addr       = ADDR_STATUS;
         wdata      = '0;
@@ -664,6 +750,10 @@ module model_control_top #(
         read_register(ADDR_ERROR, error_word);
         if (error_word[15])
             $fwrite(events, "refused %.3f %0d\n", $realtime, error_word[4:0]);
+        if (CARRY) begin
+            carry_hold();
+            disable scenario;
+        end
 
         wait_running(COLD_PERIODS, running);
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
