@@ -1367,22 +1367,25 @@ def carry_bench(env, run_dir):
         print("# carry kick %s = %+.3f ps (dco deck at %s)" % (parameter, value, corner))
     blocks = fit_blocks(env, run_dir, "carry")
     none = {parameter: 0.0 for parameter in kicks}
-    cpu, periods = 0.0, 0
 
-    reference = carry_run(blocks, run_dir, corner, OFF_CARRY_LEVEL, kicks, "carry_off")
-    cpu += reference["cpu"]
-    periods += reference["periods"]
-    runs = {}
-    for level in CARRY_LEVELS:
-        for label, values in (("kick", kicks), ("none", none)):
-            figures = carry_run(blocks, run_dir, corner, level, values,
-                                "carry_%s_%s" % (level_name(level), label))
-            cpu += figures["cpu"]
-            periods += figures["periods"]
-            runs[(level, label)] = figures
+    # a hold that fails leaves its figures unprinted, and the bench fails
+    # after the others have run
+    plan = [(OFF_CARRY_LEVEL, "kick", kicks)]
+    plan += [(level, label, values) for level in CARRY_LEVELS
+             for label, values in (("kick", kicks), ("none", none))]
+    runs, faults, cpu, periods = {}, [], 0.0, 0
+    for level, label, values in plan:
+        name = "carry_%s_%s" % (level_name(level), label)
+        try:
+            figures = carry_run(blocks, run_dir, corner, level, values, name)
+        except (BenchError, model_control.ControlError) as error:
+            faults.append("%s: %s" % (name, error))
+            continue
+        cpu += figures["cpu"]
+        periods += figures["periods"]
+        runs[(level, label)] = figures
 
-    for level, label, figures in ([(OFF_CARRY_LEVEL, "kick", reference)]
-                                  + [(key[0], key[1], value) for key, value in runs.items()]):
+    for (level, label), figures in runs.items():
         hold = figures["hold"]
         counts = figures["crossings"]
         print("# level %g, %s: N = %d + %d/65536, band %d, preset %d, strength %d, mean level "
@@ -1394,28 +1397,38 @@ def carry_bench(env, run_dir):
                  figures["mean_ps"], figures["phase_peak_ps"], figures["phase_rms_ps"],
                  counts[(512, 1)], counts[(512, -1)], counts[(256, 1)], counts[(256, -1)],
                  figures["kick_sum_ps"]))
-    name = level_name(OFF_CARRY_LEVEL)
-    measure.print_figure("hold_%s_peak_ps" % name, reference["peak_ps"])
-    measure.print_figure("hold_%s_rms_ps" % name, reference["rms_ps"])
-    measure.print_figure("hold_%s_phase_peak_ps" % name, reference["phase_peak_ps"])
-    measure.print_figure("hold_%s_crossings" % name, sum(reference["crossings"].values()))
+    reference = runs.get((OFF_CARRY_LEVEL, "kick"))
+    if reference is not None:
+        name = level_name(OFF_CARRY_LEVEL)
+        measure.print_figure("hold_%s_peak_ps" % name, reference["peak_ps"])
+        measure.print_figure("hold_%s_rms_ps" % name, reference["rms_ps"])
+        measure.print_figure("hold_%s_phase_peak_ps" % name, reference["phase_peak_ps"])
+        measure.print_figure("hold_%s_crossings" % name, sum(reference["crossings"].values()))
     for (level, label), figures in runs.items():
+        if level == OFF_CARRY_LEVEL:
+            continue
         prefix = "hold_%s_%s" % (level_name(level), label)
         measure.print_figure(prefix + "_peak_ps", figures["peak_ps"])
         measure.print_figure(prefix + "_rms_ps", figures["rms_ps"])
         measure.print_figure(prefix + "_phase_peak_ps", figures["phase_peak_ps"])
         measure.print_figure(prefix + "_phase_rms_ps", figures["phase_rms_ps"])
         measure.print_figure(prefix + "_crossings", sum(figures["crossings"].values()))
-        measure.print_figure(prefix + "_rms_ratio", rms_ratio(figures, reference))
-    worst = carry_worst({key: value for key, value in runs.items() if key[1] == "kick"},
-                        reference)
-    print("# worst carry hold with the kick: peak at level %g, rms ratio at level %g"
-          % (worst["peak_level"], worst["ratio_level"]))
-    measure.print_figure("carry_peak_ps", worst["peak_ps"])
-    measure.print_figure("carry_rms_ratio", worst["ratio"])
+        if reference is not None:
+            measure.print_figure(prefix + "_rms_ratio", rms_ratio(figures, reference))
+    kicked = {key: value for key, value in runs.items()
+              if key[1] == "kick" and key[0] != OFF_CARRY_LEVEL}
+    if reference is not None and kicked:
+        worst = carry_worst(kicked, reference)
+        print("# worst carry hold with the kick: peak at level %g, rms ratio at level %g"
+              % (worst["peak_level"], worst["ratio_level"]))
+        measure.print_figure("carry_peak_ps", worst["peak_ps"])
+        measure.print_figure("carry_rms_ratio", worst["ratio"])
     print("# carry holds: %.1f CPU s, %d reference periods" % (cpu, periods))
     measure.print_figure("carry_cpu_s", cpu)
-    report_cost(cpu, periods)
+    if periods:
+        report_cost(cpu, periods)
+    if faults:
+        raise BenchError("carry holds failed: " + "; ".join(faults))
     return 0
 
 

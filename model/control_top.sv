@@ -333,7 +333,8 @@ module model_control_top #(
     endfunction
 
     function automatic bit crosses(input int old_code, input int new_code);
-        return ((old_code <= 511) != (new_code <= 511)) || ((old_code <= 255) != (new_code <= 255));
+        return ((old_code <= 511) != (new_code <= 511))
+               || ((old_code <= 255) != (new_code <= 255));
     endfunction
 
     task automatic carry_step();
