@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench noise-budget model-wander model-carry clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench noise-budget model-wander model-carry clean
 
 all: deps netlists
 
@@ -50,6 +50,10 @@ lock-lsb: deps netlists
 # the loop closed on the behavioural DCO and divider, then on the transistor divider
 lock-swaps: deps netlists
 	signoff sim signoff/parterre.toml swap_model swap_divider --corner tt --out build/sim/lock_swaps
+
+# ten transistor periods in lock on the 511/512 carry with the dither on
+lock-carry: deps netlists
+	signoff sim signoff/parterre.toml lock_carry --corner tt --out build/sim/lock_carry
 
 # DTC pair over 64 mismatch seeds at the typical corner (about four hours of CPU)
 dtc-seeds: deps netlists

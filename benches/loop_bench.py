@@ -4,7 +4,7 @@
 # ============================================================================
 """Closed-loop runs of the PLL in ngspice.
 
-    python3 benches/loop_bench.py lock|lock_lsb|swap_model|swap_divider
+    python3 benches/loop_bench.py lock|lock_lsb|swap_model|swap_divider|lock_carry
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, and reads the figures
@@ -1059,10 +1059,106 @@ def closed_loop(env, run_dir, level, fine_offset=0):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# Ten periods in lock on the 511/512 carry
+# ----------------------------------------------------------------------------
+# The integrator starts just under the carry with the dither on, and the
+# frequency word puts the counted ring in lock there, so every early
+# decision takes the bank from 511 to 512 and the next late one back.
+CARRY_CODE   = 511
+CARRY_LEVEL  = CARRY_CODE + 1023 / 1024.0
+CARRY_PROBES = ["v(fine9)", "v(fine_dither)"]
+
+
+def set_word(integer, fraction):
+    """Move the bench's frequency plan to N = integer + fraction/65536."""
+    global N_INTEGER, N_FRACTION, N_RATIO, F_TARGET, T_DCO
+    if not (8 <= integer <= 16 and 0 <= fraction < 65536):
+        raise BenchError("N = %d + %d/65536 lies outside the divider's range" % (integer, fraction))
+    N_INTEGER, N_FRACTION = integer, fraction
+    N_RATIO = N_INTEGER + N_FRACTION / 65536.0
+    F_TARGET = F_REF * N_RATIO
+    T_DCO = 1.0 / F_TARGET
+
+
+def level_word(middle, slope, code, level):
+    """Integer and 16-bit fraction of N that put a ring counted at a fine code
+    (mean frequency middle, period slope a fine LSB) in lock at a fine level."""
+    if not (middle > 0 and slope > 0):
+        raise BenchError("a ring count needs a positive frequency and fine slope")
+    period = 1.0 / middle + (level - code) * slope
+    word = int(round(65536.0 / (period * F_REF)))
+    return word >> 16, word & 0xFFFF
+
+
+def carry_presets(env, run_dir):
+    """Counts at CARRY_CODE in the corner's 4 GHz band, and the word of CARRY_LEVEL."""
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in BAND_PRESET:
+        raise BenchError("no 4 GHz band preset for corner %s" % corner)
+    band, strength = BAND_PRESET[corner], LOCK_STR[corner]
+    ic = operating_point(env, run_dir, band, CARRY_CODE, strength)
+    segments = [(CARRY_CODE, True, strength, COUNT_SEGMENT),
+                (CARRY_CODE, False, strength, COUNT_SEGMENT),
+                (0, True, strength, BAND_SEGMENT), (1023, True, strength, BAND_SEGMENT)]
+    windows = count(env, run_dir, ic, band, segments, "count_carry_band%d" % band)
+    kp_lock, up, down = measure.proportional_step(windows[0], windows[1])
+    fast, slow = (frequency_of(edges, 17) for edges in windows[2:])
+    middle = 0.5 * (up + down)
+    slope = (1.0 / slow - 1.0 / fast) / 1023.0
+    set_word(*level_word(middle, slope, CARRY_CODE, CARRY_LEVEL))
+    print("# band %d: fine %d %.7g GHz, Kp %.1f ppm at strength %d; N = %d + %d/65536 "
+          "(%.7g GHz) for level %.4f"
+          % (band, CARRY_CODE, middle / 1e9, 1e6 * kp_lock, strength, N_INTEGER, N_FRACTION,
+             F_TARGET / 1e9, CARRY_LEVEL))
+    preset = {"band": band, "fine": CARRY_LEVEL, "code": CARRY_CODE, "middle": middle,
+              "slope": slope, "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": None,
+              "strength": strength}
+    return preset, ic
+
+
+def bank_crossings(time, fine9, vdd, start, stop):
+    """Moves of the bank's top bit, the 511/512 carry, between start and stop."""
+    moves = measure.crossings(time, fine9, vdd / 2, "both")
+    return int(np.count_nonzero((moves > start) & (moves <= stop)))
+
+
+def carry_in_lock(env, run_dir):
+    """The in-lock run of the lock bench with the integrator on the 511/512 carry."""
+    global PROBES
+    PROBES = PROBES + CARRY_PROBES
+    preset, ic = carry_presets(env, run_dir)
+    gain = dtc_gain(env, run_dir, ic)
+    print("# pair step %.4f ps a code of x, gain word %d" % (gain["step"] * 1e12, gain["word"]))
+    measure.print_figure("carry_word_fraction", N_FRACTION)
+    measure.print_figure("kp_ppm", 1e6 * preset["kp_lock"])
+    measure.print_figure("dtc_gain_word", gain["word"])
+    in_lock_run(env, run_dir, preset, ic, gain)
+
+    vdd = float(env["SIGNOFF_VDD"])
+    data = measure.read_wrdata(os.path.join(run_dir, "in_lock.txt"))
+    ref, _ = detector_errors(data, vdd)
+    ref = ref[FIRST_EDGE:FIRST_EDGE + IN_LOCK_PERIODS]
+    probe = ref + T_REF / 2 + 0.5e-9
+    probe = probe[probe < data["time"][-1]]
+    bank = np.interp(probe, data["time"], data["v(fine9)"]) > vdd / 2
+    dither = np.interp(probe, data["time"], data["v(fine_dither)"]) > vdd / 2
+    print("# in lock, bank code by period: %s" % " ".join("512" if high else "511"
+                                                          for high in bank))
+    print("# in lock, dither bit by period: %s" % "".join("1" if high else "0"
+                                                          for high in dither))
+    measure.print_figure("in_lock_carry_crossings",
+                         bank_crossings(data["time"], data["v(fine9)"], vdd, ref[0] - T_REF,
+                                        ref[-1]))
+    total = sum(cpu for cpu, points in CPU.values())
+    measure.print_figure("bench_cpu_min", total / 60.0)
+    return 0
+
 MODES = {"lock": lambda env, run_dir: closed_loop(env, run_dir, "transistor"),
          "lock_lsb": lambda env, run_dir: closed_loop(env, run_dir, "transistor", 1),
          "swap_model": lambda env, run_dir: closed_loop(env, run_dir, "model"),
-         "swap_divider": lambda env, run_dir: closed_loop(env, run_dir, "divider")}
+         "swap_divider": lambda env, run_dir: closed_loop(env, run_dir, "divider"),
+         "lock_carry": carry_in_lock}
 
 
 def main(argv):
