@@ -1157,7 +1157,7 @@ def wander_bench(env, run_dir):
 # ----------------------------------------------------------------------------
 # Carry hold
 # ----------------------------------------------------------------------------
-# The 3.996 GHz band held with its integrator at fine levels on and off the
+# The loop held from the 3.996 GHz setting at fine levels on and off the
 # bank's major carries, with the carry kicks of the corner's own dco deck
 # and without them. The levels at a whole code keep the integer part on the
 # carry, so that it crosses at every move.
@@ -1171,8 +1171,7 @@ CARRY_FIGURES  = {"carry_511_512_ps": "CARRY_511_512_PS", "carry_512_511_ps": "C
                   "carry_255_256_ps": "CARRY_255_256_PS", "carry_256_255_ps": "CARRY_256_255_PS"}
 CARRY_LARGEST_PS = 50.0             # a larger step is a garbled figure
 CARRY_BOUNDARIES = (256, 512)       # the first code above each major carry
-RMS_MARGIN     = 0.10               # rms within 10 % of the off-carry level
-PEAK_LIMIT_PS  = 10.0
+N_INTEGER_RANGE = (8, 15)           # integer part of N that the registers take
 
 
 def dco_deck(env):
@@ -1239,16 +1238,33 @@ def level_word(fast_ps, slope_ps, band, level):
     return word >> 16, word & 0xFFFF
 
 
+def level_band(fast_ps, slope_ps, band, level):
+    """The band from the given one down in frequency whose ring at the level
+    needs an integer part of N in the register's range, with N there.
+
+    Below about fine 300 to 440 the 3.996 GHz band runs above 4.0 GHz, where
+    N reaches 16, so such a level is held in the next slower band."""
+    for candidate in range(band, model_control.BANDS):
+        integer, fraction = level_word(fast_ps, slope_ps, candidate, level)
+        if integer < N_INTEGER_RANGE[0]:
+            break
+        if integer <= N_INTEGER_RANGE[1]:
+            return candidate, integer, fraction
+    raise BenchError("no band from %d holds fine level %g within N = %d to %d"
+                     % (band, level, N_INTEGER_RANGE[0], N_INTEGER_RANGE[1] + 1))
+
+
 def carry_setup(blocks, level, kicks):
     """Stored settings and parameters of one hold: the 3.996 GHz setting to
-    start, then a hop to the level's word with the fine preset at its
-    integer part."""
+    start, then a hop to the level's word and band with the fine preset at
+    its integer part."""
     setup = control_setup(blocks)
     start = setup["slots"][START_SLOT]
-    integer, fraction = level_word(setup["fast_ps"], setup["slope_ps"], start["band"], level)
+    band, integer, fraction = level_band(setup["fast_ps"], setup["slope_ps"], start["band"],
+                                         level)
     word = fcw(integer, fraction)
     step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
-    hold = {"integer": integer, "fraction": fraction, "band": start["band"],
+    hold = {"integer": integer, "fraction": fraction, "band": band,
             "fine": int(math.floor(level)),
             "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word}
     slots = [start, hold] + [start] * (model_control.SLOTS - 2)

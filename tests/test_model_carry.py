@@ -252,3 +252,18 @@ def test_carry_bench_fails_on_a_failed_hold(monkeypatch, capsys):
     assert "hold_511p5_kick_crossings = 6" in out
     assert "hold_255p5_none_peak_ps = 4" in out
     assert "hold_255p5_kick_peak_ps" not in out
+
+
+def test_level_band_moves_a_fast_level_to_the_slower_band():
+    # band 5 runs 240 ps at fine 0, so fine 100 is above 4.0 GHz (N = 16.4)
+    fast = 240.0 + 25.0 * (np.arange(32) - 5)
+    slope = np.full(32, 0.035)
+    assert model_bench.level_band(fast, slope, 5, 511.5)[0] == 5
+    band, integer, fraction = model_bench.level_band(fast, slope, 5, 100.0)
+    assert (band, integer) == (6, 14)
+    assert model_bench.level_word(fast, slope, 5, 100.0)[0] == 16
+
+
+def test_level_band_out_of_range():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.level_band(np.full(32, 100.0), np.full(32, 0.035), 5, 511.5)

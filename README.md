@@ -86,6 +86,8 @@ The following table lists the other targets.
 | `make dtc-seeds` | the DTC pair over 64 mismatch seeds at tt |
 | `make noise-budget` | the noise budget at the three corners, with its phase-noise plot (estimates from simulated sensitivities and device noise) |
 | `make model-wander` | the model's transfer runs at half and twice the budget's wander, at the three corners |
+| `make model-carry` | the model held on the fine carries with and without the dco deck's carry kicks, at the three corners |
+| `make lock-carry` | ten periods of the whole transistor loop in lock on the 511/512 carry with the dither on, at tt |
 | `signoff sim signoff/parterre.toml BENCH --corner tt` | one bench at one corner |
 
 ## 3. Layout of the project

@@ -79,6 +79,12 @@ With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j
 
 where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
+A change of the bank code f (the integrator's integer part, without the dither bit) that crosses a major carry steps the phase once, at the change:
+
+    φ → φ − k_c / T_mean,   k_c = CARRY_511_512_PS, CARRY_512_511_PS, CARRY_255_256_PS or CARRY_256_255_PS
+
+where T_mean is the period after the change and k_c the carry's measured phase step in ps, positive when the edges come late, as the dco bench defines it (the DCO notes, section 2). A change across both carries takes both steps. The four parameters default to 0, and only the carry mode of the model bench sets them (section 3.8), so every other run is unchanged. The step is taken at the code change rather than at the next DCO edge, which moves it by under one DCO period, long before the next reference edge. The Verilog-A ring of section 1.1 and the waveform ring of the lock bench's settling run (model/dco_divider.sv) carry no kick. They run only at the lock bench's presets, away from the carries, and the waveform ring takes the bank and the dither cell as one code.
+
 The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
     e_k = t_div − t_ref,k + D_div + ½·(D(code_d) + D(511 − code_r)) + n_k
