@@ -1068,6 +1068,7 @@ def closed_loop(env, run_dir, level, fine_offset=0):
 CARRY_CODE   = 511
 CARRY_LEVEL  = CARRY_CODE + 1023 / 1024.0
 CARRY_PROBES = ["v(fine9)", "v(fine_dither)"]
+CARRY_SEGMENT = 16e-9               # three whole divider cycles at 3.88 GHz after settling
 
 
 def set_word(integer, fraction):
@@ -1098,8 +1099,8 @@ def carry_presets(env, run_dir):
         raise BenchError("no 4 GHz band preset for corner %s" % corner)
     band, strength = BAND_PRESET[corner], LOCK_STR[corner]
     ic = operating_point(env, run_dir, band, CARRY_CODE, strength)
-    segments = [(CARRY_CODE, True, strength, COUNT_SEGMENT),
-                (CARRY_CODE, False, strength, COUNT_SEGMENT),
+    segments = [(CARRY_CODE, True, strength, CARRY_SEGMENT),
+                (CARRY_CODE, False, strength, CARRY_SEGMENT),
                 (0, True, strength, BAND_SEGMENT), (1023, True, strength, BAND_SEGMENT)]
     windows = count(env, run_dir, ic, band, segments, "count_carry_band%d" % band)
     kp_lock, up, down = measure.proportional_step(windows[0], windows[1])
