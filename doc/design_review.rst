@@ -409,11 +409,20 @@ still open.
      - serious
      - The dither drives a unit cell of its own (fine_dither) beside the
        binary bank, and the bank takes the integrator's integer part alone.
-     - Logic bench checks that the bank carries the integer part alone. Open:
-       the carries themselves still step the phase by 2.3 ps at tt and
-       5.8 ps at ss_hot (``parterre:spec:dco_carry_step``), and the model
-       hold at levels 511.5 and 255.5 with the measured carry kick is not
-       built (pending ``carry_model``).
+     - Logic bench checks that the bank carries the integer part alone.
+       ``model_carry`` bench (``make model-carry``, runs model_carry_tt,
+       model_carry_ss_hot and model_carry_ff_cold, model fitted at the
+       corner, kicks from the corner's own dco deck): at levels 511.5 and
+       255.5 no carry is crossed in 16384 periods, the peak error is 4.2 to
+       7.4 ps and the rms lies within 1 % of the off-carry level 383.5, so
+       the case of the finding is met. Open: with the level on a carry
+       (512.0 and 256.0) the kick raises the peak to 12.6 ps at tt and
+       20.9 ps at ss_hot and the rms to 1.54 and 2.52 times the off-carry
+       level. Only the carries of about 1 ps or less (255/256 at tt, both at
+       ff_cold) meet the limits, at up to 1.09 times, so the carries
+       themselves must still be made small
+       (``parterre:spec:dco_carry_step``). The ramp case is not run.
+       LOCKCASE
    * - R26
      - The lock detector's balance window assumed alternating decisions and
        was seldom met under noise.

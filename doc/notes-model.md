@@ -273,7 +273,7 @@ The row is 5.0 ps or less, met at every corner. The model residue is the largest
 
 The carry mode of the model bench (`make model-carry`, bench model_carry, which no row reads) holds the loop with its integrator on and off the bank's major carries, with and without the measured carry kick of section 1.6. It first runs the dco bench's own deck (benches/dco.sp) through ngspice at the corner, under the same header and cells as the sign-off tool gives that bench, and reads the four carry steps with the dco bench's post script, so the kicks are always the corner's own figures of that run. It then fits the blocks as the model mode does, without the supply step, which no hold uses.
 
-Each hold is one control run. The logic starts cold at the 3.996 GHz setting and, once it runs in RUN, hops to a stored setting whose fine code is the integer part of the level and whose word puts the ring table's mean period at that level. The calibration is off at hold code 2, the code that it holds at 3.996 GHz at every corner (section 3.3), so that every hold runs at one loop gain. After 1024 periods in RUN the top records every rising reference edge for 16384 periods, and it writes every change of the bank code across a carry with the kick applied. The noise sources are the budget's, from seeds 304 and 305 for every hold. A level whose word would need an integer part of 16 in the 3.996 GHz band (fine codes below its preset, which lies at 306 at tt) is held in the next slower band. The levels are listed below.
+Each hold is one control run. The logic starts cold at the 3.996 GHz setting and, once it runs in RUN, hops to a stored setting whose fine code is the integer part of the level and whose word puts the ring table's mean period at that level. The calibration is off at hold code 2, the code that it holds at 3.996 GHz at every corner (section 3.3), so that every hold runs at one loop gain. After 1024 periods in RUN the top records every rising reference edge for 16384 periods, and it writes every change of the bank code across a carry with the kick applied. The noise sources are the budget's, from seeds 304 and 305 for every hold. A level whose word would need an integer part of 16 in the 3.996 GHz band (fine codes below its preset, which lies near 306 at tt) is held in the next slower band. The levels are listed below.
 
 | Level | Kick | Purpose |
 |---|---|---|
@@ -287,18 +287,30 @@ The dco deck at each corner gave the carry steps of the following table (runs mo
 
 | Carry | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 511 to 512 (ps) | −2.409 | −4.493 | FF1 |
-| 512 to 511 (ps) | −2.200 | −4.561 | FF2 |
-| 255 to 256 (ps) | −0.905 | −2.997 | FF3 |
-| 256 to 255 (ps) | −0.766 | −3.013 | FF4 |
+| 511 to 512 (ps) | −2.409 | −4.493 | −0.897 |
+| 512 to 511 (ps) | −2.200 | −4.561 | −1.048 |
+| 255 to 256 (ps) | −0.905 | −2.997 | −0.252 |
+| 256 to 255 (ps) | −0.766 | −3.013 | −0.183 |
 
-The holds gave the figures of the following table, from the model fitted to the schematic at each corner (runs model_carry_tt, model_carry_ss_hot and model_carry_ff_cold, made at commit 61565bf). Each cell gives tt, ss_hot and ff_cold.
+The holds gave the figures of the following table, from the model fitted to the schematic at each corner (runs model_carry_tt, model_carry_ss_hot and model_carry_ff_cold, with the bench and control top of commit 61565bf). Each cell gives tt, ss_hot and ff_cold.
 
 | Level | Kick | Band | Crossings | Peak error (ps) | rms error (ps) | rms over the off-carry level | Loop's own peak, rms (ps) |
 |---|---|---|---|---|---|---|---|
-HOLDROWS
+| 383.5 | measured | 5, 2, 13 | 0, 0, 0 | 5.17, 7.16, 4.20 | 1.291, 1.732, 1.109 | 1 (reference) | 3.18, 0.777; 3.22, 0.885; 2.58, 0.718 |
+| 511.5 | measured | 5, 1, 12 | 0, 0, 0 | 5.91, 7.35, 4.53 | 1.300, 1.749, 1.108 | 1.007, 1.010, 0.999 | 2.90, 0.793; 3.32, 0.916; 2.75, 0.730 |
+| 511.5 | zero | 5, 1, 12 | 0, 0, 0 | 5.85, 6.67, 5.21 | 1.301, 1.748, 1.115 | 1.008, 1.009, 1.005 | 3.03, 0.797; 4.14, 0.918; 2.47, 0.732 |
+| 255.5 | measured | 6, 2, 13 | 0, 0, 0 | 6.04, 6.82, 4.23 | 1.294, 1.739, 1.099 | 1.002, 1.004, 0.991 | 2.83, 0.780; 3.32, 0.903; 2.50, 0.708 |
+| 255.5 | zero | 6, 2, 13 | 0, 0, 0 | 5.96, 6.83, 4.53 | 1.289, 1.740, 1.117 | 0.998, 1.004, 1.007 | 2.77, 0.772; 3.51, 0.905; 2.53, 0.719 |
+| 512.0 | measured | 5, 1, 12 | 238, 320, 166 | 12.64, 20.94, 6.14 | 1.987, 4.358, 1.197 | 1.539, 2.515, 1.079 | 10.78, 1.701; 19.93, 4.088; 4.90, 0.844 |
+| 512.0 | zero | 5, 1, 12 | 1130, 1297, 799 | 5.06, 6.87, 4.32 | 1.312, 1.755, 1.121 | 1.017, 1.013, 1.011 | 2.76, 0.809; 3.70, 0.943; 2.57, 0.723 |
+| 256.0 | measured | 6, 2, 13 | 366, 360, 316 | 6.30, 15.99, 4.46 | 1.404, 3.120, 1.121 | 1.088, 1.801, 1.011 | 5.59, 0.945; 13.32, 2.725; 2.90, 0.732 |
+| 256.0 | zero | 6, 2, 13 | 1134, 1361, 717 | 5.60, 7.12, 4.47 | 1.300, 1.739, 1.100 | 1.007, 1.004, 0.992 | 2.76, 0.786; 3.70, 0.914; 2.55, 0.715 |
 
-At levels 511.5 and 255.5 the integer part did not move in 16384 periods at any corner, so no carry was crossed and the hold equals the one without the kick and the off-carry hold. There the design meets R25: the peak error is 5.9 to PEAK55 ps and the rms lies within RMS55 % of the off-carry level. The dither cell alone does not protect a level that sits on the carry. At 512.0 and 256.0 the bank crosses the carry at about one period in fifteen without the kick, which leaves the error unchanged. With the kick the level settles 0.05 to 0.11 LSB above the carry and crosses it about a quarter as often, but each crossing moves the phase by the whole step, and the error grows with the step: at 512.0 the peak reads 12.6 ps at tt and 20.9 ps at ss_hot, with 1.54 and 2.52 times the off-carry rms, and at 256.0 16.0 ps and 1.80 times at ss_hot. R25's limits are therefore missed wherever the level sits within about 0.1 LSB of a major carry, at every corner where the step exceeds about 1 ps, until the bank's carries themselves are made smaller (`dco_carry_step`). The mode makes 9 control runs of about 30 000 periods each, 96 to 100 CPU-s in all, beside 530 to 550 s of analysis for the dco deck and 440 to 450 CPU-s for the fit.
+At levels 511.5 and 255.5 the integer part did not move in 16384 periods at any corner, so no carry was crossed and each hold equals the one without the kick and the off-carry hold. There the design meets R25: with the kick the peak error is 4.2 to 7.4 ps and the rms lies within 1 % of the off-carry level.
+
+The dither cell alone does not protect a level that sits on a carry. At 512.0 and 256.0 the bank crosses the carry once in 12 to 23 periods without the kick, which leaves the error as it is off the carries. With the kick the level settles 0.05 to 0.11 LSB above the carry and crosses it a fifth to under half as often, but every crossing moves the phase by the whole step. Where the step is 2.2 ps or more (511/512 at tt and ss_hot, 255/256 at ss_hot) the limits are missed: the peak reads 12.6, 20.9 and 16.0 ps, with 1.54, 2.52 and 1.80 times the off-carry rms. Where it is about 1 ps or less (255/256 at tt, both carries at ff_cold) they are met, narrowly in rms (1.088 and 1.079 times at 256.0 at tt and 512.0 at ff_cold). The carries themselves must therefore come down to about 1 ps (`dco_carry_step`).
+
+The mode makes 9 control runs of about 30 000 periods each, 96 to 116 CPU-s in all, beside 531 to 612 s of analysis for the dco deck and 439 to 645 CPU-s for the fit (bench_cpu_s, which leaves out the dco deck, 535, 547 and 761 CPU-s).
 
 ## 4. Lock bench comparison
 
