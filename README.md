@@ -49,7 +49,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1162, 2.32 | 1190, 2.38 | 1147, 2.29 | 1.5 ps or more (project row) | as above |
 | Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 1.79 | 4.67 | 6.26 | 5 or less (project row, pending at ff_cold) | as above |
 | Phase step at the fine carries (ps) | 2.33 | 5.75 | 0.95 | 0.5 or less (project row, pending) | as above |
-| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.999 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
+| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.991 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 12.6, 1.54 | 20.9, 2.52 | 6.14, 1.08 | 10 or less, within 10 % (design review, R25) | as above |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
