@@ -682,7 +682,8 @@ ALIGNED_DELAY = {("transistor", "tt", START_ERROR):    3.6015e-9,
                  ("model", "ss_hot", START_ERROR):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR):    2.8262e-9,
                  ("transistor", "ss_hot", 0.0):        3.6097e-9,
-                 ("transistor", "ff_cold", 0.0):       1.3181e-9}
+                 ("transistor", "ff_cold", 0.0):       1.3181e-9,
+                 ("transistor", "tt", 0.0):            4.0876e-9}
 AIM_TOLERANCE = 4e-12
 
 
@@ -1062,11 +1063,14 @@ def closed_loop(env, run_dir, level, fine_offset=0):
 # ----------------------------------------------------------------------------
 # Ten periods in lock on the 511/512 carry
 # ----------------------------------------------------------------------------
-# The integrator starts just under the carry with the dither on, and the
-# frequency word puts the counted ring in lock there, so every early
-# decision takes the bank from 511 to 512 and the next late one back.
-CARRY_CODE   = 511
-CARRY_LEVEL  = CARRY_CODE + 1023 / 1024.0
+# The frequency word puts the counted ring in lock on the carry, with the
+# dither on. The five start-up decisions before the first judged edge are
+# late, so the integrator starts 5/128 LSB above the carry and reaches it
+# as the ten periods begin; from there a late decision takes the bank from
+# 512 to 511 and an early one back.
+CARRY_CODE   = 512                # counted, and the operating point of the loop
+CARRY_LEVEL  = 512.0
+CARRY_PRESET = CARRY_LEVEL + 5 * 2.0 ** -SHIFT
 CARRY_PROBES = ["v(fine9)", "v(fine_dither)"]
 CARRY_SEGMENT = 16e-9               # three whole divider cycles at 3.88 GHz after settling
 
@@ -1112,7 +1116,7 @@ def carry_presets(env, run_dir):
           "(%.7g GHz) for level %.4f"
           % (band, CARRY_CODE, middle / 1e9, 1e6 * kp_lock, strength, N_INTEGER, N_FRACTION,
              F_TARGET / 1e9, CARRY_LEVEL))
-    preset = {"band": band, "fine": CARRY_LEVEL, "code": CARRY_CODE, "middle": middle,
+    preset = {"band": band, "fine": CARRY_PRESET, "code": CARRY_CODE, "middle": middle,
               "slope": slope, "fast": fast, "slow": slow, "kp_lock": kp_lock, "kp_acq": None,
               "strength": strength}
     return preset, ic
