@@ -422,7 +422,11 @@ still open.
        ff_cold) meet the limits, at up to 1.09 times, so the carries
        themselves must still be made small
        (``parterre:spec:dco_carry_step``). The ramp case is not run.
-       LOCKCASE
+       ``lock_carry`` bench (``make lock-carry``, run lock_carry, schematic,
+       tt): ten periods of the whole transistor loop in lock on the 511/512
+       carry with the dither on crossed the carry once each way with no
+       divider miscount, a correction of the right sign (0.401 ps) and
+       3.83 ps of peak error.
    * - R26
      - The lock detector's balance window assumed alternating decisions and
        was seldom met under noise.

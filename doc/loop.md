@@ -114,6 +114,27 @@ The following table gives the split runs of the final cells (`signoff sim` of th
 
 The model's agreement is taken against the settling run, whose figures the corner's lock rows read, and it is met at every corner (5.0 % at tt). At ff_cold the acquisition gear (671 ppm, 1.34 ps a period about the mean) is still 5 ps from lock when it drops at reference edge 24, and the hold strength (0.14 ps a period) takes the rest of the hold window to pull it in, so the peak error there is the gear's remainder, within the row's 10 ps. The ten periods in lock are too few for a correction fit to a few percent, and the model's alignment on a zero start can cycle between passes (it did at ff_cold), so that comparison is printed for information only where it runs.
 
+### 4.1 Ten periods in lock on the 511/512 carry
+
+The lock bench's mode lock_carry (`make lock-carry`, bench lock_carry, which no row reads) makes the in-lock run of this section at tt with the integrator on the fine bank's 511/512 carry and the dither on. It counts the ring in the 4 GHz band at fine 512 and at the band's ends, sets the frequency word that puts the counted ring at fine level 512.0 (N = 15 + 35286/65536, 3.8846 GHz), counts the pair's gain at that period and runs the whole transistor loop for ten periods from the aligned reference, with the bank's top bit and the dither bit probed. The five decisions before the first judged edge come late in the start-up, so the integrator is preset 5/128 LSB above the carry (FINE_PRESET 512, FINE_FRACTION 40) and reaches it as the ten periods begin.
+
+The following table gives its figures (`signoff sim` of the lock bench at tt, schematic, every analog block as transistors). Run lock_carry_first preset the integrator at 511 + 1023/1024, where the five late start-up decisions left it at about 511.96, so its bank held 511 with the dither bit high and crossed no carry.
+
+| Figure | lock_carry_first | lock_carry |
+|---|---|---|
+| integrator preset, lock level | 511.999, 511.999 | 512.039, 512.0 |
+| Kp at hold code 4 (ppm), gain word | 141.8, 20973 | 142.0, 20975 |
+| peak error over ten periods (ps) | 1.52 | 3.83 |
+| divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 |
+| correction on the ring's phase (ps) | 0.286 | 0.401 |
+| decisions, early as + | --+++----+ | ---+++++++ |
+| bank code by period | 511 throughout | 512, then 511 for seven periods, then 512 |
+| crossings of the 511/512 carry | 0 | 2 |
+| supply power of the analog blocks (mW) | 7.48 | 7.48 |
+| bench CPU (minutes) | 22.6 | 17.2 |
+
+In run lock_carry the bank left 512 for 511 in the first judged period and returned to 512 in the ninth, so the ten periods crossed the carry once each way, with no miscount and a correction of the right sign. The error ran from +2.7 to −3.8 ps, within the 10 ps of the lock rows, and ten periods give no fit of the carry's own step. The counts at fine 511 and 512 (3.885365 and 3.884605 GHz, the mean of the two decision states at hold code 4 in the two runs) put the 511/512 step at 196 ppm, against about 137 ppm for an average fine LSB in this band. Run lock_carry_first was made at commit 678c847 and run lock_carry at commit e74f923, whose stored reference delay of 4087.6 ps came from the first run's second alignment pass.
+
 ## 5. Design failures
 
 **No operating point with the divider.** The whole PLL has no operating point. With the ring at its metastable point the divider's clock sits at mid-rail, and the TSPC cells' dynamic nodes have no unique solution, so gmin and source stepping fail, and a shunt of 1 GΩ on every node does not help. Every transient starts with uic from the operating point of the blocks that have one (section 1), and the divider and clock switch start at 0 V.
