@@ -31,6 +31,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Settling run: start error (ps) | | 30.0 | 29.9 | 25 or more | lock bench, runs lock_new_ss_hot and lock_new_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.44 | 1.84 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
+| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 2; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry, schematic |
 | Model against transistors, correction per period (%) | 11.1 | 13.1 | 0.4 | 20 or less | lock bench, the model in the run's own form, runs lock_new_tt and, at ss_hot and ff_cold, the sign-off run of this release |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 4.84, 6.11 | 4.60, 5.61 | 5.48, 7.33 | 3.0 to 8.0 | model bench on parterre_control in RUN with the calibration on and the noise budget's sources, runs final_model_CORNER, model fitted at the corner |
 | Model jitter-transfer peaking (dB) | 1.11 | 1.92 | 0.57 | 2.0 or less | as above |
