@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps logic-bench noise-budget model-wander clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench noise-budget model-wander model-carry clean
 
 all: deps netlists
 
@@ -51,6 +51,10 @@ lock-lsb: deps netlists
 lock-swaps: deps netlists
 	signoff sim signoff/parterre.toml swap_model swap_divider --corner tt --out build/sim/lock_swaps
 
+# ten transistor periods in lock on the 511/512 carry with the dither on
+lock-carry: deps netlists
+	signoff sim signoff/parterre.toml lock_carry --corner tt --out build/sim/lock_carry
+
 # DTC pair over 64 mismatch seeds at the typical corner (about four hours of CPU)
 dtc-seeds: deps netlists
 	signoff sim signoff/parterre.toml dtc_seeds --corner tt
@@ -60,6 +64,13 @@ model-wander: deps netlists
 	for corner in tt ss_hot ff_cold; do \
 	    signoff sim signoff/parterre.toml model_wander --corner $$corner \
 	        --out build/sim/model_wander_$$corner || exit 1; \
+	done
+
+# model holds at the fine carries with the dco deck's kicks, at every corner
+model-carry: deps netlists
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim signoff/parterre.toml model_carry --corner $$corner \
+	        --out build/sim/model_carry_$$corner || exit 1; \
 	done
 
 # loop core and control logic around the behavioural model, in Icarus

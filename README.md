@@ -31,6 +31,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
+| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 2; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry, schematic |
 | Model against transistors, correction per period (%) | 30.9 | 11.6 | 4.9 | 20 or less (pending at tt) | lock bench, the model in the run's own form, runs lock_plain_CORNER; at ss_hot and ff_cold against the settling run |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 5.37, 6.03 | 5.49, 6.77 | 5.55, 6.24 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs model_m1_CORNER |
 | Model jitter-transfer peaking (dB) | 1.25 | 1.21 | 0.64 | 2.0 or less | as above |
@@ -40,6 +41,8 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.007 | 5.98, 0.006 | 8, 2.0 | as above |
 | Model hop over every ordered pair of stored settings (us) | not given | 13.9 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.7 | -43.8 | -45.7 | -32 or less | spur bench, runs spur_m1_CORNER, all 63 words |
+| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.991 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
+| Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 12.6, 1.54 | 20.9, 2.52 | 6.14, 1.08 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_w24_CORNER, schematic |
 | DCO fmax (GHz) | 8.362 | 5.293 | 13.032 | 4.0 or more | as above |
 | Band overlap (%) | 25.57 | 25.26 | 26.10 | 15 or more | as above |
@@ -86,6 +89,8 @@ The following table lists the other targets.
 | `make dtc-seeds` | the DTC pair over 64 mismatch seeds at tt |
 | `make noise-budget` | the noise budget at the three corners, with its phase-noise plot (estimates from simulated sensitivities and device noise) |
 | `make model-wander` | the model's transfer runs at half and twice the budget's wander, at the three corners |
+| `make model-carry` | the model held on the fine carries with and without the dco deck's carry kicks, at the three corners |
+| `make lock-carry` | ten periods of the whole transistor loop in lock on the 511/512 carry with the dither on, at tt |
 | `signoff sim signoff/parterre.toml BENCH --corner tt` | one bench at one corner |
 
 ## 3. Layout of the project

@@ -79,6 +79,12 @@ With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j
 
 where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
+A change of the bank code f (the integrator's integer part, without the dither bit) that crosses a major carry steps the phase once, at the change:
+
+    φ → φ − k_c / T_mean,   k_c = CARRY_511_512_PS, CARRY_512_511_PS, CARRY_255_256_PS or CARRY_256_255_PS
+
+where T_mean is the period after the change and k_c the carry's measured phase step in ps, positive when the edges come late, as the dco bench defines it (the DCO notes, section 2). A change across both carries takes both steps. The four parameters default to 0, and only the carry mode of the model bench sets them (section 3.8), so every other run is unchanged. The step is taken at the code change rather than at the next DCO edge, which moves it by under one DCO period, long before the next reference edge. The Verilog-A ring of section 1.1 and the waveform ring of the lock bench's settling run (model/dco_divider.sv) carry no kick. They run only at the lock bench's presets, away from the carries, and the waveform ring takes the bank and the dither cell as one code.
+
 The detector input is derived from the same phase. After a falling reference edge the codes, the wander, the supply and (after the detector's delay) the pair have all moved, and nothing changes the ring again before the next rising edge, so the divider edge nearest to that edge is known exactly: the last one if it lies within half a period, otherwise the one predicted from φ at the constant frequency. After the falling edge the top forms
 
     e_k = t_div − t_ref,k + D_div + ½·(D(code_d) + D(511 − code_r)) + n_k
@@ -301,6 +307,49 @@ The row is 5.0 ps or less, met at every corner. The dither raised the estimate b
 
 Every bandwidth and peaking row holds at half and at twice the budget's wander at every corner, and the codes that the calibration chooses move by at most one.
 
+### 3.8 Holds at the fine carries
+
+The carry mode of the model bench (`make model-carry`, bench model_carry, which no row reads) holds the loop with its integrator on and off the bank's major carries, with and without the measured carry kick of section 1.6. It first runs the dco bench's own deck (benches/dco.sp) through ngspice at the corner, under the same header and cells as the sign-off tool gives that bench, and reads the four carry steps with the dco bench's post script, so the kicks are always the corner's own figures of that run. It then fits the blocks as the model mode does, without the supply step, which no hold uses.
+
+Each hold is one control run. The logic starts cold at the 3.996 GHz setting and, once it runs in RUN, hops to a stored setting whose fine code is the integer part of the level and whose word puts the ring table's mean period at that level. The calibration is off at hold code 2, the code that it holds at 3.996 GHz at every corner (section 3.3), so that every hold runs at one loop gain. After 1024 periods in RUN the top records every rising reference edge for 16384 periods, and it writes every change of the bank code across a carry with the kick applied. The noise sources are the budget's, from seeds 304 and 305 for every hold. A level whose word would need an integer part of 16 in the 3.996 GHz band (fine codes below its preset, which lies near 306 at tt) is held in the next slower band. The levels are listed below.
+
+| Level | Kick | Purpose |
+|---|---|---|
+| 383.5 | measured | off-carry reference |
+| 511.5, 255.5 | measured and zero | the levels of the design review, with the dither cell toggling beside the carry |
+| 512.0, 256.0 | measured and zero | the integer part on the carry, so that every move of the level crosses it |
+
+The bench prints for each hold the peak and rms of the error at the detector (as it decides, the injected detector noise included), the same less the injected noise (the loop's own phase error), the mean level and the crossings of each carry in each direction. The design review (R25) asks for a peak error of 10 ps or less and an rms within 10 % of the off-carry level.
+
+The dco deck at each corner gave the carry steps of the following table (runs model_carry_CORNER, schematic, 4 GHz band).
+
+| Carry | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 511 to 512 (ps) | −2.409 | −4.493 | −0.897 |
+| 512 to 511 (ps) | −2.200 | −4.561 | −1.048 |
+| 255 to 256 (ps) | −0.905 | −2.997 | −0.252 |
+| 256 to 255 (ps) | −0.766 | −3.013 | −0.183 |
+
+The holds gave the figures of the following table, from the model fitted to the schematic at each corner (runs model_carry_tt, model_carry_ss_hot and model_carry_ff_cold, with the bench and control top of commit 61565bf). Each cell gives tt, ss_hot and ff_cold.
+
+| Level | Kick | Band | Crossings | Peak error (ps) | rms error (ps) | rms over the off-carry level | Loop's own peak, rms (ps) |
+|---|---|---|---|---|---|---|---|
+| 383.5 | measured | 5, 2, 13 | 0, 0, 0 | 5.17, 7.16, 4.20 | 1.291, 1.732, 1.109 | 1 (reference) | 3.18, 0.777; 3.22, 0.885; 2.58, 0.718 |
+| 511.5 | measured | 5, 1, 12 | 0, 0, 0 | 5.91, 7.35, 4.53 | 1.300, 1.749, 1.108 | 1.007, 1.010, 0.999 | 2.90, 0.793; 3.32, 0.916; 2.75, 0.730 |
+| 511.5 | zero | 5, 1, 12 | 0, 0, 0 | 5.85, 6.67, 5.21 | 1.301, 1.748, 1.115 | 1.008, 1.009, 1.005 | 3.03, 0.797; 4.14, 0.918; 2.47, 0.732 |
+| 255.5 | measured | 6, 2, 13 | 0, 0, 0 | 6.04, 6.82, 4.23 | 1.294, 1.739, 1.099 | 1.002, 1.004, 0.991 | 2.83, 0.780; 3.32, 0.903; 2.50, 0.708 |
+| 255.5 | zero | 6, 2, 13 | 0, 0, 0 | 5.96, 6.83, 4.53 | 1.289, 1.740, 1.117 | 0.998, 1.004, 1.007 | 2.77, 0.772; 3.51, 0.905; 2.53, 0.719 |
+| 512.0 | measured | 5, 1, 12 | 238, 320, 166 | 12.64, 20.94, 6.14 | 1.987, 4.358, 1.197 | 1.539, 2.515, 1.079 | 10.78, 1.701; 19.93, 4.088; 4.90, 0.844 |
+| 512.0 | zero | 5, 1, 12 | 1130, 1297, 799 | 5.06, 6.87, 4.32 | 1.312, 1.755, 1.121 | 1.017, 1.013, 1.011 | 2.76, 0.809; 3.70, 0.943; 2.57, 0.723 |
+| 256.0 | measured | 6, 2, 13 | 366, 360, 316 | 6.30, 15.99, 4.46 | 1.404, 3.120, 1.121 | 1.088, 1.801, 1.011 | 5.59, 0.945; 13.32, 2.725; 2.90, 0.732 |
+| 256.0 | zero | 6, 2, 13 | 1134, 1361, 717 | 5.60, 7.12, 4.47 | 1.300, 1.739, 1.100 | 1.007, 1.004, 0.992 | 2.76, 0.786; 3.70, 0.914; 2.55, 0.715 |
+
+At levels 511.5 and 255.5 the integer part did not move in 16384 periods at any corner, so no carry was crossed and each hold equals the one without the kick and the off-carry hold. There the design meets R25: with the kick the peak error is 4.2 to 7.4 ps and the rms lies within 1 % of the off-carry level.
+
+The dither cell alone does not protect a level that sits on a carry. At 512.0 and 256.0 the bank crosses the carry once in 12 to 23 periods without the kick, which leaves the error as it is off the carries. With the kick the level settles 0.05 to 0.11 LSB above the carry and crosses it a fifth to under half as often, but every crossing moves the phase by the whole step. Where the step is 2.2 ps or more (511/512 at tt and ss_hot, 255/256 at ss_hot) the limits are missed: the peak reads 12.6, 20.9 and 16.0 ps, with 1.54, 2.52 and 1.80 times the off-carry rms. Where it is about 1 ps or less (255/256 at tt, both carries at ff_cold) they are met, narrowly in rms (1.088 and 1.079 times at 256.0 at tt and 512.0 at ff_cold). The carries themselves must therefore come down to about 1 ps (`dco_carry_step`).
+
+The mode makes 9 control runs of about 30 000 periods each, 96 to 116 CPU-s in all, beside 531 to 612 s of analysis for the dco deck and 439 to 645 CPU-s for the fit (bench_cpu_s, which leaves out the dco deck, 535, 547 and 761 CPU-s).
+
 ## 4. Lock bench comparison
 
 parterre.loop_model.lock_run runs the model on parterre_logic with exactly the lock bench's presets: the counted frequencies of the preset band at fine 0 and 1023, the fine preset with its fraction, Kp at every strength, the pair's step and gain word, the frequency word, the shift, the acquisition gear, the start error and the number of periods. The DCO's tuning line passes through the target at the fine preset with the slope of the two counts, and the pair is the linear curve of the measured step. It aligns the start error on the lock bench's fifth edge in up to four short passes and returns the detector error (ps) and the decision of each period from there. The lock bench takes the correction per period of both runs with its own fit (correction_slope), and step_mismatch_pct is their difference over the transistor figure.
@@ -358,6 +407,8 @@ The following parts were not run or are not in the model.
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
 4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
+5. The carry holds (section 3.8) were not run under the supply ramp, which sweeps the level across 511/512 in band tracking, and they hold at code 2 with the calibration off. A level held in the slower band takes the kicks that the dco deck measures in the 4 GHz band.
+6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
 
 ## 7. Design failures
 
@@ -420,6 +471,8 @@ The following failures were met in moving the bench to the ring with header legs
 **Fit over its CPU budget at ff_cold.** With code 4 counted as a check, the ring deck took 501 CPU-s at ff_cold and the bench 737 CPU-s (run m2b_ff_cold). Code 4 is now counted only with COUNT_CHECK set. The check gave the ladder's value within 1.8 ppm at tt and ff_cold and 12.7 ppm (8.8 %) above the count at ss_hot (runs m2b).
 
 **Fine code wrapped with the dither bit.** The control top formed the ring's code as fine + fine_dither in the 10 bits of fine, so fine 1023 with the dither bit high gave code 0, and the ring jumped by a whole band's span for that period. At tt the loop sat at fine 1023 for 426 periods in CLOSE, LOCK and HOP after the hop that followed the supply ramp (run m2d_tt), and no other record of the m2d runs reached fine 1023. The sum is now taken in integers. The tt run was made again with the fix (run m2e_tt). Its transfer, calibration map, cold start, loss of reference and jitter figures equal those of m2d_tt, and the hops after the ramp failed again (section 3.4), so the wrap was not their cause.
+
+**Carry levels above 4.0 GHz.** The first runs of the carry mode at tt and ss_hot (before commit 61565bf, run folders since replaced) held every level in the 3.996 GHz band. Its 3.996 GHz preset lies at fine 306 at tt and near 392 at ss_hot, so fine 255.5 at tt, and fine 383.5 and 255.5 at ss_hot, ran the ring above 4.0 GHz, where the word's integer part reaches 16. The registers refused the stored setting and then the hop, and the bench stopped at the first refused hold. A level whose word would reach 16 is now held in the next slower band (section 3.8), and a hold that fails leaves its own figures out while the others still run, after which the bench fails.
 
 The following failure was met in moving the calibration to the dither.
 
