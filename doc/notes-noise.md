@@ -77,7 +77,7 @@ period is the expected ring period, which only sets the kick spacing. The argume
 
 The runs of this section were made on the ring with the capacitive proportional pair. The present ring takes its proportional step from pmos legs in the first stage's header (ring notes, section 1.1), which changes the ring's loads by little. The model bench runs ring_noise and detector_noise at its corner on the present ring for model.jitter_ps, and its log gives those figures (model notes).
 
-Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim` of the noise_budget bench, which then stood in a configuration of its own with the same bench line, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held.
+Every figure below is an estimate from simulated sensitivities and device noise on the schematic (pre-layout), from the runs noise4_tt, noise4_ss_hot and noise4_ff_cold (`signoff sim` of the noise_budget bench, which then stood in a configuration of its own with the same bench line, folders build/sim/noise4_CORNER). Each run finds its bands with the model bench's band table and takes the band that holds the target nearest the middle of its fine range, at the fine code that the table predicts. The ring ran at the hold strength of the loop bench in the 3.996 GHz band (1, 0 and 1) and at strength 1 in the 2.0 GHz band, with prop_up held. Those runs held every leg of stages 2 and 3 off. With those stages as dco_stage_plain cells the model bench's budget runs in the 3.996 GHz band (runs model_m1_tt, model_m1_ss_hot and model_m1_ff_cold, make noise-budget not run again) gave a wander of 0.119, 0.181 and 0.081 ps a reference period, L(1 MHz) of -101.5, -98.3 and -104.5 dBc/Hz and a figure of merit of -164.9, -164.0 and -165.5 dB, within 0.002 ps and 0.1 dB of the table below.
 
 ### 3.1 Ring
 
