@@ -7,8 +7,8 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-fe18964, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 72 minutes of wall time). The dtc, lock, model
+ddaa496, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 55 minutes of wall time). The dtc, lock, model
 and spur benches count the CPU of every ngspice run they start; the divider and
 clock switch decks read their own process's CPU from ``/proc``; the dco deck
 prints ngspice's analysis time summed over its transients, which in ngspice 45
@@ -24,60 +24,63 @@ seconds of each bench.
      - ff_cold
      - Core-minutes
    * - dco
-     - 1048
-     - 1092
-     - 1109
-     - 54.1
-   * - dtc (four seeds and a mismatch-free run)
-     - 294
-     - 271
-     - 331
-     - 14.9
-   * - divider
-     - 245
-     - 241
-     - 223
-     - 11.8
-   * - clock_switch
-     - 221
-     - 204
-     - 242
-     - 11.1
-   * - lock (whole loop at tt; split runs elsewhere)
-     - 3041
-     - 1362
-     - 2067
-     - 107.8
-   * - model (ring deck, DTC pair, transfer and control runs on parterre_control, noise budget)
-     - 722
-     - 676
-     - 1009
-     - 40.1
-   * - spur (ring deck, DTC pair, 63 words after LMS)
-     - 537
-     - 543
      - 682
-     - 29.4
+     - 669
+     - 673
+     - 33.7
+   * - dtc (four seeds and a mismatch-free run)
+     - 361
+     - 323
+     - 416
+     - 18.3
+   * - divider
+     - 289
+     - 282
+     - 267
+     - 14.0
+   * - clock_switch
+     - 258
+     - 233
+     - 294
+     - 13.1
+   * - lock (whole loop at tt; split runs elsewhere)
+     - 2397
+     - 1334
+     - 1857
+     - 93.1
+   * - model (ring deck, divider deck, DTC pair, transfer and control runs on
+       parterre_control, noise budget)
+     - 538
+     - 540
+     - 667
+     - 29.1
+   * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
+     - 328
+     - 307
+     - 382
+     - 16.9
    * - logic (Icarus) and its planted fault
      - 
      - 
      - 
      - about 2
 
-In all the benches took about 271 core-minutes, the same as the previous
-sign-off run (about 270) and against the 180 that keep CI within 120 minutes
-on a two-core machine, so the budget is not met (pending ``cpu_budget``). The
-model and spur benches fell from 62 and 61 core-minutes to 40 and 29, because
-each counts one ring deck (hold codes 0 and 7 and the gear) and the control
-model makes its reference inside Icarus; the model bench now also runs the
-noise budget's transistor runs (about 110 CPU-s a corner). The dco bench rose
-from 23 to 54, because every ring stage carries the proportional legs and the
-bench counts Kp in the 2.0 GHz band as well, and its wall-time count reads
-high under the load of this run (754 to 796 s a corner in the dco runs made
-with fewer simulations beside them). The lock bench rose from 85 to 108: the
-loop deck holds 657 devices against 577, and the loop run at tt took 41.6 CPU
-minutes. The model bench takes 11 to 17 core-minutes a corner against 8 and the
-spur bench 9 to 11 against 4 (pending ``model_cpu``).
+In all the benches took about 220 core-minutes, against 271 in the sign-off
+run of commit fe18964 and against the 180 that keep CI within 120 minutes on a
+two-core machine, so the budget is still not met (pending ``cpu_budget``).
+Stages 2 and 3 of the ring lost the 37 proportional devices that only the
+first stage uses, and every transient deck but the DTC bench's runs on the KLU
+solver (the DTC bench's operating point is singular under KLU). The dco bench
+fell from 54 to 34 core-minutes, also because its Kp windows count 23 edges
+instead of 41. The model and spur benches fell from 40 and 29 to 29 and 17,
+because their ring counts load the buffer with the divider's and switch's
+input capacitance and take the divider delay from a short deck of its own;
+the model bench's dither calibration adds runs from codes 0 and 7 (about 55
+CPU-s a corner). The lock bench fell from 108 to 93. The model bench takes 9
+to 11 core-minutes a corner against 8 and the spur bench 5 to 6.4 against 4
+(pending ``model_cpu``). The dtc, divider and clock switch decks are unchanged
+and read 10 to 30 % higher than in the run of fe18964, which is the load of
+this run.
 
 2. The lock run
 ===============
@@ -95,38 +98,38 @@ through d_cosim. The following table gives its runs in the sign-off run.
      - Rejected points
    * - operating points (two)
      -
-     - 7
+     - 3
      -
      -
    * - count0_band5_fine308 (the gear and hold code 4 with prop_up and
        prop_dn held at fine 308, then band 5 at fine 0 and 1023)
      - 86 ns
-     - 492
-     - 34792
-     - 893
+     - 357
+     - 34808
+     - 865
    * - dtc_gain (pair step, 12 periods)
      - 46.5 ns
-     - 49
+     - 54
      - 18840
      - 52
    * - loop_transistor (64 reference periods, from the stored reference
        delay)
      - 261 ns
-     - 2496
-     - 107264
-     - 3299
+     - 1984
+     - 107268
+     - 3324
    * - bench in all
      -
-     - 3041
+     - 2397
      -
      -
 
-The deck holds 657 BSIM-CMG devices, 80 more than the previous release's 577,
-because every ring stage carries the 37 devices of the proportional path and
-only the first stage uses them, and the logic drives three more code ports.
-The aim of 500 is not met (pending ``lock_devices``). The loop run costs about
-9.6 CPU-s a simulated ns, against 7.0 in the previous release, and the whole
-bench (50.7 CPU minutes) stays within the 60 of the plan.
+The deck holds 583 BSIM-CMG devices, 74 fewer than in the run of fe18964,
+because stages 2 and 3 are dco_stage_plain cells. The aim of 500 is not met
+(pending ``lock_devices``). The loop run costs about 7.6 CPU-s a simulated ns,
+against 9.6 in the run of fe18964. At ff_cold the ten whole-transistor periods
+in lock took 733 CPU-s of the bench's 1857, with a fifth of their time points
+rejected.
 
 3. Slices of the first landing's decks
 ======================================

@@ -444,7 +444,8 @@ still open.
      - Not built: band steps measured in each band and an exit from HOP.
      - Open (pending ``hop_exit``, ``band_step_tracking``).
    * - R28
-     - CI cost about 270 core-minutes against 180.
+     - CI cost about 270 core-minutes against 180 (about 220 in the CI run
+       of commit ddaa496).
      - serious
      - The model and spur benches count one ring deck each (hold codes 0
        and 7 and the gear); the control model makes its reference inside

@@ -247,7 +247,7 @@ The following failures were met in the redesign of the proportional path. Every 
 
 **First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Two plain ngspice runs of the ring deck of run dco_w24_ff_cold settled it (runs memexp and memexp2, band 12, fine 435, the bench's windows followed by code 0 up, down, up and down once more). Code 0's up state read 5.7 to 7.3 ppm faster after the windows at codes 4 and 7 and the gear than before them, and its down state within 1.2 ppm of before, so Kp at code 0 rose from 56 to 63 ppm. The two later pairs agreed within 0.9 ppm, so the reading is a step left by the strength windows, not a drift in time, and the linear drift removal turns it into the 6.3 ppm spread. Over codes 0, 4, 7 and the gear the spread read 3.1 ppm (memexp) and 3.0 ppm (memexp2) with code 0 from the first pair, and 2.3 to 3.0 ppm with code 0 from either later pair. Toggling the decision while the gear is on during the settling (memexp2) did not set the state early, so it comes from the hold codes' legs, whose node that keeps it was not found. A bench that removes the step rather than a linear drift, or a leg network without the memory, is still needed.
 
-**Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
+**Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load and 669 to 682 s in the local CI run of commit ddaa496. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
 
 **Bench over its CPU.** The first runs took 847 to 872 s of analysis time and the runs dco_new_CORNER 754 to 796 s, against 435 to 500 s for the previous cell. Each window was first made to settle for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods; section 5 gives the later savings.
 
