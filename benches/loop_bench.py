@@ -485,7 +485,13 @@ BRIDGES = """
 .model loop_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model loop_out dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
 + input_load=1e-15 t_rise=10e-12 t_fall=10e-12
+.model probe_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1e-15 t_rise=10e-12 t_fall=10e-12
 """
+
+# The ring's fine code as the bank and its dither cell see it, for the
+# correction fit. The behavioural ring's code is bridged out of the cosim.
+FINE_WEIGHTS = dict([("fine%d" % bit, 1 << bit) for bit in range(10)] + [("fine_dither", 1)])
 
 
 def driven(names, supply="vddio", cell="INVx1_ASAP7_75t_L"):
@@ -501,6 +507,7 @@ def model_core(level):
     """The loop's analog blocks around the behavioural DCO, under parterre_pll's names."""
     codes = bits("code_r", 9).split() + bits("code_d", 9).split()
     outputs = " ".join("d_" + name for name in codes + bits("mod", 5).split())
+    fine = bits("fine", 10).split() + ["fine_dither"]
     lines = [".subckt model_core vdd vss vddio ref_in bias_en rst_n dtc_wide ref_clk early "
              "gear",
              "xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias",
@@ -513,7 +520,10 @@ def model_core(level):
              "vgear gear vss 0",
              BRIDGES,
              "ain [ref_clk rst_n early prop_up] [d_clk d_rst d_early d_up] loop_in",
-             "amodel [d_clk d_rst d_early d_up] [%s d_div d_dco] loop_model_cosim" % outputs,
+             "amodel [d_clk d_rst d_early d_up] [%s d_div d_dco %s] loop_model_cosim"
+             % (outputs, " ".join("d_" + name for name in fine)),
+             "ab_fine [%s] [%s] probe_out" % (" ".join("d_" + name for name in fine),
+                                              " ".join(fine)),
              driven(codes)]
     if level == "model":
         lines += ["ab_div [d_div] [div_n] loop_out",
@@ -569,7 +579,7 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
         lines += [model_core(level),
                   "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early gear "
                   "model_core"]
-    probes = PROBES + ([] if level == "model" else ["v(xpll.to_mmd)"])
+    probes = PROBES + ([] if level == "model" else ["v(xpll.to_mmd)"]) + fine_probes(level)
     lines += [ic,
               ".control",
               "save %s" % " ".join(probes),
@@ -580,6 +590,24 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
               "echo run_complete",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def fine_probes(level):
+    prefix = "" if level == "transistor" else "xpll."
+    return ["v(%s%s)" % (prefix, name) for name in FINE_WEIGHTS]
+
+
+def fine_codes(data, vdd, ref, level):
+    """The ring's fine code, bank and dither cell, in each period where its
+    decision is read."""
+    probe = ref + T_REF / 2 + 0.5e-9
+    probe = probe[probe < data["time"][-1]]
+    code = np.zeros(probe.size)
+    for name, column in zip(FINE_WEIGHTS, fine_probes(level)):
+        if column not in data:
+            raise BenchError("no column %s for the fine code" % column)
+        code += FINE_WEIGHTS[name] * (np.interp(probe, data["time"], data[column]) > vdd / 2)
+    return code
 
 
 def device_count(deck_path):
@@ -780,7 +808,7 @@ def dco_phase(data, vdd, ref):
     return np.concatenate([[0.0], np.cumsum(excess)]) * 1e12
 
 
-def correction_slope(ps, decisions):
+def correction_slope(ps, decisions, fine=None):
     """Phase change per period against the decisions that act on it.
 
     A decision reaches the ring half a period after its edge, so the change
@@ -788,13 +816,29 @@ def correction_slope(ps, decisions):
     the correction is the sum of the two slopes, and the intercept takes the
     ring's static offset out (the R3 form). Early (+1) must delay div_dly,
     so a sound loop gives a positive slope.
+
+    The fine code of each period, where given, enters the same way with two
+    slopes of its own. The dither cell moves the ring by one fine LSB on
+    periods that the decisions do not set, which is several times the
+    proportional step, so a fit without it scatters by about 0.05 ps over
+    40 periods.
     """
     step = np.diff(ps)
     count = min(step.size, decisions.size)
+    if fine is not None:
+        count = min(count, np.asarray(fine).size)
     if count < 5:
         raise BenchError("only %d periods for the correction fit" % count)
-    rows = np.column_stack([np.ones(count - 1), decisions[1:count], decisions[:count - 1]])
-    if np.linalg.matrix_rank(rows) < 3:
+    columns = [np.ones(count - 1), decisions[1:count], decisions[:count - 1]]
+    if fine is not None:
+        fine = np.asarray(fine, float)
+        columns += [fine[1:count], fine[:count - 1]]
+    rows = np.column_stack(columns)
+
+    # a fine code that stays put is absorbed by the intercept, but one that
+    # follows the decisions leaves their slopes undetermined
+    others = np.column_stack([columns[0]] + columns[3:])
+    if np.linalg.matrix_rank(rows) < np.linalg.matrix_rank(others) + 2:
         raise BenchError("the decisions do not vary enough for the correction fit")
     fit, *_ = np.linalg.lstsq(rows, step[1:count], rcond=None)
     return float(fit[1] + fit[2])
@@ -880,10 +924,14 @@ def report(env, data, level, cpu):
         measure.print_figure("wrap_step_ps", abs(ps[wrap] - ps[wrap - 1]))
     try:
         phase = dco_phase(data, vdd, ref)
-        correction = correction_slope(phase[-HOLD_PERIODS:], decisions[-HOLD_PERIODS:])
+        fine = fine_codes(data, vdd, ref, level)
+        print("# fine code by period: %s" % " ".join("%d" % code for code in fine))
+        correction = correction_slope(phase[-HOLD_PERIODS:], decisions[-HOLD_PERIODS:],
+                                      fine[-HOLD_PERIODS:])
         measure.print_figure("correction_ps", correction)
         measure.print_figure("detector_correction_ps",
-                             correction_slope(hold, decisions[-HOLD_PERIODS:]))
+                             correction_slope(hold, decisions[-HOLD_PERIODS:],
+                                              fine[-HOLD_PERIODS:]))
     except BenchError as error:
         # a run that never settles leaves the decisions one way; its other
         # figures still stand, and the rows that need the correction go
@@ -949,7 +997,8 @@ def settling_run(env, run_dir, level, preset, ic, gain, fine_offset=0):
     return report(env, data, level, cpu)
 
 
-def model_correction(run_dir, preset, gain, acquisition, start, periods, window, name):
+def model_correction(run_dir, preset, gain, acquisition, start, periods, window, name,
+                     with_fine=True):
     """The fitted loop model's correction a period, in the run's own form.
 
     The model runs on the same presets, fitted to this corner's counts, from
@@ -972,10 +1021,13 @@ def model_correction(run_dir, preset, gain, acquisition, start, periods, window,
     # phase in the sense of dco_phase
     run = loop_model.read_run(os.path.join(folder, "lock.txt"), FIRST_EDGE + periods)
     phase = -np.asarray(run["x"][FIRST_EDGE:FIRST_EDGE + periods], float)
-    if phase.size != decisions.size:
-        raise BenchError("model run %s: %d phases for %d decisions"
-                         % (name, phase.size, decisions.size))
-    return correction_slope(phase[-window:], decisions[-window:])
+    fine = loop_model.read_trace(os.path.join(folder, "edges.txt"))["fine"]
+    fine = fine[FIRST_EDGE:FIRST_EDGE + periods]
+    if phase.size != decisions.size or fine.size != decisions.size:
+        raise BenchError("model run %s: %d phases and %d fine codes for %d decisions"
+                         % (name, phase.size, fine.size, decisions.size))
+    return correction_slope(phase[-window:], decisions[-window:],
+                            fine[-window:] if with_fine else None)
 
 
 def model_agreement(transistor, model):
@@ -1044,7 +1096,8 @@ def closed_loop(env, run_dir, level, fine_offset=0):
         # no row, so a failed alignment leaves it out and says so.
         try:
             model_in_lock = model_correction(run_dir, preset, gain, False, 0.0,
-                                             IN_LOCK_PERIODS, IN_LOCK_PERIODS, "model_in_lock")
+                                             IN_LOCK_PERIODS, IN_LOCK_PERIODS, "model_in_lock",
+                                             with_fine=False)
             print("# model in lock: %.3f ps against %.3f ps on transistors over %d periods"
                   % (model_in_lock, in_lock, IN_LOCK_PERIODS))
         except loop_model.ModelError as error:
@@ -1075,7 +1128,6 @@ def closed_loop(env, run_dir, level, fine_offset=0):
 CARRY_CODE   = 512                # counted, and the operating point of the loop
 CARRY_LEVEL  = 512.0
 CARRY_PRESET = CARRY_LEVEL + 5 * 2.0 ** -SHIFT
-CARRY_PROBES = ["v(fine9)", "v(fine_dither)"]
 CARRY_SEGMENT = 16e-9               # three whole divider cycles at 3.88 GHz after settling
 
 
@@ -1134,8 +1186,6 @@ def bank_crossings(time, fine9, vdd, start, stop):
 
 def carry_in_lock(env, run_dir):
     """The in-lock run of the lock bench with the integrator on the 511/512 carry."""
-    global PROBES
-    PROBES = PROBES + CARRY_PROBES
     preset, ic = carry_presets(env, run_dir)
     gain = dtc_gain(env, run_dir, ic)
     print("# pair step %.4f ps a code of x, gain word %d" % (gain["step"] * 1e12, gain["word"]))

@@ -31,14 +31,14 @@ module loop_model_top #(
     output logic [8:0] code_d,
     output logic [4:0] mod,
     output logic       div_out,
-    output logic       dco_clk
+    output logic       dco_clk,
+    output logic [9:0] fine_bank,
+    output logic       fine_dither
 );
 
     logic [4:0]  band;
     logic [9:0]  fine;
     logic [1:0]  prop_str;
-    logic [9:0]  fine_bank;
-    logic        fine_dither;
     logic [2:0]  hold_str;
     logic        gear;
     logic [10:0] fine_sum;

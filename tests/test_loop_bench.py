@@ -69,6 +69,66 @@ def test_correction_slope_needs_periods():
         loop.correction_slope(np.array([0.0, 1.0, 0.5]), np.array([1.0, -1.0, 1.0]))
 
 
+def dithered_record(after, before, lsb, count=40, seed=5):
+    """Phase steps from the decisions and from a fine code that toggles
+    with a dither of its own."""
+    rng = np.random.default_rng(seed)
+    decisions = np.where(rng.random(count) > 0.5, 1.0, -1.0)
+    fine = 308 + (rng.random(count) > 0.4) + np.cumsum(decisions) // 16
+    ps = [0.0, 0.0]
+    for k in range(1, count - 1):
+        ps.append(ps[-1] + after * decisions[k] + before * decisions[k - 1]
+                  + lsb * (fine[k] + fine[k - 1] - 2 * 308) / 2)
+    return np.array(ps), decisions, fine.astype(float)
+
+
+def test_correction_slope_takes_the_fine_code_out():
+    ps, decisions, fine = dithered_record(0.14, 0.15, -0.56)
+    assert loop.correction_slope(ps, decisions, fine) == pytest.approx(0.29, abs=1e-9)
+    assert loop.correction_slope(ps, decisions) != pytest.approx(0.29, abs=0.005)
+
+
+def test_correction_slope_with_a_still_fine_code():
+    ps, decisions = phase_record(0.3, 0.5, -0.12)
+    fine = np.full(decisions.size, 512.0)
+    assert loop.correction_slope(ps, decisions, fine) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_correction_slope_fine_code_that_follows_the_decisions():
+    ps, decisions = phase_record(0.3, 0.5, -0.12)
+    with pytest.raises(loop.BenchError, match="do not vary"):
+        loop.correction_slope(ps, decisions, 100.0 + decisions)
+
+
+# ----------------------------------------------------------------------------
+# fine_codes
+# ----------------------------------------------------------------------------
+def fine_record(codes, dithers, level):
+    """Bit waveforms holding codes[k] and dithers[k] over reference period k."""
+    ref = 1e-9 + loop.T_REF * np.arange(len(codes))
+    time = np.linspace(0.0, ref[-1] + loop.T_REF, 4001)
+    period = np.clip(np.searchsorted(ref, time, side="right") - 1, 0, len(codes) - 1)
+    data = {"time": time}
+    names = loop.fine_probes(level)
+    for bit, column in enumerate(names[:10]):
+        data[column] = VDD * ((np.asarray(codes)[period] >> bit) & 1)
+    data[names[10]] = VDD * np.asarray(dithers)[period]
+    return data, ref
+
+
+def test_fine_codes_bank_and_dither():
+    data, ref = fine_record([511, 512, 256, 1], [0, 1, 1, 0], "transistor")
+    codes = loop.fine_codes(data, VDD, ref, "transistor")
+    assert list(codes[:3]) == [511, 513, 257]
+
+
+def test_fine_codes_of_the_behavioural_ring():
+    data, ref = fine_record([300, 301], [1, 0], "model")
+    assert list(loop.fine_codes(data, VDD, ref, "model")[:1]) == [301]
+    with pytest.raises(loop.BenchError, match="fine"):
+        loop.fine_codes(data, VDD, ref, "transistor")
+
+
 # ----------------------------------------------------------------------------
 # settle_index and decisions_at
 # ----------------------------------------------------------------------------
@@ -191,3 +251,11 @@ def test_dco_phase_needs_divider_edges():
     data["v(xpll.div_out)"] = np.zeros_like(data["time"])
     with pytest.raises(loop.BenchError, match="divider edges"):
         loop.dco_phase(data, VDD, edges)
+
+
+def test_model_core_bridges_the_fine_code_msb_first():
+    # the cosim's ports of a bus run from its top bit down
+    line = next(text for text in loop.model_core("model").splitlines()
+                if text.startswith("amodel"))
+    outputs = line.split("[")[2].split("]")[0].split()
+    assert outputs[-11:] == ["d_fine%d" % bit for bit in range(9, -1, -1)] + ["d_fine_dither"]
