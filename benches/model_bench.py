@@ -14,6 +14,7 @@ SIGNOFF_VT_SIGMA set, and reads the figures that it prints as 'name = number'.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -46,7 +47,7 @@ SPUR_WORDS     = range(1, 64)       # N = 15 + k/64
 # Ring counts, in one deck from one operating point in the Kp band. Kp is
 # counted first, because a band change leaves the open plates drifting by
 # about 0.1 % for tens of ns, and the drift from the operating point is
-# taken out by counting the hold strength up, down and up again. The 4 GHz
+# taken out by counting each hold strength up, down and up again. The 4 GHz
 # line and the band points at fine 0 follow, then the raised supply. Bands
 # that earlier fits found for the settings are counted, and a line that
 # misses its target is counted again in the band the table chooses.
@@ -56,7 +57,7 @@ SETTING_BANDS  = {"tt":      {"2000": 15, "3004": 8,  "3996": 5},
 LINE_SETTINGS  = ("3996",)
 TABLE_BANDS    = (0, "2000")        # fine 0; a name is that setting's band
 COUNT_MODULUS  = 8
-START_SETTLE   = 10e-9
+START_SETTLE   = 10e-9              # the ring drifts by 30 to 50 ppm a ns until about 10 ns
 BAND_SETTLE    = 1.5e-9
 LINE_PERIODS   = 4
 DOWN_SETTLE    = 3e-9               # prop_dn after prop_up settles in about twelve periods
@@ -64,13 +65,16 @@ STRENGTH_SETTLE = 3e-9              # the strength plates after a strength chang
 HELD_SETTLE    = 0.5e-9
 SUPPLY_SETTLE  = 2e-9
 SUPPLY_PERIODS = 8
+KP_SPARE       = 1.5                # periods beyond a Kp window, on a period estimate 5 % long
 
 # Kp windows in the Kp band as (strength code, prop_up held, divider cycles);
-# "gear" is the gear's leg on top of code 0. The two ends of the hold ladder
-# need their Kp to about 2 % and are counted up, down and up, the gear needs
-# about 10 %. Code 4 checks the ladder's shape, at about 70 CPU-s a corner,
-# so it is counted only with COUNT_CHECK set.
-COUNT_STRENGTH = 0                  # held in the line, band and supply counts
+# "gear" is the gear's leg on top of the bench's count strength. The hold
+# codes need their Kp to about 2 % and are counted up, down and up, the gear
+# needs about 10 %. The model bench counts the two ends of the hold ladder,
+# because its calibration runs may settle on any code. The spur sweep never
+# leaves the start strength (the bench fails if it does), so the spur bench
+# counts that code alone. Code 4 checks the ladder's shape, at about 70 CPU-s
+# a corner, so it is counted only with COUNT_CHECK set.
 LADDER_ENDS    = (0, 7)
 CHECK_CODE     = 4
 COUNT_CHECK    = False
@@ -78,6 +82,14 @@ KP_WINDOWS     = ((("gear", True, 1), ("gear", False, 1), (0, True, 1), (0, Fals
                    (0, True, 1), (7, True, 1), (7, False, 1), (7, True, 1))
                   + (((CHECK_CODE, True, 1), (CHECK_CODE, False, 1), (CHECK_CODE, True, 1))
                      if COUNT_CHECK else ()))
+SPUR_STRENGTH  = 2                  # START_STRENGTH, the sweep's only hold code
+SPUR_KP_WINDOWS = (("gear", True, 1), ("gear", False, 1), (SPUR_STRENGTH, True, 1),
+                   (SPUR_STRENGTH, False, 2), (SPUR_STRENGTH, True, 1))
+
+# Count strength (held in the line, band and supply counts, and under the
+# gear) and Kp windows of each bench
+COUNT_PLANS    = {"model": (0, KP_WINDOWS), "carry": (0, KP_WINDOWS),
+                  "spur": (SPUR_STRENGTH, SPUR_KP_WINDOWS)}
 
 # Designed Kp of the eight hold codes at tt (ppm). The codes between the
 # counted ends take the shape of this ladder.
@@ -89,7 +101,8 @@ KP_FOLLOWS_FREQUENCY = False
 
 # DTC pair: one mismatch seed, codes of x stepped once a period
 DTC_SEED       = 1
-DTC_STEP_MAX   = "2p"               # 2.5 ps aborts at the first decision at ff_cold
+DTC_STEPS      = ("20p", "10p")     # the dtc bench's steps, the second after an abort
+DTC_TRTOL      = 7                  # the dtc bench's, in place of the loop deck's 100
 DTC_WARMUP     = 5                  # the mirror nodes settle to 0.06 ps
 DTC_CODES      = (24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432, 488)
 
@@ -109,7 +122,7 @@ CAL_WINDOWS    = 4                  # windows before a transfer record
 CAL_LADDER     = (64, 78, 103, 127, 151, 189, 235, 275)   # codes 0 to 7
 CAL_MAP_CODES  = (2, 5)             # held codes at 3.996 GHz with the calibration off
 CAL_ENDS       = (0, 7)             # start codes of the runs to the settled code
-CAL_END_WINDOWS = 8                 # windows of the runs from CAL_ENDS
+CAL_END_WINDOWS = 6                 # the longest walk, five codes, ends in window 5
 
 # Transfer runs on the control logic
 SETTLE_PERIODS = 512                # in RUN before the record
@@ -179,18 +192,21 @@ def target_hz(word):
 # Ring counts
 # ----------------------------------------------------------------------------
 # Loads of the buffer's outputs in the counts: the divider's and the clock
-# switch's input capacitance, as in the dco bench. The transistor divider and
-# switch cost about twice the ring's CPU a time point, so only the divider
-# delay deck carries them.
+# switch's input capacitance, as in the dco bench. The transistor divider
+# costs about the ring's CPU a time point, so only the divider delay deck
+# carries it, and there a 4 GHz source through kit inverters stands in for
+# the ring. The divider gives its first edge after about 20 DCO periods from
+# the operating point, at 4.9 to 5.4 ns, and every edge after it lies within
+# 0.04 ps of the first, so one edge serves.
 RING_LOADS = "cmmd to_mmd vss 3f\ncswitch to_switch vss 4f\n"
 DIVIDER_SETTLE = 2e-9
-DIVIDER_CYCLES = 4
+DIVIDER_STOP   = 7e-9
+DIVIDER_HZ     = 4e9
 
 
-def ring_deck(env, ic, segments, start, name, raised=None, divider=False):
+def ring_deck(env, ic, segments, start, name, raised=None):
     """The ring through segments of (band, fine, up, strength, length), its
-    buffer loaded by the divider and the clock switch (divider) or by their
-    input capacitance.
+    buffer loaded by the divider's and the clock switch's input capacitance.
 
     From segment raised on, the core supply is SUPPLY_STEP above the corner's.
     """
@@ -207,22 +223,16 @@ def ring_deck(env, ic, segments, start, name, raised=None, divider=False):
         supply = ("vdd vdd 0 pwl(0 {vdd} %g {vdd} %g {%g*vdd})"
                   % (step_at, step_at + 20e-12, 1.0 + SUPPLY_STEP))
     column = lambda position: [segment[position] for segment in segments]
-    # the modulus enters the subcircuit, whose divider would otherwise see
-    # floating local nets
-    loads = loop.CORE_LOADS if divider else RING_LOADS
-    modulus = loop.bits("mod", 5) + " " if divider else ""
-    output = " div_out" if divider else ""
     lines = ["* parterre model bench, ring counts %s" % name, loop.includes(env),
              ".subckt core_count vdd vss vbp_ring ring_en %s %s fine_dither prop_str2 prop_str1 "
-             "prop_str0 gear prop_up prop_dn %sto_mmd%s\n"
+             "prop_str0 gear prop_up prop_dn to_mmd\n"
              "xbias vdd vss vdd vbp_ring vbn_dtc vss bias\n"
              "xdco vdd vss vbp_ring %s %s fine_dither prop_up prop_dn prop_str2 prop_str1 "
              "prop_str0 gear ring_en dco_clk dco\n"
              "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf\n%s.ends"
-             % (loop.bits("band", 5), loop.bits("fine", 10), modulus, output,
-                loop.bits("band", 5), loop.bits("fine", 10), loads),
+             % (loop.bits("band", 5), loop.bits("fine", 10), loop.bits("band", 5),
+                loop.bits("fine", 10), RING_LOADS),
              supply, "vddio vddio 0 {vdd}",
-             loop.static_drivers("mod", COUNT_MODULUS, 5) if divider else "",
              loop.static_drivers("dither", 0, 1),
              loop.stepped_code("band", 5, times, column(0)),
              loop.stepped_code("fine_n", 10, times, [1023 - value for value in column(1)]),
@@ -234,25 +244,23 @@ def ring_deck(env, ic, segments, start, name, raised=None, divider=False):
              loop.stepped_code("gear", 1, times, [value >> 3 for value in column(3)]),
              "ven enb 0 pwl(0 0 40p 0 50p {vdd} 90p {vdd} 100p 0)",
              "xen 0 vddio enb en INVx1_ASAP7_75t_L",
-             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 %sto_mmd%s "
-             "core_count"
-             % (loop.bits("band", 5), loop.bits("fine", 10), modulus, output),
+             "xpll vdd 0 vbp_ring en %s %s dither0 str2 str1 str0 gear0 up0 dn0 to_mmd core_count"
+             % (loop.bits("band", 5), loop.bits("fine", 10)),
              ic,
              ".control",
-             "save v(to_mmd)%s" % (" v(div_out)" if divider else ""),
+             "save v(to_mmd)",
              "tran %s %g uic" % (STEP_MAX, stop),
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata %s.txt v(to_mmd)%s" % (name, " v(div_out)" if divider else ""),
+             "wrdata %s.txt v(to_mmd)" % name,
              "rusage all",
              "echo run_complete",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False, raised=None,
-                divider=False):
+def ring_counts(env, run_dir, ic, segments, start, settles, name, whole=False, raised=None):
     """Rising DCO edges inside each segment after its settling."""
-    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name, raised, divider))
+    loop.ngspice(run_dir, name, ring_deck(env, ic, segments, start, name, raised))
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     edges = measure.crossings(data["time"], data["v(to_mmd)"], 0.5 * env["vdd"])
     windows, begin = [], start
@@ -275,8 +283,8 @@ def divider_delay(data, vdd, begin, end):
         before = dco[dco < edge]
         if before.size:
             delays.append(edge - before[-1])
-    if len(delays) < 2:
-        raise BenchError("fewer than two divider edges in the delay window")
+    if not delays:
+        raise BenchError("no divider edge after a DCO edge in the delay window")
     return float(np.mean(delays))
 
 
@@ -289,48 +297,61 @@ def rough_period(corner, band, fine):
     return FASTEST_PERIOD[corner] * (1.0 + BAND_SPAN * band / 31.0) * (1.0 + fine / 4096.0)
 
 
-def strength_of(key):
-    """Strength bits and gear bit of a counted key; the gear sits on code 0."""
-    return GEAR if key == "gear" else int(key)
+def strength_of(key, base=0):
+    """Strength bits and gear bit of a counted key; the gear sits on the
+    count strength base."""
+    return GEAR | base if key == "gear" else int(key)
 
 
-def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None):
-    period = rough_period(corner, band, fine) if period is None else period
-    length = settle + 1.1 * (periods + 2) * period
-    return {"band": band, "fine": fine, "up": up, "strength": strength_of(key),
+def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None, base=0):
+    if period is None:
+        length = settle + 1.1 * (periods + 2) * rough_period(corner, band, fine)
+    else:
+        length = settle + (periods + KP_SPARE) * period
+    return {"band": band, "fine": fine, "up": up, "strength": strength_of(key, base),
             "length": length, "settle": settle, "periods": periods, "tag": tag}
+
+
+def count_plan(bench):
+    """Count strength and Kp windows of a bench."""
+    if bench not in COUNT_PLANS:
+        raise BenchError("no ring count plan for bench %s" % bench)
+    return COUNT_PLANS[bench]
 
 
 def ring_plan(corner, bench, bands, kp_band, kp_code):
     """Segments of the ring deck: Kp, the 4 GHz line, band points, the raised
     supply. bands maps each setting to its band."""
+    base, windows = count_plan(bench)
     kp_period = 1.05 / target_hz(fcw(15, 64512))
     plan = []
-    for index, (key, up, cycles) in enumerate(KP_WINDOWS):
+    for index, (key, up, cycles) in enumerate(windows):
         if index == 0:
             settle = START_SETTLE
-        elif key != KP_WINDOWS[index - 1][0]:
+        elif key != windows[index - 1][0]:
             settle = STRENGTH_SETTLE
         else:
             settle = DOWN_SETTLE if not up and key != "gear" else HELD_SETTLE
         plan.append(count_segment(corner, kp_band, kp_code, up, key, settle,
-                                  COUNT_MODULUS * cycles, ("kp", key, up, index), kp_period))
+                                  COUNT_MODULUS * cycles, ("kp", key, up, index), kp_period,
+                                  base))
     for name in LINE_SETTINGS:
         for fine in (0, 1023):
-            plan.append(count_segment(corner, bands[name], fine, True, COUNT_STRENGTH,
+            plan.append(count_segment(corner, bands[name], fine, True, base,
                                       BAND_SETTLE, LINE_PERIODS, ("line", name, fine)))
     for point in TABLE_BANDS:
         band = bands[point] if isinstance(point, str) else point
-        plan.append(count_segment(corner, band, 0, True, COUNT_STRENGTH, BAND_SETTLE,
+        plan.append(count_segment(corner, band, 0, True, base, BAND_SETTLE,
                                   LINE_PERIODS, ("table", band)))
     if bench == "model":
-        plan.append(count_segment(corner, kp_band, kp_code, True, COUNT_STRENGTH, SUPPLY_SETTLE,
+        plan.append(count_segment(corner, kp_band, kp_code, True, base, SUPPLY_SETTLE,
                                   SUPPLY_PERIODS, ("supply",), kp_period))
     return plan
 
 
-def count_ring(env, run_dir, plan, name, divider=False):
-    """Edges of every segment of a plan, cut to whole divider cycles."""
+def count_ring(env, run_dir, plan, name):
+    """Edges of every segment of a plan; returns the run's data and the
+    operating point that started it."""
     segments = [(item["band"], item["fine"], item["up"], item["strength"], item["length"])
                 for item in plan]
     settles = [item["settle"] for item in plan]
@@ -339,22 +360,22 @@ def count_ring(env, run_dir, plan, name, divider=False):
     ic = loop.operating_point(env, run_dir, plan[0]["band"], plan[0]["fine"],
                               plan[0]["strength"])
     windows, data = ring_counts(env, run_dir, ic, segments, 0.0, settles, name,
-                                whole=False, raised=raised, divider=divider)
+                                whole=False, raised=raised)
     for item, window in zip(plan, windows):
         if window.size < item["periods"] + 1:
             raise BenchError("%s: %d DCO edges in segment %s, %d needed"
                              % (name, window.size, item["tag"], item["periods"] + 1))
         item["edges"] = window[:item["periods"] + 1]
-    return data
+    return data, ic
 
 
 def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def kp_table(plan):
-    """Kp at each counted strength code and the mean frequency of the hold
-    strength.
+def kp_table(plan, base=0):
+    """Kp at each counted strength code and the mean frequency of the count
+    strength base.
 
     Each Kp is parterre.measure.proportional_step of an up and a down window.
     Where a strength is counted up, down and up, its Kp is the mean of the
@@ -385,12 +406,12 @@ def kp_table(plan):
             rate = ((frequency(last["edges"]) / frequency(first["edges"]) - 1.0)
                     / (centre(last) - centre(first)))
             table[key] += rate * (centre(down) - 0.5 * (centre(first) + centre(last)))
-            if key == COUNT_STRENGTH:
+            if key == base:
                 drift = rate
-        if key == COUNT_STRENGTH:
+        if key == base:
             middle = float(np.mean(middles))
     if middle is None:
-        raise BenchError("the count strength %s is not counted" % COUNT_STRENGTH)
+        raise BenchError("the count strength %s is not counted" % base)
     return table, middle, drift
 
 
@@ -407,6 +428,16 @@ def hold_ladder(counted):
             for code in range(len(DESIGN_LADDER))}
 
 
+def scaled_ladder(counted, code):
+    """Kp of all eight hold codes from one counted code, the designed ladder
+    scaled through it."""
+    if code not in counted:
+        raise BenchError("the ladder needs Kp at code %d counted" % code)
+    design = np.asarray(DESIGN_LADDER, float)
+    return {index: float(counted[code] * design[index] / design[code])
+            for index in range(len(DESIGN_LADDER))}
+
+
 def kp_scale(hertz, counted_hertz):
     """Kp at a frequency over Kp in the counted band."""
     if KP_FOLLOWS_FREQUENCY:
@@ -414,9 +445,9 @@ def kp_scale(hertz, counted_hertz):
     return 1.0
 
 
-def ring_fit(plan, delay):
+def ring_fit(plan, delay, base=0):
     """Band table, lines, Kp and supply shift from a counted plan, with the
-    divider delay of its own deck."""
+    divider delay of its own deck. base is the count strength."""
     points, lines = {}, {}
     for item in plan:
         tag = item["tag"]
@@ -433,14 +464,19 @@ def ring_fit(plan, delay):
     fit = np.polyfit(bands, [points[int(band)] for band in bands], 2)
     fastest = min(lines.values(), key=lambda line: line["band"])
     fine_slope = (1.0 / fastest["slow"] - 1.0 / fastest["fast"]) / 1023.0
-    counted, middle, drift = kp_table(plan)
+    counted, middle, drift = kp_table(plan, base)
     print("# ring: drift over the Kp windows %.2f ppm a ns" % (drift * 1e-3))
-    kp = hold_ladder(counted)
+    if all(code in counted for code in LADDER_ENDS):
+        kp = hold_ladder(counted)
+        print("# ring: hold codes 1 to 6 taken from the counted codes %d and %d along the "
+              "designed ladder's shape" % LADDER_ENDS)
+    else:
+        kp = scaled_ladder(counted, base)
+        print("# ring: hold codes other than %d taken from the designed ladder scaled "
+              "through it" % base)
     if "gear" not in counted:
         raise BenchError("the gear's Kp is not counted")
-    kp["gear"] = counted["gear"] - counted[COUNT_STRENGTH]
-    print("# ring: hold codes 1 to 6 taken from the counted codes %d and %d along the "
-          "designed ladder's shape" % LADDER_ENDS)
+    kp["gear"] = counted["gear"] - counted[base]
     if CHECK_CODE in counted:
         print("# ring: code %d counted %.1f ppm, from the ladder %.1f ppm, difference %+.1f ppm"
               % (CHECK_CODE, 1e6 * counted[CHECK_CODE], 1e6 * kp[CHECK_CODE],
@@ -448,15 +484,15 @@ def ring_fit(plan, delay):
     kp_items = [item for item in plan if item["tag"][0] == "kp"]
     ring = {"band_fit": fit, "fine_slope": fine_slope, "lines": lines, "kp": kp,
             "kp_counted": counted, "kp_hertz": middle, "kp_band": kp_items[0]["band"],
-            "kp_code": kp_items[0]["fine"], "divider_delay": delay}
+            "kp_code": kp_items[0]["fine"], "divider_delay": delay, "count_strength": base}
     supply = [item for item in plan if item["tag"][0] == "supply"]
     if supply:
         reference = next(item for item in kp_items
-                         if item["tag"][1:3] == (COUNT_STRENGTH, True))
+                         if item["tag"][1:3] == (base, True))
         ring["supply_shift"] = frequency(supply[0]["edges"]) / frequency(reference["edges"]) - 1
     for band in sorted(points):
         print("# ring: band %2d fine 0  %.5g GHz (prop_up held at strength %d)"
-              % (band, 1e-9 / points[band], COUNT_STRENGTH))
+              % (band, 1e-9 / points[band], base))
     return ring
 
 
@@ -473,9 +509,11 @@ def ring_blocks(env, run_dir, bench):
     guesses = SETTING_BANDS[corner]
     names = LINE_SETTINGS
     kp_band = guesses["3996"]
+    base, _ = count_plan(bench)
     plan = ring_plan(corner, bench, guesses, kp_band, loop.FINE_GUESS[corner])
-    count_ring(env, run_dir, plan, "ring")
-    ring = ring_fit(plan, divider_run(env, run_dir, kp_band, loop.FINE_GUESS[corner]))
+    _, ic = count_ring(env, run_dir, plan, "ring")
+    ring = ring_fit(plan, divider_run(env, run_dir, ic), base)
+    ring["ic"] = ic
 
     # a line whose target falls outside its bank is counted again in the
     # band that the band table chooses
@@ -487,7 +525,7 @@ def ring_blocks(env, run_dir, bench):
         band, _ = choose_band(ring["band_fit"], ring["fine_slope"], target)
         print("# ring: %s MHz lies at fine %.0f of band %d; band %d counted again"
               % (name, code, ring["lines"][name]["band"], band))
-        extra = [count_segment(corner, band, fine, True, COUNT_STRENGTH,
+        extra = [count_segment(corner, band, fine, True, base,
                                2 * BAND_SETTLE if fine == 0 else BAND_SETTLE, LINE_PERIODS,
                                ("line", name, fine))
                  for fine in (0, 1023)]
@@ -497,14 +535,39 @@ def ring_blocks(env, run_dir, bench):
     return ring
 
 
-def divider_run(env, run_dir, band, fine):
-    """Delay from a DCO edge to div_out in the Kp band, the buffer loaded by the
-    transistor divider and clock switch."""
-    period = 1.05 / target_hz(fcw(15, 64512))
-    plan = [count_segment(env["SIGNOFF_CORNER"], band, fine, True, COUNT_STRENGTH,
-                          DIVIDER_SETTLE, DIVIDER_CYCLES * COUNT_MODULUS, ("divider",), period)]
-    data = count_ring(env, run_dir, plan, "divider", divider=True)
-    return divider_delay(data, env["vdd"], plan[0]["edges"][0], plan[0]["edges"][-1])
+def divider_deck(env, ic):
+    """The ring's buffer and the transistor divider at modulus COUNT_MODULUS,
+    the buffer driven at DIVIDER_HZ through kit inverters."""
+    lines = ["* parterre model bench, divider delay", loop.includes(env),
+             ".subckt core_divider vdd vss dco_clk %s to_mmd div_out\n"
+             "xdcobuf  vdd vss dco_clk to_mmd to_switch dco_buf\n"
+             "xmmd     vdd vss to_mmd %s div_out mmd\n"
+             "xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L\n"
+             "cswitch  to_switch vss 4f\n.ends"
+             % (loop.bits("mod", 5), loop.bits("mod", 5)),
+             "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}",
+             "vclk clk_src 0 sin({vdd/2} {vdd/2} %g 0 0 -90)" % DIVIDER_HZ,
+             "xclk1 0 vddio clk_src clk_b INVx2_ASAP7_75t_L",
+             "xclk2 0 vddio clk_b dco_clk INVx4_ASAP7_75t_L",
+             loop.static_drivers("mod", COUNT_MODULUS, 5),
+             "xpll vdd 0 dco_clk %s to_mmd div_out core_divider" % loop.bits("mod", 5),
+             ic,
+             ".control",
+             "save v(to_mmd) v(div_out)",
+             "tran %s %g uic" % (STEP_MAX, DIVIDER_STOP),
+             "set wr_singlescale", "set wr_vecnames",
+             "wrdata divider.txt v(to_mmd) v(div_out)",
+             "rusage all",
+             "echo run_complete",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def divider_run(env, run_dir, ic):
+    """Delay from a DCO edge to div_out, from the ring deck's operating point."""
+    loop.ngspice(run_dir, "divider", divider_deck(env, ic))
+    data = measure.read_wrdata(os.path.join(run_dir, "divider.txt"))
+    return divider_delay(data, env["vdd"], DIVIDER_SETTLE, DIVIDER_STOP)
 
 
 def band_table(env, run_dir):
@@ -570,13 +633,14 @@ def mismatched_cells(env):
 DTC_EDGE = 0.5e-9
 
 
-def dtc_deck(env, ic):
+def dtc_deck(env, ic, step=DTC_STEPS[0]):
     values = [loop.RESET_X] * DTC_WARMUP + list(DTC_CODES)
     edge = DTC_EDGE
     launches = [edge + T_REF * k + T_REF / 2 for k in range(len(values) - 1)]
     stop = edge + T_REF * (len(values) - 1) + 2e-9
     lines = ["* parterre model bench, dtc pair seed %d" % DTC_SEED, loop.includes(env),
              mismatched_cells(env),
+             ".options trtol=%g" % DTC_TRTOL,
              ".subckt core_pair vdd vss ref_in %s %s ref_clk div_out\n"
              "xbias   vdd vss vdd vbp_ring vbn_dtc vss bias_seed\n"
              "xrefbuf vdd vss ref_in ref_clk ref_buf\n"
@@ -601,7 +665,7 @@ def dtc_deck(env, ic):
              ".control",
              "save v(xpll.ref_dly) v(xpll.div_dly) v(xpll.clk_retime) v(xpll.prop_up) "
              "v(xpll.prop_dn)",
-             "tran %s %g uic" % (DTC_STEP_MAX, stop),
+             "tran %s %g uic" % (step, stop),
              "set wr_singlescale", "set wr_vecnames",
              "wrdata dtc_pair.txt v(xpll.ref_dly) v(xpll.div_dly) v(xpll.clk_retime) "
              "v(xpll.prop_up) v(xpll.prop_dn)",
@@ -642,7 +706,19 @@ def period_edges(edges, starts, name):
 
 def dtc_pair(env, run_dir, ic):
     """The pair's differential delay at DTC_CODES, and the detector's delay."""
-    loop.ngspice(run_dir, "dtc_pair", dtc_deck(env, ic))
+    for step in DTC_STEPS:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            loop.ngspice(run_dir, "dtc_pair", dtc_deck(env, ic, step))
+            break
+        except loop.BenchError as error:
+            # the aborted run's CPU still counts in the bench's total
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            loop.CPU["dtc_pair_" + step] = ((after.ru_utime + after.ru_stime)
+                                            - (before.ru_utime + before.ru_stime), {})
+            if step == DTC_STEPS[-1] or "timestep too small" not in str(error):
+                raise
+            print("# dtc_pair aborted at a %s step, rerun at %s" % (step, DTC_STEPS[-1]))
     data = measure.read_wrdata(os.path.join(run_dir, "dtc_pair.txt"))
     ref = measure.crossings(data["time"], data["v(xpll.ref_dly)"], env["vdd"] / 2)
     div = measure.crossings(data["time"], data["v(xpll.div_dly)"], env["vdd"] / 2)
@@ -693,8 +769,7 @@ def fit_blocks(env, run_dir, bench):
     cpu_before = loop_cpu()
     ring = ring_blocks(env, run_dir, bench)
     ring_cpu = loop_cpu() - cpu_before
-    ic = loop.operating_point(env, run_dir, ring["kp_band"], ring["kp_code"], 1)
-    codes, delays, detector = dtc_pair(env, run_dir, ic)
+    codes, delays, detector = dtc_pair(env, run_dir, ring["ic"])
     curve = pair_curve(codes, delays)
     step, window = window_step(curve, 1.0 / target_hz(fcw(8, 0)), 1.5e-12)
     errors, inl = measure.inl(np.arange(window[0], window[1] + 1, dtype=float),
@@ -767,7 +842,7 @@ def control_setup(blocks):
     lines = {line["band"]: (line["fast"], line["slow"]) for line in blocks["lines"].values()}
     fast_ps, slope_ps = model_control.band_periods(
         blocks["band_fit"], blocks["fine_slope"], lines,
-        lambda hertz: kp_at(blocks, COUNT_STRENGTH, hertz))
+        lambda hertz: kp_at(blocks, blocks["count_strength"], hertz))
     slots = [stored_setting(blocks, fast_ps, slope_ps, integer, fraction)
              for integer, fraction in HOP_SETTINGS]
     hops = list(HOP_PATH) + list(SUPPLY_PATH)
@@ -1581,6 +1656,18 @@ def sweep_spurs(ticks, events, words):
     return spurs, faults
 
 
+def uncounted_strengths(events, counted):
+    """Hold codes that the control run stepped to but the fit did not count."""
+    steps = set()
+    for name, values in events:
+        if name != "strength":
+            continue
+        if len(values) < 2 or not math.isfinite(values[1]):
+            raise BenchError("garbled strength event %r" % (values,))
+        steps.add(int(values[1]))
+    return sorted(steps - set(counted))
+
+
 def spur_bench(env, run_dir):
     blocks = fit_blocks(env, run_dir, "spur")
     setup = sweep_setup(blocks)
@@ -1591,6 +1678,10 @@ def spur_bench(env, run_dir):
                             setup["words"], 0, [], noise["wander"], noise["detector_noise"],
                             setup["periods"], blocks["detector_delay"] * 1e12)
     spurs, faults = sweep_spurs(run["ticks"], run["events"], setup["words"])
+    uncounted = uncounted_strengths(run["events"], [blocks["count_strength"]])
+    if uncounted:
+        faults.append("the sweep stepped to hold code %s, whose Kp was not counted"
+                      % ", ".join(str(code) for code in uncounted))
     for name, (level, frequency, gain) in spurs.items():
         print("# N = 15 + %d/64: spur %.1f dBc at %.3f MHz, LMS gain word %d"
               % (int(name[1:]), level, frequency / 1e6, gain))
