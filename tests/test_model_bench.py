@@ -97,8 +97,20 @@ def test_divider_delay_needs_edges():
     time = np.arange(0, 5e-9, 1e-12)
     data = {"time": time, "v(to_mmd)": square(time, [1e-9], 1e-10),
             "v(div_out)": np.zeros_like(time)}
-    with pytest.raises(model_bench.BenchError, match="divider edges"):
+    with pytest.raises(model_bench.BenchError, match="no divider edge"):
         model_bench.divider_delay(data, VDD, 0.0, 5e-9)
+
+
+def test_divider_delay_from_one_edge():
+    time = np.arange(0, 8e-9, 1e-12)
+    dco = np.arange(0.5e-9, 7.5e-9, 250e-12)
+    data = {"time": time, "v(to_mmd)": square(time, dco, 120e-12),
+            "v(div_out)": square(time, [dco[19] + 18e-12], 2e-9)}
+    assert model_bench.divider_delay(data, VDD, 2e-9, 7e-9) == pytest.approx(18e-12, abs=1.5e-12)
+
+    # an edge before the window is not counted
+    with pytest.raises(model_bench.BenchError, match="no divider edge"):
+        model_bench.divider_delay(data, VDD, 6e-9, 7e-9)
 
 
 def test_detector_delay_known():
@@ -175,10 +187,10 @@ KP_CODES = {0: 62e-6, 7: 262e-6}
 KP_GEAR = 1160e-6                    # gear on top of code 0
 
 
-def kp_plan(codes=KP_CODES, kp_gear=KP_GEAR, drift=0.0):
+def kp_plan(codes=KP_CODES, kp_gear=KP_GEAR, drift=0.0, windows=model_bench.KP_WINDOWS):
     """Kp windows of a ring at 4 GHz whose frequency falls by drift a second."""
     f0, plan, time = 4e9, [], 10e-9
-    for index, (key, up, cycles) in enumerate(model_bench.KP_WINDOWS):
+    for index, (key, up, cycles) in enumerate(windows):
         kp = kp_gear if key == "gear" else codes[key]
         periods = 8 * cycles
         centre = time + 0.5 * periods / f0
@@ -232,6 +244,27 @@ def test_hold_ladder_follows_the_design_shape():
         model_bench.hold_ladder({0: 61e-6})
 
 
+def test_scaled_ladder_through_one_code():
+    design = model_bench.DESIGN_LADDER
+    ladder = model_bench.scaled_ladder({2: 2 * design[2] * 1e-6}, 2)
+    assert [ladder[code] * 1e6 for code in range(8)] == pytest.approx([2 * d for d in design])
+    with pytest.raises(model_bench.BenchError, match="code 2"):
+        model_bench.scaled_ladder({0: 61e-6, 7: 261e-6}, 2)
+
+
+@pytest.mark.parametrize("drift", [0.0, 2e-6 / 1e-9])
+def test_kp_table_at_the_spur_count_strength(drift):
+    codes = {2: 101e-6}
+    plan = kp_plan(codes=codes, kp_gear=1260e-6, drift=drift,
+                   windows=model_bench.SPUR_KP_WINDOWS)
+    table, middle, measured = model_bench.kp_table(plan, 2)
+    assert table[2] == pytest.approx(101e-6, rel=0.02)
+    assert table["gear"] == pytest.approx(1260e-6, rel=0.1)
+    assert measured == pytest.approx(-drift, rel=0.1, abs=1e-3)
+    with pytest.raises(model_bench.BenchError, match="count strength 0"):
+        model_bench.kp_table(plan, 0)
+
+
 def test_kp_scale_switch(monkeypatch):
     assert model_bench.kp_scale(2e9, 4e9) == 1.0
     monkeypatch.setattr(model_bench, "KP_FOLLOWS_FREQUENCY", True)
@@ -248,6 +281,19 @@ def test_ring_plan_counts_kp_first_and_the_supply_last():
     assert all(item["length"] > item["settle"] + item["periods"] * 0.1e-9 for item in plan)
     spur = model_bench.ring_plan("tt", "spur", {"2000": 15, "3996": 5}, 5, 295)
     assert "supply" not in [item["tag"][0] for item in spur]
+    with pytest.raises(model_bench.BenchError, match="no ring count plan"):
+        model_bench.ring_plan("tt", "lock", {"2000": 15, "3996": 5}, 5, 295)
+
+    # the spur bench counts its hold code and the gear on top of it, and
+    # holds that code in the line and band counts
+    assert [item["strength"] for item in spur if item["tag"][0] == "kp"] == [10, 10, 2, 2, 2]
+    assert {item["strength"] for item in spur if item["tag"][0] != "kp"} == {2}
+
+    # a Kp window holds its periods with a period 5 % long and a spare period
+    period = 1.0 / model_bench.target_hz(model_bench.fcw(15, 64512))
+    for item in plan[:len(model_bench.KP_WINDOWS)]:
+        inside = item["length"] - item["settle"] - 50e-12
+        assert (item["periods"] + 1) * period < inside < (item["periods"] + 2) * 1.05 * period
 
     # the gear bit sits above code 0, and every strength change settles first
     assert [item["strength"] for item in plan if "gear" in item["tag"]] == [8, 8]
@@ -258,17 +304,38 @@ def test_ring_plan_counts_kp_first_and_the_supply_last():
             assert after["settle"] == model_bench.STRENGTH_SETTLE
 
 
-def test_ring_deck_passes_the_modulus_into_the_count_cell(monkeypatch):
+def test_divider_deck_drives_the_buffer_and_divider_alone(monkeypatch):
     monkeypatch.setattr(model_bench.loop, "includes", lambda env: "* includes")
-    segments = [(5, 295, True, 8, 2e-9), (5, 295, False, 7, 2e-9)]
-    text = model_bench.ring_deck({}, "", segments, 0.0, "divider", divider=True)
-    subckt = next(line for line in text.splitlines() if line.startswith(".subckt core_count"))
-    assert "mod4 mod3 mod2 mod1 mod0" in subckt and "gear" in subckt
+    text = model_bench.divider_deck({}, ".ic v(xpll.xmmd.x)=0.1")
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt core_divider"))
     instance = next(line for line in text.splitlines() if line.startswith("xpll"))
-    assert "mod4 mod3 mod2 mod1 mod0" in instance and "gear0" in instance
-    assert instance.split()[-1] == "core_count"
+    assert "mod4 mod3 mod2 mod1 mod0" in subckt and "mod4 mod3 mod2 mod1 mod0" in instance
     assert len(instance.split()) - 2 == len(subckt.split()) - 2
-    assert "xmmd" in text and "cmmd" not in text and "v(div_out)" in text
+    assert "xmmd" in text and "xdco " not in text and "xswitch" not in text
+    assert "sin({vdd/2} {vdd/2} 4e+09" in text and ".ic v(xpll.xmmd.x)=0.1" in text
+
+    # modulus 8: only mod3 is driven high, through an inverter from ground
+    drivers = [line.split() for line in text.splitlines() if line.startswith("xmod")]
+    assert sorted(words[4] for words in drivers if words[3] == "0") == ["mod3"]
+    assert "tran %s %g uic" % (model_bench.STEP_MAX, model_bench.DIVIDER_STOP) in text
+
+
+def test_dtc_deck_runs_at_the_dtc_bench_settings(monkeypatch):
+    monkeypatch.setattr(model_bench.loop, "includes", lambda env: "* includes")
+    monkeypatch.setattr(model_bench, "mismatched_cells", lambda env: "* cells")
+    text = model_bench.dtc_deck({}, "* ic")
+    assert ".options trtol=7" in text and "\ntran 20p " in text
+    assert "\ntran 10p " in model_bench.dtc_deck({}, "* ic", "10p")
+
+
+def test_uncounted_strengths_of_a_control_run():
+    events = [("reset", [1.0]), ("strength", [5.0, 2.0]), ("strength", [9.0, 3.0]),
+              ("hop", [12.0, 0.0, 1.0])]
+    assert model_bench.uncounted_strengths(events, [2]) == [3]
+    assert model_bench.uncounted_strengths(events, [2, 3]) == []
+    assert model_bench.uncounted_strengths(events[:1], [2]) == []
+    with pytest.raises(model_bench.BenchError, match="garbled"):
+        model_bench.uncounted_strengths([("strength", [5.0])], [2])
 
 
 def test_ring_deck_without_the_divider_loads_the_buffer_with_capacitors(monkeypatch):
@@ -304,6 +371,23 @@ def test_ring_fit_known_ring():
     assert ring["kp"]["gear"] == pytest.approx(KP_GEAR - KP_CODES[0], rel=0.1)
     assert ring["divider_delay"] == 30e-12
     assert "supply_shift" not in ring
+
+
+def test_ring_fit_of_the_spur_plan():
+    design = model_bench.DESIGN_LADDER
+    plan = kp_plan(codes={2: 101e-6}, kp_gear=1260e-6, windows=model_bench.SPUR_KP_WINDOWS)
+    plan += [{"tag": ("table", 15), "band": 15, "fine": 0},
+             {"tag": ("line", "3996", 0), "band": 5, "fine": 0},
+             {"tag": ("line", "3996", 1023), "band": 5, "fine": 1023},
+             {"tag": ("table", 0), "band": 0, "fine": 0}]
+    for item in plan[len(model_bench.SPUR_KP_WINDOWS):]:
+        period = 100e-12 + 20e-12 * item["band"] + 0.03e-12 * item["fine"]
+        item["edges"] = 1e-9 + period * np.arange(5)
+    ring = model_bench.ring_fit(plan, 30e-12, 2)
+    assert ring["kp"][2] == pytest.approx(101e-6, rel=0.02)
+    assert ring["kp"][7] == pytest.approx(101e-6 * design[7] / design[2], rel=0.02)
+    assert ring["kp"]["gear"] == pytest.approx(1260e-6 - 101e-6, rel=0.1)
+    assert ring["count_strength"] == 2
 
 
 def test_divider_delay_known_signal():
