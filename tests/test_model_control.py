@@ -366,7 +366,7 @@ def control_blocks():
     # fine LSB in every band, with no pair step
     return {"band_fit": np.array([0.0, 20e-12, 100e-12]), "fine_slope": 0.03e-12,
             "lines": {}, "kp": {**{code: 0.0 for code in range(8)}, "gear": 0.0},
-            "kp_hertz": 4e9,
+            "kp_hertz": 4e9, "count_strength": 0,
             "curve": model_bench.loop_model.linear_curve(1.5), "step": 1.5e-12,
             "divider_delay": 17e-12, "detector_delay": 54e-12, "supply_shift": 0.08}
 

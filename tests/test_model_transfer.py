@@ -33,7 +33,7 @@ def ring_blocks():
     curve = model_bench.loop_model.linear_curve(1.3)
     return {"band_fit": fit, "fine_slope": SLOPE_PS * 1e-12, "lines": {"3996": line},
             "kp": {**{code: KP_HOLD * (1.25 ** (code - 1)) for code in range(8)},
-                   "gear": 1100e-6}, "kp_hertz": 4e9, "curve": curve,
+                   "gear": 1100e-6}, "kp_hertz": 4e9, "count_strength": 0, "curve": curve,
             "step": 1.3e-12, "divider_delay": 17e-12, "detector_delay": 54e-12,
             "supply_shift": 0.08}
 
