@@ -65,7 +65,7 @@ STRENGTH_SETTLE = 3e-9              # the strength plates after a strength chang
 HELD_SETTLE    = 0.5e-9
 SUPPLY_SETTLE  = 2e-9
 SUPPLY_PERIODS = 8
-KP_SPARE       = 1.5                # periods beyond a Kp window, on a period estimate 5 % long
+KP_SPARE       = 1.5                # periods beyond a spur Kp window, on a period 5 % long
 
 # Kp windows in the Kp band as (strength code, prop_up held, divider cycles);
 # "gear" is the gear's leg on top of the bench's count strength. The hold
@@ -87,9 +87,13 @@ SPUR_KP_WINDOWS = (("gear", True, 1), ("gear", False, 1), (SPUR_STRENGTH, True, 
                    (SPUR_STRENGTH, False, 2), (SPUR_STRENGTH, True, 1))
 
 # Count strength (held in the line, band and supply counts, and under the
-# gear) and Kp windows of each bench
-COUNT_PLANS    = {"model": (0, KP_WINDOWS), "carry": (0, KP_WINDOWS),
-                  "spur": (SPUR_STRENGTH, SPUR_KP_WINDOWS)}
+# gear), Kp windows and spare periods of each bench. At ss_hot the ring
+# drifts by about -5 ppm a ns and not linearly, so Kp at code 0 moved by 7 %
+# when shorter windows moved the counts by under 1 ns. The model bench keeps
+# the windows of the earlier release, 1.1 times two periods more than the
+# count, so that its Kp stays comparable.
+COUNT_PLANS    = {"model": (0, KP_WINDOWS, None), "carry": (0, KP_WINDOWS, None),
+                  "spur": (SPUR_STRENGTH, SPUR_KP_WINDOWS, KP_SPARE)}
 
 # Designed Kp of the eight hold codes at tt (ppm). The codes between the
 # counted ends take the shape of this ladder.
@@ -303,17 +307,20 @@ def strength_of(key, base=0):
     return GEAR | base if key == "gear" else int(key)
 
 
-def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None, base=0):
+def count_segment(corner, band, fine, up, key, settle, periods, tag, period=None, base=0,
+                  spare=None):
     if period is None:
-        length = settle + 1.1 * (periods + 2) * rough_period(corner, band, fine)
+        period = rough_period(corner, band, fine)
+    if spare is None:
+        length = settle + 1.1 * (periods + 2) * period
     else:
-        length = settle + (periods + KP_SPARE) * period
+        length = settle + (periods + spare) * period
     return {"band": band, "fine": fine, "up": up, "strength": strength_of(key, base),
             "length": length, "settle": settle, "periods": periods, "tag": tag}
 
 
 def count_plan(bench):
-    """Count strength and Kp windows of a bench."""
+    """Count strength, Kp windows and spare periods of a bench."""
     if bench not in COUNT_PLANS:
         raise BenchError("no ring count plan for bench %s" % bench)
     return COUNT_PLANS[bench]
@@ -322,7 +329,7 @@ def count_plan(bench):
 def ring_plan(corner, bench, bands, kp_band, kp_code):
     """Segments of the ring deck: Kp, the 4 GHz line, band points, the raised
     supply. bands maps each setting to its band."""
-    base, windows = count_plan(bench)
+    base, windows, spare = count_plan(bench)
     kp_period = 1.05 / target_hz(fcw(15, 64512))
     plan = []
     for index, (key, up, cycles) in enumerate(windows):
@@ -334,7 +341,7 @@ def ring_plan(corner, bench, bands, kp_band, kp_code):
             settle = DOWN_SETTLE if not up and key != "gear" else HELD_SETTLE
         plan.append(count_segment(corner, kp_band, kp_code, up, key, settle,
                                   COUNT_MODULUS * cycles, ("kp", key, up, index), kp_period,
-                                  base))
+                                  base, spare))
     for name in LINE_SETTINGS:
         for fine in (0, 1023):
             plan.append(count_segment(corner, bands[name], fine, True, base,
@@ -509,7 +516,7 @@ def ring_blocks(env, run_dir, bench):
     guesses = SETTING_BANDS[corner]
     names = LINE_SETTINGS
     kp_band = guesses["3996"]
-    base, _ = count_plan(bench)
+    base = count_plan(bench)[0]
     plan = ring_plan(corner, bench, guesses, kp_band, loop.FINE_GUESS[corner])
     _, ic = count_ring(env, run_dir, plan, "ring")
     ring = ring_fit(plan, divider_run(env, run_dir, ic), base)

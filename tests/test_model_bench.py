@@ -289,11 +289,15 @@ def test_ring_plan_counts_kp_first_and_the_supply_last():
     assert [item["strength"] for item in spur if item["tag"][0] == "kp"] == [10, 10, 2, 2, 2]
     assert {item["strength"] for item in spur if item["tag"][0] != "kp"} == {2}
 
-    # a Kp window holds its periods with a period 5 % long and a spare period
-    period = 1.0 / model_bench.target_hz(model_bench.fcw(15, 64512))
+    # the model bench keeps the earlier windows, the spur bench's hold its
+    # periods on a period 5 % long with 1.5 to spare
+    period = 1.05 / model_bench.target_hz(model_bench.fcw(15, 64512))
     for item in plan[:len(model_bench.KP_WINDOWS)]:
+        assert item["length"] - item["settle"] == pytest.approx(
+            1.1 * (item["periods"] + 2) * period)
+    for item in spur[:len(model_bench.SPUR_KP_WINDOWS)]:
         inside = item["length"] - item["settle"] - 50e-12
-        assert (item["periods"] + 1) * period < inside < (item["periods"] + 2) * 1.05 * period
+        assert (item["periods"] + 1) * period / 1.05 < inside < (item["periods"] + 2) * period
 
     # the gear bit sits above code 0, and every strength change settles first
     assert [item["strength"] for item in plan if "gear" in item["tag"]] == [8, 8]

@@ -59,7 +59,7 @@ The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wa
 
 ### 1.5 Simulator settings
 
-Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
+Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The ring and divider decks of the bench run with the same options file and the 2.5 ps largest step of the loop deck. The DTC deck runs at the dtc bench's settings instead, trtol 7 and a 20 ps largest step, rerun at 10 ps after an abort (section 5).
 
 ### 1.6 Control logic, ring and divider
 
@@ -101,29 +101,31 @@ parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold
 
 ## 2. Fit at the corner
 
-benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the two transistor runs of the following table.
+benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the three transistor runs of the following table. All three start from one operating point, that of the ring deck.
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| ring | ring and buffer, with the divider's and the clock switch's input capacitance (3 and 4 fF, as in the dco bench) on its outputs, from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the supply shift |
-| divider | ring, buffer, divider (modulus 8 on its own ports) and switch loads in the 4 GHz band at the same fine code, hold code 0 up, four divider cycles after 2 ns | the divider delay |
+| ring | ring and buffer, with the divider's and the clock switch's input capacitance (3 and 4 fF, as in the dco bench) on its outputs, from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of the count strength up and down (8 periods each), then each counted hold code up, down and up (8, 16 and 8 periods for the count strength, 8 each for code 7, and code 4 only with COUNT_CHECK set); then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at the count strength with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns). The count strength is code 0 in the model bench, which counts codes 0 and 7, and code 2 in the spur bench, which counts code 2 alone | Kp of the counted codes and of the gear, the 4 GHz tuning line, the band table, the supply shift |
+| divider | the ring's buffer and the divider (modulus 8 on its own ports, clock switch input as 4 fF), the buffer driven by a 4 GHz sine through two kit inverters, 7 ns | the divider delay |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. On the previous ring, the counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share. Over the 8, 16 and 8 periods of code 0 the drift read −0.33, −2.20 and −0.01 ppm a ns at tt, ss_hot and ff_cold (runs m2d).
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. On the previous ring, the counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share. A Kp window is 1.5 periods longer than its count, on a period estimate 5 % above that of 3.996 GHz. Over the 8, 16 and 8 periods of code 0 the drift read −0.33, −2.20 and −0.01 ppm a ns at tt, ss_hot and ff_cold (runs m2d).
 
-Only the two ends of the hold ladder are counted. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
+The model bench counts only the two ends of the hold ladder, because its calibration runs may settle on any code. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
 
     KP_s = KP_0 + (KP_7 − KP_0)·(L_s − L_0)/(L_7 − L_0)
 
-with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on code 0 less KP_0.
+with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on the count strength less that code's Kp.
+
+The spur sweep holds START_STRENGTH (code 2) throughout: in the sign-off run of the previous release it wrote no strength step at any corner. The spur bench therefore counts code 2 alone, and the other codes take the designed ladder scaled through it, KP_s = KP_2·L_s/L_2. The bench fails if the sweep steps to any other code. The count of code 2 differs from the value that the model bench's ladder gives it (section 5).
 
 The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
 
 The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at hold code 0, so each count is moved down by half its Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
 
-The divider delay is the mean time from a DCO edge to the next div_out edge over the divider deck's four cycles, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+The divider delay is the time from a DCO edge (the buffer's to_mmd output) to the next div_out edge, averaged over the div_out edges after 2 ns, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. From the operating point the divider gives its first edge after about 20 DCO periods (4.9 to 5.4 ns), and in the four-cycle deck of the previous release the later edges lay within 0.04 ps of the first (18.34, 18.35 and 18.38 ps at tt), so one edge serves. The buffer driven by the sine gives a delay 0.24 to 0.51 ps shorter than the ring-driven deck (section 5), which the loop absorbs with the rest of the offset. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
 
 The supply shift Δ is the count of the last segment over the count of the first code-0 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
@@ -143,7 +145,7 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for eight windows from code 0 and from code 7, so that every corner shows the code that each end reaches.
+The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for six windows from code 0 and from code 7, so that every corner shows the code that each end reaches. The longest walk of the runs with eight windows, five codes from code 7 at ff_cold, ended in the fifth window, and none moved in windows 6 to 8.
 
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
@@ -406,7 +408,7 @@ The following parts were not run or are not in the model.
 1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
-4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
+4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait six windows.
 5. The carry holds (section 3.8) were not run under the supply ramp, which sweeps the level across 511/512 in band tracking, and they hold at code 2 with the calibration off. A level held in the slower band takes the kicks that the dco deck measures in the 4 GHz band.
 6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
 
