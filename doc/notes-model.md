@@ -411,6 +411,8 @@ The following parts were not run or are not in the model.
 4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait six windows.
 5. The carry holds (section 3.8) were not run under the supply ramp, which sweeps the level across 511/512 in band tracking, and they hold at code 2 with the calibration off. A level held in the slower band takes the kicks that the dco deck measures in the 4 GHz band.
 6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
+7. The model bench's Kp at ss_hot is not shown to 2 %. Windows moved by under 1 ns changed the count at code 0 from 81.0 to 75.1 ppm and at code 7 from 262.5 to 254.7 ppm, against the dco bench's 68.1 and 261.3 ppm (section 5). The bench keeps the windows that gave 81.0 ppm.
+8. The spur bench counts code 2 alone and fails if its sweep steps to another code, which no run has done. Its Kp at code 2 differs from the model bench's ladder value by −4.7 to +2.7 % (section 5).
 
 ## 7. Design failures
 
