@@ -360,46 +360,89 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The allowance of this release is the CPU of the earlier bench's run at the corner (model_tt 383, model_ss_hot 475, model_ff_cold2 465 and spur_tt 435 CPU-s) plus, for the model bench, the 150 CPU-s of the budget. The following table gives the seconds of each part in the check runs m2b and the runs m2d of section 3.
+The plan (section 6) and the design review (R28) give the model bench 8 CPU-minutes a corner (480 CPU-s) and the spur bench 4 (240 CPU-s). CPU counts rise by up to about 1.3 times under the load of a whole sign-off run, so each bench aims at 360 and 180 CPU-s in a `signoff sim` run of its own. Both benches print the CPU of every ngspice run they start: bench_cpu_s in all, fit_cpu_s for the transistor runs with ring_cpu_s (the operating point, the ring deck and the divider deck) and dtc_cpu_s apart, and transfer_cpu_s, map_cpu_s, control_cpu_s, budget_cpu_s or sweep_cpu_s for the rest.
 
-| Part | m2b_tt | m2b_ss_hot | m2b_ff_cold | m2d_tt | m2d_ss_hot | m2d_ff_cold | m2d_spur_tt |
-|---|---|---|---|---|---|---|---|
-| ring counts with their operating point | 263 | 251 | 504 (code 4 counted) | 450 | 390 | 723 | 371 |
-| ring deck, accepted and rejected time points | 33782, 910 | 33315, 43 | 43308, 11052 | 27625, 749 | 27229, 44 | 35568, 9021 | 25641, 702 |
-| DTC pair with its operating point | 62 | 62 | 92 | 148 | 144 | 116 | 120 |
-| transfer runs | 60 | 49 | 55 | 56 | 72 | 49 | |
-| calibration map | 12 | 17 | 13 | 10 | 13 | 11 | |
-| control run or sweep | 41 | 51 | 43 | 36 | 48 | 38 | 45 |
-| noise budget's runs (edges and held nodes, the failed ring operating point) | 13 | 18 | 29 | 18 | 25 | 17 | |
-| whole bench (bench_cpu_s) | 459 | 450 | 737 | 716 | 692 | 951 | 533 |
-| allowed | 533 | 625 | 615 | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+The ring deck is the largest part. The counts load the buffer with the divider's and switch's input capacitance rather than the transistor divider and clock switch, which cost about twice the ring's CPU a time point (15 ms a point against about 6 ms, runs model_plain_tt and model_div_tt), and with them Kp at codes 0 and 7 at tt reads 64.9 and 262.6 ppm against the dco bench's 64.4 and 263.4 ppm (run dco_w24_tt). The deck simulates about 64 ns of the ring at the loop deck's 2.5 ps step for the model bench and 46 ns for the spur bench. Its settling (10 ns from the operating point, 3 ns after each strength change and after prop_dn) cannot be cut without moving Kp, because the ring drifts by 30 to 50 ppm a ns until about 10 ns at tt and by about −5 ppm a ns over the Kp windows at ss_hot.
 
-The runs m2b ran beside two to three other simulations (load average about 3.5), and the runs m2d beside six to seven (load average about 7). The same DTC deck with the same time points took 62 CPU-s in m2b_tt and 148 CPU-s in m2d_tt, and the ring deck of m2d_tt has 18 % fewer time points than that of m2b_tt (code 4 left out) and took 71 % more CPU-s, so the m2d figures are inflated by the load by about a factor of two. At the load of the m2b runs the model bench met its allowance at tt and ss_hot (459 and 450 CPU-s) and missed it at ff_cold (737 CPU-s, of which about 90 CPU-s were the code 4 check), where the ring runs with method gear, as the lock bench's decks do there, and rejects a fifth of its time points. The m2d runs miss it at every corner. The model runs with the calibration (three windows before each record) cost 50 to 70 CPU-s against 13 to 17 before, and the control top now takes 0.35 to 0.58 ms of CPU a reference period.
+The following measures brought the benches within their aim. Each keeps the figures that the model needs.
 
-The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
+1. The DTC deck runs at the dtc bench's own settings, trtol 7 and a 20 ps largest step with a rerun at 10 ps after an abort, in place of trtol 100 at 2 ps. At a fixed 2 ps each of the 17 reference periods took 2000 time points, although the pair and detector move for under a nanosecond of each. On copies of the previous sign-off run's decks (plain ngspice) the accepted time points fell from 33583 to 8445 at tt and from 34189 to 12142 at ff_cold, every delay moved by at most 0.31 ps, the pair's step by under 0.05 % and the INL over the 2.0 GHz window from 2.08 to 2.14 ps at tt, 2.16 to 2.11 ps at ss_hot and 1.65 to 1.64 ps at ff_cold. The same deck at trtol 20 moved the delays by up to 0.55 ps and those at the reset codes by 1 ps, and a 50 ps step aborted at tt with "timestep too small" in a source inverter.
+2. The divider delay comes from a deck of its own in which a 4 GHz sine through two kit inverters drives the ring's buffer and the transistor divider, with the clock switch's input as 4 fF, for 7 ns from the operating point (section 2). It gives the delay 0.05 to 0.51 ps shorter than the ring-driven deck, an offset that the loop absorbs, in 6 to 8 CPU-s instead of 74 to 124.
+3. The ring, divider and DTC decks start from one operating point, that of the ring deck.
+4. The spur bench counts its own hold code and the gear on top of it (section 2), which leaves out code 7's three windows and the raised supply.
+5. The calibration map's runs from codes 0 and 7 wait six windows instead of eight (section 3.1).
 
-The ring deck of the runs above carried the transistor divider and clock switch, which cost about twice the ring's CPU a time point (15 ms a point against about 6 ms with capacitive loads, runs model_plain_tt and model_div_tt at tt). The counts now load the buffer with the divider's and switch's input capacitance, and the divider delay comes from a deck of its own of four divider cycles. At tt the ring deck took 169 CPU-s instead of 416 and the divider deck 75 CPU-s, with the divider delay unchanged (18.35 ps). Kp at code 0 read 64.9 ppm instead of 69.4 ppm and at code 7 262.6 instead of 265.7 ppm, and the dco bench, whose buffer carries the same capacitors, reads 64.4 and 263.4 ppm (run dco_w24_tt). With the calibration of section 1.6 the benches took the following CPU (runs model_m1_CORNER and spur_m1_CORNER, load average 4 to 9).
+The ring deck at a 3 ps step (a copy of the previous sign-off run's deck at tt, run beside the original) took 72 CPU-s instead of 104, with Kp at codes 0 and 7 within 0.1 and 0.9 % and every frequency 98 ppm low, and at 4 ps it read code 7 19 % high. Neither was taken, because Kp is counted with the loop deck's own simulator options. Code 7 counted as a single pair after code 0's windows, with code 0's drift taken out, read 270.3 and 257.8 ppm against 262.6 ppm from its three windows at tt, so code 7 keeps its three windows.
 
-| Bench | tt | ss_hot | ff_cold | Allowed |
-|---|---|---|---|---|
-| model (bench_cpu_s) | 568 | 597 | 738 | 480 |
-| spur (bench_cpu_s) | 374 | 343 | 457 | 240 |
+The following table gives the CPU of each part in CPU-s, first in the sign-off run of the previous release (commit 1560901, on 8 loaded cores) and then in the runs of this release (`signoff sim signoff/parterre.toml model --corner CORNER --out build/sim/cpu_model_CORNER`, and the same for spur as cpu_spur_CORNER), which ran beside four to seven other simulations (load average 5 to 8).
 
-The following table gives the seconds of each part in the runs cal_tt, cal_ss_hot, cal_ff_cold and cal_spur_tt, which ran beside four to six other simulations (load average 5 to 7).
+| Part (model bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| operating points | 9, 2 | 5, 1 | 15, 3 |
+| ring deck | 147, 82 | 165, 78 | 251, 107 |
+| divider deck | 77, 6 | 74, 6 | 124, 8 |
+| DTC deck | 122, 27 | 137, 24 | 148, 42 |
+| transfer runs | 61, 36 | 70, 40 | 76, 46 |
+| calibration map | 82, 42 | 100, 49 | 105, 57 |
+| control run | 38, 29 | 50, 30 | 47, 29 |
+| noise budget's runs | 89, 40 | 104, 44 | 134, 60 |
+| whole bench (bench_cpu_s) | 616, 263 | 700, 272 | 885, 350 |
 
-| Part | cal_tt | cal_ss_hot | cal_ff_cold | cal_spur_tt |
-|---|---|---|---|---|
-| ring deck (ring_cpu_s) | 351 | 362 | 463 | 274 |
-| ring deck, accepted and rejected time points | 27637, 855 | 27230, 49 | 35517, 8771 | 25653, 800 |
-| DTC pair (dtc_cpu_s) | 129 | 137 | 97 | 121 |
-| transfer runs, four calibration windows each | 70 | 77 | 63 | |
-| calibration map, with the runs from codes 0 and 7 | 80 | 90 | 75 | |
-| control run or sweep | 39 | 49 | 40 | 45 |
-| noise budget's runs | 68 | 68 | 110 | |
-| whole bench (bench_cpu_s) | 735 | 783 | 845 | 441 |
-| allowed | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+The spur bench's parts are given in the following table, in the same form.
 
-The two runs from codes 0 and 7 take eight windows each and cost about 65 CPU-s of the map's 75 to 90 at each corner, and the fourth window of the transfer runs about 10 CPU-s more. The bench misses its allowance at every corner, as runs m2d did under a similar load.
+| Part (spur bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| operating points | 8, 2 | 5, 1 | 12, 2 |
+| ring deck | 156, 64 | 160, 70 | 231, 73 |
+| divider deck | 83, 7 | 70, 7 | 120, 8 |
+| DTC deck | 123, 28 | 126, 27 | 151, 41 |
+| sweep | 50, 26 | 54, 32 | 61, 29 |
+| whole bench (bench_cpu_s) | 416, 127 | 411, 137 | 567, 154 |
+
+The model bench took 263, 272 and 350 CPU-s against its aim of 360, and the spur bench 127, 137 and 154 CPU-s against 180. The noise budget's transistor runs and the model runs are unchanged apart from the calibration map, and the transistor fit is now under half of the model bench at every corner.
+
+The following table compares the figures that the sign-off judges and the fit's values, from the same runs, each cell giving the previous release's figure and then this release's. Every figure comes from the model fitted to the schematic (pre-layout), and the jitter is an estimate from simulated sensitivities and device noise.
+
+| Model bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model.bandwidth_min_mhz | 5.37, 5.34 | 5.49, 5.44 | 5.55, 5.55 |
+| model.bandwidth_max_mhz | 6.03, 6.06 | 6.77, 6.80 | 6.24, 6.32 |
+| model.peaking_db | 1.25, 1.25 | 1.21, 1.22 | 0.64, 0.64 |
+| model.jitter_ps (estimate) | 1.47, 1.49 | 1.61, 1.61 | 1.18, 1.17 |
+| model.cold_start_us | 33.7, 33.7 | 27.8, 27.8 | 32.4, 32.4 |
+| model.hop_us | not given, not given | 13.9, 13.5 | not given, not given |
+| hops made of 64 | 58, 58 | 64, 64 | 57, 57 |
+| model.lor_flag_cycles | 6.00, 6.00 | 5.98, 5.98 | 5.98, 5.98 |
+| model.lor_drift_pct | 0.0084, 0.0084 | 0.0068, 0.0271 | 0.0064, 0.0064 |
+| settled code at 2.0 GHz | 2, 2 | 3, 3 | 1, 1 |
+| settled code at 3.004 GHz | 2, 2 | 3, 3 | 2, 2 |
+| settled code at 3.996 GHz | 2, 2 | 4, 4 | 2, 2 |
+| code reached from code 0 | 2, 2 | 4, 4 | 2, 2 |
+| code reached from code 7 | 3, 3 | 4, 4 | 2, 2 |
+| Kp at code 0 (ppm) | 64.9, 64.9 | 81.0, 81.0 | 63.4, 63.4 |
+| Kp at code 7 (ppm) | 262.6, 262.6 | 262.5, 262.5 | 268.2, 268.2 |
+| gear's step (ppm) | 1143, 1143 | 1291, 1291 | 1091, 1091 |
+| supply shift (%) | 8.11, 8.11 | 7.62, 7.62 | 7.59, 7.59 |
+| pair step (ps) | 1.3020, 1.3020 | 1.4556, 1.4556 | 1.0996, 1.0992 |
+| pair INL over the 2.0 GHz window (ps) | 2.08, 2.14 | 2.16, 2.11 | 1.65, 1.66 |
+| detector delay (ps) | 54.13, 54.07 | 73.46, 73.50 | 41.57, 41.40 |
+| divider delay (ps) | 18.35, 17.94 | 23.40, 22.89 | 15.12, 15.07 |
+
+The model bench's ring deck is unchanged, so its Kp, gear step and supply shift are those of the previous release to the last digit. The pair's curve and the divider delay moved by the amounts given above, and any change of the model's inputs moves its noisy trajectories. The bandwidths moved by up to 1.3 %, the peaking by up to 0.01 dB, the jitter estimate by up to 0.02 ps and the cold start by under 0.1 us, and every settled code, hop count and loss-of-reference flag is unchanged. model.lor_drift_pct at ss_hot rose from 0.007 to 0.027 %, within the 0.005 to 0.067 % that earlier runs of the same scenario gave (sections 3.4 and 7) and far inside its 2.0 % row. model.hop_us at ss_hot reads 13.5 us against 13.9 us and misses its row as before, and at tt and ff_cold it is not given, as before. Every row that was met is still met.
+
+| Spur bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| spur.worst_dbc | −45.7, −45.5 | −43.8, −43.4 | −45.7, −46.9 |
+| Kp at code 2 (ppm) | 100.5, 103.2 | 113.7, 114.9 | 100.3, 95.6 |
+| gear's step (ppm) | 1143, 1141 | 1291, 1278 | 1091, 1091 |
+| pair step (ps) | 1.3020, 1.3019 | 1.4556, 1.4556 | 1.0996, 1.0993 |
+| pair INL over the 2.0 GHz window (ps) | 2.08, 2.14 | 2.16, 2.11 | 1.65, 1.64 |
+| detector delay (ps) | 54.13, 54.07 | 73.46, 73.50 | 41.57, 41.40 |
+| divider delay (ps) | 18.35, 17.94 | 23.40, 22.89 | 15.12, 15.02 |
+
+The spur bench now counts Kp at code 2, 2.7 and 1.1 % above the value that the ladder of codes 0 and 7 gave at tt and ss_hot and 4.7 % below it at ff_cold, and its worst spur rose by 0.3 and 0.4 dB at tt and ss_hot and fell by 1.1 dB at ff_cold, with 11.4 to 14.9 dB of margin to the −32 dBc row. The sweep stepped to no other hold code at any corner.
+
+With the model bench's Kp windows shortened to the spur bench's form (runs slack_model_tt and slack_model_ss_hot, 4 ns less of the ring), Kp at tt moved by under 1.5 ppm, but at ss_hot code 0 read 75.1 ppm instead of 81.0 and code 7 254.7 ppm instead of 262.5, against the dco bench's 68.1 and 261.3 ppm (run dco_w24_ss_hot). The bandwidth there fell to 5.22 MHz and the peaking rose to 1.33 dB. The ring drifts by about −5 ppm a ns over the ss_hot windows and not linearly, so the up, down and up count does not hold Kp at code 0 to 2 % there (section 6). The model bench keeps its previous windows, so that its figures stay comparable, and the 4 ns would save about 5 to 7 CPU-s a corner.
 
 ## 6. Not built
 
