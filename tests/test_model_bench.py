@@ -460,3 +460,44 @@ def test_jitter_loop_of_a_fitted_run():
         model_bench.jitter_loop({**figures, "gain": float("nan")})
     with pytest.raises(model_bench.BenchError, match="bandwidth"):
         model_bench.jitter_loop({**figures, "bandwidth": 0.0})
+
+
+class Stop(Exception):
+    pass
+
+
+def dtc_runs(monkeypatch, failures):
+    """Steps of the DTC runs when the first runs fail with the given errors."""
+    steps = []
+
+    def ngspice(run_dir, name, deck):
+        steps.append(deck.split("\ntran ")[1].split()[0])
+        if len(steps) <= len(failures):
+            raise model_bench.loop.BenchError("dtc_pair failed (%s)" % failures[len(steps) - 1])
+
+    def stop(path):
+        raise Stop()
+
+    monkeypatch.setattr(model_bench.loop, "ngspice", ngspice)
+    monkeypatch.setattr(model_bench.measure, "read_wrdata", stop)
+    monkeypatch.setattr(model_bench, "dtc_deck", lambda env, ic, step: "* deck\ntran %s 1n" % step)
+    monkeypatch.setattr(model_bench.loop, "CPU", {})
+    return steps
+
+
+def test_dtc_pair_reruns_after_an_abort(monkeypatch):
+    steps = dtc_runs(monkeypatch, ["timestep too small"])
+    with pytest.raises(Stop):
+        model_bench.dtc_pair({}, "", "* ic")
+    assert steps == ["20p", "10p"] and "dtc_pair_20p" in model_bench.loop.CPU
+
+
+def test_dtc_pair_fails_on_other_errors_and_a_second_abort(monkeypatch):
+    steps = dtc_runs(monkeypatch, ["exit 1"])
+    with pytest.raises(model_bench.loop.BenchError, match="exit 1"):
+        model_bench.dtc_pair({}, "", "* ic")
+    assert steps == ["20p"]
+    steps = dtc_runs(monkeypatch, ["timestep too small", "timestep too small"])
+    with pytest.raises(model_bench.loop.BenchError, match="timestep too small"):
+        model_bench.dtc_pair({}, "", "* ic")
+    assert steps == ["20p", "10p"]
