@@ -59,7 +59,7 @@ The model bench holds the wander scale as a constant (WANDER_SCALE, 1.0). The wa
 
 ### 1.5 Simulator settings
 
-Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The block measurements of the bench run with the same options file and the 2.5 ps largest step of the loop deck, except the DTC deck, which runs at 2 ps (section 7).
+Every model deck includes spice/loop_options.sp (trap, trtol 100, xtrtol 100, abstol 1e-10, chgtol 1e-16) and runs with a largest step of 500 ps (the Verilog-A form) or one reference period (the control top). The run folder's .spiceinit sets num_threads=1 and xtrtol 100 and loads the compiled DCO, and each log is checked for "Override trtol to 100" and for the end of the run. The ring and divider decks of the bench run with the same options file and the 2.5 ps largest step of the loop deck. The DTC deck runs at the dtc bench's settings instead, trtol 7 and a 20 ps largest step, rerun at 10 ps after an abort (section 5).
 
 ### 1.6 Control logic, ring and divider
 
@@ -101,29 +101,31 @@ parterre_control runs with its loop-gain calibration on (CAL_ENABLE 1) from hold
 
 ## 2. Fit at the corner
 
-benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the two transistor runs of the following table.
+benches/model_bench.py measures the blocks at its own corner through the sign-off header and netlist, fits the model and runs it. It reads nothing from another bench's folder and writes no cache, so the model bench and the spur bench each make their own block runs. It calls the lock bench's operating point, includes and driver helpers (benches/loop_bench.py), so its decks start the same way. Each bench measures only what its model runs need, in the three transistor runs of the following table. All three start from one operating point, that of the ring deck.
 
 | Run | Deck | Taken from it |
 |---|---|---|
-| ring | ring and buffer, with the divider's and the clock switch's input capacitance (3 and 4 fF, as in the dco bench) on its outputs, from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of hold code 0 up and down (8 periods each), then hold code 0 up, down and up (8, 16 and 8 periods), code 7 and code 4 up, down and up (8 periods each), all in whole divider cycles; then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at code 0 with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns) | Kp of codes 0, 7 and 4 and of the gear, the 4 GHz tuning line, the band table, the supply shift |
-| divider | ring, buffer, divider (modulus 8 on its own ports) and switch loads in the 4 GHz band at the same fine code, hold code 0 up, four divider cycles after 2 ns | the divider delay |
+| ring | ring and buffer, with the divider's and the clock switch's input capacitance (3 and 4 fF, as in the dco bench) on its outputs, from the operating point of the 4 GHz band at the fine code of the lock bench's first count, dither bit low; after 10 ns, the gear on top of the count strength up and down (8 periods each), then each counted hold code up, down and up (8, 16 and 8 periods for the count strength, 8 each for code 7, and code 4 only with COUNT_CHECK set); then the 4 GHz band at fine 0 and 1023, band 0 and the 2.0 GHz setting's band at fine 0 (4 periods each after 1.5 ns); for the model bench only, the 4 GHz band's codes at the count strength with the core supply stepped to 1.05 times the corner's (8 periods after 2 ns). The count strength is code 0 in the model bench, which counts codes 0 and 7, and code 2 in the spur bench, which counts code 2 alone | Kp of the counted codes and of the gear, the 4 GHz tuning line, the band table, the supply shift |
+| divider | the ring's buffer and the divider (modulus 8 on its own ports, clock switch input as 4 fF), the buffer driven by a 4 GHz sine through two kit inverters, 7 ns | the divider delay |
 | DTC pair | bias, reference buffer, pair and detector with mismatch seed 1 on the pair and its bias, five periods at the reset codes, then x stepped once a period over 24, 80, 127, 128, 192, 255, 256, 320, 383, 384, 432 and 488 | D(x), the detector's delay |
 
 The bands of the settings are those that earlier fits found at each corner (the 4 GHz band is band 5 at tt, band 1 at ss_hot and band 12 at ff_cold). If the counted 4 GHz line does not reach its target within the fine bank, the bench counts the line again in the band that the band table chooses, in a deck of its own.
 
-Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. On the previous ring, the counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share. Over the 8, 16 and 8 periods of code 0 the drift read −0.33, −2.20 and −0.01 ppm a ns at tt, ss_hot and ff_cold (runs m2d).
+Kp is counted first, in the 4 GHz band. A band change leaves the open plates drifting by about 0.1 % over the next 5 ns and more slowly for tens of ns, and the ring drifts from its operating point by about 30 ppm a ns at 8 ns and 1 to 3 ppm a ns from 16 ns (tt, run m1_tt). Each counted hold code is therefore counted up, down and up, and its Kp is the mean of the two pairs' parterre.measure.proportional_step, moved by the drift between the two up windows over the time from their mean centre to the down window, which takes out a drift that is linear in time. prop_dn after prop_up runs up to 40 ppm slow over its first eight periods at strengths 0 and 1 and then settles, so the down window starts 3 ns after the change. The gear needs its Kp to about 10 %, so it is counted once each way, first, while the ring still drifts. On the previous ring, the counts of run m1_tt gave Kp at strength 1 of 136.4 ppm with 16, 32 and 16 periods and 134.2 to 139.0 ppm with every shorter split of the same windows, and the sign-off release's bench, which counted 40 periods each way after 16 ns and later on a ring that had settled, gave 134.4 ppm (run base_tt, the old bench on this machine). The windows of 8, 16 and 8 periods hold Kp to about 2 %. Codes 7 and 4 have two to four times the step of code 0, so 8 periods each way give them the same share. A Kp window is 1.5 periods longer than its count, on a period estimate 5 % above that of 3.996 GHz. Over the 8, 16 and 8 periods of code 0 the drift read −0.33, −2.20 and −0.01 ppm a ns at tt, ss_hot and ff_cold (runs m2d).
 
-Only the two ends of the hold ladder are counted. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
+The model bench counts only the two ends of the hold ladder, because its calibration runs may settle on any code. Codes 1 to 6 take the shape of the designed ladder (61, 74, 97, 110, 144, 181, 224 and 261 ppm at tt, the DCO notes, section 1), normalised between codes 0 and 7:
 
     KP_s = KP_0 + (KP_7 − KP_0)·(L_s − L_0)/(L_7 − L_0)
 
-with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on code 0 less KP_0.
+with L_s the designed value of code s. Code 4 is counted as a check, and the log prints its counted Kp, the ladder's value and their difference. The gear's own leg adds its step on top of the hold code, so KP_GEAR is the gear's count on the count strength less that code's Kp.
+
+The spur sweep holds START_STRENGTH (code 2) throughout: in the sign-off run of the previous release it wrote no strength step at any corner. The spur bench therefore counts code 2 alone, and the other codes take the designed ladder scaled through it, KP_s = KP_2·L_s/L_2. The bench fails if the sweep steps to any other code. The count of code 2 differs from the value that the model bench's ladder gives it (section 5).
 
 The threshold offsets are drawn with delvtrand = vt_sigma/sqrt(nfin) on every device of the two branches and the bias, in the bench's own order, so its seed 1 is not the dtc bench's seed 1. The pair's differential delay settles to within 0.06 ps of its running value after five periods at the reset codes (run base_tt: −20.2, −27.9, −29.5, −29.9, −30.09 and −30.15 ps over the first six periods, −30.21 ps after ten). D(x) between the measured codes is interpolated linearly, both codes of each major carry are measured, and the curve is continued straight beyond the ends. The gain word of a setting is 128·T_dco over the pair's step, fitted over the window that the map drives.
 
 The band table is the quadratic through the periods at fine 0 of band 0, the 4 GHz band and the 2.0 GHz setting's band. The counts hold prop_up at hold code 0, so each count is moved down by half its Kp to the pair's mean. The logic finds its band and fine code by its own band search, so the table sets the model's ring and needs no more accuracy than its shape: a quadratic through bands 0, 5 and 24 of the sign-off release's counts put band 15 within 1.1 %.
 
-The divider delay is the mean time from a DCO edge to the next div_out edge over the divider deck's four cycles, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
+The divider delay is the time from a DCO edge (the buffer's to_mmd output) to the next div_out edge, averaged over the div_out edges after 2 ns, which is only known modulo one DCO period. It enters the detector input as a constant offset, which the loop absorbs. From the operating point the divider gives its first edge after about 20 DCO periods (4.9 to 5.4 ns), and in the four-cycle deck of the previous release the later edges lay within 0.04 ps of the first (18.34, 18.35 and 18.38 ps at tt), so one edge serves. The buffer driven by the sine gives a delay 0.24 to 0.51 ps shorter than the ring-driven deck (section 5), which the loop absorbs with the rest of the offset. The detector delay is taken from the retiming clock's edge to the move of prop_up or prop_dn.
 
 The supply shift Δ is the count of the last segment over the count of the first code-0 up window, less one. Only the core supply (vdd of the ring, its buffer, the divider and the bias) is stepped, with a 20 ps edge, and the code drivers stay at the corner's supply. The control model applies Δ to every band alike, as the hop table assumes.
 
@@ -143,7 +145,7 @@ With β the phase a decision (negative in a sound loop), a its share after the e
 
 The bandwidth is the lowest frequency at which |H| falls below 1/√2, and the peaking is the largest |H| in dB. SHIFT is the hold shift (7). The drift gear's share of the record is printed beside each setting's figures, with the hold strength and every strength that the record shows, and the linearised form takes no account of the drift gear. A loop whose linearised form has a pole outside the unit circle, whose error over the window has not settled (mean beyond 10 ps or rms beyond 0.1 DCO period), whose stretch in LOCK or RUN is shorter than half of the record, or that changes band within it, has no bandwidth and reads 0. On the Verilog-A form of section 1, before the transfer moved to the control top, a run at the tt values with every Kp negated, as the swapped controls of the planted fault would measure them (plain ngspice, run dev2), drifted to 329 ps rms and read 0. Neither that case nor the planted fault was run on the control top.
 
-The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for eight windows from code 0 and from code 7, so that every corner shows the code that each end reaches.
+The strength in the record is the one at which the calibration settled after its four windows (32768 periods), and the log lists every strength step with its time. Each row of the record also carries the dither on code_d that served the edge, so the log gives the decisions' correlation c with the dither over the record, the loop gain that the calibration reads from it, c·Kp·N·(G/128)/d with the logic's Kp table, the setting's N and the record's gain word G, and the model's loop gain a = K·|β|. The calibration map runs the 3.996 GHz setting again with the calibration off at hold codes 2 and 5 (seed 3), so that every corner shows the calibration's reading against the model's loop gain at two loop gains, and then with the calibration on for six windows from code 0 and from code 7, so that every corner shows the code that each end reaches. The longest walk of the runs with eight windows, five codes from code 7 at ff_cold, ended in the fifth window, and none moved in windows 6 to 8.
 
 The linearised transfer was checked against tones on the Verilog-A form (run try4, plain ngspice on the typed tt values of the lock bench): twelve tones of 1 ps from 0.5 to 15 MHz on the reference, 16384 periods. The tone responses followed the linear form within the scatter that the noise leaves on each tone (about 0.1 in magnitude), with the measured −3 dB point between 1.5 and 2.0 MHz against 2.1 MHz from the gains.
 
@@ -358,46 +360,89 @@ tests/test_model.py holds the cases with a known answer. With the dither off, th
 
 ## 5. Cost
 
-The budget is 8 core-minutes a corner for the model bench, of which about 150 CPU-s are kept for the noise budget's transistor runs, and 4 core-minutes a corner for the spur bench. Both benches print the CPU of every ngspice run they start (bench_cpu_s in all, fit_cpu_s for the block runs with ring_cpu_s and dtc_cpu_s apart, and transfer_cpu_s, control_cpu_s or sweep_cpu_s for the model runs). The allowance of this release is the CPU of the earlier bench's run at the corner (model_tt 383, model_ss_hot 475, model_ff_cold2 465 and spur_tt 435 CPU-s) plus, for the model bench, the 150 CPU-s of the budget. The following table gives the seconds of each part in the check runs m2b and the runs m2d of section 3.
+The plan (section 6) and the design review (R28) give the model bench 8 CPU-minutes a corner (480 CPU-s) and the spur bench 4 (240 CPU-s). CPU counts rise by up to about 1.3 times under the load of a whole sign-off run, so each bench aims at 360 and 180 CPU-s in a `signoff sim` run of its own. Both benches print the CPU of every ngspice run they start: bench_cpu_s in all, fit_cpu_s for the transistor runs with ring_cpu_s (the operating point, the ring deck and the divider deck) and dtc_cpu_s apart, and transfer_cpu_s, map_cpu_s, control_cpu_s, budget_cpu_s or sweep_cpu_s for the rest.
 
-| Part | m2b_tt | m2b_ss_hot | m2b_ff_cold | m2d_tt | m2d_ss_hot | m2d_ff_cold | m2d_spur_tt |
-|---|---|---|---|---|---|---|---|
-| ring counts with their operating point | 263 | 251 | 504 (code 4 counted) | 450 | 390 | 723 | 371 |
-| ring deck, accepted and rejected time points | 33782, 910 | 33315, 43 | 43308, 11052 | 27625, 749 | 27229, 44 | 35568, 9021 | 25641, 702 |
-| DTC pair with its operating point | 62 | 62 | 92 | 148 | 144 | 116 | 120 |
-| transfer runs | 60 | 49 | 55 | 56 | 72 | 49 | |
-| calibration map | 12 | 17 | 13 | 10 | 13 | 11 | |
-| control run or sweep | 41 | 51 | 43 | 36 | 48 | 38 | 45 |
-| noise budget's runs (edges and held nodes, the failed ring operating point) | 13 | 18 | 29 | 18 | 25 | 17 | |
-| whole bench (bench_cpu_s) | 459 | 450 | 737 | 716 | 692 | 951 | 533 |
-| allowed | 533 | 625 | 615 | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+The ring deck is the largest part. The counts load the buffer with the divider's and switch's input capacitance rather than the transistor divider and clock switch, which cost about twice the ring's CPU a time point (15 ms a point against about 6 ms, runs model_plain_tt and model_div_tt), and with them Kp at codes 0 and 7 at tt reads 64.9 and 262.6 ppm against the dco bench's 64.4 and 263.4 ppm (run dco_w24_tt). The deck simulates about 64 ns of the ring at the loop deck's 2.5 ps step for the model bench and 46 ns for the spur bench. Its settling (10 ns from the operating point, 3 ns after each strength change and after prop_dn) cannot be cut without moving Kp, because the ring drifts by 30 to 50 ppm a ns until about 10 ns at tt and by about −5 ppm a ns over the Kp windows at ss_hot.
 
-The runs m2b ran beside two to three other simulations (load average about 3.5), and the runs m2d beside six to seven (load average about 7). The same DTC deck with the same time points took 62 CPU-s in m2b_tt and 148 CPU-s in m2d_tt, and the ring deck of m2d_tt has 18 % fewer time points than that of m2b_tt (code 4 left out) and took 71 % more CPU-s, so the m2d figures are inflated by the load by about a factor of two. At the load of the m2b runs the model bench met its allowance at tt and ss_hot (459 and 450 CPU-s) and missed it at ff_cold (737 CPU-s, of which about 90 CPU-s were the code 4 check), where the ring runs with method gear, as the lock bench's decks do there, and rejects a fifth of its time points. The m2d runs miss it at every corner. The model runs with the calibration (three windows before each record) cost 50 to 70 CPU-s against 13 to 17 before, and the control top now takes 0.35 to 0.58 ms of CPU a reference period.
+The following measures brought the benches within their aim. Each keeps the figures that the model needs.
 
-The ring deck is the larger part, about 75 ns of the ring at the loop deck's 2.5 ps step, of which about 31 ns are settling: 10 ns from the operating point, 3 ns after each strength change and after prop_dn, 0.5 ns after the other changes in the Kp band, and 1.5 to 2 ns after each band change and the supply step. The DTC deck simulates 17 reference periods at a 2 ps step for 12 codes.
+1. The DTC deck runs at the dtc bench's own settings, trtol 7 and a 20 ps largest step with a rerun at 10 ps after an abort, in place of trtol 100 at 2 ps. At a fixed 2 ps each of the 17 reference periods took 2000 time points, although the pair and detector move for under a nanosecond of each. On copies of the previous sign-off run's decks (plain ngspice) the accepted time points fell from 33583 to 8445 at tt and from 34189 to 12142 at ff_cold, every delay moved by at most 0.31 ps, the pair's step by under 0.05 % and the INL over the 2.0 GHz window from 2.08 to 2.14 ps at tt, 2.16 to 2.11 ps at ss_hot and 1.65 to 1.64 ps at ff_cold. The same deck at trtol 20 moved the delays by up to 0.55 ps and those at the reset codes by 1 ps, and a 50 ps step aborted at tt with "timestep too small" in a source inverter.
+2. The divider delay comes from a deck of its own in which a 4 GHz sine through two kit inverters drives the ring's buffer and the transistor divider, with the clock switch's input as 4 fF, for 7 ns from the operating point (section 2). It gives the delay 0.05 to 0.51 ps shorter than the ring-driven deck, an offset that the loop absorbs, in 6 to 8 CPU-s instead of 74 to 124.
+3. The ring, divider and DTC decks start from one operating point, that of the ring deck.
+4. The spur bench counts its own hold code and the gear on top of it (section 2), which leaves out code 7's three windows and the raised supply.
+5. The calibration map's runs from codes 0 and 7 wait six windows instead of eight (section 3.1).
 
-The ring deck of the runs above carried the transistor divider and clock switch, which cost about twice the ring's CPU a time point (15 ms a point against about 6 ms with capacitive loads, runs model_plain_tt and model_div_tt at tt). The counts now load the buffer with the divider's and switch's input capacitance, and the divider delay comes from a deck of its own of four divider cycles. At tt the ring deck took 169 CPU-s instead of 416 and the divider deck 75 CPU-s, with the divider delay unchanged (18.35 ps). Kp at code 0 read 64.9 ppm instead of 69.4 ppm and at code 7 262.6 instead of 265.7 ppm, and the dco bench, whose buffer carries the same capacitors, reads 64.4 and 263.4 ppm (run dco_w24_tt). With the calibration of section 1.6 the benches took the following CPU (runs model_m1_CORNER and spur_m1_CORNER, load average 4 to 9).
+The ring deck at a 3 ps step (a copy of the previous sign-off run's deck at tt, run beside the original) took 72 CPU-s instead of 104, with Kp at codes 0 and 7 within 0.1 and 0.9 % and every frequency 98 ppm low, and at 4 ps it read code 7 19 % high. Neither was taken, because Kp is counted with the loop deck's own simulator options. Code 7 counted as a single pair after code 0's windows, with code 0's drift taken out, read 270.3 and 257.8 ppm against 262.6 ppm from its three windows at tt, so code 7 keeps its three windows.
 
-| Bench | tt | ss_hot | ff_cold | Allowed |
-|---|---|---|---|---|
-| model (bench_cpu_s) | 568 | 597 | 738 | 480 |
-| spur (bench_cpu_s) | 374 | 343 | 457 | 240 |
+The following table gives the CPU of each part in CPU-s, first in the sign-off run of the previous release (commit 1560901, on 8 loaded cores) and then in the runs of this release (`signoff sim signoff/parterre.toml model --corner CORNER --out build/sim/cpu_model_CORNER`, and the same for spur as cpu_spur_CORNER), which ran beside four to seven other simulations (load average 5 to 8).
 
-The following table gives the seconds of each part in the runs cal_tt, cal_ss_hot, cal_ff_cold and cal_spur_tt, which ran beside four to six other simulations (load average 5 to 7).
+| Part (model bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| operating points | 9, 2 | 5, 1 | 15, 3 |
+| ring deck | 147, 82 | 165, 78 | 251, 107 |
+| divider deck | 77, 6 | 74, 6 | 124, 8 |
+| DTC deck | 122, 27 | 137, 24 | 148, 42 |
+| transfer runs | 61, 36 | 70, 40 | 76, 46 |
+| calibration map | 82, 42 | 100, 49 | 105, 57 |
+| control run | 38, 29 | 50, 30 | 47, 29 |
+| noise budget's runs | 89, 40 | 104, 44 | 134, 60 |
+| whole bench (bench_cpu_s) | 616, 263 | 700, 272 | 885, 350 |
 
-| Part | cal_tt | cal_ss_hot | cal_ff_cold | cal_spur_tt |
-|---|---|---|---|---|
-| ring deck (ring_cpu_s) | 351 | 362 | 463 | 274 |
-| ring deck, accepted and rejected time points | 27637, 855 | 27230, 49 | 35517, 8771 | 25653, 800 |
-| DTC pair (dtc_cpu_s) | 129 | 137 | 97 | 121 |
-| transfer runs, four calibration windows each | 70 | 77 | 63 | |
-| calibration map, with the runs from codes 0 and 7 | 80 | 90 | 75 | |
-| control run or sweep | 39 | 49 | 40 | 45 |
-| noise budget's runs | 68 | 68 | 110 | |
-| whole bench (bench_cpu_s) | 735 | 783 | 845 | 441 |
-| allowed | 533 | 625 | 615 | 435 (the earlier spur bench at tt) |
+The spur bench's parts are given in the following table, in the same form.
 
-The two runs from codes 0 and 7 take eight windows each and cost about 65 CPU-s of the map's 75 to 90 at each corner, and the fourth window of the transfer runs about 10 CPU-s more. The bench misses its allowance at every corner, as runs m2d did under a similar load.
+| Part (spur bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| operating points | 8, 2 | 5, 1 | 12, 2 |
+| ring deck | 156, 64 | 160, 70 | 231, 73 |
+| divider deck | 83, 7 | 70, 7 | 120, 8 |
+| DTC deck | 123, 28 | 126, 27 | 151, 41 |
+| sweep | 50, 26 | 54, 32 | 61, 29 |
+| whole bench (bench_cpu_s) | 416, 127 | 411, 137 | 567, 154 |
+
+The model bench took 263, 272 and 350 CPU-s against its aim of 360, and the spur bench 127, 137 and 154 CPU-s against 180. The noise budget's transistor runs and the model runs are unchanged apart from the calibration map, and the transistor fit is now under half of the model bench at every corner.
+
+The following table compares the figures that the sign-off judges and the fit's values, from the same runs, each cell giving the previous release's figure and then this release's. Every figure comes from the model fitted to the schematic (pre-layout), and the jitter is an estimate from simulated sensitivities and device noise.
+
+| Model bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model.bandwidth_min_mhz | 5.37, 5.34 | 5.49, 5.44 | 5.55, 5.55 |
+| model.bandwidth_max_mhz | 6.03, 6.06 | 6.77, 6.80 | 6.24, 6.32 |
+| model.peaking_db | 1.25, 1.25 | 1.21, 1.22 | 0.64, 0.64 |
+| model.jitter_ps (estimate) | 1.47, 1.49 | 1.61, 1.61 | 1.18, 1.17 |
+| model.cold_start_us | 33.7, 33.7 | 27.8, 27.8 | 32.4, 32.4 |
+| model.hop_us | not given, not given | 13.9, 13.5 | not given, not given |
+| hops made of 64 | 58, 58 | 64, 64 | 57, 57 |
+| model.lor_flag_cycles | 6.00, 6.00 | 5.98, 5.98 | 5.98, 5.98 |
+| model.lor_drift_pct | 0.0084, 0.0084 | 0.0068, 0.0271 | 0.0064, 0.0064 |
+| settled code at 2.0 GHz | 2, 2 | 3, 3 | 1, 1 |
+| settled code at 3.004 GHz | 2, 2 | 3, 3 | 2, 2 |
+| settled code at 3.996 GHz | 2, 2 | 4, 4 | 2, 2 |
+| code reached from code 0 | 2, 2 | 4, 4 | 2, 2 |
+| code reached from code 7 | 3, 3 | 4, 4 | 2, 2 |
+| Kp at code 0 (ppm) | 64.9, 64.9 | 81.0, 81.0 | 63.4, 63.4 |
+| Kp at code 7 (ppm) | 262.6, 262.6 | 262.5, 262.5 | 268.2, 268.2 |
+| gear's step (ppm) | 1143, 1143 | 1291, 1291 | 1091, 1091 |
+| supply shift (%) | 8.11, 8.11 | 7.62, 7.62 | 7.59, 7.59 |
+| pair step (ps) | 1.3020, 1.3020 | 1.4556, 1.4556 | 1.0996, 1.0992 |
+| pair INL over the 2.0 GHz window (ps) | 2.08, 2.14 | 2.16, 2.11 | 1.65, 1.66 |
+| detector delay (ps) | 54.13, 54.07 | 73.46, 73.50 | 41.57, 41.40 |
+| divider delay (ps) | 18.35, 17.94 | 23.40, 22.89 | 15.12, 15.07 |
+
+The model bench's ring deck is unchanged, so its Kp, gear step and supply shift are those of the previous release to the last digit. The pair's curve and the divider delay moved by the amounts given above, and any change of the model's inputs moves its noisy trajectories. The bandwidths moved by up to 1.3 %, the peaking by up to 0.01 dB, the jitter estimate by up to 0.02 ps and the cold start by under 0.1 us, and every settled code, hop count and loss-of-reference flag is unchanged. model.lor_drift_pct at ss_hot rose from 0.007 to 0.027 %, within the 0.005 to 0.067 % that earlier runs of the same scenario gave (sections 3.4 and 7) and far inside its 2.0 % row. model.hop_us at ss_hot reads 13.5 us against 13.9 us and misses its row as before, and at tt and ff_cold it is not given, as before. Every row that was met is still met.
+
+| Spur bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| spur.worst_dbc | −45.7, −45.5 | −43.8, −43.4 | −45.7, −46.9 |
+| Kp at code 2 (ppm) | 100.5, 103.2 | 113.7, 114.9 | 100.3, 95.6 |
+| gear's step (ppm) | 1143, 1141 | 1291, 1278 | 1091, 1091 |
+| pair step (ps) | 1.3020, 1.3019 | 1.4556, 1.4556 | 1.0996, 1.0993 |
+| pair INL over the 2.0 GHz window (ps) | 2.08, 2.14 | 2.16, 2.11 | 1.65, 1.64 |
+| detector delay (ps) | 54.13, 54.07 | 73.46, 73.50 | 41.57, 41.40 |
+| divider delay (ps) | 18.35, 17.94 | 23.40, 22.89 | 15.12, 15.02 |
+
+The spur bench now counts Kp at code 2, 2.7 and 1.1 % above the value that the ladder of codes 0 and 7 gave at tt and ss_hot and 4.7 % below it at ff_cold, and its worst spur rose by 0.3 and 0.4 dB at tt and ss_hot and fell by 1.1 dB at ff_cold, with 11.4 to 14.9 dB of margin to the −32 dBc row. The sweep stepped to no other hold code at any corner.
+
+With the model bench's Kp windows shortened to the spur bench's form (runs slack_model_tt and slack_model_ss_hot, 4 ns less of the ring), Kp at tt moved by under 1.5 ppm, but at ss_hot code 0 read 75.1 ppm instead of 81.0 and code 7 254.7 ppm instead of 262.5, against the dco bench's 68.1 and 261.3 ppm (run dco_w24_ss_hot). The bandwidth there fell to 5.22 MHz and the peaking rose to 1.33 dB. The ring drifts by about −5 ppm a ns over the ss_hot windows and not linearly, so the up, down and up count does not hold Kp at code 0 to 2 % there (section 6). The model bench keeps its previous windows, so that its figures stay comparable, and the 4 ns would save about 5 to 7 CPU-s a corner.
 
 ## 6. Not built
 
@@ -406,9 +451,11 @@ The following parts were not run or are not in the model.
 1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
 3. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
-4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait eight windows.
+4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait six windows.
 5. The carry holds (section 3.8) were not run under the supply ramp, which sweeps the level across 511/512 in band tracking, and they hold at code 2 with the calibration off. A level held in the slower band takes the kicks that the dco deck measures in the 4 GHz band.
 6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
+7. The model bench's Kp at ss_hot is not shown to 2 %. Windows moved by under 1 ns changed the count at code 0 from 81.0 to 75.1 ppm and at code 7 from 262.5 to 254.7 ppm, against the dco bench's 68.1 and 261.3 ppm (section 5). The bench keeps the windows that gave 81.0 ppm.
+8. The spur bench counts code 2 alone and fails if its sweep steps to another code, which no run has done. Its Kp at code 2 differs from the model bench's ladder value by −4.7 to +2.7 % (section 5).
 
 ## 7. Design failures
 
@@ -416,7 +463,7 @@ The following parts were not run or are not in the model.
 
 **Pair curve read on a drifting pair.** The first DTC run held the reset codes for two periods and gave 6.5 ps of INL over the 2.0 GHz window for seed 1 at tt (run tt1), where the dtc bench gives 1.74 ps. The operating point is the mismatch-free pair's, so the mirror nodes of the mismatched pair start away from their running level and the delays move by up to 3 ps a period for the first periods (the dtc notes, item 13). The codes rise in time, so the drift read as a bow. The pair held its reset codes for ten periods from then on, and now holds them for five, after which its delay lies within 0.06 ps of its running value (section 2). The same seed's step (1.149 ps) is 25 % below the mismatch-free step, so its 2.0 GHz window reaches x = 38 to 473, and the measured codes were widened to 24 to 488.
 
-**DTC deck aborted at ff_cold.** With the 2.5 ps step the DTC deck stopped with "timestep too small" at a source inverter at 8.7 ns (run ff3), as the dtc notes report for the detector's decisions at ff_cold. The DTC deck now runs at 2 ps at every corner. The step is not neutral: at tt the pair's step read 1.256 ps at 2.5 ps (run tt2) and 1.302 ps at 2 ps (run spur_tt), 3.7 % apart. A branch that started high from its initial conditions also gave one extra ref_dly edge at ss_hot (run ss2), so the edges are now taken period by period after each source edge.
+**DTC deck aborted at ff_cold.** With the 2.5 ps step the DTC deck stopped with "timestep too small" at a source inverter at 8.7 ns (run ff3), as the dtc notes report for the detector's decisions at ff_cold. The DTC deck then ran at 2 ps at every corner, and now runs at the dtc bench's settings (section 5). The step is not neutral: at tt the pair's step read 1.256 ps at 2.5 ps (run tt2) and 1.302 ps at 2 ps (run spur_tt), 3.7 % apart. A branch that started high from its initial conditions also gave one extra ref_dly edge at ss_hot (run ss2), so the edges are now taken period by period after each source edge.
 
 **Fit over its CPU budget.** The block runs of the first tt run cost 1259 CPU-s against 240. The tuning deck alone took 931 CPU-s for 200 ns of the ring at the loop deck's 2.5 ps step, about 4.6 CPU-s a simulated ns on the shared machine. The Kp windows were cut to 40 periods of whole divider cycles (the counts hold the modulus at 8) and the tuning lines to 16 periods, which saves about a sixth. Kp at four strengths needs at least 8 × 10 ns of the ring at 4 GHz, so the budget could not be met at this step. The bench now counts one hold strength and the gear in one ring deck (section 2), which brought the block runs at tt from 897 to 355 CPU-s (section 5).
 
