@@ -115,13 +115,16 @@ def ngspice(run_dir, name, deck, xspice=False):
                               stdout=handle, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = open(log, errors="replace").read()
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    # a failed run's CPU still counts toward its bench
     fatal = FATAL.search(text)
     if done.returncode != 0 or fatal or "run_complete" not in text:
+        CPU[name + "_failed"] = (cpu, {"accepted": None, "rejected": None})
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
     if xspice and "Override trtol to 100" not in text:
         raise BenchError("%s ran without xtrtol 100 (no 'Override trtol' in %s)" % (name, log))
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     points = {}
     for key in ("Accepted", "Rejected"):
         found = re.findall(r"^%s timepoints\s*=\s*(\d+)" % key, text, re.M)

@@ -14,7 +14,6 @@ SIGNOFF_VT_SIGMA set, and reads the figures that it prints as 'name = number'.
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -714,15 +713,12 @@ def period_edges(edges, starts, name):
 def dtc_pair(env, run_dir, ic):
     """The pair's differential delay at DTC_CODES, and the detector's delay."""
     for step in DTC_STEPS:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             loop.ngspice(run_dir, "dtc_pair", dtc_deck(env, ic, step))
             break
         except loop.BenchError as error:
-            # the aborted run's CPU still counts in the bench's total
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            loop.CPU["dtc_pair_" + step] = ((after.ru_utime + after.ru_stime)
-                                            - (before.ru_utime + before.ru_stime), {})
+            # ngspice keeps the aborted run's CPU under dtc_pair_failed
+            loop.CPU["dtc_pair_" + step] = loop.CPU.pop("dtc_pair_failed")
             if step == DTC_STEPS[-1] or "timestep too small" not in str(error):
                 raise
             print("# dtc_pair aborted at a %s step, rerun at %s" % (step, DTC_STEPS[-1]))

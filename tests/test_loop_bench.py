@@ -259,3 +259,12 @@ def test_model_core_bridges_the_fine_code_msb_first():
                 if text.startswith("amodel"))
     outputs = line.split("[")[2].split("]")[0].split()
     assert outputs[-11:] == ["d_fine%d" % bit for bit in range(9, -1, -1)] + ["d_fine_dither"]
+
+
+def test_ngspice_counts_the_cpu_of_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "CPU", {})
+    deck = "* a deck that stops before its end\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(loop.BenchError, match="failed"):
+        loop.ngspice(str(tmp_path), "short", deck)
+    assert list(loop.CPU) == ["short_failed"]
+    assert loop.CPU["short_failed"][0] >= 0.0

@@ -473,6 +473,7 @@ def dtc_runs(monkeypatch, failures):
     def ngspice(run_dir, name, deck):
         steps.append(deck.split("\ntran ")[1].split()[0])
         if len(steps) <= len(failures):
+            model_bench.loop.CPU[name + "_failed"] = (2.0, {})
             raise model_bench.loop.BenchError("dtc_pair failed (%s)" % failures[len(steps) - 1])
 
     def stop(path):
