@@ -21,7 +21,7 @@ The closed-loop bench script `benches/loop_bench.py` runs every deck with the op
 4. Alignment. The reference delay is set so that the detector error on the fifth reference edge, after the divider's start-up, is 30 ps (0 ps for the runs started in lock). The bench first runs with the delay that an earlier alignment of the same form and corner found (ALIGNED_DELAY), and keeps the run if its error on that edge lies within 4 ps of the aim; otherwise short passes of six periods align it and the run is made again.
 5. The lock run: 59 reference periods from that edge. The loop closes in the acquisition gear (strength 3) and drops to the hold strength on the 24th reference edge after reset, where the 40-period hold window begins, so the window holds the hold strength alone. The bench prints the start error, the peak error over the hold window, the periods to settle within 10 ps, the correction per period over the hold window, the divider's miscounts, the supply power over the hold window, the devices in the deck, and the cost.
 
-The correction per period is the least-squares slope of the ring's per-period phase change against the decisions that act on it (plan finding R3). The phase is taken at the divider output: the divider period less the nearest whole number of nominal DCO periods, so the fractional sawtooth and the DTC pair's codes, quantization and INL stay out of it. A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. An early decision must delay the divider edge, so a sound loop gives a positive correction, about Kp·T_ref/2. The same fit on the detector error (printed as detector_correction_ps) carries the pair's quantization of about ±0.8 ps and its INL, which the decisions follow, and it read 1.6 to 2.5 times the ring's step with a split between the two decisions that no latency explains.
+The correction per period is the least-squares slope of the ring's per-period phase change against the decisions that act on it (plan finding R3). The phase is taken at the divider output: the divider period less the nearest whole number of nominal DCO periods, so the fractional sawtooth and the DTC pair's codes, quantization and INL stay out of it. A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. The ring's fine code in the same two periods, the bank's code plus the dither cell's bit read where the decision is read, enters the fit with two slopes of its own, because the dither moves the ring by one fine LSB (about 0.56 ps a period in the 4 GHz band at tt) on periods that the decisions do not set. An early decision must delay the divider edge, so a sound loop gives a positive correction, about Kp·T_ref/2. The same fit on the detector error (printed as detector_correction_ps) carries the pair's quantization of about ±0.8 ps and its INL, which the decisions follow, and it read 1.6 to 2.5 times the ring's step with a split between the two decisions that no latency explains.
 
 The following table lists the modes of the bench.
 
@@ -82,6 +82,17 @@ Stages 2 and 3 of the ring then became dco_stage_plain cells without the legs, a
 | model against transistors (%) | 30.9 | | 11.6 | 4.9 |
 | power of the analog blocks (mW) | 7.46 | 7.46 | 4.45 | 12.81 |
 | devices, bench CPU (minutes) | 583, 83.0 | 583, 83.8 | 583, 26.1 | 583, 59.9 |
+
+The correction fit then took the fine code as a term of its own (section 1). The following table gives the same runs again with it (`signoff sim`, schematic, runs lock_fine_CORNER and lock_fine_lsb, made at a load of about 6 on eight cores). The other figures of the runs are those of the table above.
+
+| Figure | tt | tt, fine one LSB up | ss_hot | ff_cold |
+|---|---|---|---|---|
+| correction per period on the ring's phase (ps) | 0.289 | 0.287 | 0.300 | 0.293 |
+| loop model in the run's form (ps) | 0.290 | | 0.290 | 0.298 |
+| model against transistors (%) | 0.22 | | 3.4 | 1.7 |
+| bench CPU (minutes) | 23.5 | 21.6 | 12.6 | 17.6 |
+
+Kp·T_ref/2 at the hold strength is 0.290 ps at tt (144.8 ppm), and the loop model, whose ring is linear in its fine code, now gives exactly that. The run one LSB up agrees with the nominal run within 0.8 %. At ss_hot and ff_cold the comparison is still with the settling run, whose ring is behavioural.
 
 The stored delays of the previous ring missed at tt (by 7.8 ps) and in lock at ff_cold (by one DCO period), so those runs were aligned and run again, which doubled their CPU; the delays are now stored from these runs, with one of its own for the run one LSB up. With the fine preset one LSB up the correction per period agrees with the nominal run's within 5.0 % (0.270 against 0.284 ps), the rerun of R3 that the earlier ring could not finish. At tt the model's correction over the hold window reads 0.371 ps against 0.284 ps on transistors. Each of the two fits over the 40 hold periods has a standard error of about 0.04 ps, so they differ by about 1.5 standard errors, and the fine dither, which now moves the ring by one fine LSB on its own cell, is not a term of the fit; the row is on the pending list.
 
@@ -161,6 +172,8 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 **Logic never reset.** The first whole-loop runs came up with unknown DTC codes. Icarus starts its inputs at 0 without an event, and with uic the reset driver's output also starts at 0 V and only rose, so the logic never saw rst_n fall. The reset rises, falls and rises again in the first 110 ps.
 
 **Cost of the event-driven simulation.** The first whole-loop deck cost 52 CPU-s a simulated ns, about three times the same deck with static codes. Any XSPICE instance makes ngspice cut trtol to 1 and ignore `.options trtol`, so the deck ran at trtol 1 while its presets were counted at trtol 20, which also moved the ring by 500 to 850 ppm between the counts and the loop. Every run folder's `.spiceinit` now sets xtrtol 100, equal to the decks' trtol, and each loop deck's log is checked for "Override trtol to 100".
+
+**Correction scattered by the fine dither.** On the ring with the dither cell, the model's correction at tt read 0.371 ps against 0.284 ps on transistors, 30.9 % apart (run lock_plain_tt), where Kp·T_ref/2 is 0.290 ps. The fit took the decisions alone, while the dither moved the ring by one fine LSB, about twice the proportional step, on periods of its own, so each fit over 40 periods scattered by about 0.05 ps. Refitting the same model run with its fine code as a term gave 0.290 ps with no residual. The bench now reads the fine code of every period, from the bank and dither nodes on transistors and from the behavioural ring's code bridged out of the cosim, and the two corrections agree within 0.22 % (run lock_fine_tt).
 
 **DTC bias started off its running point.** The first operating point held dtc_wide high while every transient drives it low, so the DTC current started at 0.6 of its running value and the pair's differential delay moved by 0.28 ps a period at constant codes (swap_model run at tt, before the fix). With dtc_wide low in the operating point the move is 0.015 ps a period.
 
