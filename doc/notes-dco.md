@@ -88,7 +88,7 @@ The testbench benches/dco.sp runs the ring with the bias cell, the buffer with i
 
 The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 92 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moves the ring for good (section 6). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 23 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 20 periods as its minimum. In the held windows of the CI run of commit fe18964 at tt, every edge lay within about 1.5 fs rms of a straight line, so 22 periods give a window's mean frequency to about 0.3 ppm. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 92 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moved the count for good (section 6 traces this to the 2.5 ps step). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 23 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 20 periods as its minimum. In the held windows of the CI run of commit fe18964 at tt, every edge lay within about 1.5 fs rms of a straight line, so 22 periods give a window's mean frequency to about 0.3 ppm. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
 The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 52 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset.
 
@@ -137,7 +137,7 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row. The step comes from the bench's 2.5 ps time step and not from the ring: a plain copy of the bench with a 1.25 ps step in the 4 GHz band reads 2.61 ppm at ff_cold, 3.47 ppm at ss_hot and 2.17 ppm at tt (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
 
 The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
@@ -245,7 +245,53 @@ The following failures were met in the redesign of the proportional path. Every 
 
 **Twin of the bit 2 group followed bits 0 and 1.** The first half-fin twin of the bit 2 group kept the selects of bits 0 and 1, which moved the mean by 10.5 and 19.1 ppm with those bits (run v6a). While bit 2 is 0 its twin must stand for the whole group, so every leg of the twin group is held on, and the products get twins of their own behind the group switch for bit 2 at 1 with bit 0 or 1 at 0 (run v6b). The 12-fin group switch then compressed the legs behind it by different amounts in the two cases and left 7.2 ppm, and a 64-fin switch brought every code within 2.2 ppm of code 0 (run v6c).
 
-**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Two plain ngspice runs of the ring deck of run dco_w24_ff_cold settled it (runs memexp and memexp2, band 12, fine 435, the bench's windows followed by code 0 up, down, up and down once more). Code 0's up state read 5.7 to 7.3 ppm faster after the windows at codes 4 and 7 and the gear than before them, and its down state within 1.2 ppm of before, so Kp at code 0 rose from 56 to 63 ppm. The two later pairs agreed within 0.9 ppm, so the reading is a step left by the strength windows, not a drift in time, and the linear drift removal turns it into the 6.3 ppm spread. Over codes 0, 4, 7 and the gear the spread read 3.1 ppm (memexp) and 3.0 ppm (memexp2) with code 0 from the first pair, and 2.3 to 3.0 ppm with code 0 from either later pair. Toggling the decision while the gear is on during the settling (memexp2) did not set the state early, so it comes from the hold codes' legs, whose node that keeps it was not found. A bench that removes the step rather than a linear drift, or a leg network without the memory, is still needed.
+**First proportional change at ff_cold moved the ring.** The first runs of the present cell (folders dco_first_tt, dco_first_ss_hot and dco_first_ff_cold, made as the runs of section 3 but without the gear pulse in the settling) read the repeated window at ff_cold 9.55 ppm above the first, so the linear drift removal gave mean_shift_ppm = 10.34 against 5.39 as counted. In plain ngspice runs at ff_cold in band 12 that alternated code 0 with the gear, or with codes 4 and 7 (runs f_gear and f_code, ideal code levels), code 0 gave 41.1 ppm in the first window pair and 60.2 to 62.3 ppm in every later one, and its mean rose by 8.5 to 10.5 ppm at the first change and then held within 1.6 ppm. The ring therefore keeps a state from its operating point until the first proportional change, which the bench read as drift. The previous cell showed the same reading at ff_cold (+7.8 ppm in run r1_ff_cold). The node that keeps the state was not found. The bench now switches the gear on and off once while the plates settle, as the loop's acquisition does before it holds, and counts only after that. That raised Kp at code 0 at ff_cold from 55.0 to 59.2 ppm in the 4 GHz band and brought the spread as counted from 5.39 to 2.95 ppm, but the repeated window still reads 6.39 ppm above the first, so mean_shift_ppm reads 6.26 ppm and the row stays missed at ff_cold. Two plain ngspice runs of the ring deck of run dco_w24_ff_cold settled it (runs memexp and memexp2, band 12, fine 435, the bench's windows followed by code 0 up, down, up and down once more). Code 0's up state read 5.7 to 7.3 ppm faster after the windows at codes 4 and 7 and the gear than before them, and its down state within 1.2 ppm of before, so Kp at code 0 rose from 56 to 63 ppm. The two later pairs agreed within 0.9 ppm, so the reading is a step left by the strength windows, not a drift in time, and the linear drift removal turns it into the 6.3 ppm spread. Over codes 0, 4, 7 and the gear the spread read 3.1 ppm (memexp) and 3.0 ppm (memexp2) with code 0 from the first pair, and 2.3 to 3.0 ppm with code 0 from either later pair. Toggling the decision while the gear is on during the settling (memexp2) did not set the state early, so it comes from the hold codes' legs, whose node that keeps it was not found. The next paragraph traces the step to the time step of the count.
+
+**Strength memory at ff_cold was the 2.5 ps step.** The ring deck of run memexp was run again in plain ngspice, saving every node of the first stage's legs, its band and fine plates, vr of all three stages and vbp_ring (runs find1 and find2). Averaged over whole periods, no node in code 0's up state moved by more than 0.03 mV between the first window and the windows after codes 4 and 7, while the ring ran 5.7 and 6.5 ppm faster. The nodes between the select and decision devices (a0, a1, a02 and a12) float only in the down state. There they sat 23 to 39 mV higher after the strength windows, yet the down state moved by only 0.3 ppm. With no held node to force, the same deck was run with other time steps.
+
+The following table gives those runs. The last column applies the bench's drift removal to windows 0 to 8 of the deck.
+
+| Run | Largest step (ps) | reltol | Code 0 up after the windows, two pairs (ppm) | Kp at code 0, first pair and two later pairs (ppm) | mean_shift_ppm (ppm) |
+|---|---|---|---|---|---|
+| find1 | 2.5 | 1e-4 | +5.66, +6.46 | 56.9, 62.8, 63.5 | 5.78 |
+| num4 | 2.49 | 1e-4 | +15.0, +13.6 | 48.4, 63.2, 61.6 | 10.62 |
+| num2 | 2.5 | 1e-5 | +13.2, +13.1 | 51.9, 63.5, 63.9 | 11.86 |
+| num5 | 2.0 | 1e-4 | +0.45, +0.41 | 62.8, 63.2, 63.3 | 3.07 |
+| num3 | 1.25 | 1e-4 | 0.00, -0.01 | 63.3, 63.4, 63.4 | 2.71 |
+| num1 | 1.25 | 1e-5 | +0.11, +0.15 | 63.3, 63.2, 63.3 | 2.80 |
+
+With a 1.25 ps step the strength windows leave no step at either tolerance, and code 0 gives the same Kp in every pair, so the ring keeps no state of the strengths before. The step is an error of the integration. At 2.5 ps the ring runs about 220 ppm slow at ff_cold (3.99831 GHz in the first window against 3.99920 GHz at 1.25 ps, runs find1 and num3), and ngspice's step control cuts 7.2 % of the steps below the cap in the first window of run dco_w24_ff_cold and 12.3 to 12.7 % in every later one. The counts before and after the first proportional change therefore carry different parts of that error. At tt the share stays at 4.4 to 4.6 % in every window, and at ss_hot no step is cut. The earlier readings at ff_cold (runs r1_ff_cold, dco_first_ff_cold, f_gear and f_code) were counted with the same 2.5 ps step and are likely the same effect, but they were not rerun. The cell is unchanged.
+
+The dco bench was then copied with only the 4 GHz band's step changed to 1.25 ps and run in plain ngspice at each corner (runs bench_tt_1p25, bench_ss_hot_1p25 and bench_ff_cold_1p25), and its output was read by the bench's own post script. The band table and the 2.0 GHz band are the same transients as in the bench, and every figure of theirs came out equal to the runs dco_w24_CORNER. The following table gives the figures that changed, beside those runs.
+
+| Figure | tt, 1.25 ps | tt, dco_w24 | ss_hot, 1.25 ps | ss_hot, dco_w24 | ff_cold, 1.25 ps | ff_cold, dco_w24 | Limit |
+|---|---|---|---|---|---|---|---|
+| mean_shift_ppm, drift removed | 2.17 | 2.57 | 3.47 | 4.27 | 2.61 | 6.32 | 5 or less |
+| the same as counted (ppm) | 2.09 | 2.75 | 3.70 | 4.60 | 2.71 | 3.07 | |
+| drift, repeated window against the first (ppm) | +0.15 | -0.34 | -0.46 | -0.66 | -0.13 | +6.63 | |
+| Kp at codes 0, 4 and 7, 4 GHz band (ppm) | 63.9, 145.7, 263.3 | 64.4, 146.5, 263.4 | 68.4, 145.6, 261.3 | 68.1, 145.2, 261.3 | 63.3, 149.2, 268.1 | 56.9, 149.5, 268.6 | |
+| Kp with the gear, 4 GHz band (ppm) | 1171.5 | 1170.3 | 1192.3 | 1191.6 | 1149.4 | 1149.7 | 750 or more |
+| kp_spread | 1.032 | 1.038 | 1.035 | 1.032 | 1.048 | 1.050 | 1.35 or less |
+| fine_lsb_steps | 0.94 | 0.93 | 1.54 | 1.54 | 0.53 | 0.53 | 2 or less |
+| phase step 511 to 512, 512 to 511 (ps) | -1.99, -2.08 | -2.41, -2.20 | -4.96, -5.53 | -4.49, -4.56 | -1.03, -0.84 | -0.90, -1.05 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | -0.97, -0.92 | -0.90, -0.77 | -2.83, -2.54 | -3.00, -3.01 | -0.22, -0.30 | -0.25, -0.18 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.8 | 4.0 | 3.95 | 3.94 | 4.3 | 4.1 | 5 or less |
+
+With the 1.25 ps step, mean_shift_ppm meets its row at every corner, and Kp at code 0 at ff_cold reads 63.3 ppm instead of 56.9 ppm. The carry steps and the landing skew, which come from the same transient, also move with the step, the carry steps by up to 1 ps at ss_hot, so they too carry an error of the integration at 2.5 ps. The 4 GHz band's transient took 261 s at 1.25 ps against 154 to 171 s at 2.5 ps in the plain runs of the memexp deck at a similar load (runs num3, find1 and find2). The same copies with a 2.0 ps step (runs bench_tt_2p0, bench_ss_hot_2p0 and bench_ff_cold_2p0) took 158 to 171 s for the 4 GHz band's transient, about as long as the 2.5 ps step, because fewer steps are cut. The following table gives their figures that differ from the runs dco_w24_CORNER.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| mean_shift_ppm, drift removed | 2.55 | 3.77 | 2.86 | 5 or less |
+| the same as counted (ppm) | 2.08 | 4.06 | 2.83 | |
+| drift, repeated window against the first (ppm) | +0.62 | -0.56 | +0.07 | |
+| Kp at codes 0, 4 and 7, 4 GHz band (ppm) | 63.7, 145.5, 263.3 | 67.9, 145.5, 261.7 | 62.8, 148.8, 268.4 | |
+| Kp with the gear, 4 GHz band (ppm) | 1171.1 | 1191.5 | 1149.7 | 750 or more |
+| kp_spread | 1.030 | 1.034 | 1.045 | 1.35 or less |
+| fine_lsb_steps | 0.94 | 1.54 | 0.53 | 2 or less |
+| worst carry phase step (ps) | 2.29 | 4.78 | 1.09 | 0.5 or less |
+| landing skew of the fine bits (ps) | 3.9 | 4.02 | 4.3 | 5 or less |
+
+The dco bench itself still counts at 2.5 ps and reads 6.32 ppm at ff_cold. The loop's decks count the ring with the same options and 2.5 ps step (the kit notes, section 3), so the step of the counts is a choice for every deck that uses the loop's options and not for this bench alone.
 
 **Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load and 669 to 682 s in the local CI run of commit ddaa496. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
 
