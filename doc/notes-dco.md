@@ -277,7 +277,7 @@ The dco bench was then copied with only the 4 GHz band's step changed to 1.25 ps
 | phase step 255 to 256, 256 to 255 (ps) | -0.97, -0.92 | -0.90, -0.77 | -2.83, -2.54 | -3.00, -3.01 | -0.22, -0.30 | -0.25, -0.18 | within 0.5 |
 | landing skew of the fine bits (ps) | 3.8 | 4.0 | 3.95 | 3.94 | 4.3 | 4.1 | 5 or less |
 
-With the 1.25 ps step, mean_shift_ppm meets its row at every corner, and Kp at code 0 at ff_cold reads 63.3 ppm instead of 56.9 ppm. The carry steps and the landing skew, which come from the same transient, also move with the step, the carry steps by up to 1 ps at ss_hot, so they too carry an error of the integration at 2.5 ps. The 4 GHz band's transient took 261 s at 1.25 ps against 154 to 171 s at 2.5 ps in the plain runs of the memexp deck at a similar load (runs num3, find1 and find2). The same copies with a 2.0 ps step (runs bench_tt_2p0, bench_ss_hot_2p0 and bench_ff_cold_2p0) took 158 to 171 s for the 4 GHz band's transient, about as long as the 2.5 ps step, because fewer steps are cut. The following table gives their figures that differ from the runs dco_w24_CORNER.
+With the 1.25 ps step, mean_shift_ppm meets its row at every corner, and Kp at code 0 at ff_cold reads 63.3 ppm instead of 56.9 ppm. The carry steps and the landing skew, which come from the same transient, also move with the step, the carry steps by up to 1 ps at ss_hot, so they too carry an error of the integration at 2.5 ps. The 4 GHz band's transient took 261 s at 1.25 ps against 154 to 171 s at 2.5 ps in the plain runs of the memexp deck at a similar load (runs num3, find1 and find2). The same copies with a 2.0 ps step (runs bench_tt_2p0, bench_ss_hot_2p0 and bench_ff_cold_2p0) took 147 to 171 s for the 4 GHz band's transient, and the memexp deck took 158 s at 2.0 ps against 154 to 171 s at 2.5 ps (runs num5, find1 and find2), so the 2.0 ps step costs about as much as the present one. The following table gives their figures that differ from the runs dco_w24_CORNER.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
