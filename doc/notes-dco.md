@@ -137,7 +137,7 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row. The step comes from the bench's 2.5 ps time step and not from the ring: a plain copy of the bench with a 1.25 ps step in the 4 GHz band reads 2.61 ppm at ff_cold, 3.47 ppm at ss_hot and 2.17 ppm at tt (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row. The step comes from the bench's 2.5 ps time step and not from the ring. A plain copy of the bench with a 1.25 ps step in the 4 GHz band reads 2.61 ppm at ff_cold, 3.47 ppm at ss_hot and 2.17 ppm at tt (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
 
 The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
