@@ -257,13 +257,15 @@ end
 * ----------------------------------------------------------------------------
 * Proportional windows and fine carries in the 4 GHz band
 * ----------------------------------------------------------------------------
-* Fine code preset for 3.996 GHz, with the loop's options and step. The
-* open plates start a few mV off their running level and settle with the
-* bleed time constant (about 4.7 ns and 160 ppm at ss_hot), so the first 80
-* periods, 4.5 time constants at ss_hot, are not counted. At ff_cold the first proportional change moves the
-* ring for good (about 10 ppm in the mean and 20 ppm in Kp at code 0), so the
-* gear is switched on and off once during those periods, as the loop's
-* acquisition does before it holds. The proportional legs have no plates, so
+* Fine code preset for 3.996 GHz, with the loop's options. The open plates
+* start a few mV off their running level and settle with the bleed time
+* constant (about 4.7 ns and 160 ppm at ss_hot), so the first 80 periods,
+* 4.5 time constants at ss_hot, are not counted. The gear is switched on and
+* off once during those periods, as the loop's acquisition does before it
+* holds. The largest step is 2.0 ps: at the loop's 2.5 ps, ngspice's step
+* control at ff_cold cut a share of the steps that changed with the
+* proportional state, so each window's count carried an error of 5 to 15
+* ppm that depended on the windows before it. The proportional legs have no plates, so
 * each window settles for four periods and then counts at least 23 rising
 * edges: an edge lands within about 2 fs of a straight line (tt), so 22
 * periods give the mean frequency to about 0.3 ppm.
@@ -312,7 +314,7 @@ if $pick >= 0
   alterparam tg1 = $&tg1
   reset
   save dco_clk vdd vdd#branch fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-  tran 2.5p $&tstop 0 2.5p
+  tran 2.0p $&tstop 0 2.0p
   rusage time
   let tend = time[length(time) - 1]
   if tend < tstop * 0.999
@@ -378,8 +380,8 @@ end
 * ----------------------------------------------------------------------------
 * The same eight windows as in the 4 GHz band, without the repeat and the
 * carries, after the same settling time and gear pulse. The largest step is
-* a hundredth of the period, as in the 4 GHz band, because a 2.5 ps step here
-* would double the bench's CPU.
+* a hundredth of the period, because a 2.0 ps step here would more than
+* double the bench's CPU.
 if $pick2 >= 0
   echo band2ghz $pick2 >> dco_schedule.txt
   let preset = 1023 * (1 / target2 - 1 / $pick2f0) / (1 / $pick2f1 - 1 / $pick2f0)
