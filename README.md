@@ -25,22 +25,22 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Whole loop at tt: start error (ps) | 30.1 | | | 25 or more | lock bench, run lock_plain_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, hold code 4 (145 ppm) |
 | Whole loop at tt: peak error over the last 40 periods (ps) | 2.14 | | | 10 or less | as above |
 | Whole loop at tt: periods to settle within 10 ps | 8 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.28 | | | positive | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above, run lock_fine_tt (the fit with the ring's fine code as a term) |
 | Whole loop at tt: error step at the accumulator's wrap (ps) | 0.30 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
 | Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 2; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry, schematic |
-| Model against transistors, correction per period (%) | 30.9 | 11.6 | 4.9 | 20 or less (pending at tt) | lock bench, the model in the run's own form, runs lock_plain_CORNER; at ss_hot and ff_cold against the settling run |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.37, 6.03 | 5.49, 6.77 | 5.55, 6.24 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs model_m1_CORNER |
-| Model jitter-transfer peaking (dB) | 1.25 | 1.21 | 0.64 | 2.0 or less | as above |
+| Model against transistors, correction per period (%) | 0.22 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_fine_CORNER; at ss_hot and ff_cold against the settling run |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.34, 6.06 | 5.44, 6.80 | 5.55, 6.32 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs cpu_model_CORNER |
+| Model jitter-transfer peaking (dB) | 1.25 | 1.22 | 0.64 | 2.0 or less | as above |
 | Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.47 | 1.61 | 1.18 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.49 | 1.61 | 1.17 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
 | Model cold start to lock and switch-over (us) | 33.7 | 27.8 | 32.4 | 50 or less | as above |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.007 | 5.98, 0.006 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | not given | 13.9 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.7 | -43.8 | -45.7 | -32 or less | spur bench, runs spur_m1_CORNER, all 63 words |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.027 | 5.98, 0.006 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | not given | 13.5 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.5 | -43.4 | -46.9 | -32 or less | spur bench, runs cpu_spur_CORNER, all 63 words |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.991 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 12.6, 1.54 | 20.9, 2.52 | 6.14, 1.08 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_w24_CORNER, schematic |
@@ -63,7 +63,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
-The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) is an integrated-phase Verilog-A DCO with the divider, DTC pair and detector evaluated at reference edges around the real logic; its bandwidth and peaking rows are not met yet: the study of `doc/notes-bandwidth.md` finds that they need a proportional step of 159 to 257 ppm in every band, which the ring's fixed proportional loads and 2-bit strength cannot give (`signoff/pending`). The control logic (sequencer, band search, LMS, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
+The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) runs the control logic that the chip runs (parterre_control) around a ring, divider, DTC pair and detector fitted at each corner to the transistor decks of the model bench, with noise sources sized from the noise budget (`doc/notes-noise.md`). The hold strength of the proportional path is the same fraction of the ring's load in every band, and the logic's background calibration sets it from the decisions' correlation with a small DTC dither, so the bandwidth and peaking rows hold at every setting and corner. The control logic (sequencer, band search, LMS, calibration, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
 
 ## 2. Setting up and running
 
