@@ -291,7 +291,7 @@ With the 1.25 ps step, mean_shift_ppm meets its row at every corner, and Kp at c
 | worst carry phase step (ps) | 2.29 | 4.78 | 1.09 | 0.5 or less |
 | landing skew of the fine bits (ps) | 3.9 | 4.02 | 4.3 | 5 or less |
 
-The dco bench itself still counts at 2.5 ps, and a `signoff sim` run of it on the unchanged cell at ff_cold (run centre_dco_ff_cold) gave every figure of run dco_w24_ff_cold again, with mean_shift_ppm at 6.32 ppm. The loop's decks count the ring with the same options and 2.5 ps step (the kit notes, section 3), so the step of the counts is a choice for every deck that uses the loop's options and not for this bench alone.
+A `signoff sim` run of the bench at 2.5 ps on the unchanged cell at ff_cold (run centre_dco_ff_cold) gave every figure of run dco_w24_ff_cold again, with mean_shift_ppm at 6.32 ppm. The bench's 4 GHz band now runs at a 2.0 ps largest step, and at ff_cold it reads 2.86 ppm (run dco_s2_ff_cold), and 3.46 ppm with the wire loads doubled (run dco_s2_ff_cold_w2, against 5.15 ppm at 2.5 ps in run r1_ff_w2). The lock and model benches still count the ring with the loop decks' options and 2.5 ps step, so their presets match the loops they serve, but their counts at ff_cold carry the same error.
 
 **Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load and 669 to 682 s in the local CI run of commit ddaa496. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
 
