@@ -452,10 +452,13 @@ still open.
        Icarus.
      - doc/cpu.rst from the CI run's own logs. Since then stages 2 and 3
        of the ring lost their unused legs, the transient decks run on KLU,
-       the dco bench counts shorter windows and the model and spur benches
-       count the ring with capacitive loads and the divider delay in a deck
-       of its own. Open (pending ``cpu_budget``, ``model_cpu``,
-       ``dco_bench_cpu``).
+       the dco bench counts shorter windows, and the model and spur benches
+       count the ring with capacitive loads, take the divider delay from a
+       7 ns sine-driven deck, run the DTC pair at the dtc bench's own step
+       control, and the spur bench counts only its own hold code and the
+       gear. The model bench took 263 to 350 CPU-s a corner and the spur
+       bench 127 to 154 (runs cpu_model_CORNER and cpu_spur_CORNER, against
+       480 and 240). Open (pending ``cpu_budget``, ``dco_bench_cpu``).
    * - R29
      - About one DTC pair in twenty cannot span 500 ps at ff_cold.
      - moderate
