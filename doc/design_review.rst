@@ -46,13 +46,14 @@ yet is marked open, and its row stands in ``signoff/pending``.
        the decision; fine code preset from a frequency count on transistors.
        The phase is the ring's, at the divider output with the fractional
        sawtooth taken out, since a fit on the detector error also took the
-       DTC pair's quantization and INL for the loop's response.
+       DTC pair's quantization and INL for the loop's response. The ring's
+       fine code, bank and dither cell, is a term of the fit, since the
+       dither moves the ring on periods that the decisions do not set.
      - ``lock`` bench and its ``lock_lsb`` rerun one fine LSB up (``make
-       lock-lsb``, outside CI). The lock run's correction is 0.291 ps on the
-       ring's phase (run lock2_tt; Kp·T_ref/2 is 0.265 ps). Open: the rerun did not settle and gave no correction, because
-       one fine LSB (136 ppm) exceeds the lock gear's swing and the
-       integrator absorbs it only over about a hundred periods (doc/loop.md,
-       section 3).
+       lock-lsb``, outside CI). At tt the correction is 0.289 ps on the
+       ring's phase (run lock_fine_tt; Kp·T_ref/2 is 0.290 ps), 0.287 ps one
+       LSB up (run lock_fine_lsb, 0.8 % apart), and the model's 0.290 ps
+       (0.22 %).
    * - R4
      - LMS correlating with an uncentred residue wanders, 2.5 % gain error.
      - moderate
