@@ -44,20 +44,24 @@ The dither cell (C30, N25, R30) is a copy of the fine0 cell, one fine LSB of its
 
 ### 1.4 Fine code drivers
 
-The fine bits are driven by spice/fine_drivers.sp, whose inputs are the complements of the bits. Each bit has one kit inverter sized to the gates it drives (the bit's switch in all three stages), so that every bit crosses mid-rail within a few picoseconds of the others and a major carry does not pass through a wrong code. The four lightest bits would still land about 3 ps early, so each also drives the input of one small kit inverter as a balance load. Every output carries its wire load. The loop (spice/logic_io.sp) and the dco testbench use the same subcircuit.
+The fine bits are driven by spice/fine_drivers.sp, whose inputs are the complements of the bits. At a major carry the arriving bits must close before the leaving bits open, because a closing switch needs 20 to 40 ps to discharge its plate, while an opening switch drops its capacitor as soon as its gate falls below about 0.25 V (section 6). Bits 4 to 9 are therefore driven by held drivers (fine_held), which make every edge cross mid-rail at nearly the same time but hold a falling gate near 0.3 V, where its switch still conducts, until the arriving switches have closed. The loop (spice/logic_io.sp) and the dco testbench use the same subcircuit.
 
-The following table lists the driver of each bit.
+A held driver pulls its output up through one pmos (Nup). It pulls down through a diode-connected nmos in series with a foot switch (Ndio and Nfoot), which stops the fall near the nmos threshold, while an nmos keeper from vdd (Nkeep, 0.4 of the diode's fins) sets the held level a little above it. Because the diode and the keeper are both nmos, the level follows the switch threshold over the corners. A chain of three inverters, whose first stage is one fin of length ld, then turns the keeper off and a series pair (Nlate1 and Nlate2) pulls the gate to 0 V. The pair is cut at once by a rising input, so it never fights the pull-up. The gate is held for about 45 ps after mid-rail at tt with ld = 300 nm, and the hold grows by 1.3 times at ss_hot and shrinks by 0.8 times at ff_cold. Each stack node bleeds to vss through 10 MΩ, because without the bleeds the dco deck's operating point at ff_cold failed at some timer lengths. Bits 0 to 3 carry 15 of the 511 units that leave at 511 to 512, too few to need a hold, and keep their kit inverters and balance loads. fine0 keeps the driver that the dither cell's driver copies.
 
-| Bit | Switch fins, three stages | Driver | Balance load |
-|---|---|---|---|
-| fine9 | 348 | INVx8 | |
-| fine8 | 174 | INVx4 | |
-| fine7 | 87 | INVx2 | |
-| fine6 | 45 | INVx1 | |
-| fine5 | 24 | INVxp67 | |
-| fine4 | 9 | INVxp33 | |
-| fine3 | 6 | INVxp33 | INVxp33 |
-| fine2 .. fine0, fine_dither | 3 | INVxp33 | INVxp67 |
+The following table lists the driver of each bit. The hold of each bit was set by the carries that it opens: fine9 at 512 to 511, fine8 at 511 to 512 and 256 to 255, and fine7 to fine4 at 511 to 512 and 255 to 256.
+
+| Bit | Switch fins, three stages | Driver | Nup fins | Ndio and Nfoot fins | Nkeep fins | Nlate fins | ld (nm) |
+|---|---|---|---|---|---|---|---|
+| fine9 | 348 | fine_held | 24 | 96 | 40 | 8 | 285 |
+| fine8 | 174 | fine_held | 12 | 48 | 20 | 4 | 370 |
+| fine7 | 87 | fine_held | 6 | 24 | 10 | 2 | 375 |
+| fine6 | 45 | fine_held | 3 | 12 | 5 | 1 | 375 |
+| fine5 | 24 | fine_held | 2 | 8 | 3 | 1 | 375 |
+| fine4 | 9 | fine_held | 1 | 5 | 2 | 1 | 375 |
+| fine3 | 6 | INVxp33, INVxp33 balance load | | | | | |
+| fine2 .. fine0, fine_dither | 3 | INVxp33, INVxp67 balance load | | | | | |
+
+Every transistor of fine_held is at l = 20 nm except the timer's first stage, and the second and third timer stages have 2 fins for fine9 and 1 fin for the others. The input of fine9's driver carries 130 fins of gate against 48 for the INVx8 that it replaced. The benches drive it from ideal sources and bridges, so a buffer from the logic is not modelled.
 
 ### 1.5 Buffer and ports
 
@@ -299,6 +303,35 @@ Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs o
 | carry_3 | switch fins doubled | -1.29 | -0.04 | -0.66 | -0.40 |
 
 The first change held every open plate within 15 mV of 0 V with a swing of ±0.16 V, so no switch conducted, yet the steps grew. The periods counted across each crossing show where the step comes from. Most of it falls in the one period that holds the crossing (2.2 ps short at 512 to 511 in carry_base, 2.9 ps in carry_1), and the periods after it reach their new length within a few cycles. An opening switch leaves its capacitor at once, while a closing switch must first discharge its plate, so for some tens of picoseconds the bank holds less capacitance than either code. The time constant of a closing switch (its on-resistance times the capacitance on its plate) was four times that of carry_base in carry_1, twice in carry_2 and half in carry_3, and the steps followed it. A fix must therefore open the leaving bits only after the arriving ones have closed (make-before-break edges from fine_drivers, matched to the closing time at every corner), or make the unit that switches at a carry smaller (thermometer-coded upper bits, which changes the cell's ports, the logic and the loop decks). None of the three changes met the limit at tt, so none was run at the other corners, the cell is unchanged and the row stays pending.
+
+Later attempts worked on make-before-break edges from the fine drivers, in plain ngspice runs of a shorter copy of the carry case. It holds the preset for 72 periods at band 5 and steps the code through 511, 512, 511, 255, 256 and 255 as the bench does, with the bench's fits. On the present drivers at tt it gives -1.96, -1.44, -0.80 and -0.86 ps (run carry_b0), against -2.41, -2.20, -0.90 and -0.77 ps in the bench. Moving every switch instant by a third or two thirds of a period changed no step by more than 0.05 ps (runs carry_k3_o85 and carry_k3_o170), so in this copy the steps do not depend on where the crossing falls in the ring's cycle.
+
+The fourth attempt drove the switch gates with ideal 10 ps ramps and delayed the opening ramps by a fixed time, to find the overlap that the carries need. The following table gives the phase steps at tt in picoseconds.
+
+| Run | Opening ramps | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 |
+|---|---|---|---|---|---|
+| carry_i0 | with the closing ramps | -1.69 | -1.29 | -0.77 | -0.81 |
+| carry_i_d10 | 10 ps later | -1.14 | -0.66 | -0.45 | -0.49 |
+| carry_i_d20 | 20 ps later | -0.59 | -0.08 | -0.16 | -0.15 |
+| carry_i_d40 | 40 ps later | +0.75 | +1.27 | +0.45 | +0.50 |
+
+The steps at 511/512 move by about 0.06 ps and those at 255/256 by about 0.03 ps for each picosecond of overlap, and all four cross zero between 21 and 29 ps. The landing skew of such edges would be the overlap itself, so the overlap must come from the shape of the edges rather than from their delay.
+
+The fifth attempt kept the closing ramps at 10 ps and slowed the opening ramps to 40, 80 and 120 ps, with every ramp crossing mid-rail at the same instant (runs carry_i_s40, carry_i_s80 and carry_i_s120). The worst step fell only from 1.76 to 1.37 ps. An AC probe of fine9's capacitor behind its switch at 4 GHz explains it. With the gate at 0.20, 0.25, 0.30 and 0.35 V the load holds 2, 44, 86 and 95 % of its value at tt, and the half-value point lies at 0.25 V at ss_hot and 0.26 V at ff_cold. A switch therefore leaves its capacitor a little below mid-rail, and a linear opening edge moves that instant by only about an eighth of its fall time. An ideal opening edge that fell to 0.30 V in 6 ps, to 0.20 V over the next 60 ps and then to 0 V gave -0.22, +0.27, -0.34 and -0.43 ps with a landing skew of 0.3 ps (run carry_i_h60). The drivers of the later attempts hold the opening edge in that way.
+
+The sixth attempt held the falling edge with a pmos keeper on a delayed copy of the input, against a plain nmos pull-down, so that the gate sat at the ratio of the two until the keeper turned off. The best setting at tt gave +0.08, +0.03, +0.14 and -0.29 ps with a landing skew of 4.6 ps (run carry_m5). At ss_hot it gave -2.42, -2.40, -0.51 and -0.77 ps (run carry_m5_ss), and at ff_cold +0.74, +0.08, +0.43 and +0.17 ps with a landing skew of 10.7 ps (run carry_m5_ff). The ratio of a pmos to an nmos moves with the corner, so the held level fell to 0.20 to 0.25 V at ss_hot, below the switch threshold, and rose to near mid-rail at ff_cold.
+
+The seventh attempt stopped the fall with a diode-connected nmos in series with the pull-down and kept the pmos keeper (runs carry_d1, carry_d1_ss and carry_d1_ff). Through `signoff sim`, with the wire loads on the driver's own nodes, it gave +0.62, +0.11, +0.57 and -0.31 ps with a landing skew of 4.7 ps at tt, and -0.90, -0.98, -0.02 and -1.00 ps with a landing skew of 6.24 ps at ss_hot, which misses the skew row. The held level at ss_hot was 0.25 to 0.27 V, at the switch threshold, and the custom rising edges landed 6 ps before those of the kit inverters on bits 0 to 3.
+
+The eighth attempt, the present drivers of section 1.4, replaced the pmos keeper with an nmos keeper from vdd. The held level then reads 0.33, 0.31 and 0.35 V at tt, ss_hot and ff_cold, and the pull-ups were made weaker to land with the kit inverters at ss_hot. Each bit's hold was set in plain ngspice runs of the shorter copy at tt and ss_hot together (run carry_e7 and its _ss and _ff copies), which gave the following steps in picoseconds.
+
+| Corner | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 | Landing skew |
+|---|---|---|---|---|---|
+| tt | +0.71 | +0.52 | -0.06 | +0.25 | 3.6 |
+| ss_hot | -0.68 | -0.46 | +0.02 | +0.20 | 4.6 |
+| ff_cold | +0.63 | +0.18 | +0.20 | +0.40 | 2.9 |
+
+The crossings of 255/256 meet the limit at every corner, while those of 511/512 differ by about 1.4 ps between tt and ss_hot, and their holds were set to centre them. Ideal gate ramps show why (runs carry_i_d20_ss and carry_i_d40_ss). At ss_hot the 511/512 crossings need 37 to 42 ps of overlap against 21 to 29 ps at tt, 1.45 to 1.75 times as much, while the 255/256 crossings need about 1.15 times as much and the timer slows by 1.3 times. A stronger pull-up on fine9 narrowed the spread to 1.34 ps but raised the landing skew at ss_hot to 5.7 ps (runs carry_e4 and carry_e4_ss), and a second, delayed pull-up on fine9 narrowed it to 1.26 ps with a landing skew of 6.6 ps (runs carry_e5 and carry_e5_ss). One timer setting in the same family (run carry_e3_ff) failed the operating point at ff_cold with a singular matrix at the driver outputs, and the 10 MΩ stack bleeds of section 1.4 removed it. With them the operating points of all 32 bands at fine code 0, and of bands 1, 5 and 12 at eight codes from 255 to 1023, converged at the three corners. The bench figures of the present drivers are in section 3. The row is still not met, and a hold that tracks the switches of the 511/512 carries better or thermometer-coded upper bits remains to be done.
 
 **Ring slowing in the loop run.** The first whole-transistor lock runs drifted away from the reference with every decision asking for a faster ring. Counts of one held state repeated over 90 ns (plain ngspice from the loop bench's operating point, band 5, fine 186, strength 1) showed the ring slowing by about 100 ppm with a time constant of about 34 ns, the R·C of the band bleeds and of the upper fine bleeds (30 ns over C, as above). The presets were counted in the first 60 ns and the loop ran for 280 ns, so the loop met a ring about 100 ppm slower than its preset, more than half of the acquisition step. Every bleed whose R·C exceeded 3.4 ns was cut to 3.4 ns over C (the band bleeds and fine bits 4 to 9); the same counts then moved by 85 ppm in the first 16 ns and by under 6 ppm after it, and the closed-loop bench counts from 16 ns on. The open plates still float at the ring frequency (ωRC above 80), and the static shift that the lower bleeds bring (band 5 at tt moved from 3.994 to 4.060 GHz at fine 186) is taken up by the fine preset. The rows of the dco bench were rerun with the new bleeds (section 3).
 
