@@ -17,9 +17,9 @@ Nup    y   x   vdd vdd pmos_lvt nfin={np}  l=20n
 
 * opening edge to the held level
 * The diode stops the fast pull-down near the switch threshold, and the
-* nmos keeper, at 0.4 of its fins, sets the level a little above it. Both are
-* nmos, so the level follows the switch over the corners (0.33, 0.31 and
-* 0.35 V at tt, ss_hot and ff_cold) where a pmos keeper did not.
+* nmos keeper, at 0.4 of the diode's fins, sets the level a little above it.
+* Both are nmos, so the level follows the switch over the corners (0.33, 0.31
+* and 0.35 V at tt, ss_hot and ff_cold) where a pmos keeper did not.
 Ndio   y   y   m   vss nmos_lvt nfin={nf}  l=20n
 Nfoot  m   x   vss vss nmos_lvt nfin={nf}  l=20n
 Nkeep  y   xdb vdd vss nmos_lvt nfin={nk}  l=20n
@@ -30,9 +30,9 @@ Nlate1 y   x   n   vss nmos_lvt nfin={nl}  l=20n
 Nlate2 n   xd  vss vss nmos_lvt nfin={nl}  l=20n
 
 * hold timer
-* The long first stage sets the hold (about 40 ps at tt for ld = 300n) and
-* slows with the corner about as the switches do (1.3 times at ss_hot, 0.8
-* times at ff_cold).
+* The long first stage sets the hold (about 45 ps after mid-rail at tt for
+* ld = 300n) and slows with the corner about as the switches do (1.3 times
+* at ss_hot, 0.8 times at ff_cold).
 Nd1p   xb  x   vdd vdd pmos_lvt nfin=1     l={ld}
 Nd1n   xb  x   vss vss nmos_lvt nfin=1     l={ld}
 Nd2p   xd  xb  vdd vdd pmos_lvt nfin={nd2} l=20n

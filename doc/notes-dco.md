@@ -102,34 +102,34 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold).
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs mbb_dco_tt, mbb_dco_ss_hot and mbb_dco_ff_cold). The runs dco_w24_CORNER of the previous fine drivers are kept beside them in section 6 where they differ.
 
 The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.362 | 5.293 | 13.032 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.364 | 5.294 | 13.001 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
-| overlap_pct, least over adjacent bands | 25.57 | 25.26 | 26.10 | 15 or more |
-| fine_lsb_steps, bands in use | 0.93 | 1.54 | 0.53 | 2 or less |
+| overlap_pct, least over adjacent bands | 25.58 | 25.27 | 26.10 | 15 or more |
+| fine_lsb_steps, bands in use | 0.93 | 1.55 | 0.53 | 2 or less |
 | 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 435 |  |
 | 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 551 |  |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.4, 54.7 | 68.1, 59.9 | 56.9, 48.5 |  |
-| Kp at code 4 (ppm) | 146.5, 141.2 | 145.2, 140.7 | 149.5, 142.4 |  |
-| Kp at code 7 (ppm) | 263.4, 260.2 | 261.3, 259.8 | 268.6, 266.2 |  |
-| Kp with the gear on code 0 (ppm) | 1170.3, 1162.7 | 1191.6, 1191.9 | 1149.7, 1139.4 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.038 | 1.032 | 1.050 | 1.35 or less |
-| gear phase a reference period, lesser band (ps) | 2.33 | 2.38 | 2.28 | 1.5 or more |
-| mean_shift_ppm, drift removed | 2.57 | 4.27 | 6.32 | 5 or less |
-| the same as counted (ppm) | 2.75 | 4.60 | 3.07 |  |
-| drift, repeated window against the first (ppm) | -0.34 | -0.66 | +6.63 |  |
-| phase step 511 to 512, 512 to 511 (ps) | -2.41, -2.20 | -4.49, -4.56 | -0.90, -1.05 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | -0.90, -0.77 | -3.00, -3.01 | -0.25, -0.18 | within 0.5 |
-| landing skew of the fine bits (ps) | 4.0 | 3.9 | 4.1 | 5 or less |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.3, 54.5 | 67.8, 59.7 | 54.9, 44.8 |  |
+| Kp at code 4 (ppm) | 146.2, 142.1 | 144.6, 140.5 | 149.5, 138.7 |  |
+| Kp at code 7 (ppm) | 263.9, 260.2 | 260.7, 259.1 | 269.7, 265.8 |  |
+| Kp with the gear on code 0 (ppm) | 1170.5, 1162.5 | 1192.4, 1191.0 | 1151.3, 1144.0 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.029 | 1.029 | 1.078 | 1.35 or less |
+| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
+| mean_shift_ppm, drift removed | 2.63 | 3.82 | 7.78 | 5 or less |
+| the same as counted (ppm) | 2.47 | 4.30 | 4.60 |  |
+| drift, repeated window against the first (ppm) | +0.30 | -0.94 | +9.21 |  |
+| phase step 511 to 512, 512 to 511 (ps) | +0.33, +0.31 | -0.34, -0.18 | +0.48, +0.12 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | +0.12, +0.08 | -0.45, -0.27 | +0.26, +0.27 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.3 | 4.5 | 3.3 | 5 or less |
 | ring power in the 4 GHz band (mW) | 7.38 | 4.36 | 12.73 |  |
-| analysis_cpu_s (load average 8 to 11) | 765 | 622 | 649 |  |
+| analysis_cpu_s, at a lighter load than in section 5 | 328 | 363 | 337 |  |
 
-Kp at code 4 lies between 140.7 and 149.5 ppm over both bands and all three corners (1.06:1), at code 7 between 259.8 and 268.6 ppm and with the gear between 1139 and 1192 ppm. Within each corner the two bands lie within 2.5 % of their mean at codes 4 and 7 and with the gear, and within 9 % at code 0. Code 0 follows the corner more (48.5 to 68.1 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.28 ps a reference period or more in both counted bands at every corner.
+Kp at code 4 lies between 138.7 and 149.5 ppm over both bands and all three corners (1.08:1), at code 7 between 259.1 and 269.7 ppm and with the gear between 1144 and 1192 ppm. Within each corner the two bands lie within 4 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.8 to 67.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
 
 The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
 
@@ -291,7 +291,7 @@ The same run failed to find its operating point at ff_cold until the ring nodes 
 
 **First band out of time at ss_hot.** The first band has no period estimate, and a guess of 130 ps left its fine-1023 segment at ss_hot (200 ps periods) without enough edges. The measurement failed and left a zero frequency, which also passed the test for the 4 GHz band. The first guess is now 250 ps, and a band with no frequency cannot be chosen.
 
-**Phase step at the fine carries (not met).** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.6 ps at tt and 5.5 ps at ss_hot. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps (plain ngspice, tt, band 5), so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. The step also depends on where in the ring's cycle the crossing falls, so the worst of the four crossings moves by up to 0.7 ps between runs that differ only in the preset.
+**Phase step at the fine carries.** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.6 ps at tt and 5.5 ps at ss_hot. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps (plain ngspice, tt, band 5), so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. The step also depends on where in the ring's cycle the crossing falls, so the worst of the four crossings moves by up to 0.7 ps between runs that differ only in the preset.
 
 Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs of a copy of the bench at tt in band 5, with the code stepped from 511 through 512, 511, 255, 256 and 255, 16 periods apart (runs carry_base and carry_1 to carry_3). The following table gives their phase steps in picoseconds.
 
@@ -323,7 +323,7 @@ The sixth attempt held the falling edge with a pmos keeper on a delayed copy of 
 
 The seventh attempt stopped the fall with a diode-connected nmos in series with the pull-down and kept the pmos keeper (runs carry_d1, carry_d1_ss and carry_d1_ff). Through `signoff sim`, with the wire loads on the driver's own nodes, it gave +0.62, +0.11, +0.57 and -0.31 ps with a landing skew of 4.7 ps at tt, and -0.90, -0.98, -0.02 and -1.00 ps with a landing skew of 6.24 ps at ss_hot, which misses the skew row. The held level at ss_hot was 0.25 to 0.27 V, at the switch threshold, and the custom rising edges landed 6 ps before those of the kit inverters on bits 0 to 3.
 
-The eighth attempt, the present drivers of section 1.4, replaced the pmos keeper with an nmos keeper from vdd. The held level then reads 0.33, 0.31 and 0.35 V at tt, ss_hot and ff_cold, and the pull-ups were made weaker to land with the kit inverters at ss_hot. Each bit's hold was set in plain ngspice runs of the shorter copy at tt and ss_hot together (run carry_e7 and its _ss and _ff copies), which gave the following steps in picoseconds.
+The eighth attempt, the present drivers of section 1.4, replaced the pmos keeper with an nmos keeper from vdd. The held level then reads 0.33, 0.31 and 0.35 V at tt, ss_hot and ff_cold, and the pull-ups were made weaker to land with the kit inverters at ss_hot. Each bit's hold was set in plain ngspice runs of the shorter copy at tt and ss_hot together (runs carry_e7, carry_e7_ss and carry_e7_ff), which gave the following steps in picoseconds.
 
 | Corner | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 | Landing skew |
 |---|---|---|---|---|---|
@@ -331,7 +331,9 @@ The eighth attempt, the present drivers of section 1.4, replaced the pmos keeper
 | ss_hot | -0.68 | -0.46 | +0.02 | +0.20 | 4.6 |
 | ff_cold | +0.63 | +0.18 | +0.20 | +0.40 | 2.9 |
 
-The crossings of 255/256 meet the limit at every corner, while those of 511/512 differ by about 1.4 ps between tt and ss_hot, and their holds were set to centre them. Ideal gate ramps show why (runs carry_i_d20_ss and carry_i_d40_ss). At ss_hot the 511/512 crossings need 37 to 42 ps of overlap against 21 to 29 ps at tt, 1.45 to 1.75 times as much, while the 255/256 crossings need about 1.15 times as much and the timer slows by 1.3 times. A stronger pull-up on fine9 narrowed the spread to 1.34 ps but raised the landing skew at ss_hot to 5.7 ps (runs carry_e4 and carry_e4_ss), and a second, delayed pull-up on fine9 narrowed it to 1.26 ps with a landing skew of 6.6 ps (runs carry_e5 and carry_e5_ss). One timer setting in the same family (run carry_e3_ff) failed the operating point at ff_cold with a singular matrix at the driver outputs, and the 10 MΩ stack bleeds of section 1.4 removed it. With them the operating points of all 32 bands at fine code 0, and of bands 1, 5 and 12 at eight codes from 255 to 1023, converged at the three corners. The bench figures of the present drivers are in section 3. The row is still not met, and a hold that tracks the switches of the 511/512 carries better or thermometer-coded upper bits remains to be done.
+The crossings of 255/256 meet the limit at every corner, while those of 511/512 differ by about 1.4 ps between tt and ss_hot, and their holds were set to centre them. Ideal gate ramps show why (runs carry_i_d20_ss and carry_i_d40_ss). At ss_hot the 511/512 crossings need 37 to 42 ps of overlap against 21 to 29 ps at tt, 1.45 to 1.75 times as much, while the 255/256 crossings need about 1.15 times as much and the timer slows by 1.3 times. A stronger pull-up on fine9 narrowed the spread to 1.34 ps but raised the landing skew at ss_hot to 5.7 ps (runs carry_e4 and carry_e4_ss), and a second, delayed pull-up on fine9 narrowed it to 1.26 ps with a landing skew of 6.6 ps (runs carry_e5 and carry_e5_ss). One timer setting in the same family (run carry_e3_ff) failed the operating point at ff_cold with a singular matrix at the driver outputs, and the 10 MΩ stack bleeds of section 1.4 removed it. With them the operating points of all 32 bands at fine code 0, and of bands 1, 5 and 12 at eight codes from 255 to 1023, converged at the three corners.
+
+Through `signoff sim` the same drivers gave +0.50, +0.40, +0.09 and +0.28 ps at tt, -0.08, -0.10, -0.40 and +0.02 ps at ss_hot and +0.60, +0.18, +0.23 and +0.38 ps at ff_cold (runs mbb_e7_tt, mbb_e7_ss_hot and mbb_e7_ff_cold), so the bench and the shorter copy differ by 0.2 to 0.6 ps. The holds of fine9 and fine8 were then cut from ld = 292 and 410 nm to 285 and 370 nm, which moved the copy by -0.20 ps at tt and -0.30 ps at ss_hot on the 511 to 512 crossing (runs carry_e8 and carry_e8_ss). Section 3 gives the bench figures of that setting. It meets the row at the three corners, with 0.33, 0.45 and 0.48 ps at tt, ss_hot and ff_cold, so the margins at ss_hot and ff_cold are smaller than the 0.2 to 0.6 ps by which the bench and the shorter copy differ. A hold that tracks the switches of the 511/512 carries over the corners, or thermometer-coded upper bits, would widen them.
 
 **Ring slowing in the loop run.** The first whole-transistor lock runs drifted away from the reference with every decision asking for a faster ring. Counts of one held state repeated over 90 ns (plain ngspice from the loop bench's operating point, band 5, fine 186, strength 1) showed the ring slowing by about 100 ppm with a time constant of about 34 ns, the R·C of the band bleeds and of the upper fine bleeds (30 ns over C, as above). The presets were counted in the first 60 ns and the loop ran for 280 ns, so the loop met a ring about 100 ppm slower than its preset, more than half of the acquisition step. Every bleed whose R·C exceeded 3.4 ns was cut to 3.4 ns over C (the band bleeds and fine bits 4 to 9); the same counts then moved by 85 ppm in the first 16 ns and by under 6 ppm after it, and the closed-loop bench counts from 16 ns on. The open plates still float at the ring frequency (ωRC above 80), and the static shift that the lower bleeds bring (band 5 at tt moved from 3.994 to 4.060 GHz at fine 186) is taken up by the fine preset. The rows of the dco bench were rerun with the new bleeds (section 3).
 
