@@ -141,7 +141,11 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 4.60 ppm as counted, but the repeated window reads 9.21 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 7.78 ppm and misses its row (section 6). The previous drivers gave 3.07, 6.63 and 6.32 ppm, and the same bench reproduced those figures with them (run mbb_base_ff_cold), so the held drivers add about 1.5 ppm to the reading. Their gates at 0 V are held by the release pair alone, and in the shorter copy of section 6 such a gate carries 16 mV peak to peak of the ring's swing against 5 mV with the kit inverters (runs carry_e8 and carry_b0). A release pair of twice the fins on bits 6 to 9 read 8.83 ppm at ff_cold and moved the worst carry at ss_hot to 0.50 ps (runs mbb_e9_ff_cold and mbb_e9_ss_hot), which does not point to the ripple, and the cause of the larger reading was not found. The same reading came with windows of 42 periods after 48 of settling on the previous drivers (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length.
+
+The fine carries step the phase by at most 0.33, 0.45 and 0.48 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold). Section 6 gives the attempts that led to the held drivers.
+
+With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
 
 The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
