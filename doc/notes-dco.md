@@ -235,6 +235,8 @@ The following table gives ngspice's analysis time of the bench, added up over it
 
 Three changes brought the bench from the 754 to 796 s of the runs dco_new_CORNER (about 1050 to 1110 s in the CI run of commit fe18964) to these figures at a heavier load. Stages 2 and 3 are dco_stage_plain cells, which removed 74 of the 271 transistor instances. Every transient runs with the KLU solver (section 2). The Kp windows count 23 edges instead of 41, which the edges' scatter allows (section 2), with 80 periods of settling instead of 48, so the 4 GHz band run simulates 460 periods instead of 590 and the 2.0 GHz band run 276 instead of 404. The bench still misses the plan's 240 s.
 
+The held fine drivers put 72 transistors in place of the 34 of the six kit inverters that they replace. With them the bench took 328 s at tt and 337 s at ff_cold, against 349 s and 307 s with the previous drivers in runs of the same day (mbb_base_tt and mbb_base_ff_cold), a difference within what the load on the machine moves.
+
 ## 6. Design failures
 
 The following failures were met in the redesign of the proportional path. Every run named here is a plain ngspice run of a scratch deck at one corner: the stage netlist with trial legs, three stages, ideal code levels, the loop's options and a 2.5 ps step, counting 40 periods a state after 60 periods of settling.
