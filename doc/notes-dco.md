@@ -102,7 +102,7 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs mbb_dco_tt, mbb_dco_ss_hot and mbb_dco_ff_cold). The runs dco_w24_CORNER of the previous fine drivers are kept beside them in section 6 where they differ.
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs mbb_dco_tt, mbb_dco_ss_hot and mbb_dco_ff_cold). Where a figure differs from that of the previous fine drivers (runs dco_w24_CORNER), the text below gives both.
 
 The following table gives the figures at each corner.
 
@@ -310,7 +310,7 @@ Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs o
 
 The first change held every open plate within 15 mV of 0 V with a swing of ±0.16 V, so no switch conducted, yet the steps grew. The periods counted across each crossing show where the step comes from. Most of it falls in the one period that holds the crossing (2.2 ps short at 512 to 511 in carry_base, 2.9 ps in carry_1), and the periods after it reach their new length within a few cycles. An opening switch leaves its capacitor at once, while a closing switch must first discharge its plate, so for some tens of picoseconds the bank holds less capacitance than either code. The time constant of a closing switch (its on-resistance times the capacitance on its plate) was four times that of carry_base in carry_1, twice in carry_2 and half in carry_3, and the steps followed it. A fix must therefore open the leaving bits only after the arriving ones have closed (make-before-break edges from fine_drivers, matched to the closing time at every corner), or make the unit that switches at a carry smaller (thermometer-coded upper bits, which changes the cell's ports, the logic and the loop decks). None of the three changes met the limit at tt, so none was run at the other corners, the cell is unchanged and the row stays pending.
 
-Later attempts worked on make-before-break edges from the fine drivers, in plain ngspice runs of a shorter copy of the carry case. It holds the preset for 72 periods at band 5 and steps the code through 511, 512, 511, 255, 256 and 255 as the bench does, with the bench's fits. On the present drivers at tt it gives -1.96, -1.44, -0.80 and -0.86 ps (run carry_b0), against -2.41, -2.20, -0.90 and -0.77 ps in the bench. Moving every switch instant by a third or two thirds of a period changed no step by more than 0.05 ps (runs carry_k3_o85 and carry_k3_o170), so in this copy the steps do not depend on where the crossing falls in the ring's cycle.
+Later attempts worked on make-before-break edges from the fine drivers, in plain ngspice runs of a shorter copy of the carry case. It holds the preset for 72 periods at band 5 and steps the code through 511, 512, 511, 255, 256 and 255 as the bench does, with the bench's fits. On the previous kit drivers at tt it gives -1.96, -1.44, -0.80 and -0.86 ps (run carry_b0), against -2.41, -2.20, -0.90 and -0.77 ps in the bench. Moving every switch instant by a third or two thirds of a period changed no step by more than 0.05 ps (runs carry_k3_o85 and carry_k3_o170), so in this copy the steps do not depend on where the crossing falls in the ring's cycle.
 
 The fourth attempt drove the switch gates with ideal 10 ps ramps and delayed the opening ramps by a fixed time, to find the overlap that the carries need. The following table gives the phase steps at tt in picoseconds.
 
