@@ -44,20 +44,24 @@ The dither cell (C30, N25, R30) is a copy of the fine0 cell, one fine LSB of its
 
 ### 1.4 Fine code drivers
 
-The fine bits are driven by spice/fine_drivers.sp, whose inputs are the complements of the bits. Each bit has one kit inverter sized to the gates it drives (the bit's switch in all three stages), so that every bit crosses mid-rail within a few picoseconds of the others and a major carry does not pass through a wrong code. The four lightest bits would still land about 3 ps early, so each also drives the input of one small kit inverter as a balance load. Every output carries its wire load. The loop (spice/logic_io.sp) and the dco testbench use the same subcircuit.
+The fine bits are driven by spice/fine_drivers.sp, whose inputs are the complements of the bits. At a major carry the arriving bits must close before the leaving bits open, because a closing switch needs 20 to 40 ps to discharge its plate, while an opening switch drops its capacitor as soon as its gate falls below about 0.25 V (section 6). Bits 4 to 9 are therefore driven by held drivers (fine_held), which make every edge cross mid-rail at nearly the same time but hold a falling gate near 0.3 V, where its switch still conducts, until the arriving switches have closed. The loop (spice/logic_io.sp) and the dco testbench use the same subcircuit.
 
-The following table lists the driver of each bit.
+A held driver pulls its output up through one pmos (Nup). It pulls down through a diode-connected nmos in series with a foot switch (Ndio and Nfoot), which stops the fall near the nmos threshold, while an nmos keeper from vdd (Nkeep, 0.4 of the diode's fins) sets the held level a little above it. Because the diode and the keeper are both nmos, the level follows the switch threshold over the corners. A chain of three inverters, whose first stage is one fin of length ld, then turns the keeper off and a series pair (Nlate1 and Nlate2) pulls the gate to 0 V. The pair is cut at once by a rising input, so it never fights the pull-up. The gate is held for about 45 ps after mid-rail at tt with ld = 300 nm, and the hold grows by 1.3 times at ss_hot and shrinks by 0.8 times at ff_cold. Each stack node bleeds to vss through 10 MΩ, because without the bleeds the dco deck's operating point at ff_cold failed at some timer lengths. Bits 0 to 3 carry 15 of the 511 units that leave at 511 to 512, too few to need a hold, and keep their kit inverters and balance loads. fine0 keeps the driver that the dither cell's driver copies.
 
-| Bit | Switch fins, three stages | Driver | Balance load |
-|---|---|---|---|
-| fine9 | 348 | INVx8 | |
-| fine8 | 174 | INVx4 | |
-| fine7 | 87 | INVx2 | |
-| fine6 | 45 | INVx1 | |
-| fine5 | 24 | INVxp67 | |
-| fine4 | 9 | INVxp33 | |
-| fine3 | 6 | INVxp33 | INVxp33 |
-| fine2 .. fine0, fine_dither | 3 | INVxp33 | INVxp67 |
+The following table lists the driver of each bit. The hold of each bit was set by the carries that it opens: fine9 at 512 to 511, fine8 at 511 to 512 and 256 to 255, and fine7 to fine4 at 511 to 512 and 255 to 256.
+
+| Bit | Switch fins, three stages | Driver | Nup fins | Ndio and Nfoot fins | Nkeep fins | Nlate fins | ld (nm) |
+|---|---|---|---|---|---|---|---|
+| fine9 | 348 | fine_held | 24 | 96 | 40 | 8 | 285 |
+| fine8 | 174 | fine_held | 12 | 48 | 20 | 4 | 370 |
+| fine7 | 87 | fine_held | 6 | 24 | 10 | 2 | 375 |
+| fine6 | 45 | fine_held | 3 | 12 | 5 | 1 | 375 |
+| fine5 | 24 | fine_held | 2 | 8 | 3 | 1 | 375 |
+| fine4 | 9 | fine_held | 1 | 5 | 2 | 1 | 375 |
+| fine3 | 6 | INVxp33, INVxp33 balance load | | | | | |
+| fine2 .. fine0, fine_dither | 3 | INVxp33, INVxp67 balance load | | | | | |
+
+Every transistor of fine_held is at l = 20 nm except the timer's first stage, and the second and third timer stages have 2 fins for fine9 and 1 fin for the others. The input of fine9's driver carries 130 fins of gate against 48 for the INVx8 that it replaced. The benches drive it from ideal sources and bridges, so a buffer from the logic is not modelled.
 
 ### 1.5 Buffer and ports
 
@@ -98,34 +102,34 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold).
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs mbb_dco_tt, mbb_dco_ss_hot and mbb_dco_ff_cold). Where a figure differs from that of the previous fine drivers (runs dco_w24_CORNER), the text below gives both.
 
 The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.362 | 5.293 | 13.032 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.364 | 5.294 | 13.001 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
-| overlap_pct, least over adjacent bands | 25.57 | 25.26 | 26.10 | 15 or more |
-| fine_lsb_steps, bands in use | 0.93 | 1.54 | 0.53 | 2 or less |
+| overlap_pct, least over adjacent bands | 25.58 | 25.27 | 26.10 | 15 or more |
+| fine_lsb_steps, bands in use | 0.93 | 1.55 | 0.53 | 2 or less |
 | 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 435 |  |
 | 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 551 |  |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.4, 54.7 | 68.1, 59.9 | 56.9, 48.5 |  |
-| Kp at code 4 (ppm) | 146.5, 141.2 | 145.2, 140.7 | 149.5, 142.4 |  |
-| Kp at code 7 (ppm) | 263.4, 260.2 | 261.3, 259.8 | 268.6, 266.2 |  |
-| Kp with the gear on code 0 (ppm) | 1170.3, 1162.7 | 1191.6, 1191.9 | 1149.7, 1139.4 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.038 | 1.032 | 1.050 | 1.35 or less |
-| gear phase a reference period, lesser band (ps) | 2.33 | 2.38 | 2.28 | 1.5 or more |
-| mean_shift_ppm, drift removed | 2.57 | 4.27 | 6.32 | 5 or less |
-| the same as counted (ppm) | 2.75 | 4.60 | 3.07 |  |
-| drift, repeated window against the first (ppm) | -0.34 | -0.66 | +6.63 |  |
-| phase step 511 to 512, 512 to 511 (ps) | -2.41, -2.20 | -4.49, -4.56 | -0.90, -1.05 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | -0.90, -0.77 | -3.00, -3.01 | -0.25, -0.18 | within 0.5 |
-| landing skew of the fine bits (ps) | 4.0 | 3.9 | 4.1 | 5 or less |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.3, 54.5 | 67.8, 59.7 | 54.9, 44.8 |  |
+| Kp at code 4 (ppm) | 146.2, 142.1 | 144.6, 140.5 | 149.5, 138.7 |  |
+| Kp at code 7 (ppm) | 263.9, 260.2 | 260.7, 259.1 | 269.7, 265.8 |  |
+| Kp with the gear on code 0 (ppm) | 1170.5, 1162.5 | 1192.4, 1191.0 | 1151.3, 1144.0 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.029 | 1.029 | 1.078 | 1.35 or less |
+| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
+| mean_shift_ppm, drift removed | 2.63 | 3.82 | 7.78 | 5 or less |
+| the same as counted (ppm) | 2.47 | 4.30 | 4.60 |  |
+| drift, repeated window against the first (ppm) | +0.30 | -0.94 | +9.21 |  |
+| phase step 511 to 512, 512 to 511 (ps) | +0.33, +0.31 | -0.34, -0.18 | +0.48, +0.12 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | +0.12, +0.08 | -0.45, -0.27 | +0.26, +0.27 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.3 | 4.5 | 3.3 | 5 or less |
 | ring power in the 4 GHz band (mW) | 7.38 | 4.36 | 12.73 |  |
-| analysis_cpu_s (load average 8 to 11) | 765 | 622 | 649 |  |
+| analysis_cpu_s, at a lighter load than in section 5 | 328 | 363 | 337 |  |
 
-Kp at code 4 lies between 140.7 and 149.5 ppm over both bands and all three corners (1.06:1), at code 7 between 259.8 and 268.6 ppm and with the gear between 1139 and 1192 ppm. Within each corner the two bands lie within 2.5 % of their mean at codes 4 and 7 and with the gear, and within 9 % at code 0. Code 0 follows the corner more (48.5 to 68.1 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.28 ps a reference period or more in both counted bands at every corner.
+Kp at code 4 lies between 138.7 and 149.5 ppm over both bands and all three corners (1.08:1), at code 7 between 259.1 and 269.7 ppm and with the gear between 1144 and 1192 ppm. Within each corner the two bands lie within 4 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.8 to 67.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
 
 The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
 
@@ -137,7 +141,11 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 3.07 ppm as counted, but the repeated window reads 6.63 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 6.32 ppm and misses its row. The step comes from the bench's 2.5 ps time step and not from the ring. A plain copy of the bench with a 1.25 ps step in the 4 GHz band reads 2.61 ppm at ff_cold, 3.47 ppm at ss_hot and 2.17 ppm at tt (section 6). The same reading came with windows of 42 periods after 48 of settling (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length. The fine carries still step the phase by more than 0.5 ps at every corner, by a little more than with the capacitive pair at tt and ss_hot (1.85 and 4.93 ps in runs dco2_tt and dco2_ss_hot). Thermometer-coded upper bits and make-before-break switching, which the carries need, were not attempted.
+The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 4.60 ppm as counted, but the repeated window reads 9.21 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 7.78 ppm and misses its row (section 6). The previous drivers gave 3.07, 6.63 and 6.32 ppm, and the same bench reproduced those figures with them (run mbb_base_ff_cold), so the held drivers add about 1.5 ppm to the reading. Their gates at 0 V are held by the release pair alone, and in the shorter copy of section 6 such a gate carries 16 mV peak to peak of the ring's swing against 5 mV with the kit inverters (runs carry_e8 and carry_b0). A release pair of twice the fins on bits 6 to 9 read 8.83 ppm at ff_cold and moved the worst carry at ss_hot to 0.50 ps (runs mbb_e9_ff_cold and mbb_e9_ss_hot), which does not point to the ripple, and the cause of the larger reading was not found. The same reading came with windows of 42 periods after 48 of settling on the previous drivers (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length.
+
+The fine carries step the phase by at most 0.33, 0.45 and 0.48 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold). Section 6 gives the attempts that led to the held drivers.
+
+With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
 
 The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
@@ -226,6 +234,8 @@ The following table gives ngspice's analysis time of the bench, added up over it
 | run | dco_w24_tt | dco_w24_ss_hot | dco_w24_ff_cold |
 
 Three changes brought the bench from the 754 to 796 s of the runs dco_new_CORNER (about 1050 to 1110 s in the CI run of commit fe18964) to these figures at a heavier load. Stages 2 and 3 are dco_stage_plain cells, which removed 74 of the 271 transistor instances. Every transient runs with the KLU solver (section 2). The Kp windows count 23 edges instead of 41, which the edges' scatter allows (section 2), with 80 periods of settling instead of 48, so the 4 GHz band run simulates 460 periods instead of 590 and the 2.0 GHz band run 276 instead of 404. The bench still misses the plan's 240 s.
+
+The held fine drivers put 72 transistors in place of the 34 of the six kit inverters that they replace. With them the bench took 328 s at tt and 337 s at ff_cold, against 349 s and 307 s with the previous drivers in runs of the same day (mbb_base_tt and mbb_base_ff_cold), a difference within what the load on the machine moves.
 
 ## 6. Design failures
 
@@ -333,7 +343,7 @@ The same run failed to find its operating point at ff_cold until the ring nodes 
 
 **First band out of time at ss_hot.** The first band has no period estimate, and a guess of 130 ps left its fine-1023 segment at ss_hot (200 ps periods) without enough edges. The measurement failed and left a zero frequency, which also passed the test for the 4 GHz band. The first guess is now 250 ps, and a band with no frequency cannot be chosen.
 
-**Phase step at the fine carries (not met).** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.6 ps at tt and 5.5 ps at ss_hot. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps (plain ngspice, tt, band 5), so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. The step also depends on where in the ring's cycle the crossing falls, so the worst of the four crossings moves by up to 0.7 ps between runs that differ only in the preset.
+**Phase step at the fine carries.** Every fine bit was driven by an INVx1, so the heaviest bits landed tens of picoseconds after the lightest (R21 of doc/design_review.rst). With the drivers of section 1.2 the code still steps the phase by up to 1.6 ps at tt and 5.5 ps at ss_hot. With the ten bits driven by ideal simultaneous 10 ps ramps, the four crossings gave -1.2 to -2.1 ps (plain ngspice, tt, band 5), so the drivers are not the cause. Closing fine9 alone (code 0 to 512) gave -1.95 ps and opening it +0.13 ps, and closing fine8 alone gave -1.16 ps. The step also depends on where in the ring's cycle the crossing falls, so the worst of the four crossings moves by up to 0.7 ps between runs that differ only in the preset.
 
 Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs of a copy of the bench at tt in band 5, with the code stepped from 511 through 512, 511, 255, 256 and 255, 16 periods apart (runs carry_base and carry_1 to carry_3). The following table gives their phase steps in picoseconds.
 
@@ -345,6 +355,37 @@ Three changes to fine bits 4 to 9 of the cell were tried in plain ngspice runs o
 | carry_3 | switch fins doubled | -1.29 | -0.04 | -0.66 | -0.40 |
 
 The first change held every open plate within 15 mV of 0 V with a swing of ±0.16 V, so no switch conducted, yet the steps grew. The periods counted across each crossing show where the step comes from. Most of it falls in the one period that holds the crossing (2.2 ps short at 512 to 511 in carry_base, 2.9 ps in carry_1), and the periods after it reach their new length within a few cycles. An opening switch leaves its capacitor at once, while a closing switch must first discharge its plate, so for some tens of picoseconds the bank holds less capacitance than either code. The time constant of a closing switch (its on-resistance times the capacitance on its plate) was four times that of carry_base in carry_1, twice in carry_2 and half in carry_3, and the steps followed it. A fix must therefore open the leaving bits only after the arriving ones have closed (make-before-break edges from fine_drivers, matched to the closing time at every corner), or make the unit that switches at a carry smaller (thermometer-coded upper bits, which changes the cell's ports, the logic and the loop decks). None of the three changes met the limit at tt, so none was run at the other corners, the cell is unchanged and the row stays pending.
+
+Later attempts worked on make-before-break edges from the fine drivers, in plain ngspice runs of a shorter copy of the carry case. It holds the preset for 72 periods at band 5 and steps the code through 511, 512, 511, 255, 256 and 255 as the bench does, with the bench's fits. On the previous kit drivers at tt it gives -1.96, -1.44, -0.80 and -0.86 ps (run carry_b0), against -2.41, -2.20, -0.90 and -0.77 ps in the bench. Moving every switch instant by a third or two thirds of a period changed no step by more than 0.05 ps (runs carry_k3_o85 and carry_k3_o170), so in this copy the steps do not depend on where the crossing falls in the ring's cycle.
+
+The fourth attempt drove the switch gates with ideal 10 ps ramps and delayed the opening ramps by a fixed time, to find the overlap that the carries need. The following table gives the phase steps at tt in picoseconds.
+
+| Run | Opening ramps | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 |
+|---|---|---|---|---|---|
+| carry_i0 | with the closing ramps | -1.69 | -1.29 | -0.77 | -0.81 |
+| carry_i_d10 | 10 ps later | -1.14 | -0.66 | -0.45 | -0.49 |
+| carry_i_d20 | 20 ps later | -0.59 | -0.08 | -0.16 | -0.15 |
+| carry_i_d40 | 40 ps later | +0.75 | +1.27 | +0.45 | +0.50 |
+
+The steps at 511/512 move by about 0.06 ps and those at 255/256 by about 0.03 ps for each picosecond of overlap, and all four cross zero between 21 and 29 ps. The landing skew of such edges would be the overlap itself, so the overlap must come from the shape of the edges rather than from their delay.
+
+The fifth attempt kept the closing ramps at 10 ps and slowed the opening ramps to 40, 80 and 120 ps, with every ramp crossing mid-rail at the same instant (runs carry_i_s40, carry_i_s80 and carry_i_s120). The worst step fell only from 1.76 to 1.37 ps. An AC probe of fine9's capacitor behind its switch at 4 GHz explains it. With the gate at 0.20, 0.25, 0.30 and 0.35 V the load holds 2, 44, 86 and 95 % of its value at tt, and the half-value point lies at 0.25 V at ss_hot and 0.26 V at ff_cold. A switch therefore leaves its capacitor a little below mid-rail, and a linear opening edge moves that instant by only about an eighth of its fall time. An ideal opening edge that fell to 0.30 V in 6 ps, to 0.20 V over the next 60 ps and then to 0 V gave -0.22, +0.27, -0.34 and -0.43 ps with a landing skew of 0.3 ps (run carry_i_h60). The drivers of the later attempts hold the opening edge in that way.
+
+The sixth attempt held the falling edge with a pmos keeper on a delayed copy of the input, against a plain nmos pull-down, so that the gate sat at the ratio of the two until the keeper turned off. The best setting at tt gave +0.08, +0.03, +0.14 and -0.29 ps with a landing skew of 4.6 ps (run carry_m5). At ss_hot it gave -2.42, -2.40, -0.51 and -0.77 ps (run carry_m5_ss), and at ff_cold +0.74, +0.08, +0.43 and +0.17 ps with a landing skew of 10.7 ps (run carry_m5_ff). The ratio of a pmos to an nmos moves with the corner, so the held level fell to 0.20 to 0.25 V at ss_hot, below the switch threshold, and rose to near mid-rail at ff_cold.
+
+The seventh attempt stopped the fall with a diode-connected nmos in series with the pull-down and kept the pmos keeper (runs carry_d1, carry_d1_ss and carry_d1_ff). Through `signoff sim`, with the wire loads on the driver's own nodes, it gave +0.62, +0.11, +0.57 and -0.31 ps with a landing skew of 4.7 ps at tt, and -0.90, -0.98, -0.02 and -1.00 ps with a landing skew of 6.24 ps at ss_hot, which misses the skew row. The held level at ss_hot was 0.25 to 0.27 V, at the switch threshold, and the custom rising edges landed 6 ps before those of the kit inverters on bits 0 to 3.
+
+The eighth attempt, the present drivers of section 1.4, replaced the pmos keeper with an nmos keeper from vdd. The held level then reads 0.33, 0.31 and 0.35 V at tt, ss_hot and ff_cold, and the pull-ups were made weaker to land with the kit inverters at ss_hot. Each bit's hold was set in plain ngspice runs of the shorter copy at tt and ss_hot together (runs carry_e7, carry_e7_ss and carry_e7_ff), which gave the following steps in picoseconds.
+
+| Corner | 511 to 512 | 512 to 511 | 255 to 256 | 256 to 255 | Landing skew |
+|---|---|---|---|---|---|
+| tt | +0.71 | +0.52 | -0.06 | +0.25 | 3.6 |
+| ss_hot | -0.68 | -0.46 | +0.02 | +0.20 | 4.6 |
+| ff_cold | +0.63 | +0.18 | +0.20 | +0.40 | 2.9 |
+
+The crossings of 255/256 meet the limit at every corner, while those of 511/512 differ by about 1.4 ps between tt and ss_hot, and their holds were set to centre them. Ideal gate ramps show why (runs carry_i_d20_ss and carry_i_d40_ss). At ss_hot the 511/512 crossings need 37 to 42 ps of overlap against 21 to 29 ps at tt, 1.45 to 1.75 times as much, while the 255/256 crossings need about 1.15 times as much and the timer slows by 1.3 times. A stronger pull-up on fine9 narrowed the spread to 1.34 ps but raised the landing skew at ss_hot to 5.7 ps (runs carry_e4 and carry_e4_ss), and a second, delayed pull-up on fine9 narrowed it to 1.26 ps with a landing skew of 6.6 ps (runs carry_e5 and carry_e5_ss). One timer setting in the same family (run carry_e3_ff) failed the operating point at ff_cold with a singular matrix at the driver outputs, and the 10 MΩ stack bleeds of section 1.4 removed it. With them the operating points of all 32 bands at fine code 0, and of bands 1, 5 and 12 at eight codes from 255 to 1023, converged at the three corners.
+
+Through `signoff sim` the same drivers gave +0.50, +0.40, +0.09 and +0.28 ps at tt, -0.08, -0.10, -0.40 and +0.02 ps at ss_hot and +0.60, +0.18, +0.23 and +0.38 ps at ff_cold (runs mbb_e7_tt, mbb_e7_ss_hot and mbb_e7_ff_cold), so the bench and the shorter copy differ by 0.2 to 0.6 ps. The holds of fine9 and fine8 were then cut from ld = 292 and 410 nm to 285 and 370 nm, which moved the copy by -0.20 ps at tt and -0.30 ps at ss_hot on the 511 to 512 crossing (runs carry_e8 and carry_e8_ss). Section 3 gives the bench figures of that setting. It meets the row at the three corners, with 0.33, 0.45 and 0.48 ps at tt, ss_hot and ff_cold, so the margins at ss_hot and ff_cold are smaller than the 0.2 to 0.6 ps by which the bench and the shorter copy differ. A hold that tracks the switches of the 511/512 carries over the corners, or thermometer-coded upper bits, would widen them.
 
 **Ring slowing in the loop run.** The first whole-transistor lock runs drifted away from the reference with every decision asking for a faster ring. Counts of one held state repeated over 90 ns (plain ngspice from the loop bench's operating point, band 5, fine 186, strength 1) showed the ring slowing by about 100 ppm with a time constant of about 34 ns, the R·C of the band bleeds and of the upper fine bleeds (30 ns over C, as above). The presets were counted in the first 60 ns and the loop ran for 280 ns, so the loop met a ring about 100 ppm slower than its preset, more than half of the acquisition step. Every bleed whose R·C exceeded 3.4 ns was cut to 3.4 ns over C (the band bleeds and fine bits 4 to 9); the same counts then moved by 85 ppm in the first 16 ns and by under 6 ppm after it, and the closed-loop bench counts from 16 ns on. The open plates still float at the ring frequency (ωRC above 80), and the static shift that the lower bleeds bring (band 5 at tt moved from 3.994 to 4.060 GHz at fine 186) is taken up by the fine preset. The rows of the dco bench were rerun with the new bleeds (section 3).
 
