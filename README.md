@@ -43,15 +43,15 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.5 | -43.4 | -46.9 | -32 or less | spur bench, runs cpu_spur_CORNER, all 63 words |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.991 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 12.6, 1.54 | 20.9, 2.52 | 6.14, 1.08 | 10 or less, within 10 % (design review, R25) | as above |
-| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_w24_CORNER, schematic |
-| DCO fmax (GHz) | 8.362 | 5.293 | 13.032 | 4.0 or more | as above |
-| Band overlap (%) | 25.57 | 25.26 | 26.10 | 15 or more | as above |
-| Fine LSB in proportional steps | 0.93 | 1.54 | 0.53 | 2 or less (project row) | as above |
-| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 64.4, 146.5, 263.4 | 68.1, 145.2, 261.3 | 56.9, 149.5, 268.6 | | as above |
-| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 141.2, 1.038 | 140.7, 1.032 | 142.4, 1.050 | 1.35 or less (project row) | as above |
-| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.33 | 1192, 2.38 | 1139, 2.28 | 1.5 ps or more (project row) | as above |
-| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.57 | 4.27 | 6.32 | 5 or less (project row, pending at ff_cold) | as above |
-| Phase step at the fine carries (ps) | 2.41 | 4.56 | 1.05 | 0.5 or less (project row, pending) | as above |
+| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_h2_CORNER, schematic, held fine drivers |
+| DCO fmax (GHz) | 8.364 | 5.294 | 13.001 | 4.0 or more | as above |
+| Band overlap (%) | 25.58 | 25.27 | 26.10 | 15 or more | as above |
+| Fine LSB in proportional steps | 0.94 | 1.54 | 0.53 | 2 or less (project row) | as above |
+| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 63.8, 145.5, 263.3 | 68.0, 145.5, 261.7 | 63.8, 148.9, 268.2 | | as above |
+| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 142.1, 1.024 | 140.5, 1.036 | 138.7, 1.073 | 1.35 or less (project row) | as above |
+| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.32 | 1191, 2.38 | 1144, 2.29 | 1.5 ps or more (project row) | as above |
+| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.59 | 3.88 | 2.62 | 5 or less (project row) | as above |
+| Phase step at the fine carries (ps) | 0.38 | 0.45 | 0.43 | 0.5 or less (project row) | as above |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
 | DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |

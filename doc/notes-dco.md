@@ -102,7 +102,7 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs mbb_dco_tt, mbb_dco_ss_hot and mbb_dco_ff_cold). Where a figure differs from that of the previous fine drivers (runs dco_w24_CORNER), the text below gives both.
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_h2_tt, dco_h2_ss_hot and dco_h2_ff_cold, with the held fine drivers and a 2.0 ps largest step in the 4 GHz band). Where a figure differs from that of the previous fine drivers at 2.5 ps (runs dco_w24_CORNER), the text below gives both.
 
 The following table gives the figures at each corner.
 
@@ -111,23 +111,23 @@ The following table gives the figures at each corner.
 | fmax_ghz (band 0, fine 0) | 8.364 | 5.294 | 13.001 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
 | overlap_pct, least over adjacent bands | 25.58 | 25.27 | 26.10 | 15 or more |
-| fine_lsb_steps, bands in use | 0.93 | 1.55 | 0.53 | 2 or less |
+| fine_lsb_steps, bands in use | 0.94 | 1.54 | 0.53 | 2 or less |
 | 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 435 |  |
 | 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 551 |  |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 64.3, 54.5 | 67.8, 59.7 | 54.9, 44.8 |  |
-| Kp at code 4 (ppm) | 146.2, 142.1 | 144.6, 140.5 | 149.5, 138.7 |  |
-| Kp at code 7 (ppm) | 263.9, 260.2 | 260.7, 259.1 | 269.7, 265.8 |  |
-| Kp with the gear on code 0 (ppm) | 1170.5, 1162.5 | 1192.4, 1191.0 | 1151.3, 1144.0 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.029 | 1.029 | 1.078 | 1.35 or less |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 63.8, 54.5 | 68.0, 59.7 | 63.8, 44.8 |  |
+| Kp at code 4 (ppm) | 145.5, 142.1 | 145.5, 140.5 | 148.9, 138.7 |  |
+| Kp at code 7 (ppm) | 263.3, 260.2 | 261.7, 259.1 | 268.2, 265.8 |  |
+| Kp with the gear on code 0 (ppm) | 1171.1, 1162.5 | 1191.8, 1191.0 | 1149.6, 1144.0 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.024 | 1.036 | 1.073 | 1.35 or less |
 | gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
-| mean_shift_ppm, drift removed | 2.63 | 3.82 | 7.78 | 5 or less |
-| the same as counted (ppm) | 2.47 | 4.30 | 4.60 |  |
-| drift, repeated window against the first (ppm) | +0.30 | -0.94 | +9.21 |  |
-| phase step 511 to 512, 512 to 511 (ps) | +0.33, +0.31 | -0.34, -0.18 | +0.48, +0.12 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | +0.12, +0.08 | -0.45, -0.27 | +0.26, +0.27 | within 0.5 |
-| landing skew of the fine bits (ps) | 3.3 | 4.5 | 3.3 | 5 or less |
+| mean_shift_ppm, drift removed | 2.59 | 3.88 | 2.62 | 5 or less |
+| the same as counted (ppm) | 2.12 | 4.00 | 3.07 |  |
+| drift, repeated window against the first (ppm) | +0.62 | -0.23 | -0.88 |  |
+| phase step 511 to 512, 512 to 511 (ps) | +0.38, +0.34 | -0.39, -0.45 | +0.43, +0.12 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | +0.08, +0.20 | -0.41, +0.01 | +0.21, +0.27 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.4 | 4.4 | 3.3 | 5 or less |
 | ring power in the 4 GHz band (mW) | 7.38 | 4.36 | 12.73 |  |
-| analysis_cpu_s, at a lighter load than in section 5 | 328 | 363 | 337 |  |
+| analysis_cpu_s, at a load of about 6 | 392 | 421 | 410 |  |
 
 Kp at code 4 lies between 138.7 and 149.5 ppm over both bands and all three corners (1.08:1), at code 7 between 259.1 and 269.7 ppm and with the gear between 1144 and 1192 ppm. Within each corner the two bands lie within 4 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.8 to 67.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
 
@@ -141,9 +141,9 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at tt and ss_hot. At ff_cold it holds within 4.60 ppm as counted, but the repeated window reads 9.21 ppm above the first, and with that taken out as a linear drift mean_shift_ppm reads 7.78 ppm and misses its row (section 6). The previous drivers gave 3.07, 6.63 and 6.32 ppm, and the same bench reproduced those figures with them (run mbb_base_ff_cold), so the held drivers add about 1.5 ppm to the reading. Their gates at 0 V are held by the release pair alone, and in the shorter copy of section 6 such a gate carries 16 mV peak to peak of the ring's swing against 5 mV with the kit inverters (runs carry_e8 and carry_b0). A release pair of twice the fins on bits 6 to 9 read 8.83 ppm at ff_cold and moved the worst carry at ss_hot to 0.50 ps (runs mbb_e9_ff_cold and mbb_e9_ss_hot), which does not point to the ripple, and the cause of the larger reading was not found. The same reading came with windows of 42 periods after 48 of settling on the previous drivers (6.39 and 6.26 ppm in run dco_new_ff_cold), so it does not come from the window length.
+The mean of the two decision states holds within 5 ppm over the counted settings at every corner. At ff_cold the bench at its former 2.5 ps step read 6.32 ppm with the previous drivers and 7.78 ppm with the held ones (runs dco_w24_ff_cold and mbb_dco_ff_cold), with the repeated window 6.6 and 9.2 ppm above the first. Both readings were an error of the integration, which followed the proportional windows before each count (section 6), and at 2.0 ps the spread reads 2.62 ppm with a drift of under 1 ppm. Kp at code 0 at ff_cold then reads 63.8 ppm in the 4 GHz band against 56.9 ppm at 2.5 ps.
 
-The fine carries step the phase by at most 0.33, 0.45 and 0.48 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold). Section 6 gives the attempts that led to the held drivers.
+The fine carries step the phase by at most 0.38, 0.45 and 0.43 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold), and by at most 0.33, 0.45 and 0.48 ps with the held drivers at the former 2.5 ps step (runs mbb_dco_CORNER). The margin at ss_hot is small, because the 511/512 crossings there need 1.45 to 1.75 times the overlap that they need at tt while the drivers' hold timer slows by only about 1.3 times. Section 6 gives the attempts that led to the held drivers.
 
 With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
 
