@@ -145,7 +145,7 @@ The mean of the two decision states holds within 5 ppm over the counted settings
 
 The fine carries step the phase by at most 0.38, 0.45 and 0.43 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold), and by at most 0.33, 0.45 and 0.48 ps with the held drivers at the former 2.5 ps step (runs mbb_dco_CORNER). The margin at ss_hot is small, because the 511/512 crossings there need 1.45 to 1.75 times the overlap that they need at tt while the drivers' hold timer slows by only about 1.3 times. Section 6 gives the attempts that led to the held drivers.
 
-With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
+With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. At the 2.0 ps step the same case gives +0.70, +0.45, +0.31 and +0.44 ps and a strength spread of 3.80 ppm (run dco_h2_ff_cold_w2), so the carry row still misses there. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
 
 The bench still exceeds the plan's 240 s of CPU a corner (section 5).
 
