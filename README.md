@@ -22,17 +22,17 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 30.1 | | | 25 or more | lock bench, run lock_plain_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, hold code 4 (145 ppm) |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 2.14 | | | 10 or less | as above |
-| Whole loop at tt: periods to settle within 10 ps | 8 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above, run lock_fine_tt (the fit with the ring's fine code as a term) |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.30 | | | | as above |
+| Whole loop at tt: start error (ps) | 31.8 | | | 25 or more | lock bench, run lock_h2_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, hold code 4 (145 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 1.51 | | | 10 or less | as above |
+| Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.32 | | | positive | as above, the fit with the ring's fine code as a term |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.00 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
 | Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 2; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry, schematic |
-| Model against transistors, correction per period (%) | 0.22 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_fine_CORNER; at ss_hot and ff_cold against the settling run |
+| Model against transistors, correction per period (%) | 10.2 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_h2_tt, lock_fine_ss_hot and lock_fine_ff_cold; at ss_hot and ff_cold against the settling run |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 5.34, 6.06 | 5.44, 6.80 | 5.55, 6.32 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs cpu_model_CORNER |
 | Model jitter-transfer peaking (dB) | 1.25 | 1.22 | 0.64 | 2.0 or less | as above |
 | Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |

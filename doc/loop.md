@@ -92,7 +92,7 @@ The correction fit then took the fine code as a term of its own (section 1). The
 | model against transistors (%) | 0.22 | | 3.4 | 1.7 |
 | bench CPU (minutes) | 23.5 | 21.6 | 12.6 | 17.6 |
 
-Kp·T_ref/2 at the hold strength is 0.290 ps at tt (144.8 ppm), and the loop model, whose ring is linear in its fine code, now gives exactly that. The run one LSB up agrees with the nominal run within 0.8 %. At ss_hot and ff_cold the comparison is still with the settling run, whose ring is behavioural.
+Kp·T_ref/2 at the hold strength is 0.290 ps at tt (144.8 ppm), and the loop model, whose ring is linear in its fine code, now gives exactly that. On transistors the fit keeps a residual of about 0.08 ps a period and a standard error of about 0.022 ps (8 %) over the 40 periods. With the held fine drivers (ring notes, section 1.4) the same run at tt (run lock_h2_tt, 621 devices) started at 31.8 ps, held within 1.51 ps, and gave a correction of 0.323 ps against the model's 0.290 ps, 10.2 % apart and 1.4 standard errors from the run before; the bench took 25.9 CPU minutes. The run one LSB up agrees with the nominal run within 0.8 %. At ss_hot and ff_cold the comparison is still with the settling run, whose ring is behavioural.
 
 The stored delays of the previous ring missed at tt (by 7.8 ps) and in lock at ff_cold (by one DCO period), so those runs were aligned and run again, which doubled their CPU; the delays are now stored from these runs, with one of its own for the run one LSB up. With the fine preset one LSB up the correction per period agrees with the nominal run's within 5.0 % (0.270 against 0.284 ps), the rerun of R3 that the earlier ring could not finish. At tt the model's correction over the hold window reads 0.371 ps against 0.284 ps on transistors. Each of the two fits over the 40 hold periods has a standard error of about 0.04 ps, so they differ by about 1.5 standard errors, and the fine dither, which now moves the ring by one fine LSB on its own cell, is not a term of the fit; the row is on the pending list.
 
