@@ -233,6 +233,9 @@ def operating_point(env, run_dir, band, fine, strength, retry=True):
 
 
 def solve_point(env, run_dir, band, fine, strength, options):
+    # The point is sought with the Sparse solver. With the held fine drivers
+    # at ff_cold, KLU met a singular matrix at every stepping stage, where
+    # Sparse's source stepping converges.
     lines = ["* parterre operating point", includes(env), options, CORE,
              "vdd vdd 0 {vdd}", "vddio vddio 0 {vdd}", "ven en 0 {vdd}", "vrefin ref_in 0 0",
              "vdivout div_out 0 0",
@@ -243,7 +246,8 @@ def solve_point(env, run_dir, band, fine, strength, options):
              "xpll vdd 0 ref_in vdd en 0 %s %s dither0 str2 str1 str0 gear0 %s %s ref_clk early "
              "div_out core_op"
              % (bits("band", 5), bits("fine", 10), bits("code_r", 9), bits("code_d", 9)),
-             ".control", "op", "print all", "echo run_complete", ".endc", ".end", ""]
+             ".control", "option klu=0", "op", "print all", "echo run_complete", ".endc",
+             ".end", ""]
     ngspice(run_dir, "operating_point", "\n".join(lines))
     ic = []
     for line in open(os.path.join(run_dir, "operating_point.log")):

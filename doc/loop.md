@@ -175,6 +175,8 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 
 **Correction scattered by the fine dither.** On the ring with the dither cell, the model's correction at tt read 0.371 ps against 0.284 ps on transistors, 30.9 % apart (run lock_plain_tt), where Kp·T_ref/2 is 0.290 ps. The fit took the decisions alone, while the dither moved the ring by one fine LSB, about twice the proportional step, on periods of its own, so each fit over 40 periods scattered by about 0.05 ps. Refitting the same model run with its fine code as a term gave 0.290 ps with no residual. The bench now reads the fine code of every period, from the bank and dither nodes on transistors and from the behavioural ring's code bridged out of the cosim, and the two corrections agree within 0.22 % (run lock_fine_tt).
 
+**No operating point at ff_cold with the held fine drivers.** With the held drivers of the fine bits (ring notes, section 1.4), the operating point of the model bench's ring at ff_cold failed on the KLU solver: a singular matrix at an internal node of a strength leg and at a DTC node stopped both gmin steppings, source stepping and the transient start, with and without the 10 MOhm shunt (run model_carry_h2_ff_cold, first try). The same deck on the Sparse solver converges by source stepping in 4 CPU-s, so every operating point of the lock, model and spur benches is now sought with Sparse, while their transients keep KLU.
+
 **DTC bias started off its running point.** The first operating point held dtc_wide high while every transient drives it low, so the DTC current started at 0.6 of its running value and the pair's differential delay moved by 0.28 ps a period at constant codes (swap_model run at tt, before the fix). With dtc_wide low in the operating point the move is 0.015 ps a period.
 
 **Counts biased by the divider's load.** The edges at to_mmd alternate by about 0.6 ps, because the divider's first cell loads the buffer differently on alternate cycles and the whole divider every 16 cycles. A count window with an odd number of periods then read the frequency up to 30 ppm off, and Kp at strength 1 read between 97 and 160 ppm in one run. Every window is cut to whole divider cycles (48 periods), which gives Kp within 2 % of the dco bench.
