@@ -413,24 +413,27 @@ still open.
      - serious
      - The dither drives a unit cell of its own (fine_dither) beside the
        binary bank, and the bank takes the integrator's integer part alone.
+       The drivers of fine bits 4 to 9 switch make-before-break.
      - Logic bench checks that the bank carries the integer part alone.
        ``model_carry`` bench (``make model-carry``, runs model_carry_tt,
        model_carry_ss_hot and model_carry_ff_cold, model fitted at the
        corner, kicks from the corner's own dco deck): at levels 511.5 and
-       255.5 no carry is crossed in 16384 periods, the peak error is 4.2 to
-       7.4 ps and the rms lies within 1 % of the off-carry level 383.5, so
-       the case of the finding is met. Open: with the level on a carry
-       (512.0 and 256.0) the kick raises the peak to 12.6 ps at tt and
-       20.9 ps at ss_hot and the rms to 1.54 and 2.52 times the off-carry
-       level. Only the carries of about 1 ps or less (255/256 at tt, both at
-       ff_cold) meet the limits, at up to 1.09 times, so the carries
-       themselves must still be made small
-       (``parterre:spec:dco_carry_step``). The ramp case is not run.
-       ``lock_carry`` bench (``make lock-carry``, run lock_carry, schematic,
-       tt): ten periods of the whole transistor loop in lock on the 511/512
-       carry with the dither on crossed the carry once each way with no
-       divider miscount, a correction of the right sign (0.401 ps) and
-       3.83 ps of peak error.
+       255.5 no carry is crossed in 16384 periods and the rms lies within
+       1 % of the off-carry level 383.5. With the previous drivers a level
+       on a carry (512.0 and 256.0) missed, at up to 20.9 ps of peak error
+       and 2.52 times the off-carry rms at ss_hot. The fine drivers of bits
+       4 to 9 now hold each opening gate near the switch threshold until
+       the arriving switches have closed, so the carries step the phase by
+       at most 0.38, 0.45 and 0.43 ps (``dco`` bench, runs dco_h2_CORNER,
+       ``dco.carry_step_ps`` met), and every hold, on the carries too,
+       meets the finding at every corner, with at most 8.89 ps of peak
+       error and 1.060 times the off-carry rms (runs model_carry_h2_CORNER).
+       The ramp case is not run. ``lock_carry`` bench (``make lock-carry``,
+       run lock_carry_h2, schematic, tt): ten periods of the whole
+       transistor loop in lock on the 511/512 carry with the dither on
+       crossed the carry once with no divider miscount, a correction of
+       the right sign (0.237 ps) and 2.87 ps of peak error. Open with the
+       wire loads doubled at ff_cold (pending ``dco_carry_step_w2``).
    * - R26
      - The lock detector's balance window assumed alternating decisions and
        was seldom met under noise.

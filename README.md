@@ -31,7 +31,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
-| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 2; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry, schematic |
+| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
 | Model against transistors, correction per period (%) | 10.2 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_h2_tt, lock_fine_ss_hot and lock_fine_ff_cold; at ss_hot and ff_cold against the settling run |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 5.34, 6.06 | 5.44, 6.80 | 5.55, 6.32 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs cpu_model_CORNER |
 | Model jitter-transfer peaking (dB) | 1.25 | 1.22 | 0.64 | 2.0 or less | as above |
@@ -41,8 +41,8 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.027 | 5.98, 0.006 | 8, 2.0 | as above |
 | Model hop over every ordered pair of stored settings (us) | not given | 13.5 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.5 | -43.4 | -46.9 | -32 or less | spur bench, runs cpu_spur_CORNER, all 63 words |
-| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.04, 1.007 | 7.35, 1.010 | 4.53, 0.991 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_CORNER, model fitted at the corner with the carry steps of its own dco deck |
-| Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 12.6, 1.54 | 20.9, 2.52 | 6.14, 1.08 | 10 or less, within 10 % (design review, R25) | as above |
+| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
+| Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_h2_CORNER, schematic, held fine drivers |
 | DCO fmax (GHz) | 8.364 | 5.294 | 13.001 | 4.0 or more | as above |
 | Band overlap (%) | 25.58 | 25.27 | 26.10 | 15 or more | as above |

@@ -350,6 +350,17 @@ At levels 511.5 and 255.5 the integer part did not move in 16384 periods at any 
 
 The dither cell alone does not protect a level that sits on a carry. At 512.0 and 256.0 the bank crosses the carry once in 12 to 23 periods without the kick, which leaves the error as it is off the carries. With the kick the level settles 0.05 to 0.11 LSB above the carry and crosses it a fifth to under half as often, but every crossing moves the phase by the whole step. Where the step is 2.2 ps or more (511/512 at tt and ss_hot, 255/256 at ss_hot) the limits are missed: the peak reads 12.6, 20.9 and 16.0 ps, with 1.54, 2.52 and 1.80 times the off-carry rms. Where it is about 1 ps or less (255/256 at tt, both carries at ff_cold) they are met, narrowly in rms (1.088 and 1.079 times at 256.0 at tt and 512.0 at ff_cold). The carries themselves must therefore come down to about 1 ps (`dco_carry_step`).
 
+With the held fine drivers (ring notes, section 1.4) and the dco deck's 2.0 ps step, the dco deck inside the mode gave carry steps of +0.38, +0.34, +0.08 and +0.20 ps at tt, -0.39, -0.45, -0.41 and +0.01 ps at ss_hot and +0.43, +0.12, +0.21 and +0.27 ps at ff_cold (511 to 512, 512 to 511, 255 to 256 and 256 to 255; runs model_carry_h2_CORNER). The following table gives the holds with the kick, each cell giving tt, ss_hot and ff_cold.
+
+| Level | Peak error (ps) | rms over the off-carry level |
+|---|---|---|
+| 511.5 | 6.26, 8.40, 4.63 | 1.036, 1.006, 1.002 |
+| 255.5 | 6.38, 8.34, 5.08 | 1.020, 1.006, 1.003 |
+| 512.0 | 5.84, 8.40, 5.13 | 1.060, 1.033, 1.024 |
+| 256.0 | 5.57, 8.89, 4.92 | 1.032, 1.029, 1.020 |
+
+Every hold, on the carries too, now meets R25 at every corner, with at most 8.89 ps of peak error and 1.060 times the off-carry rms. The off-carry level itself reads 1.437 and 1.895 ps rms at tt and ss_hot against 1.291 and 1.732 ps before, with the fit of the present model bench (section 5).
+
 The mode makes 9 control runs of about 30 000 periods each, 96 to 116 CPU-s in all, beside 531 to 612 s of analysis for the dco deck and 439 to 645 CPU-s for the fit (bench_cpu_s, which leaves out the dco deck, 535, 547 and 761 CPU-s).
 
 ## 4. Lock bench comparison
