@@ -718,10 +718,14 @@ ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.60936e-9,
                  ("model", "ss_hot", START_ERROR, 0):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR, 0):    2.8262e-9,
                  ("transistor", "ss_hot", 0.0, 0):        3.6097e-9,
-                 ("transistor", "ff_cold", 0.0, 0):       1.5678e-9,
+                 ("transistor", "ff_cold", 0.0, 0):       1.5705e-9,
                  ("transistor", "tt", START_ERROR, 1):    3.61274e-9,
-                 ("transistor", "tt", 0.0, 0):            4.0876e-9}
+                 ("transistor", "tt", 0.0, 0):            4.0905e-9}
 AIM_TOLERANCE = 4e-12
+
+# A run started in lock must start within a few proportional steps, or its
+# ten periods decide one way and give no correction fit.
+LOCK_TOLERANCE = 1e-12
 
 
 def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag=None):
@@ -772,7 +776,7 @@ def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_E
         if ref.size > FIRST_EDGE:
             print("# stored reference delay %.1f ps: error %.1f ps on edge %d, aim %.1f ps"
                   % (delay * 1e12, error[FIRST_EDGE] * 1e12, FIRST_EDGE, aim * 1e12))
-            if abs(error[FIRST_EDGE] - aim) <= AIM_TOLERANCE:
+            if abs(error[FIRST_EDGE] - aim) <= (AIM_TOLERANCE if aim else LOCK_TOLERANCE):
                 return data, cpu
         CPU[name + "_missed"] = CPU.pop(name)
     delay = align_reference(env, run_dir, ic, level, logic_include, aim=aim, tag=tag)
