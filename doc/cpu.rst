@@ -7,8 +7,8 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-ddaa496, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 55 minutes of wall time). The dtc, lock, model
+60dc20c, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 49 minutes of wall time). The dtc, lock, model
 and spur benches count the CPU of every ngspice run they start; the divider and
 clock switch decks read their own process's CPU from ``/proc``; the dco deck
 prints ngspice's analysis time summed over its transients, which in ngspice 45
@@ -24,63 +24,62 @@ seconds of each bench.
      - ff_cold
      - Core-minutes
    * - dco
-     - 682
-     - 669
-     - 673
-     - 33.7
+     - 583
+     - 601
+     - 579
+     - 29.4
    * - dtc (four seeds and a mismatch-free run)
-     - 361
-     - 323
-     - 416
-     - 18.3
+     - 224
+     - 192
+     - 268
+     - 11.4
    * - divider
-     - 289
-     - 282
-     - 267
-     - 14.0
+     - 193
+     - 189
+     - 178
+     - 9.3
    * - clock_switch
-     - 258
-     - 233
-     - 294
-     - 13.1
+     - 172
+     - 149
+     - 180
+     - 8.4
    * - lock (whole loop at tt; split runs elsewhere)
-     - 2397
-     - 1334
-     - 1857
-     - 93.1
+     - 1851
+     - 1468
+     - 1361
+     - 78.0
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
        parterre_control, noise budget)
-     - 538
-     - 540
-     - 667
-     - 29.1
+     - 308
+     - 308
+     - 373
+     - 16.5
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
-     - 328
-     - 307
-     - 382
-     - 16.9
+     - 143
+     - 137
+     - 187
+     - 7.8
    * - logic (Icarus) and its planted fault
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - about 2
 
-In all the benches took about 220 core-minutes, against 271 in the sign-off
-run of commit fe18964 and against the 180 that keep CI within 120 minutes on a
-two-core machine, so the budget is still not met (pending ``cpu_budget``).
-Stages 2 and 3 of the ring lost the 37 proportional devices that only the
-first stage uses, and every transient deck but the DTC bench's runs on the KLU
-solver (the DTC bench's operating point is singular under KLU). The dco bench
-fell from 54 to 34 core-minutes, also because its Kp windows count 23 edges
-instead of 41. The model and spur benches fell from 40 and 29 to 29 and 17,
-because their ring counts load the buffer with the divider's and switch's
-input capacitance and take the divider delay from a short deck of its own;
-the model bench's dither calibration adds runs from codes 0 and 7 (about 55
-CPU-s a corner). The lock bench fell from 108 to 93. The model bench takes 9
-to 11 core-minutes a corner against 8 and the spur bench 5 to 6.4 against 4
-(pending ``model_cpu``). The dtc, divider and clock switch decks are unchanged
-and read 10 to 30 % higher than in the run of fe18964, which is the load of
-this run.
+In all the benches took about 163 core-minutes, against 220 in the sign-off
+run of commit ddaa496 and 271 in that of commit fe18964, and within the 180
+that keep CI within 120 minutes on a two-core machine. The counts move with
+the load of the run, though. The dtc, divider and clock switch decks are
+unchanged since commit ddaa496 and read 30 to 40 % lower here, so a run at
+the load of that one would come to about 200 core-minutes, and the plan's
+budget by bench (section 6 of the plan) is still missed by the dco, divider
+and lock benches (pending ``cpu_budget``). The model and spur benches fell
+from 29 and 17 core-minutes to 16.5 and 7.8, within their 8 and 4 a corner,
+because their DTC deck runs at the dtc bench's own step control, the divider
+delay comes from a 7 ns deck of its own, and the spur bench counts only its
+own hold code and the gear. The dco deck's 4 GHz band runs at a 2.0 ps step
+in place of 2.5 ps at about the same cost. The lock bench at ss_hot missed
+its stored delay for the run in lock by 1.2 ps, against the 1 ps that such a
+run now accepts, and aligned and ran again, which cost 502 CPU-s.
 
 2. The lock run
 ===============
@@ -96,40 +95,39 @@ through d_cosim. The following table gives its runs in the sign-off run.
      - CPU (s)
      - Accepted points
      - Rejected points
-   * - operating points (two)
+   * - operating points (two, Sparse solver)
      -
-     - 3
+     - 4
      -
      -
    * - count0_band5_fine308 (the gear and hold code 4 with prop_up and
        prop_dn held at fine 308, then band 5 at fine 0 and 1023)
      - 86 ns
-     - 357
-     - 34808
-     - 865
+     - 287
+     - 34833
+     - 955
    * - dtc_gain (pair step, 12 periods)
      - 46.5 ns
-     - 54
+     - 38
      - 18840
      - 52
    * - loop_transistor (64 reference periods, from the stored reference
        delay)
      - 261 ns
-     - 1984
-     - 107268
-     - 3324
+     - 1524
+     - 107280
+     - 3308
    * - bench in all
      -
-     - 2397
+     - 1851
      -
      -
 
-The deck holds 583 BSIM-CMG devices, 74 fewer than in the run of fe18964,
-because stages 2 and 3 are dco_stage_plain cells. The aim of 500 is not met
-(pending ``lock_devices``). The loop run costs about 7.6 CPU-s a simulated ns,
-against 9.6 in the run of fe18964. At ff_cold the ten whole-transistor periods
-in lock took 733 CPU-s of the bench's 1857, with a fifth of their time points
-rejected.
+The deck holds 621 BSIM-CMG devices, 38 more than in the run of ddaa496,
+because the fine drivers of bits 4 to 9 hold their opening gates. The aim of
+500 is not met (pending ``lock_devices``). The loop run costs about 5.8 CPU-s
+a simulated ns. At ff_cold the ten whole-transistor periods in lock took 596
+CPU-s of the bench's 1361, with a fifth of their time points rejected.
 
 3. Slices of the first landing's decks
 ======================================
