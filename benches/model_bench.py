@@ -129,6 +129,7 @@ CAL_END_WINDOWS = 6                 # the longest walk, five codes, ends in wind
 
 # Transfer runs on the control logic
 SETTLE_PERIODS = 512                # in RUN before the record
+LOCK_WINDOW    = 64                 # lock_detector's WINDOW
 TRANSFER_PERIODS = 4096
 TRANSFER_SEEDS = (1, 2, 3)
 LOCK_MEAN_PS   = 10.0               # locked: error mean and rms (in DCO periods) under these
@@ -144,7 +145,7 @@ HOP_SETTINGS   = ((8, 1024), (9, 31744), (10, 32768), (11, 33792), (12, 64512), 
 HOP_PATH       = (0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 1, 2, 1, 3, 1, 4, 1, 5, 1, 6, 1,
                   7, 2, 3, 2, 4, 2, 5, 2, 6, 2, 7, 3, 4, 3, 5, 3, 6, 3, 7, 4, 5, 4, 6, 4, 7,
                   5, 6, 5, 7, 6, 7)
-SUPPLY_PATH    = (0, 1, 2, 3, 4, 5, 6, 7)
+SUPPLY_PATH    = (0, 1, 2, 3, 4, 5, 6, 7, 0)    # the supply ramps back at the last
 START_SLOT     = 7
 SUPPLY_STEP    = 0.05               # supply change since storage
 COLD_PERIODS   = 12500              # 50 us
@@ -836,8 +837,11 @@ def stored_setting(blocks, fast_ps, slope_ps, integer, fraction):
     word = fcw(integer, fraction)
     band, fine = model_control.stored_codes(fast_ps, slope_ps, target_hz(word))
     step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
+    # band 31 has no band above it, and takes the step counted in band 30
+    band_step, lsb = model_control.counted_band(fast_ps, slope_ps, min(band, 30), word)
     return {"integer": integer, "fraction": fraction, "band": band, "fine": fine,
-            "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word}
+            "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word,
+            "band_step": band_step, "lsb": lsb}
 
 
 def control_setup(blocks):
@@ -857,16 +861,16 @@ def control_setup(blocks):
                   "SUPPLY_SHIFT": blocks.get("supply_shift", 0.0),
                   "COLD_PERIODS": COLD_PERIODS, "RUN_PERIODS": RUN_PERIODS,
                   "DWELL_PERIODS": DWELL_PERIODS, "RAMP_BEFORE": len(HOP_PATH),
-                  "RAMP_PERIODS": RAMP_PERIODS, "LOSS_PERIODS": LOSS_PERIODS,
+                  "RAMP_PERIODS": RAMP_PERIODS, "RAMP_BACK": 1, "LOSS_PERIODS": LOSS_PERIODS,
                   "START_STRENGTH": START_STRENGTH, "CAL_ENABLE": 1, "CAL_TARGET": CAL_TARGET,
                   "CAL_HYSTERESIS": CAL_HYSTERESIS, "CAL_AMPLITUDE": CAL_AMPLITUDE,
                   **kp_parameters(blocks)}
 
     # every wait is bounded, so the run's length is known in periods
-    writes = 2 * (3 + 6 * len(slots) + 1)
+    writes = 2 * (3 + 8 * len(slots) + 1)
     periods = (writes + COLD_PERIODS + DWELL_PERIODS + len(hops) * (RUN_PERIODS + 4
                + DWELL_PERIODS) + RUN_PERIODS + LOSS_PERIODS + COLD_PERIODS + DWELL_PERIODS
-               + RAMP_PERIODS + DWELL_PERIODS + 8)
+               + RAMP_PERIODS + DWELL_PERIODS + RUN_PERIODS + RAMP_PERIODS + DWELL_PERIODS + 8)
     parameters["NOISE_PERIODS"] = periods + 2
     return {"fast_ps": fast_ps, "slope_ps": slope_ps, "slots": slots, "hops": hops,
             "parameters": parameters, "periods": periods}
@@ -885,7 +889,7 @@ def control_figures(ticks, events, slots, hops):
         if name == "hop":
             hop_rows.append(values)
         elif name in ("reset", "cold", "cold_timeout", "stop", "last_rise", "lor", "ramp",
-                      "done"):
+                      "ramp_back", "done"):
             times.setdefault(name, values)
         if name in ("refused", "not_running", "cold_timeout"):
             faults.append("%s at %.3f us" % (name, values[0] * 1e-6))
@@ -893,7 +897,8 @@ def control_figures(ticks, events, slots, hops):
         if name not in times:
             raise BenchError("control run: no %s event" % name)
     bounds = sorted([row[0] for row in hop_rows] + [values[0] for name, values in events
-                                                   if name in ("stop", "ramp", "done")])
+                                                   if name in ("stop", "ramp", "ramp_back",
+                                                               "done")])
     if len(hop_rows) != len(hops):
         faults.append("%d of %d hops made" % (len(hop_rows), len(hops)))
 
@@ -922,8 +927,9 @@ def control_figures(ticks, events, slots, hops):
                                          target_hz(stopped["word"]), times["last_rise"][0])
     else:
         faults.append("no lor flag after the reference stopped")
+    ramps = model_control.ramp_slips(ticks, events, DWELL_PERIODS)
     return {"cold_us": cold * 1e-6, "settle": settle, "flag": flag, "drift": drift,
-            "faults": faults}
+            "ramps": ramps, "faults": faults}
 
 
 def control_bench(blocks, run_dir, corner):
@@ -931,15 +937,24 @@ def control_bench(blocks, run_dir, corner):
     folder = os.path.join(run_dir, "control")
     os.makedirs(folder, exist_ok=True)
     for index, slot in enumerate(setup["slots"]):
-        print("# stored setting %d: N = %d + %d/65536, band %d, fine %d, gain word %d"
+        print("# stored setting %d: N = %d + %d/65536, band %d, fine %d, gain word %d, "
+              "band step %d LSBs, LSB %d (2^-26)"
               % (index, slot["integer"], slot["fraction"], slot["band"], slot["fine"],
-                 slot["gain"]))
+                 slot["gain"], slot["band_step"], slot["lsb"]))
     noise = loop_model.noise_sources(corner, CONTROL_SEED, setup["periods"] + 2, WANDER_SCALE)
     run = model_control.run(folder, "control", setup["parameters"], setup["fast_ps"],
                             setup["slope_ps"], blocks["curve"], setup["slots"], START_SLOT,
                             setup["hops"], noise["wander"], noise["detector_noise"],
                             setup["periods"], blocks["detector_delay"] * 1e12)
     figures = control_figures(run["ticks"], run["events"], setup["slots"], setup["hops"])
+    for name, values in run["events"]:
+        if name == "measured":
+            band = int(values[1])
+            table = model_control.counted_band(setup["fast_ps"], setup["slope_ps"],
+                                               min(band, 30),
+                                               setup["slots"][START_SLOT]["word"])
+            print("# band search counted band %d: band step %d LSBs, LSB %d (2^-26); "
+                  "the ring table counts %d and %d" % (band, values[2], values[3], *table))
     for name, value in figures["settle"].items():
         print("# hop %s: settled within 0.1 %% after %.3f us" % (name, value * 1e-6))
     print("# control run: %.1f CPU s, %d reference periods"
@@ -948,6 +963,12 @@ def control_bench(blocks, run_dir, corner):
     if not math.isnan(figures["flag"]):
         measure.print_figure("lor_flag_cycles", figures["flag"])
         measure.print_figure("lor_drift_pct", 100.0 * figures["drift"])
+    for slot, slips in figures["ramps"]:
+        print("# supply ramp at setting %d: %d slips" % (slot, slips))
+    if len(figures["ramps"]) == 2:
+        measure.print_figure("ramp_slips", max(slips for slot, slips in figures["ramps"]))
+    else:
+        figures["faults"].append("%d of 2 supply ramps run" % len(figures["ramps"]))
     if not math.isnan(figures["cold_us"]):
         measure.print_figure("cold_start_us", figures["cold_us"])
     else:
@@ -1125,6 +1146,12 @@ def transfer_run(blocks, setup, run_dir, corner, scale, seed, setting, label, fo
             print("model_bench: %s: the loop did not lock, changed band, or its "
                   "linearised form is unstable" % label, file=sys.stderr)
             figures["peaking"] = 99.0
+    counted = [values for event, values in run["events"] if event == "windows"]
+    if counted and counted[0][1] > 0:
+        figures["lock_windows"], figures["lock_misses"] = int(counted[0][1]), int(counted[0][2])
+        print("# %s: %d windows of %d periods ended in RUN, %d failed the lock detector's "
+              "phase test" % (label, figures["lock_windows"], LOCK_WINDOW,
+                              figures["lock_misses"]))
     figures.update({"cpu": run["cpu"], "periods": run["periods"], "hertz": hertz,
                     "noise": noise, "slot": slot})
     return figures
@@ -1134,7 +1161,7 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
     """Transfer runs at every setting with the calibration on; prints their
     figures and returns the CPU, the periods and the 3.996 GHz figures."""
     setup = control_setup(blocks)
-    bandwidths, peakings, cpu, periods, results = {}, {}, 0.0, 0, {}
+    bandwidths, peakings, cpu, periods, results, misses = {}, {}, 0.0, 0, {}, {}
     for seed, setting in zip(TRANSFER_SEEDS, SETTINGS):
         name = setting[0]
         label = "setting %s MHz%s" % (name, suffix and ", wander x%g" % scale)
@@ -1157,9 +1184,17 @@ def transfer_bench(blocks, run_dir, corner, scale, suffix=""):
         measure.print_figure("peaking_%s%s_db" % (name, suffix), figures["peaking"])
         bandwidths[name] = figures["bandwidth"] / 1e6
         peakings[name] = figures["peaking"]
+        if "lock_windows" in figures:
+            misses[name] = 100.0 * figures["lock_misses"] / figures["lock_windows"]
+            measure.print_figure("lock_miss_%s%s_pct" % (name, suffix), misses[name])
     measure.print_figure("bandwidth_min%s_mhz" % suffix, model_measure.worst(bandwidths, min)[1])
     measure.print_figure("bandwidth_max%s_mhz" % suffix, model_measure.worst(bandwidths, max)[1])
     measure.print_figure("peaking%s_db" % suffix, model_measure.worst(peakings, max)[1])
+    if len(misses) == len(SETTINGS):
+        measure.print_figure("lock_miss%s_pct" % suffix, model_measure.worst(misses, max)[1])
+    else:
+        print("model_bench: lock_miss%s_pct not given: %d of %d settings ran in RUN"
+              % (suffix, len(misses), len(SETTINGS)), file=sys.stderr)
     print("# transfer runs%s: %.1f CPU s, %d reference periods" % (suffix, cpu, periods))
     measure.print_figure("transfer%s_cpu_s" % suffix, cpu)
     return cpu, periods, results
@@ -1411,7 +1446,7 @@ def carry_setup(blocks, level, kicks):
             "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word}
     slots = [start, hold] + [start] * (model_control.SLOTS - 2)
     parameters = dict(setup["parameters"])
-    writes = 2 * (3 + 6 * len(slots) + 1)
+    writes = 2 * (3 + 8 * len(slots) + 1)
     periods = (writes + COLD_PERIODS + RUN_PERIODS + CARRY_SETTLE + CARRY_PERIODS + 16)
     parameters.update({"FCW": start["word"], "DTC_GAIN": start["gain"], "CARRY": 1,
                        "START_STRENGTH": CARRY_STRENGTH, "CAL_ENABLE": 0,
@@ -1617,7 +1652,7 @@ def sweep_setup(blocks):
     parameters.update({"FCW": words[0]["word"], "DTC_GAIN": words[0]["gain"], "SWEEP": 1,
                        "SETTLE_PERIODS": SPUR_SETTLE, "RECORD_PERIODS": SPUR_PERIODS,
                        "RAMP_BEFORE": -1})
-    writes = 2 * (3 + 11)
+    writes = 2 * (3 + 13)
     periods = (writes + COLD_PERIODS + len(words) * (writes + 4 + COLD_PERIODS + RUN_PERIODS
                                                      + SPUR_PERIODS) + 8)
     parameters["NOISE_PERIODS"] = periods + 2

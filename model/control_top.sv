@@ -32,6 +32,7 @@ module model_control_top #(
     parameter int    DWELL_PERIODS      = 800,
     parameter int    RAMP_BEFORE        = -1,
     parameter int    RAMP_PERIODS       = 25000,
+    parameter bit    RAMP_BACK          = 1'b0,
     parameter int    LOSS_PERIODS       = 5500,
     parameter int    NOISE_PERIODS      = 1000,
     parameter bit    SWEEP              = 1'b0,
@@ -69,6 +70,8 @@ module model_control_top #(
     localparam logic [4:0] ADDR_ERROR     = 5'h10;
     localparam logic [4:0] ADDR_GAIN_NOW  = 5'h11;
     localparam logic [4:0] ADDR_CAL       = 5'h14;
+    localparam logic [4:0] ADDR_SLOT_STEP = 5'h18;
+    localparam logic [4:0] ADDR_SLOT_LSB  = 5'h19;
     localparam logic [3:0] LOCK           = 4'd6;
     localparam logic [3:0] RUN            = 4'd7;
 
@@ -172,6 +175,8 @@ module model_control_top #(
     int  slot_fraction [0:63];
     int  slot_band     [0:63];
     int  slot_fine     [0:63];
+    int  slot_step     [0:63];
+    int  slot_lsb      [0:63];
     int  slot_gain     [0:63];
     int  slots;
     int  start_slot;
@@ -215,8 +220,9 @@ module model_control_top #(
             || (!SWEEP && !TRANSFER && slots != 8))
             fail("scenario.txt: no count of settings");
         for (int s = 0; s < slots; s++)
-            if ($fscanf(handle, "%d %d %d %d %d\n", slot_integer[s], slot_fraction[s],
-                        slot_band[s], slot_fine[s], slot_gain[s]) != 5)
+            if ($fscanf(handle, "%d %d %d %d %d %d %d\n", slot_integer[s], slot_fraction[s],
+                        slot_band[s], slot_fine[s], slot_gain[s], slot_step[s],
+                        slot_lsb[s]) != 7)
                 fail($sformatf("scenario.txt: slot %0d unreadable", s));
         if ($fscanf(handle, "%d %d\n", start_slot, hop_count) != 2 || hop_count > 256)
             fail("scenario.txt: no start slot and hop count");
@@ -451,6 +457,10 @@ module model_control_top #(
     always @(posedge lor) $fwrite(events, "lor %.3f\n", $realtime);
     always @(negedge lor) if (rst_n) $fwrite(events, "lor_clear %.3f\n", $realtime);
     always @(posedge cal_fail) $fwrite(events, "cal_fail %.3f\n", $realtime);
+    always @(negedge clk_ref)
+        if (u_control.band_measured)
+            $fwrite(events, "measured %.3f %0d %0d %0d\n", $realtime, u_control.band_now,
+                    u_control.measured_step, u_control.measured_lsb);
     always @(prop_str)
         if (rst_n && ^prop_str !== 1'bx)
             $fwrite(events, "strength %.3f %0d\n", $realtime, prop_str);
@@ -473,8 +483,7 @@ module model_control_top #(
     // logic's registers move, so a code clipped at either end reads its
     // true offset.
     bit  recording = 1'b0;
-    wire drift_gear = (u_control.state == RUN)
-                      && (u_control.integral_shift != u_control.lock_shift);
+    wire drift_gear = u_control.drift_gear;
     int  run_periods   = 0;
     int  drift_periods = 0;
 
@@ -484,6 +493,20 @@ module model_control_top #(
         if (drift_gear)
             drift_periods++;
     end
+
+    // Lock detector's phase test, counted over every window that ends in
+    // RUN. The window's verdict is read on the falling edge after the
+    // rising edge that closes it, when its count has returned to 0.
+    int lock_windows = 0;
+    int lock_misses  = 0;
+
+    always @(negedge clk_ref)
+        if (u_control.state == RUN && u_control.state_last == RUN
+            && u_control.u_lock_detector.window_count == 8'd0) begin
+            lock_windows++;
+            if (!u_control.u_lock_detector.steady_last)
+                lock_misses++;
+        end
 
     always @(posedge clk_ref)
         if (recording)
@@ -527,7 +550,8 @@ module model_control_top #(
     // Scenario
     // ------------------------------------------------------------------------
     // Cold start at the start slot, a loss of the reference, then the hops in
-    // order with the supply ramp before hop RAMP_BEFORE. Every wait is
+    // order with the supply ramp before hop RAMP_BEFORE, and with RAMP_BACK
+    // the supply ramped back after the last hop. Every wait is
     // counted in reference periods.
     bit          running;
     int          current;
@@ -551,6 +575,7 @@ module model_control_top #(
     endtask
 
     task automatic finish_run();
+        $fwrite(events, "windows %.3f %0d %0d\n", $realtime, lock_windows, lock_misses);
         $fwrite(events, "done %.3f\n", $realtime);
         $fflush(events);
         finished = 1'b1;
@@ -645,6 +670,8 @@ module model_control_top #(
                     write_register(ADDR_SLOT, slot);
                     write_register(ADDR_BAND, slot_band[k]);
                     write_register(ADDR_FINE, slot_fine[k]);
+                    write_register(ADDR_SLOT_STEP, slot_step[k]);
+                    write_register(ADDR_SLOT_LSB, slot_lsb[k]);
                     write_register(ADDR_SLOT_GAIN, $rtoi(scaled + 0.5));
                     write_register(ADDR_SLOT_INT, slot_integer[k]);
                     write_register(ADDR_SLOT_FRAC, slot_fraction[k]);
@@ -750,6 +777,8 @@ module model_control_top #(
             write_register(ADDR_SLOT, s);
             write_register(ADDR_BAND, slot_band[s]);
             write_register(ADDR_FINE, slot_fine[s]);
+            write_register(ADDR_SLOT_STEP, slot_step[s]);
+            write_register(ADDR_SLOT_LSB, slot_lsb[s]);
             write_register(ADDR_SLOT_GAIN, slot_gain[s]);
             write_register(ADDR_SLOT_INT, slot_integer[s]);
             write_register(ADDR_SLOT_FRAC, slot_fraction[s]);
@@ -795,6 +824,19 @@ module model_control_top #(
                 end
                 repeat (DWELL_PERIODS) @(posedge clk_ref);
             end
+        end
+
+        // the supply back to its stored value at the last hop's setting
+        if (RAMP_BACK && running) begin
+            wait_running(RUN_PERIODS, running);
+            $fwrite(events, "ramp_back %.3f %0d\n", $realtime, current);
+            for (int k = RAMP_PERIODS - 1; k >= 0; k--) begin
+                @(negedge clk_ref);
+                supply = SUPPLY_SHIFT * k / RAMP_PERIODS;
+                -> retune;
+            end
+            $fwrite(events, "ramp_end %.3f\n", $realtime);
+            repeat (DWELL_PERIODS) @(posedge clk_ref);
         end
 
         finish_run();

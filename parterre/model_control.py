@@ -82,6 +82,45 @@ def band_periods(band_fit, fine_slope, lines, kp_scale):
     return fast_mean * 1e12, slope_mean * 1e12
 
 
+MEASURE_PERIODS = 400                # band_search's count window at modulus 8
+SEARCH_MODULUS  = 8
+
+
+def counted_band(fast_ps, slope_ps, band, word, periods=MEASURE_PERIODS):
+    """Band step (fine LSBs) and fine LSB (a share of the period of frequency
+    word word, in units of 2^-26) that band_search counts in a band, in its
+    own integer arithmetic.
+
+    Each count is the whole divider edges in the window at modulus 8, at
+    fine 0 and 1023 of the band and fine 0 of the band above it.
+    """
+    fast_ps = np.asarray(fast_ps, float)
+    slope_ps = np.asarray(slope_ps, float)
+    if not 0 <= band < BANDS - 1:
+        raise ControlError(f"band {band} has no band above it to count")
+    if periods < 1:
+        raise ControlError(f"count window of {periods!r} periods")
+
+    def count(period_ps):
+        if not np.isfinite(period_ps) or period_ps <= 0:
+            raise ControlError(f"band {band}: period {period_ps!r} ps")
+        counted = int(periods * T_REF_PS / (SEARCH_MODULUS * period_ps))
+        if not 0 < counted < 2048:
+            raise ControlError(f"band {band}: count {counted} outside the 11-bit count")
+        return counted
+
+    fast = count(fast_ps[band])
+    slow = count(fast_ps[band] + 1023 * slope_ps[band])
+    following = count(fast_ps[band + 1])
+    if not (fast > slow and fast > following):
+        raise ControlError(f"band {band}: counts {fast}, {slow}, {following} do not fall")
+    if not 0 < word < 1 << 21:
+        raise ControlError(f"frequency word {word!r} outside 21 bits")
+    lsb = min(((fast - slow) * int(word) * periods << 7) // (1023 * fast * slow), 0xFFFF)
+    step = min(1023 * (fast - following) * slow // ((fast - slow) * following), 1023)
+    return step, lsb
+
+
 def stored_codes(fast_ps, slope_ps, target_hz):
     """Band and fine code that the table stores for a target: the fine code
     nearest the middle of its bank."""
@@ -153,8 +192,9 @@ def write_inputs(folder, fast_ps, slope_ps, curve, slots, start_slot, hops, wand
     with open(os.path.join(folder, "scenario.txt"), "w") as handle:
         handle.write("%d\n" % len(slots))
         for slot in slots:
-            handle.write("%d %d %d %d %d\n" % (slot["integer"], slot["fraction"], slot["band"],
-                                               slot["fine"], slot["gain"]))
+            handle.write("%d %d %d %d %d %d %d\n" % (
+                slot["integer"], slot["fraction"], slot["band"], slot["fine"], slot["gain"],
+                slot["band_step"], slot["lsb"]))
         handle.write("%d %d\n" % (start_slot, len(hops)))
         handle.write("".join("%d\n" % hop for hop in hops))
     wander = np.asarray(wander, float)
@@ -280,7 +320,8 @@ def transfer_record(edges, target_hz, wander):
 EVENT_FIELDS = {"reset": 1, "cold": 2, "cold_timeout": 2, "hop": 3, "refused": 2,
                 "not_running": 2, "ramp": 2, "ramp_end": 1, "stop": 3, "last_rise": 1,
                 "done": 1, "lor": 1, "lor_clear": 1, "cal_fail": 1, "record": 3,
-                "relock": 2, "restart": 2, "unsettled": 2, "strength": 2, "calibrated": 4}
+                "relock": 2, "restart": 2, "unsettled": 2, "strength": 2, "calibrated": 4,
+                "measured": 4, "ramp_back": 2, "windows": 3}
 
 
 def read_events(path):
@@ -405,6 +446,41 @@ def excess_record(ticks, start_ps, periods, target_hz):
     window = slice(first, first + periods)
     return ((cycles[window] - cycles[first]) * 1e12 / target_hz
             - (time[window] - time[first]))
+
+
+def ramp_slips(ticks, events, dwell_periods):
+    """Slips of each supply ramp: the times the sequencer left RUN from the
+    ramp's start to dwell_periods after its end, as (setting, slips) pairs.
+
+    A ramp is a ramp or ramp_back event and the next ramp_end; the setting
+    is that of the last hop before it, or the start slot's cold event.
+    """
+    state = _rows("state", ticks["state"], 2).astype(int)
+    time = np.asarray(ticks["time"], float)
+    ramps, slot, start = [], None, None
+    for name, values in events:
+        if name in ("cold", "relock"):
+            slot = int(values[1])
+        elif name == "hop":
+            slot = int(values[2])
+        elif name == "ramp_back":
+            slot = int(values[1])
+            start = values[0]
+        elif name == "ramp":
+            start = values[0]
+        elif name == "ramp_end":
+            if start is None or slot is None:
+                raise ControlError("a ramp_end without its ramp or setting")
+            end = values[0] + dwell_periods * T_REF_PS
+            inside = state[(time >= start) & (time <= end)]
+            if inside.size < 2:
+                raise ControlError("a supply ramp holds no reference periods")
+            left = np.sum((inside[:-1] == RUN_STATE) & (inside[1:] != RUN_STATE))
+            ramps.append((slot, int(left) + int(inside[0] != RUN_STATE)))
+            start = None
+    if start is not None:
+        raise ControlError("a supply ramp never ended")
+    return ramps
 
 
 def worst(values):

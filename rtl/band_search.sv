@@ -10,7 +10,8 @@ module band_search #(
     parameter int          QUIET_PERIODS  = 256,
     parameter logic [15:0] SLIP_GAIN      = 16'd6144,
     parameter logic [9:0]  ACQUIRE_STEP   = 10'd255,
-    parameter logic [9:0]  SLIP_STEP      = 10'd32
+    parameter logic [9:0]  SLIP_STEP      = 10'd32,
+    parameter int          MEASURE_PERIODS = 400
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -27,7 +28,10 @@ module band_search #(
     output logic [4:0]  load_band,
     output logic [19:0] load_level,
     output logic        searched,
-    output logic        quiet
+    output logic        quiet,
+    output logic        measured,
+    output logic [9:0]  measured_step,
+    output logic [15:0] measured_lsb
 );
 
     localparam logic [19:0] MIDDLE = {10'd512, 10'd512};
@@ -47,6 +51,56 @@ module band_search #(
     logic        counting;
 
     assign counted = div_count - count_start;
+
+    // ------------------------------------------------------------------------
+    // Fine LSB and band step of the found band
+    // ------------------------------------------------------------------------
+    // After the search the found band is counted over MEASURE_PERIODS at
+    // fine 0 and 1023, and the band above it at fine 0. The counts go as
+    // the frequency. The LSB is taken as a share of the target's period (in
+    // units of 2^-26), whose count over the window is MEASURE_PERIODS fcw/8,
+    // so it is 2^7 MEASURE_PERIODS fcw (fast - slow) / (1023 fast slow) with
+    // fcw in units of 2^-16. The band step in LSBs is
+    // 1023 (fast - next) slow / ((fast - slow) next). The counts are summed
+    // from the divider count's step each period into 11 bits, because the
+    // found band can run at 5.3 GHz at fine 0 (band 0 at ss_hot), where 400
+    // periods hold 1060 edges at modulus 8. A 2 GHz band's fine span of
+    // about 7 % is resolved to 4 %. Band 31 has no band above it and leaves
+    // the band step as it was.
+    logic        measuring;
+    logic        computing;
+    logic        dividing_measure;
+    logic        divided;
+    logic        phase;
+    logic [1:0]  point;
+    logic [9:0]  measure_timer;
+    logic [10:0] count_fast;
+    logic [10:0] count_slow;
+    logic [10:0] count_next;
+    logic [10:0] measure_count;
+    logic [9:0]  count_last;
+    logic [9:0]  step_count;
+    logic [5:0]  measure_bit;
+    logic [47:0] measure_numerator;
+    logic [31:0] measure_divisor;
+    logic [32:0] measure_rest;
+    logic [32:0] measure_trial;
+    logic [47:0] measure_quotient;
+    logic [15:0] lsb_found;
+    logic [47:0] lsb_numerator;
+    logic [47:0] lsb_numerator_step;
+    logic [31:0] lsb_divisor;
+    logic [31:0] step_divisor;
+    logic        usable;
+
+    assign lsb_numerator      = 48'(count_fast - count_slow) * 48'(fcw) * 48'(MEASURE_PERIODS) << 7;
+    assign lsb_divisor        = 32'd1023 * 32'(count_fast) * 32'(count_slow);
+    assign lsb_numerator_step = 48'd1023 * 48'(count_fast - count_next) * 48'(count_slow);
+    assign step_divisor       = 32'(count_fast - count_slow) * 32'(count_next);
+    assign step_count         = div_count - count_last;
+    assign measure_trial      = {measure_rest[31:0], measure_numerator[measure_bit]};
+    assign usable             = (trial != 5'd31) && (count_slow != 11'd0) && (count_next != 11'd0)
+                              && (count_fast > count_slow) && (count_fast > count_next);
 
     // ------------------------------------------------------------------------
     // Stepping on slips
@@ -135,18 +189,45 @@ module band_search #(
             load          <= 1'b0;
             load_band     <= '0;
             load_level    <= MIDDLE;
+            measuring        <= 1'b0;
+            computing        <= 1'b0;
+            dividing_measure <= 1'b0;
+            divided          <= 1'b0;
+            phase            <= 1'b0;
+            point            <= '0;
+            measure_timer    <= '0;
+            count_fast       <= '0;
+            count_slow       <= '0;
+            count_next       <= '0;
+            measure_count    <= '0;
+            count_last       <= '0;
+            measure_bit      <= '0;
+            measure_numerator <= '0;
+            measure_divisor  <= 32'd1;
+            measure_rest     <= '0;
+            measure_quotient <= '0;
+            lsb_found        <= '0;
+            measured         <= 1'b0;
+            measured_step    <= '0;
+            measured_lsb     <= '0;
         end else begin
             load          <= 1'b0;
+            measured      <= 1'b0;
             stepping      <= 1'b0;
             was_acquiring <= acquire;
             was_slipping  <= slips;
 
             // Search
             if (!search) begin
-                running  <= 1'b0;
-                counting <= 1'b0;
-                searched <= 1'b0;
-            end else if (!running && !searched) begin
+                running          <= 1'b0;
+                counting         <= 1'b0;
+                searched         <= 1'b0;
+                measuring        <= 1'b0;
+                computing        <= 1'b0;
+                dividing_measure <= 1'b0;
+                divided          <= 1'b0;
+                measure_timer    <= '0;
+            end else if (!running && !searched && !measuring && !computing) begin
                 running    <= 1'b1;
                 counting   <= 1'b0;
                 bit_index  <= 3'd4;
@@ -168,14 +249,88 @@ module band_search #(
                     load_level <= MIDDLE;
                     if (bit_index == 3'd0) begin
                         running   <= 1'b0;
-                        searched  <= 1'b1;
+                        measuring <= 1'b1;
+                        point     <= 2'd0;
                         trial     <= kept;
                         load_band <= kept;
+                        load_level <= {10'd0, 10'd512};
                     end else begin
                         bit_index <= bit_index - 3'd1;
                         trial     <= kept | (5'd1 << (bit_index - 3'd1));
                         load_band <= kept | (5'd1 << (bit_index - 3'd1));
                     end
+                end
+            end else if (measuring) begin
+                measure_timer <= measure_timer + 10'd1;
+                count_last    <= div_count;
+                if (counting)
+                    measure_count <= measure_count + {1'b0, step_count};
+                if (!counting && measure_timer == 10'(SETTLE_PERIODS - 1)) begin
+                    counting      <= 1'b1;
+                    measure_timer <= '0;
+                    measure_count <= '0;
+                end else if (counting && measure_timer == 10'(MEASURE_PERIODS)) begin
+                    counting      <= 1'b0;
+                    measure_timer <= '0;
+                    load          <= 1'b1;
+                    case (point)
+                        2'd0: begin
+                            count_fast <= measure_count;
+                            point      <= 2'd1;
+                            load_band  <= trial;
+                            load_level <= {10'd1023, 10'd512};
+                        end
+                        2'd1: begin
+                            count_slow <= measure_count;
+                            point      <= 2'd2;
+                            load_band  <= (trial == 5'd31) ? trial : trial + 5'd1;
+                            load_level <= {10'd0, 10'd512};
+                        end
+                        default: begin
+                            count_next <= measure_count;
+                            measuring  <= 1'b0;
+                            computing  <= 1'b1;
+                            phase      <= 1'b0;
+                            load_band  <= trial;
+                            load_level <= MIDDLE;
+                        end
+                    endcase
+                end
+            end else if (computing) begin
+                // The LSB, then the band step, each by a restoring division
+                // of 48 steps, one quotient bit a period
+                if (!dividing_measure && !divided) begin
+                    dividing_measure <= 1'b1;
+                    measure_bit      <= 6'd47;
+                    measure_rest     <= '0;
+                    measure_quotient <= '0;
+                    measure_numerator <= phase ? lsb_numerator_step : lsb_numerator;
+                    measure_divisor   <= phase ? step_divisor : lsb_divisor;
+                end else if (dividing_measure) begin
+                    if (measure_trial >= {1'b0, measure_divisor}) begin
+                        measure_rest     <= measure_trial - {1'b0, measure_divisor};
+                        measure_quotient <= {measure_quotient[46:0], 1'b1};
+                    end else begin
+                        measure_rest     <= measure_trial;
+                        measure_quotient <= {measure_quotient[46:0], 1'b0};
+                    end
+                    if (measure_bit == 6'd0) begin
+                        dividing_measure <= 1'b0;
+                        divided          <= 1'b1;
+                    end else begin
+                        measure_bit <= measure_bit - 6'd1;
+                    end
+                end else if (!phase) begin
+                    divided   <= 1'b0;
+                    phase     <= 1'b1;
+                    lsb_found <= (measure_quotient > 48'hFFFF) ? 16'hFFFF : measure_quotient[15:0];
+                end else begin
+                    divided       <= 1'b0;
+                    computing     <= 1'b0;
+                    searched      <= 1'b1;
+                    measured      <= usable;
+                    measured_lsb  <= lsb_found;
+                    measured_step <= (measure_quotient > 48'd1023) ? 10'd1023 : measure_quotient[9:0];
                 end
             end
 

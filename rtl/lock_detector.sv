@@ -89,25 +89,22 @@ module lock_detector #(
         end
     end
 
-    // Balance of the decisions over each window
-    // The decisions are balanced when two windows in a row sum near zero and
-    // change sign often, as in the bang-bang limit cycle. A phase error that
-    // sweeps through zero once also sums near zero, but changes sign only
-    // once. A change of the sequencer's state restarts the windows, so that
-    // no balance seen before a hop or a loss of lock counts after it. The
-    // sum limit of 8 in 64 keeps the mean of the acquisition gear's pair
-    // within 1/8 of its step, so dropping the gear leaves a frequency error
-    // that the hold strength can take. Lock in the hold gear takes the
-    // looser LOCK_LIMIT, about twice the spread of a window's sum at a loop
-    // gain of 0.1 under the ring's own wander (11 to 15 decisions).
+    // Balance of the decisions in the acquisition gear
+    // In the gear the loop gain is near one and the decisions alternate in
+    // the bang-bang limit cycle, so the gear is done when two windows in a
+    // row sum near zero and change sign often. A phase error that sweeps
+    // through zero once also sums near zero, but changes sign only once.
+    // The sum limit of 8 in 64 keeps the mean of the gear's pair within 1/8
+    // of its step, so dropping the gear leaves a frequency error that the
+    // hold strength can take. A change of the sequencer's state restarts
+    // the windows, so that nothing seen before a hop or a loss of lock
+    // counts after it.
     logic [7:0] window_count;
     logic [8:0] decision_sum;
     logic [8:0] magnitude;
     logic [7:0] turns;
     logic       early_last;
     logic       balanced_last;
-    logic       steady_last;
-    logic       steady;
 
     assign magnitude = decision_sum[8] ? -decision_sum : decision_sum;
 
@@ -119,8 +116,6 @@ module lock_detector #(
             early_last    <= 1'b0;
             balanced_last <= 1'b0;
             balanced      <= 1'b0;
-            steady_last   <= 1'b0;
-            steady        <= 1'b0;
         end else if (restart) begin
             window_count  <= '0;
             decision_sum  <= '0;
@@ -128,8 +123,6 @@ module lock_detector #(
             early_last    <= early;
             balanced_last <= 1'b0;
             balanced      <= 1'b0;
-            steady_last   <= 1'b0;
-            steady        <= 1'b0;
         end else begin
             early_last <= early;
             if (window_count == WINDOW - 1) begin
@@ -138,14 +131,60 @@ module lock_detector #(
                 turns         <= '0;
                 balanced_last <= (magnitude <= DECISION_LIMIT) && (turns >= WINDOW / 8);
                 balanced      <= balanced_last && (magnitude <= DECISION_LIMIT) && (turns >= WINDOW / 8);
-                steady_last   <= (magnitude <= LOCK_LIMIT) && (turns >= WINDOW / 8);
-                steady        <= steady_last && (magnitude <= LOCK_LIMIT) && (turns >= WINDOW / 8);
             end else begin
                 window_count <= window_count + 8'd1;
                 decision_sum <= early ? decision_sum + 9'd1 : decision_sum - 9'd1;
                 if (early != early_last)
                     turns <= turns + 8'd1;
             end
+        end
+    end
+
+    // Phase test at the hold strength
+    // At the hold strength the loop gain is about 0.1, and the decisions
+    // are nearly independent under the ring's own wander, so they do not
+    // alternate. The test bounds the running sum of the decisions inside
+    // each window instead. In the model's transfer records at every setting
+    // and corner the greatest excursion in a 64-period window was 20 (the
+    // model notes), against LOCK_LIMIT = 24. A window that stays within 24
+    // holds a mean frequency error of at most 0.19 Kp, about 30 ppm at
+    // 4 GHz, so the test never passes a loop off by 0.1 %. The window must
+    // also hold at least WINDOW / 8 changes of sign. Decisions correlated
+    // by 0.14 at most, as those records show, change sign about 27 times in
+    // 63 with a spread of 4, so this bounds the lag-one correlation near
+    // 0.75 and does not assume alternation. It fails a loop that follows
+    // the sawtooth of a fractional error the DTC does not cancel, which
+    // decides in long runs.
+    localparam int RUN_BITS = $clog2(WINDOW) + 2;
+
+    logic signed [RUN_BITS-1:0] running_sum;
+    logic signed [RUN_BITS-1:0] running_next;
+    logic                       window_held;
+    logic                       steady_last;
+    logic                       steady;
+
+    assign running_next = early ? running_sum + 1'sd1 : running_sum - 1'sd1;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            running_sum <= '0;
+            window_held <= 1'b1;
+            steady_last <= 1'b0;
+            steady      <= 1'b0;
+        end else if (restart) begin
+            running_sum <= '0;
+            window_held <= 1'b1;
+            steady_last <= 1'b0;
+            steady      <= 1'b0;
+        end else if (window_count == WINDOW - 1) begin
+            running_sum <= '0;
+            window_held <= 1'b1;
+            steady_last <= window_held && (turns >= WINDOW / 8);
+            steady      <= steady_last && window_held && (turns >= WINDOW / 8);
+        end else begin
+            running_sum <= running_next;
+            if (running_next > LOCK_LIMIT || running_next < -LOCK_LIMIT)
+                window_held <= 1'b0;
         end
     end
 
@@ -225,7 +264,7 @@ module lock_detector #(
 
     // Lock
     // Lock needs the count difference constant for LOCK_PERIODS and two
-    // steady windows. Only a slip or a disable clears it, because a loop
+    // windows in a row that pass the phase test. Only a slip or a disable clears it, because a loop
     // that tracks a drift decides mostly one way.
     logic [15:0] quiet;
 

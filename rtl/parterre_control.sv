@@ -12,7 +12,8 @@ module parterre_control #(
     parameter logic [2:0]  PROP_STR       = 3'd3,
     parameter logic [3:0]  SHIFT          = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT      = 4'd4,
-    parameter logic [3:0]  DRIFT_SHIFT    = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT    = 4'd3,
+    parameter logic [3:0]  HOP_SHIFT      = 4'd1,
     parameter logic [7:0]  CAL_TARGET     = 8'd128,
     parameter bit          CAL_ENABLE     = 1'b1,
     parameter int          CAL_WINDOW_LOG = 13,
@@ -27,6 +28,7 @@ module parterre_control #(
     parameter int          CLOSE_PERIODS  = 4096,
     parameter int          CAL_PERIODS    = 4096,
     parameter int          ACQ_TIMEOUT    = 4096,
+    parameter int          HOP_TIMEOUT    = 1024,
     parameter logic [15:0] PHASE_PRESET   = 16'd0,
     parameter int          MOD_LEAD       = 2
 ) (
@@ -82,6 +84,7 @@ module parterre_control #(
     logic [3:0]  lock_shift;
     logic [3:0]  acq_shift;
     logic [3:0]  drift_shift;
+    logic [3:0]  hop_shift;
     logic [7:0]  cal_target;
     logic        cal_enable;
     logic [2:0]  cal_amplitude;
@@ -90,7 +93,10 @@ module parterre_control #(
     logic [3:0]  lms_shift;
     logic        lms_enable;
     logic [11:0] acq_periods;
+    logic [9:0]  band_step_word;
+    logic        band_step_write;
     logic [9:0]  band_step;
+    logic [15:0] lsb;
     logic        hop_request;
     logic [2:0]  hop_slot;
     logic        table_write;
@@ -108,6 +114,7 @@ module parterre_control #(
         .SHIFT         (SHIFT),
         .ACQ_SHIFT     (ACQ_SHIFT),
         .DRIFT_SHIFT   (DRIFT_SHIFT),
+        .HOP_SHIFT     (HOP_SHIFT),
         .CAL_TARGET    (CAL_TARGET),
         .CAL_ENABLE    (CAL_ENABLE),
         .CAL_AMPLITUDE (CAL_AMPLITUDE),
@@ -133,6 +140,8 @@ module parterre_control #(
         .strength_now     (strength),
         .gear             (acquisition_gear),
         .drift            (drift_gear),
+        .band_step_now    (band_step),
+        .lsb_now          (lsb),
         .fcw              (fcw_word),
         .fcw_write        (fcw_write),
         .gain_write       (gain_write),
@@ -142,13 +151,15 @@ module parterre_control #(
         .shift            (lock_shift),
         .acq_shift        (acq_shift),
         .drift_shift      (drift_shift),
+        .hop_shift        (hop_shift),
         .cal_target       (cal_target),
         .cal_enable       (cal_enable),
         .cal_amplitude    (cal_amplitude),
         .lms_shift        (lms_shift),
         .lms_enable       (lms_enable),
         .acq_periods      (acq_periods),
-        .band_step        (band_step),
+        .band_step        (band_step_word),
+        .band_step_write  (band_step_write),
         .hop              (hop_request),
         .hop_slot         (hop_slot),
         .table_write      (table_write),
@@ -187,7 +198,8 @@ module parterre_control #(
         .BIAS_PERIODS  (BIAS_PERIODS),
         .CLOSE_PERIODS (CLOSE_PERIODS),
         .CAL_PERIODS   (CAL_PERIODS),
-        .ACQ_TIMEOUT   (ACQ_TIMEOUT)
+        .ACQ_TIMEOUT   (ACQ_TIMEOUT),
+        .HOP_TIMEOUT   (HOP_TIMEOUT)
     ) u_sequencer (
         .clk             (clk_ref),
         .rst_n           (rst_n),
@@ -231,12 +243,15 @@ module parterre_control #(
             state_last <= state;
     end
 
+    logic track_load;
+    logic track_gear;
+
     lock_detector u_lock_detector (
         .clk_ref    (clk_ref),
         .div_out    (div_out),
         .rst_n      (rst_n),
         .enable     (detect),
-        .restart    (state != state_last),
+        .restart    (state != state_last || track_load),
         .early      (early),
         .div_count  (div_count),
         .difference (count_difference),
@@ -270,6 +285,8 @@ module parterre_control #(
     logic [15:0] hop_gain;
     logic [20:0] hop_fcw;
     logic [2:0]  hop_strength;
+    logic [9:0]  hop_band_step;
+    logic [15:0] hop_lsb;
     logic [2:0]  hop_phase;
 
     hop_table #(
@@ -286,12 +303,15 @@ module parterre_control #(
         .band         (band_now),
         .level        (level),
         .band_step    (band_step),
+        .lsb          (lsb),
         .start        (hop_start),
         .hop_band     (hop_band),
         .hop_level    (hop_level),
         .hop_gain     (hop_gain),
         .hop_fcw      (hop_fcw),
         .hop_strength (hop_strength),
+        .hop_band_step (hop_band_step),
+        .hop_lsb      (hop_lsb),
         .current      (),
         .busy         (hop_busy)
     );
@@ -399,10 +419,12 @@ module parterre_control #(
     // ------------------------------------------------------------------------
     // Band and fine code
     // ------------------------------------------------------------------------
+    logic        band_measured;
+    logic [9:0]  measured_step;
+    logic [15:0] measured_lsb;
     logic        search_load;
     logic [4:0]  search_band;
     logic [19:0] search_level;
-    logic        track_load;
     logic [4:0]  track_band;
     logic [19:0] track_level;
     logic        load;
@@ -425,8 +447,30 @@ module parterre_control #(
         .load_band  (search_band),
         .load_level (search_level),
         .searched   (searched),
-        .quiet      (quiet)
+        .quiet      (quiet),
+        .measured      (band_measured),
+        .measured_step (measured_step),
+        .measured_lsb  (measured_lsb)
     );
+
+    // Band step and fine LSB in use
+    // The band search's counts set them after a cold start, a hop loads the
+    // new setting's stored pair, and a write of the band step register
+    // overrides the step.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            band_step <= BAND_STEP;
+            lsb       <= '0;
+        end else if (band_step_write) begin
+            band_step <= band_step_word;
+        end else if (hop_phase == 3'd4) begin
+            band_step <= hop_band_step;
+            lsb       <= hop_lsb;
+        end else if (band_measured) begin
+            band_step <= measured_step;
+            lsb       <= measured_lsb;
+        end
+    end
 
     band_tracking u_band_tracking (
         .clk        (clk_ref),
@@ -439,6 +483,28 @@ module parterre_control #(
         .load_band  (track_band),
         .load_level (track_level)
     );
+
+    // Gear after a tracking step
+    // A counted band step can be off by a few percent, which moves the ring
+    // by up to about 0.1 %, more than the hold strength can take. The step
+    // is therefore taken like a hop, in the gear at the hop shift, until the
+    // decisions balance again after at least acq_periods.
+    logic [11:0] track_timer;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            track_gear  <= 1'b0;
+            track_timer <= '0;
+        end else if (track_load) begin
+            track_gear  <= 1'b1;
+            track_timer <= '0;
+        end else if (track_gear) begin
+            if (track_timer != 12'hFFF)
+                track_timer <= track_timer + 12'd1;
+            if (!track || (track_timer >= acq_periods && balanced))
+                track_gear <= 1'b0;
+        end
+    end
 
     // Loads, the hop first
     always_comb begin
@@ -471,13 +537,20 @@ module parterre_control #(
     // ------------------------------------------------------------------------
     // While running, the lock detector's drift flag drops the integrator to
     // DRIFT_SHIFT, fast enough for a 5 % supply ramp over 100 us in every
-    // band. The hold shift returns when the flag drops.
+    // band. The hold shift returns when the flag drops. A hop's gear takes
+    // the faster HOP_SHIFT, so that the integral path pulls in a landing a
+    // few tenths of a percent off before the phase has run a reference
+    // period and slipped.
+    localparam logic [3:0] HOP_STATE = 4'd8;
+
     logic [3:0] integral_shift;
 
     assign drift_gear = track && drift;
 
     always_comb begin
-        if (acquisition_gear)
+        if ((acquisition_gear && state == HOP_STATE) || track_gear)
+            integral_shift = hop_shift;
+        else if (acquisition_gear)
             integral_shift = acq_shift;
         else if (drift_gear)
             integral_shift = drift_shift;
@@ -496,7 +569,8 @@ module parterre_control #(
     ) u_gain_cal (
         .clk           (clk_ref),
         .rst_n         (rst_n),
-        .enable        (cal_enable && detect && !drift_gear && !lor_flag && hop_phase == 3'd0),
+        .enable        (cal_enable && detect && !drift_gear && !track_gear && !lor_flag
+                        && hop_phase == 3'd0),
         .load          (strength_write || hop_phase == 3'd4),
         .load_strength ((hop_phase == 3'd4) ? hop_strength : lock_str),
         .early         (early),
@@ -559,7 +633,7 @@ module parterre_control #(
             fine          <= next_fine;
             fine_dither   <= next_dither;
             prop_str      <= strength;
-            gear          <= acquisition_gear;
+            gear          <= acquisition_gear || track_gear;
             code_r        <= next_code_r;
             code_d        <= dithered_code_d;
             mod           <= search ? 5'd8 : modulus_aligned;

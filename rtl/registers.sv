@@ -12,7 +12,8 @@ module registers #(
     parameter logic [2:0]  PROP_STR      = 3'd3,
     parameter logic [3:0]  SHIFT         = 4'd7,
     parameter logic [3:0]  ACQ_SHIFT     = 4'd4,
-    parameter logic [3:0]  DRIFT_SHIFT   = 4'd4,
+    parameter logic [3:0]  DRIFT_SHIFT   = 4'd3,
+    parameter logic [3:0]  HOP_SHIFT     = 4'd1,
     parameter logic [7:0]  CAL_TARGET    = 8'd128,
     parameter bit          CAL_ENABLE    = 1'b1,
     parameter logic [2:0]  CAL_AMPLITUDE = 3'd1,
@@ -39,6 +40,8 @@ module registers #(
     input  logic [2:0]  strength_now,
     input  logic        gear,
     input  logic        drift,
+    input  logic [9:0]  band_step_now,
+    input  logic [15:0] lsb_now,
 
     output logic [20:0] fcw,
     output logic        fcw_write,
@@ -49,6 +52,7 @@ module registers #(
     output logic [3:0]  shift,
     output logic [3:0]  acq_shift,
     output logic [3:0]  drift_shift,
+    output logic [3:0]  hop_shift,
     output logic [7:0]  cal_target,
     output logic        cal_enable,
     output logic [2:0]  cal_amplitude,
@@ -56,6 +60,7 @@ module registers #(
     output logic        lms_enable,
     output logic [11:0] acq_periods,
     output logic [9:0]  band_step,
+    output logic        band_step_write,
     output logic        hop,
     output logic [2:0]  hop_slot,
     output logic        table_write,
@@ -92,9 +97,14 @@ module registers #(
     localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
     localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
     localparam logic [4:0] ADDR_DITHER         = 5'h17;
+    localparam logic [4:0] ADDR_TABLE_STEP     = 5'h18;
+    localparam logic [4:0] ADDR_TABLE_LSB      = 5'h19;
+    localparam logic [4:0] ADDR_LSB_NOW        = 5'h1A;
 
     // Table field of TABLE_STRENGTH, after the five of TABLE_BAND onward
     localparam logic [2:0] FIELD_STRENGTH      = 3'd5;
+    localparam logic [2:0] FIELD_BAND_STEP     = 3'd6;
+    localparam logic [2:0] FIELD_LSB           = 3'd7;
 
     // ------------------------------------------------------------------------
     // Range check
@@ -114,10 +124,12 @@ module registers #(
             ADDR_GAIN,
             ADDR_TABLE_GAIN:     accepted = gain_in_range(wdata);
             ADDR_STRENGTH:       accepted = wdata <= 16'd7;
-            ADDR_SHIFT:          accepted = wdata <= 16'h0FFF && wdata[3:0] <= 4'd10
-                                            && wdata[7:4] <= 4'd10 && wdata[11:8] <= 4'd10;
+            ADDR_SHIFT:          accepted = wdata[3:0] <= 4'd10 && wdata[7:4] <= 4'd10
+                                            && wdata[11:8] <= 4'd10 && wdata[15:12] <= 4'd10;
             ADDR_CAL:            accepted = wdata <= 16'h01FF;
             ADDR_TABLE_STRENGTH: accepted = wdata <= 16'd7;
+            ADDR_TABLE_STEP:     accepted = wdata >= 16'd256 && wdata <= 16'd1023;
+            ADDR_TABLE_LSB:      accepted = 1'b1;
             ADDR_DITHER:         accepted = wdata <= 16'd7;
             ADDR_LMS:            accepted = wdata <= 16'h001F && wdata[3:0] <= 4'd12;
             ADDR_ACQ_PERIODS:    accepted = wdata >= 16'd1 && wdata <= 16'd4095;
@@ -149,6 +161,7 @@ module registers #(
             shift          <= SHIFT;
             acq_shift      <= ACQ_SHIFT;
             drift_shift    <= DRIFT_SHIFT;
+            hop_shift      <= HOP_SHIFT;
             cal_target     <= CAL_TARGET;
             cal_enable     <= CAL_ENABLE;
             cal_amplitude  <= CAL_AMPLITUDE;
@@ -156,6 +169,7 @@ module registers #(
             lms_enable     <= 1'b1;
             acq_periods    <= ACQ_PERIODS;
             band_step      <= BAND_STEP;
+            band_step_write <= 1'b0;
             hop            <= 1'b0;
             hop_slot       <= '0;
             table_write    <= 1'b0;
@@ -168,6 +182,7 @@ module registers #(
             fcw_write      <= 1'b0;
             gain_write     <= 1'b0;
             strength_write <= 1'b0;
+            band_step_write <= 1'b0;
             hop            <= 1'b0;
             table_write    <= 1'b0;
             if (wr && !accepted) begin
@@ -183,6 +198,7 @@ module registers #(
                         shift       <= wdata[3:0];
                         acq_shift   <= wdata[7:4];
                         drift_shift <= wdata[11:8];
+                        hop_shift   <= wdata[15:12];
                     end
                     ADDR_CAL:          begin cal_target <= wdata[7:0]; cal_enable <= wdata[8]; end
                     ADDR_DITHER:       cal_amplitude <= wdata[2:0];
@@ -191,9 +207,19 @@ module registers #(
                         table_field <= FIELD_STRENGTH;
                         table_data  <= wdata;
                     end
+                    ADDR_TABLE_STEP:   begin
+                        table_write <= 1'b1;
+                        table_field <= FIELD_BAND_STEP;
+                        table_data  <= wdata;
+                    end
+                    ADDR_TABLE_LSB:    begin
+                        table_write <= 1'b1;
+                        table_field <= FIELD_LSB;
+                        table_data  <= wdata;
+                    end
                     ADDR_LMS:          begin lms_shift <= wdata[3:0]; lms_enable <= wdata[4]; end
                     ADDR_ACQ_PERIODS:  acq_periods <= wdata[11:0];
-                    ADDR_BAND_STEP:    band_step   <= wdata[9:0];
+                    ADDR_BAND_STEP:    begin band_step <= wdata[9:0]; band_step_write <= 1'b1; end
                     ADDR_HOP:          begin hop <= 1'b1; hop_slot <= wdata[2:0]; end
                     ADDR_TABLE_SLOT:   table_slot <= wdata[2:0];
                     ADDR_ERROR:        begin refused <= 1'b0; refused_addr <= '0; end
@@ -222,10 +248,10 @@ module registers #(
             ADDR_FCW_FRACTION:   rdata = fcw[15:0];
             ADDR_GAIN:           rdata = gain_word;
             ADDR_STRENGTH:       rdata = {13'd0, prop_str};
-            ADDR_SHIFT:          rdata = {4'd0, drift_shift, acq_shift, shift};
+            ADDR_SHIFT:          rdata = {hop_shift, drift_shift, acq_shift, shift};
             ADDR_LMS:            rdata = {11'd0, lms_enable, lms_shift};
             ADDR_ACQ_PERIODS:    rdata = {4'd0, acq_periods};
-            ADDR_BAND_STEP:      rdata = {6'd0, band_step};
+            ADDR_BAND_STEP:      rdata = {6'd0, band_step_now};
             ADDR_HOP:            rdata = {13'd0, hop_slot};
             ADDR_TABLE_SLOT:     rdata = {13'd0, table_slot};
             ADDR_ERROR:          rdata = {refused, 10'd0, refused_addr};
@@ -235,6 +261,7 @@ module registers #(
             ADDR_CAL:            rdata = {7'd0, cal_enable, cal_target};
             ADDR_STRENGTH_NOW:   rdata = {11'd0, drift, gear, strength_now};
             ADDR_DITHER:         rdata = {13'd0, cal_amplitude};
+            ADDR_LSB_NOW:        rdata = lsb_now;
             default:             rdata = 16'd0;
         endcase
     end

@@ -8,7 +8,8 @@ module sequencer #(
     parameter int BIAS_PERIODS  = 500,
     parameter int CLOSE_PERIODS = 4096,
     parameter int CAL_PERIODS   = 4096,
-    parameter int ACQ_TIMEOUT   = 4096
+    parameter int ACQ_TIMEOUT   = 4096,
+    parameter int HOP_TIMEOUT   = 1024
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -78,9 +79,13 @@ module sequencer #(
     // all the same, because a DTC gain far from its value is one cause, and
     // only the LMS can correct it or flag it. Frequency acquisition ends in
     // FAIL after ACQ_TIMEOUT periods, so a ring that cannot reach its target
-    // leaves a state that the status register shows. A closed loop that
-    // slips keeps stepping its fine code, because a supply or temperature
-    // ramp can outrun the drift gear for a while. After a loss of lock the
+    // leaves a state that the status register shows. A hop that slips or
+    // has not balanced its gear within HOP_TIMEOUT periods landed outside
+    // the pull-in range, so it goes back to frequency acquisition with the
+    // output on the reference, and returns to the loop only once lock is
+    // declared again. A closed loop that slips keeps stepping its fine code,
+    // because a supply or temperature ramp can outrun the drift gear for a
+    // while. After a loss of lock the
     // output returns to the reference; after a loss of the reference it stays
     // on the held ring, which drifts only by its own drift.
     logic [15:0] timer;
@@ -167,7 +172,11 @@ module sequencer #(
                             switched <= 1'b0;
                         end
                     HOP:
-                        if (timer >= {4'd0, acq_periods} && balanced)
+                        if (slip || timer >= HOP_TIMEOUT - 1) begin
+                            state    <= FREQUENCY;
+                            timer    <= '0;
+                            switched <= 1'b0;
+                        end else if (timer >= {4'd0, acq_periods} && balanced)
                             state <= LOCK;
                     HOLD:
                         if (!lor_held) begin

@@ -45,7 +45,8 @@ def ring_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("carry_ring")
     fast = 200.0 + 10.0 * np.arange(model_control.BANDS)
     slope = np.full(model_control.BANDS, 0.05)
-    slot = {"integer": 15, "fraction": 0, "band": 5, "fine": 500, "gain": 20000}
+    slot = {"integer": 15, "fraction": 0, "band": 5, "fine": 500, "gain": 20000, "band_step": 720,
+            "lsb": 9400}
     model_control.write_inputs(str(folder), fast, slope, loop_model.linear_curve(1.3),
                                [slot] * model_control.SLOTS, 0, [], np.zeros(1000),
                                np.zeros(1000))

@@ -39,6 +39,8 @@ module tb_parterre_control;
     localparam logic [4:0] ADDR_GAIN_NOW       = 5'h11;
     localparam logic [4:0] ADDR_CAL            = 5'h14;
     localparam logic [4:0] ADDR_TABLE_STRENGTH = 5'h15;
+    localparam logic [4:0] ADDR_TABLE_STEP     = 5'h18;
+    localparam logic [4:0] ADDR_TABLE_LSB      = 5'h19;
     localparam logic [4:0] ADDR_STRENGTH_NOW   = 5'h16;
     localparam logic [4:0] ADDR_DITHER         = 5'h17;
 
@@ -473,6 +475,10 @@ module tb_parterre_control;
         write_register(ADDR_TABLE_GAIN, $rtoi(true_gain(ghz) * (1.0 + gain_error) + 0.5));
         write_register(ADDR_TABLE_FCW_HIGH, slot_integer[slot]);
         write_register(ADDR_TABLE_FCW_LOW, slot_fraction[slot]);
+
+        // the band step and LSB that the band search counts in the band
+        write_register(ADDR_TABLE_STEP, $rtoi(BAND_LOAD / FINE_LOAD + 0.5));
+        write_register(ADDR_TABLE_LSB, $rtoi(FINE_LOAD * ghz / F_TOP_GHZ * 2.0 ** 26 + 0.5));
     endtask
 
     // ------------------------------------------------------------------------
@@ -932,10 +938,11 @@ module tb_parterre_control;
         expect_write(ADDR_STRENGTH, 16'd8, 1'b0, ADDR_STRENGTH, 16'd5, "strength 8 refused");
         expect_write(ADDR_CAL, 16'h01FF, 1'b1, ADDR_CAL, 16'h01FF, "calibration target 255 and enable taken");
         expect_write(ADDR_CAL, 16'h0200, 1'b0, ADDR_CAL, 16'h01FF, "calibration bit 9 refused");
-        expect_write(ADDR_SHIFT, 16'h0B47, 1'b0, ADDR_SHIFT, 16'h0447, "drift shift 11 refused");
+        expect_write(ADDR_SHIFT, 16'h0B47, 1'b0, ADDR_SHIFT, 16'h1347, "drift shift 11 refused");
         expect_write(ADDR_SHIFT, 16'h0445, 1'b1, ADDR_SHIFT, 16'h0445, "shifts 4, 4 and 5 taken");
         expect_write(ADDR_SHIFT, 16'h047B, 1'b0, ADDR_SHIFT, 16'h0445, "shift 11 refused");
         expect_write(ADDR_SHIFT, 16'h04B7, 1'b0, ADDR_SHIFT, 16'h0445, "acquisition shift 11 refused");
+        expect_write(ADDR_SHIFT, 16'hB445, 1'b0, ADDR_SHIFT, 16'h0445, "hop shift 11 refused");
         expect_write(ADDR_LMS, 16'h001D, 1'b0, ADDR_LMS, 16'h0012, "LMS step 13 refused");
         expect_write(ADDR_ACQ_PERIODS, 16'd0, 1'b0, ADDR_ACQ_PERIODS, 16'd64, "zero gear periods refused");
         expect_write(ADDR_ACQ_PERIODS, 16'd4096, 1'b0, ADDR_ACQ_PERIODS, 16'd64, "4096 gear periods refused");
@@ -952,6 +959,11 @@ module tb_parterre_control;
         check(dut.u_hop_table.stored_band[5] == 5'd9, "table band written");
         expect_write(ADDR_TABLE_FINE, 16'd1024, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table fine 1024 refused");
         check(dut.u_hop_table.stored_fine[5] == 10'd512, "table fine kept after a refused write");
+        expect_write(ADDR_TABLE_STEP, 16'd255, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table band step 255 refused");
+        expect_write(ADDR_TABLE_STEP, 16'd731, 1'b1, ADDR_TABLE_SLOT, 16'd5, "table band step 731 taken");
+        check(dut.u_hop_table.stored_band_step[5] == 10'd731, "table band step written");
+        expect_write(ADDR_TABLE_LSB, 16'd9400, 1'b1, ADDR_TABLE_SLOT, 16'd5, "table LSB taken");
+        check(dut.u_hop_table.stored_lsb[5] == 16'd9400, "table LSB written");
         expect_write(ADDR_TABLE_FCW_HIGH, 16'd16, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table word 16 refused");
         expect_write(ADDR_TABLE_GAIN, 16'd100, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table gain 100 refused");
         expect_write(ADDR_TABLE_STRENGTH, 16'd8, 1'b0, ADDR_TABLE_SLOT, 16'd5, "table strength 8 refused");
