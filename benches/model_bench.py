@@ -927,7 +927,11 @@ def control_figures(ticks, events, slots, hops):
                                          target_hz(stopped["word"]), times["last_rise"][0])
     else:
         faults.append("no lor flag after the reference stopped")
-    ramps = model_control.ramp_slips(ticks, events, DWELL_PERIODS)
+    try:
+        ramps = model_control.ramp_slips(ticks, events, DWELL_PERIODS)
+    except model_control.ControlError as error:
+        ramps = []
+        faults.append(str(error))
     return {"cold_us": cold * 1e-6, "settle": settle, "flag": flag, "drift": drift,
             "ramps": ramps, "faults": faults}
 

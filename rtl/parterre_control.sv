@@ -537,7 +537,10 @@ module parterre_control #(
     // ------------------------------------------------------------------------
     // While running, the lock detector's drift flag drops the integrator to
     // DRIFT_SHIFT, fast enough for a 5 % supply ramp over 100 us in every
-    // band. The hold shift returns when the flag drops. A hop's gear takes
+    // band, and adds the gear's proportional leg. The integral gain rises
+    // sixteen times, and without the larger proportional step the loop
+    // would ring with a phase swing of about a nanosecond. The hold shift
+    // and strength return when the flag drops. A hop's gear takes
     // the faster HOP_SHIFT, so that the integral path pulls in a landing a
     // few tenths of a percent off before the phase has run a reference
     // period and slipped.
@@ -633,7 +636,7 @@ module parterre_control #(
             fine          <= next_fine;
             fine_dither   <= next_dither;
             prop_str      <= strength;
-            gear          <= acquisition_gear || track_gear;
+            gear          <= acquisition_gear || track_gear || drift_gear;
             code_r        <= next_code_r;
             code_d        <= dithered_code_d;
             mod           <= search ? 5'd8 : modulus_aligned;

@@ -255,6 +255,7 @@ def test_control_figures_hop_judged_up_to_the_ramp():
     events.insert(4, ("ramp", [ticks["time"][1000], 0.08]))
     figures = model_bench.control_figures(ticks, events, SLOTS, [0, 1])
     assert figures["settle"]["01 0-1"] == pytest.approx(107 * T)
+    assert "a supply ramp never ended" in figures["faults"]
 
 
 def test_control_figures_refused_hop():
@@ -377,7 +378,7 @@ def test_control_setup_known_codes_and_scenario():
     period = 1e12 / model_bench.target_hz(slot["word"])
     assert period == pytest.approx(100.0 + 20.0 * slot["band"] + 0.03 * slot["fine"], abs=0.02)
     assert abs(slot["fine"] - 511.5) <= 20.0 / 0.03 / 2 + 1
-    assert len(setup["hops"]) == 64
+    assert len(setup["hops"]) == 65
     pairs = set(zip([model_bench.START_SLOT] + setup["hops"][:55], setup["hops"][:56]))
     assert len(pairs) == 56 and all(first != second for first, second in pairs)
     parameters = setup["parameters"]

@@ -230,7 +230,7 @@ def test_register_refusal(tmp_path):
     assert writes[(1, 7)] == (flag | 1, 12)
     assert writes[(3, 6399)] == (flag | 3, 21288)
     assert writes[(3, 6400)] == (0, 6400)
-    assert writes[(5, 0xAB)] == (flag | 5, 0x447)
+    assert writes[(5, 0xAB)] == (flag | 5, 0x1347)
     assert writes[(4, 8)] == (flag | 4, 3)
     assert writes[(4, 6)] == (0, 6)
     assert writes[(20, 0x200)] == (flag | 20, 0x180)
