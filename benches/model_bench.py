@@ -1626,10 +1626,10 @@ def sweep_setup(blocks):
 
 
 def sweep_spurs(ticks, events, words):
-    """Worst fractional spur of each recorded word, dBc, from its excess time.
+    """Fractional spur of each recorded word, dBc, with its floor.
 
-    A word whose loop left LOCK and RUN during its record counts as not
-    recorded."""
+    Each record is averaged over the word's own fractional cycle. A word
+    whose loop left LOCK and RUN during its record counts as not recorded."""
     faults = ["%s at %.3f us" % (name, values[0] * 1e-6) for name, values in events
               if name in ("refused", "not_running", "cold_timeout")]
     spurs, unsettled = {}, []
@@ -1648,15 +1648,28 @@ def sweep_spurs(ticks, events, words):
                                                     model_control.RUN_STATE))):
             unsettled.append(key)
             continue
-        excess = model_control.excess_record(ticks, when, SPUR_PERIODS, target_hz(word["word"]))
-        level, frequency = model_measure.spur_dbc(excess, target_hz(word["word"]),
-                                                  grid=SPUR_PERIODS // 64)
-        spurs[key] = (level, frequency, int(gain))
+        try:
+            excess = model_control.excess_record(ticks, when, SPUR_PERIODS,
+                                                 target_hz(word["word"]))
+            spur = model_measure.spur_dbc(excess, target_hz(word["word"]),
+                                          period=fraction_cycle(word["fraction"]))
+        except (model_control.ControlError, model_measure.MeasureError) as error:
+            faults.append("%s: %s" % (key, error))
+            continue
+        spur["gain"] = int(gain)
+        spurs[key] = spur
     if unsettled:
         faults.append("no settled record at %s" % " ".join(unsettled))
     if len(spurs) != len(words):
         faults.append("%d of %d words recorded" % (len(spurs), len(words)))
     return spurs, faults
+
+
+def fraction_cycle(fraction):
+    """Reference periods in the accumulator's cycle at a 16-bit fraction."""
+    if not 0 < fraction < 65536:
+        raise BenchError("fraction %r is outside the accumulator" % (fraction,))
+    return 65536 // math.gcd(int(fraction), 65536)
 
 
 def uncounted_strengths(events, counted):
@@ -1685,16 +1698,24 @@ def spur_bench(env, run_dir):
     if uncounted:
         faults.append("the sweep stepped to hold code %s, whose Kp was not counted"
                       % ", ".join(str(code) for code in uncounted))
-    for name, (level, frequency, gain) in spurs.items():
-        print("# N = 15 + %d/64: spur %.1f dBc at %.3f MHz, LMS gain word %d"
-              % (int(name[1:]), level, frequency / 1e6, gain))
+    for name, spur in spurs.items():
+        print("# N = 15 + %d/64: spur %.1f dBc at %.3f MHz, floor %.1f dBc%s, LMS gain word %d"
+              % (int(name[1:]), spur["level_dbc"], spur["frequency_hz"] / 1e6,
+                 spur["floor_dbc"], ", upper bound" if spur["bound"] else "", spur["gain"]))
+    bounds = [name for name, spur in spurs.items() if spur["bound"]]
+    print("# %d of %d words within %.0f dB of their floor, so upper bounds: %s"
+          % (len(bounds), len(spurs), model_measure.SPUR_MARGIN_DB, " ".join(bounds) or "none"))
+    measure.print_figure("bound_words", len(bounds))
     print("# sweep run: %.1f CPU s, %d reference periods" % (run["cpu"], run["periods"]))
     measure.print_figure("sweep_cpu_s", run["cpu"])
     report_cost(run["cpu"], run["periods"])
     if faults:
         raise BenchError("sweep: " + "; ".join(faults))
-    name, level = model_measure.worst({key: value[0] for key, value in spurs.items()}, max)
-    print("# worst fractional spur at %s, after the LMS calibration" % name)
+    name, level = model_measure.worst({key: spur["level_dbc"] for key, spur in spurs.items()},
+                                      max)
+    print("# worst fractional spur at %s, after the LMS calibration%s"
+          % (name, ", an upper bound" if spurs[name]["bound"] else ""))
+    measure.print_figure("worst_floor_dbc", spurs[name]["floor_dbc"])
     measure.print_figure("worst_dbc", level)
     return 0
 

@@ -174,31 +174,70 @@ def tone_transfer(reference, output, bins):
 # ----------------------------------------------------------------------------
 # Spurs
 # ----------------------------------------------------------------------------
-def spur_dbc(excess_ps, carrier_hz, grid=1):
-    """Largest spur of the output phase, dBc, and its frequency in Hz.
+SPUR_CYCLES     = 4                 # fractional cycles a record, at least
+SPUR_SPAN_HZ    = F_REF / 64        # residue bins for a floor, as many as in twice this
+SPUR_FLOOR_BINS = 16                # residue bins for a floor, at least
+SPUR_MARGIN_DB  = 10.0              # a spur closer to its floor is an upper bound
+
+
+def spur_dbc(excess_ps, carrier_hz, period=64):
+    """Fractional spur of one word by synchronous averaging, with its floor.
 
     excess_ps is the DCO's excess time at every reference edge over a whole
-    number of fractional cycles, and only bins on multiples of grid (the
-    fractional cycle's spur frequencies) are searched. A sinusoidal time
-    deviation of amplitude A gives sidebands at 20 log10(pi f0 A) dBc.
+    number of the word's fractional cycles of period edges. The record is
+    averaged over its cycles, and the spur is the largest line of the averaged
+    cycle (a time deviation of amplitude A gives sidebands at
+    20 log10(pi f0 A) dBc). The floor is the level that the random part leaves
+    in the same bin, the mean power of the residue's bins nearest to it (as
+    many as the record holds in 2 SPUR_SPAN_HZ, SPUR_FLOOR_BINS at least).
+    A spur less than SPUR_MARGIN_DB above its floor is an upper bound.
+    Returns a dict of level_dbc, frequency_hz, floor_dbc and bound.
     """
-    excess = _series("excess", excess_ps, 16)
+    if int(period) != period or period < 2:
+        raise MeasureError(f"period {period!r} must be a whole number of edges, 2 or more")
+    period = int(period)
+    excess = _series("excess", excess_ps, SPUR_CYCLES * period)
     carrier_hz = float(carrier_hz)
     if not carrier_hz > 0:
         raise MeasureError(f"carrier {carrier_hz} must be positive")
-    if int(grid) != grid or grid < 1 or excess.size % grid:
-        raise MeasureError(f"grid {grid} must divide the record of {excess.size} edges")
-    spectrum = np.abs(np.fft.rfft(excess - excess.mean())) * 2.0 / excess.size
-    if excess.size % 2 == 0:
-        spectrum[-1] *= 0.5
-    bins = np.arange(grid, spectrum.size, int(grid))
-    if bins.size == 0:
-        raise MeasureError("the record is too short for one spur bin")
-    peak = int(bins[np.argmax(spectrum[bins])])
-    amplitude = spectrum[peak] * 1e-12
-    if amplitude <= 0:
-        return -math.inf, 0.0
-    return 20.0 * math.log10(math.pi * carrier_hz * amplitude), peak * F_REF / excess.size
+    if excess.size % period:
+        raise MeasureError(f"the record of {excess.size} edges is not a whole number "
+                           f"of {period}-edge cycles")
+    cycles = excess.size // period
+
+    # Synchronous average and residue
+    average = excess.reshape(cycles, period).mean(axis=0)
+    residue = excess - np.tile(average, cycles)
+
+    # Spur of the averaged cycle
+    lines = np.abs(np.fft.rfft(average - average.mean())) * 2.0 / period
+    if period % 2 == 0:
+        lines[-1] *= 0.5
+    line = 1 + int(np.argmax(lines[1:]))
+    amplitude = lines[line] * 1e-12
+
+    # Floor from the residue's bins beside the spur's bin
+    power = np.abs(np.fft.rfft(residue)) ** 2
+    centre = line * cycles
+    wanted = max(SPUR_FLOOR_BINS, 2 * int(round(excess.size * SPUR_SPAN_HZ / F_REF)))
+    near = np.arange(1, (excess.size + 1) // 2)
+    near = near[near % cycles != 0]
+    near = near[np.argsort(np.abs(near - centre), kind="stable")][:wanted]
+    if near.size < wanted:
+        raise MeasureError(f"{near.size} residue bins for the floor, {wanted} needed")
+    scale = 1.0 if 2 * centre == excess.size else 2.0
+    floor = scale * math.sqrt(float(power[near].mean())) / excess.size * 1e-12
+
+    level = _dbc(carrier_hz, amplitude)
+    floor_dbc = _dbc(carrier_hz, floor)
+    return {"level_dbc": level, "frequency_hz": line * F_REF / period, "floor_dbc": floor_dbc,
+            "bound": not level - floor_dbc >= SPUR_MARGIN_DB}
+
+
+def _dbc(carrier_hz, amplitude_s):
+    if amplitude_s <= 0:
+        return -math.inf
+    return 20.0 * math.log10(math.pi * carrier_hz * amplitude_s)
 
 
 def worst(values, pick):

@@ -279,9 +279,9 @@ def test_excess_record_known_tone():
     record = model_control.excess_record(ticks, time[49] + 1.0, 512, F0)
     assert record.size == 512
     assert record - record[0] == pytest.approx(excess[50:562] - excess[50], abs=1e-6)
-    level, hertz = model_bench.model_measure.spur_dbc(record, F0, grid=8)
-    assert level == pytest.approx(20 * np.log10(np.pi * F0 * 2e-12), abs=0.01)
-    assert hertz == pytest.approx(250e6 / 64)
+    spur = model_bench.model_measure.spur_dbc(record, F0, period=64)
+    assert spur["level_dbc"] == pytest.approx(20 * np.log10(np.pi * F0 * 2e-12), abs=0.01)
+    assert spur["frequency_hz"] == pytest.approx(250e6 / 64)
     with pytest.raises(ControlError, match="holds"):
         model_control.excess_record(ticks, time[-100], 512, F0)
 
@@ -291,16 +291,58 @@ def test_sweep_spurs_worst_and_missing_words():
     time = 500.0 + T * np.arange(periods)
     words = [{"word": model_bench.fcw(15, 64512), "fraction": 1024 * k} for k in (1, 2)]
     for first, second in ((1.0, 0.5), (0.5, 1.0)):
+        # f_ref/32 lies on the cycles of both words, 64 and 32 periods
         excess = np.where(np.arange(periods) < 560, first, second) * \
-            np.sin(2 * np.pi * np.arange(periods) / 64.0)
+            np.sin(2 * np.pi * np.arange(periods) / 32.0)
         cycles = (time - time[0] + excess) * F0 * 1e-12
         events = [("record", [time[10], 0.0, 24000.0]), ("record", [time[570], 1.0, 24100.0])]
         spurs, faults = model_bench.sweep_spurs({"time": time, "cycles": cycles}, events, words)
         assert not faults
         louder = "k01" if first > second else "k02"
         quieter = "k02" if louder == "k01" else "k01"
-        assert spurs[louder][0] - spurs[quieter][0] == pytest.approx(6.02, abs=0.3)
+        assert spurs[louder]["level_dbc"] - spurs[quieter]["level_dbc"] == pytest.approx(
+            6.02, abs=0.3)
+        assert spurs["k01"]["gain"] == 24000 and spurs["k02"]["gain"] == 24100
     spurs, faults = model_bench.sweep_spurs({"time": time, "cycles": cycles}, events[:1], words)
+    assert "1 of 2 words recorded" in faults
+
+
+def test_sweep_spurs_on_the_word_cycle():
+    # a line at f_ref/64 is a spur of k = 1 but lies off the 32-period cycle of k = 2
+    periods = 2 * 512 + 64
+    time = 500.0 + T * np.arange(periods)
+    excess = np.sin(2 * np.pi * np.arange(periods) / 64.0) + \
+        np.random.default_rng(7).normal(0.0, 0.01, periods)
+    cycles = (time - time[0] + excess) * F0 * 1e-12
+    words = [{"word": model_bench.fcw(15, 64512), "fraction": 1024 * k} for k in (1, 2)]
+    events = [("record", [time[10], 0.0, 24000.0]), ("record", [time[570], 1.0, 24100.0])]
+    spurs, faults = model_bench.sweep_spurs({"time": time, "cycles": cycles}, events, words)
+    assert not faults
+    assert spurs["k01"]["frequency_hz"] == pytest.approx(250e6 / 64) and not spurs["k01"]["bound"]
+    assert spurs["k02"]["level_dbc"] < spurs["k01"]["level_dbc"] - 20 and spurs["k02"]["bound"]
+    assert [model_bench.fraction_cycle(1024 * k) for k in (1, 2, 16, 32, 48, 63)] == \
+        [64, 32, 4, 2, 4, 64]
+    for fraction in (0, 65536):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.fraction_cycle(fraction)
+
+
+def test_sweep_spurs_fail_a_garbled_record():
+    periods = 2 * 512 + 64
+    time = 500.0 + T * np.arange(periods)
+    cycles = (time - time[0] + np.sin(2 * np.pi * np.arange(periods) / 64.0)) * F0 * 1e-12
+    cycles[700] = np.nan
+    words = [{"word": model_bench.fcw(15, 64512), "fraction": 1024 * k} for k in (1, 2)]
+    events = [("record", [time[10], 0.0, 24000.0]), ("record", [time[570], 1.0, 24100.0])]
+    spurs, faults = model_bench.sweep_spurs({"time": time, "cycles": cycles}, events, words)
+    assert not spurs
+    assert any(fault.startswith("k02: ") and "finite" in fault for fault in faults)
+    assert "0 of 2 words recorded" in faults
+    cycles[700] = cycles[699] + F0 * T * 1e-12
+    events[1] = ("record", [time[-300], 1.0, 24100.0])       # runs past the last tick
+    spurs, faults = model_bench.sweep_spurs({"time": time, "cycles": cycles}, events, words)
+    assert list(spurs) == ["k01"]
+    assert any(fault.startswith("k02: ") and "holds" in fault for fault in faults)
     assert "1 of 2 words recorded" in faults
 
 

@@ -165,13 +165,18 @@ def test_tone_transfer_known():
 # ----------------------------------------------------------------------------
 # Spurs and worst cases
 # ----------------------------------------------------------------------------
+def dbc(carrier_hz, amplitude_ps):
+    return 20 * math.log10(math.pi * carrier_hz * amplitude_ps * 1e-12)
+
+
 def test_spur_known_amplitude():
     count = 512
     k = np.arange(count)
     excess = 2.0 * np.sin(2 * np.pi * 24 * k / count)          # 2 ps at bin 24
-    level, frequency = mm.spur_dbc(excess, 4e9, grid=8)
-    assert level == pytest.approx(20 * math.log10(math.pi * 4e9 * 2e-12), abs=1e-6)
-    assert frequency == pytest.approx(24 * F_REF / count)
+    spur = mm.spur_dbc(excess, 4e9, period=64)
+    assert spur["level_dbc"] == pytest.approx(dbc(4e9, 2.0), abs=1e-6)
+    assert spur["frequency_hz"] == pytest.approx(24 * F_REF / count)
+    assert spur["floor_dbc"] < spur["level_dbc"] - 100 and not spur["bound"]
 
 
 @pytest.mark.parametrize("order", [(0.5, 1.5), (1.5, 0.5)])
@@ -180,21 +185,94 @@ def test_spur_picks_the_larger(order):
     k = np.arange(count)
     excess = order[0] * np.cos(2 * np.pi * 8 * k / count) + order[1] * np.cos(
         2 * np.pi * 64 * k / count)
-    level, frequency = mm.spur_dbc(excess, 2e9, grid=8)
-    assert level == pytest.approx(20 * math.log10(math.pi * 2e9 * 1.5e-12), abs=1e-6)
-    assert frequency == pytest.approx((8 if order[0] > order[1] else 64) * F_REF / count)
+    spur = mm.spur_dbc(excess, 2e9, period=64)
+    assert spur["level_dbc"] == pytest.approx(dbc(2e9, 1.5), abs=1e-6)
+    assert spur["frequency_hz"] == pytest.approx((8 if order[0] > order[1] else 64) * F_REF / count)
 
 
-def test_spur_off_grid_ignored_and_bad_grid():
+def test_spur_off_cycle_tone_is_random_part():
+    # a tone off the word's cycle stays in the residue and raises the floor
     count = 512
     k = np.arange(count)
     excess = 3.0 * np.cos(2 * np.pi * 13 * k / count) + 0.1 * np.cos(2 * np.pi * 16 * k / count)
-    level, _ = mm.spur_dbc(excess, 4e9, grid=8)
-    assert level == pytest.approx(20 * math.log10(math.pi * 4e9 * 0.1e-12), abs=1e-6)
-    with pytest.raises(mm.MeasureError, match="grid"):
-        mm.spur_dbc(excess, 4e9, grid=7)
+    spur = mm.spur_dbc(excess, 4e9, period=64)
+    assert spur["level_dbc"] == pytest.approx(dbc(4e9, 0.1), abs=1e-6)
+    assert spur["floor_dbc"] > spur["level_dbc"] and spur["bound"]
+
+
+def white(count, sigma_ps, seed):
+    return np.random.default_rng(seed).normal(0.0, sigma_ps, count)
+
+
+@pytest.mark.parametrize("seed", [11, 12, 13])
+def test_spur_tone_in_noise(seed):
+    # 1 ps at f_ref/32 in white noise whose bin level lies 30 dB below it
+    count = 512
+    sigma = 10 ** (-30 / 20) * math.sqrt(count) / 2
+    k = np.arange(count)
+    excess = np.cos(2 * np.pi * 16 * k / count + 0.7) + white(count, sigma, seed)
+    spur = mm.spur_dbc(excess, 4e9, period=64)
+    assert spur["frequency_hz"] == pytest.approx(F_REF / 32)
+    assert spur["level_dbc"] == pytest.approx(dbc(4e9, 1.0), abs=0.5)
+    assert spur["floor_dbc"] == pytest.approx(dbc(4e9, 1.0) - 30, abs=2.0)
+    assert not spur["bound"]
+
+
+@pytest.mark.parametrize("seed", [21, 22, 23])
+def test_spur_floor_of_white_noise(seed):
+    # 64 cycles give 128 residue bins a floor, about 0.4 dB of scatter
+    count = 64 * 64
+    sigma = 0.5
+    k = np.arange(count)
+    excess = 0.4 * np.sin(2 * np.pi * 3 * 64 * k / count) + white(count, sigma, seed)
+    spur = mm.spur_dbc(excess, 4e9, period=64)
+    assert spur["frequency_hz"] == pytest.approx(3 * F_REF / 64)
+    assert spur["floor_dbc"] == pytest.approx(dbc(4e9, 2 * sigma / math.sqrt(count)), abs=1.0)
+    assert spur["level_dbc"] == pytest.approx(dbc(4e9, 0.4), abs=0.5)
+
+
+@pytest.mark.parametrize("seed", [31, 32, 33])
+def test_spur_floor_at_half_the_reference(seed):
+    # a word of two-period cycle has its one line at f_ref/2, read on one side
+    count = 64 * 64
+    sigma = 0.5
+    excess = 0.3 * (-1.0) ** np.arange(count) + white(count, sigma, seed)
+    spur = mm.spur_dbc(excess, 4e9, period=2)
+    assert spur["frequency_hz"] == pytest.approx(F_REF / 2)
+    assert spur["level_dbc"] == pytest.approx(dbc(4e9, 0.3), abs=0.5)
+    assert spur["floor_dbc"] == pytest.approx(dbc(4e9, sigma / math.sqrt(count)), abs=1.0)
+    assert not spur["bound"]
+
+
+@pytest.mark.parametrize("seed", [41, 42, 43, 44, 45])
+def test_spur_no_tone_reads_as_bound(seed):
+    count = 512
+    sigma = 0.5
+    spur = mm.spur_dbc(white(count, sigma, seed), 4e9, period=64)
+    floor = dbc(4e9, 2 * sigma / math.sqrt(count))
+    assert spur["bound"]
+    assert spur["floor_dbc"] == pytest.approx(floor, abs=2.5)
+    assert 0.0 <= spur["level_dbc"] - spur["floor_dbc"] < mm.SPUR_MARGIN_DB
+
+
+def test_spur_bad_records():
+    k = np.arange(512)
+    excess = np.sin(2 * np.pi * k / 64) + white(512, 0.1, 5)
+    with pytest.raises(mm.MeasureError, match="whole number"):
+        mm.spur_dbc(excess[:500], 4e9, period=64)
+    with pytest.raises(mm.MeasureError, match="at least"):
+        mm.spur_dbc(excess[:192], 4e9, period=64)
+    garbled = excess.copy()
+    garbled[77] = np.nan
+    with pytest.raises(mm.MeasureError, match="non-finite"):
+        mm.spur_dbc(garbled, 4e9, period=64)
+    for period in (1, 6.5):
+        with pytest.raises(mm.MeasureError, match="period"):
+            mm.spur_dbc(excess, 4e9, period=period)
+    with pytest.raises(mm.MeasureError, match="carrier"):
+        mm.spur_dbc(excess, -1.0, period=64)
     with pytest.raises(mm.MeasureError):
-        mm.spur_dbc(excess, -1.0)
+        mm.spur_dbc(excess.reshape(8, 64), 4e9, period=64)
 
 
 @pytest.mark.parametrize("values", [{"a": 3.0, "b": 5.0}, {"a": 5.0, "b": 3.0}])
