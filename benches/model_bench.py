@@ -1716,6 +1716,10 @@ def spur_bench(env, run_dir):
     print("# worst fractional spur at %s, after the LMS calibration%s"
           % (name, ", an upper bound" if spurs[name]["bound"] else ""))
     measure.print_figure("worst_floor_dbc", spurs[name]["floor_dbc"])
+    name, floor = model_measure.worst({key: spur["floor_dbc"] for key, spur in spurs.items()},
+                                      max)
+    print("# highest floor at %s" % name)
+    measure.print_figure("highest_floor_dbc", floor)
     measure.print_figure("worst_dbc", level)
     return 0
 
