@@ -40,7 +40,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Model cold start to lock and switch-over (us) | 33.7 | 27.8 | 32.4 | 50 or less | as above |
 | Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.027 | 5.98, 0.006 | 8, 2.0 | as above |
 | Model hop over every ordered pair of stored settings (us) | not given | 13.5 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.5 | -43.4 | -46.9 | -32 or less | spur bench, runs cpu_spur_CORNER, all 63 words |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.1 | -43.6 | -45.4 | -32 or less | spur bench, runs spur14_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 7.7 dB above its noise floor |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_h2_CORNER, schematic, held fine drivers |

@@ -151,7 +151,15 @@ The linearised transfer was checked against tones on the Verilog-A form (run try
 
 ### 3.2 Fractional spur
 
-The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. While the logic runs in RUN, the next word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. A logic held in LOCK allows no hop, so the top then resets it and starts it cold at the word, with the gain word of the pair's measured step. The LMS runs in LOCK and RUN. Once the loop has stayed in LOCK or RUN for 512 periods in a row (at most 6000 periods), the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). A record during which the loop leaves LOCK and RUN, or a word that never settles, counts as not recorded, and the bench then gives no spur figure. The excess time is taken once a reference period from the ring's integrated phase. The spur is the largest line of the excess time on the multiples of f_ref/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. A 512-period record has bins of 488 kHz, and the search does not separate a spur from the random phase that falls in the same bin.
+The spur bench runs parterre_control through the words N = 15 + k/64, k = 1 to 63, in one control run (model/control_top.sv with SWEEP set). It starts cold at k = 1 with the gain word of the pair's measured step, so the sequencer's calibration sets the LMS gain. While the logic runs in RUN, the next word is reached by a hop into the free one of two table slots, stored with the ring table's codes for the word and with the gain word that the LMS holds, scaled by the ratio of the DCO periods. A logic held in LOCK allows no hop, so the top then resets it and starts it cold at the word, with the gain word of the pair's measured step. The LMS runs in LOCK and RUN. Once the loop has stayed in LOCK or RUN for 512 periods in a row (at most 6000 periods), the output's excess time against the word's target is recorded over 512 periods (eight fractional cycles), with both noise sources on (seeds 302 and 303). A record during which the loop leaves LOCK and RUN, or a word that never settles, counts as not recorded, and the bench then gives no spur figure. The excess time is taken once a reference period from the ring's integrated phase.
+
+The record of word k is averaged over the word's own fractional cycle of 64/gcd(k, 64) periods, which is 64 for odd k and 2 for k = 32, so the average holds eight cycles or more. The spur is the largest line of the averaged cycle, on the multiples of f_ref·gcd(k, 64)/64, and a time deviation of amplitude A gives 20·log10(π·f0·A) dBc. The residue, the record less its averaged cycle, holds the random part together with any line that does not repeat with the word's cycle. The floor printed beside each spur is the random part's expected level in the spur's bin of the record (bins of 488 kHz). It is the mean power of the 16 residue bins nearest to the spur's bin, at the spur's scale, which spans about ±4.4 MHz, or the 16 bins below f_ref/2 for a line there. A spur less than 10 dB above its floor is not resolved from the random part and is marked as an upper bound. The 10 dB margin allows for the search over up to 32 lines. On 400 seeded records of white noise of 512 periods (a check outside the tests), the largest line read 6 dB above its floor on average, and 3 records read 10 dB or more above it. spur.worst_dbc is the largest spur over the 63 words, whether an upper bound or not. A word that is not recorded, or whose record is short or not finite, is a fault, and the bench then gives no spur figure. The bench also prints the floor beside the worst spur (worst_floor_dbc), the highest floor of the sweep (highest_floor_dbc) and the number of upper bounds (bound_words).
+
+The earlier search on the multiples of f_ref/64 could read, for a word with a shorter cycle, a line that its cycle does not hold. At ss_hot the previous worst reading, −43.1 dBc at k = 20, was such a line at 3.906 MHz, and k = 20 now reads −60.2 dBc on its 16-period cycle with a floor of −59.3 dBc.
+
+The averaging needs no more simulation, while a longer record lowers the floor by only 3 dB for each doubling, at about 32 000 reference periods (13 to 20 CPU-s) more a sweep. The highest floor of any word is −52.5, −49.8 and −53.6 dBc at tt, ss_hot and ff_cold (section 3.5), so a spur at the −32 dBc row would read 17.8 dB or more above its floor at every word. The record therefore stays at 512 periods. Floors 10 dB lower, which would resolve most of the words now marked as upper bounds, would take a record ten times as long and about 120 to 170 CPU-s more a corner.
+
+tests/test_model_measure.py holds the measurement's cases. A tone of 1 ps with white noise 30 dB below it in its bin reads within 0.5 dB, and with 64 cycles of white noise the floor reads within 1 dB of 2σ/√n (σ/√n at f_ref/2). A record of noise alone reads within the margin of its floor and is marked as an upper bound. A record that is not a whole number of cycles, shorter than four cycles or not finite fails.
 
 ### 3.3 Results
 
@@ -264,16 +272,33 @@ Every nominal hop settled within 0.6 us at every corner, and the cold start and 
 
 ### 3.5 Fractional spur after calibration
 
-The spur bench ran at tt only, with the dither on (run cal_spur_tt, `signoff sim signoff/parterre.toml spur --corner tt --out build/sim/cal_spur_tt`, model fitted to the schematic, pre-layout, with the budget's noise and the calibration on). The following table gives its sweep beside that of the lag-one calibration without the dither (run m2d_spur_tt).
+The spur bench ran at the three corners with the measurement of section 3.2 (runs spur14_tt, spur14_ss_hot and spur14_ff_cold, `signoff sim signoff/parterre.toml spur --corner CORNER --out build/sim/spur14_CORNER`). Every figure comes from the model fitted to the schematic (pre-layout) at its corner, with the budget's noise, the calibration and the dither on. The following table gives the sweep at each corner.
 
-| Figure | cal_spur_tt | m2d_spur_tt | Limit |
-|---|---|---|---|
-| words recorded of 63 | 63 | 63 | |
-| worst fractional spur over the words (dBc) | −45.8 (k = 33, 7.812 MHz) | −45.7 (k = 15, 3.906 MHz) | |
-| sweep CPU-s (reference periods) | 45.3 (85490) | 44.7 (85363) | |
-| spur.worst_dbc | −45.79 | −45.74 | −32 or less, met |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| words recorded of 63 (hops, cold restarts) | 63 (62, 0) | 63 (62, 0) | 63 (62, 0) | 63 |
+| worst spur (dBc) | −46.1 | −43.6 | −45.4 | −32 or less, met |
+| worst word, line | k = 31, 7.812 MHz | k = 1, 3.906 MHz | k = 33, 7.812 MHz | |
+| floor beside the worst spur (dBc) | −57.4 | −51.3 | −59.3 | |
+| worst spur resolved or an upper bound | resolved (11.3 dB) | upper bound (7.7 dB) | resolved (13.9 dB) | |
+| words marked as upper bounds | 54 | 63 | 49 | |
+| highest floor (dBc), word | −52.5, k = 37 | −49.8, k = 45 | −53.6, k = 49 | |
+| sweep CPU-s | 44.5 | 51.4 | 46.6 | |
 
-The dither is white, so it adds to the random phase in every bin and puts no line of its own on the multiples of f_ref/64. The worst lines lie on the lowest bins, where the output's random phase is largest, so they are upper bounds on the spur. The spur bench was not run at ss_hot and ff_cold.
+The following table gives the six largest readings at each corner, with the floor beside each.
+
+| tt | ss_hot | ff_cold |
+|---|---|---|
+| k = 31: −46.1 (−57.4) | k = 1: −43.6 (−51.3), bound | k = 33: −45.4 (−59.3) |
+| k = 33: −46.5 (−57.6) | k = 3: −44.7 (−51.0), bound | k = 1: −46.9 (−61.3) |
+| k = 59: −46.5 (−52.6), bound | k = 63: −45.0 (−51.1), bound | k = 59: −47.6 (−57.6), bound |
+| k = 1: −48.5 (−56.9), bound | k = 43: −45.7 (−52.3), bound | k = 63: −49.4 (−56.8), bound |
+| k = 55: −48.5 (−52.5), bound | k = 23: −46.6 (−50.8), bound | k = 30: −51.4 (−65.7) |
+| k = 63: −48.5 (−59.6) | k = 49: −48.1 (−50.8), bound | k = 13: −52.3 (−56.0), bound |
+
+The resolved worst spurs lie on 7.812 MHz at the words next to a half and a whole integer (k = 31, 33, 1 and 63). Of the words marked as upper bounds, 20, 23 and 16 read their largest line at 3.906 MHz, where the output's random phase is largest and the floors lie between −58.4 and −49.8 dBc. At ss_hot every word is an upper bound, and the highest reading lies 11.6 dB below the row. The dither is white, so it adds to the random phase in every bin and puts no line of its own on the words' cycles.
+
+The sign-off run of the previous release (commit 393e15c, on a clean clone) gave −46.1, −43.1 and −45.4 dBc with the search on the multiples of f_ref/64. The sweep itself is unchanged and gives the same lines, so tt and ff_cold read the same spur. At ss_hot the previous worst was the off-cycle line of k = 20 (section 3.2).
 
 ### 3.6 Random jitter estimate
 
