@@ -175,7 +175,7 @@ def tone_transfer(reference, output, bins):
 # Spurs
 # ----------------------------------------------------------------------------
 SPUR_CYCLES     = 4                 # fractional cycles a record, at least
-SPUR_SPAN_HZ    = F_REF / 64        # residue bins for a floor, as many as in twice this
+SPUR_SPAN_HZ    = F_REF / 64        # a floor takes the residue bins in twice this
 SPUR_FLOOR_BINS = 16                # residue bins for a floor, at least
 SPUR_MARGIN_DB  = 10.0              # a spur closer to its floor is an upper bound
 

@@ -437,6 +437,17 @@ The spur bench's parts are given in the following table, in the same form.
 
 The model bench took 263, 272 and 350 CPU-s against its aim of 360, and the spur bench 127, 137 and 154 CPU-s against 180. The noise budget's transistor runs and the model runs are unchanged apart from the calibration map, and the transistor fit is now under half of the model bench at every corner.
 
+The spur measurement of section 3.2 adds no simulation, and its averaging and floors take about 0.01 CPU-s for the 63 words. The sign-off run of commit 393e15c (on a clean clone) counted 155, 155 and 204 CPU-s for the same decks. The following table gives the CPU of runs spur14_CORNER and of a second ff_cold run (spur14r_ff_cold), which ran beside other simulations at a load average of 5 to 13. The decks and the sweep are unchanged, and every figure of the two ff_cold runs is the same.
+
+| Part (spur bench), CPU-s | tt | ss_hot | ff_cold | ff_cold, second run |
+|---|---|---|---|---|
+| operating point, ring deck and divider deck (ring_cpu_s) | 103.5 | 124.6 | 217.9 | 183.9 |
+| DTC deck | 46.2 | 42.1 | 73.1 | 71.9 |
+| sweep | 44.5 | 51.4 | 46.6 | 51.6 |
+| whole bench (bench_cpu_s) | 194.2 | 218.2 | 337.6 | 307.4 |
+
+The ff_cold runs exceed the 240 CPU-s of the plan under this load, while the same decks counted 204 CPU-s in the sign-off run of commit 393e15c. The operating point, ring and divider decks counted 1.2 to 1.7 times their 89.0, 87.9 and 125.6 CPU-s there, so the counts of these runs follow the load rather than the bench.
+
 The following table compares the figures that the sign-off judges and the fit's values, from the same runs, each cell giving the previous release's figure and then this release's. Every figure comes from the model fitted to the schematic (pre-layout), and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Model bench | tt | ss_hot | ff_cold |
