@@ -503,6 +503,7 @@ The following parts were not run or are not in the model.
 6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
 7. The model bench's Kp at ss_hot is not shown to 2 %. Windows moved by under 1 ns changed the count at code 0 from 81.0 to 75.1 ppm and at code 7 from 262.5 to 254.7 ppm, against the dco bench's 68.1 and 261.3 ppm (section 5). The bench keeps the windows that gave 81.0 ppm.
 8. The spur bench counts code 2 alone and fails if its sweep steps to another code, which no run has done. Its Kp at code 2 differs from the model bench's ladder value by −4.7 to +2.7 % (section 5).
+9. The spur of most words is not resolved from the random phase in its bin: 54, 63 and 49 of the 63 words are upper bounds at tt, ss_hot and ff_cold (section 3.5). No longer record was run, and the words' spurs below their floors are not known.
 
 ## 7. Design failures
 
