@@ -400,12 +400,17 @@ still open.
      - serious
      - The drift flag rises only after four windows of 32 in a row with at
        least 30 decisions one way; the transfer is measured on
-       parterre_control in RUN.
+       parterre_control in RUN. The drift gear drops the integrator to
+       shift 3 and adds the gear's proportional leg, so that it follows the
+       ramp in the 2 GHz band at ff_cold without ringing.
      - ``logic`` bench: 0.000 % of about 120 000 RUN periods in the drift
        gear at 0.3 and 0.6 ps of wander, and the 5 % supply ramp over 100 us
        followed without a slip at 8 + 1/64 and 15 + 63/64 (run4). ``model``
        bench prints the share at each setting: 0 % at every setting and
-       corner (runs final_model).
+       corner (runs final_model), and again in runs ctl_model_CORNER.
+       The control run follows the 5 % ramp at 3.996 GHz and back at
+       8 + 1/64 at every corner with no slip (``model.ramp_slips`` 0, runs
+       ctl_model_CORNER).
    * - R25
      - The delta-sigma dither crossed the fine bank's major carries every
        period where the level sat near one, a one-sided push of 400 to
@@ -438,15 +443,36 @@ still open.
      - The lock detector's balance window assumed alternating decisions and
        was seldom met under noise.
      - serious
-     - In the hold gear lock accepts window sums within ±24. The test sized
-       from the decisions' statistics at the designed gain is not built.
-     - Open (pending ``parterre:spec:hop``, ``cold_start``,
-       ``fractional_spur``).
+     - The frequency test is a constant count difference with no slip for
+       256 periods. The phase test bounds the running sum of the decisions
+       inside each 64-period window to ±24 and asks for 8 changes of sign,
+       both sized from the decisions' statistics in the model's transfer
+       records after the calibration (lag-one correlation at most 0.14,
+       greatest excursion 20). The balance window of ±8 ends only the
+       acquisition gear, where the decisions do alternate.
+     - ``model`` bench: 0.34, 0.51 and 0.68 % of the windows ending in RUN
+       fail the test, worst setting, at tt, ss_hot and ff_cold
+       (``model.lock_miss_pct``, runs ctl_model_CORNER); cold start 32.2,
+       34.9 and 37.9 us. ``logic`` bench: the ring 1.5 % off never locks,
+       and neither does a loop with a DTC step of 0.4 ps or swapped DTC
+       branches. ``spur`` bench: all 63 words recorded at every corner.
    * - R27
      - A hop could land outside the pull-in range and never leave HOP.
      - serious
-     - Not built: band steps measured in each band and an exit from HOP.
-     - Open (pending ``hop_exit``, ``band_step_tracking``).
+     - band_search counts the found band at fine 0 and 1023 and the band
+       above it, over 400 periods each, for the band step in LSBs and the
+       fine LSB as a share of the target's period; each stored setting
+       carries the pair counted in its band. The hop scales the drift by
+       the ratio of the two LSBs and steps the band by the new setting's
+       band step as often as needed, into band tracking's limits. HOP takes
+       the gear at shift 1 and goes back to frequency acquisition, with sel
+       low, on a slip or after 1024 periods. Band tracking steps by the
+       counted step, in the gear.
+     - ``model`` bench, 65 hops at each corner, the nine after the 5 %
+       supply change among them: ``model.hop_us`` 1.03, 0.97 and 1.62 us
+       at tt, ss_hot and ff_cold (runs ctl_model_CORNER). The counts at the
+       cold start agree with the ring table within 2 LSBs of band step and
+       1 % of LSB.
    * - R28
      - CI cost about 270 core-minutes against 180 (about 220 in the CI run
        of commit ddaa496).

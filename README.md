@@ -33,13 +33,15 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
 | Model against transistors, correction per period (%) | 10.2 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_h2_tt, lock_fine_ss_hot and lock_fine_ff_cold; at ss_hot and ff_cold against the settling run |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.34, 6.06 | 5.44, 6.80 | 5.55, 6.32 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs cpu_model_CORNER |
-| Model jitter-transfer peaking (dB) | 1.25 | 1.22 | 0.64 | 2.0 or less | as above |
-| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.49 | 1.61 | 1.17 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
-| Model cold start to lock and switch-over (us) | 33.7 | 27.8 | 32.4 | 50 or less | as above |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.008 | 5.98, 0.027 | 5.98, 0.006 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | not given | 13.5 | not given | 3.0 or less | as above; the hops after the supply ramp (`signoff/pending`) |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.30, 5.98 | 5.41, 5.50 | 5.57, 6.36 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs ctl_model_CORNER |
+| Model jitter-transfer peaking (dB) | 1.27 | 1.66 | 0.63 | 2.0 or less | as above |
+| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 3; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.52 | 1.69 | 1.15 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Model cold start to lock and switch-over (us) | 32.2 | 34.9 | 37.9 | 50 or less | as above, with the band search's counts of the found band |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.006 | 5.03, 0.026 | 5.01, 0.009 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | 1.03 | 0.97 | 1.62 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
+| Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.34 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
+| Model slips through the 5 % supply ramp over 100 us at 3.996 GHz and back at 8 + 1/64 | 0 | 0 | 0 | 0 | as above |
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.1 | -43.6 | -45.4 | -32 or less | spur bench, runs spur14_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 7.7 dB above its noise floor |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |

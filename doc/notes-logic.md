@@ -261,10 +261,10 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x02 | FCW_FRACTION | [15:0] | any | FCW[15:0] |
 | 0x03 | GAIN | [15:0], loads the LMS gain | GAIN_MIN to GAIN_MAX | DTC_GAIN |
 | 0x04 | STRENGTH | [2:0] hold strength, loads the calibration | 0 to 7 | PROP_STR |
-| 0x05 | SHIFT | [3:0] hold, [7:4] acquisition, [11:8] drift gear | each 0 to 10 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT |
+| 0x05 | SHIFT | [3:0] hold, [7:4] acquisition, [11:8] drift gear, [15:12] hop and tracking gear | each 0 to 10 | SHIFT, ACQ_SHIFT, DRIFT_SHIFT, HOP_SHIFT |
 | 0x06 | LMS | [3:0] step shift, [4] enable | step 0 to 12 | 1, LMS_SHIFT |
 | 0x07 | ACQ_PERIODS | [11:0] | 1 to 4095 | ACQ_PERIODS |
-| 0x08 | BAND_STEP | [9:0] | 256 to 1023 | BAND_STEP |
+| 0x08 | BAND_STEP | [9:0], writes the band step in use; reads the band step in use (counted, loaded by a hop, or written) | 256 to 1023 | BAND_STEP |
 | 0x09 | HOP | [2:0] setting, starts a hop | 0 to 7, only while running locked | 0 |
 | 0x0A | TABLE_SLOT | [2:0] setting that the table writes address | 0 to 7 | 0 |
 | 0x0B | TABLE_BAND | band of the setting | 0 to 31 | 16 |
@@ -280,6 +280,9 @@ The register bus is synchronous to clk_ref. A write is taken on the rising edge 
 | 0x15 | TABLE_STRENGTH | hold strength of the setting that TABLE_SLOT addresses | 0 to 7 | PROP_STR |
 | 0x16 | STRENGTH_NOW (read only) | [2:0] hold strength, [3] gear, [4] drift gear | | |
 | 0x17 | DITHER | [2:0] dither amplitude in codes of code_d, 0 turns the dither off and freezes the calibration | 0 to 7 | CAL_AMPLITUDE |
+| 0x18 | TABLE_STEP | band step in fine LSBs that the band search counted in the setting's band | 256 to 1023 | 720 |
+| 0x19 | TABLE_LSB | fine LSB of the setting's band as a share of the setting's period, in units of 2^-26 (0 leaves the drift unscaled) | any | 0 |
+| 0x1A | LSB_NOW (read only) | fine LSB in use, in units of 2^-26 | | |
 
 A write to FCW_INTEGER or FCW_FRACTION takes effect at once and is meant for start-up. A frequency change while running goes through the hop table (section 12).
 
@@ -291,23 +294,34 @@ The sequencer starts at the release of rst_n. The states are listed below in the
 |---|---|---|---|---|
 | SWITCH | 0 | sw_rst_n low, bias and ring off | the switch reports the reference selected (two flops) | 0.02 us |
 | BIAS | 1 | bias_en | BIAS_PERIODS have passed | 2.0 us |
-| BAND | 2 | dco_en, modulus 8, band search | the search ends | 1.45 us |
+| BAND | 2 | dco_en, modulus 8, band search, then the counts of the found band | the counts end | 6.3 us |
 | FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods; FAIL after ACQ_TIMEOUT periods | 1.2 to 2.5 us |
 | CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed) | 1.8 to 7.4 us |
 | CALIBRATE | 5 | hold gear, LMS with a four times larger step in the first half | CAL_PERIODS passed; a slip returns to CLOSE | 16.4 us |
 | LOCK | 6 | lock detection, LMS | lock; a slip returns to CLOSE | 1.0 us |
 | RUN | 7 | sel, band tracking, drift gear, LMS, hops allowed | a hop (HOP) or a slip (CLOSE) | |
-| HOP | 8 | acquisition gear for ACQ_PERIODS and until balanced | then LOCK | |
+| HOP | 8 | gear at HOP_SHIFT for ACQ_PERIODS and until balanced | then LOCK; a slip or HOP_TIMEOUT periods (1024) go to FREQUENCY with sel low | |
 | HOLD | 9 | everything held while lor is set | lor clears (CLOSE) | |
 | FAIL | 10 | sel low, loop left closed (cal_fail set when the LMS failed) | reset | |
 
 The clock switch is held in reset until it reports the reference selected, and the bias and the ring start only after that. sel rises when lock is first declared and falls after a slip or a calibration failure, so the tile returns to the reference. A loss of the reference leaves sel as it was, because the held ring drifts only by its own drift. Once calibrated, a return to CLOSE goes on to LOCK without a second calibration. A closed loop whose decisions never balance goes on to calibration after CLOSE_PERIODS, because a gain word far from its value is one cause, and only the LMS can correct it or flag it. Frequency acquisition ends in FAIL after ACQ_TIMEOUT periods (4096, 16.4 us), so a ring that cannot reach its target (the dco_offset case) leaves a state that the status register reads. cal_fail stays low there, because it reports the LMS alone. A closed loop that slips stays in CLOSE and keeps stepping its fine code, because a supply or temperature ramp can outrun the drift gear for a while; a timeout there sent the loop model at ff_cold to FAIL during its supply ramp, which only a reset leaves.
 
-The acquisition gear (the gear output and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/92 of the 800 ppm step that the logic bench gives the gear's load.
+A hop that slips, or that has not balanced its gear within HOP_TIMEOUT periods, landed outside the pull-in range. The sequencer then leaves HOP for FREQUENCY with sel low, and the output returns to the loop only when lock is declared again, so the tile never runs on a loop that is off frequency.
+
+The acquisition gear (the gear output and ACQ_SHIFT) is held in CLOSE and HOP for at least ACQ_PERIODS and until the decisions balance. In HOP the integrator takes HOP_SHIFT (1) instead, half a fine LSB a decision, so a hop that lands 0.4 % off is pulled in within about 250 periods before its phase has run a reference period. At the default shift 4 the acquisition gear's integral step is 1/16 fine LSB (about 9 ppm a decision in band 5 at tt), 1/92 of the 800 ppm step that the logic bench gives the gear's load.
 
 ## 9. Band search, frequency acquisition and slips
 
 Band search runs at modulus 8. Each of the five band bits, from the MSB, is set and tested over 8 periods of settling and a count of div_out edges over 64 reference periods, with the fine code at 512. A DCO on target gives 8·N edges (fcw >> 13), and a count above it means the band is too fast, so the bit, which adds capacitance, is kept. The search takes 360 periods.
+
+The found band is then counted over 400 periods at fine 0 and at fine 1023, and the band above it at fine 0 (1224 periods with the settling, 4.9 us). The counts go as the frequency. The fine LSB as a share of the target's period and the band step in fine LSBs follow from them, as listed below, by two restoring divisions of 48 steps. The counts are summed from the divider count's step each period into 11 bits, because the found band can run at 5.3 GHz at fine 0 (band 0 at ss_hot), where 400 periods hold 1060 edges. One count in 400 resolves the LSB of a 2 GHz band, whose fine span is about 7 % of the period, to about 4 %. The band step and the LSB set the band step and LSB in use, which band tracking and the hop table read. Band 31 has no band above it and leaves them as they were.
+
+| Figure | From the counts fast (fine 0), slow (fine 1023) and next (band above, fine 0) |
+|---|---|
+| LSB, 2^-26 of the target period | 2^7 · 400 · fcw · (fast − slow) / (1023 · fast · slow), fcw in units of 2^-16 |
+| Band step, fine LSBs | 1023 · (fast − next) · slow / ((fast − slow) · next) |
+
+Each stored setting carries the band step and LSB counted in its own band (TABLE_STEP and TABLE_LSB), which software reads from BAND_STEP and LSB_NOW after a cold start at that setting and stores with its codes.
 
 Frequency acquisition and the slip steps after closure work on the count difference of section 10, which is never cleared, so every slip is one reference period of phase, and P periods between two slips mean a frequency error of 1/P. A slip with div_out ahead (the ring fast) raises the fine code by SLIP_GAIN/P, with SLIP_GAIN = 6144, about one over the fine LSB in band 5 at tt (139 ppm). The slower bands have finer LSBs (71 ppm at 2 GHz), where the step falls short and the error shrinks geometrically, and in the faster bands the step overshoots by about 10 % at most. The division is a restoring division of one bit a period. Every step is capped (255 LSBs in acquisition, 32 after closure), and the cap halves whenever the slips turn round. A step past either end of the fine range steps the band and moves the fine code by BAND_STEP.
 
@@ -317,7 +331,9 @@ Three details keep the steps right. The slip after a step only starts the next i
 
 A 10-bit binary and Gray count of div_out runs on div_out. The Gray count is sampled on the falling clk_ref edge through two flops and converted back, so a sample taken during a change is off by at most one count, and a locked divider edge, which lies near the rising edge, is half a period from the sample. A reference count on the same falling edge gives the count difference, and any change of it is a slip (slip_up with div_out ahead, slip_down behind).
 
-The decisions are summed over windows of 64 periods. They are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference and two steady windows in a row, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. A steady window sums within ±24 (LOCK_LIMIT) and changes sign at least 8 times. The bound of ±8 that ends the gear is too tight in the hold gear, where the ring's own wander spreads a window's sum by 11.5 decisions rms at a loop gain of 0.1 and 0.3 ps of wander, and by 15.3 at 0.6 ps (cases gain_cal_w03 and gain_cal_w06 of run4, with the previous calibration and no dither, converged windows). The drift flag of section 13 is counted on windows of its own. The fine code's motion is not used.
+The decisions are summed over windows of 64 periods. In the acquisition gear they are balanced when two windows in a row sum within ±8 and change sign at least 8 times each, as in the bang-bang limit cycle. A phase error that sweeps through zero once also sums near zero, but changes sign only once. The sum limit keeps the mean of the acquisition gear's pair within 1/8 of its step, so that dropping the gear leaves an error that the hold strength can take. Every change of the sequencer's state restarts the windows, so that no balance from before a hop counts after it. Lock is declared after 256 periods with a constant count difference (the frequency test) and two windows in a row that pass the phase test, and only a slip or leaving LOCK and RUN clears it, because a loop that follows a drift decides mostly one way. At the hold strength the loop gain is about 0.1 and the decisions are nearly independent under the noise budget's wander and detector floor, so they do not alternate. The phase test bounds the running sum of the decisions inside each window to ±24 (LOCK_LIMIT) at every period, and asks for at least 8 changes of sign.
+
+Both limits come from the decisions' statistics in the model's transfer records at the three settings and corners, after the calibration (the records of the sign-off run of commit 393e15c, 4096 periods each): the lag-one correlation was -0.00 to 0.14, the sum of a window had a spread of 3.8 to 6.1, and the greatest excursion of the running sum inside any window was 20. Decisions correlated by 0.14 change sign about 27 times in 63 with a spread of 4, so the 8 changes bound the correlation near 0.75 and do not assume alternation. A window within ±24 holds a mean frequency error under 0.19 Kp, about 30 ppm at 4 GHz, so the test never passes a loop off by 0.1 %. A loop that follows the sawtooth of a fractional error that the DTC does not cancel decides in long runs, and fails it (cases cal_fail_slow_dtc and cal_fail_dtc_sign). The model counts every window that ends in RUN in its transfer runs and prints the share that fail (``model.lock_miss_pct``, section 3.4 of the model notes). The drift flag of section 13 is counted on windows of its own. The fine code's motion is not used.
 
 ## 11. Reference watchdog
 
@@ -325,7 +341,7 @@ The watchdog runs on div_out, which keeps running on the held ring when the refe
 
 ## 12. Hop table
 
-The table holds band, fine code, gain word, frequency word and hold strength for 8 settings, written through the TABLE registers. A write to HOP starts a hop from RUN. The drift of the current setting since its storage, the move of the running band and fine code from its stored codes in fine LSBs across band steps, is taken at the request. Supply and temperature move every band by about the same share of its frequency, and the ring's load in fine LSBs goes as one over the frequency, so the drift is scaled by the ratio of the two frequency words (a restoring division of 21 periods) and added to the new setting's fine code, stepping the band if the sum leaves the fine range.
+The table holds band, fine code, gain word, frequency word, hold strength, band step and fine LSB for 8 settings, written through the TABLE registers. A write to HOP starts a hop from RUN. The drift of the current setting since its storage, the move of the running band and fine code from its stored codes in fine LSBs across band steps of the band step in use, is taken at the request. Supply and temperature move every band by about the same share of its frequency. The drift is turned into that share by the LSB in use (the current setting's, a share of its period) and back into LSBs of the new setting's band by that setting's stored LSB, by a restoring division of 32 periods. The result is added to the new setting's fine code, and the band is stepped by the new setting's band step, one step a period, until the code lies inside band tracking's limits of 64 and 960, so that tracking does not step again just after the hop. A hop takes about 37 periods from the write to the new codes. A setting stored without an LSB (TABLE_LSB 0) carries the drift over unscaled.
 
 The recalled codes are applied in the divider cycle that takes the new modulus. The pipeline is listed below, counted from the rising edge F at which the new word reaches the accumulator.
 
@@ -343,9 +359,9 @@ The codes can only move on a falling edge, so the cycle from F+4 to F+5 runs its
 
 ## 13. Band tracking and the drift gear
 
-While running, a fine code above 960 steps the band up (more capacitance) and lowers the fine level by BAND_STEP LSBs, and a code below 64 does the opposite. The band and the level are loaded on the same edge, with the fraction kept, so the band and the fine code launch on the same falling edge. After a step the tracker waits 16 periods.
+While running, a fine code above 960 steps the band up (more capacitance) and lowers the fine level by the band step in use, and a code below 64 does the opposite. The band and the level are loaded on the same edge, with the fraction kept, so the band and the fine code launch on the same falling edge. After a step the tracker waits 16 periods. A counted band step can be off by a few percent, a jump of up to about 0.1 % of the frequency, which the hold strength cannot take. The step is therefore taken like a hop: the gear and HOP_SHIFT hold from the step for at least ACQ_PERIODS and until the decisions balance, with the windows restarted at the step and the calibration frozen.
 
-A 5 % supply ramp over 100 us moves the ring by about 3.3 ppm a reference period. At the hold shift 7 the integrator moves at most 1.06 ppm a period in band 5 (139 ppm LSB) and 0.55 ppm in the 2 GHz band (71 ppm LSB). While running, the drift flag of the lock detector therefore drops the integrator to DRIFT_SHIFT (4), which moves 8.7 and 4.4 ppm a decision in those bands, and the hold shift returns when the flag drops.
+A 5 % supply ramp over 100 us moves the ring by about 3.3 ppm a reference period. At the hold shift 7 the integrator moves at most 1.06 ppm a period in band 5 (139 ppm LSB) and 0.55 ppm in the 2 GHz band (71 ppm LSB). While running, the drift flag of the lock detector therefore drops the integrator to DRIFT_SHIFT (3), which moves 17 and 9 ppm a decision in those bands and 5 ppm in the 2 GHz band at ff_cold (40 ppm LSB), and adds the gear's proportional leg. The hold shift and strength return when the flag drops. Shift 4 followed the ramp in every band at tt but slipped once at 8 + 1/64 at ff_cold, and shift 3 without the gear's leg rang with a phase swing of up to 1.6 ns after the ramp at ss_hot (section 17, failures 29 and 30).
 
 The flag is armed only by sustained drift. Runs of decisions one way are the loop's normal state under its own wander, and the previous rule, a single window with more than 48 of 64 decisions one way, armed the gear in 27 % to 72 % of windows in the design review's sketch (R24). The flag counts windows of 32 decisions. It rises after 4 windows in a row (128 periods) that each sum to 28 or more the same way, that is at least 30 of 32 decisions one way. It stays up while the decisions run either way, and drops at the first window that sums within ±8 and changes sign at least 4 times. The rule is listed below.
 
@@ -355,7 +371,7 @@ The flag is armed only by sustained drift. Runs of decisions one way are the loo
 | Arming | 4 windows in a row, each summing to 28 or more, all the same sign |
 | Holding | every window that sums beyond ±8 or changes sign fewer than 4 times |
 | Dropping | a window within ±8 with at least 4 changes of sign |
-| Integrator shift while armed | DRIFT_SHIFT, 4 after reset |
+| Integrator shift while armed | DRIFT_SHIFT, 3 after reset, with the gear's proportional leg |
 
 The flag must stay up through the overshoot. Once armed, the integrator takes out the frequency error that built up before arming, and the phase error then crosses zero with the frequency error of the other sign. A flag that dropped at that reversal left the overshoot to the hold shift, whose integral step cannot stop it, and the swing grew from one arming to the next (section 17, failure 22). With the flag held, the loop is a bang-bang second-order loop whose frequency swing falls by Kp at each crossing, so it settles into following the ramp. While it follows, the decisions average about 0.8 one way at 8 + 1/64 and about 0.45 in band 5, which keeps the flag up.
 
@@ -556,6 +572,13 @@ tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of
 23. With the ring's wander in the bench (0.3 ps a period) and the hold strength near a loop gain of 0.1, lock in the hold gear waited for two windows within ±8, which came in under a third of the window pairs, and one hop in the hops case did not lock within its 1500 periods. Lock now takes windows within ±24 (section 10), and the worst hop locked after 768 periods.
 
 24. The calibration first counted the decisions' lag-one correlation against a target. Under the noise budget's sizes the DTC pair's white floor dominates the error at the detector, so that correlation moved by only 8 to 15/256 between loop gains near 0.1 and 0.2 at 3.996 GHz and spread by 24/256 over the corners at one code, and the calibration held its start code at 3.004 and 3.996 GHz and fell to code 0 at 2.0 GHz (model notes, runs m2d). The lag-one statistic was removed. The logic now dithers code_d and measures the loop gain from the decisions' correlation with the dither, the ladder's Kp, the frequency word and the LMS gain word (section 14).
+25. The first hops scaled the drift by the counted LSBs taken as a share of each band's period at fine 0. Two settings in one band then carried the same LSB, although their periods differ by up to 10 %, and a hop after the 5 % supply change landed up to 39 LSBs off (0.4 %) and slipped. The LSB is now a share of the setting's own period.
+26. The first count window of 480 periods overflowed the 10-bit divider count at fine 0 of a band above 4.1 GHz, and band 0 at ss_hot runs at 5.3 GHz there, so no band step was counted. The counts are now summed into 11 bits over 400 periods.
+27. The 11-bit sum first took the step of the 10-bit count as 11'(count - last), which Icarus widens before it subtracts, so every wrap of the count added 1024. The step is now taken in 10 bits.
+28. A tracking step by a band step counted 12 LSBs short moved the ring 0.07 % at ff_cold at 3.004 GHz, and the loop, in the drift gear at shift 4 with the hold strength, rang with a phase swing of about 1 ns for 12 us. A tracking step now holds the gear.
+29. At DRIFT_SHIFT 4 the integrator moves at most 2.5 ppm a decision in band 31 at ff_cold (40 ppm LSB), against the ramp's 3.2 ppm, and the ramp back at 8 + 1/64 slipped once there. The shift is now 3.
+30. At DRIFT_SHIFT 3 with the hold strength the drift gear rang after the ramp at ss_hot with a phase swing of 1.6 ns (600-period cycle), and the hop right after the ramp slipped and went back to acquisition (3.5 us). The drift gear now adds the gear's proportional leg, and the swing through the ramps is at most 200 ps.
+31. With the phase test on the running sum alone, a loop with a DTC step of 0.4 ps followed the fractional sawtooth within ±24 and declared lock before the LMS failed (case cal_fail_slow_dtc). The test also asks for 8 changes of sign in each window.
 
 ## 18. Commands
 

@@ -245,30 +245,36 @@ At tt the held runs at codes 2 and 5 were fitted over the longest stretch of the
 
 ### 3.4 Start-up, hops and loss of reference
 
-The control run of the model bench takes one scenario at each corner, with the noise sources on. It starts cold at 15 + 63/64 (3.996 GHz) with the eight stored settings of the logic bench (N = 8 + 1/64, 9 + 31/64, 10 + 32/64, 11 + 33/64, 12 + 63/64, 13, 14 + 17/64 and 15 + 63/64). Once the logic runs locked (state RUN with locked high), it waits 800 periods, the reference stops low for 5500 periods and returns, and once the logic runs locked again it waits 800 periods and makes all 56 ordered hops along one path. Each hop waits for RUN and locked (at most 6000 periods) and is followed by 800 periods. The supply then rises by 5 % over 100 us (the ring's frequency by Δ) at 15 + 63/64, at the rate of the logic bench's supply case, and eight more hops follow, one into every setting, starting with 15 + 63/64 to 8 + 1/64.
+The control run of the model bench takes one scenario at each corner, with the noise sources on. It starts cold at 15 + 63/64 (3.996 GHz) with the eight stored settings of the logic bench (N = 8 + 1/64, 9 + 31/64, 10 + 32/64, 11 + 33/64, 12 + 63/64, 13, 14 + 17/64 and 15 + 63/64). Each setting is stored with its band and fine code from the fitted ring, and with the band step and fine LSB that band_search would count in its band, in the logic's own integer arithmetic over 400 periods at modulus 8 (model_control.counted_band, the logic notes, section 9). Once the logic runs locked (state RUN with locked high), it waits 800 periods, the reference stops low for 5500 periods and returns, and once the logic runs locked again it waits 800 periods and makes all 56 ordered hops along one path. Each hop waits for RUN and locked (at most 6000 periods) and is followed by 800 periods. The supply then rises by 5 % over 100 us (the ring's frequency by the fitted supply shift, 7.6 to 8.1 %) at 15 + 63/64, and nine more hops follow, one into every setting from 15 + 63/64 to 8 + 1/64 and on, and back to 8 + 1/64. The supply then falls back over 100 us at 8 + 1/64.
 
 The frequency figures use the ring's mean frequency over the 8 reference periods that end at each record row, so that the seeded wander does not count as a frequency error. A figure read against this mean lags by up to 8 periods (32 ns).
 
 | Figure | Definition |
 |---|---|
 | cold_start_us | from reset to the row from which sel is high and the mean frequency stays within 0.1 % of the target up to the first hop |
-| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop, the start of the supply ramp or the end, over all 64 hops |
+| hop_us | largest time from a HOP write to the row from which the mean frequency stays within 0.1 % of the new target up to the next hop, the reference stop, the start of a supply ramp or the end, over all 65 hops |
 | lor_flag_cycles | reference periods from the last rising reference edge to the rise of lor |
 | lor_drift_pct | largest deviation of the mean frequency from the setting's target over the windows that lie inside 20 us after the last reference edge |
+| ramp_slips | times the sequencer left RUN from the start of either supply ramp to 800 periods after its end, the worse ramp |
+| lock_miss_pct | share of the 64-period windows ending in RUN in the transfer runs (about 585 a setting, the calibration's windows included) that fail the lock detector's phase test, worst of the three settings |
 
-The following table gives the figures of runs cal_tt, cal_ss_hot and cal_ff_cold.
+The following table gives the figures of runs ctl_model_tt, ctl_model_ss_hot and ctl_model_ff_cold (`signoff sim`, model fitted to the schematic at the corner).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| model.cold_start_us | 35.89 | 28.06 | 32.12 | 50 or less, met |
-| model.lor_flag_cycles | 5.99 | 5.98 | 5.03 | 8 or less, met |
-| model.lor_drift_pct | 0.016 | 0.019 | 0.005 | 2.0 or less, met |
-| hops made of 64 | 58 | 64 | 56 | |
-| worst settling of the 56 nominal hops (us) | 0.597 | 0.489 | 0.149 | |
-| hops after the supply change, settling (us) | 22.64, then not settled and no RUN within 6000 periods | 0.149, 5.853, 1.977, 4.001, 5.045, 0.121, 13.317, 0.149 | none: no RUN within 6000 periods after the ramp | |
-| model.hop_us | not given | 13.32 | not given | 3.0 or less, missed at ss_hot, not measured at tt and ff_cold |
+| model.cold_start_us | 32.25 | 34.90 | 37.90 | 50 or less, met |
+| model.lor_flag_cycles | 6.00 | 5.03 | 5.01 | 8 or less, met |
+| model.lor_drift_pct | 0.006 | 0.026 | 0.009 | 2.0 or less, met |
+| hops made of 65 | 65 | 65 | 65 | |
+| worst settling of the 56 nominal hops (us) | 1.025 | 0.921 | 0.893 | |
+| hops after the supply change, settling (us) | 0.21, 0.75, 0.53, 0.60, 0.50, 0.18, 0.70, 0.57, 0.21 | 0.20, 0.87, 0.82, 0.60, 0.65, 0.18, 0.49, 0.23, 0.97 | 1.01, 1.60, 0.36, 1.62, 0.83, 0.18, 0.27, 0.45, 0.21 | |
+| model.hop_us | 1.025 | 0.973 | 1.621 | 3.0 or less, met |
+| model.ramp_slips | 0 | 0 | 0 | 0, met |
+| model.lock_miss_pct | 0.34 | 0.51 | 0.68 | 1 or less, met |
+| band step and LSB counted at the cold start (band, LSBs, 2^-26) | 4, 699, 9468 | 0, 676, 15472 | 11, 706, 5321 | |
+| the same from the ring table (LSBs, 2^-26) | 697, 9407 | 675, 15425 | 706, 5334 | |
 
-Every nominal hop settled within 0.6 us at every corner, and the cold start and the loss of reference meet their rows. At tt the cold start entered RUN in band 4, the band tracker stepped it to band 5 and the loop slipped back to CLOSE, so sel came back high at 35.9 us (the band step finding of section 7, 33.7 us in run m2e_tt). The hops after the supply ramp fail as the section 7 findings on the hop table and on the ramp at ff_cold describe. At tt the hop 15 + 63/64 to 8 + 1/64 ran locked 22.6 us after the hop, and the next hop, to 9 + 31/64, never settled within 0.1 %. At ff_cold the loop followed the ramp in RUN for 13904 periods (55.6 us), then slipped, returned to CLOSE twice and was in LOCK, not RUN, when the wait after the ramp ran out, so no hop after the ramp was made (run m2d_ff_cold made the first and left it unsettled). At ss_hot every hop was made, and four hops after the ramp took 4.0 to 13.3 us. The hop logic is unchanged here.
+The cold start takes about 4.9 us for the counts of the found band, and at tt its band tracking step no longer slips, because the step is counted. A hop now takes about 37 periods from the write to its codes, for the longer division, and the nominal hops settle within 1.03 us at every corner, against 0.6 us before; the longest were not examined one by one. In the control runs of the development of this logic, the hops after the supply change landed within 2 to 40 fine LSBs of where the loop settled, which is the count resolution of the stored band steps and LSBs, and the gear at HOP_SHIFT pulls that in without a slip. Through both supply ramps the drift gear with the gear's proportional leg held the phase error within about 200 ps at every corner (the logic notes, section 13).
 
 ### 3.5 Fractional spur after calibration
 
@@ -497,7 +503,7 @@ The following parts were not run or are not in the model.
 
 1. In runs m2d noise_budget.ring_noise did not run on this ring, because the budget's ring decks then carried the previous ring's ports. The decks now take the ring with header legs, and ring_noise ran in runs cal_tt, cal_ss_hot and cal_ff_cold (section 3.6).
 2. Hold codes 1 to 6 are not counted, and code 4 is counted only with COUNT_CHECK set (runs m2b). Kp at a code is taken as the same in every band, from the DCO notes' counts in three bands at tt, and no other band was counted here.
-3. model.hop_us is given at ss_hot only. At tt and ff_cold the hop after the supply ramp did not reach RUN in time (section 3.4).
+3. The stored settings carry band steps and LSBs computed as band_search would count them on the fitted ring, not counts made by a cold start at each setting. The count at the cold start agrees with the table's within 2 LSBs of band step and 1 % of LSB at every corner (section 3.4).
 4. The calibration's transfer runs wait four windows, so a strength more than four codes from START_STRENGTH would not be reached. No transfer run needed more than two steps, and the runs from codes 0 and 7 of the calibration map wait six windows.
 5. The carry holds (section 3.8) were not run under the supply ramp, which sweeps the level across 511/512 in band tracking, and they hold at code 2 with the calibration off. A level held in the slower band takes the kicks that the dco deck measures in the 4 GHz band.
 6. The Verilog-A ring and the waveform ring of the lock bench carry no carry kick (section 1.6).
