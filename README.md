@@ -42,7 +42,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Model hop over every ordered pair of stored settings (us) | 1.03 | 0.97 | 1.62 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
 | Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.34 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
 | Model slips through the 5 % supply ramp over 100 us at 3.996 GHz and back at 8 + 1/64 | 0 | 0 | 0 | 0 | as above |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.1 | -43.6 | -45.4 | -32 or less | spur bench, runs spur14_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 7.7 dB above its noise floor |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.8 | -42.2 | -47.4 | -32 or less | spur bench, runs ctl_spur_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 9.8 dB above its noise floor; at tt and ff_cold resolved, 10.7 and 10.2 dB above it |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_h2_CORNER, schematic, held fine drivers |
