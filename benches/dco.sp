@@ -145,9 +145,12 @@ option numdgt=9
 * Band table
 * ----------------------------------------------------------------------------
 * Each band starts at its operating point with fine code 0 and steps to 1023
-* half way. The table needs only a part in 1e4, which one period gives, so
-* the largest step grows with the period up to 8 ps. Beyond that the loop's
-* trtol of 100 aborts the slow bands with "timestep too small".
+* half way. The rows need the band frequencies to about 1e-3, and one period
+* after one period of settling gives a part in 1e4, so the largest step is a
+* fiftieth of the period from 2.5 ps up to 12 ps. 12 ps moves the slow bands
+* by at most 5e-4 against 8 ps and runs them in about a third fewer points.
+* A cap of a thirtieth of the period (up to 30 ps) aborted the slow bands
+* with "timestep too small" under the loop's trtol of 100.
 let target = 3.996e9
 let target2 = 2.0e9
 let nsettle = 1
@@ -176,8 +179,8 @@ repeat 32
   if tstep < 2.5p
     let tstep = 2.5p
   end
-  if tstep > 8p
-    let tstep = 8p
+  if tstep > 12p
+    let tstep = 12p
   end
   alterparam band = $band
   alterparam tstart = $&tst
@@ -259,21 +262,24 @@ end
 * ----------------------------------------------------------------------------
 * Fine code preset for 3.996 GHz, with the loop's options. The open plates
 * start a few mV off their running level and settle with the bleed time
-* constant (about 4.7 ns and 160 ppm at ss_hot), so the first 80 periods,
-* 4.5 time constants at ss_hot, are not counted. The gear is switched on and
-* off once during those periods, as the loop's acquisition does before it
-* holds. The largest step is 2.0 ps: at the loop's 2.5 ps, ngspice's step
-* control at ff_cold cut a share of the steps that changed with the
-* proportional state, so each window's count carried an error of 5 to 15
-* ppm that depended on the windows before it. The proportional legs have no plates, so
-* each window settles for four periods and then counts at least 23 rising
-* edges: an edge lands within about 2 fs of a straight line (tt), so 22
-* periods give the mean frequency to about 0.3 ppm.
-* The last window repeats the first state for a shorter count, so its
-* difference shows what drift is left. The carry case then steps the code
-* through 511, 512, 511, 255, 256 and 255, 16 periods apart.
-let nwset = 4
-let nwin = 24
+* constant (about 4 ns and 150 ppm at ss_hot), so the first 80 periods, 5
+* time constants at ss_hot, are not counted. The gear is switched on and off
+* once during those periods, as the loop's acquisition does before it holds.
+* The largest step is 2.0 ps: at the loop's 2.5 ps, ngspice's step control
+* at ff_cold cut a share of the steps that changed with the proportional
+* state, so each window's count carried an error of 5 to 15 ppm that
+* depended on the windows before it.
+*
+* The proportional legs have no plates and a window's first period holds the
+* switch, so each window settles for two periods. The post script places
+* each edge by cubic interpolation and fits a line to the edges, which lie
+* within 0.4 fs of it at every corner, so 8 periods give the frequency to
+* about 0.2 ppm. The last window repeats the first state, so its difference
+* shows what drift is left. The carry case then steps the code through 511,
+* 512, 511, 255, 256 and 255, 16 periods apart, because the carry fits skip
+* the first 45 % of a segment, where the opened plates still settle.
+let nwset = 2
+let nwin = 8
 let nwarm = 80
 if $pick >= 0
   echo band4ghz $pick >> dco_schedule.txt
@@ -287,7 +293,7 @@ if $pick >= 0
   let tg0 = 12 * tp
   let tg1 = 28 * tp
   let tc = 16 * tp
-  let tf1 = tst + 8 * twin + nwset * tp + tc
+  let tf1 = tst + 9 * twin
   let tf2 = tf1 + tc
   let tf3 = tf2 + tc
   let tf4 = tf3 + tc
@@ -327,9 +333,6 @@ if $pick >= 0
   while k < 9
     let w0 = tst + k * twin + nwset * tp
     let w1 = tst + (k + 1) * twin
-    if k = 8
-      let w1 = tf1
-    end
     echo segment dco_kp.txt window$&k $&w0 $&w1 >> dco_schedule.txt
     let k = k + 1
   end

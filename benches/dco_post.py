@@ -16,7 +16,7 @@ FINE_CODES = 1023
 TARGET_KP = 1.2e-4
 TARGET_FREQUENCY = 3.996e9
 LOW_FREQUENCY = 2.0e9
-MIN_PERIODS = 20
+MIN_PERIODS = 6
 REFERENCE_PERIOD = 4e-9
 
 # proportional settings: hold codes 0, 4 and 7, and the gear on code 0
@@ -110,6 +110,43 @@ def analysis_seconds(path):
     return total
 
 
+def cubic_crossings(t, v, level):
+    """Rising crossings of level, each placed by the cubic through the two
+    samples either side of it.
+
+    Time is taken as a cubic in the signal (inverse interpolation), which
+    needs the four samples to rise strictly; a crossing where they do not,
+    or at either end of the record, keeps the straight line between its two
+    samples. The straight line alone leaves errors of 1 to 2 fs at 2 ps steps.
+    """
+    try:
+        linear = measure.crossings(t, v, level, "rise")
+    except ValueError as error:
+        raise BenchError(str(error))
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    inner = (index >= 1) & (index + 2 < v.size)
+    chosen = index[inner]
+    times = np.stack([t[chosen + k] for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([v[chosen + k] for k in (-1, 0, 1, 2)], axis=1)
+    rising = np.all(np.diff(values, axis=1) > 0, axis=1)
+    cubic = np.zeros(chosen.size)
+    for j in range(4):
+        weight = np.ones(chosen.size)
+        for m in range(4):
+            if m != j:
+                # the guard only matters where rising is False
+                gap = np.where(rising, values[:, j] - values[:, m], 1.0)
+                weight *= (level - values[:, m]) / gap
+        cubic += times[:, j] * weight
+    edges = linear.copy()
+    placed = np.flatnonzero(inner)
+    edges[placed[rising]] = cubic[rising]
+    return edges
+
+
 def rising_edges(path):
     """Rising crossings of the ring node at half its swing."""
     try:
@@ -120,7 +157,7 @@ def rising_edges(path):
         raise BenchError(f"{path}: expected time and one signal")
     signal = [name for name in data if name != "time"][0]
     level = 0.5 * (data[signal].max() + data[signal].min())
-    return measure.crossings(data["time"], data[signal], level, "rise")
+    return cubic_crossings(data["time"], data[signal], level)
 
 
 def window_edges(edges, start, stop, minimum=3):
@@ -132,7 +169,14 @@ def window_edges(edges, start, stop, minimum=3):
 
 
 def mean_frequency(edges):
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    """Frequency of the least-squares line through the edge times."""
+    if edges.size < 2:
+        raise BenchError(f"{edges.size} edges give no frequency")
+    count = np.arange(edges.size)
+    period = np.polyfit(count, edges, 1)[0]
+    if not period > 0:
+        raise BenchError("the edges do not advance in time")
+    return 1.0 / period
 
 
 # ----------------------------------------------------------------------------
@@ -206,17 +250,23 @@ def lsb_in_steps(lsb, kp):
 # ----------------------------------------------------------------------------
 
 def proportional_table(edges, windows):
-    """Kp, f_up and f_down of each setting from the held windows."""
-    held = {}
+    """Kp, f_up and f_down of each setting from the held windows.
+
+    Kp = (f_up - f_down) / mean of the two, each from the line fitted to its
+    window's edges.
+    """
+    frequency = {}
     for index, window in enumerate(windows[:len(WINDOWS) - 1]):
-        held[WINDOWS[index]] = window_edges(edges, *window, minimum=2)
+        held = window_edges(edges, *window, minimum=2)
+        if held.size - 1 < MIN_PERIODS:
+            setting, decision = WINDOWS[index]
+            raise BenchError(f"{setting}: {held.size - 1} periods held {decision}, "
+                             f"at least {MIN_PERIODS} needed")
+        frequency[WINDOWS[index]] = mean_frequency(held)
     table = {}
     for name in SETTINGS:
-        try:
-            kp, f_up, f_down = measure.proportional_step(
-                held[(name, "up")], held[(name, "down")], MIN_PERIODS)
-        except ValueError as error:
-            raise BenchError(f"{name}: {error}")
+        f_up, f_down = frequency[(name, "up")], frequency[(name, "down")]
+        kp = (f_up - f_down) / (0.5 * (f_up + f_down))
         table[name] = {"kp": kp, "f_up": f_up, "f_down": f_down, "f_mean": 0.5 * (f_up + f_down)}
     return table
 

@@ -293,6 +293,94 @@ def test_phase_step_ignores_a_clean_frequency_change():
     assert step == pytest.approx(0, abs=1e-16)
 
 
+def sine_record(step, level_phase=0.0, periods=20, period=250e-12):
+    """A 0.7 V sine sampled every step, and the exact times at which it rises
+    through 0.35 + 0.35 sin(level_phase)."""
+    t = np.arange(0.0, periods * period, step)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * t / period)
+    phase = level_phase / (2 * np.pi)
+    exact = (np.arange(periods) + phase) * period
+    return t, v, 0.35 + 0.35 * np.sin(level_phase), exact
+
+
+def test_cubic_crossings_known_answer():
+    # 2 ps samples of a 250 ps period, level where the wave bends
+    t, v, level, exact = sine_record(2e-12, level_phase=0.7)
+    edges = dco_post.cubic_crossings(t, v, level)
+    assert edges.size == exact.size
+    assert np.abs(edges - exact).max() < 1e-16
+    linear = dco_post.measure.crossings(t, v, level, "rise")
+    assert np.abs(linear - exact).max() > 1e-15
+
+
+def test_cubic_crossings_keep_the_line_at_the_record_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 3.0, 4.0, 4.5])
+    # the rise through 0.5 lies between the first two samples
+    assert dco_post.cubic_crossings(t, v, 0.5) == pytest.approx([0.5])
+    assert dco_post.cubic_crossings(t, v, 4.25) == pytest.approx([3.5])
+
+
+def test_cubic_crossings_keep_the_line_where_the_samples_dip():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.3, 0.2, 0.8, 0.9, 1.0])
+    assert dco_post.cubic_crossings(t, v, 0.5) == pytest.approx([2.5])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, float("nan")], [0.0, 0.5, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 0.5, 1.0]),
+])
+def test_cubic_crossings_garbled_record_fails(t, v):
+    with pytest.raises(dco_post.BenchError):
+        dco_post.cubic_crossings(np.array(t), np.array(v), 0.5)
+
+
+def test_mean_frequency_fits_a_line_through_the_edges():
+    period = 250e-12
+    edges = np.arange(9) * period
+    assert dco_post.mean_frequency(edges) == pytest.approx(1 / period, rel=1e-12)
+    # the last of 9 edges 2 fs late stretches the fitted period by 2 fs * 4 / 60
+    late = edges.copy()
+    late[-1] += 2e-15
+    fitted = dco_post.mean_frequency(late)
+    assert fitted == pytest.approx(1 / (period + 2e-15 * 4 / 60), rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [2e-9, 1e-9, 0.5e-9]])
+def test_mean_frequency_without_a_forward_line_fails(edges):
+    with pytest.raises(dco_post.BenchError):
+        dco_post.mean_frequency(np.array(edges))
+
+
+def test_kp_from_fitted_windows_known_answer():
+    period = 250e-12
+    kp = 150e-6
+    windows, edges, start = [], [], 0.0
+    for setting, decision in dco_post.WINDOWS:
+        sign = 0.5 if decision == "up" else -0.5
+        if setting == "str7":
+            sign *= 2
+        step = period / (1 + sign * kp)
+        times = start + np.arange(1, 10) * step
+        edges.append(times)
+        windows.append((times[0] - 1e-13, times[-1] + 1e-13))
+        start = times[-1] + 3 * period
+    table = dco_post.proportional_table(np.concatenate(edges), windows)
+    assert table["str0"]["kp"] == pytest.approx(kp, rel=1e-6)
+    assert table["str7"]["kp"] == pytest.approx(2 * kp, rel=1e-6)
+    assert table["str4"]["f_up"] > table["str4"]["f_down"]
+
+
+def test_window_below_the_least_count_fails():
+    period = 250e-12
+    edges = np.arange(200) * period
+    windows = [(k * 20 * period, (k * 20 + 5) * period) for k in range(len(dco_post.WINDOWS))]
+    with pytest.raises(dco_post.BenchError, match="at least 6"):
+        dco_post.proportional_table(edges, windows)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
