@@ -110,6 +110,28 @@ def analysis_seconds(path):
     return total
 
 
+def time_points(path):
+    """Accepted time points over every transient in the log, which do not
+    move with the load on the machine as the analysis time does."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = [line for line in handle
+                     if line.startswith(("No. of Data Rows", "Total analysis time"))]
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}")
+    rows = [line for line in lines if line.startswith("No. of Data Rows")]
+    if not rows or len(rows) != len(lines) - len(rows):
+        raise BenchError(f"{path}: {len(rows)} point counts for {len(lines) - len(rows)} "
+                         "transients")
+    total = 0
+    for line in rows:
+        try:
+            total += int(line.split(":")[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: point count not understood: {line.strip()}")
+    return total
+
+
 def cubic_crossings(t, v, level):
     """Rising crossings of level, each placed by the cubic through the two
     samples either side of it.
@@ -433,6 +455,7 @@ def figures(folder):
     if schedule["power"] is not None:
         result["power_mw"] = 1e3 * schedule["power"]
     result["analysis_cpu_s"] = analysis_seconds(os.path.join(folder, "run.log"))
+    result["time_points"] = time_points(os.path.join(folder, "run.log"))
     return result, lines, (table, table_low)
 
 

@@ -259,6 +259,18 @@ def test_analysis_time_sums_every_transient(run):
     assert result["analysis_cpu_s"] == pytest.approx(176.75, abs=1e-9)
 
 
+def test_time_points_sum_every_transient(run):
+    result, _, _ = dco_post.figures(run)
+    assert result["time_points"] == 612 + 1130 + 36643
+
+
+@pytest.mark.parametrize("name", ["dco_run_log_rows_garbled.txt", "dco_run_log_rows_missing.txt",
+                                  "dco_run_log_none.txt", "dco_run_log_absent.txt"])
+def test_bad_point_counts_fail(name):
+    with pytest.raises(dco_post.BenchError, match="dco_run_log"):
+        dco_post.time_points(case(name))
+
+
 def test_report_says_where_kp_is_counted(run, capsys):
     assert dco_post.main(["dco_post.py", run]) == 0
     out = capsys.readouterr().out
