@@ -147,9 +147,9 @@ option numdgt=9
 * Each band starts at its operating point with fine code 0 and steps to 1023
 * half way. The rows need the band frequencies to about 1e-3, and one period
 * after one period of settling gives a part in 1e4, so the largest step is a
-* fiftieth of the period from 2.5 ps up to 12 ps. 12 ps moves the slow bands
-* by at most 5e-4 against 8 ps and runs them in about a third fewer points.
-* A cap of a thirtieth of the period (up to 30 ps) aborted the slow bands
+* fiftieth of the period from 2.5 ps up to 12 ps. 12 ps moved the slow bands
+* by at most 5e-4 against 8 ps and took a quarter of the table's points at
+* ss_hot. A thirtieth of the period (10 to 30 ps) aborted the slow bands
 * with "timestep too small" under the loop's trtol of 100.
 let target = 3.996e9
 let target2 = 2.0e9

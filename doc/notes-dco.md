@@ -88,13 +88,15 @@ prop_up and prop_dn must be complementary in every state. A state with both low 
 
 ## 2. Testbench
 
-The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers, the dither bit through its own INVxp33 and balance load). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. Every transient runs with ngspice's KLU solver (spice/loop_options.sp), which gave the same periods to seven digits as the default Sparse solver in a plain ngspice run of three bands at tt (runs k2 and sp) in about 0.6 of the time. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes, and adds up ngspice's analysis time over every transient of the log (analysis_cpu_s).
+The testbench benches/dco.sp runs the ring with the bias cell, the buffer with its divider and switch loads, and kit inverters on every code input (the fine bits through fine_drivers, the dither bit through its own INVxp33 and balance load). Each transient starts at the operating point with a short low pulse on en, so every node and open plate starts near its running mean. Every transient runs with ngspice's KLU solver (spice/loop_options.sp), which gave the same periods to seven digits as the default Sparse solver in a plain ngspice run of three bands at tt (runs k2 and sp) in about 0.6 of the time. The post script benches/dco_post.py reads the edge records and the schedule that the deck writes. It places each rising edge at half the swing on the cubic through the two samples either side of the crossing, and takes every frequency from a least-squares line through the edge times. It also adds up ngspice's analysis time (analysis_cpu_s) and the accepted time points (time_points) over every transient of the log.
 
-The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, which is all that the overlap and the fine LSB need. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 8 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
+The band table runs each of the 32 bands from its own operating point, with fine code 0 and then 1023, and counts one period of each after one period of settling. One period resolves a part in 1e4, and the rows need about 1e-3. The table uses the loop's options with the largest step at a fiftieth of the period, from 2.5 ps up to 12 ps. The 4 GHz band is the one whose fine range holds 3.996 GHz nearest its middle, and the 2.0 GHz band the one whose range holds 2.0 GHz nearest its middle.
 
-The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.5 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 92 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, because at ff_cold the first proportional change moved the count for good (section 6 traces this to the 2.5 ps step). Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for four periods and then counts at least 23 rising edges. Kp at each setting is parterre.measure.proportional_step of the up and down windows, with 20 periods as its minimum. In the held windows of the CI run of commit fe18964 at tt, every edge lay within about 1.5 fs rms of a straight line, so 22 periods give a window's mean frequency to about 0.3 ppm. A ninth, shorter window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
+The 4 GHz band then runs once more with the loop's options (spice/loop_options.sp) and a 2.0 ps largest step, at the fine code that puts the ring nearest 3.996 GHz (taken as linear in capacitance across the band). The first 92 periods are not counted, because the open plates start a few millivolts below their running level and settle with the bleed time constant (section 6). The gear is switched on from period 12 to period 28 of them, as the loop's acquisition does. Eight windows then hold prop_up and prop_dn at four settings, in the order up and down at hold code 0, down and up at code 4, up and down at code 7, and down and up with the gear on code 0. The legs have no plates, so each window settles for two periods, the first of which holds the switch, and then counts 8 periods. Kp at each setting is (f_up - f_down) over their mean, each from its window's fitted line, with 6 periods as the least count. A ninth window repeats the first state, and its difference from the first is printed as the drift. The mean of f_up and f_down at each setting is printed as counted and with that drift taken out linearly (mean_shift_ppm). The carry case follows in the same transient.
 
-The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 52 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps), the same share of the period as in the 4 GHz band. The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset.
+The placing of the edges sets the window counts. With a straight line between the two samples, the edges of the held windows of the sign-off run of commit 393e15c lay 0.2 to 1.2 fs rms off a straight line through each window, in a pattern that follows where the crossing falls between the 2.0 ps samples, and the windows needed 23 edges. The cubic places the same edges within 0.01 to 0.4 fs rms, so 8 periods give a window's frequency to about 0.2 ppm. Read again from the records of that run, the first 8 periods after two of settling gave mean_shift_ppm within 0.3 ppm of the whole 24-period windows at every corner, Kp at codes 0, 4 and 7 within 0.5 ppm and with the gear within 1.5 ppm. The straight-line placing alone had moved mean_shift_ppm by 0.3 to 0.4 ppm (2.59, 3.88 and 2.62 ppm at tt, ss_hot and ff_cold against 2.27, 3.56 and 3.03 ppm with the cubic, from the same records).
+
+The 2.0 GHz band runs the same eight windows at its own preset, without the repeat and the carries, after 52 periods of settling (the same time as in the 4 GHz band) with the gear on from period 6 to period 14, and with the largest step at a hundredth of the period (5 ps). The bench prints Kp of every setting in both bands (kp_str0_4ghz to kp_gear_2ghz), their spread at code 4 (kp_spread, greatest over least of the two bands), and the gear's phase a reference period, Kp·T_ref/2, in each band. phase_ps_str3_4ghz keeps its name for the gear row and holds the lesser of the two bands. A plain ngspice run of the tt deck's 2.0 GHz part with a 2.5 ps step gave Kp within 1.6 ppm of the same part with the 5 ps step at every setting (58.4 against 56.8 ppm at code 0, 141.4 against 141.2 ppm at code 4, 259.8 against 260.8 ppm at code 7 and 1163.1 against 1162.5 ppm with the gear, runs step_2p5 and step_5p), while the frequency itself read 224 ppm lower with the 5 ps step. The 2.0 GHz band's counts therefore serve for Kp, never for a preset. At ff_cold the same part of the present deck (band 29, preset 551, two plus eight periods a window) gave 58.9, 146.0, 266.3 and 1146.7 ppm at codes 0, 4 and 7 and with the gear at a 2.5 ps step, against 37.4, 146.1, 267.6 and 1146.0 ppm at 5 ps (plain ngspice runs kp2_f2p5 and kp2_f5). Codes 4 and 7 and the gear, which the rows read, hold within 0.5 %, while code 0, the first pair counted, reads a third low at 5 ps, as code 0 did in the 4 GHz band at 2.5 ps (section 6). A 10 ps step gave -83.7 ppm at code 0 and 59.4 ppm at code 4 (run kp2_f10) and is not usable.
 
 fine_lsb_steps is the fine LSB over Kp at the hold code nearest 1.2e-4, greatest over the bands in use (those whose fine range reaches into 2.0 to 3.996 GHz). Each band takes the Kp counted in the nearer of the two counted bands, in frequency. Bands above the 4 GHz band are not used by the loop, and with a Kp that no longer follows the band their LSB in steps grows with their frequency.
 
@@ -102,34 +104,35 @@ The carry case steps the driver inputs through 511, 512, 511, 255, 256 and 255, 
 
 ## 3. Results
 
-Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dco_h2_tt, dco_h2_ss_hot and dco_h2_ff_cold, with the held fine drivers and a 2.0 ps largest step in the 4 GHz band). Where a figure differs from that of the previous fine drivers at 2.5 ps (runs dco_w24_CORNER), the text below gives both.
+Every figure in this section comes from the schematic (pre-layout), from `signoff sim` runs of the dco bench at one corner each, with the project's cells and the bench as in the sign-off configuration (runs dcocpu_tt, dcocpu_ss_hot and dcocpu_ff_cold, with the held fine drivers, a 2.0 ps largest step in the 4 GHz band and the counts of section 2). Section 3.1 compares them with the bench's former counts (runs dco_h2_CORNER, whose figures the sign-off run of commit 393e15c repeats).
 
 The following table gives the figures at each corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmax_ghz (band 0, fine 0) | 8.364 | 5.294 | 13.001 | 4.0 or more |
+| fmax_ghz (band 0, fine 0) | 8.365 | 5.294 | 13.002 | 4.0 or more |
 | fmin_ghz (band 31, fine 1023) | 1.041 | 0.600 | 1.855 | 2.0 or less |
-| overlap_pct, least over adjacent bands | 25.58 | 25.27 | 26.10 | 15 or more |
+| overlap_pct, least over adjacent bands | 25.56 | 25.28 | 26.12 | 15 or more |
 | fine_lsb_steps, bands in use | 0.94 | 1.54 | 0.53 | 2 or less |
 | 4 GHz band and its preset | 5, 303 | 1, 392 | 12, 435 |  |
-| 2.0 GHz band and its preset | 14, 765 | 7, 186 | 29, 551 |  |
-| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 63.8, 54.5 | 68.0, 59.7 | 63.8, 44.8 |  |
-| Kp at code 4 (ppm) | 145.5, 142.1 | 145.5, 140.5 | 148.9, 138.7 |  |
-| Kp at code 7 (ppm) | 263.3, 260.2 | 261.7, 259.1 | 268.2, 265.8 |  |
-| Kp with the gear on code 0 (ppm) | 1171.1, 1162.5 | 1191.8, 1191.0 | 1149.6, 1144.0 | 750 or more |
-| kp_spread, code 4 over the two bands | 1.024 | 1.036 | 1.073 | 1.35 or less |
-| gear phase a reference period, lesser band (ps) | 2.32 | 2.38 | 2.29 | 1.5 or more |
-| mean_shift_ppm, drift removed | 2.59 | 3.88 | 2.62 | 5 or less |
-| the same as counted (ppm) | 2.12 | 4.00 | 3.07 |  |
-| drift, repeated window against the first (ppm) | +0.62 | -0.23 | -0.88 |  |
-| phase step 511 to 512, 512 to 511 (ps) | +0.38, +0.34 | -0.39, -0.45 | +0.43, +0.12 | within 0.5 |
-| phase step 255 to 256, 256 to 255 (ps) | +0.08, +0.20 | -0.41, +0.01 | +0.21, +0.27 | within 0.5 |
-| landing skew of the fine bits (ps) | 3.4 | 4.4 | 3.3 | 5 or less |
-| ring power in the 4 GHz band (mW) | 7.38 | 4.36 | 12.73 |  |
-| analysis_cpu_s, at a load of about 6 | 392 | 421 | 410 |  |
+| 2.0 GHz band and its preset | 14, 761 | 7, 183 | 29, 547 |  |
+| Kp at code 0, 4 GHz and 2.0 GHz bands (ppm) | 63.8, 54.5 | 68.0, 60.1 | 63.2, 50.1 |  |
+| Kp at code 4 (ppm) | 145.6, 143.5 | 145.2, 142.8 | 148.8, 147.2 |  |
+| Kp at code 7 (ppm) | 262.9, 261.5 | 261.1, 258.6 | 267.2, 263.7 |  |
+| Kp with the gear on code 0 (ppm) | 1170.5, 1163.4 | 1190.6, 1190.2 | 1148.7, 1147.1 | 750 or more |
+| kp_spread, code 4 over the two bands | 1.015 | 1.017 | 1.011 | 1.35 or less |
+| gear phase a reference period, lesser band (ps) | 2.33 | 2.38 | 2.29 | 1.5 or more |
+| mean_shift_ppm, drift removed | 2.28 | 3.72 | 2.93 | 5 or less |
+| the same as counted (ppm) | 2.20 | 4.09 | 3.06 |  |
+| drift, repeated window against the first (ppm) | +0.17 | -0.73 | -0.18 |  |
+| phase step 511 to 512, 512 to 511 (ps) | +0.45, +0.47 | -0.35, -0.16 | +0.48, +0.14 | within 0.5 |
+| phase step 255 to 256, 256 to 255 (ps) | -0.05, +0.13 | -0.41, -0.31 | +0.25, +0.32 | within 0.5 |
+| landing skew of the fine bits (ps) | 3.46 | 4.42 | 3.30 | 5 or less |
+| ring power in the 4 GHz band (mW) | 7.36 | 4.36 | 12.71 |  |
+| analysis_cpu_s | 372 | 457 | 379 | 240 (the plan) |
+| time_points | 70722 | 76241 | 70584 |  |
 
-Kp at code 4 lies between 138.7 and 149.5 ppm over both bands and all three corners (1.08:1), at code 7 between 259.1 and 269.7 ppm and with the gear between 1144 and 1192 ppm. Within each corner the two bands lie within 4 % of their mean at codes 4 and 7 and with the gear, and within 11 % at code 0. Code 0 follows the corner more (44.8 to 67.8 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
+Kp at code 4 lies between 142.8 and 148.8 ppm over both bands and all three corners (1.04:1), at code 7 between 258.6 and 267.2 ppm and with the gear between 1147 and 1191 ppm. Within each corner the two bands lie within 1 % of their mean at codes 4 and 7 and with the gear, and within 12 % at code 0. Code 0 is highest at ss_hot in the 4 GHz band (68.0 ppm against 63.8 and 63.2 ppm), because part of it is the leakage of the idle legs, which the decision devices switch onto vr, and which grows with temperature. In the 2.0 GHz band code 0 is the first pair counted, and at ff_cold it carries an error of the 5 ps step (section 2). The gear gives 2.29 ps a reference period or more in both counted bands at every corner.
 
 The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in the 4 GHz band in a plain ngspice run of the same legs (run v6c, ideal code levels, section 6), and the following table gives it.
 
@@ -141,15 +144,42 @@ The bench counts codes 0, 4 and 7 only. The whole ladder was counted at tt in th
 
 The ladder reaches from 61 to 262 ppm. The bandwidth notes put the hold level at about 205 ppm for the plan's wander allocation (code 6), 90 to 159 ppm at half of it (codes 2 to 4) and 66 to 129 ppm at a quarter (codes 1 to 3), so every case has at least one code inside its window.
 
-The mean of the two decision states holds within 5 ppm over the counted settings at every corner. At ff_cold the bench at its former 2.5 ps step read 6.32 ppm with the previous drivers and 7.78 ppm with the held ones (runs dco_w24_ff_cold and mbb_dco_ff_cold), with the repeated window 6.6 and 9.2 ppm above the first. Both readings were an error of the integration, which followed the proportional windows before each count (section 6), and at 2.0 ps the spread reads 2.62 ppm with a drift of under 1 ppm. Kp at code 0 at ff_cold then reads 63.8 ppm in the 4 GHz band against 56.9 ppm at 2.5 ps.
+The mean of the two decision states holds within 5 ppm over the counted settings at every corner, with at most 3.72 ppm at ss_hot. At ff_cold the bench at its former 2.5 ps step read 6.32 ppm with the previous drivers and 7.78 ppm with the held ones (runs dco_w24_ff_cold and mbb_dco_ff_cold), with the repeated window 6.6 and 9.2 ppm above the first. Both readings were an error of the integration, which followed the proportional windows before each count (section 6), and at 2.0 ps the spread reads 2.93 ppm with a drift of 0.18 ppm. Kp at code 0 at ff_cold then reads 63.2 ppm in the 4 GHz band against 56.9 ppm at 2.5 ps.
 
-The fine carries step the phase by at most 0.38, 0.45 and 0.43 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold), and by at most 0.33, 0.45 and 0.48 ps with the held drivers at the former 2.5 ps step (runs mbb_dco_CORNER). The margin at ss_hot is small, because the 511/512 crossings there need 1.45 to 1.75 times the overlap that they need at tt while the drivers' hold timer slows by only about 1.3 times. Section 6 gives the attempts that led to the held drivers.
+The fine carries step the phase by at most 0.47, 0.41 and 0.48 ps at tt, ss_hot and ff_cold, against 2.41, 4.56 and 1.05 ps with the previous drivers (runs dco_w24_tt, dco_w24_ss_hot and dco_w24_ff_cold). The held drivers gave at most 0.33, 0.45 and 0.48 ps at the former 2.5 ps step (runs mbb_dco_CORNER) and 0.38, 0.45 and 0.43 ps at 2.0 ps with the former counts (runs dco_h2_CORNER). Between these runs each crossing moves by up to 0.3 ps with the point of the ring's cycle at which its switch falls, and at ss_hot the 511/512 crossings read -1.21 and -1.07 ps with every switch half a ring period later. Of four switch instants a quarter period apart at ss_hot, only the bench's own meets the row (section 6). The row is therefore met, with margins of 0.03, 0.09 and 0.02 ps, only at the switch instants that the bench uses. Section 6 gives the attempts that led to the held drivers.
 
 With the wire loads doubled (`--at wire_cap=0.3e-15`) at ff_cold, the held drivers gave fmin_ghz = 1.855, fmax_ghz = 12.98, overlap_pct = 25.51, fine_lsb_steps = 0.51, a gear of 2.29 ps, kp_spread = 1.015, mean_shift_ppm = 7.17 and a landing skew of 3.47 ps (run mbb_w2_ff_cold). The carries gave +0.75, +0.41, +0.31 and +0.42 ps and miss the row. At the 2.0 ps step the same case gives +0.70, +0.45, +0.31 and +0.44 ps and a strength spread of 3.80 ppm (run dco_h2_ff_cold_w2), so the carry row still misses there. All four moved the way a longer hold moves them, and the doubled load on the timer nodes is the likely cause, which was not checked separately. The holds will have to be set again on the extracted drivers.
 
-The bench still exceeds the plan's 240 s of CPU a corner (section 5).
+The bench still exceeds the plan's 240 s of analysis time a corner (section 5).
 
-### 3.1 Previous cell
+### 3.1 Figures before and after the shorter counts
+
+The following table gives every figure that the sign-off judges, and the Kp values that the rows read, from runs dco_h2_CORNER (before) and dcocpu_CORNER (after). Every row that met before meets after.
+
+| Figure | tt, before and after | ss_hot, before and after | ff_cold, before and after | Limit | Least margin after |
+|---|---|---|---|---|---|
+| fmin_ghz | 1.041, 1.041 | 0.600, 0.600 | 1.855, 1.855 | 2 or less | 0.145 |
+| fmax_ghz | 8.364, 8.365 | 5.294, 5.294 | 13.001, 13.002 | 4 or more | 1.294 |
+| overlap_pct | 25.58, 25.56 | 25.27, 25.28 | 26.10, 26.12 | 15 or more | 10.28 |
+| fine_lsb_steps | 0.94, 0.94 | 1.54, 1.54 | 0.53, 0.53 | 2 or less | 0.46 |
+| carry_step_ps | 0.38, 0.47 | 0.45, 0.41 | 0.43, 0.48 | 0.5 or less | 0.02 |
+| carry_skew_ps | 3.40, 3.46 | 4.40, 4.42 | 3.30, 3.30 | 5 or less | 0.58 |
+| phase_ps_str3_4ghz (gear) | 2.32, 2.33 | 2.38, 2.38 | 2.29, 2.29 | 1.5 or more | 0.79 |
+| kp_spread | 1.024, 1.015 | 1.036, 1.017 | 1.073, 1.011 | 1.35 or less | 0.333 |
+| mean_shift_ppm | 2.59, 2.28 | 3.88, 3.72 | 2.62, 2.93 | 5 or less | 1.28 |
+| Kp at code 0, 4 GHz band (ppm) | 63.8, 63.8 | 68.0, 68.0 | 63.8, 63.2 | | |
+| Kp at code 4, 4 GHz band (ppm) | 145.5, 145.6 | 145.5, 145.2 | 148.9, 148.8 | | |
+| Kp at code 7, 4 GHz band (ppm) | 263.3, 262.9 | 261.7, 261.1 | 268.2, 267.2 | | |
+| Kp with the gear, 4 GHz band (ppm) | 1171.1, 1170.5 | 1191.8, 1190.6 | 1149.6, 1148.7 | | |
+| Kp at code 0, 2.0 GHz band (ppm) | 54.5, 54.5 | 59.7, 60.1 | 44.8, 50.1 | | |
+| Kp at code 4, 2.0 GHz band (ppm) | 142.1, 143.5 | 140.5, 142.8 | 138.7, 147.2 | | |
+| Kp at code 7, 2.0 GHz band (ppm) | 260.2, 261.5 | 259.1, 258.6 | 265.8, 263.7 | | |
+| Kp with the gear, 2.0 GHz band (ppm) | 1162.5, 1163.4 | 1191.0, 1190.2 | 1144.0, 1147.1 | | |
+| time_points | 110351, 70722 | 121400, 76241 | 107271, 70584 | | |
+
+The 12 ps cap moved the frequencies of the slow bands by up to 5e-4, fmin_ghz and fmax_ghz moved by at most 3e-4 and overlap_pct by at most 0.02, and the 4 GHz band and its preset stayed at every corner. mean_shift_ppm moved by 0.3 ppm at tt and ff_cold and by 0.2 ppm at ss_hot, about as much as the straight-line placing of the edges alone moved it (section 2). kp_spread fell at every corner, most at ff_cold (1.073 to 1.011), because code 4 in the 2.0 GHz band rose from 138.7 to 147.2 ppm there. The 2.5 ps count of section 2 gives 146.0 ppm, so the former 24-period windows carried an error of the 5 ps step at ff_cold that the present ones do not. The carry steps moved by up to 0.3 ps, because the shorter windows move every switch to another point of the ring's cycle (section 6). No other bench reads this bench's Kp. The loop bench keeps the 4 GHz bands that this bench picks (5, 1 and 12), and the model bench's carry mode runs this deck and takes its four carry steps, which have moved as given above.
+
+### 3.2 Previous cell
 
 The figures below were measured on the previous cell, with the capacitive proportional pair and a 2-bit strength, and are kept for the failures of section 6 that refer to them.
 
@@ -223,19 +253,27 @@ At tt, band 5 (the 4 GHz band at 0.70 V) ran at 4.167 GHz with fine code 0 and a
 
 ## 5. Simulation cost
 
-The following table gives ngspice's analysis time of the bench, added up over its transients (analysis_cpu_s), from the runs of section 3, which ran beside eight to ten other simulations on the eight cores (load average 8 to 11). The figures move with the load on the machine: band 14 at ss_hot took 2.7 s alone and about 7 s in these runs.
+The bench's cost is given as ngspice's analysis time, added up over its transients (analysis_cpu_s), and as the accepted time points (time_points). The analysis time moves with the load on the machine, and the time points do not. The bench of commit 393e15c took 568 s at tt in the sign-off run of that commit and 698 s in run base_tt, a `signoff sim` run beside the runs of section 3, with the same 110,351 points. The runs of section 3 ran at a load of 6 to 12 on the eight cores.
 
-| Part | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band table, 32 operating points (s) | 295 | 227 | 175 |
-| 4 GHz band run, 120 ns at 2.5 ps (s) | 321 | 234 | 280 |
-| 2.0 GHz band run, 145 ns at 5 ps (s) | 149 | 160 | 194 |
-| whole bench (s) | 765 | 622 | 649 |
-| run | dco_w24_tt | dco_w24_ss_hot | dco_w24_ff_cold |
+The following table gives the time points of each part, before (the sign-off run of commit 393e15c) and after (runs dcocpu_CORNER).
 
-Three changes brought the bench from the 754 to 796 s of the runs dco_new_CORNER (about 1050 to 1110 s in the CI run of commit fe18964) to these figures at a heavier load. Stages 2 and 3 are dco_stage_plain cells, which removed 74 of the 271 transistor instances. Every transient runs with the KLU solver (section 2). The Kp windows count 23 edges instead of 41, which the edges' scatter allows (section 2), with 80 periods of settling instead of 48, so the 4 GHz band run simulates 460 periods instead of 590 and the 2.0 GHz band run 276 instead of 404. The bench still misses the plan's 240 s.
+| Part | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| band table, 32 operating points | 23,868 | 19,839 | 35,297 | 25,563 | 19,624 | 19,084 |
+| 4 GHz band run, 2.0 ps step | 56,882 | 36,647 | 56,882 | 36,643 | 57,214 | 36,862 |
+| 2.0 GHz band run, 5 ps step | 29,601 | 14,236 | 29,221 | 14,035 | 30,433 | 14,638 |
+| whole bench | 110,351 | 70,722 | 121,400 | 76,241 | 107,271 | 70,584 |
 
-The held fine drivers put 72 transistors in place of the 34 of the six kit inverters that they replace. With them the bench took 328 s at tt and 337 s at ff_cold, against 349 s and 307 s with the previous drivers in runs of the same day (mbb_base_tt and mbb_base_ff_cold), a difference within what the load on the machine moves.
+The following table gives the analysis time of the same parts in seconds, before in run base_tt at tt and in the sign-off run of commit 393e15c at the other corners.
+
+| Part | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| band table | 169 | 140 | 237 | 174 | 163 | 128 |
+| 4 GHz band run | 359 | 171 | 255 | 203 | 291 | 173 |
+| 2.0 GHz band run | 170 | 61 | 118 | 80 | 134 | 77 |
+| whole bench | 698 | 372 | 610 | 457 | 587 | 379 |
+
+The bench now takes 34 to 37 % fewer points, and 372 to 457 s at the load of these runs, which still misses the plan's 240 s. Three parts set what is left. The 4 GHz band run holds 92 periods of settling, which the plates need at ss_hot, and six 16-period carry segments, whose fits define the carry steps, all at the 2.0 ps step that the strength centre needs. These are 188 of its 278 periods, and the eight windows and the repeat are the other 90. The band table starts 32 transients from their operating points, and each operating point takes 0.7 to 1 s of dynamic gmin stepping, because the first matrix is singular at internal nodes of the legs. Its points also cost 1.2 to 1.5 times those of the 4 GHz band run, because the longer steps need more iterations. The 2.0 GHz band run needs its 5 ps step (section 2). The budget of 240 s would need 40,000 to 46,000 points at the per-point cost of these runs.
 
 ## 6. Design failures
 
@@ -306,6 +344,10 @@ A `signoff sim` run of the bench at 2.5 ps on the unchanged cell at ff_cold (run
 **Bench over its time-out on a 2-core machine.** The CI run of commit 19bcf41 on a 2-core machine stopped the dco deck at ss_hot and at one more corner after its 20 minutes (the bench's minutes), so every dco row gave no value there, while the same deck had taken 1048 to 1109 s of analysis time in the local CI run on eight cores. The deck was cut as section 5 gives, to 622 to 765 s at a heavier local load and 669 to 682 s in the local CI run of commit ddaa496. Against the runs dco_new_CORNER, Kp moved by up to 2.7 ppm at codes 0 and 7, by 9.6 ppm (6 %) at code 4 in the 2.0 GHz band at ff_cold and by at most 1.4 ppm at code 4 elsewhere, mean_shift_ppm by at most 0.8 ppm, and the carry steps by up to 1.3 ps at ss_hot, where the carries now fall at other points of the ring's cycle.
 
 **Bench over its CPU.** The first runs took 847 to 872 s of analysis time and the runs dco_new_CORNER 754 to 796 s, against 435 to 500 s for the previous cell. Each window was first made to settle for four periods instead of eight, the 2.0 GHz band runs with a 5 ps step, and its settling takes half the periods; section 5 gives the later savings.
+
+**Bench still over its CPU after the shorter counts.** The sign-off run of commit 393e15c took 568 to 610 s a corner against the plan's 240. Most of it was counting time that the figures did not need. The windows counted 23 edges and settled for four periods because the straight-line placing of the edges scattered them by up to 1.2 fs, and the cubic placing of section 2 cut that to 0.4 fs, so two plus eight periods serve. The slowest bands of the band table ran at up to 200 points a period under the 8 ps cap, and 12 ps brings them to 140. The following cuts were tried and not kept. A 10 ps step in the 2.0 GHz band gave wrong Kp (section 2). A 16 ps cap in the band table ran two slow bands at tt and at ss_hot in 20 to 45 % fewer iterations than 8 ps and moved their periods by up to 2e-3 (plain ngspice runs A, B, sA and sB), but a thirtieth of the period had aborted the slow bands before, so the cap stays at 12 ps. Nodesets on the floating nodes of the legs (a0 to r12 and m2) moved the singular matrix to internal nodes of the devices and left the gmin stepping of every operating point (runs op_a and op_b). Shorter settling in the 4 GHz band leaves at ss_hot a start-up drift that the linear removal does not take out. By the settling curve of that run at ss_hot (45 ppm at period 30, a time constant of 15 periods) it adds 0.15 ppm to mean_shift_ppm at the present 80 periods and 0.6 ppm at 60. Fitting the carry steps over 6 instead of 8.8 periods moved them by up to 0.1 ps in the records of that run, so the carry segments stay at 16 periods. Section 5 gives what is left.
+
+**Carry steps move with the point of the ring's cycle.** The shorter windows moved every carry switch to another point of the ring's cycle, and the four crossings moved by up to 0.3 ps. At ss_hot they went from -0.39, -0.45, -0.41 and +0.01 ps (run dco_h2_ss_hot) to -0.35, -0.16, -0.41 and -0.31 ps (run dcocpu_ss_hot), and at tt from +0.38, +0.34, +0.08 and +0.20 ps to +0.45, +0.47, -0.05 and +0.13 ps. The worst of the four in one run is therefore one draw over the switch instants, and the row's margins (0.03, 0.09 and 0.02 ps at tt, ss_hot and ff_cold) are smaller than the spread between draws. To measure the effect, the 4 GHz part of each deck was run in plain ngspice with every carry switch half a ring period (125 ps) later and every other instant unchanged (runs ph_tt and ph_ss, band 5 at preset 303 and band 1 at preset 392). At tt it gave +0.37, +0.35, +0.08 and +0.22 ps, within 0.02 ps of run dco_h2_tt, so half a period moves a crossing there by up to 0.13 ps. At ss_hot it gave -1.21, -1.07, +0.04 and +0.10 ps, so the 511/512 crossings miss the row by more than twice its limit at that point of the cycle, while the landing skew stayed at 4.41 ps. With the switches a quarter and three quarters of a period later (runs ph_ss_q1 and ph_ss_q3) it gave -0.66, -0.45, -0.02 and -0.20 ps and -0.52, -0.78, -0.29 and +0.10 ps. Of the four switch instants tried at ss_hot, only the bench's own meets the row, and the worst crossing over them is -1.21 ps. The loop switches the fine code at the reference edge, which falls at every point of the ring's cycle, so the row as the bench counts it does not bound the carry step that the loop meets. Counting each crossing at several switch instants would cost about 96 periods at 2.0 ps for every instant.
 
 The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 
