@@ -347,7 +347,7 @@ A `signoff sim` run of the bench at 2.5 ps on the unchanged cell at ff_cold (run
 
 **Bench still over its CPU after the shorter counts.** The sign-off run of commit 393e15c took 568 to 610 s a corner against the plan's 240. Most of it was counting time that the figures did not need. The windows counted 23 edges and settled for four periods because the straight-line placing of the edges scattered them by up to 1.2 fs, and the cubic placing of section 2 cut that to 0.4 fs, so two plus eight periods serve. The slowest bands of the band table ran at up to 200 points a period under the 8 ps cap, and 12 ps brings them to 140. The following cuts were tried and not kept. A 10 ps step in the 2.0 GHz band gave wrong Kp (section 2). A 16 ps cap in the band table ran two slow bands at tt and at ss_hot in 20 to 45 % fewer iterations than 8 ps and moved their periods by up to 2e-3 (plain ngspice runs A, B, sA and sB), but a thirtieth of the period had aborted the slow bands before, so the cap stays at 12 ps. Nodesets on the floating nodes of the legs (a0 to r12 and m2) moved the singular matrix to internal nodes of the devices and left the gmin stepping of every operating point (runs op_a and op_b). Shorter settling in the 4 GHz band leaves at ss_hot a start-up drift that the linear removal does not take out. By the settling curve of that run at ss_hot (45 ppm at period 30, a time constant of 15 periods) it adds 0.15 ppm to mean_shift_ppm at the present 80 periods and 0.6 ppm at 60. Fitting the carry steps over 6 instead of 8.8 periods moved them by up to 0.1 ps in the records of that run, so the carry segments stay at 16 periods. Section 5 gives what is left.
 
-**Carry steps move with the point of the ring's cycle.** The shorter windows moved every carry switch to another point of the ring's cycle, and the four crossings moved by up to 0.3 ps. At ss_hot they went from -0.39, -0.45, -0.41 and +0.01 ps (run dco_h2_ss_hot) to -0.35, -0.16, -0.41 and -0.31 ps (run dcocpu_ss_hot), and at tt from +0.38, +0.34, +0.08 and +0.20 ps to +0.45, +0.47, -0.05 and +0.13 ps. The worst of the four in one run is therefore one draw over the switch instants, and the row's margins (0.03, 0.09 and 0.02 ps at tt, ss_hot and ff_cold) are smaller than the spread between draws. To measure the effect, the 4 GHz part of each deck was run in plain ngspice with every carry switch half a ring period (125 ps) later and every other instant unchanged (runs ph_tt and ph_ss, band 5 at preset 303 and band 1 at preset 392). At tt it gave +0.37, +0.35, +0.08 and +0.22 ps, within 0.02 ps of run dco_h2_tt, so half a period moves a crossing there by up to 0.13 ps. At ss_hot it gave -1.21, -1.07, +0.04 and +0.10 ps, so the 511/512 crossings miss the row by more than twice its limit at that point of the cycle, while the landing skew stayed at 4.41 ps. With the switches a quarter and three quarters of a period later (runs ph_ss_q1 and ph_ss_q3) it gave -0.66, -0.45, -0.02 and -0.20 ps and -0.52, -0.78, -0.29 and +0.10 ps. Of the four switch instants tried at ss_hot, only the bench's own meets the row, and the worst crossing over them is -1.21 ps. The loop switches the fine code at the reference edge, which falls at every point of the ring's cycle, so the row as the bench counts it does not bound the carry step that the loop meets. Counting each crossing at several switch instants would cost about 96 periods at 2.0 ps for every instant.
+**Carry steps move with the point of the ring's cycle.** The shorter windows moved every carry switch to another point of the ring's cycle, and the four crossings moved by up to 0.3 ps. At ss_hot they went from -0.39, -0.45, -0.41 and +0.01 ps (run dco_h2_ss_hot) to -0.35, -0.16, -0.41 and -0.31 ps (run dcocpu_ss_hot), and at tt from +0.38, +0.34, +0.08 and +0.20 ps to +0.45, +0.47, -0.05 and +0.13 ps. The worst of the four in one run is therefore one draw over the switch instants, and the row's margins (0.03, 0.09 and 0.02 ps at tt, ss_hot and ff_cold) are smaller than the spread between draws. To measure the effect, the 4 GHz part of each deck was run in plain ngspice with every carry switch half a ring period (125 ps) later and every other instant unchanged (runs ph_tt and ph_ss, band 5 at preset 303 and band 1 at preset 392, at a 2.0 ps step). At tt it gave +0.37, +0.35, +0.08 and +0.22 ps, within 0.02 ps of run dco_h2_tt, so half a period moves a crossing there by up to 0.13 ps. At ff_cold (run ph_ff, band 12 at preset 435) it gave +0.41, +0.21, +0.17 and +0.29 ps, within 0.08 ps of run dcocpu_ff_cold. At ss_hot it gave -1.21, -1.07, +0.04 and +0.10 ps, so the 511/512 crossings miss the row by more than twice its limit at that point of the cycle, while the landing skew stayed at 4.41 ps. With the switches a quarter and three quarters of a period later (runs ph_ss_q1 and ph_ss_q3) it gave -0.66, -0.45, -0.02 and -0.20 ps and -0.52, -0.78, -0.29 and +0.10 ps. Of the four switch instants tried at ss_hot, only the bench's own meets the row, and the worst crossing over them is -1.21 ps. The loop switches the fine code at the reference edge, which falls at every point of the ring's cycle, so the row as the bench counts it does not bound the carry step that the loop meets. Counting each crossing at several switch instants would cost about 96 periods at 2.0 ps for every instant.
 
 The following were met on the previous cell. Those about the band and fine banks, the bench and the carries still apply, and those about the strength loads concern the capacitive pair that the header legs replaced.
 
