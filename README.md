@@ -45,15 +45,15 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.8 | -42.2 | -47.4 | -32 or less | spur bench, runs ctl_spur_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 9.8 dB above its noise floor; at tt and ff_cold resolved, 10.7 and 10.2 dB above it |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
-| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dco_h2_CORNER, schematic, held fine drivers |
-| DCO fmax (GHz) | 8.364 | 5.294 | 13.001 | 4.0 or more | as above |
-| Band overlap (%) | 25.58 | 25.27 | 26.10 | 15 or more | as above |
+| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dcocpu_CORNER, schematic, held fine drivers |
+| DCO fmax (GHz) | 8.365 | 5.294 | 13.002 | 4.0 or more | as above |
+| Band overlap (%) | 25.56 | 25.28 | 26.12 | 15 or more | as above |
 | Fine LSB in proportional steps | 0.94 | 1.54 | 0.53 | 2 or less (project row) | as above |
-| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 63.8, 145.5, 263.3 | 68.0, 145.5, 261.7 | 63.8, 148.9, 268.2 | | as above |
-| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 142.1, 1.024 | 140.5, 1.036 | 138.7, 1.073 | 1.35 or less (project row) | as above |
-| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.32 | 1191, 2.38 | 1144, 2.29 | 1.5 ps or more (project row) | as above |
-| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.59 | 3.88 | 2.62 | 5 or less (project row) | as above |
-| Phase step at the fine carries (ps) | 0.38 | 0.45 | 0.43 | 0.5 or less (project row) | as above |
+| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 63.8, 145.6, 262.9 | 68.0, 145.2, 261.1 | 63.2, 148.8, 267.2 | | as above |
+| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 143.5, 1.015 | 142.8, 1.017 | 147.2, 1.011 | 1.35 or less (project row) | as above |
+| Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.33 | 1190, 2.38 | 1147, 2.29 | 1.5 ps or more (project row) | as above |
+| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.28 | 3.72 | 2.93 | 5 or less (project row) | as above |
+| Phase step at the fine carries (ps) | 0.47 | 0.41 | 0.48 | 0.5 or less (project row) | as above, at the bench's own switching instant; up to 1.21 ps at ss_hot at other instants (`signoff/pending`, dco_carry_phase) |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
 | DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |
