@@ -438,7 +438,11 @@ still open.
        transistor loop in lock on the 511/512 carry with the dither on
        crossed the carry once with no divider miscount, a correction of
        the right sign (0.237 ps) and 2.87 ps of peak error. Open with the
-       wire loads doubled at ff_cold (pending ``dco_carry_step_w2``).
+       wire loads doubled at ff_cold (pending ``dco_carry_step_w2``). With
+       the dco bench's shorter windows (runs dcocpu_CORNER) the carries step
+       the phase by 0.47, 0.41 and 0.48 ps, but at ss_hot the step depends
+       on the point of the ring's cycle at which the code switches and
+       reached 1.21 ps at another instant (pending ``dco_carry_phase``).
    * - R26
      - The lock detector's balance window assumed alternating decisions and
        was seldom met under noise.
