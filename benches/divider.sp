@@ -1,4 +1,4 @@
-divider bench: every modulus from 8 to 31 at 6.0 GHz, two periods each
+divider bench: every modulus from 8 to 31 at 6.0 GHz, counted once each
 * ============================================================================
 * divider.sp  -  MMD period count at 6.0 GHz over every modulus
 * ============================================================================
@@ -13,65 +13,73 @@ divider bench: every modulus from 8 to 31 at 6.0 GHz, two periods each
 * ----------------------------------------------------------------------------
 * Supply and clock
 * ----------------------------------------------------------------------------
-* The supply ramps from zero and the run starts from zero (uic) because the
-* dynamic TSPC nodes leave the operating point without a unique solution.
-* The clock source is a sine, so it posts no breakpoints and the 2.5 ps cap
-* alone sets the step. The two kit inverters square it up.
-vdd     vdd 0 pwl(0 0 100p {vdd})
+* The dynamic TSPC nodes leave the operating point without a unique solution,
+* so the run starts from zero (uic) with the supply up and the word latches
+* set to 8. The chain then divides by 8 from its second cycle. From all nodes
+* at zero the latches read 15, and the chain took about 5 ns to settle.
+* A kit INVx4 driven by a sine gives the clock. Its edges at clk are a little
+* slower than those of dco_buf, the divider's driver in the loop (14.1 against
+* 12.4 ps at ss_hot). dco_buf itself in this place rejected 703 time points
+* of the ff_cold run, where the INVx4 rejects one. The sine posts no
+* breakpoints, so the 2.5 ps cap alone sets the step.
+vdd     vdd 0 {vdd}
 vclk    clk_src 0 sin({vdd/2} {vdd/2} {1/tclk} 200p 0 -90)
-xclk1   0 vdd clk_src clk_b INVx2_ASAP7_75t_L
-xclk2   0 vdd clk_b clk INVx4_ASAP7_75t_L
+xclk    0 vdd clk_src clk INVx4_ASAP7_75t_L
+
+* word latch outputs: mod3 set, the others clear
+* This ngspice rejects an expression on a .ic line that names a node inside
+* a subcircuit, so the high outputs start at 0.665 V, a high level at every
+* corner, and the latches restore them.
+.ic v(xmmd.p0_n)=0.665 v(xmmd.p1_n)=0.665 v(xmmd.p2_n)=0.665
++ v(xmmd.p3_n)=0 v(xmmd.mode)=0
 
 * ----------------------------------------------------------------------------
-* Modulus drivers
+* Word schedule
 * ----------------------------------------------------------------------------
-* Times count from the div_out edge that takes the first word. The run finds
-* that edge and sets it as each source's delay, and until then tlaunch holds
-* the words still. The words rise from 9 to 31, two periods each, with 16, 15,
-* 16, 15 in the middle as in the loop, and jump from 31 to 8. Every other word
-* is launched 120 ps after a div_out edge and the others 120 ps before the
-* edge that captures them, so both sides of the 100 ps hold-off are exercised.
-vmod4   mod4_bar 0 pwl(
-+ 0 {vdd} 21.1200n {vdd} 21.1300n 0 25.5366n 0 25.5466n {vdd} 25.7866n {vdd}
-+ 25.7966n 0 30.7033n 0 30.7133n {vdd} 30.9533n {vdd} 30.9633n 0 145.7866n 0
-+ 145.7966n {vdd}
+* Times count from the div_out edge that takes the first word (8). The run
+* finds that edge and sets it as each source's delay, and until then tlaunch
+* holds the words still. Each word is taken once, and each count has its
+* reason:
+*   8                 the word held over a capture
+*   9 to 31 rising    every modulus of the row, each after a change
+*   15 to 16          every bit changes, and cell 3 joins the chain
+*   16 to 15          cell 3 leaves the chain, as near 4 GHz in the loop
+* Every other word is launched 120 ps after a div_out edge and the others
+* 120 ps before the edge that takes them, so both sides of the 100 ps
+* hold-off are exercised. The sources drive the word pins with 10 ps edges,
+* like the logic's bridges. The loop puts a kit INVx1 between them, which
+* moves each change by about 10 ps of the 120 ps margin, and without it the
+* deck evaluates ten devices fewer at every iteration.
+vmod4   mod4     0 pwl(
++ 0 0 14.0467n 0 14.0567n {vdd} 14.2867n {vdd} 14.2967n 0 19.2133n 0 19.2233n
++ {vdd}
 + ) td={tlaunch}
-vmod3   mod3_bar 0 pwl(
-+ 0 0 21.1200n 0 21.1300n {vdd} 25.5366n {vdd} 25.5466n 0 25.7866n 0
-+ 25.7966n {vdd} 30.7033n {vdd} 30.7133n 0 30.9533n 0 30.9633n {vdd}
-+ 75.1200n {vdd} 75.1300n 0
+vmod3   mod3     0 pwl(
++ 0 {vdd} 14.0467n {vdd} 14.0567n 0 14.2867n 0 14.2967n {vdd} 19.2133n {vdd}
++ 19.2233n 0 37.7867n 0 37.7967n {vdd}
 + ) td={tlaunch}
-vmod2   mod2_bar 0 pwl(
-+ 0 {vdd} 9.1200n {vdd} 9.1300n 0 21.1200n 0 21.1300n {vdd} 25.5366n {vdd}
-+ 25.5466n 0 25.7866n 0 25.7966n {vdd} 30.7033n {vdd} 30.7133n 0 30.9533n 0
-+ 30.9633n {vdd} 47.7866n {vdd} 47.7966n 0 75.1200n 0 75.1300n {vdd}
-+ 107.7866n {vdd} 107.7966n 0 145.7866n 0 145.7966n {vdd}
+vmod2   mod2     0 pwl(
++ 0 0 5.7133n 0 5.7233n {vdd} 14.0467n {vdd} 14.0567n 0 14.2867n 0 14.2967n
++ {vdd} 19.2133n {vdd} 19.2233n 0 24.7867n 0 24.7967n {vdd} 37.7867n {vdd}
++ 37.7967n 0 53.4533n 0 53.4633n {vdd}
 + ) td={tlaunch}
-vmod1   mod1_bar 0 pwl(
-+ 0 {vdd} 2.7866n {vdd} 2.7966n 0 9.1200n 0 9.1300n {vdd} 16.7866n {vdd}
-+ 16.7966n 0 21.1200n 0 21.1300n {vdd} 25.5366n {vdd} 25.5466n 0 25.7866n 0
-+ 25.7966n {vdd} 30.7033n {vdd} 30.7133n 0 30.9533n 0 30.9633n {vdd}
-+ 36.1200n {vdd} 36.1300n 0 47.7866n 0 47.7966n {vdd} 60.7866n {vdd}
-+ 60.7966n 0 75.1200n 0 75.1300n {vdd} 90.7866n {vdd} 90.7966n 0 107.7866n 0
-+ 107.7966n {vdd} 126.1200n {vdd} 126.1300n 0 145.7866n 0 145.7966n {vdd}
+vmod1   mod1     0 pwl(
++ 0 0 2.5467n 0 2.5567n {vdd} 5.7133n {vdd} 5.7233n 0 9.5467n 0 9.5567n {vdd}
++ 14.0467n {vdd} 14.0567n 0 14.2867n 0 14.2967n {vdd} 19.2133n {vdd} 19.2233n
++ 0 19.4533n 0 19.4633n {vdd} 24.7867n {vdd} 24.7967n 0 30.9533n 0 30.9633n
++ {vdd} 37.7867n {vdd} 37.7967n 0 45.2867n 0 45.2967n {vdd} 53.4533n {vdd}
++ 53.4633n 0 62.2867n 0 62.2967n {vdd}
 + ) td={tlaunch}
-vmod0   mod0_bar 0 pwl(
-+ 0 {vdd} 0.1200n {vdd} 0.1300n 0 2.7866n 0 2.7966n {vdd} 5.7866n {vdd}
-+ 5.7966n 0 9.1200n 0 9.1300n {vdd} 12.7866n {vdd} 12.7966n 0 16.7866n 0
-+ 16.7966n {vdd} 25.5366n {vdd} 25.5466n 0 25.7866n 0 25.7966n {vdd}
-+ 30.7033n {vdd} 30.7133n 0 36.1200n 0 36.1300n {vdd} 41.7866n {vdd}
-+ 41.7966n 0 47.7866n 0 47.7966n {vdd} 54.1200n {vdd} 54.1300n 0 60.7866n 0
-+ 60.7966n {vdd} 67.7866n {vdd} 67.7966n 0 75.1200n 0 75.1300n {vdd}
-+ 82.7866n {vdd} 82.7966n 0 90.7866n 0 90.7966n {vdd} 99.1200n {vdd}
-+ 99.1300n 0 107.7866n 0 107.7966n {vdd} 116.7866n {vdd} 116.7966n 0
-+ 126.1200n 0 126.1300n {vdd} 135.7866n {vdd} 135.7966n 0 145.7866n 0
-+ 145.7966n {vdd}
+vmod0   mod0     0 pwl(
++ 0 0 0.1200n 0 0.1300n {vdd} 2.5467n {vdd} 2.5567n 0 2.7867n 0 2.7967n {vdd}
++ 5.7133n {vdd} 5.7233n 0 5.9533n 0 5.9633n {vdd} 9.5467n {vdd} 9.5567n 0
++ 9.7867n 0 9.7967n {vdd} 14.0467n {vdd} 14.0567n 0 14.2867n 0 14.2967n {vdd}
++ 19.4533n {vdd} 19.4633n 0 24.5467n 0 24.5567n {vdd} 24.7867n {vdd} 24.7967n
++ 0 30.7133n 0 30.7233n {vdd} 30.9533n {vdd} 30.9633n 0 37.5467n 0 37.5567n
++ {vdd} 37.7867n {vdd} 37.7967n 0 45.0467n 0 45.0567n {vdd} 45.2867n {vdd}
++ 45.2967n 0 53.2133n 0 53.2233n {vdd} 53.4533n {vdd} 53.4633n 0 62.0467n 0
++ 62.0567n {vdd} 62.2867n {vdd} 62.2967n 0 71.5467n 0 71.5567n {vdd}
 + ) td={tlaunch}
-xdrv4   0 vdd mod4_bar mod4 INVx1_ASAP7_75t_L
-xdrv3   0 vdd mod3_bar mod3 INVx1_ASAP7_75t_L
-xdrv2   0 vdd mod2_bar mod2 INVx1_ASAP7_75t_L
-xdrv1   0 vdd mod1_bar mod1 INVx1_ASAP7_75t_L
-xdrv0   0 vdd mod0_bar mod0 INVx1_ASAP7_75t_L
 
 * ----------------------------------------------------------------------------
 * Divider and its load
@@ -80,7 +88,6 @@ xmmd    vdd 0 clk mod4 mod3 mod2 mod1 mod0 div_out mmd
 xload   0 vdd div_out div_load INVx2_ASAP7_75t_L
 
 * wires between the drivers, the divider and its load
-cwclkb  clk_b    0 {wire_cap}
 cwclk   clk      0 {wire_cap}
 cwmod4  mod4     0 {wire_cap}
 cwmod3  mod3     0 {wire_cap}
@@ -93,16 +100,18 @@ cwload  div_load 0 {wire_cap}
 .control
 set num_threads=1
 
-* pause on the first div_out rising edge after 4.5 ns
-* The first cycles after the supply ramp run with whatever the word latches
-* woke up with, and by 4.5 ns the chain divides by 8. The run waits for
+* pause on the first div_out rising edge after 2 ns
+* Every capture takes 8, from the preset latches or from the pins, so any
+* edge after the one at the start follows a capture of 8. The edge at the
+* start comes within 0.2 ns and ends no real cycle. The run waits for
 * div_out to be low, then stops at the next rising edge, which is well
 * before the first word is launched 120 ps later. The tran line's stop time
 * is only a bound, because the schedule ends a fixed time after that edge.
-* Every step cap above 2.5 ps aborts inside the first clock driver at some
-* corner ("timestep too small"), so the loop's cap stays.
-stop when time = 4.5n
-tran 2.5p 166n 0 2.5p uic
+* Every step cap above 2.5 ps aborts at some corner with a time step too
+* small in the cell that the clock source drives (divider notes, section 7),
+* so the loop's cap stays.
+stop when time = 2n
+tran 2.5p 100n 0 2.5p uic
 delete all
 stop when v(div_out) < 0.2
 resume
@@ -112,7 +121,7 @@ resume
 delete all
 let half = 0.5 * v(vdd)[length(time) - 1]
 let t_align = 0
-meas tran t_align when v(div_out)=$&half rise=1 td=4.5n
+meas tran t_align when v(div_out)=$&half rise=1 td=2n
 if t_align = 0
   echo divider: no div_out edge to align the schedule to
   quit 1
@@ -129,7 +138,7 @@ alter vmod3 td = $&align
 alter vmod2 td = $&align
 alter vmod1 td = $&align
 alter vmod0 td = $&align
-let t_end = align + 158.967e-9
+let t_end = align + 82.1e-9
 stop when time = $&t_end
 resume
 if time[length(time) - 1] < t_end - 1e-12

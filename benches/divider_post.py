@@ -12,10 +12,12 @@ sys.path.insert(0, os.environ.get("ROOT", os.path.dirname(os.path.dirname(os.pat
 from parterre import measure  # noqa: E402
 
 MODULI = range(8, 32)
-PERIODS_PER_MODULUS = 2
+PERIODS_PER_MODULUS = 1
+# cell 3 joining the chain as every bit changes, and leaving it
+CHANGES = [(15, 16), (16, 15)]
 TOLERANCE = 0.05          # input periods
 GUARD = 50e-12            # mod bits must hold this long either side of the capture edge
-SKIP = 2                  # start-up edges, before the program registers are loaded
+SKIP = 1                  # the edge at the start, which ends no real cycle
 BITS = ["v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)"]
 VECTORS = ["time", "v(clk)", "v(div_out)"] + BITS
 POINTS = {"time_points_accepted": "Accepted timepoints",
@@ -60,6 +62,7 @@ def count(data):
     # Each capture edge k sets the period from edge k+1 to edge k+2.
     wrong, unstable, changes = 0, 0, 0
     checked = {modulus: 0 for modulus in MODULI}
+    crossed = {change: 0 for change in CHANGES}
     previous = None
     for k in range(SKIP, edges.size - 2):
         captured = modulus_at(data, level, edges[k])
@@ -76,9 +79,12 @@ def count(data):
             checked[captured] += 1
         if previous is not None and captured != previous:
             changes += 1
+        if (previous, captured) in crossed:
+            crossed[(previous, captured)] += 1
         previous = captured
 
     short = sum(max(0, PERIODS_PER_MODULUS - n) for n in checked.values())
+    short += sum(n == 0 for n in crossed.values())
 
     # A retimed edge follows a rising clk edge more closely than a falling one.
     falling = measure.crossings(t, data["v(clk)"], level, "fall")

@@ -24,8 +24,7 @@ divider_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(divider_post)
 
 PERIOD = 1e-9
-SCHEDULE = ([m for m in range(8, 15) for _ in range(2)] + [16, 15, 16, 15]
-            + [m for m in range(17, 32) for _ in range(2)] + [8])
+SCHEDULE = list(range(8, 17)) + [15] + list(range(17, 32))
 
 
 # ----------------------------------------------------------------------------
@@ -90,15 +89,16 @@ def test_every_modulus_counted():
     assert result["count_errors"] == 0
     assert result["wrong_periods"] == 0
     assert result["moduli_checked"] == 24
-    assert result["periods_checked"] == len(SCHEDULE) + 1
-    assert result["modulus_changes"] == sum(a != b for a, b in zip(SCHEDULE, SCHEDULE[1:]))
+    assert result["periods_checked"] == len(SCHEDULE) + 2
+    # and 31 to the closing 8
+    assert result["modulus_changes"] == sum(a != b for a, b in zip(SCHEDULE, SCHEDULE[1:])) + 1
     assert result["untimed_edges"] == 0
     assert result["clk_to_div_ps"] == pytest.approx(250.0, abs=1e-3)
     assert result["high_min_ps"] == pytest.approx(3000.0, abs=1e-3)
 
 
 def test_one_extra_clock_is_caught():
-    data = synthesize(SCHEDULE, extra=40)
+    data = synthesize(SCHEDULE, extra=20)
     result = divider_post.count(data)
     assert result["wrong_periods"] == 1
     assert result["count_errors"] == 1
@@ -122,8 +122,21 @@ def test_missing_modulus_is_caught():
     schedule = [m for m in SCHEDULE if m != 20]
     result = divider_post.count(synthesize(schedule))
     assert result["wrong_periods"] == 0
-    assert result["missing_checks"] == 2
-    assert result["count_errors"] == 2
+    assert result["missing_checks"] == 1
+    assert result["count_errors"] == 1
+
+
+@pytest.mark.parametrize("schedule, missing", [
+    (list(range(8, 32)), 1),
+    (list(range(8, 16)) + [17, 16, 15, 16] + list(range(18, 32)), 0),
+    (list(range(8, 15)) + [16, 15, 14, 16] + list(range(17, 32)), 1),
+    ([8, 16, 15] + list(range(9, 15)) + list(range(17, 32)), 1),
+])
+def test_missing_crossing_is_caught(schedule, missing):
+    result = divider_post.count(synthesize(schedule))
+    assert result["wrong_periods"] == 0
+    assert result["missing_checks"] == missing
+    assert result["count_errors"] == missing
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +148,7 @@ def test_known_answer_from_file(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["count_errors"] == 0
-    assert values["periods_checked"] == len(SCHEDULE) + 1
+    assert values["periods_checked"] == len(SCHEDULE) + 2
 
 
 def test_missing_file_fails(tmp_path):
