@@ -18,9 +18,9 @@ divider bench: every modulus from 8 to 31 at 6.0 GHz, counted once each
 * set to 8. The chain then divides by 8 from its second cycle. From all nodes
 * at zero the latches read 15, and the chain took about 5 ns to settle.
 * A kit INVx4 driven by a sine gives the clock. Its edges at clk are a little
-* slower than those of dco_buf, the divider's driver in the loop (14.1 against
-* 12.4 ps at ss_hot). dco_buf itself in this place rejected 703 time points
-* of the ff_cold run, where the INVx4 rejects one. The sine posts no
+* slower than those of dco_buf, the divider's driver in the loop (14.5 and
+* 12.7 ps against 12.1 and 11.5 ps at ss_hot). dco_buf itself in this place
+* rejected 703 time points of the ff_cold run, where the INVx4 rejects one. The sine posts no
 * breakpoints, so the 2.5 ps cap alone sets the step.
 vdd     vdd 0 {vdd}
 vclk    clk_src 0 sin({vdd/2} {vdd/2} {1/tclk} 200p 0 -90)

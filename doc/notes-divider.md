@@ -67,24 +67,47 @@ In the loop the logic launches the modulus on the falling edge of clk_ref, about
 
 ## 5. Results
 
-All figures are from the schematic (pre-layout). The bench benches/divider.sp drives the divider at 6.0 GHz from a sine source through two kit inverters (INVx2 and INVx4), drives the modulus through kit INVx1 inverters and loads div_out with an INVx2. Each net between these cells and the divider carries a wire_cap capacitor for its route.
+All figures are from the schematic (pre-layout). The bench benches/divider.sp drives the divider at 6.0 GHz from a sine source through a kit INVx4, drives the word pins straight from sources with 10 ps edges and loads div_out with a kit INVx2. Each net between these parts and the divider carries a wire_cap capacitor for its route.
 
-The bench is one transient. It pauses on the first rising edge of div_out after 4.5 ns, which takes the word 8, places the word schedule on that edge and runs 158.97 ns past it. The words rise from 9 to 31 for two periods each, with 16, 15, 16, 15 in place of the pairs of 15 and 16 as in the loop, and then jump from 31 to 8, so modulus 8 is counted once at the start and twice at the end. Every other word is launched 120 ps after a div_out edge and the others 120 ps before the edge that takes them, so the word pins change between 118 and 132 ps from the nearest div_out edge at every corner. The post script checks each period against the word taken two edges before it, within 0.05 input periods. It counts as an error a word that moves within 50 ps of its capture edge, a modulus checked fewer than two times, and a div_out edge that follows a falling clk edge more closely than a rising one.
+In the loop, dco_buf drives the divider's clock and kit INVx1 cells drive the word pins. The bench clock is a little slower than the loop's. The following table gives the rise and fall times at clk between 0.07 and 0.6 V (plain ngspice runs of the deck's first 4 ns).
+
+| Driver | ss_hot rise (ps) | ss_hot fall (ps) | ff_cold rise (ps) | ff_cold fall (ps) |
+|---|---|---|---|---|
+| kit INVx4 from the sine (this bench) | 14.5 | 12.7 | 8.9 | 7.5 |
+| dco_buf from the sine | 12.1 | 11.5 | 5.8 | 5.2 |
+
+dco_buf in place of the INVx4 rejected 703 time points of the ff_cold run (item 10 of section 7). The word pins change at least 118 ps from the nearest div_out edge, and an INVx1 would move each change by about 10 ps, so the ideal sources leave the capture test unchanged and take ten devices out of every Newton iteration.
+
+The bench is one transient from zero (uic) with the supply up and the word latch outputs set to 8. It pauses on the first rising edge of div_out after 2 ns, which takes the word 8, places the word schedule on that edge and runs 82.1 ns past it. Each word is taken once. The following table gives the words in their order and the reason for each.
+
+| Words | Reason |
+|---|---|
+| 8 | the word held over a capture, since the edge before the alignment edge also takes 8 |
+| 9 to 31, rising | every modulus of the row, each after a change |
+| 15, 16, 15, 17 | 15 to 16 changes every bit and brings cell 3 into the chain, and 16 to 15 takes it out, the crossing the accumulator makes near 4 GHz |
+
+Every counted period except the first follows a change of word, and a change is what shows a cell clocked on the wrong phase (section 6). A second period of the same word repeats the same cycle of the chain. The previous bench took each word twice and found no miscount at any corner. Every other word is launched 120 ps after a div_out edge and the others 120 ps before the edge that takes them, so both sides of the 100 ps hold-off are exercised.
+
+The post script checks each period against the word taken two edges before it, within 0.05 input periods, from the second rising edge of div_out on. The first edge comes within 0.2 ns of the start and ends no real cycle. It counts as an error a word that moves within 50 ps of its capture edge, a modulus not checked, a missing 15-to-16 or 16-to-15 crossing, and a div_out edge that follows a falling clk edge more closely than a rising one.
 
 The deck runs with the loop's simulator options (spice/loop_options.sp) and a 2.5 ps step cap. After the count it writes its accepted and rejected time points and Newton iterations (rusage) and a copy of the kernel's account of its own ngspice process. The post script prints them as time_points_accepted, time_points_rejected, newton_iterations and cpu_s (user plus system time). A missing or unreadable statistics file draws a warning from the post script and leaves the count standing.
 
-The following table gives the `signoff sim` runs of the divider bench, one at each corner and one at ss_hot with the wire load doubled (`--at wire_cap=0.3e-15`).
+The following table compares the `signoff sim` runs of this bench (run folders build/sim/divcpu_CORNER) with the sign-off run of commit 393e15c, which ran the previous bench (each word twice, INVx2 and INVx4 clock drivers, INVx1 word drivers, supply ramp and alignment after 4.5 ns).
 
-| Corner | count_errors | Periods checked | Moduli checked | clk to div_out (ps) | Shortest high (ps) | Simulated (ns) | Time points | Newton iterations | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt                 | 0 | 49 | 24 | 20.8 | 850 | 164.08 | 65782 | 234259 | 247 |
-| ss_hot             | 0 | 50 | 24 | 27.1 | 856 | 164.76 | 66054 | 228545 | 194 |
-| ff_cold            | 0 | 49 | 24 | 16.9 | 846 | 164.07 | 65786 | 236128 | 229 |
-| ss_hot, 2 wire_cap | 0 | 50 | 24 | 30.8 | 865 | 164.43 | 65922 | 226921 | 291 |
+| Corner | Bench | count_errors | Periods checked | Moduli checked | clk to div_out (ps) | Shortest high (ps) | Simulated (ns) | Time points | Newton iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | previous | 0 | 49 | 24 | 20.8 | 850 | 164.08 | 65782 | 234254 | 224 |
+| tt      | this     | 0 | 25 | 24 | 21.3 | 851 | 84.45 | 33894 | 119198 | 92 |
+| ss_hot  | previous | 0 | 50 | 24 | 27.1 | 856 | 164.76 | 66054 | 228545 | 221 |
+| ss_hot  | this     | 0 | 25 | 24 | 27.5 | 857 | 84.13 | 33764 | 117791 | 96 |
+| ff_cold | previous | 0 | 49 | 24 | 16.9 | 846 | 164.07 | 65786 | 236131 | 229 |
+| ff_cold | this     | 0 | 26 | 24 | 17.4 | 846 | 85.12 | 34160 | 120434 | 99 |
 
-Every run rejected one time point. At ss_hot the chain's second start-up cycle is 8 input periods long, where it is 12 at the other corners, so one more edge falls before the alignment edge and modulus 8 is checked once more.
+The count stays at zero at every corner. Every run rejected one time point. The clock now reaches div_out 0.4 to 0.5 ps later, because the INVx4 alone gives a slower clock edge than the INVx2 and INVx4 did. At ff_cold the first cycle ends before 2 ns, so the run aligns one edge later than at tt and ss_hot and checks modulus 8 once more.
 
-The runs shared the machine with other simulations on most of its eight cores, and the CPU time of one Newton iteration ranged from 0.85 ms (ss_hot) to 1.28 ms (the doubled wire load) with the load on the machine. The iteration counts do not depend on it. A corner therefore costs three and a quarter to five CPU minutes against the budget of 2 minutes, which is not met. The step cap sets it: the run takes 401 time points a simulated nanosecond and 3.5 Newton iterations a point for the 156 BSIM-CMG devices of the divider and its drivers, and a reltol of 1e-3 in place of 1e-4 saved only 5 % of the iterations (plain ngspice, first 20 ns at tt). The previous deck, with a pulse clock and a separate alignment run, took 81168 time points and 304 CPU s at tt. Section 7, item 7, gives what a larger step cap would need.
+A corner now costs 92 to 99 CPU s against the budget of 120 s (2 minutes), from 221 to 229 s. The runs took 0.77 to 0.82 ms a Newton iteration at a load average of 6 to 10 on the eight cores, and the sign-off run of commit 393e15c took 0.96 to 0.97 ms, at which these iteration counts would cost 114 to 117 s. The iterations fell by half because the simulated time fell from 164 to 85 ns and the devices from 156 to 142 (130 in the divider, 8 in the INVx4 and 4 in the load). The run still takes 401 time points a simulated nanosecond and 3.5 Newton iterations a point. The 2.5 ps step cap (section 7, item 7) and the 468 input periods of one period of each modulus (78 ns) set the rest.
+
+With the wire load doubled (`--at wire_cap=0.3e-15`, run folders build/sim/divcpu_ss_hot_w2 and build/sim/divcpu_ff_cold_w2) the count stays at zero. ss_hot gives 31.2 ps from clk to div_out, a shortest high of 866 ps, 2 rejected time points, 117480 Newton iterations and 90 CPU s, against 30.8 ps and 865 ps with the previous bench. ff_cold gives 19.2 ps and 850 ps with 119160 iterations and 84 CPU s, but it rejected 153 time points, so that case runs close to the abort of section 7, item 7. The previous bench was not run there.
 
 The power of this version was not measured.
 
@@ -94,18 +117,22 @@ The word latches are dynamic. The hold was measured on mmd_word alone at ss_hot 
 
 Moduli 0 to 7 divide as 8 to 15, because mod4 = 0 takes cell 3 out of the chain whatever mod3 is.
 
-A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases.
+A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases. With cell 1 or cell 2 clocked through an ideal inverter, this bench counted 30 and 23 errors at tt (plain ngspice runs of the deck, not the planted fault of the plan, section 6, which is not built yet).
 
 ## 7. Design failures
 
-1. The operating point does not converge because the dynamic TSPC nodes have no DC path. The bench ramps the supply from zero and starts the transient with uic.
+1. The operating point does not converge because the dynamic TSPC nodes have no DC path. The bench starts the transient with uic, with the word latch outputs preset to 8 (item 9).
 2. In the first version a floating stage-1 node was lifted to 0.23 V by a device whose gate rose at the clock edge beside it, and the next stage discharged halfway. The stage-1 stacks are ordered against it: where a gate that moves after the clock edge sits next to the dynamic node, its move either turns its own device on or comes only while the node is high.
 3. A cycle model of the chain showed that the usual range extension, which forces cell 2's request high while cell 3 runs free, gives a wrong first cycle on a crossing between 15 and 16, because cell 3's phase is arbitrary when it rejoins. Cell 3 now holds its mod_out high and its prescaler stopped while out of the chain.
 4. A bare Vaucher chain reads its bits from seven input periods before the end of the cycle to the end, and at 4 GHz the logic's launch lands inside that span. The word latches fix it.
 5. With one-fin evaluate devices in the last cell, its held mod_out dipped to 0.17 V at each clock edge, because the third stage pulled down before the second had discharged. The evaluate pair now has two fins and the third-stage pulldown one.
-6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench now aligns to the first edge after 4.5 ns. The start-up cycles also depend on the clock source, and with the sine that edge falls at 5.11 ns at tt and ff_cold and at 5.79 ns at ss_hot (5.46 ns with the doubled wire load), so the run length follows the edge.
-7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck keeps the loop's 2.5 ps cap and the CPU budget is not met.
+6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench then aligned to the first edge after 4.5 ns, at 5.11 to 5.79 ns with the sine, so the run length follows the edge (item 9 gives the present start).
+7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck keeps the loop's 2.5 ps cap.
+
+   Later probes, each at ff_cold with a 6 ps cap unless stated, show that the trouble follows the source and not the kit's extracted cells. With the sine on dco_buf the trouble node was dco_buf's mid node (0.35 ns), with the sine on the divider's clock pin it was node xa of cell 0, and with the word pins behind kit INVx1 cells it was the INVx1 on mod4, whose input was still. A 1 fF capacitor on mid or on clk moved the abort from 0.35 to 0.60 and 0.69 ns. Sparse in place of KLU, rshunt 0, gmin 1e-9 and itl4 of 200 aborted at the same instant. A 3 ps cap ran the first 20 ns at every corner but rejected 110 and 118 time points at ff_cold and tt and saved 11 % of the Newton iterations, too close to an abort to take. Over the first 10 ns at tt, Gear needed 9 % more iterations than trap at 2.5 ps and 5 % fewer at 4 ps with 535 rejected points. Over the first 15 ns at tt, reltol 1e-3, vntol 1e-4 and abstol 1e-8 together saved 6 % of the iterations, and the device evaluation takes about 80 % of the CPU (perf), so the cost follows devices times iterations.
 8. In this ngspice (45) `rusage time` ("Total analysis time") is wall time: a run that shared its core with a busy process reported 12.9 s against 6.3 s of user CPU. The deck copies /proc/PID/stat of its own ngspice process instead, and the post script adds its utime and stime. The shell finds the process as its parent (PPID), and the dollar sign reaches it through a variable because ngspice expands $PPID itself.
+9. Starting from all nodes at zero, the latches read 15 and the chain took about 5 ns to divide by 8. The deck now presets the latch outputs to 8 with .ic and aligns to the first edge after 2 ns. This ngspice rejects an expression on a .ic line that names a node inside a subcircuit, so the high outputs start at 0.665 V, a high level at every corner. The first run of this start aligned at ss_hot on the second rising edge of div_out, and the post script, which then skipped two start-up edges, left the capture of 8 out (missing_checks 1). With the latches preset, only the first edge ends no real cycle, and the script now skips one.
+10. With dco_buf as the clock driver, the loop's own, the ff_cold run rejected 703 time points against one with kit drivers, and the first 20 ns rejected 77 points, 238 with a kit INVx2 in front of dco_buf, and 171 with 30 Ω between dco_buf and the divider. A kit INVx4 straight from the sine rejected one point there, with edges slightly slower than dco_buf's, and the bench uses it.
 
 ## 8. References
 
