@@ -153,3 +153,4 @@ The clock switch deck is listed with its whole runs in section 3.3.
 9. Largest steps of 4 ps and more stopped the switch bench with `reltol=1e-3` and a time step too small at some edges, always reported at the kit inverter that drives the reference. A 4 ps step passed tt and ss_hot and stopped ff_cold at 42 ns, a 5 ps step stopped ff_cold at 2.3 ns and a 10 ps step stopped tt. The same stop occurs with two project devices alone (a 6-fin inverter driving the gate of an 8-fin PMOS from a 50 ps pulse), where it came and went with the corner, the step, `rshunt`, gear integration, `gmin`, `itl4`, `trtol` and `reltol`, with no setting that removed it. An inverter driving only a capacitor never stopped.
 10. The stop is reported at `xref_a.n_m0_d` whatever starts it, and an INVx1 reference driver stopped at the same instant as the INVx2. With the loop deck's options and a 10 ps step the run stopped on a reference edge at ff_cold (2.3 ns). With trtol 300 it also stopped 20 ps after a `sel` edge (41.6 ns) and, once both were guarded by breakpoints, at a switch-over at 52.58 ns, where the last time points show `en_dco_b` falling by 0.33 V in one 4 ps step while the reference driver was at rest. Once a step fails, ngspice cuts the step down to its minimum and stops. A step that crosses a fast edge must therefore be avoided rather than repaired. With breakpoints on the reference edges at least, trtol 200, a 25 ps step, and trtol 300 with reltol 3e-4 or 1e-3, with `xmu=0.3` or with gear integration each stopped at tt or ff_cold within 55 ns. trtol 300 with reltol 3e-5 passed 60 ns at ff_cold at the same CPU a simulated ns as the deck's settings, and trtol 7 with chgtol 1e-16 passed a 40 ns slice at tt at 2.6 times that CPU. Clock sources shaped by `tanh` of a sine, which have no breakpoints, stopped at the first DCO edges. The deck runs at trtol 100 with the breakpoints of section 2.2, which passed all three corners and the doubled wire load at ff_cold.
 11. ngspice's `rusage` in this build reports wall time, under the names "Total elapsed time" and "Total analysis time": a run that shared its core with another process reported 1.96 s for 0.97 s of CPU. The deck therefore reads the CPU ticks of its own ngspice process from `/proc` through `shell`. ngspice substitutes every `$` in a `shell` line, even quoted, and splits words at commas, so the line uses neither.
+12. A plain sine in place of the DCO pulse, which posts no breakpoints, stopped the bench at ff_cold with a 10 ps step (14.09 ns) and a 7 ps step (14.72 ns), both at `xref_a.n_m0_d` just after the DCO started. With a 5 ps step it passed the first 40 ns but took 9068 accepted points and 29 755 Newton iterations, against 8226 and 27 092 for the deck as it stands (plain ngspice runs of the deck's first 40 ns), so the DCO breakpoints stay and the bench is unchanged. `xref_a` is the cell that the reference source drives, and the divider bench shows the same pattern, where the stop moves to whichever cell a source drives (divider notes, section 7, item 7).
