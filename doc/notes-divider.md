@@ -129,10 +129,10 @@ A cell whose clock phase is inverted still divides a fixed modulus correctly, so
 6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench then aligned to the first edge after 4.5 ns, at 5.11 to 5.79 ns with the sine, so the run length follows the edge (item 9 gives the present start).
 7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck keeps the loop's 2.5 ps cap.
 
-   Later probes, each at ff_cold with a 6 ps cap unless stated, show that the trouble follows the source and not the kit's extracted cells. With the sine on dco_buf the trouble node was dco_buf's mid node (0.35 ns), with the sine on the divider's clock pin it was node xa of cell 0, and with the word pins behind kit INVx1 cells it was the INVx1 on mod4, whose input was still. A 1 fF capacitor on mid or on clk moved the abort from 0.35 to 0.60 and 0.69 ns. Sparse in place of KLU, rshunt 0, gmin 1e-9 and itl4 of 200 aborted at the same instant. A 3 ps cap ran the first 20 ns at every corner but rejected 110 and 118 time points at ff_cold and tt and saved 11 % of the Newton iterations, too close to an abort to take. Over the first 10 ns at tt, Gear needed 9 % more iterations than trap at 2.5 ps and 5 % fewer at 4 ps with 535 rejected points. Over the first 15 ns at tt, reltol 1e-3, vntol 1e-4 and abstol 1e-8 together saved 6 % of the iterations, and the device evaluation takes about 80 % of the CPU (perf), so the cost follows devices times iterations.
+   Later probes, each at ff_cold with a 6 ps cap unless stated, show that the trouble follows the source and not the kit's extracted cells. With the sine on dco_buf the trouble node was dco_buf's mid node (0.35 ns), with the sine on the divider's clock pin it was node xa of cell 0, and with the word pins behind kit INVx1 cells it was the INVx1 on mod4, whose input was still. A 1 fF capacitor on mid or on clk moved the abort from 0.35 to 0.60 and 0.69 ns. Sparse in place of KLU, rshunt 0, gmin 1e-9 and itl4 of 200 aborted at the same instant. A 3 ps cap ran the first 20 ns at every corner but rejected 110 and 118 time points at ff_cold and tt and saved 11 % of the Newton iterations, too close to an abort to take. Over the first 10 ns at tt, Gear needed 9 % more iterations than trap with a 2.5 ps cap, and 5 % fewer with a 4 ps cap but 535 rejected points. Over the first 15 ns at tt, reltol 1e-3, vntol 1e-4 and abstol 1e-8 together saved 6 % of the iterations, and the device evaluation takes about 80 % of the CPU (perf), so the cost follows devices times iterations.
 8. In this ngspice (45) `rusage time` ("Total analysis time") is wall time: a run that shared its core with a busy process reported 12.9 s against 6.3 s of user CPU. The deck copies /proc/PID/stat of its own ngspice process instead, and the post script adds its utime and stime. The shell finds the process as its parent (PPID), and the dollar sign reaches it through a variable because ngspice expands $PPID itself.
 9. Starting from all nodes at zero, the latches read 15 and the chain took about 5 ns to divide by 8. The deck now presets the latch outputs to 8 with .ic and aligns to the first edge after 2 ns. This ngspice rejects an expression on a .ic line that names a node inside a subcircuit, so the high outputs start at 0.665 V, a high level at every corner. The first run of this start aligned at ss_hot on the second rising edge of div_out, and the post script, which then skipped two start-up edges, left the capture of 8 out (missing_checks 1). With the latches preset, only the first edge ends no real cycle, and the script now skips one.
-10. With dco_buf as the clock driver, the loop's own, the ff_cold run rejected 703 time points against one with kit drivers, and the first 20 ns rejected 77 points, 238 with a kit INVx2 in front of dco_buf, and 171 with 30 Ω between dco_buf and the divider. A kit INVx4 straight from the sine rejected one point there, with edges slightly slower than dco_buf's, and the bench uses it.
+10. With dco_buf as the clock driver, the loop's own, the ff_cold run rejected 703 time points against one with kit drivers, and the first 20 ns rejected 77 points, 47 to 238 with a kit INVx2 in front of dco_buf, and 171 with 30 Ω between dco_buf and the divider. A kit INVx4 straight from the sine rejected one point there, with edges slightly slower than dco_buf's, and the bench uses it.
 
 ## 8. References
 
