@@ -20,8 +20,8 @@ divider bench: every modulus from 8 to 31 at 6.0 GHz, counted once each
 * A kit INVx4 driven by a sine gives the clock. Its edges at clk are a little
 * slower than those of dco_buf, the divider's driver in the loop (14.5 and
 * 12.7 ps against 12.1 and 11.5 ps at ss_hot). dco_buf itself in this place
-* rejected 703 time points of the ff_cold run, where the INVx4 rejects one. The sine posts no
-* breakpoints, so the 2.5 ps cap alone sets the step.
+* rejected 703 time points of the ff_cold run, where the INVx4 rejects one.
+* The sine posts no breakpoints, so the step cap alone sets the step.
 vdd     vdd 0 {vdd}
 vclk    clk_src 0 sin({vdd/2} {vdd/2} {1/tclk} 200p 0 -90)
 xclk    0 vdd clk_src clk INVx4_ASAP7_75t_L
@@ -100,28 +100,34 @@ cwload  div_load 0 {wire_cap}
 .control
 set num_threads=1
 
-* pause on the first div_out rising edge after 2 ns
+* pause on the first div_out rising edge after 1 ns
 * Every capture takes 8, from the preset latches or from the pins, so any
 * edge after the one at the start follows a capture of 8. The edge at the
 * start comes within 0.2 ns and ends no real cycle. The run waits for
 * div_out to be low, then stops at the next rising edge, which is well
 * before the first word is launched 120 ps later. The tran line's stop time
 * is only a bound, because the schedule ends a fixed time after that edge.
-* Every step cap above 2.5 ps aborts at some corner with a time step too
-* small in the cell that the clock source drives (divider notes, section 7),
-* so the loop's cap stays.
-stop when time = 2n
-tran 2.5p 100n 0 2.5p uic
+* A 3.33 ps step cap aborts at ff_cold with a time step too small in the
+* INVx4 that the clock source drives, and larger caps aborted at tt and ff_cold
+* (divider notes, section 7). The instant moves with any change of the deck
+* or the cells, so the 3 ps cap holds only as long as every corner and the
+* doubled wire load run through.
+stop when time = 1n
+tran 3p 100n 0 3p uic
 delete all
 stop when v(div_out) < 0.2
 resume
+let t_low = time[length(time) - 1]
 delete all
 stop when v(div_out) > 0.5
 resume
 delete all
+
+* The edge is measured from the instant div_out was low, so an edge already
+* under way at 1 ns is not taken for the one the run stopped on.
 let half = 0.5 * v(vdd)[length(time) - 1]
 let t_align = 0
-meas tran t_align when v(div_out)=$&half rise=1 td=2n
+meas tran t_align when v(div_out)=$&half rise=1 td=$&t_low
 if t_align = 0
   echo divider: no div_out edge to align the schedule to
   quit 1

@@ -78,7 +78,7 @@ In the loop, dco_buf drives the divider's clock and kit INVx1 cells drive the wo
 
 dco_buf in place of the INVx4 rejected 703 time points of the ff_cold run (item 10 of section 7). The word pins change at least 118 ps from the nearest div_out edge, and an INVx1 would move each change by about 10 ps, so the ideal sources leave the capture test unchanged and take ten devices out of every Newton iteration.
 
-The bench is one transient from zero (uic) with the supply up and the word latch outputs set to 8. It pauses on the first rising edge of div_out after 2 ns, which takes the word 8, places the word schedule on that edge and runs 82.1 ns past it. Each word is taken once. The following table gives the words in their order and the reason for each.
+The bench is one transient from zero (uic) with the supply up and the word latch outputs set to 8. It pauses on the first rising edge of div_out after 1 ns, which takes the word 8, places the word schedule on that edge and runs 82.1 ns past it. Each word is taken once. The following table gives the words in their order and the reason for each.
 
 | Words | Reason |
 |---|---|
@@ -90,24 +90,24 @@ Every counted period except the first follows a change of word, and a change is 
 
 The post script checks each period against the word taken two edges before it, within 0.05 input periods, from the second rising edge of div_out on. The first edge comes within 0.2 ns of the start and ends no real cycle. It counts as an error a word that moves within 50 ps of its capture edge, a modulus not checked, a missing 15-to-16 or 16-to-15 crossing, and a div_out edge that follows a falling clk edge more closely than a rising one.
 
-The deck runs with the loop's simulator options (spice/loop_options.sp) and a 2.5 ps step cap. After the count it writes its accepted and rejected time points and Newton iterations (rusage) and a copy of the kernel's account of its own ngspice process. The post script prints them as time_points_accepted, time_points_rejected, newton_iterations and cpu_s (user plus system time). A missing or unreadable statistics file draws a warning from the post script and leaves the count standing.
+The deck runs with the loop's simulator options (spice/loop_options.sp) and a 3 ps step cap, where the loop uses 2.5 ps. A 3.33 ps cap aborts at ff_cold (section 7, items 7 and 11), and the abort moves with any change of the deck or the cells, so every corner and the doubled wire load must run through again after such a change. After the count it writes its accepted and rejected time points and Newton iterations (rusage) and a copy of the kernel's account of its own ngspice process. The post script prints them as time_points_accepted, time_points_rejected, newton_iterations and cpu_s (user plus system time). A missing or unreadable statistics file draws a warning from the post script and leaves the count standing.
 
 The following table compares the `signoff sim` runs of this bench (run folders build/sim/divcpu_CORNER) with the sign-off run of commit 393e15c, which ran the previous bench (each word twice, INVx2 and INVx4 clock drivers, INVx1 word drivers, supply ramp and alignment after 4.5 ns).
 
 | Corner | Bench | count_errors | Periods checked | Moduli checked | clk to div_out (ps) | Shortest high (ps) | Simulated (ns) | Time points | Newton iterations | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt      | previous | 0 | 49 | 24 | 20.8 | 850 | 164.08 | 65782 | 234254 | 224 |
-| tt      | this     | 0 | 25 | 24 | 21.3 | 851 | 84.45 | 33894 | 119198 | 92 |
+| tt      | this     | 0 | 25 | 24 | 21.4 | 851 | 84.45 | 28260 | 101803 | 82 |
 | ss_hot  | previous | 0 | 50 | 24 | 27.1 | 856 | 164.76 | 66054 | 228545 | 221 |
-| ss_hot  | this     | 0 | 25 | 24 | 27.5 | 857 | 84.13 | 33764 | 117791 | 96 |
+| ss_hot  | this     | 0 | 25 | 24 | 27.6 | 857 | 84.13 | 28151 | 100601 | 82 |
 | ff_cold | previous | 0 | 49 | 24 | 16.9 | 846 | 164.07 | 65786 | 236131 | 229 |
-| ff_cold | this     | 0 | 26 | 24 | 17.4 | 846 | 85.12 | 34160 | 120434 | 99 |
+| ff_cold | this     | 0 | 25 | 24 | 17.5 | 846 | 83.78 | 28054 | 102063 | 115 |
 
-The count stays at zero at every corner. Every run rejected one time point. The clock now reaches div_out 0.4 to 0.5 ps later, because the INVx4 alone gives a slower clock edge than the INVx2 and INVx4 did. At ff_cold the first cycle ends before 2 ns, so the run aligns one edge later than at tt and ss_hot and checks modulus 8 once more.
+The count stays at zero at every corner. The runs rejected one time point at tt and ss_hot and six at ff_cold. The clock now reaches div_out 0.5 to 0.6 ps later, because the INVx4 alone gives a slower clock edge than the INVx2 and INVx4 did.
 
-A corner now costs 92 to 99 CPU s against the budget of 120 s (2 minutes), from 221 to 229 s. The runs took 0.77 to 0.82 ms a Newton iteration at a load average of 6 to 10 on the eight cores, and the sign-off run of commit 393e15c took 0.96 to 0.97 ms, at which these iteration counts would cost 114 to 117 s. The iterations fell by half because the simulated time fell from 164 to 85 ns and the devices from 156 to 142 (130 in the divider, 8 in the INVx4 and 4 in the load). The run still takes 401 time points a simulated nanosecond and 3.5 Newton iterations a point. The 2.5 ps step cap (section 7, item 7) and the 468 input periods of one period of each modulus (78 ns) set the rest.
+A corner now costs 82 to 115 CPU s against the budget of 120 s (2 minutes), from 221 to 229 s. The CPU of a Newton iteration moved from 0.81 ms (tt and ss_hot) to 1.13 ms (ff_cold) with the load that other simulations put on the eight cores, and an earlier set of runs of the same deck with the same counts took 103, 106 and 107 s. At the 0.96 to 0.97 ms of the sign-off run of commit 393e15c a corner would take 97 to 99 s, but a load that raises the cost of an iteration by a fifth over that run's takes a corner past 120 s. The iterations fell to 43 % because the simulated time fell from 164 to 84 ns, the devices from 156 to 142 (130 in the divider, 8 in the INVx4 and 4 in the load) and the time points a simulated nanosecond from 401 to 335 with the 3 ps cap. The run still takes 3.6 Newton iterations a point. The step cap (section 7, item 7) and the 468 input periods of one period of each modulus (78 ns) set the rest.
 
-With the wire load doubled (`--at wire_cap=0.3e-15`, run folders build/sim/divcpu_ss_hot_w2 and build/sim/divcpu_ff_cold_w2) the count stays at zero. ss_hot gives 31.2 ps from clk to div_out, a shortest high of 866 ps, 2 rejected time points, 117480 Newton iterations and 90 CPU s, against 30.8 ps and 865 ps with the previous bench. ff_cold gives 19.2 ps and 850 ps with 119160 iterations and 84 CPU s, but it rejected 153 time points, so that case runs close to the abort of section 7, item 7. The previous bench was not run there.
+With the wire load doubled (`--at wire_cap=0.3e-15`, run folders build/sim/divcpu_ss_hot_w2 and build/sim/divcpu_ff_cold_w2) the count stays at zero. ss_hot gives 31.3 ps from clk to div_out, a shortest high of 866 ps, 10 rejected time points, 100490 Newton iterations and 84 CPU s, against 30.8 ps and 865 ps with the previous bench. ff_cold gives 19.3 ps and 850 ps with 100873 iterations and 84 CPU s, but it rejected 187 time points (153 with a 2.5 ps cap), so that case runs close to the abort of section 7, item 7. The previous bench was not run there.
 
 The power of this version was not measured.
 
@@ -117,7 +117,7 @@ The word latches are dynamic. The hold was measured on mmd_word alone at ss_hot 
 
 Moduli 0 to 7 divide as 8 to 15, because mod4 = 0 takes cell 3 out of the chain whatever mod3 is.
 
-A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases. With cell 1 or cell 2 clocked through an ideal inverter, this bench counted 30 and 23 errors at tt (plain ngspice runs of the deck, not the planted fault of the plan, section 6, which is not built yet).
+A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases. With cell 1 or cell 2 clocked through an ideal inverter, this bench counted 30 and 23 errors at tt (plain ngspice runs of the deck as it stood with the 2.5 ps cap, not the planted fault of the plan, section 6, which is not built yet).
 
 ## 7. Design failures
 
@@ -127,12 +127,13 @@ A cell whose clock phase is inverted still divides a fixed modulus correctly, so
 4. A bare Vaucher chain reads its bits from seven input periods before the end of the cycle to the end, and at 4 GHz the logic's launch lands inside that span. The word latches fix it.
 5. With one-fin evaluate devices in the last cell, its held mod_out dipped to 0.17 V at each clock edge, because the third stage pulled down before the second had discharged. The evaluate pair now has two fins and the third-stage pulldown one.
 6. The first bench run assumed that the chain divides by 8 from the second div_out edge, but the first cycles run with the values the latches wake up with (12 input periods for the second one at tt). The launches drifted by about half a nanosecond and one word moved at its capture edge. The bench then aligned to the first edge after 4.5 ns, at 5.11 to 5.79 ns with the sine, so the run length follows the edge (item 9 gives the present start).
-7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck keeps the loop's 2.5 ps cap.
+7. Every step cap above 2.5 ps aborted with "timestep too small" inside the first clock driver at some corner, in plain ngspice runs of the deck's first 10 to 40 ns: 3.33 ps at ff_cold after 17 ns with a pulse source and after 19 ns with the sine, 4 to 8 ps at ff_cold within the first 1.3 ns, and 5 ps at tt with the sine. The trouble node lies in whichever kit cell the source drives (INVx1, INVx2, INVx3, INVxp67 and BUFx2 were tried), and a 1 or 10 kΩ source resistance moves it to that cell's input. Newton fails there at every step down to 1e-23 s. Larger abstol, vntol, chgtol or reltol, KLU, itl4, gmin, xmu, a wire capacitor on clk_b and 5 ps source edges did not remove it. With a 5 ps cap, trtol 30 and trtol 7 (with xtrtol) ran 20 ns at ff_cold only by cutting the step as far as the 2.5 ps cap does, and trtol 20 with the sine aborted after 5 ns. A breakpoint 10 ps after each clock edge let a 5 ps cap through 20 ns at ff_cold but not a 6 ps cap. Gear integration ran 20 ns at a 10 ps cap, but it rejected one point in six and needed about as many Newton iterations as the 2.5 ps run with the sine. The cause is not found, so the deck kept the loop's 2.5 ps cap.
 
-   Later probes, each at ff_cold with a 6 ps cap unless stated, show that the trouble follows the source and not the kit's extracted cells. With the sine on dco_buf the trouble node was dco_buf's mid node (0.35 ns), with the sine on the divider's clock pin it was node xa of cell 0, and with the word pins behind kit INVx1 cells it was the INVx1 on mod4, whose input was still. A 1 fF capacitor on mid or on clk moved the abort from 0.35 to 0.60 and 0.69 ns. Sparse in place of KLU, rshunt 0, gmin 1e-9 and itl4 of 200 aborted at the same instant. A 3 ps cap ran the first 20 ns at every corner but rejected 110 and 118 time points at ff_cold and tt and saved 11 % of the Newton iterations, too close to an abort to take. Over the first 10 ns at tt, Gear needed 9 % more iterations than trap with a 2.5 ps cap, and 5 % fewer with a 4 ps cap but 535 rejected points. Over the first 15 ns at tt, reltol 1e-3, vntol 1e-4 and abstol 1e-8 together saved 6 % of the iterations, and the device evaluation takes about 80 % of the CPU (perf), so the cost follows devices times iterations.
+   Later probes, each at ff_cold with a 6 ps cap unless stated, show that the trouble follows the source and not the kit's extracted cells. With the sine on dco_buf the trouble node was dco_buf's mid node (0.35 ns), with the sine on the divider's clock pin it was node xa of cell 0, and with the word pins behind kit INVx1 cells it was the INVx1 on mod4, whose input was still. A 1 fF capacitor on mid or on clk moved the abort from 0.35 to 0.60 and 0.69 ns. Sparse in place of KLU, rshunt 0, gmin 1e-9 and itl4 of 200 aborted at the same instant. With dco_buf as the clock driver, a 3 ps cap ran the first 20 ns at every corner but rejected 110 and 118 time points at ff_cold and tt and saved 11 % of the Newton iterations. With the kit INVx4 it rejected 1 to 5 points there and saved 14 %, and a 3.33 ps cap aborted at ff_cold after 0.86 ns in the INVx4 (xclk.n_m0_d). Over the first 10 ns at tt, Gear needed 9 % more iterations than trap with a 2.5 ps cap, and 5 % fewer with a 4 ps cap but 535 rejected points. Over the first 15 ns at tt, reltol 1e-3, vntol 1e-4 and abstol 1e-8 together saved 6 % of the iterations, and the device evaluation takes about 80 % of the CPU (perf), so the cost follows devices times iterations.
 8. In this ngspice (45) `rusage time` ("Total analysis time") is wall time: a run that shared its core with a busy process reported 12.9 s against 6.3 s of user CPU. The deck copies /proc/PID/stat of its own ngspice process instead, and the post script adds its utime and stime. The shell finds the process as its parent (PPID), and the dollar sign reaches it through a variable because ngspice expands $PPID itself.
-9. Starting from all nodes at zero, the latches read 15 and the chain took about 5 ns to divide by 8. The deck now presets the latch outputs to 8 with .ic and aligns to the first edge after 2 ns. This ngspice rejects an expression on a .ic line that names a node inside a subcircuit, so the high outputs start at 0.665 V, a high level at every corner. The first run of this start aligned at ss_hot on the second rising edge of div_out, and the post script, which then skipped two start-up edges, left the capture of 8 out (missing_checks 1). With the latches preset, only the first edge ends no real cycle, and the script now skips one.
+9. Starting from all nodes at zero, the latches read 15 and the chain took about 5 ns to divide by 8. The deck now presets the latch outputs to 8 with .ic and aligns to the first edge after 1 ns (2 ns in the first runs of this start). With the doubled wire load at ff_cold that edge came at 1.018 ns, so the deck measures the edge from the instant div_out was low, and an edge already under way at the pause cannot be taken for the next one. This ngspice rejects an expression on a .ic line that names a node inside a subcircuit, so the high outputs start at 0.665 V, a high level at every corner. The first run of this start aligned at ss_hot on the second rising edge of div_out, and the post script, which then skipped two start-up edges, left the capture of 8 out (missing_checks 1). With the latches preset, only the first edge ends no real cycle, and the script now skips one.
 10. With dco_buf as the clock driver, the loop's own, the ff_cold run rejected 703 time points against one with kit drivers, and the first 20 ns rejected 77 points, 47 to 238 with a kit INVx2 in front of dco_buf, and 171 with 30 Ω between dco_buf and the divider. A kit INVx4 straight from the sine rejected one point there, with edges slightly slower than dco_buf's, and the bench uses it.
+11. With a 2.5 ps cap and the alignment after 2 ns the bench took about 119 000 Newton iterations a corner. One set of runs took 92 to 99 CPU s, and a second with the same counts took 101, 102 and 125 s, at 0.84 to 1.04 ms an iteration with the load on the machine, so ff_cold missed the budget. The cap went to 3 ps, which cuts the iterations by 14 %, and the run aligns after 1 ns, which saves eight input periods at ff_cold, where the first cycle ends before 2 ns.
 
 ## 8. References
 
