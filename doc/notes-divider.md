@@ -117,7 +117,7 @@ The word latches are dynamic. The hold was measured on mmd_word alone at ss_hot 
 
 Moduli 0 to 7 divide as 8 to 15, because mod4 = 0 takes cell 3 out of the chain whatever mod3 is.
 
-A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases. With cell 1 or cell 2 clocked through an ideal inverter, this bench counted 30 and 23 errors at tt (plain ngspice runs of the deck as it stood with the 2.5 ps cap, not the planted fault of the plan, section 6, which is not built yet).
+A cell whose clock phase is inverted still divides a fixed modulus correctly, so the bench relies on the following to catch it. With cell 0 inverted, div_out follows falling clk edges. With cell 1, 2 or 3 inverted, a cycle model of the chain with these latches miscounts the periods after a modulus change, in every one of the three cases. With cell 1 or cell 2 clocked through an ideal inverter, this bench counted 30 and 22 errors at tt (plain ngspice runs of the deck, not the planted fault of the plan, section 6, which is not built yet).
 
 ## 7. Design failures
 
