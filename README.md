@@ -60,7 +60,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | DTC pair INL over one branch's (stretch) | 0.53 | 0.67 | 0.72 | 0.5 or less | as above |
 | DTC dynamic error, codes every period (ps) | 0.19 | 0.13 | 0.27 | 1.0 or less (project row) | as above |
 | DTC over 64 mismatch seeds: worst INL, least range (ps) | 2.84, 521.2 | | | 4.0, 500 | `make dtc-seeds`, run dtc_seeds64 |
-| Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs v3, schematic |
+| Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs divcpu_CORNER, schematic, each modulus once with the 15/16 crossings |
 | Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs CORNER_cpu, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
