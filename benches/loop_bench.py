@@ -51,7 +51,13 @@ START_ERROR  = 30e-12               # aimed start error at the detector
 FIRST_EDGE   = 5                    # detector edge that carries the start error
 RUN_PERIODS  = 59                   # periods after the first edge
 HOLD_PERIODS = 40                   # hold window at the end of the run
-IN_LOCK_PERIODS = 10                # transistor periods started in lock
+IN_LOCK_PERIODS = 10                # transistor periods started in lock (lock_carry)
+
+# Phase-step run of the whole transistor loop at ss_hot and ff_cold. The
+# hold strength moves the phase by about 0.29 ps a period, so a 3 ps step
+# decides one way for about ten periods and alternates for the rest.
+STEP_ERROR   = 3e-12
+STEP_PERIODS = 20
 HOLD_LIMIT   = 10e-12               # settled once inside this for good
 STEP_MAX     = "2.5p"               # largest time step of every loop deck
 
@@ -60,6 +66,15 @@ STEP_MAX     = "2.5p"               # largest time step of every loop deck
 # in the gain deck and the loop decks alike. Gear's rule runs there, and every
 # deck of that corner takes it, so the counts and the loop still match.
 GEAR_CORNERS = ("ff_cold",)
+
+# Gear's rule at trtol 100 rejected a quarter of its time points at ff_cold.
+# Its truncation estimate is about 2.7 times the trapezoidal one, so those
+# decks take trtol 250 under the same 2.5 ps cap, and the counts with them.
+LOOP_TRTOL = {"ff_cold": 250}
+
+
+def loop_trtol(corner):
+    return LOOP_TRTOL.get(corner, 100)
 
 # DTC gain from the pair's curve: codes of x stepped once a period
 GAIN_RESET_PERIODS = 4
@@ -88,11 +103,11 @@ def environment():
     return env
 
 
-def write_spiceinit(run_dir, osdi):
+def write_spiceinit(run_dir, osdi, trtol=100):
     # xtrtol keeps trtol at the analog decks' value in the decks with XSPICE
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write("set xtrtol=100\n")
+        handle.write("set xtrtol=%d\n" % trtol)
         handle.write("osdi %s\n" % osdi)
         handle.write("setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
 
@@ -103,7 +118,7 @@ FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation inte
 CPU = {}
 
 
-def ngspice(run_dir, name, deck, xspice=False):
+def ngspice(run_dir, name, deck, xspice=False, trtol=100):
     """Run one deck in batch mode; raise BenchError unless it ran to its end."""
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as handle:
@@ -123,8 +138,9 @@ def ngspice(run_dir, name, deck, xspice=False):
         CPU[name + "_failed"] = (cpu, {"accepted": None, "rejected": None})
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
-    if xspice and "Override trtol to 100" not in text:
-        raise BenchError("%s ran without xtrtol 100 (no 'Override trtol' in %s)" % (name, log))
+    if xspice and "Override trtol to %d" % trtol not in text:
+        raise BenchError("%s ran without xtrtol %d (no 'Override trtol to %d' in %s)"
+                         % (name, trtol, trtol, log))
     points = {}
     for key in ("Accepted", "Rejected"):
         found = re.findall(r"^%s timepoints\s*=\s*(\d+)" % key, text, re.M)
@@ -146,8 +162,10 @@ def includes(env, extra=()):
         if not os.path.isfile(path):
             raise BenchError("missing input %s" % path)
     lines = ['.include "%s"' % path for path in files]
-    if env["SIGNOFF_CORNER"] in GEAR_CORNERS:
-        lines.append(".options method=gear")
+    corner = env["SIGNOFF_CORNER"]
+    if corner in GEAR_CORNERS:
+        lines.append(".options method=gear trtol=%d xtrtol=%d"
+                     % (loop_trtol(corner), loop_trtol(corner)))
     return "\n".join(lines)
 
 
@@ -704,7 +722,7 @@ def detector_errors(data, vdd):
 def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
     stop = ref_delay + periods * T_REF + 1.5e-9
     cpu = ngspice(run_dir, name, loop_deck(env, ic, level, logic_include, ref_delay, stop, name),
-                  xspice=True)
+                  xspice=True, trtol=loop_trtol(env["SIGNOFF_CORNER"]))
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     return data, cpu
 
@@ -717,15 +735,18 @@ FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
 ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.60936e-9,
                  ("model", "ss_hot", START_ERROR, 0):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR, 0):    2.8262e-9,
-                 ("transistor", "ss_hot", 0.0, 0):        3.6097e-9,
-                 ("transistor", "ff_cold", 0.0, 0):       1.5705e-9,
+                 ("transistor", "ss_hot", STEP_ERROR, 0): 3.6055e-9,
+                 ("transistor", "ff_cold", STEP_ERROR, 0): 1.5676e-9,
                  ("transistor", "tt", START_ERROR, 1):    3.61274e-9,
                  ("transistor", "tt", 0.0, 0):            4.0905e-9}
 AIM_TOLERANCE = 4e-12
 
 # A run started in lock must start within a few proportional steps, or its
-# ten periods decide one way and give no correction fit.
+# ten periods decide one way and give no correction fit. The phase-step run
+# takes any step within STEP_TOLERANCE of its aim, since the model takes
+# the step that the run measured.
 LOCK_TOLERANCE = 1e-12
+STEP_TOLERANCE = 1.5e-12
 
 
 def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag=None):
@@ -761,7 +782,7 @@ def align_reference(env, run_dir, ic, level, logic_include, aim=START_ERROR, tag
 
 
 def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_ERROR, tag=None,
-              fine_offset=0):
+              fine_offset=0, tolerance=None):
     """A loop run whose error on FIRST_EDGE lies within AIM_TOLERANCE of the aim.
 
     The stored delay of an earlier alignment is tried first. A run that
@@ -776,7 +797,9 @@ def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_E
         if ref.size > FIRST_EDGE:
             print("# stored reference delay %.1f ps: error %.1f ps on edge %d, aim %.1f ps"
                   % (delay * 1e12, error[FIRST_EDGE] * 1e12, FIRST_EDGE, aim * 1e12))
-            if abs(error[FIRST_EDGE] - aim) <= (AIM_TOLERANCE if aim else LOCK_TOLERANCE):
+            if tolerance is None:
+                tolerance = AIM_TOLERANCE if aim else LOCK_TOLERANCE
+            if abs(error[FIRST_EDGE] - aim) <= tolerance:
                 return data, cpu
         CPU[name + "_missed"] = CPU.pop(name)
     delay = align_reference(env, run_dir, ic, level, logic_include, aim=aim, tag=tag)
@@ -819,8 +842,9 @@ def dco_phase(data, vdd, ref):
     return np.concatenate([[0.0], np.cumsum(excess)]) * 1e12
 
 
-def correction_slope(ps, decisions, fine=None):
-    """Phase change per period against the decisions that act on it.
+def correction_fit(ps, decisions, fine=None):
+    """Phase change per period against the decisions that act on it, and the
+    fit's standard error.
 
     A decision reaches the ring half a period after its edge, so the change
     from edge k to k+1 carries half of decision k and half of decision k-1;
@@ -833,8 +857,13 @@ def correction_slope(ps, decisions, fine=None):
     periods that the decisions do not set, which is several times the
     proportional step, so a fit without it scatters by about 0.05 ps over
     40 periods.
+
+    The standard error is that of the sum of the two slopes, from the
+    residual's variance over the fit's degrees of freedom; a fit with none
+    left gives an infinite error.
     """
-    step = np.diff(ps)
+    step = np.diff(np.asarray(ps, float))
+    decisions = np.asarray(decisions, float)
     count = min(step.size, decisions.size)
     if fine is not None:
         count = min(count, np.asarray(fine).size)
@@ -845,14 +874,44 @@ def correction_slope(ps, decisions, fine=None):
         fine = np.asarray(fine, float)
         columns += [fine[1:count], fine[:count - 1]]
     rows = np.column_stack(columns)
+    target = step[1:count]
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(target))):
+        raise BenchError("the correction fit has a value that is not a number")
 
     # a fine code that stays put is absorbed by the intercept, but one that
     # follows the decisions leaves their slopes undetermined
     others = np.column_stack([columns[0]] + columns[3:])
     if np.linalg.matrix_rank(rows) < np.linalg.matrix_rank(others) + 2:
         raise BenchError("the decisions do not vary enough for the correction fit")
-    fit, *_ = np.linalg.lstsq(rows, step[1:count], rcond=None)
-    return float(fit[1] + fit[2])
+    fit, *_ = np.linalg.lstsq(rows, target, rcond=None)
+
+    # a still fine code leaves its columns in the intercept's span, so the
+    # covariance is taken over the independent columns alone
+    rank = np.linalg.matrix_rank(rows)
+    freedom = target.size - rank
+    if freedom <= 0:
+        return float(fit[1] + fit[2]), float("inf")
+    residual = target - rows @ fit
+    variance = float(residual @ residual) / freedom
+    sum_of_slopes = np.zeros(rows.shape[1])
+    sum_of_slopes[1:3] = 1.0
+    spread = np.linalg.pinv(rows.T @ rows)
+    return float(fit[1] + fit[2]), float(np.sqrt(variance * sum_of_slopes @ spread
+                                                  @ sum_of_slopes))
+
+
+def correction_slope(ps, decisions, fine=None):
+    """The correction per period alone (correction_fit)."""
+    return correction_fit(ps, decisions, fine)[0]
+
+
+def one_way_periods(decisions):
+    """Decisions from the first on that all take the first one's sign."""
+    decisions = np.asarray(decisions, float)
+    if decisions.size == 0:
+        raise BenchError("no decisions")
+    changes = np.flatnonzero(np.sign(decisions) != np.sign(decisions[0]))
+    return int(decisions.size if changes.size == 0 else changes[0])
 
 
 def divider_miscounts(data, vdd, window):
@@ -1041,9 +1100,10 @@ def model_correction(run_dir, preset, gain, acquisition, start, periods, window,
                             fine[-window:] if with_fine else None)
 
 
-def model_agreement(transistor, model):
-    measure.print_figure("model_correction_ps", model)
-    measure.print_figure("step_mismatch_pct", 100.0 * abs(model - transistor) / abs(transistor))
+def model_agreement(transistor, model, prefix=""):
+    measure.print_figure(prefix + "model_correction_ps", model)
+    measure.print_figure(prefix + ("mismatch_pct" if prefix else "step_mismatch_pct"),
+                         100.0 * abs(model - transistor) / abs(transistor))
 
 
 def in_lock_run(env, run_dir, preset, ic, gain):
@@ -1079,13 +1139,53 @@ def in_lock_run(env, run_dir, preset, ic, gain):
     return correction
 
 
+def phase_step_run(env, run_dir, preset, ic, gain):
+    """The whole transistor loop at the hold strength after a phase step.
+
+    The codes are the counted presets with no acquisition gear, and the
+    reference is aimed at STEP_ERROR on FIRST_EDGE, so the first periods
+    decide one way and the rest alternate. Returns the correction and its
+    standard error over the STEP_PERIODS periods, and the step as run.
+    """
+    logic_include = compile_loop(run_dir, "transistor", preset, gain, acquisition=False,
+                                 tag="logic_step")
+    data, cpu = aimed_run(env, run_dir, ic, "transistor", logic_include,
+                          FIRST_EDGE + STEP_PERIODS, "phase_step", aim=STEP_ERROR,
+                          tag="phase_step", tolerance=STEP_TOLERANCE)
+    vdd = float(env["SIGNOFF_VDD"])
+    ref, error = detector_errors(data, vdd)
+    if ref.size < FIRST_EDGE + STEP_PERIODS:
+        raise BenchError("phase_step: %d reference edges, %d expected"
+                         % (ref.size, FIRST_EDGE + STEP_PERIODS))
+    ref = ref[FIRST_EDGE:FIRST_EDGE + STEP_PERIODS]
+    ps = error[FIRST_EDGE:FIRST_EDGE + STEP_PERIODS] * 1e12
+    decisions = decisions_at(data, vdd, ref)
+    fine = fine_codes(data, vdd, ref, "transistor")
+    print("# phase step, detector error by period (ps): %s" % " ".join("%.1f" % e for e in ps))
+    print("# phase step, decisions: %s" % "".join("+" if d > 0 else "-" for d in decisions))
+    print("# phase step, fine code by period: %s" % " ".join("%d" % code for code in fine))
+    miscounts = divider_miscounts(data, vdd, ref)
+    correction, stderr = correction_fit(dco_phase(data, vdd, ref), decisions, fine)
+    measure.print_figure("step_start_ps", ps[0])
+    measure.print_figure("step_one_way_periods", one_way_periods(decisions))
+    measure.print_figure("step_error_ps", float(np.max(np.abs(ps))))
+    measure.print_figure("step_miscounts", miscounts)
+    measure.print_figure("step_correction_ps", correction)
+    measure.print_figure("step_correction_stderr_ps", stderr)
+    measure.print_figure("cycle_errors", miscounts + (0 if correction > 0 else 1))
+    power = measure.supply_power(data["time"], data["i(vdd)"], vdd, ref[0], ref[-1])
+    measure.print_figure("power_mw", power * 1e3)
+    measure.print_figure("devices", device_count(os.path.join(run_dir, "phase_step.sp")))
+    print("# phase-step run: %.1f CPU minutes" % (cpu / 60.0))
+    return correction, stderr, ps[0] * 1e-12
+
+
 def closed_loop(env, run_dir, level, fine_offset=0):
     """The lock run: the whole transistor loop at tt, the split runs elsewhere.
 
     At ss_hot and ff_cold the settling run has the behavioural DCO and
     divider, fitted to this corner's counts, around the transistor DTC pair
-    and detector, and ten periods of the whole transistor loop follow,
-    started in lock.
+    and detector, and a phase-step run of the whole transistor loop follows.
     """
     corner = env["SIGNOFF_CORNER"]
     if corner not in BAND_PRESET:
@@ -1093,30 +1193,24 @@ def closed_loop(env, run_dir, level, fine_offset=0):
     split = corner != "tt" and level == "transistor"
     if split:
         print("# %s: settling run on the behavioural DCO and divider fitted here, then %d "
-              "periods of the whole transistor loop started in lock" % (corner, IN_LOCK_PERIODS))
+              "periods of the whole transistor loop after a %.1f ps phase step"
+              % (corner, STEP_PERIODS, STEP_ERROR * 1e12))
     preset, ic, gain = loop_presets(env, run_dir, True)
     if split:
-        # The corner's lock rows read the settling run, and so does the
-        # model's agreement. Ten periods in lock are too few for a correction
-        # fit to a few percent, so their comparison is printed for
-        # information only.
+        # The corner's start and hold rows read the settling run. Its ring
+        # is behavioural, so the model's agreement is read from the phase
+        # step on transistors, and the settling run's is printed beside it.
         settling = settling_run(env, run_dir, "model", preset, ic, gain)
-        in_lock = in_lock_run(env, run_dir, preset, ic, gain)
-        # The model's alignment on a zero start can cycle between passes, as
-        # a shift flips a decision before the edge; this comparison serves
-        # no row, so a failed alignment leaves it out and says so.
-        try:
-            model_in_lock = model_correction(run_dir, preset, gain, False, 0.0,
-                                             IN_LOCK_PERIODS, IN_LOCK_PERIODS, "model_in_lock",
-                                             with_fine=False)
-            print("# model in lock: %.3f ps against %.3f ps on transistors over %d periods"
-                  % (model_in_lock, in_lock, IN_LOCK_PERIODS))
-        except loop_model.ModelError as error:
-            print("# model in lock: not compared (%s)" % error)
         if settling is not None:
             model = model_correction(run_dir, preset, gain, True, START_ERROR, RUN_PERIODS,
                                      HOLD_PERIODS, "model_settling")
-            model_agreement(settling, model)
+            model_agreement(settling, model, prefix="settling_")
+        step, stderr, start = phase_step_run(env, run_dir, preset, ic, gain)
+        model = model_correction(run_dir, preset, gain, False, start, STEP_PERIODS,
+                                 STEP_PERIODS, "model_step")
+        print("# phase step: %.3f ps on transistors (standard error %.3f ps), %.3f ps in "
+              "the model" % (step, stderr, model))
+        model_agreement(step, model)
     else:
         correction = settling_run(env, run_dir, level, preset, ic, gain, fine_offset)
         if level == "transistor" and fine_offset == 0 and correction is not None:
@@ -1239,7 +1333,7 @@ def main(argv):
     try:
         env = environment()
         run_dir = env["SIGNOFF_DIR"]
-        write_spiceinit(run_dir, env["osdi"])
+        write_spiceinit(run_dir, env["osdi"], loop_trtol(env["SIGNOFF_CORNER"]))
         return MODES[argv[1]](env, run_dir)
     except (BenchError, ValueError, cosim.CosimError, loop_model.ModelError) as error:
         print("loop_bench: %s" % error, file=sys.stderr)

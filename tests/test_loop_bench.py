@@ -268,3 +268,82 @@ def test_ngspice_counts_the_cpu_of_a_failed_run(tmp_path, monkeypatch):
         loop.ngspice(str(tmp_path), "short", deck)
     assert list(loop.CPU) == ["short_failed"]
     assert loop.CPU["short_failed"][0] >= 0.0
+
+
+# ----------------------------------------------------------------------------
+# correction_fit and one_way_periods
+# ----------------------------------------------------------------------------
+def step_record(after, before, lsb, noise, seed, one_way=8, alternating=12):
+    """A phase step: decisions one way for a while, then alternating, with a
+    dithered fine code and Gaussian scatter of a known size on every step."""
+    rng = np.random.default_rng(seed)
+    decisions = np.array([-1.0] * one_way + [1.0, -1.0] * (alternating // 2))
+    fine = 308.0 + (np.random.default_rng(11).random(decisions.size) > 0.5)
+    ps = [0.0, 0.0]
+    for k in range(1, decisions.size - 1):
+        ps.append(ps[-1] + 0.1 + after * decisions[k] + before * decisions[k - 1]
+                  + lsb * (fine[k] + fine[k - 1] - 2 * 308) / 2 + rng.normal(0.0, noise))
+    return np.array(ps), decisions, fine
+
+
+def test_correction_fit_exact_record_has_no_error():
+    ps, decisions, fine = step_record(0.15, 0.14, -0.56, 0.0, 1)
+    correction, stderr = loop.correction_fit(ps, decisions, fine)
+    assert correction == pytest.approx(0.29, abs=1e-9)
+    assert stderr == pytest.approx(0.0, abs=1e-9)
+
+
+def test_correction_fit_error_matches_the_scatter():
+    # the standard error must match the spread of the fitted corrections
+    # over many records with the same decisions and scatter
+    corrections, errors = [], []
+    for seed in range(600):
+        ps, decisions, fine = step_record(0.15, 0.14, -0.56, 0.05, seed)
+        correction, stderr = loop.correction_fit(ps, decisions, fine)
+        corrections.append(correction)
+        errors.append(stderr)
+    assert np.mean(corrections) == pytest.approx(0.29, abs=0.005)
+    assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(np.std(corrections), rel=0.1)
+
+
+def test_correction_fit_error_grows_with_the_scatter():
+    small = loop.correction_fit(*step_record(0.15, 0.14, -0.56, 0.02, 4))[1]
+    large = loop.correction_fit(*step_record(0.15, 0.14, -0.56, 0.04, 4))[1]
+    assert large == pytest.approx(2.0 * small, rel=1e-6)
+
+
+def test_correction_fit_error_falls_with_more_one_way_periods():
+    few = loop.correction_fit(*step_record(0.15, 0.14, -0.56, 0.05, 6, one_way=3))[1]
+    more = loop.correction_fit(*step_record(0.15, 0.14, -0.56, 0.05, 6, one_way=10))[1]
+    assert more < few
+
+
+def test_correction_fit_with_a_still_fine_code():
+    ps, decisions = phase_record(0.3, 0.5, -0.12)
+    correction, stderr = loop.correction_fit(ps, decisions, np.full(decisions.size, 512.0))
+    assert correction == pytest.approx(0.8, abs=1e-9)
+    assert stderr == pytest.approx(0.0, abs=1e-9)
+
+
+def test_correction_fit_rejects_a_value_that_is_not_a_number():
+    ps, decisions, fine = step_record(0.15, 0.14, -0.56, 0.0, 1)
+    ps[7] = np.nan
+    with pytest.raises(loop.BenchError, match="not a number"):
+        loop.correction_fit(ps, decisions, fine)
+
+
+def test_correction_fit_of_one_way_decisions_fails():
+    ps = 3.0 - 0.29 * np.arange(20)
+    with pytest.raises(loop.BenchError, match="do not vary"):
+        loop.correction_fit(ps, -np.ones(20), np.full(20, 308.0))
+
+
+def test_one_way_periods_counts_the_first_run():
+    assert loop.one_way_periods(np.array([-1.0, -1.0, -1.0, 1.0, -1.0, 1.0])) == 3
+    assert loop.one_way_periods(np.array([1.0, -1.0, 1.0])) == 1
+    assert loop.one_way_periods(-np.ones(4)) == 4
+
+
+def test_one_way_periods_needs_decisions():
+    with pytest.raises(loop.BenchError, match="no decisions"):
+        loop.one_way_periods(np.array([]))
