@@ -67,15 +67,6 @@ STEP_MAX     = "2.5p"               # largest time step of every loop deck
 # deck of that corner takes it, so the counts and the loop still match.
 GEAR_CORNERS = ("ff_cold",)
 
-# Gear's rule at trtol 100 rejected a quarter of its time points at ff_cold.
-# Its truncation estimate is about 2.7 times the trapezoidal one, so those
-# decks take trtol 250 under the same 2.5 ps cap, and the counts with them.
-LOOP_TRTOL = {"ff_cold": 250}
-
-
-def loop_trtol(corner):
-    return LOOP_TRTOL.get(corner, 100)
-
 # DTC gain from the pair's curve: codes of x stepped once a period
 GAIN_RESET_PERIODS = 4
 GAIN_CODES   = (150, 180, 210, 240, 270, 300, 330, 360)
@@ -103,11 +94,11 @@ def environment():
     return env
 
 
-def write_spiceinit(run_dir, osdi, trtol=100):
+def write_spiceinit(run_dir, osdi):
     # xtrtol keeps trtol at the analog decks' value in the decks with XSPICE
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write("set xtrtol=%d\n" % trtol)
+        handle.write("set xtrtol=100\n")
         handle.write("osdi %s\n" % osdi)
         handle.write("setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
 
@@ -118,7 +109,7 @@ FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation inte
 CPU = {}
 
 
-def ngspice(run_dir, name, deck, xspice=False, trtol=100):
+def ngspice(run_dir, name, deck, xspice=False):
     """Run one deck in batch mode; raise BenchError unless it ran to its end."""
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as handle:
@@ -138,9 +129,8 @@ def ngspice(run_dir, name, deck, xspice=False, trtol=100):
         CPU[name + "_failed"] = (cpu, {"accepted": None, "rejected": None})
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
-    if xspice and "Override trtol to %d" % trtol not in text:
-        raise BenchError("%s ran without xtrtol %d (no 'Override trtol to %d' in %s)"
-                         % (name, trtol, trtol, log))
+    if xspice and "Override trtol to 100" not in text:
+        raise BenchError("%s ran without xtrtol 100 (no 'Override trtol' in %s)" % (name, log))
     points = {}
     for key in ("Accepted", "Rejected"):
         found = re.findall(r"^%s timepoints\s*=\s*(\d+)" % key, text, re.M)
@@ -162,10 +152,8 @@ def includes(env, extra=()):
         if not os.path.isfile(path):
             raise BenchError("missing input %s" % path)
     lines = ['.include "%s"' % path for path in files]
-    corner = env["SIGNOFF_CORNER"]
-    if corner in GEAR_CORNERS:
-        lines.append(".options method=gear trtol=%d xtrtol=%d"
-                     % (loop_trtol(corner), loop_trtol(corner)))
+    if env["SIGNOFF_CORNER"] in GEAR_CORNERS:
+        lines.append(".options method=gear")
     return "\n".join(lines)
 
 
@@ -722,7 +710,7 @@ def detector_errors(data, vdd):
 def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
     stop = ref_delay + periods * T_REF + 1.5e-9
     cpu = ngspice(run_dir, name, loop_deck(env, ic, level, logic_include, ref_delay, stop, name),
-                  xspice=True, trtol=loop_trtol(env["SIGNOFF_CORNER"]))
+                  xspice=True)
     data = measure.read_wrdata(os.path.join(run_dir, name + ".txt"))
     return data, cpu
 
@@ -1333,7 +1321,7 @@ def main(argv):
     try:
         env = environment()
         run_dir = env["SIGNOFF_DIR"]
-        write_spiceinit(run_dir, env["osdi"], loop_trtol(env["SIGNOFF_CORNER"]))
+        write_spiceinit(run_dir, env["osdi"])
         return MODES[argv[1]](env, run_dir)
     except (BenchError, ValueError, cosim.CosimError, loop_model.ModelError) as error:
         print("loop_bench: %s" % error, file=sys.stderr)
