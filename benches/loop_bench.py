@@ -52,14 +52,16 @@ FIRST_EDGE   = 5                    # detector edge that carries the start error
 RUN_PERIODS  = 59                   # periods after the first edge
 HOLD_PERIODS = 40                   # hold window at the end of the run
 IN_LOCK_PERIODS = 10                # transistor periods started in lock (lock_carry)
+HOLD_LIMIT   = 10e-12               # settled once inside this for good
+STEP_MAX     = "2.5p"               # largest time step of every loop deck
 
 # Phase-step run of the whole transistor loop at ss_hot and ff_cold. The
 # hold strength moves the phase by about 0.29 ps a period, so a 3 ps step
-# decides one way for about ten periods and alternates for the rest.
+# decides one way for about eight periods and alternates after. Over 16
+# periods the fit's standard error was 2.9 % of the correction at ss_hot,
+# against 5.8 % over 14 and 2.7 % over 20.
 STEP_ERROR   = 3e-12
-STEP_PERIODS = 20
-HOLD_LIMIT   = 10e-12               # settled once inside this for good
-STEP_MAX     = "2.5p"               # largest time step of every loop deck
+STEP_PERIODS = 16
 
 # At ff_cold the trapezoidal rule stops with "timestep too small" about 300 ps
 # after a reference edge, as the DTC pair's outputs fire into the detector,
@@ -723,7 +725,7 @@ FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
 ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.60936e-9,
                  ("model", "ss_hot", START_ERROR, 0):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR, 0):    2.8262e-9,
-                 ("transistor", "ss_hot", STEP_ERROR, 0): 3.6055e-9,
+                 ("transistor", "ss_hot", STEP_ERROR, 0): 3.6053e-9,
                  ("transistor", "ff_cold", STEP_ERROR, 0): 1.5676e-9,
                  ("transistor", "tt", START_ERROR, 1):    3.61274e-9,
                  ("transistor", "tt", 0.0, 0):            4.0905e-9}
