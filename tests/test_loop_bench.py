@@ -347,3 +347,28 @@ def test_one_way_periods_counts_the_first_run():
 def test_one_way_periods_needs_decisions():
     with pytest.raises(loop.BenchError, match="no decisions"):
         loop.one_way_periods(np.array([]))
+
+
+# ----------------------------------------------------------------------------
+# model_agreement
+# ----------------------------------------------------------------------------
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line)
+
+
+def test_model_agreement_is_taken_against_the_transistors(capsys):
+    loop.model_agreement(0.25, 0.30)
+    figures = printed(capsys)
+    assert float(figures["model_correction_ps"]) == pytest.approx(0.30)
+    assert float(figures["step_mismatch_pct"]) == pytest.approx(20.0)
+    loop.model_agreement(0.30, 0.25)
+    assert float(printed(capsys)["step_mismatch_pct"]) == pytest.approx(100.0 / 6.0, abs=1e-3)
+
+
+def test_model_agreement_of_the_settling_run_keeps_its_own_names(capsys):
+    loop.model_agreement(0.2845, 0.2923, prefix="settling_")
+    figures = printed(capsys)
+    assert "step_mismatch_pct" not in figures
+    assert float(figures["settling_mismatch_pct"]) == pytest.approx(2.742, abs=1e-3)
+    assert float(figures["settling_model_correction_ps"]) == pytest.approx(0.2923)

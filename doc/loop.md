@@ -18,7 +18,7 @@ The closed-loop bench script `benches/loop_bench.py` runs every deck with the op
 1. Band and fine preset from counts on transistors. The ring with its buffer, the divider and the clock switch as loads runs in one deck from the operating point at the corner's 4 GHz band and a fine code near the target (FINE_GUESS, the code that earlier counts found). After 16 ns it is counted with prop_up and prop_dn held at the acquisition strength and then at the hold strength (14 ns segments, 48 periods each after 1.5 ns of settling, cut to whole divider cycles), and last at fine codes 0 and 1023 (7 ns segments) for the band's slope. The proportional step Kp is the difference of the two mean frequencies over their mean, computed by `parterre.measure.proportional_step`, the function that the dco bench uses too. The fine preset is the fractional code that puts the mean of the two proportional states on 3.996 GHz, with the ring's period taken as linear in the fine code; the fraction goes to the integrator's fraction bits. A band whose ends miss the target, or a fine code more than one LSB from the preset, is counted again. The gear's windows come first because the open plates of the banks settle from the operating point with a time constant of about 5 ns at ss_hot (section 5), and the band ends come last because a change of the fine code leaves plates to settle again.
 2. DTC gain. The bias, reference buffer, DTC pair and detector run from the loop's operating point with the codes of x stepped once a period over 150 to 360 on the falling edge. The slope of div_dly - ref_dly against x gives the pair's step s, and the gain word is 128·T_DCO/s. The first four periods hold the reset codes and show how far the pair moves from its initial conditions.
 3. Operating point. Every transient starts with uic from the operating point of the bias, ring, buffer, reference buffer, retiming inverter, DTC pair and detector, with the DTC inputs low and the logic's reset codes on the DTCs, so every node that holds charge, the DTC mirror nodes included, starts where it runs. The divider and the clock switch start at 0 V, because their dynamic nodes leave the whole PLL without an operating point.
-4. Alignment. The reference delay is set so that the detector error on the fifth reference edge, after the divider's start-up, is 30 ps (0 ps for the runs started in lock). The bench first runs with the delay that an earlier alignment of the same form and corner found (ALIGNED_DELAY), and keeps the run if its error on that edge lies within 4 ps of the aim; otherwise short passes of six periods align it and the run is made again.
+4. Alignment. The reference delay is set so that the detector error on the fifth reference edge, after the divider's start-up, is 30 ps (3 ps for the phase-step runs, 0 ps for the runs started in lock). The bench first runs with the delay that an earlier alignment of the same form and corner found (ALIGNED_DELAY), and keeps the run if its error on that edge lies within 4 ps of the aim (1.5 ps for a phase step, 1 ps in lock); otherwise short passes of six periods align it and the run is made again.
 5. The lock run: 59 reference periods from that edge. The loop closes in the acquisition gear (strength 3) and drops to the hold strength on the 24th reference edge after reset, where the 40-period hold window begins, so the window holds the hold strength alone. The bench prints the start error, the peak error over the hold window, the periods to settle within 10 ps, the correction per period over the hold window, the divider's miscounts, the supply power over the hold window, the devices in the deck, and the cost.
 
 The correction per period is the least-squares slope of the ring's per-period phase change against the decisions that act on it (plan finding R3). The phase is taken at the divider output: the divider period less the nearest whole number of nominal DCO periods, so the fractional sawtooth and the DTC pair's codes, quantization and INL stay out of it. A decision reaches the ring half a period after its edge, so the change from edge k to k+1 is fitted on the decisions of edges k and k-1, with an intercept that takes out the ring's static offset. The ring's fine code in the same two periods, the bank's code plus the dither cell's bit read where the decision is read, enters the fit with two slopes of its own, because the dither moves the ring by one fine LSB (about 0.56 ps a period in the 4 GHz band at tt) on periods that the decisions do not set. An early decision must delay the divider edge, so a sound loop gives a positive correction, about Kp·T_ref/2. The same fit on the detector error (printed as detector_correction_ps) carries the pair's quantization of about ±0.8 ps and its INL, which the decisions follow, and it read 1.6 to 2.5 times the ring's step with a split between the two decisions that no latency explains.
@@ -92,7 +92,7 @@ The correction fit then took the fine code as a term of its own (section 1). The
 | model against transistors (%) | 0.22 | | 3.4 | 1.7 |
 | bench CPU (minutes) | 23.5 | 21.6 | 12.6 | 17.6 |
 
-Kp·T_ref/2 at the hold strength is 0.290 ps at tt (144.8 ppm), and the loop model, whose ring is linear in its fine code, now gives exactly that. On transistors the fit keeps a residual of about 0.08 ps a period and a standard error of about 0.022 ps (8 %) over the 40 periods. With the held fine drivers (ring notes, section 1.4) the same run at tt (run lock_h2_tt, 621 devices) started at 31.8 ps, held within 1.51 ps, and gave a correction of 0.323 ps against the model's 0.290 ps, 10.2 % apart and 1.4 standard errors from the run before; the bench took 25.9 CPU minutes. The run one LSB up agrees with the nominal run within 0.8 %. At ss_hot and ff_cold the comparison is still with the settling run, whose ring is behavioural.
+Kp·T_ref/2 at the hold strength is 0.290 ps at tt (144.8 ppm), and the loop model, whose ring is linear in its fine code, now gives exactly that. On transistors the fit keeps a residual of about 0.08 ps a period and a standard error of about 0.022 ps (8 %) over the 40 periods. With the held fine drivers (ring notes, section 1.4) the same run at tt (run lock_h2_tt, 621 devices) started at 31.8 ps, held within 1.51 ps, and gave a correction of 0.323 ps against the model's 0.290 ps, 10.2 % apart and 1.4 standard errors from the run before; the bench took 25.9 CPU minutes. The run one LSB up agrees with the nominal run within 0.8 %. At ss_hot and ff_cold the comparison is now read from a phase-step run on transistors (section 4.1).
 
 The stored delays of the previous ring missed at tt (by 7.8 ps) and in lock at ff_cold (by one DCO period), so those runs were aligned and run again, which doubled their CPU; the delays are now stored from these runs, with one of its own for the run one LSB up. With the fine preset one LSB up the correction per period agrees with the nominal run's within 5.0 % (0.270 against 0.284 ps), the rerun of R3 that the earlier ring could not finish. At tt the model's correction over the hold window reads 0.371 ps against 0.284 ps on transistors. Each of the two fits over the 40 hold periods has a standard error of about 0.04 ps, so they differ by about 1.5 standard errors, and the fine dither, which now moves the ring by one fine LSB on its own cell, is not a term of the fit; the row is on the pending list.
 
@@ -118,9 +118,14 @@ The rerun with the fine preset one LSB up (lock_lsb, run lsb4, the same cells an
 
 ## 4. Lock runs at ss_hot and ff_cold
 
-At ss_hot and ff_cold the lock bench splits the run. The presets, the pair's step and the gain word are counted on that corner's transistors as at tt, in the 4 GHz band of the corner (band 1 at ss_hot, band 12 at ff_cold) and at its hold strength (0 at ss_hot, 1 at ff_cold). The settling run then closes the loop on the behavioural DCO and divider of `model/dco_divider.sv`, fitted to those counts, around the transistor bias, reference buffer, DTC pair and detector, with the same start error, gear and 59 periods as the tt run; the lock_start and lock_corners rows read it. Ten reference periods of the whole transistor loop follow, started in lock (the counted presets, no gear, the reference aimed at zero error), and the lock_cycles row reads their divider miscounts and the sign of their correction. Every deck at ff_cold runs with Gear's integration rule, because the trapezoidal rule stops there (section 5).
+At ss_hot and ff_cold the whole loop from a 30 ps start would take more than 30 CPU minutes, so the lock bench splits the run there. The presets, the pair's step and the gain word are counted on that corner's transistors as at tt, in the corner's 4 GHz band (band 1 at ss_hot, band 12 at ff_cold) at hold code 4. Two loop runs follow.
 
-The following table gives the split runs of the final cells (`signoff sim` of the lock bench, runs lock2_ss_hot and lock3_ff_cold, schematic).
+1. The settling run closes the loop on the behavioural DCO and divider of `model/dco_divider.sv`, fitted to those counts, around the transistor bias, reference buffer, DTC pair and detector, with the same start error, gear and 59 periods as the tt run. The lock_start and lock_corners rows read it.
+2. The phase-step run is the whole transistor loop at the hold strength, with no gear, from the counted presets and a reference aimed at a 3 ps error on the fifth reference edge, for 16 periods from that edge (section 4.1). The lock_cycles row reads its divider miscounts and the sign of its correction, and the model_agreement row reads its correction against the loop model's run from the same start.
+
+The bench prints the settling run's own correction and the model's in the same form beside the phase-step pair (settling_model_correction_ps and settling_mismatch_pct). Every deck at ff_cold runs with Gear's integration rule, because the trapezoidal rule stops there (section 5).
+
+Before the phase-step run, ten periods of the whole transistor loop started in lock (the reference aimed at zero error) followed the settling run, and the model's agreement was read from the settling run alone. The design review (R30) found that comparison weak, because the settling run's ring is a model on both sides, and ten alternating decisions give no fit. The following table gives the split runs of that form on the final cells (`signoff sim` of the lock bench, runs lock2_ss_hot and lock3_ff_cold, schematic, on the ring of that time at hold strength 0 at ss_hot and 1 at ff_cold).
 
 | Figure | ss_hot | ff_cold |
 |---|---|---|
@@ -138,9 +143,21 @@ The following table gives the split runs of the final cells (`signoff sim` of th
 | in lock: supply power of the analog blocks (mW) | 4.45 | 12.81 |
 | bench CPU (minutes) | 22.3 | 28.6 |
 
-The model's agreement is taken against the settling run, whose figures the corner's lock rows read, and it is met at every corner (5.0 % at tt). At ff_cold the acquisition gear (671 ppm, 1.34 ps a period about the mean) is still 5 ps from lock when it drops at reference edge 24, and the hold strength (0.14 ps a period) takes the rest of the hold window to pull it in, so the peak error there is the gear's remainder, within the row's 10 ps. The ten periods in lock are too few for a correction fit to a few percent, and the model's alignment on a zero start can cycle between passes (it did at ff_cold), so that comparison is printed for information only where it runs.
+At ff_cold the acquisition gear of that ring (671 ppm, 1.34 ps a period about the mean) was still 5 ps from lock when it dropped at reference edge 24, and the hold strength (0.14 ps a period) took the rest of the hold window to pull it in, so the peak error there was the gear's remainder.
 
-### 4.1 Ten periods in lock on the 511/512 carry
+### 4.1 Phase-step run
+
+A loop that starts in lock decides in alternation, so decision k and decision k-1 carry opposite signs and only the difference of their two slopes is found, while the correction is their sum. After a phase step the loop decides one way until the error crosses zero, and the sum of the slopes then follows from the phase change of the one-way periods against that of the alternating ones. The fit is the one of the tt run (section 1): the per-period change of the ring's phase at the divider output against the decisions of edges k and k-1, with an intercept and the ring's fine code in the same two periods. The bench also prints the fit's standard error, from the residual over the fit's degrees of freedom. With m one-way and n alternating periods it falls roughly as the residual times the square root of 1/m + 1/n, so a step that is too large leaves too few alternating periods and one that is too small too few one-way periods.
+
+The hold strength moves the phase by about Kp·T_ref/2, 0.29 ps a period, so a 3 ps step gives about eight one-way periods before the first crossing. The first run (step1_ss_hot, 20 periods) started at 2.76 ps, decided one way for eight periods and gave a correction of 0.299 ps with a standard error of 0.008 ps. Refitting its first 12, 14, 16 and 20 periods gave standard errors of 5.5, 5.8, 2.9 and 2.7 % of the correction, so the run now stops after 16 periods, where the error is about a seventh of the row's 20 %. The loop model takes the same measured step from the same presets and first edge, and its own alignment puts it within 0.01 ps of that step. The reference delay that gives the step is stored by corner, and a run whose step lies within 1.5 ps of the 3 ps aim is kept without an alignment pass, because the model takes whatever step the run measured.
+
+The following table gives the lock bench's figures at the two corners (`signoff sim` of the lock bench, runs lock14_ss_hot and lock14_ff_cold, schematic, every block of the phase-step run as transistors, 621 devices).
+
+TABLE14
+
+ANALYSIS14
+
+### 4.2 Ten periods in lock on the 511/512 carry
 
 The lock bench's mode lock_carry (`make lock-carry`, bench lock_carry, which no row reads) makes the in-lock run of this section at tt with the integrator on the fine bank's 511/512 carry and the dither on. It counts the ring in the 4 GHz band at fine 512 and at the band's ends, sets the frequency word that puts the counted ring at fine level 512.0 (N = 15 + 35286/65536, 3.8846 GHz), counts the pair's gain at that period and runs the whole transistor loop for ten periods from the aligned reference, with the bank's top bit and the dither bit probed. The five decisions before the first judged edge come late in the start-up, so the integrator is preset 5/128 LSB above the carry (FINE_PRESET 512, FINE_FRACTION 40) and reaches it as the ten periods begin.
 
@@ -197,6 +214,27 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 
 **Acquisition gear too slow at ff_cold.** A loop that decides one way moves its phase by Kp/2 times the reference period. At ff_cold strength 3 gave 457 ppm, 0.91 ps a period, and the settling run (run split_ff_cold, before the change) came down from 29.9 ps only to 12.5 ps by the start of its hold window, with every decision one way. The ring's strength-1 loads and its down pair were enlarged (ring notes, section 6), which gives 675 ppm at ff_cold, and the run now settles within 16 periods.
 
+**Gear's rule loosened at ff_cold.** Gear's rule at trtol 100 rejected 10950 of 54685 time points in the ff_cold count deck and 9254 of 43093 in the run in lock (sign-off run of commit 393e15c). Gear's truncation estimate is about 2.7 times the trapezoidal one, so the decks at ff_cold were run at trtol 250 under the same 2.5 ps cap (run step1_ff_cold). The count deck then rejected 2735 of 38856 points and gave Kp at hold code 4 within 0.2 % of the trtol-100 count (149.0 against 148.8 ppm), but the ring ran 285 ppm slower, which moved the fine preset by 3.4 codes and cost a second count, and the DTC gain deck stopped with "timestep too small" 0.71 ns into its transient at an internal node of the kit inverter that drives the pair's source. The decks at ff_cold keep trtol 100.
+
+**Settling run at a longer step.** The settling run's ring and divider are behavioural, so its 2.5 ps cap serves only the DTC pair and detector. A copy of its deck from run step1_ss_hot with a 20 ps largest step (the run folder's xtrtol kept trtol at 100) stopped 3.9 ns into its transient with "timestep too small", after the co-simulation reported twice that the analog time had stepped back behind the time the Icarus logic had reached, as a rejected step does. The settling run keeps the 2.5 ps cap.
+
 ## 6. Cost
 
 The whole loop at tt costs about 7.6 CPU-s a simulated ns (32.9 CPU minutes for the 64-period run, run lock2_tt) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. One count deck and the DTC gain add about 8 CPU minutes, so the bench takes 41 CPU minutes at tt. Two changes cut the bench by about a third at every corner against the sign-off run of the previous release: one count deck takes the gear, the hold strength and the band ends (three decks before at ss_hot), and every loop run starts from the reference delay that an earlier alignment stored, so no alignment pass runs while the design holds its timing (three passes before at ff_cold). The CPU table gives every run of the sign-off run.
+
+The plan (section 6) gives the lock bench 40 CPU minutes at tt and 12 at each other corner. In the sign-off run of commit 393e15c it took 35.2, 27.4 and 24.9 by its own count. At ss_hot the count deck took 332 s, the settling run 290 s and the run in lock 372 s, and that run missed its stored delay by 1.2 ps, so an alignment pass (182 s) and a rerun (422 s) followed. At ff_cold the count deck took 468 s and the run in lock 656 s, with a fifth of their time points rejected under Gear's rule. The phase-step run replaces the run in lock and starts from a stored delay that it accepts within 1.5 ps. The following table gives the CPU of each run of the lock bench at the two corners in runs lock14_ss_hot and lock14_ff_cold.
+
+CPU14
+
+CPUNOTE14
+
+The presets set how short the count deck can be. The following table gives the accuracy that each one needs and what its window gives.
+
+| Preset | Used by | Needed | Window and what it gives |
+|---|---|---|---|
+| fine preset | every loop run | about 10 ppm, a small part of the hold strength's ±72 ppm | the mean of the two hold windows, well under 1 ppm |
+| Kp at hold code 4 | the model and the behavioural ring | about 2 %, since it enters the agreement row one for one | 48 periods a side; one divider cycle a side read 136.9 to 148.2 ppm at ss_hot, two 143.8 to 149.4, three 145.3 |
+| Kp of the gear | the settling run's acquisition | about 10 % | 48 periods a side, which also let the open plates settle before the hold windows |
+| band ends | the fractional preset and the behavioural ring's fine step | about 5 %, a twentieth of an LSB in the preset | 16 periods each, 0.1 % or better |
+
+The divider-cycle figures come from the count waveform of the sign-off run of commit 393e15c at ss_hot, where the hold windows read 67.6 to 75.9 ppm either side of their mean cycle by cycle. The hold windows need their three cycles, the gear's windows hold the settling time that the hold windows need behind them (section 5, hold step counted while the plates settled), and the band ends are at their 16-period least, so the deck was left as it is. The settling run was left at 59 periods too: the lock_corners row reads the last 40, and dropping the gear at reference edge 17 in place of 24 would save 7 of its 64 periods, about 30 CPU-s, which was not run.
