@@ -153,9 +153,25 @@ The hold strength moves the phase by about Kp·T_ref/2, 0.29 ps a period, so a 3
 
 The following table gives the lock bench's figures at the two corners (`signoff sim` of the lock bench, runs lock14_ss_hot and lock14_ff_cold, schematic, every block of the phase-step run as transistors, 621 devices).
 
-TABLE14
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| preset band, fine | 1, 401.666 | 12, 435.875 |
+| Kp at hold code 4 and in the gear (ppm) | 146.2, 1299.0 | 148.8, 1238.0 |
+| DTC step s (ps a code of x), gain word | 1.6271, 19686 | 1.4302, 22397 |
+| settling run: start error (ps) | 30.08 | 29.83 |
+| settling run: periods to settle within 10 ps | 8 | 9 |
+| settling run: peak error over the last 40 periods (ps) | 1.62 | 2.02 |
+| settling run: correction on the ring's phase (ps) | 0.284 | 0.296 |
+| loop model in the settling run's form: correction (ps), apart | 0.292, 2.8 % | 0.298, 0.4 % |
+| phase-step run: step (ps), one-way periods | 2.96, 8 | 2.94, 9 |
+| phase-step run: divider miscounts, wrong-sign corrections | 0, 0 | 0, 0 |
+| phase-step run: correction on the ring's phase (ps), standard error (ps) | 0.299, 0.0077 | 0.309, 0.0148 |
+| loop model from the same step: correction (ps), one-way periods | 0.292, 6 | 0.298, 9 |
+| model against transistors, step_mismatch_pct (%) | 2.2 | 3.7 |
+| phase-step run: supply power of the analog blocks (mW) | 4.45 | 12.81 |
+| bench CPU, this run's own count (minutes) | 29.8 | 42.2 |
 
-ANALYSIS14
+At both corners the stored reference delay put the step within 0.1 ps of its aim, so no alignment pass ran. The loop decided one way for 8 periods at ss_hot and 9 at ff_cold, then alternated, and counted every divider period right. The correction on transistors was 0.299 and 0.309 ps, with standard errors of 2.6 and 4.8 % of it, against the model's 0.292 and 0.298 ps from the same step, which is Kp·T_ref/2 at the counted Kp. The model decided one way for six periods at ss_hot against eight on transistors. Each fit takes its own run's decisions as they came, so the two corrections still compare. The settling runs gave the figures of the sign-off run of commit 393e15c, since nothing in them changed.
 
 ### 4.2 Ten periods in lock on the 511/512 carry
 
@@ -222,17 +238,25 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 
 The whole loop at tt costs about 7.6 CPU-s a simulated ns (32.9 CPU minutes for the 64-period run, run lock2_tt) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. One count deck and the DTC gain add about 8 CPU minutes, so the bench takes 41 CPU minutes at tt. Two changes cut the bench by about a third at every corner against the sign-off run of the previous release: one count deck takes the gear, the hold strength and the band ends (three decks before at ss_hot), and every loop run starts from the reference delay that an earlier alignment stored, so no alignment pass runs while the design holds its timing (three passes before at ff_cold). The CPU table gives every run of the sign-off run.
 
-The plan (section 6) gives the lock bench 40 CPU minutes at tt and 12 at each other corner. In the sign-off run of commit 393e15c it took 35.2, 27.4 and 24.9 by its own count. At ss_hot the count deck took 332 s, the settling run 290 s and the run in lock 372 s, and that run missed its stored delay by 1.2 ps, so an alignment pass (182 s) and a rerun (422 s) followed. At ff_cold the count deck took 468 s and the run in lock 656 s, with a fifth of their time points rejected under Gear's rule. The phase-step run replaces the run in lock and starts from a stored delay that it accepts within 1.5 ps. The following table gives the CPU of each run of the lock bench at the two corners in runs lock14_ss_hot and lock14_ff_cold.
+The plan (section 6) gives the lock bench 40 CPU minutes at tt and 12 at each other corner. In the sign-off run of commit 393e15c it took 35.2, 27.4 and 24.9 by its own count. At ss_hot the count deck took 332 s, the settling run 290 s and the run in lock 372 s, and that run missed its stored delay by 1.2 ps, so an alignment pass (182 s) and a rerun (422 s) followed. At ff_cold the count deck took 468 s and the run in lock 656 s, with a fifth of their time points rejected under Gear's rule. The phase-step run replaces the run in lock and starts from a stored delay that it accepts within 1.5 ps. The following table gives the CPU seconds of each run of the lock bench at the two corners, in runs lock14_ss_hot and lock14_ff_cold and in the sign-off run of commit 393e15c.
 
-CPU14
+| Run | ss_hot, lock14 | ff_cold, lock14 | ss_hot, 393e15c | ff_cold, 393e15c |
+|---|---|---|---|---|
+| operating points (two) | 5 | 15 | 7 | 8 |
+| count deck (86 ns) | 428 | 684 | 332 | 468 |
+| DTC gain (12 periods) | 55 | 71 | 43 | 49 |
+| settling run (64 periods, behavioural ring and divider) | 431 | 425 | 290 | 318 |
+| run in lock (15 periods), with its alignment pass and rerun at ss_hot | | | 976 | 656 |
+| phase-step run (21 periods) | 871 | 1347 | | |
+| bench_cpu_min (minutes) | 29.8 | 42.2 | 27.4 | 24.9 |
 
-CPUNOTE14
+The lock14 runs shared the machine with several other simulations, and the decks that did not change (count deck, DTC gain and settling run) read 1.28 to 1.49 times their CPU in the sign-off run, so the counts of the two runs do not compare directly. Time points do: the phase-step run took 36290 points at ss_hot and 59613 at ff_cold (12861 of them rejected under Gear's rule), against 26548 and 43093 for the run in lock. At the sign-off run's CPU per point the bench comes to about 20 minutes at ss_hot (27.4 before, because the alignment pass and rerun are gone) and about 29 at ff_cold (24.9 before, because the phase-step run is 21 periods long against 15), against the plan's 12. The count deck and the settling run alone take about 10 and 13 minutes at the two corners at that rate. bench_cpu_min leaves out the first of the two operating points, whose entry the second replaces (2 to 10 s).
 
 The presets set how short the count deck can be. The following table gives the accuracy that each one needs and what its window gives.
 
 | Preset | Used by | Needed | Window and what it gives |
 |---|---|---|---|
-| fine preset | every loop run | about 10 ppm, a small part of the hold strength's ±72 ppm | the mean of the two hold windows, well under 1 ppm |
+| fine preset | every loop run | about 10 ppm, a small part of the hold strength's ±72 ppm | the mean of the two hold windows, about 1 ppm |
 | Kp at hold code 4 | the model and the behavioural ring | about 2 %, since it enters the agreement row one for one | 48 periods a side; one divider cycle a side read 136.9 to 148.2 ppm at ss_hot, two 143.8 to 149.4, three 145.3 |
 | Kp of the gear | the settling run's acquisition | about 10 % | 48 periods a side, which also let the open plates settle before the hold windows |
 | band ends | the fractional preset and the behavioural ring's fine step | about 5 %, a twentieth of an LSB in the preset | 16 periods each, 0.1 % or better |
