@@ -502,5 +502,14 @@ still open.
      - At ss_hot and ff_cold the model was compared with a loop whose ring
        and divider were behavioural.
      - serious
-     - Not built: a whole-transistor phase step at every corner.
-     - Open (pending ``model_agreement_corners``).
+     - At ss_hot and ff_cold the whole transistor loop runs 16 periods from
+       a 3 ps phase step at hold code 4, and the correction per period is
+       fitted on the transistor ring with its standard error; the model
+       takes the same step from the same presets. The settling run's
+       comparison is printed beside it.
+     - ``lock`` bench, runs lock14_ss_hot and lock14_ff_cold (schematic):
+       8 and 9 periods one way, correction 0.299 and 0.309 ps (standard
+       error 2.6 and 4.8 %) against the model's 0.292 and 0.298 ps,
+       ``lock.step_mismatch_pct`` 2.2 and 3.7 %; the settling run's
+       comparison 2.8 and 0.4 %. At tt the whole loop's run, 10.2 % (run
+       lock_h2_tt).

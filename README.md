@@ -28,11 +28,11 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Whole loop at tt: correction per period on the ring's phase (ps) | 0.32 | | | positive | as above, the fit with the ring's fine code as a term |
 | Whole loop at tt: error step at the accumulator's wrap (ps) | 0.00 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.2 | 29.9 | 25 or more | lock bench, runs lock_plain_ss_hot and lock_plain_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 1.25 | 2.11 | 10 or less | as above |
-| Ten periods of the whole transistor loop started in lock: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench (tt: the hold window of the whole-loop run) |
+| Settling run: start error (ps) | | 30.1 | 29.8 | 25 or more | lock bench, runs lock14_ss_hot and lock14_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.62 | 2.02 | 10 or less | as above |
+| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs lock14_ss_hot and lock14_ff_cold, schematic |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
-| Model against transistors, correction per period (%) | 10.2 | 3.4 | 1.7 | 20 or less | lock bench, the model in the run's own form, runs lock_h2_tt, lock_fine_ss_hot and lock_fine_ff_cold; at ss_hot and ff_cold against the settling run |
+| Model against transistors, correction per period (%) | 10.2 | 2.2 | 3.7 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run lock_h2_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.299 and 0.309 ps, standard error 2.6 and 4.8 %) against the model's from the same step, runs lock14_CORNER; the settling run's comparison beside it, 2.8 and 0.4 % |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 5.30, 5.98 | 5.41, 5.50 | 5.57, 6.36 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs ctl_model_CORNER |
 | Model jitter-transfer peaking (dB) | 1.27 | 1.66 | 0.63 | 2.0 or less | as above |
 | Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 3; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
@@ -65,7 +65,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
-The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs ten reference periods of the whole transistor loop started in lock. The behavioural loop model (`doc/notes-model.md`) runs the control logic that the chip runs (parterre_control) around a ring, divider, DTC pair and detector fitted at each corner to the transistor decks of the model bench, with noise sources sized from the noise budget (`doc/notes-noise.md`). The hold strength of the proportional path is the same fraction of the ring's load in every band, and the logic's background calibration sets it from the decisions' correlation with a small DTC dither, so the bandwidth and peaking rows hold at every setting and corner. The control logic (sequencer, band search, LMS, calibration, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
+The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs sixteen reference periods of the whole transistor loop from a 3 ps phase step, whose correction per period the model is compared with. The behavioural loop model (`doc/notes-model.md`) runs the control logic that the chip runs (parterre_control) around a ring, divider, DTC pair and detector fitted at each corner to the transistor decks of the model bench, with noise sources sized from the noise budget (`doc/notes-noise.md`). The hold strength of the proportional path is the same fraction of the ring's load in every band, and the logic's background calibration sets it from the decisions' correlation with a small DTC dither, so the bandwidth and peaking rows hold at every setting and corner. The control logic (sequencer, band search, LMS, calibration, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
 
 ## 2. Setting up and running
 
