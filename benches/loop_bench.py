@@ -111,6 +111,17 @@ FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|simulation inte
 CPU = {}
 
 
+def record_cpu(key, value):
+    """Keep a run's CPU under key; an earlier run of the same name moves to
+    key_1, key_2 and so on, so that every run counts and key names the last."""
+    if key in CPU:
+        index = 1
+        while "%s_%d" % (key, index) in CPU:
+            index += 1
+        CPU["%s_%d" % (key, index)] = CPU.pop(key)
+    CPU[key] = value
+
+
 def ngspice(run_dir, name, deck, xspice=False):
     """Run one deck in batch mode; raise BenchError unless it ran to its end."""
     path = os.path.join(run_dir, name + ".sp")
@@ -128,7 +139,7 @@ def ngspice(run_dir, name, deck, xspice=False):
     # a failed run's CPU still counts toward its bench
     fatal = FATAL.search(text)
     if done.returncode != 0 or fatal or "run_complete" not in text:
-        CPU[name + "_failed"] = (cpu, {"accepted": None, "rejected": None})
+        record_cpu(name + "_failed", (cpu, {"accepted": None, "rejected": None}))
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         raise BenchError("%s failed (%s); see %s" % (name, reason, log))
     if xspice and "Override trtol to 100" not in text:
@@ -137,7 +148,7 @@ def ngspice(run_dir, name, deck, xspice=False):
     for key in ("Accepted", "Rejected"):
         found = re.findall(r"^%s timepoints\s*=\s*(\d+)" % key, text, re.M)
         points[key.lower()] = int(found[-1]) if found else None
-    CPU[name] = (cpu, points)
+    record_cpu(name, (cpu, points))
     print("# %s: %.0f CPU s, %s accepted and %s rejected time points"
           % (name, cpu, points["accepted"], points["rejected"]))
     return cpu
@@ -791,7 +802,7 @@ def aimed_run(env, run_dir, ic, level, logic_include, periods, name, aim=START_E
                 tolerance = AIM_TOLERANCE if aim else LOCK_TOLERANCE
             if abs(error[FIRST_EDGE] - aim) <= tolerance:
                 return data, cpu
-        CPU[name + "_missed"] = CPU.pop(name)
+        record_cpu(name + "_missed", CPU.pop(name))
     delay = align_reference(env, run_dir, ic, level, logic_include, aim=aim, tag=tag)
     print("# aligned reference delay %.1f ps" % (delay * 1e12))
     return run_loop(env, run_dir, ic, level, logic_include, delay, periods, name)

@@ -372,3 +372,17 @@ def test_model_agreement_of_the_settling_run_keeps_its_own_names(capsys):
     assert "step_mismatch_pct" not in figures
     assert float(figures["settling_mismatch_pct"]) == pytest.approx(2.742, abs=1e-3)
     assert float(figures["settling_model_correction_ps"]) == pytest.approx(0.2923)
+
+
+def test_record_cpu_keeps_every_run_of_a_name():
+    saved = dict(loop.CPU)
+    loop.CPU.clear()
+    try:
+        loop.record_cpu("operating_point", (2.0, {}))
+        loop.record_cpu("operating_point", (5.0, {}))
+        loop.record_cpu("operating_point", (7.0, {}))
+        assert loop.CPU["operating_point"] == (7.0, {})
+        assert sorted(cpu for cpu, points in loop.CPU.values()) == [2.0, 5.0, 7.0]
+    finally:
+        loop.CPU.clear()
+        loop.CPU.update(saved)
