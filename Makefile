@@ -6,12 +6,13 @@ CELLS      := bias dco_stage dco_stage_plain dco_buf tspc23 tspc23_end mmd_word 
 XSCHEMRC   := xschem/xschemrc
 NETLISTDIR := build/netlist
 PYTHON     ?= python3
+CORNER     ?= tt
 
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench noise-budget model-wander model-carry clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench dtc-seeds dtc-window noise-budget model-wander model-carry clean
 
 all: deps netlists
 
@@ -55,9 +56,15 @@ lock-swaps: deps netlists
 lock-carry: deps netlists
 	signoff sim signoff/parterre.toml lock_carry --corner tt --out build/sim/lock_carry
 
-# DTC pair over 64 mismatch seeds at the typical corner (about four hours of CPU)
+# DTC pair over 64 mismatch seeds at one corner (about an hour of CPU)
 dtc-seeds: deps netlists
-	signoff sim signoff/parterre.toml dtc_seeds --corner tt
+	signoff sim signoff/parterre.toml dtc_seeds --corner $(CORNER) --out build/sim/dtc_seeds64_$(CORNER)
+
+# every code of each listed part's own 2.0 GHz window (SEEDS=5,17 CORNER=ff_cold)
+dtc-window: deps netlists
+	@test -n "$(SEEDS)" || { echo "dtc-window: give the seeds, e.g. SEEDS=5,17"; exit 1; }
+	DTC_SEEDS=$(SEEDS) signoff sim signoff/parterre.toml dtc_window --corner $(CORNER) \
+	    --out build/sim/dtc_window_$(CORNER)
 
 # model transfer at half and twice the budget's wander, at every corner
 model-wander: deps netlists

@@ -4,7 +4,7 @@
 # ============================================================================
 """DTC pair bench over fixed mismatch seeds.
 
-    python3 benches/dtc_bench.py [--seeds N] [--jobs J]
+    python3 benches/dtc_bench.py [--seeds N | --seed-list A,B,..] [--full-window] [--jobs J]
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VT_SIGMA
@@ -490,15 +490,49 @@ def dynamic_codes(low, high):
 
 
 # ----------------------------------------------------------------------------
+# Every code of a part's own window
+# ----------------------------------------------------------------------------
+WINDOW_FIGURES = ("own_step_ps", "own_gain_word", "own_window_low", "own_window_high",
+                  "window_inl_ps")
+
+
+def full_window(env, seed, data, codes, static_count, guess):
+    """Sweep every code of the window that the part's own gain gives at 2.0 GHz."""
+    own = dtc_post.own_plan(data, codes, static_count, F_LOW)
+    low, high = own["window"]
+    sweep = dtc_post.schedule(dtc_post.window_codes(low, high))
+    path, cpu, _, _ = run(env, "seed%d_window" % seed, "seed %d, codes %d to %d at %s"
+                          % (seed, low, high, env["SIGNOFF_CORNER"]), seed, sweep, guess=guess)
+    swept = dtc_post.read_run(path, sweep)
+    return {"own_step_ps": own["step"] * 1e12, "own_gain_word": own["gain_word"],
+            "own_window_low": low, "own_window_high": high,
+            "window_inl_ps": dtc_post.full_window_inl(swept, sweep, low, high) * 1e12,
+            "window_cpu_s": cpu}
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="DTC pair over mismatch seeds")
     parser.add_argument("--seeds", type=int,
                         help="run seeds 1 to N in place of the sign-off set")
+    parser.add_argument("--seed-list", help="run these seeds, comma separated")
+    parser.add_argument("--full-window", action="store_true",
+                        help="also sweep every code of each part's own 2.0 GHz window")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
     args = parser.parse_args()
-    seeds = list(SEEDS) if args.seeds is None else list(range(1, args.seeds + 1))
+    if args.seeds is not None and args.seed_list is not None:
+        parser.error("--seeds and --seed-list exclude each other")
+    if args.seed_list is not None:
+        try:
+            seeds = [int(word) for word in args.seed_list.split(",")]
+        except ValueError:
+            parser.error("unreadable seed list %r" % args.seed_list)
+        if any(seed < 1 for seed in seeds) or len(set(seeds)) != len(seeds):
+            parser.error("seeds must be distinct and positive")
+    else:
+        seeds = list(SEEDS) if args.seeds is None else list(range(1, args.seeds + 1))
     if not seeds:
         parser.error("at least one seed is needed")
 
@@ -533,19 +567,23 @@ def main():
         codes = dtc_post.schedule(static, dynamic_codes(low, high))
 
         def one(seed):
-            return seed, run(env, "seed%d" % seed, "seed %d at %s" % (seed, corner), seed,
-                             codes, guess=guess)
+            path, cpu, devices, _ = run(env, "seed%d" % seed, "seed %d at %s" % (seed, corner),
+                                        seed, codes, guess=guess)
+            data = dtc_post.read_run(path, codes)
+            figures = dtc_post.seed_figures(data, codes, len(static), plan, F_LOW, F_HIGH)
+            if args.full_window:
+                figures.update(full_window(env, seed, data, codes, len(static), guess))
+                cpu += figures.pop("window_cpu_s")
+            figures["cpu_s"] = cpu
+            return seed, figures, devices
 
         results = []
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            for seed, (path, cpu, devices, _) in pool.map(one, seeds):
-                total_cpu += cpu
-                data = dtc_post.read_run(path, codes)
-                figures = dtc_post.seed_figures(data, codes, len(static), plan, F_LOW, F_HIGH)
-                figures["cpu_s"] = cpu
+            for seed, figures, devices in pool.map(one, seeds):
+                total_cpu += figures["cpu_s"]
                 results.append((seed, figures))
                 print("dtc: seed %d, %d devices with offsets, %.1f s CPU"
-                      % (seed, devices, cpu), file=sys.stderr)
+                      % (seed, devices, figures["cpu_s"]), file=sys.stderr)
     except (BenchError, ValueError) as error:
         sys.exit("dtc_bench: %s" % error)
     print("dtc: %s, %.1f s CPU in %d runs" % (corner, total_cpu, 1 + len(seeds)),
@@ -553,6 +591,8 @@ def main():
 
     for seed, figures in results:
         for key in ("inl_pp_ps", "inl_high_ps", "range_ps", "step_ps", "dynamic_error_ps"):
+            measure.print_figure("seed%d_%s" % (seed, key), figures[key])
+        for key in WINDOW_FIGURES if args.full_window else ():
             measure.print_figure("seed%d_%s" % (seed, key), figures[key])
     worst = dtc_post.worst(results)
     worst["inl_ratio"] = worst["inl_pp_ps"] / (inl_branch * 1e12)

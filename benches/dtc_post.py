@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -211,6 +212,89 @@ def seed_figures(run, codes, static_count, plan, low_frequency, high_frequency):
             "step_ps": slope(swept, curve, low, high) * 1e12,
             "dynamic_error_ps": max(errors) * 1e12,
             "power_mw": run["power"] * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# A part's own window
+# ----------------------------------------------------------------------------
+def own_plan(run, codes, static_count, frequency):
+    """Step, gain word and window that a part's own gain gives at one frequency."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size != run["ref"].size:
+        raise PostError(f"{codes.size} codes but {run['ref'].size} periods")
+    static = slice(WARM, WARM + static_count)
+    step = pair_step(codes[static], (run["div"] - run["ref"])[static], 1 / frequency)
+    word = dtc_map.gain_word(1 / frequency, step)
+    return {"step": step, "gain_word": word, "window": dtc_map.window(word)}
+
+
+def window_codes(low, high):
+    """Every code of a window, in ascending order."""
+    if not 0 <= low < high <= FULL_CODE:
+        raise PostError(f"window {low} to {high} is not inside 0 to {FULL_CODE}")
+    return list(range(low, high + 1))
+
+
+def full_window_inl(run, codes, low, high):
+    """INL over every code of the window low to high, each code swept once."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size != run["ref"].size:
+        raise PostError(f"{codes.size} codes but {run['ref'].size} periods")
+    swept, curve = static_curve(codes[WARM:], (run["div"] - run["ref"])[WARM:])
+    inside = (swept >= low) & (swept <= high)
+    if np.count_nonzero(inside) != high - low + 1:
+        raise PostError(f"the sweep misses codes of the window {low} to {high}")
+    return window_inl(swept, curve, low, high)
+
+
+# ----------------------------------------------------------------------------
+# Spread over seeds
+# ----------------------------------------------------------------------------
+def spread(values):
+    """Least, greatest, mean, standard deviation and the seeds at both ends."""
+    if not values:
+        raise PostError("no seed values")
+    seeds = sorted(values)
+    numbers = np.array([values[seed] for seed in seeds], dtype=float)
+    if not np.all(np.isfinite(numbers)):
+        raise PostError("a seed value is not finite")
+    return {"least": float(numbers.min()), "greatest": float(numbers.max()),
+            "mean": float(numbers.mean()), "std": float(numbers.std(ddof=1))
+            if numbers.size > 1 else 0.0,
+            "least_seed": seeds[int(np.argmin(numbers))],
+            "greatest_seed": seeds[int(np.argmax(numbers))]}
+
+
+SEED_LINE = re.compile(r"^seed(\d+)_([a-z0-9_]+) = (\S+)$")
+
+
+def seed_table(text):
+    """Each seed's figures from a bench log, by figure and then by seed."""
+    table = {}
+    for line in text.splitlines():
+        match = SEED_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise PostError(f"unreadable figure line {line!r}") from None
+        table.setdefault(match.group(2), {})[int(match.group(1))] = value
+    if not table:
+        raise PostError("no seed figures in the log")
+    seeds = set(table[next(iter(table))])
+    for name, values in table.items():
+        if set(values) != seeds:
+            raise PostError(f"{name} is not given for every seed")
+    return table
+
+
+def worst_seeds(values, count, largest):
+    """The count seeds with the largest (or smallest) values, worst first."""
+    if len(values) < count:
+        raise PostError(f"{len(values)} seeds, {count} asked for")
+    order = sorted(values, key=lambda seed: (-values[seed] if largest else values[seed], seed))
+    return order[:count]
 
 
 # ----------------------------------------------------------------------------

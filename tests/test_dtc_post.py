@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -180,6 +181,125 @@ def test_short_wide_branch_fails(tmp_path):
     run = dtc_post.read_run(str(tmp_path / "nominal_edges.txt"), codes, wide=True)
     with pytest.raises(dtc_post.PostError, match="less than 500 ps"):
         dtc_post.branch_inl(run)
+
+
+# ----------------------------------------------------------------------------
+# A part's own window
+# ----------------------------------------------------------------------------
+def part_run(codes, step, bow=0.0):
+    """Branch delays of a part whose differential step is step."""
+    codes = np.asarray(codes, dtype=float)
+    div = 40e-12 + step / 2 * codes + bow * 4 * codes * (511 - codes) / 511 ** 2
+    ref = 40e-12 + step / 2 * (511 - codes)
+    return {"codes": codes.astype(int), "ref": ref, "div": div}
+
+
+def test_own_plan_of_a_slow_part():
+    codes = dtc_post.schedule([0, 40, 47, 128, 256, 384, 464, 480, 511])
+    plan = dtc_post.own_plan(part_run(codes, 1.2e-12), codes, len(codes) - 1, 2.0e9)
+    assert plan["step"] == pytest.approx(1.2e-12, rel=1e-9)
+    assert plan["gain_word"] == 53333
+    assert plan["window"] == (47, 464)
+
+
+def test_own_plan_of_a_fast_part():
+    codes = dtc_post.schedule([0, 100, 151, 256, 360, 400, 511])
+    plan = dtc_post.own_plan(part_run(codes, 2.4e-12), codes, len(codes) - 1, 2.0e9)
+    assert plan["gain_word"] == 26667
+    assert plan["window"] == (151, 360)
+
+
+def test_own_plan_leaves_out_the_dynamic_periods():
+    codes = dtc_post.schedule([0, 47, 256, 464, 511], [256, 0])
+    run = part_run(codes, 1.2e-12)
+    run["div"][-2:] += 50e-12
+    plan = dtc_post.own_plan(run, codes, 5, 2.0e9)
+    assert plan["window"] == (47, 464)
+
+
+def test_part_too_fast_for_the_gain_word_fails():
+    codes = dtc_post.schedule([0, 128, 256, 384, 511])
+    with pytest.raises(ValueError, match="does not fit"):
+        dtc_post.own_plan(part_run(codes, 0.9e-12), codes, 5, 2.0e9)
+
+
+def test_window_codes():
+    assert dtc_post.window_codes(47, 50) == [47, 48, 49, 50]
+    with pytest.raises(dtc_post.PostError, match="not inside"):
+        dtc_post.window_codes(300, 200)
+    with pytest.raises(dtc_post.PostError, match="not inside"):
+        dtc_post.window_codes(10, 512)
+
+
+def test_full_window_inl_of_bow():
+    sweep = dtc_post.schedule(dtc_post.window_codes(47, 464))
+    inl = dtc_post.full_window_inl(part_run(sweep, 1.2e-12, 3e-12), sweep, 47, 464)
+    assert inl == pytest.approx(bow_inl(3e-12, 47, 464, range(47, 465)), rel=1e-9)
+    assert 1.9e-12 < inl < 2.1e-12
+
+
+def test_full_window_inl_sees_one_code_step():
+    # a 0.5 ps step at one code, which the sparse codes would miss
+    sweep = dtc_post.schedule(dtc_post.window_codes(100, 200))
+    run = part_run(sweep, 1.5e-12)
+    run["div"] = run["div"] + np.where(np.asarray(sweep) >= 150, 0.5e-12, 0.0)
+    run["div"][:dtc_post.WARM] = part_run([256], 1.5e-12)["div"]
+    assert dtc_post.full_window_inl(run, sweep, 100, 200) == pytest.approx(0.5e-12, rel=0.03)
+
+
+def test_full_window_inl_in_either_order():
+    codes = list(range(100, 201))
+    up = dtc_post.schedule(codes)
+    down = dtc_post.schedule(codes[::-1])
+    first = dtc_post.full_window_inl(part_run(up, 1.5e-12, 2e-12), up, 100, 200)
+    second = dtc_post.full_window_inl(part_run(down, 1.5e-12, 2e-12), down, 100, 200)
+    assert first == pytest.approx(second, rel=1e-12)
+
+
+def test_full_window_with_a_missing_code_fails():
+    sweep = dtc_post.schedule([code for code in range(100, 201) if code != 150])
+    with pytest.raises(dtc_post.PostError, match="misses codes"):
+        dtc_post.full_window_inl(part_run(sweep, 1.5e-12), sweep, 100, 200)
+
+
+def test_full_window_with_wrong_period_count_fails():
+    sweep = dtc_post.schedule(dtc_post.window_codes(100, 200))
+    with pytest.raises(dtc_post.PostError, match="periods"):
+        dtc_post.full_window_inl(part_run(sweep[:-1], 1.5e-12), sweep, 100, 200)
+
+
+# ----------------------------------------------------------------------------
+# Spread over seeds
+# ----------------------------------------------------------------------------
+def test_spread_known_answer():
+    table = dtc_post.spread({1: 2.0, 2: 5.0, 3: 3.5})
+    assert table["least"] == 2.0 and table["least_seed"] == 1
+    assert table["greatest"] == 5.0 and table["greatest_seed"] == 2
+    assert table["mean"] == pytest.approx(3.5)
+    assert table["std"] == pytest.approx(1.5)
+
+
+def test_spread_in_both_orders():
+    assert dtc_post.spread({1: 5.0, 2: 2.0})["least_seed"] == 2
+    assert dtc_post.spread({1: 2.0, 2: 5.0})["least_seed"] == 1
+    assert dtc_post.spread({1: 5.0, 2: 2.0})["greatest_seed"] == 1
+
+
+def test_spread_of_nothing_or_nan_fails():
+    with pytest.raises(dtc_post.PostError, match="no seed"):
+        dtc_post.spread({})
+    with pytest.raises(dtc_post.PostError, match="not finite"):
+        dtc_post.spread({1: 1.0, 2: float("nan")})
+
+
+def test_worst_seeds_both_ways():
+    values = {1: 3.0, 2: 1.0, 3: 4.0, 4: 2.0, 5: 5.0}
+    assert dtc_post.worst_seeds(values, 2, largest=True) == [5, 3]
+    assert dtc_post.worst_seeds(values, 2, largest=False) == [2, 4]
+    assert dtc_post.worst_seeds({1: 1.0, 2: 3.0}, 1, largest=True) == [2]
+    assert dtc_post.worst_seeds({1: 3.0, 2: 1.0}, 1, largest=True) == [1]
+    with pytest.raises(dtc_post.PostError, match="asked for"):
+        dtc_post.worst_seeds(values, 6, largest=True)
 
 
 # ----------------------------------------------------------------------------
@@ -401,3 +521,28 @@ def test_operating_point_without_voltages_fails(tmp_path):
     log.write_text("Error: The operating point could not be simulated successfully.\n")
     with pytest.raises(dtc_bench.BenchError, match="no node voltages"):
         dtc_bench.node_voltages(str(log))
+
+
+@pytest.mark.parametrize("arguments", [["--seed-list", "1,x"], ["--seed-list", "3,3"],
+                                       ["--seed-list", "0"], ["--seeds", "4", "--seed-list", "1"]])
+def test_bad_seed_list_fails(arguments):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dtc_bench.py")]
+                          + arguments, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "seed" in done.stderr
+
+
+def test_seed_table_from_a_log():
+    log = ("dtc: seed 1, 71 devices\nseed1_range_ps = 600.5\nseed2_range_ps = 550\n"
+           "seed1_inl_pp_ps = 2.1\nseed2_inl_pp_ps = 1.9\nrange_ps = 550\n")
+    table = dtc_post.seed_table(log)
+    assert table == {"range_ps": {1: 600.5, 2: 550.0}, "inl_pp_ps": {1: 2.1, 2: 1.9}}
+
+
+def test_seed_table_garbled_or_incomplete_fails():
+    with pytest.raises(dtc_post.PostError, match="unreadable"):
+        dtc_post.seed_table("seed1_range_ps = 6O0\n")
+    with pytest.raises(dtc_post.PostError, match="every seed"):
+        dtc_post.seed_table("seed1_range_ps = 600\nseed2_range_ps = 550\nseed1_inl_pp_ps = 2\n")
+    with pytest.raises(dtc_post.PostError, match="no seed"):
+        dtc_post.seed_table("range_ps = 550\n")

@@ -22,34 +22,34 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vss}
 T {32 fins: holds vbp_ring against the 3 pF header decoupling} 70 -70 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 300 -200 0 0 {name=N3 model=pmos_lvt nfin=8 l=160n}
+C {pmos_lvt.sym} 300 -200 0 0 {name=N3 model=pmos_lvt nfin=128 l=160n}
 C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=ngate}
 C {lab_pin.sym} 320 -230 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 280 -200 0 0 {name=l11 lab=pgate}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=vdd}
-T {8 fins, 160n: mirror of N4, long for matching} 370 -210 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 500 -200 0 0 {name=N4 model=pmos_lvt nfin=8 l=160n}
+T {128 fins, 160n: mirror of N4, wide for matching} 370 -210 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 500 -200 0 0 {name=N4 model=pmos_lvt nfin=128 l=160n}
 C {lab_pin.sym} 520 -170 0 1 {name=l13 lab=pgate}
 C {lab_pin.sym} 520 -230 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 480 -200 0 0 {name=l15 lab=pgate}
 C {lab_pin.sym} 520 -200 0 1 {name=l16 lab=vdd}
-T {8 fins, 160n: core diode, long for matching} 570 -210 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 300 -60 0 0 {name=N5 model=nmos_lvt nfin=32 l=40n}
+T {128 fins, 160n: core diode, its offset enters the PTAT drop} 570 -210 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 300 -60 0 0 {name=N5 model=nmos_lvt nfin=512 l=40n}
 C {lab_pin.sym} 320 -90 0 1 {name=l17 lab=ngate}
 C {lab_pin.sym} 320 -30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 280 -60 0 0 {name=l19 lab=ngate}
 C {lab_pin.sym} 320 -60 0 1 {name=l20 lab=vss}
-T {32 fins: weak inversion at about 4 uA, wide for matching} 370 -70 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 500 -60 0 0 {name=N6 model=nmos_lvt nfin=256 l=40n}
+T {512 fins: weak inversion at about 60 uA, wide for matching} 370 -70 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 500 -60 0 0 {name=N6 model=nmos_lvt nfin=4096 l=40n}
 C {lab_pin.sym} 520 -90 0 1 {name=l21 lab=pgate}
 C {lab_pin.sym} 520 -30 0 1 {name=l22 lab=rsrc}
 C {lab_pin.sym} 480 -60 0 0 {name=l23 lab=ngate}
 C {lab_pin.sym} 520 -60 0 1 {name=l24 lab=vss}
 T {256 fins: 8 times N5, sets the PTAT drop} 570 -70 0 0 0.2 0.2 {}
-C {res.sym} 520 40 0 0 {name=R1 m=1 value="'16.25k*res_scale'"}
+C {res.sym} 520 40 0 0 {name=R1 m=1 value="'1.015625k*res_scale'"}
 C {lab_pin.sym} 520 10 0 0 {name=l25 lab=rsrc}
 C {lab_pin.sym} 520 70 0 0 {name=l26 lab=vss}
-T {I = n Vt ln8 / R1, about 4 uA} 540 30 0 0 0.2 0.2 {}
+T {I = n Vt ln8 / R1, about 60 uA} 540 30 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 300 160 0 0 {name=N7 model=nmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 320 130 0 1 {name=l27 lab=ngate}
 C {lab_pin.sym} 320 190 0 1 {name=l28 lab=vss}
@@ -71,37 +71,37 @@ C {lab_pin.sym} 920 -90 0 1 {name=l37 lab=start}
 C {lab_pin.sym} 920 -30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 880 -60 0 0 {name=l39 lab=ngate}
 C {lab_pin.sym} 920 -60 0 1 {name=l40 lab=vss}
-T {64 fins: twice N5, holds start low once the core runs} 970 -70 0 0 0.2 0.2 {}
+T {64 fins: at the core's ngate it sinks far more than R2 gives} 970 -70 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1100 -60 0 0 {name=N10 model=nmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 1120 -90 0 1 {name=l41 lab=pgate}
 C {lab_pin.sym} 1120 -30 0 1 {name=l42 lab=ngate}
 C {lab_pin.sym} 1080 -60 0 0 {name=l43 lab=start}
 C {lab_pin.sym} 1120 -60 0 1 {name=l44 lab=vss}
 T {1 fin: kicks the core out of its zero state} 1170 -70 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1300 -200 0 0 {name=N11 model=pmos_lvt nfin=12 l=160n}
+C {pmos_lvt.sym} 1300 -200 0 0 {name=N11 model=pmos_lvt nfin=192 l=160n}
 C {lab_pin.sym} 1320 -170 0 1 {name=l45 lab=vbn_dtc}
 C {lab_pin.sym} 1320 -230 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l47 lab=pgate}
 C {lab_pin.sym} 1320 -200 0 1 {name=l48 lab=vdd}
-T {12 fins, 160n: 1.5 core currents} 1370 -210 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1500 -200 0 0 {name=N12 model=pmos_lvt nfin=8 l=160n}
+T {192 fins, 160n: 1.5 core currents} 1370 -210 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1500 -200 0 0 {name=N12 model=pmos_lvt nfin=128 l=160n}
 C {lab_pin.sym} 1520 -170 0 1 {name=l49 lab=wide}
 C {lab_pin.sym} 1520 -230 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l51 lab=pgate}
 C {lab_pin.sym} 1520 -200 0 1 {name=l52 lab=vdd}
-T {8 fins, 160n: one core current, cut by dtc_wide} 1570 -210 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1500 -60 0 0 {name=N13 model=pmos_lvt nfin=2 l=40n}
+T {128 fins, 160n: one core current, cut by dtc_wide} 1570 -210 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1500 -60 0 0 {name=N13 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 1520 -30 0 1 {name=l53 lab=vbn_dtc}
 C {lab_pin.sym} 1520 -90 0 1 {name=l54 lab=wide}
 C {lab_pin.sym} 1480 -60 0 0 {name=l55 lab=dtc_wide}
 C {lab_pin.sym} 1520 -60 0 1 {name=l56 lab=vdd}
-T {2 fins: switch of the N12 leg} 1570 -70 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1300 100 0 0 {name=N14 model=nmos_lvt nfin=32 l=160n}
+T {32 fins: switch of the N12 leg, small drop} 1570 -70 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1300 100 0 0 {name=N14 model=nmos_lvt nfin=512 l=160n}
 C {lab_pin.sym} 1320 70 0 1 {name=l57 lab=vbn_dtc}
 C {lab_pin.sym} 1320 130 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1280 100 0 0 {name=l59 lab=vbn_dtc}
 C {lab_pin.sym} 1320 100 0 1 {name=l60 lab=vss}
-T {32 fins, 160n: half of N3 in vsdtc, long for matching} 1370 90 0 0 0.2 0.2 {}
+T {512 fins, 160n: same as N3 in vsdtc, wide for matching} 1370 90 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1700 100 0 0 {name=N15 model=nmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 1720 70 0 1 {name=l61 lab=vbn_dtc}
 C {lab_pin.sym} 1720 130 0 1 {name=l62 lab=vss}

@@ -30,18 +30,18 @@ C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 -160 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=vss}
 T {4 fins: sharp in_b into the N7 and N8 gates} 70 -170 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 300 -160 0 0 {name=N3 model=nmos_lvt nfin=64 l=160n}
+C {nmos_lvt.sym} 300 -160 0 0 {name=N3 model=nmos_lvt nfin=512 l=160n}
 C {lab_pin.sym} 320 -190 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 320 -130 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 280 -160 0 0 {name=l11 lab=vbn_dtc}
 C {lab_pin.sym} 320 -160 0 1 {name=l12 lab=vss}
-T {64 fins, 160n: twice the bias diode, long for matching} 370 -170 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 300 -300 0 0 {name=N4 model=pmos_lvt nfin=8 l=40n}
+T {512 fins, 160n: copies the bias diode 1:1, wide for matching} 370 -170 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 300 -300 0 0 {name=N4 model=pmos_lvt nfin=64 l=40n}
 C {lab_pin.sym} 320 -270 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} 320 -330 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 280 -300 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 320 -300 0 1 {name=l16 lab=vdd}
-T {8 fins: mirror diode, N5 copies it 24 times} 370 -310 0 0 0.2 0.2 {}
+T {64 fins: mirror diode, wide for matching, N5 copies it 3 times} 370 -310 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 600 -440 0 0 {name=N5 model=pmos_lvt nfin=192 l=40n}
 C {lab_pin.sym} 620 -410 0 1 {name=l17 lab=src}
 C {lab_pin.sym} 620 -470 0 1 {name=l18 lab=vdd}
