@@ -50,18 +50,18 @@ C {res.sym} 520 40 0 0 {name=R1 m=1 value="'1.015625k*res_scale'"}
 C {lab_pin.sym} 520 10 0 0 {name=l25 lab=rsrc}
 C {lab_pin.sym} 520 70 0 0 {name=l26 lab=vss}
 T {I = n Vt ln8 / R1, about 60 uA} 540 30 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 300 160 0 0 {name=N7 model=nmos_lvt nfin=1 l=40n}
+C {nmos_lvt.sym} 300 160 0 0 {name=N7 model=nmos_lvt nfin=16 l=40n}
 C {lab_pin.sym} 320 130 0 1 {name=l27 lab=ngate}
 C {lab_pin.sym} 320 190 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 280 160 0 0 {name=l29 lab=vbp_ring}
 C {lab_pin.sym} 320 160 0 1 {name=l30 lab=vss}
-T {1 fin: grounds ngate when disabled} 370 150 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 700 -200 0 0 {name=N8 model=pmos_lvt nfin=1 l=40n}
+T {16 fins: grounds ngate when disabled, must beat N3} 370 150 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 700 -200 0 0 {name=N8 model=pmos_lvt nfin=16 l=40n}
 C {lab_pin.sym} 720 -170 0 1 {name=l31 lab=pgate}
 C {lab_pin.sym} 720 -230 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 680 -200 0 0 {name=l33 lab=en}
 C {lab_pin.sym} 720 -200 0 1 {name=l34 lab=vdd}
-T {1 fin: turns every mirror off when disabled} 770 -210 0 0 0.2 0.2 {}
+T {16 fins: turns every mirror off when disabled, must beat N6} 770 -210 0 0 0.2 0.2 {}
 C {res.sym} 900 -200 0 0 {name=R2 m=1 value="'2meg*res_scale'"}
 C {lab_pin.sym} 900 -230 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 900 -170 0 0 {name=l36 lab=start}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 1320 130 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1280 100 0 0 {name=l59 lab=vbn_dtc}
 C {lab_pin.sym} 1320 100 0 1 {name=l60 lab=vss}
 T {512 fins, 160n: same as N3 in vsdtc, wide for matching} 1370 90 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1700 100 0 0 {name=N15 model=nmos_lvt nfin=1 l=40n}
+C {nmos_lvt.sym} 1700 100 0 0 {name=N15 model=nmos_lvt nfin=16 l=40n}
 C {lab_pin.sym} 1720 70 0 1 {name=l61 lab=vbn_dtc}
 C {lab_pin.sym} 1720 130 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1680 100 0 0 {name=l63 lab=vbp_ring}
 C {lab_pin.sym} 1720 100 0 1 {name=l64 lab=vss}
-T {1 fin: grounds vbn_dtc when disabled} 1770 90 0 0 0.2 0.2 {}
+T {16 fins: grounds vbn_dtc when disabled, must beat N11} 1770 90 0 0 0.2 0.2 {}
 C {capa.sym} 1900 100 0 0 {name=C1 m=1 value="'1p*cap_scale'"}
 C {lab_pin.sym} 1900 70 0 0 {name=l65 lab=vbn_dtc}
 C {lab_pin.sym} 1900 130 0 0 {name=l66 lab=vss}
