@@ -56,12 +56,12 @@ C {lab_pin.sym} 320 190 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 280 160 0 0 {name=l29 lab=vbp_ring}
 C {lab_pin.sym} 320 160 0 1 {name=l30 lab=vss}
 T {16 fins: grounds ngate when disabled, must beat N3} 370 150 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 700 -200 0 0 {name=N8 model=pmos_lvt nfin=16 l=40n}
+C {pmos_lvt.sym} 700 -200 0 0 {name=N8 model=pmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 720 -170 0 1 {name=l31 lab=pgate}
 C {lab_pin.sym} 720 -230 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 680 -200 0 0 {name=l33 lab=en}
 C {lab_pin.sym} 720 -200 0 1 {name=l34 lab=vdd}
-T {16 fins: turns every mirror off when disabled, must beat N6} 770 -210 0 0 0.2 0.2 {}
+T {1 fin: lifts pgate once N7 stops N6; wider fails the ff_cold operating point} 770 -210 0 0 0.2 0.2 {}
 C {res.sym} 900 -200 0 0 {name=R2 m=1 value="'2meg*res_scale'"}
 C {lab_pin.sym} 900 -230 0 0 {name=l35 lab=en}
 C {lab_pin.sym} 900 -170 0 0 {name=l36 lab=start}

@@ -8,7 +8,7 @@
 
 Once `out` is set, the ramp source is cut and `x` is cleared while `in` is still high. The latch holds `out` high until `in` falls, which precharges it again and resets `x` through the input inverter. Because `x` sits at vss both before a conversion and after it, the bottom plates of the open switches sit at about vss when the codes move, and a code launched on the falling reference edge cannot pull `x` through the bank or disturb `out`, even if the divider input is still high at that instant.
 
-The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 64 fins and 160 nm, twice the bias diode, feeds a pmos diode of 8 fins, and the 192-fin source copies it 24 times. The mirror devices are wide and long because their threshold offsets set the spread of the ramp current between parts (section 4.3). The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
+The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 512 fins and 160 nm, the size of the bias diode, feeds a pmos diode of 64 fins and 40 nm, and the 192-fin source copies it three times. The mirror devices are wide because their threshold offsets set the spread of the ramp current between parts (section 4.3). The diode therefore carries a third of the ramp current at all times, and the pair draws about 0.3 mW more than with a 24:1 mirror. The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
 
 The cell has 28 devices. The following table lists its ports in netlist order.
 
@@ -34,9 +34,9 @@ The gain word at a corner is round(128 · T_dco / s), where s is the differentia
 
 ### 1.3 Bias
 
-The DTC current is taken from a beta-multiplier in weak inversion (32 and 256 fins, 16.25 kΩ), whose current is proportional to absolute temperature over the resistor. Its pmos mirror has 8 fins of 160 nm on each side. The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. The `vbn_dtc` diode (32 fins, 160 nm) takes 1.5 core currents through a 12-fin pmos of 160 nm, and one further core current (8 fins, 160 nm) is added through a pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps. The core and the two legs feed nothing but `vbn_dtc`.
+The DTC current is taken from a beta-multiplier in weak inversion (512 and 4096 fins, 1.016 kΩ, about 60 uA), whose current is proportional to absolute temperature over the resistor. Its pmos mirror has 128 fins of 160 nm on each side. The offset between the two pmos devices adds directly to the PTAT drop across the resistor, so they set most of the spread of the DTC current (section 4.3). The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. The `vbn_dtc` diode (512 fins, 160 nm) takes 1.5 core currents through a 192-fin pmos of 160 nm, and one further core current (128 fins, 160 nm) is added through a 32-fin pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps. The core and the two legs feed nothing but `vbn_dtc`.
 
-A resistor of 2 MΩ from `en` and a 64-fin sense device, twice the core diode, form the start-up circuit, which injects current into the core only while the core is off. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded. `vbp_ring` is the inverse of `en` (N1 and N2, unchanged by the resizing of section 6, item 16), so the ring headers are fully on when enabled and off otherwise.
+A resistor of 2 MΩ from `en` and a 64-fin sense device form the start-up circuit, which injects current into the core only while the core is off. At the core's operating point the sense device sinks far more than the resistor gives. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded, each by a 16-fin device that must overcome the wide core and leg devices (section 6, item 21). `vbp_ring` is the inverse of `en` (N1 and N2, unchanged by the resizing of section 6, item 16), so the ring headers are fully on when enabled and off otherwise.
 
 The following table lists the bias ports in netlist order.
 
@@ -108,7 +108,16 @@ The bench prints the figures in the following table, each seed's own figures wit
 
 The dynamic error is taken on the differential delay, because the detector sees only that.
 
-`make dtc-seeds` runs the same bench over seeds 1 to 64 at tt.
+`make dtc-seeds` runs the same bench over seeds 1 to 64 at one corner (`make dtc-seeds CORNER=ff_cold`, tt by default), into `build/sim/dtc_seeds64_CORNER`. `tools/dtc_spread.py` reads the log of such a run and prints the spread table of section 4.6 and the worst four seeds by INL and by range.
+
+`make dtc-window CORNER=ff_cold SEEDS=5,17` runs the listed seeds with `--full-window`. After the usual sweep of a seed, the bench takes the part's own step over its own 2.0 GHz window, iterated as for the corner's step, and from it the gain word and window that the LMS gives that part. A second run of the same seed sweeps every code of that window in ascending order after the warm-up period, and its INL is taken against the end-point line over all of them. The following table lists the figures that this mode adds for each seed. A part whose step needs a gain word above 65535 fails the run.
+
+| Figure | Meaning |
+|---|---|
+| `seedN_own_step_ps` | the part's differential step over its own 2.0 GHz window |
+| `seedN_own_gain_word` | gain word at 2.0 GHz from that step |
+| `seedN_own_window_low`, `seedN_own_window_high` | lowest and highest x that this gain word drives |
+| `seedN_window_inl_ps` | INL over every code of that window, peak to peak |
 
 ## 4. Results
 
@@ -153,23 +162,36 @@ Every row holds at the three corners except the stretch row `inl_ratio` (section
 
 ### 4.2 Mismatch and the gain
 
-The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high, and the bowed ends of the branch curves then enter the window. That case is not judged here. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535.
+The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high, and the bowed ends of the branch curves then enter the window. The sign-off rows do not judge that case, and section 4.7 gives the INL over every code of the own window of the worst parts. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535.
 
 ### 4.3 Ramp current over seeds
 
-The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second. Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, and 0.77, 0.97, 0.76 and 1.02 for the final sizing, against 0.76, 0.98, 0.80 and 1.01. It was used to size the mirrors before each transient run.
+The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second (`tools/dtc_ramp_op.py`, which also takes the trip level of the inverter that senses `x` and can change device sizes and keep the offsets of chosen devices only). Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, 0.77, 0.97, 0.76 and 1.02 for the sizing of section 6, item 16, against 0.76, 0.98, 0.80 and 1.01, and 0.89, 0.95, 0.97 and 1.04 for the present sizing, against 0.88, 0.94, 0.96 and 1.03 (section 4.1, ff_cold). It was used to size the mirrors before each transient run.
 
-The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 60 for the final sizing). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
+The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 64 for the others). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
 
-| Offsets on | Release sizing | Final sizing |
-|---|---|---|
-| every device | 0.75 | 0.33 |
-| bias core (N3 to N6) | 0.64 | 0.24 |
-| bias legs (N11 to N14) | 0.28 | 0.18 |
-| branch nmos N3 | 0.25 | 0.09 |
-| branch pmos N4 | not run | 0.13 |
+| Offsets on | Release sizing | Sizing of item 16 | Present sizing |
+|---|---|---|---|
+| every device | 0.75 | 0.33 | 0.091 |
+| bias core pmos (N3, N4) | | 0.23 | |
+| bias core (N3 to N6) | 0.64 | 0.23 | |
+| bias legs (N11 to N14) | 0.28 | 0.17 | |
+| `vbn_dtc` diode N14 | | 0.12 | |
+| branch nmos N3 | 0.25 | 0.09 | |
+| branch pmos N4 | not run | 0.13 | |
+| ramp source N5 | | 0.03 | |
 
-Over seeds 1 to 60 the least range factor of the final sizing is 0.53 at ff_cold, 0.62 at tt and 0.72 at ss_hot, and 5 % of the seeds fall below 0.63, 0.71 and 0.80. At ff_cold a factor of 0.68 gives 500 ps, so more than one part in twenty would still miss the range there. Section 4.6 gives the 64 seeds at tt.
+The groups were not run apart on the present sizing. It has the devices of the item-16 sizing at the same current density with 16 times the fins in the bias and 8 times in the branch mirror, so each group's part falls by 4 or by 2.8, except that of the ramp source.
+
+The following table gives the least range factor over seeds 1 to 64 and the factor below which 5 % of the seeds fall. The least factor that gives 550 ps is 0.75 at ff_cold, 0.68 at tt and 0.66 at ss_hot on the present sizing.
+
+| Corner | Item 16: least | Item 16: 5 % | Present: least | Present: 5 % |
+|---|---|---|---|---|
+| tt | 0.62 | 0.72 | 0.87 | 0.92 |
+| ss_hot | 0.72 | 0.81 | 0.91 | 0.94 |
+| ff_cold | 0.53 | 0.64 | 0.83 | 0.89 |
+
+Seed 56 gives the least factor at every corner on both sizings. Section 4.6 gives the bench over the 64 seeds.
 
 ### 4.4 Bit steps
 
