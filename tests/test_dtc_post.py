@@ -546,3 +546,30 @@ def test_seed_table_garbled_or_incomplete_fails():
         dtc_post.seed_table("seed1_range_ps = 600\nseed2_range_ps = 550\nseed1_inl_pp_ps = 2\n")
     with pytest.raises(dtc_post.PostError, match="no seed"):
         dtc_post.seed_table("range_ps = 550\n")
+
+
+def test_full_window_mode_sweeps_the_part_window(tmp_path, monkeypatch):
+    # a part with a 1.2 ps step and a bow: its own window is 47 to 464
+    static = [0, 40, 47, 128, 256, 384, 464, 480, 511]
+    codes = dtc_post.schedule(static)
+    part = part_run(codes, 1.2e-12, 2e-12)
+    swept = []
+
+    def fake_run(env, name, label, seed, sweep, wide=False, guess=None):
+        swept.append(list(sweep))
+        array = np.asarray(sweep, dtype=float)
+        ref = 40e-12 + 0.6e-12 * (511 - array)
+        div = 40e-12 + 0.6e-12 * array + 2e-12 * 4 * array * (511 - array) / 511 ** 2
+        path = tmp_path / (name + "_edges.txt")
+        write_edges(path, ref, div)
+        return str(path), 12.5, 71, {}
+
+    monkeypatch.setattr(dtc_bench, "run", fake_run)
+    figures = dtc_bench.full_window({"SIGNOFF_CORNER": "tt"}, 7, part, codes,
+                                    len(static), None)
+    assert swept == [dtc_post.schedule(list(range(47, 465)))]
+    assert (figures["own_window_low"], figures["own_window_high"]) == (47, 464)
+    assert figures["own_gain_word"] == 53333
+    assert figures["window_inl_ps"] == pytest.approx(
+        bow_inl(2e-12, 47, 464, range(47, 465)) * 1e12, rel=1e-3)
+    assert figures["window_cpu_s"] == 12.5

@@ -269,7 +269,17 @@ Sweeping several codes in one transient and sweeping both windows in one run wer
 | 2 | attempt 1 with 1 pF from `pgate` to vdd | 592.9 | 14.10 | 28.41 | `build/sim/dtc/att2_ff_cold` |
 | 3 | core pmos 8 fins, nmos 32 and 256 fins, R1 16.25 kΩ, legs 12 and 8 fins, `vbn_dtc` diode 32 fins, branch N3 64 fins, all mirror devices at 160 nm, branch N4 8 fins, start-up sense device 64 fins | 551.1 | 2.15 | 0.99 | `build/sim/dtc/att3_ff_cold` |
 
-Attempt 3 is the final sizing. It was run with the uic start and eight warm-up periods, and its dynamic error of 0.99 ps came from the drift after that start (item 13). From the `.nodeset` start the same netlists give 554.7 ps, 2.55 ps and 0.27 ps (section 4.1). The devices changed are N3 and N4 of `vsdtc`, and N3, N4, N5, N6, N9, N11, N12, N14 and R1 of `bias`. N1, N2, N7, N8, N10, N13 and N15, and so `vbp_ring`, are as released (item 18).
+Attempt 3 became the sizing of sections 4.1 to 4.6 until item 20 replaced it. It was run with the uic start and eight warm-up periods, and its dynamic error of 0.99 ps came from the drift after that start (item 13). From the `.nodeset` start the same netlists give 554.7 ps, 2.55 ps and 0.27 ps (section 4.1). The devices changed are N3 and N4 of `vsdtc`, and N3, N4, N5, N6, N9, N11, N12, N14 and R1 of `bias`. N1, N2, N7, N8, N10, N13 and N15, and so `vbp_ring`, are as released (item 18).
 17. With the default abstol (1 pA), Newton failed to converge through the detector's first decision at any largest step above 2 ps. With abstol 1e-10 and chgtol 1e-16, as in the loop deck, no run with a 10 ps step has aborted. A 25 ps step still aborted in 9 of 10 runs at ff_cold, at the first edges or at the trip of a branch after a slow ramp, with "timestep too small" reported on an internal node of a static kit driver. A 20 ps step aborted once in 20 runs (seed 3 at ff_cold, at the first edge), and the 10 ps rerun covers such a run.
 18. Attempts 1 and 2 of item 16 ran with the uic start of item 13. The legs of attempt 1, at 192 and 128 fins, hung a large gate-drain capacitance between `vbn_dtc` and the core gate `pgate`, and after the start the delays moved by up to 170 ps over the first periods, so the sweep was taken on a moving curve (111 ps of INL). A 1 pF capacitor on `pgate` (attempt 2) cut the excursion to 8 ps but made `pgate` a pole of about 30 ns, and the INL was still 14 ps. Attempt 3 keeps the legs at 12 and 8 fins and raises the core current four times through R1 instead, which keeps the capacitance on `pgate` close to its release value. Whether attempt 1 would hold from the `.nodeset` start was not checked.
-19. With `en` low at ff_cold, the operating point of the final sizing (bias and two branches) fails dynamic gmin, true gmin and source stepping, and ngspice reaches it only through its transient operating point (5.6 nA). The release sizing converged there with dynamic gmin stepping (2.2 nA). With `en` high it converges at every corner. This has not been fixed, and a deck that computes an operating point with `en` low at ff_cold must check that ngspice reached it.
+19. With `en` low at ff_cold, the operating point of the sizing of item 16 (bias and two branches) fails dynamic gmin, true gmin and source stepping, and ngspice reaches it only through its transient operating point (5.6 nA). The release sizing converged there with dynamic gmin stepping (2.2 nA). With `en` high it converges at every corner. This has not been fixed, and a deck that computes an operating point with `en` low at ff_cold must check that ngspice reached it.
+20. On the sizing of item 16 about one part in twenty could not span 500 ps at ff_cold. The operating-point estimate of section 4.3 over seeds 1 to 64 gave a spread of ln(I) of 0.33 at ff_cold and a least range factor of 0.53 (seed 56), where 0.68 gives 500 ps and 0.75 gives 550 ps. Offsets on one group at a time showed that the pmos pair of the bias core set most of it (0.23), then the branch pmos diode (0.13), the `vbn_dtc` diode (0.12), the legs (0.10) and the branch nmos (0.09). The core pmos pair works near weak inversion, so its offset adds directly to the PTAT drop of about 55 mV across R1 at ff_cold. Each attempt below was sized first with the estimate, and the table gives the estimate at ff_cold over seeds 1 to 64 and the bench figures where a transient was run.
+
+| Attempt | Sizing | Spread of ln(I) | Least factor | Bench at ff_cold | Run folder |
+|---|---|---|---|---|---|
+| 1 | item 16 with the core pmos pair and both legs at 320, 640 and 1280 nm | 0.29, 0.26, 0.24 | 0.57, 0.60, 0.63 | not run, the ss_hot current fell by 3, 8 and 22 % from lost headroom | |
+| 2 | item 16 with the core current four times higher (R1 4.06 kΩ, core nmos 128 and 1024 fins), branch pmos diode 32 fins for the same ramp current | 0.19 | 0.66 | not run | |
+| 3 | every bias device and R1 scaled by 16 and the branch nmos and pmos diode by 8 at the same current density, ramp source unchanged | 0.091 | 0.83 | four seeds: range 654.2 ps, INL 2.40 ps, dynamic error 0.05 ps | `build/sim/dtc14_att1_ff_cold` |
+
+Attempt 3 is the present sizing. Because every device keeps its current density, every node voltage and the mismatch-free current at each corner are the same as on the sizing of item 16 (430, 458 and 531 uA of ramp current at ff_cold, tt and ss_hot), and only the offsets shrink. The bias and pair draw about 0.5 mW in place of 0.04 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair. Attempt 3 was run before the change of item 21, and its four seeds match the runs of section 4.1 within RANGEDIFF.
+21. With the core and legs 16 times wider, the 1-fin devices that disable the bias no longer held it off. At ss_hot with `en` low the core ran at its normal current (`pgate` at 0.41 V, 320 uA from the supply), because N7 could not hold `ngate` against N3 and N8 could not lift `pgate` against N6. N7 and N15 now have 16 fins, which stops the core and grounds `vbn_dtc`. With N8 also at 16 fins, the operating point of the dtc bench at ff_cold failed with NaN after gmin stepping, source stepping and the transient operating point, and it fails at 4 and 8 fins as well. N8 therefore keeps its single fin, which is enough to lift `pgate` once N7 has stopped N6. The current with `en` low is then 0.25 uA at tt, 5.55 uA at ss_hot and 0.05 uA at ff_cold, and the settling from `en` takes 10, 11 and 8 ns (`tools/bias_start.py`, section 2).
