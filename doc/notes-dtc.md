@@ -50,23 +50,23 @@ The following table lists the bias ports in netlist order.
 
 ## 2. Bias levels
 
-The levels below are the operating points of the mismatch-free pair in the dtc bench (schematic netlists, pre-layout, run folders `build/sim/dtc/final_tt`, `final_ss_hot` and `final_ff_cold`, file `nominal/nominal_op.log`). The current is that of the bias and the two branch mirrors with no edges applied.
+The levels below are the operating points of the mismatch-free pair in the dtc bench (schematic netlists, pre-layout, run folders `build/sim/dtc14_tt`, `dtc14_ss_hot` and `dtc14_ff_cold`, file `spec/dtc/CORNER/nominal/nominal_op.log`). The current is that of the bias and the two branch mirrors with no edges applied. Every device of the present sizing works at the current density of the sizing of section 6, item 16, so the voltages are those of that sizing to 1 mV, and the current is about ten times larger.
 
 | Corner | `vbn_dtc` (V) | `vbp` in `vsdtc` (V) | `vbp_ring` (V) | Current (uA) |
 |---|---|---|---|---|
-| tt | 0.278 | 0.355 | 0.000 | 53.0 |
-| ss_hot | 0.272 | 0.316 | 0.000 | 63.1 |
-| ff_cold | 0.281 | 0.388 | 0.000 | 49.2 |
+| tt | 0.278 | 0.355 | 0.000 | CUR_TT |
+| ss_hot | 0.272 | 0.316 | 0.000 | CUR_SS |
+| ff_cold | 0.281 | 0.388 | 0.000 | 513.4 |
 
-The settling from `en` and the current with `en` low come from a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the two kit drivers.
+The settling from `en` and the current with `en` low come from `tools/bias_start.py`, a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the kit driver of `en`.
 
 | Corner | Settling (ns) | Current with `en` low |
 |---|---|---|
-| tt | 64 | 50 nA |
-| ss_hot | 74 | 1.25 uA |
-| ff_cold | 52 | 5.6 nA |
+| tt | 10.1 | 0.25 uA |
+| ss_hot | 11.1 | 5.55 uA |
+| ff_cold | 7.8 | 0.05 uA |
 
-The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA at ss_hot with `en` low. The operating point with `en` low at ff_cold now needs ngspice's transient operating point (section 6, item 19).
+The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA at ss_hot with `en` low, and the sizing of item 16 settled in 64, 74 and 52 ns and drew 50 nA, 1.25 uA and 5.6 nA. The settling is faster now because the mirror devices are 8 to 16 times wider while the 1 pF on `vbn_dtc` and on each `vbp` stays. Whether the operating point with `en` low at ff_cold still needs ngspice's transient operating point (section 6, item 19) was not checked on the present sizing.
 
 ## 3. Bench
 
@@ -166,7 +166,7 @@ The windows above are those of the corner's mismatch-free step, which is the gai
 
 ### 4.3 Ramp current over seeds
 
-The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second (`tools/dtc_ramp_op.py`, which also takes the trip level of the inverter that senses `x` and can change device sizes and keep the offsets of chosen devices only). Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, 0.77, 0.97, 0.76 and 1.02 for the sizing of section 6, item 16, against 0.76, 0.98, 0.80 and 1.01, and 0.89, 0.95, 0.97 and 1.04 for the present sizing, against 0.88, 0.94, 0.96 and 1.03 (section 4.1, ff_cold). It was used to size the mirrors before each transient run.
+The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second (`tools/dtc_ramp_op.py`, which also takes the trip level of the inverter that senses `x` and can change device sizes and keep the offsets of chosen devices only). Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, 0.77, 0.97, 0.76 and 1.02 for the sizing of section 6, item 16, against 0.76, 0.98, 0.80 and 1.01, and 0.89, 0.95, 0.97 and 1.04 for the present sizing, against 0.89, 0.95, 0.96 and 1.03 (section 4.1). It was used to size the mirrors before each transient run.
 
 The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 64 for the others). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
 
@@ -183,7 +183,7 @@ The following table gives the standard deviation of ln(I) of one branch at ff_co
 
 The groups were not run apart on the present sizing. It has the devices of the item-16 sizing at the same current density with 16 times the fins in the bias and 8 times in the branch mirror, so each group's part falls by 4 or by 2.8, except that of the ramp source.
 
-The following table gives the least range factor over seeds 1 to 64 and the factor below which 5 % of the seeds fall. The least factor that gives 550 ps is 0.75 at ff_cold, 0.68 at tt and 0.66 at ss_hot on the present sizing.
+The following table gives the least range factor over seeds 1 to 64 and the factor below which 5 % of the seeds fall. The least factor that gives 550 ps is 0.74 at ff_cold, 0.68 at tt and 0.66 at ss_hot on the present sizing.
 
 | Corner | Item 16: least | Item 16: 5 % | Present: least | Present: 5 % |
 |---|---|---|---|---|
@@ -201,13 +201,28 @@ The mismatch-free sweep of every eighth code that an earlier version of this ben
 
 `inl_ratio` compares the pair, worst of four seeds, with one mismatch-free branch at 0.6 of the current, each over 500 ps. The pair cancels only the even-order part of its branch curves, and only as far as its two branches have the same gain. The odd-order part, which inside the window is mostly the bit steps of section 4.4, does not cancel. With opposite codes a bit error e(c) common to both branches enters the differential delay twice, while the wide branch, at 0.6 of the current, carries it once, scaled by 1/0.6 in time. If the bit steps dominated both curves the ratio would be near 2/1.67 = 1.2, so a ratio under 0.5 needs the wide branch INL to be mostly its bow and the pair's to be mostly what is left of the bit steps.
 
-On the final sizing the ratio is 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
+On the sizing of section 6, item 16, the ratio was 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
+
+On the present sizing the ratio is RATIO_TT, RATIO_SS and 0.90. The pair's INL changed little, but the wide branch's fell from 4.61, 3.94 and 3.53 ps to WIDE_TT, WIDE_SS and 2.65 ps, most at ff_cold. Its pmos diode is eight times wider, so `vbp` holds better against the gate-drain kick of the ramp source, and the branch bows less. The row is further from the limit for that reason alone.
 
 The stretch row can be met by the bank change of section 4.4, which removes the odd-order error that the pair cannot cancel, and not by the bias. Tighter mirrors help only through the gain match of the two branches, which sets how much of the bow is left in the pair.
 
 ### 4.6 Seeds 1 to 64
 
-`make dtc-seeds` ran seeds 1 to 64 at tt on the present sizing (`signoff sim` of the schematic, run dtc_seeds64, 3412 CPU-s with two jobs). Every seed meets the rows. The following table gives the spread over the 64 seeds.
+`make dtc-seeds` ran seeds 1 to 64 at ff_cold on the present sizing (`signoff sim` of the schematic, run folder `build/sim/dtc_seeds64_ff_cold`, 4560 CPU-s with two jobs). Eight of the 64 seed runs aborted at the 20 ps step and ran again at 10 ps (section 6, item 17). Every seed meets the rows. The following table gives the spread over the 64 seeds, with the sample standard deviation. The worst seed is the one with the greatest INL or dynamic error, or the least range.
+
+| Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
+|---|---|---|---|---|---|---|
+| INL over the 2.0 GHz window (ps p-p) | 2.04 | 2.73 | 2.39 | 0.15 | 59 | 4.0 or less |
+| range (ps) | 614.2 | 870.3 | 733.2 | 56.7 | 56 | 500 or more |
+| dynamic error (ps) | 0.01 | 0.11 | 0.03 | 0.02 | 21 | 1.0 or less |
+| differential step a code of x (ps) | 1.22 | 1.71 | 1.45 | 0.11 | | |
+
+The least range, 614.2 ps (seed 56), is 23 % above the limit and 12 % above 550 ps, and the operating-point estimate of section 4.3 gives 616 ps for the same seed. The greatest power over the seeds is 0.48 mW.
+
+SS_HOT_SEEDS
+
+On the sizing of section 6, item 16, the same target ran seeds 1 to 64 at tt only (run dtc_seeds64, 3412 CPU-s with two jobs), and the following table gives that spread. The 64 seeds were not run at tt on the present sizing.
 
 | Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
 |---|---|---|---|---|---|---|
@@ -216,7 +231,11 @@ The stretch row can be met by the bank change of section 4.4, which removes the 
 | dynamic error (ps) | 0.07 | 0.60 | 0.23 | 0.12 | 51 | 1.0 or less |
 | differential step a code of x (ps) | 1.03 | 2.51 | 1.62 | 0.33 | | |
 
-The least range, 521.2 ps, is 4 % above the limit, so the tail at ff_cold that the operating points of section 4.3 predict (about 5 % of parts below 500 ps) is not covered by this run; the 64 seeds were not run at ff_cold. Before the present sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a range of 471.6 ps for seed 7 and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6.
+Before that sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a range of 471.6 ps for seed 7 and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6.
+
+### 4.7 Every code of a part's own window
+
+WINDOWS
 
 ## 5. CPU time
 
@@ -281,5 +300,5 @@ Attempt 3 became the sizing of sections 4.1 to 4.6 until item 20 replaced it. It
 | 2 | item 16 with the core current four times higher (R1 4.06 kΩ, core nmos 128 and 1024 fins), branch pmos diode 32 fins for the same ramp current | 0.19 | 0.66 | not run | |
 | 3 | every bias device and R1 scaled by 16 and the branch nmos and pmos diode by 8 at the same current density, ramp source unchanged | 0.091 | 0.83 | four seeds: range 654.2 ps, INL 2.40 ps, dynamic error 0.05 ps | `build/sim/dtc14_att1_ff_cold` |
 
-Attempt 3 is the present sizing. Because every device keeps its current density, every node voltage and the mismatch-free current at each corner are the same as on the sizing of item 16 (430, 458 and 531 uA of ramp current at ff_cold, tt and ss_hot), and only the offsets shrink. The bias and pair draw about 0.5 mW in place of 0.04 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair. Attempt 3 was run before the change of item 21, and its four seeds match the runs of section 4.1 within RANGEDIFF.
+Attempt 3 is the present sizing. Because every device keeps its current density, every node voltage and the mismatch-free current at each corner are the same as on the sizing of item 16 (430, 458 and 531 uA of ramp current at ff_cold, tt and ss_hot), and only the offsets shrink. The bias and pair draw about 0.5 mW in place of 0.04 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair. Attempt 3 was run before the change of item 21, and its four seeds at ff_cold match those of section 4.1 within 0.01 ps of range and 0.02 ps of INL and dynamic error.
 21. With the core and legs 16 times wider, the 1-fin devices that disable the bias no longer held it off. At ss_hot with `en` low the core ran at its normal current (`pgate` at 0.41 V, 320 uA from the supply), because N7 could not hold `ngate` against N3 and N8 could not lift `pgate` against N6. N7 and N15 now have 16 fins, which stops the core and grounds `vbn_dtc`. With N8 also at 16 fins, the operating point of the dtc bench at ff_cold failed with NaN after gmin stepping, source stepping and the transient operating point, and it fails at 4 and 8 fins as well. N8 therefore keeps its single fin, which is enough to lift `pgate` once N7 has stopped N6. The current with `en` low is then 0.25 uA at tt, 5.55 uA at ss_hot and 0.05 uA at ff_cold, and the settling from `en` takes 10, 11 and 8 ns (`tools/bias_start.py`, section 2).
