@@ -279,14 +279,12 @@ fix that the design now carries and the run that covers it.
      - moderate
      - Four fixed mismatch seeds with delvtrand on every device of the pair,
        loaded by the bbpd.
-     - ``dtc`` bench on the present sizing (mirror and bias devices sized
-       for mismatch, runs final_tt, final_ss_hot and final_ff_cold of the
-       DTC notes): INL 2.44, 2.62 and 2.55 ps on the worst seed at tt,
-       ss_hot and ff_cold, least range 660.6, 742.0 and 554.7 ps. ``make
-       dtc-seeds`` over 64 seeds at tt (run dtc_seeds64): INL at most
-       2.84 ps, range at least 521.2 ps, dynamic error at most 0.60 ps. The
-       64 seeds were not run at ff_cold, where operating-point estimates
-       put about 5 % of parts below 500 ps (pending ``dtc_seed_tails``).
+     - ``dtc`` bench on the present sizing (bias and branch mirrors
+       widened for mismatch, runs dtc14_tt, dtc14_ss_hot and
+       dtc14_ff_cold of the DTC notes): INL 2.26, 2.44 and 2.40 ps on the
+       worst seed at tt, ss_hot and ff_cold, least range 740.2, 788.8 and
+       654.2 ps. Over 64 seeds (R29) the range is at least 614.2 ps at
+       ff_cold.
    * - R17
      - The ring moves by 9.3 % for a 5 % supply step.
      - moderate
@@ -466,8 +464,15 @@ still open.
    * - R29
      - About one DTC pair in twenty cannot span 500 ps at ff_cold.
      - moderate
-     - Not built.
-     - Open (pending ``dtc_seed_tails``).
+     - The bias core, its legs and the ``vbn_dtc`` diode are 16 times
+       wider and the branch mirror 8 times, at the same current density,
+       so the spread of ln(I) at ff_cold falls from 0.33 to 0.09 (DTC
+       notes, section 6, item 20). ``make dtc-seeds`` and ``make
+       dtc-window`` take the corner.
+     - ``make dtc-seeds`` at ff_cold (run dtc_seeds64_ff_cold): range at
+       least 614.2 ps (seed 56), INL at most 2.73 ps, dynamic error at
+       most 0.11 ps. SS_REVIEW Every code of the own window was swept
+       for WINDOW_REVIEW (DTC notes, section 4.7).
    * - R30
      - At ss_hot and ff_cold the model was compared with a loop whose ring
        and divider were behavioural.

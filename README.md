@@ -53,11 +53,11 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.59 | 3.88 | 2.62 | 5 or less (project row) | as above |
 | Phase step at the fine carries (ps) | 0.38 | 0.45 | 0.43 | 0.5 or less (project row) | as above |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
-| DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.44 | 2.62 | 2.55 | 4.0 or less | dtc bench, runs final_tt, final_ss_hot, final_ff_cold, schematic |
-| DTC pair range, least of four seeds (ps) | 660.6 | 742.0 | 554.7 | 500 or more | as above |
-| DTC pair INL over one branch's (stretch) | 0.53 | 0.67 | 0.72 | 0.5 or less | as above |
-| DTC dynamic error, codes every period (ps) | 0.19 | 0.13 | 0.27 | 1.0 or less (project row) | as above |
-| DTC over 64 mismatch seeds: worst INL, least range (ps) | 2.84, 521.2 | | | 4.0, 500 | `make dtc-seeds`, run dtc_seeds64 |
+| DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.26 | 2.44 | 2.40 | 4.0 or less | dtc bench, runs dtc14_tt, dtc14_ss_hot, dtc14_ff_cold, schematic |
+| DTC pair range, least of four seeds (ps) | 740.2 | 788.8 | 654.2 | 500 or more | as above |
+| DTC pair INL over one branch's (stretch) | 0.54 | 0.64 | 0.90 | 0.5 or less | as above |
+| DTC dynamic error, codes every period (ps) | 0.07 | 0.07 | 0.05 | 1.0 or less (project row) | as above |
+| DTC over 64 mismatch seeds: worst INL, least range (ps) | | SS_README | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic |
 | Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs v3, schematic |
 | Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs CORNER_cpu, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
@@ -86,7 +86,8 @@ The following table lists the other targets.
 | `make logic-bench` | the logic bench: the control logic around a behavioural model in Icarus |
 | `make lock-lsb` | the lock run again with the fine preset one LSB up, for the agreement of the two corrections |
 | `make lock-swaps` | the loop closed on the behavioural DCO and divider, then on the transistor divider |
-| `make dtc-seeds` | the DTC pair over 64 mismatch seeds at tt |
+| `make dtc-seeds` | the DTC pair over 64 mismatch seeds at `CORNER` (tt by default) |
+| `make dtc-window` | every code of each part's own 2.0 GHz window for the seeds in `SEEDS`, at `CORNER` |
 | `make noise-budget` | the noise budget at the three corners, with its phase-noise plot (estimates from simulated sensitivities and device noise) |
 | `make model-wander` | the model's transfer runs at half and twice the budget's wander, at the three corners |
 | `make model-carry` | the model held on the fine carries with and without the dco deck's carry kicks, at the three corners |

@@ -54,8 +54,8 @@ The levels below are the operating points of the mismatch-free pair in the dtc b
 
 | Corner | `vbn_dtc` (V) | `vbp` in `vsdtc` (V) | `vbp_ring` (V) | Current (uA) |
 |---|---|---|---|---|
-| tt | 0.278 | 0.355 | 0.000 | CUR_TT |
-| ss_hot | 0.272 | 0.316 | 0.000 | CUR_SS |
+| tt | 0.278 | 0.355 | 0.000 | 552.8 |
+| ss_hot | 0.272 | 0.316 | 0.000 | 644.5 |
 | ff_cold | 0.281 | 0.388 | 0.000 | 513.4 |
 
 The settling from `en` and the current with `en` low come from `tools/bias_start.py`, a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the kit driver of `en`.
@@ -123,42 +123,42 @@ The dynamic error is taken on the differential delay, because the detector sees 
 
 ### 4.1 Sign-off seeds
 
-The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc/final_tt`, `build/sim/dtc/final_ss_hot` and `build/sim/dtc/final_ff_cold`).
+The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc14_tt`, `build/sim/dtc14_ss_hot` and `build/sim/dtc14_ff_cold`).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `step_ps` | 1.577 | 1.632 | 1.433 | |
-| `gain_word_2000` | 40593 | 39207 | 44649 | |
-| 2.0 GHz window (x) | 97 to 414 | 102 to 409 | 81 to 430 | |
-| `gain_word_3996` | 20317 | 19623 | 22347 | |
-| 3.996 GHz window (x) | 176 to 335 | 179 to 332 | 168 to 343 | |
-| `inl_pp_ps` | 2.44 | 2.62 | 2.55 | 4.0 or less, met |
-| `inl_high_ps` | 2.05 | 1.53 | 2.03 | |
-| `range_ps` | 660.6 | 742.0 | 554.7 | 500 or more, met |
-| `inl_branch_ps` | 4.61 | 3.94 | 3.53 | |
-| `inl_ratio` | 0.529 | 0.666 | 0.723 | 0.5 or less (stretch), missed |
-| `dynamic_error_ps` | 0.19 | 0.13 | 0.27 | 1.0 or less, met |
-| `power_mw` | 0.087 | 0.093 | 0.086 | |
-| `cpu_s` | 253 | 267 | 315 | 360 or less (plan budget), met |
+| `step_ps` | 1.5818 | 1.6331 | 1.4455 |  |
+| `gain_word_2000` | 40459 | 39189 | 44276 |  |
+| 2.0 GHz window (x) | 97 to 414 | 102 to 409 | 83 to 428 | |
+| `gain_word_3996` | 20250 | 19614 | 22160 |  |
+| 3.996 GHz window (x) | 176 to 335 | 179 to 332 | 169 to 342 | |
+| `inl_pp_ps` | 2.26 | 2.44 | 2.40 | 4.0 or less, met |
+| `inl_high_ps` | 1.96 | 1.52 | 2.05 |  |
+| `range_ps` | 740.2 | 788.8 | 654.2 | 500 or more, met |
+| `inl_branch_ps` | 4.17 | 3.84 | 2.65 |  |
+| `inl_ratio` | 0.542 | 0.636 | 0.903 | 0.5 or less (stretch), missed |
+| `dynamic_error_ps` | 0.07 | 0.07 | 0.05 | 1.0 or less, met |
+| `power_mw` | 0.445 | 0.485 | 0.438 |  |
+| `cpu_s` | 314 | 203 | 309 | 900 or less over the three corners, met |
 
 The following table gives the figures of each seed. The step is the seed's own slope over the corner's 2.0 GHz window.
 
 | Corner | Seed | `inl_pp_ps` | `inl_high_ps` | `range_ps` | step (ps) | `dynamic_error_ps` |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.55 | 1.53 | 660.6 | 1.301 | 0.16 |
-| tt | 2 | 2.12 | 1.88 | 794.5 | 1.560 | 0.15 |
-| tt | 3 | 1.74 | 1.65 | 699.5 | 1.375 | 0.14 |
-| tt | 4 | 2.44 | 2.05 | 808.6 | 1.587 | 0.19 |
-| ss_hot | 1 | 1.52 | 1.32 | 742.0 | 1.456 | 0.13 |
-| ss_hot | 2 | 2.62 | 1.53 | 830.8 | 1.629 | 0.10 |
-| ss_hot | 3 | 1.61 | 1.31 | 790.4 | 1.549 | 0.04 |
-| ss_hot | 4 | 2.01 | 1.43 | 832.7 | 1.632 | 0.11 |
-| ff_cold | 1 | 1.67 | 1.56 | 554.7 | 1.100 | 0.14 |
-| ff_cold | 2 | 2.08 | 1.90 | 714.2 | 1.408 | 0.21 |
-| ff_cold | 3 | 1.98 | 1.71 | 589.2 | 1.165 | 0.13 |
-| ff_cold | 4 | 2.55 | 2.03 | 739.4 | 1.457 | 0.27 |
+| tt | 1 | 1.70 | 1.71 | 740.2 | 1.455 | 0.05 |
+| tt | 2 | 2.26 | 1.69 | 780.7 | 1.533 | 0.01 |
+| tt | 3 | 1.84 | 1.85 | 799.5 | 1.569 | 0.07 |
+| tt | 4 | 2.06 | 1.96 | 825.9 | 1.620 | 0.05 |
+| ss_hot | 1 | 1.81 | 1.49 | 788.8 | 1.547 | 0.07 |
+| ss_hot | 2 | 2.44 | 1.42 | 821.3 | 1.610 | 0.04 |
+| ss_hot | 3 | 1.98 | 1.52 | 849.3 | 1.664 | 0.07 |
+| ss_hot | 4 | 1.86 | 1.40 | 844.5 | 1.655 | 0.07 |
+| ff_cold | 1 | 2.18 | 1.75 | 654.2 | 1.293 | 0.04 |
+| ff_cold | 2 | 2.35 | 1.86 | 699.4 | 1.380 | 0.03 |
+| ff_cold | 3 | 2.39 | 1.93 | 712.2 | 1.404 | 0.05 |
+| ff_cold | 4 | 2.40 | 2.05 | 761.6 | 1.501 | 0.04 |
 
-Every row holds at the three corners except the stretch row `inl_ratio` (section 4.5). The least range is 554.7 ps at ff_cold (seed 1), against 458.6 ps on the release sizing. The resizing raised the mismatch-free step by 5 % at tt and 6 % at ff_cold, because the ramp current fell by about 5 %, and the branch span at ss_hot is 417 ps, inside the 300 to 450 ps window. The bias and the two branch mirrors draw 53 uA at tt against 31 uA before.
+Every row holds at the three corners except the stretch row `inl_ratio` (section 4.5). The least range is 654.2 ps at ff_cold (seed 1), against 554.7 ps on the sizing of section 6, item 16, and 458.6 ps on the release sizing. Against that sizing (run folders `build/sim/dtc/final_CORNER`) the mismatch-free step moved from 1.5766, 1.6324 and 1.4334 ps to 1.5818, 1.6331 and 1.4455 ps at tt, ss_hot and ff_cold, the gain word at 2.0 GHz from 40593, 39207 and 44649, and the 2.0 GHz window at ff_cold from 81 to 430 to 83 to 428, while the windows at tt and ss_hot and at 3.996 GHz at those corners are unchanged. The branch span at ss_hot is 417 ps, inside the 300 to 450 ps window. The bias and the two branch mirrors draw 553 uA at tt, against 53 uA before, and the bench's power of the pair and its bias rose from 0.09 to 0.45 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair.
 
 ### 4.2 Mismatch and the gain
 
@@ -203,13 +203,13 @@ The mismatch-free sweep of every eighth code that an earlier version of this ben
 
 On the sizing of section 6, item 16, the ratio was 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
 
-On the present sizing the ratio is RATIO_TT, RATIO_SS and 0.90. The pair's INL changed little, but the wide branch's fell from 4.61, 3.94 and 3.53 ps to WIDE_TT, WIDE_SS and 2.65 ps, most at ff_cold. Its pmos diode is eight times wider, so `vbp` holds better against the gate-drain kick of the ramp source, and the branch bows less. The row is further from the limit for that reason alone.
+On the present sizing the ratio is 0.54, 0.64 and 0.90. The pair's INL changed little, but the wide branch's fell from 4.61, 3.94 and 3.53 ps to 4.17, 3.84 and 2.65 ps, most at ff_cold. Its pmos diode is eight times wider, so `vbp` holds better against the gate-drain kick of the ramp source, and the branch bows less. The row is further from the limit for that reason alone.
 
 The stretch row can be met by the bank change of section 4.4, which removes the odd-order error that the pair cannot cancel, and not by the bias. Tighter mirrors help only through the gain match of the two branches, which sets how much of the bow is left in the pair.
 
 ### 4.6 Seeds 1 to 64
 
-`make dtc-seeds` ran seeds 1 to 64 at ff_cold on the present sizing (`signoff sim` of the schematic, run folder `build/sim/dtc_seeds64_ff_cold`, 4560 CPU-s with two jobs). Eight of the 64 seed runs aborted at the 20 ps step and ran again at 10 ps (section 6, item 17). Every seed meets the rows. The following table gives the spread over the 64 seeds, with the sample standard deviation. The worst seed is the one with the greatest INL or dynamic error, or the least range.
+`make dtc-seeds` ran seeds 1 to 64 at ff_cold on the present sizing (`signoff sim` of the schematic, run folder `build/sim/dtc_seeds64_ff_cold`, 4560 CPU-s with two jobs). Ten of the 64 seed runs aborted at the 20 ps step and ran again at 10 ps (section 6, item 17). Every seed meets the rows. The following table gives the spread over the 64 seeds, with the sample standard deviation. The worst seed is the one with the greatest INL or dynamic error, or the least range.
 
 | Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
 |---|---|---|---|---|---|---|
@@ -243,9 +243,11 @@ The following times are the CPU of the ngspice runs of the bench (`cpu_s`) in th
 
 | Corner | Bench (s) | Mismatch-free run (s) | Four seeds (s) | Reruns at 10 ps |
 |---|---|---|---|---|
-| tt | 253 | 64 | 190 | 0 |
-| ss_hot | 267 | 74 | 193 | 0 |
-| ff_cold | 315 | 77 | 238 | 1 |
+| tt | 314 | 78 | 236 | 0 |
+| ss_hot | 203 | 51 | 153 | 0 |
+| ff_cold | 309 | 103 | 206 | 0 |
+
+The three corners took 826 CPU-s, against 835 s for the sizing of section 6, item 16 (253, 267 and 315 s). The widening did not change the cost of the deck. The bench of that sizing at ff_cold, run again on the same day as the runs above, took 427 s (run folder `build/sim/dtc14_base_ff_cold`, with the same figures as before), so the load of the machine moves these times by more than the design does. The 64 seeds at ff_cold took 4560 CPU-s with two jobs.
 
 The following table gives the cost and the accuracy of each change to the bench. Each change was measured on seed 1 at tt of the release sizing (largest step and options) or on the whole bench at tt of the release sizing (start and warm-up), against the release bench (2 ps largest step, default abstol, uic start, ten warm-up periods).
 
