@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bias_start.py  -  bias settling from en and its current with en low
+# bias_start.py  -  bias settling from en and current with en low
 # ============================================================================
 """python3 tools/bias_start.py CORNER [CORNER ...]"""
 
