@@ -45,7 +45,7 @@ C {lab_pin.sym} 520 -90 0 1 {name=l21 lab=pgate}
 C {lab_pin.sym} 520 -30 0 1 {name=l22 lab=rsrc}
 C {lab_pin.sym} 480 -60 0 0 {name=l23 lab=ngate}
 C {lab_pin.sym} 520 -60 0 1 {name=l24 lab=vss}
-T {256 fins: 8 times N5, sets the PTAT drop} 570 -70 0 0 0.2 0.2 {}
+T {4096 fins: 8 times N5, sets the PTAT drop} 570 -70 0 0 0.2 0.2 {}
 C {res.sym} 520 40 0 0 {name=R1 m=1 value="'1.015625k*res_scale'"}
 C {lab_pin.sym} 520 10 0 0 {name=l25 lab=rsrc}
 C {lab_pin.sym} 520 70 0 0 {name=l26 lab=vss}
