@@ -8,7 +8,7 @@
 
 Once `out` is set, the ramp source is cut and `x` is cleared while `in` is still high. The latch holds `out` high until `in` falls, which precharges it again and resets `x` through the input inverter. Because `x` sits at vss both before a conversion and after it, the bottom plates of the open switches sit at about vss when the codes move, and a code launched on the falling reference edge cannot pull `x` through the bank or disturb `out`, even if the divider input is still high at that instant.
 
-The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 64 fins and 160 nm, twice the bias diode, feeds a pmos diode of 8 fins, and the 192-fin source copies it 24 times. The mirror devices are wide and long because their threshold offsets set the spread of the ramp current between parts (section 4.3). The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
+The ramp current comes from `vbn_dtc` through a local mirror. An nmos of 512 fins and 160 nm, the size of the bias diode, feeds a pmos diode of 64 fins and 40 nm, and the 192-fin source copies it three times. The mirror devices are wide because their threshold offsets set the spread of the ramp current between parts (section 4.3). The diode therefore carries a third of the ramp current at all times, and the pair draws about 0.3 mW more than with a 24:1 mirror. The local `vbp` node is decoupled by 1 pF, so the gate-drain kick of the source during the ramp is small and follows the voltage of `x`, which makes it the same for every code.
 
 The cell has 28 devices. The following table lists its ports in netlist order.
 
@@ -34,9 +34,9 @@ The gain word at a corner is round(128 · T_dco / s), where s is the differentia
 
 ### 1.3 Bias
 
-The DTC current is taken from a beta-multiplier in weak inversion (32 and 256 fins, 16.25 kΩ), whose current is proportional to absolute temperature over the resistor. Its pmos mirror has 8 fins of 160 nm on each side. The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. The `vbn_dtc` diode (32 fins, 160 nm) takes 1.5 core currents through a 12-fin pmos of 160 nm, and one further core current (8 fins, 160 nm) is added through a pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps. The core and the two legs feed nothing but `vbn_dtc`.
+The DTC current is taken from a beta-multiplier in weak inversion (512 and 4096 fins, 1.016 kΩ, about 60 uA), whose current is proportional to absolute temperature over the resistor. Its pmos mirror has 128 fins of 160 nm on each side. The offset between the two pmos devices adds directly to the PTAT drop across the resistor, so they set most of the spread of the DTC current (section 4.3). The hot corner has the largest capacitors and the slowest devices, and the cold corner the smallest, so a current that rises with temperature and falls with res_scale holds the branch span within the 300 to 450 ps window at every corner. The `vbn_dtc` diode (512 fins, 160 nm) takes 1.5 core currents through a 192-fin pmos of 160 nm, and one further core current (128 fins, 160 nm) is added through a 32-fin pmos switch while `dtc_wide` is low. Setting `dtc_wide` therefore lowers the DTC current to 0.6 of its normal value, and one branch then spans more than 500 ps. The core and the two legs feed nothing but `vbn_dtc`.
 
-A resistor of 2 MΩ from `en` and a 64-fin sense device, twice the core diode, form the start-up circuit, which injects current into the core only while the core is off. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded. `vbp_ring` is the inverse of `en` (N1 and N2, unchanged by the resizing of section 6, item 16), so the ring headers are fully on when enabled and off otherwise.
+A resistor of 2 MΩ from `en` and a 64-fin sense device form the start-up circuit, which injects current into the core only while the core is off. At the core's operating point the sense device sinks far more than the resistor gives. With `en` low, the core gates are pulled to vdd and vss and `vbn_dtc` is grounded, each by a 16-fin device that must overcome the wide core and leg devices (section 6, item 21). `vbp_ring` is the inverse of `en` (N1 and N2, unchanged by the resizing of section 6, item 16), so the ring headers are fully on when enabled and off otherwise.
 
 The following table lists the bias ports in netlist order.
 
@@ -50,23 +50,23 @@ The following table lists the bias ports in netlist order.
 
 ## 2. Bias levels
 
-The levels below are the operating points of the mismatch-free pair in the dtc bench (schematic netlists, pre-layout, run folders `build/sim/dtc/final_tt`, `final_ss_hot` and `final_ff_cold`, file `nominal/nominal_op.log`). The current is that of the bias and the two branch mirrors with no edges applied.
+The levels below are the operating points of the mismatch-free pair in the dtc bench (schematic netlists, pre-layout, run folders `build/sim/dtc14_tt`, `dtc14_ss_hot` and `dtc14_ff_cold`, file `spec/dtc/CORNER/nominal/nominal_op.log`). The current is that of the bias and the two branch mirrors with no edges applied. Every device of the present sizing works at the current density of the sizing of section 6, item 16, so the voltages are those of that sizing to 1 mV, and the current is about ten times larger.
 
 | Corner | `vbn_dtc` (V) | `vbp` in `vsdtc` (V) | `vbp_ring` (V) | Current (uA) |
 |---|---|---|---|---|
-| tt | 0.278 | 0.355 | 0.000 | 53.0 |
-| ss_hot | 0.272 | 0.316 | 0.000 | 63.1 |
-| ff_cold | 0.281 | 0.388 | 0.000 | 49.2 |
+| tt | 0.278 | 0.355 | 0.000 | 552.8 |
+| ss_hot | 0.272 | 0.316 | 0.000 | 644.5 |
+| ff_cold | 0.281 | 0.388 | 0.000 | 513.4 |
 
-The settling from `en` and the current with `en` low come from a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the two kit drivers.
+The settling from `en` and the current with `en` low come from `tools/bias_start.py`, a plain ngspice deck with one bias cell loaded by two `vsdtc` branches at code 0 with `in` low, `en` rising through a kit INVx1 at 10 ns and the run ending at 1.2 us (schematic netlists, pre-layout). The settling time is taken from the rising edge of `en` to the moment the `vbp` node inside `vsdtc` stays within 1 mV of its final value, and the final levels agree with the table above to 1 mV. The current with `en` low includes the kit driver of `en`.
 
 | Corner | Settling (ns) | Current with `en` low |
 |---|---|---|
-| tt | 64 | 50 nA |
-| ss_hot | 74 | 1.25 uA |
-| ff_cold | 52 | 5.6 nA |
+| tt | 10.1 | 0.25 uA |
+| ss_hot | 11.1 | 5.55 uA |
+| ff_cold | 7.8 | 0.05 uA |
 
-The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA at ss_hot with `en` low. The operating point with `en` low at ff_cold now needs ngspice's transient operating point (section 6, item 19).
+The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA at ss_hot with `en` low, and the sizing of item 16 settled in 64, 74 and 52 ns and drew 50 nA, 1.25 uA and 5.6 nA. The settling is faster now because the mirror devices are 8 to 16 times wider while the 1 pF on `vbn_dtc` and on each `vbp` stays. Whether the operating point with `en` low at ff_cold still needs ngspice's transient operating point (section 6, item 19) was not checked on the present sizing.
 
 ## 3. Bench
 
@@ -108,68 +108,90 @@ The bench prints the figures in the following table, each seed's own figures wit
 
 The dynamic error is taken on the differential delay, because the detector sees only that.
 
-`make dtc-seeds` runs the same bench over seeds 1 to 64 at tt.
+`make dtc-seeds` runs the same bench over seeds 1 to 64 at one corner (`make dtc-seeds CORNER=ff_cold`, tt by default), into `build/sim/dtc_seeds64_CORNER`. `tools/dtc_spread.py` reads the log of such a run and prints the spread table of section 4.6 and the worst four seeds by INL and by range.
+
+`make dtc-window CORNER=ff_cold SEEDS=5,17` runs the listed seeds with `--full-window`. After the usual sweep of a seed, the bench takes the part's own step over its own 2.0 GHz window, iterated as for the corner's step, and from it the gain word and window that the LMS gives that part. A second run of the same seed sweeps every code of that window in ascending order after the warm-up period, and its INL is taken against the end-point line over all of them. The following table lists the figures that this mode adds for each seed. A part whose step needs a gain word above 65535 fails the run.
+
+| Figure | Meaning |
+|---|---|
+| `seedN_own_step_ps` | the part's differential step over its own 2.0 GHz window |
+| `seedN_own_gain_word` | gain word at 2.0 GHz from that step |
+| `seedN_own_window_low`, `seedN_own_window_high` | lowest and highest x that this gain word drives |
+| `seedN_window_inl_ps` | INL over every code of that window, peak to peak |
 
 ## 4. Results
 
 ### 4.1 Sign-off seeds
 
-The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc/final_tt`, `build/sim/dtc/final_ss_hot` and `build/sim/dtc/final_ff_cold`).
+The following figures come from the schematic netlists (pre-layout), run through `signoff sim` with the bench above at one corner at a time (run folders `build/sim/dtc14_tt`, `build/sim/dtc14_ss_hot` and `build/sim/dtc14_ff_cold`).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `step_ps` | 1.577 | 1.632 | 1.433 | |
-| `gain_word_2000` | 40593 | 39207 | 44649 | |
-| 2.0 GHz window (x) | 97 to 414 | 102 to 409 | 81 to 430 | |
-| `gain_word_3996` | 20317 | 19623 | 22347 | |
-| 3.996 GHz window (x) | 176 to 335 | 179 to 332 | 168 to 343 | |
-| `inl_pp_ps` | 2.44 | 2.62 | 2.55 | 4.0 or less, met |
-| `inl_high_ps` | 2.05 | 1.53 | 2.03 | |
-| `range_ps` | 660.6 | 742.0 | 554.7 | 500 or more, met |
-| `inl_branch_ps` | 4.61 | 3.94 | 3.53 | |
-| `inl_ratio` | 0.529 | 0.666 | 0.723 | 0.5 or less (stretch), missed |
-| `dynamic_error_ps` | 0.19 | 0.13 | 0.27 | 1.0 or less, met |
-| `power_mw` | 0.087 | 0.093 | 0.086 | |
-| `cpu_s` | 253 | 267 | 315 | 360 or less (plan budget), met |
+| `step_ps` | 1.5818 | 1.6331 | 1.4455 |  |
+| `gain_word_2000` | 40459 | 39189 | 44276 |  |
+| 2.0 GHz window (x) | 97 to 414 | 102 to 409 | 83 to 428 | |
+| `gain_word_3996` | 20250 | 19614 | 22160 |  |
+| 3.996 GHz window (x) | 176 to 335 | 179 to 332 | 169 to 342 | |
+| `inl_pp_ps` | 2.26 | 2.44 | 2.40 | 4.0 or less, met |
+| `inl_high_ps` | 1.96 | 1.52 | 2.05 |  |
+| `range_ps` | 740.2 | 788.8 | 654.2 | 500 or more, met |
+| `inl_branch_ps` | 4.17 | 3.84 | 2.65 |  |
+| `inl_ratio` | 0.542 | 0.636 | 0.903 | 0.5 or less (stretch), missed |
+| `dynamic_error_ps` | 0.07 | 0.07 | 0.05 | 1.0 or less, met |
+| `power_mw` | 0.445 | 0.485 | 0.438 |  |
+| `cpu_s` | 314 | 203 | 309 | 900 or less over the three corners, met |
 
 The following table gives the figures of each seed. The step is the seed's own slope over the corner's 2.0 GHz window.
 
 | Corner | Seed | `inl_pp_ps` | `inl_high_ps` | `range_ps` | step (ps) | `dynamic_error_ps` |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1.55 | 1.53 | 660.6 | 1.301 | 0.16 |
-| tt | 2 | 2.12 | 1.88 | 794.5 | 1.560 | 0.15 |
-| tt | 3 | 1.74 | 1.65 | 699.5 | 1.375 | 0.14 |
-| tt | 4 | 2.44 | 2.05 | 808.6 | 1.587 | 0.19 |
-| ss_hot | 1 | 1.52 | 1.32 | 742.0 | 1.456 | 0.13 |
-| ss_hot | 2 | 2.62 | 1.53 | 830.8 | 1.629 | 0.10 |
-| ss_hot | 3 | 1.61 | 1.31 | 790.4 | 1.549 | 0.04 |
-| ss_hot | 4 | 2.01 | 1.43 | 832.7 | 1.632 | 0.11 |
-| ff_cold | 1 | 1.67 | 1.56 | 554.7 | 1.100 | 0.14 |
-| ff_cold | 2 | 2.08 | 1.90 | 714.2 | 1.408 | 0.21 |
-| ff_cold | 3 | 1.98 | 1.71 | 589.2 | 1.165 | 0.13 |
-| ff_cold | 4 | 2.55 | 2.03 | 739.4 | 1.457 | 0.27 |
+| tt | 1 | 1.70 | 1.71 | 740.2 | 1.455 | 0.05 |
+| tt | 2 | 2.26 | 1.69 | 780.7 | 1.533 | 0.01 |
+| tt | 3 | 1.84 | 1.85 | 799.5 | 1.569 | 0.07 |
+| tt | 4 | 2.06 | 1.96 | 825.9 | 1.620 | 0.05 |
+| ss_hot | 1 | 1.81 | 1.49 | 788.8 | 1.547 | 0.07 |
+| ss_hot | 2 | 2.44 | 1.42 | 821.3 | 1.610 | 0.04 |
+| ss_hot | 3 | 1.98 | 1.52 | 849.3 | 1.664 | 0.07 |
+| ss_hot | 4 | 1.86 | 1.40 | 844.5 | 1.655 | 0.07 |
+| ff_cold | 1 | 2.18 | 1.75 | 654.2 | 1.293 | 0.04 |
+| ff_cold | 2 | 2.35 | 1.86 | 699.4 | 1.380 | 0.03 |
+| ff_cold | 3 | 2.39 | 1.93 | 712.2 | 1.404 | 0.05 |
+| ff_cold | 4 | 2.40 | 2.05 | 761.6 | 1.501 | 0.04 |
 
-Every row holds at the three corners except the stretch row `inl_ratio` (section 4.5). The least range is 554.7 ps at ff_cold (seed 1), against 458.6 ps on the release sizing. The resizing raised the mismatch-free step by 5 % at tt and 6 % at ff_cold, because the ramp current fell by about 5 %, and the branch span at ss_hot is 417 ps, inside the 300 to 450 ps window. The bias and the two branch mirrors draw 53 uA at tt against 31 uA before.
+Every row holds at the three corners except the stretch row `inl_ratio` (section 4.5). The least range is 654.2 ps at ff_cold (seed 1), against 554.7 ps on the sizing of section 6, item 16, and 458.6 ps on the release sizing. Against that sizing (run folders `build/sim/dtc/final_CORNER`) the mismatch-free step moved from 1.5766, 1.6324 and 1.4334 ps to 1.5818, 1.6331 and 1.4455 ps at tt, ss_hot and ff_cold, the gain word at 2.0 GHz from 40593, 39207 and 44649, and the 2.0 GHz window at ff_cold from 81 to 430 to 83 to 428, while the windows at tt and ss_hot and at 3.996 GHz at those corners are unchanged. The branch span at ss_hot is 417 ps, inside the 300 to 450 ps window. The bias and the two branch mirrors draw 553 uA at tt, against 53 uA before, and the bench's power of the pair and its bias rose from 0.09 to 0.45 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair.
 
 ### 4.2 Mismatch and the gain
 
-The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high, and the bowed ends of the branch curves then enter the window. That case is not judged here. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535.
+The windows above are those of the corner's mismatch-free step, which is the gain that the loop is given at each corner. A part whose gain is set from its own step, as the LMS will do, drives a wider window when its current is high, and the bowed ends of the branch curves then enter the window. The sign-off rows do not judge that case, and section 4.7 gives the INL over every code of the own window of the worst parts. A part whose step is below 0.98 ps cannot cover a 2.0 GHz period at all, because the gain word would exceed 65535.
 
 ### 4.3 Ramp current over seeds
 
-The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second. Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, and 0.77, 0.97, 0.76 and 1.02 for the final sizing, against 0.76, 0.98, 0.80 and 1.01. It was used to size the mirrors before each transient run.
+The spread of the range over seeds is the spread of the ramp current, because the range of a part is close to the mismatch-free range times the mean of 1/I over its two branches. An operating point of the bias and the three mirror devices of each branch, with each seed's offsets and the source held at 0.2 V, gives the ramp current in about a second (`tools/dtc_ramp_op.py`, which also takes the trip level of the inverter that senses `x` and can change device sizes and keep the offsets of chosen devices only). Over seeds 1 to 4 at ff_cold it predicts ranges of 0.67, 0.82, 0.67 and 1.03 times 511 mismatch-free steps for the release sizing, against 0.67, 0.83, 0.72 and 1.02 from the bench, 0.77, 0.97, 0.76 and 1.02 for the sizing of section 6, item 16, against 0.76, 0.98, 0.80 and 1.01, and 0.89, 0.95, 0.97 and 1.04 for the present sizing, against 0.89, 0.95, 0.96 and 1.03 (section 4.1). It was used to size the mirrors before each transient run.
 
-The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 60 for the final sizing). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
+The following table gives the standard deviation of ln(I) of one branch at ff_cold from these operating points, with offsets on every device or on one group only (seeds 1 to 100 for the release sizing, 1 to 64 for the others). Vt is small at the cold corner and the mirrors work near weak inversion, so ff_cold has the widest spread.
 
-| Offsets on | Release sizing | Final sizing |
-|---|---|---|
-| every device | 0.75 | 0.33 |
-| bias core (N3 to N6) | 0.64 | 0.24 |
-| bias legs (N11 to N14) | 0.28 | 0.18 |
-| branch nmos N3 | 0.25 | 0.09 |
-| branch pmos N4 | not run | 0.13 |
+| Offsets on | Release sizing | Sizing of item 16 | Present sizing |
+|---|---|---|---|
+| every device | 0.75 | 0.33 | 0.091 |
+| bias core pmos (N3, N4) | | 0.23 | |
+| bias core (N3 to N6) | 0.64 | 0.23 | |
+| bias legs (N11 to N14) | 0.28 | 0.17 | |
+| `vbn_dtc` diode N14 | | 0.12 | |
+| branch nmos N3 | 0.25 | 0.09 | |
+| branch pmos N4 | not run | 0.13 | |
+| ramp source N5 | | 0.03 | |
 
-Over seeds 1 to 60 the least range factor of the final sizing is 0.53 at ff_cold, 0.62 at tt and 0.72 at ss_hot, and 5 % of the seeds fall below 0.63, 0.71 and 0.80. At ff_cold a factor of 0.68 gives 500 ps, so more than one part in twenty would still miss the range there. Section 4.6 gives the 64 seeds at tt.
+The groups were not run apart on the present sizing. It has the devices of the item-16 sizing at the same current density with 16 times the fins in the bias and 8 times in the branch mirror, so each group's part falls by 4 or by 2.8, except that of the ramp source.
+
+The following table gives the least range factor over seeds 1 to 64 and the factor below which 5 % of the seeds fall. The least factor that gives 550 ps is 0.74 at ff_cold, 0.68 at tt and 0.66 at ss_hot on the present sizing.
+
+| Corner | Item 16: least | Item 16: 5 % | Present: least | Present: 5 % |
+|---|---|---|---|---|
+| tt | 0.62 | 0.72 | 0.87 | 0.92 |
+| ss_hot | 0.72 | 0.81 | 0.91 | 0.94 |
+| ff_cold | 0.53 | 0.64 | 0.83 | 0.89 |
+
+Seed 56 gives the least factor at every corner on both sizings. Section 4.6 gives the bench over the 64 seeds.
 
 ### 4.4 Bit steps
 
@@ -179,13 +201,28 @@ The mismatch-free sweep of every eighth code that an earlier version of this ben
 
 `inl_ratio` compares the pair, worst of four seeds, with one mismatch-free branch at 0.6 of the current, each over 500 ps. The pair cancels only the even-order part of its branch curves, and only as far as its two branches have the same gain. The odd-order part, which inside the window is mostly the bit steps of section 4.4, does not cancel. With opposite codes a bit error e(c) common to both branches enters the differential delay twice, while the wide branch, at 0.6 of the current, carries it once, scaled by 1/0.6 in time. If the bit steps dominated both curves the ratio would be near 2/1.67 = 1.2, so a ratio under 0.5 needs the wide branch INL to be mostly its bow and the pair's to be mostly what is left of the bit steps.
 
-On the final sizing the ratio is 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
+On the sizing of section 6, item 16, the ratio was 0.53, 0.67 and 0.72 at tt, ss_hot and ff_cold. Inside the 2.0 GHz window the pair cancels little. Each branch of a seed, taken alone against its end-point line over the same codes, has an INL of 1.6 to 2.7 ps, and the pair's INL is within 0.2 ps of the larger of its two branches for every seed at tt and ss_hot. The seed with the worst pair INL also has the largest gain mismatch between its branches (seed 2 at ss_hot, 17 % of the span, and seed 2 at tt, 25 %), so mismatch adds to it. The ratio would need a pair INL under 2.3, 2.0 and 1.8 ps for the worst of four seeds at tt, ss_hot and ff_cold, while the best seed gives 1.55, 1.52 and 1.67 ps.
+
+On the present sizing the ratio is 0.54, 0.64 and 0.90. The pair's INL changed little, but the wide branch's fell from 4.61, 3.94 and 3.53 ps to 4.17, 3.84 and 2.65 ps, most at ff_cold. Its pmos diode is eight times wider, so `vbp` holds better against the gate-drain kick of the ramp source, and the branch bows less. The row is further from the limit for that reason alone.
 
 The stretch row can be met by the bank change of section 4.4, which removes the odd-order error that the pair cannot cancel, and not by the bias. Tighter mirrors help only through the gain match of the two branches, which sets how much of the bow is left in the pair.
 
 ### 4.6 Seeds 1 to 64
 
-`make dtc-seeds` ran seeds 1 to 64 at tt on the present sizing (`signoff sim` of the schematic, run dtc_seeds64, 3412 CPU-s with two jobs). Every seed meets the rows. The following table gives the spread over the 64 seeds.
+`make dtc-seeds` ran seeds 1 to 64 at ff_cold on the present sizing (`signoff sim` of the schematic, run folder `build/sim/dtc_seeds64_ff_cold`, 4560 CPU-s with two jobs). Ten of the 64 seed runs aborted at the 20 ps step and ran again at 10 ps (section 6, item 17). Every seed meets the rows. The following table gives the spread over the 64 seeds, with the sample standard deviation. The worst seed is the one with the greatest INL or dynamic error, or the least range.
+
+| Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
+|---|---|---|---|---|---|---|
+| INL over the 2.0 GHz window (ps p-p) | 2.04 | 2.73 | 2.39 | 0.15 | 59 | 4.0 or less |
+| range (ps) | 614.2 | 870.3 | 733.2 | 56.7 | 56 | 500 or more |
+| dynamic error (ps) | 0.01 | 0.11 | 0.03 | 0.02 | 21 | 1.0 or less |
+| differential step a code of x (ps) | 1.22 | 1.71 | 1.45 | 0.11 | | |
+
+The least range, 614.2 ps (seed 56), is 23 % above the limit and 12 % above 550 ps, and the operating-point estimate of section 4.3 gives 616 ps for the same seed. The greatest power over the seeds is 0.48 mW.
+
+SS_HOT_SEEDS
+
+On the sizing of section 6, item 16, the same target ran seeds 1 to 64 at tt only (run dtc_seeds64, 3412 CPU-s with two jobs), and the following table gives that spread. The 64 seeds were not run at tt on the present sizing.
 
 | Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
 |---|---|---|---|---|---|---|
@@ -194,7 +231,11 @@ The stretch row can be met by the bank change of section 4.4, which removes the 
 | dynamic error (ps) | 0.07 | 0.60 | 0.23 | 0.12 | 51 | 1.0 or less |
 | differential step a code of x (ps) | 1.03 | 2.51 | 1.62 | 0.33 | | |
 
-The least range, 521.2 ps, is 4 % above the limit, so the tail at ff_cold that the operating points of section 4.3 predict (about 5 % of parts below 500 ps) is not covered by this run; the 64 seeds were not run at ff_cold. Before the present sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a range of 471.6 ps for seed 7 and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6.
+Before that sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a range of 471.6 ps for seed 7 and an INL of 4.29 ps with 3.95 ps of dynamic error for seed 6.
+
+### 4.7 Every code of a part's own window
+
+WINDOWS
 
 ## 5. CPU time
 
@@ -202,9 +243,11 @@ The following times are the CPU of the ngspice runs of the bench (`cpu_s`) in th
 
 | Corner | Bench (s) | Mismatch-free run (s) | Four seeds (s) | Reruns at 10 ps |
 |---|---|---|---|---|
-| tt | 253 | 64 | 190 | 0 |
-| ss_hot | 267 | 74 | 193 | 0 |
-| ff_cold | 315 | 77 | 238 | 1 |
+| tt | 314 | 78 | 236 | 0 |
+| ss_hot | 203 | 51 | 153 | 0 |
+| ff_cold | 309 | 103 | 206 | 0 |
+
+The three corners took 826 CPU-s, against 835 s for the sizing of section 6, item 16 (253, 267 and 315 s). The widening did not change the cost of the deck. The bench of that sizing at ff_cold, run again on the same day as the runs above, took 427 s (run folder `build/sim/dtc14_base_ff_cold`, with the same figures as before), so the load of the machine moves these times by more than the design does. The 64 seeds at ff_cold took 4560 CPU-s with two jobs.
 
 The following table gives the cost and the accuracy of each change to the bench. Each change was measured on seed 1 at tt of the release sizing (largest step and options) or on the whole bench at tt of the release sizing (start and warm-up), against the release bench (2 ps largest step, default abstol, uic start, ten warm-up periods).
 
@@ -247,7 +290,17 @@ Sweeping several codes in one transient and sweeping both windows in one run wer
 | 2 | attempt 1 with 1 pF from `pgate` to vdd | 592.9 | 14.10 | 28.41 | `build/sim/dtc/att2_ff_cold` |
 | 3 | core pmos 8 fins, nmos 32 and 256 fins, R1 16.25 kΩ, legs 12 and 8 fins, `vbn_dtc` diode 32 fins, branch N3 64 fins, all mirror devices at 160 nm, branch N4 8 fins, start-up sense device 64 fins | 551.1 | 2.15 | 0.99 | `build/sim/dtc/att3_ff_cold` |
 
-Attempt 3 is the final sizing. It was run with the uic start and eight warm-up periods, and its dynamic error of 0.99 ps came from the drift after that start (item 13). From the `.nodeset` start the same netlists give 554.7 ps, 2.55 ps and 0.27 ps (section 4.1). The devices changed are N3 and N4 of `vsdtc`, and N3, N4, N5, N6, N9, N11, N12, N14 and R1 of `bias`. N1, N2, N7, N8, N10, N13 and N15, and so `vbp_ring`, are as released (item 18).
+Attempt 3 became the sizing of sections 4.1 to 4.6 until item 20 replaced it. It was run with the uic start and eight warm-up periods, and its dynamic error of 0.99 ps came from the drift after that start (item 13). From the `.nodeset` start the same netlists give 554.7 ps, 2.55 ps and 0.27 ps (section 4.1). The devices changed are N3 and N4 of `vsdtc`, and N3, N4, N5, N6, N9, N11, N12, N14 and R1 of `bias`. N1, N2, N7, N8, N10, N13 and N15, and so `vbp_ring`, are as released (item 18).
 17. With the default abstol (1 pA), Newton failed to converge through the detector's first decision at any largest step above 2 ps. With abstol 1e-10 and chgtol 1e-16, as in the loop deck, no run with a 10 ps step has aborted. A 25 ps step still aborted in 9 of 10 runs at ff_cold, at the first edges or at the trip of a branch after a slow ramp, with "timestep too small" reported on an internal node of a static kit driver. A 20 ps step aborted once in 20 runs (seed 3 at ff_cold, at the first edge), and the 10 ps rerun covers such a run.
 18. Attempts 1 and 2 of item 16 ran with the uic start of item 13. The legs of attempt 1, at 192 and 128 fins, hung a large gate-drain capacitance between `vbn_dtc` and the core gate `pgate`, and after the start the delays moved by up to 170 ps over the first periods, so the sweep was taken on a moving curve (111 ps of INL). A 1 pF capacitor on `pgate` (attempt 2) cut the excursion to 8 ps but made `pgate` a pole of about 30 ns, and the INL was still 14 ps. Attempt 3 keeps the legs at 12 and 8 fins and raises the core current four times through R1 instead, which keeps the capacitance on `pgate` close to its release value. Whether attempt 1 would hold from the `.nodeset` start was not checked.
-19. With `en` low at ff_cold, the operating point of the final sizing (bias and two branches) fails dynamic gmin, true gmin and source stepping, and ngspice reaches it only through its transient operating point (5.6 nA). The release sizing converged there with dynamic gmin stepping (2.2 nA). With `en` high it converges at every corner. This has not been fixed, and a deck that computes an operating point with `en` low at ff_cold must check that ngspice reached it.
+19. With `en` low at ff_cold, the operating point of the sizing of item 16 (bias and two branches) fails dynamic gmin, true gmin and source stepping, and ngspice reaches it only through its transient operating point (5.6 nA). The release sizing converged there with dynamic gmin stepping (2.2 nA). With `en` high it converges at every corner. This has not been fixed, and a deck that computes an operating point with `en` low at ff_cold must check that ngspice reached it.
+20. On the sizing of item 16 about one part in twenty could not span 500 ps at ff_cold. The operating-point estimate of section 4.3 over seeds 1 to 64 gave a spread of ln(I) of 0.33 at ff_cold and a least range factor of 0.53 (seed 56), where 0.68 gives 500 ps and 0.75 gives 550 ps. Offsets on one group at a time showed that the pmos pair of the bias core set most of it (0.23), then the branch pmos diode (0.13), the `vbn_dtc` diode (0.12), the legs (0.10) and the branch nmos (0.09). The core pmos pair works near weak inversion, so its offset adds directly to the PTAT drop of about 55 mV across R1 at ff_cold. Each attempt below was sized first with the estimate, and the table gives the estimate at ff_cold over seeds 1 to 64 and the bench figures where a transient was run.
+
+| Attempt | Sizing | Spread of ln(I) | Least factor | Bench at ff_cold | Run folder |
+|---|---|---|---|---|---|
+| 1 | item 16 with the core pmos pair and both legs at 320, 640 and 1280 nm | 0.29, 0.26, 0.24 | 0.57, 0.60, 0.63 | not run, the ss_hot current fell by 3, 8 and 22 % from lost headroom | |
+| 2 | item 16 with the core current four times higher (R1 4.06 kΩ, core nmos 128 and 1024 fins), branch pmos diode 32 fins for the same ramp current | 0.19 | 0.66 | not run | |
+| 3 | every bias device and R1 scaled by 16 and the branch nmos and pmos diode by 8 at the same current density, ramp source unchanged | 0.091 | 0.83 | four seeds: range 654.2 ps, INL 2.40 ps, dynamic error 0.05 ps | `build/sim/dtc14_att1_ff_cold` |
+
+Attempt 3 is the present sizing. Because every device keeps its current density, every node voltage and the mismatch-free current at each corner are the same as on the sizing of item 16 (430, 458 and 531 uA of ramp current at ff_cold, tt and ss_hot), and only the offsets shrink. The bias and pair draw about 0.5 mW in place of 0.04 mW, inside the 0.5 mW and 2 mW that the plan gives the bias and the pair. Attempt 3 was run before the change of item 21, and its four seeds at ff_cold match those of section 4.1 within 0.01 ps of range and 0.02 ps of INL and dynamic error.
+21. With the core and legs 16 times wider, the 1-fin devices that disable the bias no longer held it off. At ss_hot with `en` low the core ran at its normal current (`pgate` at 0.41 V, 320 uA from the supply), because N7 could not hold `ngate` against N3 and N8 could not lift `pgate` against N6. N7 and N15 now have 16 fins, which stops the core and grounds `vbn_dtc`. With N8 also at 16 fins, the operating point of the dtc bench at ff_cold failed with NaN after gmin stepping, source stepping and the transient operating point, and it fails at 4 and 8 fins as well. N8 therefore keeps its single fin, which is enough to lift `pgate` once N7 has stopped N6. The current with `en` low is then 0.25 uA at tt, 5.55 uA at ss_hot and 0.05 uA at ff_cold, and the settling from `en` takes 10, 11 and 8 ns (`tools/bias_start.py`, section 2).
