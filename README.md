@@ -57,7 +57,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | DTC pair range, least of four seeds (ps) | 740.2 | 788.8 | 654.2 | 500 or more | as above |
 | DTC pair INL over one branch's (stretch) | 0.54 | 0.64 | 0.90 | 0.5 or less | as above |
 | DTC dynamic error, codes every period (ps) | 0.07 | 0.07 | 0.05 | 1.0 or less (project row) | as above |
-| DTC over 64 mismatch seeds: worst INL, least range (ps) | | SS_README | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic |
+| DTC over 64 mismatch seeds: worst INL, least range (ps) | not run | 2.57, 774.9 | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic |
 | Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs v3, schematic |
 | Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs CORNER_cpu, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |

@@ -220,7 +220,16 @@ The stretch row can be met by the bank change of section 4.4, which removes the 
 
 The least range, 614.2 ps (seed 56), is 23 % above the limit and 12 % above 550 ps, and the operating-point estimate of section 4.3 gives 616 ps for the same seed. The greatest power over the seeds is 0.48 mW.
 
-SS_HOT_SEEDS
+`make dtc-seeds CORNER=ss_hot` ran seeds 1 to 64 at ss_hot on the present sizing (run folder `build/sim/dtc_seeds64_ss_hot`, 2585 CPU-s with two jobs, no rerun at 10 ps). Every seed meets the rows, and the following table gives the spread.
+
+| Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
+|---|---|---|---|---|---|---|
+| INL over the 2.0 GHz window (ps p-p) | 1.60 | 2.57 | 1.92 | 0.19 | 14 | 4.0 or less |
+| range (ps) | 774.9 | 910.6 | 833.0 | 28.3 | 56 | 500 or more |
+| dynamic error (ps) | 0.02 | 0.15 | 0.07 | 0.03 | 23 | 1.0 or less |
+| differential step a code of x (ps) | 1.52 | 1.78 | 1.63 | 0.05 | | |
+
+The greatest power over the seeds is 0.51 mW.
 
 On the sizing of section 6, item 16, the same target ran seeds 1 to 64 at tt only (run dtc_seeds64, 3412 CPU-s with two jobs), and the following table gives that spread. The 64 seeds were not run at tt on the present sizing.
 
