@@ -472,8 +472,8 @@ still open.
      - ``make dtc-seeds`` at ff_cold (run dtc_seeds64_ff_cold): range at
        least 614.2 ps (seed 56), INL at most 2.73 ps, dynamic error at
        most 0.11 ps. At ss_hot (run dtc_seeds64_ss_hot) the range is at
-       least 774.9 ps and the INL at most 2.57 ps. Every code of the own window was swept
-       for the two seeds with the greatest INL at ff_cold only (run
+       least 774.9 ps and the INL at most 2.57 ps. Every code of the own
+       window was swept for the two seeds with the greatest INL at ff_cold only (run
        dtc_window_ff_cold): 2.65 and 2.38 ps against the bench's 2.66
        and 2.73 ps (DTC notes, section 4.7).
    * - R30
