@@ -251,7 +251,7 @@ Before that sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a 
 | 51 | 2.66 | 1.7087 | 37456 | 109 to 402 | 2.65 |
 | 59 | 2.73 | 1.5810 | 40482 | 97 to 414 | 2.38 |
 
-Both parts stay well within 4.0 ps over every code of their own window. Seed 51 reads the same over both sets of codes. Seed 59 reads 0.35 ps lower over its own window, because its own step is 9 % above the corner's step and its window leaves out the outer 14 codes at each end of the corner's window, which hold part of its INL over that window. The sparse codes therefore did not read these two parts low. Seeds 60 and 36, the next two by INL at ff_cold, and the worst seeds at tt and ss_hot were not swept, because the sweep of one part costs about 760 CPU-s.
+Both parts stay well within 4.0 ps over every code of their own window. Seed 51 reads the same over both sets of codes. Seed 59 reads 0.35 ps lower over its own window, because its own step is 9 % above the corner's step and its window leaves out the outer 14 codes at each end of the corner's window, which hold part of its INL over that window. The sparse codes therefore did not read these two parts low. Seeds 60 and 36, the next two by INL at ff_cold, and the worst seeds at tt were not swept, because the sweep of one part costs about 760 CPU-s. The sweep of seeds 14 and 2 at ss_hot (run folder `build/sim/dtc_window_ss_hot`) was stopped unfinished and gave no figure.
 
 ## 5. CPU time
 
