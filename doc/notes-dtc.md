@@ -220,7 +220,16 @@ The stretch row can be met by the bank change of section 4.4, which removes the 
 
 The least range, 614.2 ps (seed 56), is 23 % above the limit and 12 % above 550 ps, and the operating-point estimate of section 4.3 gives 616 ps for the same seed. The greatest power over the seeds is 0.48 mW.
 
-SS_HOT_SEEDS
+`make dtc-seeds CORNER=ss_hot` ran seeds 1 to 64 at ss_hot on the present sizing (run folder `build/sim/dtc_seeds64_ss_hot`, 2585 CPU-s with two jobs, no rerun at 10 ps). Every seed meets the rows, and the following table gives the spread.
+
+| Figure | Least | Greatest | Mean | Standard deviation | Worst seed | Limit |
+|---|---|---|---|---|---|---|
+| INL over the 2.0 GHz window (ps p-p) | 1.60 | 2.57 | 1.92 | 0.19 | 14 | 4.0 or less |
+| range (ps) | 774.9 | 910.6 | 833.0 | 28.3 | 56 | 500 or more |
+| dynamic error (ps) | 0.02 | 0.15 | 0.07 | 0.03 | 23 | 1.0 or less |
+| differential step a code of x (ps) | 1.52 | 1.78 | 1.63 | 0.05 | | |
+
+The greatest power over the seeds is 0.51 mW.
 
 On the sizing of section 6, item 16, the same target ran seeds 1 to 64 at tt only (run dtc_seeds64, 3412 CPU-s with two jobs), and the following table gives that spread. The 64 seeds were not run at tt on the present sizing.
 
@@ -235,7 +244,14 @@ Before that sizing, ten seeds at tt (run folder `build/sim/dtc/seeds12`) gave a 
 
 ### 4.7 Every code of a part's own window
 
-WINDOWS
+`make dtc-window CORNER=ff_cold SEEDS=59,51` swept every code of the own 2.0 GHz window of the two seeds with the greatest INL of the 64 at ff_cold (section 4.6), by the bench's 14-code figure (`signoff sim` of the schematic, run folder `build/sim/dtc_window_ff_cold`, 1596 CPU-s with two jobs). The following table gives the bench's figure over the corner's window beside the INL over every code of the part's own window.
+
+| Seed | Bench INL, 14 codes of the corner's window (ps) | Own step (ps) | Own gain word | Own window (x) | INL over every code of the own window (ps) |
+|---|---|---|---|---|---|
+| 51 | 2.66 | 1.7087 | 37456 | 109 to 402 | 2.65 |
+| 59 | 2.73 | 1.5810 | 40482 | 97 to 414 | 2.38 |
+
+Both parts stay well within 4.0 ps over every code of their own window. Seed 51 reads the same over both sets of codes. Seed 59 reads 0.35 ps lower over its own window, because its own step is 9 % above the corner's step and its window leaves out the outer 14 codes at each end of the corner's window, which hold part of its INL over that window. The sparse codes therefore did not read these two parts low. Seeds 60 and 36, the next two by INL at ff_cold, and the worst seeds at tt were not swept, because the sweep of one part costs about 760 CPU-s. The sweep of seeds 14 and 2 at ss_hot (run folder `build/sim/dtc_window_ss_hot`) was stopped unfinished and gave no figure.
 
 ## 5. CPU time
 
