@@ -519,5 +519,6 @@ still open.
        8 and 9 periods one way, correction 0.299 and 0.309 ps (standard
        error 2.6 and 4.8 %) against the model's 0.292 and 0.298 ps,
        ``lock.step_mismatch_pct`` 2.2 and 3.7 %; the settling run's
-       comparison 2.8 and 0.4 %. At tt the whole loop's run, 10.2 % (run
-       lock_h2_tt).
+       comparison 2.8 and 0.4 %. Again with the widened DTC mirrors (runs
+       m14_lock_CORNER): 0.5 and 4.3 %, the settling run's 3.7 and 0.05 %,
+       and 3.9 % at tt on the whole loop's run.

@@ -22,17 +22,17 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 31.8 | | | 25 or more | lock bench, run lock_h2_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, hold code 4 (145 ppm) |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 1.51 | | | 10 or less | as above |
+| Whole loop at tt: start error (ps) | 31.7 | | | 25 or more | lock bench, run m14_lock_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, widened DTC mirrors, hold code 4 (145 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 1.52 | | | 10 or less | as above |
 | Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.32 | | | positive | as above, the fit with the ring's fine code as a term |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.30 | | | positive | as above, the fit with the ring's fine code as a term |
 | Whole loop at tt: error step at the accumulator's wrap (ps) | 0.00 | | | | as above |
-| Whole loop at tt: supply power of the analog blocks (mW) | 7.46 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.1 | 29.8 | 25 or more | lock bench, runs lock14_ss_hot and lock14_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 1.62 | 2.02 | 10 or less | as above |
-| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs lock14_ss_hot and lock14_ff_cold, schematic |
+| Whole loop at tt: supply power of the analog blocks (mW) | 7.81 | | | 32 or less | as above |
+| Settling run: start error (ps) | | 30.1 | 29.8 | 25 or more | lock bench, runs m14_lock_ss_hot and m14_lock_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.42 | 1.24 | 10 or less | as above |
+| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs m14_lock_ss_hot and m14_lock_ff_cold, schematic |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
-| Model against transistors, correction per period (%) | 10.2 | 2.2 | 3.7 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run lock_h2_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.299 and 0.309 ps, standard error 2.6 and 4.8 %) against the model's from the same step, runs lock14_CORNER; the settling run's comparison beside it, 2.8 and 0.4 % |
+| Model against transistors, correction per period (%) | 3.9 | 0.5 | 4.3 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run m14_lock_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.294 and 0.311 ps, standard error 3.8 and 6.0 %) against the model's from the same step, runs m14_lock_CORNER; the settling run's comparison beside it, 3.7 and 0.05 % |
 | Model jitter-transfer bandwidth, least and greatest (MHz) | 5.30, 5.98 | 5.41, 5.50 | 5.57, 6.36 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs ctl_model_CORNER |
 | Model jitter-transfer peaking (dB) | 1.27 | 1.66 | 0.63 | 2.0 or less | as above |
 | Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 3; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
