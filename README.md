@@ -26,7 +26,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Whole loop at tt: peak error over the last 40 periods (ps) | 1.52 | | | 10 or less | as above |
 | Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
 | Whole loop at tt: correction per period on the ring's phase (ps) | 0.30 | | | positive | as above, the fit with the ring's fine code as a term |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.00 | | | | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.35 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.81 | | | 32 or less | as above |
 | Settling run: start error (ps) | | 30.1 | 29.8 | 25 or more | lock bench, runs m14_lock_ss_hot and m14_lock_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
 | Settling run: peak error over the last 40 periods (ps) | | 1.42 | 1.24 | 10 or less | as above |
