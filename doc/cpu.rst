@@ -7,13 +7,13 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-60dc20c, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 49 minutes of wall time). The dtc, lock, model
+b2fe2bb, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 53 minutes of wall time). The dtc, lock, model
 and spur benches count the CPU of every ngspice run they start; the divider and
 clock switch decks read their own process's CPU from ``/proc``; the dco deck
 prints ngspice's analysis time summed over its transients, which in ngspice 45
 is wall time, so it reads high under load. The following table gives the
-seconds of each bench.
+seconds of each bench beside the plan's budget (section 6 of the plan).
 
 .. list-table::
    :header-rows: 1
@@ -23,111 +23,121 @@ seconds of each bench.
      - ss_hot
      - ff_cold
      - Core-minutes
+     - Budget (core-minutes)
    * - dco
-     - 583
-     - 601
-     - 579
-     - 29.4
+     - 532
+     - 469
+     - 433
+     - 23.9
+     - 12
    * - dtc (four seeds and a mismatch-free run)
-     - 224
-     - 192
-     - 268
-     - 11.4
+     - 251
+     - 220
+     - 288
+     - 12.7
+     - 15
    * - divider
-     - 193
-     - 189
-     - 178
-     - 9.3
+     - 76
+     - 90
+     - 79
+     - 4.1
+     - 6
    * - clock_switch
-     - 172
-     - 149
-     - 180
-     - 8.4
-   * - lock (whole loop at tt; split runs elsewhere)
-     - 1851
-     - 1468
-     - 1361
-     - 78.0
+     - 191
+     - 169
+     - 197
+     - 9.3
+     - 9
+   * - lock (whole loop at tt; settling run and phase step elsewhere)
+     - 2421
+     - 1532
+     - 2057
+     - 100.2
+     - 40 at tt, 12 at each other corner
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
-       parterre_control, noise budget)
-     - 308
-     - 308
-     - 373
-     - 16.5
+       parterre_control, calibration map, noise budget)
+     - 385
+     - 395
+     - 614
+     - 23.2
+     - 24
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
-     - 143
-     - 137
-     - 187
-     - 7.8
+     - 194
+     - 171
+     - 241
+     - 10.1
+     - 12
    * - logic (Icarus) and its planted fault
      -
      -
      -
      - about 2
+     - 2
 
-In all the benches took about 163 core-minutes, against 220 in the sign-off
-run of commit ddaa496 and 271 in that of commit fe18964, and within the 180
-that keep CI within 120 minutes on a two-core machine. The counts move with
-the load of the run, though. The dtc, divider and clock switch decks are
-unchanged since commit ddaa496 and read 30 to 40 % lower here, so a run at
-the load of that one would come to about 200 core-minutes, and the plan's
-budget by bench (section 6 of the plan) is still missed by the dco, divider
-and lock benches (pending ``cpu_budget``). The model and spur benches fell
-from 29 and 17 core-minutes to 16.5 and 7.8, within their 8 and 4 a corner,
-because their DTC deck runs at the dtc bench's own step control, the divider
-delay comes from a 7 ns deck of its own, and the spur bench counts only its
-own hold code and the gear. The dco deck's 4 GHz band runs at a 2.0 ps step
-in place of 2.5 ps at about the same cost. The lock bench at ss_hot missed
-its stored delay for the run in lock by 1.2 ps, against the 1 ps that such a
-run now accepts, and aligned and ran again, which cost 502 CPU-s.
+In all the benches took about 183 core-minutes, and with the build, the
+tests (74 s) and the planted fault's rerun (88 s) about 186, against the 180
+that keep CI within 120 minutes on a two-core machine (pending
+``cpu_budget``). The sign-off run of commit 60dc20c took about 163. The
+divider bench fell from 9.3 to 4.1 core-minutes, because it now counts each
+modulus once with the 15/16 crossings, and the dco bench's time points fell
+by a third (70 600 to 76 200 against 107 000 to 121 000), but its analysis
+time, which is wall time, fell only from 29.4 to 23.9 core-minutes. The lock
+bench rose from 78 to 100 core-minutes. At ss_hot and ff_cold it now runs 16
+whole-transistor periods from a phase step (682 and 987 CPU-s) in place of
+ten in lock, and at tt its whole-loop run took 2006 CPU-s for the same 107 246
+accepted points that took 1524 in the run of commit 60dc20c, so a third more
+CPU a point on the same deck. The counts move with the load of the run, and
+the decks that did not change read up to about 30 % apart from one sign-off
+run to the next.
 
 2. The lock run
 ===============
 
 The lock bench at tt runs the whole transistor loop with the logic in Icarus
-through d_cosim. The following table gives its runs in the sign-off run.
+through d_cosim, and at ss_hot and ff_cold a settling run on the behavioural
+ring and divider and then a phase-step run of the whole transistor loop. The
+following table gives its runs in the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - CPU (s)
-     - Accepted points
-     - Rejected points
+     - tt
+     - ss_hot
+     - ff_cold
    * - operating points (two, Sparse solver)
-     -
-     - 4
-     -
-     -
-   * - count0_band5_fine308 (the gear and hold code 4 with prop_up and
-       prop_dn held at fine 308, then band 5 at fine 0 and 1023)
-     - 86 ns
-     - 287
-     - 34833
-     - 955
+     - 5
+     - 6
+     - 13
+   * - count deck (the gear and hold code 4 with prop_up and prop_dn held,
+       then the band at fine 0 and 1023)
+     - 366
+     - 362
+     - 615 (10 942 rejected points)
    * - dtc_gain (pair step, 12 periods)
-     - 46.5 ns
-     - 38
-     - 18840
-     - 52
-   * - loop_transistor (64 reference periods, from the stored reference
-       delay)
-     - 261 ns
-     - 1524
-     - 107280
-     - 3308
-   * - bench in all
-     -
-     - 1851
+     - 43
+     - 61
+     - 57
+   * - loop_transistor (64 periods of the whole loop at tt)
+     - 2006 (107 246 accepted, 3313 rejected)
      -
      -
+   * - loop_model (settling run on the behavioural ring and divider)
+     -
+     - 422
+     - 384
+   * - phase_step (16 whole-transistor periods from a 3 ps step)
+     -
+     - 682 (36 186 accepted, 108 rejected)
+     - 987 (46 743 accepted, 12 787 rejected)
+   * - bench in all (CPU-s)
+     - 2421
+     - 1532
+     - 2057
 
-The deck holds 621 BSIM-CMG devices, 38 more than in the run of ddaa496,
-because the fine drivers of bits 4 to 9 hold their opening gates. The aim of
-500 is not met (pending ``lock_devices``). The loop run costs about 5.8 CPU-s
-a simulated ns. At ff_cold the ten whole-transistor periods in lock took 596
-CPU-s of the bench's 1361, with a fifth of their time points rejected.
+The deck holds 621 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
+both the count deck and the phase-step run run Gear's rule and reject about a
+fifth of their time points.
 
 3. Slices of the first landing's decks
 ======================================

@@ -490,7 +490,11 @@ still open.
        control, and the spur bench counts only its own hold code and the
        gear. The model bench took 263 to 350 CPU-s a corner and the spur
        bench 127 to 154 (runs cpu_model_CORNER and cpu_spur_CORNER, against
-       480 and 240). Open (pending ``cpu_budget``, ``dco_bench_cpu``).
+       480 and 240). The divider bench counts each modulus once (76 to
+       90 CPU-s a corner) and the dco bench's windows are shorter (a third
+       fewer time points). In the CI run of commit b2fe2bb the benches took
+       about 183 core-minutes, the lock bench 100 of them (doc/cpu.rst).
+       Open (pending ``cpu_budget``, ``dco_bench_cpu``).
    * - R29
      - About one DTC pair in twenty cannot span 500 ps at ff_cold.
      - moderate
