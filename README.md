@@ -33,16 +33,16 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs m14_lock_ss_hot and m14_lock_ff_cold, schematic |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
 | Model against transistors, correction per period (%) | 3.9 | 0.5 | 4.3 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run m14_lock_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.294 and 0.311 ps, standard error 3.8 and 6.0 %) against the model's from the same step, runs m14_lock_CORNER; the settling run's comparison beside it, 3.7 and 0.05 % |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.30, 5.98 | 5.41, 5.50 | 5.57, 6.36 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs ctl_model_CORNER |
-| Model jitter-transfer peaking (dB) | 1.27 | 1.66 | 0.63 | 2.0 or less | as above |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.26, 5.76 | 5.32, 5.44 | 5.27, 5.49 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, the sign-off run of commit b2fe2bb (model fitted to the schematic at the corner) |
+| Model jitter-transfer peaking (dB) | 1.28 | 1.68 | 0.71 | 2.0 or less | as above |
 | Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 3; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.52 | 1.69 | 1.15 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
-| Model cold start to lock and switch-over (us) | 32.2 | 34.9 | 37.9 | 50 or less | as above, with the band search's counts of the found band |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.006 | 5.03, 0.026 | 5.01, 0.009 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | 1.03 | 0.97 | 1.62 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.54 | 1.75 | 1.43 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Model cold start to lock and switch-over (us) | 32.2 | 34.6 | 38.2 | 50 or less | as above, with the band search's counts of the found band |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.011 | 5.02, 0.015 | 5.01, 0.013 | 8, 2.0 | as above |
+| Model hop over every ordered pair of stored settings (us) | 0.86 | 0.93 | 1.90 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
 | Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.34 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
 | Model slips through the 5 % supply ramp over 100 us at 3.996 GHz and back at 8 + 1/64 | 0 | 0 | 0 | 0 | as above |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -46.8 | -42.2 | -47.4 | -32 or less | spur bench, runs ctl_spur_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; at ss_hot an upper bound, 9.8 dB above its noise floor; at tt and ff_cold resolved, 10.7 and 10.2 dB above it |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -43.5 | -41.8 | -46.0 | -32 or less | spur bench, the sign-off run of commit b2fe2bb, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; the worst word is resolved at tt and ff_cold (14.3 and 10.9 dB above its noise floor) and an upper bound at ss_hot (9.9 dB above it) |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dcocpu_CORNER, schematic, held fine drivers |
