@@ -288,13 +288,13 @@ A write to FCW_INTEGER or FCW_FRACTION takes effect at once and is meant for sta
 
 ## 8. Sequencer
 
-The sequencer starts at the release of rst_n. The states are listed below in the order of a cold start, with the time each took in the five cold starts of section 16.
+The sequencer starts at the release of rst_n. The states are listed below in the order of a cold start, with the time each took in the five cold starts of section 16, which ran before the band search counted its band; the time of BAND is that of the present logic.
 
 | State | Code | Outputs | Leaves when | Cold start |
 |---|---|---|---|---|
 | SWITCH | 0 | sw_rst_n low, bias and ring off | the switch reports the reference selected (two flops) | 0.02 us |
 | BIAS | 1 | bias_en | BIAS_PERIODS have passed | 2.0 us |
-| BAND | 2 | dco_en, modulus 8, band search, then the counts of the found band | the counts end | 6.3 us |
+| BAND | 2 | dco_en, modulus 8, band search, then the counts of the found band | the counts end | 6.7 us (1686 periods in the model's control run at ss_hot) |
 | FREQUENCY | 3 | frequency acquisition, watchdog armed | no slip for 256 periods; FAIL after ACQ_TIMEOUT periods | 1.2 to 2.5 us |
 | CLOSE | 4 | loop closed in the acquisition gear, slip steps | ACQ_PERIODS passed, no slip for 256 periods, decisions balanced (or CLOSE_PERIODS passed) | 1.8 to 7.4 us |
 | CALIBRATE | 5 | hold gear, LMS with a four times larger step in the first half | CAL_PERIODS passed; a slip returns to CLOSE | 16.4 us |
