@@ -7,13 +7,14 @@ Parterre simulation cost
 
 The figures below are the CPU counts that each bench prints in its own log,
 from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-b2fe2bb, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 53 minutes of wall time). The dtc, lock, model
+dcf4db5, ``signoff run`` with its parallel jobs on the 8-core machine, one
+ngspice thread a run, about 40 minutes of wall time). The dtc, lock, model
 and spur benches count the CPU of every ngspice run they start; the divider and
 clock switch decks read their own process's CPU from ``/proc``; the dco deck
 prints ngspice's analysis time summed over its transients, which in ngspice 45
 is wall time, so it reads high under load. The following table gives the
-seconds of each bench beside the plan's budget (section 6 of the plan).
+seconds of each bench beside the plan's budget (section 6 of the plan) and the
+core-minutes of the sign-off run of commit b2fe2bb, whose decks are the same.
 
 .. list-table::
    :header-rows: 1
@@ -23,48 +24,56 @@ seconds of each bench beside the plan's budget (section 6 of the plan).
      - ss_hot
      - ff_cold
      - Core-minutes
+     - Run of b2fe2bb (core-minutes)
      - Budget (core-minutes)
    * - dco
-     - 532
-     - 469
-     - 433
+     - 404
+     - 373
+     - 344
+     - 18.7
      - 23.9
      - 12
    * - dtc (four seeds and a mismatch-free run)
-     - 251
-     - 220
-     - 288
+     - 194
+     - 177
+     - 224
+     - 9.9
      - 12.7
      - 15
    * - divider
-     - 76
-     - 90
-     - 79
+     - 65
+     - 67
+     - 64
+     - 3.3
      - 4.1
      - 6
    * - clock_switch
-     - 191
-     - 169
-     - 197
+     - 195
+     - 168
+     - 213
+     - 9.6
      - 9.3
      - 9
    * - lock (whole loop at tt; settling run and phase step elsewhere)
-     - 2421
-     - 1532
-     - 2057
+     - 1810
+     - 1011
+     - 1554
+     - 72.9
      - 100.2
      - 40 at tt, 12 at each other corner
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
        parterre_control, calibration map, noise budget)
-     - 385
-     - 395
-     - 614
+     - 351
+     - 355
+     - 520
+     - 20.4
      - 23.2
      - 24
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
-     - 194
-     - 171
-     - 241
+     - 161
+     - 158
+     - 217
+     - 8.9
      - 10.1
      - 12
    * - logic (Icarus) and its planted fault
@@ -72,23 +81,22 @@ seconds of each bench beside the plan's budget (section 6 of the plan).
      -
      -
      - about 2
+     - about 2
      - 2
 
-In all the benches took about 183 core-minutes, and with the build, the
-tests (74 s) and the planted fault's rerun (88 s) about 186, against the 180
-that keep CI within 120 minutes on a two-core machine (pending
-``cpu_budget``). The sign-off run of commit 60dc20c took about 163. The
-divider bench fell from 9.3 to 4.1 core-minutes, because it now counts each
-modulus once with the 15/16 crossings, and the dco bench's time points fell
-by a third (70 600 to 76 200 against 107 000 to 121 000), but its analysis
-time, which is wall time, fell only from 29.4 to 23.9 core-minutes. The lock
-bench rose from 78 to 100 core-minutes. At ss_hot and ff_cold it now runs 16
-whole-transistor periods from a phase step (682 and 987 CPU-s) in place of
-ten in lock, and at tt its whole-loop run took 2006 CPU-s for the same 107 246
-accepted points that took 1524 in the run of commit 60dc20c, so a third more
-CPU a point on the same deck. The counts move with the load of the run, and
-the decks that did not change read up to about 30 % apart from one sign-off
-run to the next.
+In all the benches took about 144 core-minutes, and with the build, the
+tests (56 s) and the planted fault's rerun (85 s) about 147, within the 180
+that keep CI within 120 minutes on a two-core machine. The run of commit
+b2fe2bb, with the same decks, came to about 183 and 186, so the same decks
+read about a quarter apart from one sign-off run to the next, and 180 is not
+met with margin (pending ``cpu_budget``). The plan's budget by bench is still
+missed by the dco bench (18.7 against 12) and by the lock bench at ss_hot and
+ff_cold (16.8 and 25.9 CPU-minutes against 12 each). The divider bench fell
+from 9.3 core-minutes in the run of commit 60dc20c to 3.3, because it now
+counts each modulus once with the 15/16 crossings, and the dco bench's time
+points fell by a third (70 600 to 76 200 against 107 000 to 121 000). At
+ss_hot and ff_cold the lock bench now runs 16 whole-transistor periods from a
+phase step in place of ten in lock.
 
 2. The lock run
 ===============
@@ -96,7 +104,8 @@ run to the next.
 The lock bench at tt runs the whole transistor loop with the logic in Icarus
 through d_cosim, and at ss_hot and ff_cold a settling run on the behavioural
 ring and divider and then a phase-step run of the whole transistor loop. The
-following table gives its runs in the sign-off run.
+following table gives the CPU seconds of its runs in the sign-off run of
+commit dcf4db5.
 
 .. list-table::
    :header-rows: 1
@@ -106,38 +115,39 @@ following table gives its runs in the sign-off run.
      - ss_hot
      - ff_cold
    * - operating points (two, Sparse solver)
-     - 5
-     - 6
-     - 13
+     - 7
+     - 3
+     - 7
    * - count deck (the gear and hold code 4 with prop_up and prop_dn held,
        then the band at fine 0 and 1023)
-     - 366
-     - 362
-     - 615 (10 942 rejected points)
+     - 323
+     - 294
+     - 429 (10 942 rejected points)
    * - dtc_gain (pair step, 12 periods)
-     - 43
-     - 61
-     - 57
+     - 38
+     - 40
+     - 40
    * - loop_transistor (64 periods of the whole loop at tt)
-     - 2006 (107 246 accepted, 3313 rejected)
+     - 1442 (107 246 accepted, 3313 rejected)
      -
      -
    * - loop_model (settling run on the behavioural ring and divider)
      -
-     - 422
-     - 384
+     - 241
+     - 263
    * - phase_step (16 whole-transistor periods from a 3 ps step)
      -
-     - 682 (36 186 accepted, 108 rejected)
-     - 987 (46 743 accepted, 12 787 rejected)
-   * - bench in all (CPU-s)
-     - 2421
-     - 1532
-     - 2057
+     - 432 (36 186 accepted, 108 rejected)
+     - 815 (46 743 accepted, 12 787 rejected)
+   * - bench in all
+     - 1810
+     - 1011
+     - 1554
 
 The deck holds 621 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
 both the count deck and the phase-step run run Gear's rule and reject about a
-fifth of their time points.
+fifth of their time points. In the run of commit b2fe2bb the whole-loop run
+at tt took 2006 CPU-s for the same accepted points.
 
 3. Slices of the first landing's decks
 ======================================
