@@ -16,6 +16,45 @@ ref_in -> ref_buf -+-> DTC_R -> ref_dly -> BBPD <- div_dly <- DTC_D <- div_out <
 logic (clk_ref): early in; band, fine, prop_str, code_r, code_d, mod out
 ```
 
+## 1. Ports of the analog top
+
+parterre_pll (`spice/parterre_pll.sp`) is the analog top. Its ports are listed in the following table with the port of the control logic (parterre_control) that each one meets. Buses are MSB first and split into one port a bit on the netlist (band4 to band0).
+
+| Port | Direction | Width | Logic port | Function |
+|---|---|---|---|---|
+| vdd | supply | 1 | | 0.70 V |
+| vss | supply | 1 | | ground |
+| ref_in | in | 1 | | 250 MHz reference from the tile |
+| bias_en | in | 1 | bias_en | bias enable |
+| ring_en | in | 1 | dco_en | ring enable, low stops the ring with its output high |
+| rst_n | in | 1 | sw_rst_n | clock switch reset, low selects the reference |
+| sel | in | 1 | sel | clock switch select, high for the loop |
+| dtc_wide | in | 1 | | DTC range select, tied low |
+| band | in | 5 | band | band code |
+| fine | in | 10 | fine | fine bank code |
+| fine_dither | in | 1 | fine_dither | unit fine cell |
+| prop_str | in | 3 | prop_str | hold strength of the proportional pair |
+| gear | in | 1 | gear | acquisition gear |
+| code_r | in | 9 | code_r | reference DTC code |
+| code_d | in | 9 | code_d | divider DTC code |
+| mod | in | 5 | mod | divider modulus |
+| ref_clk | out | 1 | clk_ref | buffered reference, the logic's clock |
+| early | out | 1 | early | retimed detector decision |
+| clk_out | out | 1 | | output clock to the tile, 100 fF |
+
+The other ports of parterre_control face the tile, as the following table lists.
+
+| Logic port | Direction | Width | Connection |
+|---|---|---|---|
+| rst_n | in | 1 | tile reset |
+| addr | in | 5 | register bus |
+| wdata | in | 16 | register bus |
+| wr | in | 1 | register bus |
+| rdata | out | 16 | register bus |
+| locked | out | 1 | tile status |
+| cal_fail | out | 1 | tile status |
+| lor | out | 1 | tile status |
+
 ## 1. Results
 
 This is a pre-layout design: every circuit figure below comes from the schematic netlists, and nothing is drawn. The table gives each figure with its corner and the run that made it, each a `signoff sim` run of the bench on the cells of this release. The datasheet is not written yet, so this table stands in for it. Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
