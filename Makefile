@@ -2,7 +2,7 @@
 # Makefile  -  netlists, logic and tests of the parterre clock generator
 # ============================================================================
 
-CELLS      := bias dco_stage dco_stage_plain dco_buf tspc23 tspc23_end mmd_word vsdtc bbpd clock_switch ref_buf
+CELLS      := bias dco_stage dco_stage_plain dco_buf tspc23 tspc23_end mmd_word vsdtc bbpd clock_switch ref_buf retime_gate
 XSCHEMRC   := xschem/xschemrc
 NETLISTDIR := build/netlist
 PYTHON     ?= python3
@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=$(NETLISTDIR)/%.sp) build/kit_cells.sp
 
-.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench dtc-seeds dtc-window noise-budget model-wander model-carry clean
+.PHONY: all deps netlists test lock lock-lsb lock-swaps lock-carry logic-bench dtc-seeds dtc-window noise-budget model-wander model-carry retime-gate clean
 
 all: deps netlists
 
@@ -79,6 +79,11 @@ model-carry: deps netlists
 	    signoff sim signoff/parterre.toml model_carry --corner $$corner \
 	        --out build/sim/model_carry_$$corner || exit 1; \
 	done
+
+# the detector's gated retiming clock against a freeze pattern, at every corner
+retime-gate: deps netlists
+	signoff sim signoff/parterre.toml retime_gate --corner tt,ss_hot,ff_cold -j 3 \
+	    --out build/sim/retime_gate
 
 # loop core and control logic around the behavioural model, in Icarus
 logic-bench:

@@ -1,4 +1,4 @@
-* clock_switch: pulse widths over 64 select timings and two reset cases
+* clock_switch: pulse widths and status over 64 select timings and two reset cases
 * ============================================================================
 * clock_switch.sp - glitch-free clock switch bench
 * ============================================================================
@@ -132,8 +132,11 @@ vrun dco_run 0 pwl(
 * ----------------------------------------------------------------------------
 * Switch and load
 * ----------------------------------------------------------------------------
-xdut vdd_sw 0 rst_n ref dco sel clk_out clock_switch
+xdut vdd_sw 0 rst_n ref dco sel clk_out ref_selected clock_switch
 cload clk_out 0 100f
+
+* the status drives the logic's synchroniser
+xstatus 0 vdd ref_selected ref_selected_b INVx1_ASAP7_75t_L
 
 cwref_in ref_in 0 {wire_cap}
 cwref    ref    0 {wire_cap}
@@ -184,6 +187,10 @@ echo "reset_a 0" >> clock_switch_schedule.txt
 echo "reset_a_end 13e-9" >> clock_switch_schedule.txt
 echo "reset_b 494.57e-9" >> clock_switch_schedule.txt
 echo "reset_b_end 508.57e-9" >> clock_switch_schedule.txt
+
+* controls and status at the simulator's own time points, before linearize
+* makes the clock's plot the current one
+wrdata clock_switch_status.txt v(sel) v(rst_n) v(ref_selected)
 
 linearize v(clk_out)
 wrdata clock_switch.txt v(clk_out)

@@ -12,14 +12,19 @@ sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
 from parterre import measure  # noqa: E402
 
 WAVEFORM = "clock_switch.txt"
+STATUS = "clock_switch_status.txt"
 SCHEDULE = "clock_switch_schedule.txt"
 LOG = "run.log"
 SIGNAL = "v(clk_out)"
+STATUS_SIGNALS = ("v(sel)", "v(rst_n)", "v(ref_selected)")
 KEYS = ("vdd", "t_ref", "t_dco", "toggle_start", "toggle_end",
         "reset_a", "reset_a_end", "reset_b", "reset_b_end")
 
 # a full reference pulse lasts half a reference period within this share
 FULL_PULSE_TOLERANCE = 0.1
+
+# a pulse shorter than this share of the reference period comes from the DCO
+DCO_PULSE_SHARE = 0.25
 
 
 class InputError(Exception):
@@ -64,6 +69,17 @@ def read_waveform(path):
     if "time" not in data or SIGNAL not in data:
         raise InputError(f"{path}: needs the vectors time and {SIGNAL}, has {sorted(data)}")
     return data["time"], data[SIGNAL]
+
+
+def read_status(path):
+    try:
+        data = measure.read_wrdata(path)
+    except ValueError as error:
+        raise InputError(str(error)) from None
+    missing = [name for name in ("time",) + STATUS_SIGNALS if name not in data]
+    if missing:
+        raise InputError(f"{path}: needs the vectors {', '.join(missing)}, has {sorted(data)}")
+    return data["time"], [data[name] for name in STATUS_SIGNALS]
 
 
 def read_cost(path):
@@ -154,11 +170,76 @@ def figures(schedule, t, v):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Status
+# ----------------------------------------------------------------------------
+def requests(t, sel, rst_n, level):
+    """(time, to_reference) of every change of the request; the first is t[0]."""
+    events = [(time, "sel", True) for time in measure.crossings(t, sel, level, "rise")]
+    events += [(time, "sel", False) for time in measure.crossings(t, sel, level, "fall")]
+    events += [(time, "rst_n", True) for time in measure.crossings(t, rst_n, level, "rise")]
+    events += [(time, "rst_n", False) for time in measure.crossings(t, rst_n, level, "fall")]
+    high = {"sel": sel[0] > level, "rst_n": rst_n[0] > level}
+    wanted = not (high["sel"] and high["rst_n"])
+    changes = [(t[0], wanted)]
+    for time, name, rising in sorted(events):
+        high[name] = rising
+        now = not (high["sel"] and high["rst_n"])
+        if now != wanted:
+            changes.append((time, now))
+            wanted = now
+    return changes
+
+
+def status_figures(schedule, pulse_list, t, sel, rst_n, status):
+    """Delays of the status after each request, and the requests it misreports."""
+    level = schedule["vdd"] / 2
+    if t[-1] < schedule["reset_b_end"] - 0.01 * schedule["t_ref"]:
+        raise InputError(f"status ends at {t[-1]:.3e} s, before the last reset case")
+    changes = requests(t, sel, rst_n, level)
+    rises = measure.crossings(t, status, level, "rise")
+    falls = measure.crossings(t, status, level, "fall")
+    ends = [time for time, _ in changes[1:]] + [t[-1]]
+
+    # every request must move the status once, the right way
+    delays = {True: [], False: []}
+    errors = 0
+    for (start, to_reference), end in zip(changes, ends):
+        found = rises if to_reference else falls
+        other = falls if to_reference else rises
+        inside = found[(found > start) & (found <= end)]
+        if inside.size != 1 or np.any((other > start) & (other <= end)):
+            errors += 1
+        if inside.size:
+            delays[to_reference].append((inside[0] - start) / schedule["t_ref"])
+
+    # no DCO pulse may leave the switch while the status reports the reference
+    short = DCO_PULSE_SHARE * schedule["t_ref"]
+    for begin, width, _ in pulse_list:
+        if width < short:
+            inside = np.any((rises > begin) & (rises < begin + width)) or np.any(
+                (falls > begin) & (falls < begin + width))
+            if inside or np.interp(begin, t, status) > level:
+                errors += 1
+
+    if not delays[True] or not delays[False]:
+        raise InputError("the status never followed a request for the reference and one for "
+                         "the loop")
+    return {
+        "status_ref_periods": max(delays[True]),
+        "status_loop_periods": max(delays[False]),
+        "status_errors": errors,
+    }
+
+
 def main(folder):
     try:
         schedule = read_schedule(os.path.join(folder, SCHEDULE))
         t, v = read_waveform(os.path.join(folder, WAVEFORM))
         values = figures(schedule, t, v)
+        status_t, (sel, rst_n, status) = read_status(os.path.join(folder, STATUS))
+        values.update(status_figures(schedule, pulses(t, v, schedule["vdd"] / 2), status_t,
+                                     sel, rst_n, status))
     except (InputError, ValueError) as error:
         print(f"clock_switch_post: {error}", file=sys.stderr)
         return 1

@@ -143,7 +143,8 @@ def main():
         # parterre_control around the analog model, one run a case
         control_design = os.path.join(run_dir, "tb_parterre_control.vvp")
         compile_bench([os.path.join(rtl, name) for name in CONTROL_SOURCES]
-                      + [os.path.join(rtl, "tb", "analog_model.sv")],
+                      + [os.path.join(ROOT, "model", "clock_switch_model.sv"),
+                         os.path.join(rtl, "tb", "analog_model.sv")],
                       os.path.join(rtl, "tb", "tb_parterre_control.sv"), control_design)
         for case in CASES:
             text = run(control_design, ["+case=" + case],

@@ -219,12 +219,16 @@ def fine_code(value):
 # that holds charge, the DTC mirror nodes included, starts where it runs.
 RESET_X = 255
 
+# the retiming clock and its gate as parterre_pll draws them, prop_freeze low
+RETIME = """xretime vss vdd ref_clk clk_ungated INVx2_ASAP7_75t_L
+xgate   vdd vss ref_clk clk_ungated vss clk_retime retime_gate"""
+
 CORE = """
 .subckt core_op vdd vss ref_in bias_en ring_en dtc_wide {band} {fine}
 + fine_dither prop_str2 prop_str1 prop_str0 gear {code_r} {code_d} ref_clk early div_out
 xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias
 xrefbuf vdd vss ref_in ref_clk ref_buf
-xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L
+{retime}
 xdco    vdd vss vbp_ring {band} {fine}
 + fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear ring_en dco_clk dco
 xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf
@@ -232,7 +236,7 @@ xdtc    vdd vss vbn_dtc ref_clk div_out {code_r} {code_d} ref_dly div_dly pddtc
 xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd
 .ends
 """.format(band=bits("band", 5), fine=bits("fine", 10), code_r=bits("code_r", 9),
-           code_d=bits("code_d", 9))
+           code_d=bits("code_d", 9), retime=RETIME)
 
 
 def operating_point(env, run_dir, band, fine, strength, retry=True):
@@ -297,7 +301,7 @@ FINE_GUESS   = {"tt": 308, "ss_hot": 401, "ff_cold": 436}
 CORE_LOADS = """
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
 xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L
-xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch
+xswitch vdd vss vdd vss to_switch vdd clk_out ref_selected clock_switch
 cout    clk_out vss 100f
 """
 
@@ -538,7 +542,7 @@ def model_core(level):
              "gear",
              "xbias   vdd vss bias_en vbp_ring vbn_dtc dtc_wide bias",
              "xrefbuf vdd vss ref_in ref_clk ref_buf",
-             "xretime vss vdd ref_clk clk_retime INVx2_ASAP7_75t_L",
+             RETIME,
              "xdtc    vdd vss vbn_dtc ref_clk div_out %s ref_dly div_dly pddtc" % " ".join(codes),
              "xbbpd   vdd vss ref_dly div_dly clk_retime early prop_up prop_dn bbpd",
              # the three ring stages' prop switch gates, about 2 fF a side
@@ -559,7 +563,7 @@ def model_core(level):
                   "xdrv_dco vss vdd dco_n dco_clk INVx4_ASAP7_75t_L",
                   "xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf",
                   "xmmd    vdd vss to_mmd %s div_out mmd" % bits("mod", 5),
-                  "xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch",
+                  "xswitch vdd vss vdd vss to_switch vdd clk_out ref_selected clock_switch",
                   "cout    clk_out vss 100f",
                   driven(bits("mod", 5).split())]
     lines.append(".ends")
@@ -598,9 +602,14 @@ def loop_deck(env, ic, level, logic_include, ref_delay, stop, name):
                                                         bits("str", 3),
                                               bits("code_r", 9), bits("code_d", 9),
                                               bits("mod", 5))
-        lines += ["xpll vdd 0 ref_in bias_en en rst_n sel dtc_wide %s ref_clk early clk_out "
-                  "parterre_pll" % ports,
-                  "xlogic vddio 0 ref_clk rst_n early %s logic_io" % ports]
+        lines += ["vfreeze freezeb 0 %s" % vdd,
+                  "xfreeze 0 vddio freezeb prop_freeze INVx1_ASAP7_75t_L",
+                  "xpll vdd 0 ref_in bias_en en rst_n sel dtc_wide prop_freeze %s ref_clk early "
+                  "div_clk ref_selected clk_out parterre_pll" % ports,
+                  "xlogic vddio 0 ref_clk rst_n early %s logic_io" % ports,
+                  # the control logic's inputs that parterre_logic leaves out
+                  "xdivclk_load 0 vddio div_clk div_clk_b INVx1_ASAP7_75t_L",
+                  "xselected_load 0 vddio ref_selected ref_selected_b INVx1_ASAP7_75t_L"]
     else:
         lines += [model_core(level),
                   "xpll vdd 0 vddio ref_in bias_en rst_n dtc_wide ref_clk early gear "

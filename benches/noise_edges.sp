@@ -22,7 +22,7 @@ cdn     prop_dn vss 2f
 * ring buffer and clock switch on a train of ring edges
 xdcobuf vdd vss dco_clk to_mmd to_switch dco_buf
 xmmd    vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_mmd mmd
-xswitch vdd vss vdd vss to_switch vdd clk_out clock_switch
+xswitch vdd vss vdd vss to_switch vdd clk_out ref_selected clock_switch
 cout    clk_out vss 100f
 
 * supplies and held codes

@@ -15,7 +15,7 @@ xdco     vring vss vbp_ring band4 band3 band2 band1 band0
 xdcobuf  vdd vss dco_clk to_mmd to_switch dco_buf
 xmmd     vdd vss to_mmd mod4 mod3 mod2 mod1 mod0 div_out mmd
 xdivload vss vdd div_out div_load INVx1_ASAP7_75t_L
-xswitch  vdd vss vdd vss to_switch vdd clk_out clock_switch
+xswitch  vdd vss vdd vss to_switch vdd clk_out ref_selected clock_switch
 cout     clk_out vss 100f
 
 * supplies and held codes

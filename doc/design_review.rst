@@ -526,3 +526,28 @@ still open.
        comparison 2.8 and 0.4 %. Again with the widened DTC mirrors (runs
        m14_lock_CORNER): 0.5 and 4.3 %, the settling run's 3.7 and 0.05 %,
        and 3.9 % at tt on the whole loop's run.
+
+5. Review of the loop-gain and control release
+==============================================
+
+The fourth review read the design again for faults between the blocks, the
+logic and the top level. The table keeps the findings that the design
+answers so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The top gave the logic no divider clock or switch status, and took
+       no prop_freeze.
+     - serious
+     - div_clk through a buffer, ref_selected from en_ref, prop_freeze
+       gating the retiming clock.
+     - tests/test_top_ports.py; clock switch status rows; ``make
+       retime-gate``.

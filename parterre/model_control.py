@@ -29,6 +29,7 @@ CONTROL_SOURCES = ["fcw_accumulator.sv", "dtc_control.sv", "loop_integrator.sv",
                    "lms_gain.sv", "lock_detector.sv", "ref_watchdog.sv", "band_search.sv",
                    "band_tracking.sv", "hop_table.sv", "registers.sv", "sequencer.sv",
                    "gain_cal.sv", "parterre_control.sv"]
+TOP_SOURCES   = ["clock_switch_model.sv", "control_top.sv"]
 
 LOCK_STATE    = 6                  # the sequencer's LOCK and RUN
 RUN_STATE     = 7
@@ -161,7 +162,7 @@ def compile_control(folder, parameters):
     for name, value in sorted(parameters.items()):
         command.append("-P%s.%s=%s" % (TOP, name, parameter_text(name, value)))
     command += [os.path.join(ROOT, "rtl", name) for name in CONTROL_SOURCES]
-    command.append(os.path.join(ROOT, "model", "control_top.sv"))
+    command += [os.path.join(ROOT, "model", name) for name in TOP_SOURCES]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not os.path.isfile(design):
         raise ControlError("iverilog failed:\n" + done.stdout + done.stderr)

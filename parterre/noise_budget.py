@@ -684,7 +684,7 @@ INSTANCES      = {"xrefbuf": ("ref_buf", "vdd vss ref_in ref_clk"),
                                     "code_d4 code_d3 code_d2 code_d1 code_d0 div_dly"),
                   "xbbpd": ("bbpd", "vdd vss ref_dly div_dly clk_retime early prop_up prop_dn"),
                   "xdcobuf": ("dco_buf", "vdd vss dco_clk to_mmd to_switch"),
-                  "xswitch": ("clock_switch", "vdd vss vdd vss to_switch vdd clk_out")}
+                  "xswitch": ("clock_switch", "vdd vss vdd vss to_switch vdd clk_out ref_selected")}
 BRANCH_PATH    = (("in_b", "fall", False), ("x", "rise", True), ("thr", "fall", False),
                   ("trip", "rise", False), ("done_b", "fall", False), ("out", "rise", False))
 EDGE_GROUPS    = {

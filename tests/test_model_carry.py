@@ -51,8 +51,8 @@ def ring_run(tmp_path_factory):
                                [slot] * model_control.SLOTS, 0, [], np.zeros(1000),
                                np.zeros(1000))
     sources = [os.path.join(ROOT, "rtl", name) for name in model_control.CONTROL_SOURCES]
-    sources += [os.path.join(ROOT, "model", "control_top.sv"),
-                os.path.join(CASES, "carry_ring_tb.sv")]
+    sources += [os.path.join(ROOT, "model", name) for name in model_control.TOP_SOURCES]
+    sources.append(os.path.join(CASES, "carry_ring_tb.sv"))
     design = str(folder / "tb.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", design, "-s", "carry_ring_tb"] + sources,
                    check=True, capture_output=True)

@@ -199,11 +199,6 @@ module analog_model #(
     // ------------------------------------------------------------------------
     // Clock switch
     // ------------------------------------------------------------------------
-    // The switch reports the reference selected three reference periods
-    // after its reset or after sel falls.
-    initial sw_ref_selected = 1'b0;
-
-    always @(sw_rst_n, sel)
-        sw_ref_selected <= #(3.0 * T_REF_PS) (!sw_rst_n || !sel);
+    clock_switch_model u_switch (.*);
 
 endmodule

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -140 0 0 {name=p4 lab=ref}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=dco}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=sel}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=clk_out}
+C {opin.sym} -400 -60 0 0 {name=p8 lab=ref_selected}
 T {Select request} -40 -90 0 0 0.3 0.3 {}
 C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=1 l=40n}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -432,6 +433,19 @@ C {lab_pin.sym} 420 3630 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} 380 3600 0 0 {name=l275 lab=drive_b}
 C {lab_pin.sym} 420 3600 0 1 {name=l276 lab=vss}
 T {sized with N68} 490 3590 0 0 0.2 0.2 {}
+T {Reference-selected status} -40 3710 0 0 0.3 0.3 {}
+C {pmos_lvt.sym} 0 3800 0 0 {name=N70 model=pmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 20 3770 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} 20 3830 0 1 {name=l334 lab=ref_selected}
+C {lab_pin.sym} -20 3800 0 0 {name=l335 lab=en_ref_b}
+C {lab_pin.sym} 20 3800 0 1 {name=l336 lab=vdd}
+T {slow and minimum width, the logic samples it through two flops} 90 3790 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 400 3800 0 0 {name=N71 model=nmos_lvt nfin=1 l=40n}
+C {lab_pin.sym} 420 3770 0 1 {name=l337 lab=ref_selected}
+C {lab_pin.sym} 420 3830 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 380 3800 0 0 {name=l339 lab=en_ref_b}
+C {lab_pin.sym} 420 3800 0 1 {name=l340 lab=vss}
+T {sized with N70} 490 3790 0 0 0.2 0.2 {}
 T {Wire load on every local net} -40 3910 0 0 0.3 0.3 {}
 C {capa.sym} 0 4000 0 0 {name=CW1 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 0 3970 0 0 {name=l277 lab=want_ref}
@@ -517,3 +531,6 @@ C {lab_pin.sym} 400 4430 0 0 {name=l330 lab=vss}
 C {capa.sym} 600 4400 0 0 {name=CW28 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 600 4370 0 0 {name=l331 lab=clk_out}
 C {lab_pin.sym} 600 4430 0 0 {name=l332 lab=vss}
+C {capa.sym} 800 4400 0 0 {name=CW29 m=1 value="'wire_cap'"}
+C {lab_pin.sym} 800 4370 0 0 {name=l341 lab=ref_selected}
+C {lab_pin.sym} 800 4430 0 0 {name=l342 lab=vss}

@@ -8,12 +8,16 @@ A first-order accumulator swings the divider between N and N+1. The DTC pair rem
                     code_r                           code_d           mod
                       |                                |               |
 ref_in -> ref_buf -+-> DTC_R -> ref_dly -> BBPD <- div_dly <- DTC_D <- div_out <- MMD <-+
-                   |                        |  |                                        |
-                   |              early  <--+  +--> prop_up, prop_dn -> ring DCO -> dco_buf
+                   |                        |  |                          |             |
+                   |              early  <--+  |       div_clk <- BUFx2 <-+             |
+                   |                           +--> prop_up, prop_dn -> ring DCO -> dco_buf
                    |                                  band, fine ->        |
                    +----------------------------> clock switch <-----------+ --> clk_out
+                                          sel, rst_n -> |
+                                                        +--> ref_selected
 
-logic (clk_ref): early in; band, fine, prop_str, code_r, code_d, mod out
+logic (clk_ref, and div_clk for its count and watchdog): early, ref_selected in;
+band, fine, prop_str, gear, code_r, code_d, mod, bias_en, ring_en, sel, rst_n out
 ```
 
 ## 1. Ports of the analog top
@@ -30,6 +34,7 @@ parterre_pll (`spice/parterre_pll.sp`) is the analog top. Its ports are listed i
 | rst_n | in | 1 | sw_rst_n | clock switch reset, low selects the reference |
 | sel | in | 1 | sel | clock switch select, high for the loop |
 | dtc_wide | in | 1 | | DTC range select, tied low |
+| prop_freeze | in | 1 | prop_freeze | high stops the detector's retiming clock, so the decision and the proportional pair hold |
 | band | in | 5 | band | band code |
 | fine | in | 10 | fine | fine bank code |
 | fine_dither | in | 1 | fine_dither | unit fine cell |
@@ -40,6 +45,8 @@ parterre_pll (`spice/parterre_pll.sp`) is the analog top. Its ports are listed i
 | mod | in | 5 | mod | divider modulus |
 | ref_clk | out | 1 | clk_ref | buffered reference, the logic's clock |
 | early | out | 1 | early | retimed detector decision |
+| div_clk | out | 1 | div_out | divider output through a kit buffer (BUFx2), the clock of the logic's count and watchdog |
+| ref_selected | out | 1 | sw_ref_selected | high while the clock switch passes the reference, from its reference enable after the synchroniser |
 | clk_out | out | 1 | | output clock to the tile, 100 fF |
 
 The other ports of parterre_control face the tile, as the following table lists.
@@ -100,8 +107,11 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | DTC dynamic error, codes every period (ps) | 0.07 | 0.07 | 0.05 | 1.0 or less (project row) | as above |
 | DTC over 64 mismatch seeds: worst INL, least range (ps) | not run on this sizing | 2.57, 774.9 | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic |
 | Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs divcpu_CORNER, schematic, each modulus once with the 15/16 crossings |
-| Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs CORNER_cpu, schematic |
+| Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs cs2_CORNER, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
+| Clock switch status after a request of the reference (periods) | 1.550 | 1.554 | 1.547 | 2 or less (project row) | as above; 33, 46 and 25 ps after the rising reference edge (plain runs stat_CORNER) |
+| Clock switch status misses and DCO pulses under a reported reference | 0 | 0 | 0 | 0 (project row) | as above |
+| Retiming clock gate: wrong pair or decision states, extra pulses | 0, 0 | 0, 0 | 0, 0 | | retime_gate bench, runs rg4_CORNER, schematic, 17 periods of a freeze pattern |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
 The whole loop closes and locks on transistors at tt: every analog block is a transistor schematic, the logic runs in Icarus through d_cosim, and the run starts from fine and DTC gain presets counted on the transistors at that corner with a start error of about 30 ps (`doc/loop.md`). At ss_hot and ff_cold the lock bench settles the loop on the behavioural oscillator and divider fitted to that corner's own counts, around the transistor DTC pair and detector, and then runs sixteen reference periods of the whole transistor loop from a 3 ps phase step, whose correction per period the model is compared with. The behavioural loop model (`doc/notes-model.md`) runs the control logic that the chip runs (parterre_control) around a ring, divider, DTC pair and detector fitted at each corner to the transistor decks of the model bench, with noise sources sized from the noise budget (`doc/notes-noise.md`). The hold strength of the proportional path is the same fraction of the ring's load in every band, and the logic's background calibration sets it from the decisions' correlation with a small DTC dither, so the bandwidth and peaking rows hold at every setting and corner. The control logic (sequencer, band search, LMS, calibration, lock detector, watchdog, hop table, band tracking and registers) is in `rtl/` with its logic bench (`doc/notes-logic.md`). The CPU cost of every bench is in `doc/cpu.rst`.
@@ -133,15 +143,16 @@ The following table lists the other targets.
 | `make model-wander` | the model's transfer runs at half and twice the budget's wander, at the three corners |
 | `make model-carry` | the model held on the fine carries with and without the dco deck's carry kicks, at the three corners |
 | `make lock-carry` | ten periods of the whole transistor loop in lock on the 511/512 carry with the dither on, at tt |
+| `make retime-gate` | the detector's gated retiming clock against a freeze pattern, at the three corners |
 | `signoff sim signoff/parterre.toml BENCH --corner tt` | one bench at one corner |
 
 ## 3. Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (bias, dco_stage, dco_stage_plain, dco_buf, tspc23, tspc23_end, mmd_word, vsdtc, bbpd, clock_switch, ref_buf), the two device symbols and the xschemrc |
+| `xschem/` | leaf cells (bias, dco_stage, dco_stage_plain, dco_buf, tspc23, tspc23_end, mmd_word, vsdtc, bbpd, clock_switch, ref_buf, retime_gate), the two device symbols and the xschemrc |
 | `spice/` | levels above the leaf cells (dco, mmd, pddtc, parterre_pll), the fine-code drivers, the loop's simulator options and the logic's co-simulation wrapper |
-| `model/` | behavioural loop model (Verilog-A DCO, per-edge divider, DTC pair and detector, its ngspice deck) and the SystemVerilog DCO and divider of the block-by-block closure |
+| `model/` | behavioural loop model (Verilog-A DCO, per-edge divider, DTC pair and detector, its ngspice deck), the clock switch's enables and status, and the SystemVerilog DCO and divider of the block-by-block closure |
 | `rtl/` | loop core and control logic in SystemVerilog, and their behavioural testbenches |
 | `benches/` | ngspice decks and their post scripts, and the bench scripts of the DTC pair, the closed loop, the model and the logic |
 | `parterre/` | measurements, the DTC map, the logic compiler for d_cosim and the loop model's runner and fits |

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The top level `spice/parterre_pll.sp` connects the bias, reference buffer, ring DCO and its buffer, divider, DTC pair, detector and clock switch as the plan draws them. The retiming clock of the detector is the reference clock inverted by an INVx2 kit cell, so decisions reach the proportional loads half a reference period after the reference edge. The logic (`rtl/`) runs in Icarus through d_cosim inside the same ngspice deck (`spice/logic_io.sp`). Every code port is driven by a kit inverter, and the fine bits by the scaled drivers of `spice/fine_drivers.sp`.
+The top level `spice/parterre_pll.sp` connects the bias, reference buffer, ring DCO and its buffer, divider, DTC pair, detector and clock switch as the plan draws them. The retiming clock of the detector is the reference clock inverted by an INVx2 kit cell and passed through a clock gate (retime_gate), which prop_freeze closes and the loop decks hold open, so decisions reach the proportional loads half a reference period after the reference edge. The top also brings out the divider clock (div_clk, through a BUFx2 kit cell) and the clock switch's status (ref_selected) for the control logic, and the loop deck loads each with an INVx1 kit inverter. The logic (`rtl/`) runs in Icarus through d_cosim inside the same ngspice deck (`spice/logic_io.sp`). Every code port is driven by a kit inverter, and the fine bits by the scaled drivers of `spice/fine_drivers.sp`.
 
 The loop logic as it runs in the lock bench has the following parts.
 
@@ -233,6 +233,8 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 **Gear's rule loosened at ff_cold.** Gear's rule at trtol 100 rejected 10950 of 54685 time points in the ff_cold count deck and 9254 of 43093 in the run in lock (sign-off run of commit 393e15c). Gear's truncation estimate is about 2.7 times the trapezoidal one, so the decks at ff_cold were run at trtol 250 under the same 2.5 ps cap (run step1_ff_cold). The count deck then rejected 2735 of 38856 points and gave Kp at hold code 4 within 0.2 % of the trtol-100 count (149.0 against 148.8 ppm), but the ring ran 285 ppm slower, which moved the fine preset by 3.4 codes and cost a second count, and the DTC gain deck stopped with "timestep too small" 0.71 ns into its transient at an internal node of the kit inverter that drives the pair's source. The decks at ff_cold keep trtol 100.
 
 **Settling run at a longer step.** The settling run's ring and divider are behavioural, so its 2.5 ps cap serves only the DTC pair and detector. A copy of its deck from run step1_ss_hot with a 20 ps largest step (the run folder's xtrtol kept trtol at 100) stopped 3.9 ns into its transient with "timestep too small", after the co-simulation reported twice that the analog time had stepped back behind the time the Icarus logic had reached, as a rejected step does. The settling run keeps the 2.5 ps cap.
+
+**Analog top without the logic's ports.** parterre_pll first brought out neither the divider clock nor a report of the clock switch, and nothing on it took prop_freeze, while the control logic runs its count, lock detector and watchdog on div_out and leaves its first state only when the switch reports the reference selected. The lock bench runs parterre_logic, which needs none of these, and the behavioural tops derived the report from sel through a fixed delay of three periods, so no bench saw the gap. The top now brings out div_clk through a BUFx2 kit cell and the switch's status ref_selected, and takes prop_freeze into a clock gate on the detector's retiming clock. tests/test_top_ports.py compares the top's ports, through the port table of the analog top, with those of parterre_control.
 
 ## 6. Cost
 

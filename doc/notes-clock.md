@@ -1,8 +1,8 @@
-# Reference buffer, BBPD and clock switch notes
+# Reference buffer, BBPD, retiming gate and clock switch notes
 
 ## 1. Design
 
-The three cells are xschem schematics in `xschem/cells`. Every device is an LVT FinFET at l = 40 nm, except where an edge or a decision window needs l = 20 nm, and every local net carries a `wire_cap` capacitor. All figures below come from the schematic netlists (pre-layout) and name the run that produced them.
+The four cells are xschem schematics in `xschem/cells`. Every device is an LVT FinFET at l = 40 nm, except where an edge or a decision window needs l = 20 nm, and every local net carries a `wire_cap` capacitor. All figures below come from the schematic netlists (pre-layout) and name the run that produced them.
 
 ### 1.1 Reference buffer
 
@@ -24,9 +24,13 @@ The output polarities are listed in the following table.
 
 `prop_dn` and `prop_up` come from the two slave nodes, so they move within one inverter delay of each other. The decision made at the reference edge reaches the DCO half a reference period later, plus the flop delay.
 
-### 1.3 Clock switch
+### 1.3 Retiming clock and its gate
 
-`clock_switch` is a glitch-free multiplexer of 69 transistors, output driver included. An OAI22 gates both clocks and three inverters (3/3, 12/10 and 48/40 fins at l = 20 nm) drive 100 fF, so that
+On the analog top, `clk_retime` is `ref_clk` inverted by an INVx2 kit cell and passed through `retime_gate`, a clock gate of 12 transistors. A latch (a 2-fin transmission gate, a 1-fin inverter and a keeper of one fin at l = 80 nm) holds `prop_freeze` while `ref_clk` is low, and a NAND of the clock and the latched run level drives `clk_retime` through a 4/4-fin inverter. While `prop_freeze` is high the retiming clock stays low, so `early`, `prop_up` and `prop_dn` hold their last state. The logic launches `prop_freeze` just after a falling reference edge, so the change is taken at the next rising edge and acts from the falling edge after it, and no retiming pulse is ever cut. The watchdog's flag raises `prop_freeze` at any instant, but only once the reference has stopped, when the gate has no pulse left to cut. A reference that stops stops the retiming clock as well, so the pair also holds before the watchdog's flag arrives. The logic reads `early` only while the loop is closed, and the decision held in the open states is never used.
+
+### 1.4 Clock switch
+
+`clock_switch` is a glitch-free multiplexer of 71 transistors, output driver and status included. An OAI22 gates both clocks and three inverters (3/3, 12/10 and 48/40 fins at l = 20 nm) drive 100 fF, so that
 
 `clk_out = (ref + not en_ref) and (dco + not en_dco)`
 
@@ -42,8 +46,11 @@ The ports are listed in the following table.
 | `dco` | input | DCO clock from `dco_buf`, high while the ring is stopped |
 | `sel` | input | high selects the DCO |
 | `clk_out` | output | selected clock into 100 fF |
+| `ref_selected` | output | high while the reference is selected (`en_ref`), to the logic |
 
 Each side has a synchroniser of three static latches, open while its clock is high, low and high in turn. The first two latches form a flop on the falling clock edge, the last two a flop on the rising edge, so the enable moves only just after a rising edge. A latch is a transmission gate, an inverter that writes through the next transmission gate (2/2 fins) and a keeper inverter of one fin at l = 80 nm. The request to each side is gated by the enable of the other side (`d_ref = want_ref and not en_dco`, `d_dco = want_dco and not en_ref`), so one enable has fallen before the other can rise. An inverter on each clock (4/4 fins) gives the complement for the transmission gates.
+
+The status output `ref_selected` is `en_ref` through an inverter on `en_ref_b` (one fin at l = 40 nm). It rises only after `en_dco` has fallen and falls before `en_dco` can rise, so while it is high no DCO pulse reaches `clk_out` and the ring may be stopped. Like `en_ref`, it moves just after a rising reference edge, and the logic takes it through two flops. The sequencer leaves its first state only on this status, and the behavioural tops of the model and of the logic bench take it from `model/clock_switch_model.sv`, which follows the same two synchronisers: the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request, and the status 30 ps after the reference enable (section 3.3).
 
 Reset works as follows.
 
@@ -70,7 +77,7 @@ The reference side is left to its own synchroniser because the reference runs th
 2. Select timings. From 20 ns, `sel` toggles 64 times, 7.1865 ns apart, alternately to the DCO and back. The widest gap between toggle phases is 1.08 of an even spacing against the reference, for all toggles and for each direction, and 1.34 against the DCO. A switch takes at most 1.5 reference periods and 1.5 DCO periods, 6.4 ns, so each one completes before the next toggle.
 3. Reset case b. After about 8 ns on the DCO, `sel` falls, `rst_n` is pulsed low for 2 ns and the DCO stops high, all at 494.57 ns, just after a falling reference edge. This is the latest phase for the reference side, 2.5 periods.
 
-The DCO source starts and stops only in its high phase, so the source never makes a short pulse itself. The deck writes `clk_out` and the schedule of the cases to the run folder, and `benches/clock_switch_post.py` prints the figures in the following table.
+The DCO source starts and stops only in its high phase, so the source never makes a short pulse itself. `ref_selected` drives an INVx1 kit inverter, the input of the logic's synchroniser. The deck writes `clk_out`, the controls and the status and the schedule of the cases to the run folder, and `benches/clock_switch_post.py` prints the figures in the following table.
 
 | Figure | Meaning |
 |---|---|
@@ -78,13 +85,20 @@ The DCO source starts and stops only in its high phase, so the source never make
 | `reset_ref_periods` | worse of the two reset cases, reference periods from `rst_n` low to the start of the first full reference pulse |
 | `reset_a_ref_periods`, `reset_b_ref_periods` | the same for each case |
 | `reset_min_pulse_ratio` | shortest pulse that overlaps either reset window, over the DCO period |
+| `status_ref_periods` | reference periods from a request of the reference (`sel` or `rst_n` falling, and the start of the run) to the rise of `ref_selected`, worst over the 32 requests of the select timings and the two reset cases |
+| `status_loop_periods` | reference periods from a request of the loop (`sel` rising while `rst_n` is high) to the fall of `ref_selected`, worst over the 32 requests |
+| `status_errors` | requests after which `ref_selected` does not move exactly once the right way before the next request, and `clk_out` pulses shorter than a quarter of the reference period (the DCO's) that start or end while `ref_selected` is high |
 | `power_mw` | switch supply while it passes the DCO clock (488 to 494 ns) |
 | `cpu_s` | CPU seconds of the ngspice process, from its `/proc` entry at the end of the transient |
 | `accepted_points`, `rejected_points` | time points of the transient, from `rusage` |
 
-A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. The three cost figures come from `run.log` and never fail a row. When a line is missing, the post script leaves its figure out and writes a warning to `post.log`. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms and a run log in `tests/cases/clock_switch_*`.
+A full reference pulse is a high pulse within 10 % of half a reference period. A reset case with no such pulse reports its whole window (3.5 periods), which fails. The controls and the status are written at the simulator's own time points, and their edges are taken at half the supply. The three cost figures come from `run.log` and never fail a row. When a line is missing, the post script leaves its figure out and writes a warning to `post.log`. `tests/test_clock_switch_post.py` checks the post script on synthetic waveforms and a run log in `tests/cases/clock_switch_*`.
 
 The deck runs with the loop deck's options (trap, trtol 100 with xtrtol 100, abstol 1e-10, chgtol 1e-16, rshunt 1e9) and the header's reltol of 1e-4, under a 10 ps largest step. The OSDI BSIM-CMG devices stop a transient with a time step too small when a step crosses a fast edge, so the step is also held short where the runs stopped. The reference source is a repeating PWL whose 50 ps edges are cut into 10 ps pieces, and breakpoints follow each reference, `sel` and `rst_n` edge by 10, 20 and 40 ps. The DCO source keeps its own breakpoints at the ends of its 15 ps edges. Looser settings stopped the run (section 4), and the instant of a stop moves with any change of the deck or the corner.
+
+### 2.3 Retiming clock gate
+
+`benches/retime_gate.sp` runs the retiming path of the analog top (section 1.3) with the detector and its loads of section 2.1 for 17 reference periods. The reference comes through two INVx2 kit inverters and `ref_buf`, and `ref_dly` and `div_dly` through INVx1 and INVx2 kit inverters, `div_dly` leading by 20 ps in even periods and lagging by 20 ps in odd ones, so every decision reverses the one before. `prop_freeze` comes through an INVx1 kit inverter 50 ps after falling reference edges, as the logic launches it, in a pattern with freezes and runs of one to four periods. In each period the deck reads `prop_up` and `early` 1 ns after the falling edge against the expected state: the period's decision when the freeze launched one period earlier was low, the state before otherwise. It prints `freeze_errors` (reads that differ), `enabled_edges` and `retime_pulses` (the retiming pulses, one for each enabled edge, with `retime_extra_pulses` for any after the last), `retime_shortest_ps` and `frozen_peak_share` (the highest level of `clk_retime` around each frozen edge, over the supply). The deck is in the sign-off configuration but no row reads it, so it runs only by name (`make retime-gate`).
 
 ## 3. Results
 
@@ -114,23 +128,45 @@ The coarse sweep put the 50 % point between 0 and +0.25 ps at every corner. The 
 
 ### 3.3 Clock switch
 
-The following table lists the runs of the final schematic and `benches/clock_switch.sp`, each from `signoff sim signoff/parterre.toml clock_switch --corner CORNER -j 1` (run folders `build/sim/clock/CORNER_cpu`). The CPU time is the deck's own `cpu_s`, taken at a load average of 8 to 9 on the eight cores, so it may read high.
+The following table lists the runs of the final schematic and `benches/clock_switch.sp`, each from `signoff sim signoff/parterre.toml clock_switch --corner CORNER` (runs cs2_CORNER). The CPU time is the deck's own `cpu_s`, taken while four other simulations shared the eight cores, so it may read high.
 
 | Corner | min_pulse_ratio | reset_ref_periods (a / b) | reset_min_pulse_ratio | power_mw | CPU (s) | Time points, accepted / rejected |
 |---|---|---|---|---|---|---|
-| tt | 0.471 | 2.46 (2.10 / 2.46) | 7.99 | 0.220 | 284 | 105 720 / 12 862 |
-| ss_hot | 0.464 | 2.46 (2.10 / 2.46) | 0.483 | 0.193 | 222 | 97 833 / 8 095 |
-| ff_cold | 0.477 | 2.45 (2.09 / 2.45) | 7.99 | 0.246 | 266 | 115 795 / 18 399 |
+| tt | 0.471 | 2.46 (2.10 / 2.46) | 7.99 | 0.220 | 401 | 105 712 / 12 867 |
+| ss_hot | 0.464 | 2.46 (2.10 / 2.46) | 0.483 | 0.193 | 355 | 97 820 / 8 077 |
+| ff_cold | 0.477 | 2.45 (2.09 / 2.45) | 7.99 | 0.246 | 433 | 115 841 / 18 309 |
+
+The status figures of the same runs are listed below. The delays after a rising reference edge come from plain runs of the deck's first 100 ns (runs stat_CORNER), which also saved `ref` and the two enables.
+
+| Corner | status_ref_periods | status_loop_periods | status_errors | Status after the rising reference edge, rise / fall (ps) | Status after `en_ref`, rise / fall (ps) |
+|---|---|---|---|---|---|
+| tt | 1.550 | 1.498 | 0 | 33 / 27 | 25 / 21 |
+| ss_hot | 1.554 | 1.501 | 0 | 46 / 36 | 34 / 27 |
+| ff_cold | 1.547 | 1.496 | 0 | 25 / 22 | 18 / 17 |
+
+The status follows every one of the 32 requests each way and the two reset cases once, and never reports the reference while a DCO pulse leaves the switch. Its worst delay, 1.55 periods (6.2 ns at tt), is the synchronisers' bound of 1.5 reference periods and 1.5 DCO periods with the gates, against the row's 2 periods. The model puts the status 30 ps after the rising reference edge, within the measured 22 to 46 ps.
 
 All three rows are met. `min_pulse_ratio` is at least 0.06 above its limit of 0.40, and the reference returns after at most 2.46 of the three periods allowed. The shortest pulses in the select window are ordinary DCO low pulses of 116 to 120 ps, spread over the run, so the switch adds no short pulse at any of the 64 timings and the figure is set by the duty cycle of the DCO path. At ss_hot the last DCO low pulse before the stop ends 14 ps after `rst_n` falls, which gives the 0.483 there. At tt and ff_cold it ends just before, so the shortest pulse in either reset window is a full reference pulse (`reset_min_pulse_ratio` near 8).
 
-The previous deck, with `reltol=1e-3`, the default trtol, plain pulse sources and a 3 ps largest step (run folders `build/sim/clock/CORNER_final`), gave `min_pulse_ratio` 0.472, 0.463 and 0.478, within 0.4 ps of pulse width of the table, and reset figures within 0.001 of it. That deck took 369, 322 and 381 CPU seconds of `signoff sim` under similar load, with about 197 000 time points at tt.
+An earlier deck, with `reltol=1e-3`, the default trtol, plain pulse sources and a 3 ps largest step (run folders `build/sim/clock/CORNER_final`), gave `min_pulse_ratio` 0.472, 0.463 and 0.478, within 0.4 ps of pulse width of the table, and reset figures within 0.001 of it. That deck took 369, 322 and 381 CPU seconds of `signoff sim` under similar load, with about 197 000 time points at tt.
 
-With the wire load doubled (`--at wire_cap=0.3e-15`, run folder `build/sim/clock/ff_cold_wire2_cpu`), ff_cold gave `min_pulse_ratio` 0.471, `reset_ref_periods` 2.45 (2.10 / 2.45), `reset_min_pulse_ratio` 7.99 and 0.248 mW, with 118 430 accepted and 18 789 rejected time points in 220 CPU seconds. The previous deck gave 0.447 at ss_hot with the doubled load (run folder `build/sim/clock/ss_hot_wire2`), a margin of 0.047. tt and ss_hot were not run with the doubled load on this deck.
+With the wire load doubled (`--at wire_cap=0.3e-15`, run folder `build/sim/clock/ff_cold_wire2_cpu`, the cell before its status output), ff_cold gave `min_pulse_ratio` 0.471, `reset_ref_periods` 2.45 (2.10 / 2.45), `reset_min_pulse_ratio` 7.99 and 0.248 mW, with 118 430 accepted and 18 789 rejected time points in 220 CPU seconds. The previous deck gave 0.447 at ss_hot with the doubled load (run folder `build/sim/clock/ss_hot_wire2`), a margin of 0.047. tt and ss_hot were not run with the doubled load on this deck.
 
-The bench costs 3.7 to 4.7 CPU minutes a corner against 3 in the plan, and is not yet within it. A time point costs 2.0 to 2.4 ms with the 93 devices of the deck under that load, and the DCO edges set most of the steps. The 64 switches need about 420 ns, since the slowest ones wait 1.5 reference periods and 1.5 DCO periods (6.45 ns at every corner), so the budget needs about 40 % fewer time points than the runs above. The schedule gives much less than that. A spacing of 6.867 ns spreads the toggles almost as evenly (widest gap 1.14 of an even spacing against the reference, 1.36 against the DCO) and saves 4 %, and starting the toggles and reset case b one reference period sooner saves 2 %. A larger step or a looser truncation control stops the run (section 4).
+The bench costs 5.9 to 7.2 CPU minutes a corner in these runs, and 3.7 to 4.7 at the same time points in earlier runs under a load of 8 to 9, against 3 in the plan, and is not yet within it. A time point costs 2.0 to 2.4 ms with the 93 devices of the earlier deck under that load, and the DCO edges set most of the steps. The 64 switches need about 420 ns, since the slowest ones wait 1.5 reference periods and 1.5 DCO periods (6.45 ns at every corner), so the budget needs about 40 % fewer time points than the runs above. The schedule gives much less than that. A spacing of 6.867 ns spreads the toggles almost as evenly (widest gap 1.14 of an even spacing against the reference, 1.36 against the DCO) and saves 4 %, and starting the toggles and reset case b one reference period sooner saves 2 %. A larger step or a looser truncation control stops the run (section 4).
 
-### 3.4 CPU of a 20 ns slice
+### 3.4 Retiming clock gate
+
+The following table lists the runs of `benches/retime_gate.sp` (runs rg4_CORNER, from `signoff sim signoff/parterre.toml retime_gate --corner CORNER`).
+
+| Corner | freeze_errors | retime_pulses / enabled_edges | retime_extra_pulses | retime_shortest_ps | frozen_peak_share |
+|---|---|---|---|---|---|
+| tt | 0 | 10 / 10 | 0 | 1999.9 | 0.004 |
+| ss_hot | 0 | 10 / 10 | 0 | 1999.3 | 0.003 |
+| ff_cold | 0 | 10 / 10 | 0 | 2000.3 | 0.004 |
+
+At every corner the pair and `early` took each decision of a running period and held through every frozen one, freezes and runs of a single period included, and the retiming clock gave one full pulse for each enabled edge and stayed below 0.5 % of the supply at the frozen ones.
+
+### 3.5 CPU of a 20 ns slice
 
 Every deck was also run to 20 ns at each corner. The results are listed in the following table.
 
@@ -154,3 +190,6 @@ The clock switch deck is listed with its whole runs in section 3.3.
 10. The stop is reported at `xref_a.n_m0_d` whatever starts it, and an INVx1 reference driver stopped at the same instant as the INVx2. With the loop deck's options and a 10 ps step the run stopped on a reference edge at ff_cold (2.3 ns). With trtol 300 it also stopped 20 ps after a `sel` edge (41.6 ns) and, once both were guarded by breakpoints, at a switch-over at 52.58 ns, where the last time points show `en_dco_b` falling by 0.33 V in one 4 ps step while the reference driver was at rest. Once a step fails, ngspice cuts the step down to its minimum and stops. A step that crosses a fast edge must therefore be avoided rather than repaired. With breakpoints on the reference edges at least, trtol 200, a 25 ps step, and trtol 300 with reltol 3e-4 or 1e-3, with `xmu=0.3` or with gear integration each stopped at tt or ff_cold within 55 ns. trtol 300 with reltol 3e-5 passed 60 ns at ff_cold at the same CPU a simulated ns as the deck's settings, and trtol 7 with chgtol 1e-16 passed a 40 ns slice at tt at 2.6 times that CPU. Clock sources shaped by `tanh` of a sine, which have no breakpoints, stopped at the first DCO edges. The deck runs at trtol 100 with the breakpoints of section 2.2, which passed all three corners and the doubled wire load at ff_cold.
 11. ngspice's `rusage` in this build reports wall time, under the names "Total elapsed time" and "Total analysis time": a run that shared its core with another process reported 1.96 s for 0.97 s of CPU. The deck therefore reads the CPU ticks of its own ngspice process from `/proc` through `shell`. ngspice substitutes every `$` in a `shell` line, even quoted, and splits words at commas, so the line uses neither.
 12. A plain sine in place of the DCO pulse, which posts no breakpoints, stopped the bench at ff_cold with a 10 ps step (14.09 ns) and a 7 ps step (14.72 ns), both at `xref_a.n_m0_d` just after the DCO started. With a 5 ps step it passed the first 40 ns but took 9068 accepted points and 29 755 Newton iterations, against 8226 and 27 092 for the deck as it stands (plain ngspice runs of the deck's first 40 ns), so the DCO breakpoints stay and the bench is unchanged. `xref_a` is the cell that the reference source drives, and the divider bench shows the same pattern, where the stop moves to whichever cell a source drives (divider notes, section 7, item 7).
+13. The first status inverter, one fin at l = 20 nm, stopped the tt run of the switch bench at 148.38 ns with a time step too small at `xref_a.n_m0_d`, about 80 ps after a rising reference edge, as the status rose after a request of the reference (run cs_tt). At l = 40 nm, like the slow select logic, the status edge is slower and every corner ran through (runs cs2_CORNER).
+14. The first gate on the analog top was the kit's clock gate (ICGx1) behind an INVx1 for the enable. Its extracted netlist adds about 380 nodes, and a 30 ns slice of the whole-loop deck at tt took 378 s of analysis time against 312 s without it, at the same 12 350 time points (plain runs a and b from the deck of run lock_tt). `retime_gate` does the same with 12 transistors.
+15. The retiming gate deck found no operating point at ff_cold (a singular matrix at the internal nodes of the prop lines' load devices, then gmin and source stepping failed, run rg2_ff_cold). With `rshunt=1e9`, as in the switch deck, it converges at every corner.

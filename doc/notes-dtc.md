@@ -70,7 +70,7 @@ The release sizing settled in 94, 113 and 73 ns and drew 29 nA at tt and 0.9 uA 
 
 ## 3. Bench
 
-`benches/dtc_bench.py` is a command bench. At each corner it runs the pair once without mismatch and then once for each of four fixed mismatch seeds, and signs off the worst seed. Every run drives the pair with 250 MHz edges, `ref_in` through a kit inverter and `ref_buf`, and `div_in` through two kit inverters. Every code bit and the static controls come through kit INVx1 drivers, and the codes move on the falling reference edge. The pair is loaded by `bbpd`, whose `clk_retime` comes from the reference through a kit INVx2 as in `parterre_pll`.
+`benches/dtc_bench.py` is a command bench. At each corner it runs the pair once without mismatch and then once for each of four fixed mismatch seeds, and signs off the worst seed. Every run drives the pair with 250 MHz edges, `ref_in` through a kit inverter and `ref_buf`, and `div_in` through two kit inverters. Every code bit and the static controls come through kit INVx1 drivers, and the codes move on the falling reference edge. The pair is loaded by `bbpd`, whose `clk_retime` comes from the reference through a kit INVx2, the load that `parterre_pll` puts on the reference (the top's clock gate after the INVx2 is left out).
 
 Mismatch is drawn on every device of both branches and of the bias. Each device gets `delvtrand` = vt_sigma/sqrt(nfin) times a Gaussian draw, with vt_sigma taken from the corner parameters and the draws made in netlist order from the seed. The sign-off seeds are 1, 2, 3 and 4. The detector, the drivers and the wide branch carry no mismatch.
 

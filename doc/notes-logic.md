@@ -196,10 +196,10 @@ parterre_control runs the whole start-up and the locked loop. Every parameter ha
 | Port | Direction | Width | Reset value | Meaning |
 |---|---|---|---|---|
 | clk_ref | in | 1 | | reference clock, rising edge active |
-| div_out | in | 1 | | divider output, rising edge active |
+| div_out | in | 1 | | divider output, rising edge active (div_clk of the analog top) |
 | rst_n | in | 1 | | asynchronous reset, active low |
 | early | in | 1 | | BBPD decision, retimed on the falling clk_ref edge, sampled on the rising edge |
-| sw_ref_selected | in | 1 | | the clock switch reports the reference selected |
+| sw_ref_selected | in | 1 | | the clock switch reports the reference selected (ref_selected of the analog top) |
 | addr | in | 5 | | register address |
 | wdata | in | 16 | | register write data |
 | wr | in | 1 | | register write strobe, taken on the rising clk_ref edge |
@@ -208,7 +208,7 @@ parterre_control runs the whole start-up and the locked loop. Every parameter ha
 | fine_dither | out | 1 | 0 | delta-sigma bit of the integrator's fraction, to the one-LSB unit cell |
 | prop_str | out | 3 | PROP_STR | hold strength, from the loop-gain calibration (section 14) |
 | gear | out | 1 | 0 | acquisition gear on; prop_str keeps the hold strength meanwhile |
-| prop_freeze | out | 1 | 1 | holds the proportional pair at its last state |
+| prop_freeze | out | 1 | 1 | holds the proportional pair at its last state; on the analog top it stops the detector's retiming clock, which holds early as well |
 | code_r | out | 9 | 256 | reference DTC code |
 | code_d | out | 9 | 255 | divider DTC code, with the calibration's dither of ±DITHER codes (section 14) |
 | mod | out | 5 | 8 | divider modulus |
@@ -222,6 +222,8 @@ parterre_control runs the whole start-up and the locked loop. Every parameter ha
 | rdata | out | 16 | status word | register read data, combinational from addr |
 
 Every output except lor, prop_freeze, locked and rdata comes from the falling-edge bank. lor comes from the watchdog's flop, and it forces prop_freeze high and locked low at once, because the falling edge that would launch them never comes when the reference stops.
+
+The ports that meet the analog top, and the names they take there, are listed in the port table of the analog top (Parterre clock generator, section 1). The others, rst_n, the register bus, locked, cal_fail and lor, face the tile. The logic reads early only while the loop is closed (CLOSE to RUN, and HOP), because the analog top holds the detector's decision with the pair while prop_freeze is high.
 
 The parameters are listed below. The register defaults are the reset values of the registers of section 7.
 
@@ -337,7 +339,7 @@ Both limits come from the decisions' statistics in the model's transfer records 
 
 ## 11. Reference watchdog
 
-The watchdog runs on div_out, which keeps running on the held ring when the reference stops. A 3-bit Gray count of clk_ref edges is synchronised into the div_out domain through two flops. Three div_out edges in a row that see no change of it set lor, and eight edges that see it move clear it. The watchdog is armed from FREQUENCY on, because during band search div_out runs up to four times faster than the reference and three of its edges then fit inside one reference period. At the reference rate the flag comes on the sixth div_out edge after the last reference edge, about 7 reference periods. lor freezes the proportional pair at once (prop_freeze), and the synchronised flag holds the integrator and its dither and moves the sequencer to HOLD.
+The watchdog runs on div_out, which keeps running on the held ring when the reference stops. A 3-bit Gray count of clk_ref edges is synchronised into the div_out domain through two flops. Three div_out edges in a row that see no change of it set lor, and eight edges that see it move clear it. The watchdog is armed from FREQUENCY on, because during band search div_out runs up to four times faster than the reference and three of its edges then fit inside one reference period. At the reference rate the flag comes on the sixth div_out edge after the last reference edge, about 7 reference periods. lor raises prop_freeze at once, and the synchronised flag holds the integrator and its dither and moves the sequencer to HOLD. On the analog top the pair holds without it too, because the detector's retiming clock stops with the reference.
 
 ## 12. Hop table
 
@@ -490,7 +492,7 @@ benches/logic_bench.py is a command bench with no corners. It runs two testbench
 | Divider | integrated phase between code changes, no DCO edges simulated; the word at div_out edge k sets the cycle from edge k+1 to k+2 |
 | DTC pair | 60 ps + code · s/2 on each branch, s = 1.56 ps a code of x (4 % above the dtc bench's 1.505 ps, for the LMS to find) |
 | BBPD | div_dly ahead of ref_dly, with 1.1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
-| Clock switch | reports the reference selected three reference periods after its reset or after sel falls |
+| Clock switch | model/clock_switch_model.sv: the transistor switch's two synchronisers, the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request; the status follows the reference enable by 30 ps (clock switch notes, section 1.4) |
 
 The cases are listed below. Each starts from reset, and each failed check is counted and named in the log. R4, R7 and R8 are findings of doc/design_review.rst.
 
@@ -579,6 +581,7 @@ tests/faults/lms_sign.patch is a deliberate test bug that flips the agreement of
 29. At DRIFT_SHIFT 4 the integrator moves at most 2.5 ppm a decision in band 31 at ff_cold (40 ppm LSB), against the ramp's 3.2 ppm, and the ramp back at 8 + 1/64 slipped once there. The shift is now 3.
 30. At DRIFT_SHIFT 3 with the hold strength the drift gear rang after the ramp at ss_hot with a phase swing of 1.6 ns (600-period cycle), and the hop right after the ramp slipped and went back to acquisition (3.5 us). The drift gear now adds the gear's proportional leg, and the swing through the ramps is at most 200 ps.
 31. With the phase test on the running sum alone, a loop with a DTC step of 0.4 ps followed the fractional sawtooth within ±24 and declared lock before the LMS failed (case cal_fail_slow_dtc). The test also asks for 8 changes of sign in each window.
+32. The behavioural tops reported the reference selected three periods after sel fell or the switch's reset, a rule that no circuit had. They now take the status from model/clock_switch_model.sv, by the transistor switch's rule (about 1.5 periods). With prop_freeze left open on the analog top and the pair following the decisions in BAND and FREQUENCY, frequency acquisition in the supply_ramp_low case took 5.1 us instead of 3.5 us, and the cold start at 8 + 1/64 reached lock at 48.2 us, past the case's wait of 12000 periods, against 46.0 us with the pair held (runs of that case with a state trace, and logic bench run logic_b). The likely cause is that the slip intervals, from which acquisition takes its steps, assume a ring that the pair does not move. The analog top now takes prop_freeze, and the logic bench passes (run logic_d).
 
 ## 18. Commands
 

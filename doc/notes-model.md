@@ -67,7 +67,8 @@ The jitter transfer and the figures of start-up, hops, loss of reference and the
 
 | Part | File | Function |
 |---|---|---|
-| model_control_top | model/control_top.sv | reference, parterre_control, ring, divider, detector input, clock switch, register stimulus and records |
+| model_control_top | model/control_top.sv | reference, parterre_control, ring, divider, detector input, register stimulus and records |
+| clock_switch_model | model/clock_switch_model.sv | enables and status of the clock switch, by the rule of the transistor switch (clock switch notes, section 1.4) |
 | control_model | model/control_model.sp | d_cosim instance, the detector's sample and retiming flops, the end of the run |
 | model_control.py | parterre/model_control.py | ring table over every band, build, run, records, and the figures of the control runs |
 
@@ -77,7 +78,7 @@ With b the band, f the fine code, s the strength, u the pair's state (1 up), w_j
     dφ/dt    = (1 + Kp(s, g)·(u − 1/2))·(1 + Δ)·(1 + w_j/T_ref) / T_mean
     Kp(s, g) = KP_s + g·KP_GEAR
 
-where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
+where d is the dither bit (fine_dither), g the gear bit and KP_s the Kp of hold code s (section 2). The header legs of the ring give one Kp in every band, so the bench sets KP_FOLLOWS_FREQUENCY to False and the top's KP_HZ to 0. With KP_HZ above 0, Kp is scaled by 1/(T_mean·KP_HZ), the form of fixed proportional loads. The wander steps on the falling edges of the free-running reference, so it goes on when the reference stops, and the supply ramp steps on the falling edges of clk_ref. The pair follows the retimed decision, u = not early, except while prop_freeze is high, when it keeps its state. On the analog top the freeze stops the detector's retiming clock through a clock gate whose latch takes it while ref_clk is high, so the pair holds from the falling edge after the launch, one decision later than in the model, at each opening and closing of the loop. While dco_en is low the phase stands still. The modulus taken at div_out edge k sets the cycle from edge k+1 to k+2, as the registered divider does.
 
 A change of the bank code f (the integrator's integer part, without the dither bit) that crosses a major carry steps the phase once, at the change:
 
