@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The top level `spice/parterre_pll.sp` connects the bias, reference buffer, ring DCO and its buffer, divider, DTC pair, detector and clock switch as the plan draws them. The retiming clock of the detector is the reference clock inverted by an INVx2 kit cell and passed through a clock gate (retime_gate), which prop_freeze closes and the loop decks hold open, so decisions reach the proportional loads half a reference period after the reference edge. The top also brings out the divider clock (div_clk, through a BUFx2 kit cell) and the clock switch's status (ref_selected) for the control logic, and the loop deck loads each with an INVx1 kit inverter. The logic (`rtl/`) runs in Icarus through d_cosim inside the same ngspice deck (`spice/logic_io.sp`). Every code port is driven by a kit inverter, and the fine bits by the scaled drivers of `spice/fine_drivers.sp`.
+The top level `spice/parterre_pll.sp` connects the bias, reference buffer, ring DCO and its buffer, divider, DTC pair, detector and clock switch as the plan draws them. The retiming clock of the detector is the reference clock inverted by an INVx2 kit cell and passed through a clock gate (retime_gate), which prop_freeze closes and the loop decks hold open, so decisions reach the proportional loads half a reference period after the reference edge. The top also brings out the divider clock (div_clk, through a BUFx2 kit cell) and the clock switch's status (ref_selected) for the control logic, and the loop deck loads each with an INVx1 kit inverter. The buffer's input slows the edge of div_out into the DTC pair, which delays div_dly by 3.5 ps at tt (plain decks of the model bench's divider with the DTC pair, with and without the buffer), a static offset that the loop takes up. The logic (`rtl/`) runs in Icarus through d_cosim inside the same ngspice deck (`spice/logic_io.sp`). Every code port is driven by a kit inverter, and the fine bits by the scaled drivers of `spice/fine_drivers.sp`.
 
 The loop logic as it runs in the lock bench has the following parts.
 

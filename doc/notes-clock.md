@@ -50,7 +50,7 @@ The ports are listed in the following table.
 
 Each side has a synchroniser of three static latches, open while its clock is high, low and high in turn. The first two latches form a flop on the falling clock edge, the last two a flop on the rising edge, so the enable moves only just after a rising edge. A latch is a transmission gate, an inverter that writes through the next transmission gate (2/2 fins) and a keeper inverter of one fin at l = 80 nm. The request to each side is gated by the enable of the other side (`d_ref = want_ref and not en_dco`, `d_dco = want_dco and not en_ref`), so one enable has fallen before the other can rise. An inverter on each clock (4/4 fins) gives the complement for the transmission gates.
 
-The status output `ref_selected` is `en_ref` through an inverter on `en_ref_b` (one fin at l = 40 nm). It rises only after `en_dco` has fallen and falls before `en_dco` can rise, so while it is high no DCO pulse reaches `clk_out` and the ring may be stopped. Like `en_ref`, it moves just after a rising reference edge, and the logic takes it through two flops. The sequencer leaves its first state only on this status, and the behavioural tops of the model and of the logic bench take it from `model/clock_switch_model.sv`, which follows the same two synchronisers: the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request, and the status 30 ps after the reference enable (section 3.3).
+The status output `ref_selected` is `en_ref` through an inverter on `en_ref_b` (one fin at l = 40 nm). It rises only after `en_dco` has fallen and falls before `en_dco` can rise, so while it is high no DCO pulse reaches `clk_out` and the ring may be stopped. Like `en_ref`, it moves just after a rising reference edge, and the logic takes it through two flops. The sequencer leaves its first state only on this status, and the behavioural tops of the model and of the logic bench take it from `model/clock_switch_model.sv`, which follows the same two synchronisers: the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request, and the status 30 ps after the rising reference edge (section 3.3).
 
 Reset works as follows.
 

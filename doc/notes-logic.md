@@ -492,7 +492,7 @@ benches/logic_bench.py is a command bench with no corners. It runs two testbench
 | Divider | integrated phase between code changes, no DCO edges simulated; the word at div_out edge k sets the cycle from edge k+1 to k+2 |
 | DTC pair | 60 ps + code · s/2 on each branch, s = 1.56 ps a code of x (4 % above the dtc bench's 1.505 ps, for the LMS to find) |
 | BBPD | div_dly ahead of ref_dly, with 1.1 ps rms Gaussian timing noise (seed 12345), retimed on the falling reference edge |
-| Clock switch | model/clock_switch_model.sv: the transistor switch's two synchronisers, the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request; the status follows the reference enable by 30 ps (clock switch notes, section 1.4) |
+| Clock switch | model/clock_switch_model.sv: the transistor switch's two synchronisers, the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request; the status follows the rising reference edge by 30 ps (clock switch notes, section 1.4) |
 
 The cases are listed below. Each starts from reset, and each failed check is counted and named in the log. R4, R7 and R8 are findings of doc/design_review.rst.
 
