@@ -5,6 +5,7 @@
 """DTC pair bench over fixed mismatch seeds.
 
     python3 benches/dtc_bench.py [--seeds N | --seed-list A,B,..] [--full-window] [--jobs J]
+    python3 benches/dtc_bench.py --span [--jobs J]
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VT_SIGMA
@@ -34,6 +35,7 @@ from parterre import measure                         # noqa: E402
 SEEDS       = (1, 2, 3, 4)          # the sign-off seeds
 F_LOW       = 2.0e9                 # DCO frequencies whose windows are judged
 F_HIGH      = 3.996e9
+F_SPAN      = (2.0e9, 4.0e9)        # ends of the output range, for the span mode
 PERIOD      = dtc_post.PERIOD
 FIRST_EDGE  = dtc_post.FIRST_EDGE
 EDGE        = "20p"
@@ -409,6 +411,45 @@ def write_spiceinit(run_dir, osdi):
         handle.write("set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi)
 
 
+def log_cpu(log):
+    """CPU seconds that a run's log gives, zero if it gives none."""
+    found = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", open(log, errors="replace").read(), re.M)
+    return float(found[-1][0]) + float(found[-1][1]) if found else 0.0
+
+
+def pair_operating_point(run_dir, name, label, body, nodesets):
+    """Operating point of the pair, its bias and its drivers, and its CPU seconds.
+
+    At tt, 0.735 V and -40 °C with passives at +15 % the operating point
+    failed through every stepping, and with vntol at 10 uV it converged. A
+    failed point is therefore found at that tolerance first, and then again
+    at the deck's own from those voltages.
+    """
+    title = "dtc pair operating point, %s\n" % label
+    try:
+        cpu = ngspice(run_dir, name + "_op", title + body + nodesets + OPERATING_POINT)
+    except BenchError:
+        cpu = log_cpu(os.path.join(run_dir, name + "_op.log"))
+        os.replace(os.path.join(run_dir, name + "_op.log"),
+                   os.path.join(run_dir, name + "_op_failed.log"))
+        cpu += ngspice(run_dir, name + "_op_loose", title + body + nodesets
+                       + ".options vntol=1e-5\n" + OPERATING_POINT)
+        loose = node_voltages(os.path.join(run_dir, name + "_op_loose.log"))
+        cpu += ngspice(run_dir, name + "_op", title + body + nodeset_lines(loose) + "\n"
+                       + OPERATING_POINT)
+        print("dtc: %s operating point found from one at vntol 10 uV" % name, file=sys.stderr)
+    return cpu, node_voltages(os.path.join(run_dir, name + "_op.log"))
+
+
+def at_rail(value, vdd):
+    """A logic level within a tenth of the supply of a rail, moved onto it."""
+    if value < 0.1 * vdd:
+        return 0.0
+    if value > 0.9 * vdd:
+        return vdd
+    return value
+
+
 def run(env, name, label, seed, codes, wide=False, guess=None):
     """Simulate one schedule of codes; return the edges file, CPU seconds, offset count
     and the operating point of the pair."""
@@ -425,15 +466,16 @@ def run(env, name, label, seed, codes, wide=False, guess=None):
     # Some seeds give no operating point at ff_cold from the default start, so a
     # seed starts from the node voltages of the mismatch-free pair.
     nodesets = nodeset_lines(guess) + "\n" if guess else ""
-    cpu = ngspice(run_dir, name + "_op", "dtc pair operating point, %s\n%s%s%s"
-                  % (label, body, nodesets, OPERATING_POINT))
-    pair = node_voltages(os.path.join(run_dir, name + "_op.log"))
+    cpu, pair = pair_operating_point(run_dir, name, label, body, nodesets)
     for node in ("ref_dly", "div_dly", "clk_retime"):
         if node not in pair:
             raise BenchError("%s_op: no voltage for %s" % (name, node))
+    # The inputs are taken at the rails. At ss and -40 °C the detector's
+    # operating point failed with its two inputs a nanovolt apart above 0 V.
     cpu += ngspice(run_dir, name + "_bbpd_op", DETECTOR_ALONE.format(
         label=label, header=env["SIGNOFF_HEADER"], cells=cells_path, vdd=env["SIGNOFF_VDD"],
-        **{node: pair[node] for node in ("ref_dly", "div_dly", "clk_retime")}))
+        **{node: at_rail(pair[node], env["vdd"]) for node in ("ref_dly", "div_dly",
+                                                               "clk_retime")}))
     alone = node_voltages(os.path.join(run_dir, name + "_bbpd_op.log"))
 
     detectors = DETECTORS + ([WIDE_DETECTOR] if wide else [])
@@ -511,6 +553,47 @@ def full_window(env, seed, data, codes, static_count, guess):
 
 
 # ----------------------------------------------------------------------------
+# Span mode
+# ----------------------------------------------------------------------------
+def span_bench(env, seeds, jobs):
+    """Range of the mismatch-free pair and of each seed, codes 0 and 511 alone.
+
+    The gain words are those of the mean step over the full range: at the
+    lowest frequency from the least range, at the highest from the greatest.
+    """
+    corner = env["SIGNOFF_CORNER"]
+    codes = dtc_post.schedule(dtc_post.SPAN_CODES)
+    path, total_cpu, _, operating = run(env, "span_nominal", "mismatch-free span at %s"
+                                        % corner, None, codes)
+    nominal = dtc_post.span_range(dtc_post.read_run(path, codes), codes)
+
+    def one(seed):
+        path, cpu, _, _ = run(env, "span_seed%d" % seed, "seed %d span at %s" % (seed, corner),
+                              seed, codes, guess=operating)
+        return seed, dtc_post.span_range(dtc_post.read_run(path, codes), codes), cpu
+
+    ranges = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for seed, span, cpu in pool.map(one, seeds):
+            ranges[seed] = span
+            total_cpu += cpu
+    print("dtc: %s span, %.1f s CPU in %d runs" % (corner, total_cpu, 1 + len(seeds)),
+          file=sys.stderr)
+    measure.print_figure("nominal_range_ps", nominal * 1e12)
+    for seed in sorted(ranges):
+        measure.print_figure("seed%d_range_ps" % seed, ranges[seed] * 1e12)
+    least, greatest = min(ranges.values()), max(ranges.values())
+    measure.print_figure("range_ps", least * 1e12)
+    measure.print_figure("range_max_ps", greatest * 1e12)
+    low, high = F_SPAN
+    measure.print_figure("range_gain_%.0f" % (low / 1e6),
+                         dtc_post.range_gain_word(1 / low, least))
+    measure.print_figure("range_gain_%.0f" % (high / 1e6),
+                         dtc_post.range_gain_word(1 / high, greatest))
+    measure.print_figure("cpu_s", total_cpu)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 def main():
@@ -520,8 +603,12 @@ def main():
     parser.add_argument("--seed-list", help="run these seeds, comma separated")
     parser.add_argument("--full-window", action="store_true",
                         help="also sweep every code of each part's own 2.0 GHz window")
+    parser.add_argument("--span", action="store_true",
+                        help="only the range of the mismatch-free pair and of each seed")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
     args = parser.parse_args()
+    if args.span and args.full_window:
+        parser.error("--span and --full-window exclude each other")
     if args.seeds is not None and args.seed_list is not None:
         parser.error("--seeds and --seed-list exclude each other")
     if args.seed_list is not None:
@@ -538,6 +625,9 @@ def main():
 
     try:
         env = environment()
+        if args.span:
+            span_bench(env, seeds, args.jobs)
+            return
         corner = env["SIGNOFF_CORNER"]
         total_cpu = 0.0
 

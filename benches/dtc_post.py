@@ -215,6 +215,33 @@ def seed_figures(run, codes, static_count, plan, low_frequency, high_frequency):
 
 
 # ----------------------------------------------------------------------------
+# Span of one part
+# ----------------------------------------------------------------------------
+SPAN_CODES = [0, FULL_CODE]         # static codes of a span run, after the warm-up
+
+
+def span_range(run, codes):
+    """Differential delay at code_d 511 less that at code_d 0, of a run laid out by schedule()."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size != run["ref"].size:
+        raise PostError(f"{codes.size} codes but {run['ref'].size} periods")
+    swept, curve = static_curve(codes[WARM:], (run["div"] - run["ref"])[WARM:])
+    if swept[0] != 0 or swept[-1] != FULL_CODE:
+        raise PostError("the sweep does not hold codes 0 and 511")
+    span = float(curve[-1] - curve[0])
+    if not span > 0:
+        raise PostError("differential delay does not rise with code_d")
+    return span
+
+
+def range_gain_word(period_s, range_s):
+    """Gain word of the mean step over the full range, unbounded, for one DCO period."""
+    if not (np.isfinite(period_s) and period_s > 0 and np.isfinite(range_s) and range_s > 0):
+        raise PostError(f"period {period_s!r} and range {range_s!r} must be positive")
+    return round(dtc_map.GAIN_ONE * period_s * FULL_CODE / range_s)
+
+
+# ----------------------------------------------------------------------------
 # A part's own window
 # ----------------------------------------------------------------------------
 def own_plan(run, codes, static_count, frequency):

@@ -4,7 +4,7 @@
 # ============================================================================
 """Behavioural loop model, fitted to transistor runs at the corner.
 
-    python3 benches/model_bench.py model|spur|wander|carry
+    python3 benches/model_bench.py model|spur|wander|carry|cold
 
 The sign-off tool starts it in the project's root with SIGNOFF_CORNER,
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
@@ -147,6 +147,8 @@ HOP_PATH       = (0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 1, 2, 1, 3, 1, 4, 1,
                   5, 6, 5, 7, 6, 7)
 SUPPLY_PATH    = (0, 1, 2, 3, 4, 5, 6, 7, 0)    # the supply ramps back at the last
 START_SLOT     = 7
+COLD_SLOT      = 0                  # the cold-start bench's setting, 8 + 1/64
+GAIN_MAX       = 65408              # parterre_control's largest gain word
 SUPPLY_STEP    = 0.05               # supply change since storage
 COLD_PERIODS   = 12500              # 50 us
 RUN_PERIODS    = 6000               # wait for lock again before each hop
@@ -753,11 +755,19 @@ def pair_curve(codes, delays):
     return curve
 
 
+def stored_gain(period_s, step):
+    """Gain word of a DCO period at a step, at most the logic's largest word."""
+    try:
+        return min(dtc_map.gain_word(period_s, step), GAIN_MAX)
+    except ValueError:
+        return GAIN_MAX
+
+
 def window_step(curve, period_s, start_step):
     """The pair's step a code over the window that the map drives, iterated."""
     step = start_step
     for attempt in range(5):
-        low, high = dtc_map.window(dtc_map.gain_word(period_s, step))
+        low, high = dtc_map.window(stored_gain(period_s, step))
         x = np.arange(low, high + 1, dtype=float)
         new = np.polyfit(x, curve[low:high + 1], 1)[0] * 1e-12
         if abs(new - step) < 1e-4 * step:
@@ -839,9 +849,13 @@ def stored_setting(blocks, fast_ps, slope_ps, integer, fraction):
     step, _ = window_step(blocks["curve"], 1.0 / target_hz(word), blocks["step"])
     # band 31 has no band above it, and takes the step counted in band 30
     band_step, lsb = model_control.counted_band(fast_ps, slope_ps, min(band, 30), word)
+    # a pair too short for the DCO period is stored at the logic's largest word
+    gain = stored_gain(1.0 / target_hz(word), step)
+    if gain == GAIN_MAX:
+        print("# N = %d + %d/65536 is stored at the largest gain word, %d"
+              % (integer, fraction, GAIN_MAX))
     return {"integer": integer, "fraction": fraction, "band": band, "fine": fine,
-            "gain": dtc_map.gain_word(1.0 / target_hz(word), step), "word": word,
-            "band_step": band_step, "lsb": lsb}
+            "gain": gain, "word": word, "band_step": band_step, "lsb": lsb}
 
 
 def control_setup(blocks):
@@ -1001,6 +1015,49 @@ def control_bench(blocks, run_dir, corner):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+def cold_bench(env, run_dir):
+    """The control logic from reset at 8 + 1/64 to lock, and no further."""
+    blocks = fit_blocks(env, run_dir, "model")
+    setup = control_setup(blocks)
+    slots = setup["slots"]
+    start = slots[COLD_SLOT]
+    writes = 2 * (3 + 8 * len(slots) + 1)
+    periods = writes + COLD_PERIODS + DWELL_PERIODS + 8
+    parameters = dict(setup["parameters"], FCW=start["word"], DTC_GAIN=start["gain"],
+                      COLD_ONLY=1, NOISE_PERIODS=periods + 2)
+    print("# cold start at N = %d + %d/65536: band %d, fine %d, gain word %d"
+          % (start["integer"], start["fraction"], start["band"], start["fine"],
+             start["gain"]))
+    folder = os.path.join(run_dir, "cold")
+    os.makedirs(folder, exist_ok=True)
+    noise = loop_model.noise_sources(env["SIGNOFF_CORNER"], CONTROL_SEED, periods + 2,
+                                     WANDER_SCALE)
+    run = model_control.run(folder, "cold", parameters, setup["fast_ps"], setup["slope_ps"],
+                            blocks["curve"], slots, COLD_SLOT, [], noise["wander"],
+                            noise["detector_noise"], periods,
+                            blocks["detector_delay"] * 1e12)
+    times = {}
+    for name, values in run["events"]:
+        times.setdefault(name, values)
+    for name in ("reset", "done"):
+        if name not in times:
+            raise BenchError("cold run: no %s event" % name)
+    print("# cold run: %.1f CPU s, %d reference periods" % (run["cpu"], run["periods"]))
+    measure.print_figure("control_cpu_s", run["cpu"])
+    if "cold" not in times:
+        print("model_bench: cold run: not locked in RUN within %d periods; cold_start_us "
+              "not given" % COLD_PERIODS, file=sys.stderr)
+        return 0
+    cold = model_control.cold_start_time(run["ticks"], target_hz(start["word"]),
+                                         times["reset"][0], times["done"][0])
+    if math.isnan(cold):
+        print("model_bench: cold run: sel high with the frequency within 0.1 % never held; "
+              "cold_start_us not given", file=sys.stderr)
+        return 0
+    measure.print_figure("cold_start_us", cold * 1e-6)
+    return 0
+
+
 def transfer_setup(blocks, setup, integer, fraction, strength=None, start=START_STRENGTH,
                    windows=CAL_WINDOWS):
     """Parameters and the one stored setting of a transfer run.
@@ -1777,7 +1834,7 @@ def report_cost(cpu, periods):
 
 
 MODES = {"model": model_bench, "spur": spur_bench, "wander": wander_bench,
-         "carry": carry_bench}
+         "carry": carry_bench, "cold": cold_bench}
 
 
 def main(argv):

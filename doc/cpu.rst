@@ -98,6 +98,16 @@ points fell by a third (70 600 to 76 200 against 107 000 to 121 000). At
 ss_hot and ff_cold the lock bench now runs 16 whole-transistor periods from a
 phase step in place of ten in lock.
 
+The rows at the crossings of temperature and passives add two benches that
+the table leaves out. The span mode of the dtc bench (bench ``dtc_span``)
+runs twelve times, each process at 0.665 and 0.735 V at both crossings, and
+took 25 to 49 CPU-s a run in the runs span2 and span3 (about 6
+core-minutes). The model's cold start (bench ``model_cold``) runs three times
+at 125 °C with passives at -15 % and took 130 to 159 CPU-s a run in the runs
+cold2_CORNER_hot (about 7 core-minutes). The 1.5 fF bank of the DTC pair
+brought the dtc bench to 167, 144 and 189 CPU-s at tt, ss_hot and ff_cold
+(runs dtc25b_CORNER, three corners at once beside the lock bench).
+
 2. The lock run
 ===============
 

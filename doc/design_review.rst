@@ -531,8 +531,9 @@ still open.
 ==============================================
 
 The fourth review read the design again for faults between the blocks, the
-logic and the top level. The table keeps the findings that the design
-answers so far.
+logic and the top level, and a later run of the DTC pair at the crossings of
+temperature and passives added R37. The table keeps the findings that the
+design answers so far.
 
 .. list-table::
    :header-rows: 1
@@ -551,3 +552,9 @@ answers so far.
        gating the retiming clock.
      - tests/test_top_ports.py; clock switch status rows; ``make
        retime-gate``.
+   * - R37
+     - At 125 °C with passives at -15 % the pair spanned 418 ps, under a
+       2.0 GHz period.
+     - serious
+     - Bank capacitors 1.5 times larger, clearing devices 24 fins.
+     - Rows dtc_span_hot, dtc_span_cold and cold_start_hot.

@@ -45,7 +45,8 @@ module model_control_top #(
     parameter int    CAL_TARGET         = 128,
     parameter int    CAL_HYSTERESIS     = 23,
     parameter int    CAL_AMPLITUDE      = 1,
-    parameter int    CAL_WAIT_PERIODS   = 0
+    parameter int    CAL_WAIT_PERIODS   = 0,
+    parameter bit    COLD_ONLY          = 1'b0
 ) (
     input  logic rst_in,
     input  logic early,
@@ -548,8 +549,9 @@ module model_control_top #(
     // ------------------------------------------------------------------------
     // Cold start at the start slot, a loss of the reference, then the hops in
     // order with the supply ramp before hop RAMP_BEFORE, and with RAMP_BACK
-    // the supply ramped back after the last hop. Every wait is
-    // counted in reference periods.
+    // the supply ramped back after the last hop; with COLD_ONLY the run ends
+    // DWELL_PERIODS after the cold start. Every wait is counted in reference
+    // periods.
     bit          running;
     int          current;
     logic [15:0] error_word;
@@ -792,6 +794,10 @@ module model_control_top #(
         $fwrite(events, "%s %.3f %0d\n", running ? "cold" : "cold_timeout", $realtime,
                 current);
         repeat (DWELL_PERIODS) @(posedge clk_ref);
+        if (COLD_ONLY) begin
+            finish_run();
+            disable scenario;
+        end
         loss_of_reference();
 
         for (int h = 0; h < hop_count && running; h++) begin

@@ -573,3 +573,131 @@ def test_full_window_mode_sweeps_the_part_window(tmp_path, monkeypatch):
     assert figures["window_inl_ps"] == pytest.approx(
         bow_inl(2e-12, 47, 464, range(47, 465)) * 1e12, rel=1e-3)
     assert figures["window_cpu_s"] == 12.5
+
+
+# ----------------------------------------------------------------------------
+# Span mode
+# ----------------------------------------------------------------------------
+def span_edges(tmp_path, step, name="span_edges.txt"):
+    codes = dtc_post.schedule(dtc_post.SPAN_CODES)
+    array = np.asarray(codes, dtype=float)
+    ref = 40e-12 + step / 2 * (511 - array)
+    div = 40e-12 + step / 2 * array
+    path = tmp_path / name
+    write_edges(path, ref, div)
+    return dtc_post.read_run(str(path), codes), codes
+
+
+def test_span_range_of_linear_pair(tmp_path):
+    run, codes = span_edges(tmp_path, STEP)
+    assert dtc_post.span_range(run, codes) == pytest.approx(511 * STEP, rel=1e-4)
+
+
+def test_span_range_leaves_out_the_warm_up(tmp_path):
+    # the warm-up period at 256 would halve the range if it were read
+    run, codes = span_edges(tmp_path, 2 * STEP)
+    assert dtc_post.span_range(run, codes) == pytest.approx(511 * 2 * STEP, rel=1e-4)
+
+
+def test_span_range_of_swapped_branches_fails(tmp_path):
+    run, codes = span_edges(tmp_path, STEP)
+    run["ref"], run["div"] = run["div"], run["ref"]
+    with pytest.raises(dtc_post.PostError, match="does not rise"):
+        dtc_post.span_range(run, codes)
+
+
+def test_span_range_without_full_scale_fails(tmp_path):
+    run, codes = span_edges(tmp_path, STEP)
+    with pytest.raises(dtc_post.PostError, match="codes 0 and 511"):
+        dtc_post.span_range(run, [256, 0, 510])
+    with pytest.raises(dtc_post.PostError, match="periods"):
+        dtc_post.span_range(run, [256, 0])
+
+
+def test_range_gain_word_known_answers():
+    # 511 codes over 1022 ps: 2 ps a code, a quarter of a 500 ps period's 128 per code
+    assert dtc_post.range_gain_word(500e-12, 1022e-12) == 32000
+    assert dtc_post.range_gain_word(250e-12, 1022e-12) == 16000
+    assert dtc_post.range_gain_word(500e-12, 2044e-12) == 16000
+    # unbounded: a short pair gives a word above 16 bits
+    assert dtc_post.range_gain_word(500e-12, 400e-12) == 81760
+
+
+@pytest.mark.parametrize("period, span", [(500e-12, 0.0), (500e-12, -1e-12),
+                                          (0.0, 1e-9), (float("nan"), 1e-9),
+                                          (500e-12, float("inf"))])
+def test_range_gain_word_of_bad_input_fails(period, span):
+    with pytest.raises(dtc_post.PostError, match="positive"):
+        dtc_post.range_gain_word(period, span)
+
+
+def test_span_mode_picks_least_and_greatest(tmp_path, monkeypatch, capsys):
+    # seed 2 is the shortest part and seed 1 the longest, in either order of runs
+    steps = {None: 1.0e-12, 1: 1.2e-12, 2: 0.9e-12, 3: 1.1e-12}
+
+    def fake_run(env, name, label, seed, sweep, wide=False, guess=None):
+        array = np.asarray(sweep, dtype=float)
+        ref = 40e-12 + steps[seed] / 2 * (511 - array)
+        div = 40e-12 + steps[seed] / 2 * array
+        path = tmp_path / (name + "_edges.txt")
+        write_edges(path, ref, div)
+        return str(path), 2.0, 71, {"ref_dly": 0.0}
+
+    monkeypatch.setattr(dtc_bench, "run", fake_run)
+    for seeds in ([1, 2, 3], [3, 2, 1]):
+        dtc_bench.span_bench({"SIGNOFF_CORNER": "tt"}, seeds, 1)
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["range_ps"]) == pytest.approx(511 * 0.9, rel=1e-4)
+        assert float(figures["range_max_ps"]) == pytest.approx(511 * 1.2, rel=1e-4)
+        assert float(figures["nominal_range_ps"]) == pytest.approx(511.0, rel=1e-4)
+        assert int(float(figures["range_gain_2000"])) == round(128 * 500 / 0.9)
+        assert int(float(figures["range_gain_4000"])) == round(128 * 250 / 1.2)
+        assert float(figures["cpu_s"]) == 8.0
+
+
+def test_span_mode_excludes_the_full_window():
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dtc_bench.py"),
+                           "--span", "--full-window"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "exclude" in done.stderr
+
+
+def test_detector_inputs_at_the_rails():
+    assert dtc_bench.at_rail(5.3e-8, 0.7) == 0.0
+    assert dtc_bench.at_rail(0.6999, 0.7) == 0.7
+    assert dtc_bench.at_rail(0.35, 0.7) == 0.35
+
+
+def test_failed_operating_point_is_found_from_a_looser_one(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(run_dir, name, text):
+        decks.append((name, text))
+        log = os.path.join(run_dir, name + ".log")
+        if len(decks) == 1:
+            with open(log, "w") as handle:
+                handle.write("Error: The operating point could not be simulated\ncpu 2.0 0.5\n")
+            raise dtc_bench.BenchError("op failed")
+        with open(log, "w") as handle:
+            handle.write("ref_dly = %s\n" % ("1.5e-08" if len(decks) == 2 else "1.0e-08"))
+        return 1.0
+
+    monkeypatch.setattr(dtc_bench, "ngspice", fake)
+    cpu, pair = dtc_bench.pair_operating_point(str(tmp_path), "seed1", "seed 1", "* body\n", "")
+    assert [name for name, text in decks] == ["seed1_op", "seed1_op_loose", "seed1_op"]
+    assert "vntol=1e-5" in decks[1][1] and "vntol" not in decks[2][1]
+    assert ".nodeset v(ref_dly)=1.500000000e-08" in decks[2][1]
+    assert cpu == pytest.approx(4.5)
+    assert pair == {"ref_dly": 1.0e-08}
+    assert (tmp_path / "seed1_op_failed.log").exists()
+
+
+def test_operating_point_that_fails_twice_fails(tmp_path, monkeypatch):
+    def fake(run_dir, name, text):
+        with open(os.path.join(run_dir, name + ".log"), "w") as handle:
+            handle.write("Error: The operating point could not be simulated\n")
+        raise dtc_bench.BenchError("%s failed" % name)
+
+    monkeypatch.setattr(dtc_bench, "ngspice", fake)
+    with pytest.raises(dtc_bench.BenchError, match="op_loose failed"):
+        dtc_bench.pair_operating_point(str(tmp_path), "seed1", "seed 1", "* body\n", "")

@@ -52,6 +52,24 @@ def test_window_step_linear(step_ps):
     assert window == dtc_map.window(dtc_map.gain_word(500e-12, step_ps * 1e-12))
 
 
+def test_stored_gain_known_answers():
+    assert model_bench.stored_gain(500e-12, 1.0e-12) == 64000
+    assert model_bench.stored_gain(250e-12, 1.0e-12) == 32000
+
+
+@pytest.mark.parametrize("step_ps", [0.978, 0.9, 0.5])
+def test_stored_gain_is_held_at_the_logic_largest(step_ps):
+    # 65440, 71111 and 128000 unbounded, the last two past 16 bits
+    assert model_bench.stored_gain(500e-12, step_ps * 1e-12) == model_bench.GAIN_MAX
+
+
+def test_window_step_of_a_short_pair_takes_the_largest_word():
+    curve = loop_model.linear_curve(0.8)
+    step, window = model_bench.window_step(curve, 500e-12, 1.5e-12)
+    assert window == dtc_map.window(model_bench.GAIN_MAX)
+    assert step == pytest.approx(0.8e-12, rel=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Band table
 # ----------------------------------------------------------------------------

@@ -60,18 +60,18 @@ C {lab_pin.sym} 620 -190 0 1 {name=l26 lab=stop}
 C {lab_pin.sym} 580 -160 0 0 {name=l27 lab=in_b}
 C {lab_pin.sym} 620 -160 0 1 {name=l28 lab=vdd}
 T {128 fins: series drop under 40 mV at full current} 670 -170 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 600 0 0 0 {name=N8 model=nmos_lvt nfin=16 l=40n}
+C {nmos_lvt.sym} 600 0 0 0 {name=N8 model=nmos_lvt nfin=24 l=40n}
 C {lab_pin.sym} 620 -30 0 1 {name=l29 lab=x}
 C {lab_pin.sym} 620 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l31 lab=in_b}
 C {lab_pin.sym} 620 0 0 1 {name=l32 lab=vss}
-T {16 fins: clears the full bank well within half a period} 670 -10 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 800 0 0 0 {name=N9 model=nmos_lvt nfin=16 l=40n}
+T {24 fins: clears the full bank well within half a period} 670 -10 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 800 0 0 0 {name=N9 model=nmos_lvt nfin=24 l=40n}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=x}
 C {lab_pin.sym} 820 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l35 lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l36 lab=vss}
-T {16 fins: clears x after the trip} 870 -10 0 0 0.2 0.2 {}
+T {24 fins: clears x after the trip, before the codes move} 870 -10 0 0 0.2 0.2 {}
 C {capa.sym} 150 -230 0 0 {name=C1 m=1 value="'1p*cap_scale'"}
 C {lab_pin.sym} 150 -260 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} 150 -200 0 0 {name=l38 lab=vss}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1720 -130 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 1680 -160 0 0 {name=l77 lab=done_b}
 C {lab_pin.sym} 1720 -160 0 1 {name=l78 lab=vss}
 T {4 fins: drives the detector input} 1770 -170 0 0 0.2 0.2 {}
-C {capa.sym} 0 250 0 0 {name=C10 m=1 value="'1f*cap_scale'"}
+C {capa.sym} 0 250 0 0 {name=C10 m=1 value="'1.5f*cap_scale'"}
 C {lab_pin.sym} 0 220 0 0 {name=l79 lab=x}
 C {lab_pin.sym} 0 280 0 0 {name=l80 lab=bot0}
 C {nmos_lvt.sym} 0 400 0 0 {name=N20 model=nmos_lvt nfin=2 l=20n}
@@ -145,8 +145,9 @@ C {lab_pin.sym} 20 370 0 1 {name=l81 lab=bot0}
 C {lab_pin.sym} 20 430 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l83 lab=code0}
 C {lab_pin.sym} 20 400 0 1 {name=l84 lab=vss}
-T {2 fins: RC under 3 ps} 70 390 0 0 0.2 0.2 {}
-C {capa.sym} 200 250 0 0 {name=C11 m=1 value="'2f*cap_scale'"}
+T {2 fins: RC under 5 ps} 70 390 0 0 0.2 0.2 {}
+T {1.5 fF LSB: the range holds 500 ps at 125 C with passives at -15 %, and 4.0 GHz above GAIN_MIN at -40 C with +15 %} 0 170 0 0 0.2 0.2 {}
+C {capa.sym} 200 250 0 0 {name=C11 m=1 value="'3f*cap_scale'"}
 C {lab_pin.sym} 200 220 0 0 {name=l85 lab=x}
 C {lab_pin.sym} 200 280 0 0 {name=l86 lab=bot1}
 C {nmos_lvt.sym} 200 400 0 0 {name=N21 model=nmos_lvt nfin=4 l=20n}
@@ -155,7 +156,7 @@ C {lab_pin.sym} 220 430 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 180 400 0 0 {name=l89 lab=code1}
 C {lab_pin.sym} 220 400 0 1 {name=l90 lab=vss}
 T {4 fins: scaled with the bit} 270 390 0 0 0.2 0.2 {}
-C {capa.sym} 400 250 0 0 {name=C12 m=1 value="'4f*cap_scale'"}
+C {capa.sym} 400 250 0 0 {name=C12 m=1 value="'6f*cap_scale'"}
 C {lab_pin.sym} 400 220 0 0 {name=l91 lab=x}
 C {lab_pin.sym} 400 280 0 0 {name=l92 lab=bot2}
 C {nmos_lvt.sym} 400 400 0 0 {name=N22 model=nmos_lvt nfin=8 l=20n}
@@ -164,7 +165,7 @@ C {lab_pin.sym} 420 430 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 380 400 0 0 {name=l95 lab=code2}
 C {lab_pin.sym} 420 400 0 1 {name=l96 lab=vss}
 T {8 fins: scaled with the bit} 470 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 250 0 0 {name=C13 m=1 value="'8f*cap_scale'"}
+C {capa.sym} 600 250 0 0 {name=C13 m=1 value="'12f*cap_scale'"}
 C {lab_pin.sym} 600 220 0 0 {name=l97 lab=x}
 C {lab_pin.sym} 600 280 0 0 {name=l98 lab=bot3}
 C {nmos_lvt.sym} 600 400 0 0 {name=N23 model=nmos_lvt nfin=16 l=20n}
@@ -173,7 +174,7 @@ C {lab_pin.sym} 620 430 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l101 lab=code3}
 C {lab_pin.sym} 620 400 0 1 {name=l102 lab=vss}
 T {16 fins: scaled with the bit} 670 390 0 0 0.2 0.2 {}
-C {capa.sym} 800 250 0 0 {name=C14 m=1 value="'16f*cap_scale'"}
+C {capa.sym} 800 250 0 0 {name=C14 m=1 value="'24f*cap_scale'"}
 C {lab_pin.sym} 800 220 0 0 {name=l103 lab=x}
 C {lab_pin.sym} 800 280 0 0 {name=l104 lab=bot4}
 C {nmos_lvt.sym} 800 400 0 0 {name=N24 model=nmos_lvt nfin=32 l=20n}
@@ -182,7 +183,7 @@ C {lab_pin.sym} 820 430 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l107 lab=code4}
 C {lab_pin.sym} 820 400 0 1 {name=l108 lab=vss}
 T {32 fins: scaled with the bit} 870 390 0 0 0.2 0.2 {}
-C {capa.sym} 1000 250 0 0 {name=C15 m=1 value="'32f*cap_scale'"}
+C {capa.sym} 1000 250 0 0 {name=C15 m=1 value="'48f*cap_scale'"}
 C {lab_pin.sym} 1000 220 0 0 {name=l109 lab=x}
 C {lab_pin.sym} 1000 280 0 0 {name=l110 lab=bot5}
 C {nmos_lvt.sym} 1000 400 0 0 {name=N25 model=nmos_lvt nfin=64 l=20n}
@@ -191,7 +192,7 @@ C {lab_pin.sym} 1020 430 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l113 lab=code5}
 C {lab_pin.sym} 1020 400 0 1 {name=l114 lab=vss}
 T {64 fins: scaled with the bit} 1070 390 0 0 0.2 0.2 {}
-C {capa.sym} 1200 250 0 0 {name=C16 m=1 value="'64f*cap_scale'"}
+C {capa.sym} 1200 250 0 0 {name=C16 m=1 value="'96f*cap_scale'"}
 C {lab_pin.sym} 1200 220 0 0 {name=l115 lab=x}
 C {lab_pin.sym} 1200 280 0 0 {name=l116 lab=bot6}
 C {nmos_lvt.sym} 1200 400 0 0 {name=N26 model=nmos_lvt nfin=128 l=20n}
@@ -200,7 +201,7 @@ C {lab_pin.sym} 1220 430 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l119 lab=code6}
 C {lab_pin.sym} 1220 400 0 1 {name=l120 lab=vss}
 T {128 fins: scaled with the bit} 1270 390 0 0 0.2 0.2 {}
-C {capa.sym} 1400 250 0 0 {name=C17 m=1 value="'128f*cap_scale'"}
+C {capa.sym} 1400 250 0 0 {name=C17 m=1 value="'192f*cap_scale'"}
 C {lab_pin.sym} 1400 220 0 0 {name=l121 lab=x}
 C {lab_pin.sym} 1400 280 0 0 {name=l122 lab=bot7}
 C {nmos_lvt.sym} 1400 400 0 0 {name=N27 model=nmos_lvt nfin=256 l=20n}
@@ -209,7 +210,7 @@ C {lab_pin.sym} 1420 430 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1380 400 0 0 {name=l125 lab=code7}
 C {lab_pin.sym} 1420 400 0 1 {name=l126 lab=vss}
 T {256 fins: scaled with the bit} 1470 390 0 0 0.2 0.2 {}
-C {capa.sym} 1600 250 0 0 {name=C18 m=1 value="'256f*cap_scale'"}
+C {capa.sym} 1600 250 0 0 {name=C18 m=1 value="'384f*cap_scale'"}
 C {lab_pin.sym} 1600 220 0 0 {name=l127 lab=x}
 C {lab_pin.sym} 1600 280 0 0 {name=l128 lab=bot8}
 C {nmos_lvt.sym} 1600 400 0 0 {name=N28 model=nmos_lvt nfin=512 l=20n}

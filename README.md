@@ -68,28 +68,29 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 31.7 | | | 25 or more | lock bench, run m14_lock_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, widened DTC mirrors, hold code 4 (145 ppm) |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 1.52 | | | 10 or less | as above |
-| Whole loop at tt: periods to settle within 10 ps | 9 | | | | as above |
-| Whole loop at tt: correction per period on the ring's phase (ps) | 0.30 | | | positive | as above, the fit with the ring's fine code as a term |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 0.35 | | | | as above |
-| Whole loop at tt: supply power of the analog blocks (mW) | 7.81 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 30.1 | 29.8 | 25 or more | lock bench, runs m14_lock_ss_hot and m14_lock_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 1.42 | 1.24 | 10 or less | as above |
-| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs m14_lock_ss_hot and m14_lock_ff_cold, schematic |
-| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers |
-| Model against transistors, correction per period (%) | 3.9 | 0.5 | 4.3 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run m14_lock_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.294 and 0.311 ps, standard error 3.8 and 6.0 %) against the model's from the same step, runs m14_lock_CORNER; the settling run's comparison beside it, 3.7 and 0.05 % |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.26, 5.76 | 5.32, 5.44 | 5.27, 5.49 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, the sign-off run of commit b2fe2bb (model fitted to the schematic at the corner) |
-| Model jitter-transfer peaking (dB) | 1.28 | 1.68 | 0.71 | 2.0 or less | as above |
-| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 2, 2; 0 % | 3, 3, 3; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 2 and 3, 4 and 4, 2 and 2 |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.54 | 1.75 | 1.43 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
-| Model cold start to lock and switch-over (us) | 32.2 | 34.6 | 38.2 | 50 or less | as above, with the band search's counts of the found band |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.011 | 5.02, 0.015 | 5.01, 0.013 | 8, 2.0 | as above |
-| Model hop over every ordered pair of stored settings (us) | 0.86 | 0.93 | 1.90 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
-| Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.34 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
+| Whole loop at tt: start error (ps) | 29.5 | | | 25 or more | lock bench, run lock25_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, 1.5 fF DTC bank, hold code 4 (145 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 2.73 | | | 10 or less | as above |
+| Whole loop at tt: periods to settle within 10 ps | 8 | | | | as above |
+| Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above, the fit with the ring's fine code as a term |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 1.02 | | | | as above |
+| Whole loop at tt: supply power of the analog blocks (mW) | 7.83 | | | 32 or less | as above |
+| Settling run: start error (ps) | | 29.0 | 29.9 | 25 or more | lock bench, runs lock25_ss_hot and lock25_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 2.26 | 3.62 | 10 or less | as above |
+| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs lock25_CORNER, schematic |
+| Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers, 1 fF DTC bank, not rerun on the 1.5 fF bank |
+| Model against transistors, correction per period (%) | 0.8 | 3.6 | 2.0 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run lock25_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.303 and 0.294 ps, standard error 5.1 and 8.4 %) against the model's from the same step, runs lock25_CORNER; the settling run's comparison beside it, 1.1 and 0.7 % |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 4.98, 5.11 | 4.90, 5.71 | 3.74, 4.89 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs model25_CORNER (model fitted to the schematic at the corner) |
+| Model jitter-transfer peaking (dB) | 1.16 | 1.28 | 0.83 | 2.0 or less | as above |
+| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 3, 3; 0 % | 3, 4, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 3 and 4, 4 and 5, 3 and 3 |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.93 | 2.20 | 1.90 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Model cold start to lock and switch-over (us) | 32.2 | 34.6 | 37.4 | 50 or less | as above, with the band search's counts of the found band |
+| Model cold start at 8 + 1/64, at 125 °C with passives at −15 % (us) | 39.8 | 37.3 | 43.2 | 50 or less | model bench, cold mode, runs cold2_CORNER_hot, the corner's process and supply, model fitted to the schematic there |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.011 | 5.02, 0.015 | 6.00, 0.005 | 8, 2.0 | model bench, runs model25_CORNER |
+| Model hop over every ordered pair of stored settings (us) | 0.86 | 0.95 | 1.61 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
+| Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.68 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
 | Model slips through the 5 % supply ramp over 100 us at 3.996 GHz and back at 8 + 1/64 | 0 | 0 | 0 | 0 | as above |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -43.5 | -41.8 | -46.0 | -32 or less | spur bench, the sign-off run of commit b2fe2bb, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; the worst word is resolved at tt and ff_cold (14.3 and 10.9 dB above its noise floor) and an upper bound at ss_hot (9.9 dB above it) |
-| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers) |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -42.2 | -36.1 | -46.2 | -32 or less | spur bench, runs spur25_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; the worst word is resolved at tt (10.2 dB above its noise floor) and an upper bound at ff_cold (9.8 dB above it) and at ss_hot, where the record of 15 + 58/64 began in LOCK with up to 64 ps of phase error left from its hop, at a floor of −34.7 dBc, and the next word reads −41.7 dBc |
+| Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers), 1 fF DTC bank, not rerun on the 1.5 fF bank |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
 | DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dcocpu_CORNER, schematic, held fine drivers |
 | DCO fmax (GHz) | 8.365 | 5.294 | 13.002 | 4.0 or more | as above |
@@ -101,11 +102,13 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.28 | 3.72 | 2.93 | 5 or less (project row) | as above |
 | Phase step at the fine carries (ps) | 0.47 | 0.41 | 0.48 | 0.5 or less (project row) | as above, at the bench's own switching instant; up to 1.21 ps at ss_hot at other instants (`signoff/pending`, dco_carry_phase) |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
-| DTC pair INL, worst of four mismatch seeds (ps p-p) | 2.26 | 2.44 | 2.40 | 4.0 or less | dtc bench, runs dtc14_tt, dtc14_ss_hot, dtc14_ff_cold, schematic |
-| DTC pair range, least of four seeds (ps) | 740.2 | 788.8 | 654.2 | 500 or more | as above |
-| DTC pair INL over one branch's (stretch) | 0.54 | 0.64 | 0.90 | 0.5 or less | as above |
-| DTC dynamic error, codes every period (ps) | 0.07 | 0.07 | 0.05 | 1.0 or less (project row) | as above |
-| DTC over 64 mismatch seeds: worst INL, least range (ps) | not run on this sizing | 2.57, 774.9 | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic |
+| DTC pair INL, worst of four mismatch seeds (ps p-p) | 1.91 | 1.49 | 2.09 | 4.0 or less | dtc bench, runs dtc25b_tt, dtc25b_ss_hot, dtc25b_ff_cold, schematic, 1.5 fF bank |
+| DTC pair range, least of four seeds (ps) | 1110.6 | 1178.9 | 987.6 | 500 or more | as above |
+| DTC pair range at 125 °C with passives at −15 %, least of four seeds over 0.665 and 0.735 V (ps) | 636.7 | 700.9 | 588.1 | 500 or more (project row) | dtc bench, span mode, runs span2_* and span3_*, the corner's process, schematic |
+| DTC gain word at 4.0 GHz at −40 °C with passives at +15 %, greatest range of four seeds over 0.665 and 0.735 V | 7675 | 7471 | 7863 | 6400 or more (project row) | as above |
+| DTC pair INL over one branch's (stretch) | 0.79 | 0.43 | 1.09 | 0.5 or less | dtc bench, runs dtc25b_CORNER |
+| DTC dynamic error, codes every period (ps) | 0.14 | 0.17 | 0.02 | 1.0 or less (project row) | as above |
+| DTC over 64 mismatch seeds: worst INL, least range (ps) | not run | 2.57, 774.9 | 2.73, 614.2 | 4.0, 500 | `make dtc-seeds CORNER=...`, runs dtc_seeds64_ss_hot and dtc_seeds64_ff_cold, schematic of the 1 fF bank, not run on the 1.5 fF bank |
 | Divider miscounts, moduli 8 to 31 at 6 GHz | 0 | 0 | 0 | 0 | divider bench, runs divcpu_CORNER, schematic, each modulus once with the 15/16 crossings |
 | Clock switch shortest pulse (of faster period) | 0.471 | 0.464 | 0.477 | 0.40 or more | clock_switch bench, runs cs2_CORNER, schematic |
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |

@@ -395,6 +395,18 @@ Every hold, on the carries too, now meets R25 at every corner, with at most 8.89
 
 The mode makes 9 control runs of about 30 000 periods each, 96 to 116 CPU-s in all, beside 531 to 612 s of analysis for the dco deck and 439 to 645 CPU-s for the fit (bench_cpu_s, which leaves out the dco deck, 535, 547 and 761 CPU-s).
 
+### 3.9 Cold start at the crossings
+
+The cold mode of the model bench (bench `model_cold`, row `cold_start_hot`) fits the blocks as the model mode does, with the corner's process and supply at 125 °C and passives at −15 %, where the DTC pair has its shortest range (DTC notes, section 4.8). It then runs the control scenario of section 3.4 from reset with 8 + 1/64 as the start setting and ends 800 periods after the logic first runs locked, without the loss of reference, the hops or the ramps (COLD_ONLY in the control top). A stored gain word that would exceed the logic's GAIN_MAX is stored at 65408, and the bench prints that it did. The following table gives the figures of runs cold2_tt_hot, cold2_ss_hot_hot and cold2_ff_cold_hot (`signoff sim`, model fitted to the schematic).
+
+| Process and supply | `fit_dtc_step_ps` | Stored band, fine, gain word | Band counted | `cold_start_us` | Limit |
+|---|---|---|---|---|---|
+| tt, 0.70 V | 1.2621 | 16, 203, 50610 | 15 | 39.84 | 50 or less, met |
+| ss, 0.665 V | 1.4264 | 10, 391, 44783 | 9 | 37.30 | as above, met |
+| ff, 0.735 V | 1.1743 | 23, 705, 54395 | 23 | 43.19 | as above, met |
+
+The fit and the control run took 130 to 159 CPU-s a run. With the 1 fF bank of the DTC notes (section 6, item 22) the same mode at ff stored the word at 65408, the logic raised cal_fail after 25.8 us and never ran locked within 12 500 periods, so no figure was given (run cold0_ff_hot).
+
 ## 4. Lock bench comparison
 
 parterre.loop_model.lock_run runs the model on parterre_logic with exactly the lock bench's presets: the counted frequencies of the preset band at fine 0 and 1023, the fine preset with its fraction, Kp at every strength, the pair's step and gain word, the frequency word, the shift, the acquisition gear, the start error and the number of periods. The DCO's tuning line passes through the target at the fine preset with the slope of the two counts, and the pair is the linear curve of the measured step. It aligns the start error on the lock bench's fifth edge in up to four short passes and returns the detector error (ps) and the decision of each period from there. The lock bench takes the correction per period of both runs with its own fit (correction_slope), and step_mismatch_pct is their difference over the transistor figure.
