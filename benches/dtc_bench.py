@@ -393,28 +393,28 @@ def ngspice(run_dir, name, text):
         done = subprocess.run(["bash", "-c", 'TIMEFORMAT="cpu %U %S"; time ngspice -b "$0"',
                                path], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
-    cpu = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", text, re.M)
+    cpu = log_cpu(text)
     fatal = FATAL.search(text)
     if done.returncode != 0 or fatal or "run_complete" not in text:
         reason = fatal.group(0) if fatal else "exit %d" % done.returncode
         message = "%s failed (%s); see %s" % (name, reason, log)
-        if cpu and STOPPED.search(text):
-            raise Aborted(message, float(cpu[-1][0]) + float(cpu[-1][1]))
+        if cpu is not None and STOPPED.search(text):
+            raise Aborted(message, cpu)
         raise BenchError(message)
-    if not cpu:
+    if cpu is None:
         raise BenchError("%s: no CPU time in %s" % (name, log))
-    return float(cpu[-1][0]) + float(cpu[-1][1])
+    return cpu
+
+
+def log_cpu(text):
+    """CPU seconds of the last run that a log gives, or None."""
+    found = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", text, re.M)
+    return float(found[-1][0]) + float(found[-1][1]) if found else None
 
 
 def write_spiceinit(run_dir, osdi):
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nosdi %s\n" % osdi)
-
-
-def log_cpu(log):
-    """CPU seconds that a run's log gives, zero if it gives none."""
-    found = re.findall(r"^cpu ([0-9.]+) ([0-9.]+)$", open(log, errors="replace").read(), re.M)
-    return float(found[-1][0]) + float(found[-1][1]) if found else 0.0
 
 
 def pair_operating_point(run_dir, name, label, body, nodesets):
@@ -429,9 +429,9 @@ def pair_operating_point(run_dir, name, label, body, nodesets):
     try:
         cpu = ngspice(run_dir, name + "_op", title + body + nodesets + OPERATING_POINT)
     except BenchError:
-        cpu = log_cpu(os.path.join(run_dir, name + "_op.log"))
-        os.replace(os.path.join(run_dir, name + "_op.log"),
-                   os.path.join(run_dir, name + "_op_failed.log"))
+        failed = os.path.join(run_dir, name + "_op_failed.log")
+        os.replace(os.path.join(run_dir, name + "_op.log"), failed)
+        cpu = log_cpu(open(failed, errors="replace").read()) or 0.0
         cpu += ngspice(run_dir, name + "_op_loose", title + body + nodesets
                        + ".options vntol=1e-5\n" + OPERATING_POINT)
         loose = node_voltages(os.path.join(run_dir, name + "_op_loose.log"))

@@ -887,7 +887,7 @@ def control_setup(blocks):
                + RAMP_PERIODS + DWELL_PERIODS + RUN_PERIODS + RAMP_PERIODS + DWELL_PERIODS + 8)
     parameters["NOISE_PERIODS"] = periods + 2
     return {"fast_ps": fast_ps, "slope_ps": slope_ps, "slots": slots, "hops": hops,
-            "parameters": parameters, "periods": periods}
+            "parameters": parameters, "periods": periods, "writes": writes}
 
 
 def control_figures(ticks, events, slots, hops):
@@ -1021,8 +1021,7 @@ def cold_bench(env, run_dir):
     setup = control_setup(blocks)
     slots = setup["slots"]
     start = slots[COLD_SLOT]
-    writes = 2 * (3 + 8 * len(slots) + 1)
-    periods = writes + COLD_PERIODS + DWELL_PERIODS + 8
+    periods = setup["writes"] + COLD_PERIODS + DWELL_PERIODS + 8
     parameters = dict(setup["parameters"], FCW=start["word"], DTC_GAIN=start["gain"],
                       COLD_ONLY=1, NOISE_PERIODS=periods + 2)
     print("# cold start at N = %d + %d/65536: band %d, fine %d, gain word %d"
