@@ -6,15 +6,17 @@ Parterre simulation cost
 =====================
 
 The figures below are the CPU counts that each bench prints in its own log,
-from the sign-off run of this release (``.ci/run`` on a clean clone of commit
-dcf4db5, ``signoff run`` with its parallel jobs on the 8-core machine, one
-ngspice thread a run, about 40 minutes of wall time). The dtc, lock, model
-and spur benches count the CPU of every ngspice run they start; the divider and
-clock switch decks read their own process's CPU from ``/proc``; the dco deck
-prints ngspice's analysis time summed over its transients, which in ngspice 45
-is wall time, so it reads high under load. The following table gives the
-seconds of each bench beside the plan's budget (section 6 of the plan) and the
-core-minutes of the sign-off run of commit b2fe2bb, whose decks are the same.
+from the sign-off run of commit 485c63b (``.ci/run`` on a clean clone,
+``signoff run`` with its parallel jobs on the 8-core machine, one ngspice
+thread a run, 29.5 minutes of wall time). The dtc, dtc_span, lock, model,
+model_cold and spur benches count the CPU of every ngspice run they start;
+the divider and clock switch decks read their own process's CPU from
+``/proc``; the dco deck prints ngspice's analysis time summed over its
+transients, which in ngspice 45 is wall time, so it reads high under load.
+The dtc_span and model_cold columns sum the runs of each corner's process at
+their crossings. The following table gives the seconds of each bench beside
+the plan's budget (section 6 of the plan) and the core-minutes of the
+sign-off run of commit dcf4db5.
 
 .. list-table::
    :header-rows: 1
@@ -24,57 +26,72 @@ core-minutes of the sign-off run of commit b2fe2bb, whose decks are the same.
      - ss_hot
      - ff_cold
      - Core-minutes
-     - Run of b2fe2bb (core-minutes)
+     - Run of dcf4db5 (core-minutes)
      - Budget (core-minutes)
    * - dco
-     - 404
-     - 373
-     - 344
+     - 322
+     - 289
+     - 275
+     - 14.8
      - 18.7
-     - 23.9
      - 12
    * - dtc (four seeds and a mismatch-free run)
-     - 194
-     - 177
-     - 224
+     - 161
+     - 145
+     - 182
+     - 8.1
      - 9.9
-     - 12.7
      - 15
+   * - dtc_span (span mode, four runs a corner: two supplies at each crossing)
+     - 127
+     - 103
+     - 110
+     - 5.7
+     -
+     -
    * - divider
-     - 65
-     - 67
-     - 64
+     - 54
+     - 54
+     - 55
+     - 2.7
      - 3.3
-     - 4.1
      - 6
    * - clock_switch
-     - 195
-     - 168
-     - 213
+     - 154
+     - 139
+     - 166
+     - 7.7
      - 9.6
-     - 9.3
      - 9
    * - lock (whole loop at tt; settling run and phase step elsewhere)
-     - 1810
-     - 1011
-     - 1554
+     - 1342
+     - 861
+     - 1208
+     - 56.9
      - 72.9
-     - 100.2
      - 40 at tt, 12 at each other corner
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
        parterre_control, calibration map, noise budget)
-     - 351
-     - 355
-     - 520
+     - 272
+     - 277
+     - 342
+     - 14.8
      - 20.4
-     - 23.2
      - 24
+   * - model_cold (the model's fit and a cold start at 8 + 1/64, at 125 °C
+       with passives at -15 %)
+     - 122
+     - 134
+     - 147
+     - 6.7
+     -
+     -
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
-     - 161
-     - 158
-     - 217
+     - 123
+     - 119
+     - 162
+     - 6.7
      - 8.9
-     - 10.1
      - 12
    * - logic (Icarus) and its planted fault
      -
@@ -84,29 +101,18 @@ core-minutes of the sign-off run of commit b2fe2bb, whose decks are the same.
      - about 2
      - 2
 
-In all the benches took about 144 core-minutes, and with the build, the
-tests (56 s) and the planted fault's rerun (85 s) about 147, within the 180
-that keep CI within 120 minutes on a two-core machine. The run of commit
-b2fe2bb, with the same decks, came to about 183 and 186, so the same decks
-read about a quarter apart from one sign-off run to the next, and 180 is not
-met with margin (pending ``cpu_budget``). The plan's budget by bench is still
-missed by the dco bench (18.7 against 12) and by the lock bench at ss_hot and
-ff_cold (16.8 and 25.9 CPU-minutes against 12 each). The divider bench fell
-from 9.3 core-minutes in the run of commit 60dc20c to 3.3, because it now
-counts each modulus once with the 15/16 crossings, and the dco bench's time
-points fell by a third (70 600 to 76 200 against 107 000 to 121 000). At
-ss_hot and ff_cold the lock bench now runs 16 whole-transistor periods from a
-phase step in place of ten in lock.
-
-The rows at the crossings of temperature and passives add two benches that
-the table leaves out. The span mode of the dtc bench (bench ``dtc_span``)
-runs twelve times, each process at 0.665 and 0.735 V at both crossings, and
-took 25 to 49 CPU-s a run in the runs span2 and span3 (about 6
-core-minutes). The model's cold start (bench ``model_cold``) runs three times
-at 125 °C with passives at -15 % and took 130 to 159 CPU-s a run in the runs
-cold2_CORNER_hot (about 7 core-minutes). The 1.5 fF bank of the DTC pair
-brought the dtc bench to 167, 144 and 189 CPU-s at tt, ss_hot and ff_cold
-(runs dtc25b_CORNER, three corners at once beside the lock bench).
+In all the benches took about 126 core-minutes, and with the build, the tests
+(43 s) and the planted fault's rerun (64 s) about 128, within the 150 of the
+project's budget and the 180 that keep CI within 120 minutes on a two-core
+machine. The shell's count of the whole run was 124 core-minutes of user
+time. The run of commit dcf4db5 came to about 147 without the two benches of
+the crossings, so this machine ran the same decks faster, and the figures of
+one sign-off run move by up to a quarter from one run to the next (pending
+``cpu_budget``). The plan's budget by bench is still missed by the dco bench
+(14.8 against 12) and by the lock bench at ss_hot and ff_cold (14.4 and 20.1
+CPU-minutes against 12 each). The two benches of the crossings add 12.4
+core-minutes. The 1.5 fF bank of the DTC pair did not change the cost of the
+dtc bench.
 
 2. The lock run
 ===============
@@ -115,7 +121,7 @@ The lock bench at tt runs the whole transistor loop with the logic in Icarus
 through d_cosim, and at ss_hot and ff_cold a settling run on the behavioural
 ring and divider and then a phase-step run of the whole transistor loop. The
 following table gives the CPU seconds of its runs in the sign-off run of
-commit dcf4db5.
+commit 485c63b.
 
 .. list-table::
    :header-rows: 1
@@ -125,39 +131,40 @@ commit dcf4db5.
      - ss_hot
      - ff_cold
    * - operating points (two, Sparse solver)
-     - 7
+     - 4
      - 3
      - 7
    * - count deck (the gear and hold code 4 with prop_up and prop_dn held,
        then the band at fine 0 and 1023)
-     - 323
-     - 294
-     - 429 (10 942 rejected points)
+     - 226
+     - 215
+     - 344 (10 972 rejected points)
    * - dtc_gain (pair step, 12 periods)
-     - 38
-     - 40
-     - 40
+     - 36
+     - 36
+     - 39
    * - loop_transistor (64 periods of the whole loop at tt)
-     - 1442 (107 246 accepted, 3313 rejected)
+     - 1077 (107 239 accepted, 3183 rejected)
      -
      -
    * - loop_model (settling run on the behavioural ring and divider)
      -
-     - 241
-     - 263
+     - 244
+     - 258
    * - phase_step (16 whole-transistor periods from a 3 ps step)
      -
-     - 432 (36 186 accepted, 108 rejected)
-     - 815 (46 743 accepted, 12 787 rejected)
+     - 363 (36 186 accepted, 105 rejected)
+     - 562 (46 891 accepted, 13 212 rejected)
    * - bench in all
-     - 1810
-     - 1011
-     - 1554
+     - 1343
+     - 861
+     - 1210
 
-The deck holds 621 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
+The deck holds 647 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
 both the count deck and the phase-step run run Gear's rule and reject about a
-fifth of their time points. In the run of commit b2fe2bb the whole-loop run
-at tt took 2006 CPU-s for the same accepted points.
+fifth of their time points. Every run of this sign-off run started with its
+stored reference delay and needed no alignment pass. In the run of commit
+dcf4db5 the whole-loop run at tt took 1442 CPU-s for 107 246 accepted points.
 
 3. Slices of the first landing's decks
 ======================================
