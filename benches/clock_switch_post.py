@@ -34,7 +34,8 @@ class InputError(Exception):
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-def read_schedule(path):
+def read_values(path, keys):
+    """The 'name value' lines of a schedule file, which must hold every key."""
     if not os.path.isfile(path):
         raise InputError(f"{path}: no such file")
     values = {}
@@ -49,9 +50,14 @@ def read_schedule(path):
                 values[fields[0]] = float(fields[1])
             except ValueError:
                 raise InputError(f"{path}:{number}: not a number: {fields[1]!r}") from None
-    missing = [key for key in KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise InputError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def read_schedule(path):
+    values = read_values(path, KEYS)
     if values["t_ref"] <= 0 or values["t_dco"] <= 0 or values["vdd"] <= 0:
         raise InputError(f"{path}: t_ref, t_dco and vdd must be positive")
     for start, end in (("toggle_start", "toggle_end"), ("reset_a", "reset_a_end"),

@@ -742,11 +742,11 @@ def run_loop(env, run_dir, ic, level, logic_include, ref_delay, periods, name):
 # pass. A run that misses its aim by more than AIM_TOLERANCE is aligned and
 # run again.
 FIRST_DELAY = {"transistor": 3.60e-9, "model": 2.83e-9}
-ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.6144e-9,
+ALIGNED_DELAY = {("transistor", "tt", START_ERROR, 0):    3.5793e-9,
                  ("model", "ss_hot", START_ERROR, 0):     2.8150e-9,
                  ("model", "ff_cold", START_ERROR, 0):    2.8262e-9,
                  ("transistor", "ss_hot", STEP_ERROR, 0): 3.6104e-9,
-                 ("transistor", "ff_cold", STEP_ERROR, 0): 1.5676e-9,
+                 ("transistor", "ff_cold", STEP_ERROR, 0): 2.3073e-9,
                  ("transistor", "tt", START_ERROR, 1):    3.61274e-9,
                  ("transistor", "tt", 0.0, 0):            4.0905e-9}
 AIM_TOLERANCE = 4e-12

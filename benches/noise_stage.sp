@@ -18,10 +18,10 @@ hsense  sense 0 vsense 1
 
 * the other two stages, without legs as in the ring, one driven by an ac
 * current for the node capacitance
-xprobe  vdd vss vbp_ring vdd pin band4 band3 band2 band1 band0
+xprobe  vdd vss vbp_ring vdd vdd pin band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +       dither pout dco_stage_plain
-xnext   vdd vss vbp_ring vdd pout band4 band3 band2 band1 band0
+xnext   vdd vss vbp_ring vdd vdd pout band4 band3 band2 band1 band0
 +       fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +       dither nout dco_stage_plain
 vpin    pin 0 dc 0

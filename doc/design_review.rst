@@ -531,9 +531,9 @@ still open.
 ==============================================
 
 The fourth review read the design again for faults between the blocks, the
-logic and the top level, and a later run of the DTC pair at the crossings of
-temperature and passives added R37. The table keeps the findings that the
-design answers so far.
+logic and the top level. A later run of the DTC pair at the crossings of
+temperature and passives added R37, and a bench of the clock switch's power-up
+added R38. The table keeps the findings that the design answers so far.
 
 .. list-table::
    :header-rows: 1
@@ -558,3 +558,9 @@ design answers so far.
      - serious
      - Bank capacitors 1.5 times larger, clearing devices 24 fins.
      - Rows dtc_span_hot, dtc_span_cold and cold_start_hot.
+   * - R38
+     - At -40 °C with the bias off, the stopped ring rested near 0.3 V, so a
+       switch powered up with its DCO side set never selected the reference.
+     - serious
+     - Stage 3's pull-up gated by en.
+     - Row switch_power_up.

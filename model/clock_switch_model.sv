@@ -30,8 +30,13 @@ module clock_switch_model #(
     // DCO side, on the ring's frequency in cycles a picosecond
     // The same two flops on the ring's edges take 0.5 to 1.5 DCO periods,
     // and the later bound is used. The reset clears the middle latch, which
-    // a stopped ring (resting high) passes at once. A ring that stops while
-    // selected holds its enable until the reset.
+    // the last latch passes while the ring's output is high. The stopped ring
+    // holds it high with the bias on or off (its third stage's pull-up), so
+    // the enable clears at once here. On the transistors it cleared 2.3 to
+    // 5.4 ns after a power-up from 0 V with the bias off, which put the status
+    // up to one reference period later than here (clock switch notes,
+    // section 3.6). A ring that stops while selected holds its enable until
+    // the reset.
     always @(want_ref, en_ref, sw_rst_n, frequency > 0.0)
         if (!sw_rst_n)
             dco_captured <= 1'b0;

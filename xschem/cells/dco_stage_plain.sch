@@ -9,6 +9,7 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=vbp_ring}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=en}
+C {ipin.sym} -400 -530 0 0 {name=p23 lab=stop_n}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=in}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=band4}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=band3}
@@ -54,10 +55,10 @@ C {lab_pin.sym} 20 -150 0 1 {name=l41 lab=vss}
 T {enable foot, twice N3 to keep its drop small} 60 -160 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 300 -450 0 0 {name=N5 model=pmos_lvt nfin=4 l=40n}
 C {lab_pin.sym} 320 -420 0 1 {name=l42 lab=out}
-C {lab_pin.sym} 280 -450 0 0 {name=l43 lab=en}
+C {lab_pin.sym} 280 -450 0 0 {name=l43 lab=stop_n}
 C {lab_pin.sym} 320 -480 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 320 -450 0 1 {name=l45 lab=vdd}
-T {holds out high while en is low} 360 -460 0 0 0.2 0.2 {}
+T {holds out high while stop_n is low, with the header off too} 360 -460 0 0 0.2 0.2 {}
 C {capa.sym} 600 -600 0 0 {name=C1 m=1 value="'wire_cap'"}
 C {lab_pin.sym} 600 -630 0 0 {name=l46 lab=vr}
 C {lab_pin.sym} 600 -570 0 0 {name=l47 lab=vss}

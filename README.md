@@ -114,6 +114,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Clock switch status after a request of the reference (periods) | 1.550 | 1.554 | 1.547 | 2 or less (project row) | as above; 33, 46 and 25 ps after the rising reference edge (plain runs stat_CORNER) |
 | Clock switch status misses and DCO pulses under a reported reference | 0 | 0 | 0 | 0 (project row) | as above |
+| Clock switch power-up with the ring stopped and the bias off, either latch state: misses; latest first full reference pulse after the supply, -40 / 125 °C (periods) | 0; 2.97 / 2.98 | 0; 2.98 / 2.98 | 0; 1.97 / 2.97 | 0 (project row) | switch_power_up bench, run folder new_rows4, schematic, 24 ns from 0 V at the corner's supply and passives |
 | Retiming clock gate: wrong pair or decision states, extra pulses | 0, 0 | 0, 0 | 0, 0 | | retime_gate bench, runs rg4_CORNER, schematic, 17 periods of a freeze pattern |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 

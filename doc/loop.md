@@ -236,6 +236,8 @@ In run lock_carry the bank left 512 for 511 in the first judged period and retur
 
 **Analog top without the logic's ports.** parterre_pll first brought out neither the divider clock nor a report of the clock switch, and nothing on it took prop_freeze, while the control logic runs its count, lock detector and watchdog on div_out and leaves its first state only when the switch reports the reference selected. The lock bench runs parterre_logic, which needs none of these, and the behavioural tops derived the report from sel through a fixed delay of three periods, so no bench saw the gap. The top now brings out div_clk through a BUFx2 kit cell and the switch's status ref_selected, and takes prop_freeze into a clock gate on the detector's retiming clock. tests/test_top_ports.py compares the top's ports, through the port table of the analog top, with those of parterre_control.
 
+**Stored delays moved with the ring's stop pull-up.** Gating the output pull-up of the ring's third stage with en (ring notes, section 1) leaves the running ring as it was, but the short low pulse on en that starts each loop deck now also lifts dco_clk, and the ring starts at another phase. In a sign-off run of that change with the earlier delays (run folder pre28), the whole-loop run at tt started at -2.9 ps against its 30 ps aim and the phase-step run at ff_cold at 743.9 ps against 3 ps, so both were aligned and run again (tt 3614.4 to 3579.3 ps, ff_cold 1567.6 to 2307.3 ps), which cost about 21 and 16 CPU minutes more. Those two delays are now stored; the stored delays of the runs one LSB up and on the carry, which no row reads, were not rerun and may need an alignment pass.
+
 ## 6. Cost
 
 The whole loop at tt costs about 7.6 CPU-s a simulated ns (32.9 CPU minutes for the 64-period run, run lock2_tt) with 577 devices, against 52 CPU-s a ns for the first landing's deck with 656. xtrtol brings most of that, and the lean divider and clock switch (130 and 69 devices, from 232 and 120) the rest. One count deck and the DTC gain add about 8 CPU minutes, so the bench takes 41 CPU minutes at tt. Two changes cut the bench by about a third at every corner against the sign-off run of the previous release: one count deck takes the gear, the hold strength and the band ends (three decks before at ss_hot), and every loop run starts from the reference delay that an earlier alignment stored, so no alignment pass runs while the design holds its timing (three passes before at ff_cold). The CPU table gives every run of the sign-off run.

@@ -34,7 +34,7 @@ On the analog top, `clk_retime` is `ref_clk` inverted by an INVx2 kit cell and p
 
 `clk_out = (ref + not en_ref) and (dco + not en_dco)`
 
-`clk_out` follows `ref` while `en_ref` is high and `dco` while `en_dco` is high, and it rests high while neither is. Each enable must therefore move only while its own clock is high. The DCO side takes `dco` as it comes, because the ring rests with `dco` high when `en` is low (`dco_stage` pulls its output high), and a stopped DCO then gates to the resting level whatever `en_dco` holds.
+`clk_out` follows `ref` while `en_ref` is high and `dco` while `en_dco` is high, and it rests high while neither is. Each enable must therefore move only while its own clock is high. The DCO side takes `dco` as it comes, because the stopped ring holds its output high with the bias on or off: `en` low stops the first stage and turns on the pull-up of the third, which drives the ring's output (ring notes, section 1). A stopped DCO then gates to the resting level whatever `en_dco` holds.
 
 The ports are listed in the following table.
 
@@ -43,14 +43,14 @@ The ports are listed in the following table.
 | `vdd`, `vss` | supply | 0.7 V and ground |
 | `rst_n` | input | low selects the reference and clears the DCO side |
 | `ref` | input | 250 MHz reference from `ref_buf` |
-| `dco` | input | DCO clock from `dco_buf`, high while the ring is stopped |
+| `dco` | input | DCO clock from `dco_buf`, high while the ring is stopped, with the bias on or off; after a power-up from 0 V with both off, high from 2.3 to 5.4 ns after the supply (section 3.6) |
 | `sel` | input | high selects the DCO |
 | `clk_out` | output | selected clock into 100 fF |
 | `ref_selected` | output | high while the reference is selected (`en_ref`), to the logic |
 
 Each side has a synchroniser of three static latches, open while its clock is high, low and high in turn. The first two latches form a flop on the falling clock edge, the last two a flop on the rising edge, so the enable moves only just after a rising edge. A latch is a transmission gate, an inverter that writes through the next transmission gate (2/2 fins) and a keeper inverter of one fin at l = 80 nm. The request to each side is gated by the enable of the other side (`d_ref = want_ref and not en_dco`, `d_dco = want_dco and not en_ref`), so one enable has fallen before the other can rise. An inverter on each clock (4/4 fins) gives the complement for the transmission gates.
 
-The status output `ref_selected` is `en_ref` through an inverter on `en_ref_b` (one fin at l = 40 nm). It rises only after `en_dco` has fallen and falls before `en_dco` can rise, so while it is high no DCO pulse reaches `clk_out` and the ring may be stopped. Like `en_ref`, it moves just after a rising reference edge, and the logic takes it through two flops. The sequencer leaves its first state only on this status, and the behavioural tops of the model and of the logic bench take it from `model/clock_switch_model.sv`, which follows the same two synchronisers: the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request, and the status 30 ps after the rising reference edge (section 3.3).
+The status output `ref_selected` is `en_ref` through an inverter on `en_ref_b` (one fin at l = 40 nm). It rises only after `en_dco` has fallen and falls before `en_dco` can rise, so while it is high no DCO pulse reaches `clk_out` and the ring may be stopped. Like `en_ref`, it moves just after a rising reference edge, and the logic takes it through two flops. The sequencer leaves its first state only on this status, and the behavioural tops of the model and of the logic bench take it from `model/clock_switch_model.sv`, which follows the same two synchronisers: the reference side on the falling and then the rising reference edge, the DCO side 1.5 DCO periods after its request and cleared at once by the reset, and the status 30 ps after the rising reference edge (sections 3.3 and 3.6).
 
 Reset works as follows.
 
@@ -58,7 +58,7 @@ Reset works as follows.
 |---|---|
 | select request | forced to the reference |
 | middle DCO latch (`dco_s2_b`) | cleared at once by a PMOS on `rst_n` |
-| DCO enable `en_dco` | follows the cleared latch while `dco` is high, which is at once when the ring is stopped |
+| DCO enable `en_dco` | follows the cleared latch while `dco` is high: with the ring stopped, at once, or after a power-up from 0 V as soon as the ring's output has charged past the buffer's threshold, 2.3 to 5.4 ns after the supply (section 3.6) |
 | reference latches | not reset, they set `en_ref` on the first or second rising reference edge after `en_dco` falls |
 
 The reference side is left to its own synchroniser because the reference runs through reset. The first full reference pulse then starts at most 2.5 periods after `rst_n` falls, plus the gate delays. The ring may be stopped at any time while `rst_n` is low, or at the instant it falls. Note that the clear acts while `dco` is high, so on a running ring a fall of `rst_n` within a few tens of picoseconds of a falling `dco` edge can cut the low pulse that follows it. A ring that stops while the DCO is selected and `rst_n` is high holds `clk_out` high, and only `rst_n` brings the reference back.
@@ -99,6 +99,23 @@ The deck runs with the loop deck's options (trap, trtol 100 with xtrtol 100, abs
 ### 2.3 Retiming clock gate
 
 `benches/retime_gate.sp` runs the retiming path of the analog top (section 1.3) with the detector and its loads of section 2.1 for 17 reference periods. The reference comes through two INVx2 kit inverters and `ref_buf`, and `ref_dly` and `div_dly` through INVx1 and INVx2 kit inverters, `div_dly` leading by 20 ps in even periods and lagging by 20 ps in odd ones, so every decision reverses the one before. `prop_freeze` comes through an INVx1 kit inverter 50 ps after falling reference edges, as the logic launches it, in a pattern with freezes and runs of one to four periods. In each period the deck reads `prop_up` and `early` 1 ns after the falling edge against the expected state: the period's decision when the freeze launched one period earlier was low, the state before otherwise. It prints `freeze_errors` (reads that differ), `enabled_edges` and `retime_pulses` (the retiming pulses, one for each enabled edge, with `retime_extra_pulses` for any after the last), `retime_shortest_ps` and `frozen_peak_share` (the highest level of `clk_retime` around each frozen edge, over the supply). The deck is in the sign-off configuration but no row reads it, so it runs only by name (`make retime-gate`).
+
+### 2.4 Power-up in the sequencer's first state
+
+`benches/switch_power_up.sp` powers up the output path of the top as the sequencer's first state (SWITCH) holds it: the ring stopped, the bias off, the switch in reset and the reference requested, with the switch's latches in either power-up state. It holds two copies of the path from the bias to `clk_out`, with the blocks and nets of `parterre_pll`: bias, reference buffer with the retiming inverter and gate, ring, `dco_buf`, divider with its clock buffer, and clock switch. `clk_out` drives 100 fF, and `ref_selected` and `div_clk` each drive an INVx1 kit inverter. The DTC pair and the detector do not touch this path and are left out. The logic's outputs are static in SWITCH and come from the rails through 1 kΩ, about the on-resistance of the kit cells that drive them: `bias_en`, `ring_en`, `rst_n` and `sel` low, `prop_freeze` high, `dtc_wide` low, and the reset codes (band 16, fine 512, dither 0, strength 3, gear 0, modulus 8). Every node starts at 0 V and the supply ramps in 0.5 ns. The switch's latches start from `.ic`: the DCO side set in one copy and clear in the other, the reference side clear in both. The reference is that of the clock switch bench (section 2.2) and runs from the start. The run lasts 24 ns, 5.9 reference periods after the ramp.
+
+`benches/switch_power_up_post.py` prints the figures in the following table. Times are counted from the end of the ramp, and edges are taken at half the supply.
+
+| Figure | Meaning |
+|---|---|
+| `set_status_periods`, `clear_status_periods` | reference periods to the rise of `ref_selected`, or the whole window when it does not rise |
+| `set_ref_periods`, `clear_ref_periods` | reference periods to the start of the first full reference pulse at `clk_out` (section 2.2), or the whole window when there is none |
+| `status_periods`, `ref_periods` | the later of the two copies |
+| `misses` | copies whose status does not rise and stay high, that pass no full reference pulse, or whose `clk_out` makes a pulse shorter than 40 % of the reference period |
+| `dco_clk_end_v` | the ring's output at the end of the run, the lower of the two copies |
+| `cpu_s`, `accepted_points`, `rejected_points` | cost of the run, from `run.log` |
+
+The post script fails when a copy's `en_dco` at the end of the ramp is not its preset, or when the waveform ends before the stop. Row `switch_power_up` requires `misses` to be 0 at each corner at -40 and at 125 °C, with the corner's supply and passives. `tests/test_switch_power_up_post.py` checks the post script on synthetic waveforms. The deck runs Gear's rule at the default trtol under a 50 ps largest step (section 4, item 16).
 
 ## 3. Results
 
@@ -176,6 +193,25 @@ Every deck was also run to 20 ns at each corner. The results are listed in the f
 
 The clock switch deck is listed with its whole runs in section 3.3.
 
+### 3.6 Power-up in the first state
+
+The following table lists the runs of `benches/switch_power_up.sp` on the fixed ring, from `signoff sim signoff/parterre.toml switch_power_up --corner tt,ss_hot,ff_cold --at temp=-40,125` (run folder `build/signoff/new_rows4`). Each corner keeps its supply and passives (tt 0.70 V and nominal, ss 0.665 V and +15 %, ff 0.735 V and -15 %). Periods are counted from the end of the supply ramp, and the time at which `dco_clk` rises through half the supply from the start of the run. The CPU time is the deck's own `cpu_s`, with six runs sharing the eight cores.
+
+| Corner, temperature | `dco_clk` at mid-rail (ns) | Status, set / clear (periods) | First full reference pulse, set / clear (periods) | misses | `dco_clk_end_v` (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 3.32 | 1.970 / 0.970 | 2.972 / 1.972 | 0 | 0.652 | 29 |
+| tt, 125 °C | 3.84 | 1.972 / 0.972 | 2.975 / 1.975 | 0 | 0.616 | 53 |
+| ss, -40 °C | 4.70 | 1.973 / 0.973 | 2.976 / 1.976 | 0 | 0.564 | 26 |
+| ss, 125 °C | 5.41 | 1.975 / 0.975 | 2.979 / 1.979 | 0 | 0.520 | 69 |
+| ff, -40 °C | 2.30 | 0.968 / 0.968 | 1.970 / 1.970 | 0 | 0.721 | 29 |
+| ff, 125 °C | 2.65 | 1.969 / 0.969 | 2.972 / 1.972 | 0 | 0.703 | 52 |
+
+From either state of its latches the switch raises `ref_selected` and passes the reference at every one of these corners. With the DCO side set, `en_dco` falls within 0.11 ns of `dco_clk` reaching mid-rail. Where that comes after the first falling reference edge, which the source starts at 2.30 ns, the reference side takes the request one period later, so the set copy trails the clear one by a period except at ff and -40 °C. `clk_out` makes no pulse shorter than 40 % of the reference period. `dco_clk` is still charging at the end of the run, through the 4-fin pull-up into the band-16 load.
+
+A sweep of the same deck over tt, ss and ff with each corner's passives, at -40, 25 and 125 °C and at 0.665 and 0.735 V (18 runs, `--at temp=-40,25,125 --at vdd=0.665,0.735`, run folder `build/signoff/grid`), met the row at every run: the status rose within 1.975 periods and the first full reference pulse began within 2.98 periods in both copies, and `dco_clk` was at 0.52 to 0.72 V at the end. The passives were not crossed with the transistors, because `signoff sim` takes `res_scale` and `cap_scale` for this deck only from a corner; no passive lies on a DC path to `dco_clk`, so they move how fast it charges but not the level it rests at.
+
+The same deck on the ring as it was before (commit 34054ee, run folder `old_rows4` of the same command) gave `misses` 1 at every run that finished: the set copy held `clk_out` low and never raised its status, with `dco_clk` at 0.315, 0.299 and 0.332 V at the end of the run at tt, ss and ff at -40 °C, and at 0.329 and 0.309 V at tt and ss at 125 °C. The run at ff and 125 °C stopped at 22.7 ns with a time step too small. The clear copy passed the reference at every corner there as well.
+
 ## 4. Design failures
 
 1. The first sampler used `ref_dly` both as its clock and as the reference input, with dummy loads on `div_dly`. Its offset was 0.875 ps at tt and 1.125 ps at ss_hot. Removing a dummy or widening the `div_dly` device moved the offset by 0.25 to 0.5 ps, and that trim depended on the input drivers. The sampler was rebuilt to be symmetric, with a first-arrival clock.
@@ -193,3 +229,4 @@ The clock switch deck is listed with its whole runs in section 3.3.
 13. The first status inverter, one fin at l = 20 nm, stopped the tt run of the switch bench at 148.38 ns with a time step too small at `xref_a.n_m0_d`, about 80 ps after a rising reference edge, as the status rose after a request of the reference (run cs_tt). At l = 40 nm, like the slow select logic, the status edge is slower and every corner ran through (runs cs2_CORNER).
 14. The first gate on the analog top was the kit's clock gate (ICGx1) behind an INVx1 for the enable. Its extracted netlist adds about 380 nodes, and a 30 ns slice of the whole-loop deck at tt took 378 s of analysis time against 312 s without it, at the same 12 350 time points (plain runs a and b from the deck of run lock_tt). `retime_gate` does the same with 12 transistors.
 15. The retiming gate deck found no operating point at ff_cold (a singular matrix at the internal nodes of the prop lines' load devices, then gmin and source stepping failed, run rg2_ff_cold). With `rshunt=1e9`, as in the switch deck, it converges at every corner.
+16. The first runs of the power-up deck stopped with a time step too small at some corners. With the loop decks' options (trapezoidal rule, trtol 100) and a 10 ps or 5 ps largest step the transient stopped during the 0.5 ns supply ramp, and with a 2 ns ramp, a 20 ns ramp, ramps cut into 10 ps or 5 ps pieces, an operating point in place of the ramp (which KLU and Sparse both found singular at the preset latches at four of six corners) or kit inverters in place of the 1 kΩ sources, runs still stopped at one corner or another (plain ngspice runs of copies of the deck, on commit 34054ee and on the fixed ring). On the fixed ring, trtol 20 and Gear's rule at trtol 20 stopped at the same instant at tt and -40 °C, 3.32 ns, as `dco_clk` rose through `dco_buf`'s threshold, and so did `itl4=100`, `gmin=1e-10`, `rshunt=1e8` and the Sparse solver. Gear's rule at the default trtol ran all six corners of the row on the fixed ring and five of six on the old one (ff at 125 °C stopped at 22.7 ns), at 26 to 69 CPU-s a run on the fixed ring (run folder `build/signoff/new_rows4`), and the deck keeps it.

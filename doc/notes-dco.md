@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The DCO is a three-stage ring (spice/dco.sp): one dco_stage cell, which carries the proportional path, followed by two dco_stage_plain cells, which are the same stage without it. Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring) through the node vr, and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the dither cell. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode.
+The DCO is a three-stage ring (spice/dco.sp): one dco_stage cell, which carries the proportional path, followed by two dco_stage_plain cells, which are the same stage without it. Each stage is an inverter of 800 + 800 fins at l = 40 nm, fed from its own pmos header (1600 fins, gate on vbp_ring) through the node vr, and loaded by a fixed 350 fF capacitor, the 5-bit band bank, the 10-bit fine bank and the dither cell. Every switched load is an ideal capacitor from the stage output to a plate node, with an nmos switch from the plate to vss. A code bit at 1 closes the switch and adds capacitance, so a larger code gives a lower frequency. Every open plate is held at vdd through a bleed resistor, and vbp_ring is decoupled to vdd by 1 pF in each stage. Only the first stage is gated by en, so en = 0 stops the ring with unequal node levels (out of stage 1 held high) and a restart never falls into the symmetric mode. en = 0 also turns on the 4-fin pull-up of stage 3 (its stop_n), so the stopped ring holds dco_clk high whether the bias holds the headers on or off; stage 3's foot stays on, so the running ring is unchanged. With the bias and the ring off, as in the sequencer's first state, dco_clk charges from 0 V through that pull-up and crosses mid-rail 2.3 to 5.4 ns after the supply is up (switch_power_up bench, schematic, runs new_rows4 at tt, ss and ff at -40 and 125 °C; clock switch notes, section 3.6).
 
 The band bank is binary in capacitor value (125 fF to 2.0 pF), and its switch fins scale with the capacitor so that Ron·C stays near 4 ps. The switches use l = 20 nm, which halves the fins needed for a given on-resistance. The plate of every fine capacitor carries its own 0.15 fF wire load, which is comparable to the smallest capacitors, so an open switch removes only part of such a capacitor. Those capacitors are sized for the step they give (C²/(C + C_plate)) rather than for their value, which keeps the fine bank binary in effective capacitance at the nominal wire load.
 
@@ -67,13 +67,13 @@ Every transistor of fine_held is at l = 20 nm except the timer's first stage, an
 
 The buffer (dco_buf) is a 6-fin inverter on the ring node followed by two 12-fin inverters, one for to_mmd and one for to_switch, all at l = 40 nm.
 
-The following table lists the ports of dco_stage in netlist order. The dco subcircuit has the same ports without in and out, in the order vdd vss vbp_ring band4..band0 fine9..fine0 fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear en dco_clk.
+The following table lists the ports of dco_stage in netlist order. dco_stage_plain has the ports of dco_stage up to out without the proportional ones, and a port stop_n after en that gates its output pull-up alone: 0 holds out high with the foot left on (tied to en in stage 3 and to vdd in stage 2). The dco subcircuit has the same ports without in and out, in the order vdd vss vbp_ring band4..band0 fine9..fine0 fine_dither prop_up prop_dn prop_str2 prop_str1 prop_str0 gear en dco_clk.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | |
 | vbp_ring | in | header gate bias from the bias cell |
-| en | in | 0 holds out high and stops the ring (stage 1 only, tied to vdd in stages 2 and 3) |
+| en | in | 0 holds out high and stops the ring (stage 1; tied to vdd in stages 2 and 3, whose pull-ups take stop_n) |
 | in | in | ring input |
 | band4 .. band0 | in | band code, 1 adds capacitance |
 | fine9 .. fine0 | in | fine code, 1 adds capacitance |
@@ -440,3 +440,5 @@ Through `signoff sim` the same drivers gave +0.50, +0.40, +0.09 and +0.28 ps at 
 **Bench cost.** The bench takes 435 to 500 CPU-s a corner (section 5) against the plan's 240, and no arrangement of the present rows meets that aim. It was 13 CPU-minutes before, with six short segments in every band. The present bench counts each band once for its range and only the 4 GHz band for Kp.
 
 **Acquisition gear too weak at ff_cold.** A loop that always decides one way moves its phase by half of Kp times the reference period, since each held state is Kp/2 from the mean. At ff_cold strength 3 gave 457 ppm, 0.91 ps a period, and the settling run of the lock bench (behavioural DCO and divider fitted at ff_cold, run split_ff_cold) came down from 29.9 ps only to 12.5 ps by the start of its hold window, with every decision one way. The strength-1 loads (C43, C45) were raised from 0.55 to 0.80 fF and the down pair (C41) from 0.759 to 1.00 fF, each with 3 fins in place of 2, so that the step at strength 3 grows by about 1.45 times while strengths 0 and 1 stay near their values. Strength 3 now gives 673 ppm (1.35 ps a period) at ff_cold, 1214 ppm at tt and 2055 ppm at ss_hot (section 3.1). The first trial with the down pair at 0.96 fF left strength 1 at 100 ppm at tt and the fine LSB at 2.42 steps, so the pair was raised again.
+
+**Stopped ring low with the bias off.** With only the first stage gated, the stopped ring held out of stage 1 high and out of stage 2 low, and stage 3 could pull dco_clk up only through its header, which the bias holds off while bias_en is low. In the sequencer's first state, which holds bias_en and ring_en low, dco_clk then settled where the off header and the off pull-down's leakage meet: 0.315, 0.299 and 0.332 V at tt, ss at 0.665 V with +15 % passives and ff_cold, all at -40 °C, 24 ns after a power-up from 0 V (switch_power_up bench on commit 34054ee, run folder old_rows4), below the buffer's threshold. A clock switch that powered up with its DCO-side latches set then never cleared them, so ref_selected never rose and the sequencer never left its first state; the row switch_power_up failed at all five of its six runs that finished, those at 125 °C with dco_clk still at 0.31 to 0.33 V at the end of the run, and the sixth (ff at 125 °C) stopped with a time step too small. The fix gates the existing 4-fin pull-up of stage 3 with en (the new port stop_n of dco_stage_plain), so the stopped ring drives dco_clk high without the bias, while stage 3's foot stays on and the running ring is unchanged (section 1; clock switch notes, section 3.6).
