@@ -6,17 +6,17 @@ Parterre simulation cost
 =====================
 
 The figures below are the CPU counts that each bench prints in its own log,
-from the sign-off run of commit 485c63b (``.ci/run`` on a clean clone,
+from the sign-off run of commit 4494bab (``.ci/run`` on a clean clone,
 ``signoff run`` with its parallel jobs on the 8-core machine, one ngspice
-thread a run, 29.5 minutes of wall time). The dtc, dtc_span, lock, model,
+thread a run, 31.1 minutes of wall time). The dtc, dtc_span, lock, model,
 model_cold and spur benches count the CPU of every ngspice run they start;
-the divider and clock switch decks read their own process's CPU from
-``/proc``; the dco deck prints ngspice's analysis time summed over its
-transients, which in ngspice 45 is wall time, so it reads high under load.
-The dtc_span and model_cold columns sum the runs of each corner's process at
-their crossings. The following table gives the seconds of each bench beside
-the plan's budget (section 6 of the plan) and the core-minutes of the
-sign-off run of commit dcf4db5.
+the divider, clock switch and switch_power_up decks read their own process's
+CPU from ``/proc``; the dco deck prints ngspice's analysis time summed over
+its transients, which in ngspice 45 is wall time, so it reads high under
+load. The dtc_span, model_cold and switch_power_up columns sum the runs of
+each corner's process at their temperatures and crossings. The following
+table gives the seconds of each bench beside the plan's budget (section 6 of
+the plan) and the core-minutes of the sign-off run of commit 485c63b.
 
 .. list-table::
    :header-rows: 1
@@ -26,72 +26,79 @@ sign-off run of commit dcf4db5.
      - ss_hot
      - ff_cold
      - Core-minutes
-     - Run of dcf4db5 (core-minutes)
+     - Run of 485c63b (core-minutes)
      - Budget (core-minutes)
    * - dco
-     - 322
-     - 289
-     - 275
+     - 268
+     - 277
+     - 296
+     - 14.0
      - 14.8
-     - 18.7
      - 12
    * - dtc (four seeds and a mismatch-free run)
-     - 161
-     - 145
-     - 182
+     - 175
+     - 154
+     - 194
+     - 8.7
      - 8.1
-     - 9.9
      - 15
    * - dtc_span (span mode, four runs a corner: two supplies at each crossing)
-     - 127
+     - 126
      - 103
-     - 110
+     - 109
+     - 5.6
      - 5.7
-     -
-     -
+     - -
    * - divider
+     - 56
      - 54
-     - 54
-     - 55
+     - 59
+     - 2.8
      - 2.7
-     - 3.3
      - 6
    * - clock_switch
-     - 154
-     - 139
-     - 166
+     - 160
+     - 144
+     - 168
+     - 7.9
      - 7.7
-     - 9.6
      - 9
+   * - switch_power_up (two copies of the output path from 0 V, at -40 and 125 °C)
+     - 82
+     - 90
+     - 73
+     - 4.1
+     - -
+     - -
    * - lock (whole loop at tt; settling run and phase step elsewhere)
-     - 1342
-     - 861
-     - 1208
+     - 1403
+     - 874
+     - 1333
+     - 60.2
      - 56.9
-     - 72.9
      - 40 at tt, 12 at each other corner
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
        parterre_control, calibration map, noise budget)
      - 272
-     - 277
-     - 342
+     - 280
+     - 403
+     - 15.9
      - 14.8
-     - 20.4
      - 24
    * - model_cold (the model's fit and a cold start at 8 + 1/64, at 125 °C
        with passives at -15 %)
-     - 122
-     - 134
-     - 147
+     - 126
+     - 137
+     - 152
+     - 6.9
      - 6.7
-     -
-     -
+     - -
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
      - 123
-     - 119
-     - 162
+     - 120
+     - 161
      - 6.7
-     - 8.9
+     - 6.7
      - 12
    * - logic (Icarus) and its planted fault
      -
@@ -101,18 +108,17 @@ sign-off run of commit dcf4db5.
      - about 2
      - 2
 
-In all the benches took about 126 core-minutes, and with the build, the tests
-(43 s) and the planted fault's rerun (64 s) about 128, within the 150 of the
+In all the benches took about 135 core-minutes, and with the build, the tests
+(49 s) and the planted fault's rerun (66 s) about 137, within the 150 of the
 project's budget and the 180 that keep CI within 120 minutes on a two-core
-machine. The shell's count of the whole run was 124 core-minutes of user
-time. The run of commit dcf4db5 came to about 147 without the two benches of
-the crossings, so this machine ran the same decks faster, and the figures of
-one sign-off run move by up to a quarter from one run to the next (pending
-``cpu_budget``). The plan's budget by bench is still missed by the dco bench
-(14.8 against 12) and by the lock bench at ss_hot and ff_cold (14.4 and 20.1
-CPU-minutes against 12 each). The two benches of the crossings add 12.4
-core-minutes. The 1.5 fF bank of the DTC pair did not change the cost of the
-dtc bench.
+machine. The shell's count of the whole run was 133 core-minutes of user
+time. Against the run of commit 485c63b the switch_power_up bench adds 4.1
+core-minutes, and the lock bench took 60.2 against 56.9 (23.4, 14.6 and
+22.2 CPU-minutes at tt, ss_hot and ff_cold against 22.4, 14.4 and 20.1);
+the other benches moved by at most 1.1 core-minutes, within the spread of
+one run to the next (pending ``cpu_budget``). The plan's budget by bench is
+still missed by the dco bench (14.0 against 12) and by the lock bench at
+ss_hot and ff_cold (14.6 and 22.2 CPU-minutes against 12 each).
 
 2. The lock run
 ===============
@@ -121,7 +127,7 @@ The lock bench at tt runs the whole transistor loop with the logic in Icarus
 through d_cosim, and at ss_hot and ff_cold a settling run on the behavioural
 ring and divider and then a phase-step run of the whole transistor loop. The
 following table gives the CPU seconds of its runs in the sign-off run of
-commit 485c63b.
+commit 4494bab.
 
 .. list-table::
    :header-rows: 1
@@ -136,35 +142,35 @@ commit 485c63b.
      - 7
    * - count deck (the gear and hold code 4 with prop_up and prop_dn held,
        then the band at fine 0 and 1023)
-     - 226
-     - 215
-     - 344 (10 972 rejected points)
+     - 228
+     - 219
+     - 355 (10 945 rejected points)
    * - dtc_gain (pair step, 12 periods)
      - 36
-     - 36
-     - 39
+     - 37
+     - 38
    * - loop_transistor (64 periods of the whole loop at tt)
-     - 1077 (107 239 accepted, 3183 rejected)
+     - 1135 (107 273 accepted, 3239 rejected)
      -
      -
    * - loop_model (settling run on the behavioural ring and divider)
      -
-     - 244
-     - 258
+     - 245
+     - 254
    * - phase_step (16 whole-transistor periods from a 3 ps step)
      -
-     - 363 (36 186 accepted, 105 rejected)
-     - 562 (46 891 accepted, 13 212 rejected)
+     - 370 (36 191 accepted, 114 rejected)
+     - 628 (47 264 accepted, 13 275 rejected)
    * - bench in all
-     - 1343
-     - 861
-     - 1210
+     - 1403
+     - 874
+     - 1333
 
 The deck holds 647 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
 both the count deck and the phase-step run run Gear's rule and reject about a
 fifth of their time points. Every run of this sign-off run started with its
 stored reference delay and needed no alignment pass. In the run of commit
-dcf4db5 the whole-loop run at tt took 1442 CPU-s for 107 246 accepted points.
+485c63b the whole-loop run at tt took 1077 CPU-s for 107 239 accepted points.
 
 3. Slices of the first landing's decks
 ======================================

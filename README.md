@@ -64,43 +64,43 @@ The other ports of parterre_control face the tile, as the following table lists.
 
 ## 1. Results
 
-This is a pre-layout design: every circuit figure below comes from the schematic netlists, and nothing is drawn. The table gives each figure with its corner and the run that made it, each a `signoff sim` run of the bench on the cells of this release. The datasheet is not written yet, so this table stands in for it. Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
+This is a pre-layout design: every circuit figure below comes from the schematic netlists, and nothing is drawn. The table gives each figure with its corner and the run that made it, each a `signoff sim` run of the bench or the sign-off run of a commit, on the cells of this release. The datasheet is not written yet, so this table stands in for it. Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run and source |
 |---|---|---|---|---|---|
-| Whole loop at tt: start error (ps) | 29.5 | | | 25 or more | lock bench, run lock25_tt, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, 1.5 fF DTC bank, hold code 4 (145 ppm) |
-| Whole loop at tt: peak error over the last 40 periods (ps) | 2.73 | | | 10 or less | as above |
+| Whole loop at tt: start error (ps) | 30.0 | | | 25 or more | lock bench, sign-off run of commit 4494bab, schematic, every analog block as transistors, stages 2 and 3 without legs, held fine drivers, 1.5 fF DTC bank, hold code 4 (146 ppm) |
+| Whole loop at tt: peak error over the last 40 periods (ps) | 2.43 | | | 10 or less | as above |
 | Whole loop at tt: periods to settle within 10 ps | 8 | | | | as above |
 | Whole loop at tt: correction per period on the ring's phase (ps) | 0.29 | | | positive | as above, the fit with the ring's fine code as a term |
-| Whole loop at tt: error step at the accumulator's wrap (ps) | 1.02 | | | | as above |
+| Whole loop at tt: error step at the accumulator's wrap (ps) | 1.04 | | | | as above |
 | Whole loop at tt: supply power of the analog blocks (mW) | 7.83 | | | 32 or less | as above |
-| Settling run: start error (ps) | | 29.0 | 29.9 | 25 or more | lock bench, runs lock25_ss_hot and lock25_ff_cold: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
-| Settling run: peak error over the last 40 periods (ps) | | 2.26 | 3.62 | 10 or less | as above |
-| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, runs lock25_CORNER, schematic |
+| Settling run: start error (ps) | | 28.9 | 29.8 | 25 or more | lock bench, sign-off run of commit 4494bab: behavioural DCO and divider fitted at the corner, transistor DTC pair and detector |
+| Settling run: peak error over the last 40 periods (ps) | | 1.80 | 3.51 | 10 or less | as above |
+| Whole transistor loop: miscounts and wrong-sign corrections | 0 | 0 | 0 | 0 | lock bench; tt: the hold window of the whole-loop run; ss_hot and ff_cold: 16 periods from a 3 ps phase step, sign-off run of commit 4494bab, schematic |
 | Ten periods of the whole transistor loop in lock on the 511/512 carry, dither on: carry crossings; miscounts and wrong-sign corrections | 1; 0, 0 | | | 0, 0 | lock bench, lock_carry mode, run lock_carry_h2, schematic, held fine drivers, 1 fF DTC bank, not rerun on the 1.5 fF bank |
-| Model against transistors, correction per period (%) | 0.8 | 3.6 | 2.0 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run, run lock25_tt; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.303 and 0.294 ps, standard error 5.1 and 8.4 %) against the model's from the same step, runs lock25_CORNER; the settling run's comparison beside it, 1.1 and 0.7 % |
-| Model jitter-transfer bandwidth, least and greatest (MHz) | 4.98, 5.11 | 4.90, 5.71 | 3.74, 4.89 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, runs model25_CORNER (model fitted to the schematic at the corner) |
-| Model jitter-transfer peaking (dB) | 1.16 | 1.28 | 0.83 | 2.0 or less | as above |
-| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 3, 3; 0 % | 3, 4, 4; 0 % | 1, 2, 2; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 3 and 4, 4 and 5, 3 and 3 |
-| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.93 | 2.20 | 1.90 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
+| Model against transistors, correction per period (%) | 0.4 | 1.1 | 1.2 | 20 or less | lock bench, the model in the run's own form; tt: the whole-loop run; ss_hot and ff_cold: the whole transistor loop's response to a 3 ps phase step (0.287 and 0.303 ps, standard error 4.1 and 10.4 %) against the model's from the same step; sign-off run of commit 4494bab; the settling run's comparison beside it, 4.0 and 0.03 % |
+| Model jitter-transfer bandwidth, least and greatest (MHz) | 5.01, 5.16 | 4.93, 5.74 | 3.74, 5.09 | 3.0 to 8.0 | model bench on parterre_control in RUN with the dither calibration on and the noise budget's sources, sign-off run of commit 4494bab (model fitted to the schematic at the corner) |
+| Model jitter-transfer peaking (dB) | 1.14 | 1.28 | 0.67 | 2.0 or less | as above |
+| Hold code settled by the calibration at 2.0, 3.004 and 3.996 GHz; share of periods in the drift gear | 2, 3, 3; 0 % | 3, 4, 4; 0 % | 1, 2, 3; 0 % | | as above; from codes 0 and 7 at 3.996 GHz it settles at 3 and 4, 4 and 5, 2 and 3 |
+| Integrated jitter at 3.996 GHz, 10 kHz to 100 MHz (ps rms) | 1.93 | 2.19 | 1.89 | 5.0 or less (stretch 4.0) | as above, an estimate from simulated sensitivities and device noise (noise budget run in the model bench), the calibration's dither included |
 | Model cold start to lock and switch-over (us) | 32.2 | 34.6 | 37.4 | 50 or less | as above, with the band search's counts of the found band |
-| Model cold start at 8 + 1/64, at 125 °C with passives at −15 % (us) | 39.8 | 37.3 | 43.2 | 50 or less | model bench, cold mode, runs cold2_CORNER_hot, the corner's process and supply, model fitted to the schematic there |
-| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.011 | 5.02, 0.015 | 6.00, 0.005 | 8, 2.0 | model bench, runs model25_CORNER |
-| Model hop over every ordered pair of stored settings (us) | 0.86 | 0.95 | 1.61 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
-| Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.68 | 0.51 | 0.68 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
+| Model cold start at 8 + 1/64, at 125 °C with passives at −15 % (us) | 38.6 | 37.0 | 43.4 | 50 or less | model bench, cold mode, sign-off run of commit 4494bab, the corner's process and supply, model fitted to the schematic there |
+| Model loss of reference: flag (periods), drift over 20 us (%) | 6.00, 0.011 | 5.02, 0.014 | 5.02, 0.009 | 8, 2.0 | model bench, sign-off run of commit 4494bab |
+| Model hop over every ordered pair of stored settings (us) | 0.95 | 0.95 | 0.95 | 3.0 or less | as above, 65 hops, the nine after a 5 % supply change since storage among them |
+| Model windows in RUN failing the lock detector's phase test, worst setting (%) | 0.68 | 0.51 | 0.51 | 1 or less (design review, R26) | as above, about 585 windows of 64 periods a setting |
 | Model slips through the 5 % supply ramp over 100 us at 3.996 GHz and back at 8 + 1/64 | 0 | 0 | 0 | 0 | as above |
-| Fractional spur after LMS, N = 15 + k/64 (dBc) | -42.2 | -36.1 | -46.2 | -32 or less | spur bench, runs spur25_CORNER, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; the worst word is resolved at tt (10.2 dB above its noise floor) and an upper bound at ff_cold (9.8 dB above it) and at ss_hot, where the record of 15 + 58/64 began in LOCK with up to 64 ps of phase error left from its hop, at a floor of −34.7 dBc, and the next word reads −41.7 dBc |
+| Fractional spur after LMS, N = 15 + k/64 (dBc) | -45.1 | -43.2 | -46.3 | -32 or less | spur bench, sign-off run of commit 4494bab, model fitted to the schematic, all 63 words, each averaged over its own fractional cycle; the worst word lies 7.6, 8.7 and 8.4 dB above its noise floor |
 | Model hold at fine levels 511.5 and 255.5: peak error (ps), rms over an off-carry level | 6.38, 1.036 | 8.40, 1.006 | 5.08, 1.003 | 10 or less, within 10 % (design review, R25) | model bench, carry mode, runs model_carry_h2_CORNER, model fitted at the corner with the carry steps of its own dco deck (held fine drivers), 1 fF DTC bank, not rerun on the 1.5 fF bank |
 | Model hold with the level on a major carry (512.0 or 256.0): peak error (ps), rms over an off-carry level | 5.84, 1.060 | 8.89, 1.033 | 5.13, 1.024 | 10 or less, within 10 % (design review, R25) | as above |
-| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, runs dcocpu_CORNER, schematic, held fine drivers |
-| DCO fmax (GHz) | 8.365 | 5.294 | 13.002 | 4.0 or more | as above |
-| Band overlap (%) | 25.56 | 25.28 | 26.12 | 15 or more | as above |
+| DCO fmin (GHz) | 1.041 | 0.600 | 1.855 | 2.0 or less | dco bench, sign-off run of commit 4494bab, schematic, held fine drivers |
+| DCO fmax (GHz) | 8.363 | 5.294 | 13.017 | 4.0 or more | as above |
+| Band overlap (%) | 25.55 | 25.26 | 26.06 | 15 or more | as above |
 | Fine LSB in proportional steps | 0.94 | 1.54 | 0.53 | 2 or less (project row) | as above |
-| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 63.8, 145.6, 262.9 | 68.0, 145.2, 261.1 | 63.2, 148.8, 267.2 | | as above |
-| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 143.5, 1.015 | 142.8, 1.017 | 147.2, 1.011 | 1.35 or less (project row) | as above |
+| Kp at hold codes 0, 4 and 7, 4 GHz band (ppm) | 63.8, 145.6, 262.9 | 68.0, 145.2, 261.1 | 64.1, 148.8, 267.6 | | as above |
+| Kp at hold code 4, 2.0 GHz band (ppm), and its spread over the two bands | 142.3, 1.023 | 143.2, 1.014 | 147.1, 1.012 | 1.35 or less (project row) | as above |
 | Gear: Kp (ppm) and phase a reference period (ps), lesser band | 1163, 2.33 | 1190, 2.38 | 1147, 2.29 | 1.5 ps or more (project row) | as above |
-| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.28 | 3.72 | 2.93 | 5 or less (project row) | as above |
-| Phase step at the fine carries (ps) | 0.47 | 0.41 | 0.48 | 0.5 or less (project row) | as above, at the bench's own switching instant; up to 1.21 ps at ss_hot at other instants (`signoff/pending`, dco_carry_phase) |
+| Mean frequency spread over codes 0, 4, 7 and the gear, drift removed (ppm) | 2.29 | 3.70 | 2.69 | 5 or less (project row) | as above |
+| Phase step at the fine carries (ps) | 0.467 | 0.420 | 0.497 | 0.5 or less (project row) | as above, at the bench's own switching instant; up to 1.21 ps at ss_hot at other instants (`signoff/pending`, dco_carry_phase) |
 | Ring supply sensitivity, band 5 (% per % of vdd) | 1.6 | | | | dco bench at 0.665 and 0.735 V, runs r1_tt_v665 and r1_tt_v735 of the previous cell, not rerun with the header legs |
 | DTC pair INL, worst of four mismatch seeds (ps p-p) | 1.91 | 1.49 | 2.09 | 4.0 or less | dtc bench, runs dtc25b_tt, dtc25b_ss_hot, dtc25b_ff_cold, schematic, 1.5 fF bank |
 | DTC pair range, least of four seeds (ps) | 1110.6 | 1178.9 | 987.6 | 500 or more | as above |
@@ -114,7 +114,7 @@ This is a pre-layout design: every circuit figure below comes from the schematic
 | Clock switch reset to reference (periods) | 2.46 | 2.46 | 2.45 | 3 or less (project row) | as above |
 | Clock switch status after a request of the reference (periods) | 1.550 | 1.554 | 1.547 | 2 or less (project row) | as above; 33, 46 and 25 ps after the rising reference edge (plain runs stat_CORNER) |
 | Clock switch status misses and DCO pulses under a reported reference | 0 | 0 | 0 | 0 (project row) | as above |
-| Clock switch power-up with the ring stopped and the bias off, either latch state: misses; latest first full reference pulse after the supply, -40 / 125 °C (periods) | 0; 2.97 / 2.98 | 0; 2.98 / 2.98 | 0; 1.97 / 2.97 | 0 (project row) | switch_power_up bench, run folder new_rows4, schematic, 24 ns from 0 V at the corner's supply and passives |
+| Clock switch power-up with the ring stopped and the bias off, either latch state: misses; latest first full reference pulse after the supply, -40 / 125 °C (periods) | 0; 2.97 / 2.98 | 0; 2.98 / 2.98 | 0; 1.97 / 2.97 | 0 (project row) | switch_power_up bench, run folder new_rows4 and the sign-off run of commit 4494bab, schematic, 24 ns from 0 V at the corner's supply and passives |
 | Retiming clock gate: wrong pair or decision states, extra pulses | 0, 0 | 0, 0 | 0, 0 | | retime_gate bench, runs rg4_CORNER, schematic, 17 periods of a freeze pattern |
 | Logic bench failures, calibration-fail cases, unknown outputs | 0, 2, 0 | | | 0, 1 or more, 0 | logic bench in Icarus around a behavioural model |
 
