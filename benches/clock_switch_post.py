@@ -117,6 +117,16 @@ def read_cost(path):
     return cost, warnings
 
 
+def print_cost(path, script):
+    """Print the run's cost figures; the cost never fails the bench's figures,
+    so a missing line is a warning on stderr."""
+    cost, warnings = read_cost(path)
+    for name, value in cost.items():
+        measure.print_figure(name, value)
+    for warning in warnings:
+        print(f"{script}: warning: {warning}", file=sys.stderr)
+
+
 # ----------------------------------------------------------------------------
 # Pulses
 # ----------------------------------------------------------------------------
@@ -252,12 +262,7 @@ def main(folder):
     for name, value in values.items():
         measure.print_figure(name, value)
 
-    # the cost is reported but never fails the figures above
-    cost, warnings = read_cost(os.path.join(folder, LOG))
-    for name, value in cost.items():
-        measure.print_figure(name, value)
-    for warning in warnings:
-        print(f"clock_switch_post: warning: {warning}", file=sys.stderr)
+    print_cost(os.path.join(folder, LOG), "clock_switch_post")
     return 0
 
 

@@ -118,12 +118,7 @@ def main(folder):
     for name, value in values.items():
         measure.print_figure(name, value)
 
-    # the cost is reported but never fails the figures above
-    cost, warnings = clock_switch_post.read_cost(os.path.join(folder, LOG))
-    for name, value in cost.items():
-        measure.print_figure(name, value)
-    for warning in warnings:
-        print(f"switch_power_up_post: warning: {warning}", file=sys.stderr)
+    clock_switch_post.print_cost(os.path.join(folder, LOG), "switch_power_up_post")
     return 0
 
 
