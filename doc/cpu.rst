@@ -6,9 +6,9 @@ Parterre simulation cost
 =====================
 
 The figures below are the CPU counts that each bench prints in its own log,
-from the sign-off run of commit 4494bab (``.ci/run`` on a clean clone,
+from the sign-off run of commit e1830ee (``.ci/run`` on a clean clone,
 ``signoff run`` with its parallel jobs on the 8-core machine, one ngspice
-thread a run, 31.1 minutes of wall time). The dtc, dtc_span, lock, model,
+thread a run, 42.4 minutes of wall time). The dtc, dtc_span, lock, model,
 model_cold and spur benches count the CPU of every ngspice run they start;
 the divider, clock switch and switch_power_up decks read their own process's
 CPU from ``/proc``; the dco deck prints ngspice's analysis time summed over
@@ -16,7 +16,8 @@ its transients, which in ngspice 45 is wall time, so it reads high under
 load. The dtc_span, model_cold and switch_power_up columns sum the runs of
 each corner's process at their temperatures and crossings. The following
 table gives the seconds of each bench beside the plan's budget (section 6 of
-the plan) and the core-minutes of the sign-off run of commit 485c63b.
+the plan) and the core-minutes of the sign-off run of commit 4494bab, which
+ran the same decks an hour earlier.
 
 .. list-table::
    :header-rows: 1
@@ -26,78 +27,78 @@ the plan) and the core-minutes of the sign-off run of commit 485c63b.
      - ss_hot
      - ff_cold
      - Core-minutes
-     - Run of 485c63b (core-minutes)
+     - Run of 4494bab (core-minutes)
      - Budget (core-minutes)
    * - dco
-     - 268
-     - 277
-     - 296
-     - 14.0
+     - 280
+     - 292
+     - 316
      - 14.8
+     - 14.0
      - 12
    * - dtc (four seeds and a mismatch-free run)
-     - 175
-     - 154
-     - 194
+     - 176
+     - 156
+     - 196
+     - 8.8
      - 8.7
-     - 8.1
      - 15
    * - dtc_span (span mode, four runs a corner: two supplies at each crossing)
+     - 152
      - 126
-     - 103
-     - 109
+     - 129
+     - 6.8
      - 5.6
-     - 5.7
      - -
    * - divider
+     - 55
      - 56
-     - 54
-     - 59
+     - 58
      - 2.8
-     - 2.7
+     - 2.8
      - 6
    * - clock_switch
-     - 160
-     - 144
-     - 168
+     - 171
+     - 163
+     - 180
+     - 8.6
      - 7.9
-     - 7.7
      - 9
    * - switch_power_up (two copies of the output path from 0 V, at -40 and 125 °C)
-     - 82
-     - 90
-     - 73
+     - 96
+     - 115
+     - 92
+     - 5.0
      - 4.1
      - -
-     - -
    * - lock (whole loop at tt; settling run and phase step elsewhere)
-     - 1403
-     - 874
-     - 1333
+     - 2081
+     - 1182
+     - 1903
+     - 86.1
      - 60.2
-     - 56.9
      - 40 at tt, 12 at each other corner
    * - model (ring deck, divider deck, DTC pair, transfer and control runs on
        parterre_control, calibration map, noise budget)
-     - 272
-     - 280
-     - 403
+     - 300
+     - 313
+     - 459
+     - 17.9
      - 15.9
-     - 14.8
      - 24
    * - model_cold (the model's fit and a cold start at 8 + 1/64, at 125 °C
        with passives at -15 %)
-     - 126
-     - 137
-     - 152
+     - 139
+     - 149
+     - 164
+     - 7.6
      - 6.9
-     - 6.7
      - -
    * - spur (ring deck, divider deck, DTC pair, 63 words after LMS)
-     - 123
-     - 120
-     - 161
-     - 6.7
+     - 137
+     - 131
+     - 179
+     - 7.4
      - 6.7
      - 12
    * - logic (Icarus) and its planted fault
@@ -108,17 +109,19 @@ the plan) and the core-minutes of the sign-off run of commit 485c63b.
      - about 2
      - 2
 
-In all the benches took about 135 core-minutes, and with the build, the tests
-(49 s) and the planted fault's rerun (66 s) about 137, within the 150 of the
-project's budget and the 180 that keep CI within 120 minutes on a two-core
-machine. The shell's count of the whole run was 133 core-minutes of user
-time. Against the run of commit 485c63b the switch_power_up bench adds 4.1
-core-minutes, and the lock bench took 60.2 against 56.9 (23.4, 14.6 and
-22.2 CPU-minutes at tt, ss_hot and ff_cold against 22.4, 14.4 and 20.1);
-the other benches moved by at most 1.1 core-minutes, within the spread of
-one run to the next (pending ``cpu_budget``). The plan's budget by bench is
-still missed by the dco bench (14.0 against 12) and by the lock bench at
-ss_hot and ff_cold (14.6 and 22.2 CPU-minutes against 12 each).
+In all the benches took about 168 core-minutes, and with the build, the tests
+(51 s) and the planted fault's rerun (70 s) about 170, over the 150 of the
+project's budget and within the 180 that keep CI within 120 minutes on a
+two-core machine. The shell's count of the whole run was 166 core-minutes of
+user time. The run of commit 4494bab came to about 137 on the same decks,
+and every ngspice run of the lock bench took the same accepted and rejected
+time points in both runs, so the difference is the machine's speed and not
+the work: the whole-loop run at tt took 1753 CPU-s against 1135 for 107 273
+accepted points, and the other benches read 5 to 20 % higher. Runs of the
+same decks have now read from 137 to 170 core-minutes (pending
+``cpu_budget``). The plan's budget by bench is missed by the dco bench (14.8
+against 12) and by the lock bench at ss_hot and ff_cold (19.7 and 31.7
+CPU-minutes against 12 each); at tt the lock bench took 34.7 against 40.
 
 2. The lock run
 ===============
@@ -127,7 +130,7 @@ The lock bench at tt runs the whole transistor loop with the logic in Icarus
 through d_cosim, and at ss_hot and ff_cold a settling run on the behavioural
 ring and divider and then a phase-step run of the whole transistor loop. The
 following table gives the CPU seconds of its runs in the sign-off run of
-commit 4494bab.
+commit e1830ee.
 
 .. list-table::
    :header-rows: 1
@@ -138,39 +141,39 @@ commit 4494bab.
      - ff_cold
    * - operating points (two, Sparse solver)
      - 4
-     - 3
-     - 7
+     - 4
+     - 9
    * - count deck (the gear and hold code 4 with prop_up and prop_dn held,
        then the band at fine 0 and 1023)
-     - 228
-     - 219
-     - 355 (10 945 rejected points)
+     - 284
+     - 278
+     - 452 (10 945 rejected points)
    * - dtc_gain (pair step, 12 periods)
-     - 36
-     - 37
-     - 38
+     - 40
+     - 41
+     - 44
    * - loop_transistor (64 periods of the whole loop at tt)
-     - 1135 (107 273 accepted, 3239 rejected)
+     - 1753 (107 273 accepted, 3239 rejected)
      -
      -
    * - loop_model (settling run on the behavioural ring and divider)
      -
-     - 245
-     - 254
+     - 296
+     - 329
    * - phase_step (16 whole-transistor periods from a 3 ps step)
      -
-     - 370 (36 191 accepted, 114 rejected)
-     - 628 (47 264 accepted, 13 275 rejected)
+     - 563 (36 191 accepted, 114 rejected)
+     - 1008 (47 264 accepted, 13 275 rejected)
    * - bench in all
-     - 1403
-     - 874
-     - 1333
+     - 2081
+     - 1182
+     - 1903
 
 The deck holds 647 BSIM-CMG devices (pending ``lock_devices``). At ff_cold
 both the count deck and the phase-step run run Gear's rule and reject about a
 fifth of their time points. Every run of this sign-off run started with its
 stored reference delay and needed no alignment pass. In the run of commit
-485c63b the whole-loop run at tt took 1077 CPU-s for 107 239 accepted points.
+4494bab the same runs took 1403, 874 and 1333 CPU-s in all.
 
 3. Slices of the first landing's decks
 ======================================
